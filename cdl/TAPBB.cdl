@@ -1,0 +1,4 @@
+* TAPBB  no devices
+.SUBCKT TAPBB VDD VNB VSS
+*.PININFO VDD:B VNB:B VSS:B
+.ENDS TAPBB

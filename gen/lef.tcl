@@ -1,0 +1,121 @@
+#------------------------------------------------------------------------
+# lef.tcl  Library LEF from Magic's per-cell abstracts
+#------------------------------------------------------------------------
+
+# Run as: tclsh gen/lef.tcl BUILD_LEF_FOLDER OUT_FOLDER CELL ...
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/tech/template.tcl
+source $root/cells.tcl
+
+proc fail {message} {
+    puts stderr "lef: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {![file readable $path]} {
+        fail "$path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# {header body {pin text ...} tail} of one Magic macro
+proc split_macro {cell text} {
+    if {![regexp "MACRO $cell\n(.*?)\nEND $cell\n" $text -> body]} {
+        fail "no MACRO $cell in its abstract"
+    }
+    set lines [split $body \n]
+    set head {}
+    set pins [dict create]
+    set tail {}
+    set pin ""
+    foreach line $lines {
+        if {$pin ne ""} {
+            lappend block $line
+            if {[regexp "^  END $pin\$" $line]} {
+                dict set pins $pin [join $block \n]
+                set pin ""
+            }
+        } elseif {[regexp {^  PIN (\S+)$} $line -> pin]} {
+            set block [list $line]
+        } elseif {[dict size $pins] == 0 && $tail eq ""} {
+            lappend head $line
+        } else {
+            lappend tail $line
+        }
+    }
+    if {$pin ne ""} {
+        fail "PIN $pin of $cell has no END"
+    }
+    return [list $head $pins $tail]
+}
+
+# Magic lists the poly of a gate under its pin, which no router uses
+proc drop_poly {text} {
+    set kept {}
+    set skip 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s+LAYER (\S+) ;} $line -> layer]} {
+            set skip [expr {$layer eq "GatPoly"}]
+        } elseif {[regexp {^\s+END$} $line]} {
+            set skip 0
+        }
+        if {!$skip} {
+            lappend kept $line
+        }
+    }
+    return [join $kept \n]
+}
+
+proc shapeless_pin {name} {
+    return [join [list "  PIN $name" "    DIRECTION INOUT ;" "    USE GROUND ;" "  END $name"] \n]
+}
+
+if {[llength $argv] < 3} {
+    fail "usage: tclsh gen/lef.tcl BUILD_LEF_FOLDER OUT_FOLDER CELL ..."
+}
+set cells [lassign $argv from to]
+file mkdir $to
+
+set out [list "# tubsmith.lef  Cells of the tub-smith library" \
+    "# Written by gen/lef.tcl from Magic's lef write; do not edit." \
+    "VERSION 5.7 ;" "BUSBITCHARS \"\[\]\" ;" "DIVIDERCHAR \"/\" ;" ""]
+foreach cell $cells {
+    lassign [split_macro $cell [read_text $from/$cell.lef]] head pins tail
+    lappend out "MACRO $cell" {*}$head
+    foreach port [cells::field $cell ports] {
+        if {[dict exists $pins $port]} {
+            lappend out [drop_poly [dict get $pins $port]]
+        } elseif {$port eq "VNB"} {
+            lappend out [shapeless_pin VNB]
+        } else {
+            fail "$cell has no pin $port in its abstract"
+        }
+    }
+    foreach extra [dict keys $pins] {
+        if {$extra ni [cells::field $cell ports]} {
+            fail "$cell has a pin $extra that is not among its ports"
+        }
+    }
+    lappend out {*}$tail "END $cell" ""
+}
+lappend out "END LIBRARY"
+set channel [open $to/tubsmith.lef w]
+puts $channel [join $out \n]
+close $channel
+
+set site [list "# tubsmith_site.lef  Site of the tub-smith rows" \
+    "# Written by gen/lef.tcl from tech/template.tcl; do not edit." \
+    "VERSION 5.7 ;" "" \
+    "SITE $template::site_name" \
+    "  CLASS CORE ;" \
+    "  SYMMETRY Y ;" \
+    [format "  SIZE %.3f BY %.3f ;" $template::site_width $template::row_height] \
+    "END $template::site_name" "" "END LIBRARY"]
+set channel [open $to/tubsmith_site.lef w]
+puts $channel [join $site \n]
+close $channel
