@@ -38,9 +38,12 @@ unit:
 signoff:
 	signoff run signoff/tub-smith.toml
 
-test: unit
-	$(MAKE) -j$(JOBS) views
-	$(MAKE) signoff
+# each stage's time and result go to build/ci/stages for .ci/run
+test:
+	@rm -f build/ci/stages
+	bash .ci/timed unit tclsh tests/all.tcl
+	bash .ci/timed generator $(MAKE) -j$(JOBS) views
+	bash .ci/timed signoff signoff run signoff/tub-smith.toml
 
 clean:
 	rm -rf build

@@ -1,0 +1,66 @@
+==========================
+tub-smith design review
+==========================
+
+1. Findings of the first review
+===============================
+
+The plan was reviewed once before design work began, and each finding below was shown with a
+failing case. The table gives the fix that the library carries and the test or run that covers it.
+A row whose cover is an issue still to come stands in ``signoff/pending`` until that issue lands.
+
+=====  ========  ==========================================================  ==============================================================
+id     severity  finding and fix                                             covered by
+=====  ========  ==========================================================  ==============================================================
+R1     high      Magic cannot paint ThickGateOx, and its own shapes leave    signoff ``drc`` and ``abutment`` on INVX1, TAPBB, ENDCAP and
+                 gaps under TGO.e between cells. Every cell carries a        FILL, passing
+                 ThickGateOx mask hint over its whole rectangle.
+R2     high      A PMOS band ending above 4.88 um collides with the NWell    signoff ``drc`` on every built cell, passing; PMOS band ends at
+                 tie under pSD.i1 and pSD.d1. X1 widths 0.81 / 1.89 um.      4.87 um
+R3     high      With typical models only, all Monte Carlo samples are       row ``CELL_mismatch_acts`` and the fault ``mc_typical_only``;
+                 equal and no fault is caught. The bench prints the          pending (benches issue)
+                 relative current difference of two unit NMOS probes.
+R4     high      Row ends and OpenROAD's tap checkerboard leave the tub      ENDCAP carries a tub tie 1.24 um inside its wall (built);
+                 untied. ENDCAP ties the tub, and the block places its own   ``block/taps.tcl`` and signoff ``routed`` pending (release 0.2)
+                 taps at most 15 um apart in every row.
+R5     high      ``dpwdnw`` subtracts a 1.05 um isolbox ring per side and    ``tub`` and ``rails_*`` benches and the junction-size test;
+                 fails at the tub's size. Call it 2.1 um larger in w and l,  pending (benches issue)
+                 with gmin 1e-15.
+R6     medium    AOI21X1 with single-finger series NMOS misses NMH 0.9 V.    rows ``AOI21X1_nmh`` and ``NAND2X1_nmh``; pending (AOI21X1 and
+                 Series stacks get k times the X1 width as fingers.          NAND2X1 not drawn yet, benches issue)
+R7     medium    Tub bounce exceeds 0.3 V at a 28 um tie pitch. The pitch    row ``TAPBB_tub_bounce``; pending (benches issue)
+                 starts at 15 um and the bench sets the final one.
+R8     medium    Without ``bias = {VNB = "vnb"}`` signoff holds VNB at 0 V   the key is in ``signoff/tub-smith.toml``; ``arcs`` at the bias
+                 in its re-simulation. The key is set from the start.        corners pending (release 0.2)
+R9     medium    Magic extracts no tub or nBuLay junction, so a rails        rows ``FILL_leakage`` and ``ENDCAP_leakage``; pending (benches
+                 bench without the kit's ``dpwdnw`` and ``ddnwpsub``         issue)
+                 judges nothing.
+R10    medium    A datasheet made before sign-off would read an empty        ``make datasheet`` after ``signoff run``; pending
+                 report. The datasheet is made after ``signoff run``.        (characterisation issue)
+R11    medium    Yosys maps only some cells, and ``routed`` fails for any    signoff ``routed``; pending (release 0.2)
+                 cell left out. The block instantiates every logic cell.
+R12    medium    Stage budgets summed to 65 min. Budgets now total 27 min    stage times printed by ``.ci/run`` on every run
+                 on 8 cores and 59 min on 2.
+=====  ========  ==========================================================  ==============================================================
+
+2. Cases of the second review
+=============================
+
+A second reading of the plan and the specification raised three cases. Nothing was simulated for
+them. Each held for the plan, and each stands in ``signoff/pending`` until the part it concerns
+is built.
+
+1. The locked sigma rows of vm and tpd pass at zero, so a Monte Carlo deck whose cell carries no
+   mismatch, while the two probe transistors do, would report no spread and pass. The rule for the
+   benches issue: each logic cell gets rows of its own that set a lower bound on the sigma of vm and
+   of tpd, from a Pelgrom estimate with the kit's NMOS and PMOS mismatch parameters. The locked
+   rows stay as they are. Not built yet.
+2. The tub bounce is judged on INVX1 segments, yet an INVX4 segment puts about a third more gate
+   width per micron of row on the same tub. The rule for the tub bench: its segment is also filled
+   with INVX4 driven by INVX4 and with NAND2X1 switching both inputs, and the tie pitch is set from
+   the worst bounce over both edges. Not built yet.
+3. The corners are tt and ss only, so a fast die and the skewed dies are never simulated, though
+   they give the highest leakage, the shortest delays and the largest shift of the switching
+   threshold. The rule for the characterisation and bench issues: ff, sf and fs corners in the
+   project's own configuration, ff Liberty at the three bias points with a hot leakage point, and
+   the noise-margin benches at sf and fs. Not built yet.

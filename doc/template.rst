@@ -1,0 +1,76 @@
+=====================
+tub-smith row template
+=====================
+
+1. Design
+=========
+
+Every cell of the library is drawn on one row template. The NMOS band sits in an isolated p-tub,
+a PWell region over nBuLay that is closed below by an NWell ring at the VSS rail and above by the
+PMOS NWell. Rows flip about their shared rails, so two rows share the bottom NWell ring at VSS and
+the PMOS NWell at VDD. Cells abut on their left and right edges with tub, nBuLay, NWell,
+ThickGateOx, NWell tie and rails continuous, so that a row holds one tub. Every number below is
+held once, in ``tech/template.tcl``, which the generator and the LEF writer read.
+
+2. Fixed numbers of release 0.1
+===============================
+
+The vertical stack is given in um from the cell's bottom edge (the centre of the VSS rail).
+
+=============================  ==================  =============================================
+item                           value               reason or rule
+=============================  ==================  =============================================
+row height                     5.46                13 horizontal tracks
+site                           TubSite, 0.50       symmetry Y
+Metal1 rails                   0.44 wide           VSS centred on 0, VDD centred on 5.46
+horizontal tracks (M1, M3, M5) pitch 0.42, at 0.21
+vertical tracks (M2, M4)       pitch 0.50, at 0.25 every pin crosses one with room for a Via1
+nBuLay                         -0.31 to 6.23       whole cell width
+bottom NWell ring              -0.31 to 0.31       NWell-nBuLay ring of 0.62, nmosi.d
+tub (PWell over nBuLay)        0.31 to 2.36
+NMOS active band               0.93 to 1.74        NW.d1 0.62 from the ring, nmosi.b 1.24
+PMOS NWell                     2.36 to 6.23        NW.d1 0.62 above the NMOS band
+PMOS active band               2.98 to 4.87        NW.c1 0.62; top at most 4.88
+PMOS pSD                       2.58 to 5.27        pSD.i1 0.40 around the gate
+NWell tie (N+)                 5.31 to 5.61        pSD.d1 0.03 from the pSD, NW.e1 0.62 below 6.23
+ThickGateOx                    -0.31 to 6.23       whole cell width, as a mask hint
+active to left or right edge   0.11 or more        Act.b 0.21 across an abutment
+tub tie to left or right edge  0.19                pSD.b 0.31 between the ties of abutted taps
+X1 device widths               NMOS 0.81, PMOS 1.89  one finger each, ratio 2.33
+release gate lengths           NMOS 0.60, PMOS 0.50  3.3 V condition of the process specification
+finger pitch                   0.98                longer gate plus a contacted gap of 0.38
+=============================  ==================  =============================================
+
+The pin shapes are Metal1. Inputs sit on a gate in the gap between the bands, outputs on the drain
+column, and each crosses at least one vertical track.
+
+3. Tap policy
+=============
+
+The tub is tied only in ``TAPBB`` and in the inner side of ``ENDCAP``, each with a P+ tie in the
+NMOS band and VNB on a Metal3 pin on horizontal track 3 (y = 1.47), drawn edge to edge so that the
+pins of abutted taps merge. Every row carries its own ties, because neighbouring rows never share a
+tub. Ties stand no more than 15 um apart along a row, so that every NMOS active is within 7.5 um of a
+tie. That pitch is the first one tried; the tub-bounce bench sets the final pitch. The PMOS NWell is
+tied to VDD in every cell by an N+ strip under the VDD rail that runs edge to edge.
+
+``ENDCAP`` is 2.00 um wide. Its outer 0.62 um is an NWell wall over nBuLay that closes the ring.
+Its tub tie starts 1.24 um from the outer edge (nmosi.b), and its NWell tie 0.62 um from it (NW.e1).
+It is placed mirrored at the right end of a row. ``TAPBB`` is 1.00 um wide.
+
+4. Values added or moved
+========================
+
+No value of the plan's template moved. These were added, each for the reason given.
+
+- ThickGateOx covers the nBuLay rectangle, -0.31 to 6.23, not only the cell rectangle. Magic adds
+  its own ThickGateOx around every thick-oxide diffusion, grown by 0.27 um, which reaches 5.88 above
+  the NWell tie. A hint that covers all of it leaves one straight-edged shape per row. Magic
+  writes the hint to GDS but writes its value empty into the ``.mag`` file, so the GDS is the
+  layout view that is judged.
+- The PMOS pSD is drawn edge to edge as a mask hint. Magic grows pSD from each gate by 0.40 and
+  from each diffusion by 0.18, which left notches of 0.20 um between abutted inverters, under
+  pSD.b (0.31).
+- The tub ties of ``TAPBB`` and ``ENDCAP`` stand 0.19 um from the cell's side. At 0.11 um the pSD
+  of two abutted taps came 0.16 um apart, under pSD.b.
+- The Metal2 pad of the VNB via stack is 0.50 by 0.30 um, for M2.d (0.144 um2).
