@@ -40,8 +40,9 @@ signoff:
 
 # each stage's time and result go to build/ci/stages for .ci/run
 test:
-	@rm -f build/ci/stages
-	bash .ci/timed unit tclsh tests/all.tcl
+	@rm -f build/ci/stages build/ci/unit-counts
+	@mkdir -p build/ci
+	TUB_COUNTS=build/ci/unit-counts bash .ci/timed unit tclsh tests/all.tcl
 	bash .ci/timed generator $(MAKE) -j$(JOBS) views
 	bash .ci/timed signoff signoff run signoff/tub-smith.toml
 

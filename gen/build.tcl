@@ -96,6 +96,7 @@ proc build::run {} {
     }
     cd $root
     file delete -force $scratch
+    catch {file delete $out/run}
     puts "build: $cell done, width $width um"
 }
 

@@ -5,11 +5,12 @@
 namespace eval params {}
 
 proc params::is_count {value} {
-    return [expr {[string is integer -strict $value] && $value >= 1}]
+    return [regexp {^[1-9][0-9]*$} $value]
 }
 
+# a plain decimal in um; NaN and Inf would compare false against any limit
 proc params::is_length {value} {
-    return [string is double -strict $value]
+    return [regexp {^([0-9]+(\.[0-9]*)?|\.[0-9]+)$} $value]
 }
 
 # Each failure names the parameter and its range, and nothing is drawn.
@@ -41,7 +42,10 @@ proc params::check {cell options} {
     }
     foreach {key lmin} [list nmos_l $template::nmos_lmin pmos_l $template::pmos_lmin] {
         set length [dict get $result $key]
-        if {![params::is_length $length] || $length < $lmin - 1e-9} {
+        if {![params::is_length $length]} {
+            error "$key: '$length' is not a length in um; allowed: $lmin um or more"
+        }
+        if {$length < $lmin - 1e-9} {
             error "$key: '$length' is under the layout-rule minimum; allowed: $lmin um or more"
         }
     }

@@ -1,0 +1,150 @@
+#------------------------------------------------------------------------
+# build.test  Magic batch build in a scratch copy
+#------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+#------------------------------------------------------------------------
+# Helpers
+#------------------------------------------------------------------------
+
+proc magicrc {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set path $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+    if {![file readable $path]} {
+        error "$path is missing"
+    }
+    return $path
+}
+
+proc scratch_copy {} {
+    global root
+    set scratch [exec mktemp -d -t tub-smith-build.XXXXXX]
+    foreach part {tech cells.tcl gen} {
+        file copy $root/$part $scratch/$part
+    }
+    return $scratch
+}
+
+# {status stdout stderr} of one build run from the scratch folder
+proc run_build {scratch cell options} {
+    if {[auto_execok magic] eq ""} {
+        error "magic is not on PATH"
+    }
+    set command [list env TUB_CELL=$cell TUB_OPTIONS=$options TUB_OUT=$scratch/build \
+        magic -dnull -noconsole -rcfile [magicrc] gen/build.tcl]
+    set here [pwd]
+    cd $scratch
+    try {
+        # Magic reads its console when a script stops short of quit, so
+        # stdin comes from /dev/null to end such a run instead of hanging.
+        set status 0
+        if {[catch {exec {*}$command < /dev/null > magic.out 2> magic.err} problem options]} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] ne "CHILDSTATUS"} {
+                error "magic did not run to an exit: $problem"
+            }
+            set status [lindex $code 2]
+        }
+        return [list $status [read_text magic.out] [read_text magic.err]]
+    } finally {
+        cd $here
+    }
+}
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# build: lines that gen/build.tcl writes to stderr
+proc build_messages {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^build: (.*)$} $line -> message]} {
+            lappend found $message
+        }
+    }
+    return $found
+}
+
+proc views_left {scratch cell} {
+    set found {}
+    foreach view [list gds/$cell.gds mag/$cell.mag lef/$cell.lef] {
+        if {[file exists $scratch/build/$view]} {
+            lappend found $view
+        }
+    }
+    return $found
+}
+
+# {status messages views} of a build expected to fail
+proc failed_build {scratch cell options} {
+    lassign [run_build $scratch $cell $options] status out err
+    return [list $status [build_messages $err] [views_left $scratch $cell]]
+}
+
+set setup   {set scratch [scratch_copy]}
+set cleanup {file delete -force $scratch}
+
+#------------------------------------------------------------------------
+# Missing inputs
+#------------------------------------------------------------------------
+
+test build-1.1 {a missing row template fails and leaves no view} -setup $setup -body {
+    file delete $scratch/tech/template.tcl
+    failed_build $scratch INVX1 {}
+} -cleanup $cleanup -match glob -result {1 {{template: */tech/template.tcl is missing}} {}}
+
+test build-1.2 {a missing recipe fails and leaves no view} -setup $setup -body {
+    file delete $scratch/gen/cells/inverter.tcl
+    failed_build $scratch INVX1 {}
+} -cleanup $cleanup -match glob -result {1 {{recipe: */gen/cells/inverter.tcl is missing}} {}}
+
+#------------------------------------------------------------------------
+# Rejected parameters
+#------------------------------------------------------------------------
+
+test build-2.1 {a wrong kit fails and leaves no view} -setup $setup -body {
+    failed_build $scratch INVX1 {kit nokit}
+} -cleanup $cleanup -result {1 {{kit: 'nokit' is not supported; allowed: ihp-sg13g2}} {}}
+
+test build-2.2 {drive 0 fails and leaves no view} -setup $setup -body {
+    failed_build $scratch INVX1 {drive 0}
+} -cleanup $cleanup -result {1 {{drive: '0' is not a finger count; allowed: an integer of 1 or more}} {}}
+
+test build-2.3 {nmos_l 0.44 fails and leaves no view} -setup $setup -body {
+    failed_build $scratch INVX1 {nmos_l 0.44}
+} -cleanup $cleanup -result {1 {{nmos_l: '0.44' is under the layout-rule minimum; allowed: 0.45 um or more}} {}}
+
+test build-2.4 {multiplier 0 fails and leaves no view} -setup $setup -body {
+    failed_build $scratch INVX1 {multiplier 0}
+} -cleanup $cleanup -result {1 {{multiplier: '0' is not a positive integer; allowed: 1, 2, 3 and up}} {}}
+
+test build-2.5 {an unknown cell fails and leaves no view} -setup $setup -body {
+    failed_build $scratch NOPE {}
+} -cleanup $cleanup -match glob -result {1 {{cell: 'NOPE' is not in the cell list; allowed: INVX1, *}} {}}
+
+#------------------------------------------------------------------------
+# Release build
+#------------------------------------------------------------------------
+
+test build-3.1 {INVX1 with defaults writes all three views} -setup $setup -body {
+    lassign [run_build $scratch INVX1 {}] status out err
+    set sizes {}
+    foreach view [views_left $scratch INVX1] {
+        lappend sizes $view [expr {[file size $scratch/build/$view] > 0}]
+    }
+    set macro [regexp {\nMACRO INVX1\n} [read_text $scratch/build/lef/INVX1.lef]]
+    list $status [build_messages $out] [build_messages $err] $sizes $macro
+} -cleanup $cleanup -match glob -result {0 {{INVX1 done, width * um}} {} {gds/INVX1.gds 1 mag/INVX1.mag 1 lef/INVX1.lef 1} 1}
+
+cleanupTests

@@ -1,0 +1,150 @@
+#------------------------------------------------------------------------
+# lef.test  Library LEF writer checks
+#------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases lef]
+source $root/tech/template.tcl
+source $root/cells.tcl
+
+#------------------------------------------------------------------------
+# Helpers
+#------------------------------------------------------------------------
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# {status stderr written text} of one gen/lef.tcl run into a fresh folder
+proc run_lef {from cells} {
+    global root
+    set out [exec mktemp -d -t tub-smith-lef.XXXXXX]
+    try {
+        set status 0
+        if {[catch {exec [info nameofexecutable] $root/gen/lef.tcl $from $out {*}$cells \
+                2> $out/lef.err} problem options]} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] ne "CHILDSTATUS"} {
+                error "gen/lef.tcl did not run: $problem"
+            }
+            set status [lindex $code 2]
+        }
+        set written [file exists $out/tubsmith.lef]
+        set text    [expr {$written ? [read_text $out/tubsmith.lef] : ""}]
+        return [list $status [string trim [read_text $out/lef.err]] $written $text]
+    } finally {
+        file delete -force $out
+    }
+}
+
+# pin blocks of one macro, in file order, as {name text ...}
+proc macro_pins {text cell} {
+    if {![regexp "\nMACRO $cell\n(.*?)\nEND $cell\n" $text -> body]} {
+        error "no MACRO $cell in the library LEF"
+    }
+    set pins {}
+    set pin ""
+    foreach line [split $body \n] {
+        if {$pin eq "" && [regexp {^  PIN (\S+)$} $line -> pin]} {
+            set block [list $line]
+        } elseif {$pin ne ""} {
+            lappend block $line
+            if {$line eq "  END $pin"} {
+                lappend pins $pin [join $block \n]
+                set pin ""
+            }
+        }
+    }
+    if {$pin ne ""} {
+        error "PIN $pin of $cell has no END in the library LEF"
+    }
+    return $pins
+}
+
+#------------------------------------------------------------------------
+# Faulty abstracts
+#------------------------------------------------------------------------
+
+test lef-1.1 {a missing per-cell LEF fails and writes no library} -body {
+    lrange [run_lef $cases/good {INVX1 FILL}] 0 2
+} -match glob -result {1 {lef: */tests/cases/lef/good/FILL.lef is missing} 0}
+
+test lef-1.2 {a LEF cut off before END INVX1 fails} -body {
+    lrange [run_lef $cases/garbled INVX1] 0 2
+} -result {1 {lef: no MACRO INVX1 in its abstract} 0}
+
+test lef-1.3 {a pin without END fails} -body {
+    lrange [run_lef $cases/pin_without_end INVX1] 0 2
+} -result {1 {lef: PIN A of INVX1 has no END} 0}
+
+test lef-1.4 {a pin that is not a port of the cell fails} -body {
+    lrange [run_lef $cases/foreign_pin INVX1] 0 2
+} -result {1 {lef: INVX1 has a pin B that is not among its ports} 0}
+
+test lef-1.5 {a port with no pin other than VNB fails} -body {
+    lrange [run_lef $cases/missing_port INVX1] 0 2
+} -result {1 {lef: INVX1 has no pin Y in its abstract} 0}
+
+test lef-1.6 {no cells given fails with the usage} -body {
+    lrange [run_lef $cases/good {}] 0 2
+} -match glob -result {1 {lef: usage: *} 0}
+
+#------------------------------------------------------------------------
+# Good abstracts
+#------------------------------------------------------------------------
+
+# The case pins run VSS Y A VDD, so a writer that kept Magic's order fails.
+test lef-2.1 {the case input is out of port order and carries gate poly} -body {
+    set text [read_text $cases/good/INVX1.lef]
+    list [regexp -all -inline -line {^  PIN \S+$} $text] [regexp {LAYER GatPoly} $text]
+} -result {{{  PIN VSS} {  PIN Y} {  PIN A} {  PIN VDD}} 1}
+
+test lef-2.2 {a good input writes the library LEF} -body {
+    lrange [run_lef $cases/good {INVX1 TAPBB}] 0 2
+} -result {0 {} 1}
+
+test lef-2.3 {pins follow the port order of cells.tcl} -body {
+    set text [lindex [run_lef $cases/good {INVX1 TAPBB}] 3]
+    set found {}
+    foreach cell {INVX1 TAPBB} {
+        lappend found [expr {[dict keys [macro_pins $text $cell]] eq [cells::field $cell ports]}]
+    }
+    set found
+} -result {1 1}
+
+test lef-2.4 {INVX1 gets a shapeless ground pin VNB} -body {
+    set text [lindex [run_lef $cases/good INVX1] 3]
+    dict get [macro_pins $text INVX1] VNB
+} -result "  PIN VNB\n    DIRECTION INOUT ;\n    USE GROUND ;\n  END VNB"
+
+test lef-2.5 {TAPBB keeps the VNB shapes of its abstract} -body {
+    set text [lindex [run_lef $cases/good TAPBB] 3]
+    regexp -all -inline {LAYER \S+} [dict get [macro_pins $text TAPBB] VNB]
+} -result {{LAYER Metal1} {LAYER Metal2} {LAYER Metal3}}
+
+test lef-2.6 {no pin carries gate poly} -body {
+    set text [lindex [run_lef $cases/good {INVX1 TAPBB}] 3]
+    set found {}
+    foreach cell {INVX1 TAPBB} {
+        dict for {pin block} [macro_pins $text $cell] {
+            if {[string match "*LAYER GatPoly*" $block]} {
+                lappend found $cell/$pin
+            }
+        }
+    }
+    set found
+} -result {}
+
+test lef-2.7 {pin A keeps its Metal1 shape after the poly} -body {
+    set text [lindex [run_lef $cases/good INVX1] 3]
+    set block [dict get [macro_pins $text INVX1] A]
+    list [regexp -all -inline {LAYER \S+} $block] [regexp -all -inline {RECT [^;]*;} $block]
+} -result {{{LAYER Metal1}} {{RECT 0.620 1.900 0.880 2.820 ;}}}
+
+cleanupTests

@@ -1,0 +1,168 @@
+#------------------------------------------------------------------------
+# params.test  Build parameter checks
+#------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/tech/template.tcl
+source $root/cells.tcl
+source $root/gen/params.tcl
+
+#------------------------------------------------------------------------
+# Release parameters
+#------------------------------------------------------------------------
+
+test params-1.1 {INVX1 takes the release parameters by default} -body {
+    params::check INVX1 {}
+} -result {kit ihp-sg13g2 drive 1 nmos_l 0.60 pmos_l 0.50 multiplier 1}
+
+test params-1.2 {the release parameters given in full pass unchanged} -body {
+    params::check INVX1 {kit ihp-sg13g2 drive 1 nmos_l 0.60 pmos_l 0.50 multiplier 1}
+} -result {kit ihp-sg13g2 drive 1 nmos_l 0.60 pmos_l 0.50 multiplier 1}
+
+test params-1.3 {every listed cell passes with the drive of the cell list} -body {
+    set wrong {}
+    foreach cell [cells::names] {
+        set options [params::check $cell {}]
+        if {[dict get $options drive] != [cells::field $cell drive]} {
+            lappend wrong $cell [dict get $options drive]
+        }
+    }
+    list [expr {[llength [cells::names]] > 0}] $wrong
+} -result {1 {}}
+
+test params-1.4 {INVX4 takes drive 4 from the cell list} -body {
+    dict get [params::check INVX4 {}] drive
+} -result 4
+
+#------------------------------------------------------------------------
+# Limits
+#------------------------------------------------------------------------
+
+test params-2.1 {drive 0 fails and names its range} -body {
+    params::check INVX1 {drive 0}
+} -returnCodes error -result {drive: '0' is not a finger count; allowed: an integer of 1 or more}
+
+test params-2.2 {drive 1 passes} -body {
+    dict get [params::check INVX4 {drive 1}] drive
+} -result 1
+
+test params-2.3 {nmos_l 0.445 fails and names its range} -body {
+    params::check INVX1 {nmos_l 0.445}
+} -returnCodes error -result {nmos_l: '0.445' is under the layout-rule minimum; allowed: 0.45 um or more}
+
+test params-2.4 {nmos_l 0.45 passes} -body {
+    dict get [params::check INVX1 {nmos_l 0.45}] nmos_l
+} -result 0.45
+
+test params-2.5 {pmos_l 0.395 fails and names its range} -body {
+    params::check INVX1 {pmos_l 0.395}
+} -returnCodes error -result {pmos_l: '0.395' is under the layout-rule minimum; allowed: 0.40 um or more}
+
+test params-2.6 {pmos_l 0.40 passes} -body {
+    dict get [params::check INVX1 {pmos_l 0.40}] pmos_l
+} -result 0.40
+
+test params-2.7 {multiplier 0 fails and names its range} -body {
+    params::check INVX1 {multiplier 0}
+} -returnCodes error -result {multiplier: '0' is not a positive integer; allowed: 1, 2, 3 and up}
+
+test params-2.8 {multiplier 1.5 fails and names its range} -body {
+    params::check INVX1 {multiplier 1.5}
+} -returnCodes error -result {multiplier: '1.5' is not a positive integer; allowed: 1, 2, 3 and up}
+
+test params-2.9 {multiplier -2 fails and names its range} -body {
+    params::check INVX1 {multiplier -2}
+} -returnCodes error -result {multiplier: '-2' is not a positive integer; allowed: 1, 2, 3 and up}
+
+test params-2.10 {multiplier 2 passes} -body {
+    dict get [params::check INVX1 {multiplier 2}] multiplier
+} -result 2
+
+#------------------------------------------------------------------------
+# Values that are not numbers
+#------------------------------------------------------------------------
+
+test params-3.1 {drive abc fails and names its range} -body {
+    params::check INVX1 {drive abc}
+} -returnCodes error -result {drive: 'abc' is not a finger count; allowed: an integer of 1 or more}
+
+test params-3.2 {nmos_l abc fails and names its range} -body {
+    params::check INVX1 {nmos_l abc}
+} -returnCodes error -result {nmos_l: 'abc' is not a length in um; allowed: 0.45 um or more}
+
+test params-3.3 {pmos_l abc fails and names its range} -body {
+    params::check INVX1 {pmos_l abc}
+} -returnCodes error -result {pmos_l: 'abc' is not a length in um; allowed: 0.40 um or more}
+
+test params-3.4 {multiplier abc fails and names its range} -body {
+    params::check INVX1 {multiplier abc}
+} -returnCodes error -result {multiplier: 'abc' is not a positive integer; allowed: 1, 2, 3 and up}
+
+test params-3.5 {nmos_l NaN fails as no length} -body {
+    params::check INVX1 {nmos_l NaN}
+} -returnCodes error -result {nmos_l: 'NaN' is not a length in um; allowed: 0.45 um or more}
+
+test params-3.6 {pmos_l Inf fails as no length} -body {
+    params::check INVX1 {pmos_l Inf}
+} -returnCodes error -result {pmos_l: 'Inf' is not a length in um; allowed: 0.40 um or more}
+
+test params-3.7 {counts in octal, hex or signed form fail} -body {
+    set failed {}
+    foreach value {010 0x2 +1 { 2}} {
+        lappend failed [catch {params::check INVX1 [list drive $value]}]
+    }
+    set failed
+} -result {1 1 1 1}
+
+#------------------------------------------------------------------------
+# Names
+#------------------------------------------------------------------------
+
+test params-4.1 {an unknown cell fails and lists the cells} -body {
+    params::check NOPE {}
+} -returnCodes error -match glob -result {cell: 'NOPE' is not in the cell list; allowed: INVX1, NAND2X1, *, DFFX1}
+
+test params-4.2 {an unknown parameter fails and lists the parameters} -body {
+    params::check INVX1 {width 2}
+} -returnCodes error -result {width: unknown parameter; allowed: kit, drive, nmos_l, pmos_l, multiplier}
+
+test params-4.3 {a wrong kit fails and names the kit} -body {
+    params::check INVX1 {kit nokit}
+} -returnCodes error -result {kit: 'nokit' is not supported; allowed: ihp-sg13g2}
+
+#------------------------------------------------------------------------
+# Outside the 3.3 V condition
+#------------------------------------------------------------------------
+
+test params-5.1 {release lengths are inside the condition} -body {
+    params::outside_condition [params::check INVX1 {}]
+} -result 0
+
+test params-5.2 {nmos_l 0.55 is outside the condition} -body {
+    params::outside_condition [params::check INVX1 {nmos_l 0.55}]
+} -result 1
+
+test params-5.3 {pmos_l 0.45 is outside the condition} -body {
+    params::outside_condition [params::check INVX1 {pmos_l 0.45}]
+} -result 1
+
+#------------------------------------------------------------------------
+# Cell list fields
+#------------------------------------------------------------------------
+
+test cells-1.1 {a known field of a known cell} -body {
+    list [cells::field INVX1 recipe] [cells::field INVX1 ports]
+} -result {inverter {A Y VDD VNB VSS}}
+
+test cells-1.2 {an unknown field fails and lists the fields} -body {
+    cells::field INVX1 colour
+} -returnCodes error -result {cells: unknown field 'colour'; fields are function, ports, drive, recipe, release, built}
+
+test cells-1.3 {an unknown cell fails and lists the cells} -body {
+    cells::field NOPE drive
+} -returnCodes error -match glob -result {cell: unknown cell 'NOPE'; cells are INVX1, NAND2X1, *, DFFX1}
+
+cleanupTests
