@@ -40,7 +40,7 @@ signoff:
 
 # each stage's time and result go to build/ci/stages for .ci/run
 test:
-	@rm -f build/ci/stages build/ci/unit-counts
+	@rm -f build/ci/unit-counts
 	@mkdir -p build/ci
 	TUB_COUNTS=build/ci/unit-counts bash .ci/timed unit tclsh tests/all.tcl
 	bash .ci/timed generator $(MAKE) -j$(JOBS) views
