@@ -46,15 +46,28 @@ R12    medium    Stage budgets summed to 65 min. Budgets now total 27 min    sta
 2. Cases of the second review
 =============================
 
-A second reading of the plan and the specification raised three cases. Nothing was simulated for
-them. Each held for the plan, and each stands in ``signoff/pending`` until the part it concerns
-is built.
+A second reading of the plan and the specification raised three cases. Each holds for the plan as
+written, and each stands in ``signoff/pending`` until the part it concerns is built.
 
 1. The locked sigma rows of vm and tpd pass at zero, so a Monte Carlo deck whose cell carries no
-   mismatch, while the two probe transistors do, would report no spread and pass. The rule for the
-   benches issue: each logic cell gets rows of its own that set a lower bound on the sigma of vm and
-   of tpd, from a Pelgrom estimate with the kit's NMOS and PMOS mismatch parameters. The locked
-   rows stay as they are. Not built yet.
+   mismatch, while the two probe transistors do, would report no spread and pass. The project's
+   configuration now holds rows ``CELL_vm_sigma_floor`` and ``CELL_tpd_sigma_floor`` for INVX1,
+   NAND2X1 and AOI21X1, each with a lower bound at half of a Pelgrom estimate. The estimate takes
+   the kit's hv mismatch parameters (threshold 7 mV um for the NMOS and 4.5 mV um for the PMOS,
+   current factor 0.5 and 0.4 % um) and the sensitivities of vm and of the drive current at the
+   typical corner.
+
+   ========  ==================  ==========  =====================  ==========
+   cell      sigma(vm) estimate  floor       sigma/mean(tpd) est.   floor
+   ========  ==================  ==========  =====================  ==========
+   INVX1     6.4 mV              3.0 mV      0.64 %                 0.30 %
+   NAND2X1   5.1 mV              2.5 mV      0.51 %                 0.25 %
+   AOI21X1   4.5 mV              2.0 mV      0.38 %                 0.15 %
+   ========  ==================  ==========  =====================  ==========
+
+   The rows run once the Monte Carlo benches exist. A floor at half the estimate still passes a
+   deck in which only the PMOS lack mismatch (about 4.9 mV for INVX1), so that weaker case stays
+   open.
 2. The tub bounce is judged on INVX1 segments, yet an INVX4 segment puts about a third more gate
    width per micron of row on the same tub. The rule for the tub bench: its segment is also filled
    with INVX4 driven by INVX4 and with NAND2X1 switching both inputs, and the tie pitch is set from
