@@ -10,12 +10,13 @@ JOBS     ?= $(shell nproc)
 
 GDS      := $(CELLS:%=build/gds/%.gds)
 ABSTRACT := build/abstract/tubsmith.lef build/abstract/tubsmith_site.lef
+VERILOG  := build/verilog/tubsmith.v
 
 .PHONY: all views update test unit signoff clean
 
 all: views
 
-views: $(GDS) $(ABSTRACT)
+views: $(GDS) $(ABSTRACT) $(VERILOG)
 
 # one Magic run per cell, each in its own run folder under build/run
 build/gds/%.gds: $(SOURCES)
@@ -28,9 +29,13 @@ build/gds/%.gds: $(SOURCES)
 $(ABSTRACT) &: $(GDS) gen/lef.tcl
 	tclsh gen/lef.tcl build/lef build/abstract $(CELLS)
 
-# copy the rebuilt abstracts over the committed ones
-update: $(ABSTRACT)
+$(VERILOG): cells.tcl char/verilog.tcl
+	tclsh char/verilog.tcl $@
+
+# copy the rebuilt views over the committed ones
+update: $(ABSTRACT) $(VERILOG)
 	cp $(ABSTRACT) lef/
+	cp $(VERILOG) verilog/
 
 unit:
 	tclsh tests/all.tcl

@@ -6,8 +6,8 @@
 # Functions use Liberty syntax. Supplies come last in every port list.
 set ::cell_list {
     INVX1   "!A"           {A Y VDD VNB VSS}       1  inverter  0.1  yes
-    NAND2X1 "!(A & B)"     {A B Y VDD VNB VSS}     1  nand      0.1  no
-    AOI21X1 "!(A & B | C)" {A B C Y VDD VNB VSS}   1  aoi21     0.1  no
+    NAND2X1 "!(A & B)"     {A B Y VDD VNB VSS}     1  nand      0.1  yes
+    AOI21X1 "!(A & B | C)" {A B C Y VDD VNB VSS}   1  aoi21     0.1  yes
     TAPBB   ""             {VDD VNB VSS}           1  tap       0.1  yes
     FILL    ""             {VDD VNB VSS}           1  fill      0.1  yes
     ENDCAP  ""             {VDD VNB VSS}           1  endcap    0.1  yes

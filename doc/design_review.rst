@@ -26,8 +26,9 @@ R4     high      Row ends and OpenROAD's tap checkerboard leave the tub      END
 R5     high      ``dpwdnw`` subtracts a 1.05 um isolbox ring per side and    ``tub`` and ``rails_*`` benches and the junction-size test;
                  fails at the tub's size. Call it 2.1 um larger in w and l,  pending (benches issue)
                  with gmin 1e-15.
-R6     medium    AOI21X1 with single-finger series NMOS misses NMH 0.9 V.    rows ``AOI21X1_nmh`` and ``NAND2X1_nmh``; pending (AOI21X1 and
-                 Series stacks get k times the X1 width as fingers.          NAND2X1 not drawn yet, benches issue)
+R6     medium    AOI21X1 with single-finger series NMOS misses NMH 0.9 V.    NAND2X1 and AOI21X1 are drawn with two fingers on each series
+                 Series stacks get k times the X1 width as fingers.          device and pass drc, lvs and logic; rows ``AOI21X1_nmh`` and
+                                                                             ``NAND2X1_nmh`` pending (benches issue)
 R7     medium    Tub bounce exceeds 0.3 V at a 28 um tie pitch. The pitch    row ``TAPBB_tub_bounce``; pending (benches issue)
                  starts at 15 um and the bench sets the final one.
 R8     medium    Without ``bias = {VNB = "vnb"}`` signoff holds VNB at 0 V   the key is in ``signoff/tub-smith.toml``; ``arcs`` at the bias

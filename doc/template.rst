@@ -44,7 +44,31 @@ finger pitch                   0.98                longer gate plus a contacted 
 The pin shapes are Metal1. Inputs sit on a gate in the gap between the bands, outputs on the drain
 column, and each crosses at least one vertical track.
 
-3. Tap policy
+3. Gap between the bands
+========================
+
+The gap between the NMOS and PMOS bands (1.74 to 2.98 um) holds the gate wiring. Gates stand on
+one finger pitch of 0.98 um in both bands, so that an NMOS gate and the PMOS gate above it can be
+one straight poly line. Where a series stack needs it, a diffusion column is left without a
+contact, and the two gates beside it share that node. The gap is laid out as follows.
+
+================  ==============  =================================================
+item              y, um           use
+================  ==============  =================================================
+bottom poly bar   1.81 to 1.96    joins neighbouring NMOS gates
+lane 1            1.86 to 2.07    Metal1, first input
+lane 2            2.25 to 2.46    Metal1, input pads
+lane 3            2.64 to 2.85    Metal1, output
+top poly bar      2.78 to 2.91    joins neighbouring PMOS gates
+================  ==============  =================================================
+
+Contacted columns end flush with their contacts (1.67 and 3.05 um), so that the lanes keep 0.18 um
+of Metal1 space. A lane contact keeps at least 0.14 um from both bands (Cnt.e). An input pad is
+0.44 um long, for the Metal1 area rule and for a Via1 with its end cap. In AOI21X1 the node between
+the parallel and the series PMOS joins on a Metal2 bar across the PMOS band, because all three
+lanes are taken; its LEF carries that bar as an obstruction.
+
+4. Tap policy
 =============
 
 The tub is tied only in ``TAPBB`` and in the inner side of ``ENDCAP``, each with a P+ tie in the
@@ -58,7 +82,7 @@ tied to VDD in every cell by an N+ strip under the VDD rail that runs edge to ed
 Its tub tie starts 1.24 um from the outer edge (nmosi.b), and its NWell tie 0.62 um from it (NW.e1).
 It is placed mirrored at the right end of a row. ``TAPBB`` is 1.00 um wide.
 
-4. Values added or moved
+5. Values added or moved
 ========================
 
 No value of the plan's template moved. These were added, each for the reason given.

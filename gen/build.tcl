@@ -42,7 +42,7 @@ proc build::run {} {
 
     build::source_file $root/tech/template.tcl template
     build::source_file $root/cells.tcl "cell list"
-    foreach part {params route device row} {
+    foreach part {params route device row stack} {
         build::source_file $root/gen/$part.tcl generator
     }
     if {[catch {params::check $cell $given} options]} {

@@ -27,8 +27,33 @@ proc device::place {kind x y width length fingers} {
     set dx [route::um [expr {$x - ($x1 + $x2) / 2.0}]]
     set dy [route::um [expr {$y - ($y1 + $y2) / 2.0}]]
     move to [route::um [expr {$x1 + $dx}]] [route::um [expr {$y1 + $dy}]]
+
+    # flattened at once so that recipes can take contacts out of a stack
+    flatten -doinplace $name
+    box [route::um [expr {$x1 + $dx}]] [route::um [expr {$y1 + $dy}]] \
+        [route::um [expr {$x2 + $dx}]] [route::um [expr {$y2 + $dy}]]
+    erase labels
     select clear
     return $name
+}
+
+# Take the contact out of one diffusion column, so that the devices on
+# either side share it as an uncontacted series node.
+proc device::uncontact {kind x} {
+    if {$kind eq "nmos"} {
+        set y1 $template::nmos_bottom
+        set y2 $template::nmos_top
+        set diffusion hvndiff
+        set contact hvndc
+    } else {
+        set y1 $template::pmos_bottom
+        set y2 $template::pmos_top
+        set diffusion hvpdiff
+        set contact hvpdc
+    }
+    route::rect_erase $contact [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
+    route::rect_erase metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    route::rect $diffusion [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
 }
 
 # diffusion length of a finger row

@@ -15,6 +15,66 @@ proc route::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc route::rect_erase {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    erase $layer
+}
+
+#------------------------------------------------------------------------
+# Gap between the bands
+#------------------------------------------------------------------------
+
+proc route::lane_y {lane} {
+    return [lindex $template::lanes [expr {$lane - 1}]]
+}
+
+# Metal1 segment along a lane, from x1 to x2 at the contact centres
+proc route::lane {lane x1 x2 {net ""}} {
+    set y [lane_y $lane]
+    set half [expr {$template::lane_height / 2.0}]
+    set shape [list [expr {$x1 - 0.13}] [expr {$y - $half}] [expr {$x2 + 0.13}] [expr {$y + $half}]]
+    rect metal1 {*}$shape
+    if {$net ne ""} {
+        pin $net metal1 {*}$shape
+    }
+}
+
+# input pad on a lane, long enough for M1.d and for a Via1 with its end cap
+proc route::pad {lane x net} {
+    set y [lane_y $lane]
+    set half [expr {$template::lane_height / 2.0}]
+    set shape [list [expr {$x - 0.22}] [expr {$y - $half}] [expr {$x + 0.22}] [expr {$y + $half}]]
+    rect metal1 {*}$shape
+    pin $net metal1 {*}$shape
+}
+
+# gate poly across the gap, or a stub from one band to a height
+proc route::gate_poly {x y1 y2} {
+    set half [expr {$template::pmos_length / 2.0}]
+    rect poly [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# poly bar joining neighbouring gates beside a band
+proc route::gate_bar {side x1 x2} {
+    set half [expr {$template::pmos_length / 2.0}]
+    lassign [expr {$side eq "bottom" ? $template::bottom_bar : $template::top_bar}] y1 y2
+    rect poly [expr {$x1 - $half}] $y1 [expr {$x2 + $half}] $y2
+}
+
+# gate contact on a lane
+proc route::gate_contact {x lane} {
+    poly_contact $x [lane_y $lane]
+}
+
+# Metal1 column over a contacted diffusion column, from y1 to y2
+proc route::column {x y1 y2 {net ""}} {
+    set shape [list [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2]
+    rect metal1 {*}$shape
+    if {$net ne ""} {
+        pin $net metal1 {*}$shape
+    }
+}
+
 # poly contact with its poly and Metal1 pads
 proc route::poly_contact {x y} {
     rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]

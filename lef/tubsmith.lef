@@ -53,6 +53,149 @@ MACRO INVX1
   END VSS
 END INVX1
 
+MACRO NAND2X1
+  CLASS CORE ;
+  FOREIGN NAND2X1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 4.500 BY 5.460 ;
+  SYMMETRY X Y ;
+  SITE TubSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.917000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.650 1.860 3.850 2.070 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.917000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.540 2.250 1.980 2.460 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 1.458000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.140 2.850 1.400 4.800 ;
+        RECT 0.160 2.640 4.340 2.850 ;
+        RECT 0.160 1.000 0.420 2.640 ;
+        RECT 4.080 1.000 4.340 2.640 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.240 4.500 5.680 ;
+        RECT 0.160 3.050 0.420 5.240 ;
+        RECT 2.120 3.050 2.380 5.240 ;
+    END
+  END VDD
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VNB
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.120 0.220 2.380 1.670 ;
+        RECT 0.000 -0.220 4.500 0.220 ;
+    END
+  END VSS
+END NAND2X1
+
+MACRO AOI21X1
+  CLASS CORE ;
+  FOREIGN AOI21X1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.500 BY 5.460 ;
+  SYMMETRY X Y ;
+  SITE TubSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.862000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.670 1.860 3.870 2.070 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.862000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.540 2.250 2.980 2.460 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.376000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.590 2.250 5.030 2.460 ;
+    END
+  END C
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 1.490400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.080 2.850 5.340 4.800 ;
+        RECT 0.180 2.640 5.340 2.850 ;
+        RECT 0.180 1.000 0.440 2.640 ;
+        RECT 4.100 1.000 4.360 2.640 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.240 6.500 5.680 ;
+        RECT 1.160 3.050 1.420 5.240 ;
+        RECT 3.120 3.050 3.380 5.240 ;
+    END
+  END VDD
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VNB
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.140 0.220 2.400 1.670 ;
+        RECT 5.080 0.220 5.340 1.670 ;
+        RECT 0.000 -0.220 6.500 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER Metal1 ;
+        RECT 0.180 3.050 0.440 4.800 ;
+        RECT 2.140 3.050 2.400 4.800 ;
+        RECT 4.100 3.050 4.360 4.800 ;
+        RECT 6.060 3.050 6.320 4.800 ;
+      LAYER Metal2 ;
+        RECT 0.160 3.775 6.340 4.075 ;
+  END
+END AOI21X1
+
 MACRO TAPBB
   CLASS CORE WELLTAP ;
   FOREIGN TAPBB ;

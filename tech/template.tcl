@@ -49,6 +49,14 @@ namespace eval template {
     # NWell tie under the VDD rail, um
     variable tie_height     0.30
 
+    # gap between the bands: three Metal1 lanes and the poly bars beside
+    # the bands; contacted columns end flush with their contacts there
+    variable lanes          {1.965 2.355 2.745}
+    variable lane_height    0.21
+    variable bottom_bar     {1.81 1.96}
+    variable top_bar        {2.78 2.91}
+    variable contact_inset  0.07
+
     # tub ties
     variable tie_pitch      15.0
 

@@ -1,0 +1,81 @@
+#------------------------------------------------------------------------
+# stack.tcl  Shared geometry of the multi-gate recipes
+#------------------------------------------------------------------------
+
+# Gate and column positions for a cell whose widest band has `gates`
+# fingers. Returns {width columns gates}.
+proc recipe::grid {gates} {
+    set pitch [template::finger_pitch]
+    set diffusion [device::diffusion $gates]
+    set width [expr {[template::sites_for [expr {$diffusion + 2 * $template::active_edge}]] * $template::site_width}]
+    set left [expr {($width - $diffusion) / 2.0}]
+    set columns {}
+    set positions {}
+    for {set index 0} {$index <= $gates} {incr index} {
+        lappend columns [route::um [expr {$left + 0.15 + $index * $pitch}]]
+        if {$index < $gates} {
+            lappend positions [route::um [expr {$left + 0.15 + $pitch / 2.0 + $index * $pitch}]]
+        }
+    }
+    return [list $width $columns $positions]
+}
+
+# Place a band's device over columns first..last of the grid, and take
+# the contacts out of the listed series nodes.
+proc recipe::band {kind columns first last options {series {}}} {
+    set x1 [lindex $columns $first]
+    set x2 [lindex $columns $last]
+    if {$kind eq "nmos"} {
+        set y [expr {($template::nmos_bottom + $template::nmos_top) / 2.0}]
+        set width $template::nmos_width
+        set length [dict get $options nmos_l]
+    } else {
+        set y [expr {($template::pmos_bottom + $template::pmos_top) / 2.0}]
+        set width $template::pmos_width
+        set length [dict get $options pmos_l]
+    }
+    device::place $kind [expr {($x1 + $x2) / 2.0}] $y $width $length [expr {$last - $first}]
+    foreach index $series {
+        device::uncontact $kind [lindex $columns $index]
+    }
+}
+
+# contact extents of each band
+proc recipe::nmos_contacts {} {
+    return [list [expr {$template::nmos_bottom + $template::contact_inset}] \
+                 [expr {$template::nmos_top - $template::contact_inset}]]
+}
+
+proc recipe::pmos_contacts {} {
+    return [list [expr {$template::pmos_bottom + $template::contact_inset}] \
+                 [expr {$template::pmos_top - $template::contact_inset}]]
+}
+
+# columns to the rails
+proc recipe::to_vss {x} {
+    route::column $x 0 [lindex [recipe::nmos_contacts] 1]
+}
+
+proc recipe::to_vdd {x} {
+    route::column $x [lindex [recipe::pmos_contacts] 0] $template::row_height
+}
+
+# output columns from a band to a lane
+proc recipe::nmos_up {x lane net} {
+    set top [expr {[route::lane_y $lane] + $template::lane_height / 2.0}]
+    route::column $x [lindex [recipe::nmos_contacts] 0] $top $net
+}
+
+proc recipe::pmos_down {x lane net} {
+    set bottom [expr {[route::lane_y $lane] - $template::lane_height / 2.0}]
+    route::column $x $bottom [lindex [recipe::pmos_contacts] 1] $net
+}
+
+# recipes drawn at one drive and one width only
+proc recipe::single {recipe options} {
+    foreach key {drive multiplier} {
+        if {[dict get $options $key] != 1} {
+            error "$key: the $recipe recipe draws $key 1 only; allowed: 1"
+        }
+    }
+}

@@ -1,0 +1,96 @@
+#------------------------------------------------------------------------
+# verilog.test  Behavioural Verilog writer checks
+#------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases verilog]
+
+#------------------------------------------------------------------------
+# Helpers
+#------------------------------------------------------------------------
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# {status stderr written text} of one char/verilog.tcl run on a cell list
+proc run_verilog {list_file} {
+    global root env
+    set out [exec mktemp -d -t tub-smith-verilog.XXXXXX]
+    set saved [expr {[info exists env(TUB_CELLS)] ? $env(TUB_CELLS) : ""}]
+    set env(TUB_CELLS) $list_file
+    try {
+        set status 0
+        if {[catch {exec [info nameofexecutable] $root/char/verilog.tcl $out/tubsmith.v \
+                2> $out/verilog.err} problem options]} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] ne "CHILDSTATUS"} {
+                error "char/verilog.tcl did not run: $problem"
+            }
+            set status [lindex $code 2]
+        }
+        set written [file exists $out/tubsmith.v]
+        set text    [expr {$written ? [read_text $out/tubsmith.v] : ""}]
+        return [list $status [string trim [read_text $out/verilog.err]] $written $text]
+    } finally {
+        if {$saved eq ""} { unset env(TUB_CELLS) } else { set env(TUB_CELLS) $saved }
+        file delete -force $out
+    }
+}
+
+#------------------------------------------------------------------------
+# Good list
+#------------------------------------------------------------------------
+
+test verilog-1.1 {each built cell gets its module, and only built cells} -body {
+    lassign [run_verilog $cases/good.tcl] status message written text
+    list $status $written [regexp -all {\nmodule } $text] [string match *NOR2X1* $text]
+} -result {0 1 4 0}
+
+test verilog-1.2 {functions are taken from the cell list} -body {
+    lassign [run_verilog $cases/good.tcl] status message written text
+    list [regexp {assign Y = !\(A & B \| C\);} $text] [regexp {assign Y = 1'b1;} $text] \
+         [regexp {module TAPBB \(VDD, VNB, VSS\);\n    inout  VDD;\n    inout  VNB;\n    inout  VSS;\nendmodule} $text]
+} -result {1 1 1}
+
+test verilog-1.3 {ports keep the list's order and directions} -body {
+    lassign [run_verilog $cases/good.tcl] status message written text
+    regexp {module AOI21X1 \(A, B, C, Y, VDD, VNB, VSS\);\n    input  A;\n    input  B;\n    input  C;\n    output Y;} $text
+} -result 1
+
+#------------------------------------------------------------------------
+# Refused lists
+#------------------------------------------------------------------------
+
+test verilog-2.1 {a missing cell list fails and writes nothing} -body {
+    lassign [run_verilog $cases/none.tcl] status message written
+    list $status $written [string match "verilog: cell list * is missing" $message]
+} -result {1 0 1}
+
+test verilog-2.2 {a garbled cell list fails and writes nothing} -body {
+    lassign [run_verilog $cases/garbled.tcl] status message written
+    list $status $written [string match "verilog: cell list *" $message]
+} -result {1 0 1}
+
+test verilog-2.3 {unbalanced parentheses fail} -body {
+    lassign [run_verilog $cases/unbalanced.tcl] status message written
+    list $status $written $message
+} -result {1 0 {verilog: AOI21X1: function '!(A & B | C' has unbalanced parentheses}}
+
+test verilog-2.4 {an operator outside the accepted set fails} -body {
+    lassign [run_verilog $cases/plus.tcl] status message written
+    list $status $written $message
+} -result {1 0 {verilog: NOR2X1: function '!(A + B)' holds a character outside names, !, &, |, ^ and parentheses}}
+
+test verilog-2.5 {a name that is no input fails} -body {
+    lassign [run_verilog $cases/stranger.tcl] status message written
+    list $status $written $message
+} -result {1 0 {verilog: NAND2X1: function '!(A & D)' names 'D', which is not an input (A, B)}}
+
+cleanupTests

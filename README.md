@@ -10,9 +10,9 @@ template of 5.46 um with 0.50 um sites.
 
 | command | what it does |
 |---------|--------------|
-| `make` | builds the layout (`build/mag`, `build/gds`) and abstract (`build/abstract`) of every built cell, one Magic run per cell in parallel |
+| `make` | builds the layout (`build/mag`, `build/gds`) and abstract (`build/abstract`) of every built cell, one Magic run per cell in parallel, and the Verilog (`build/verilog`) |
 | `make test` | runs the unit tests, `make`, and `signoff run signoff/tub-smith.toml` |
-| `make update` | copies the rebuilt LEF over the committed `lef/` files |
+| `make update` | copies the rebuilt LEF and Verilog over the committed `lef/` and `verilog/` files |
 
 CI runs `.ci/run`, which installs its system packages, calls `make test`, prints the time of each
 stage and the pending list, and ends with a count of passed and failed items.
@@ -34,9 +34,10 @@ extracted netlists, logic in ngspice and the specification rows. Only a last lin
 | `cells.tcl` | the cell list: function, ports, drive, recipe, release |
 | `gen/` | the generator: devices, row, routing, batch entry, LEF writer |
 | `gen/cells/` | one recipe for each cell family |
+| `char/` | views written from the cell list: Verilog |
 | `cdl/` | schematics written apart from the layout, the LVS reference |
 | `lef/` | committed abstracts, written by `gen/lef.tcl` |
-| `verilog/` | behavioural models |
+| `verilog/` | behavioural models, written by `char/verilog.tcl` from `cells.tcl` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tcltest unit tests, their cases and the planted faults |
 | `doc/` | template, design review table |
