@@ -5,18 +5,20 @@
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS    := $(shell echo 'source cells.tcl; puts [cells::names yes]' | tclsh)
+LOGIC    := $(shell echo 'source cells.tcl; foreach c [cells::names yes] { if {[cells::field $$c function] ne ""} { lappend l $$c } }; puts $$l' | tclsh)
 SOURCES  := tech/template.tcl cells.tcl $(wildcard gen/*.tcl gen/cells/*.tcl)
 JOBS     ?= $(shell nproc)
 
 GDS      := $(CELLS:%=build/gds/%.gds)
 ABSTRACT := build/abstract/tubsmith.lef build/abstract/tubsmith_site.lef
 VERILOG  := build/verilog/tubsmith.v
+EXTRACTED := $(LOGIC:%=build/extracted/%.spice)
 
-.PHONY: all views update test unit signoff clean
+.PHONY: all views liberty update test unit signoff clean
 
-all: views
+all: views liberty
 
-views: $(GDS) $(ABSTRACT) $(VERILOG)
+views: $(GDS) $(ABSTRACT)
 
 # one Magic run per cell, each in its own run folder under build/run
 build/gds/%.gds: $(SOURCES)
@@ -29,13 +31,36 @@ build/gds/%.gds: $(SOURCES)
 $(ABSTRACT) &: $(GDS) gen/lef.tcl
 	tclsh gen/lef.tcl build/lef build/abstract $(CELLS)
 
-$(VERILOG): cells.tcl char/verilog.tcl
-	tclsh char/verilog.tcl $@
+$(VERILOG): cells.tcl char/verilog.tcl char/libparse.tcl build/lib/tubsmith_tt_3p30V_25C.lib
+	tclsh char/verilog.tcl $@ build/lib/tubsmith_tt_3p30V_25C.lib
+
+# netlists that the characterisation and the sign-off both simulate
+$(EXTRACTED) &: $(LOGIC:%=build/gds/%.gds) $(LOGIC:%=cdl/%.cdl) signoff/tub-smith.toml
+	signoff extract signoff/tub-smith.toml $(LOGIC) > build/log/extract.log 2>&1 \
+		|| { tail -5 build/log/extract.log; exit 1; }
+
+# one job per arc and corner, each in its own run folder under build/char
+build/char/jobs.mk: cells.tcl char/liberty.tcl char/corners.tcl signoff/tub-smith.limits.toml
+	tclsh char/liberty.tcl makefile $@
+
+-include build/char/jobs.mk
+
+# device resistance study and the fanout-of-four comparison
+STUDIES := build/char/resistance/resistance.txt build/char/fo4/fo4.txt
+
+build/char/resistance/resistance.txt: char/resistance.tcl char/corners.tcl tech/template.tcl signoff/tub-smith.limits.toml
+	tclsh char/resistance.tcl build/char/resistance
+
+build/char/fo4/fo4.txt: char/fo4.tcl build/extracted/INVX1.spice
+	tclsh char/fo4.tcl build/char/fo4
+
+liberty: $(LIBERTY) $(VERILOG) $(STUDIES)
 
 # copy the rebuilt views over the committed ones
-update: $(ABSTRACT) $(VERILOG)
+update: $(ABSTRACT) $(VERILOG) $(LIBERTY)
 	cp $(ABSTRACT) lef/
 	cp $(VERILOG) verilog/
+	cp $(LIBERTY) lib/
 
 unit:
 	tclsh tests/all.tcl
@@ -49,6 +74,7 @@ test:
 	@mkdir -p build/ci
 	TUB_COUNTS=build/ci/unit-counts bash .ci/timed unit tclsh tests/all.tcl
 	bash .ci/timed generator $(MAKE) -j$(JOBS) views
+	bash .ci/timed characterisation $(MAKE) -j$(JOBS) liberty
 	bash .ci/timed signoff signoff run signoff/tub-smith.toml
 
 clean:

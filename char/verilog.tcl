@@ -2,10 +2,15 @@
 # verilog.tcl  Behavioural Verilog from the cell list
 #------------------------------------------------------------------------
 
-# Run as: tclsh char/verilog.tcl OUT_FILE
-# Functions come from cells.tcl alone, never from a layout recipe.
+# Run as: tclsh char/verilog.tcl OUT_FILE [LIBERTY]
+# Functions come from cells.tcl alone, never from a layout recipe. With a
+# Liberty file, each path gets a specify delay from its tables.
 
-namespace eval verilog {}
+namespace eval verilog {
+    # the table entry taken: middle input slew, third load
+    variable slew_index 3
+    variable load_index 2
+}
 
 proc verilog::fail {message} {
     puts stderr "verilog: $message"
@@ -41,7 +46,49 @@ proc verilog::expression {cell function inputs} {
     return [string trim $function]
 }
 
-proc verilog::module {cell} {
+# {pin {rise fall}} of every arc to the output, in ns, from the Liberty
+proc verilog::delays {tree cell output inputs} {
+    variable slew_index
+    variable load_index
+    set pin [libparse::pin [libparse::cell $tree $cell] $output]
+    set found [dict create]
+    foreach timing [libparse::timings $pin] {
+        set related [libparse::attribute $timing related_pin]
+        set pair {}
+        foreach type {cell_rise cell_fall} {
+            set table [libparse::table $timing $type]
+            set value [lindex [dict get $table values] $slew_index $load_index]
+            if {$value eq ""} {
+                error "$cell: the $type table from $related has no entry at slew index $slew_index, load index $load_index"
+            }
+            lappend pair $value
+        }
+        dict set found $related $pair
+    }
+    foreach input $inputs {
+        if {![dict exists $found $input]} {
+            error "$cell: the Liberty has no arc from $input to $output"
+        }
+    }
+    return $found
+}
+
+# the slew and load of the entry taken, from the first delay table
+proc verilog::point {tree} {
+    variable slew_index
+    variable load_index
+    foreach cell [libparse::cells $tree] {
+        foreach name [libparse::pins [libparse::cell $tree $cell]] {
+            foreach timing [libparse::timings [libparse::pin [libparse::cell $tree $cell] $name]] {
+                set table [libparse::table $timing cell_rise]
+                return [list [lindex [dict get $table index_1] $slew_index] [lindex [dict get $table index_2] $load_index]]
+            }
+        }
+    }
+    error "the Liberty holds no delay table"
+}
+
+proc verilog::module {cell {tree ""}} {
     set ports [cells::field $cell ports]
     set function [cells::field $cell function]
     set inputs [cells::inputs $cell]
@@ -64,15 +111,30 @@ proc verilog::module {cell} {
         if {[llength $outputs] != 1} {
             error "$cell: a function needs exactly one output, found [llength $outputs]"
         }
-        lappend lines "    assign [lindex $outputs 0] = [verilog::expression $cell $function $inputs];"
+        set output [lindex $outputs 0]
+        lappend lines "    assign $output = [verilog::expression $cell $function $inputs];"
+        if {$tree ne "" && [llength $inputs]} {
+            lappend lines "    specify"
+            dict for {input pair} [verilog::delays $tree $cell $output $inputs] {
+                lappend lines [format "        (%s => %s) = (%.3f, %.3f);" $input $output {*}$pair]
+            }
+            lappend lines "    endspecify"
+        }
     }
     lappend lines "endmodule"
     return [join $lines \n]
 }
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-if {[llength $argv] != 1} {
-    verilog::fail "usage: tclsh char/verilog.tcl OUT_FILE"
+if {[llength $argv] ni {1 2}} {
+    verilog::fail "usage: tclsh char/verilog.tcl OUT_FILE \[LIBERTY\]"
+}
+set tree ""
+if {[llength $argv] == 2} {
+    source [file join $root char libparse.tcl]
+    if {[catch {libparse::read_file [lindex $argv 1]} tree]} {
+        verilog::fail $tree
+    }
 }
 set list_file [expr {[info exists env(TUB_CELLS)] ? $env(TUB_CELLS) : "$root/cells.tcl"}]
 if {![file readable $list_file]} {
@@ -83,10 +145,17 @@ if {[catch {source $list_file} problem]} {
 }
 
 set text [list "// tubsmith.v  Behaviour of the tub-smith cells" \
-    "// Written by char/verilog.tcl from cells.tcl; do not edit." \
-    "`timescale 1ns / 1ps"]
+    "// Written by char/verilog.tcl from cells.tcl; do not edit."]
+if {$tree ne ""} {
+    if {[catch {verilog::point $tree} point]} {
+        verilog::fail $point
+    }
+    lappend text [format "// Specify delays from the Liberty at %s V and %s C, input slew %s ns, load %s pF." \
+        [libparse::attribute $tree nom_voltage] [libparse::attribute $tree nom_temperature] {*}$point]
+}
+lappend text "`timescale 1ns / 1ps"
 foreach cell [cells::names yes] {
-    if {[catch {verilog::module $cell} module]} {
+    if {[catch {verilog::module $cell $tree} module]} {
         verilog::fail $module
     }
     lappend text "" $module

@@ -20,14 +20,14 @@ proc read_text {path} {
 }
 
 # {status stderr written text} of one char/verilog.tcl run on a cell list
-proc run_verilog {list_file} {
+proc run_verilog {list_file {liberty ""}} {
     global root env
     set out [exec mktemp -d -t tub-smith-verilog.XXXXXX]
     set saved [expr {[info exists env(TUB_CELLS)] ? $env(TUB_CELLS) : ""}]
     set env(TUB_CELLS) $list_file
     try {
         set status 0
-        if {[catch {exec [info nameofexecutable] $root/char/verilog.tcl $out/tubsmith.v \
+        if {[catch {exec [info nameofexecutable] $root/char/verilog.tcl $out/tubsmith.v {*}$liberty \
                 2> $out/verilog.err} problem options]} {
             set code [dict get $options -errorcode]
             if {[lindex $code 0] ne "CHILDSTATUS"} {
@@ -92,5 +92,25 @@ test verilog-2.5 {a name that is no input fails} -body {
     lassign [run_verilog $cases/stranger.tcl] status message written
     list $status $written $message
 } -result {1 0 {verilog: NAND2X1: function '!(A & D)' names 'D', which is not an input (A, B)}}
+
+#------------------------------------------------------------------------
+# Specify delays
+#------------------------------------------------------------------------
+
+test verilog-3.1 {specify takes the entry at the fourth slew and third load} -body {
+    lassign [run_verilog $cases/inv_only.tcl $cases/inv.lib] status message written text
+    list $status [regexp {specify\n        \(A => Y\) = \(4.250, 8.125\);\n    endspecify} $text] \
+         [regexp {input slew 0.4 ns, load 0.03 pF} $text]
+} -result {0 1 1}
+
+test verilog-3.2 {a Liberty without the cell's arc fails} -body {
+    lassign [run_verilog $cases/inv_only.tcl $cases/inv_no_arc.lib] status message written
+    list $status $written $message
+} -result {1 0 {verilog: INVX1: the Liberty has no arc from A to Y}}
+
+test verilog-3.3 {a missing Liberty fails} -body {
+    lassign [run_verilog $cases/inv_only.tcl $cases/absent.lib] status message written
+    list $status $written [string match "verilog: *absent.lib*" $message]
+} -result {1 0 1}
 
 cleanupTests

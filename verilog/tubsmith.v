@@ -1,5 +1,6 @@
 // tubsmith.v  Behaviour of the tub-smith cells
 // Written by char/verilog.tcl from cells.tcl; do not edit.
+// Specify delays from the Liberty at 3.3 V and 25 C, input slew 0.45 ns, load 0.012 pF.
 `timescale 1ns / 1ps
 
 module INVX1 (A, Y, VDD, VNB, VSS);
@@ -9,6 +10,9 @@ module INVX1 (A, Y, VDD, VNB, VSS);
     inout  VNB;
     inout  VSS;
     assign Y = !A;
+    specify
+        (A => Y) = (0.203, 0.178);
+    endspecify
 endmodule
 
 module NAND2X1 (A, B, Y, VDD, VNB, VSS);
@@ -19,6 +23,10 @@ module NAND2X1 (A, B, Y, VDD, VNB, VSS);
     inout  VNB;
     inout  VSS;
     assign Y = !(A & B);
+    specify
+        (A => Y) = (0.229, 0.146);
+        (B => Y) = (0.264, 0.123);
+    endspecify
 endmodule
 
 module AOI21X1 (A, B, C, Y, VDD, VNB, VSS);
@@ -30,6 +38,11 @@ module AOI21X1 (A, B, C, Y, VDD, VNB, VSS);
     inout  VNB;
     inout  VSS;
     assign Y = !(A & B | C);
+    specify
+        (A => Y) = (0.190, 0.228);
+        (B => Y) = (0.221, 0.196);
+        (C => Y) = (0.227, 0.227);
+    endspecify
 endmodule
 
 module TAPBB (VDD, VNB, VSS);

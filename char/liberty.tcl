@@ -1,0 +1,750 @@
+#------------------------------------------------------------------------
+# liberty.tcl  NLDM characterisation of the cells in ngspice
+#------------------------------------------------------------------------
+
+# tclsh char/liberty.tcl jobs
+# tclsh char/liberty.tcl makefile OUT_FILE
+# tclsh char/liberty.tcl run CORNER CELL JOB
+# tclsh char/liberty.tcl write CORNER OUT_FILE
+
+namespace eval liberty {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # table indices: input slew 20-80 % in ns, output load in pF
+    variable slews {0.03 0.08 0.2 0.45 1.0 2.0 4.0}
+    variable loads {0.002 0.005 0.012 0.03 0.07 0.15 0.3}
+
+    # edges that only set up a measurement, and the light load of pin runs
+    variable quick_slew 0.05
+    variable light_load 0.002
+
+    # the slew thresholds, so a rail-to-rail ramp lasts slew / 0.6
+    variable slew_lower 0.2
+    variable slew_upper 0.8
+
+    # settling after an edge: a fixed part and a part per pF of load, ns
+    variable settle_fixed 2.0
+    variable settle_per_pf 150.0
+
+    # transient options as the sign-off re-simulation uses them
+    variable options "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+}
+
+source [file join $liberty::root tech template.tcl]
+source [file join $liberty::root cells.tcl]
+source [file join $liberty::root char logic.tcl]
+source [file join $liberty::root char corners.tcl]
+
+proc liberty::fail {message} {
+    puts stderr "liberty: $message"
+    exit 1
+}
+
+#------------------------------------------------------------------------
+# Cells, corners and jobs
+#------------------------------------------------------------------------
+
+proc liberty::corner {name} {
+    variable root
+    set found [corners::read [file join $root signoff tub-smith.limits.toml]]
+    if {![dict exists $found $name]} {
+        error "corner '$name' is not in the limits file; corners are [join [dict keys $found] {, }]"
+    }
+    return [dict get $found $name]
+}
+
+proc liberty::corner_names {} {
+    variable root
+    return [dict keys [corners::read [file join $root signoff tub-smith.limits.toml]]]
+}
+
+proc liberty::logic_cells {} {
+    return [lmap cell [cells::names yes] {
+        if {[cells::field $cell function] eq ""} continue
+        set cell
+    }]
+}
+
+proc liberty::outputs {cell} {
+    set inputs [cells::inputs $cell]
+    return [lmap port [cells::field $cell ports] {
+        if {$port in $inputs || $port in {VDD VDDL VNB VSS}} continue
+        set port
+    }]
+}
+
+# one job per input pin, holding its arcs and energy, and one for the pins
+proc liberty::jobs {} {
+    set found {}
+    foreach corner [liberty::corner_names] {
+        foreach cell [liberty::logic_cells] {
+            foreach pin [cells::inputs $cell] {
+                lappend found [list $corner $cell $pin]
+            }
+            lappend found [list $corner $cell static]
+        }
+    }
+    return $found
+}
+
+proc liberty::folder {corner cell job} {
+    variable root
+    return [file join $root build char $corner $cell $job]
+}
+
+proc liberty::lib_name {corner} {
+    set values [liberty::corner $corner]
+    set volts [string map {. p} [format %.2f [dict get $values vdd]]]
+    set temp [expr {int(round([dict get $values temp]))}]
+    return "tubsmith_${corner}_${volts}V_[string map {- m} $temp]C"
+}
+
+#------------------------------------------------------------------------
+# Decks
+#------------------------------------------------------------------------
+
+proc liberty::netlist {cell} {
+    variable root
+    set path [file join $root build extracted $cell.spice]
+    if {![file readable $path]} {
+        error "$path is missing; run signoff extract first"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
+        error "$path has no .subckt $cell"
+    }
+    return [list $path [string trim $ports]]
+}
+
+proc liberty::node {port} {
+    return [string tolower $port]
+}
+
+proc liberty::models {process} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set library [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOShv.lib]
+    if {![file readable $library]} {
+        error "$library is missing"
+    }
+    return ".lib $library mos_$process"
+}
+
+# supplies and the cell, with every input on its own source
+proc liberty::circuit {cell corner} {
+    lassign [liberty::netlist $cell] path ports
+    set values [liberty::corner $corner]
+    set vdd [dict get $values vdd]
+    set lines [list [liberty::models [dict get $values process]] ".include $path" \
+        ".temp [dict get $values temp]" \
+        "vvdd vdd 0 $vdd" "vvss vss 0 0" "vvnb vnb 0 [dict get $values vnb]"]
+    foreach pin [cells::inputs $cell] {
+        lappend lines "v[liberty::node $pin] [liberty::node $pin] 0 pwl(0 0 1 0)"
+    }
+    foreach pin [liberty::outputs $cell] {
+        lappend lines "cload_[liberty::node $pin] [liberty::node $pin] 0 1f"
+    }
+    lappend lines "xdut [join [lmap port $ports {liberty::node $port}]] $cell"
+    foreach port $ports {
+        if {[string toupper $port] ni [cells::field $cell ports]} {
+            error "the netlist of $cell has a port $port that the cell list lacks"
+        }
+    }
+    return $lines
+}
+
+# an input held at one level
+proc liberty::hold {pin volts} {
+    return "alter @v[liberty::node $pin]\[pwl\] = \[ 0 $volts 1 $volts \]"
+}
+
+# PWL of one edge: flat, a straight ramp over slew / 0.6, then flat
+proc liberty::ramp {start duration from to stop} {
+    set end [expr {$start + $duration}]
+    return [format "0 %g %.6g %g %.6g %g %.6g %g" $from $start $from $end $to $stop $to]
+}
+
+proc liberty::duration {slew} {
+    variable slew_lower
+    variable slew_upper
+    return [expr {$slew / ($slew_upper - $slew_lower)}]
+}
+
+proc liberty::settle {load} {
+    variable settle_fixed
+    variable settle_per_pf
+    return [expr {$settle_fixed + $settle_per_pf * $load}]
+}
+
+# Write the deck, run ngspice in the folder and return the log. Any error
+# line, a missing log or a non-zero exit fails the job.
+proc liberty::simulate {folder title lines} {
+    global env
+    file mkdir $folder
+    set kit_init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file readable $kit_init]} {
+        error "$kit_init is missing"
+    }
+    file copy -force $kit_init [file join $folder .spiceinit]
+    set deck [file join $folder deck.sp]
+    set channel [open $deck w]
+    puts $channel "* $title"
+    puts $channel [join $lines \n]
+    puts $channel ".end"
+    close $channel
+    set env(PDK) ihp-sg13g2
+    set env(OMP_NUM_THREADS) 1
+    set log [file join $folder deck.log]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp > deck.log 2>@1}]
+    cd $here
+    if {![file exists $log]} {
+        error "ngspice left no log in $folder"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    liberty::check_log $text $log
+    if {$status} {
+        error "ngspice exited with an error; see $log"
+    }
+    return $text
+}
+
+proc liberty::check_log {text log} {
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\y|error:|simulation\(s\) aborted|Timestep too small|no such command|failed!|Unable to open} $line]} {
+            error "ngspice: [string trim $line]; see $log"
+        }
+    }
+}
+
+# {tag {number ...}} of every line "tag n1 n2 ..." that a run echoed; any
+# field that is no finite number fails
+proc liberty::rows {text tag count} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[lindex $line 0] ne $tag} {
+            continue
+        }
+        set fields [lrange $line 1 end]
+        if {[llength $fields] != $count} {
+            error "line '$line' has [llength $fields] fields, not $count"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field] || [string tolower $field] in {nan inf -inf}} {
+                error "line '$line' holds '$field', which is no number"
+            }
+        }
+        lappend found $fields
+    }
+    return $found
+}
+
+#------------------------------------------------------------------------
+# Arc job: delay, slew and energy over the grid, every side state
+#------------------------------------------------------------------------
+
+proc liberty::run_arc {corner cell pin} {
+    variable slews
+    variable loads
+    variable options
+    set values [liberty::corner $corner]
+    set vdd [dict get $values vdd]
+    set vnb [dict get $values vnb]
+    set inputs [cells::inputs $cell]
+    set function [cells::field $cell function]
+    set output [lindex [liberty::outputs $cell] 0]
+    set out [liberty::node $output]
+    set in [liberty::node $pin]
+    set states [logic::side_states $function $inputs $pin]
+    if {![llength $states]} {
+        error "the output of $cell never follows $pin"
+    }
+
+    set lines [liberty::circuit $cell $corner]
+    lappend lines ".option $options" ".control" "set num_threads=1"
+    set trial 0
+    set plan {}
+    foreach entry $states {
+        lassign $entry levels sense
+        foreach edge {rise fall} {
+            set from [expr {$edge eq "rise" ? 0 : $vdd}]
+            set to [expr {$edge eq "rise" ? $vdd : 0}]
+            set output_edge [expr {($edge eq "rise") == ($sense eq "positive") ? "rise" : "fall"}]
+            foreach {other level} $levels {
+                lappend lines [liberty::hold $other [expr {$level * $vdd}]]
+            }
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                for {set j 0} {$j < [llength $loads]} {incr j} {
+                    set slew [expr {[lindex $slews $i] * 1e-9}]
+                    set load [expr {[lindex $loads $j] * 1e-12}]
+                    set duration [expr {[liberty::duration [lindex $slews $i]] * 1e-9}]
+                    set start 0.2e-9
+                    set stop [expr {$start + $duration + [liberty::settle [lindex $loads $j]] * 1e-9}]
+                    set step [expr {$stop / 2000.0}]
+                    set half [expr {$vdd / 2.0}]
+                    set low [expr {0.2 * $vdd}]
+                    set high [expr {0.8 * $vdd}]
+                    set out_sense [expr {$output_edge eq "rise" ? "rise=1" : "fall=1"}]
+                    set in_sense [expr {$edge eq "rise" ? "rise=1" : "fall=1"}]
+                    lappend lines \
+                        "alter @v$in\[pwl\] = \[ [liberty::ramp $start $duration $from $to $stop] \]" \
+                        "alter cload_$out = $load" \
+                        [format "tran %.4g %.6g 0 %.4g" $step $stop [expr {$stop / 1000.0}]] \
+                        "meas tran tin when v($in)=$half $in_sense" \
+                        "meas tran tout when v($out)=$half $out_sense" \
+                        "meas tran tlow when v($out)=$low $out_sense" \
+                        "meas tran thigh when v($out)=$high $out_sense" \
+                        "meas tran qvdd integ i(vvdd) from=0 to=$stop" \
+                        "meas tran qvnb integ i(vvnb) from=0 to=$stop" \
+                        "meas tran ivdd find i(vvdd) at=[expr {0.999 * $stop}]" \
+                        "meas tran ivnb find i(vvnb) at=[expr {0.999 * $stop}]" \
+                        "echo trial $trial \$&tin \$&tout \$&tlow \$&thigh \$&qvdd \$&qvnb \$&ivdd \$&ivnb $stop" \
+                        "destroy all"
+                    lappend plan [list $trial [liberty::when_text $levels] $output_edge $i $j $load]
+                    incr trial
+                }
+            }
+        }
+    }
+    lappend lines "quit" ".endc"
+
+    set folder [liberty::folder $corner $cell $pin]
+    set text [liberty::simulate $folder "$cell arc $pin at $corner" $lines]
+    set rows [liberty::rows $text trial 10]
+    if {[llength $rows] != $trial} {
+        error "ngspice reported [llength $rows] of $trial trials; see $folder/deck.log"
+    }
+
+    # delay, slew and energy of each trial
+    set measured {}
+    foreach row $rows entry $plan {
+        lassign $row index tin tout tlow thigh qvdd qvnb ivdd ivnb stop
+        lassign $entry number when edge i j load
+        if {$index != $number} {
+            error "trial $index came back in place of $number; see $folder/deck.log"
+        }
+        set delay [expr {$tout - $tin}]
+        set slew [expr {abs($thigh - $tlow)}]
+        # supply energy less the final standing current over the window
+        set energy [expr {-$vdd * ($qvdd - $ivdd * $stop) - $vnb * ($qvnb - $ivnb * $stop)}]
+        if {$edge eq "rise"} {
+            set energy [expr {$energy - $load * $vdd * $vdd}]
+        }
+        lappend measured [list $when $edge $i $j $delay $slew $energy]
+    }
+    set result [liberty::slowest $measured [llength $slews] [llength $loads]]
+    dict set result pin $pin
+    dict set result sense [logic::sense $function $inputs $pin]
+    liberty::save [file join $folder result.txt] $result
+}
+
+proc liberty::when_text {levels} {
+    return [expr {[llength $levels] ? [logic::when $levels] : "1"}]
+}
+
+# For each edge and grid point, the side state with the longest delay
+# gives the delay, and its slew and energy go with it.
+proc liberty::slowest {measured rows columns} {
+    set best [dict create]
+    foreach entry $measured {
+        lassign $entry when edge i j delay slew energy
+        set key [list $edge $i $j]
+        if {![dict exists $best $key] || $delay > [lindex [dict get $best $key] 0]} {
+            dict set best $key [list $delay $slew $energy $when]
+        }
+    }
+    set result [dict create]
+    foreach edge {rise fall} {
+        foreach {name field scale} [list cell_$edge 0 1e9 ${edge}_transition 1 1e9 ${edge}_power 2 1e12] {
+            set table {}
+            for {set i 0} {$i < $rows} {incr i} {
+                set row {}
+                for {set j 0} {$j < $columns} {incr j} {
+                    if {![dict exists $best [list $edge $i $j]]} {
+                        error "no trial measured the $edge edge at slew index $i, load index $j"
+                    }
+                    lappend row [format %.6g [expr {[lindex [dict get $best [list $edge $i $j]] $field] * $scale}]]
+                }
+                lappend table $row
+            }
+            dict set result $name $table
+        }
+    }
+    return $result
+}
+
+proc liberty::save {path result} {
+    set channel [open $path.part w]
+    dict for {key value} $result {
+        puts $channel [list $key $value]
+    }
+    close $channel
+    file rename -force $path.part $path
+}
+
+proc liberty::load_result {path} {
+    if {![file readable $path]} {
+        error "$path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set result [dict create]
+    foreach line [split [string trim $text] \n] {
+        if {[llength $line] != 2} {
+            error "$path: cannot read '$line'"
+        }
+        dict set result {*}$line
+    }
+    return $result
+}
+
+#------------------------------------------------------------------------
+# Static job: pin capacitance and leakage in every input state
+#------------------------------------------------------------------------
+
+proc liberty::run_static {corner cell} {
+    variable quick_slew
+    variable light_load
+    variable options
+    set values [liberty::corner $corner]
+    set vdd [dict get $values vdd]
+    set vnb [dict get $values vnb]
+    set inputs [cells::inputs $cell]
+    set output [lindex [liberty::outputs $cell] 0]
+    set out [liberty::node $output]
+
+    set lines [liberty::circuit $cell $corner]
+    lappend lines ".option $options" ".control" "set num_threads=1"
+    lappend lines "alter cload_$out = [expr {$light_load * 1e-12}]"
+
+    # charge into each input over an edge, in every state of the others
+    set trial 0
+    set plan {}
+    set duration [expr {[liberty::duration $quick_slew] * 1e-9}]
+    set start 0.2e-9
+    set stop [expr {$start + $duration + [liberty::settle $light_load] * 1e-9}]
+    foreach pin $inputs {
+        set node [liberty::node $pin]
+        set others [lsearch -all -inline -not -exact $inputs $pin]
+        foreach levels [logic::states $others] {
+            foreach edge {rise fall} {
+                set from [expr {$edge eq "rise" ? 0 : $vdd}]
+                set to [expr {$edge eq "rise" ? $vdd : 0}]
+                foreach {other level} $levels {
+                    lappend lines [liberty::hold $other [expr {$level * $vdd}]]
+                }
+                lappend lines \
+                    "alter @v$node\[pwl\] = \[ [liberty::ramp $start $duration $from $to $stop] \]" \
+                    [format "tran %.4g %.6g 0 %.4g" [expr {$stop / 2000.0}] $stop [expr {$stop / 1000.0}]] \
+                    "meas tran qin integ i(v$node) from=0 to=$stop" \
+                    "meas tran iin find i(v$node) at=[expr {0.999 * $stop}]" \
+                    "echo charge $trial \$&qin \$&iin $stop" \
+                    "destroy all"
+                lappend plan [list $trial $pin $edge]
+                incr trial
+            }
+        }
+        lappend lines [liberty::hold $pin 0]
+    }
+
+    # leakage at a low gmin, so that gmin does not swamp picoamperes
+    set states [logic::states $inputs]
+    lappend lines "option gmin=1e-15"
+    set state 0
+    foreach levels $states {
+        foreach {pin level} $levels {
+            lappend lines [liberty::hold $pin [expr {$level * $vdd}]]
+        }
+        lappend lines "op" "let watts = -($vdd) * i(vvdd) - ($vnb) * i(vvnb)" \
+            "echo leak $state \$&watts" "destroy all"
+        incr state
+    }
+    lappend lines "quit" ".endc"
+
+    set folder [liberty::folder $corner $cell static]
+    set text [liberty::simulate $folder "$cell pins and leakage at $corner" $lines]
+    return [liberty::static_result $folder $text $plan $states $vdd $vnb]
+}
+
+# capacitance per pin (mean of all edges, and of rises and falls apart)
+# and leakage per input state, in the Liberty units pF and pW
+proc liberty::static_result {folder text plan states vdd vnb} {
+    set charges [liberty::rows $text charge 4]
+    if {[llength $charges] != [llength $plan]} {
+        error "ngspice reported [llength $charges] of [llength $plan] input edges; see $folder/deck.log"
+    }
+    set sums [dict create]
+    foreach row $charges entry $plan {
+        lassign $row index charge standing stop
+        lassign $entry number pin edge
+        if {$index != $number} {
+            error "input edge $index came back in place of $number; see $folder/deck.log"
+        }
+        set farads [expr {abs($charge - $standing * $stop) / $vdd}]
+        dict lappend sums $pin,$edge $farads
+        dict lappend sums $pin,all $farads
+    }
+    set result [dict create]
+    dict for {key values} $sums {
+        set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+        dict set result capacitance,$key [format %.6g [expr {$mean * 1e12}]]
+    }
+
+    set leaks [liberty::rows $text leak 2]
+    if {[llength $leaks] != [llength $states]} {
+        error "ngspice reported [llength $leaks] of [llength $states] leakage states; see $folder/deck.log"
+    }
+    set total 0.0
+    foreach row $leaks levels $states {
+        lassign $row index watts
+        if {$watts < 0} {
+            error "leakage state $index draws [format %.3g $watts] W, which is negative; see $folder/deck.log"
+        }
+        dict set result leakage,[liberty::when_text $levels] [format %.6g [expr {$watts * 1e12}]]
+        set total [expr {$total + $watts}]
+    }
+    dict set result leakage,mean [format %.6g [expr {$total / [llength $states] * 1e12}]]
+    liberty::save [file join $folder result.txt] $result
+}
+
+#------------------------------------------------------------------------
+# Liberty
+#------------------------------------------------------------------------
+
+proc liberty::area {cell} {
+    variable root
+    set path [file join $root build abstract tubsmith.lef]
+    if {![file readable $path]} {
+        error "$path is missing; the cell areas come from the built LEF"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp "MACRO $cell\n.*?SIZE (\[0-9.\]+) BY (\[0-9.\]+) ;" $text -> width height]} {
+        error "$path has no SIZE for $cell"
+    }
+    return [format %.4g [expr {$width * $height}]]
+}
+
+proc liberty::quoted {values} {
+    return "\"[join $values ", "]\""
+}
+
+proc liberty::table {indent name template table} {
+    variable slews
+    variable loads
+    set pad [string repeat " " $indent]
+    set lines [list "$pad$name ($template) \{"]
+    lappend lines "$pad  index_1 ([liberty::quoted $slews]);"
+    lappend lines "$pad  index_2 ([liberty::quoted $loads]);"
+    set rows [lmap row $table {liberty::quoted $row}]
+    lappend lines "$pad  values ( \\"
+    lappend lines "$pad    [join $rows ", \\\n$pad    "] \\"
+    lappend lines "$pad  );"
+    lappend lines "$pad\}"
+    return [join $lines \n]
+}
+
+proc liberty::pg_pins {} {
+    return [join [list \
+        "    pg_pin (VDD) \{" "      voltage_name : VDD;" "      pg_type : primary_power;" "    \}" \
+        "    pg_pin (VSS) \{" "      voltage_name : VSS;" "      pg_type : primary_ground;" "    \}" \
+        "    pg_pin (VNB) \{" "      voltage_name : VNB;" "      pg_type : pwell;" \
+        "      physical_connection : device_layer;" "    \}"] \n]
+}
+
+proc liberty::cell_text {corner cell} {
+    set lines [list "  cell ($cell) \{" "    area : [liberty::area $cell];"]
+    set function [cells::field $cell function]
+    if {$function eq ""} {
+        lappend lines "    dont_touch : true;" "    dont_use : true;" [liberty::pg_pins] "  \}"
+        return [join $lines \n]
+    }
+
+    set static [liberty::load_result [file join [liberty::folder $corner $cell static] result.txt]]
+    lappend lines "    cell_leakage_power : [dict get $static leakage,mean];" [liberty::pg_pins]
+    dict for {key value} $static {
+        if {[regexp {^leakage,(.*)$} $key -> when] && $when ni {mean 1}} {
+            lappend lines "    leakage_power () \{" "      when : \"$when\";" "      value : $value;" \
+                "      related_pg_pin : VDD;" "    \}"
+        }
+    }
+    foreach pin [cells::inputs $cell] {
+        lappend lines "    pin ($pin) \{" "      direction : input;" \
+            "      related_power_pin : VDD;" "      related_ground_pin : VSS;" \
+            "      related_bias_pin : VNB;" \
+            "      capacitance : [dict get $static capacitance,$pin,all];" \
+            "      rise_capacitance : [dict get $static capacitance,$pin,rise];" \
+            "      fall_capacitance : [dict get $static capacitance,$pin,fall];" "    \}"
+    }
+    variable loads
+    foreach output [liberty::outputs $cell] {
+        lappend lines "    pin ($output) \{" "      direction : output;" \
+            "      function : \"$function\";" \
+            "      related_power_pin : VDD;" "      related_ground_pin : VSS;" \
+            "      related_bias_pin : VNB;" \
+            "      max_capacitance : [lindex $loads end];"
+        foreach pin [cells::inputs $cell] {
+            set arc [liberty::load_result [file join [liberty::folder $corner $cell $pin] result.txt]]
+            lappend lines "      timing () \{" "        related_pin : \"$pin\";" \
+                "        timing_sense : [dict get $arc sense];" "        timing_type : combinational;"
+            foreach name {cell_rise rise_transition cell_fall fall_transition} {
+                lappend lines [liberty::table 8 $name delay_7x7 [dict get $arc $name]]
+            }
+            lappend lines "      \}"
+            lappend lines "      internal_power () \{" "        related_pin : \"$pin\";" \
+                "        related_pg_pin : VDD;"
+            foreach name {rise_power fall_power} {
+                lappend lines [liberty::table 8 $name energy_7x7 [dict get $arc $name]]
+            }
+            lappend lines "      \}"
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "  \}"
+    return [join $lines \n]
+}
+
+proc liberty::write_library {corner path} {
+    variable slews
+    variable loads
+    set values [liberty::corner $corner]
+    set name [liberty::lib_name $corner]
+    set vdd [dict get $values vdd]
+    set head [list \
+        "/* $name.lib  tub-smith cells at $corner */" \
+        "/* Written by char/liberty.tcl from ngspice runs on the netlists of signoff extract; do not edit. */" \
+        "library ($name) \{" \
+        "  delay_model : table_lookup;" \
+        "  time_unit : \"1ns\";" \
+        "  voltage_unit : \"1V\";" \
+        "  current_unit : \"1uA\";" \
+        "  leakage_power_unit : \"1pW\";" \
+        "  pulling_resistance_unit : \"1kohm\";" \
+        "  capacitive_load_unit (1, pf);" \
+        "  nom_process : 1;" \
+        "  nom_voltage : $vdd;" \
+        "  nom_temperature : [dict get $values temp];" \
+        "  input_threshold_pct_rise : 50;" \
+        "  input_threshold_pct_fall : 50;" \
+        "  output_threshold_pct_rise : 50;" \
+        "  output_threshold_pct_fall : 50;" \
+        "  slew_lower_threshold_pct_rise : 20;" \
+        "  slew_lower_threshold_pct_fall : 20;" \
+        "  slew_upper_threshold_pct_rise : 80;" \
+        "  slew_upper_threshold_pct_fall : 80;" \
+        "  slew_derate_from_library : 1;" \
+        "  default_max_capacitance : [lindex $loads end];" \
+        "  default_max_transition : [lindex $slews end];" \
+        "  voltage_map (VDD, $vdd);" \
+        "  voltage_map (VSS, 0);" \
+        "  voltage_map (VNB, [dict get $values vnb]);" \
+        "  operating_conditions ($corner) \{" \
+        "    process : 1;" \
+        "    voltage : $vdd;" \
+        "    temperature : [dict get $values temp];" \
+        "  \}" \
+        "  default_operating_conditions : $corner;" \
+        "  lu_table_template (delay_7x7) \{" \
+        "    variable_1 : input_net_transition;" \
+        "    variable_2 : total_output_net_capacitance;" \
+        "    index_1 ([liberty::quoted $slews]);" \
+        "    index_2 ([liberty::quoted $loads]);" \
+        "  \}" \
+        "  power_lut_template (energy_7x7) \{" \
+        "    variable_1 : input_transition_time;" \
+        "    variable_2 : total_output_net_capacitance;" \
+        "    index_1 ([liberty::quoted $slews]);" \
+        "    index_2 ([liberty::quoted $loads]);" \
+        "  \}"]
+    set body {}
+    foreach cell [cells::names yes] {
+        lappend body [liberty::cell_text $corner $cell]
+    }
+    file mkdir [file dirname $path]
+    set channel [open $path.part w]
+    puts $channel [join $head \n]
+    puts $channel [join $body \n]
+    puts $channel "\}"
+    close $channel
+    file rename -force $path.part $path
+}
+
+#------------------------------------------------------------------------
+# Make fragment
+#------------------------------------------------------------------------
+
+proc liberty::makefile {path} {
+    set sources "cells.tcl signoff/tub-smith.limits.toml char/liberty.tcl char/logic.tcl char/corners.tcl"
+    set lines [list "# jobs.mk  Characterisation jobs, one run folder each" \
+        "# Written by char/liberty.tcl makefile; do not edit." ""]
+    set libraries {}
+    foreach corner [liberty::corner_names] {
+        set results {}
+        foreach job [liberty::jobs] {
+            lassign $job job_corner cell name
+            if {$job_corner ne $corner} continue
+            set result "build/char/$corner/$cell/$name/result.txt"
+            lappend results $result
+            lappend lines "$result: build/extracted/$cell.spice $sources" \
+                "\ttclsh char/liberty.tcl run $corner $cell $name" ""
+        }
+        set library "build/lib/[liberty::lib_name $corner].lib"
+        lappend libraries $library
+        lappend lines "$library: [join $results] build/abstract/tubsmith.lef" \
+            "\ttclsh char/liberty.tcl write $corner \$@" ""
+    }
+    lappend lines "LIBERTY := [join $libraries]" ""
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+#------------------------------------------------------------------------
+# Entry
+#------------------------------------------------------------------------
+
+if {[info exists argv0] && [file tail $argv0] eq "liberty.tcl"} {
+    set command [lindex $argv 0]
+    set arguments [lrange $argv 1 end]
+    if {[catch {
+        switch -- $command {
+            jobs     { foreach job [liberty::jobs] { puts [join $job /] } }
+            makefile { liberty::makefile {*}$arguments }
+            run {
+                lassign $arguments corner cell job
+                if {[llength $arguments] != 3} {
+                    error "usage: tclsh char/liberty.tcl run CORNER CELL JOB"
+                }
+                if {$cell ni [liberty::logic_cells]} {
+                    error "cell '$cell' is no built logic cell"
+                }
+                if {$job eq "static"} {
+                    liberty::run_static $corner $cell
+                } elseif {$job in [cells::inputs $cell]} {
+                    liberty::run_arc $corner $cell $job
+                } else {
+                    error "job '$job' of $cell is neither an input nor static"
+                }
+            }
+            write {
+                if {[llength $arguments] != 2} {
+                    error "usage: tclsh char/liberty.tcl write CORNER OUT_FILE"
+                }
+                liberty::write_library {*}$arguments
+            }
+            default { error "usage: tclsh char/liberty.tcl jobs|makefile|run|write ..." }
+        }
+    } problem]} {
+        liberty::fail $problem
+    }
+}

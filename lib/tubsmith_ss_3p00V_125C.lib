@@ -1,0 +1,821 @@
+/* tubsmith_ss_3p00V_125C.lib  tub-smith cells at ss */
+/* Written by char/liberty.tcl from ngspice runs on the netlists of signoff extract; do not edit. */
+library (tubsmith_ss_3p00V_125C) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1, pf);
+  nom_process : 1;
+  nom_voltage : 3.0;
+  nom_temperature : 125;
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  default_max_capacitance : 0.3;
+  default_max_transition : 4.0;
+  voltage_map (VDD, 3.0);
+  voltage_map (VSS, 0);
+  voltage_map (VNB, 0.0);
+  operating_conditions (ss) {
+    process : 1;
+    voltage : 3.0;
+    temperature : 125;
+  }
+  default_operating_conditions : ss;
+  lu_table_template (delay_7x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+    index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+  }
+  power_lut_template (energy_7x7) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+    index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+  }
+  cell (INVX1) {
+    area : 8.19;
+    cell_leakage_power : 51.3654;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VNB) {
+      voltage_name : VNB;
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    leakage_power () {
+      when : "!A";
+      value : 9.2271;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 93.5037;
+      related_pg_pin : VDD;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : VNB;
+      capacitance : 0.00595188;
+      rise_capacitance : 0.00595173;
+      fall_capacitance : 0.00595203;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : VNB;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.056317, 0.081043, 0.135521, 0.271723, 0.572058, 1.17176, 2.29584", \
+            "0.071608, 0.095581, 0.150143, 0.286982, 0.587831, 1.18781, 2.31202", \
+            "0.096557, 0.130512, 0.18958, 0.32575, 0.626627, 1.22676, 2.35108", \
+            "0.128603, 0.175252, 0.258, 0.410992, 0.7102, 1.30934, 2.43317", \
+            "0.17413, 0.23917, 0.35325, 0.56508, 0.90043, 1.49604, 2.6169", \
+            "0.22805, 0.31579, 0.46893, 0.74965, 1.19457, 1.84394, 2.9588", \
+            "0.29916, 0.41758, 0.62449, 1.00169, 1.59088, 2.45032, 3.65665" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.044481, 0.076468, 0.151207, 0.343486, 0.770731, 1.62528, 3.22751", \
+            "0.048944, 0.076935, 0.151225, 0.343488, 0.770759, 1.62529, 3.22752", \
+            "0.075198, 0.101535, 0.161106, 0.343473, 0.770727, 1.62532, 3.22759", \
+            "0.111696, 0.147839, 0.215658, 0.368791, 0.770752, 1.62529, 3.2276", \
+            "0.17654, 0.22582, 0.31314, 0.48609, 0.82912, 1.62672, 3.22763", \
+            "0.27085, 0.33937, 0.4557, 0.67146, 1.03779, 1.73334, 3.23132", \
+            "0.42461, 0.52216, 0.68489, 0.97097, 1.42734, 2.13989, 3.44909" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.059107, 0.084148, 0.139407, 0.277087, 0.580166, 1.18511, 2.31891", \
+            "0.072948, 0.097336, 0.152692, 0.291121, 0.594817, 1.20009, 2.33406", \
+            "0.098335, 0.131469, 0.19003, 0.327568, 0.631206, 1.23653, 2.37055", \
+            "0.128781, 0.175002, 0.257144, 0.409488, 0.71078, 1.3148, 2.44786", \
+            "0.17039, 0.23485, 0.34843, 0.55971, 0.89471, 1.49344, 2.62284", \
+            "0.21709, 0.30402, 0.45634, 0.73653, 1.18089, 1.83062, 2.95079", \
+            "0.27344, 0.39097, 0.59664, 0.97251, 1.56135, 2.42029, 3.62802" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.040736, 0.071644, 0.143911, 0.329858, 0.743165, 1.56977, 3.11964", \
+            "0.04363, 0.071639, 0.143912, 0.329869, 0.743148, 1.56971, 3.11966", \
+            "0.068859, 0.094297, 0.152406, 0.329873, 0.743172, 1.56976, 3.11967", \
+            "0.106555, 0.14235, 0.20681, 0.354004, 0.743152, 1.56979, 3.11969", \
+            "0.1709, 0.22122, 0.30828, 0.47399, 0.80121, 1.57116, 3.11968", \
+            "0.26407, 0.33448, 0.45249, 0.6663, 1.01682, 1.67909, 3.12382", \
+            "0.41562, 0.516, 0.68205, 0.9707, 1.42022, 2.10026, 3.34574" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0407721, 0.0421185, 0.043332, 0.0441239, 0.0444869, 0.0446398, 0.0447026", \
+            "0.0400167, 0.0409101, 0.0421914, 0.0434189, 0.0441149, 0.0444448, 0.0445946", \
+            "0.0427965, 0.042492, 0.0425727, 0.0432059, 0.0438779, 0.0442858, 0.0444986", \
+            "0.0518475, 0.0502191, 0.0481812, 0.0463259, 0.0453779, 0.0449878, 0.0448376", \
+            "0.0745146, 0.0714525, 0.066644, 0.0601319, 0.0542819, 0.0502738, 0.0477775", \
+            "0.11776, 0.113414, 0.105855, 0.0936839, 0.0798899, 0.0679107, 0.0591235", \
+            "0.206067, 0.200397, 0.189949, 0.171066, 0.145779, 0.119274, 0.0960265" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "-0.013766, -0.0123852, -0.010989, -0.0100196, -0.00956558, -0.00936996, -0.00928072", \
+            "-0.014846, -0.0138328, -0.0123518, -0.0108735, -0.0100051, -0.0095914, -0.00939578", \
+            "-0.012307, -0.0124252, -0.012108, -0.0111999, -0.0103173, -0.0097818, -0.00950379", \
+            "-0.00321798, -0.00459176, -0.00636431, -0.00794278, -0.00867315, -0.00893863, -0.0090511", \
+            "0.0196822, 0.017076, 0.0127737, 0.0066348, 0.000962047, -0.00300904, -0.00551191", \
+            "0.0632293, 0.0595935, 0.0530102, 0.0417792, 0.0283493, 0.0163178, 0.00727492", \
+            "0.151918, 0.147258, 0.138394, 0.121637, 0.097806, 0.0715876, 0.0478846" \
+          );
+        }
+      }
+    }
+  }
+  cell (NAND2X1) {
+    area : 24.57;
+    cell_leakage_power : 56.6308;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VNB) {
+      voltage_name : VNB;
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    leakage_power () {
+      when : "!A & !B";
+      value : 6.49431;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!A & B";
+      value : 18.4542;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & !B";
+      value : 16.1896;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & B";
+      value : 185.385;
+      related_pg_pin : VDD;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : VNB;
+      capacitance : 0.0072305;
+      rise_capacitance : 0.00720094;
+      fall_capacitance : 0.00726005;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : VNB;
+      capacitance : 0.00804356;
+      rise_capacitance : 0.00806103;
+      fall_capacitance : 0.00802609;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A & B)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : VNB;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.07755, 0.104111, 0.16131, 0.299952, 0.601503, 1.20173, 2.32604", \
+            "0.091004, 0.116326, 0.173382, 0.313548, 0.616697, 1.21785, 2.34264", \
+            "0.125109, 0.154939, 0.210824, 0.349827, 0.653683, 1.25582, 2.38126", \
+            "0.173158, 0.212917, 0.287922, 0.43475, 0.73602, 1.33735, 2.46271", \
+            "0.25332, 0.30784, 0.40868, 0.60498, 0.92971, 1.52536, 2.64695", \
+            "0.36828, 0.44165, 0.57595, 0.83105, 1.24969, 1.88293, 2.99477", \
+            "0.55753, 0.65695, 0.83834, 1.17891, 1.72231, 2.53693, 3.71526" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.058342, 0.090312, 0.165045, 0.357275, 0.784551, 1.63912, 3.24135", \
+            "0.058171, 0.090311, 0.16504, 0.357296, 0.784537, 1.63911, 3.24139", \
+            "0.082114, 0.105525, 0.169748, 0.35729, 0.784539, 1.6391, 3.24142", \
+            "0.118441, 0.15177, 0.216359, 0.375531, 0.784574, 1.63906, 3.24141", \
+            "0.18384, 0.22739, 0.30975, 0.48076, 0.8328, 1.63947, 3.24134", \
+            "0.2794, 0.33878, 0.44566, 0.65379, 1.02041, 1.73289, 3.24354", \
+            "0.43341, 0.51715, 0.66506, 0.93557, 1.38204, 2.10072, 3.43878" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.067776, 0.08921, 0.136809, 0.255274, 0.515713, 1.03529, 2.00897", \
+            "0.078813, 0.099923, 0.147639, 0.266771, 0.527775, 1.04767, 2.02155", \
+            "0.098453, 0.126904, 0.179695, 0.297898, 0.558696, 1.07855, 2.05248", \
+            "0.117312, 0.156146, 0.228529, 0.368673, 0.62742, 1.14568, 2.11844", \
+            "0.13253, 0.1863, 0.28553, 0.47563, 0.78569, 1.30065, 2.26911", \
+            "0.1294, 0.20156, 0.33419, 0.58565, 0.99031, 1.59261, 2.55409", \
+            "0.08361, 0.18074, 0.35912, 0.6958, 1.23149, 2.01761, 3.1397" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.056568, 0.083686, 0.146868, 0.3091, 0.669458, 1.39011, 2.74131", \
+            "0.059111, 0.083718, 0.146869, 0.309113, 0.669482, 1.39014, 2.74129", \
+            "0.085177, 0.108272, 0.158329, 0.309225, 0.669474, 1.39009, 2.74125", \
+            "0.120854, 0.151967, 0.212975, 0.342742, 0.672235, 1.39008, 2.7413", \
+            "0.19029, 0.2319, 0.30805, 0.46188, 0.75115, 1.40185, 2.74124", \
+            "0.29318, 0.35106, 0.45318, 0.64358, 0.9709, 1.54811, 2.76808", \
+            "0.46153, 0.54426, 0.68833, 0.94567, 1.34953, 1.98728, 3.06659" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0562383, 0.0587705, 0.0617141, 0.0640139, 0.0651148, 0.0655825, 0.0657861", \
+            "0.0542379, 0.0559991, 0.0588851, 0.0622079, 0.0643678, 0.0654325, 0.0659361", \
+            "0.0563885, 0.056687, 0.0578279, 0.0603449, 0.0629368, 0.0646465, 0.0655671", \
+            "0.0666335, 0.0654434, 0.0639518, 0.0630359, 0.0635668, 0.0646345, 0.0654681", \
+            "0.0939386, 0.0912587, 0.0867644, 0.0802468, 0.0743157, 0.0706405, 0.0686871", \
+            "0.146766, 0.142831, 0.13557, 0.123072, 0.107808, 0.0939145, 0.0836451", \
+            "0.254972, 0.249816, 0.239811, 0.220665, 0.193329, 0.162566, 0.13403" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "-0.0102358, -0.0089849, -0.00760803, -0.00656357, -0.00604877, -0.00582207, -0.00571785", \
+            "-0.0115689, -0.0105441, -0.00904769, -0.00749287, -0.00653794, -0.00606892, -0.00584614", \
+            "-0.00876236, -0.00879523, -0.0084524, -0.00757873, -0.00672608, -0.00619991, -0.00592331", \
+            "0.00198303, 0.000624661, -0.00123664, -0.00310065, -0.00421779, -0.00481687, -0.00515035", \
+            "0.0297, 0.0269811, 0.0223153, 0.0153678, 0.00855631, 0.0034146, -6.75646e-05", \
+            "0.0828316, 0.0789798, 0.0717694, 0.0590717, 0.0433965, 0.0287865, 0.0172721", \
+            "0.191356, 0.186394, 0.176669, 0.157777, 0.130237, 0.0992219, 0.0703442" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.111155, 0.135406, 0.189955, 0.326721, 0.62756, 1.22756, 2.35181", \
+            "0.123948, 0.148373, 0.203417, 0.340936, 0.642385, 1.24272, 2.36712", \
+            "0.164907, 0.188324, 0.242394, 0.379333, 0.680773, 1.28129, 2.4058", \
+            "0.23254, 0.26434, 0.328988, 0.46675, 0.76554, 1.36445, 2.48817", \
+            "0.34606, 0.38795, 0.47263, 0.65106, 0.96282, 1.55547, 2.67445", \
+            "0.51396, 0.56859, 0.67789, 0.9039, 1.29877, 1.91762, 3.0256", \
+            "0.79909, 0.87152, 1.01573, 1.3095, 1.80961, 2.59304, 3.75334" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.096, 0.128363, 0.203423, 0.395906, 0.823316, 1.67796, 3.28031", \
+            "0.095951, 0.128354, 0.203432, 0.395918, 0.823323, 1.67797, 3.28037", \
+            "0.108808, 0.13675, 0.205617, 0.39591, 0.823318, 1.67797, 3.28028", \
+            "0.153451, 0.183791, 0.244319, 0.410374, 0.823301, 1.67796, 3.28029", \
+            "0.22536, 0.26414, 0.34202, 0.507, 0.86687, 1.67821, 3.28031", \
+            "0.33032, 0.38112, 0.47915, 0.6817, 1.04497, 1.76663, 3.28203", \
+            "0.50114, 0.57147, 0.70327, 0.95904, 1.40091, 2.12059, 3.47091" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.083525, 0.104904, 0.152157, 0.270268, 0.530515, 1.05001, 2.02364", \
+            "0.091583, 0.113, 0.160898, 0.280052, 0.541022, 1.06088, 2.03468", \
+            "0.102743, 0.128601, 0.180528, 0.29956, 0.560898, 1.08109, 2.05511", \
+            "0.109439, 0.143333, 0.208254, 0.342909, 0.60408, 1.12321, 2.09662", \
+            "0.10284, 0.14884, 0.23569, 0.40626, 0.70323, 1.22263, 2.19217", \
+            "0.06411, 0.12492, 0.23966, 0.46155, 0.82704, 1.40818, 2.37704", \
+            "-0.05209, 0.02895, 0.18249, 0.4782, 0.95441, 1.66741, 2.75072" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.05664, 0.083714, 0.146862, 0.309106, 0.669466, 1.39007, 2.74133", \
+            "0.058087, 0.084091, 0.146875, 0.309104, 0.669443, 1.3901, 2.74134", \
+            "0.080949, 0.102479, 0.15603, 0.309808, 0.669488, 1.39013, 2.7413", \
+            "0.125418, 0.148298, 0.200867, 0.336273, 0.67387, 1.39012, 2.74132", \
+            "0.20873, 0.23652, 0.29538, 0.43381, 0.73528, 1.40446, 2.74131", \
+            "0.32765, 0.36563, 0.44188, 0.602, 0.91137, 1.51742, 2.77238", \
+            "0.51815, 0.57205, 0.67838, 0.88913, 1.24749, 1.86616, 3.00245" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : VDD;
+        rise_power (energy_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0863516, 0.0868215, 0.087386, 0.0878976, 0.0882193, 0.0884105, 0.0885361", \
+            "0.0840425, 0.0846215, 0.0855103, 0.0865225, 0.0872467, 0.0876542, 0.0878879", \
+            "0.0853347, 0.0853005, 0.0854736, 0.0860428, 0.0867443, 0.0872515, 0.0875665", \
+            "0.0950538, 0.0939668, 0.0922638, 0.0902702, 0.0889374, 0.0883, 0.0880578", \
+            "0.122857, 0.120544, 0.116257, 0.109245, 0.101843, 0.0962287, 0.0925891", \
+            "0.178149, 0.174769, 0.168029, 0.155259, 0.138432, 0.122242, 0.109653", \
+            "0.29273, 0.28832, 0.279175, 0.260266, 0.231016, 0.196709, 0.164394" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "-0.0095321, -0.00831623, -0.00717216, -0.00638126, -0.00599522, -0.00582402, -0.00574497", \
+            "-0.0118253, -0.0106157, -0.00898823, -0.00742378, -0.00651718, -0.0060817, -0.0058774", \
+            "-0.0108855, -0.0104777, -0.00958061, -0.00819043, -0.00704426, -0.00638255, -0.00604208", \
+            "-0.00146389, -0.00236772, -0.00349885, -0.00446034, -0.00492663, -0.00518605, -0.00536896", \
+            "0.0269598, 0.0243895, 0.0201043, 0.0139468, 0.00798583, 0.00334656, 3.71921e-05", \
+            "0.0833863, 0.0794958, 0.0722347, 0.0596633, 0.0444669, 0.03032, 0.0188792", \
+            "0.199237, 0.194149, 0.184122, 0.164682, 0.136667, 0.105476, 0.076358" \
+          );
+        }
+      }
+    }
+  }
+  cell (AOI21X1) {
+    area : 35.49;
+    cell_leakage_power : 150.487;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VNB) {
+      voltage_name : VNB;
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    leakage_power () {
+      when : "!A & !B & !C";
+      value : 15.3925;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!A & !B & C";
+      value : 185.385;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!A & B & !C";
+      value : 27.3525;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!A & B & C";
+      value : 185.385;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & !B & !C";
+      value : 25.0882;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & !B & C";
+      value : 185.385;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & B & !C";
+      value : 438.91;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & B & C";
+      value : 141.001;
+      related_pg_pin : VDD;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : VNB;
+      capacitance : 0.0108119;
+      rise_capacitance : 0.0107935;
+      fall_capacitance : 0.0108303;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : VNB;
+      capacitance : 0.0110566;
+      rise_capacitance : 0.0110617;
+      fall_capacitance : 0.0110515;
+    }
+    pin (C) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : VNB;
+      capacitance : 0.00821023;
+      rise_capacitance : 0.0082263;
+      fall_capacitance : 0.00819415;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A & B | C)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : VNB;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.124324, 0.151977, 0.208989, 0.345207, 0.64165, 1.2317, 2.33694", \
+            "0.134174, 0.160405, 0.217765, 0.356429, 0.654834, 1.24593, 2.35166", \
+            "0.149986, 0.178188, 0.235138, 0.374251, 0.674693, 1.26751, 2.37425", \
+            "0.163375, 0.196456, 0.263283, 0.411178, 0.70976, 1.30247, 2.40959", \
+            "0.17741, 0.22142, 0.3061, 0.47882, 0.79957, 1.38665, 2.48925", \
+            "0.1882, 0.2455, 0.35461, 0.56989, 0.93864, 1.56232, 2.65287", \
+            "0.17891, 0.25481, 0.39918, 0.6798, 1.14135, 1.85941, 3.01572" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.08041, 0.111348, 0.183727, 0.369106, 0.779902, 1.60082, 3.13983", \
+            "0.08105, 0.111684, 0.183814, 0.369088, 0.779907, 1.60085, 3.13983", \
+            "0.095912, 0.121946, 0.187626, 0.369238, 0.779919, 1.60085, 3.13983", \
+            "0.135768, 0.162113, 0.224919, 0.387049, 0.780943, 1.60087, 3.13985", \
+            "0.22712, 0.25306, 0.31309, 0.46952, 0.82705, 1.60889, 3.13975", \
+            "0.36333, 0.39595, 0.46702, 0.62987, 0.97671, 1.69371, 3.15832", \
+            "0.57678, 0.62114, 0.71629, 0.92108, 1.2938, 1.98916, 3.33231" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.146188, 0.168789, 0.218769, 0.340964, 0.604745, 1.12656, 2.10161", \
+            "0.153816, 0.176676, 0.227152, 0.350035, 0.614346, 1.13647, 2.11167", \
+            "0.185015, 0.206971, 0.256749, 0.379319, 0.643693, 1.16592, 2.14125", \
+            "0.246914, 0.273847, 0.329594, 0.45138, 0.7128, 1.23305, 2.20701", \
+            "0.33976, 0.37472, 0.44691, 0.6021, 0.88012, 1.39247, 2.36036", \
+            "0.46363, 0.50855, 0.60087, 0.79709, 1.14536, 1.70269, 2.65617", \
+            "0.65301, 0.71182, 0.83242, 1.08638, 1.52873, 2.2266, 3.28168" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.122484, 0.149981, 0.213506, 0.375893, 0.736237, 1.45697, 2.80832", \
+            "0.122222, 0.149862, 0.213478, 0.375903, 0.736246, 1.45698, 2.80832", \
+            "0.127462, 0.152955, 0.213654, 0.375832, 0.736266, 1.4569, 2.80827", \
+            "0.172197, 0.19884, 0.250529, 0.39131, 0.736186, 1.45698, 2.80834", \
+            "0.25047, 0.28356, 0.35027, 0.49557, 0.79315, 1.46261, 2.80834", \
+            "0.37015, 0.41376, 0.49871, 0.6726, 0.99022, 1.58286, 2.82643", \
+            "0.56721, 0.62836, 0.74496, 0.97135, 1.35145, 1.97953, 3.08483" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.125144, 0.128454, 0.131702, 0.133791, 0.13479, 0.135215, 0.135407", \
+            "0.122219, 0.124586, 0.128061, 0.131721, 0.133974, 0.135068, 0.135584", \
+            "0.120817, 0.121941, 0.12428, 0.128169, 0.131724, 0.133898, 0.135041", \
+            "0.129129, 0.128659, 0.128375, 0.129192, 0.131274, 0.133298, 0.134648", \
+            "0.16236, 0.159781, 0.155455, 0.149412, 0.144234, 0.141053, 0.139265", \
+            "0.234434, 0.230127, 0.221898, 0.207309, 0.18963, 0.173606, 0.161261", \
+            "0.384225, 0.378567, 0.367161, 0.344274, 0.310061, 0.271316, 0.235118" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.000354812, 0.000709103, 0.0012144, 0.00177966, 0.00224049, 0.00259395, 0.0028826", \
+            "-0.00334626, -0.00280423, -0.00195253, -0.000879582, -7.19922e-06, 0.000571299, 0.000975555", \
+            "-0.00378329, -0.00357922, -0.00311808, -0.00225502, -0.00131249, -0.000570996, -6.33024e-05", \
+            "0.00634802, 0.00558057, 0.00430925, 0.00267929, 0.00146832, 0.000822475, 0.000553933", \
+            "0.0402737, 0.0381984, 0.034145, 0.0270288, 0.0188957, 0.0121944, 0.00755317", \
+            "0.11051, 0.107318, 0.10064, 0.0871615, 0.0681117, 0.0486176, 0.0325658", \
+            "0.257955, 0.253726, 0.244579, 0.224569, 0.191648, 0.150673, 0.110152" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.159445, 0.183078, 0.236545, 0.370972, 0.666763, 1.25662, 2.3618", \
+            "0.169485, 0.193569, 0.247806, 0.383183, 0.679662, 1.26989, 2.37525", \
+            "0.189174, 0.213388, 0.267794, 0.403865, 0.701253, 1.29216, 2.39791", \
+            "0.212336, 0.24097, 0.30225, 0.44295, 0.73867, 1.32881, 2.4342", \
+            "0.25358, 0.28894, 0.36198, 0.52199, 0.83324, 1.416, 2.51591", \
+            "0.31366, 0.358, 0.44851, 0.64028, 0.98854, 1.59904, 2.68371", \
+            "0.39832, 0.45583, 0.57258, 0.81564, 1.23837, 1.92421, 3.06031" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.117757, 0.148798, 0.221087, 0.406407, 0.81724, 1.63822, 3.1773", \
+            "0.117986, 0.14891, 0.221128, 0.406405, 0.817232, 1.6382, 3.17729", \
+            "0.126547, 0.154965, 0.223076, 0.406496, 0.817251, 1.63823, 3.17728", \
+            "0.165339, 0.192694, 0.254426, 0.421691, 0.818004, 1.63827, 3.1773", \
+            "0.25514, 0.28186, 0.3428, 0.50016, 0.86094, 1.64556, 3.17723", \
+            "0.39755, 0.42992, 0.49918, 0.65957, 1.00613, 1.72677, 3.19491", \
+            "0.63153, 0.67476, 0.76527, 0.95997, 1.32272, 2.01534, 3.36314" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.161303, 0.183812, 0.233664, 0.355725, 0.619423, 1.14121, 2.11623", \
+            "0.167092, 0.189978, 0.240447, 0.363279, 0.627537, 1.14961, 2.12478", \
+            "0.185509, 0.207671, 0.257839, 0.380995, 0.645843, 1.16838, 2.1438", \
+            "0.22254, 0.248232, 0.302782, 0.42704, 0.68945, 1.21052, 2.18512", \
+            "0.28026, 0.31192, 0.37814, 0.5238, 0.80097, 1.31512, 2.28382", \
+            "0.35085, 0.39076, 0.47365, 0.65205, 0.9751, 1.52462, 2.48154", \
+            "0.44136, 0.49315, 0.60037, 0.82851, 1.22985, 1.87379, 2.90453" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.122454, 0.149967, 0.213508, 0.375889, 0.736256, 1.45695, 2.80832", \
+            "0.122202, 0.149838, 0.213478, 0.375902, 0.736269, 1.45692, 2.80829", \
+            "0.127487, 0.153466, 0.214594, 0.37581, 0.736274, 1.45697, 2.80823", \
+            "0.16841, 0.192402, 0.245879, 0.390761, 0.737609, 1.45698, 2.80819", \
+            "0.25372, 0.28063, 0.33847, 0.4767, 0.78558, 1.46638, 2.80833", \
+            "0.38506, 0.41956, 0.49001, 0.64314, 0.94862, 1.56303, 2.83245", \
+            "0.60342, 0.65148, 0.74719, 0.94167, 1.28294, 1.89128, 3.03751" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : VDD;
+        rise_power (energy_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.156219, 0.156591, 0.157036, 0.157462, 0.157737, 0.157914, 0.158034", \
+            "0.153394, 0.154046, 0.154995, 0.156039, 0.156756, 0.157164, 0.157404", \
+            "0.15142, 0.151918, 0.152861, 0.154312, 0.155618, 0.156449, 0.156926", \
+            "0.158178, 0.157687, 0.15705, 0.156603, 0.156671, 0.156934, 0.157169", \
+            "0.192597, 0.190158, 0.185754, 0.178871, 0.171882, 0.16657, 0.163056", \
+            "0.270946, 0.26681, 0.258517, 0.242861, 0.222455, 0.203022, 0.187693", \
+            "0.435645, 0.430183, 0.418738, 0.394701, 0.356865, 0.311791, 0.269105" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.000761901, 0.00105725, 0.00146918, 0.00194482, 0.00234437, 0.00266935, 0.00294425", \
+            "-0.00316911, -0.00260693, -0.00174365, -0.000701861, 0.000108048, 0.000652046, 0.00103348", \
+            "-0.00521542, -0.00480468, -0.00402135, -0.00277477, -0.00155738, -0.00068105, -0.000102115", \
+            "0.00381366, 0.00326988, 0.00241944, 0.00143798, 0.000801465, 0.000499695, 0.000404092", \
+            "0.0396998, 0.0376039, 0.0336008, 0.026765, 0.0190719, 0.0126276, 0.00800139", \
+            "0.116869, 0.113407, 0.106241, 0.0920499, 0.0724357, 0.0525051, 0.0358516", \
+            "0.279923, 0.275245, 0.265178, 0.243369, 0.208057, 0.164758, 0.122059" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.112578, 0.136407, 0.19022, 0.325043, 0.621096, 1.2111, 2.31633", \
+            "0.123914, 0.147763, 0.201817, 0.337144, 0.633676, 1.22396, 2.32933", \
+            "0.1576, 0.181112, 0.234252, 0.369066, 0.665513, 1.2559, 2.36137", \
+            "0.201094, 0.234017, 0.301131, 0.44141, 0.73571, 1.32468, 2.42938", \
+            "0.25722, 0.30147, 0.39101, 0.57779, 0.89917, 1.48297, 2.58349", \
+            "0.3115, 0.37011, 0.48816, 0.73101, 1.14586, 1.78335, 2.8747", \
+            "0.35671, 0.43516, 0.59299, 0.91563, 1.45718, 2.28097, 3.47856" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.117113, 0.148409, 0.22097, 0.406401, 0.817214, 1.63826, 3.17724", \
+            "0.116469, 0.148058, 0.220861, 0.406384, 0.817239, 1.63825, 3.17722", \
+            "0.131051, 0.157773, 0.223608, 0.406254, 0.817256, 1.63826, 3.17721", \
+            "0.173991, 0.207331, 0.268753, 0.425437, 0.817015, 1.63821, 3.17733", \
+            "0.24898, 0.28738, 0.36568, 0.53777, 0.87488, 1.64094, 3.17733", \
+            "0.36922, 0.41918, 0.51603, 0.71502, 1.08156, 1.75701, 3.18622", \
+            "0.56633, 0.6359, 0.76778, 1.02303, 1.45352, 2.16842, 3.43178" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.094851, 0.122138, 0.181651, 0.325395, 0.633175, 1.23955, 2.37386", \
+            "0.107829, 0.134134, 0.193528, 0.339012, 0.648845, 1.25646, 2.39142", \
+            "0.145279, 0.171898, 0.228745, 0.373014, 0.683783, 1.29258, 2.42843", \
+            "0.199262, 0.236149, 0.307636, 0.45339, 0.76133, 1.36942, 2.50499", \
+            "0.28617, 0.33584, 0.43236, 0.62473, 0.94683, 1.54828, 2.67982", \
+            "0.41034, 0.47434, 0.59974, 0.8485, 1.26227, 1.89306, 3.01257", \
+            "0.60055, 0.69337, 0.86774, 1.19945, 1.73371, 2.53737, 3.70988" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.104847, 0.135994, 0.208488, 0.394576, 0.80795, 1.63459, 3.18445", \
+            "0.104868, 0.135999, 0.208482, 0.394594, 0.807945, 1.63459, 3.18447", \
+            "0.120249, 0.145361, 0.210581, 0.39459, 0.807961, 1.63456, 3.18447", \
+            "0.175784, 0.200371, 0.252906, 0.408906, 0.807934, 1.6346, 3.18444", \
+            "0.26887, 0.30063, 0.36779, 0.51492, 0.85248, 1.63477, 3.18453", \
+            "0.40117, 0.44313, 0.52971, 0.71437, 1.04662, 1.72626, 3.18638", \
+            "0.60894, 0.50551, 0.65056, 0.91924, 1.35886, 2.04745, 3.38305" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "C";
+        related_pg_pin : VDD;
+        rise_power (energy_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.1142, 0.114699, 0.115361, 0.116022, 0.116455, 0.116709, 0.116868", \
+            "0.112961, 0.113493, 0.114321, 0.115319, 0.116064, 0.116502, 0.116757", \
+            "0.114016, 0.114141, 0.114483, 0.115148, 0.115853, 0.116351, 0.11666", \
+            "0.121798, 0.121054, 0.119931, 0.118647, 0.117788, 0.117352, 0.117176", \
+            "0.145594, 0.143585, 0.139999, 0.13439, 0.128588, 0.124132, 0.121152", \
+            "0.194582, 0.1913, 0.184957, 0.173598, 0.159434, 0.14612, 0.135747", \
+            "0.297742, 0.293152, 0.28385, 0.265453, 0.238865, 0.209383, 0.182269" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
+          index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "-0.0261166, -0.0236331, -0.0203916, -0.017538, -0.0161015, -0.0154811, -0.0152046", \
+            "-0.0277679, -0.0258835, -0.022684, -0.0186828, -0.0159215, -0.0145224, -0.0138513", \
+            "-0.0262644, -0.0255525, -0.023847, -0.0205693, -0.017171, -0.0149149, -0.0136795", \
+            "-0.017441, -0.0180076, -0.0186055, -0.0183905, -0.0168148, -0.0149882, -0.0136822", \
+            "0.00832774, 0.00648238, 0.0031836, -0.00185619, -0.00637685, -0.0089754, -0.0102378", \
+            "0.0596329, 0.0567558, 0.0511498, 0.0407723, 0.0273299, 0.0148408, 0.00548297", \
+            "0.165533, 0.176452, 0.168495, 0.152385, 0.127285, 0.0964514, 0.0581462" \
+          );
+        }
+      }
+    }
+  }
+  cell (TAPBB) {
+    area : 5.46;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VNB) {
+      voltage_name : VNB;
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+  }
+  cell (FILL) {
+    area : 2.73;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VNB) {
+      voltage_name : VNB;
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+  }
+  cell (ENDCAP) {
+    area : 10.92;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VNB) {
+      voltage_name : VNB;
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+  }
+}

@@ -1,0 +1,5 @@
+[[corner]]
+name    = "odd"
+process = "nokit"
+vdd     = 3.3
+temp    = 25

@@ -1,0 +1,119 @@
+/*------------------------------------------------------------------------
+  fit.lib  Model case with exact, noisy and even-slew arcs
+------------------------------------------------------------------------*/
+library (case_fit) {
+  delay_model : table_lookup ;
+  time_unit : "1ns" ;
+  capacitive_load_unit (1, pf) ;
+  voltage_map (VDD, 3.3) ;
+  voltage_map (VSS, 0.0) ;
+
+  /* loads 1, 5, 10 and 20 fF */
+  lu_table_template (delay_3x4) {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("0.1, 0.5, 2.0") ;
+    index_2 ("0.001, 0.005, 0.010, 0.020") ;
+  }
+  lu_table_template (delay_4x4) {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("0.05, 0.1, 0.5, 2.0") ;
+    index_2 ("0.001, 0.005, 0.010, 0.020") ;
+  }
+
+  /* middle rows 20 + 3 C and 15 + 2 C; outer rows 10 + C and 40 + 5 C */
+  cell (INVX1) {
+    pin (A) {
+      direction : input ;
+      capacitance : 0.002 ;
+    }
+    pin (Y) {
+      direction : output ;
+      function : "!A" ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : negative_unate ;
+        cell_rise (delay_3x4) {
+          values ("0.011, 0.015, 0.020, 0.030", \
+                  "0.023, 0.035, 0.050, 0.080", \
+                  "0.045, 0.065, 0.090, 0.140") ;
+        }
+        cell_fall (delay_3x4) {
+          values ("0.045, 0.065, 0.090, 0.140", \
+                  "0.017, 0.025, 0.035, 0.055", \
+                  "0.011, 0.015, 0.020, 0.030") ;
+        }
+      }
+    }
+  }
+
+  /* rise from A: middle row off any line, over loads 1 to 4 fF */
+  cell (NAND2X1) {
+    pin (A) {
+      direction : input ;
+      capacitance : 0.0024 ;
+    }
+    pin (B) {
+      direction : input ;
+      capacitance : 0.0023 ;
+    }
+    pin (Y) {
+      direction : output ;
+      function : "!(A & B)" ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : negative_unate ;
+        cell_rise (delay_3x4) {
+          index_2 ("0.001, 0.002, 0.003, 0.004") ;
+          values ("0.008, 0.009, 0.012, 0.013", \
+                  "0.010, 0.013, 0.015, 0.019", \
+                  "0.030, 0.034, 0.035, 0.041") ;
+        }
+        cell_fall (delay_3x4) {
+          values ("0.011, 0.015, 0.020, 0.030", \
+                  "0.016, 0.032, 0.052, 0.092", \
+                  "0.045, 0.065, 0.090, 0.140") ;
+        }
+      }
+    }
+  }
+
+  /* four slews: rows 10 + C, 20 + 3 C, 15 + 2 C, 40 + 5 C for the rise
+     and 40 + 5 C, 15 + 2 C, 20 + 3 C, 10 + C for the fall */
+  cell (AOI21X1) {
+    pin (A) {
+      direction : input ;
+      capacitance : 0.0025 ;
+    }
+    pin (B) {
+      direction : input ;
+      capacitance : 0.0025 ;
+    }
+    pin (C) {
+      direction : input ;
+      capacitance : 0.0022 ;
+    }
+    pin (Y) {
+      direction : output ;
+      function : "!(A & B | C)" ;
+      timing () {
+        related_pin : "C" ;
+        timing_sense : negative_unate ;
+        when : "!A & !B" ;
+        cell_rise (delay_4x4) {
+          values ("0.011, 0.015, 0.020, 0.030", \
+                  "0.023, 0.035, 0.050, 0.080", \
+                  "0.017, 0.025, 0.035, 0.055", \
+                  "0.045, 0.065, 0.090, 0.140") ;
+        }
+        cell_fall (delay_4x4) {
+          values ("0.045, 0.065, 0.090, 0.140", \
+                  "0.017, 0.025, 0.035, 0.055", \
+                  "0.023, 0.035, 0.050, 0.080", \
+                  "0.011, 0.015, 0.020, 0.030") ;
+        }
+      }
+    }
+  }
+}

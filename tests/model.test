@@ -1,0 +1,240 @@
+#------------------------------------------------------------------------
+# model.test  Linear delay model and RC prediction checks
+#------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases liberty]
+source $root/char/model.tcl
+
+#------------------------------------------------------------------------
+# Helpers
+#------------------------------------------------------------------------
+
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "no failure from: $script"
+    }
+    return $message
+}
+
+# 1 when every value is within 1e-9 of its expectation, relative
+proc near {values expected} {
+    if {[llength $values] != [llength $expected]} {
+        error "[llength $values] values against [llength $expected] expected"
+    }
+    foreach value $values want $expected {
+        if {abs($value - $want) > 1e-9 * max(abs($want), 1e-300)} {
+            return "$value is not $want"
+        }
+    }
+    return 1
+}
+
+# rows of model::arcs for one case, at 8100 and 18900 ohm um
+proc case_rows {name} {
+    global cases
+    return [model::arcs [libparse::read_file [file join $cases $name]] {nmos 8100 pmos 18900}]
+}
+
+proc row {rows cell edge} {
+    foreach row $rows {
+        if {[dict get $row cell] eq $cell && [dict get $row edge] eq $edge} {
+            return $row
+        }
+    }
+    error "no $cell $edge row"
+}
+
+# {status stdout stderr} of one char/model.tcl run
+proc run_model {args} {
+    global root
+    set status 0
+    set errors ""
+    if {[catch {exec [info nameofexecutable] $root/char/model.tcl {*}$args} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "char/model.tcl did not run: $output"
+        }
+        set status [lindex $code 2]
+        set errors $output
+        set output ""
+    }
+    return [list $status $output $errors]
+}
+
+set fit_rows [case_rows fit.lib]
+
+#------------------------------------------------------------------------
+# Fit
+#------------------------------------------------------------------------
+
+# INVX1 middle rows: rise 20 ps + 3 ps/fF C, fall 15 ps + 2 ps/fF C; the
+# first and last rows hold 10 + C and 40 + 5 C, in one order for the rise
+# and the other for the fall, so a wrong row gives 10 and 1 or 40 and 5.
+test model-1.1 {exact middle row of the rise, outer rows low then high} -body {
+    set row [row $fit_rows INVX1 rise]
+    near [list [dict get $row p] [dict get $row k]] {20.0 3.0}
+} -result 1
+
+test model-1.2 {exact middle row of the fall, outer rows high then low} -body {
+    set row [row $fit_rows INVX1 fall]
+    near [list [dict get $row p] [dict get $row k]] {15.0 2.0}
+} -result 1
+
+# NAND2X1 rise from A, loads x = 1, 2, 3, 4 fF and times y = 10, 13, 15, 19 ps:
+#   mean x = 2.5, mean y = 14.25
+#   Sxx = 2.25 + 0.25 + 0.25 + 2.25 = 5
+#   Sxy = (-1.5)(-4.25) + (-0.5)(-1.25) + (0.5)(0.75) + (1.5)(4.75) = 14.5
+#   k = Sxy / Sxx = 2.9 ps/fF, p = 14.25 - 2.9 * 2.5 = 7.0 ps
+test model-1.3 {least squares through a row off any line} -body {
+    set row [row $fit_rows NAND2X1 rise]
+    near [list [dict get $row p] [dict get $row k]] {7.0 2.9}
+} -result 1
+
+# AOI21X1 has four slews; rows 10 + C, 20 + 3 C, 15 + 2 C, 40 + 5 C rise and
+# the reverse order fall, so the second row gives 20, 3 and 15, 2.
+test model-1.4 {four slews fit the lower middle row} -body {
+    set rise [row $fit_rows AOI21X1 rise]
+    set fall [row $fit_rows AOI21X1 fall]
+    list [model::middle 4] [model::middle 3] [model::middle 7] [model::middle 1] \
+        [near [list [dict get $rise p] [dict get $rise k] [dict get $fall p] [dict get $fall k]] {20.0 3.0 15.0 2.0}]
+} -result {1 1 3 0 1}
+
+test model-1.5 {fit called directly, and its refusals} -body {
+    list [near [model::fit {1 2 3 4} {10 13 15 19}] {7.0 2.9}] \
+        [failure {model::fit {5} {12}}] \
+        [failure {model::fit {1 3 2} {1 2 3}}]
+} -result {1 {model: the load index has 1 entry; at least 2 are needed} {model: the load index is not rising at entry 3 (1, 3, 2)}}
+
+test model-1.6 {a table with the load first is turned before the fit} -body {
+    set text "library (x) \{\n  time_unit : \"1ps\" ;\n  capacitive_load_unit (1, ff) ;\n  lu_table_template (load_first) \{\n    variable_1 : total_output_net_capacitance ;\n    variable_2 : input_net_transition ;\n    index_1 (\"1, 2\") ;\n    index_2 (\"10, 20, 30\") ;\n  \}\n  cell (INVX1) \{\n    pin (A) \{\n      capacitance : 2 ;\n    \}\n    pin (Y) \{\n      timing () \{\n        related_pin : A ;\n        cell_rise (load_first) \{\n          values (\"11, 23, 45\", \"12, 26, 50\") ;\n        \}\n        cell_fall (load_first) \{\n          values (\"11, 17, 45\", \"12, 19, 50\") ;\n        \}\n      \}\n    \}\n  \}\n\}\n"
+    set rows [model::arcs [libparse::parse $text] {nmos 8100 pmos 18900}]
+    set rise [row $rows INVX1 rise]
+    set fall [row $rows INVX1 fall]
+    near [list [dict get $rise p] [dict get $rise k] [dict get $fall p] [dict get $fall k]] {20.0 3.0 15.0 2.0}
+} -result 1
+
+#------------------------------------------------------------------------
+# RC prediction
+#------------------------------------------------------------------------
+
+# R = 10 kohm, C_in = 2 fF, C_L = 10 fF:
+#   3 R C = R C_in = 20 ps, R C_L = 100 ps, t = 120 ps * ln 2 = 83.17766 ps
+test model-2.1 {RC delay at one point} -body {
+    near [expr {[model::rc_delay 10000.0 2e-15 10e-15] / 1e-12}] 83.17766166719343
+} -result 1
+
+# 8100 ohm um over one 0.81 um NMOS, or over two series pairs of 1.62 um,
+# is 10 kohm; 18900 ohm um over 1.89 um PMOS, or two series 3.78 um, too.
+test model-2.2 {driving stacks of the X1 cells come to one X1 device} -body {
+    set per_um {nmos 8100 pmos 18900}
+    set found {}
+    foreach cell {INVX1 NAND2X1 AOI21X1} {
+        foreach edge {fall rise} {
+            lappend found [model::drive_resistance $cell $edge $per_um]
+        }
+    }
+    near $found {10000 10000 10000 10000 10000 10000}
+} -result 1
+
+# INVX1 fall in fit.lib: R = 10 kohm, C_in = 2 fF, largest C_L = 20 fF:
+#   at 0 fF 20 ps * ln 2 = 13.86294 ps, at 20 fF 220 ps * ln 2 = 152.49238 ps
+test model-2.3 {RC prediction of an arc at no load and the largest load} -body {
+    set row [row $fit_rows INVX1 fall]
+    near [list [dict get $row rc_zero] [dict get $row rc_max] [dict get $row load_max] [dict get $row liberty_max]] \
+        {13.862943611198906 152.49237972318797 20.0 55.0}
+} -result 1
+
+test model-2.4 {a cell outside the stack table and an unknown edge fail} -body {
+    list [failure {model::drive_resistance BUFX2 rise {nmos 8100 pmos 18900}}] \
+        [failure {model::drive_resistance INVX1 up {nmos 8100 pmos 18900}}]
+} -result {{model: cell BUFX2 has no driving stack in the model's table} {model: edge 'up'; edges are rise and fall}}
+
+#------------------------------------------------------------------------
+# Resistance file
+#------------------------------------------------------------------------
+
+test model-3.1 {resistance study tables by corner and method} -body {
+    set resistances [model::read_resistance [file join $cases resistance.txt]]
+    list [model::per_um $resistances tt] [model::per_um $resistances ss] \
+        [model::per_um $resistances tt step]
+} -result {{nmos 8100.0 pmos 18900.0} {nmos 11340.0 pmos 26460.0} {nmos 7600.0 pmos 17500.0}}
+
+test model-3.2 {one resistance a line reads the same} -body {
+    set resistances [model::read_resistance [file join $cases resistance_lines.txt]]
+    list [model::per_um $resistances tt] [model::per_um $resistances tt step]
+} -result {{nmos 8100 pmos 18900} {nmos 7600 pmos 17500}}
+
+test model-3.3 {an unknown corner or method fails} -body {
+    set resistances [model::read_resistance [file join $cases resistance.txt]]
+    list [failure {model::per_um $resistances ff}] [failure {model::per_um $resistances ss step}]
+} -result {{model: no resistance for corner 'ff'; corners are tt, ss} {model: no step resistance for nmos at corner 'ss'}}
+
+test model-3.4 {a disagreeing table, a short line, a foreign unit and a missing file fail} -body {
+    list [string match "*resistance_conflict.txt line 10: tt pmos dc is 19900.0 here but 18900.0 above" \
+              [failure {model::read_resistance [file join $cases resistance_conflict.txt]}]] \
+         [string match "*resistance_short_line.txt line 6: *" \
+              [failure {model::read_resistance [file join $cases resistance_short_line.txt]}]] \
+         [string match "*resistance_kohm.txt line 5: unit 'kohm_um'; only ohm_um is read" \
+              [failure {model::read_resistance [file join $cases resistance_kohm.txt]}]] \
+         [string match "model: resistance file * is missing" \
+              [failure {model::read_resistance [file join $cases none.txt]}]]
+} -result {1 1 1 1}
+
+#------------------------------------------------------------------------
+# Refused Liberty
+#------------------------------------------------------------------------
+
+test model-4.1 {a table with one load fails} -body {
+    failure {case_rows one_load.lib}
+} -result {model: the load index of INVX1 pin Y cell_rise has 1 entry; at least 2 are needed}
+
+test model-4.2 {an arc without its cell_fall fails} -body {
+    failure {case_rows no_cell_fall.lib}
+} -result {model: INVX1 pin Y cell_fall: timing () on line 21 has no cell_fall table}
+
+test model-4.3 {a load index that turns back fails} -body {
+    failure {case_rows falling_load.lib}
+} -result {model: the load index of INVX1 pin Y cell_rise is not rising at entry 3 (0.001, 0.020, 0.010)}
+
+test model-4.4 {a Liberty without units fails} -body {
+    failure {model::arcs [libparse::parse "library (x) \{\n  cell (INVX1) \{ \}\n\}\n"] {nmos 1 pmos 1}}
+} -result {model: time_unit '' cannot be read}
+
+#------------------------------------------------------------------------
+# Command line
+#------------------------------------------------------------------------
+
+test model-5.1 {one aligned row per arc and edge} -body {
+    lassign [run_model [file join $cases fit.lib] [file join $cases resistance.txt] tt] status output
+    set lines [split $output \n]
+    list $status [llength $lines] [lindex $lines 0] [regexp -inline -all {\S+} [lindex $lines 1]]
+} -result {0 7 {cell     pin  related  edge  when       p/ps  k/(ps/fF)  CLmax/fF  RC(0)/ps  RC(CLmax)/ps  Liberty(CLmax)/ps} {INVX1 Y A rise - 20.000 3.0000 20.000 13.863 152.492 80.000}}
+
+test model-5.2 {every line of the report ends in the same column} -body {
+    lassign [run_model [file join $cases fit.lib] [file join $cases resistance.txt] tt] status output
+    set ends {}
+    foreach line [split $output \n] {
+        lappend ends [string length $line]
+    }
+    llength [lsort -unique $ends]
+} -result 1
+
+test model-5.3 {one load, a missing cell_fall, a bad corner and a missing file exit non-zero} -body {
+    set results {}
+    foreach arguments [list \
+            [list [file join $cases one_load.lib] [file join $cases resistance.txt] tt] \
+            [list [file join $cases no_cell_fall.lib] [file join $cases resistance.txt] tt] \
+            [list [file join $cases fit.lib] [file join $cases resistance.txt] ff] \
+            [list [file join $cases none.lib] [file join $cases resistance.txt] tt] \
+            [list [file join $cases fit.lib]]] {
+        lassign [run_model {*}$arguments] status output errors
+        lappend results [list $status [string length $output] [regexp {^(model|libparse): } $errors]]
+    }
+    set results
+} -result {{1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1}}
+
+cleanupTests
