@@ -45,14 +45,19 @@ build/char/jobs.mk: cells.tcl char/liberty.tcl char/corners.tcl signoff/tub-smit
 
 -include build/char/jobs.mk
 
-# device resistance study and the fanout-of-four comparison
-STUDIES := build/char/resistance/resistance.txt build/char/fo4/fo4.txt
+# device resistance study, linear model and the fanout-of-four comparison
+MODELS  := $(LIBERTY:build/lib/tubsmith_%.lib=build/char/model/%.txt)
+STUDIES := build/char/resistance/resistance.txt build/char/fo4/fo4.txt $(MODELS)
 
 build/char/resistance/resistance.txt: char/resistance.tcl char/corners.tcl tech/template.tcl signoff/tub-smith.limits.toml
 	tclsh char/resistance.tcl build/char/resistance
 
 build/char/fo4/fo4.txt: char/fo4.tcl build/extracted/INVX1.spice
 	tclsh char/fo4.tcl build/char/fo4
+
+build/char/model/%.txt: build/lib/tubsmith_%.lib build/char/resistance/resistance.txt char/model.tcl char/libparse.tcl
+	@mkdir -p build/char/model
+	tclsh char/model.tcl $< build/char/resistance/resistance.txt $(firstword $(subst _, ,$*)) > $@.part && mv $@.part $@
 
 liberty: $(LIBERTY) $(VERILOG) $(STUDIES)
 
