@@ -110,27 +110,27 @@ test slowest-1.3 {a grid point no trial measured fails} -body {
 #------------------------------------------------------------------------
 
 test rows-1.1 {echoed trials are read} -body {
-    llength [liberty::rows [read_text $cases/ngspice/good.log] trial 10]
+    llength [liberty::rows [read_text $cases/ngspice/good.txt] trial 10]
 } -result 2
 
 test rows-1.2 {nan in a trial fails} -body {
-    liberty::rows [read_text $cases/ngspice/nan.log] trial 10
+    liberty::rows [read_text $cases/ngspice/nan.txt] trial 10
 } -returnCodes error -match glob -result {line 'trial 0 * holds 'nan', which is no number}
 
 test rows-1.3 {a trial short of fields fails} -body {
-    liberty::rows [read_text $cases/ngspice/short.log] trial 10
+    liberty::rows [read_text $cases/ngspice/short.txt] trial 10
 } -returnCodes error -match glob -result {line 'trial 0 *' has 9 fields, not 10}
 
 test rows-1.4 {a failed measure in the log fails} -body {
-    liberty::check_log [read_text $cases/ngspice/failed.log] failed.log
+    liberty::check_log [read_text $cases/ngspice/failed.txt] failed.log
 } -returnCodes error -match glob -result {ngspice: meas tran iin find * failed!; see failed.log}
 
 test rows-1.5 {an error line in the log fails} -body {
-    liberty::check_log [read_text $cases/ngspice/error.log] error.log
+    liberty::check_log [read_text $cases/ngspice/error.txt] error.log
 } -returnCodes error -match glob -result {ngspice: Error on line 12 *}
 
 test rows-1.6 {a good log passes the check} -body {
-    liberty::check_log [read_text $cases/ngspice/good.log] good.log
+    liberty::check_log [read_text $cases/ngspice/good.txt] good.log
 } -result {}
 
 #------------------------------------------------------------------------
