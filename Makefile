@@ -14,7 +14,7 @@ ABSTRACT := build/abstract/tubsmith.lef build/abstract/tubsmith_site.lef
 VERILOG  := build/verilog/tubsmith.v
 EXTRACTED := $(LOGIC:%=build/extracted/%.spice)
 
-.PHONY: all views liberty update test unit signoff clean
+.PHONY: all views liberty update test unit signoff datasheet clean
 
 all: views liberty
 
@@ -69,6 +69,12 @@ update: $(ABSTRACT) $(VERILOG) $(LIBERTY)
 
 unit:
 	tclsh tests/all.tcl
+
+# after signoff run, whose report the datasheet reads and names
+datasheet: $(LIBERTY) $(STUDIES) build/char/resistance/idsat.txt build/signoff/tub-smith/report.json
+	tclsh char/datasheet.tcl doc/datasheet.rst
+
+build/char/resistance/idsat.txt: build/char/resistance/resistance.txt
 
 signoff:
 	signoff run signoff/tub-smith.toml

@@ -36,8 +36,8 @@ R8     medium    Without ``bias = {VNB = "vnb"}`` signoff holds VNB at 0 V   the
 R9     medium    Magic extracts no tub or nBuLay junction, so a rails        rows ``FILL_leakage`` and ``ENDCAP_leakage``; pending (benches
                  bench without the kit's ``dpwdnw`` and ``ddnwpsub``         issue)
                  judges nothing.
-R10    medium    A datasheet made before sign-off would read an empty        ``make datasheet`` after ``signoff run``; pending
-                 report. The datasheet is made after ``signoff run``.        (characterisation issue)
+R10    medium    A datasheet made before sign-off would read an empty        ``make datasheet`` runs after ``signoff run``, in ``.ci/run``
+                 report. The datasheet is made after ``signoff run``.        too; the datasheet names its commit and run
 R11    medium    Yosys maps only some cells, and ``routed`` fails for any    signoff ``routed``; pending (release 0.2)
                  cell left out. The block instantiates every logic cell.
 R12    medium    Stage budgets summed to 65 min. Budgets now total 27 min    stage times printed by ``.ci/run`` on every run

@@ -1,6 +1,6 @@
-=====================
+======================
 tub-smith row template
-=====================
+======================
 
 1. Design
 =========
@@ -17,29 +17,29 @@ held once, in ``tech/template.tcl``, which the generator and the LEF writer read
 
 The vertical stack is given in um from the cell's bottom edge (the centre of the VSS rail).
 
-=============================  ==================  =============================================
-item                           value               reason or rule
-=============================  ==================  =============================================
-row height                     5.46                13 horizontal tracks
-site                           TubSite, 0.50       symmetry Y
-Metal1 rails                   0.44 wide           VSS centred on 0, VDD centred on 5.46
-horizontal tracks (M1, M3, M5) pitch 0.42, at 0.21
-vertical tracks (M2, M4)       pitch 0.50, at 0.25 every pin crosses one with room for a Via1
-nBuLay                         -0.31 to 6.23       whole cell width
-bottom NWell ring              -0.31 to 0.31       NWell-nBuLay ring of 0.62, nmosi.d
-tub (PWell over nBuLay)        0.31 to 2.36
-NMOS active band               0.93 to 1.74        NW.d1 0.62 from the ring, nmosi.b 1.24
-PMOS NWell                     2.36 to 6.23        NW.d1 0.62 above the NMOS band
-PMOS active band               2.98 to 4.87        NW.c1 0.62; top at most 4.88
-PMOS pSD                       2.58 to 5.27        pSD.i1 0.40 around the gate
-NWell tie (N+)                 5.31 to 5.61        pSD.d1 0.03 from the pSD, NW.e1 0.62 below 6.23
-ThickGateOx                    -0.31 to 6.23       whole cell width, as a mask hint
-active to left or right edge   0.11 or more        Act.b 0.21 across an abutment
-tub tie to left or right edge  0.19                pSD.b 0.31 between the ties of abutted taps
-X1 device widths               NMOS 0.81, PMOS 1.89  one finger each, ratio 2.33
-release gate lengths           NMOS 0.60, PMOS 0.50  3.3 V condition of the process specification
-finger pitch                   0.98                longer gate plus a contacted gap of 0.38
-=============================  ==================  =============================================
+==============================  ====================  ===============================================
+item                            value                 reason or rule
+==============================  ====================  ===============================================
+row height                      5.46                  13 horizontal tracks
+site                            TubSite, 0.50         symmetry Y
+Metal1 rails                    0.44 wide             VSS centred on 0, VDD centred on 5.46
+horizontal tracks (M1, M3, M5)  pitch 0.42, at 0.21
+vertical tracks (M2, M4)        pitch 0.50, at 0.25   every pin crosses one with room for a Via1
+nBuLay                          -0.31 to 6.23         whole cell width
+bottom NWell ring               -0.31 to 0.31         NWell-nBuLay ring of 0.62, nmosi.d
+tub (PWell over nBuLay)         0.31 to 2.36
+NMOS active band                0.93 to 1.74          NW.d1 0.62 from the ring, nmosi.b 1.24
+PMOS NWell                      2.36 to 6.23          NW.d1 0.62 above the NMOS band
+PMOS active band                2.98 to 4.87          NW.c1 0.62; top at most 4.88
+PMOS pSD                        2.58 to 5.27          pSD.i1 0.40 around the gate
+NWell tie (N+)                  5.31 to 5.61          pSD.d1 0.03 from the pSD, NW.e1 0.62 below 6.23
+ThickGateOx                     -0.31 to 6.23         whole cell width, as a mask hint
+active to left or right edge    0.11 or more          Act.b 0.21 across an abutment
+tub tie to left or right edge   0.19                  pSD.b 0.31 between the ties of abutted taps
+X1 device widths                NMOS 0.81, PMOS 1.89  one finger each, ratio 2.33
+release gate lengths            NMOS 0.60, PMOS 0.50  3.3 V condition of the process specification
+finger pitch                    0.98                  longer gate plus a contacted gap of 0.38
+==============================  ====================  ===============================================
 
 The pin shapes are Metal1. Inputs sit on a gate in the gap between the bands, outputs on the drain
 column, and each crosses at least one vertical track.

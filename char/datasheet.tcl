@@ -1,0 +1,1144 @@
+#------------------------------------------------------------------------
+# datasheet.tcl  Library datasheet from the sign-off run
+#------------------------------------------------------------------------
+
+# Run as: tclsh char/datasheet.tcl OUT_FILE, after signoff run. The corner
+# Liberty files are the [[corner]] lib entries of the sign-off
+# configuration; each must name its own corner in operating_conditions.
+
+package require json
+package require sha256
+
+namespace eval datasheet {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # corner whose delay tables are printed whole; the others get an excerpt
+    variable full_corner tt
+
+    # the kit's 1.2 V cells beside ours
+    variable kit_cells {
+        sg13g2_inv_1    INVX1
+        sg13g2_nand2_1  NAND2X1
+        sg13g2_a21oi_1  AOI21X1
+    }
+
+    # what a cell without a function is, by recipe
+    variable recipes {
+        tap     "none, tub and well tie"
+        fill    "none, filler"
+        endcap  "none, row end"
+    }
+
+    variable verdicts {
+        PASS  "The library is signed off, as every check passed."
+        OPEN  "The library is not signed off, but every item that failed stands in the pending list."
+        FAIL  "The library is not signed off, as an item failed that is not in the pending list."
+    }
+
+    variable report_keys {version name verdict release not_run figures checks inputs}
+}
+
+source [file join $datasheet::root cells.tcl]
+source [file join $datasheet::root char model.tcl]
+
+#------------------------------------------------------------------------
+# Files
+#------------------------------------------------------------------------
+
+proc datasheet::require {path what} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "datasheet: $what $path is missing"
+    }
+}
+
+proc datasheet::read_text {path what} {
+    datasheet::require $path $what
+    set channel [open $path]
+    fconfigure $channel -encoding utf-8
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The file appears whole or not at all.
+proc datasheet::write_text {path text} {
+    set channel [open $path.part w]
+    fconfigure $channel -encoding utf-8
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.part $path
+}
+
+# lines without comments, each {number text}
+proc datasheet::lines {text} {
+    set found {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        lappend found [list $number $line]
+    }
+    return $found
+}
+
+#------------------------------------------------------------------------
+# Sign-off report
+#------------------------------------------------------------------------
+
+proc datasheet::read_report {path} {
+    variable report_keys
+    variable verdicts
+    set text [string trim [datasheet::read_text $path "sign-off report"]]
+
+    # The JSON reader stops after the first value and passes what follows.
+    if {[string index $text 0] ne "\{" || [string index $text end] ne "\}"} {
+        error "datasheet: sign-off report $path is not one JSON object"
+    }
+    if {[catch {json::json2dict $text} report]} {
+        error "datasheet: sign-off report $path is not JSON: $report"
+    }
+    if {[catch {dict size $report}]} {
+        error "datasheet: sign-off report $path is not one JSON object"
+    }
+
+    foreach key $report_keys {
+        if {![dict exists $report $key]} {
+            error "datasheet: sign-off report $path has no key '$key'"
+        }
+    }
+
+    set verdict [dict get $report verdict]
+    if {![dict exists $verdicts $verdict]} {
+        error "datasheet: sign-off report $path has the verdict '$verdict'; a datasheet is made only from a whole run, which ends [datasheet::list_words [dict keys $verdicts]]"
+    }
+
+    # checks
+    set checks [dict get $report checks]
+    if {[catch {dict size $checks} count] || $count == 0} {
+        error "datasheet: sign-off report $path holds no checks"
+    }
+    dict for {name check} $checks {
+        foreach key {status items} {
+            if {[catch {dict exists $check $key} found] || !$found} {
+                error "datasheet: sign-off report $path: check '$name' has no '$key'"
+            }
+        }
+        foreach item [dict get $check items] {
+            foreach key {name status} {
+                if {[catch {dict exists $item $key} found] || !$found} {
+                    error "datasheet: sign-off report $path: an item of check '$name' has no '$key'"
+                }
+            }
+        }
+    }
+
+    # input hashes
+    set inputs [dict get $report inputs]
+    if {[catch {dict size $inputs}]} {
+        error "datasheet: sign-off report $path: inputs is not a table of files"
+    }
+    dict for {file hash} $inputs {
+        if {![regexp {^[0-9a-f]{64}$} $hash]} {
+            error "datasheet: sign-off report $path: input $file has the hash '$hash', not a SHA-256"
+        }
+    }
+    return $report
+}
+
+# Every file the datasheet reads that the run also read must be the one
+# the run hashed, so that the figures belong to that run.
+proc datasheet::check_hash {report root relative} {
+    set inputs [dict get $report inputs]
+    if {![dict exists $inputs $relative]} {
+        error "datasheet: the sign-off run's inputs do not list $relative"
+    }
+    set hash [sha2::sha256 -hex -filename [file join $root $relative]]
+    if {$hash ne [dict get $inputs $relative]} {
+        error "datasheet: $relative changed after the sign-off run; run signoff again"
+    }
+}
+
+#------------------------------------------------------------------------
+# Sign-off configuration and pending list
+#------------------------------------------------------------------------
+
+# {name {lib ...} ...} of every [[corner]] that names Liberty files
+proc datasheet::read_corners {path} {
+    set found {}
+    set inside 0
+    set name ""
+    set libraries {}
+    foreach entry [datasheet::lines [datasheet::read_text $path "sign-off configuration"]] {
+        lassign $entry number line
+        set line [string trim [regsub {\s#.*$} $line ""]]
+        if {[regexp {^\[\[?([\w.]+)\]\]?$} $line -> table]} {
+            if {$inside && [llength $libraries] > 0} {
+                lappend found [datasheet::corner_entry $path $name $libraries]
+            }
+            set inside [expr {$table eq "corner"}]
+            set name ""
+            set libraries {}
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[regexp {^name\s*=\s*"([^"]+)"$} $line -> name]} {
+            continue
+        }
+        if {[regexp {^lib\s*=} $line]} {
+            if {![regexp {^lib\s*=\s*\[\s*((?:"[^"]+"\s*,?\s*)+)\]$} $line -> body]} {
+                error "datasheet: sign-off configuration $path line $number: cannot read '$line'"
+            }
+            set libraries [regexp -all -inline {[^",\s][^"]*} $body]
+        }
+    }
+    if {$inside && [llength $libraries] > 0} {
+        lappend found [datasheet::corner_entry $path $name $libraries]
+    }
+    if {[llength $found] == 0} {
+        error "datasheet: sign-off configuration $path has no \[\[corner\]\] with a lib entry"
+    }
+    return [concat {*}$found]
+}
+
+proc datasheet::corner_entry {path name libraries} {
+    if {$name eq ""} {
+        error "datasheet: sign-off configuration $path has a \[\[corner\]\] with a lib entry but no name"
+    }
+    if {[llength $libraries] != 1} {
+        error "datasheet: corner $name of $path names [llength $libraries] Liberty files; the datasheet reads one a corner"
+    }
+    return [list $name [lindex $libraries 0]]
+}
+
+# {key reason} of every row
+proc datasheet::read_pending {path} {
+    set rows {}
+    foreach entry [datasheet::lines [datasheet::read_text $path "pending list"]] {
+        lassign $entry number line
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            error "datasheet: pending list $path line $number: '$line' has no reason"
+        }
+        lappend rows [list $key $reason]
+    }
+    return $rows
+}
+
+# A key is the run's when its NAME part covers the run's name.
+proc datasheet::signoff_key {key name} {
+    set head [lindex [split $key :] 0]
+    return [expr {$head eq $name || [string match $head $name] || [string match "$name-*" $head]}]
+}
+
+#------------------------------------------------------------------------
+# Characterisation
+#------------------------------------------------------------------------
+
+# {cell {volts V corner C fall F rise R mean M} ...}
+proc datasheet::read_fo4 {path} {
+    set found [dict create]
+    foreach entry [datasheet::lines [datasheet::read_text $path "fanout-of-four file"]] {
+        lassign $entry number line
+        if {[catch {llength $line} count] || $count != 6} {
+            error "datasheet: fanout-of-four file $path line $number: '$line' is not 'cell volts corner fall rise mean'"
+        }
+        lassign $line cell volts corner fall rise mean
+        foreach key {volts fall rise mean} {
+            set value [set $key]
+            if {![string is double -strict $value] || !($value > 0)} {
+                error "datasheet: fanout-of-four file $path line $number: $key '$value' is no positive number"
+            }
+        }
+        if {abs($mean - ($fall + $rise) / 2.0) > 0.1 + 1e-9} {
+            error "datasheet: fanout-of-four file $path line $number: mean $mean is not that of $fall and $rise"
+        }
+        if {[dict exists $found $cell]} {
+            error "datasheet: fanout-of-four file $path line $number: $cell comes twice"
+        }
+        dict set found $cell [dict create volts $volts corner $corner fall $fall rise $rise mean $mean]
+    }
+    if {[dict size $found] == 0} {
+        error "datasheet: fanout-of-four file $path holds no row"
+    }
+    return $found
+}
+
+# {condition C rows {{parameter device w l current typ min max result} ...}}
+proc datasheet::read_idsat {path} {
+    set text [datasheet::read_text $path "saturation current file"]
+    if {![regexp -line {^#.*saturation current at (.+), drain current per width\s*$} $text -> condition]} {
+        error "datasheet: saturation current file $path has no line naming its bias condition"
+    }
+    set heads {parameter device w_um l_um id_uA_um typ min max verdict}
+    set header 0
+    set rows {}
+    foreach entry [datasheet::lines $text] {
+        lassign $entry number line
+        if {!$header} {
+            if {[regsub -all {\s+} $line " "] ne [join $heads]} {
+                error "datasheet: saturation current file $path line $number: header '$line' is not '[join $heads]'"
+            }
+            set header 1
+            continue
+        }
+        if {[catch {llength $line} count] || $count != [llength $heads]} {
+            error "datasheet: saturation current file $path line $number: '$line' does not fill the [llength $heads] columns"
+        }
+        lassign $line parameter device w l current typ low high verdict
+        foreach value [list $w $l $current $typ $low $high] {
+            if {![string is double -strict $value]} {
+                error "datasheet: saturation current file $path line $number: '$value' is no number"
+            }
+        }
+        set result [expr {$current >= $low && $current <= $high ? "inside" : "outside"}]
+        if {$verdict ne $result} {
+            error "datasheet: saturation current file $path line $number: $current against $low to $high is $result, not $verdict"
+        }
+        lappend rows [list $parameter $device $w $l $current $typ $low $high $result]
+    }
+    if {[llength $rows] == 0} {
+        error "datasheet: saturation current file $path holds no row"
+    }
+    return [dict create condition $condition rows $rows]
+}
+
+#------------------------------------------------------------------------
+# Layout
+#------------------------------------------------------------------------
+
+# {macro {width W height H} ...} from the SIZE line of every MACRO
+proc datasheet::read_lef {path {what "LEF"}} {
+    set found [dict create]
+    set current ""
+    foreach entry [datasheet::lines [datasheet::read_text $path $what]] {
+        lassign $entry number line
+        if {[regexp {^MACRO\s+(\S+)$} $line -> name]} {
+            if {$current ne ""} {
+                error "datasheet: $what $path line $number: MACRO $name opens inside MACRO $current"
+            }
+            set current $name
+            continue
+        }
+        if {$current eq ""} {
+            continue
+        }
+        if {[regexp {^SIZE\s} $line]} {
+            if {![regexp {^SIZE\s+(\S+)\s+BY\s+(\S+)\s*;$} $line -> width height]
+                    || ![string is double -strict $width] || ![string is double -strict $height]} {
+                error "datasheet: $what $path line $number: cannot read '$line'"
+            }
+            dict set found $current [dict create width $width height $height]
+            continue
+        }
+        if {$line eq "END $current"} {
+            if {![dict exists $found $current]} {
+                error "datasheet: $what $path: MACRO $current has no SIZE"
+            }
+            set current ""
+        }
+    }
+    if {$current ne ""} {
+        error "datasheet: $what $path: MACRO $current is not closed"
+    }
+    if {[dict size $found] == 0} {
+        error "datasheet: $what $path holds no MACRO"
+    }
+    return $found
+}
+
+proc datasheet::lef_size {sizes cell path} {
+    if {![dict exists $sizes $cell]} {
+        error "datasheet: $path has no MACRO $cell"
+    }
+    return [dict get $sizes $cell]
+}
+
+# inside or outside the 3.3 V condition, from the Magic view
+proc datasheet::read_mag {path} {
+    set text [datasheet::read_text $path "Magic view"]
+    set lines [split [string trim $text] \n]
+    if {[lindex $lines 0] ne "magic" || [lindex $lines end] ne "<< end >>"} {
+        error "datasheet: Magic view $path is not a whole .mag file"
+    }
+    if {[lsearch -regexp $lines {^string\s+outside_condition(\s|$)}] >= 0} {
+        return outside
+    }
+    return inside
+}
+
+#------------------------------------------------------------------------
+# Liberty
+#------------------------------------------------------------------------
+
+# {tree T voltage V temperature T} of one corner's Liberty
+proc datasheet::read_liberty {path corner} {
+    datasheet::require $path "Liberty file"
+    set tree [libparse::read_file $path]
+    set conditions [libparse::attribute $tree default_operating_conditions ""]
+    if {$conditions eq ""} {
+        error "datasheet: Liberty file $path has no default_operating_conditions"
+    }
+    if {$conditions ne $corner} {
+        error "datasheet: Liberty file $path is for corner $conditions, but the sign-off configuration lists it under $corner"
+    }
+    set group [libparse::child $tree operating_conditions $conditions]
+    set found [dict create tree $tree]
+    foreach key {voltage temperature} {
+        set value [libparse::attribute $group $key]
+        if {![string is double -strict $value]} {
+            error "datasheet: Liberty file $path: operating condition $key '$value' is no number"
+        }
+        dict set found $key $value
+    }
+    return $found
+}
+
+# size of one Liberty unit such as "1pW" or "1ns", in base units
+proc datasheet::unit {tree key base} {
+    set text [libparse::attribute $tree $key]
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 "" 1.0}
+    if {![regexp "^\\s*(\[0-9.eE+-\]+)\\s*(\[fpnum\]?)${base}\\s*\$" $text -> size prefix]
+            || ![string is double -strict $size]} {
+        error "datasheet: Liberty $key '$text' cannot be read"
+    }
+    return [expr {$size * [dict get $scales $prefix]}]
+}
+
+proc datasheet::number {value what} {
+    if {![string is double -strict $value]} {
+        error "datasheet: $what '$value' is no number"
+    }
+    return $value
+}
+
+# {slews loads values}: slews in ns, loads in fF, values in ps
+proc datasheet::delay_table {timing kind seconds farads what} {
+    if {[catch {libparse::table $timing $kind} table]} {
+        error "datasheet: $what: [regsub {^libparse: } $table {}]"
+    }
+    set variable_1 [expr {[dict exists $table variable_1] ? [dict get $table variable_1] : ""}]
+    set slews [dict get $table index_1]
+    if {![dict exists $table index_2] || [dict exists $table index_3]} {
+        error "datasheet: $what is not a table over slew and load"
+    }
+    set loads [dict get $table index_2]
+    set values [dict get $table values]
+    if {$variable_1 eq "total_output_net_capacitance"} {
+        lassign [list $loads $slews] slews loads
+        set turned {}
+        for {set column 0} {$column < [llength $slews]} {incr column} {
+            lappend turned [lmap row $values {lindex $row $column}]
+        }
+        set values $turned
+    }
+    return [list \
+        [lmap slew $slews {expr {$slew * $seconds / 1e-9}}] \
+        [lmap load $loads {expr {$load * $farads / 1e-15}}] \
+        [lmap row $values {lmap value $row {expr {$value * $seconds / 1e-12}}}]]
+}
+
+# {output related timing} of every delay arc of one cell
+proc datasheet::arcs {tree cell_name} {
+    set cell [libparse::cell $tree $cell_name]
+    set found {}
+    foreach pin [libparse::groups $cell pin] {
+        if {[libparse::attribute $pin direction ""] ne "output"} {
+            continue
+        }
+        foreach timing [libparse::timings $pin] {
+            foreach related [libparse::attribute $timing related_pin ""] {
+                lappend found [list [dict get $pin name] $related $timing]
+            }
+        }
+    }
+    if {[llength $found] == 0} {
+        error "datasheet: Liberty cell $cell_name has no timing arc"
+    }
+    return $found
+}
+
+proc datasheet::timing {tree cell_name output related} {
+    foreach arc [datasheet::arcs $tree $cell_name] {
+        lassign $arc pin from timing
+        if {$pin eq $output && $from eq $related} {
+            return $timing
+        }
+    }
+    error "datasheet: Liberty cell $cell_name has no arc from $related to $output"
+}
+
+#------------------------------------------------------------------------
+# Commit
+#------------------------------------------------------------------------
+
+# git's output; its complaint, if any, goes into the error
+proc datasheet::git {root args} {
+    lassign [chan pipe] reader writer
+    set status [catch {exec git -C $root {*}$args 2>@ $writer} output]
+    close $writer
+    set complaint [string trim [read $reader]]
+    close $reader
+    if {$status} {
+        error "datasheet: git $args failed in $root: [expr {$complaint ne "" ? $complaint : $output}]"
+    }
+    return $output
+}
+
+# {short dirty}, dirty 1 when a tracked file differs from the commit
+proc datasheet::commit {root} {
+    set short [string trim [datasheet::git $root rev-parse --short HEAD]]
+    if {![regexp {^[0-9a-f]{4,40}$} $short]} {
+        error "datasheet: git gives '$short' for the commit of $root"
+    }
+    set dirty 0
+    foreach line [split [datasheet::git $root status --porcelain] \n] {
+        if {$line ne "" && [string range $line 0 1] ne "??"} {
+            set dirty 1
+        }
+    }
+    return [list $short $dirty]
+}
+
+#------------------------------------------------------------------------
+# reStructuredText
+#------------------------------------------------------------------------
+
+# Simple table. A column is as wide as its widest entry, heading included.
+# aligns holds l or r a column; numbers are set right.
+proc datasheet::table {heads rows {aligns {}}} {
+    set count [llength $heads]
+    set widths [lmap head $heads {string length $head}]
+    foreach row $rows {
+        if {[llength $row] != $count} {
+            error "datasheet: table row '$row' has [llength $row] entries under [llength $heads] headings"
+        }
+        if {[regexp {^[-=\s]*$} [lindex $row 0]]} {
+            error "datasheet: table row '$row' has no first entry"
+        }
+        set column 0
+        foreach value $row {
+            if {[string first \n $value] >= 0} {
+                error "datasheet: table entry '$value' spans lines"
+            }
+            lset widths $column [expr {max([lindex $widths $column], [string length $value])}]
+            incr column
+        }
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set lines [list $rule [datasheet::table_line $heads $widths {}] $rule]
+    foreach row $rows {
+        lappend lines [datasheet::table_line $row $widths $aligns]
+    }
+    lappend lines $rule
+    return [join $lines \n]
+}
+
+proc datasheet::table_line {values widths aligns} {
+    set fields {}
+    set column 0
+    foreach value $values width $widths {
+        set align [expr {$column > 0 && [lindex $aligns $column] eq "r" ? "%*s" : "%-*s"}]
+        lappend fields [format $align $width $value]
+        incr column
+    }
+    return [string trimright [join $fields "  "]]
+}
+
+proc datasheet::heading {text mark {over 0}} {
+    set rule [string repeat $mark [string length $text]]
+    return [expr {$over ? "$rule\n$text\n$rule" : "$text\n$rule"}]
+}
+
+# paragraph filled to 100 columns
+proc datasheet::paragraph {text} {
+    set lines {}
+    set line ""
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne "" && [string length "$line $word"] > 100} {
+            lappend lines $line
+            set line $word
+        } elseif {$line eq ""} {
+            set line $word
+        } else {
+            append line " " $word
+        }
+    }
+    lappend lines $line
+    return [join $lines \n]
+}
+
+# text from an input file, with the characters of inline markup escaped
+proc datasheet::escape {text} {
+    return [string map {\\ \\\\ | \\| * \\* ` \\`} $text]
+}
+
+proc datasheet::literal {text} {
+    return "``$text``"
+}
+
+# about three significant digits
+proc datasheet::figure {value} {
+    set size [expr {abs($value)}]
+    set digits [expr {$size >= 100 ? 0 : $size >= 10 ? 1 : $size >= 1 ? 2 : 3}]
+    return [format %.${digits}f $value]
+}
+
+proc datasheet::list_words {words} {
+    if {[llength $words] < 2} {
+        return [join $words]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
+}
+
+#------------------------------------------------------------------------
+# Inputs
+#------------------------------------------------------------------------
+
+# paths relative to root, but for the kit's LEF
+proc datasheet::sources {root kit_lef} {
+    return [dict create root $root \
+        configuration signoff/tub-smith.toml \
+        pending       signoff/pending \
+        report        build/signoff/tub-smith/report.json \
+        resistance    build/char/resistance/resistance.txt \
+        idsat         build/char/resistance/idsat.txt \
+        fo4           build/char/fo4/fo4.txt \
+        lef           build/abstract/tubsmith.lef \
+        mag           build/mag \
+        kit_lef       $kit_lef]
+}
+
+proc datasheet::kit_lef {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "datasheet: PDK_ROOT is not set, so the kit's LEF cannot be found"
+    }
+    return [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
+}
+
+#------------------------------------------------------------------------
+# Datasheet
+#------------------------------------------------------------------------
+
+proc datasheet::make {sources {commit ""}} {
+    variable full_corner
+
+    set root [dict get $sources root]
+    set built [cells::names yes]
+    set logic [lmap cell $built {
+        expr {[cells::field $cell function] ne "" ? $cell : [continue]}
+    }]
+    set configuration [dict get $sources configuration]
+    set lef [dict get $sources lef]
+    set mags [dict create]
+    foreach cell $built {
+        dict set mags $cell [file join $root [dict get $sources mag] $cell.mag]
+    }
+
+    # presence of every input
+    set corners [datasheet::read_corners [file join $root $configuration]]
+    if {![dict exists $corners $full_corner]} {
+        error "datasheet: sign-off configuration $configuration has no corner $full_corner"
+    }
+    set wanted {
+        report     "sign-off report"
+        resistance "resistance file"
+        idsat      "saturation current file"
+        fo4        "fanout-of-four file"
+        lef        "LEF"
+        pending    "pending list"
+        kit_lef    "kit's LEF"
+    }
+    foreach {key what} $wanted {
+        datasheet::require [file join $root [dict get $sources $key]] $what
+    }
+    dict for {corner library} $corners {
+        datasheet::require [file join $root $library] "Liberty file of corner $corner"
+    }
+    dict for {cell path} $mags {
+        datasheet::require $path "Magic view"
+    }
+    if {$commit eq ""} {
+        set commit [datasheet::commit $root]
+    }
+
+    # the run, and the files it judged
+    set report [datasheet::read_report [file join $root [dict get $sources report]]]
+    dict for {corner library} $corners {
+        datasheet::check_hash $report $root $library
+    }
+    datasheet::check_hash $report $root $lef
+
+    # readers
+    set libraries [dict create]
+    dict for {corner library} $corners {
+        dict set libraries $corner [datasheet::read_liberty [file join $root $library] $corner]
+    }
+    set sizes [datasheet::read_lef [file join $root $lef]]
+    set kit_sizes [datasheet::read_lef [file join $root [dict get $sources kit_lef]] "kit's LEF"]
+    set resistances [model::read_resistance [file join $root [dict get $sources resistance]]]
+    set idsat [datasheet::read_idsat [file join $root [dict get $sources idsat]]]
+    set fo4 [datasheet::read_fo4 [file join $root [dict get $sources fo4]]]
+    set pending [datasheet::read_pending [file join $root [dict get $sources pending]]]
+    set conditions [dict map {cell path} $mags {datasheet::read_mag $path}]
+
+    # sections
+    set parts {}
+    lappend parts [datasheet::heading "tub-smith library datasheet" = 1]
+    lappend parts [datasheet::part_head $report $commit]
+    lappend parts [datasheet::part_design]
+    lappend parts [datasheet::part_cells $built $sizes $kit_sizes $conditions $lef]
+    lappend parts [datasheet::part_pins $logic $corners $libraries]
+    lappend parts [datasheet::part_timing $logic $corners $libraries $resistances]
+    lappend parts [datasheet::part_sizing $corners $resistances $idsat]
+    lappend parts [datasheet::part_fo4 $fo4]
+    lappend parts [datasheet::part_signoff $report $pending]
+    return "[join $parts \n\n]\n"
+}
+
+proc datasheet::part_head {report commit} {
+    variable verdicts
+    lassign $commit short dirty
+    set state [expr {$dirty ? "commit $short with uncommitted changes" : "commit $short"}]
+    set verdict [dict get $report verdict]
+    return [datasheet::paragraph "This datasheet describes the tub-smith library at $state. Its\
+        sign-off run, made with signoff [dict get $report version], ended $verdict.\
+        [dict get $verdicts $verdict] Every figure below comes from that run and from the\
+        characterisation of that commit."]
+}
+
+proc datasheet::part_design {} {
+    set ratio [expr {$template::pmos_width / $template::nmos_width}]
+    set text [datasheet::heading "1. Design" =]
+    append text \n\n [datasheet::paragraph "tub-smith is a library of 3.3 V standard cells for IHP\
+        SG13G2, built from the kit's thick-oxide devices $template::nmos_device and\
+        $template::pmos_device. Every NMOS sits in an isolated p-tub, a PWell over nBuLay closed by\
+        an NWell ring, so that its back gate is biased through the net VNB to trim speed and\
+        leakage. The PMOS bodies are tied to VDD inside every cell."]
+    append text \n\n [datasheet::paragraph "Cells stand on rows of [format %.2f $template::row_height] um\
+        with sites of [format %.2f $template::site_width] um ($template::site_name). The X1 devices\
+        are [format %.2f $template::nmos_width] um wide for the NMOS and [format %.2f $template::pmos_width] um\
+        for the PMOS, a ratio of [format %.2f $ratio], at the release gate lengths of\
+        [format %.2f $template::nmos_length] um and [format %.2f $template::pmos_length] um, which\
+        meet the 3.3 V condition of the process specification."]
+    return $text
+}
+
+proc datasheet::part_cells {built sizes kit_sizes conditions lef} {
+    variable recipes
+    variable kit_cells
+    set later [llength [cells::names no]]
+
+    set rows {}
+    set areas [dict create]
+    foreach cell $built {
+        set size [datasheet::lef_size $sizes $cell $lef]
+        set width [dict get $size width]
+        set height [dict get $size height]
+        if {abs($height - $template::row_height) > 1e-6} {
+            error "datasheet: $lef gives $cell a height of $height um, not the row's $template::row_height um"
+        }
+        set area [expr {$width * $height}]
+        dict set areas $cell $area
+        set function [cells::field $cell function]
+        if {$function ne ""} {
+            set function [datasheet::literal $function]
+        } else {
+            set recipe [cells::field $cell recipe]
+            set function [expr {[dict exists $recipes $recipe] ? [dict get $recipes $recipe] : "none"}]
+        }
+        set condition [dict get $conditions $cell]
+        if {$condition eq "outside"} {
+            set condition "outside the 3.3 V condition of the process specification"
+        }
+        lappend rows [list $cell $function [format %.2f $width] [format %.2f $area] \
+            [join [cells::field $cell ports]] $condition]
+    }
+
+    set text [datasheet::heading "2. Cells" =]
+    set coming [expr {$later == 0 ? "" : $later == 1 ? "One more cell of the cell list comes with a later release."
+        : "$later more cells of the cell list come with later releases."}]
+    append text \n\n [datasheet::paragraph "The cells built in this commit are listed below, with\
+        their widths from the library's LEF. $coming A cell drawn at the release gate lengths is\
+        inside the 3.3 V condition of the process specification."]
+    append text \n\n [datasheet::table \
+        {cell function "width (um)" "area (um2)" pins "3.3 V condition"} $rows {l l r r l l}]
+
+    set rows {}
+    foreach {kit cell} $kit_cells {
+        set size [datasheet::lef_size $kit_sizes $kit "the kit's LEF"]
+        set kit_area [expr {[dict get $size width] * [dict get $size height]}]
+        if {![dict exists $areas $cell]} {
+            error "datasheet: $cell, the counterpart of $kit, is not built"
+        }
+        set area [dict get $areas $cell]
+        lappend rows [list $kit [format %.2f [dict get $size width]] [format %.2f [dict get $size height]] \
+            [format %.2f $kit_area] $cell [format %.2f $area] [format %.2f [expr {$area / $kit_area}]]]
+    }
+    append text \n\n [datasheet::paragraph "For comparison, the kit's own 1.2 V cells of the same\
+        functions have the sizes below, from the SIZE lines of the kit's LEF. Their rows are lower\
+        and their thin-oxide devices shorter, so the 3.3 V cells take more area."]
+    append text \n\n [datasheet::table \
+        {"kit cell" "width (um)" "height (um)" "area (um2)" "tub-smith cell" "area (um2)" "area ratio"} \
+        $rows {l r r r l r r}]
+    return $text
+}
+
+proc datasheet::corner_title {corner library} {
+    return [format "%s (%.2f V, %g C)" $corner [dict get $library voltage] [dict get $library temperature]]
+}
+
+proc datasheet::part_pins {logic corners libraries} {
+    set capacitance_rows {}
+    set leakage_rows {}
+    foreach cell $logic {
+        set entries [dict create]
+        set leakage [list $cell]
+        foreach corner [dict keys $corners] {
+            set tree [dict get $libraries $corner tree]
+            set farads [lindex [model::units $tree] 1]
+            set watts [datasheet::unit $tree leakage_power_unit W]
+            set group [libparse::cell $tree $cell]
+            foreach input [cells::inputs $cell] {
+                set pin [libparse::pin $group $input]
+                set value [datasheet::number [libparse::attribute $pin capacitance] "$cell pin $input capacitance at $corner"]
+                dict lappend entries $input [format %.2f [expr {$value * $farads / 1e-15}]]
+            }
+            set total [datasheet::number [libparse::attribute $group cell_leakage_power] "$cell cell_leakage_power at $corner"]
+            set states [libparse::groups $group leakage_power]
+            if {[llength $states] == 0} {
+                error "datasheet: Liberty cell $cell at $corner has no leakage_power group"
+            }
+            set highest [tcl::mathfunc::max {*}[lmap state $states {
+                datasheet::number [libparse::attribute $state value] "$cell leakage_power value at $corner"
+            }]]
+            lappend leakage [datasheet::figure [expr {$total * $watts / 1e-12}]] \
+                [datasheet::figure [expr {$highest * $watts / 1e-12}]]
+        }
+        dict for {input values} $entries {
+            lappend capacitance_rows [list $cell $input {*}$values]
+        }
+        lappend leakage_rows $leakage
+    }
+
+    set corner_names [dict keys $corners]
+    set text [datasheet::heading "3. Pin capacitance and leakage" =]
+    append text \n\n [datasheet::paragraph "The input capacitance of each logic cell, from the\
+        Liberty files of the [datasheet::list_words $corner_names] corners, is as follows, in fF."]
+    append text \n\n [datasheet::table [list cell pin {*}[lmap corner $corner_names {format "%s (fF)" $corner}]] $capacitance_rows \
+        [list l l {*}[lmap corner $corner_names {expr {"r"}}]]]
+    set heads {cell}
+    set aligns {l}
+    foreach corner $corner_names {
+        lappend heads "$corner cell" "$corner highest state"
+        lappend aligns r r
+    }
+    append text \n\n [datasheet::paragraph "The leakage power of each logic cell is given below in\
+        pW, first the Liberty's cell leakage and then that of the input state that leaks most.\
+        [join [lmap corner $corner_names {
+            format "The %s corner is at %.2f V and %g C." $corner \
+                [dict get $libraries $corner voltage] [dict get $libraries $corner temperature]
+        }]]"]
+    append text \n\n [datasheet::table $heads $leakage_rows $aligns]
+    return $text
+}
+
+# input and output thresholds in percent, one set for every corner
+proc datasheet::thresholds {libraries} {
+    set found ""
+    dict for {corner library} $libraries {
+        set tree [dict get $library tree]
+        set values {}
+        foreach key {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall} {
+            lappend values [datasheet::number [libparse::attribute $tree $key] "$key at $corner"]
+        }
+        if {$found ne "" && $found ne $values} {
+            error "datasheet: corner $corner measures delay at other thresholds ([join $values {, }]) than the others ([join $found {, }])"
+        }
+        set found $values
+    }
+    return $found
+}
+
+proc datasheet::part_timing {logic corners libraries resistances} {
+    variable full_corner
+    lassign [datasheet::thresholds $libraries] input_rise input_fall output_rise output_fall
+    if {$input_rise != $input_fall || $output_rise != $output_fall} {
+        error "datasheet: rise and fall thresholds differ ($input_rise, $input_fall, $output_rise, $output_fall)"
+    }
+    set others [lmap corner [dict keys $corners] {expr {$corner eq $full_corner ? [continue] : $corner}}]
+
+    # model rows of each corner
+    set models [dict create]
+    foreach corner [dict keys $corners] {
+        set per_um [model::per_um $resistances $corner]
+        dict set models $corner [model::arcs [dict get $libraries $corner tree] $per_um]
+    }
+
+    set text [datasheet::heading "4. Timing" =]
+    append text \n\n [datasheet::paragraph "Delays are the cell_rise and cell_fall tables of the\
+        Liberty files, from [format %g $input_rise] % of the input to [format %g $output_rise] % of the output, in ps. The\
+        input slew is in ns and the load in fF. The tables are given whole at $full_corner. At\
+        [datasheet::list_words $others] they are cut to an excerpt of 3 x 3 entries, at the first,\
+        middle and last slew and load."]
+    append text \n\n [datasheet::paragraph "Beside each arc stand, for comparison only, the linear\
+        model t = p + k C_L fitted to the middle slew row of each table and the RC prediction at\
+        no load and at the largest load. The prediction takes the dc resistance per um of\
+        section 5 and the worst driving stack of the cell. Neither is used for timing."]
+
+    set number 0
+    foreach cell $logic {
+        incr number
+        append text \n\n [datasheet::heading "4.$number $cell" -]
+        foreach arc [datasheet::arcs [dict get $libraries $full_corner tree] $cell] {
+            lassign $arc output related
+            foreach corner [dict keys $corners] {
+                set library [dict get $libraries $corner]
+                set tree [dict get $library tree]
+                lassign [model::units $tree] seconds farads
+                set timing [datasheet::timing $tree $cell $output $related]
+                set tables {}
+                foreach kind {cell_rise cell_fall} {
+                    lappend tables [datasheet::delay_table $timing $kind $seconds $farads \
+                        "$cell $output from $related $kind at $corner"]
+                }
+                set whole [expr {$corner eq $full_corner}]
+                set title [datasheet::corner_title $corner $library]
+                if {$whole} {
+                    set sentence "The delay of $output after $related at $title is as follows, in ps."
+                } else {
+                    set sentence "An excerpt of the delay of $output after $related at $title follows, in ps."
+                }
+                append text \n\n [datasheet::paragraph $sentence]
+                append text \n\n [datasheet::delay_rows $tables $whole]
+            }
+            append text \n\n [datasheet::paragraph "For comparison only, the linear model and the RC\
+                prediction of $output after $related are as follows."]
+            append text \n\n [datasheet::model_rows $models $cell $output $related]
+        }
+    }
+    return $text
+}
+
+# one table of rise and fall; whole, or at the first, middle and last index
+proc datasheet::delay_rows {tables whole} {
+    lassign [lindex $tables 0] slews loads
+    foreach table [lrange $tables 1 end] {
+        if {[lindex $table 0] ne $slews || [lindex $table 1] ne $loads} {
+            error "datasheet: rise and fall tables of one arc have different indices"
+        }
+    }
+    set slew_at [datasheet::picks [llength $slews] $whole]
+    set load_at [datasheet::picks [llength $loads] $whole]
+    set heads [list edge "slew (ns)" {*}[lmap at $load_at {format "%g fF" [lindex $loads $at]}]]
+    set rows {}
+    foreach table $tables edge {rise fall} {
+        set values [lindex $table 2]
+        foreach at $slew_at {
+            lappend rows [list $edge [format %g [lindex $slews $at]] \
+                {*}[lmap column $load_at {format %.1f [lindex $values $at $column]}]]
+        }
+    }
+    return [datasheet::table $heads $rows [list l r {*}[lmap at $load_at {expr {"r"}}]]]
+}
+
+proc datasheet::picks {count whole} {
+    if {$whole} {
+        set picks {}
+        for {set at 0} {$at < $count} {incr at} {
+            lappend picks $at
+        }
+        return $picks
+    }
+    return [lsort -integer -unique [list 0 [expr {($count - 1) / 2}] [expr {$count - 1}]]]
+}
+
+proc datasheet::model_rows {models cell output related} {
+    set rows {}
+    dict for {corner arcs} $models {
+        foreach edge {rise fall} {
+            set found {}
+            foreach row $arcs {
+                if {[dict get $row cell] eq $cell && [dict get $row pin] eq $output
+                        && [dict get $row related] eq $related && [dict get $row edge] eq $edge} {
+                    lappend found $row
+                }
+            }
+            if {[llength $found] != 1} {
+                error "datasheet: the linear model gives [llength $found] $edge rows for $cell $output from $related at $corner"
+            }
+            set row [lindex $found 0]
+            lappend rows [list $corner $edge [format %.1f [dict get $row p]] [format %.2f [dict get $row k]] \
+                [format %.1f [dict get $row rc_zero]] [format %g [dict get $row load_max]] \
+                [format %.1f [dict get $row rc_max]] [format %.1f [dict get $row liberty_max]]]
+        }
+    }
+    return [datasheet::table \
+        {corner edge "p (ps)" "k (ps/fF)" "RC at 0 (ps)" "C_L max (fF)" "RC at C_L max (ps)" "table at C_L max (ps)"} \
+        $rows {l l r r r r r r}]
+}
+
+proc datasheet::part_sizing {corners resistances idsat} {
+    set rows {}
+    foreach corner [dict keys $corners] {
+        foreach method {dc step} {
+            set per_um [model::per_um $resistances $corner $method]
+            set rn [dict get $per_um nmos]
+            set rp [dict get $per_um pmos]
+            lappend rows [list $corner $method [format %.0f $rn] [format %.0f $rp] [format %.2f [expr {$rp / $rn}]]]
+        }
+    }
+    set drawn [expr {$template::pmos_width / $template::nmos_width}]
+
+    set text [datasheet::heading "5. Sizing study" =]
+    append text \n\n [datasheet::paragraph "The effective resistance of the unit NMOS and PMOS,\
+        [format %.2f $template::nmos_width] um by [format %.2f $template::nmos_length] um and\
+        [format %.2f $template::pmos_width] um by [format %.2f $template::pmos_length] um, is\
+        given below per um of width, in ohm um. The dc method averages VDS/ID over VDS from VDD/2\
+        to VDD at VGS = VDD. The step method takes t50 / (C ln 2) for a gate step into a 100 fF\
+        load. The P/N ratio Wp/Wn = Rp / Rn gives equal rise and fall resistance."]
+    append text \n\n [datasheet::table {corner method "R NMOS (ohm um)" "R PMOS (ohm um)" "Wp/Wn"} \
+        $rows {l l r r r}]
+    append text \n\n [datasheet::paragraph "The X1 cells are drawn at a ratio of [format %.2f $drawn]."]
+
+    set rows {}
+    foreach row [dict get $idsat rows] {
+        lassign $row parameter device w l current typ low high result
+        lappend rows [list $parameter $device [format %.2f $w] [format %.2f $l] [format %.1f $current] \
+            $typ $low $high $result]
+    }
+    append text \n\n [datasheet::paragraph "As a check of the device models, the saturation current\
+        per um of width at [datasheet::escape [dict get $idsat condition]] is held against the\
+        limits of the SG13G2 Process Specification, sections 2.4 (HV-NMOS) and 2.5 (HV-PMOS). Currents\
+        are in uA/um."]
+    append text \n\n [datasheet::table {parameter device "W (um)" "L (um)" "ID (uA/um)" typ min max result} \
+        $rows {l l r r r r r r l}]
+    return $text
+}
+
+proc datasheet::part_fo4 {fo4} {
+    variable full_corner
+    set rows {}
+    foreach cell {INVX1 sg13g2_inv_1} {
+        if {![dict exists $fo4 $cell]} {
+            error "datasheet: the fanout-of-four file has no row for $cell"
+        }
+        set row [dict get $fo4 $cell]
+        if {[dict get $row corner] ne $full_corner} {
+            error "datasheet: the fanout-of-four row of $cell is at [dict get $row corner], not $full_corner"
+        }
+        lappend rows [list $cell [format %.2f [dict get $row volts]] [dict get $row corner] \
+            [format %.1f [dict get $row fall]] [format %.1f [dict get $row rise]] [format %.1f [dict get $row mean]]]
+    }
+    set ratio [expr {[dict get $fo4 INVX1 mean] / [dict get $fo4 sg13g2_inv_1 mean]}]
+
+    set text [datasheet::heading "6. Fanout of four" =]
+    append text \n\n [datasheet::paragraph "The fanout-of-four delay of INVX1 at $full_corner is given\
+        beside that of the kit's sg13g2_inv_1 at [format %.1f [dict get $fo4 sg13g2_inv_1 volts]] V,\
+        both from one ngspice run. Each stage drives four copies of its own cell. The kit's cell is\
+        simulated from its schematic netlist and INVX1 from its extracted one, so only INVX1\
+        carries its wiring capacitance. Delays are in ps."]
+    append text \n\n [datasheet::table {cell "supply (V)" corner "fall (ps)" "rise (ps)" "mean (ps)"} \
+        $rows {l r l r r r}]
+    append text \n\n [datasheet::paragraph "INVX1 is [format %.1f $ratio] times slower than the kit's\
+        inverter, which is the price of its thick oxide and longer gates."]
+    return $text
+}
+
+proc datasheet::part_signoff {report pending} {
+    variable verdicts
+    set name [dict get $report name]
+    set verdict [dict get $report verdict]
+
+    set rows {}
+    set passed {}
+    dict for {check entry} [dict get $report checks] {
+        set items [dict get $entry items]
+        set counts [dict create pass 0 pending 0 failed 0]
+        foreach item $items {
+            if {[dict get $item status] eq "pass"} {
+                dict incr counts pass
+            } elseif {[dict exists $item pending]} {
+                dict incr counts pending
+            } else {
+                dict incr counts failed
+            }
+        }
+        if {[dict get $entry status] eq "pass"} {
+            lappend passed $check
+        }
+        lappend rows [list $check [dict get $entry status] [llength $items] \
+            [dict get $counts pass] [dict get $counts pending] [dict get $counts failed]]
+    }
+
+    set text [datasheet::heading "7. Sign-off" =]
+    set release [expr {[dict get $report release] in {true 1} ? "with" : "without"}]
+    append text \n\n [datasheet::paragraph "The sign-off run of $name ended $verdict.\
+        [dict get $verdicts $verdict] It was run $release the release bars, under which nothing\
+        may be open. [llength $passed] of its [dict size [dict get $report checks]] checks passed,\
+        namely [datasheet::list_words $passed]."]
+    set not_run [dict get $report not_run]
+    if {[llength $not_run] > 0} {
+        append text \n\n [datasheet::paragraph "The run did not reach the checks\
+            [datasheet::list_words $not_run]."]
+    }
+    append text \n\n [datasheet::paragraph "Each check of the run is given below with its items,\
+        those that passed, those open on the pending list and those that failed otherwise."]
+    append text \n\n [datasheet::table {check result items passed pending failed} $rows {l l r r r r}]
+
+    # open items
+    set own {}
+    set groups [dict create]
+    foreach row $pending {
+        lassign $row key reason
+        if {[datasheet::signoff_key $key $name]} {
+            lappend own [list [datasheet::literal $key] [datasheet::escape $reason]]
+        } else {
+            dict incr groups [lindex [split $key :] 0]
+        }
+    }
+    append text \n\n [datasheet::paragraph "The pending list holds [llength $pending] open items.\
+        [llength $own] of them are sign-off items of $name, listed below with their reasons."]
+    append text \n\n [datasheet::table {key reason} $own]
+    set group_rows {}
+    dict for {group count} $groups {
+        lappend group_rows [list [datasheet::literal $group] $count]
+    }
+    if {[llength $group_rows] > 0} {
+        append text \n\n [datasheet::paragraph "The other [expr {[llength $pending] - [llength $own]}]\
+            rows are the project's own and cover later work. They are counted by group below."]
+        append text \n\n [datasheet::table {group rows} $group_rows {l r}]
+    }
+    return $text
+}
+
+#------------------------------------------------------------------------
+# Command line
+#------------------------------------------------------------------------
+
+# base and kit_lef stand in for the project's own in tests
+proc datasheet::main {arguments {base ""} {kit_lef ""}} {
+    variable root
+    if {[llength $arguments] != 1} {
+        error "datasheet: usage: tclsh char/datasheet.tcl OUT_FILE"
+    }
+    if {$base eq ""} {
+        set base $root
+    }
+    if {$kit_lef eq ""} {
+        set kit_lef [datasheet::kit_lef]
+    }
+    set text [datasheet::make [datasheet::sources $base $kit_lef]]
+    datasheet::write_text [lindex $arguments 0] $text
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {datasheet::main $::argv} problem]} {
+        puts stderr $problem
+        exit 1
+    }
+}

@@ -1,0 +1,483 @@
+===========================
+tub-smith library datasheet
+===========================
+
+This datasheet describes the tub-smith library at commit 8be4fe2 with uncommitted changes. Its
+sign-off run, made with signoff 1.6c, ended OPEN. The library is not signed off, but every item that
+failed stands in the pending list. Every figure below comes from that run and from the
+characterisation of that commit.
+
+1. Design
+=========
+
+tub-smith is a library of 3.3 V standard cells for IHP SG13G2, built from the kit's thick-oxide
+devices sg13_hv_nmos and sg13_hv_pmos. Every NMOS sits in an isolated p-tub, a PWell over nBuLay
+closed by an NWell ring, so that its back gate is biased through the net VNB to trim speed and
+leakage. The PMOS bodies are tied to VDD inside every cell.
+
+Cells stand on rows of 5.46 um with sites of 0.50 um (TubSite). The X1 devices are 0.81 um wide for
+the NMOS and 1.89 um for the PMOS, a ratio of 2.33, at the release gate lengths of 0.60 um and 0.50
+um, which meet the 3.3 V condition of the process specification.
+
+2. Cells
+========
+
+The cells built in this commit are listed below, with their widths from the library's LEF. 14 more
+cells of the cell list come with later releases. A cell drawn at the release gate lengths is inside
+the 3.3 V condition of the process specification.
+
+=======  ======================  ==========  ==========  ===================  ===============
+cell     function                width (um)  area (um2)  pins                 3.3 V condition
+=======  ======================  ==========  ==========  ===================  ===============
+INVX1    ``!A``                        1.50        8.19  A Y VDD VNB VSS      inside
+NAND2X1  ``!(A & B)``                  4.50       24.57  A B Y VDD VNB VSS    inside
+AOI21X1  ``!(A & B | C)``              6.50       35.49  A B C Y VDD VNB VSS  inside
+TAPBB    none, tub and well tie        1.00        5.46  VDD VNB VSS          inside
+FILL     none, filler                  0.50        2.73  VDD VNB VSS          inside
+ENDCAP   none, row end                 2.00       10.92  VDD VNB VSS          inside
+=======  ======================  ==========  ==========  ===================  ===============
+
+For comparison, the kit's own 1.2 V cells of the same functions have the sizes below, from the SIZE
+lines of the kit's LEF. Their rows are lower and their thin-oxide devices shorter, so the 3.3 V
+cells take more area.
+
+==============  ==========  ===========  ==========  ==============  ==========  ==========
+kit cell        width (um)  height (um)  area (um2)  tub-smith cell  area (um2)  area ratio
+==============  ==========  ===========  ==========  ==============  ==========  ==========
+sg13g2_inv_1          1.44         3.78        5.44  INVX1                 8.19        1.50
+sg13g2_nand2_1        1.92         3.78        7.26  NAND2X1              24.57        3.39
+sg13g2_a21oi_1        2.40         3.78        9.07  AOI21X1              35.49        3.91
+==============  ==========  ===========  ==========  ==============  ==========  ==========
+
+3. Pin capacitance and leakage
+==============================
+
+The input capacitance of each logic cell, from the Liberty files of the tt and ss corners, is as
+follows, in fF.
+
+=======  ===  =======  =======
+cell     pin  tt (fF)  ss (fF)
+=======  ===  =======  =======
+INVX1    A       6.20     5.95
+NAND2X1  A       7.46     7.23
+NAND2X1  B       8.40     8.04
+AOI21X1  A      11.23    10.81
+AOI21X1  B      11.54    11.06
+AOI21X1  C       8.51     8.21
+=======  ===  =======  =======
+
+The leakage power of each logic cell is given below in pW, first the Liberty's cell leakage and then
+that of the input state that leaks most. The tt corner is at 3.30 V and 25 C. The ss corner is at
+3.00 V and 125 C.
+
+=======  =======  ================  =======  ================
+cell     tt cell  tt highest state  ss cell  ss highest state
+=======  =======  ================  =======  ================
+INVX1      0.329             0.594     51.4              93.5
+NAND2X1    0.368              1.19     56.6               185
+AOI21X1    0.752              1.19      150               439
+=======  =======  ================  =======  ================
+
+4. Timing
+=========
+
+Delays are the cell_rise and cell_fall tables of the Liberty files, from 50 % of the input to 50 %
+of the output, in ps. The input slew is in ns and the load in fF. The tables are given whole at tt.
+At ss they are cut to an excerpt of 3 x 3 entries, at the first, middle and last slew and load.
+
+Beside each arc stand, for comparison only, the linear model t = p + k C_L fitted to the middle slew
+row of each table and the RC prediction at no load and at the largest load. The prediction takes the
+dc resistance per um of section 5 and the worst driving stack of the cell. Neither is used for
+timing.
+
+4.1 INVX1
+---------
+
+The delay of Y after A at tt (3.30 V, 25 C) is as follows, in ps.
+
+====  =========  =====  =====  =====  =====  ======  ======  ======
+edge  slew (ns)  2 fF   5 fF   12 fF  30 fF  70 fF   150 fF  300 fF
+====  =========  =====  =====  =====  =====  ======  ======  ======
+rise       0.03   39.0   55.0   90.3  178.1   371.0   755.9  1477.1
+rise       0.08   53.7   71.2  105.8  193.7   386.9   772.0  1493.4
+rise        0.2   75.1  100.4  145.6  234.2   426.7   811.5  1532.7
+rise       0.45  106.4  141.3  202.9  318.6   513.5   896.2  1616.2
+rise          1  155.5  204.8  290.5  448.1   701.2  1089.7  1804.9
+rise          2  222.7  289.4  405.4  616.1   946.9  1435.9  2158.9
+rise          4  329.6  419.6  576.6  861.7  1303.3  1942.2  2851.4
+fall       0.03   40.0   56.2   92.2  181.4   377.3   768.0  1500.2
+fall       0.08   51.6   69.4  104.7  194.0   390.2   781.1  1513.4
+fall        0.2   65.5   91.2  137.1  227.7   422.9   813.4  1545.5
+fall       0.45   80.6  115.8  178.4  296.7   495.9   883.9  1614.2
+fall          1   94.5  143.7  230.1  390.6   649.9  1047.5  1772.0
+fall          2   98.3  164.4  280.2  493.0   830.6  1332.5  2072.2
+fall          4   79.0  167.6  323.3  608.7  1055.9  1708.4  2642.0
+====  =========  =====  =====  =====  =====  ======  ======  ======
+
+An excerpt of the delay of Y after A at ss (3.00 V, 125 C) follows, in ps.
+
+====  =========  =====  ======  ======
+edge  slew (ns)  2 fF   30 fF   300 fF
+====  =========  =====  ======  ======
+rise       0.03   56.3   271.7  2295.8
+rise       0.45  128.6   411.0  2433.2
+rise          4  299.2  1001.7  3656.7
+fall       0.03   59.1   277.1  2318.9
+fall       0.45  128.8   409.5  2447.9
+fall          4  273.4   972.5  3628.0
+====  =========  =====  ======  ======
+
+For comparison only, the linear model and the RC prediction of Y after A are as follows.
+
+======  ====  ======  =========  ============  ============  ==================  =====================
+corner  edge  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
+======  ====  ======  =========  ============  ============  ==================  =====================
+tt      rise   137.3       4.98          30.7           300              1518.7                 1616.2
+tt      fall   112.4       5.06          31.3           300              1545.9                 1614.2
+ss      rise   154.2       7.64          46.0           300              2364.7                 2433.2
+ss      fall   152.7       7.69          46.5           300              2390.2                 2447.9
+======  ====  ======  =========  ============  ============  ==================  =====================
+
+4.2 NAND2X1
+-----------
+
+The delay of Y after A at tt (3.30 V, 25 C) is as follows, in ps.
+
+====  =========  ======  =====  =====  ======  ======  ======  ======
+edge  slew (ns)  2 fF    5 fF   12 fF  30 fF   70 fF   150 fF  300 fF
+====  =========  ======  =====  =====  ======  ======  ======  ======
+rise       0.03    52.2   69.2  106.5   196.5   390.7   776.2  1497.7
+rise       0.08    68.5   84.0  120.1   210.3   405.6   791.9  1513.9
+rise        0.2    97.9  119.8  161.4   249.4   443.9   830.4  1552.7
+rise       0.45   145.2  174.6  229.4   338.1   531.0   914.8  1635.8
+rise          1   229.1  270.1  345.2   488.9   729.0  1112.3  1826.8
+rise          2   357.8  413.4  514.6   704.5  1010.4  1477.5  2191.1
+rise          4   584.5  660.0  797.3  1053.5  1457.3  2052.1  2922.6
+fall       0.03    43.3   56.4   85.6   158.1   316.8   633.2  1225.9
+fall       0.08    52.5   67.8   96.5   168.9   327.8   644.3  1237.2
+fall        0.2    60.4   81.6  121.2   198.5   356.5   672.4  1265.0
+fall       0.45    62.9   91.9  145.6   249.4   420.9   734.4  1325.0
+fall          1    47.9   88.3  162.6   304.0   533.4   878.8  1464.1
+fall          2    -2.3   51.8  151.3   339.5   640.5  1085.8  1729.1
+fall          4  -131.0  -58.7   74.5   326.5   727.2  1311.8  2141.2
+====  =========  ======  =====  =====  ======  ======  ======  ======
+
+An excerpt of the delay of Y after A at ss (3.00 V, 125 C) follows, in ps.
+
+====  =========  =====  ======  ======
+edge  slew (ns)  2 fF   30 fF   300 fF
+====  =========  =====  ======  ======
+rise       0.03   77.5   300.0  2326.0
+rise       0.45  173.2   434.8  2462.7
+rise          4  557.5  1178.9  3715.3
+fall       0.03   67.8   255.3  2009.0
+fall       0.45  117.3   368.7  2118.4
+fall          4   83.6   695.8  3139.7
+====  =========  =====  ======  ======
+
+For comparison only, the linear model and the RC prediction of Y after A are as follows.
+
+======  ====  ======  =========  ============  ============  ==================  =====================
+corner  edge  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
+======  ====  ======  =========  ============  ============  ==================  =====================
+tt      rise   165.6       4.94          37.0           300              1524.9                 1635.8
+tt      fall    94.5       4.16          37.7           300              1552.3                 1325.0
+ss      rise   187.4       7.62          55.9           300              2374.6                 2462.7
+ss      fall   141.2       6.63          56.5           300              2400.2                 2118.4
+======  ====  ======  =========  ============  ============  ==================  =====================
+
+The delay of Y after B at tt (3.30 V, 25 C) is as follows, in ps.
+
+====  =========  ======  ======  ======  ======  ======  ======  ======
+edge  slew (ns)  2 fF    5 fF    12 fF   30 fF   70 fF   150 fF  300 fF
+====  =========  ======  ======  ======  ======  ======  ======  ======
+rise       0.03    74.8    90.5   125.7   213.7   406.9   792.0  1513.2
+rise       0.08    90.0   105.4   140.5   228.8   422.4   807.6  1529.1
+rise        0.2   130.3   147.9   183.2   269.7   462.2   847.1  1568.4
+rise       0.45   194.7   217.3   263.7   362.6   551.6   933.3  1652.7
+rise          1   311.0   341.2   401.9   529.5   756.3  1134.0  1845.9
+rise          2   492.6   532.5   612.1   775.4  1057.8  1508.0  2214.4
+rise          4   817.0   870.2   976.3  1191.6  1553.5  2113.7  2960.7
+fall       0.03    53.5    66.7    95.8   168.0   326.7   643.0  1235.7
+fall       0.08    58.1    72.6   101.8   174.5   333.6   650.2  1243.1
+fall        0.2    59.6    78.1   114.1   190.8   349.3   665.7  1258.5
+fall       0.45    51.4    76.2   123.3   217.1   386.3   700.6  1291.9
+fall          1    16.0    49.6   113.6   238.4   446.1   784.6  1371.7
+fall          2   -70.6   -26.3    58.4   223.3   490.9   896.2  1527.2
+fall          4  -273.6  -215.1  -102.4   117.7   472.8   994.9  1750.6
+====  =========  ======  ======  ======  ======  ======  ======  ======
+
+An excerpt of the delay of Y after B at ss (3.00 V, 125 C) follows, in ps.
+
+====  =========  =====  ======  ======
+edge  slew (ns)  2 fF   30 fF   300 fF
+====  =========  =====  ======  ======
+rise       0.03  111.2   326.7  2351.8
+rise       0.45  232.5   466.8  2488.2
+rise          4  799.1  1309.5  3753.3
+fall       0.03   83.5   270.3  2023.6
+fall       0.45  109.4   342.9  2096.6
+fall          4  -52.1   478.2  2750.7
+====  =========  =====  ======  ======
+
+For comparison only, the linear model and the RC prediction of Y after B are as follows.
+
+======  ====  ======  =========  ============  ============  ==================  =====================
+corner  edge  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
+======  ====  ======  =========  ============  ============  ==================  =====================
+tt      rise   202.1       4.85          41.7           300              1529.6                 1652.7
+tt      fall    72.7       4.11          42.4           300              1557.0                 1291.9
+ss      rise   232.1       7.53          62.2           300              2380.9                 2488.2
+ss      fall   123.9       6.61          62.8           300              2406.6                 2096.6
+======  ====  ======  =========  ============  ============  ==================  =====================
+
+4.3 AOI21X1
+-----------
+
+The delay of Y after A at tt (3.30 V, 25 C) is as follows, in ps.
+
+====  =========  =====  =====  =====  =====  ======  ======  ======
+edge  slew (ns)  2 fF   5 fF   12 fF  30 fF  70 fF   150 fF  300 fF
+====  =========  =====  =====  =====  =====  ======  ======  ======
+rise       0.03   83.0  100.5  137.4  225.1   414.3   789.8  1492.6
+rise       0.08   92.1  108.6  145.1  234.3   425.3   801.8  1505.2
+rise        0.2  103.9  123.1  163.2  252.0   443.1   820.6  1524.7
+rise       0.45  118.5  142.8  190.2  290.8   484.1   859.0  1561.8
+rise          1  141.5  173.9  236.1  360.2   578.7   959.6  1654.0
+rise          2  167.9  210.5  291.9  451.1   716.8  1141.6  1847.2
+rise          4  192.7  249.2  357.4  568.3   911.4  1429.8  2218.8
+fall       0.03   90.1  104.0  134.7  209.4   370.2   688.0  1281.5
+fall       0.08   99.2  113.1  143.8  218.8   379.9   697.9  1291.6
+fall        0.2  128.5  143.6  174.7  248.0   408.2   725.6  1319.0
+fall       0.45  168.3  187.7  227.9  314.6   474.9   788.9  1379.8
+fall          1  226.4  252.0  304.5  416.4   616.3   941.4  1524.1
+fall          2  298.5  331.7  399.7  543.2   794.2  1193.9  1806.0
+fall          4  400.2  443.9  533.4  720.9  1044.4  1546.6  2301.1
+====  =========  =====  =====  =====  =====  ======  ======  ======
+
+An excerpt of the delay of Y after A at ss (3.00 V, 125 C) follows, in ps.
+
+====  =========  =====  ======  ======
+edge  slew (ns)  2 fF   30 fF   300 fF
+====  =========  =====  ======  ======
+rise       0.03  124.3   345.2  2336.9
+rise       0.45  163.4   411.2  2409.6
+rise          4  178.9   679.8  3015.7
+fall       0.03  146.2   341.0  2101.6
+fall       0.45  246.9   451.4  2207.0
+fall          4  653.0  1086.4  3281.7
+====  =========  =====  ======  ======
+
+For comparison only, the linear model and the RC prediction of Y after A are as follows.
+
+======  ====  ======  =========  ============  ============  ==================  =====================
+corner  edge  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
+======  ====  ======  =========  ============  ============  ==================  =====================
+tt      rise   130.7       4.80          55.7           300              1543.6                 1561.8
+tt      fall   178.5       4.03          56.7           300              1571.3                 1379.8
+ss      rise   170.3       7.49          83.6           300              2402.3                 2409.6
+ss      fall   246.9       6.55          84.5           300              2428.2                 2207.0
+======  ====  ======  =========  ============  ============  ==================  =====================
+
+The delay of Y after B at tt (3.30 V, 25 C) is as follows, in ps.
+
+====  =========  =====  =====  =====  =====  ======  ======  ======
+edge  slew (ns)  2 fF   5 fF   12 fF  30 fF  70 fF   150 fF  300 fF
+====  =========  =====  =====  =====  =====  ======  ======  ======
+rise       0.03  106.4  121.6  155.8  241.6   429.8   804.8  1507.4
+rise       0.08  116.0  131.4  166.0  252.5   441.4   816.9  1519.7
+rise        0.2  132.7  149.7  186.1  272.1   461.0   836.7  1539.7
+rise       0.45  159.4  179.1  220.7  315.4   504.1   876.8  1578.0
+rise          1  212.6  237.6  289.1  399.7   607.3   981.3  1672.7
+rise          2  290.9  323.1  388.6  526.4   769.7  1177.4  1872.7
+rise          4  415.7  457.6  543.2  721.6  1028.3  1510.4  2270.5
+fall       0.03  100.2  114.1  144.7  219.3   380.0   697.7  1291.3
+fall       0.08  104.4  118.4  149.3  224.5   385.7   703.7  1297.5
+fall        0.2  119.6  134.4  166.2  240.3   401.0   718.7  1312.3
+fall       0.45  141.1  158.8  196.0  278.8   440.6   755.3  1346.7
+fall          1  167.1  189.9  237.1  339.2   525.6   849.5  1432.7
+fall          2  185.9  215.0  275.5  404.7   633.1  1003.4  1609.6
+fall          4  185.2  223.1  301.9  469.5   761.6  1218.6  1914.5
+====  =========  =====  =====  =====  =====  ======  ======  ======
+
+An excerpt of the delay of Y after B at ss (3.00 V, 125 C) follows, in ps.
+
+====  =========  =====  =====  ======
+edge  slew (ns)  2 fF   30 fF  300 fF
+====  =========  =====  =====  ======
+rise       0.03  159.4  371.0  2361.8
+rise       0.45  212.3  443.0  2434.2
+rise          4  398.3  815.6  3060.3
+fall       0.03  161.3  355.7  2116.2
+fall       0.45  222.5  427.0  2185.1
+fall          4  441.4  828.5  2904.5
+====  =========  =====  =====  ======
+
+For comparison only, the linear model and the RC prediction of Y after B are as follows.
+
+======  ====  ======  =========  ============  ============  ==================  =====================
+corner  edge  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
+======  ====  ======  =========  ============  ============  ==================  =====================
+tt      rise   162.8       4.73          57.2           300              1545.2                 1578.0
+tt      fall   147.2       4.02          58.3           300              1572.9                 1346.7
+ss      rise   210.5       7.43          85.5           300              2404.2                 2434.2
+ss      fall   221.8       6.56          86.4           300              2430.1                 2185.1
+======  ====  ======  =========  ============  ============  ==================  =====================
+
+The delay of Y after C at tt (3.30 V, 25 C) is as follows, in ps.
+
+====  =========  =====  =====  =====  =====  ======  ======  ======
+edge  slew (ns)  2 fF   5 fF   12 fF  30 fF  70 fF   150 fF  300 fF
+====  =========  =====  =====  =====  =====  ======  ======  ======
+rise       0.03   75.9   91.1  125.5  211.5   399.9   775.0  1477.7
+rise       0.08   88.5  103.5  137.8  223.9   412.5   787.9  1490.7
+rise        0.2  117.6  135.8  172.7  257.4   445.2   820.2  1522.8
+rise       0.45  155.1  178.9  227.5  330.5   518.5   890.9  1591.8
+rise          1  206.7  239.2  304.9  440.8   677.1  1055.8  1750.5
+rise          2  262.5  306.1  393.8  573.3   876.2  1344.9  2053.7
+rise          4  325.3  384.0  502.1  743.0  1144.3  1746.4  2627.7
+fall       0.03   64.6   82.5  121.9  216.1   414.6   806.3  1538.9
+fall       0.08   78.0   94.7  133.0  227.5   427.3   820.0  1553.1
+fall        0.2  107.1  127.4  167.9  259.6   458.6   851.5  1585.0
+fall       0.45  146.9  173.7  226.8  334.8   531.4   921.4  1653.4
+fall          1  209.0  244.2  314.1  455.8   697.9  1088.4  1813.3
+fall          2  286.6  333.0  426.3  614.2   921.1  1395.4  2123.2
+fall          4  410.2  481.7  614.3  866.0  1268.3  1866.4  2748.4
+====  =========  =====  =====  =====  =====  ======  ======  ======
+
+An excerpt of the delay of Y after C at ss (3.00 V, 125 C) follows, in ps.
+
+====  =========  =====  ======  ======
+edge  slew (ns)  2 fF   30 fF   300 fF
+====  =========  =====  ======  ======
+rise       0.03  112.6   325.0  2316.3
+rise       0.45  201.1   441.4  2429.4
+rise          4  356.7   915.6  3478.6
+fall       0.03   94.9   325.4  2373.9
+fall       0.45  199.3   453.4  2505.0
+fall          4  600.6  1199.5  3709.9
+====  =========  =====  ======  ======
+
+For comparison only, the linear model and the RC prediction of Y after C are as follows.
+
+======  ====  ======  =========  ============  ============  ==================  =====================
+corner  edge  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
+======  ====  ======  =========  ============  ============  ==================  =====================
+tt      rise   168.0       4.77          42.2           300              1530.1                 1591.8
+tt      fall   163.3       5.00          43.0           300              1557.6                 1653.4
+ss      rise   205.5       7.43          63.5           300              2382.2                 2429.4
+ss      fall   208.5       7.68          64.1           300              2407.9                 2505.0
+======  ====  ======  =========  ============  ============  ==================  =====================
+
+5. Sizing study
+===============
+
+The effective resistance of the unit NMOS and PMOS, 0.81 um by 0.60 um and 1.89 um by 0.50 um, is
+given below per um of width, in ohm um. The dc method averages VDS/ID over VDS from VDD/2 to VDD at
+VGS = VDD. The step method takes t50 / (C ln 2) for a gate step into a 100 fF load. The P/N ratio
+Wp/Wn = Rp / Rn gives equal rise and fall resistance.
+
+======  ======  ===============  ===============  =====
+corner  method  R NMOS (ohm um)  R PMOS (ohm um)  Wp/Wn
+======  ======  ===============  ===============  =====
+tt      dc                 5900            13524   2.29
+tt      step               5817            13513   2.32
+ss      dc                 9130            21075   2.31
+ss      step               8999            21047   2.34
+======  ======  ===============  ===============  =====
+
+The X1 cells are drawn at a ratio of 2.33.
+
+As a check of the device models, the saturation current per um of width at \|VGS\| = \|VDS\| = 3.3
+V, 27 C, tt is held against the limits of the SG13G2 Process Specification, sections 2.4 (HV-NMOS)
+and 2.5 (HV-PMOS). Currents are in uA/um.
+
+=========  ======  ======  ======  ==========  ====  ====  ====  ======
+parameter  device  W (um)  L (um)  ID (uA/um)  typ   min   max   result
+=========  ======  ======  ======  ==========  ====  ====  ====  ======
+IDSNHV045  nmos     10.00    0.45       550.4   560   480   640  inside
+IDSPHV04   pmos     10.00    0.40      -233.9  -240  -290  -190  inside
+=========  ======  ======  ======  ==========  ====  ====  ====  ======
+
+6. Fanout of four
+=================
+
+The fanout-of-four delay of INVX1 at tt is given beside that of the kit's sg13g2_inv_1 at 1.2 V,
+both from one ngspice run. Each stage drives four copies of its own cell. The kit's cell is
+simulated from its schematic netlist and INVX1 from its extracted one, so only INVX1 carries its
+wiring capacitance. Delays are in ps.
+
+============  ==========  ======  =========  =========  =========
+cell          supply (V)  corner  fall (ps)  rise (ps)  mean (ps)
+============  ==========  ======  =========  =========  =========
+INVX1               3.30  tt          199.8      213.4      206.6
+sg13g2_inv_1        1.20  tt           79.4       72.4       75.9
+============  ==========  ======  =========  =========  =========
+
+INVX1 is 2.7 times slower than the kit's inverter, which is the price of its thick oxide and longer
+gates.
+
+7. Sign-off
+===========
+
+The sign-off run of tub-smith ended OPEN. The library is not signed off, but every item that failed
+stands in the pending list. It was run without the release bars, under which nothing may be open. 11
+of its 15 checks passed, namely lock, drc, abutment, lvs, pex, lef, original, liberty, arcs, rebuilt
+and faults.
+
+Each check of the run is given below with its items, those that passed, those open on the pending
+list and those that failed otherwise.
+
+========  ======  =====  ======  =======  ======
+check     result  items  passed  pending  failed
+========  ======  =====  ======  =======  ======
+lock      pass        2       2        0       0
+drc       pass        6       6        0       0
+abutment  pass        1       1        0       0
+lvs       pass       12      12        0       0
+pex       pass        6       6        0       0
+lef       pass       18      18        0       0
+original  pass        3       3        0       0
+routed    open        1       0        1       0
+logic     open       16      13        3       0
+liberty   pass       59      59        0       0
+arcs      pass       86      86        0       0
+spec      open       44       0       44       0
+rebuilt   pass        5       5        0       0
+goals     open        7       0        7       0
+faults    pass        2       2        0       0
+========  ======  =====  ======  =======  ======
+
+The pending list holds 44 open items. 15 of them are sign-off items of tub-smith, listed below with
+their reasons.
+
+===================================  ===========================================================================================
+key                                  reason
+===================================  ===========================================================================================
+``tub-smith:routed``                 no block yet; the routed block is release 0.2
+``tub-smith:logic:TAPBB/*``          the tub bench that stands in for TAPBB's logic is not written yet (benches issue)
+``tub-smith:logic:FILL/*``           the rails_FILL bench that stands in for FILL's logic is not written yet (benches issue)
+``tub-smith:logic:ENDCAP/*``         the rails_ENDCAP bench that stands in for ENDCAP's logic is not written yet (benches issue)
+``tub-smith:spec:INVX1_*``           benches vtc_INVX1 and mc_INVX1 are not written yet (benches issue)
+``tub-smith:spec:NAND2X1_*``         benches vtc_NAND2X1 and mc_NAND2X1 are not written yet (benches issue)
+``tub-smith:spec:AOI21X1_*``         benches vtc_AOI21X1 and mc_AOI21X1 are not written yet (benches issue)
+``tub-smith:spec:INVX2_*``           INVX2 is a release 0.2 cell, not built yet
+``tub-smith:spec:INVX4_*``           INVX4 is a release 0.2 cell, not built yet
+``tub-smith:spec:BUFX2_*``           BUFX2 is a release 0.2 cell, not built yet
+``tub-smith:spec:NOR2X1_*``          NOR2X1 is a release 0.2 cell, not built yet
+``tub-smith:spec:TAPBB_tub_bounce``  the tub bench is not written yet (benches issue)
+``tub-smith:spec:FILL_leakage``      the rails_FILL bench is not written yet (benches issue)
+``tub-smith:spec:ENDCAP_leakage``    the rails_ENDCAP bench is not written yet (benches issue)
+``tub-smith:goals:*_vm_room``        the noise-margin and Monte Carlo rows that the goal reads are not measured yet
+===================================  ===========================================================================================
+
+The other 29 rows are the project's own and cover later work. They are counted by group below.
+
+===============  ====
+group            rows
+===============  ====
+``release-0.1``     7
+``release-0.2``    11
+``release-0.3``     8
+``review-2``        3
+===============  ====

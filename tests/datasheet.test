@@ -1,0 +1,483 @@
+#------------------------------------------------------------------------
+# datasheet.test  Datasheet readers, table writer and whole runs
+#------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases datasheet]
+source $root/char/datasheet.tcl
+
+# The case tree holds these six cells, whatever the project's list says.
+set ::cell_list {
+    INVX1   "!A"           {A Y VDD VNB VSS}       1  inverter  0.1  yes
+    NAND2X1 "!(A & B)"     {A B Y VDD VNB VSS}     1  nand      0.1  yes
+    AOI21X1 "!(A & B | C)" {A B C Y VDD VNB VSS}   1  aoi21     0.1  yes
+    TAPBB   ""             {VDD VNB VSS}           1  tap       0.1  yes
+    FILL    ""             {VDD VNB VSS}           1  fill      0.1  yes
+    ENDCAP  ""             {VDD VNB VSS}           1  endcap    0.1  yes
+    INVX2   "!A"           {A Y VDD VNB VSS}       2  inverter  0.2  no
+}
+
+#------------------------------------------------------------------------
+# Helpers
+#------------------------------------------------------------------------
+
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "no failure from: $script"
+    }
+    return $message
+}
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc scratch {} {
+    return [exec mktemp -d -t tub-smith-datasheet.XXXXXX]
+}
+
+# git in a case tree, under a name of the tests' own
+proc git_run {tree args} {
+    exec git -C $tree -c user.name=tub-smith-tests -c user.email=tests@tub-smith.invalid \
+        -c init.defaultBranch=main {*}$args 2>@1
+}
+
+# A project tree from the cases. edit runs with tree set, before the
+# report takes the hashes of the files it judged.
+proc case_tree {{edit {}}} {
+    global cases
+    set tree [scratch]
+    foreach {case target} {
+        signoff.toml    signoff/tub-smith.toml
+        pending.txt     signoff/pending
+        tt.lib          lib/tt.lib
+        ss.lib          lib/ss.lib
+        resistance.txt  build/char/resistance/resistance.txt
+        idsat.txt       build/char/resistance/idsat.txt
+        fo4_good.txt    build/char/fo4/fo4.txt
+        cells.lef       build/abstract/tubsmith.lef
+    } {
+        file mkdir [file dirname [file join $tree $target]]
+        file copy [file join $cases $case] [file join $tree $target]
+    }
+    file mkdir $tree/build/mag
+    foreach cell {NAND2X1 AOI21X1 TAPBB FILL ENDCAP} {
+        file copy $cases/inside.mag $tree/build/mag/$cell.mag
+    }
+    file copy $cases/outside.mag $tree/build/mag/INVX1.mag
+
+    apply [list tree $edit] $tree
+
+    set hashes {}
+    foreach {placeholder file} {1 lib/tt.lib 2 lib/ss.lib 3 build/abstract/tubsmith.lef} {
+        lappend hashes [string repeat $placeholder 64] [sha2::sha256 -hex -filename $tree/$file]
+    }
+    write_file $tree/build/signoff/tub-smith/report.json [string map $hashes [read_text $cases/good.json]]
+    return $tree
+}
+
+proc case_sources {tree} {
+    global cases
+    return [datasheet::sources $tree $cases/kit.lef]
+}
+
+# blocks of a text between blank lines
+proc blocks {text} {
+    set found {}
+    set block {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            if {[llength $block] > 0} {
+                lappend found $block
+            }
+            set block {}
+        } else {
+            lappend block $line
+        }
+    }
+    if {[llength $block] > 0} {
+        lappend found $block
+    }
+    return $found
+}
+
+proc is_rule {line} {
+    return [regexp {^=+(  +=+)+$} $line]
+}
+
+# "" when every line keeps its entries inside the columns of the rule,
+# else the first line that crosses a gap
+proc table_problem {block} {
+    set rule [lindex $block 0]
+    if {[lindex $block end] ne $rule || [lindex $block 2] ne $rule} {
+        return "rules differ"
+    }
+    set spans [regexp -all -indices -inline {=+} $rule]
+    foreach line $block {
+        if {[is_rule $line]} {
+            if {$line ne $rule} {
+                return "rule '$line'"
+            }
+            continue
+        }
+        for {set column 0} {$column < [llength $spans] - 1} {incr column} {
+            set first [expr {[lindex $spans $column 1] + 1}]
+            set last [expr {[lindex $spans $column+1 0] - 1}]
+            if {[string trim [string range $line $first $last]] ne ""} {
+                return $line
+            }
+        }
+    }
+    return ""
+}
+
+# every table of a datasheet, each with the block before it
+proc tables {text} {
+    set found {}
+    set before {}
+    foreach block [blocks $text] {
+        if {[is_rule [lindex $block 0]]} {
+            lappend found [list $before $block]
+        }
+        set before $block
+    }
+    return $found
+}
+
+#------------------------------------------------------------------------
+# Sign-off report
+#------------------------------------------------------------------------
+
+test datasheet-1.1 {a good report is read with its checks} -body {
+    set report [datasheet::read_report $cases/good.json]
+    list [dict get $report verdict] [dict get $report version] [dict keys [dict get $report checks]] \
+        [llength [dict get $report checks spec items]]
+} -result {OPEN 1.6c {drc spec} 2}
+
+test datasheet-1.2 {a report without its verdict fails naming the key} -body {
+    failure {datasheet::read_report $cases/no_verdict.json}
+} -match glob -result "datasheet: sign-off report */no_verdict.json has no key 'verdict'"
+
+test datasheet-1.3 {a report cut short fails} -body {
+    failure {datasheet::read_report $cases/garbled.json}
+} -match glob -result "datasheet: sign-off report */garbled.json is not one JSON object"
+
+test datasheet-1.4 {a report that is no JSON fails with the reader's complaint} -body {
+    failure {datasheet::read_report $cases/broken.json}
+} -match glob -result "datasheet: sign-off report */broken.json is not JSON: unexpected token*"
+
+test datasheet-1.5 {a partial run makes no datasheet} -body {
+    failure {datasheet::read_report $cases/partial.json}
+} -match glob -result "datasheet: sign-off report */partial.json has the verdict 'PARTIAL'; *"
+
+test datasheet-1.6 {a missing report fails naming it} -body {
+    failure {datasheet::read_report $cases/none.json}
+} -match glob -result "datasheet: sign-off report */none.json is missing"
+
+test datasheet-1.7 {a check without items fails} -setup {
+    set folder [scratch]
+} -body {
+    write_file $folder/report.json [string map {{"items": [} {"cases": [}} [read_text $cases/good.json]]
+    failure {datasheet::read_report $folder/report.json}
+} -cleanup {
+    file delete -force $folder
+} -match glob -result "datasheet: sign-off report */report.json: check 'drc' has no 'items'"
+
+#------------------------------------------------------------------------
+# Fanout of four
+#------------------------------------------------------------------------
+
+test datasheet-2.1 {both inverters are read} -body {
+    set fo4 [datasheet::read_fo4 $cases/fo4_good.txt]
+    list [dict keys $fo4] [dict get $fo4 INVX1 mean] [dict get $fo4 sg13g2_inv_1 volts] \
+        [dict get $fo4 sg13g2_inv_1 corner]
+} -result {{INVX1 sg13g2_inv_1} 205.0 1.20 tt}
+
+test datasheet-2.2 {a row cut short fails naming its line} -body {
+    failure {datasheet::read_fo4 $cases/fo4_garbled.txt}
+} -match glob -result "datasheet: fanout-of-four file */fo4_garbled.txt line 5: 'INVX1 * 210.0' is not 'cell volts corner fall rise mean'"
+
+test datasheet-2.3 {a mean that is not that of its delays fails} -body {
+    failure {datasheet::read_fo4 $cases/fo4_mean.txt}
+} -match glob -result "datasheet: fanout-of-four file */fo4_mean.txt line 5: mean 250.0 is not that of 200.0 and 210.0"
+
+test datasheet-2.4 {a missing file fails naming it} -body {
+    failure {datasheet::read_fo4 $cases/none.txt}
+} -match glob -result "datasheet: fanout-of-four file */none.txt is missing"
+
+#------------------------------------------------------------------------
+# Layout views
+#------------------------------------------------------------------------
+
+test datasheet-3.1 {the outside_condition property marks a cell outside} -body {
+    list [datasheet::read_mag $cases/inside.mag] [datasheet::read_mag $cases/outside.mag]
+} -result {inside outside}
+
+test datasheet-3.2 {a view cut short fails} -body {
+    failure {datasheet::read_mag $cases/cut.mag}
+} -match glob -result "datasheet: Magic view */cut.mag is not a whole .mag file"
+
+test datasheet-3.3 {a missing view fails naming it} -body {
+    failure {datasheet::read_mag $cases/none.mag}
+} -match glob -result "datasheet: Magic view */none.mag is missing"
+
+test datasheet-3.4 {macro sizes, and no site taken for a macro} -body {
+    set cells [datasheet::read_lef $cases/cells.lef]
+    set kit [datasheet::read_lef $cases/kit.lef "kit's LEF"]
+    list [dict keys $cells] [dict get $cells AOI21X1] [lsort [dict keys $kit]] [dict get $kit sg13g2_inv_1]
+} -result {{INVX1 NAND2X1 AOI21X1 TAPBB FILL ENDCAP} {width 6.500 height 5.460} {sg13g2_a21oi_1 sg13g2_inv_1 sg13g2_nand2_1} {width 1.44 height 3.78}}
+
+test datasheet-3.5 {a macro without SIZE, or never closed, fails} -body {
+    list [failure {datasheet::read_lef $cases/nosize.lef}] [failure {datasheet::read_lef $cases/open.lef}]
+} -match glob -result {{datasheet: LEF */nosize.lef: MACRO INVX1 has no SIZE} {datasheet: LEF */open.lef: MACRO INVX1 is not closed}}
+
+#------------------------------------------------------------------------
+# Saturation current, pending list, configuration
+#------------------------------------------------------------------------
+
+test datasheet-4.1 {the check point is read with its condition} -body {
+    set idsat [datasheet::read_idsat $cases/idsat.txt]
+    list [dict get $idsat condition] [lindex [dict get $idsat rows] 1]
+} -result {{|VGS| = |VDS| = 3.3 V, 27 C, tt} {IDSPHV04 pmos 10.00 0.40 -235.0 -240 -290 -190 inside}}
+
+test datasheet-4.2 {a verdict that its figures contradict fails} -body {
+    failure {datasheet::read_idsat $cases/idsat_verdict.txt}
+} -match glob -result "datasheet: saturation current file */idsat_verdict.txt line 8: -180.0 against -290 to -190 is outside, not inside"
+
+test datasheet-4.3 {pending rows, and which are the run's own} -body {
+    set rows [datasheet::read_pending $cases/pending.txt]
+    list [llength $rows] [lmap row $rows {datasheet::signoff_key [lindex $row 0] tub-smith}] \
+        [datasheet::signoff_key tub-*:lvs tub-smith] [datasheet::signoff_key tub-smith-dense:drc tub-smith]
+} -result {5 {1 1 0 0 0} 1 1}
+
+test datasheet-4.4 {the corners and their Liberty files come from the configuration} -body {
+    datasheet::read_corners $cases/signoff.toml
+} -result {tt lib/tt.lib ss lib/ss.lib}
+
+test datasheet-4.5 {a corner with two Liberty files fails} -setup {
+    set folder [scratch]
+} -body {
+    write_file $folder/signoff.toml "\[\[corner\]\]\nname = \"tt\"\nlib  = \[\"a.lib\", \"b.lib\"\]\n"
+    failure {datasheet::read_corners $folder/signoff.toml}
+} -cleanup {
+    file delete -force $folder
+} -match glob -result "datasheet: corner tt of */signoff.toml names 2 Liberty files; *"
+
+#------------------------------------------------------------------------
+# Table writer
+#------------------------------------------------------------------------
+
+test datasheet-5.1 {a value wider than its heading widens the column} -body {
+    datasheet::table {cell "3.3 V condition" area} \
+        {{INVX1 inside 8.19} {AOI21X1 "outside the 3.3 V condition of the process specification" 35.49}} {l l r}
+} -result {=======  ========================================================  =====
+cell     3.3 V condition                                           area
+=======  ========================================================  =====
+INVX1    inside                                                     8.19
+AOI21X1  outside the 3.3 V condition of the process specification  35.49
+=======  ========================================================  =====}
+
+test datasheet-5.2 {no entry crosses into the gap after its column} -body {
+    set text [datasheet::table {a b c} {{x "a much longer entry" 1} {"a long first entry" y 22222222}} {l l r}]
+    table_problem [split $text \n]
+} -result {}
+
+test datasheet-5.3 {a row without its first entry, or of the wrong length, is refused} -body {
+    list [failure {datasheet::table {a b} {{"" x}}}] [failure {datasheet::table {a b} {{x}}}] \
+        [failure {datasheet::table {a b} {{x "two\nlines"}}}]
+} -result {{datasheet: table row '"" x' has no first entry} {datasheet: table row 'x' has 1 entries under 2 headings} {datasheet: table entry 'two
+lines' spans lines}}
+
+#------------------------------------------------------------------------
+# Commit
+#------------------------------------------------------------------------
+
+test datasheet-6.1 {only a change to a tracked file counts as uncommitted} -setup {
+    set tree [scratch]
+} -body {
+    write_file $tree/cells.tcl "set ::cell_list {}\n"
+    git_run $tree init -q
+    git_run $tree add cells.tcl
+    git_run $tree commit -q -m case
+    set clean [lindex [datasheet::commit $tree] 1]
+    write_file $tree/extra.tcl "\n"
+    set untracked [lindex [datasheet::commit $tree] 1]
+    write_file $tree/cells.tcl "set ::cell_list {INVX1}\n"
+    lassign [datasheet::commit $tree] short changed
+    list $clean $untracked $changed [regexp {^[0-9a-f]{4,40}$} $short]
+} -cleanup {
+    file delete -force $tree
+} -result {0 0 1 1}
+
+test datasheet-6.2 {a folder outside git fails} -setup {
+    set tree [scratch]
+} -body {
+    failure {datasheet::commit $tree}
+} -cleanup {
+    file delete -force $tree
+} -match glob -result "datasheet: git rev-parse --short HEAD failed in *"
+
+#------------------------------------------------------------------------
+# Whole datasheet
+#------------------------------------------------------------------------
+
+set tree [case_tree]
+set text [datasheet::make [case_sources $tree] {abc1234 0}]
+set flat [regsub -all {\s+} $text " "]
+
+test datasheet-7.1 {the head names the commit and the run, and the sections follow in order} -body {
+    list [string match "*at commit abc1234. Its sign-off run, made with signoff 1.6c, ended OPEN. The library is not signed off,*" $flat] \
+        [string match "*Every figure below comes from that run and from the characterisation of that commit.*" $flat] \
+        [regexp -all -inline -line {^\d\. [^\n]+$} $text]
+} -result {1 1 {{1. Design} {2. Cells} {3. Pin capacitance and leakage} {4. Timing} {5. Sizing study} {6. Fanout of four} {7. Sign-off}}}
+
+test datasheet-7.2 {every table is whole and follows a sentence} -body {
+    set problems {}
+    foreach entry [tables $text] {
+        lassign $entry before block
+        set problem [table_problem $block]
+        if {$problem ne ""} {
+            lappend problems $problem
+        }
+        if {![regexp {[.:]$} [lindex $before end]] || [regexp {^[-=]+$} [lindex $before end]]} {
+            lappend problems "no sentence before [lindex $block 1]"
+        }
+    }
+    list [llength [tables $text]] $problems
+} -result {28 {}}
+
+test datasheet-7.3 {a cell drawn short is marked outside the 3.3 V condition} -body {
+    list [regexp -line {^INVX1 .*\s+1\.50\s+8\.19\s+A Y VDD VNB VSS\s+outside the 3\.3 V condition of the process specification$} $text] \
+        [regexp -line {^NAND2X1 .*A B Y VDD VNB VSS\s+inside$} $text] \
+        [regexp -line {^sg13g2_inv_1\s+1\.44\s+3\.78\s+5\.44\s+INVX1\s+8\.19\s+1\.50$} $text]
+} -result {1 1 1}
+
+test datasheet-7.4 {tt tables are whole, ss tables the first, middle and last entries} -body {
+    set heads [lsort -unique [lmap line [regexp -all -inline -line {^edge  slew \(ns\) .*$} $text] {
+        regsub -all {\s+} $line " "
+    }]]
+    list $heads [regexp {An excerpt of the delay of Y after A at ss \(3\.00 V, 125 C\) follows, in ps\.\n\n[^\n]+\n[^\n]+\n[^\n]+\nrise\s+0\.1\s+39\.0\s+69\.0\s+181\.5\nrise\s+0\.5\s+45\.0\s+75\.0\s+187\.5\nrise\s+2\s+67\.5\s+97\.5\s+210\.0\n} $text]
+} -result {{{edge slew (ns) 1 fF 5 fF 10 fF 20 fF} {edge slew (ns) 1 fF 5 fF 20 fF}} 1}
+
+test datasheet-7.5 {the linear model stands beside each arc} -body {
+    list [regexp -all {For comparison only, the linear model and the RC prediction of Y after [ABC] are as follows\.} $flat] \
+        [regexp -line {^tt\s+rise\s+25\.0\s+5\.00\s+} $text]
+} -result {6 1}
+
+test datasheet-7.6 {sign-off counts, the run's own pending rows and the other groups} -body {
+    list [regexp -line {^spec\s+open\s+2\s+0\s+1\s+1$} $text] \
+        [string match "*The pending list holds 5 open items. 2 of them are sign-off items of tub-smith,*" $flat] \
+        [regexp -all -line {^``tub-smith:} $text] \
+        [regexp -line {^``release-0\.2``\s+2$} $text]
+} -result {1 1 2 1}
+
+test datasheet-7.7 {uncommitted changes are named} -body {
+    set dirty [regsub -all {\s+} [datasheet::make [case_sources $tree] {abc1234 1}] " "]
+    string match "*at commit abc1234 with uncommitted changes. Its*" $dirty
+} -result 1
+
+test datasheet-7.8 {a Liberty file changed after the run fails} -setup {
+    set changed [case_tree]
+    set channel [open $changed/lib/ss.lib a]
+    puts $channel "/* touched */"
+    close $channel
+} -body {
+    failure {datasheet::make [case_sources $changed] {abc1234 0}}
+} -cleanup {
+    file delete -force $changed
+} -result {datasheet: lib/ss.lib changed after the sign-off run; run signoff again}
+
+test datasheet-7.9 {a missing delay table fails naming it} -setup {
+    set changed [case_tree {
+        write_file $tree/lib/ss.lib [string map {cell_fall fall_transition} [read_text $tree/lib/ss.lib]]
+    }]
+} -body {
+    failure {datasheet::make [case_sources $changed] {abc1234 0}}
+} -cleanup {
+    file delete -force $changed
+} -match glob -result "*cell_fall*"
+
+test datasheet-7.10 {a Liberty file under another corner's name fails} -setup {
+    set changed [case_tree {
+        write_file $tree/lib/ss.lib [string map {"(ss)" "(tt)" ": ss ;" ": tt ;"} [read_text $tree/lib/ss.lib]]
+    }]
+} -body {
+    failure {datasheet::make [case_sources $changed] {abc1234 0}}
+} -cleanup {
+    file delete -force $changed
+} -match glob -result "datasheet: Liberty file */lib/ss.lib is for corner tt, but the sign-off configuration lists it under ss"
+
+file delete -force $tree
+
+#------------------------------------------------------------------------
+# Command line
+#------------------------------------------------------------------------
+
+# {message written kept} of a run on a case tree less one file; an
+# earlier datasheet stands in the output and must stay as it was
+proc run_without {file} {
+    global cases
+    set tree [case_tree]
+    set out [scratch]
+    try {
+        file delete $tree/$file
+        write_file $out/datasheet.rst "earlier\n"
+        set message [failure {datasheet::main [list $out/datasheet.rst] $tree $cases/kit.lef}]
+        list $message [glob -nocomplain -tails -directory $out *] [read_text $out/datasheet.rst]
+    } finally {
+        file delete -force $tree $out
+    }
+}
+
+test datasheet-8.1 {a missing input fails naming it and writes nothing} -body {
+    set found {}
+    foreach file {
+        build/signoff/tub-smith/report.json build/char/fo4/fo4.txt build/char/resistance/resistance.txt
+        build/char/resistance/idsat.txt build/mag/ENDCAP.mag lib/ss.lib build/abstract/tubsmith.lef
+        signoff/pending signoff/tub-smith.toml
+    } {
+        lassign [run_without $file] message files kept
+        lappend found [list [string match "datasheet: * [file join * $file] is missing" $message] $files $kept]
+    }
+    lsort -unique $found
+} -result {{1 datasheet.rst {earlier
+}}}
+
+test datasheet-8.2 {a whole run writes the datasheet and leaves no part file} -setup {
+    set tree [case_tree]
+    set out [scratch]
+    git_run $tree init -q
+    git_run $tree add -A
+    git_run $tree commit -q -m case
+} -body {
+    datasheet::main [list $out/datasheet.rst] $tree $cases/kit.lef
+    set written [read_text $out/datasheet.rst]
+    list [glob -nocomplain -tails -directory $out *] [lindex [split $written \n] 1] \
+        [regexp "at commit [datasheet::git $tree rev-parse --short HEAD]\\. " $written]
+} -cleanup {
+    file delete -force $tree $out
+} -result {datasheet.rst {tub-smith library datasheet} 1}
+
+test datasheet-8.3 {without PDK_ROOT the kit's LEF cannot be found} -setup {
+    set saved [array get env PDK_ROOT]
+    unset -nocomplain env(PDK_ROOT)
+} -body {
+    failure {datasheet::kit_lef}
+} -cleanup {
+    array set env $saved
+} -result {datasheet: PDK_ROOT is not set, so the kit's LEF cannot be found}
+
+cleanupTests

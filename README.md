@@ -10,9 +10,10 @@ template of 5.46 um with 0.50 um sites.
 
 | command | what it does |
 |---------|--------------|
-| `make` | builds the layout (`build/mag`, `build/gds`) and abstract (`build/abstract`) of every built cell, one Magic run per cell in parallel, and the Verilog (`build/verilog`) |
+| `make` | builds the layout (`build/mag`, `build/gds`) and abstract (`build/abstract`) of every built cell, one Magic run per cell in parallel, then characterises them (`build/lib`, `build/verilog`, `build/char`) |
 | `make test` | runs the unit tests, `make`, and `signoff run signoff/tub-smith.toml` |
-| `make update` | copies the rebuilt LEF and Verilog over the committed `lef/` and `verilog/` files |
+| `make update` | copies the rebuilt LEF, Liberty and Verilog over the committed `lef/`, `lib/` and `verilog/` files |
+| `make datasheet` | writes `doc/datasheet.rst` from the Liberty, the studies and the last sign-off report |
 
 CI runs `.ci/run`, which installs its system packages, calls `make test`, prints the time of each
 stage and the pending list, and ends with a count of passed and failed items.
@@ -34,10 +35,11 @@ extracted netlists, logic in ngspice and the specification rows. Only a last lin
 | `cells.tcl` | the cell list: function, ports, drive, recipe, release |
 | `gen/` | the generator: devices, row, routing, batch entry, LEF writer |
 | `gen/cells/` | one recipe for each cell family |
-| `char/` | views written from the cell list: Verilog |
+| `char/` | characterisation in ngspice: Liberty, Verilog, resistance study, linear model, fanout of four, datasheet |
+| `lib/` | Liberty at each corner, written by `char/liberty.tcl` |
 | `cdl/` | schematics written apart from the layout, the LVS reference |
 | `lef/` | committed abstracts, written by `gen/lef.tcl` |
 | `verilog/` | behavioural models, written by `char/verilog.tcl` from `cells.tcl` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tcltest unit tests, their cases and the planted faults |
-| `doc/` | template, design review table |
+| `doc/` | template, design review table, datasheet |
