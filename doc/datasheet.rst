@@ -2,7 +2,7 @@
 tub-smith library datasheet
 ===========================
 
-This datasheet describes the tub-smith library at commit 8be4fe2 with uncommitted changes. Its
+This datasheet describes the tub-smith library at commit f6233d4 with uncommitted changes. Its
 sign-off run, made with signoff 1.6c, ended OPEN. The library is not signed off, but every item that
 failed stands in the pending list. Every figure below comes from that run and from the
 characterisation of that commit.
