@@ -7,4 +7,6 @@ MN2 VSS B n2 VNB sg13_hv_nmos m=1 w=0.81u l=0.60u ng=1
 MN3 n2 A Y   VNB sg13_hv_nmos m=1 w=0.81u l=0.60u ng=1
 MP0 VDD A Y  VDD sg13_hv_pmos m=1 w=1.89u l=0.50u ng=1
 MP1 Y  B VDD VDD sg13_hv_pmos m=1 w=1.89u l=0.50u ng=1
+MP2 VDD B Y  VDD sg13_hv_pmos m=1 w=1.89u l=0.50u ng=1
+MP3 Y  A VDD VDD sg13_hv_pmos m=1 w=1.89u l=0.50u ng=1
 .ENDS NAND2X1

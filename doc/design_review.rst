@@ -5,7 +5,7 @@ tub-smith design review
 1. Findings of the first review
 ===============================
 
-The plan was reviewed once before design work began, and each finding below was shown with a
+One review of the plan came before design work began, and it showed each finding below with a
 failing case. The table gives the fix that the library carries and the test or run that covers it.
 A row whose cover is an issue still to come stands in ``signoff/pending`` until that issue lands.
 

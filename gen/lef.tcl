@@ -57,14 +57,14 @@ proc split_macro {cell text} {
 # Magic lists the poly of a gate under its pin, which no router uses
 proc drop_poly {text} {
     set kept {}
-    set skip 0
+    set in_poly 0
     foreach line [split $text \n] {
         if {[regexp {^\s+LAYER (\S+) ;} $line -> layer]} {
-            set skip [expr {$layer eq "GatPoly"}]
+            set in_poly [expr {$layer eq "GatPoly"}]
         } elseif {[regexp {^\s+END$} $line]} {
-            set skip 0
+            set in_poly 0
         }
-        if {!$skip} {
+        if {!$in_poly} {
             lappend kept $line
         }
     }

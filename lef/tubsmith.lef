@@ -63,7 +63,7 @@ MACRO NAND2X1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.917000 ;
+    ANTENNAGATEAREA 2.862000 ;
     PORT
       LAYER Metal1 ;
         RECT 0.650 1.860 3.850 2.070 ;
@@ -72,7 +72,7 @@ MACRO NAND2X1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.917000 ;
+    ANTENNAGATEAREA 2.862000 ;
     PORT
       LAYER Metal1 ;
         RECT 1.540 2.250 1.980 2.460 ;
@@ -81,10 +81,11 @@ MACRO NAND2X1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.458000 ;
+    ANTENNADIFFAREA 2.365200 ;
     PORT
       LAYER Metal1 ;
         RECT 1.140 2.850 1.400 4.800 ;
+        RECT 3.100 2.850 3.360 4.800 ;
         RECT 0.160 2.640 4.340 2.850 ;
         RECT 0.160 1.000 0.420 2.640 ;
         RECT 4.080 1.000 4.340 2.640 ;
@@ -98,6 +99,7 @@ MACRO NAND2X1
         RECT 0.000 5.240 4.500 5.680 ;
         RECT 0.160 3.050 0.420 5.240 ;
         RECT 2.120 3.050 2.380 5.240 ;
+        RECT 4.080 3.050 4.340 5.240 ;
     END
   END VDD
   PIN VNB

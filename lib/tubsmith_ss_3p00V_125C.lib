@@ -176,7 +176,7 @@ library (tubsmith_ss_3p00V_125C) {
   }
   cell (NAND2X1) {
     area : 24.57;
-    cell_leakage_power : 56.6308;
+    cell_leakage_power : 102.977;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -202,12 +202,12 @@ library (tubsmith_ss_3p00V_125C) {
     }
     leakage_power () {
       when : "A & !B";
-      value : 16.1896;
+      value : 16.1897;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B";
-      value : 185.385;
+      value : 370.771;
       related_pg_pin : VDD;
     }
     pin (A) {
@@ -215,18 +215,18 @@ library (tubsmith_ss_3p00V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0072305;
-      rise_capacitance : 0.00720094;
-      fall_capacitance : 0.00726005;
+      capacitance : 0.0104687;
+      rise_capacitance : 0.0104392;
+      fall_capacitance : 0.0104982;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.00804356;
-      rise_capacitance : 0.00806103;
-      fall_capacitance : 0.00802609;
+      capacitance : 0.0112377;
+      rise_capacitance : 0.011255;
+      fall_capacitance : 0.0112204;
     }
     pin (Y) {
       direction : output;
@@ -243,52 +243,52 @@ library (tubsmith_ss_3p00V_125C) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.07755, 0.104111, 0.16131, 0.299952, 0.601503, 1.20173, 2.32604", \
-            "0.091004, 0.116326, 0.173382, 0.313548, 0.616697, 1.21785, 2.34264", \
-            "0.125109, 0.154939, 0.210824, 0.349827, 0.653683, 1.25582, 2.38126", \
-            "0.173158, 0.212917, 0.287922, 0.43475, 0.73602, 1.33735, 2.46271", \
-            "0.25332, 0.30784, 0.40868, 0.60498, 0.92971, 1.52536, 2.64695", \
-            "0.36828, 0.44165, 0.57595, 0.83105, 1.24969, 1.88293, 2.99477", \
-            "0.55753, 0.65695, 0.83834, 1.17891, 1.72231, 2.53693, 3.71526" \
+            "0.054277, 0.067357, 0.095845, 0.165235, 0.316111, 0.616326, 1.17851", \
+            "0.069843, 0.08229, 0.11055, 0.1804, 0.331946, 0.632574, 1.19505", \
+            "0.090569, 0.11026, 0.147219, 0.218945, 0.37055, 0.671423, 1.23412", \
+            "0.111909, 0.139794, 0.192242, 0.292603, 0.45381, 0.75402, 1.31629", \
+            "0.13236, 0.17203, 0.24648, 0.38846, 0.61393, 0.94019, 1.50051", \
+            "0.13991, 0.19394, 0.29534, 0.48855, 0.7937, 1.23297, 1.84157", \
+            "0.11739, 0.19084, 0.32898, 0.59247, 1.00837, 1.60302, 2.42306" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.058342, 0.090312, 0.165045, 0.357275, 0.784551, 1.63912, 3.24135", \
-            "0.058171, 0.090311, 0.16504, 0.357296, 0.784537, 1.63911, 3.24139", \
-            "0.082114, 0.105525, 0.169748, 0.35729, 0.784539, 1.6391, 3.24142", \
-            "0.118441, 0.15177, 0.216359, 0.375531, 0.784574, 1.63906, 3.24141", \
-            "0.18384, 0.22739, 0.30975, 0.48076, 0.8328, 1.63947, 3.24134", \
-            "0.2794, 0.33878, 0.44566, 0.65379, 1.02041, 1.73289, 3.24354", \
-            "0.43341, 0.51715, 0.66506, 0.93557, 1.38204, 2.10072, 3.43878" \
+            "0.038523, 0.054524, 0.091861, 0.188016, 0.401666, 0.829093, 1.63042", \
+            "0.042546, 0.056069, 0.091836, 0.188013, 0.401648, 0.829068, 1.63029", \
+            "0.067927, 0.083228, 0.110841, 0.192708, 0.401702, 0.829005, 1.6304", \
+            "0.105675, 0.125673, 0.164305, 0.242626, 0.41905, 0.829106, 1.63044", \
+            "0.17334, 0.20249, 0.25569, 0.35805, 0.53423, 0.88029, 1.63156", \
+            "0.27162, 0.31396, 0.38977, 0.52749, 0.74746, 1.09283, 1.7409", \
+            "0.43115, 0.49315, 0.60407, 0.80153, 1.09651, 1.52594, 2.17042" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.067776, 0.08921, 0.136809, 0.255274, 0.515713, 1.03529, 2.00897", \
-            "0.078813, 0.099923, 0.147639, 0.266771, 0.527775, 1.04767, 2.02155", \
-            "0.098453, 0.126904, 0.179695, 0.297898, 0.558696, 1.07855, 2.05248", \
-            "0.117312, 0.156146, 0.228529, 0.368673, 0.62742, 1.14568, 2.11844", \
-            "0.13253, 0.1863, 0.28553, 0.47563, 0.78569, 1.30065, 2.26911", \
-            "0.1294, 0.20156, 0.33419, 0.58565, 0.99031, 1.59261, 2.55409", \
-            "0.08361, 0.18074, 0.35912, 0.6958, 1.23149, 2.01761, 3.1397" \
+            "0.085341, 0.107598, 0.156994, 0.277751, 0.539656, 1.05994, 2.03401", \
+            "0.094153, 0.115649, 0.164682, 0.2865, 0.550012, 1.07141, 2.04605", \
+            "0.123507, 0.148377, 0.196922, 0.316067, 0.579059, 1.10094, 2.07618", \
+            "0.165855, 0.198194, 0.261617, 0.391736, 0.64942, 1.16833, 2.142", \
+            "0.23604, 0.27953, 0.36328, 0.53191, 0.82261, 1.33161, 2.29751", \
+            "0.33512, 0.39294, 0.50309, 0.7196, 1.08342, 1.65206, 2.60158", \
+            "0.49498, 0.57262, 0.71993, 1.00592, 1.47337, 2.1853, 3.24691" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.056568, 0.083686, 0.146868, 0.3091, 0.669458, 1.39011, 2.74131", \
-            "0.059111, 0.083718, 0.146869, 0.309113, 0.669482, 1.39014, 2.74129", \
-            "0.085177, 0.108272, 0.158329, 0.309225, 0.669474, 1.39009, 2.74125", \
-            "0.120854, 0.151967, 0.212975, 0.342742, 0.672235, 1.39008, 2.7413", \
-            "0.19029, 0.2319, 0.30805, 0.46188, 0.75115, 1.40185, 2.74124", \
-            "0.29318, 0.35106, 0.45318, 0.64358, 0.9709, 1.54811, 2.76808", \
-            "0.46153, 0.54426, 0.68833, 0.94567, 1.34953, 1.98728, 3.06659" \
+            "0.067792, 0.094892, 0.158034, 0.320245, 0.680617, 1.40122, 2.75246", \
+            "0.067742, 0.094907, 0.158022, 0.320237, 0.680591, 1.40127, 2.75247", \
+            "0.090538, 0.110979, 0.165012, 0.320263, 0.680615, 1.40128, 2.75243", \
+            "0.122183, 0.151574, 0.212356, 0.3455, 0.681817, 1.40128, 2.75248", \
+            "0.18247, 0.21953, 0.29205, 0.44702, 0.74634, 1.40935, 2.7524", \
+            "0.27265, 0.32183, 0.41429, 0.59865, 0.93218, 1.53123, 2.77244", \
+            "0.41923, 0.4873, 0.61284, 0.85106, 1.24782, 1.9014, 3.02335" \
           );
         }
       }
@@ -299,26 +299,26 @@ library (tubsmith_ss_3p00V_125C) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.0562383, 0.0587705, 0.0617141, 0.0640139, 0.0651148, 0.0655825, 0.0657861", \
-            "0.0542379, 0.0559991, 0.0588851, 0.0622079, 0.0643678, 0.0654325, 0.0659361", \
-            "0.0563885, 0.056687, 0.0578279, 0.0603449, 0.0629368, 0.0646465, 0.0655671", \
-            "0.0666335, 0.0654434, 0.0639518, 0.0630359, 0.0635668, 0.0646345, 0.0654681", \
-            "0.0939386, 0.0912587, 0.0867644, 0.0802468, 0.0743157, 0.0706405, 0.0686871", \
-            "0.146766, 0.142831, 0.13557, 0.123072, 0.107808, 0.0939145, 0.0836451", \
-            "0.254972, 0.249816, 0.239811, 0.220665, 0.193329, 0.162566, 0.13403" \
+            "0.0872901, 0.0895079, 0.0922553, 0.0945749, 0.0957538, 0.0962545, 0.0964581", \
+            "0.0860157, 0.0875183, 0.090008, 0.0930119, 0.0950728, 0.0961225, 0.0966141", \
+            "0.0898076, 0.089921, 0.0906248, 0.0924179, 0.0944038, 0.0957355, 0.0964551", \
+            "0.104638, 0.103088, 0.100898, 0.0987449, 0.0977158, 0.0974575, 0.0973791", \
+            "0.143536, 0.140348, 0.134624, 0.1257, 0.116682, 0.109695, 0.104852", \
+            "0.218366, 0.213848, 0.205101, 0.188958, 0.16812, 0.148034, 0.131495", \
+            "0.371304, 0.365505, 0.353841, 0.330369, 0.294567, 0.252626, 0.212309" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "-0.0102358, -0.0089849, -0.00760803, -0.00656357, -0.00604877, -0.00582207, -0.00571785", \
-            "-0.0115689, -0.0105441, -0.00904769, -0.00749287, -0.00653794, -0.00606892, -0.00584614", \
-            "-0.00876236, -0.00879523, -0.0084524, -0.00757873, -0.00672608, -0.00619991, -0.00592331", \
-            "0.00198303, 0.000624661, -0.00123664, -0.00310065, -0.00421779, -0.00481687, -0.00515035", \
-            "0.0297, 0.0269811, 0.0223153, 0.0153678, 0.00855631, 0.0034146, -6.75646e-05", \
-            "0.0828316, 0.0789798, 0.0717694, 0.0590717, 0.0433965, 0.0287865, 0.0172721", \
-            "0.191356, 0.186394, 0.176669, 0.157777, 0.130237, 0.0992219, 0.0703442" \
+            "-0.0233485, -0.0214882, -0.0188193, -0.0161464, -0.0145921, -0.0138561, -0.0135096", \
+            "-0.0263062, -0.0249729, -0.0225213, -0.0190608, -0.0163167, -0.0147779, -0.0139999", \
+            "-0.022126, -0.0221968, -0.0218476, -0.0202632, -0.0178415, -0.015865, -0.0146538", \
+            "-0.00633679, -0.00769682, -0.0099161, -0.0126635, -0.0141764, -0.0143102, -0.0139727", \
+            "0.0333852, 0.030832, 0.0260341, 0.0176869, 0.0078757, -0.000156283, -0.00543633", \
+            "0.108814, 0.105281, 0.0982923, 0.08474, 0.0652255, 0.0439207, 0.0254739", \
+            "0.262325, 0.257812, 0.248642, 0.229791, 0.199461, 0.16005, 0.117788" \
           );
         }
       }
@@ -330,52 +330,52 @@ library (tubsmith_ss_3p00V_125C) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.111155, 0.135406, 0.189955, 0.326721, 0.62756, 1.22756, 2.35181", \
-            "0.123948, 0.148373, 0.203417, 0.340936, 0.642385, 1.24272, 2.36712", \
-            "0.164907, 0.188324, 0.242394, 0.379333, 0.680773, 1.28129, 2.4058", \
-            "0.23254, 0.26434, 0.328988, 0.46675, 0.76554, 1.36445, 2.48817", \
-            "0.34606, 0.38795, 0.47263, 0.65106, 0.96282, 1.55547, 2.67445", \
-            "0.51396, 0.56859, 0.67789, 0.9039, 1.29877, 1.91762, 3.0256", \
-            "0.79909, 0.87152, 1.01573, 1.3095, 1.80961, 2.59304, 3.75334" \
+            "0.06908, 0.081474, 0.109166, 0.178024, 0.32878, 0.629017, 1.1913", \
+            "0.083862, 0.09628, 0.124142, 0.193327, 0.344364, 0.644768, 1.2071", \
+            "0.115294, 0.131526, 0.163757, 0.232663, 0.383521, 0.683833, 1.24618", \
+            "0.152593, 0.17507, 0.220087, 0.311781, 0.46793, 0.7672, 1.32876", \
+            "0.20258, 0.23363, 0.29582, 0.4228, 0.63582, 0.95512, 1.51413", \
+            "0.25889, 0.30023, 0.38304, 0.55189, 0.83422, 1.25747, 1.85763", \
+            "0.32858, 0.38372, 0.49428, 0.71966, 1.09558, 1.65613, 2.45358" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.096, 0.128363, 0.203423, 0.395906, 0.823316, 1.67796, 3.28031", \
-            "0.095951, 0.128354, 0.203432, 0.395918, 0.823323, 1.67797, 3.28037", \
-            "0.108808, 0.13675, 0.205617, 0.39591, 0.823318, 1.67797, 3.28028", \
-            "0.153451, 0.183791, 0.244319, 0.410374, 0.823301, 1.67796, 3.28029", \
-            "0.22536, 0.26414, 0.34202, 0.507, 0.86687, 1.67821, 3.28031", \
-            "0.33032, 0.38112, 0.47915, 0.6817, 1.04497, 1.76663, 3.28203", \
-            "0.50114, 0.57147, 0.70327, 0.95904, 1.40091, 2.12059, 3.47091" \
+            "0.057744, 0.073775, 0.111162, 0.207319, 0.420994, 0.848446, 1.64976", \
+            "0.059077, 0.073942, 0.111088, 0.207334, 0.421, 0.848421, 1.64963", \
+            "0.085841, 0.098135, 0.126624, 0.211169, 0.421054, 0.848336, 1.64968", \
+            "0.128766, 0.146452, 0.18222, 0.257677, 0.437149, 0.848472, 1.64958", \
+            "0.20546, 0.23026, 0.27813, 0.37563, 0.54829, 0.89786, 1.65115", \
+            "0.31904, 0.35454, 0.42117, 0.54866, 0.7624, 1.10509, 1.75781", \
+            "0.5077, 0.55984, 0.65662, 0.83587, 1.11428, 1.53552, 2.17868" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.083525, 0.104904, 0.152157, 0.270268, 0.530515, 1.05001, 2.02364", \
-            "0.091583, 0.113, 0.160898, 0.280052, 0.541022, 1.06088, 2.03468", \
-            "0.102743, 0.128601, 0.180528, 0.29956, 0.560898, 1.08109, 2.05511", \
-            "0.109439, 0.143333, 0.208254, 0.342909, 0.60408, 1.12321, 2.09662", \
-            "0.10284, 0.14884, 0.23569, 0.40626, 0.70323, 1.22263, 2.19217", \
-            "0.06411, 0.12492, 0.23966, 0.46155, 0.82704, 1.40818, 2.37704", \
-            "-0.05209, 0.02895, 0.18249, 0.4782, 0.95441, 1.66741, 2.75072" \
+            "0.100533, 0.123063, 0.172534, 0.292901, 0.554492, 1.07464, 2.04861", \
+            "0.106043, 0.127963, 0.1775, 0.299634, 0.563187, 1.08454, 2.05914", \
+            "0.122725, 0.146663, 0.196374, 0.316777, 0.580735, 1.10317, 2.07862", \
+            "0.149358, 0.17838, 0.236995, 0.365632, 0.62536, 1.14538, 2.11991", \
+            "0.19376, 0.23161, 0.30581, 0.45914, 0.7413, 1.25411, 2.22087", \
+            "0.24937, 0.29908, 0.39553, 0.58834, 0.91993, 1.47323, 2.42769", \
+            "0.32411, 0.39027, 0.51843, 0.77148, 1.19039, 1.84078, 2.87197" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.05664, 0.083714, 0.146862, 0.309106, 0.669466, 1.39007, 2.74133", \
-            "0.058087, 0.084091, 0.146875, 0.309104, 0.669443, 1.3901, 2.74134", \
-            "0.080949, 0.102479, 0.15603, 0.309808, 0.669488, 1.39013, 2.7413", \
-            "0.125418, 0.148298, 0.200867, 0.336273, 0.67387, 1.39012, 2.74132", \
-            "0.20873, 0.23652, 0.29538, 0.43381, 0.73528, 1.40446, 2.74131", \
-            "0.32765, 0.36563, 0.44188, 0.602, 0.91137, 1.51742, 2.77238", \
-            "0.51815, 0.57205, 0.67838, 0.88913, 1.24749, 1.86616, 3.00245" \
+            "0.067816, 0.094897, 0.158029, 0.320231, 0.6806, 1.40127, 2.75247", \
+            "0.068217, 0.095005, 0.15803, 0.320255, 0.680619, 1.40127, 2.75245", \
+            "0.087251, 0.108568, 0.1646, 0.320399, 0.680609, 1.40127, 2.75243", \
+            "0.126374, 0.149935, 0.203901, 0.34238, 0.68365, 1.40122, 2.75235", \
+            "0.19806, 0.22613, 0.2859, 0.42735, 0.73596, 1.41274, 2.75247", \
+            "0.30268, 0.33906, 0.4134, 0.57349, 0.88888, 1.50923, 2.77799", \
+            "0.47184, 0.52122, 0.6207, 0.82432, 1.18155, 1.81149, 2.97477" \
           );
         }
       }
@@ -386,26 +386,26 @@ library (tubsmith_ss_3p00V_125C) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.0863516, 0.0868215, 0.087386, 0.0878976, 0.0882193, 0.0884105, 0.0885361", \
-            "0.0840425, 0.0846215, 0.0855103, 0.0865225, 0.0872467, 0.0876542, 0.0878879", \
-            "0.0853347, 0.0853005, 0.0854736, 0.0860428, 0.0867443, 0.0872515, 0.0875665", \
-            "0.0950538, 0.0939668, 0.0922638, 0.0902702, 0.0889374, 0.0883, 0.0880578", \
-            "0.122857, 0.120544, 0.116257, 0.109245, 0.101843, 0.0962287, 0.0925891", \
-            "0.178149, 0.174769, 0.168029, 0.155259, 0.138432, 0.122242, 0.109653", \
-            "0.29273, 0.28832, 0.279175, 0.260266, 0.231016, 0.196709, 0.164394" \
+            "0.116597, 0.117091, 0.117714, 0.118298, 0.118662, 0.11885, 0.118928", \
+            "0.114552, 0.115089, 0.115935, 0.11695, 0.11768, 0.118085, 0.118277", \
+            "0.117657, 0.11744, 0.117302, 0.117436, 0.117736, 0.117976, 0.118096", \
+            "0.132682, 0.131163, 0.128679, 0.125354, 0.122554, 0.120666, 0.119548", \
+            "0.174245, 0.171199, 0.165409, 0.155536, 0.1444, 0.135114, 0.128432", \
+            "0.255909, 0.251579, 0.242799, 0.225657, 0.201981, 0.177975, 0.158093", \
+            "0.424255, 0.418715, 0.407065, 0.382465, 0.343144, 0.294787, 0.247226" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "-0.0095321, -0.00831623, -0.00717216, -0.00638126, -0.00599522, -0.00582402, -0.00574497", \
-            "-0.0118253, -0.0106157, -0.00898823, -0.00742378, -0.00651718, -0.0060817, -0.0058774", \
-            "-0.0108855, -0.0104777, -0.00958061, -0.00819043, -0.00704426, -0.00638255, -0.00604208", \
-            "-0.00146389, -0.00236772, -0.00349885, -0.00446034, -0.00492663, -0.00518605, -0.00536896", \
-            "0.0269598, 0.0243895, 0.0201043, 0.0139468, 0.00798583, 0.00334656, 3.71921e-05", \
-            "0.0833863, 0.0794958, 0.0722347, 0.0596633, 0.0444669, 0.03032, 0.0188792", \
-            "0.199237, 0.194149, 0.184122, 0.164682, 0.136667, 0.105476, 0.076358" \
+            "-0.0228155, -0.0207551, -0.0180067, -0.0156028, -0.0142781, -0.0136486, -0.0133528", \
+            "-0.0269962, -0.0253661, -0.022555, -0.0188613, -0.0161079, -0.0146049, -0.0138563", \
+            "-0.0251921, -0.0248361, -0.0237924, -0.0213467, -0.0183177, -0.016037, -0.0146878", \
+            "-0.00975772, -0.0109289, -0.0127069, -0.0145971, -0.0152189, -0.0147854, -0.0141801", \
+            "0.0334821, 0.0308143, 0.0258413, 0.0174265, 0.00793702, 0.000276897, -0.00488691", \
+            "0.116787, 0.113015, 0.105524, 0.09101, 0.070441, 0.0484456, 0.0293635", \
+            "0.286711, 0.281875, 0.271978, 0.251524, 0.218646, 0.176408, 0.131645" \
           );
         }
       }

@@ -176,7 +176,7 @@ library (tubsmith_tt_3p30V_25C) {
   }
   cell (NAND2X1) {
     area : 24.57;
-    cell_leakage_power : 0.368494;
+    cell_leakage_power : 0.665185;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -192,22 +192,22 @@ library (tubsmith_tt_3p30V_25C) {
     }
     leakage_power () {
       when : "!A & !B";
-      value : 0.0459656;
+      value : 0.0459684;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B";
-      value : 0.126839;
+      value : 0.126811;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B";
-      value : 0.114382;
+      value : 0.114392;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B";
-      value : 1.18679;
+      value : 2.37357;
       related_pg_pin : VDD;
     }
     pin (A) {
@@ -215,18 +215,18 @@ library (tubsmith_tt_3p30V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.00745826;
-      rise_capacitance : 0.00742894;
-      fall_capacitance : 0.00748758;
+      capacitance : 0.0108294;
+      rise_capacitance : 0.0108012;
+      fall_capacitance : 0.0108577;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.008399;
-      rise_capacitance : 0.00841806;
-      fall_capacitance : 0.00837995;
+      capacitance : 0.0117262;
+      rise_capacitance : 0.0117457;
+      fall_capacitance : 0.0117067;
     }
     pin (Y) {
       direction : output;
@@ -243,52 +243,52 @@ library (tubsmith_tt_3p30V_25C) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.052204, 0.069249, 0.106538, 0.196526, 0.390747, 0.77618, 1.49769", \
-            "0.068505, 0.084036, 0.12012, 0.210326, 0.405632, 0.791924, 1.51386", \
-            "0.097917, 0.119758, 0.161372, 0.249431, 0.44389, 0.830393, 1.55271", \
-            "0.145157, 0.174556, 0.229436, 0.338089, 0.531, 0.91478, 1.63582", \
-            "0.22906, 0.27014, 0.34524, 0.48889, 0.72897, 1.11232, 1.82678", \
-            "0.35778, 0.41341, 0.51459, 0.70452, 1.01044, 1.47754, 2.19106", \
-            "0.5845, 0.65999, 0.79727, 1.05348, 1.45732, 2.05207, 2.92264" \
+            "0.038029, 0.04642, 0.064947, 0.109954, 0.207128, 0.399942, 0.760832", \
+            "0.051625, 0.061965, 0.080522, 0.125427, 0.22296, 0.416053, 0.777064", \
+            "0.067752, 0.082801, 0.111155, 0.1655, 0.262551, 0.455517, 0.816433", \
+            "0.086797, 0.108114, 0.148051, 0.224505, 0.346932, 0.54025, 0.90023", \
+            "0.10868, 0.13903, 0.19581, 0.30388, 0.47527, 0.72459, 1.08933", \
+            "0.12632, 0.16763, 0.24493, 0.39195, 0.62411, 0.95777, 1.42306", \
+            "0.13375, 0.18975, 0.29489, 0.49519, 0.81133, 1.26371, 1.88628" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.036674, 0.057075, 0.104742, 0.227344, 0.499868, 1.04492, 2.06701", \
-            "0.040754, 0.058383, 0.104718, 0.227361, 0.499907, 1.04499, 2.06705", \
-            "0.062253, 0.081547, 0.118589, 0.228939, 0.499864, 1.04501, 2.06688", \
-            "0.094236, 0.118259, 0.165629, 0.265137, 0.506881, 1.04494, 2.06698", \
-            "0.15098, 0.18424, 0.2448, 0.36739, 0.58965, 1.06782, 2.06705", \
-            "0.23326, 0.27982, 0.36224, 0.51522, 0.77909, 1.21992, 2.11725", \
-            "0.36819, 0.43384, 0.54997, 0.7586, 1.08434, 1.60149, 2.425" \
+            "0.024148, 0.034397, 0.058266, 0.119611, 0.25593, 0.528678, 1.03972", \
+            "0.03396, 0.040858, 0.06063, 0.119601, 0.255916, 0.528587, 1.04002", \
+            "0.054216, 0.06539, 0.087369, 0.134096, 0.257294, 0.528684, 1.04001", \
+            "0.087971, 0.103657, 0.132593, 0.190563, 0.295675, 0.535856, 1.04002", \
+            "0.14666, 0.17045, 0.21302, 0.29104, 0.41966, 0.62972, 1.0687", \
+            "0.23191, 0.26665, 0.32868, 0.43921, 0.60612, 0.8574, 1.24945", \
+            "0.3725, 0.42306, 0.51378, 0.67521, 0.91139, 1.23572, 1.70459" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.043288, 0.056448, 0.085641, 0.158056, 0.316781, 0.633164, 1.22593", \
-            "0.052527, 0.067785, 0.096496, 0.168883, 0.327804, 0.644336, 1.2372", \
-            "0.06041, 0.081614, 0.121191, 0.198521, 0.356464, 0.672403, 1.26501", \
-            "0.062878, 0.091897, 0.145619, 0.249354, 0.420894, 0.73441, 1.32502", \
-            "0.04788, 0.08827, 0.16259, 0.30403, 0.53338, 0.87881, 1.46414", \
-            "-0.00226, 0.05184, 0.15126, 0.33947, 0.64047, 1.08583, 1.7291", \
-            "-0.13102, -0.05871, 0.07452, 0.3265, 0.72724, 1.31181, 2.14121" \
+            "0.053015, 0.066653, 0.097037, 0.171169, 0.331145, 0.648157, 1.24127", \
+            "0.064717, 0.077496, 0.106615, 0.180332, 0.340924, 0.658596, 1.25208", \
+            "0.083668, 0.101645, 0.136895, 0.210931, 0.369341, 0.686203, 1.27953", \
+            "0.111783, 0.13542, 0.181191, 0.274533, 0.43868, 0.75086, 1.34097", \
+            "0.15553, 0.18798, 0.24979, 0.37178, 0.5794, 0.90905, 1.48936", \
+            "0.21312, 0.25652, 0.33875, 0.49856, 0.76138, 1.16735, 1.78193", \
+            "0.30012, 0.35836, 0.46856, 0.68161, 1.02608, 1.53965, 2.29712" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.034065, 0.050525, 0.088869, 0.187348, 0.406077, 0.8435, 1.66349", \
-            "0.04349, 0.056014, 0.090071, 0.187321, 0.406077, 0.843377, 1.66365", \
-            "0.062891, 0.080573, 0.114875, 0.196242, 0.406083, 0.843394, 1.66352", \
-            "0.097483, 0.119855, 0.161786, 0.250366, 0.430169, 0.843816, 1.66366", \
-            "0.160424, 0.19255, 0.24919, 0.35654, 0.54827, 0.9065, 1.66869", \
-            "0.25373, 0.2995, 0.37897, 0.5211, 0.74869, 1.1223, 1.79443", \
-            "0.40988, 0.47576, 0.58982, 0.79001, 1.08998, 1.53195, 2.22688" \
+            "0.040479, 0.056923, 0.095238, 0.193681, 0.412431, 0.849821, 1.66999", \
+            "0.045507, 0.059689, 0.095215, 0.193707, 0.412435, 0.849823, 1.66991", \
+            "0.064762, 0.081896, 0.114485, 0.199728, 0.412436, 0.849817, 1.66997", \
+            "0.094401, 0.114849, 0.1557, 0.244477, 0.431026, 0.849748, 1.66996", \
+            "0.1495, 0.17714, 0.22917, 0.33454, 0.53066, 0.90108, 1.67324", \
+            "0.23077, 0.26896, 0.33907, 0.47232, 0.69846, 1.0824, 1.7783", \
+            "0.36544, 0.41893, 0.51672, 0.69776, 0.98346, 1.42566, 2.14177" \
           );
         }
       }
@@ -299,26 +299,26 @@ library (tubsmith_tt_3p30V_25C) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.0676856, 0.0707533, 0.0750113, 0.079068, 0.081312, 0.0823185, 0.082764", \
-            "0.0673487, 0.0686809, 0.0715093, 0.0758769, 0.0794673, 0.0814836, 0.0825", \
-            "0.0761003, 0.0753199, 0.0747655, 0.075735, 0.0782166, 0.0804705, 0.081906", \
-            "0.101195, 0.0985281, 0.0943285, 0.0888789, 0.085074, 0.0836649, 0.083391", \
-            "0.161728, 0.157256, 0.149157, 0.135673, 0.119836, 0.106336, 0.097053", \
-            "0.275255, 0.269308, 0.257839, 0.236329, 0.206524, 0.173933, 0.144936", \
-            "0.505167, 0.497755, 0.483001, 0.453229, 0.406675, 0.348011, 0.284889" \
+            "0.107051, 0.109728, 0.113613, 0.117536, 0.119833, 0.120876, 0.121308", \
+            "0.108216, 0.109228, 0.111522, 0.115246, 0.118391, 0.120219, 0.12111", \
+            "0.121293, 0.12012, 0.118866, 0.118407, 0.119437, 0.120562, 0.121275", \
+            "0.157528, 0.15422, 0.148593, 0.140705, 0.133567, 0.128964, 0.126159", \
+            "0.244115, 0.238916, 0.228918, 0.210969, 0.188938, 0.16826, 0.152196", \
+            "0.40593, 0.399194, 0.385687, 0.358723, 0.318655, 0.273689, 0.231066", \
+            "0.733151, 0.724914, 0.707992, 0.672395, 0.613117, 0.533831, 0.447183" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "-0.0152656, -0.0136445, -0.0116822, -0.0100193, -0.00913481, -0.00873001, -0.0085424", \
-            "-0.0145347, -0.0138812, -0.0125939, -0.0108994, -0.00967796, -0.00902533, -0.0087014", \
-            "-0.00512807, -0.00621202, -0.0073955, -0.00814147, -0.00831268, -0.00832322, -0.00832853", \
-            "0.0203429, 0.017467, 0.0128445, 0.00669576, 0.00136037, -0.00237241, -0.00476417", \
-            "0.081116, 0.0765115, 0.0680869, 0.0539114, 0.0375226, 0.0230979, 0.0121318", \
-            "0.194824, 0.188784, 0.177083, 0.154917, 0.124101, 0.0913496, 0.0623089", \
-            "0.424967, 0.417506, 0.40257, 0.372293, 0.324479, 0.264376, 0.201814" \
+            "-0.0343992, -0.0320607, -0.0284069, -0.0243147, -0.0216666, -0.0203403, -0.0197004", \
+            "-0.0337976, -0.0330241, -0.0311308, -0.0275624, -0.0239983, -0.0217025, -0.0204574", \
+            "-0.0196209, -0.0207852, -0.0223692, -0.0234972, -0.0229533, -0.0216692, -0.0206083", \
+            "0.0174735, 0.0146897, 0.00965925, 0.00162841, -0.00643909, -0.0119386, -0.0150411", \
+            "0.104665, 0.100383, 0.0920218, 0.0762349, 0.0546371, 0.032736, 0.014979", \
+            "0.266911, 0.261378, 0.250204, 0.22752, 0.192012, 0.147994, 0.1036", \
+            "0.594584, 0.587779, 0.573774, 0.544173, 0.49402, 0.423383, 0.338831" \
           );
         }
       }
@@ -330,52 +330,52 @@ library (tubsmith_tt_3p30V_25C) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.074792, 0.090486, 0.125727, 0.213744, 0.406936, 0.79195, 1.51322", \
-            "0.089984, 0.105394, 0.1405, 0.228769, 0.422356, 0.807644, 1.52905", \
-            "0.130333, 0.147896, 0.183189, 0.269729, 0.462241, 0.847123, 1.56839", \
-            "0.194687, 0.21732, 0.263733, 0.362558, 0.55162, 0.93328, 1.65267", \
-            "0.311, 0.34119, 0.40194, 0.52949, 0.75628, 1.13399, 1.84593", \
-            "0.49262, 0.5325, 0.61215, 0.77538, 1.0578, 1.508, 2.21441", \
-            "0.81699, 0.87023, 0.97631, 1.1916, 1.5535, 2.11374, 2.96067" \
+            "0.047896, 0.055933, 0.073844, 0.118181, 0.21499, 0.407688, 0.768452", \
+            "0.064123, 0.072017, 0.089705, 0.134064, 0.231018, 0.4238, 0.784624", \
+            "0.08926, 0.101371, 0.125683, 0.175082, 0.271303, 0.463599, 0.824153", \
+            "0.123656, 0.140211, 0.173481, 0.242016, 0.35798, 0.54933, 0.90839", \
+            "0.17554, 0.19846, 0.24444, 0.33848, 0.49709, 0.73772, 1.09913", \
+            "0.24396, 0.27451, 0.33585, 0.46105, 0.6705, 0.98547, 1.43896", \
+            "0.3488, 0.38951, 0.47142, 0.63872, 0.91786, 1.334, 1.92703" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.063032, 0.083663, 0.13154, 0.254302, 0.526931, 1.07195, 2.0941", \
-            "0.063925, 0.083567, 0.131549, 0.254313, 0.526928, 1.07203, 2.09399", \
-            "0.085042, 0.101034, 0.141362, 0.255198, 0.52693, 1.07196, 2.09399", \
-            "0.121208, 0.142881, 0.187278, 0.28691, 0.532741, 1.07202, 2.09408", \
-            "0.18391, 0.21219, 0.26795, 0.38712, 0.60998, 1.09316, 2.09412", \
-            "0.27589, 0.31434, 0.38721, 0.53243, 0.79373, 1.23837, 2.14194", \
-            "0.42706, 0.48146, 0.58256, 0.77423, 1.08983, 1.60647, 2.43842" \
+            "0.037549, 0.047825, 0.07169, 0.133032, 0.269298, 0.54199, 1.05308", \
+            "0.043713, 0.05209, 0.073219, 0.133011, 0.269349, 0.541991, 1.05317", \
+            "0.068924, 0.078679, 0.098336, 0.146038, 0.270548, 0.541923, 1.05297", \
+            "0.107779, 0.121006, 0.147029, 0.201919, 0.307102, 0.549051, 1.05317", \
+            "0.17645, 0.19601, 0.233, 0.30495, 0.42977, 0.63989, 1.08107", \
+            "0.27841, 0.30707, 0.36043, 0.45998, 0.61741, 0.86426, 1.25776", \
+            "0.45025, 0.49242, 0.57083, 0.71525, 0.93292, 1.24222, 1.70533" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.053477, 0.066657, 0.09578, 0.168038, 0.326657, 0.642963, 1.23573", \
-            "0.058102, 0.072556, 0.10184, 0.174543, 0.333618, 0.650228, 1.24306", \
-            "0.05962, 0.078127, 0.114078, 0.190792, 0.349343, 0.665723, 1.25847", \
-            "0.051449, 0.076236, 0.123267, 0.217064, 0.386279, 0.7006, 1.29192", \
-            "0.01604, 0.04964, 0.11362, 0.23836, 0.44606, 0.78465, 1.3717", \
-            "-0.07058, -0.02629, 0.05844, 0.22325, 0.49092, 0.89621, 1.52717", \
-            "-0.27355, -0.21514, -0.1024, 0.11766, 0.47277, 0.99492, 1.75063" \
+            "0.06286, 0.076663, 0.107146, 0.181191, 0.341035, 0.657986, 1.25102", \
+            "0.068196, 0.081551, 0.111272, 0.185609, 0.346534, 0.664386, 1.25794", \
+            "0.078047, 0.094388, 0.127627, 0.202473, 0.361754, 0.679233, 1.27287", \
+            "0.093252, 0.113849, 0.154578, 0.240576, 0.404082, 0.71707, 1.30781", \
+            "0.11173, 0.13944, 0.19339, 0.30208, 0.49201, 0.81741, 1.39838", \
+            "0.12437, 0.16094, 0.23206, 0.37324, 0.60898, 0.98106, 1.58684", \
+            "0.12189, 0.17035, 0.26496, 0.4523, 0.75955, 1.22209, 1.91619" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.034249, 0.050557, 0.088872, 0.187345, 0.406078, 0.84347, 1.6636", \
-            "0.040877, 0.054661, 0.090056, 0.187332, 0.40602, 0.84351, 1.66356", \
-            "0.064405, 0.077607, 0.109176, 0.194731, 0.406157, 0.843511, 1.66352", \
-            "0.107142, 0.121859, 0.154469, 0.236107, 0.425498, 0.845162, 1.66343", \
-            "0.181643, 0.202017, 0.24357, 0.33353, 0.51646, 0.89288, 1.67167", \
-            "0.28872, 0.31759, 0.37502, 0.49044, 0.69271, 1.0592, 1.76514", \
-            "0.46383, 0.50538, 0.58753, 0.74808, 1.00707, 1.4107, 2.09896" \
+            "0.040526, 0.056922, 0.095245, 0.193705, 0.412427, 0.849806, 1.66984", \
+            "0.044796, 0.059481, 0.095579, 0.193701, 0.412373, 0.849821, 1.66998", \
+            "0.065929, 0.07965, 0.111484, 0.199427, 0.412412, 0.849829, 1.66989", \
+            "0.102829, 0.118124, 0.151699, 0.235378, 0.428429, 0.851004, 1.67001", \
+            "0.16831, 0.18834, 0.22968, 0.32053, 0.50736, 0.89146, 1.67642", \
+            "0.26383, 0.29095, 0.34584, 0.45896, 0.66178, 1.03534, 1.75614", \
+            "0.42135, 0.45867, 0.53426, 0.68664, 0.94005, 1.34424, 2.04507" \
           );
         }
       }
@@ -386,26 +386,26 @@ library (tubsmith_tt_3p30V_25C) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.10659, 0.107374, 0.108416, 0.109435, 0.110072, 0.110392, 0.110546", \
-            "0.105143, 0.105563, 0.106431, 0.107765, 0.108877, 0.109537, 0.109886", \
-            "0.112989, 0.112092, 0.110889, 0.109874, 0.109612, 0.109718, 0.109852", \
-            "0.138282, 0.135916, 0.131692, 0.125255, 0.119199, 0.115089, 0.112789", \
-            "0.201583, 0.197708, 0.190056, 0.175936, 0.157989, 0.14147, 0.129188", \
-            "0.322049, 0.316929, 0.306365, 0.28477, 0.252283, 0.215445, 0.181953", \
-            "0.567535, 0.561192, 0.547795, 0.518908, 0.470175, 0.404927, 0.333748" \
+            "0.144582, 0.145378, 0.146477, 0.147587, 0.148247, 0.148514, 0.1485", \
+            "0.144334, 0.144609, 0.145269, 0.146345, 0.147269, 0.147758, 0.147872", \
+            "0.157228, 0.155931, 0.153897, 0.151636, 0.150054, 0.149147, 0.148499", \
+            "0.195783, 0.192555, 0.186634, 0.177204, 0.167399, 0.159785, 0.154769", \
+            "0.290481, 0.285447, 0.275311, 0.255844, 0.229972, 0.204719, 0.184368", \
+            "0.469322, 0.462833, 0.449243, 0.420771, 0.375985, 0.32287, 0.272311", \
+            "0.832532, 0.824662, 0.807803, 0.770686, 0.706334, 0.616281, 0.5137" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "-0.0147783, -0.0131016, -0.0112474, -0.00979923, -0.0090596, -0.00872658, -0.00857286", \
-            "-0.0162538, -0.0151453, -0.0133529, -0.0112694, -0.00986999, -0.00914581, -0.00879165", \
-            "-0.00890934, -0.00938402, -0.00970171, -0.00950279, -0.00904109, -0.00872233, -0.00856306", \
-            "0.0164582, 0.0139403, 0.0100324, 0.00498873, 0.000587473, -0.00265705, -0.00487307", \
-            "0.0808642, 0.0762703, 0.0679285, 0.0541926, 0.0385496, 0.0246112, 0.0136444", \
-            "0.202559, 0.196398, 0.184395, 0.161761, 0.130728, 0.0979575, 0.0685571", \
-            "0.449377, 0.441721, 0.426241, 0.394746, 0.345309, 0.28375, 0.219827" \
+            "-0.0341441, -0.0315421, -0.0277175, -0.0237328, -0.0212879, -0.0200856, -0.0195125", \
+            "-0.036631, -0.0353041, -0.0326172, -0.0282172, -0.0241943, -0.0217095, -0.0203911", \
+            "-0.0240929, -0.0248642, -0.0256983, -0.0256537, -0.0241001, -0.0221963, -0.0208183", \
+            "0.015723, 0.012901, 0.00790408, 0.000275963, -0.00704741, -0.0120104, -0.0149088", \
+            "0.112294, 0.107732, 0.0987927, 0.0819957, 0.0595069, 0.0370533, 0.0186302", \
+            "0.292714, 0.286778, 0.274701, 0.250065, 0.211642, 0.164668, 0.117655", \
+            "0.657433, 0.650146, 0.634989, 0.602699, 0.547813, 0.470801, 0.379582" \
           );
         }
       }

@@ -58,7 +58,7 @@ namespace eval template {
     variable contact_inset  0.07
 
     # tub ties
-    variable tie_pitch      15.0
+    variable tie_pitch      12.0
 
     # endcap: NWell wall and the tub tie behind it, um
     variable wall_width     0.62

@@ -24,8 +24,8 @@ module NAND2X1 (A, B, Y, VDD, VNB, VSS);
     inout  VSS;
     assign Y = !(A & B);
     specify
-        (A => Y) = (0.229, 0.146);
-        (B => Y) = (0.264, 0.123);
+        (A => Y) = (0.148, 0.181);
+        (B => Y) = (0.173, 0.155);
     endspecify
 endmodule
 

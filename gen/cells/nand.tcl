@@ -3,8 +3,10 @@
 #------------------------------------------------------------------------
 
 # NMOS  Y | A | n1 | B | VSS | B | n2 | A | Y   (n1, n2 uncontacted)
-# PMOS  VDD | A | Y | B | VDD                     over the first two gates
-# Lane 1 carries A, lane 2 the B pad, lane 3 the output.
+# PMOS  VDD | A | Y | B | VDD | B | Y | A | VDD
+# Lane 1 carries A, lane 2 the B pad, lane 3 the output. The PMOS have two
+# fingers each as well: with one, the series NMOS pulled input B's
+# switching threshold down to 1.40 V and its low noise margin under 0.9 V.
 proc recipe::nand {cell options} {
     recipe::single nand $options
     lassign [recipe::grid 4] width columns gates
@@ -14,15 +16,15 @@ proc recipe::nand {cell options} {
     row::frame $width
     row::pmos_implant $width
     recipe::band nmos $columns 0 4 $options {1 3}
-    recipe::band pmos $columns 0 2 $options
+    recipe::band pmos $columns 0 4 $options
 
     # gates
     set gap_bottom $template::nmos_top
     set gap_top $template::pmos_bottom
-    route::gate_poly $g0 $gap_bottom $gap_top
-    route::gate_poly $g1 $gap_bottom $gap_top
+    foreach gate $gates {
+        route::gate_poly $gate $gap_bottom $gap_top
+    }
     route::gate_bar bottom $g1 $g2
-    route::gate_poly $g3 $gap_bottom [expr {[route::lane_y 1] + 0.15}]
     route::gate_contact $g0 1
     route::gate_contact $g3 1
     route::gate_contact $g1 2
@@ -33,9 +35,11 @@ proc recipe::nand {cell options} {
     recipe::to_vss $c2
     recipe::to_vdd $c0
     recipe::to_vdd $c2
+    recipe::to_vdd $c4
     recipe::nmos_up $c0 3 Y
     recipe::nmos_up $c4 3 Y
     recipe::pmos_down $c1 3 Y
+    recipe::pmos_down $c3 3 Y
     route::lane 3 $c0 $c4 Y
 
     route::pin VNB pwell 0 $template::tub_bottom $width $template::tub_top

@@ -1,0 +1,616 @@
+#------------------------------------------------------------------------
+# tub.tcl  Tub bounce across one tap segment
+#------------------------------------------------------------------------
+
+# Run as: tclsh bench/tub.tcl [-pitch UM] [-lef PATH]
+
+namespace eval tub {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # tub sheet resistance, SG13G2 Layout Rules, 6.5 nmosi and nmosiHV, note 4
+    variable sheet_resistance 3000.0
+
+    # The kit's dpwdnw takes an isolbox ring of 1.05 um off each side of
+    # the w and l it is given, so each is called 2.1 um larger.
+    variable isolbox 2.1
+
+    # Tie contact: four diffusion contacts at 17 ohm in parallel, then one
+    # Via1 and one Via2 at 9 ohm each (the kit's Magic extraction values),
+    # rounded up to 30 ohm. It is small beside one ladder step of 2.2 kohm.
+    variable tie_resistance 30.0
+
+    variable edge    100e-12
+    variable fanout  4
+    variable biases  {rbb -1.0 zero 0.0 fbb 0.3}
+    variable states  {low high}
+    variable edges   {rise fall}
+    variable lef     [file join $root build abstract tubsmith.lef]
+
+    # tub offset allowed before the first edge, V
+    variable rest_limit 1e-3
+}
+
+source [file join $tub::root tech template.tcl]
+source [file join $tub::root cells.tcl]
+
+proc tub::fail {message} {
+    puts stderr "tub: $message"
+    exit 1
+}
+
+proc tub::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc tub::write_text {path text} {
+    set channel [open $path.part w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.part $path
+}
+
+proc tub::is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+#------------------------------------------------------------------------
+# Geometry
+#------------------------------------------------------------------------
+
+# width of one macro from its SIZE line
+proc tub::lef_width {text cell} {
+    set inside 0
+    set widths {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^MACRO\s+(\S+)$} $line -> name]} {
+            set inside [expr {$name eq $cell}]
+        } elseif {$inside && $line eq "END $cell"} {
+            set inside 0
+        } elseif {$inside && [regexp {^SIZE\M} $line]} {
+            if {![regexp {^SIZE\s+(\S+)\s+BY\s+(\S+)\s*;$} $line -> width height]
+                    || ![is_number $width] || $width <= 0} {
+                error "the LEF line '$line' of $cell is no SIZE"
+            }
+            lappend widths $width
+        }
+    }
+    if {[llength $widths] != 1} {
+        error "the LEF has [llength $widths] SIZE lines for $cell, not one"
+    }
+    return [expr {double([lindex $widths 0])}]
+}
+
+proc tub::tub_height {} {
+    return [expr {$template::tub_top - $template::tub_bottom}]
+}
+
+proc tub::strip_resistance {length} {
+    variable sheet_resistance
+    return [expr {$sheet_resistance * $length / [tub_height]}]
+}
+
+# cells that fill one pitch beside one tap
+proc tub::cell_count {pitch tap width} {
+    set room [expr {$pitch - $tap}]
+    set count [expr {int(floor($room / $width + 1e-9))}]
+    if {$count < 1} {
+        error "a pitch of $pitch um leaves $room um beside the tap, less than one cell of $width um"
+    }
+    return $count
+}
+
+# Tie centres stand one pitch apart, and the cells sit in the middle
+# between them, so the space left over splits between both ends.
+proc tub::ladder_lengths {pitch width count} {
+    set end [expr {($pitch - ($count - 1) * $width) / 2.0}]
+    set lengths [list $end]
+    for {set step 1} {$step < $count} {incr step} {
+        lappend lengths $width
+    }
+    lappend lengths $end
+    return $lengths
+}
+
+# dpwdnw w and l for a tub piece of the given width, in um
+proc tub::junction_size {width {height ""}} {
+    variable isolbox
+    if {$height eq ""} {
+        set height [tub_height]
+    }
+    return [list [expr {$width + $isolbox}] [expr {$height + $isolbox}]]
+}
+
+# ladder node farthest from both ties, counted from 1; of the two
+# middle nodes of an even count, the first
+proc tub::middle {count} {
+    return [expr {($count + 1) / 2}]
+}
+
+#------------------------------------------------------------------------
+# Netlist
+#------------------------------------------------------------------------
+
+# node list in the cell's port order
+proc tub::pins {cell nodes} {
+    set found {}
+    foreach port [cells::field $cell ports] {
+        if {![dict exists $nodes $port]} {
+            error "no node given for pin $port of $cell"
+        }
+        lappend found [dict get $nodes $port]
+    }
+    return $found
+}
+
+proc tub::element {name nodes value} {
+    return [format "%-16s %-28s %s" $name [join $nodes] $value]
+}
+
+proc tub::micro {value} {
+    return [format %.4gu $value]
+}
+
+# Each output drives four INVX1 inputs as its fanout of four, rather
+# than a capacitor; drivers and loads sit on the ideal VNB. omit leaves
+# cells without a junction, for the tests of the deck check.
+proc tub::segment {prefix cell width tap pitch {omit {}}} {
+    variable tie_resistance
+    variable fanout
+
+    set count [cell_count $pitch $tap $width]
+    set resistors [lmap length [ladder_lengths $pitch $width $count] {strip_resistance $length}]
+    lassign [junction_size $width] junction_w junction_l
+    set last [expr {$count + 1}]
+    set lines {}
+
+    # ties
+    foreach end [list 0 $last] {
+        set node ${prefix}_t$end
+        lappend lines \
+            [element x${prefix}_tap$end [pins TAPBB [list VDD vdd VNB $node VSS vss]] TAPBB] \
+            [element r${prefix}_tie$end [list $node ${prefix}_vnb] [format %g $tie_resistance]]
+    }
+
+    # ladder
+    set step 0
+    foreach resistance $resistors {
+        lappend lines [element r${prefix}_$step \
+            [list ${prefix}_t$step ${prefix}_t[incr step]] [format %.6g $resistance]]
+    }
+
+    # cells with drivers, loads and junctions
+    set nodes {}
+    for {set index 1} {$index <= $count} {incr index} {
+        set node ${prefix}_t$index
+        lappend nodes $node
+        set map [list Y ${prefix}_y$index VDD vdd VNB $node VSS vss]
+        foreach input [cells::inputs $cell] {
+            set net ${prefix}_[string tolower $input]$index
+            dict set map $input $net
+            lappend lines [element x${prefix}_drive${index}[string tolower $input] \
+                [pins INVX1 [list A ramp Y $net VDD vdd VNB vnb VSS vss]] INVX1]
+        }
+        lappend lines [element x${prefix}_cell$index [pins $cell $map] $cell]
+        for {set load 1} {$load <= $fanout} {incr load} {
+            lappend lines [element x${prefix}_load${index}_$load \
+                [pins INVX1 [list A ${prefix}_y$index Y ${prefix}_z${index}_$load VDD vdd VNB vnb VSS vss]] INVX1]
+        }
+        if {$index ni $omit} {
+            lappend lines [element x${prefix}_junction$index [list $node vdd] \
+                "dpwdnw w=[micro $junction_w] l=[micro $junction_l]"]
+        }
+    }
+
+    return [dict create prefix $prefix cell $cell count $count lines $lines nodes $nodes \
+        middle ${prefix}_t[middle $count] resistors $resistors]
+}
+
+# series resistance from the first tie to a ladder node
+proc tub::resistance_to {segment node} {
+    set prefix [dict get $segment prefix]
+    if {![regexp "^${prefix}_t(\\d+)$" $node -> index]} {
+        error "$node is no ladder node of segment $prefix"
+    }
+    set total 0.0
+    foreach resistance [lrange [dict get $segment resistors] 0 [expr {$index - 1}]] {
+        set total [expr {$total + $resistance}]
+    }
+    return $total
+}
+
+# one dpwdnw on every ladder node, none elsewhere
+proc tub::check_junctions {text nodes} {
+    set counts {}
+    foreach node $nodes {
+        dict set counts $node 0
+    }
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*(x\S+)\s+(\S+)\s+(\S+)\s+dpwdnw(\s|$)} $line -> name tub well]} {
+            continue
+        }
+        if {![dict exists $counts $tub]} {
+            error "junction $name sits on $tub, which is no ladder node"
+        }
+        dict incr counts $tub
+    }
+    set problems {}
+    dict for {node count} $counts {
+        if {$count != 1} {
+            lappend problems "$node has $count dpwdnw junctions"
+        }
+    }
+    if {[llength $problems] > 0} {
+        error "the deck does not model every tub piece once: [join $problems {; }]"
+    }
+    return [llength $nodes]
+}
+
+proc tub::deck_head {title header netlist {options {}}} {
+    return [list \
+        "* $title" \
+        ".include $header" \
+        ".include $netlist" \
+        [string trim ".option gmin=1e-15 $options"] \
+        ""]
+}
+
+proc tub::supply_lines {segments vdd vnb ramp} {
+    set lines [list \
+        [element vdd   {vdd 0}  "dc $vdd"] \
+        [element vvss  {vss 0}  "dc 0"] \
+        [element vvnb  {vnb 0}  "dc $vnb"] \
+        [element vramp {ramp 0} $ramp]]
+    foreach segment $segments {
+        set prefix [dict get $segment prefix]
+        lappend lines [element v${prefix}_vnb [list ${prefix}_vnb 0] "dc $vnb"]
+    }
+    return $lines
+}
+
+# Reached through the ladder, the kit's dpwdnw can settle on a false
+# operating point, its edge diode deep in breakdown, the tub volts below
+# VNB and milliamperes flowing. Every tub node starts at VNB, and both
+# decks check that the middle node rests there.
+proc tub::nodeset_lines {segments vnb} {
+    set lines {}
+    foreach segment $segments {
+        set prefix [dict get $segment prefix]
+        set pairs {}
+        for {set index 0} {$index <= [dict get $segment count] + 1} {incr index} {
+            lappend pairs "v(${prefix}_t$index)=$vnb"
+        }
+        lappend lines ".nodeset [join $pairs]"
+    }
+    return $lines
+}
+
+proc tub::circuit {title header netlist segments vdd vnb ramp {options {}}} {
+    set lines [deck_head $title $header $netlist $options]
+    lappend lines {*}[supply_lines $segments $vdd $vnb $ramp] {*}[nodeset_lines $segments $vnb] ""
+    foreach segment $segments {
+        lappend lines "* [dict get $segment cell] segment, [dict get $segment count] cells" \
+            {*}[dict get $segment lines] ""
+    }
+    return $lines
+}
+
+proc tub::cell_names {segments} {
+    return [join [lmap segment $segments {dict get $segment cell}] " and "]
+}
+
+# The ramp feeds the drivers, so the cells' inputs rise at the ramp's
+# falling edge and fall at its rising edge.
+proc tub::tran_deck {header netlist segments vdd vnb} {
+    variable edge
+    set start 1e-9
+    set turn  4e-9
+    set stop  7e-9
+    set ramp [format "pwl(0 %s %g %s %g 0 %g 0 %g %s)" $vdd $start $vdd \
+        [expr {$start + $edge}] $turn [expr {$turn + $edge}] $vdd]
+
+    set lines [circuit "Tub bounce of [cell_names $segments] tap segments" \
+        $header $netlist $segments $vdd $vnb $ramp]
+    lappend lines ".control" "set num_threads=1" "tran 1p [format %g $stop] 0 2p"
+    foreach segment $segments {
+        set prefix [dict get $segment prefix]
+        lappend lines "let ${prefix}_excursion = v([dict get $segment middle]) - v(${prefix}_vnb)"
+        foreach {name from to} [list rest 0 $start rise $start $turn fall $turn $stop] {
+            set window "from=[format %g $from] to=[format %g $to]"
+            lappend lines \
+                "meas tran ${prefix}_${name}_high max ${prefix}_excursion $window" \
+                "meas tran ${prefix}_${name}_low min ${prefix}_excursion $window"
+            if {$name ne "rest"} {
+                lappend lines "meas tran ${prefix}_${name}_settled find ${prefix}_excursion at=[format %g $to]"
+            }
+        }
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Currents are taken positive out of each segment's VNB source. The
+# cells' inputs are low while the drivers' ramp is high. At the default
+# abstol of 1 pA the forward-bias currents of a few hundred femtoamperes
+# came out with the wrong sign, so this deck sets it far lower.
+proc tub::dc_deck {header netlist segments vdd vnb} {
+    variable biases
+    variable states
+    set lines [circuit "Tub current of [cell_names $segments] tap segments" \
+        $header $netlist $segments $vdd $vnb "dc $vdd" abstol=1e-16]
+    lappend lines ".control" "set num_threads=1"
+    foreach state $states {
+        set level [expr {$state eq "low" ? $vdd : 0}]
+        foreach {bias volts} $biases {
+            lappend lines "alter vramp dc = $level"
+            foreach segment $segments {
+                lappend lines "alter v[dict get $segment prefix]_vnb dc = $volts"
+            }
+            lappend lines "op"
+            foreach segment $segments {
+                set prefix [dict get $segment prefix]
+                lappend lines \
+                    "let ${prefix}_${bias}_$state = -i(v${prefix}_vnb)" \
+                    "let ${prefix}_offset_${bias}_$state = v([dict get $segment middle]) - v(${prefix}_vnb)" \
+                    "print ${prefix}_${bias}_$state" \
+                    "print ${prefix}_offset_${bias}_$state"
+            }
+        }
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+#------------------------------------------------------------------------
+# ngspice
+#------------------------------------------------------------------------
+
+# one measured or printed value, read strictly
+proc tub::parse_value {text name} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        error "'$name' is not a measure name"
+    }
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\s*Error: measure\\s+$name\\s" $line]
+                || [regexp -nocase "^\\s*meas\\s+\\S+\\s+$name\\s.*failed!" $line]} {
+            error "measure $name failed: [string trim $line]"
+        }
+        if {[regexp -nocase "^\\s*$name\\s*=\\s*(\\S+)" $line -> value]} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] == 0} {
+        error "no value of $name in the ngspice output"
+    }
+    if {[llength $values] > 1} {
+        error "$name is given [llength $values] times in the ngspice output"
+    }
+    set value [lindex $values 0]
+    if {![is_number $value]} {
+        error "$name reads '$value', not a number"
+    }
+    if {[catch {expr {double($value)}} number] || abs($number) > 1e300} {
+        error "$name reads '$value', not a finite number"
+    }
+    return $number
+}
+
+# lines that void a run, whatever it printed after them
+proc tub::check_log {text} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\M|failed!|timestep too small|aborted|singular matrix} $line]} {
+            error "ngspice reported: [string trim $line]"
+        }
+    }
+    if {![regexp -line {^No\. of Data Rows : [1-9][0-9]*\s*$} $text]} {
+        error "the ngspice output holds no analysis"
+    }
+}
+
+# one ngspice run in a fresh folder
+proc tub::run {folder deck} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    file delete -force $folder
+    file mkdir $folder
+    write_text [file join $folder deck.sp] $deck
+
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b deck.sp >& deck.out} problem]
+    } finally {
+        cd $here
+    }
+    set path [file join $folder deck.out]
+    set text [expr {[file exists $path] ? [read_text $path] : ""}]
+    if {$status} {
+        set tail [join [lrange [split [string trim $text] \n] end-4 end] "\n    "]
+        error "ngspice failed in $folder: $problem\n    $tail"
+    }
+    if {[catch {check_log $text} problem]} {
+        error "$folder: $problem"
+    }
+    return $text
+}
+
+#------------------------------------------------------------------------
+# Figures
+#------------------------------------------------------------------------
+
+proc tub::worst {values} {
+    if {[llength $values] == 0} {
+        error "no value to take the worst of"
+    }
+    return [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]]
+}
+
+proc tub::check_rest {offset where} {
+    variable rest_limit
+    if {abs($offset) > $rest_limit} {
+        error "the tub stands [format %.3g $offset] V off VNB $where; the operating point is false"
+    }
+}
+
+# the current of larger magnitude, sign kept
+proc tub::larger {first second} {
+    return [expr {abs($second) > abs($first) ? $second : $first}]
+}
+
+proc tub::bounce_figures {text segments} {
+    variable edges
+    set figures {}
+    foreach segment $segments {
+        set prefix [dict get $segment prefix]
+        foreach side {high low} {
+            check_rest [parse_value $text ${prefix}_rest_$side] "in the $prefix segment before the first edge"
+        }
+        foreach name $edges {
+            check_rest [parse_value $text ${prefix}_${name}_settled] "in the $prefix segment after the $name edge"
+            dict set figures ${prefix}_$name [worst [list \
+                [parse_value $text ${prefix}_${name}_high] \
+                [parse_value $text ${prefix}_${name}_low]]]
+        }
+    }
+    return $figures
+}
+
+proc tub::current_figures {text segments} {
+    variable biases
+    variable states
+    set figures {}
+    foreach segment $segments {
+        set prefix [dict get $segment prefix]
+        foreach {bias volts} $biases {
+            foreach state $states {
+                check_rest [parse_value $text ${prefix}_offset_${bias}_$state] \
+                    "in the $prefix segment at $bias with the inputs $state"
+            }
+        }
+        foreach {bias volts} $biases {
+            dict set figures ${prefix}_$bias [larger \
+                [parse_value $text ${prefix}_${bias}_low] \
+                [parse_value $text ${prefix}_${bias}_high]]
+        }
+    }
+    return $figures
+}
+
+# printed lines, bounce in V and currents in pA
+proc tub::report {bounces currents} {
+    variable edges
+    variable biases
+    set lines {}
+    foreach name $edges {
+        lappend lines [format "bounce_%s = %.4g" $name \
+            [worst [list [dict get $bounces inv_$name] [dict get $bounces nand_$name]]]]
+    }
+    foreach prefix {inv nand} {
+        lappend lines [format "bounce_%s = %.4g" $prefix \
+            [worst [lmap name $edges {dict get $bounces ${prefix}_$name}]]]
+    }
+    lappend lines [format "bounce = %.4g" [worst [dict values $bounces]]]
+    foreach {bias volts} $biases {
+        set inv  [dict get $currents inv_$bias]
+        set nand [dict get $currents nand_$bias]
+        lappend lines \
+            [format "tub_current_%s = %.4g" $bias [expr {[larger $inv $nand] * 1e12}]] \
+            [format "tub_current_%s_inv = %.4g" $bias [expr {$inv * 1e12}]] \
+            [format "tub_current_%s_nand = %.4g" $bias [expr {$nand * 1e12}]]
+    }
+    return $lines
+}
+
+#------------------------------------------------------------------------
+# Entry
+#------------------------------------------------------------------------
+
+proc tub::environment {} {
+    global env
+    set found {}
+    foreach key {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VNB} {
+        if {![info exists env($key)] || $env($key) eq ""} {
+            error "$key is not set"
+        }
+        dict set found $key $env($key)
+    }
+    foreach key {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![file readable [dict get $found $key]]} {
+            error "$key names [dict get $found $key], which cannot be read"
+        }
+    }
+    foreach key {SIGNOFF_VDD SIGNOFF_VNB} {
+        if {![is_number [dict get $found $key]]} {
+            error "$key is '[dict get $found $key]', not a number"
+        }
+    }
+    return $found
+}
+
+proc tub::options {arguments} {
+    variable lef
+    set options [dict create pitch $template::tie_pitch lef $lef]
+    set usage "usage: tclsh bench/tub.tcl \[-pitch UM\] \[-lef PATH\]"
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments option]
+        if {$option ni {-pitch -lef}} {
+            error "unknown option '$option'; $usage"
+        }
+        if {[llength $arguments] == 0} {
+            error "$option needs a value; $usage"
+        }
+        set arguments [lassign $arguments value]
+        dict set options [string range $option 1 end] $value
+    }
+    set pitch [dict get $options pitch]
+    if {![is_number $pitch] || $pitch <= 0} {
+        error "-pitch '$pitch' is not a length in um"
+    }
+    dict set options pitch [expr {double($pitch)}]
+    return $options
+}
+
+proc tub::main {arguments} {
+    set options [options $arguments]
+    set setting [environment]
+    set header  [file normalize [dict get $setting SIGNOFF_HEADER]]
+    set netlist [file normalize [dict get $setting SIGNOFF_NETLIST]]
+    set out     [file normalize [dict get $setting SIGNOFF_DIR]]
+    set vdd     [dict get $setting SIGNOFF_VDD]
+    set vnb     [dict get $setting SIGNOFF_VNB]
+    set pitch   [dict get $options pitch]
+    set lef     [dict get $options lef]
+
+    if {![file readable $lef]} {
+        error "$lef is missing; make views builds it"
+    }
+    set text [read_text $lef]
+    set tap [lef_width $text TAPBB]
+    set segments [list \
+        [segment inv  INVX1   [lef_width $text INVX1]   $tap $pitch] \
+        [segment nand NAND2X1 [lef_width $text NAND2X1] $tap $pitch]]
+
+    set tran [tran_deck $header $netlist $segments $vdd $vnb]
+    set dc   [dc_deck   $header $netlist $segments $vdd $vnb]
+    set nodes [concat {*}[lmap segment $segments {dict get $segment nodes}]]
+    foreach deck [list $tran $dc] {
+        check_junctions $deck $nodes
+    }
+
+    set bounces  [bounce_figures [run [file join $out tran] $tran] $segments]
+    set currents [current_figures [run [file join $out dc] $dc] $segments]
+    foreach line [report $bounces $currents] {
+        puts $line
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "tub.tcl"} {
+    if {[catch {tub::main $argv} problem]} {
+        tub::fail $problem
+    }
+}

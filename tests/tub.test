@@ -1,0 +1,378 @@
+#------------------------------------------------------------------------
+# tub.test  Tub-bounce bench checks
+#------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases tub]
+source $root/bench/tub.tcl
+
+#------------------------------------------------------------------------
+# Helpers
+#------------------------------------------------------------------------
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Series resistance along the written ladder resistors from one node to
+# another, walking the r<prefix>_N lines of a segment.
+proc path_resistance {lines prefix from to} {
+    set edges {}
+    foreach line $lines {
+        if {[regexp "^r${prefix}_\\d+\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)$" $line -> a b value]} {
+            dict set edges $a [list $b $value]
+        }
+    }
+    set total 0.0
+    set node $from
+    while {$node ne $to} {
+        if {![dict exists $edges $node]} {
+            error "no ladder resistor leaves $node"
+        }
+        lassign [dict get $edges $node] node value
+        set total [expr {$total + $value}]
+    }
+    return $total
+}
+
+proc relative {value reference} {
+    expr {abs($value - $reference) / abs($reference)}
+}
+
+# A run folder with a tt header, a .spiceinit copy of the kit's and the
+# case netlist; returns the environment for one bench run.
+proc kit_folder {folder} {
+    global env cases
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set; the IHP SG13G2 kit is needed"
+    }
+    set models $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+    write_text $folder/header.spice [join [list \
+        "* tt" \
+        ".lib $models/cornerMOShv.lib mos_tt" \
+        ".lib $models/cornerDIO.lib dio_tt" \
+        ".temp 25" \
+        ".param vdd=3.3" \
+        ".param vnb=0" ""] \n]
+    file mkdir $folder/init $folder/run
+    file copy $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/init/.spiceinit
+    return [dict create \
+        SIGNOFF_HEADER     $folder/header.spice \
+        SIGNOFF_NETLIST    $cases/cells.txt \
+        SIGNOFF_DIR        $folder/run \
+        SIGNOFF_VDD        3.3 \
+        SIGNOFF_VNB        0 \
+        SPICE_USERINIT_DIR $folder/init \
+        PDK                ihp-sg13g2]
+}
+
+# An ngspice on PATH that prints a case file and nothing else
+proc fake_ngspice {folder case} {
+    global env
+    file mkdir $folder/bin
+    write_text $folder/bin/ngspice "#!/bin/sh\ncat '$case'\n"
+    file attributes $folder/bin/ngspice -permissions 0755
+    return [dict create PATH $folder/bin:$env(PATH)]
+}
+
+# {status stdout stderr} of one bench/tub.tcl run; changes holds
+# environment variables to set, an empty value unsets one
+proc run_tub {arguments changes} {
+    global root env
+    set saved [array get env]
+    dict for {key value} $changes {
+        if {$value eq ""} { unset -nocomplain env($key) } else { set env($key) $value }
+    }
+    set output [exec mktemp -t tub-smith-tub-out.XXXXXX]
+    set errors [exec mktemp -t tub-smith-tub-err.XXXXXX]
+    try {
+        set status 0
+        if {[catch {exec [info nameofexecutable] $root/bench/tub.tcl {*}$arguments \
+                > $output 2> $errors} problem options]} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] ne "CHILDSTATUS"} {
+                error "bench/tub.tcl did not run: $problem"
+            }
+            set status [lindex $code 2]
+        }
+        return [list $status [string trim [read_text $output]] [string trim [read_text $errors]]]
+    } finally {
+        dict for {key value} $changes {
+            unset -nocomplain env($key)
+            if {[dict exists $saved $key]} { set env($key) [dict get $saved $key] }
+        }
+        file delete $output $errors
+    }
+}
+
+# name = value lines of the bench's output
+proc figures {output} {
+    set found {}
+    foreach line [split [string trim $output] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "unparsed output line '$line'"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+set scratch [exec mktemp -d -t tub-smith-tub.XXXXXX]
+
+#------------------------------------------------------------------------
+# Geometry
+#------------------------------------------------------------------------
+
+test tub-1.1 {tie to the middle of nine INVX1 is half a pitch of tub strip} -body {
+    set segment [tub::segment inv INVX1 1.5 1.0 15.0]
+    set expected [expr {3000.0 * (15.0 / 2) / 2.05}]
+    set ladder [path_resistance [dict get $segment lines] inv inv_t0 [dict get $segment middle]]
+    list [dict get $segment count] [dict get $segment middle] [expr {[relative $ladder $expected] < 1e-3}]
+} -result {9 inv_t5 1}
+
+test tub-1.2 {the whole ladder is one pitch, each step one cell pitch} -body {
+    set segment [tub::segment inv INVX1 1.5 1.0 15.0]
+    set whole [path_resistance [dict get $segment lines] inv inv_t0 inv_t10]
+    set step  [path_resistance [dict get $segment lines] inv inv_t4 inv_t5]
+    list [expr {[relative $whole [expr {3000.0 * 15.0 / 2.05}]] < 1e-3}] \
+         [expr {[relative $step [expr {3000.0 * 1.5 / 2.05}]] < 1e-3}]
+} -result {1 1}
+
+test tub-1.3 {three NAND2X1 put the middle node half a pitch from a tie} -body {
+    set segment [tub::segment nand NAND2X1 4.5 1.0 15.0]
+    set ladder [path_resistance [dict get $segment lines] nand nand_t0 [dict get $segment middle]]
+    list [dict get $segment count] [dict get $segment middle] \
+         [expr {[relative $ladder [expr {3000.0 * 7.5 / 2.05}]] < 1e-3}]
+} -result {3 nand_t2 1}
+
+test tub-1.4 {an even count measures the first middle node} -body {
+    # 10 um: 6 INVX1 fill the 9 um beside the tap; half a tap and half a
+    # cell to the first node, two cell pitches on to the third
+    set segment [tub::segment inv INVX1 1.5 1.0 10.0]
+    set ladder [path_resistance [dict get $segment lines] inv inv_t0 [dict get $segment middle]]
+    list [dict get $segment count] [dict get $segment middle] \
+         [expr {[relative $ladder [expr {3000.0 * (0.5 + 0.75 + 2 * 1.5) / 2.05}]] < 1e-3}]
+} -result {6 inv_t3 1}
+
+test tub-1.5 {14.0 um beside a 1.0 um TAPBB holds 9 INVX1 or 3 NAND2X1} -body {
+    list [tub::cell_count 15.0 1.0 1.5] [tub::cell_count 15.0 1.0 4.5]
+} -result {9 3}
+
+test tub-1.6 {a pitch just short of one more cell, and just past it} -body {
+    list [tub::cell_count 15.99 1.0 1.5] [tub::cell_count 16.01 1.0 1.5] \
+         [tub::cell_count 18.99 1.0 4.5] [tub::cell_count 19.01 1.0 4.5]
+} -result {9 10 3 4}
+
+test tub-1.7 {a pitch with no room for one cell fails} -body {
+    tub::cell_count 5.0 1.0 4.5
+} -returnCodes error -result {a pitch of 5.0 um leaves 4.0 um beside the tap, less than one cell of 4.5 um}
+
+test tub-1.8 {the junction is 2.1 um larger each way than its tub piece} -body {
+    lmap width {1.5 4.5} {
+        lmap size [tub::junction_size $width] {format %.6g $size}
+    }
+} -result {{3.6 4.15} {6.6 4.15}}
+
+test tub-1.9 {each cell's junction line carries its size} -body {
+    set inv  [tub::segment inv  INVX1   1.5 1.0 15.0]
+    set nand [tub::segment nand NAND2X1 4.5 1.0 15.0]
+    list [lsearch -inline -regexp [dict get $inv lines] {^xinv_junction5 }] \
+         [llength [lsearch -all -regexp [dict get $nand lines] {dpwdnw w=6\.6u l=4\.15u$}]]
+} -result {{xinv_junction5   inv_t5 vdd                   dpwdnw w=3.6u l=4.15u} 3}
+
+test tub-1.10 {the tub height comes from the template} -body {
+    format %.6g [tub::tub_height]
+} -result 2.05
+
+test tub-1.11 {macro widths are read from the LEF} -body {
+    set text [read_text $cases/cells.lef]
+    lmap cell {INVX1 NAND2X1 TAPBB} {tub::lef_width $text $cell}
+} -result {1.5 4.5 1.0}
+
+test tub-1.12 {a macro without SIZE, or with a garbled one, fails} -body {
+    set text [read_text $cases/cells.lef]
+    list [catch {tub::lef_width $text FILL} first] $first \
+         [catch {tub::lef_width [string map {{SIZE 1.500} {SIZE 1.5x0}} $text] INVX1} second] $second
+} -result {1 {the LEF has 0 SIZE lines for FILL, not one} 1 {the LEF line 'SIZE 1.5x0 BY 5.460 ;' of INVX1 is no SIZE}}
+
+#------------------------------------------------------------------------
+# Decks
+#------------------------------------------------------------------------
+
+test tub-2.1 {a complete deck holds one junction on every ladder node} -body {
+    set segments [list [tub::segment inv INVX1 1.5 1.0 15.0] [tub::segment nand NAND2X1 4.5 1.0 15.0]]
+    set deck [tub::tran_deck header.spice cells.spice $segments 3.3 0]
+    tub::check_junctions $deck [concat {*}[lmap segment $segments {dict get $segment nodes}]]
+} -result 12
+
+test tub-2.2 {a deck written with a junction left out fails before it runs} -body {
+    set segment [tub::segment inv INVX1 1.5 1.0 15.0 5]
+    tub::check_junctions [tub::dc_deck header.spice cells.spice [list $segment] 3.3 0] \
+        [dict get $segment nodes]
+} -returnCodes error -result {the deck does not model every tub piece once: inv_t5 has 0 dpwdnw junctions}
+
+test tub-2.3 {a junction given twice, or on a node off the ladder, fails} -body {
+    set segment [tub::segment inv INVX1 1.5 1.0 15.0]
+    set deck [tub::tran_deck header.spice cells.spice [list $segment] 3.3 0]
+    set twice [string map {"xinv_junction3 " "xinv_junction3b inv_t3 vdd dpwdnw w=3.6u l=4.15u\nxinv_junction3 "} $deck]
+    set moved [string map {"xinv_junction3   inv_t3 " "xinv_junction3   inv_t0 "} $deck]
+    list [catch {tub::check_junctions $twice [dict get $segment nodes]} first] $first \
+         [catch {tub::check_junctions $moved [dict get $segment nodes]} second] $second
+} -result {1 {the deck does not model every tub piece once: inv_t3 has 2 dpwdnw junctions} 1 {junction xinv_junction3 sits on inv_t0, which is no ladder node}}
+
+test tub-2.4 {decks carry the low gmin, the header, the netlist and the tub nodeset} -body {
+    set segment [tub::segment inv INVX1 1.5 1.0 15.0]
+    set tran [split [tub::tran_deck /h/header.spice /n/cells.spice [list $segment] 3.3 0] \n]
+    set dc   [split [tub::dc_deck   /h/header.spice /n/cells.spice [list $segment] 3.3 0] \n]
+    list [lrange $tran 0 3] [lindex $dc 3] \
+         [llength [lsearch -all -regexp $tran {^\.nodeset( v\(inv_t([0-9]|10)\)=0){11}$}]]
+} -result {{{* Tub bounce of INVX1 tap segments} {.include /h/header.spice} {.include /n/cells.spice} {.option gmin=1e-15}} {.option gmin=1e-15 abstol=1e-16} 1}
+
+test tub-2.5 {every cell has its own drivers and four loads} -body {
+    set segment [tub::segment nand NAND2X1 4.5 1.0 15.0]
+    set lines [dict get $segment lines]
+    list [llength [lsearch -all -regexp $lines {^xnand_drive\d+[ab] +ramp nand_[ab]\d+ vdd vnb vss +INVX1$}]] \
+         [llength [lsearch -all -regexp $lines {^xnand_load\d+_\d+ +nand_y\d+ nand_z\d+_\d+ vdd vnb vss +INVX1$}]] \
+         [lsearch -inline -regexp $lines {^xnand_cell2 }]
+} -result {6 12 {xnand_cell2      nand_a2 nand_b2 nand_y2 vdd nand_t2 vss NAND2X1}}
+
+#------------------------------------------------------------------------
+# ngspice output
+#------------------------------------------------------------------------
+
+test tub-3.1 {a garbled value fails} -body {
+    tub::parse_value [read_text $cases/garbled.txt] inv_rise_high
+} -returnCodes error -result {inv_rise_high reads '2.58#3e-01', not a number}
+
+test tub-3.2 {a value cut off fails} -body {
+    tub::parse_value [read_text $cases/garbled.txt] inv_fall_low
+} -returnCodes error -result {no value of inv_fall_low in the ngspice output}
+
+test tub-3.3 {a failed measure fails} -body {
+    tub::parse_value [read_text $cases/failed.txt] inv_rise_high
+} -returnCodes error -result {measure inv_rise_high failed: Error: measure  inv_rise_high  : no interval}
+
+test tub-3.4 {a value given twice, or nan, fails} -body {
+    list [catch {tub::parse_value "x_a = 1e-3\nx_a = 2e-3\n" x_a} first] $first \
+         [catch {tub::parse_value "x_a = nan\n" x_a} second] $second
+} -result {1 {x_a is given 2 times in the ngspice output} 1 {x_a reads 'nan', not a number}}
+
+test tub-3.5 {an error line, or output with no analysis, voids the run} -body {
+    list [catch {tub::check_log [read_text $cases/failed.txt]} first] $first \
+         [catch {tub::check_log "Circuit: * tub\n"} second] $second \
+         [catch {tub::check_log [read_text $cases/garbled.txt]} third]
+} -result {1 {ngspice reported: Error: measure  inv_rise_high  : no interval} 1 {the ngspice output holds no analysis} 0}
+
+#------------------------------------------------------------------------
+# Figures
+#------------------------------------------------------------------------
+
+test tub-4.1 {the worst excursion is the largest magnitude, in either order} -body {
+    list [tub::worst {0.2 -0.3}] [tub::worst {-0.3 0.2}] [tub::worst {0.31 0.3}] [tub::worst {0.3 0.31}]
+} -result {0.3 0.3 0.31 0.31}
+
+test tub-4.2 {the larger current keeps its sign, in either order} -body {
+    list [tub::larger -2e-13 1e-13] [tub::larger 1e-13 -2e-13] [tub::larger 3e-13 -1e-13] [tub::larger -1e-13 3e-13]
+} -result {-2e-13 -2e-13 3e-13 3e-13}
+
+test tub-4.3 {a tub just past 1 mV off VNB at rest fails} -body {
+    list [catch {tub::check_rest 0.00099 here}] [catch {tub::check_rest -0.00099 here}] \
+         [catch {tub::check_rest 0.00101 here} problem] $problem [catch {tub::check_rest -0.00101 here}]
+} -result {0 0 1 {the tub stands 0.00101 V off VNB here; the operating point is false} 1}
+
+test tub-4.4 {edges and segments are worst-cased apart, and a bounce past 0.3 V is printed as measured} -body {
+    set bounces {inv_rise 0.2584 inv_fall 0.2102 nand_rise 0.3001 nand_fall 0.2749}
+    set currents {inv_rbb -3e-13 nand_rbb -1e-13 inv_zero -2e-13 nand_zero 4e-13 inv_fbb 2e-13 nand_fbb -1e-13}
+    lrange [tub::report $bounces $currents] 0 4
+} -result {{bounce_rise = 0.3001} {bounce_fall = 0.2749} {bounce_inv = 0.2584} {bounce_nand = 0.3001} {bounce = 0.3001}}
+
+test tub-4.5 {the fall edge and the INVX1 segment can be the worst too} -body {
+    set bounces {inv_rise 0.12 inv_fall 0.29 nand_rise 0.2 nand_fall 0.1}
+    set currents {inv_rbb -3e-13 nand_rbb -1e-13 inv_zero -2e-13 nand_zero 4e-13 inv_fbb 2e-13 nand_fbb -1e-13}
+    lrange [tub::report $bounces $currents] 0 4
+} -result {{bounce_rise = 0.2} {bounce_fall = 0.29} {bounce_inv = 0.29} {bounce_nand = 0.2} {bounce = 0.29}}
+
+test tub-4.6 {tub currents print in pA, the larger segment with its sign} -body {
+    set bounces {inv_rise 0.1 inv_fall 0.1 nand_rise 0.1 nand_fall 0.1}
+    set currents {inv_rbb -3e-13 nand_rbb -1e-13 inv_zero -2e-13 nand_zero 4e-13 inv_fbb 2e-13 nand_fbb -1e-13}
+    lsearch -all -inline -regexp [tub::report $bounces $currents] {^tub_current_[a-z]+ }
+} -result {{tub_current_rbb = -0.3} {tub_current_zero = 0.4} {tub_current_fbb = 0.2}}
+
+test tub-4.7 {the current of each bias is the larger of both input states} -body {
+    set segment [dict create prefix inv]
+    set text ""
+    foreach {bias low high} {rbb -3e-13 -2e-13 zero 1e-13 -4e-13 fbb 5e-13 6e-13} {
+        append text "inv_${bias}_low = $low\ninv_${bias}_high = $high\n"
+        append text "inv_offset_${bias}_low = 1e-9\ninv_offset_${bias}_high = 1e-9\n"
+    }
+    tub::current_figures $text [list $segment]
+} -result {inv_rbb -3e-13 inv_zero -4e-13 inv_fbb 6e-13}
+
+test tub-4.8 {a tub node volts off VNB in the dc deck fails} -body {
+    set text ""
+    foreach bias {rbb zero fbb} {
+        append text "inv_${bias}_low = -1e-13\ninv_${bias}_high = -1e-13\n"
+        append text "inv_offset_${bias}_low = 1e-9\ninv_offset_${bias}_high = 1e-9\n"
+    }
+    set text [string map {"inv_offset_zero_high = 1e-9" "inv_offset_zero_high = -5.08"} $text]
+    tub::current_figures $text [list [dict create prefix inv]]
+} -returnCodes error -result {the tub stands -5.08 V off VNB in the inv segment at zero with the inputs high; the operating point is false}
+
+#------------------------------------------------------------------------
+# Command
+#------------------------------------------------------------------------
+
+test tub-5.1 {the bench runs one short segment of each cell in ngspice} -body {
+    set folder $scratch/short
+    file mkdir $folder
+    lassign [run_tub [list -pitch 5.5 -lef $cases/cells.lef] [kit_folder $folder]] status output errors
+    set found [figures $output]
+    list $status $errors [dict keys $found] \
+         [expr {[dict get $found bounce] > 0.01 && [dict get $found bounce] < 1.0}] \
+         [expr {[dict get $found bounce] == max([dict get $found bounce_inv], [dict get $found bounce_nand])}] \
+         [expr {[dict get $found bounce] == max([dict get $found bounce_rise], [dict get $found bounce_fall])}] \
+         [expr {abs([dict get $found tub_current_zero]) > 0.001 && abs([dict get $found tub_current_zero]) < 100}] \
+         [file exists $folder/run/tran/deck.sp] [file exists $folder/run/dc/deck.out]
+} -result {0 {} {bounce_rise bounce_fall bounce_inv bounce_nand bounce tub_current_rbb tub_current_rbb_inv tub_current_rbb_nand tub_current_zero tub_current_zero_inv tub_current_zero_nand tub_current_fbb tub_current_fbb_inv tub_current_fbb_nand} 1 1 1 1 1 1}
+
+test tub-5.2 {garbled ngspice output fails the bench and prints no figure} -body {
+    set folder $scratch/garbled
+    file mkdir $folder
+    set changes [dict merge [kit_folder $folder] [fake_ngspice $folder $cases/garbled.txt]]
+    lassign [run_tub [list -pitch 5.5 -lef $cases/cells.lef] $changes] status output errors
+    list $status $output $errors
+} -match glob -result {1 {} {tub: inv_rise_high reads '2.58#3e-01', not a number}}
+
+test tub-5.3 {a missing netlist, LEF or supply fails} -body {
+    set folder $scratch/missing
+    file mkdir $folder
+    set changes [kit_folder $folder]
+    lmap {key value} [list SIGNOFF_NETLIST $folder/none.spice SIGNOFF_VDD "" SIGNOFF_VNB low] {
+        lrange [run_tub [list -lef $cases/cells.lef] [dict replace $changes $key $value]] 0 2
+    }
+} -result {{1 {} {tub: SIGNOFF_NETLIST names */missing/none.spice, which cannot be read}} {1 {} {tub: SIGNOFF_VDD is not set}} {1 {} {tub: SIGNOFF_VNB is 'low', not a number}}} -match glob
+
+test tub-5.4 {a bad option, pitch or LEF path fails} -body {
+    set folder $scratch/options
+    file mkdir $folder
+    set changes [kit_folder $folder]
+    lmap arguments [list {-pitch} {-pitch wide} {-pitch 3 -lef x} [list -pitch 3 -lef $cases/cells.lef] {-speed 2}] {
+        lrange [run_tub $arguments $changes] 0 2
+    }
+} -match glob -result {{1 {} {tub: -pitch needs a value; usage: *}} {1 {} {tub: -pitch 'wide' is not a length in um}} {1 {} {tub: x is missing; make views builds it}} {1 {} {tub: a pitch of 3.0 um leaves 2.0 um beside the tap, less than one cell of 4.5 um}} {1 {} {tub: unknown option '-speed'; usage: *}}}
+
+file delete -force $scratch
+
+cleanupTests
