@@ -306,6 +306,50 @@ proc datasheet::read_idsat {path} {
     return [dict create condition $condition rows $rows]
 }
 
+# {row {where value}} of the specification rows that the run measured
+proc datasheet::read_values {path} {
+    set text [datasheet::read_text $path "specification values"]
+    set lines [datasheet::lines $text]
+    if {[lindex $lines 0 1] ne "row,where,value,unit,netlist"} {
+        error "datasheet: $path does not begin with the columns row,where,value,unit,netlist"
+    }
+    set found [dict create]
+    foreach entry [lrange $lines 1 end] {
+        lassign $entry number line
+        if {![regexp {^(\w+),("[^"]*"|[^,]*),([^,]+),([^,]*),(\w+)$} $line -> row where value unit netlist]} {
+            error "datasheet: $path line $number cannot be read: $line"
+        }
+        set value [datasheet::number $value "$row in $path"]
+        dict set found $row [string trim $where \"] $value
+    }
+    return $found
+}
+
+# one row's value where it was measured, e.g. at tt or "tt, sigma of 100 samples"
+proc datasheet::value {values row where} {
+    if {![dict exists $values $row]} {
+        error "datasheet: the run measured no row $row"
+    }
+    foreach {place value} [dict get $values $row] {
+        if {$place eq $where || [string match "$where,*" $place]} {
+            return $value
+        }
+    }
+    error "datasheet: row $row has no value at $where"
+}
+
+# {name value} of the figures that a bench printed at one corner
+proc datasheet::read_bench_log {path} {
+    set text [datasheet::read_text $path "bench log"]
+    set found [dict create]
+    foreach entry [datasheet::lines $text] {
+        if {[regexp {^(\w+) = (\S+)$} [lindex $entry 1] -> name value]} {
+            dict set found $name [datasheet::number $value "$name in $path"]
+        }
+    }
+    return $found
+}
+
 #------------------------------------------------------------------------
 # Layout
 #------------------------------------------------------------------------
@@ -607,6 +651,8 @@ proc datasheet::sources {root kit_lef} {
         resistance    build/char/resistance/resistance.txt \
         idsat         build/char/resistance/idsat.txt \
         fo4           build/char/fo4/fo4.txt \
+        values        build/signoff/tub-smith/spec/values.csv \
+        tub_logs      build/signoff/tub-smith/spec/tub \
         lef           build/abstract/tubsmith.lef \
         mag           build/mag \
         kit_lef       $kit_lef]
@@ -649,6 +695,7 @@ proc datasheet::make {sources {commit ""}} {
         resistance "resistance file"
         idsat      "saturation current file"
         fo4        "fanout-of-four file"
+        values     "specification values"
         lef        "LEF"
         pending    "pending list"
         kit_lef    "kit's LEF"
@@ -684,6 +731,12 @@ proc datasheet::make {sources {commit ""}} {
     set idsat [datasheet::read_idsat [file join $root [dict get $sources idsat]]]
     set fo4 [datasheet::read_fo4 [file join $root [dict get $sources fo4]]]
     set pending [datasheet::read_pending [file join $root [dict get $sources pending]]]
+    set values [datasheet::read_values [file join $root [dict get $sources values]]]
+    set tub_logs [dict create]
+    foreach corner [dict keys $corners] {
+        dict set tub_logs $corner [datasheet::read_bench_log \
+            [file join $root [dict get $sources tub_logs] $corner command.log]]
+    }
     set conditions [dict map {cell path} $mags {datasheet::read_mag $path}]
 
     # sections
@@ -696,6 +749,8 @@ proc datasheet::make {sources {commit ""}} {
     lappend parts [datasheet::part_timing $logic $corners $libraries $resistances]
     lappend parts [datasheet::part_sizing $corners $resistances $idsat]
     lappend parts [datasheet::part_fo4 $fo4]
+    lappend parts [datasheet::part_margins $logic [dict keys $corners] $values $report]
+    lappend parts [datasheet::part_tub [dict keys $corners] $values $tub_logs]
     lappend parts [datasheet::part_signoff $report $pending]
     return "[join $parts \n\n]\n"
 }
@@ -1049,6 +1104,88 @@ proc datasheet::part_fo4 {fo4} {
     return $text
 }
 
+proc datasheet::part_margins {logic corners values report} {
+    variable full_corner
+    set rows {}
+    foreach cell $logic {
+        set row [list $cell]
+        foreach kind {nml nmh} {
+            foreach corner $corners {
+                lappend row [format %.3f [datasheet::value $values ${cell}_$kind $corner]]
+            }
+        }
+        lappend row [format %.2f [expr {1e3 * [datasheet::value $values ${cell}_vm_sigma $full_corner]}]]
+        lappend row [format %.2f [expr {100 * [datasheet::value $values ${cell}_tpd_sigma $full_corner]}]]
+        lappend row [format %.2f [expr {100 * [datasheet::value $values ${cell}_mismatch_acts $full_corner]}]]
+        set figures [dict get $report figures]
+        if {![dict exists $figures ${cell}_vm_room]} {
+            error "datasheet: the run computed no goal ${cell}_vm_room"
+        }
+        lappend row [format %.3f [dict get $figures ${cell}_vm_room]]
+        lappend rows $row
+    }
+    set heads [list cell]
+    foreach kind {NML NMH} {
+        foreach corner $corners {
+            lappend heads "$kind $corner (V)"
+        }
+    }
+    lappend heads "sigma vm (mV)" "sigma/mean tpd (%)" "probe mismatch (%)" "vm room (V)"
+
+    set text [datasheet::heading "7. Noise margins and spread" =]
+    append text \n\n [datasheet::paragraph "The noise margins come from the DC transfer curve of every\
+        input, with the other inputs at each of their non-controlling levels, taken at the unity-gain\
+        points. The worst input and state is given. The spread of the switching threshold of input A\
+        and of its delay into a fanout of four, driven by INVX1, comes from 100 mismatch samples at\
+        $full_corner with the kit's mismatch models. The probe mismatch is the mean relative\
+        current difference of two unit NMOS beside the cell, which shows that the samples carry\
+        mismatch. The vm room is the smaller noise margin less three sigma of the threshold."]
+    append text \n\n [datasheet::table $heads $rows [concat l [lrepeat [expr {[llength $heads] - 1}] r]]]
+    return $text
+}
+
+proc datasheet::part_tub {corners values tub_logs} {
+    set rows {}
+    foreach corner $corners {
+        set log [dict get $tub_logs $corner]
+        set row [list $corner]
+        foreach name {bounce_inv bounce_nand bounce} {
+            if {![dict exists $log $name]} {
+                error "datasheet: the tub bench printed no $name at $corner"
+            }
+            lappend row [format %.3f [dict get $log $name]]
+        }
+        foreach name {tub_current_rbb tub_current_zero tub_current_fbb} {
+            if {![dict exists $log $name]} {
+                error "datasheet: the tub bench printed no $name at $corner"
+            }
+            lappend row [format %.3g [dict get $log $name]]
+        }
+        lappend rows $row
+    }
+    set leak {}
+    foreach corner $corners {
+        lappend leak [list $corner [format %.3g [datasheet::value $values FILL_leakage $corner]] \
+            [format %.3g [datasheet::value $values ENDCAP_leakage $corner]]]
+    }
+
+    set text [datasheet::heading "8. Tub and rails" =]
+    append text \n\n [datasheet::paragraph "The tub bounce is the peak excursion of the tub midway\
+        between two ties [format %g $template::tie_pitch] um apart, when every cell of the\
+        segment switches together, each driven by its own INVX1. One segment holds INVX1 and one\
+        holds NAND2X1 with both inputs switching. The tub is a resistor ladder of 3 kOhm/sq with\
+        the kit's tub junction at every cell. The tub current is the current out of the VNB source\
+        with VNB at -1.0, 0 and +0.3 V. Bounce is in V, current in pA."]
+    append text \n\n [datasheet::table {corner "INVX1 (V)" "NAND2X1 (V)" "worst (V)" \
+        "VNB -1.0 (pA)" "VNB 0 (pA)" "VNB +0.3 (pA)"} $rows {l r r r r r r}]
+    append text \n\n [datasheet::paragraph "The leakage of FILL and ENDCAP is the largest current of\
+        the VDD, VSS and VNB sources through the modelled tub and nBuLay junctions alone, with the\
+        nBuLay edge counted where it ends in a row. Magic extracts no well junction, so only these\
+        modelled junctions are judged. Currents are in pA."]
+    append text \n\n [datasheet::table {corner "FILL (pA)" "ENDCAP (pA)"} $leak {l r r}]
+    return $text
+}
+
 proc datasheet::part_signoff {report pending} {
     variable verdicts
     set name [dict get $report name]
@@ -1075,7 +1212,7 @@ proc datasheet::part_signoff {report pending} {
             [dict get $counts pass] [dict get $counts pending] [dict get $counts failed]]
     }
 
-    set text [datasheet::heading "7. Sign-off" =]
+    set text [datasheet::heading "9. Sign-off" =]
     set release [expr {[dict get $report release] in {true 1} ? "with" : "without"}]
     append text \n\n [datasheet::paragraph "The sign-off run of $name ended $verdict.\
         [dict get $verdicts $verdict] It was run $release the release bars, under which nothing\

@@ -2,7 +2,7 @@
 tub-smith library datasheet
 ===========================
 
-This datasheet describes the tub-smith library at commit f6233d4 with uncommitted changes. Its
+This datasheet describes the tub-smith library at commit f23e130 with uncommitted changes. Its
 sign-off run, made with signoff 1.6c, ended OPEN. The library is not signed off, but every item that
 failed stands in the pending list. Every figure below comes from that run and from the
 characterisation of that commit.
@@ -59,8 +59,8 @@ follows, in fF.
 cell     pin  tt (fF)  ss (fF)
 =======  ===  =======  =======
 INVX1    A       6.20     5.95
-NAND2X1  A       7.46     7.23
-NAND2X1  B       8.40     8.04
+NAND2X1  A      10.83    10.47
+NAND2X1  B      11.73    11.24
 AOI21X1  A      11.23    10.81
 AOI21X1  B      11.54    11.06
 AOI21X1  C       8.51     8.21
@@ -74,7 +74,7 @@ that of the input state that leaks most. The tt corner is at 3.30 V and 25 C. Th
 cell     tt cell  tt highest state  ss cell  ss highest state
 =======  =======  ================  =======  ================
 INVX1      0.329             0.594     51.4              93.5
-NAND2X1    0.368              1.19     56.6               185
+NAND2X1    0.665              2.37      103               371
 AOI21X1    0.752              1.19      150               439
 =======  =======  ================  =======  ================
 
@@ -143,36 +143,36 @@ ss      fall   152.7       7.69          46.5           300              2390.2 
 
 The delay of Y after A at tt (3.30 V, 25 C) is as follows, in ps.
 
-====  =========  ======  =====  =====  ======  ======  ======  ======
-edge  slew (ns)  2 fF    5 fF   12 fF  30 fF   70 fF   150 fF  300 fF
-====  =========  ======  =====  =====  ======  ======  ======  ======
-rise       0.03    52.2   69.2  106.5   196.5   390.7   776.2  1497.7
-rise       0.08    68.5   84.0  120.1   210.3   405.6   791.9  1513.9
-rise        0.2    97.9  119.8  161.4   249.4   443.9   830.4  1552.7
-rise       0.45   145.2  174.6  229.4   338.1   531.0   914.8  1635.8
-rise          1   229.1  270.1  345.2   488.9   729.0  1112.3  1826.8
-rise          2   357.8  413.4  514.6   704.5  1010.4  1477.5  2191.1
-rise          4   584.5  660.0  797.3  1053.5  1457.3  2052.1  2922.6
-fall       0.03    43.3   56.4   85.6   158.1   316.8   633.2  1225.9
-fall       0.08    52.5   67.8   96.5   168.9   327.8   644.3  1237.2
-fall        0.2    60.4   81.6  121.2   198.5   356.5   672.4  1265.0
-fall       0.45    62.9   91.9  145.6   249.4   420.9   734.4  1325.0
-fall          1    47.9   88.3  162.6   304.0   533.4   878.8  1464.1
-fall          2    -2.3   51.8  151.3   339.5   640.5  1085.8  1729.1
-fall          4  -131.0  -58.7   74.5   326.5   727.2  1311.8  2141.2
-====  =========  ======  =====  =====  ======  ======  ======  ======
+====  =========  =====  =====  =====  =====  ======  ======  ======
+edge  slew (ns)  2 fF   5 fF   12 fF  30 fF  70 fF   150 fF  300 fF
+====  =========  =====  =====  =====  =====  ======  ======  ======
+rise       0.03   38.0   46.4   64.9  110.0   207.1   399.9   760.8
+rise       0.08   51.6   62.0   80.5  125.4   223.0   416.1   777.1
+rise        0.2   67.8   82.8  111.2  165.5   262.6   455.5   816.4
+rise       0.45   86.8  108.1  148.1  224.5   346.9   540.3   900.2
+rise          1  108.7  139.0  195.8  303.9   475.3   724.6  1089.3
+rise          2  126.3  167.6  244.9  392.0   624.1   957.8  1423.1
+rise          4  133.8  189.8  294.9  495.2   811.3  1263.7  1886.3
+fall       0.03   53.0   66.7   97.0  171.2   331.1   648.2  1241.3
+fall       0.08   64.7   77.5  106.6  180.3   340.9   658.6  1252.1
+fall        0.2   83.7  101.6  136.9  210.9   369.3   686.2  1279.5
+fall       0.45  111.8  135.4  181.2  274.5   438.7   750.9  1341.0
+fall          1  155.5  188.0  249.8  371.8   579.4   909.1  1489.4
+fall          2  213.1  256.5  338.8  498.6   761.4  1167.4  1781.9
+fall          4  300.1  358.4  468.6  681.6  1026.1  1539.7  2297.1
+====  =========  =====  =====  =====  =====  ======  ======  ======
 
 An excerpt of the delay of Y after A at ss (3.00 V, 125 C) follows, in ps.
 
 ====  =========  =====  ======  ======
 edge  slew (ns)  2 fF   30 fF   300 fF
 ====  =========  =====  ======  ======
-rise       0.03   77.5   300.0  2326.0
-rise       0.45  173.2   434.8  2462.7
-rise          4  557.5  1178.9  3715.3
-fall       0.03   67.8   255.3  2009.0
-fall       0.45  117.3   368.7  2118.4
-fall          4   83.6   695.8  3139.7
+rise       0.03   54.3   165.2  1178.5
+rise       0.45  111.9   292.6  1316.3
+rise          4  117.4   592.5  2423.1
+fall       0.03   85.3   277.8  2034.0
+fall       0.45  165.9   391.7  2142.0
+fall          4  495.0  1005.9  3246.9
 ====  =========  =====  ======  ======
 
 For comparison only, the linear model and the RC prediction of Y after A are as follows.
@@ -180,55 +180,55 @@ For comparison only, the linear model and the RC prediction of Y after A are as 
 ======  ====  ======  =========  ============  ============  ==================  =====================
 corner  edge  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
 ======  ====  ======  =========  ============  ============  ==================  =====================
-tt      rise   165.6       4.94          37.0           300              1524.9                 1635.8
-tt      fall    94.5       4.16          37.7           300              1552.3                 1325.0
-ss      rise   187.4       7.62          55.9           300              2374.6                 2462.7
-ss      fall   141.2       6.63          56.5           300              2400.2                 2118.4
+tt      rise   119.0       2.68          53.7           300              1541.6                  900.2
+tt      fall   130.9       4.07          54.7           300              1569.3                 1341.0
+ss      rise   143.1       3.97          80.9           300              2399.6                 1316.3
+ss      fall   176.5       6.58          81.8           300              2425.5                 2142.0
 ======  ====  ======  =========  ============  ============  ==================  =====================
 
 The delay of Y after B at tt (3.30 V, 25 C) is as follows, in ps.
 
-====  =========  ======  ======  ======  ======  ======  ======  ======
-edge  slew (ns)  2 fF    5 fF    12 fF   30 fF   70 fF   150 fF  300 fF
-====  =========  ======  ======  ======  ======  ======  ======  ======
-rise       0.03    74.8    90.5   125.7   213.7   406.9   792.0  1513.2
-rise       0.08    90.0   105.4   140.5   228.8   422.4   807.6  1529.1
-rise        0.2   130.3   147.9   183.2   269.7   462.2   847.1  1568.4
-rise       0.45   194.7   217.3   263.7   362.6   551.6   933.3  1652.7
-rise          1   311.0   341.2   401.9   529.5   756.3  1134.0  1845.9
-rise          2   492.6   532.5   612.1   775.4  1057.8  1508.0  2214.4
-rise          4   817.0   870.2   976.3  1191.6  1553.5  2113.7  2960.7
-fall       0.03    53.5    66.7    95.8   168.0   326.7   643.0  1235.7
-fall       0.08    58.1    72.6   101.8   174.5   333.6   650.2  1243.1
-fall        0.2    59.6    78.1   114.1   190.8   349.3   665.7  1258.5
-fall       0.45    51.4    76.2   123.3   217.1   386.3   700.6  1291.9
-fall          1    16.0    49.6   113.6   238.4   446.1   784.6  1371.7
-fall          2   -70.6   -26.3    58.4   223.3   490.9   896.2  1527.2
-fall          4  -273.6  -215.1  -102.4   117.7   472.8   994.9  1750.6
-====  =========  ======  ======  ======  ======  ======  ======  ======
+====  =========  =====  =====  =====  =====  =====  ======  ======
+edge  slew (ns)  2 fF   5 fF   12 fF  30 fF  70 fF  150 fF  300 fF
+====  =========  =====  =====  =====  =====  =====  ======  ======
+rise       0.03   47.9   55.9   73.8  118.2  215.0   407.7   768.5
+rise       0.08   64.1   72.0   89.7  134.1  231.0   423.8   784.6
+rise        0.2   89.3  101.4  125.7  175.1  271.3   463.6   824.2
+rise       0.45  123.7  140.2  173.5  242.0  358.0   549.3   908.4
+rise          1  175.5  198.5  244.4  338.5  497.1   737.7  1099.1
+rise          2  244.0  274.5  335.8  461.1  670.5   985.5  1439.0
+rise          4  348.8  389.5  471.4  638.7  917.9  1334.0  1927.0
+fall       0.03   62.9   76.7  107.1  181.2  341.0   658.0  1251.0
+fall       0.08   68.2   81.6  111.3  185.6  346.5   664.4  1257.9
+fall        0.2   78.0   94.4  127.6  202.5  361.8   679.2  1272.9
+fall       0.45   93.3  113.8  154.6  240.6  404.1   717.1  1307.8
+fall          1  111.7  139.4  193.4  302.1  492.0   817.4  1398.4
+fall          2  124.4  160.9  232.1  373.2  609.0   981.1  1586.8
+fall          4  121.9  170.4  265.0  452.3  759.6  1222.1  1916.2
+====  =========  =====  =====  =====  =====  =====  ======  ======
 
 An excerpt of the delay of Y after B at ss (3.00 V, 125 C) follows, in ps.
 
-====  =========  =====  ======  ======
-edge  slew (ns)  2 fF   30 fF   300 fF
-====  =========  =====  ======  ======
-rise       0.03  111.2   326.7  2351.8
-rise       0.45  232.5   466.8  2488.2
-rise          4  799.1  1309.5  3753.3
-fall       0.03   83.5   270.3  2023.6
-fall       0.45  109.4   342.9  2096.6
-fall          4  -52.1   478.2  2750.7
-====  =========  =====  ======  ======
+====  =========  =====  =====  ======
+edge  slew (ns)  2 fF   30 fF  300 fF
+====  =========  =====  =====  ======
+rise       0.03   69.1  178.0  1191.3
+rise       0.45  152.6  311.8  1328.8
+rise          4  328.6  719.7  2453.6
+fall       0.03  100.5  292.9  2048.6
+fall       0.45  149.4  365.6  2119.9
+fall          4  324.1  771.5  2872.0
+====  =========  =====  =====  ======
 
 For comparison only, the linear model and the RC prediction of Y after B are as follows.
 
 ======  ====  ======  =========  ============  ============  ==================  =====================
 corner  edge  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
 ======  ====  ======  =========  ============  ============  ==================  =====================
-tt      rise   202.1       4.85          41.7           300              1529.6                 1652.7
-tt      fall    72.7       4.11          42.4           300              1557.0                 1291.9
-ss      rise   232.1       7.53          62.2           300              2380.9                 2488.2
-ss      fall   123.9       6.61          62.8           300              2406.6                 2096.6
+tt      rise   145.5       2.60          58.2           300              1546.1                  908.4
+tt      fall   104.8       4.04          59.2           300              1573.8                 1307.8
+ss      rise   172.4       3.90          86.9           300              2405.6                 1328.8
+ss      fall   154.5       6.57          87.8           300              2431.5                 2119.9
 ======  ====  ======  =========  ============  ============  ==================  =====================
 
 4.3 AOI21X1
@@ -417,7 +417,52 @@ sg13g2_inv_1        1.20  tt           79.4       72.4       75.9
 INVX1 is 2.7 times slower than the kit's inverter, which is the price of its thick oxide and longer
 gates.
 
-7. Sign-off
+7. Noise margins and spread
+===========================
+
+The noise margins come from the DC transfer curve of every input, with the other inputs at each of
+their non-controlling levels, taken at the unity-gain points. The worst input and state is given.
+The spread of the switching threshold of input A and of its delay into a fanout of four, driven by
+INVX1, comes from 100 mismatch samples at tt with the kit's mismatch models. The probe mismatch is
+the mean relative current difference of two unit NMOS beside the cell, which shows that the samples
+carry mismatch. The vm room is the smaller noise margin less three sigma of the threshold.
+
+=======  ==========  ==========  ==========  ==========  =============  ==================  ==================  ===========
+cell     NML tt (V)  NML ss (V)  NMH tt (V)  NMH ss (V)  sigma vm (mV)  sigma/mean tpd (%)  probe mismatch (%)  vm room (V)
+=======  ==========  ==========  ==========  ==========  =============  ==================  ==================  ===========
+INVX1         1.097       1.070       1.226       1.070           6.56                0.67                0.99        1.050
+NAND2X1       1.068       1.164       1.155       0.955           4.27                0.38                1.01        0.942
+AOI21X1       0.945       1.102       1.149       0.901           4.49                0.36                0.99        0.887
+=======  ==========  ==========  ==========  ==========  =============  ==================  ==================  ===========
+
+8. Tub and rails
+================
+
+The tub bounce is the peak excursion of the tub midway between two ties 12 um apart, when every cell
+of the segment switches together, each driven by its own INVX1. One segment holds INVX1 and one
+holds NAND2X1 with both inputs switching. The tub is a resistor ladder of 3 kOhm/sq with the kit's
+tub junction at every cell. The tub current is the current out of the VNB source with VNB at -1.0, 0
+and +0.3 V. Bounce is in V, current in pA.
+
+======  =========  ===========  =========  =============  ==========  =============
+corner  INVX1 (V)  NAND2X1 (V)  worst (V)  VNB -1.0 (pA)  VNB 0 (pA)  VNB +0.3 (pA)
+======  =========  ===========  =========  =============  ==========  =============
+tt          0.214        0.234      0.234         -0.259      -0.163          0.316
+ss          0.171        0.193      0.193          -3.43       -2.55       1.23e+03
+======  =========  ===========  =========  =============  ==========  =============
+
+The leakage of FILL and ENDCAP is the largest current of the VDD, VSS and VNB sources through the
+modelled tub and nBuLay junctions alone, with the nBuLay edge counted where it ends in a row. Magic
+extracts no well junction, so only these modelled junctions are judged. Currents are in pA.
+
+======  =========  ===========
+corner  FILL (pA)  ENDCAP (pA)
+======  =========  ===========
+tt         0.0344       0.0346
+ss           7.05         47.3
+======  =========  ===========
+
+9. Sign-off
 ===========
 
 The sign-off run of tub-smith ended OPEN. The library is not signed off, but every item that failed
@@ -439,44 +484,40 @@ pex       pass        6       6        0       0
 lef       pass       18      18        0       0
 original  pass        3       3        0       0
 routed    open        1       0        1       0
-logic     open       16      13        3       0
+logic     open       16      15        1       0
 liberty   pass       59      59        0       0
 arcs      pass       86      86        0       0
-spec      open       44       0       44       0
+spec      open       44      23       21       0
 rebuilt   pass        5       5        0       0
-goals     open        7       0        7       0
-faults    pass        2       2        0       0
+goals     open        7       3        4       0
+faults    pass        3       3        0       0
 ========  ======  =====  ======  =======  ======
 
-The pending list holds 44 open items. 15 of them are sign-off items of tub-smith, listed below with
+The pending list holds 35 open items. 11 of them are sign-off items of tub-smith, listed below with
 their reasons.
 
-===================================  ===========================================================================================
-key                                  reason
-===================================  ===========================================================================================
-``tub-smith:routed``                 no block yet; the routed block is release 0.2
-``tub-smith:logic:TAPBB/*``          the tub bench that stands in for TAPBB's logic is not written yet (benches issue)
-``tub-smith:logic:FILL/*``           the rails_FILL bench that stands in for FILL's logic is not written yet (benches issue)
-``tub-smith:logic:ENDCAP/*``         the rails_ENDCAP bench that stands in for ENDCAP's logic is not written yet (benches issue)
-``tub-smith:spec:INVX1_*``           benches vtc_INVX1 and mc_INVX1 are not written yet (benches issue)
-``tub-smith:spec:NAND2X1_*``         benches vtc_NAND2X1 and mc_NAND2X1 are not written yet (benches issue)
-``tub-smith:spec:AOI21X1_*``         benches vtc_AOI21X1 and mc_AOI21X1 are not written yet (benches issue)
-``tub-smith:spec:INVX2_*``           INVX2 is a release 0.2 cell, not built yet
-``tub-smith:spec:INVX4_*``           INVX4 is a release 0.2 cell, not built yet
-``tub-smith:spec:BUFX2_*``           BUFX2 is a release 0.2 cell, not built yet
-``tub-smith:spec:NOR2X1_*``          NOR2X1 is a release 0.2 cell, not built yet
-``tub-smith:spec:TAPBB_tub_bounce``  the tub bench is not written yet (benches issue)
-``tub-smith:spec:FILL_leakage``      the rails_FILL bench is not written yet (benches issue)
-``tub-smith:spec:ENDCAP_leakage``    the rails_ENDCAP bench is not written yet (benches issue)
-``tub-smith:goals:*_vm_room``        the noise-margin and Monte Carlo rows that the goal reads are not measured yet
-===================================  ===========================================================================================
+==================================  =================================================================================================================================================================
+key                                 reason
+==================================  =================================================================================================================================================================
+``tub-smith:routed``                no block yet; the routed block is release 0.2
+``tub-smith:logic:ENDCAP/*``        ENDCAP has no logic; its stand-in bench rails_ENDCAP misses ENDCAP_leakage (row tub-smith:spec:ENDCAP_leakage)
+``tub-smith:spec:INVX2_*``          INVX2 is a release 0.2 cell, not built yet
+``tub-smith:spec:INVX4_*``          INVX4 is a release 0.2 cell, not built yet
+``tub-smith:spec:BUFX2_*``          BUFX2 is a release 0.2 cell, not built yet
+``tub-smith:spec:NOR2X1_*``         NOR2X1 is a release 0.2 cell, not built yet
+``tub-smith:goals:INVX2_vm_room``   INVX2 is a release 0.2 cell; the rows that the goal reads are not measured yet
+``tub-smith:goals:INVX4_vm_room``   INVX4 is a release 0.2 cell; the rows that the goal reads are not measured yet
+``tub-smith:goals:BUFX2_vm_room``   BUFX2 is a release 0.2 cell; the rows that the goal reads are not measured yet
+``tub-smith:goals:NOR2X1_vm_room``  NOR2X1 is a release 0.2 cell; the rows that the goal reads are not measured yet
+``tub-smith:spec:ENDCAP_leakage``   47.3 pA at ss against 10 pA; the nBuLay edge to the substrate at the row end (6.54 um, outer side) carries most of it in the kit's ddnwpsub model; 0.035 pA at tt
+==================================  =================================================================================================================================================================
 
-The other 29 rows are the project's own and cover later work. They are counted by group below.
+The other 24 rows are the project's own and cover later work. They are counted by group below.
 
 ===============  ====
 group            rows
 ===============  ====
-``release-0.1``     7
+``release-0.1``     2
 ``release-0.2``    11
 ``release-0.3``     8
 ``review-2``        3

@@ -17,25 +17,25 @@ R1     high      Magic cannot paint ThickGateOx, and its own shapes leave    sig
                  ThickGateOx mask hint over its whole rectangle.
 R2     high      A PMOS band ending above 4.88 um collides with the NWell    signoff ``drc`` on every built cell, passing; PMOS band ends at
                  tie under pSD.i1 and pSD.d1. X1 widths 0.81 / 1.89 um.      4.87 um
-R3     high      With typical models only, all Monte Carlo samples are       row ``CELL_mismatch_acts`` and the fault ``mc_typical_only``;
-                 equal and no fault is caught. The bench prints the          pending (benches issue)
+R3     high      With typical models only, all Monte Carlo samples are       row ``CELL_mismatch_acts`` passes (about 1 % at tt); the fault
+                 equal and no fault is caught. The bench prints the          ``mc_typical_only`` fails it, caught in every sign-off run
                  relative current difference of two unit NMOS probes.
 R4     high      Row ends and OpenROAD's tap checkerboard leave the tub      ENDCAP carries a tub tie 1.24 um inside its wall (built);
                  untied. ENDCAP ties the tub, and the block places its own   ``block/taps.tcl`` and signoff ``routed`` pending (release 0.2)
                  taps at most 15 um apart in every row.
-R5     high      ``dpwdnw`` subtracts a 1.05 um isolbox ring per side and    ``tub`` and ``rails_*`` benches and the junction-size test;
-                 fails at the tub's size. Call it 2.1 um larger in w and l,  pending (benches issue)
+R5     high      ``dpwdnw`` subtracts a 1.05 um isolbox ring per side and    the ``tub`` and ``rails_*`` benches call it 2.1 um larger with
+                 fails at the tub's size. Call it 2.1 um larger in w and l,  gmin 1e-15; unit tests of the ladder and junction sizes
                  with gmin 1e-15.
-R6     medium    AOI21X1 with single-finger series NMOS misses NMH 0.9 V.    NAND2X1 and AOI21X1 are drawn with two fingers on each series
-                 Series stacks get k times the X1 width as fingers.          device and pass drc, lvs and logic; rows ``AOI21X1_nmh`` and
-                                                                             ``NAND2X1_nmh`` pending (benches issue)
-R7     medium    Tub bounce exceeds 0.3 V at a 28 um tie pitch. The pitch    row ``TAPBB_tub_bounce``; pending (benches issue)
-                 starts at 15 um and the bench sets the final one.
+R6     medium    AOI21X1 with single-finger series NMOS misses NMH 0.9 V.    NAND2X1 and AOI21X1 carry two fingers on each series device;
+                 Series stacks get k times the X1 width as fingers.          NAND2X1 also needed two PMOS fingers per input for NML (input B
+                                                                             fell to 0.81 V); all noise-margin rows pass at tt and ss
+R7     medium    Tub bounce exceeds 0.3 V at a 28 um tie pitch. The pitch    row ``TAPBB_tub_bounce``: 0.312 V at 15 um, so the pitch is
+                 starts at 15 um and the bench sets the final one.           12 um, where it passes at 0.234 V (tt)
 R8     medium    Without ``bias = {VNB = "vnb"}`` signoff holds VNB at 0 V   the key is in ``signoff/tub-smith.toml``; ``arcs`` at the bias
                  in its re-simulation. The key is set from the start.        corners pending (release 0.2)
-R9     medium    Magic extracts no tub or nBuLay junction, so a rails        rows ``FILL_leakage`` and ``ENDCAP_leakage``; pending (benches
-                 bench without the kit's ``dpwdnw`` and ``ddnwpsub``         issue)
-                 judges nothing.
+R9     medium    Magic extracts no tub or nBuLay junction, so a rails        rows ``FILL_leakage`` (7.05 pA at ss, passes) and
+                 bench without the kit's ``dpwdnw`` and ``ddnwpsub``         ``ENDCAP_leakage`` (47.3 pA at ss, pending); a deck with a
+                 judges nothing.                                             junction left out fails its unit test
 R10    medium    A datasheet made before sign-off would read an empty        ``make datasheet`` runs after ``signoff run``, in ``.ci/run``
                  report. The datasheet is made after ``signoff run``.        too; the datasheet names its commit and run
 R11    medium    Yosys maps only some cells, and ``routed`` fails for any    signoff ``routed``; pending (release 0.2)
@@ -70,9 +70,9 @@ written, and each stands in ``signoff/pending`` until the part it concerns is bu
    deck in which only the PMOS lack mismatch (about 4.9 mV for INVX1), so that weaker case stays
    open.
 2. The tub bounce is judged on INVX1 segments, yet an INVX4 segment puts about a third more gate
-   width per micron of row on the same tub. The rule for the tub bench: its segment is also filled
-   with INVX4 driven by INVX4 and with NAND2X1 switching both inputs, and the tie pitch is set from
-   the worst bounce over both edges. Not built yet.
+   width per micron of row on the same tub. The tub bench now also fills a segment with NAND2X1
+   switching both inputs, and that segment was the worst (0.312 V at 15 um, 0.234 V at 12 um), so
+   the pitch was set from it. The INVX4 segment waits for INVX4.
 3. The corners are tt and ss only, so a fast die and the skewed dies are never simulated, though
    they give the highest leakage, the shortest delays and the largest shift of the switching
    threshold. The rule for the characterisation and bench issues: ff, sf and fs corners in the

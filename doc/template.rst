@@ -74,9 +74,17 @@ lanes are taken; its LEF carries that bar as an obstruction.
 The tub is tied only in ``TAPBB`` and in the inner side of ``ENDCAP``, each with a P+ tie in the
 NMOS band and VNB on a Metal3 pin on horizontal track 3 (y = 1.47), drawn edge to edge so that the
 pins of abutted taps merge. Every row carries its own ties, because neighbouring rows never share a
-tub. Ties stand no more than 15 um apart along a row, so that every NMOS active is within 7.5 um of a
-tie. That pitch is the first one tried; the tub-bounce bench sets the final pitch. The PMOS NWell is
-tied to VDD in every cell by an N+ strip under the VDD rail that runs edge to edge.
+tub. Ties stand no more than 12 um apart along a row, so that every NMOS active is within 6 um of a
+tie and LU.b (20 um) is never approached. The PMOS NWell is tied to VDD in every cell by an N+ strip
+under the VDD rail that runs edge to edge.
+
+The pitch comes from the tub bench, which switches a whole tap segment at once, each cell driven by
+its own INVX1, and reads the tub midway between two ties. The segment is filled once with INVX1 and
+once with NAND2X1 switching both inputs, the densest gate load of the built cells. At the first pitch
+tried, 15 um, the NAND2X1 segment reached 0.312 V at tt against the 0.3 V limit of the specification.
+At 12 um the worst segment reaches 0.234 V at tt and 0.193 V at ss, in the sign-off run that the
+library datasheet names (section 8, Tub and rails). At 12 um a segment holds two NAND2X1 only, so a pitch that fits a third
+must be tried again when INVX4 is built.
 
 ``ENDCAP`` is 2.00 um wide. Its outer 0.62 um is an NWell wall over nBuLay that closes the ring.
 Its tub tie starts 1.24 um from the outer edge (nmosi.b), and its NWell tie 0.62 um from it (NW.e1).

@@ -69,6 +69,9 @@ proc case_tree {{edit {}}} {
         idsat.txt       build/char/resistance/idsat.txt
         fo4_good.txt    build/char/fo4/fo4.txt
         cells.lef       build/abstract/tubsmith.lef
+        values.csv      build/signoff/tub-smith/spec/values.csv
+        tub_tt.txt      build/signoff/tub-smith/spec/tub/tt/command.log
+        tub_ss.txt      build/signoff/tub-smith/spec/tub/ss/command.log
     } {
         file mkdir [file dirname [file join $tree $target]]
         file copy [file join $cases $case] [file join $tree $target]
@@ -277,6 +280,42 @@ test datasheet-4.5 {a corner with two Liberty files fails} -setup {
 } -match glob -result "datasheet: corner tt of */signoff.toml names 2 Liberty files; *"
 
 #------------------------------------------------------------------------
+# Specification values and bench logs
+#------------------------------------------------------------------------
+
+test datasheet-8.1 {specification values by row and place} -body {
+    set values [datasheet::read_values $cases/values.csv]
+    list [datasheet::value $values INVX1_nml ss] [datasheet::value $values INVX1_vm_sigma tt] \
+        [datasheet::value $values ENDCAP_leakage ss]
+} -result {1.0701456429541667 0.00656029385442944 47.32}
+
+test datasheet-8.2 {a row the run did not measure fails} -body {
+    failure {datasheet::value [datasheet::read_values $cases/values.csv] NOR2X1_nml tt}
+} -result {datasheet: the run measured no row NOR2X1_nml}
+
+test datasheet-8.3 {a place the row was not measured at fails} -body {
+    failure {datasheet::value [datasheet::read_values $cases/values.csv] INVX1_nml ff}
+} -result {datasheet: row INVX1_nml has no value at ff}
+
+test datasheet-8.4 {a values file without its column line, or with a bad line, fails} -setup {
+    set folder [scratch]
+} -body {
+    write_file $folder/heads.csv "INVX1_nml,tt,1.0,V,layout\n"
+    write_file $folder/line.csv "row,where,value,unit,netlist\nINVX1_nml;tt;1.0\n"
+    write_file $folder/number.csv "row,where,value,unit,netlist\nINVX1_nml,tt,abc,V,layout\n"
+    list [string match "*does not begin with the columns*" [failure {datasheet::read_values $folder/heads.csv}]] \
+        [string match "*line 2 cannot be read*" [failure {datasheet::read_values $folder/line.csv}]] \
+        [string match "datasheet: *abc*" [failure {datasheet::read_values $folder/number.csv}]]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 1}
+
+test datasheet-8.5 {bench figures are read from its log} -body {
+    set log [datasheet::read_bench_log $cases/tub_tt.txt]
+    list [dict get $log bounce] [dict get $log tub_current_fbb]
+} -result {0.2335 0.3163}
+
+#------------------------------------------------------------------------
 # Table writer
 #------------------------------------------------------------------------
 
@@ -342,7 +381,7 @@ test datasheet-7.1 {the head names the commit and the run, and the sections foll
     list [string match "*at commit abc1234. Its sign-off run, made with signoff 1.6c, ended OPEN. The library is not signed off,*" $flat] \
         [string match "*Every figure below comes from that run and from the characterisation of that commit.*" $flat] \
         [regexp -all -inline -line {^\d\. [^\n]+$} $text]
-} -result {1 1 {{1. Design} {2. Cells} {3. Pin capacitance and leakage} {4. Timing} {5. Sizing study} {6. Fanout of four} {7. Sign-off}}}
+} -result {1 1 {{1. Design} {2. Cells} {3. Pin capacitance and leakage} {4. Timing} {5. Sizing study} {6. Fanout of four} {7. Noise margins and spread} {8. Tub and rails} {9. Sign-off}}}
 
 test datasheet-7.2 {every table is whole and follows a sentence} -body {
     set problems {}
@@ -357,7 +396,7 @@ test datasheet-7.2 {every table is whole and follows a sentence} -body {
         }
     }
     list [llength [tables $text]] $problems
-} -result {28 {}}
+} -result {31 {}}
 
 test datasheet-7.3 {a cell drawn short is marked outside the 3.3 V condition} -body {
     list [regexp -line {^INVX1 .*\s+1\.50\s+8\.19\s+A Y VDD VNB VSS\s+outside the 3\.3 V condition of the process specification$} $text] \

@@ -37,6 +37,7 @@ extracted netlists, logic in ngspice and the specification rows. Only a last lin
 | `gen/cells/` | one recipe for each cell family |
 | `char/` | characterisation in ngspice: Liberty, Verilog, resistance study, linear model, fanout of four, datasheet |
 | `lib/` | Liberty at each corner, written by `char/liberty.tcl` |
+| `bench/` | the project's own sign-off benches: noise margins, Monte Carlo, tub bounce, rails leakage |
 | `cdl/` | schematics written apart from the layout, the LVS reference |
 | `lef/` | committed abstracts, written by `gen/lef.tcl` |
 | `verilog/` | behavioural models, written by `char/verilog.tcl` from `cells.tcl` |
