@@ -2,10 +2,9 @@
 tub-smith library datasheet
 ===========================
 
-This datasheet describes the tub-smith library at commit f23e130 with uncommitted changes. Its
-sign-off run, made with signoff 1.6c, ended OPEN. The library is not signed off, but every item that
-failed stands in the pending list. Every figure below comes from that run and from the
-characterisation of that commit.
+This datasheet describes the tub-smith library at commit db19813. Its sign-off run, made with
+signoff 1.6c, ended OPEN. The library is not signed off, but every item that failed stands in the
+pending list. Every figure below comes from that run and from the characterisation of that commit.
 
 1. Design
 =========
