@@ -26,6 +26,7 @@ namespace eval mc {
 source [file join $mc::root cells.tcl]
 source [file join $mc::root char logic.tcl]
 source [file join $mc::root tech template.tcl]
+source [file join $mc::root char spice.tcl]
 
 proc mc::fail {message} {
     puts stderr "mc: $message"
@@ -46,7 +47,7 @@ proc mc::write_text {path text} {
 }
 
 proc mc::is_number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+    spice::is_number $text
 }
 
 proc mc::finite {name text} {
@@ -61,29 +62,11 @@ proc mc::finite {name text} {
 #------------------------------------------------------------------------
 
 proc mc::check_log {text} {
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\M|failed!|timestep too small|aborted} $line]} {
-            error "ngspice reported: [string trim $line]"
-        }
-    }
+    spice::check_log $text
 }
 
-# one measure or printed vector, given once, as a finite number
 proc mc::value {text name} {
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase "^\\s*meas\\s+\\S+\\s+$name\\s.*failed!" $line]
-                || [regexp -nocase "^\\s*Error: measure\\s+$name\\s" $line]} {
-            error "measure $name failed: [string trim $line]"
-        }
-        if {[regexp "^\\s*$name\\s*=\\s*(\\S+)" $line -> value]} {
-            lappend values $value
-        }
-    }
-    if {[llength $values] != 1} {
-        error "the log has [llength $values] values of $name, not one"
-    }
-    return [finite $name [lindex $values 0]]
+    spice::parse_value $text $name
 }
 
 # A vm outside the window around the coarse crossing was read from some

@@ -32,6 +32,7 @@ namespace eval tub {
 
 source [file join $tub::root tech template.tcl]
 source [file join $tub::root cells.tcl]
+source [file join $tub::root char spice.tcl]
 
 proc tub::fail {message} {
     puts stderr "tub: $message"
@@ -53,7 +54,7 @@ proc tub::write_text {path text} {
 }
 
 proc tub::is_number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+    spice::is_number $text
 }
 
 #------------------------------------------------------------------------
@@ -368,47 +369,12 @@ proc tub::dc_deck {header netlist segments vdd vnb} {
 # ngspice
 #------------------------------------------------------------------------
 
-# one measured or printed value, read strictly
 proc tub::parse_value {text name} {
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
-        error "'$name' is not a measure name"
-    }
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase "^\\s*Error: measure\\s+$name\\s" $line]
-                || [regexp -nocase "^\\s*meas\\s+\\S+\\s+$name\\s.*failed!" $line]} {
-            error "measure $name failed: [string trim $line]"
-        }
-        if {[regexp -nocase "^\\s*$name\\s*=\\s*(\\S+)" $line -> value]} {
-            lappend values $value
-        }
-    }
-    if {[llength $values] == 0} {
-        error "no value of $name in the ngspice output"
-    }
-    if {[llength $values] > 1} {
-        error "$name is given [llength $values] times in the ngspice output"
-    }
-    set value [lindex $values 0]
-    if {![is_number $value]} {
-        error "$name reads '$value', not a number"
-    }
-    if {[catch {expr {double($value)}} number] || abs($number) > 1e300} {
-        error "$name reads '$value', not a finite number"
-    }
-    return $number
+    spice::parse_value $text $name
 }
 
-# lines that void a run, whatever it printed after them
 proc tub::check_log {text} {
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\M|failed!|timestep too small|aborted|singular matrix} $line]} {
-            error "ngspice reported: [string trim $line]"
-        }
-    }
-    if {![regexp -line {^No\. of Data Rows : [1-9][0-9]*\s*$} $text]} {
-        error "the ngspice output holds no analysis"
-    }
+    spice::check_log $text 1
 }
 
 # one ngspice run in a fresh folder

@@ -15,6 +15,7 @@ namespace eval resistance {
 
 source [file join $resistance::root tech template.tcl]
 source [file join $resistance::root char corners.tcl]
+source [file join $resistance::root char spice.tcl]
 
 namespace eval resistance {
     # corners of the sign-off limits file
@@ -59,7 +60,7 @@ proc resistance::write_text {path text} {
 #------------------------------------------------------------------------
 
 proc resistance::is_number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+    spice::is_number $text
 }
 
 # name:process:vdd:temp:vnb, or the same five fields apart by spaces
@@ -99,46 +100,12 @@ proc resistance::parse_corner {spec} {
 # ngspice output
 #------------------------------------------------------------------------
 
-# Value of one measure or printed vector in an ngspice log. A failed
-# measure, a missing or repeated name, or a value that is not a finite
-# decimal number raises an error instead of returning a stand-in.
 proc resistance::parse_measure {text name} {
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
-        error "'$name' is not a measure name"
-    }
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase "^\\s*Error: measure\\s+$name\\s" $line]
-                || [regexp -nocase "^\\s*meas\\s+\\S+\\s+$name\\s.*failed!" $line]} {
-            error "measure $name failed: [string trim $line]"
-        }
-        if {[regexp -nocase "^\\s*$name\\s*=\\s*(\\S+)" $line -> value]} {
-            lappend values $value
-        }
-    }
-    if {[llength $values] == 0} {
-        error "no value of $name in the ngspice output"
-    }
-    if {[llength $values] > 1} {
-        error "$name is given [llength $values] times in the ngspice output"
-    }
-    set value [lindex $values 0]
-    if {![is_number $value]} {
-        error "$name reads '$value', not a number"
-    }
-    if {[catch {expr {double($value)}} number] || abs($number) > 1e300} {
-        error "$name reads '$value', not a finite number"
-    }
-    return $number
+    spice::parse_value $text $name
 }
 
-# lines that mean the run cannot be trusted, whatever it printed after them
 proc resistance::check_log {text} {
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\M|failed!|timestep too small|aborted} $line]} {
-            error "ngspice reported: [string trim $line]"
-        }
-    }
+    spice::check_log $text
 }
 
 #------------------------------------------------------------------------

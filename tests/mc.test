@@ -45,7 +45,7 @@ test mc-1.6 {the probe currents are read from the log} -body {
 
 test mc-1.7 {a log without the second probe fails} -body {
     mc::parse_currents [regsub -line {^probe_two = .*$} [read_case good] {}]
-} -returnCodes error -result {the log has 0 values of probe_two, not one}
+} -returnCodes error -result {no value of probe_two in the ngspice output}
 
 #------------------------------------------------------------------------
 # Log reader
@@ -67,11 +67,11 @@ test mc-2.3 {a failed coarse sweep fails, though vm was read from it} -body {
 
 test mc-2.4 {a vm of nan fails} -body {
     mc::parse_vm [read_case vm_nan]
-} -returnCodes error -result {vm reads 'nan', not a finite number}
+} -returnCodes error -result {vm reads 'nan', not a number}
 
 test mc-2.5 {a missing vm line fails} -body {
     mc::parse_vm [read_case vm_missing]
-} -returnCodes error -result {the log has 0 values of vm, not one}
+} -returnCodes error -result {no value of vm in the ngspice output}
 
 test mc-2.6 {a failed delay measure fails} -body {
     mc::parse_tpd [read_case tpd_failed]
@@ -79,11 +79,11 @@ test mc-2.6 {a failed delay measure fails} -body {
 
 test mc-2.7 {a delay of nan fails} -body {
     mc::parse_tpd [read_case tpd_nan]
-} -returnCodes error -result {delay_fall reads 'nan', not a finite number}
+} -returnCodes error -result {delay_fall reads 'nan', not a number}
 
 test mc-2.8 {a missing delay line fails} -body {
     mc::parse_tpd [read_case tpd_missing]
-} -returnCodes error -result {the log has 0 values of delay_rise, not one}
+} -returnCodes error -result {no value of delay_rise in the ngspice output}
 
 test mc-2.9 {each garbled case leaves the other figure readable} -body {
     list [mc::parse_vm [read_case tpd_failed]] [format %.7f [mc::parse_tpd [read_case vm_failed]]]
@@ -102,7 +102,7 @@ test mc-2.11 {a zero delay fails} -body {
 
 test mc-2.12 {a value given twice fails} -body {
     mc::parse_vm "vm_coarse = 1.5\nvm = 1.5\nvm = 1.5\n"
-} -returnCodes error -result {the log has 2 values of vm, not one}
+} -returnCodes error -result {vm is given 2 times in the ngspice output}
 
 test mc-2.13 {the sample number} -body {
     list [mc::sample ""] [mc::sample 7] [catch {mc::sample -1}] [catch {mc::sample 1.5}]
@@ -277,7 +277,7 @@ test mc-4.4 {a missing netlist fails before ngspice} -setup bench_setup -body {
 } -cleanup bench_cleanup -result {1 1 0}
 
 test mc-4.5 {the planted fault reads the typical section: mismatch is 0} -setup bench_setup -body {
-    foreach path {bench/mc.tcl cells.tcl char/logic.tcl tech/template.tcl} {
+    foreach path {bench/mc.tcl cells.tcl char/logic.tcl char/spice.tcl tech/template.tcl} {
         file mkdir [file dirname $scratch/copy/$path]
         file copy [file join $root $path] $scratch/copy/$path
     }

@@ -1,0 +1,55 @@
+#------------------------------------------------------------------------
+# spice.tcl  Strict reading of ngspice output
+#------------------------------------------------------------------------
+
+namespace eval spice {}
+
+proc spice::is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+# Value of one measure or printed vector. A failed measure, a missing or
+# repeated name, or a value that is not a finite decimal number raises an
+# error instead of returning a stand-in.
+proc spice::parse_value {text name} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        error "'$name' is not a measure name"
+    }
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\s*Error: measure\\s+$name\\s" $line]
+                || [regexp -nocase "^\\s*meas\\s+\\S+\\s+$name\\s.*failed!" $line]} {
+            error "measure $name failed: [string trim $line]"
+        }
+        if {[regexp -nocase "^\\s*$name\\s*=\\s*(\\S+)" $line -> value]} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] == 0} {
+        error "no value of $name in the ngspice output"
+    }
+    if {[llength $values] > 1} {
+        error "$name is given [llength $values] times in the ngspice output"
+    }
+    set value [lindex $values 0]
+    if {![is_number $value]} {
+        error "$name reads '$value', not a number"
+    }
+    if {[catch {expr {double($value)}} number] || abs($number) > 1e300} {
+        error "$name reads '$value', not a finite number"
+    }
+    return $number
+}
+
+# Lines that void a run, whatever it printed after them. With analysis
+# set, a log that ran no analysis at all fails too.
+proc spice::check_log {text {analysis 0}} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\M|failed!|timestep too small|aborted|singular matrix} $line]} {
+            error "ngspice reported: [string trim $line]"
+        }
+    }
+    if {$analysis && ![regexp -line {^No\. of Data Rows : [1-9][0-9]*\s*$} $text]} {
+        error "the ngspice output holds no analysis"
+    }
+}
