@@ -28,26 +28,14 @@ source [file join $mc::root char logic.tcl]
 source [file join $mc::root tech template.tcl]
 source [file join $mc::root char spice.tcl]
 
+# shared readers and writers of ngspice files
+foreach name {read_text write_text is_number} {
+    interp alias {} mc::$name {} spice::$name
+}
+
 proc mc::fail {message} {
     puts stderr "mc: $message"
     exit 1
-}
-
-proc mc::read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc mc::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc mc::is_number {text} {
-    spice::is_number $text
 }
 
 proc mc::finite {name text} {

@@ -34,27 +34,14 @@ source [file join $tub::root tech template.tcl]
 source [file join $tub::root cells.tcl]
 source [file join $tub::root char spice.tcl]
 
+# shared readers and writers of ngspice files
+foreach name {read_text write_text is_number} {
+    interp alias {} tub::$name {} spice::$name
+}
+
 proc tub::fail {message} {
     puts stderr "tub: $message"
     exit 1
-}
-
-proc tub::read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc tub::write_text {path text} {
-    set channel [open $path.part w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $path.part $path
-}
-
-proc tub::is_number {text} {
-    spice::is_number $text
 }
 
 #------------------------------------------------------------------------

@@ -36,32 +36,19 @@ namespace eval resistance {
     }
 }
 
+# shared readers and writers of ngspice files
+foreach name {read_text write_text is_number} {
+    interp alias {} resistance::$name {} spice::$name
+}
+
 proc resistance::fail {message} {
     puts stderr "resistance: $message"
     exit 1
 }
 
-proc resistance::read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc resistance::write_text {path text} {
-    set channel [open $path.part w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $path.part $path
-}
-
 #------------------------------------------------------------------------
 # Corners
 #------------------------------------------------------------------------
-
-proc resistance::is_number {text} {
-    spice::is_number $text
-}
 
 # name:process:vdd:temp:vnb, or the same five fields apart by spaces
 proc resistance::parse_corner {spec} {

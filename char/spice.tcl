@@ -53,3 +53,18 @@ proc spice::check_log {text {analysis 0}} {
         error "the ngspice output holds no analysis"
     }
 }
+
+proc spice::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# the file appears whole or not at all
+proc spice::write_text {path text} {
+    set channel [open $path.part w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.part $path
+}
