@@ -2,34 +2,66 @@
 # Makefile  Views, tests and sign-off of the tub-smith library
 #------------------------------------------------------------------------
 
+#------------------------------------------------------------------------
+# Kit, jobs and guards
+#------------------------------------------------------------------------
+
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc),)
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2 (for example /opt/pdk); it is '$(PDK_ROOT)')
+endif
+
+# Release cells are drawn from cells.tcl alone; a variant has its own target.
+ifneq ($(TUB_OPTIONS)$(TUB_VARIANT),)
+$(error TUB_OPTIONS or TUB_VARIANT is set; release cells are built from cells.tcl alone, and a variant with make variant NAME=... CELL=... OPTIONS="...")
+endif
+
+JOBS     ?= $(shell nproc)
+MAKEFLAGS += -j$(JOBS)
+
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS    := $(shell echo 'source cells.tcl; puts [cells::names yes]' | tclsh)
 LOGIC    := $(shell echo 'source cells.tcl; foreach c [cells::names yes] { if {[cells::field $$c function] ne ""} { lappend l $$c } }; puts $$l' | tclsh)
 SOURCES  := tech/template.tcl cells.tcl $(wildcard gen/*.tcl gen/cells/*.tcl)
-JOBS     ?= $(shell nproc)
 
 GDS      := $(CELLS:%=build/gds/%.gds)
 ABSTRACT := build/abstract/tubsmith.lef build/abstract/tubsmith_site.lef
 VERILOG  := build/verilog/tubsmith.v
 EXTRACTED := $(LOGIC:%=build/extracted/%.spice)
 
-.PHONY: all views liberty update test unit signoff datasheet clean
+.PHONY: all views liberty update test unit signoff datasheet variant clean
 
 all: views liberty
 
-views: $(GDS) $(ABSTRACT)
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+
+views: $(GDS) $(ABSTRACT) build/abstract/openroad.txt
 
 # one Magic run per cell, each in its own run folder under build/run
 build/gds/%.gds: $(SOURCES)
 	@mkdir -p build/log
-	TUB_CELL=$* TUB_OUT=$(CURDIR)/build $(MAGIC) gen/build.tcl > build/log/$*.log 2>&1 \
+	env -u TUB_OPTIONS -u TUB_VARIANT TUB_CELL=$* TUB_OUT=$(CURDIR)/build \
+		$(MAGIC) gen/build.tcl < /dev/null > build/log/$*.log 2>&1 \
 		|| { tail -5 build/log/$*.log; exit 1; }
 	@test -s $@ && test -s build/mag/$*.mag && test -s build/lef/$*.lef \
 		|| { echo "build: $* left no views; see build/log/$*.log"; tail -5 build/log/$*.log; exit 1; }
 
+# a variant of one cell, by name, into build/variant/NAME
+variant:
+	@test -n "$(NAME)" -a -n "$(CELL)" \
+		|| { echo 'usage: make variant NAME=INVX1L10 CELL=INVX1 OPTIONS="nmos_l 1.0 pmos_l 1.0"'; exit 1; }
+	@mkdir -p build/log
+	TUB_CELL=$(CELL) TUB_VARIANT=$(NAME) TUB_OPTIONS="$(OPTIONS)" TUB_OUT=$(CURDIR)/build \
+		$(MAGIC) gen/build.tcl < /dev/null > build/log/variant_$(NAME).log 2>&1 \
+		|| { tail -5 build/log/variant_$(NAME).log; exit 1; }
+
 $(ABSTRACT) &: $(GDS) gen/lef.tcl
 	tclsh gen/lef.tcl build/lef build/abstract $(CELLS)
+
+# the abstracts as OpenROAD reads them, beside the kit's technology LEF
+build/abstract/openroad.txt: $(ABSTRACT) gen/lefcheck.tcl
+	tclsh gen/lefcheck.tcl $(TECH_LEF) build/abstract/tubsmith_site.lef build/abstract/tubsmith.lef > $@.part
+	mv $@.part $@
 
 $(VERILOG): cells.tcl char/verilog.tcl char/libparse.tcl build/lib/tubsmith_tt_3p30V_25C.lib
 	tclsh char/verilog.tcl $@ build/lib/tubsmith_tt_3p30V_25C.lib
@@ -77,16 +109,16 @@ datasheet: $(LIBERTY) $(STUDIES) build/char/resistance/idsat.txt build/signoff/t
 build/char/resistance/idsat.txt: build/char/resistance/resistance.txt
 
 signoff:
-	signoff run signoff/tub-smith.toml
+	signoff run -j $(JOBS) signoff/tub-smith.toml
 
 # each stage's time and result go to build/ci/stages for .ci/run
 test:
 	@rm -f build/ci/unit-counts
 	@mkdir -p build/ci
 	TUB_COUNTS=build/ci/unit-counts bash .ci/timed unit tclsh tests/all.tcl
-	bash .ci/timed generator $(MAKE) -j$(JOBS) views
-	bash .ci/timed characterisation $(MAKE) -j$(JOBS) liberty
-	bash .ci/timed signoff signoff run signoff/tub-smith.toml
+	bash .ci/timed generator $(MAKE) views
+	bash .ci/timed characterisation $(MAKE) liberty
+	bash .ci/timed signoff signoff run -j $(JOBS) signoff/tub-smith.toml
 
 clean:
 	rm -rf build

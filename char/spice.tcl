@@ -45,7 +45,7 @@ proc spice::parse_value {text name} {
 # set, a log that ran no analysis at all fails too.
 proc spice::check_log {text {analysis 0}} {
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\M|failed!|timestep too small|aborted|singular matrix} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\M|error:|failed!|timestep too small|aborted|singular matrix|no such command|unable to open} $line]} {
             error "ngspice reported: [string trim $line]"
         }
     }

@@ -2,7 +2,7 @@
 # verilog.tcl  Behavioural Verilog from the cell list
 #------------------------------------------------------------------------
 
-# Run as: tclsh char/verilog.tcl OUT_FILE [LIBERTY]
+# Run as: tclsh char/verilog.tcl [-cells LIST_FILE] OUT_FILE [LIBERTY]
 # Functions come from cells.tcl alone, never from a layout recipe. With a
 # Liberty file, each path gets a specify delay from its tables.
 
@@ -126,8 +126,12 @@ proc verilog::module {cell {tree ""}} {
 }
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+set list_file "$root/cells.tcl"
+if {[lindex $argv 0] eq "-cells"} {
+    set argv [lassign $argv -> list_file]
+}
 if {[llength $argv] ni {1 2}} {
-    verilog::fail "usage: tclsh char/verilog.tcl OUT_FILE \[LIBERTY\]"
+    verilog::fail "usage: tclsh char/verilog.tcl \[-cells LIST_FILE\] OUT_FILE \[LIBERTY\]"
 }
 set tree ""
 if {[llength $argv] == 2} {
@@ -136,7 +140,6 @@ if {[llength $argv] == 2} {
         verilog::fail $tree
     }
 }
-set list_file [expr {[info exists env(TUB_CELLS)] ? $env(TUB_CELLS) : "$root/cells.tcl"}]
 if {![file readable $list_file]} {
     verilog::fail "cell list $list_file is missing"
 }

@@ -90,6 +90,13 @@ must be tried again when INVX4 is built.
 Its tub tie starts 1.24 um from the outer edge (nmosi.b), and its NWell tie 0.62 um from it (NW.e1).
 It is placed mirrored at the right end of a row. ``TAPBB`` is 1.00 um wide.
 
+``ENDCAP`` is declared in LEF as ``CLASS ENDCAP PRE``. LEF requires a subtype after ``ENDCAP``, and
+OpenROAD discards the whole library on a bare ``CLASS ENDCAP``. No subtype names a cap used at both
+ends of a row, so the one for the start of a row is given. OpenROAD's ``tapcell`` accepts the cell as
+its end-cap master and places it at both ends of every row, mirrored at the right end, with the status
+LOCKED, so the placer leaves it where it stands (OpenROAD 26Q2, 5 rows, run while this class was
+chosen). ``TAPBB`` stays ``CORE WELLTAP`` and ``FILL`` ``CORE SPACER``.
+
 5. Values added or moved
 ========================
 

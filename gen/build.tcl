@@ -2,17 +2,24 @@
 # build.tcl  Batch entry: one cell into .mag, GDS and LEF
 #------------------------------------------------------------------------
 
-# Run as: TUB_CELL=INVX1 [TUB_OPTIONS="drive 2"] [TUB_OUT=build]
+# Run as: TUB_CELL=INVX1 [TUB_VARIANT=NAME TUB_OPTIONS="drive 2"] [TUB_OUT=build]
 #   magic -dnull -noconsole -rcfile <kit magicrc> gen/build.tcl
-# A failed build exits 1 and leaves no view behind.
 
 namespace eval recipe {}
 namespace eval build {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable scratch ""
 }
 
+# A failed build leaves neither views nor its scratch folder behind.
 proc build::fail {message} {
+    variable scratch
     puts stderr "build: $message"
+    if {$scratch ne ""} {
+        cd /
+        file delete -force $scratch
+        catch {file delete [file dirname $scratch]}
+    }
     exit 1
 }
 
@@ -25,22 +32,37 @@ proc build::source_file {path what} {
 
 proc build::run {} {
     variable root
+    variable scratch
     global env
+    build::source_file $root/tech/template.tcl template
 
     # inputs
-    foreach name {TUB_CELL} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            build::fail "cell: TUB_CELL is not set; allowed: a name from cells.tcl"
-        }
+    if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/$template::kit]} {
+        build::fail "kit: PDK_ROOT must name the folder that holds $template::kit"
+    }
+    if {![info exists env(TUB_CELL)] || $env(TUB_CELL) eq ""} {
+        build::fail "cell: TUB_CELL is not set; allowed: a name from cells.tcl"
     }
     set cell $env(TUB_CELL)
     set given [expr {[info exists env(TUB_OPTIONS)] ? $env(TUB_OPTIONS) : ""}]
+    set variant [expr {[info exists env(TUB_VARIANT)] ? $env(TUB_VARIANT) : ""}]
     set out [expr {[info exists env(TUB_OUT)] ? $env(TUB_OUT) : "$root/build"}]
+
+    # A release cell takes its parameters from the cell list alone, so
+    # options are honoured only for a named variant, in a folder of its own.
+    if {$variant eq "" && [string trim $given] ne ""} {
+        build::fail "options: TUB_OPTIONS is given without TUB_VARIANT; a release cell is built from cells.tcl alone"
+    }
+    if {$variant ne ""} {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $variant]} {
+            build::fail "variant: '$variant' is no name; allowed: a letter, then letters, digits and _"
+        }
+        set out $out/variant/$variant
+    }
     if {[catch {llength $given}] || [llength $given] % 2} {
         build::fail "options: '$given' is not a list of parameter and value pairs"
     }
 
-    build::source_file $root/tech/template.tcl template
     build::source_file $root/cells.tcl "cell list"
     foreach part {params route device row stack} {
         build::source_file $root/gen/$part.tcl generator
@@ -55,8 +77,8 @@ proc build::run {} {
     }
 
     # draw in a scratch folder, then move every view into place together
+    file delete -force $out/run/$cell
     set scratch $out/run/$cell
-    file delete -force $scratch
     file mkdir $scratch
     cd $scratch
     set draft ${cell}_draft
@@ -72,7 +94,7 @@ proc build::run {} {
     property FIXED_BBOX "0 0 $width [route::um $template::row_height]"
     row::thick_oxide $width
     row::apply_hints
-    property LEFclass [expr {$recipe eq "tap" ? "CORE WELLTAP" : $recipe eq "endcap" ? "ENDCAP" : $recipe eq "fill" ? "CORE SPACER" : "CORE"}]
+    property LEFclass [expr {$recipe eq "tap" ? "CORE WELLTAP" : $recipe eq "endcap" ? "ENDCAP PRE" : $recipe eq "fill" ? "CORE SPACER" : "CORE"}]
     property LEFsite $template::site_name
     property LEFsymmetry "X Y"
     if {[catch {route::label_pins [cells::field $cell ports]} problem]} {
@@ -97,6 +119,7 @@ proc build::run {} {
     cd $root
     file delete -force $scratch
     catch {file delete $out/run}
+    set scratch ""
     puts "build: $cell done, width $width um"
 }
 

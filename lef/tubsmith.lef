@@ -269,7 +269,7 @@ MACRO FILL
 END FILL
 
 MACRO ENDCAP
-  CLASS ENDCAP ;
+  CLASS ENDCAP PRE ;
   FOREIGN ENDCAP ;
   ORIGIN 0.000 0.000 ;
   SIZE 2.000 BY 5.460 ;

@@ -32,13 +32,17 @@ proc scratch_copy {} {
     return $scratch
 }
 
-# {status stdout stderr} of one build run from the scratch folder
-proc run_build {scratch cell options} {
+# {status stdout stderr} of one build run from the scratch folder; options
+# are given under a variant name unless the caller names one
+proc run_build {scratch cell options {variant ""} {environment {}}} {
     if {[auto_execok magic] eq ""} {
         error "magic is not on PATH"
     }
-    set command [list env TUB_CELL=$cell TUB_OPTIONS=$options TUB_OUT=$scratch/build \
-        magic -dnull -noconsole -rcfile [magicrc] gen/build.tcl]
+    if {$variant eq "" && $options ne ""} {
+        set variant trial
+    }
+    set command [list env TUB_CELL=$cell TUB_VARIANT=$variant TUB_OPTIONS=$options \
+        TUB_OUT=$scratch/build {*}$environment magic -dnull -noconsole -rcfile [magicrc] gen/build.tcl]
     set here [pwd]
     cd $scratch
     try {
@@ -76,19 +80,40 @@ proc build_messages {text} {
     return $found
 }
 
+# every file under build, so that a view left in any folder shows
 proc views_left {scratch cell} {
     set found {}
-    foreach view [list gds/$cell.gds mag/$cell.mag lef/$cell.lef] {
-        if {[file exists $scratch/build/$view]} {
-            lappend found $view
+    set folders [list $scratch/build]
+    while {[llength $folders]} {
+        set folders [lassign $folders folder]
+        foreach path [lsort [glob -nocomplain -directory $folder *]] {
+            if {[file isdirectory $path]} {
+                lappend folders $path
+            } else {
+                lappend found [string range $path [string length $scratch/build/] end]
+            }
+        }
+    }
+    return $found
+}
+
+# folders left under build, empty ones included
+proc folders_left {scratch} {
+    set found {}
+    set folders [list $scratch/build]
+    while {[llength $folders]} {
+        set folders [lassign $folders folder]
+        foreach path [lsort [glob -nocomplain -directory $folder -types d *]] {
+            lappend folders $path
+            lappend found [string range $path [string length $scratch/build/] end]
         }
     }
     return $found
 }
 
 # {status messages views} of a build expected to fail
-proc failed_build {scratch cell options} {
-    lassign [run_build $scratch $cell $options] status out err
+proc failed_build {scratch cell options {variant ""}} {
+    lassign [run_build $scratch $cell $options $variant] status out err
     return [list $status [build_messages $err] [views_left $scratch $cell]]
 }
 
@@ -145,6 +170,44 @@ test build-3.1 {INVX1 with defaults writes all three views} -setup $setup -body 
     }
     set macro [regexp {\nMACRO INVX1\n} [read_text $scratch/build/lef/INVX1.lef]]
     list $status [build_messages $out] [build_messages $err] $sizes $macro
-} -cleanup $cleanup -match glob -result {0 {{INVX1 done, width * um}} {} {gds/INVX1.gds 1 mag/INVX1.mag 1 lef/INVX1.lef 1} 1}
+} -cleanup $cleanup -match glob -result {0 {{INVX1 done, width * um}} {} {gds/INVX1.gds 1 lef/INVX1.lef 1 mag/INVX1.mag 1} 1}
+
+#------------------------------------------------------------------------
+# Release build and variants
+#------------------------------------------------------------------------
+
+test build-4.1 {options without a variant name are refused and leave no view} -setup $setup -body {
+    lassign [run_build $scratch INVX1 {nmos_l 0.45} {} {TUB_VARIANT=}] status out err
+    list $status [build_messages $err] [views_left $scratch INVX1]
+} -cleanup $cleanup -result {1 {{options: TUB_OPTIONS is given without TUB_VARIANT; a release cell is built from cells.tcl alone}} {}}
+
+test build-4.2 {a variant goes to its own folder and never over the release views} -setup $setup -body {
+    lassign [run_build $scratch INVX1 {}] first
+    set release [file mtime $scratch/build/gds/INVX1.gds]
+    set before [exec md5sum $scratch/build/gds/INVX1.gds]
+    after 1100
+    lassign [run_build $scratch INVX1 {pmos_l 0.60} L060] second
+    list $first $second [views_left $scratch INVX1] \
+        [expr {[exec md5sum $scratch/build/gds/INVX1.gds] eq $before}] \
+        [expr {[file mtime $scratch/build/gds/INVX1.gds] == $release}]
+} -cleanup $cleanup -result {0 0 {gds/INVX1.gds lef/INVX1.lef mag/INVX1.mag variant/L060/gds/INVX1.gds variant/L060/lef/INVX1.lef variant/L060/mag/INVX1.mag} 1 1}
+
+test build-4.3 {a variant name that is no name is refused} -setup $setup -body {
+    failed_build $scratch INVX1 {pmos_l 0.60} ../INVX1
+} -cleanup $cleanup -result {1 {{variant: '../INVX1' is no name; allowed: a letter, then letters, digits and _}} {}}
+
+test build-4.4 {a recipe that fails leaves no run folder} -setup $setup -body {
+    set recipe $scratch/gen/cells/inverter.tcl
+    set channel [open $recipe a]
+    puts $channel {proc recipe::inverter {cell options} { error "deliberate stop" }}
+    close $channel
+    lassign [run_build $scratch INVX1 {}] status out err
+    list $status [build_messages $err] [folders_left $scratch]
+} -cleanup $cleanup -result {1 {{recipe inverter: deliberate stop}} {}}
+
+test build-4.5 {a PDK_ROOT without the kit is named in the message} -setup $setup -body {
+    lassign [run_build $scratch INVX1 {} {} [list PDK_ROOT=$scratch/nokit]] status out err
+    list $status [build_messages $err] [views_left $scratch INVX1]
+} -cleanup $cleanup -result {1 {{kit: PDK_ROOT must name the folder that holds ihp-sg13g2}} {}}
 
 cleanupTests

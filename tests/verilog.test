@@ -21,13 +21,11 @@ proc read_text {path} {
 
 # {status stderr written text} of one char/verilog.tcl run on a cell list
 proc run_verilog {list_file {liberty ""}} {
-    global root env
+    global root
     set out [exec mktemp -d -t tub-smith-verilog.XXXXXX]
-    set saved [expr {[info exists env(TUB_CELLS)] ? $env(TUB_CELLS) : ""}]
-    set env(TUB_CELLS) $list_file
     try {
         set status 0
-        if {[catch {exec [info nameofexecutable] $root/char/verilog.tcl $out/tubsmith.v {*}$liberty \
+        if {[catch {exec [info nameofexecutable] $root/char/verilog.tcl -cells $list_file $out/tubsmith.v {*}$liberty \
                 2> $out/verilog.err} problem options]} {
             set code [dict get $options -errorcode]
             if {[lindex $code 0] ne "CHILDSTATUS"} {
@@ -39,7 +37,6 @@ proc run_verilog {list_file {liberty ""}} {
         set text    [expr {$written ? [read_text $out/tubsmith.v] : ""}]
         return [list $status [string trim [read_text $out/verilog.err]] $written $text]
     } finally {
-        if {$saved eq ""} { unset env(TUB_CELLS) } else { set env(TUB_CELLS) $saved }
         file delete -force $out
     }
 }
@@ -92,6 +89,22 @@ test verilog-2.5 {a name that is no input fails} -body {
     lassign [run_verilog $cases/stranger.tcl] status message written
     list $status $written $message
 } -result {1 0 {verilog: NAND2X1: function '!(A & D)' names 'D', which is not an input (A, B)}}
+
+test verilog-2.6 {the environment never replaces the cell list} -body {
+    set out [exec mktemp -d -t tub-smith-verilog.XXXXXX]
+    try {
+        exec env TUB_CELLS=$cases/inv_only.tcl [info nameofexecutable] $root/char/verilog.tcl $out/tubsmith.v
+        set text [read_text $out/tubsmith.v]
+    } finally {
+        file delete -force $out
+    }
+    list [regexp {\nmodule NAND2X1 } $text] [regexp {\nmodule AOI21X1 } $text]
+} -result {1 1}
+
+test verilog-2.7 {-cells without a file fails} -body {
+    set status [catch {exec [info nameofexecutable] $root/char/verilog.tcl -cells} message]
+    list $status [string match "verilog: usage:*" $message]
+} -result {1 1}
 
 #------------------------------------------------------------------------
 # Specify delays
