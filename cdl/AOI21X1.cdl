@@ -1,4 +1,8 @@
-* AOI21X1  Y = !(A & B | C)
+*------------------------------------------------------------------------
+* AOI21X1.cdl  AND-OR-invert 2-1, LVS reference
+*------------------------------------------------------------------------
+
+* Y = !(A & B | C)
 .SUBCKT AOI21X1 A B C Y VDD VNB VSS
 *.PININFO A:I B:I C:I Y:O VDD:B VNB:B VSS:B
 MN0 Y  A n1  VNB sg13_hv_nmos m=1 w=0.81u l=0.60u ng=1

@@ -1,4 +1,8 @@
-* INVX1  Y = !A
+*------------------------------------------------------------------------
+* INVX1.cdl  Inverter, LVS reference
+*------------------------------------------------------------------------
+
+* Y = !A
 .SUBCKT INVX1 A Y VDD VNB VSS
 *.PININFO A:I Y:O VDD:B VNB:B VSS:B
 MN0 Y A VSS VNB sg13_hv_nmos m=1 w=0.81u l=0.60u ng=1

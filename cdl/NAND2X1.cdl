@@ -1,4 +1,8 @@
-* NAND2X1  Y = !(A & B)
+*------------------------------------------------------------------------
+* NAND2X1.cdl  Two-input NAND, LVS reference
+*------------------------------------------------------------------------
+
+* Y = !(A & B)
 .SUBCKT NAND2X1 A B Y VDD VNB VSS
 *.PININFO A:I B:I Y:O VDD:B VNB:B VSS:B
 MN0 Y  A n1  VNB sg13_hv_nmos m=1 w=0.81u l=0.60u ng=1
