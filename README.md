@@ -6,17 +6,57 @@ trim speed and leakage. The PMOS bodies are tied to VDD inside every cell. The c
 Tcl generator in Magic that places the kit's own `sg13_hv_nmos` and `sg13_hv_pmos` devices in a row
 template of 5.46 um with 0.50 um sites.
 
+## Setting up
+
+`PDK_ROOT` must name the folder that holds the kit, not the kit itself: with the kit in
+`/opt/pdk/ihp-sg13g2`, set `PDK_ROOT=/opt/pdk`. The Makefile stops at once with a message when
+`$PDK_ROOT/ihp-sg13g2` is missing.
+
 ## Commands
+
+Every target runs `JOBS` jobs at once, by default as many as `nproc` gives, and passes the same
+count to `signoff run -j`. Set it on the command line, for example `make test JOBS=4`.
 
 | command | what it does |
 |---------|--------------|
-| `make` | builds the layout (`build/mag`, `build/gds`) and abstract (`build/abstract`) of every built cell, one Magic run per cell in parallel, then characterises them (`build/lib`, `build/verilog`, `build/char`) |
-| `make test` | runs the unit tests, `make`, and `signoff run signoff/tub-smith.toml` |
+| `make` | `views` and `liberty` together |
+| `make views` | layout (`build/mag`, `build/gds`) and abstract (`build/abstract`) of every built cell, one Magic run per cell, and a read of the abstract in OpenROAD |
+| `make liberty` | extraction, Liberty at every corner (`build/lib`), Verilog (`build/verilog`) and the studies (`build/char`) |
+| `make unit` | the unit tests alone |
+| `make signoff` | `signoff run signoff/tub-smith.toml` on what is built |
+| `make test` | the unit tests, `views`, `liberty` and `signoff`, each timed; what CI runs |
 | `make update` | copies the rebuilt LEF, Liberty and Verilog over the committed `lef/`, `lib/` and `verilog/` files |
 | `make datasheet` | writes `doc/datasheet.rst` from the Liberty, the studies and the last sign-off report |
+| `make variant NAME=... CELL=... OPTIONS="..."` | one cell at other parameters, into `build/variant/NAME` |
+| `make clean` | removes `build` |
 
-CI runs `.ci/run`, which installs its system packages, calls `make test`, prints the time of each
-stage and the pending list, and ends with a count of passed and failed items.
+CI runs `.ci/run`, which installs its system packages, calls `make test`, then `make datasheet`,
+prints the wall and CPU time of each stage and the pending list, and ends with a line such as
+`N passed, N failed; sign-off SIGNOFF OPEN, N pending rows`. The counts are unit tests and
+stages. Only a sign-off verdict of `SIGNOFF PASS` means the library is signed off.
+
+## Generator parameters
+
+A release cell is drawn from its entry in `cells.tcl` alone. Options in the environment never
+change it: `make` stops when `TUB_OPTIONS` or `TUB_VARIANT` is set. A variant of a cell is built
+only by name, into its own folder, and never over the release views:
+
+    make variant NAME=INVX1L10 CELL=INVX1 OPTIONS="nmos_l 1.0 pmos_l 1.0"
+
+writes `build/variant/INVX1L10/{mag,gds,lef}/INVX1.*`. The options are given below. A value outside
+its range stops the build with a message that names the option and the range, and no view is
+written. Ranges that a recipe narrows are given in `doc/template.rst`.
+
+| option | meaning | release value |
+|--------|---------|---------------|
+| `drive` | fingers of each device of an inverter | from `cells.tcl` |
+| `nmos_l` | NMOS gate length, um | 0.60 |
+| `pmos_l` | PMOS gate length, um | 0.50 |
+| `multiplier` | width multiplier, as extra fingers | 1 |
+| `kit` | process kit | `ihp-sg13g2` |
+
+A cell drawn below 0.60 um (NMOS) or 0.50 um (PMOS) lies outside the 3.3 V operating condition of
+the process specification and is marked so in its layout.
 
 ## Tools
 
