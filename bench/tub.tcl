@@ -33,6 +33,7 @@ namespace eval tub {
 source [file join $tub::root tech template.tcl]
 source [file join $tub::root cells.tcl]
 source [file join $tub::root char spice.tcl]
+source [file join $tub::root char lefsize.tcl]
 
 # shared readers and writers of ngspice files
 foreach name {read_text write_text is_number} {
@@ -48,28 +49,9 @@ proc tub::fail {message} {
 # Geometry
 #------------------------------------------------------------------------
 
-# width of one macro from its SIZE line
-proc tub::lef_width {text cell} {
-    set inside 0
-    set widths {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp {^MACRO\s+(\S+)$} $line -> name]} {
-            set inside [expr {$name eq $cell}]
-        } elseif {$inside && $line eq "END $cell"} {
-            set inside 0
-        } elseif {$inside && [regexp {^SIZE\M} $line]} {
-            if {![regexp {^SIZE\s+(\S+)\s+BY\s+(\S+)\s*;$} $line -> width height]
-                    || ![is_number $width] || $width <= 0} {
-                error "the LEF line '$line' of $cell is no SIZE"
-            }
-            lappend widths $width
-        }
-    }
-    if {[llength $widths] != 1} {
-        error "the LEF has [llength $widths] SIZE lines for $cell, not one"
-    }
-    return [expr {double([lindex $widths 0])}]
+# width of one macro of a LEF read by lefsize::read
+proc tub::macro_width {sizes cell where} {
+    return [expr {double([dict get [lefsize::of $sizes $cell $where] width])}]
 }
 
 proc tub::tub_height {} {
@@ -539,14 +521,12 @@ proc tub::main {arguments} {
     set pitch   [dict get $options pitch]
     set lef     [dict get $options lef]
 
-    if {![file readable $lef]} {
-        error "$lef is missing; make views builds it"
-    }
-    set text [read_text $lef]
-    set tap [lef_width $text TAPBB]
+    set sizes [lefsize::read $lef]
+    set where "LEF $lef"
+    set tap [macro_width $sizes TAPBB $where]
     set segments [list \
-        [segment inv  INVX1   [lef_width $text INVX1]   $tap $pitch] \
-        [segment nand NAND2X1 [lef_width $text NAND2X1] $tap $pitch]]
+        [segment inv  INVX1   [macro_width $sizes INVX1   $where] $tap $pitch] \
+        [segment nand NAND2X1 [macro_width $sizes NAND2X1 $where] $tap $pitch]]
 
     set tran [tran_deck $header $netlist $segments $vdd $vnb]
     set dc   [dc_deck   $header $netlist $segments $vdd $vnb]

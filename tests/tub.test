@@ -197,15 +197,17 @@ test tub-1.10 {the tub height comes from the template} -body {
 } -result 2.05
 
 test tub-1.11 {macro widths are read from the LEF} -body {
-    set text [read_text $cases/cells.lef]
-    lmap cell {INVX1 NAND2X1 TAPBB} {tub::lef_width $text $cell}
+    set sizes [lefsize::read $cases/cells.lef]
+    lmap cell {INVX1 NAND2X1 TAPBB} {tub::macro_width $sizes $cell "LEF cells.lef"}
 } -result {1.5 4.5 1.0}
 
-test tub-1.12 {a macro without SIZE, or with a garbled one, fails} -body {
+test tub-1.12 {a missing macro, a garbled SIZE or a macro without SIZE fails} -body {
     set text [read_text $cases/cells.lef]
-    list [catch {tub::lef_width $text FILL} first] $first \
-         [catch {tub::lef_width [string map {{SIZE 1.500} {SIZE 1.5x0}} $text] INVX1} second] $second
-} -result {1 {the LEF has 0 SIZE lines for FILL, not one} 1 {the LEF line 'SIZE 1.5x0 BY 5.460 ;' of INVX1 is no SIZE}}
+    set sizes [lefsize::parse $text cells.lef]
+    list [catch {tub::macro_width $sizes FILL "LEF cells.lef"} first] $first \
+         [catch {lefsize::parse [string map {{SIZE 1.500} {SIZE 1.5x0}} $text] cells.lef} second] $second \
+         [catch {lefsize::parse [string map {"  SIZE 1.000 BY 5.460 ;\n" ""} $text] cells.lef} third] $third
+} -result {1 {LEF cells.lef has no MACRO FILL} 1 {cells.lef line 8: cannot read 'SIZE 1.5x0 BY 5.460 ;'} 1 {cells.lef: MACRO TAPBB has no SIZE}}
 
 #------------------------------------------------------------------------
 # Decks
@@ -371,7 +373,19 @@ test tub-5.4 {a bad option, pitch or LEF path fails} -body {
     lmap arguments [list {-pitch} {-pitch wide} {-pitch 3 -lef x} [list -pitch 3 -lef $cases/cells.lef] {-speed 2}] {
         lrange [run_tub $arguments $changes] 0 2
     }
-} -match glob -result {{1 {} {tub: -pitch needs a value; usage: *}} {1 {} {tub: -pitch 'wide' is not a length in um}} {1 {} {tub: x is missing; make views builds it}} {1 {} {tub: a pitch of 3.0 um leaves 2.0 um beside the tap, less than one cell of 4.5 um}} {1 {} {tub: unknown option '-speed'; usage: *}}}
+} -match glob -result {{1 {} {tub: -pitch needs a value; usage: *}} {1 {} {tub: -pitch 'wide' is not a length in um}} {1 {} {tub: LEF x is missing}} {1 {} {tub: a pitch of 3.0 um leaves 2.0 um beside the tap, less than one cell of 4.5 um}} {1 {} {tub: unknown option '-speed'; usage: *}}}
+
+test tub-5.5 {a LEF without NAND2X1, or with a garbled SIZE, fails before ngspice runs} -body {
+    set folder $scratch/lef
+    file mkdir $folder
+    set changes [kit_folder $folder]
+    set text [read_text $cases/cells.lef]
+    write_text $folder/no_nand.lef [string map {"MACRO NAND2X1" "MACRO NOR2X1" "END NAND2X1" "END NOR2X1"} $text]
+    write_text $folder/garbled.lef [string map {{SIZE 1.000} {SIZE -1.000}} $text]
+    list {*}[lmap name {no_nand garbled} {
+        lrange [run_tub [list -pitch 5.5 -lef $folder/$name.lef] $changes] 0 2
+    }] [file exists $folder/run/tran]
+} -match glob -result {{1 {} {tub: LEF */lef/no_nand.lef has no MACRO NAND2X1}} {1 {} {tub: LEF */lef/garbled.lef line 16: cannot read 'SIZE -1.000 BY 5.460 ;'}} 0}
 
 file delete -force $scratch
 
