@@ -79,19 +79,31 @@ build/char/jobs.mk: cells.tcl char/liberty.tcl char/corners.tcl signoff/tub-smit
 
 # device resistance study, linear model and the fanout-of-four comparison
 MODELS  := $(LIBERTY:build/lib/tubsmith_%.lib=build/char/model/%.txt)
-STUDIES := build/char/resistance/resistance.txt build/char/fo4/fo4.txt $(MODELS)
+STUDIES := build/char/resistance/resistance.txt build/char/fo4/fo4.txt build/char/fo4/fo4check.txt $(MODELS)
+
+# pin capacitance of NAND2X1 A against INVX1 driving it
+PINCAP  := build/char/tt/NAND2X1/static/pincap_A.txt build/char/ss/NAND2X1/static/pincap_A.txt
+
+build/char/%/NAND2X1/static/pincap_A.txt: build/char/%/NAND2X1/static/result.txt build/extracted/INVX1.spice char/pincap.tcl char/liberty.tcl char/spice.tcl
+	tclsh char/pincap.tcl check $* NAND2X1 A $< > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
 
 build/char/resistance/resistance.txt: char/resistance.tcl char/corners.tcl tech/template.tcl signoff/tub-smith.limits.toml
 	tclsh char/resistance.tcl build/char/resistance
 
-build/char/fo4/fo4.txt: char/fo4.tcl build/extracted/INVX1.spice
+build/char/fo4/fo4.txt: char/fo4.tcl char/spice.tcl char/corners.tcl build/extracted/INVX1.spice signoff/tub-smith.limits.toml
 	tclsh char/fo4.tcl build/char/fo4
 
-build/char/model/%.txt: build/lib/tubsmith_%.lib build/char/resistance/resistance.txt char/model.tcl char/libparse.tcl
+# linear model at fanout of four against the settled chain
+build/char/fo4/fo4check.txt: build/lib/tubsmith_tt_3p30V_25C.lib build/char/fo4/fo4.txt char/model.tcl char/fo4.tcl char/libparse.tcl char/spice.tcl
+	tclsh char/model.tcl fo4check $< build/char/fo4/fo4.txt > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+
+build/char/model/%.txt: build/lib/tubsmith_%.lib build/char/resistance/resistance.txt char/model.tcl char/libparse.tcl char/fo4.tcl char/spice.tcl char/corners.tcl tech/template.tcl
 	@mkdir -p build/char/model
 	tclsh char/model.tcl $< build/char/resistance/resistance.txt $(firstword $(subst _, ,$*)) > $@.part && mv $@.part $@
 
-liberty: $(LIBERTY) $(VERILOG) $(STUDIES)
+liberty: $(LIBERTY) $(VERILOG) $(STUDIES) $(PINCAP)
 
 # copy the rebuilt views over the committed ones
 update: $(ABSTRACT) $(VERILOG) $(LIBERTY)

@@ -40,6 +40,7 @@ namespace eval datasheet {
 
 source [file join $datasheet::root cells.tcl]
 source [file join $datasheet::root char model.tcl]
+source [file join $datasheet::root char lefsize.tcl]
 
 #------------------------------------------------------------------------
 # Files
@@ -238,35 +239,6 @@ proc datasheet::signoff_key {key name} {
 # Characterisation
 #------------------------------------------------------------------------
 
-# {cell {volts V corner C fall F rise R mean M} ...}
-proc datasheet::read_fo4 {path} {
-    set found [dict create]
-    foreach entry [datasheet::lines [datasheet::read_text $path "fanout-of-four file"]] {
-        lassign $entry number line
-        if {[catch {llength $line} count] || $count != 6} {
-            error "datasheet: fanout-of-four file $path line $number: '$line' is not 'cell volts corner fall rise mean'"
-        }
-        lassign $line cell volts corner fall rise mean
-        foreach key {volts fall rise mean} {
-            set value [set $key]
-            if {![string is double -strict $value] || !($value > 0)} {
-                error "datasheet: fanout-of-four file $path line $number: $key '$value' is no positive number"
-            }
-        }
-        if {abs($mean - ($fall + $rise) / 2.0) > 0.1 + 1e-9} {
-            error "datasheet: fanout-of-four file $path line $number: mean $mean is not that of $fall and $rise"
-        }
-        if {[dict exists $found $cell]} {
-            error "datasheet: fanout-of-four file $path line $number: $cell comes twice"
-        }
-        dict set found $cell [dict create volts $volts corner $corner fall $fall rise $rise mean $mean]
-    }
-    if {[dict size $found] == 0} {
-        error "datasheet: fanout-of-four file $path holds no row"
-    }
-    return $found
-}
-
 # {condition C rows {{parameter device w l current typ min max result} ...}}
 proc datasheet::read_idsat {path} {
     set text [datasheet::read_text $path "saturation current file"]
@@ -353,53 +325,6 @@ proc datasheet::read_bench_log {path} {
 #------------------------------------------------------------------------
 # Layout
 #------------------------------------------------------------------------
-
-# {macro {width W height H} ...} from the SIZE line of every MACRO
-proc datasheet::read_lef {path {what "LEF"}} {
-    set found [dict create]
-    set current ""
-    foreach entry [datasheet::lines [datasheet::read_text $path $what]] {
-        lassign $entry number line
-        if {[regexp {^MACRO\s+(\S+)$} $line -> name]} {
-            if {$current ne ""} {
-                error "datasheet: $what $path line $number: MACRO $name opens inside MACRO $current"
-            }
-            set current $name
-            continue
-        }
-        if {$current eq ""} {
-            continue
-        }
-        if {[regexp {^SIZE\s} $line]} {
-            if {![regexp {^SIZE\s+(\S+)\s+BY\s+(\S+)\s*;$} $line -> width height]
-                    || ![string is double -strict $width] || ![string is double -strict $height]} {
-                error "datasheet: $what $path line $number: cannot read '$line'"
-            }
-            dict set found $current [dict create width $width height $height]
-            continue
-        }
-        if {$line eq "END $current"} {
-            if {![dict exists $found $current]} {
-                error "datasheet: $what $path: MACRO $current has no SIZE"
-            }
-            set current ""
-        }
-    }
-    if {$current ne ""} {
-        error "datasheet: $what $path: MACRO $current is not closed"
-    }
-    if {[dict size $found] == 0} {
-        error "datasheet: $what $path holds no MACRO"
-    }
-    return $found
-}
-
-proc datasheet::lef_size {sizes cell path} {
-    if {![dict exists $sizes $cell]} {
-        error "datasheet: $path has no MACRO $cell"
-    }
-    return [dict get $sizes $cell]
-}
 
 # inside or outside the 3.3 V condition, from the Magic view
 proc datasheet::read_mag {path} {
@@ -725,11 +650,11 @@ proc datasheet::make {sources {commit ""}} {
     dict for {corner library} $corners {
         dict set libraries $corner [datasheet::read_liberty [file join $root $library] $corner]
     }
-    set sizes [datasheet::read_lef [file join $root $lef]]
-    set kit_sizes [datasheet::read_lef [file join $root [dict get $sources kit_lef]] "kit's LEF"]
+    set sizes [lefsize::read [file join $root $lef]]
+    set kit_sizes [lefsize::read [file join $root [dict get $sources kit_lef]] "kit's LEF"]
     set resistances [model::read_resistance [file join $root [dict get $sources resistance]]]
     set idsat [datasheet::read_idsat [file join $root [dict get $sources idsat]]]
-    set fo4 [datasheet::read_fo4 [file join $root [dict get $sources fo4]]]
+    set fo4 [fo4::read [file join $root [dict get $sources fo4]]]
     set pending [datasheet::read_pending [file join $root [dict get $sources pending]]]
     set values [datasheet::read_values [file join $root [dict get $sources values]]]
     set tub_logs [dict create]
@@ -742,28 +667,17 @@ proc datasheet::make {sources {commit ""}} {
     # sections
     set parts {}
     lappend parts [datasheet::heading "tub-smith library datasheet" = 1]
-    lappend parts [datasheet::part_head $report $commit]
     lappend parts [datasheet::part_design]
     lappend parts [datasheet::part_cells $built $sizes $kit_sizes $conditions $lef]
     lappend parts [datasheet::part_pins $logic $corners $libraries]
     lappend parts [datasheet::part_timing $logic $corners $libraries $resistances]
     lappend parts [datasheet::part_sizing $corners $resistances $idsat]
-    lappend parts [datasheet::part_fo4 $fo4]
+    lappend parts [datasheet::part_fo4 $fo4 [dict get $libraries $full_corner tree]]
     lappend parts [datasheet::part_margins $logic [dict keys $corners] $values $report]
     lappend parts [datasheet::part_tub [dict keys $corners] $values $tub_logs]
     lappend parts [datasheet::part_signoff $report $pending]
+    lappend parts [datasheet::part_source $report $commit]
     return "[join $parts \n\n]\n"
-}
-
-proc datasheet::part_head {report commit} {
-    variable verdicts
-    lassign $commit short dirty
-    set state [expr {$dirty ? "commit $short with uncommitted changes" : "commit $short"}]
-    set verdict [dict get $report verdict]
-    return [datasheet::paragraph "This datasheet describes the tub-smith library at $state. Its\
-        sign-off run, made with signoff [dict get $report version], ended $verdict.\
-        [dict get $verdicts $verdict] Every figure below comes from that run and from the\
-        characterisation of that commit."]
 }
 
 proc datasheet::part_design {} {
@@ -791,7 +705,7 @@ proc datasheet::part_cells {built sizes kit_sizes conditions lef} {
     set rows {}
     set areas [dict create]
     foreach cell $built {
-        set size [datasheet::lef_size $sizes $cell $lef]
+        set size [lefsize::of $sizes $cell $lef]
         set width [dict get $size width]
         set height [dict get $size height]
         if {abs($height - $template::row_height) > 1e-6} {
@@ -825,7 +739,7 @@ proc datasheet::part_cells {built sizes kit_sizes conditions lef} {
 
     set rows {}
     foreach {kit cell} $kit_cells {
-        set size [datasheet::lef_size $kit_sizes $kit "the kit's LEF"]
+        set size [lefsize::of $kit_sizes $kit "the kit's LEF"]
         set kit_area [expr {[dict get $size width] * [dict get $size height]}]
         if {![dict exists $areas $cell]} {
             error "datasheet: $cell, the counterpart of $kit, is not built"
@@ -941,9 +855,18 @@ proc datasheet::part_timing {logic corners libraries resistances} {
         [datasheet::list_words $others] they are cut to an excerpt of 3 x 3 entries, at the first,\
         middle and last slew and load."]
     append text \n\n [datasheet::paragraph "Beside each arc stand, for comparison only, the linear\
-        model t = p + k C_L fitted to the middle slew row of each table and the RC prediction at\
-        no load and at the largest load. The prediction takes the dc resistance per um of\
-        section 5 and the worst driving stack of the cell. Neither is used for timing."]
+        model t = p + k C_L and the RC prediction at no load and at the largest load. Neither is\
+        used for timing."]
+    append text \n\n [datasheet::paragraph "The linear model is fitted at the input slew that the\
+        cell itself gives at a fanout of four. This slew is the fixed point of the arc's\
+        rise_transition and fall_transition tables at a load of four times the capacitance of the\
+        input pin, with both tables interpolated linearly. In a negative unate arc the rise delay is\
+        taken at the fall slew and the fall delay at the rise slew, and in a positive unate arc\
+        each at its own edge. The delay table is\
+        interpolated along slew to that slew, and p and k are then fitted by least squares over\
+        every load of the table."]
+    append text \n\n [datasheet::paragraph "The RC prediction takes the dc resistance per um of\
+        section 5 and the worst driving stack of the cell."]
 
     set number 0
     foreach cell $logic {
@@ -1027,14 +950,15 @@ proc datasheet::model_rows {models cell output related} {
                 error "datasheet: the linear model gives [llength $found] $edge rows for $cell $output from $related at $corner"
             }
             set row [lindex $found 0]
-            lappend rows [list $corner $edge [format %.1f [dict get $row p]] [format %.2f [dict get $row k]] \
+            lappend rows [list $corner $edge [format %.3f [expr {[dict get $row slew] / 1e3}]] \
+                [format %.1f [dict get $row p]] [format %.2f [dict get $row k]] \
                 [format %.1f [dict get $row rc_zero]] [format %g [dict get $row load_max]] \
                 [format %.1f [dict get $row rc_max]] [format %.1f [dict get $row liberty_max]]]
         }
     }
     return [datasheet::table \
-        {corner edge "p (ps)" "k (ps/fF)" "RC at 0 (ps)" "C_L max (fF)" "RC at C_L max (ps)" "table at C_L max (ps)"} \
-        $rows {l l r r r r r r}]
+        {corner edge "slew (ns)" "p (ps)" "k (ps/fF)" "RC at 0 (ps)" "C_L max (fF)" "RC at C_L max (ps)" "table at C_L max (ps)"} \
+        $rows {l l r r r r r r r}]
 }
 
 proc datasheet::part_sizing {corners resistances idsat} {
@@ -1075,9 +999,10 @@ proc datasheet::part_sizing {corners resistances idsat} {
     return $text
 }
 
-proc datasheet::part_fo4 {fo4} {
+proc datasheet::part_fo4 {fo4 tree} {
     variable full_corner
     set rows {}
+    set slews {}
     foreach cell {INVX1 sg13g2_inv_1} {
         if {![dict exists $fo4 $cell]} {
             error "datasheet: the fanout-of-four file has no row for $cell"
@@ -1088,19 +1013,42 @@ proc datasheet::part_fo4 {fo4} {
         }
         lappend rows [list $cell [format %.2f [dict get $row volts]] [dict get $row corner] \
             [format %.1f [dict get $row fall]] [format %.1f [dict get $row rise]] [format %.1f [dict get $row mean]]]
+        foreach edge {fall rise} {
+            set input [dict get $row ${edge}_slew_in]
+            set output [dict get $row ${edge}_slew_out]
+            lappend slews [list $cell $edge [format %.1f $input] [format %.1f $output] \
+                [format %+.1f [expr {100.0 * ($output - $input) / $input}]]]
+        }
     }
     set ratio [expr {[dict get $fo4 INVX1 mean] / [dict get $fo4 sg13g2_inv_1 mean]}]
+    set compared [model::fo4_compare $tree $fo4]
 
     set text [datasheet::heading "6. Fanout of four" =]
     append text \n\n [datasheet::paragraph "The fanout-of-four delay of INVX1 at $full_corner is given\
         beside that of the kit's sg13g2_inv_1 at [format %.1f [dict get $fo4 sg13g2_inv_1 volts]] V,\
-        both from one ngspice run. Each stage drives four copies of its own cell. The kit's cell is\
-        simulated from its schematic netlist and INVX1 from its extracted one, so only INVX1\
-        carries its wiring capacitance. Delays are in ps."]
+        both from one ngspice run. The kit's cell is simulated from its schematic netlist and INVX1\
+        from its extracted one, so only INVX1 carries its wiring capacitance."]
+    append text \n\n [datasheet::paragraph "Each inverter is measured in a chain of $fo4::stages\
+        stages of its own cell, driven by an ideal ramp of [format %g [expr {$fo4::edge / 1e-12}]] ps. Every\
+        inverter of the chain drives four copies of the cell, the next stage and three side loads,\
+        and every side load in turn drives four copies, so that each load is itself loaded as in\
+        the chain. The delay is taken at stage $fo4::measured, from 50 % of its input to 50 % of its\
+        output, and is named by the output edge. Delays are in ps."]
     append text \n\n [datasheet::table {cell "supply (V)" corner "fall (ps)" "rise (ps)" "mean (ps)"} \
         $rows {l r l r r r}]
     append text \n\n [datasheet::paragraph "INVX1 is [format %.1f $ratio] times slower than the kit's\
         inverter, which is the price of its thick oxide and longer gates."]
+    append text \n\n [datasheet::paragraph "The 20 % to 80 % slews at the input and the output of\
+        the measured stage show that the chain has settled. Each edge is compared with the same\
+        edge, and the run fails when the output slew differs from the input slew by more than\
+        [format %g [expr {100 * $fo4::slew_limit}]] % of the input slew. Slews are in ps."]
+    append text \n\n [datasheet::table {cell edge "input slew (ps)" "output slew (ps)" "change (%)"} \
+        $slews {l l r r r}]
+    append text \n\n [datasheet::paragraph "The linear model of section 4 gives p + 4 k C_in =\
+        [format %.1f [dict get $compared estimate]] ps for INVX1 at $full_corner, the mean of rise\
+        and fall with C_in = [format %.2f [dict get $compared cin]] fF, which is\
+        [format %.3f [dict get $compared ratio]] times the measured mean. The characterisation fails\
+        when the two differ by more than [format %g [expr {100 * $model::fo4_limit}]] %."]
     return $text
 }
 
@@ -1250,6 +1198,16 @@ proc datasheet::part_signoff {report pending} {
             rows are the project's own and cover later work. They are counted by group below."]
         append text \n\n [datasheet::table {group rows} $group_rows {l r}]
     }
+    return $text
+}
+
+proc datasheet::part_source {report commit} {
+    lassign $commit short dirty
+    set state [expr {$dirty ? "commit $short with uncommitted changes" : "commit $short"}]
+    set text [datasheet::heading "10. Source of the figures" =]
+    append text \n\n [datasheet::paragraph "This datasheet describes the tub-smith library at $state.\
+        Every figure in it comes from the sign-off run of section 9, made with signoff\
+        [dict get $report version], and from the characterisation of that commit."]
     return $text
 }
 

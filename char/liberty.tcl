@@ -14,9 +14,14 @@ namespace eval liberty {
     variable slews {0.03 0.08 0.2 0.45 1.0 2.0 4.0}
     variable loads {0.002 0.005 0.012 0.03 0.07 0.15 0.3}
 
-    # edges that only set up a measurement, and the light load of pin runs
-    variable quick_slew 0.05
-    variable light_load 0.002
+    # pin capacitance edges at the FO4 point of INVX1, whose A pin is
+    # 6.2 fF at tt and whose output slew into 4 x 6.2 fF is about 0.2 ns
+    variable pin_slew 0.2
+    variable pin_load 0.025
+
+    # an output further than this fraction of vdd from its rail at the end
+    # of a pin capacitance edge has not switched
+    variable settled 0.1
 
     # the slew thresholds, so a rail-to-rail ramp lasts slew / 0.6
     variable slew_lower 0.2
@@ -34,6 +39,8 @@ source [file join $liberty::root tech template.tcl]
 source [file join $liberty::root cells.tcl]
 source [file join $liberty::root char logic.tcl]
 source [file join $liberty::root char corners.tcl]
+source [file join $liberty::root char spice.tcl]
+source [file join $liberty::root char lefsize.tcl]
 
 proc liberty::fail {message} {
     puts stderr "liberty: $message"
@@ -206,22 +213,14 @@ proc liberty::simulate {folder title lines} {
     if {![file exists $log]} {
         error "ngspice left no log in $folder"
     }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    liberty::check_log $text $log
+    set text [spice::read_text $log]
+    if {[catch {spice::check_log $text 1} problem]} {
+        error "$problem; see $log"
+    }
     if {$status} {
         error "ngspice exited with an error; see $log"
     }
     return $text
-}
-
-proc liberty::check_log {text log} {
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\y|error:|simulation\(s\) aborted|Timestep too small|no such command|failed!|Unable to open} $line]} {
-            error "ngspice: [string trim $line]; see $log"
-        }
-    }
 }
 
 # {tag {number ...}} of every line "tag n1 n2 ..." that a run echoed; any
@@ -410,49 +409,75 @@ proc liberty::load_result {path} {
 # Static job: pin capacitance and leakage in every input state
 #------------------------------------------------------------------------
 
+# {pin levels edge level} of every input edge that switches the output,
+# where level is the output's level after the edge
+proc liberty::pin_edges {function inputs} {
+    set found {}
+    foreach pin $inputs {
+        foreach entry [logic::side_states $function $inputs $pin] {
+            lassign $entry levels sense
+            foreach edge {rise fall} {
+                set level [expr {($edge eq "rise") == ($sense eq "positive") ? 1 : 0}]
+                lappend found [list $pin $levels $edge $level]
+            }
+        }
+    }
+    if {![llength $found]} {
+        error "no input edge switches the output of '$function'"
+    }
+    return $found
+}
+
+# start, ramp length and stop of a pin capacitance edge, in s
+proc liberty::pin_window {} {
+    variable pin_slew
+    variable pin_load
+    set start 0.2e-9
+    set duration [expr {[liberty::duration $pin_slew] * 1e-9}]
+    set stop [expr {$start + $duration + [liberty::settle $pin_load] * 1e-9}]
+    return [list $start $duration $stop]
+}
+
+# one transient with the charge through `source` and the final output
+proc liberty::charge_lines {trial source out stop} {
+    set late [expr {0.999 * $stop}]
+    return [list \
+        [format "tran %.4g %.6g 0 %.4g" [expr {$stop / 2000.0}] $stop [expr {$stop / 1000.0}]] \
+        "meas tran qin integ i($source) from=0 to=$stop" \
+        "meas tran iin find i($source) at=$late" \
+        "meas tran vout find v($out) at=$late" \
+        "echo charge $trial \$&qin \$&iin $stop \$&vout" \
+        "destroy all"]
+}
+
 proc liberty::run_static {corner cell} {
-    variable quick_slew
-    variable light_load
+    variable pin_load
     variable options
     set values [liberty::corner $corner]
     set vdd [dict get $values vdd]
     set vnb [dict get $values vnb]
     set inputs [cells::inputs $cell]
-    set output [lindex [liberty::outputs $cell] 0]
-    set out [liberty::node $output]
+    set function [cells::field $cell function]
+    set out [liberty::node [lindex [liberty::outputs $cell] 0]]
 
     set lines [liberty::circuit $cell $corner]
     lappend lines ".option $options" ".control" "set num_threads=1"
-    lappend lines "alter cload_$out = [expr {$light_load * 1e-12}]"
+    lappend lines "alter cload_$out = [expr {$pin_load * 1e-12}]"
 
-    # charge into each input over an edge, in every state of the others
-    set trial 0
+    # charge into each input over the edges that switch the output
+    lassign [liberty::pin_window] start duration stop
     set plan {}
-    set duration [expr {[liberty::duration $quick_slew] * 1e-9}]
-    set start 0.2e-9
-    set stop [expr {$start + $duration + [liberty::settle $light_load] * 1e-9}]
-    foreach pin $inputs {
+    foreach entry [liberty::pin_edges $function $inputs] {
+        lassign $entry pin levels edge level
         set node [liberty::node $pin]
-        set others [lsearch -all -inline -not -exact $inputs $pin]
-        foreach levels [logic::states $others] {
-            foreach edge {rise fall} {
-                set from [expr {$edge eq "rise" ? 0 : $vdd}]
-                set to [expr {$edge eq "rise" ? $vdd : 0}]
-                foreach {other level} $levels {
-                    lappend lines [liberty::hold $other [expr {$level * $vdd}]]
-                }
-                lappend lines \
-                    "alter @v$node\[pwl\] = \[ [liberty::ramp $start $duration $from $to $stop] \]" \
-                    [format "tran %.4g %.6g 0 %.4g" [expr {$stop / 2000.0}] $stop [expr {$stop / 1000.0}]] \
-                    "meas tran qin integ i(v$node) from=0 to=$stop" \
-                    "meas tran iin find i(v$node) at=[expr {0.999 * $stop}]" \
-                    "echo charge $trial \$&qin \$&iin $stop" \
-                    "destroy all"
-                lappend plan [list $trial $pin $edge]
-                incr trial
-            }
+        set from [expr {$edge eq "rise" ? 0 : $vdd}]
+        set to [expr {$edge eq "rise" ? $vdd : 0}]
+        foreach {other other_level} $levels {
+            lappend lines [liberty::hold $other [expr {$other_level * $vdd}]]
         }
-        lappend lines [liberty::hold $pin 0]
+        lappend lines "alter @v$node\[pwl\] = \[ [liberty::ramp $start $duration $from $to $stop] \]"
+        lappend lines {*}[liberty::charge_lines [llength $plan] v$node $out $stop]
+        lappend plan [list [llength $plan] $pin $edge [liberty::when_text $levels] $level]
     }
 
     # leakage at a low gmin, so that gmin does not swamp picoamperes
@@ -474,39 +499,77 @@ proc liberty::run_static {corner cell} {
     return [liberty::static_result $folder $text $plan $states $vdd $vnb]
 }
 
-# capacitance per pin (mean of all edges, and of rises and falls apart)
-# and leakage per input state, in the Liberty units pF and pW
-proc liberty::static_result {folder text plan states vdd vnb} {
-    set charges [liberty::rows $text charge 4]
+# {pin edge when farads} of every planned edge: the charge less the
+# standing current over the window, over the swing. An output left off its
+# rail fails the edge, since its charge would lack the Miller part.
+proc liberty::edge_charges {text plan vdd log} {
+    variable settled
+    set charges [liberty::rows $text charge 5]
     if {[llength $charges] != [llength $plan]} {
-        error "ngspice reported [llength $charges] of [llength $plan] input edges; see $folder/deck.log"
+        error "ngspice reported [llength $charges] of [llength $plan] input edges; see $log"
     }
-    set sums [dict create]
+    set found {}
     foreach row $charges entry $plan {
-        lassign $row index charge standing stop
-        lassign $entry number pin edge
+        lassign $row index charge standing stop vout
+        lassign $entry number pin edge when level
         if {$index != $number} {
-            error "input edge $index came back in place of $number; see $folder/deck.log"
+            error "input edge $index came back in place of $number; see $log"
         }
-        set farads [expr {abs($charge - $standing * $stop) / $vdd}]
-        dict lappend sums $pin,$edge $farads
-        dict lappend sums $pin,all $farads
+        set target [expr {$level * $vdd}]
+        if {abs($vout - $target) > $settled * $vdd} {
+            error "the $edge of $pin when $when left the output at [format %.5g $vout] V,\
+                more than [format %.4g [expr {$settled * $vdd}]] V from $target V; see $log"
+        }
+        lappend found [list $pin $edge $when [expr {abs($charge - $standing * $stop) / $vdd}]]
+    }
+    return $found
+}
+
+# Pin capacitance in pF from {pin edge when farads}. Where several side
+# states switch the output, the greatest charge is taken: a heavier load
+# can only slow the driving stage, so its delay in STA is never short.
+# rise and fall are the input's rising and falling edges, mean their mean.
+proc liberty::pin_capacitance {edges} {
+    set greatest [dict create]
+    foreach entry $edges {
+        lassign $entry pin edge when farads
+        if {$edge ni {rise fall}} {
+            error "edge '$edge' of $pin is neither rise nor fall"
+        }
+        if {![dict exists $greatest $pin $edge] || $farads > [dict get $greatest $pin $edge]} {
+            dict set greatest $pin $edge $farads
+        }
     }
     set result [dict create]
-    dict for {key values} $sums {
-        set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
-        dict set result capacitance,$key [format %.6g [expr {$mean * 1e12}]]
+    dict for {pin found} $greatest {
+        foreach edge {rise fall} {
+            if {![dict exists $found $edge]} {
+                error "no $edge edge of $pin switched the output"
+            }
+        }
+        set rise [dict get $found rise]
+        set fall [dict get $found fall]
+        dict set result capacitance,$pin,rise [format %.6g [expr {$rise * 1e12}]]
+        dict set result capacitance,$pin,fall [format %.6g [expr {$fall * 1e12}]]
+        dict set result capacitance,$pin,mean [format %.6g [expr {($rise + $fall) / 2.0 * 1e12}]]
     }
+    return $result
+}
+
+# capacitance per pin and leakage per input state, in pF and pW
+proc liberty::static_result {folder text plan states vdd vnb} {
+    set log [file join $folder deck.log]
+    set result [liberty::pin_capacitance [liberty::edge_charges $text $plan $vdd $log]]
 
     set leaks [liberty::rows $text leak 2]
     if {[llength $leaks] != [llength $states]} {
-        error "ngspice reported [llength $leaks] of [llength $states] leakage states; see $folder/deck.log"
+        error "ngspice reported [llength $leaks] of [llength $states] leakage states; see $log"
     }
     set total 0.0
     foreach row $leaks levels $states {
         lassign $row index watts
         if {$watts < 0} {
-            error "leakage state $index draws [format %.3g $watts] W, which is negative; see $folder/deck.log"
+            error "leakage state $index draws [format %.3g $watts] W, which is negative; see $log"
         }
         dict set result leakage,[liberty::when_text $levels] [format %.6g [expr {$watts * 1e12}]]
         set total [expr {$total + $watts}]
@@ -519,19 +582,13 @@ proc liberty::static_result {folder text plan states vdd vnb} {
 # Liberty
 #------------------------------------------------------------------------
 
-proc liberty::area {cell} {
+proc liberty::area {cell {path ""}} {
     variable root
-    set path [file join $root build abstract tubsmith.lef]
-    if {![file readable $path]} {
-        error "$path is missing; the cell areas come from the built LEF"
+    if {$path eq ""} {
+        set path [file join $root build abstract tubsmith.lef]
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {![regexp "MACRO $cell\n.*?SIZE (\[0-9.\]+) BY (\[0-9.\]+) ;" $text -> width height]} {
-        error "$path has no SIZE for $cell"
-    }
-    return [format %.4g [expr {$width * $height}]]
+    set size [lefsize::of [lefsize::read $path] $cell "LEF $path"]
+    return [format %.4g [expr {[dict get $size width] * [dict get $size height]}]]
 }
 
 proc liberty::quoted {values} {
@@ -581,7 +638,7 @@ proc liberty::cell_text {corner cell} {
         lappend lines "    pin ($pin) \{" "      direction : input;" \
             "      related_power_pin : VDD;" "      related_ground_pin : VSS;" \
             "      related_bias_pin : VNB;" \
-            "      capacitance : [dict get $static capacitance,$pin,all];" \
+            "      capacitance : [dict get $static capacitance,$pin,mean];" \
             "      rise_capacitance : [dict get $static capacitance,$pin,rise];" \
             "      fall_capacitance : [dict get $static capacitance,$pin,fall];" "    \}"
     }
@@ -683,7 +740,7 @@ proc liberty::write_library {corner path} {
 #------------------------------------------------------------------------
 
 proc liberty::makefile {path} {
-    set sources "cells.tcl signoff/tub-smith.limits.toml char/liberty.tcl char/logic.tcl char/corners.tcl"
+    set sources "cells.tcl signoff/tub-smith.limits.toml char/liberty.tcl char/logic.tcl char/corners.tcl char/spice.tcl"
     set lines [list "# jobs.mk  Characterisation jobs, one run folder each" \
         "# Written by char/liberty.tcl makefile; do not edit." ""]
     set libraries {}
@@ -699,7 +756,7 @@ proc liberty::makefile {path} {
         }
         set library "build/lib/[liberty::lib_name $corner].lib"
         lappend libraries $library
-        lappend lines "$library: [join $results] build/abstract/tubsmith.lef" \
+        lappend lines "$library: [join $results] build/abstract/tubsmith.lef char/lefsize.tcl" \
             "\ttclsh char/liberty.tcl write $corner \$@" ""
     }
     lappend lines "LIBERTY := [join $libraries]" ""

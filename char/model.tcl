@@ -3,9 +3,13 @@
 #------------------------------------------------------------------------
 
 # Run as: tclsh char/model.tcl LIBERTY RESISTANCE_FILE CORNER
+#     or: tclsh char/model.tcl fo4check LIBERTY FO4_FILE
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # largest relative gap of p + 4 k C_in to the measured fanout of four
+    variable fo4_limit 0.10
 
     # Worst-case driving stack of each cell from output to rail, one entry
     # per series device giving its parallel fingers. A finger is the
@@ -45,6 +49,7 @@ namespace eval model {
 
 source [file join $model::root tech template.tcl]
 source [file join $model::root char libparse.tcl]
+source [file join $model::root char fo4.tcl]
 
 #------------------------------------------------------------------------
 # Resistance file
@@ -209,16 +214,6 @@ proc model::rc_delay {resistance input_capacitance load} {
 # Fit
 #------------------------------------------------------------------------
 
-# Row of index_1 to fit. For an even count the lower of the two middle
-# entries is taken rather than an average of two rows, so that the fit
-# runs through values the table holds.
-proc model::middle {count} {
-    if {$count < 1} {
-        error "model: an empty slew index has no middle"
-    }
-    return [expr {($count - 1) / 2}]
-}
-
 proc model::check_index {index what} {
     if {[llength $index] < 2} {
         error "model: $what has [llength $index] entry; at least 2 are needed"
@@ -256,6 +251,43 @@ proc model::fit {loads times} {
 }
 
 #------------------------------------------------------------------------
+# Interpolation
+#------------------------------------------------------------------------
+
+# {at weight} with x = (1 - weight) index(at) + weight index(at + 1).
+# Nothing is read beyond the ends of the index.
+proc model::locate {index x what} {
+    set first [lindex $index 0]
+    set last  [lindex $index end]
+    set slack [expr {1e-9 * ($last - $first)}]
+    if {$x < $first - $slack || $x > $last + $slack} {
+        error "model: $what [format %.9g $x] lies outside the index ([join $index {, }])"
+    }
+    set at 0
+    while {$at < [llength $index] - 2 && $x > [lindex $index $at+1]} {
+        incr at
+    }
+    set low  [lindex $index $at]
+    set high [lindex $index $at+1]
+    set weight [expr {max(0.0, min(1.0, ($x - $low) / double($high - $low)))}]
+    return [list $at $weight]
+}
+
+# one row of a slew-by-load table, interpolated along slew
+proc model::row_at {table slew what} {
+    lassign [model::locate [dict get $table slews] $slew "the slew of $what"] at weight
+    set low  [lindex [dict get $table values] $at]
+    set high [lindex [dict get $table values] $at+1]
+    return [lmap lower $low upper $high {expr {(1.0 - $weight) * $lower + $weight * $upper}}]
+}
+
+proc model::lookup {table slew load what} {
+    set row [model::row_at $table $slew $what]
+    lassign [model::locate [dict get $table loads] $load "the load of $what"] at weight
+    return [expr {(1.0 - $weight) * [lindex $row $at] + $weight * [lindex $row $at+1]}]
+}
+
+#------------------------------------------------------------------------
 # Liberty
 #------------------------------------------------------------------------
 
@@ -279,8 +311,12 @@ proc model::units {tree} {
     return [list $seconds [expr {$size * $scale}]]
 }
 
-# {loads times} of one delay table at the middle slew, in Liberty units
-proc model::middle_row {table what} {
+# {slews S loads L values V} of one table over slew and load, with one
+# row of V per slew, in Liberty units
+proc model::slew_table {timing kind what} {
+    if {[catch {libparse::table $timing $kind} table]} {
+        error "model: $what: [regsub {^libparse: } $table {}]"
+    }
     set variable_1 [expr {[dict exists $table variable_1] ? [dict get $table variable_1] : ""}]
     set variable_2 [expr {[dict exists $table variable_2] ? [dict get $table variable_2] : ""}]
     if {![dict exists $table index_2] || [dict exists $table index_3]} {
@@ -306,16 +342,69 @@ proc model::middle_row {table what} {
         error "model: $what runs over '$variable_1' and '$variable_2', not input slew and load"
     }
 
-    if {[llength $slews] > 1} {
-        model::check_index $slews "the slew index of $what"
-    }
     model::check_index $loads "the load index of $what"
-    return [list $loads [lindex $values [model::middle [llength $slews]]]]
+    model::check_index $slews "the slew index of $what"
+    return [dict create slews $slews loads $loads values $values]
 }
 
-# one dict per arc and edge: cell pin related edge when p k load_max
-# rc_zero rc_max liberty_max, in ps and fF
-proc model::arcs {tree per_um} {
+#------------------------------------------------------------------------
+# Slew at fanout of four
+#------------------------------------------------------------------------
+
+# Input slews {rise S fall S}, in Liberty units, at which the rise and
+# fall delays of an arc are fitted. They are the fixed point of the
+# arc's own transition tables at a load of four times the input pin's
+# capacitance, the slews of a chain of the cell at fanout of four. In a
+# negative unate arc an output rise follows an input fall, so the rise
+# delay is read at the fall slew and the other way round.
+proc model::fo4_slews {timing load what} {
+    set sense [libparse::attribute $timing timing_sense ""]
+    if {$sense ni {negative_unate positive_unate}} {
+        error "model: $what has timing_sense '$sense'; the slew at fanout of four is found for unate arcs only"
+    }
+    set tables [dict create]
+    foreach edge {rise fall} {
+        dict set tables $edge [model::slew_table $timing ${edge}_transition "$what ${edge}_transition"]
+    }
+    set cross [expr {$sense eq "negative_unate"}]
+
+    # Steps on the way may leave the index, so they are held to it; a
+    # fixed point outside the index still fails at the last step.
+    set slews [dict create rise [lindex [dict get $tables rise slews] 0] fall [lindex [dict get $tables fall slews] 0]]
+    set tolerance [expr {1e-12 * [lindex [dict get $tables rise slews] end]}]
+    for {set step 0} {$step < 200} {incr step} {
+        set next [dict create]
+        foreach edge {rise fall} other {fall rise} {
+            set source [expr {$cross ? $other : $edge}]
+            set index [dict get $tables $source slews]
+            set input [expr {max([lindex $index 0], min([lindex $index end], [dict get $slews $source]))}]
+            dict set next $edge [model::lookup [dict get $tables $edge] $input $load "$what ${edge}_transition"]
+        }
+        set change [expr {max(abs([dict get $next rise] - [dict get $slews rise]),
+                              abs([dict get $next fall] - [dict get $slews fall]))}]
+        set slews $next
+        if {$change <= $tolerance} {
+            foreach edge {rise fall} {
+                model::locate [dict get $tables $edge slews] [dict get $slews $edge] \
+                    "the slew at fanout of four of $what, ${edge}_transition"
+            }
+            if {$cross} {
+                return [dict create rise [dict get $slews fall] fall [dict get $slews rise]]
+            }
+            return $slews
+        }
+    }
+    error "model: the slew at fanout of four of $what does not settle in 200 steps"
+}
+
+#------------------------------------------------------------------------
+# Arcs
+#------------------------------------------------------------------------
+
+# One dict per arc and edge: cell pin related edge when slew cin p k
+# load_max liberty_max, in ps and fF, and with per_um given also rc_zero
+# and rc_max.
+proc model::arcs {tree {per_um {}}} {
     variable delay_types
     variable constraint_types
 
@@ -340,37 +429,40 @@ proc model::arcs {tree per_um} {
                 if {[llength $related_pins] == 0} {
                     error "model: $cell_name [libparse::label $timing] has no related_pin"
                 }
+                set output [dict get $pin name]
 
+                set tables [dict create]
                 foreach kind [dict get $delay_types $type] {
-                    set edge [expr {$kind eq "cell_rise" ? "rise" : "fall"}]
-                    set what "$cell_name pin [dict get $pin name] $kind"
-                    if {[catch {libparse::table $timing $kind} table]} {
-                        error "model: $what: [regsub {^libparse: } $table {}]"
-                    }
-                    lassign [model::middle_row $table $what] loads times
-                    set loads_ff {}
-                    set times_ps {}
-                    foreach load $loads time $times {
-                        lappend loads_ff [expr {$load * $to_ff}]
-                        lappend times_ps [expr {$time * $to_ps}]
-                    }
-                    lassign [model::fit $loads_ff $times_ps] intercept slope
-                    set resistance [model::drive_resistance $cell_name $edge $per_um]
+                    dict set tables $kind [model::slew_table $timing $kind "$cell_name pin $output $kind"]
+                }
 
-                    foreach related $related_pins {
-                        set input [libparse::pin $cell $related]
-                        set input_capacitance [libparse::attribute $input capacitance ""]
-                        if {![string is double -strict $input_capacitance]} {
-                            error "model: $cell_name pin $related has no capacitance"
+                foreach related $related_pins {
+                    set input [libparse::pin $cell $related]
+                    set input_capacitance [libparse::attribute $input capacitance ""]
+                    if {![string is double -strict $input_capacitance] || !($input_capacitance > 0)} {
+                        error "model: $cell_name pin $related has no capacitance"
+                    }
+                    set slews [model::fo4_slews $timing [expr {4.0 * $input_capacitance}] \
+                        "$cell_name pin $output from $related"]
+                    set input_farads [expr {$input_capacitance * $farads}]
+
+                    dict for {kind table} $tables {
+                        set edge [expr {$kind eq "cell_rise" ? "rise" : "fall"}]
+                        set slew [dict get $slews $edge]
+                        set times [model::row_at $table $slew "$cell_name pin $output $kind"]
+                        set loads_ff [lmap load [dict get $table loads] {expr {$load * $to_ff}}]
+                        set times_ps [lmap time $times {expr {$time * $to_ps}}]
+                        lassign [model::fit $loads_ff $times_ps] intercept slope
+                        set row [dict create cell $cell_name pin $output related $related edge $edge \
+                            when $when slew [expr {$slew * $to_ps}] cin [expr {$input_capacitance * $to_ff}] \
+                            p $intercept k $slope load_max [lindex $loads_ff end] liberty_max [lindex $times_ps end]]
+                        if {[llength $per_um] > 0} {
+                            set resistance [model::drive_resistance $cell_name $edge $per_um]
+                            set load_max [expr {[lindex $loads_ff end] * 1e-15}]
+                            dict set row rc_zero [expr {[model::rc_delay $resistance $input_farads 0.0] / 1e-12}]
+                            dict set row rc_max [expr {[model::rc_delay $resistance $input_farads $load_max] / 1e-12}]
                         }
-                        set input_farads [expr {$input_capacitance * $farads}]
-                        set load_max [expr {[lindex $loads_ff end] * 1e-15}]
-                        lappend rows [dict create cell $cell_name pin [dict get $pin name] \
-                            related $related edge $edge when $when p $intercept k $slope \
-                            load_max [lindex $loads_ff end] \
-                            rc_zero [expr {[model::rc_delay $resistance $input_farads 0.0] / 1e-12}] \
-                            rc_max [expr {[model::rc_delay $resistance $input_farads $load_max] / 1e-12}] \
-                            liberty_max [lindex $times_ps end]]
+                        lappend rows $row
                     }
                 }
             }
@@ -380,13 +472,68 @@ proc model::arcs {tree per_um} {
 }
 
 #------------------------------------------------------------------------
+# Fanout of four
+#------------------------------------------------------------------------
+
+# {estimate E measured M ratio R cin C} in ps and fF. The estimate is
+# p + 4 k C_in of INVX1 from A, the mean of rise and fall, against the
+# INVX1 mean of the fanout-of-four file. Both must be at one corner and
+# supply.
+proc model::fo4_compare {tree fo4} {
+    set corner [libparse::attribute $tree default_operating_conditions ""]
+    if {$corner eq ""} {
+        error "model: the Liberty file has no default_operating_conditions"
+    }
+    set voltage [libparse::attribute [libparse::child $tree operating_conditions $corner] voltage ""]
+    if {![dict exists $fo4 INVX1]} {
+        error "model: the fanout-of-four file has no row for INVX1"
+    }
+    set measured [dict get $fo4 INVX1]
+    if {[dict get $measured corner] ne $corner} {
+        error "model: the fanout-of-four row of INVX1 is at [dict get $measured corner], the Liberty file at $corner"
+    }
+    if {![string is double -strict $voltage] || abs($voltage - [dict get $measured volts]) > 0.005} {
+        error "model: the fanout-of-four row of INVX1 is at [dict get $measured volts] V, the Liberty file at '$voltage' V"
+    }
+
+    set sum 0.0
+    set found {}
+    foreach row [model::arcs $tree] {
+        if {[dict get $row cell] eq "INVX1" && [dict get $row pin] eq "Y" && [dict get $row related] eq "A"} {
+            lappend found [dict get $row edge]
+            set sum [expr {$sum + [dict get $row p] + 4.0 * [dict get $row k] * [dict get $row cin]}]
+            set cin [dict get $row cin]
+        }
+    }
+    if {[lsort $found] ne {fall rise}} {
+        error "model: INVX1 has the arcs from A to Y '[join $found {, }]', not one rise and one fall"
+    }
+    set estimate [expr {$sum / 2.0}]
+    set mean [dict get $measured mean]
+    return [dict create estimate $estimate measured $mean ratio [expr {$estimate / $mean}] cin $cin]
+}
+
+proc model::fo4check {liberty_path fo4_path} {
+    variable fo4_limit
+    set fo4 [fo4::read $fo4_path]
+    set compared [model::fo4_compare [libparse::read_file $liberty_path] $fo4]
+    set ratio [dict get $compared ratio]
+    puts [format "%-38s %8.1f ps" "INVX1 p + 4 k C_in, C_in [format %.3f [dict get $compared cin]] fF" [dict get $compared estimate]]
+    puts [format "%-38s %8.1f ps" "INVX1 fanout of four, measured" [dict get $compared measured]]
+    puts [format "%-38s %8.3f" "ratio" $ratio]
+    if {abs($ratio - 1.0) > $fo4_limit} {
+        error "model: p + 4 k C_in is [format %.3f $ratio] times the measured fanout of four, beyond [format %g [expr {100 * $fo4_limit}]] %"
+    }
+}
+
+#------------------------------------------------------------------------
 # Report
 #------------------------------------------------------------------------
 
 proc model::report {rows} {
-    set heads   {cell pin related edge when p/ps k/(ps/fF) CLmax/fF RC(0)/ps RC(CLmax)/ps Liberty(CLmax)/ps}
-    set keys    {cell pin related edge when p k load_max rc_zero rc_max liberty_max}
-    set formats {%s %s %s %s %s %.3f %.4f %.3f %.3f %.3f %.3f}
+    set heads   {cell pin related edge when slew/ps p/ps k/(ps/fF) CLmax/fF RC(0)/ps RC(CLmax)/ps Liberty(CLmax)/ps}
+    set keys    {cell pin related edge when slew p k load_max rc_zero rc_max liberty_max}
+    set formats {%s %s %s %s %s %.1f %.3f %.4f %.3f %.3f %.3f %.3f}
 
     set table [list $heads]
     foreach row $rows {
@@ -423,11 +570,19 @@ proc model::report {rows} {
     return [join $text \n]
 }
 
+
 #------------------------------------------------------------------------
 # Command line
 #------------------------------------------------------------------------
 
 proc model::main {arguments} {
+    if {[lindex $arguments 0] eq "fo4check"} {
+        if {[llength $arguments] != 3} {
+            error "model: usage: tclsh char/model.tcl fo4check LIBERTY FO4_FILE"
+        }
+        model::fo4check {*}[lrange $arguments 1 end]
+        return
+    }
     if {[llength $arguments] != 3} {
         error "model: usage: tclsh char/model.tcl LIBERTY RESISTANCE_FILE CORNER"
     }

@@ -203,23 +203,23 @@ test datasheet-1.7 {a check without items fails} -setup {
 # Fanout of four
 #------------------------------------------------------------------------
 
-test datasheet-2.1 {both inverters are read} -body {
-    set fo4 [datasheet::read_fo4 $cases/fo4_good.txt]
+test datasheet-2.1 {both inverters are read with their slews} -body {
+    set fo4 [fo4::read $cases/fo4_good.txt]
     list [dict keys $fo4] [dict get $fo4 INVX1 mean] [dict get $fo4 sg13g2_inv_1 volts] \
-        [dict get $fo4 sg13g2_inv_1 corner]
-} -result {{INVX1 sg13g2_inv_1} 205.0 1.20 tt}
+        [dict get $fo4 sg13g2_inv_1 corner] [dict get $fo4 INVX1 rise_slew_out]
+} -result {{INVX1 sg13g2_inv_1} 205.0 1.20 tt 203.0}
 
 test datasheet-2.2 {a row cut short fails naming its line} -body {
-    failure {datasheet::read_fo4 $cases/fo4_garbled.txt}
-} -match glob -result "datasheet: fanout-of-four file */fo4_garbled.txt line 5: 'INVX1 * 210.0' is not 'cell volts corner fall rise mean'"
+    failure {fo4::read $cases/fo4_garbled.txt}
+} -match glob -result "fo4: fanout-of-four file */fo4_garbled.txt line 5: 'INVX1 * 210.0' is not 'cell volts corner fall rise mean *'"
 
 test datasheet-2.3 {a mean that is not that of its delays fails} -body {
-    failure {datasheet::read_fo4 $cases/fo4_mean.txt}
-} -match glob -result "datasheet: fanout-of-four file */fo4_mean.txt line 5: mean 250.0 is not that of 200.0 and 210.0"
+    failure {fo4::read $cases/fo4_mean.txt}
+} -match glob -result "fo4: fanout-of-four file */fo4_mean.txt line 5: mean 250.0 is not that of 200.0 and 210.0"
 
 test datasheet-2.4 {a missing file fails naming it} -body {
-    failure {datasheet::read_fo4 $cases/none.txt}
-} -match glob -result "datasheet: fanout-of-four file */none.txt is missing"
+    failure {fo4::read $cases/none.txt}
+} -match glob -result "fo4: fanout-of-four file */none.txt is missing"
 
 #------------------------------------------------------------------------
 # Layout views
@@ -238,14 +238,14 @@ test datasheet-3.3 {a missing view fails naming it} -body {
 } -match glob -result "datasheet: Magic view */none.mag is missing"
 
 test datasheet-3.4 {macro sizes, and no site taken for a macro} -body {
-    set cells [datasheet::read_lef $cases/cells.lef]
-    set kit [datasheet::read_lef $cases/kit.lef "kit's LEF"]
+    set cells [lefsize::read $cases/cells.lef]
+    set kit [lefsize::read $cases/kit.lef "kit's LEF"]
     list [dict keys $cells] [dict get $cells AOI21X1] [lsort [dict keys $kit]] [dict get $kit sg13g2_inv_1]
 } -result {{INVX1 NAND2X1 AOI21X1 TAPBB FILL ENDCAP} {width 6.500 height 5.460} {sg13g2_a21oi_1 sg13g2_inv_1 sg13g2_nand2_1} {width 1.44 height 3.78}}
 
 test datasheet-3.5 {a macro without SIZE, or never closed, fails} -body {
-    list [failure {datasheet::read_lef $cases/nosize.lef}] [failure {datasheet::read_lef $cases/open.lef}]
-} -match glob -result {{datasheet: LEF */nosize.lef: MACRO INVX1 has no SIZE} {datasheet: LEF */open.lef: MACRO INVX1 is not closed}}
+    list [failure {lefsize::read $cases/nosize.lef}] [failure {lefsize::read $cases/open.lef}]
+} -match glob -result {{LEF */nosize.lef: MACRO INVX1 has no SIZE} {LEF */open.lef: MACRO INVX1 is not closed}}
 
 #------------------------------------------------------------------------
 # Saturation current, pending list, configuration
@@ -377,11 +377,11 @@ set tree [case_tree]
 set text [datasheet::make [case_sources $tree] {abc1234 0}]
 set flat [regsub -all {\s+} $text " "]
 
-test datasheet-7.1 {the head names the commit and the run, and the sections follow in order} -body {
-    list [string match "*at commit abc1234. Its sign-off run, made with signoff 1.6c, ended OPEN. The library is not signed off,*" $flat] \
-        [string match "*Every figure below comes from that run and from the characterisation of that commit.*" $flat] \
-        [regexp -all -inline -line {^\d\. [^\n]+$} $text]
-} -result {1 1 {{1. Design} {2. Cells} {3. Pin capacitance and leakage} {4. Timing} {5. Sizing study} {6. Fanout of four} {7. Noise margins and spread} {8. Tub and rails} {9. Sign-off}}}
+test datasheet-7.1 {the datasheet begins with the design and ends naming the commit and the run} -body {
+    list [lrange [split $text \n] 0 4] \
+        [string match "*10. Source of the figures ========================= This datasheet describes the tub-smith library at commit abc1234. Every figure in it comes from the sign-off run of section 9, made with signoff 1.6c, and from the characterisation of that commit. " $flat] \
+        [regexp -all -inline -line {^\d+\. [^\n]+$} $text]
+} -result {{=========================== {tub-smith library datasheet} =========================== {} {1. Design}} 1 {{1. Design} {2. Cells} {3. Pin capacitance and leakage} {4. Timing} {5. Sizing study} {6. Fanout of four} {7. Noise margins and spread} {8. Tub and rails} {9. Sign-off} {10. Source of the figures}}}
 
 test datasheet-7.2 {every table is whole and follows a sentence} -body {
     set problems {}
@@ -396,7 +396,7 @@ test datasheet-7.2 {every table is whole and follows a sentence} -body {
         }
     }
     list [llength [tables $text]] $problems
-} -result {31 {}}
+} -result {32 {}}
 
 test datasheet-7.3 {a cell drawn short is marked outside the 3.3 V condition} -body {
     list [regexp -line {^INVX1 .*\s+1\.50\s+8\.19\s+A Y VDD VNB VSS\s+outside the 3\.3 V condition of the process specification$} $text] \
@@ -411,10 +411,21 @@ test datasheet-7.4 {tt tables are whole, ss tables the first, middle and last en
     list $heads [regexp {An excerpt of the delay of Y after A at ss \(3\.00 V, 125 C\) follows, in ps\.\n\n[^\n]+\n[^\n]+\n[^\n]+\nrise\s+0\.1\s+39\.0\s+69\.0\s+181\.5\nrise\s+0\.5\s+45\.0\s+75\.0\s+187\.5\nrise\s+2\s+67\.5\s+97\.5\s+210\.0\n} $text]
 } -result {{{edge slew (ns) 1 fF 5 fF 10 fF 20 fF} {edge slew (ns) 1 fF 5 fF 20 fF}} 1}
 
-test datasheet-7.5 {the linear model stands beside each arc} -body {
+# Every slew of the cases is 0.05 + 0.5 s + 10 C in ns and pF; INVX1 at
+# 4 x 2 fF settles at 0.26 ns, where its rise delay is 20 + 2.6 + 5 C ps.
+test datasheet-7.5 {the linear model stands beside each arc with the slew it is fitted at} -body {
     list [regexp -all {For comparison only, the linear model and the RC prediction of Y after [ABC] are as follows\.} $flat] \
-        [regexp -line {^tt\s+rise\s+25\.0\s+5\.00\s+} $text]
-} -result {6 1}
+        [regexp -line {^tt\s+rise\s+0\.260\s+22\.6\s+5\.00\s+} $text] \
+        [string match "*The linear model is fitted at the input slew that the cell itself gives at a fanout of four.*" $flat]
+} -result {6 1 1}
+
+# p + 4 k C_in of INVX1 at tt: rise 22.6 + 40, fall 24.6 + 40, mean 63.6 ps
+test datasheet-7.11 {the fanout-of-four section states the chain, the slews and the model beside it} -body {
+    list [string match "*in a chain of 6 stages of its own cell, driven by an ideal ramp of 100 ps.*every side load in turn drives four copies,*The delay is taken at stage 4,*" $flat] \
+        [regexp -line {^INVX1\s+rise\s+205\.0\s+203\.0\s+-1\.0$} $text] \
+        [regexp -line {^sg13g2_inv_1\s+fall\s+56\.0\s+57\.0\s+\+1\.8$} $text] \
+        [string match "*gives p + 4 k C_in = 63.6 ps for INVX1 at tt, the mean of rise and fall with C_in = 2.00 fF, which is 0.310 times the measured mean.*" $flat]
+} -result {1 1 1 1}
 
 test datasheet-7.6 {sign-off counts, the run's own pending rows and the other groups} -body {
     list [regexp -line {^spec\s+open\s+2\s+0\s+1\s+1$} $text] \
@@ -425,7 +436,7 @@ test datasheet-7.6 {sign-off counts, the run's own pending rows and the other gr
 
 test datasheet-7.7 {uncommitted changes are named} -body {
     set dirty [regsub -all {\s+} [datasheet::make [case_sources $tree] {abc1234 1}] " "]
-    string match "*at commit abc1234 with uncommitted changes. Its*" $dirty
+    string match "*at commit abc1234 with uncommitted changes. Every*" $dirty
 } -result 1
 
 test datasheet-7.8 {a Liberty file changed after the run fails} -setup {
@@ -481,7 +492,7 @@ proc run_without {file} {
     }
 }
 
-test datasheet-8.1 {a missing input fails naming it and writes nothing} -body {
+test datasheet-9.1 {a missing input fails naming it and writes nothing} -body {
     set found {}
     foreach file {
         build/signoff/tub-smith/report.json build/char/fo4/fo4.txt build/char/resistance/resistance.txt
@@ -495,7 +506,7 @@ test datasheet-8.1 {a missing input fails naming it and writes nothing} -body {
 } -result {{1 datasheet.rst {earlier
 }}}
 
-test datasheet-8.2 {a whole run writes the datasheet and leaves no part file} -setup {
+test datasheet-9.2 {a whole run writes the datasheet and leaves no part file} -setup {
     set tree [case_tree]
     set out [scratch]
     git_run $tree init -q
@@ -510,7 +521,7 @@ test datasheet-8.2 {a whole run writes the datasheet and leaves no part file} -s
     file delete -force $tree $out
 } -result {datasheet.rst {tub-smith library datasheet} 1}
 
-test datasheet-8.3 {without PDK_ROOT the kit's LEF cannot be found} -setup {
+test datasheet-9.3 {without PDK_ROOT the kit's LEF cannot be found} -setup {
     set saved [array get env PDK_ROOT]
     unset -nocomplain env(PDK_ROOT)
 } -body {

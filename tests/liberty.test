@@ -122,15 +122,15 @@ test rows-1.3 {a trial short of fields fails} -body {
 } -returnCodes error -match glob -result {line 'trial 0 *' has 9 fields, not 10}
 
 test rows-1.4 {a failed measure in the log fails} -body {
-    liberty::check_log [read_text $cases/ngspice/failed.txt] failed.log
-} -returnCodes error -match glob -result {ngspice: meas tran iin find * failed!; see failed.log}
+    spice::check_log [read_text $cases/ngspice/failed.txt] 1
+} -returnCodes error -match glob -result {ngspice reported: meas tran iin find * failed!}
 
 test rows-1.5 {an error line in the log fails} -body {
-    liberty::check_log [read_text $cases/ngspice/error.txt] error.log
-} -returnCodes error -match glob -result {ngspice: Error on line 12 *}
+    spice::check_log [read_text $cases/ngspice/error.txt] 1
+} -returnCodes error -match glob -result {ngspice reported: Error on line 12 *}
 
 test rows-1.6 {a good log passes the check} -body {
-    liberty::check_log [read_text $cases/ngspice/good.txt] good.log
+    spice::check_log [read_text $cases/ngspice/good.txt] 1
 } -result {}
 
 #------------------------------------------------------------------------
@@ -138,18 +138,18 @@ test rows-1.6 {a good log passes the check} -body {
 #------------------------------------------------------------------------
 
 # One edge of 3.3 V moving 19.8 fC is 6 fF; a standing 1 nA over 2 ns
-# is taken off first; 1 nA over 2 ns leaves 5.99939 fF of the fall.
+# is taken off first, which leaves 5.99939 fF of the fall.
 test static-1.1 {capacitance is charge over swing, less the standing current} -body {
     set folder [makeDirectory static]
-    set text "charge 0 1.98e-14 0 2e-9\ncharge 1 -1.98e-14 -1e-9 2e-9\nleak 0 1e-12\nleak 1 3e-12\n"
-    set plan {{0 A rise} {1 A fall}}
+    set text "charge 0 1.98e-14 0 2e-9 0\ncharge 1 -1.98e-14 -1e-9 2e-9 3.3\nleak 0 1e-12\nleak 1 3e-12\n"
+    set plan {{0 A rise 1 0} {1 A fall 1 1}}
     liberty::static_result $folder $text $plan {{A 0} {A 1}} 3.3 0
     set result [liberty::load_result $folder/result.txt]
     list [dict get $result capacitance,A,rise] [dict get $result capacitance,A,fall] \
-         [dict get $result leakage,!A] [dict get $result leakage,mean]
+         [dict get $result capacitance,A,mean] [dict get $result leakage,!A] [dict get $result leakage,mean]
 } -cleanup {
     removeDirectory static
-} -result {0.006 0.00599939 1 2}
+} -result {0.006 0.00599939 0.0059997 1 2}
 
 test static-1.2 {negative leakage fails} -body {
     set folder [makeDirectory static]
@@ -164,5 +164,90 @@ test static-1.3 {a missing leakage state fails} -body {
 } -cleanup {
     removeDirectory static
 } -returnCodes error -match glob -result {ngspice reported 1 of 2 leakage states*}
+
+test static-1.4 {NAND2 pins are measured only with the other input high} -body {
+    liberty::pin_edges "!(A & B)" {A B}
+} -result {{A {B 1} rise 0} {A {B 1} fall 1} {B {A 1} rise 0} {B {A 1} fall 1}}
+
+test static-1.5 {AOI21 C is measured in its three switching side states only} -body {
+    lmap entry [liberty::pin_edges "!(A & B | C)" {A B C}] {
+        if {[lindex $entry 0] ne "C"} continue
+        lrange $entry 1 2
+    }
+} -result {{{A 0 B 0} rise} {{A 0 B 0} fall} {{A 0 B 1} rise} {{A 0 B 1} fall} {{A 1 B 0} rise} {{A 1 B 0} fall}}
+
+# NAND2 A rising with B low leaves Y high; its 6 fF would have pulled the
+# 12 fF of the switching edges down, so the edge fails instead.
+test static-1.6 {an edge that leaves the output unswitched fails} -body {
+    liberty::edge_charges "charge 0 1.98e-14 0 2e-9 3.3\ncharge 1 -3.96e-14 0 2e-9 3.3\n" \
+        {{0 A rise B 0} {1 A fall B 1}} 3.3 deck.log
+} -returnCodes error -result {the rise of A when B left the output at 3.3 V, more than 0.33 V from 0.0 V; see deck.log}
+
+test static-1.7 {an output just inside 10 % of vdd from its low rail passes} -body {
+    llength [liberty::edge_charges "charge 0 1.98e-14 0 2e-9 0.3299\n" {{0 A rise 1 0}} 3.3 deck.log]
+} -result 1
+
+test static-1.8 {an output just past 10 % of vdd from its low rail fails} -body {
+    liberty::edge_charges "charge 0 1.98e-14 0 2e-9 0.3301\n" {{0 A rise 1 0}} 3.3 deck.log
+} -returnCodes error -match glob -result {the rise of A when 1 left the output at 0.3301 V, more than 0.33 V from 0.0 V*}
+
+test static-1.9 {an output just inside 10 % of vdd from its high rail passes} -body {
+    llength [liberty::edge_charges "charge 0 -1.98e-14 0 2e-9 2.9701\n" {{0 A fall 1 1}} 3.3 deck.log]
+} -result 1
+
+test static-1.10 {an output just past 10 % of vdd from its high rail fails} -body {
+    liberty::edge_charges "charge 0 -1.98e-14 0 2e-9 2.9699\n" {{0 A fall 1 1}} 3.3 deck.log
+} -returnCodes error -match glob -result {the fall of A when 1 left the output at 2.9699 V, more than 0.33 V from 3.3 V*}
+
+test static-1.11 {the greater side state sets the pin, given second} -body {
+    liberty::pin_capacitance {{C rise {!A & !B} 9e-15} {C rise {!A & B} 9.5e-15}
+                              {C fall {!A & !B} 8e-15} {C fall {!A & B} 8.5e-15}}
+} -result {capacitance,C,rise 0.0095 capacitance,C,fall 0.0085 capacitance,C,mean 0.009}
+
+test static-1.12 {the greater side state sets the pin, given first} -body {
+    liberty::pin_capacitance {{C rise {!A & B} 9.5e-15} {C rise {!A & !B} 9e-15}
+                              {C fall {!A & B} 8.5e-15} {C fall {!A & !B} 8e-15}}
+} -result {capacitance,C,rise 0.0095 capacitance,C,fall 0.0085 capacitance,C,mean 0.009}
+
+test static-1.13 {a pin without a falling edge fails} -body {
+    liberty::pin_capacitance {{A rise 1 6e-15}}
+} -returnCodes error -result {no fall edge of A switched the output}
+
+test static-1.14 {a missing charge line fails} -body {
+    set folder [makeDirectory static]
+    liberty::static_result $folder [read_text $cases/liberty/pincap_one_edge.txt] \
+        {{0 A rise B 0} {1 A fall B 1}} {} 3.3 0
+} -cleanup {
+    removeDirectory static
+} -returnCodes error -match glob -result {ngspice reported 1 of 2 input edges*}
+
+test static-1.15 {a charge line holding nan fails} -body {
+    liberty::edge_charges [read_text $cases/liberty/pincap_nan.txt] {{0 A rise B 0} {1 A fall B 1}} 3.3 deck.log
+} -returnCodes error -match glob -result {line 'charge 0 nan *' holds 'nan', which is no number}
+
+test static-1.16 {a charge line short of a field fails} -body {
+    liberty::edge_charges [read_text $cases/liberty/pincap_short.txt] {{0 A rise B 0} {1 A fall B 1}} 3.3 deck.log
+} -returnCodes error -match glob -result {line 'charge 0 *' has 4 fields, not 5}
+
+test static-1.17 {edges that come back out of order fail} -body {
+    liberty::edge_charges "charge 1 1.98e-14 0 2e-9 0\ncharge 0 -1.98e-14 0 2e-9 3.3\n" \
+        {{0 A rise 1 0} {1 A fall 1 1}} 3.3 deck.log
+} -returnCodes error -result {input edge 1 came back in place of 0; see deck.log}
+
+#------------------------------------------------------------------------
+# Cell area
+#------------------------------------------------------------------------
+
+test area-1.1 {the area is the LEF SIZE} -body {
+    liberty::area INVX1 $cases/lef/good/INVX1.lef
+} -result 8.19
+
+test area-1.2 {a cell that the LEF lacks fails} -body {
+    liberty::area NAND2X1 $cases/lef/good/INVX1.lef
+} -returnCodes error -match glob -result {LEF * has no MACRO NAND2X1}
+
+test area-1.3 {a missing LEF fails} -body {
+    liberty::area INVX1 $cases/lef/good/absent.lef
+} -returnCodes error -match glob -result {LEF * is missing}
 
 cleanupTests

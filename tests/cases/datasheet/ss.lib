@@ -17,7 +17,7 @@ library (case_ss) {
   }
   default_operating_conditions : ss ;
 
-  /* loads 1, 5, 10 and 20 fF */
+  /* loads 1, 5, 10 and 20 fF; every slew 0.05 + 0.5 s + 10 C in ns and pF */
   lu_table_template (delay_4x4) {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
@@ -46,6 +46,7 @@ library (case_ss) {
       timing () {
         related_pin : "A" ;
         timing_type : combinational ;
+        timing_sense : negative_unate ;
         cell_rise (delay_4x4) {
           values ("0.0390, 0.0690, 0.1065, 0.1815", \
                   "0.0450, 0.0750, 0.1125, 0.1875", \
@@ -57,6 +58,18 @@ library (case_ss) {
                   "0.0480, 0.0780, 0.1155, 0.1905", \
                   "0.0555, 0.0855, 0.1230, 0.1980", \
                   "0.0705, 0.1005, 0.1380, 0.2130") ;
+        }
+        rise_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
+        }
+        fall_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
         }
       }
     }
@@ -85,6 +98,7 @@ library (case_ss) {
       timing () {
         related_pin : "A" ;
         timing_type : combinational ;
+        timing_sense : negative_unate ;
         cell_rise (delay_4x4) {
           values ("0.0390, 0.0690, 0.1065, 0.1815", \
                   "0.0450, 0.0750, 0.1125, 0.1875", \
@@ -97,10 +111,23 @@ library (case_ss) {
                   "0.0555, 0.0855, 0.1230, 0.1980", \
                   "0.0705, 0.1005, 0.1380, 0.2130") ;
         }
+        rise_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
+        }
+        fall_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
+        }
       }
       timing () {
         related_pin : "B" ;
         timing_type : combinational ;
+        timing_sense : negative_unate ;
         cell_rise (delay_4x4) {
           values ("0.0540, 0.0840, 0.1215, 0.1965", \
                   "0.0600, 0.0900, 0.1275, 0.2025", \
@@ -112,6 +139,18 @@ library (case_ss) {
                   "0.0630, 0.0930, 0.1305, 0.2055", \
                   "0.0705, 0.1005, 0.1380, 0.2130", \
                   "0.0855, 0.1155, 0.1530, 0.2280") ;
+        }
+        rise_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
+        }
+        fall_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
         }
       }
     }
@@ -144,6 +183,7 @@ library (case_ss) {
       timing () {
         related_pin : "A" ;
         timing_type : combinational ;
+        timing_sense : negative_unate ;
         cell_rise (delay_4x4) {
           values ("0.0390, 0.0690, 0.1065, 0.1815", \
                   "0.0450, 0.0750, 0.1125, 0.1875", \
@@ -156,10 +196,23 @@ library (case_ss) {
                   "0.0555, 0.0855, 0.1230, 0.1980", \
                   "0.0705, 0.1005, 0.1380, 0.2130") ;
         }
+        rise_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
+        }
+        fall_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
+        }
       }
       timing () {
         related_pin : "B" ;
         timing_type : combinational ;
+        timing_sense : negative_unate ;
         cell_rise (delay_4x4) {
           values ("0.0540, 0.0840, 0.1215, 0.1965", \
                   "0.0600, 0.0900, 0.1275, 0.2025", \
@@ -172,10 +225,23 @@ library (case_ss) {
                   "0.0705, 0.1005, 0.1380, 0.2130", \
                   "0.0855, 0.1155, 0.1530, 0.2280") ;
         }
+        rise_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
+        }
+        fall_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
+        }
       }
       timing () {
         related_pin : "C" ;
         timing_type : combinational ;
+        timing_sense : negative_unate ;
         cell_rise (delay_4x4) {
           values ("0.0690, 0.0990, 0.1365, 0.2115", \
                   "0.0750, 0.1050, 0.1425, 0.2175", \
@@ -187,6 +253,18 @@ library (case_ss) {
                   "0.0780, 0.1080, 0.1455, 0.2205", \
                   "0.0855, 0.1155, 0.1530, 0.2280", \
                   "0.1005, 0.1305, 0.1680, 0.2430") ;
+        }
+        rise_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
+        }
+        fall_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
         }
       }
     }

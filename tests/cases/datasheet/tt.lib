@@ -17,7 +17,7 @@ library (case_tt) {
   }
   default_operating_conditions : tt ;
 
-  /* loads 1, 5, 10 and 20 fF */
+  /* loads 1, 5, 10 and 20 fF; every slew 0.05 + 0.5 s + 10 C in ns and pF */
   lu_table_template (delay_4x4) {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
@@ -46,6 +46,7 @@ library (case_tt) {
       timing () {
         related_pin : "A" ;
         timing_type : combinational ;
+        timing_sense : negative_unate ;
         cell_rise (delay_4x4) {
           values ("0.0260, 0.0460, 0.0710, 0.1210", \
                   "0.0300, 0.0500, 0.0750, 0.1250", \
@@ -57,6 +58,18 @@ library (case_tt) {
                   "0.0320, 0.0520, 0.0770, 0.1270", \
                   "0.0370, 0.0570, 0.0820, 0.1320", \
                   "0.0470, 0.0670, 0.0920, 0.1420") ;
+        }
+        rise_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
+        }
+        fall_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
         }
       }
     }
@@ -85,6 +98,7 @@ library (case_tt) {
       timing () {
         related_pin : "A" ;
         timing_type : combinational ;
+        timing_sense : negative_unate ;
         cell_rise (delay_4x4) {
           values ("0.0260, 0.0460, 0.0710, 0.1210", \
                   "0.0300, 0.0500, 0.0750, 0.1250", \
@@ -97,10 +111,23 @@ library (case_tt) {
                   "0.0370, 0.0570, 0.0820, 0.1320", \
                   "0.0470, 0.0670, 0.0920, 0.1420") ;
         }
+        rise_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
+        }
+        fall_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
+        }
       }
       timing () {
         related_pin : "B" ;
         timing_type : combinational ;
+        timing_sense : negative_unate ;
         cell_rise (delay_4x4) {
           values ("0.0360, 0.0560, 0.0810, 0.1310", \
                   "0.0400, 0.0600, 0.0850, 0.1350", \
@@ -112,6 +139,18 @@ library (case_tt) {
                   "0.0420, 0.0620, 0.0870, 0.1370", \
                   "0.0470, 0.0670, 0.0920, 0.1420", \
                   "0.0570, 0.0770, 0.1020, 0.1520") ;
+        }
+        rise_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
+        }
+        fall_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
         }
       }
     }
@@ -144,6 +183,7 @@ library (case_tt) {
       timing () {
         related_pin : "A" ;
         timing_type : combinational ;
+        timing_sense : negative_unate ;
         cell_rise (delay_4x4) {
           values ("0.0260, 0.0460, 0.0710, 0.1210", \
                   "0.0300, 0.0500, 0.0750, 0.1250", \
@@ -156,10 +196,23 @@ library (case_tt) {
                   "0.0370, 0.0570, 0.0820, 0.1320", \
                   "0.0470, 0.0670, 0.0920, 0.1420") ;
         }
+        rise_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
+        }
+        fall_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
+        }
       }
       timing () {
         related_pin : "B" ;
         timing_type : combinational ;
+        timing_sense : negative_unate ;
         cell_rise (delay_4x4) {
           values ("0.0360, 0.0560, 0.0810, 0.1310", \
                   "0.0400, 0.0600, 0.0850, 0.1350", \
@@ -172,10 +225,23 @@ library (case_tt) {
                   "0.0470, 0.0670, 0.0920, 0.1420", \
                   "0.0570, 0.0770, 0.1020, 0.1520") ;
         }
+        rise_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
+        }
+        fall_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
+        }
       }
       timing () {
         related_pin : "C" ;
         timing_type : combinational ;
+        timing_sense : negative_unate ;
         cell_rise (delay_4x4) {
           values ("0.0460, 0.0660, 0.0910, 0.1410", \
                   "0.0500, 0.0700, 0.0950, 0.1450", \
@@ -187,6 +253,18 @@ library (case_tt) {
                   "0.0520, 0.0720, 0.0970, 0.1470", \
                   "0.0570, 0.0770, 0.1020, 0.1520", \
                   "0.0670, 0.0870, 0.1120, 0.1620") ;
+        }
+        rise_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
+        }
+        fall_transition (delay_4x4) {
+          values ("0.11, 0.15, 0.20, 0.30", \
+                  "0.31, 0.35, 0.40, 0.50", \
+                  "0.56, 0.60, 0.65, 0.75", \
+                  "1.06, 1.10, 1.15, 1.25") ;
         }
       }
     }
