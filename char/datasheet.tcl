@@ -41,6 +41,7 @@ namespace eval datasheet {
 source [file join $datasheet::root cells.tcl]
 source [file join $datasheet::root char model.tcl]
 source [file join $datasheet::root char lefsize.tcl]
+source [file join $datasheet::root char corners.tcl]
 
 #------------------------------------------------------------------------
 # Files
@@ -165,56 +166,6 @@ proc datasheet::check_hash {report root relative} {
 #------------------------------------------------------------------------
 # Sign-off configuration and pending list
 #------------------------------------------------------------------------
-
-# {name {lib ...} ...} of every [[corner]] that names Liberty files
-proc datasheet::read_corners {path} {
-    set found {}
-    set inside 0
-    set name ""
-    set libraries {}
-    foreach entry [datasheet::lines [datasheet::read_text $path "sign-off configuration"]] {
-        lassign $entry number line
-        set line [string trim [regsub {\s#.*$} $line ""]]
-        if {[regexp {^\[\[?([\w.]+)\]\]?$} $line -> table]} {
-            if {$inside && [llength $libraries] > 0} {
-                lappend found [datasheet::corner_entry $path $name $libraries]
-            }
-            set inside [expr {$table eq "corner"}]
-            set name ""
-            set libraries {}
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {[regexp {^name\s*=\s*"([^"]+)"$} $line -> name]} {
-            continue
-        }
-        if {[regexp {^lib\s*=} $line]} {
-            if {![regexp {^lib\s*=\s*\[\s*((?:"[^"]+"\s*,?\s*)+)\]$} $line -> body]} {
-                error "datasheet: sign-off configuration $path line $number: cannot read '$line'"
-            }
-            set libraries [regexp -all -inline {[^",\s][^"]*} $body]
-        }
-    }
-    if {$inside && [llength $libraries] > 0} {
-        lappend found [datasheet::corner_entry $path $name $libraries]
-    }
-    if {[llength $found] == 0} {
-        error "datasheet: sign-off configuration $path has no \[\[corner\]\] with a lib entry"
-    }
-    return [concat {*}$found]
-}
-
-proc datasheet::corner_entry {path name libraries} {
-    if {$name eq ""} {
-        error "datasheet: sign-off configuration $path has a \[\[corner\]\] with a lib entry but no name"
-    }
-    if {[llength $libraries] != 1} {
-        error "datasheet: corner $name of $path names [llength $libraries] Liberty files; the datasheet reads one a corner"
-    }
-    return [list $name [lindex $libraries 0]]
-}
 
 # {key reason} of every row
 proc datasheet::read_pending {path} {
@@ -611,7 +562,8 @@ proc datasheet::make {sources {commit ""}} {
     }
 
     # presence of every input
-    set corners [datasheet::read_corners [file join $root $configuration]]
+    datasheet::require [file join $root $configuration] "sign-off configuration"
+    set corners [corners::libraries [file join $root $configuration]]
     if {![dict exists $corners $full_corner]} {
         error "datasheet: sign-off configuration $configuration has no corner $full_corner"
     }

@@ -267,17 +267,17 @@ test datasheet-4.3 {pending rows, and which are the run's own} -body {
 } -result {5 {1 1 0 0 0} 1 1}
 
 test datasheet-4.4 {the corners and their Liberty files come from the configuration} -body {
-    datasheet::read_corners $cases/signoff.toml
+    corners::libraries $cases/signoff.toml
 } -result {tt lib/tt.lib ss lib/ss.lib}
 
 test datasheet-4.5 {a corner with two Liberty files fails} -setup {
     set folder [scratch]
 } -body {
     write_file $folder/signoff.toml "\[\[corner\]\]\nname = \"tt\"\nlib  = \[\"a.lib\", \"b.lib\"\]\n"
-    failure {datasheet::read_corners $folder/signoff.toml}
+    failure {corners::libraries $folder/signoff.toml}
 } -cleanup {
     file delete -force $folder
-} -match glob -result "datasheet: corner tt of */signoff.toml names 2 Liberty files; *"
+} -match glob -result "corners: corner tt of */signoff.toml names 2 Liberty files, not one"
 
 #------------------------------------------------------------------------
 # Specification values and bench logs

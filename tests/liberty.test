@@ -78,6 +78,22 @@ test corners-1.6 {a missing file fails} -body {
     corners::read $cases/corners/absent.toml
 } -returnCodes error -match glob -result {corners: * is missing}
 
+test corners-2.1 {a corner's Liberty file comes from its lib array} -body {
+    corners::libraries [file join $root tests cases datasheet signoff.toml]
+} -result {tt lib/tt.lib ss lib/ss.lib}
+
+test corners-2.2 {a lib array cut over two lines fails} -body {
+    corners::libraries $cases/corners/libraries.toml
+} -returnCodes error -match glob -result {corners: * line 8: cannot read 'lib  = \[' in a corner}
+
+test corners-2.3 {a configuration without lib entries fails} -body {
+    corners::libraries $cases/corners/nolib.toml
+} -returnCodes error -match glob -result {corners: * has no \[\[corner\]\] with a lib entry}
+
+test corners-2.4 {a lib entry without a corner name fails} -body {
+    corners::libraries $cases/corners/noname.toml
+} -returnCodes error -match glob -result {corners: * has a \[\[corner\]\] with a lib entry but no name}
+
 #------------------------------------------------------------------------
 # Slowest side state
 #------------------------------------------------------------------------

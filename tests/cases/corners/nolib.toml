@@ -1,0 +1,8 @@
+[library]
+cells = ["INVX1"]
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 3.3
+temp    = 25

@@ -1,0 +1,2 @@
+[[corner]]
+lib  = ["lib/tt.lib"]
