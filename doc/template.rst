@@ -10,7 +10,10 @@ a PWell region over nBuLay that is closed below by an NWell ring at the VSS rail
 PMOS NWell. Rows flip about their shared rails, so two rows share the bottom NWell ring at VSS and
 the PMOS NWell at VDD. Cells abut on their left and right edges with tub, nBuLay, NWell,
 ThickGateOx, NWell tie and rails continuous, so that a row holds one tub. Every number below is
-held once, in ``tech/template.tcl``, which the generator and the LEF writer read.
+held once, in ``tech/template.tcl``, which the generator and the LEF writer read. The kit rule
+sizes that the generator draws with (grid, contact, enclosures, spaces) are named there as well.
+The one value still written in a recipe is the dummy poly of ``FILL``, 0.20 um wide and 0.07 um
+inside the device bands.
 
 2. Fixed numbers of release 0.1
 ===============================
@@ -113,3 +116,65 @@ No value of the plan's template moved. These were added, each for the reason giv
 - The tub ties of ``TAPBB`` and ``ENDCAP`` stand 0.19 um from the cell's side. At 0.11 um the pSD
   of two abutted taps came 0.16 um apart, under pSD.b.
 - The Metal2 pad of the VNB via stack is 0.50 by 0.30 um, for M2.d (0.144 um2).
+
+6. Generator parameters
+=======================
+
+A release cell is drawn at the values of the cell list alone. A named variant can ask for other
+values within the ranges of its recipe, which are given in the table below. Any other value stops
+the build with a message that names the parameter and its allowed range, and no view is written.
+Gate lengths go in steps of 0.01 um, so that both gate edges stay on the 5 nm grid.
+
+===================  ====================  ==============  ================================================
+parameter            inverter              nand, aoi21     reason
+===================  ====================  ==============  ================================================
+``nmos_l``           0.45 to 2.00 um       0.60 um         minimum of Gat.a3 (SG13G2 Layout Rules, GatPoly)
+``pmos_l``           0.40 to 2.00 um       0.50 um         minimum of Gat.a4 (SG13G2 Layout Rules, GatPoly)
+``drive``            1 to 4                1               one finger per drive step
+``multiplier``       1 to 4 over drive     1               drive times multiplier at most 4 fingers
+``kit``              ihp-sg13g2            ihp-sg13g2      the only kit of the template
+===================  ====================  ==============  ================================================
+
+Both devices of an inverter stand on one finger pitch, the longer gate plus the contacted gap of
+0.38 um. The pitch is never less than 0.88 um, because the input pin stands on the gate between
+two Metal1 columns and must keep M1.b (0.18 um) from each. The shorter device takes the spare
+pitch in its contact gaps. The gates are joined across the gap at the shorter of the two lengths.
+A bridge wider than a gate would stand beside that gate's diffusion and fail Gat.d. The cell is
+the diffusion of all fingers plus 0.11 um on each side, rounded up to whole sites. Four fingers at
+2.00 um give the widest cell, 10.50 um, which still fits the 11.00 um between two ``TAPBB`` at the
+12 um tie pitch.
+
+Before any view is written, the build checks that diffusion, poly and their contacts lie inside the
+cell outline, and that ties, metal and vias stay between its left and right sides. A cell that
+fails is refused like a wrong parameter. Whether the drawn nets match the schematic is left to
+signoff ``lvs``.
+
+The inverter variants below were built and run through ``signoff run --only drc,lvs`` (signoff
+1.6c) in a copy of the project, each with a configuration that names the variant GDS, a LEF of the
+variant's own size and a copy of ``INVX1.cdl`` at the requested lengths and finger count. The
+drawn lengths were read back from the GDS (GatPoly AND Activ, extent along the channel).
+
+=====================================  ========  =========  =========  ====  ====
+options                                width um  NMOS L um  PMOS L um  DRC   LVS
+=====================================  ========  =========  =========  ====  ====
+``nmos_l 0.45``                        1.50      0.45       0.50       pass  pass
+``nmos_l 0.60``                        1.50      0.60       0.50       pass  pass
+``nmos_l 2.0``                         3.00      2.00       0.50       pass  pass
+``pmos_l 0.40``                        1.50      0.60       0.40       pass  pass
+``pmos_l 0.50``                        1.50      0.60       0.50       pass  pass
+``pmos_l 2.0``                         3.00      0.60       2.00       pass  pass
+``drive 2``                            2.50      0.60       0.50       pass  pass
+``drive 4``                            4.50      0.60       0.50       pass  pass
+``multiplier 2``                       2.50      0.60       0.50       pass  pass
+``drive 4 nmos_l 0.45 pmos_l 0.40``    4.50      0.45       0.40       pass  pass
+``drive 4 nmos_l 2.0 pmos_l 2.0``      10.50     2.00       2.00       pass  pass
+=====================================  ========  =========  =========  ====  ====
+
+A wider sweep of 271 inverter builds passed both checks in the same way. It took 1 to 4 fingers
+with every pair of NMOS lengths 0.45, 0.50, 0.55, 0.60, 0.87, 1.23 and 2.00 um and PMOS lengths
+0.40, 0.45, 0.50, 0.60, 0.87, 1.23 and 2.00 um, each length alone from its minimum to 2.00 um in
+steps of 0.05 um, single builds at NMOS and PMOS lengths of 0.46 and 0.41, 0.49 and 0.49, and
+0.51 and 0.40 um, 1.99 um on each device, and three fingers.
+Eight variants also passed ``--only abutment`` beside ``TAPBB`` and ``ENDCAP``: each length alone at
+its minimum and at 2.00 um, both lengths at their minimum, ``drive 2``, and ``drive 4`` with both
+lengths at their minimum and at 2.00 um.

@@ -9,16 +9,21 @@ namespace eval recipe {}
 namespace eval build {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable scratch ""
+    variable made {}
 }
 
-# A failed build leaves neither views nor its scratch folder behind.
+# A failed build leaves neither views nor its scratch folder behind, nor
+# the empty folders that it made on the way there.
 proc build::fail {message} {
     variable scratch
+    variable made
     puts stderr "build: $message"
     if {$scratch ne ""} {
         cd /
         file delete -force $scratch
-        catch {file delete [file dirname $scratch]}
+        foreach folder [linsert $made 0 [file dirname $scratch]] {
+            catch {file delete $folder}
+        }
     }
     exit 1
 }
@@ -30,9 +35,23 @@ proc build::source_file {path what} {
     uplevel #0 [list source $path]
 }
 
+# bounding box of each layer group of the check, in um
+proc build::boxes {} {
+    set boxes [dict create]
+    foreach {group layers vertical} $check::groups {
+        select clear
+        box -1000 -1000 1000 1000
+        select area [join $layers ,]
+        dict set boxes $group [select bbox]
+    }
+    select clear
+    return $boxes
+}
+
 proc build::run {} {
     variable root
     variable scratch
+    variable made
     global env
     build::source_file $root/tech/template.tcl template
 
@@ -64,7 +83,7 @@ proc build::run {} {
     }
 
     build::source_file $root/cells.tcl "cell list"
-    foreach part {params route device row stack} {
+    foreach part {params route device row stack check} {
         build::source_file $root/gen/$part.tcl generator
     }
     if {[catch {params::check $cell $given} options]} {
@@ -78,6 +97,10 @@ proc build::run {} {
 
     # draw in a scratch folder, then move every view into place together
     file delete -force $out/run/$cell
+    set made {}
+    for {set folder $out/run} {![file exists $folder]} {set folder [file dirname $folder]} {
+        lappend made $folder
+    }
     set scratch $out/run/$cell
     file mkdir $scratch
     cd $scratch
@@ -101,7 +124,12 @@ proc build::run {} {
         build::fail $problem
     }
     if {[params::outside_condition $options]} {
-        property outside_condition "drawn below L 0.60/0.50 um"
+        property outside_condition [format "drawn below L %.2f/%.2f um" \
+            $template::nmos_length $template::pmos_length]
+    }
+    set problems [check::inside [build::boxes] $width $template::row_height]
+    if {$problems ne ""} {
+        build::fail [join $problems "\nbuild: "]
     }
     save $cell.mag
     gds write $cell.gds

@@ -7,11 +7,13 @@ namespace eval device {
 }
 
 # Place a device with its diffusion centred on (x, y). Gate contacts are
-# left off: the recipes join N and P gates in poly across the gap.
-proc device::place {kind x y width length fingers} {
+# left off: the recipes join N and P gates in poly across the gap. The
+# shorter device of a pair takes the spare pitch in its contact gaps,
+# measured by the generator from the gate to the contact centre.
+proc device::place {kind x y width length fingers pitch} {
     variable count
-    set pitch [template::finger_pitch]
-    set gap [expr {0.19 + ($pitch - $template::contact_gap - $length) / 2.0}]
+    set spare [expr {($pitch - $template::contact_gap - $length) / 2.0}]
+    set gap [expr {$template::contact_to_gate + $template::contact_size / 2.0 + $spare}]
     switch -- $kind {
         nmos { set generator sg13g2::$template::nmos_device }
         pmos { set generator sg13g2::$template::pmos_device }
@@ -51,12 +53,14 @@ proc device::uncontact {kind x} {
         set diffusion hvpdiff
         set contact hvpdc
     }
-    route::rect_erase $contact [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
-    route::rect_erase metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-    route::rect $diffusion [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
+    set half [expr {$template::contact_size / 2.0}]
+    set metal [expr {$template::column_width / 2.0}]
+    route::rect_erase $contact [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    route::rect_erase metal1 [expr {$x - $metal}] $y1 [expr {$x + $metal}] $y2
+    route::rect $diffusion [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
 # diffusion length of a finger row
-proc device::diffusion {fingers} {
-    return [expr {$fingers * [template::finger_pitch] + 0.30}]
+proc device::diffusion {fingers pitch} {
+    return [expr {$fingers * $pitch + 2 * $template::column_inset}]
 }

@@ -13,7 +13,16 @@ proc params::is_length {value} {
     return [regexp {^([0-9]+(\.[0-9]*)?|\.[0-9]+)$} $value]
 }
 
+proc params::length_range {low high} {
+    return [format "%.2f to %.2f um in steps of %.2f um" $low $high $template::length_step]
+}
+
+proc params::count_range {high} {
+    return [expr {$high == 1 ? "1" : "1 to $high"}]
+}
+
 # Each failure names the parameter and its range, and nothing is drawn.
+# Recipes that draw less than this narrow it themselves.
 proc params::check {cell options} {
     set known [cells::names]
     if {$cell ni $known} {
@@ -32,26 +41,51 @@ proc params::check {cell options} {
         dict set result $key $value
     }
 
+    # kit
     set kit [dict get $result kit]
     if {$kit ne $template::kit} {
         error "kit: '$kit' is not supported; allowed: $template::kit"
     }
+
+    # fingers
+    set most $template::finger_max
     set drive [dict get $result drive]
     if {![params::is_count $drive]} {
-        error "drive: '$drive' is not a finger count; allowed: an integer of 1 or more"
+        error "drive: '$drive' is not a finger count; allowed: [params::count_range $most]"
     }
-    foreach {key lmin} [list nmos_l $template::nmos_lmin pmos_l $template::pmos_lmin] {
+    if {$drive > $most} {
+        error "drive: '$drive' makes more than $most fingers; allowed: [params::count_range $most]"
+    }
+
+    # gate lengths
+    foreach {key lmin lmax} [list \
+            nmos_l $template::nmos_lmin $template::nmos_lmax \
+            pmos_l $template::pmos_lmin $template::pmos_lmax] {
         set length [dict get $result $key]
+        set range [params::length_range $lmin $lmax]
         if {![params::is_length $length]} {
-            error "$key: '$length' is not a length in um; allowed: $lmin um or more"
+            error "$key: '$length' is not a length in um; allowed: $range"
         }
         if {$length < $lmin - 1e-9} {
-            error "$key: '$length' is under the layout-rule minimum; allowed: $lmin um or more"
+            error "$key: '$length' is under the layout-rule minimum; allowed: $range"
+        }
+        if {$length > $lmax + 1e-9} {
+            error "$key: '$length' is over the longest gate drawn; allowed: $range"
+        }
+        set steps [expr {$length / $template::length_step}]
+        if {abs($steps - round($steps)) > 1e-6} {
+            error "$key: '$length' is off the [format %.2f $template::length_step] um step; allowed: $range"
         }
     }
+
+    # multiplier, within the fingers that the drive leaves
     set multiplier [dict get $result multiplier]
+    set room [expr {$most / $drive}]
     if {![params::is_count $multiplier]} {
-        error "multiplier: '$multiplier' is not a positive integer; allowed: 1, 2, 3 and up"
+        error "multiplier: '$multiplier' is not a positive integer; allowed: [params::count_range $room] at drive $drive"
+    }
+    if {$drive * $multiplier > $most} {
+        error "multiplier: '$multiplier' at drive $drive makes [expr {$drive * $multiplier}] fingers, over $most; allowed: [params::count_range $room] at drive $drive"
     }
     return $result
 }

@@ -7,7 +7,8 @@ namespace eval route {
 }
 
 proc route::um {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+    set steps [expr {round($value / $template::grid)}]
+    return [format %.3f [expr {$steps * $template::grid}]]
 }
 
 proc route::rect {layer x1 y1 x2 y2} {
@@ -32,7 +33,8 @@ proc route::lane_y {lane} {
 proc route::lane {lane x1 x2 {net ""}} {
     set y [lane_y $lane]
     set half [expr {$template::lane_height / 2.0}]
-    set shape [list [expr {$x1 - 0.13}] [expr {$y - $half}] [expr {$x2 + 0.13}] [expr {$y + $half}]]
+    set end [expr {$template::column_width / 2.0}]
+    set shape [list [expr {$x1 - $end}] [expr {$y - $half}] [expr {$x2 + $end}] [expr {$y + $half}]]
     rect metal1 {*}$shape
     if {$net ne ""} {
         pin $net metal1 {*}$shape
@@ -43,20 +45,21 @@ proc route::lane {lane x1 x2 {net ""}} {
 proc route::pad {lane x net} {
     set y [lane_y $lane]
     set half [expr {$template::lane_height / 2.0}]
-    set shape [list [expr {$x - 0.22}] [expr {$y - $half}] [expr {$x + 0.22}] [expr {$y + $half}]]
+    set end [expr {$template::pad_length / 2.0}]
+    set shape [list [expr {$x - $end}] [expr {$y - $half}] [expr {$x + $end}] [expr {$y + $half}]]
     rect metal1 {*}$shape
     pin $net metal1 {*}$shape
 }
 
 # gate poly across the gap, or a stub from one band to a height
-proc route::gate_poly {x y1 y2} {
-    set half [expr {$template::pmos_length / 2.0}]
+proc route::gate_poly {x y1 y2 length} {
+    set half [expr {$length / 2.0}]
     rect poly [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
 # poly bar joining neighbouring gates beside a band
-proc route::gate_bar {side x1 x2} {
-    set half [expr {$template::pmos_length / 2.0}]
+proc route::gate_bar {side x1 x2 length} {
+    set half [expr {$length / 2.0}]
     lassign [expr {$side eq "bottom" ? $template::bottom_bar : $template::top_bar}] y1 y2
     rect poly [expr {$x1 - $half}] $y1 [expr {$x2 + $half}] $y2
 }
@@ -68,7 +71,8 @@ proc route::gate_contact {x lane} {
 
 # Metal1 column over a contacted diffusion column, from y1 to y2
 proc route::column {x y1 y2 {net ""}} {
-    set shape [list [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2]
+    set half [expr {$template::column_width / 2.0}]
+    set shape [list [expr {$x - $half}] $y1 [expr {$x + $half}] $y2]
     rect metal1 {*}$shape
     if {$net ne ""} {
         pin $net metal1 {*}$shape
@@ -77,18 +81,26 @@ proc route::column {x y1 y2 {net ""}} {
 
 # poly contact with its poly and Metal1 pads
 proc route::poly_contact {x y} {
-    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    centred poly $x $y $template::poly_pad $template::poly_pad
+    centred pc $x $y $template::contact_size $template::contact_size
 }
 
 # Via1, and Via2 above it when top is metal3
 proc route::via_stack {x y top} {
-    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.10}] [expr {$x + 0.15}] [expr {$y + 0.10}]
-    rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
-    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    set via $template::via_size
+    centred metal1 $x $y {*}$template::via_metal1
+    centred via1 $x $y $via $via
+    centred metal2 $x $y {*}$template::via_metal2
     if {$top eq "metal3"} {
-        rect via2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+        centred via2 $x $y $via $via
     }
+}
+
+# a rectangle of the given width and height centred on (x, y)
+proc route::centred {layer x y width height} {
+    set dx [expr {$width / 2.0}]
+    set dy [expr {$height / 2.0}]
+    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
 }
 
 # a pin is labelled after flattening, so only its rectangle is kept here

@@ -25,14 +25,15 @@ proc row::frame {width {tie_from 0}} {
 
     # NWell tie, one contact per site
     set half [expr {$template::tie_height / 2.0}]
+    set contact $template::contact_size
     route::rect hvntap $tie_from [expr {$height - $half}] $width [expr {$height + $half}]
     set sites [expr {int(round($width / $template::site_width))}]
     for {set site 0} {$site < $sites} {incr site} {
         set x [template::vtrack $site]
-        if {$x - 0.08 < $tie_from + 0.07 - 1e-9} {
+        if {$x - $contact / 2.0 < $tie_from + $template::contact_enclosure - 1e-9} {
             continue
         }
-        route::rect hvntapc [expr {$x - 0.08}] [expr {$height - 0.08}] [expr {$x + 0.08}] [expr {$height + 0.08}]
+        route::centred hvntapc $x $height $contact $contact
     }
 }
 
@@ -41,12 +42,15 @@ proc row::frame {width {tie_from 0}} {
 proc row::tub_tie {x1 x2 width} {
     set y1 $template::nmos_bottom
     set y2 $template::nmos_top
+    set inset $template::contact_enclosure
     route::rect hvptap $x1 $y1 $x2 $y2
     set middle [expr {($x1 + $x2) / 2.0}]
-    set half [expr {($x2 - $x1 - 0.14 >= 0.50) ? 0.25 : 0.08}]
-    route::rect hvptapc [expr {$middle - $half}] [expr {$y1 + 0.07}] [expr {$middle + $half}] [expr {$y2 - 0.07}]
-    set pad [expr {max($half + 0.05, 0.15)}]
-    route::rect metal1 [expr {$middle - $pad}] [expr {$y1 + 0.02}] [expr {$middle + $pad}] [expr {$y2 - 0.02}]
+    set contact [expr {($x2 - $x1 - 2 * $inset >= $template::tie_bar) ? $template::tie_bar : $template::contact_size}]
+    set half [expr {$contact / 2.0}]
+    route::rect hvptapc [expr {$middle - $half}] [expr {$y1 + $inset}] [expr {$middle + $half}] [expr {$y2 - $inset}]
+    set pad [expr {max($half + $template::metal_enclosure, [lindex $template::via_metal1 0] / 2.0)}]
+    set end $template::column_end
+    route::rect metal1 [expr {$middle - $pad}] [expr {$y1 + $end}] [expr {$middle + $pad}] [expr {$y2 - $end}]
     set y [template::htrack $template::vnb_track]
     route::via_stack $middle $y metal3
     set half [expr {$template::vnb_height / 2.0}]
@@ -68,7 +72,8 @@ proc row::thick_oxide {width} {
 # pSD of the PMOS band edge to edge. Magic grows it from each gate and
 # diffusion apart, which leaves notches under pSD.b between abutted cells.
 proc row::pmos_implant {width} {
-    hint PSD 0 [expr {$template::pmos_bottom - 0.40}] $width [expr {$template::pmos_top + 0.40}]
+    set margin $template::psd_enclosure
+    hint PSD 0 [expr {$template::pmos_bottom - $margin}] $width [expr {$template::pmos_top + $margin}]
 }
 
 proc row::apply_hints {} {

@@ -2,19 +2,23 @@
 # stack.tcl  Shared geometry of the multi-gate recipes
 #------------------------------------------------------------------------
 
+proc recipe::pitch {options} {
+    return [template::finger_pitch [dict get $options nmos_l] [dict get $options pmos_l]]
+}
+
 # Gate and column positions for a cell whose widest band has `gates`
 # fingers. Returns {width columns gates}.
-proc recipe::grid {gates} {
-    set pitch [template::finger_pitch]
-    set diffusion [device::diffusion $gates]
+proc recipe::grid {gates options} {
+    set pitch [recipe::pitch $options]
+    set diffusion [device::diffusion $gates $pitch]
     set width [expr {[template::sites_for [expr {$diffusion + 2 * $template::active_edge}]] * $template::site_width}]
-    set left [expr {($width - $diffusion) / 2.0}]
+    set first [expr {($width - $diffusion) / 2.0 + $template::column_inset}]
     set columns {}
     set positions {}
     for {set index 0} {$index <= $gates} {incr index} {
-        lappend columns [route::um [expr {$left + 0.15 + $index * $pitch}]]
+        lappend columns [route::um [expr {$first + $index * $pitch}]]
         if {$index < $gates} {
-            lappend positions [route::um [expr {$left + 0.15 + $pitch / 2.0 + $index * $pitch}]]
+            lappend positions [route::um [expr {$first + $pitch / 2.0 + $index * $pitch}]]
         }
     }
     return [list $width $columns $positions]
@@ -34,7 +38,8 @@ proc recipe::band {kind columns first last options {series {}}} {
         set width $template::pmos_width
         set length [dict get $options pmos_l]
     }
-    device::place $kind [expr {($x1 + $x2) / 2.0}] $y $width $length [expr {$last - $first}]
+    device::place $kind [expr {($x1 + $x2) / 2.0}] $y $width $length [expr {$last - $first}] \
+        [recipe::pitch $options]
     foreach index $series {
         device::uncontact $kind [lindex $columns $index]
     }
@@ -71,11 +76,16 @@ proc recipe::pmos_down {x lane net} {
     route::column $x $bottom [lindex [recipe::pmos_contacts] 1] $net
 }
 
-# recipes drawn at one drive and one width only
+# recipes drawn at one drive, one width and the release lengths only
 proc recipe::single {recipe options} {
     foreach key {drive multiplier} {
         if {[dict get $options $key] != 1} {
             error "$key: the $recipe recipe draws $key 1 only; allowed: 1"
+        }
+    }
+    foreach {key release} [list nmos_l $template::nmos_length pmos_l $template::pmos_length] {
+        if {abs([dict get $options $key] - $release) > 1e-9} {
+            error "$key: the $recipe recipe draws the release length only; allowed: [format %.2f $release] um"
         }
     }
 }

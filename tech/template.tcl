@@ -4,87 +4,155 @@
 
 namespace eval template {
 
-    # kit
-    variable kit            ihp-sg13g2
-    variable nmos_device    sg13_hv_nmos
-    variable pmos_device    sg13_hv_pmos
+    #--------------------------------------------------------------------
+    # Kit
+    #--------------------------------------------------------------------
+
+    variable kit                ihp-sg13g2
+    variable nmos_device        sg13_hv_nmos
+    variable pmos_device        sg13_hv_pmos
+
+    # rule sizes, um
+    variable grid               0.005
+    variable contact_size       0.16
+    variable contact_enclosure  0.07
+    variable contact_to_gate    0.11
+    variable metal_enclosure    0.05
+    variable metal_space        0.18
+    variable nmos_lmin          0.45
+    variable pmos_lmin          0.40
+    variable psd_enclosure      0.40
+
+    #--------------------------------------------------------------------
+    # Row
+    #--------------------------------------------------------------------
 
     # site and row, um
-    variable site_name      TubSite
-    variable site_width     0.50
-    variable row_height     5.46
-    variable rail_width     0.44
+    variable site_name          TubSite
+    variable site_width         0.50
+    variable row_height         5.46
+    variable rail_width         0.44
 
     # routing tracks, um
-    variable htrack_pitch   0.42
-    variable htrack_offset  0.21
-    variable vtrack_pitch   0.50
-    variable vtrack_offset  0.25
+    variable htrack_pitch       0.42
+    variable htrack_offset      0.21
+    variable vtrack_pitch       0.50
+    variable vtrack_offset      0.25
 
     # wells and buried layer, um from the cell's bottom edge
-    variable ring_bottom   -0.31
-    variable ring_top       0.31
-    variable nbl_bottom    -0.31
-    variable nbl_top        6.23
-    variable nwell_top      6.23
-    variable well_gap       0.62
+    variable ring_bottom       -0.31
+    variable ring_top           0.31
+    variable nbl_bottom        -0.31
+    variable nbl_top            6.23
+    variable nwell_top          6.23
+    variable well_gap           0.62
 
     # device bands, um
-    variable nmos_bottom    0.93
-    variable pmos_top_max   4.88
-    variable active_edge    0.11
-
-    # X1 devices, um
-    variable nmos_width     0.81
-    variable pmos_width     1.89
-    variable nmos_length    0.60
-    variable pmos_length    0.50
-    variable nmos_lmin      0.45
-    variable pmos_lmin      0.40
-    variable column_max     2.71
-
-    # one finger pitch for both devices: the longer gate plus a contacted gap
-    variable contact_gap    0.38
+    variable nmos_bottom        0.93
+    variable pmos_top_max       4.88
+    variable active_edge        0.11
 
     # NWell tie under the VDD rail, um
-    variable tie_height     0.30
+    variable tie_height         0.30
 
-    # gap between the bands: three Metal1 lanes and the poly bars beside
-    # the bands; contacted columns end flush with their contacts there
-    variable lanes          {1.965 2.355 2.745}
-    variable lane_height    0.21
-    variable bottom_bar     {1.81 1.96}
-    variable top_bar        {2.78 2.91}
-    variable contact_inset  0.07
+    #--------------------------------------------------------------------
+    # Devices
+    #--------------------------------------------------------------------
 
-    # tub ties
-    variable tie_pitch      12.0
+    # X1 devices, um
+    variable nmos_width         0.81
+    variable pmos_width         1.89
+    variable nmos_length        0.60
+    variable pmos_length        0.50
+    variable column_max         2.71
+
+    # Longest gates and most fingers (drive times multiplier) that a
+    # variant may ask for. Four fingers at 2.00 um make an inverter 10.50 um
+    # wide, which still fits between two TAPBB at the tie pitch. A fifth
+    # finger does not.
+    variable nmos_lmax          2.00
+    variable pmos_lmax          2.00
+    variable length_step        0.01
+    variable finger_max         4
+
+    # Metal1 column over contacts, and its end short of a band edge, um
+    variable column_width       0.26
+    variable column_end         0.02
+
+    # poly pad of a gate contact, um
+    variable poly_pad           0.30
+
+    #--------------------------------------------------------------------
+    # Gap between the bands
+    #--------------------------------------------------------------------
+
+    # Three Metal1 lanes and the poly bars beside the bands. Contacted
+    # columns of the stacked recipes end flush with their contacts there.
+    variable lanes              {1.965 2.355 2.745}
+    variable lane_height        0.21
+    variable bottom_bar         {1.81 1.96}
+    variable top_bar            {2.78 2.91}
+    variable contact_inset      0.07
+    variable pad_length         0.44
+
+    # inverter input pin and drain bar, um
+    variable input_pin          {1.90 2.82}
+    variable drain_bar          {2.56 2.80}
+
+    # AOI21 input C pad, offset to the right of its gate, um
+    variable pad_shift          0.09
+
+    # Via1 with its Metal1 and Metal2 pads, width and height in um
+    variable via_size           0.20
+    variable via_metal1         {0.30 0.20}
+    variable via_metal2         {0.50 0.30}
+
+    #--------------------------------------------------------------------
+    # Ties and end caps
+    #--------------------------------------------------------------------
+
+    variable tie_pitch          12.0
 
     # endcap: NWell wall and the tub tie behind it, um
-    variable wall_width     0.62
-    variable nbl_enclosure  1.24
-    variable endcap_sites   4
-    variable tap_sites      2
-    variable tie_inset      0.19
+    variable wall_width         0.62
+    variable nbl_enclosure      1.24
+    variable endcap_sites       4
+    variable tap_sites          2
+    variable tie_inset          0.19
+
+    # tub tie contact, a bar where the tie has room for it, um
+    variable tie_bar            0.50
 
     # VNB on Metal3, centred on a horizontal track
-    variable vnb_track      3
-    variable vnb_height     0.30
+    variable vnb_track          3
+    variable vnb_height         0.30
 
-    # derived
-    variable nmos_top     [expr {$nmos_bottom + $nmos_width}]
-    variable nwell_bottom [expr {$nmos_top + $well_gap}]
-    variable pmos_bottom  [expr {$nwell_bottom + $well_gap}]
-    variable pmos_top     [expr {$pmos_bottom + $pmos_width}]
-    variable tub_bottom   $ring_top
-    variable tub_top      $nwell_bottom
+    #--------------------------------------------------------------------
+    # Derived
+    #--------------------------------------------------------------------
+
+    variable nmos_top       [expr {$nmos_bottom + $nmos_width}]
+    variable nwell_bottom   [expr {$nmos_top + $well_gap}]
+    variable pmos_bottom    [expr {$nwell_bottom + $well_gap}]
+    variable pmos_top       [expr {$pmos_bottom + $pmos_width}]
+    variable tub_bottom     $ring_top
+    variable tub_top        $nwell_bottom
+
+    # contacted gap between two gates, and a contact centre from the end
+    # of its diffusion
+    variable contact_gap    [expr {2 * $contact_to_gate + $contact_size}]
+    variable column_inset   [expr {$contact_enclosure + $contact_size / 2.0}]
 }
 
-proc template::finger_pitch {} {
-    variable nmos_length
-    variable pmos_length
+# One finger pitch for both devices: the longer gate plus a contacted gap.
+# It is never less than two Metal1 columns and their spaces, because an
+# input pin stands on the gate between two contacted columns (0.88 um).
+proc template::finger_pitch {nmos_length pmos_length} {
     variable contact_gap
-    return [expr {max($nmos_length, $pmos_length) + $contact_gap}]
+    variable column_width
+    variable metal_space
+    set contacted [expr {max($nmos_length, $pmos_length) + $contact_gap}]
+    return [expr {max($contacted, 2 * ($column_width + $metal_space))}]
 }
 
 proc template::htrack {index} {

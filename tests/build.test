@@ -144,15 +144,15 @@ test build-2.1 {a wrong kit fails and leaves no view} -setup $setup -body {
 
 test build-2.2 {drive 0 fails and leaves no view} -setup $setup -body {
     failed_build $scratch INVX1 {drive 0}
-} -cleanup $cleanup -result {1 {{drive: '0' is not a finger count; allowed: an integer of 1 or more}} {}}
+} -cleanup $cleanup -result {1 {{drive: '0' is not a finger count; allowed: 1 to 4}} {}}
 
 test build-2.3 {nmos_l 0.44 fails and leaves no view} -setup $setup -body {
     failed_build $scratch INVX1 {nmos_l 0.44}
-} -cleanup $cleanup -result {1 {{nmos_l: '0.44' is under the layout-rule minimum; allowed: 0.45 um or more}} {}}
+} -cleanup $cleanup -result {1 {{nmos_l: '0.44' is under the layout-rule minimum; allowed: 0.45 to 2.00 um in steps of 0.01 um}} {}}
 
 test build-2.4 {multiplier 0 fails and leaves no view} -setup $setup -body {
     failed_build $scratch INVX1 {multiplier 0}
-} -cleanup $cleanup -result {1 {{multiplier: '0' is not a positive integer; allowed: 1, 2, 3 and up}} {}}
+} -cleanup $cleanup -result {1 {{multiplier: '0' is not a positive integer; allowed: 1 to 4 at drive 1}} {}}
 
 test build-2.5 {an unknown cell fails and leaves no view} -setup $setup -body {
     failed_build $scratch NOPE {}

@@ -43,23 +43,23 @@ test params-1.4 {INVX4 takes drive 4 from the cell list} -body {
 
 test params-2.1 {drive 0 fails and names its range} -body {
     params::check INVX1 {drive 0}
-} -returnCodes error -result {drive: '0' is not a finger count; allowed: an integer of 1 or more}
+} -returnCodes error -result {drive: '0' is not a finger count; allowed: 1 to 4}
 
 test params-2.2 {drive 1 passes} -body {
     dict get [params::check INVX4 {drive 1}] drive
 } -result 1
 
-test params-2.3 {nmos_l 0.445 fails and names its range} -body {
-    params::check INVX1 {nmos_l 0.445}
-} -returnCodes error -result {nmos_l: '0.445' is under the layout-rule minimum; allowed: 0.45 um or more}
+test params-2.3 {nmos_l 0.44 fails and names its range} -body {
+    params::check INVX1 {nmos_l 0.44}
+} -returnCodes error -result {nmos_l: '0.44' is under the layout-rule minimum; allowed: 0.45 to 2.00 um in steps of 0.01 um}
 
 test params-2.4 {nmos_l 0.45 passes} -body {
     dict get [params::check INVX1 {nmos_l 0.45}] nmos_l
 } -result 0.45
 
-test params-2.5 {pmos_l 0.395 fails and names its range} -body {
-    params::check INVX1 {pmos_l 0.395}
-} -returnCodes error -result {pmos_l: '0.395' is under the layout-rule minimum; allowed: 0.40 um or more}
+test params-2.5 {pmos_l 0.39 fails and names its range} -body {
+    params::check INVX1 {pmos_l 0.39}
+} -returnCodes error -result {pmos_l: '0.39' is under the layout-rule minimum; allowed: 0.40 to 2.00 um in steps of 0.01 um}
 
 test params-2.6 {pmos_l 0.40 passes} -body {
     dict get [params::check INVX1 {pmos_l 0.40}] pmos_l
@@ -67,19 +67,76 @@ test params-2.6 {pmos_l 0.40 passes} -body {
 
 test params-2.7 {multiplier 0 fails and names its range} -body {
     params::check INVX1 {multiplier 0}
-} -returnCodes error -result {multiplier: '0' is not a positive integer; allowed: 1, 2, 3 and up}
+} -returnCodes error -result {multiplier: '0' is not a positive integer; allowed: 1 to 4 at drive 1}
 
 test params-2.8 {multiplier 1.5 fails and names its range} -body {
     params::check INVX1 {multiplier 1.5}
-} -returnCodes error -result {multiplier: '1.5' is not a positive integer; allowed: 1, 2, 3 and up}
+} -returnCodes error -result {multiplier: '1.5' is not a positive integer; allowed: 1 to 4 at drive 1}
 
 test params-2.9 {multiplier -2 fails and names its range} -body {
     params::check INVX1 {multiplier -2}
-} -returnCodes error -result {multiplier: '-2' is not a positive integer; allowed: 1, 2, 3 and up}
+} -returnCodes error -result {multiplier: '-2' is not a positive integer; allowed: 1 to 4 at drive 1}
 
 test params-2.10 {multiplier 2 passes} -body {
     dict get [params::check INVX1 {multiplier 2}] multiplier
 } -result 2
+
+test params-2.11 {nmos_l 2.00 passes} -body {
+    dict get [params::check INVX1 {nmos_l 2.00}] nmos_l
+} -result 2.00
+
+test params-2.12 {nmos_l 2.01 fails and names its range} -body {
+    params::check INVX1 {nmos_l 2.01}
+} -returnCodes error -result {nmos_l: '2.01' is over the longest gate drawn; allowed: 0.45 to 2.00 um in steps of 0.01 um}
+
+test params-2.13 {pmos_l 2.0 passes} -body {
+    dict get [params::check INVX1 {pmos_l 2.0}] pmos_l
+} -result 2.0
+
+test params-2.14 {pmos_l 2.01 fails and names its range} -body {
+    params::check INVX1 {pmos_l 2.01}
+} -returnCodes error -result {pmos_l: '2.01' is over the longest gate drawn; allowed: 0.40 to 2.00 um in steps of 0.01 um}
+
+test params-2.15 {nmos_l 0.455 is off the step and fails} -body {
+    params::check INVX1 {nmos_l 0.455}
+} -returnCodes error -result {nmos_l: '0.455' is off the 0.01 um step; allowed: 0.45 to 2.00 um in steps of 0.01 um}
+
+test params-2.16 {pmos_l 1.234 is off the step and fails} -body {
+    params::check INVX1 {pmos_l 1.234}
+} -returnCodes error -result {pmos_l: '1.234' is off the 0.01 um step; allowed: 0.40 to 2.00 um in steps of 0.01 um}
+
+test params-2.17 {drive 4 passes} -body {
+    dict get [params::check INVX1 {drive 4}] drive
+} -result 4
+
+test params-2.18 {drive 5 fails and names its range} -body {
+    params::check INVX1 {drive 5}
+} -returnCodes error -result {drive: '5' makes more than 4 fingers; allowed: 1 to 4}
+
+test params-2.19 {multiplier 4 at drive 1 passes} -body {
+    dict get [params::check INVX1 {multiplier 4}] multiplier
+} -result 4
+
+test params-2.20 {multiplier 5 at drive 1 fails} -body {
+    params::check INVX1 {multiplier 5}
+} -returnCodes error -result {multiplier: '5' at drive 1 makes 5 fingers, over 4; allowed: 1 to 4 at drive 1}
+
+test params-2.21 {multiplier 2 at drive 2 passes} -body {
+    dict get [params::check INVX1 {drive 2 multiplier 2}] multiplier
+} -result 2
+
+test params-2.22 {multiplier 3 at drive 2 fails} -body {
+    params::check INVX1 {drive 2 multiplier 3}
+} -returnCodes error -result {multiplier: '3' at drive 2 makes 6 fingers, over 4; allowed: 1 to 2 at drive 2}
+
+test params-2.23 {INVX4 takes no multiplier} -body {
+    params::check INVX4 {multiplier 2}
+} -returnCodes error -result {multiplier: '2' at drive 4 makes 8 fingers, over 4; allowed: 1 at drive 4}
+
+test params-2.24 {the drive is checked before the multiplier, in either order given} -body {
+    list [catch {params::check INVX1 {drive 5 multiplier 0}} first] $first \
+         [catch {params::check INVX1 {multiplier 0 drive 5}} second] $second
+} -result {1 {drive: '5' makes more than 4 fingers; allowed: 1 to 4} 1 {drive: '5' makes more than 4 fingers; allowed: 1 to 4}}
 
 #------------------------------------------------------------------------
 # Values that are not numbers
@@ -87,32 +144,40 @@ test params-2.10 {multiplier 2 passes} -body {
 
 test params-3.1 {drive abc fails and names its range} -body {
     params::check INVX1 {drive abc}
-} -returnCodes error -result {drive: 'abc' is not a finger count; allowed: an integer of 1 or more}
+} -returnCodes error -result {drive: 'abc' is not a finger count; allowed: 1 to 4}
 
 test params-3.2 {nmos_l abc fails and names its range} -body {
     params::check INVX1 {nmos_l abc}
-} -returnCodes error -result {nmos_l: 'abc' is not a length in um; allowed: 0.45 um or more}
+} -returnCodes error -result {nmos_l: 'abc' is not a length in um; allowed: 0.45 to 2.00 um in steps of 0.01 um}
 
 test params-3.3 {pmos_l abc fails and names its range} -body {
     params::check INVX1 {pmos_l abc}
-} -returnCodes error -result {pmos_l: 'abc' is not a length in um; allowed: 0.40 um or more}
+} -returnCodes error -result {pmos_l: 'abc' is not a length in um; allowed: 0.40 to 2.00 um in steps of 0.01 um}
 
 test params-3.4 {multiplier abc fails and names its range} -body {
     params::check INVX1 {multiplier abc}
-} -returnCodes error -result {multiplier: 'abc' is not a positive integer; allowed: 1, 2, 3 and up}
+} -returnCodes error -result {multiplier: 'abc' is not a positive integer; allowed: 1 to 4 at drive 1}
 
 test params-3.5 {nmos_l NaN fails as no length} -body {
     params::check INVX1 {nmos_l NaN}
-} -returnCodes error -result {nmos_l: 'NaN' is not a length in um; allowed: 0.45 um or more}
+} -returnCodes error -result {nmos_l: 'NaN' is not a length in um; allowed: 0.45 to 2.00 um in steps of 0.01 um}
 
 test params-3.6 {pmos_l Inf fails as no length} -body {
     params::check INVX1 {pmos_l Inf}
-} -returnCodes error -result {pmos_l: 'Inf' is not a length in um; allowed: 0.40 um or more}
+} -returnCodes error -result {pmos_l: 'Inf' is not a length in um; allowed: 0.40 to 2.00 um in steps of 0.01 um}
 
 test params-3.7 {counts in octal, hex or signed form fail} -body {
     set failed {}
     foreach value {010 0x2 +1 { 2}} {
         lappend failed [catch {params::check INVX1 [list drive $value]}]
+    }
+    set failed
+} -result {1 1 1 1}
+
+test params-3.8 {lengths in exponent or signed form fail} -body {
+    set failed {}
+    foreach value {6e-1 -0.60 +0.60 0,60} {
+        lappend failed [catch {params::check INVX1 [list nmos_l $value]}]
     }
     set failed
 } -result {1 1 1 1}

@@ -1,16 +1,25 @@
 #------------------------------------------------------------------------
-# recipes.test  Recipe grid and parameter checks
+# recipes.test  Recipe grid, parameter and build checks
 #------------------------------------------------------------------------
 
 package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+set cases $root/tests/cases/gatelength
 namespace eval recipe {}
 source $root/tech/template.tcl
 source $root/gen/route.tcl
 source $root/gen/device.tcl
 source $root/gen/stack.tcl
+source $root/gen/check.tcl
+
+set release {kit ihp-sg13g2 drive 1 nmos_l 0.60 pmos_l 0.50 multiplier 1}
+
+proc options {args} {
+    global release
+    return [dict merge $release $args]
+}
 
 #------------------------------------------------------------------------
 # Grid
@@ -19,32 +28,135 @@ source $root/gen/stack.tcl
 # Four gates at 0.98 um take 4.22 um of diffusion, 4.44 um with the edge
 # rule, so nine sites; the diffusion is centred, 0.14 um from each side.
 test recipes-1.1 {four-gate grid against a hand layout} -body {
-    lassign [recipe::grid 4] width columns gates
+    lassign [recipe::grid 4 $release] width columns gates
     list $width $columns $gates
 } -result {4.5 {0.290 1.270 2.250 3.230 4.210} {0.780 1.760 2.740 3.720}}
 
 test recipes-1.2 {one gate fits the inverter's three sites} -body {
-    lindex [recipe::grid 1] 0
+    lindex [recipe::grid 1 $release] 0
 } -result 1.5
 
 test recipes-1.3 {six gates take thirteen sites} -body {
-    lindex [recipe::grid 6] 0
+    lindex [recipe::grid 6 $release] 0
 } -result 6.5
 
+test recipes-1.4 {a 2.00 um NMOS gate widens the grid to 2.38 um} -body {
+    lassign [recipe::grid 1 [options nmos_l 2.00]] width columns gates
+    list $width $columns $gates
+} -result {3.0 {0.310 2.690} 1.500}
+
 #------------------------------------------------------------------------
-# One drive and one width
+# Finger pitch
 #------------------------------------------------------------------------
 
-test recipes-2.1 {drive 1 and multiplier 1 pass} -body {
-    recipe::single nand {drive 1 multiplier 1}
+test recipes-2.1 {the longer gate sets the pitch, NMOS longer} -body {
+    template::finger_pitch 0.70 0.50
+} -result 1.08
+
+test recipes-2.2 {the longer gate sets the pitch, PMOS longer} -body {
+    template::finger_pitch 0.50 0.70
+} -result 1.08
+
+# At 0.88 um the input pin keeps exactly M1.b from the drain column.
+test recipes-2.3 {short gates stop at the Metal1 floor} -body {
+    template::finger_pitch 0.45 0.40
+} -result 0.88
+
+test recipes-2.4 {0.51 um is just past the floor} -body {
+    format %.3f [template::finger_pitch 0.51 0.40]
+} -result 0.890
+
+test recipes-2.5 {diffusion of four fingers at the floor} -body {
+    format %.3f [device::diffusion 4 0.88]
+} -result 3.820
+
+#------------------------------------------------------------------------
+# Inverter gate bridge
+#------------------------------------------------------------------------
+
+source $root/gen/cells/inverter.tcl
+
+test recipes-3.1 {the bridge takes the shorter gate, NMOS shorter} -body {
+    recipe::bridge [options nmos_l 0.45 pmos_l 0.50]
+} -result 0.45
+
+test recipes-3.2 {the bridge takes the shorter gate, PMOS shorter} -body {
+    recipe::bridge [options nmos_l 0.60 pmos_l 0.40]
+} -result 0.4
+
+#------------------------------------------------------------------------
+# Recipes drawn at the release parameters only
+#------------------------------------------------------------------------
+
+test recipes-4.1 {release parameters pass} -body {
+    recipe::single nand $release
 } -result {}
 
-test recipes-2.2 {multiplier 2 fails and names its range} -body {
-    recipe::single nand {drive 1 multiplier 2}
+test recipes-4.2 {multiplier 2 fails and names its value} -body {
+    recipe::single nand [options multiplier 2]
 } -returnCodes error -result {multiplier: the nand recipe draws multiplier 1 only; allowed: 1}
 
-test recipes-2.3 {drive 2 fails and names its range} -body {
-    recipe::single aoi21 {drive 2 multiplier 1}
+test recipes-4.3 {drive 2 fails and names its value} -body {
+    recipe::single aoi21 [options drive 2]
 } -returnCodes error -result {drive: the aoi21 recipe draws drive 1 only; allowed: 1}
+
+test recipes-4.4 {nmos_l 0.61 fails and names the release length} -body {
+    recipe::single nand [options nmos_l 0.61]
+} -returnCodes error -result {nmos_l: the nand recipe draws the release length only; allowed: 0.60 um}
+
+test recipes-4.5 {pmos_l 0.45 fails and names the release length} -body {
+    recipe::single aoi21 [options pmos_l 0.45]
+} -returnCodes error -result {pmos_l: the aoi21 recipe draws the release length only; allowed: 0.50 um}
+
+test recipes-4.6 {the release length written 0.6 passes} -body {
+    recipe::single nand [options nmos_l 0.6]
+} -result {}
+
+#------------------------------------------------------------------------
+# Cell bounds
+#------------------------------------------------------------------------
+
+set inside {
+    devices {0.110 0.750 1.390 4.870}
+    ties    {0.000 5.310 1.500 5.610}
+    metal   {0.000 -0.220 1.500 5.680}
+}
+
+test recipes-5.1 {an inverter inside its cell passes} -body {
+    check::inside $inside 1.5 5.46
+} -result {}
+
+test recipes-5.2 {devices 0.005 um past the left side fail} -body {
+    check::inside [dict replace $inside devices {-0.005 0.750 1.390 4.870}] 1.5 5.46
+} -result {{bounds: devices reaches -0.005 0.750 1.390 4.870, outside the cell 0 0 1.500 5.460}}
+
+test recipes-5.3 {metal 0.005 um past the right side fails} -body {
+    check::inside [dict replace $inside metal {0.000 -0.220 1.505 5.680}] 1.5 5.46
+} -result {{bounds: metal reaches 0.000 -0.220 1.505 5.680, outside the cell 0 0 1.500 5.460}}
+
+test recipes-5.4 {devices 0.005 um over the top fail} -body {
+    check::inside [dict replace $inside devices {0.110 0.750 1.390 5.465}] 1.5 5.46
+} -result {{bounds: devices reaches 0.110 0.750 1.390 5.465, outside the cell 0 0 1.500 5.460}}
+
+test recipes-5.5 {devices 0.005 um under the bottom fail} -body {
+    check::inside [dict replace $inside devices {0.110 -0.005 1.390 4.870}] 1.5 5.46
+} -result {{bounds: devices reaches 0.110 -0.005 1.390 4.870, outside the cell 0 0 1.500 5.460}}
+
+test recipes-5.6 {ties may straddle the rail edge, not the side} -body {
+    list [check::inside [dict replace $inside ties {0.000 5.310 1.500 5.610}] 1.5 5.46] \
+         [llength [check::inside [dict replace $inside ties {-0.005 5.310 1.500 5.610}] 1.5 5.46]]
+} -result {{} 1}
+
+test recipes-5.7 {a group that was not drawn passes} -body {
+    check::inside [dict replace $inside ties {}] 1.5 5.46
+} -result {}
+
+test recipes-5.8 {a garbled box fails} -body {
+    check::inside [dict replace $inside metal {0 0 wide 5}] 1.5 5.46
+} -result {{bounds: '0 0 wide 5' is no box for metal}}
+
+test recipes-5.9 {a missing group fails} -body {
+    check::inside [dict remove $inside ties] 1.5 5.46
+} -result {{bounds: no box for ties}}
 
 cleanupTests

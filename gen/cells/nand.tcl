@@ -7,9 +7,10 @@
 # Lane 1 carries A, lane 2 the B pad, lane 3 the output. The PMOS have two
 # fingers each as well: with one, the series NMOS pulled input B's
 # switching threshold down to 1.40 V and its low noise margin under 0.9 V.
+
 proc recipe::nand {cell options} {
     recipe::single nand $options
-    lassign [recipe::grid 4] width columns gates
+    lassign [recipe::grid 4 $options] width columns gates
     lassign $columns c0 c1 c2 c3 c4
     lassign $gates g0 g1 g2 g3
 
@@ -21,10 +22,11 @@ proc recipe::nand {cell options} {
     # gates
     set gap_bottom $template::nmos_top
     set gap_top $template::pmos_bottom
+    set length [dict get $options pmos_l]
     foreach gate $gates {
-        route::gate_poly $gate $gap_bottom $gap_top
+        route::gate_poly $gate $gap_bottom $gap_top $length
     }
-    route::gate_bar bottom $g1 $g2
+    route::gate_bar bottom $g1 $g2 $length
     route::gate_contact $g0 1
     route::gate_contact $g3 1
     route::gate_contact $g1 2
