@@ -74,9 +74,9 @@ library (tubsmith_ss_3p00V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.00595188;
-      rise_capacitance : 0.00595173;
-      fall_capacitance : 0.00595203;
+      capacitance : 0.00595093;
+      rise_capacitance : 0.00595073;
+      fall_capacitance : 0.00595113;
     }
     pin (Y) {
       direction : output;
@@ -215,18 +215,18 @@ library (tubsmith_ss_3p00V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0104687;
-      rise_capacitance : 0.0104392;
-      fall_capacitance : 0.0104982;
+      capacitance : 0.0121756;
+      rise_capacitance : 0.0121754;
+      fall_capacitance : 0.0121758;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0112377;
-      rise_capacitance : 0.011255;
-      fall_capacitance : 0.0112204;
+      capacitance : 0.011586;
+      rise_capacitance : 0.0115977;
+      fall_capacitance : 0.0115743;
     }
     pin (Y) {
       direction : output;
@@ -472,27 +472,27 @@ library (tubsmith_ss_3p00V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0108119;
-      rise_capacitance : 0.0107935;
-      fall_capacitance : 0.0108303;
+      capacitance : 0.0120678;
+      rise_capacitance : 0.0120556;
+      fall_capacitance : 0.0120799;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0110566;
-      rise_capacitance : 0.0110617;
-      fall_capacitance : 0.0110515;
+      capacitance : 0.0115183;
+      rise_capacitance : 0.0115184;
+      fall_capacitance : 0.0115183;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.00821023;
-      rise_capacitance : 0.0082263;
-      fall_capacitance : 0.00819415;
+      capacitance : 0.00921925;
+      rise_capacitance : 0.0092189;
+      fall_capacitance : 0.0092196;
     }
     pin (Y) {
       direction : output;

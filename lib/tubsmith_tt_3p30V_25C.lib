@@ -74,9 +74,9 @@ library (tubsmith_tt_3p30V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.00619758;
-      rise_capacitance : 0.00619836;
-      fall_capacitance : 0.00619679;
+      capacitance : 0.006198;
+      rise_capacitance : 0.00619788;
+      fall_capacitance : 0.00619812;
     }
     pin (Y) {
       direction : output;
@@ -215,18 +215,18 @@ library (tubsmith_tt_3p30V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0108294;
-      rise_capacitance : 0.0108012;
-      fall_capacitance : 0.0108577;
+      capacitance : 0.0126693;
+      rise_capacitance : 0.0126694;
+      fall_capacitance : 0.0126693;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0117262;
-      rise_capacitance : 0.0117457;
-      fall_capacitance : 0.0117067;
+      capacitance : 0.0120839;
+      rise_capacitance : 0.0120978;
+      fall_capacitance : 0.01207;
     }
     pin (Y) {
       direction : output;
@@ -472,27 +472,27 @@ library (tubsmith_tt_3p30V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0112328;
-      rise_capacitance : 0.0112146;
-      fall_capacitance : 0.011251;
+      capacitance : 0.0125643;
+      rise_capacitance : 0.0125492;
+      fall_capacitance : 0.0125793;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0115415;
-      rise_capacitance : 0.0115475;
-      fall_capacitance : 0.0115354;
+      capacitance : 0.0120189;
+      rise_capacitance : 0.0120175;
+      fall_capacitance : 0.0120203;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.00851217;
-      rise_capacitance : 0.00853001;
-      fall_capacitance : 0.00849433;
+      capacitance : 0.0096018;
+      rise_capacitance : 0.00960212;
+      fall_capacitance : 0.00960148;
     }
     pin (Y) {
       direction : output;
