@@ -78,3 +78,57 @@ written, and each stands in ``signoff/pending`` until the part it concerns is bu
    threshold. The rule for the characterisation and bench issues: ff, sf and fs corners in the
    project's own configuration, ff Liberty at the three bias points with a hot leakage point, and
    the noise-margin benches at sf and fs. Not built yet.
+
+3. Findings of the release 0.1 review
+=====================================
+
+Release 0.1 was taken from a clean clone and used as a new user would use it, in OpenROAD, in Yosys
+and beside the kit's cells in ngspice. Each finding below came with a failing case. The figures in
+the last column come from the clean-clone ``.ci/run`` at commit d9fd5cd unless the row names
+another run.
+
+=====  ========  ==========================================================  ==============================================================
+id     severity  finding and fix                                             covered by
+=====  ========  ==========================================================  ==============================================================
+F1     high      ``CLASS ENDCAP ;`` lacks the subtype that LEF requires,     unit test ``lefcheck``: the kit's technology LEF, the site LEF
+                 and OpenROAD discarded the whole cell LEF. ENDCAP is now    and the cell LEF read in OpenROAD with no warning or error; a
+                 ``CLASS ENDCAP PRE``, with the reason in the template       copy with the bare class fails. ``make views`` runs the same
+                 document.                                                   read on the rebuilt abstract
+F2     high      Accepted gate lengths built broken cells: ``nmos_l 0.45``   unit tests ``params`` (each refused class, a value just past
+                 failed Gat.d, any ``nmos_l`` above 0.60 failed Cnt.f, and   each end) and ``gatelength`` (builds at 0.45, 0.60 and 2.00 um
+                 ``nmos_l 1.0`` drew diffusion outside the cell while the    NMOS and 0.40, 0.50 and 2.00 um PMOS, whose gate length read
+                 build printed "done". Pitch, contact gaps, poly bridge and  back from the GDS equals the request); one ``signoff run
+                 width now follow the requested lengths, from the rule       --only drc,lvs`` on those six builds in a copy of the project
+                 minimum to 2.00 um. nand and aoi21 refuse what they cannot  passed every one (table in the template document, section 6)
+                 draw yet, and a cell with diffusion or poly outside its
+                 outline is refused before any view is written.
+F3     medium    ``TUB_OPTIONS`` in the environment rebuilt every release    unit tests ``build-4.1`` to ``build-4.3`` (options without a
+                 cell at other parameters, and ``TUB_CELLS`` replaced the    name refused, a variant beside untouched release views, a bad
+                 cell list of the Verilog writer. Release cells now come     name refused) and ``verilog-2.6``; ``make`` stops when either
+                 from ``cells.tcl`` alone, a variant is built by name into   variable is set
+                 ``build/variant/NAME``, and the writer takes a test list
+                 by argument.
+F4     medium    The FO4 bench measured its second stage, fed by an ideal    unit tests ``fo4``, with cases 0.1 % either side of the 10 %
+                 ramp and loaded by unloaded copies. The chain now has six   slew limit; the bench fails beyond it. INVX1 197.9 ps against
+                 stages, every side load drives four more, and stage four    sg13g2_inv_1 70.2 ps at 1.2 V, a ratio of 2.82 (was 2.72);
+                 is measured. Its input and output slews of each edge must   input and output slews within 0.1 %
+                 agree within 10 %.
+F5     medium    Pin capacitance averaged edges in which the output does     unit tests ``liberty`` and ``pincap``; ``char/pincap.tcl``
+                 not move, so it was low by up to 15 %. It now comes from    compares NAND2X1 A with an INVX1 driving it through a 0 V
+                 the edges in which the output switches, at the FO4 point    source, within 3 %, in every characterisation run: 12.669 fF
+                 of INVX1 (0.2 ns input slew, 25 fF load).                   against 12.660 fF at tt (was 10.83 fF in the Liberty)
+F6     medium    The linear model was fitted on the 0.45 ns slew row and     unit tests ``model``, with cases either side of 10 %;
+                 overstated FO4 delay by 23 to 29 %. It is now fitted at     ``model.tcl fo4check`` in every characterisation run: p + 4 k
+                 the slew that the cell's own output gives at FO4, which     C_in of INVX1 is 194.0 ps against 197.9 ps measured (0.980)
+                 the datasheet states.
+F7     low       Pending rows were untrue: two named parts that were built,  ``signoff/pending`` as CI prints it; the PMOS-only case was run
+                 one described work that was done, and one gave a figure     once on a copy of the Monte Carlo bench (100 samples, tt) and
+                 that no run made. The rows were removed or rewritten.       gave 6.26 mV for INVX1, which still passes the 3.0 mV floor
+F8     low       ``make`` ran one job, an unset ``PDK_ROOT`` gave only a     ``make`` runs ``JOBS`` jobs (``nproc`` by default) and passes
+                 Magic error, the generator parameters were undocumented, a  them to ``signoff run -j``; unit tests ``build-4.4`` (no run
+                 failed recipe left an empty run folder, and CI's last line  folder left) and ``build-4.5`` (kit folder named); the last
+                 gave no verdict.                                            line of ``.ci/run`` gives the verdict and the pending count
+F9     low       House style: the CDL files had no banner, the corner, LEF   one reader each in ``char/corners.tcl``, ``char/lefsize.tcl``
+                 size and ngspice log readers existed two or three times,    and ``char/spice.tcl``, with their unit tests; style is not
+                 and the datasheet opened with its run statement.            checked in CI
+=====  ========  ==========================================================  ==============================================================

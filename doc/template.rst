@@ -149,8 +149,8 @@ cell outline, and that ties, metal and vias stay between its left and right side
 fails is refused like a wrong parameter. Whether the drawn nets match the schematic is left to
 signoff ``lvs``.
 
-The inverter variants below were built and run through ``signoff run --only drc,lvs`` (signoff
-1.6c) in a copy of the project, each with a configuration that names the variant GDS, a LEF of the
+The inverter variants below were built with the generator of commit 6747802 and run through
+``signoff run --only drc,lvs`` (signoff 1.6c) in a copy of the project, each with a configuration that names the variant GDS, a LEF of the
 variant's own size and a copy of ``INVX1.cdl`` at the requested lengths and finger count. The
 drawn lengths were read back from the GDS (GatPoly AND Activ, extent along the channel).
 
