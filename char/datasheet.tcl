@@ -42,6 +42,7 @@ source [file join $datasheet::root cells.tcl]
 source [file join $datasheet::root char model.tcl]
 source [file join $datasheet::root char lefsize.tcl]
 source [file join $datasheet::root char corners.tcl]
+source [file join $datasheet::root char liberty.tcl]
 
 #------------------------------------------------------------------------
 # Files
@@ -749,7 +750,12 @@ proc datasheet::part_pins {logic corners libraries} {
     set corner_names [dict keys $corners]
     set text [datasheet::heading "3. Pin capacitance and leakage" =]
     append text \n\n [datasheet::paragraph "The input capacitance of each logic cell, from the\
-        Liberty files of the [datasheet::list_words $corner_names] corners, is as follows, in fF."]
+        Liberty files of the [datasheet::list_words $corner_names] corners, is as follows, in fF.\
+        It is the charge that the pin draws over an input edge in which the output switches, divided\
+        by the supply, at an input slew of [format %g [expr {$liberty::pin_slew * 1000}]] ps and an\
+        output load of [format %g [expr {$liberty::pin_load * 1000}]] fF, the fanout-of-four point of\
+        INVX1. Where several states of the other inputs let the output switch, the largest charge is\
+        taken. The figure is the mean of the rising and the falling edge."]
     append text \n\n [datasheet::table [list cell pin {*}[lmap corner $corner_names {format "%s (fF)" $corner}]] $capacitance_rows \
         [list l l {*}[lmap corner $corner_names {expr {"r"}}]]]
     set heads {cell}
