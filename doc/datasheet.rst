@@ -2,10 +2,6 @@
 tub-smith library datasheet
 ===========================
 
-This datasheet describes the tub-smith library at commit db19813. Its sign-off run, made with
-signoff 1.6c, ended OPEN. The library is not signed off, but every item that failed stands in the
-pending list. Every figure below comes from that run and from the characterisation of that commit.
-
 1. Design
 =========
 
@@ -52,17 +48,20 @@ sg13g2_a21oi_1        2.40         3.78        9.07  AOI21X1              35.49 
 ==============================
 
 The input capacitance of each logic cell, from the Liberty files of the tt and ss corners, is as
-follows, in fF.
+follows, in fF. It is the charge that the pin draws over an input edge in which the output switches,
+divided by the supply, at an input slew of 200 ps and an output load of 25 fF, the fanout-of-four
+point of INVX1. Where several states of the other inputs let the output switch, the largest charge
+is taken. The figure is the mean of the rising and the falling edge.
 
 =======  ===  =======  =======
 cell     pin  tt (fF)  ss (fF)
 =======  ===  =======  =======
 INVX1    A       6.20     5.95
-NAND2X1  A      10.83    10.47
-NAND2X1  B      11.73    11.24
-AOI21X1  A      11.23    10.81
-AOI21X1  B      11.54    11.06
-AOI21X1  C       8.51     8.21
+NAND2X1  A      12.67    12.18
+NAND2X1  B      12.08    11.59
+AOI21X1  A      12.56    12.07
+AOI21X1  B      12.02    11.52
+AOI21X1  C       9.60     9.22
 =======  ===  =======  =======
 
 The leakage power of each logic cell is given below in pW, first the Liberty's cell leakage and then
@@ -84,10 +83,18 @@ Delays are the cell_rise and cell_fall tables of the Liberty files, from 50 % of
 of the output, in ps. The input slew is in ns and the load in fF. The tables are given whole at tt.
 At ss they are cut to an excerpt of 3 x 3 entries, at the first, middle and last slew and load.
 
-Beside each arc stand, for comparison only, the linear model t = p + k C_L fitted to the middle slew
-row of each table and the RC prediction at no load and at the largest load. The prediction takes the
-dc resistance per um of section 5 and the worst driving stack of the cell. Neither is used for
-timing.
+Beside each arc stand, for comparison only, the linear model t = p + k C_L and the RC prediction at
+no load and at the largest load. Neither is used for timing.
+
+The linear model is fitted at the input slew that the cell itself gives at a fanout of four. This
+slew is the fixed point of the arc's rise_transition and fall_transition tables at a load of four
+times the capacitance of the input pin, with both tables interpolated linearly. In a negative unate
+arc the rise delay is taken at the fall slew and the fall delay at the rise slew, and in a positive
+unate arc each at its own edge. The delay table is interpolated along slew to that slew, and p and k
+are then fitted by least squares over every load of the table.
+
+The RC prediction takes the dc resistance per um of section 5 and the worst driving stack of the
+cell.
 
 4.1 INVX1
 ---------
@@ -128,14 +135,14 @@ fall          4  273.4   972.5  3628.0
 
 For comparison only, the linear model and the RC prediction of Y after A are as follows.
 
-======  ====  ======  =========  ============  ============  ==================  =====================
-corner  edge  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
-======  ====  ======  =========  ============  ============  ==================  =====================
-tt      rise   137.3       4.98          30.7           300              1518.7                 1616.2
-tt      fall   112.4       5.06          31.3           300              1545.9                 1614.2
-ss      rise   154.2       7.64          46.0           300              2364.7                 2433.2
-ss      fall   152.7       7.69          46.5           300              2390.2                 2447.9
-======  ====  ======  =========  ============  ============  ==================  =====================
+======  ====  =========  ======  =========  ============  ============  ==================  =====================
+corner  edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
+======  ====  =========  ======  =========  ============  ============  ==================  =====================
+tt      rise      0.184    76.2       4.85          30.7           300              1518.7                 1527.4
+tt      fall      0.191    69.4       4.92          31.3           300              1545.9                 1543.0
+ss      rise      0.282   113.9       7.57          46.0           300              2364.7                 2377.9
+ss      fall      0.292   116.2       7.63          46.5           300              2390.2                 2399.1
+======  ====  =========  ======  =========  ============  ============  ==================  =====================
 
 4.2 NAND2X1
 -----------
@@ -176,14 +183,14 @@ fall          4  495.0  1005.9  3246.9
 
 For comparison only, the linear model and the RC prediction of Y after A are as follows.
 
-======  ====  ======  =========  ============  ============  ==================  =====================
-corner  edge  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
-======  ====  ======  =========  ============  ============  ==================  =====================
-tt      rise   119.0       2.68          53.7           300              1541.6                  900.2
-tt      fall   130.9       4.07          54.7           300              1569.3                 1341.0
-ss      rise   143.1       3.97          80.9           300              2399.6                 1316.3
-ss      fall   176.5       6.58          81.8           300              2425.5                 2142.0
-======  ====  ======  =========  ============  ============  ==================  =====================
+======  ====  =========  ======  =========  ============  ============  ==================  =====================
+corner  edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
+======  ====  =========  ======  =========  ============  ============  ==================  =====================
+tt      rise      0.312    96.8       2.57          62.8           300              1550.7                  854.0
+tt      fall      0.219    88.9       4.00          64.0           300              1578.6                 1284.2
+ss      rise      0.496   148.3       4.01          94.1           300              2412.8                 1331.8
+ss      fall      0.335   149.2       6.56          95.1           300              2438.9                 2111.7
+======  ====  =========  ======  =========  ============  ============  ==================  =====================
 
 The delay of Y after B at tt (3.30 V, 25 C) is as follows, in ps.
 
@@ -221,14 +228,14 @@ fall          4  324.1  771.5  2872.0
 
 For comparison only, the linear model and the RC prediction of Y after B are as follows.
 
-======  ====  ======  =========  ============  ============  ==================  =====================
-corner  edge  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
-======  ====  ======  =========  ============  ============  ==================  =====================
-tt      rise   145.5       2.60          58.2           300              1546.1                  908.4
-tt      fall   104.8       4.04          59.2           300              1573.8                 1307.8
-ss      rise   172.4       3.90          86.9           300              2405.6                 1328.8
-ss      fall   154.5       6.57          87.8           300              2431.5                 2119.9
-======  ====  ======  =========  ============  ============  ==================  =====================
+======  ====  =========  ======  =========  ============  ============  ==================  =====================
+corner  edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
+======  ====  =========  ======  =========  ============  ============  ==================  =====================
+tt      rise      0.299   114.6       2.50          59.9           300              1547.8                  857.6
+tt      fall      0.222    80.1       4.00          61.0           300              1575.6                 1275.9
+ss      rise      0.475   176.2       3.92          89.5           300              2408.3                 1337.3
+ss      fall      0.336   137.3       6.56          90.5           300              2434.3                 2101.1
+======  ====  =========  ======  =========  ============  ============  ==================  =====================
 
 4.3 AOI21X1
 -----------
@@ -269,14 +276,14 @@ fall          4  653.0  1086.4  3281.7
 
 For comparison only, the linear model and the RC prediction of Y after A are as follows.
 
-======  ====  ======  =========  ============  ============  ==================  =====================
-corner  edge  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
-======  ====  ======  =========  ============  ============  ==================  =====================
-tt      rise   130.7       4.80          55.7           300              1543.6                 1561.8
-tt      fall   178.5       4.03          56.7           300              1571.3                 1379.8
-ss      rise   170.3       7.49          83.6           300              2402.3                 2409.6
-ss      fall   246.9       6.55          84.5           300              2428.2                 2207.0
-======  ====  ======  =========  ============  ============  ==================  =====================
+======  ====  =========  ======  =========  ============  ============  ==================  =====================
+corner  edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
+======  ====  =========  ======  =========  ============  ============  ==================  =====================
+tt      rise      0.361   121.2       4.78          62.3           300              1550.2                 1548.6
+tt      fall      0.382   164.0       4.02          63.4           300              1578.0                 1363.1
+ss      rise      0.569   179.6       7.53          93.3           300              2412.0                 2426.8
+ss      fall      0.581   275.9       6.59          94.3           300              2438.0                 2243.6
+======  ====  =========  ======  =========  ============  ============  ==================  =====================
 
 The delay of Y after B at tt (3.30 V, 25 C) is as follows, in ps.
 
@@ -314,14 +321,14 @@ fall          4  441.4  828.5  2904.5
 
 For comparison only, the linear model and the RC prediction of Y after B are as follows.
 
-======  ====  ======  =========  ============  ============  ==================  =====================
-corner  edge  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
-======  ====  ======  =========  ============  ============  ==================  =====================
-tt      rise   162.8       4.73          57.2           300              1545.2                 1578.0
-tt      fall   147.2       4.02          58.3           300              1572.9                 1346.7
-ss      rise   210.5       7.43          85.5           300              2404.2                 2434.2
-ss      fall   221.8       6.56          86.4           300              2430.1                 2185.1
-======  ====  ======  =========  ============  ============  ==================  =====================
+======  ====  =========  ======  =========  ============  ============  ==================  =====================
+corner  edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
+======  ====  =========  ======  =========  ============  ============  ==================  =====================
+tt      rise      0.348   148.7       4.73          59.6           300              1547.5                 1562.4
+tt      fall      0.391   140.1       4.01          60.7           300              1575.3                 1338.6
+ss      rise      0.548   221.5       7.45          89.0           300              2407.8                 2448.8
+ss      fall      0.592   242.0       6.59          90.0           300              2433.7                 2210.7
+======  ====  =========  ======  =========  ============  ============  ==================  =====================
 
 The delay of Y after C at tt (3.30 V, 25 C) is as follows, in ps.
 
@@ -359,14 +366,14 @@ fall          4  600.6  1199.5  3709.9
 
 For comparison only, the linear model and the RC prediction of Y after C are as follows.
 
-======  ====  ======  =========  ============  ============  ==================  =====================
-corner  edge  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
-======  ====  ======  =========  ============  ============  ==================  =====================
-tt      rise   168.0       4.77          42.2           300              1530.1                 1591.8
-tt      fall   163.3       5.00          43.0           300              1557.6                 1653.4
-ss      rise   205.5       7.43          63.5           300              2382.2                 2429.4
-ss      fall   208.5       7.68          64.1           300              2407.9                 2505.0
-======  ====  ======  =========  ============  ============  ==================  =====================
+======  ====  =========  ======  =========  ============  ============  ==================  =====================
+corner  edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
+======  ====  =========  ======  =========  ============  ============  ==================  =====================
+tt      rise      0.325   141.0       4.74          47.6           300              1535.5                 1557.4
+tt      fall      0.333   136.7       4.97          48.5           300              1563.1                 1621.4
+ss      rise      0.486   211.8       7.45          71.3           300              2390.0                 2439.5
+ss      fall      0.500   220.0       7.71          72.0           300              2415.8                 2520.7
+======  ====  =========  ======  =========  ============  ============  ==================  =====================
 
 5. Sizing study
 ===============
@@ -402,19 +409,41 @@ IDSPHV04   pmos     10.00    0.40      -233.9  -240  -290  -190  inside
 =================
 
 The fanout-of-four delay of INVX1 at tt is given beside that of the kit's sg13g2_inv_1 at 1.2 V,
-both from one ngspice run. Each stage drives four copies of its own cell. The kit's cell is
-simulated from its schematic netlist and INVX1 from its extracted one, so only INVX1 carries its
-wiring capacitance. Delays are in ps.
+both from one ngspice run. The kit's cell is simulated from its schematic netlist and INVX1 from its
+extracted one, so only INVX1 carries its wiring capacitance.
+
+Each inverter is measured in a chain of 6 stages of its own cell, driven by an ideal ramp of 100 ps.
+Every inverter of the chain drives four copies of the cell, the next stage and three side loads, and
+every side load in turn drives four copies, so that each load is itself loaded as in the chain. The
+delay is taken at stage 4, from 50 % of its input to 50 % of its output, and is named by the output
+edge. Delays are in ps.
 
 ============  ==========  ======  =========  =========  =========
 cell          supply (V)  corner  fall (ps)  rise (ps)  mean (ps)
 ============  ==========  ======  =========  =========  =========
-INVX1               3.30  tt          199.8      213.4      206.6
-sg13g2_inv_1        1.20  tt           79.4       72.4       75.9
+INVX1               3.30  tt          192.9      202.9      197.9
+sg13g2_inv_1        1.20  tt           70.2       70.1       70.2
 ============  ==========  ======  =========  =========  =========
 
-INVX1 is 2.7 times slower than the kit's inverter, which is the price of its thick oxide and longer
+INVX1 is 2.8 times slower than the kit's inverter, which is the price of its thick oxide and longer
 gates.
+
+The 20 % to 80 % slews at the input and the output of the measured stage show that the chain has
+settled. Each edge is compared with the same edge, and the run fails when the output slew differs
+from the input slew by more than 10 % of the input slew. Slews are in ps.
+
+============  ====  ===============  ================  ==========
+cell          edge  input slew (ps)  output slew (ps)  change (%)
+============  ====  ===============  ================  ==========
+INVX1         fall            191.4             191.5        +0.1
+INVX1         rise            203.9             204.0        +0.0
+sg13g2_inv_1  fall             56.7              56.8        +0.2
+sg13g2_inv_1  rise             66.4              66.5        +0.2
+============  ====  ===============  ================  ==========
+
+The linear model of section 4 gives p + 4 k C_in = 194.0 ps for INVX1 at tt, the mean of rise and
+fall with C_in = 6.20 fF, which is 0.980 times the measured mean. The characterisation fails when
+the two differ by more than 10 %.
 
 7. Noise margins and spread
 ===========================
@@ -465,9 +494,9 @@ ss           7.05         47.3
 ===========
 
 The sign-off run of tub-smith ended OPEN. The library is not signed off, but every item that failed
-stands in the pending list. It was run without the release bars, under which nothing may be open. 11
-of its 15 checks passed, namely lock, drc, abutment, lvs, pex, lef, original, liberty, arcs, rebuilt
-and faults.
+stands in the pending list. It was run without the release bars, under which nothing may be open. 10
+of its 15 checks passed, namely drc, abutment, lvs, pex, lef, original, liberty, arcs, rebuilt and
+faults.
 
 Each check of the run is given below with its items, those that passed, those open on the pending
 list and those that failed otherwise.
@@ -475,7 +504,7 @@ list and those that failed otherwise.
 ========  ======  =====  ======  =======  ======
 check     result  items  passed  pending  failed
 ========  ======  =====  ======  =======  ======
-lock      pass        2       2        0       0
+lock      n/a         0       0        0       0
 drc       pass        6       6        0       0
 abutment  pass        1       1        0       0
 lvs       pass       12      12        0       0
@@ -492,7 +521,7 @@ goals     open        7       3        4       0
 faults    pass        3       3        0       0
 ========  ======  =====  ======  =======  ======
 
-The pending list holds 35 open items. 11 of them are sign-off items of tub-smith, listed below with
+The pending list holds 33 open items. 11 of them are sign-off items of tub-smith, listed below with
 their reasons.
 
 ==================================  =================================================================================================================================================================
@@ -511,13 +540,18 @@ key                                 reason
 ``tub-smith:spec:ENDCAP_leakage``   47.3 pA at ss against 10 pA; the nBuLay edge to the substrate at the row end (6.54 um, outer side) carries most of it in the kit's ddnwpsub model; 0.035 pA at tt
 ==================================  =================================================================================================================================================================
 
-The other 24 rows are the project's own and cover later work. They are counted by group below.
+The other 22 rows are the project's own and cover later work. They are counted by group below.
 
 ===============  ====
 group            rows
 ===============  ====
-``release-0.1``     2
 ``release-0.2``    11
 ``release-0.3``     8
 ``review-2``        3
 ===============  ====
+
+10. Source of the figures
+=========================
+
+This datasheet describes the tub-smith library at commit a89830b. Every figure in it comes from the
+sign-off run of section 9, made with signoff 1.6c, and from the characterisation of that commit.
