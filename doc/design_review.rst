@@ -84,8 +84,8 @@ written, and each stands in ``signoff/pending`` until the part it concerns is bu
 
 Release 0.1 was taken from a clean clone and used as a new user would use it, in OpenROAD, in Yosys
 and beside the kit's cells in ngspice. Each finding below came with a failing case. The figures in
-the last column come from the clean-clone ``.ci/run`` at commit a89830b, which the datasheet names, unless the row names
-another run.
+the last column come from the clean-clone ``.ci/run`` at commit a89830b, which the datasheet names,
+unless the row names another run.
 
 =====  ========  ==========================================================  ==============================================================
 id     severity  finding and fix                                             covered by
