@@ -132,3 +132,37 @@ F9     low       House style: the CDL files had no banner, the corner, LEF   one
                  size and ngspice log readers existed two or three times,    and ``char/spice.tcl``, with their unit tests; style is not
                  and the datasheet opened with its run statement.            checked in CI
 =====  ========  ==========================================================  ==============================================================
+
+4. Findings of the release 0.2 plan review
+==========================================
+
+The plan for release 0.2 (bias and fast corners, the routed block, variant cells, the studies and
+their budgets) was read once more before that work began. The estimates in the findings were made
+by hand and are marked so. A row whose cover is a later issue stands in ``signoff/pending``.
+
+=====  ========  ==========================================================  ==============================================================
+id     severity  finding and fix                                             covered by
+=====  ========  ==========================================================  ==============================================================
+R13    high      Twelve Liberty corners and 36 arc sweeps of 49 points would  wall and CPU time of every stage, printed by ``.ci/run`` on
+                 take about 121 CPU minutes, over an hour of CI on 2 cores.  every run; the bias corners and a measured 2-core run come
+                 Liberty is made at 8 corners, sf and fs get benches only,   with the bias-corner issue (pending row
+                 and the INVX1 multiplier variants are dropped because       ``release-0.2:corners:bias``)
+                 INVX2 and INVX4 draw the same devices.
+R14    high      Noise-margin rows bind at every corner, and reverse bias    the bias-corner issue; pending rows ``release-0.2:corners:bias``
+                 raises the NMOS threshold. AOI21X1 NMH, 0.901 V at ss,      and ``review-r14:bias-margins``
+                 was estimated at about 0.80 V at ss_rbb. Stacks are sized
+                 for the worst bias corner, and the margin benches run at
+                 every bias corner before its Liberty lands.
+R15    high      Forward bias of +0.3 V is about 9 kT/q at 125 C, and the    the bias-corner issue; pending row ``review-r15:fbb-tub-rows``
+                 tub bounce adds to it. The tub bench reports VNB plus
+                 bounce and the peak tub current of a segment at the fbb
+                 corners, with rows of the project's own.
+R16    medium    A transient stopped at the output's crossing loses short-   the bias-corner issue; pending row ``review-r16:char-window``
+                 circuit energy and input charge. Every transient covers
+                 the ramp and the settling of every supply current within
+                 1 %, and one point is compared with a long fixed window.
+R17    medium    CI never built the block, and the central cells were not    ``make test`` builds the block, and ``.ci/run`` runs the drawn
+                 judged first. The block is built in ``make test``, and the  checks and ``routed`` with ``signoff run --only`` before any
+                 drawn checks and ``routed`` run before the corners are      corner is characterised; a failure there ends CI
+                 characterised.
+=====  ========  ==========================================================  ==============================================================
