@@ -10,7 +10,7 @@ ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc),)
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2 (for example /opt/pdk); it is '$(PDK_ROOT)')
 endif
 
-# Release cells are drawn from cells.tcl alone; a variant has its own target.
+# release cells from cells.tcl alone, variants from their own target
 ifneq ($(TUB_OPTIONS)$(TUB_VARIANT),)
 $(error TUB_OPTIONS or TUB_VARIANT is set; release cells are built from cells.tcl alone, and a variant with make variant NAME=... CELL=... OPTIONS="...")
 endif
