@@ -100,6 +100,32 @@ its end-cap master and places it at both ends of every row, mirrored at the righ
 LOCKED, so the placer leaves it where it stands (OpenROAD 26Q2, 5 rows, run while this class was
 chosen). ``TAPBB`` stays ``CORE WELLTAP`` and ``FILL`` ``CORE SPACER``.
 
+In a block the ties are placed by ``taps::insert`` of ``block/taps.tcl``, not by ``tapcell``, whose
+checkerboard leaves twice the given distance between taps of one row. Every row gets ``ENDCAP`` at
+both ends, mirrored at the right end (MY in an R0 row, R180 in an MX row), and ``TAPBB`` between
+them, all FIXED. Distances are taken between tie centres, which lie 1.525 um from the outer edge of
+``ENDCAP`` and in the middle of ``TAPBB``. The span between the two end-cap ties is split into the
+fewest equal gaps within the pitch, and each ``TAPBB`` is put on the site nearest its share. A gap
+that the rounding pushes past the pitch costs one more ``TAPBB``, which did not happen in any row of
+4 to 200 um (unit test ``taps-2.2``).
+
+The tie check ``block/tiecheck.tcl`` reads a placed or routed database and prints one line per row
+with its largest tie gap and the farthest reach of a logic cell, which is the largest distance from
+any point of the cell outline to the nearest tie centre. A row fails when it has no tie, when two
+neighbouring ties stand more than the pitch apart, or when the reach exceeds half the pitch. A cell
+outside every row, or not placed, fails the check as well.
+
+Logic cells and ``FILL`` carry no tie, so their VNB pin is the tub itself. Their LEF gives it as the
+tub rectangle of section 2 across the whole cell on ``LOCKED``, a masterslice layer of the kit's
+technology LEF that no router uses. With a VNB pin that has no shape, OpenROAD warns for every
+instance (ODB-0034) as soon as it locates pins, for example in ``optimize_mirroring``. The ``LOCKED``
+form removed the warning in a small placed and routed block and passed the OpenROAD read of
+``gen/lefcheck.tcl`` and signoff ``lef``, ``lvs`` and ``abutment`` (signoff 1.6c, OpenROAD 26Q2, run
+in a copy of the project with rebuilt views). Ports on ``GatPoly`` and on ``OVERLAP`` also removed
+the warning and passed the OpenROAD read and signoff ``lef`` and ``lvs``. They were not taken, because
+``GatPoly`` is drawn poly, which Magic reads as poly, and ``OVERLAP`` marks a cell outline in LEF.
+Magic's ``lef read`` reports ``LOCKED`` as an unknown layer and skips the shape.
+
 5. Values added or moved
 ========================
 

@@ -71,8 +71,18 @@ proc drop_poly {text} {
     return [join $kept \n]
 }
 
-proc shapeless_pin {name} {
-    return [join [list "  PIN $name" "    DIRECTION INOUT ;" "    USE GROUND ;" "  END $name"] \n]
+# OpenROAD warns on every placed instance whose VNB has no shape
+# (ODB-0034), and the kit's technology LEF has no well layer. So the tub
+# of a cell without a tie is given on LOCKED, a masterslice layer that no
+# router uses and the kit's stream map does not name. Magic's lef read
+# reports LOCKED as unknown and skips the shape.
+proc tub_pin {cell head} {
+    if {![regexp {^\s*SIZE (\S+) BY \S+ ;$} [lsearch -inline -regexp $head {^\s*SIZE }] -> width]} {
+        fail "$cell has no SIZE in its abstract"
+    }
+    set rect [format "RECT %.3f %.3f %.3f %.3f ;" 0 $template::tub_bottom $width $template::tub_top]
+    return [join [list "  PIN VNB" "    DIRECTION INOUT ;" "    USE GROUND ;" "    PORT" \
+        "      LAYER LOCKED ;" "        $rect" "    END" "  END VNB"] \n]
 }
 
 if {[llength $argv] < 3} {
@@ -91,7 +101,7 @@ foreach cell $cells {
         if {[dict exists $pins $port]} {
             lappend out [drop_poly [dict get $pins $port]]
         } elseif {$port eq "VNB"} {
-            lappend out [shapeless_pin VNB]
+            lappend out [tub_pin $cell $head]
         } else {
             fail "$cell has no pin $port in its abstract"
         }

@@ -41,6 +41,10 @@ MACRO INVX1
   PIN VNB
     DIRECTION INOUT ;
     USE GROUND ;
+    PORT
+      LAYER LOCKED ;
+        RECT 0.000 0.310 1.500 2.360 ;
+    END
   END VNB
   PIN VSS
     DIRECTION INOUT ;
@@ -105,6 +109,10 @@ MACRO NAND2X1
   PIN VNB
     DIRECTION INOUT ;
     USE GROUND ;
+    PORT
+      LAYER LOCKED ;
+        RECT 0.000 0.310 4.500 2.360 ;
+    END
   END VNB
   PIN VSS
     DIRECTION INOUT ;
@@ -176,6 +184,10 @@ MACRO AOI21X1
   PIN VNB
     DIRECTION INOUT ;
     USE GROUND ;
+    PORT
+      LAYER LOCKED ;
+        RECT 0.000 0.310 6.500 2.360 ;
+    END
   END VNB
   PIN VSS
     DIRECTION INOUT ;
@@ -253,6 +265,10 @@ MACRO FILL
   PIN VNB
     DIRECTION INOUT ;
     USE GROUND ;
+    PORT
+      LAYER LOCKED ;
+        RECT 0.000 0.310 0.500 2.360 ;
+    END
   END VNB
   PIN VSS
     DIRECTION INOUT ;

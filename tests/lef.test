@@ -67,6 +67,49 @@ proc macro_pins {text cell} {
     return $pins
 }
 
+proc tech_lef {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    return $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+}
+
+# ODB-0034 lines of OpenROAD for one placed INVX1 of the given library
+# LEF, its VNB on a net, after optimize_mirroring, which locates every pin
+proc located {text} {
+    global root
+    set folder [exec mktemp -d -t tub-smith-lef-or.XXXXXX]
+    try {
+        set channel [open $folder/tubsmith.lef w]
+        puts -nonewline $channel $text
+        close $channel
+        set channel [open $folder/place.tcl w]
+        puts $channel [join [list \
+            [list read_lef [tech_lef]] \
+            [list read_lef $root/lef/tubsmith_site.lef] \
+            [list read_lef $folder/tubsmith.lef] \
+            {set db [ord::get_db]} \
+            {set block [odb::dbBlock_create [odb::dbChip_create $db [$db getTech]] top]} \
+            {foreach lib [$db getLibs] { if {[$lib findSite TubSite] ne "NULL"} { set site [$lib findSite TubSite] } }} \
+            {odb::dbRow_create $block ROW_0 $site 0 0 R0 HORIZONTAL 20 500} \
+            {set inst [odb::dbInst_create $block [$db findMaster INVX1] INV_0]} \
+            {$inst setLocation 2000 0} \
+            {$inst setPlacementStatus PLACED} \
+            {[$inst findITerm VNB] connect [odb::dbNet_create $block VNB]} \
+            {optimize_mirroring} \
+            {puts "located: done"}] \n]
+        close $channel
+        set status [catch {exec openroad -exit -no_init -no_splash $folder/place.tcl < /dev/null 2>@1} output]
+    } finally {
+        file delete -force $folder
+    }
+    if {$status || ![regexp -line {^located: done$} $output]} {
+        error "OpenROAD did not place INVX1: $output"
+    }
+    return [lsort -unique [regexp -all -inline -line {^.*ODB-0034.*$} $output]]
+}
+
 #------------------------------------------------------------------------
 # Faulty abstracts
 #------------------------------------------------------------------------
@@ -95,6 +138,10 @@ test lef-1.6 {no cells given fails with the usage} -body {
     lrange [run_lef $cases/good {}] 0 2
 } -match glob -result {1 {lef: usage: *} 0}
 
+test lef-1.7 {a cell without SIZE gets no tub pin and fails} -body {
+    lrange [run_lef $cases/no_size INVX1] 0 2
+} -result {1 {lef: INVX1 has no SIZE in its abstract} 0}
+
 #------------------------------------------------------------------------
 # Good abstracts
 #------------------------------------------------------------------------
@@ -118,10 +165,19 @@ test lef-2.3 {pins follow the port order of cells.tcl} -body {
     set found
 } -result {1 1}
 
-test lef-2.4 {INVX1 gets a shapeless ground pin VNB} -body {
+test lef-2.4 {INVX1 gets its tub as the VNB port, on LOCKED} -body {
     set text [lindex [run_lef $cases/good INVX1] 3]
     dict get [macro_pins $text INVX1] VNB
-} -result "  PIN VNB\n    DIRECTION INOUT ;\n    USE GROUND ;\n  END VNB"
+} -result [join {
+    {  PIN VNB}
+    {    DIRECTION INOUT ;}
+    {    USE GROUND ;}
+    {    PORT}
+    {      LAYER LOCKED ;}
+    {        RECT 0.000 0.310 1.500 2.360 ;}
+    {    END}
+    {  END VNB}
+} \n]
 
 test lef-2.5 {TAPBB keeps the VNB shapes of its abstract} -body {
     set text [lindex [run_lef $cases/good TAPBB] 3]
@@ -146,5 +202,42 @@ test lef-2.7 {pin A keeps its Metal1 shape after the poly} -body {
     set block [dict get [macro_pins $text INVX1] A]
     list [regexp -all -inline {LAYER \S+} $block] [regexp -all -inline {RECT [^;]*;} $block]
 } -result {{{LAYER Metal1}} {{RECT 0.620 1.900 0.880 2.820 ;}}}
+
+test lef-2.8 {the tub port spans the cell's SIZE} -body {
+    set text [lindex [run_lef $cases/wide INVX1] 3]
+    regexp -all -inline {RECT [^;]*;} [dict get [macro_pins $text INVX1] VNB]
+} -result {{RECT 0.000 0.310 3.000 2.360 ;}}
+
+#------------------------------------------------------------------------
+# OpenROAD read
+#------------------------------------------------------------------------
+
+test lef-3.1 {the written LEF passes the OpenROAD read of gen/lefcheck.tcl} -body {
+    source $root/gen/lefcheck.tcl
+    set folder [exec mktemp -d -t tub-smith-lef-read.XXXXXX]
+    try {
+        set channel [open $folder/tubsmith.lef w]
+        puts -nonewline $channel [lindex [run_lef $cases/good {INVX1 TAPBB}] 3]
+        close $channel
+        lefcheck::run [tech_lef] $root/lef/tubsmith_site.lef $folder/tubsmith.lef
+    } finally {
+        file delete -force $folder
+    }
+} -result {INVX1 CORE TAPBB CORE_WELLTAP}
+
+test lef-3.2 {OpenROAD locates the VNB pin of a placed INVX1} -body {
+    located [lindex [run_lef $cases/good {INVX1 TAPBB}] 3]
+} -result {}
+
+# The pin as it was written before, without a port, to show that the
+# warning is seen where it arises.
+test lef-3.3 {a VNB pin without a port gives ODB-0034} -body {
+    set text [lindex [run_lef $cases/good {INVX1 TAPBB}] 3]
+    set port "    PORT\n      LAYER LOCKED ;\n        RECT 0.000 0.310 1.500 2.360 ;\n    END\n  END VNB"
+    if {[string first $port $text] < 0} {
+        error "the written LEF holds no tub port"
+    }
+    located [string map [list $port "  END VNB"] $text]
+} -result {{[WARNING ODB-0034] Can not find physical location of iterm INV_0/VNB}}
 
 cleanupTests

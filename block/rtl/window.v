@@ -1,0 +1,18 @@
+//------------------------------------------------------------------------
+// window.v  Window comparator on the trimmed level
+//------------------------------------------------------------------------
+
+module window (
+    input  wire [7:0] level,
+    input  wire [7:0] low_threshold,
+    input  wire [7:0] high_threshold,
+    output wire       below,
+    output wire       in_window,
+    output wire       above
+);
+
+    assign below     = level < low_threshold;
+    assign above     = level > high_threshold;
+    assign in_window = ~below & ~above;
+
+endmodule

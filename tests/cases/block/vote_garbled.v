@@ -1,0 +1,46 @@
+//------------------------------------------------------------------------
+// vote_garbled.v  vote_mapped.v cut off inside an instance
+//------------------------------------------------------------------------
+
+module vote(a, b, c, majority, parity);
+  input a;
+  wire a;
+  input b;
+  wire b;
+  input c;
+  wire c;
+  output majority;
+  wire majority;
+  output parity;
+  wire parity;
+  wire _00_;
+  wire _01_;
+  wire _02_;
+  wire _03_;
+  wire _04_;
+  wire _05_;
+  wire _06_;
+  wire _07_;
+  wire _08_;
+  wire _09_;
+  INVX1 _10_ (
+    .A(_01_),
+    .Y(_02_)
+  );
+  NAND2X1 _11_ (
+    .A(_02_),
+    .B(_06_),
+    .Y(_03_)
+  );
+  NAND2X1 _12_ (
+    .A(_01_),
+    .B(a),
+    .Y(_04_)
+  );
+  NAND2X1 _13_ (
+    .A(_03_),
+    .B(_04_),
+    .Y(parity)
+  );
+  NAND2X1 _14_ (
+    .A(_09_
