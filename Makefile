@@ -29,7 +29,7 @@ ABSTRACT := build/abstract/tubsmith.lef build/abstract/tubsmith_site.lef
 VERILOG  := build/verilog/tubsmith.v
 EXTRACTED := $(LOGIC:%=build/extracted/%.spice)
 
-.PHONY: all views liberty update test unit signoff datasheet variant clean
+.PHONY: all views liberty block update test unit signoff datasheet variant clean
 
 all: views liberty
 
@@ -62,6 +62,48 @@ $(ABSTRACT) &: $(GDS) gen/lef.tcl
 build/abstract/openroad.txt: $(ABSTRACT) gen/lefcheck.tcl
 	tclsh gen/lefcheck.tcl $(TECH_LEF) build/abstract/tubsmith_site.lef build/abstract/tubsmith.lef > $@.part
 	mv $@.part $@
+
+#------------------------------------------------------------------------
+# Routed block
+#------------------------------------------------------------------------
+
+# The block reads the committed LEF and tt Liberty, which signoff's rebuilt
+# check holds equal to the rebuilt ones, so it need not wait for the corners.
+BLOCK     := build/block
+BLOCK_RTL := $(wildcard block/rtl/*.v)
+TT_LIB    := lib/tubsmith_tt_3p30V_25C.lib
+SS_LIB    := lib/tubsmith_ss_3p00V_125C.lib
+
+block: $(BLOCK)/equiv.txt $(BLOCK)/routed.gds $(BLOCK)/tiecheck_placed.txt $(BLOCK)/tiecheck_routed.txt $(BLOCK)/sta.txt
+
+$(BLOCK)/synth.v: $(BLOCK_RTL) block/synth.tcl cells.tcl char/libparse.tcl $(TT_LIB)
+	@mkdir -p $(BLOCK)
+	TMPDIR=/tmp yosys -Q -q -l $(BLOCK)/synth.log -c block/synth.tcl -- $(BLOCK) $(TT_LIB)
+
+$(BLOCK)/equiv.txt: $(BLOCK)/synth.v $(BLOCK_RTL) verilog/tubsmith.v block/equiv.tcl
+	yosys -Q -q -l $(BLOCK)/equiv.log -c block/equiv.tcl -- $(BLOCK)/synth.v > $@.part
+	mv $@.part $@
+
+$(BLOCK)/placed.odb $(BLOCK)/routed.odb $(BLOCK)/routed.def &: $(BLOCK)/synth.v block/flow.tcl block/taps.tcl tech/template.tcl cells.tcl lef/tubsmith.lef lef/tubsmith_site.lef $(TT_LIB)
+	TUB_BLOCK=$(BLOCK) openroad -exit -no_init -threads $(JOBS) block/flow.tcl > $(BLOCK)/flow.log 2>&1 \
+		|| { tail -5 $(BLOCK)/flow.log; exit 1; }
+
+$(BLOCK)/routed.gds $(BLOCK)/routed.png &: $(BLOCK)/routed.def block/merge.py $(GDS)
+	TUB_BLOCK=$(BLOCK) klayout -zz -r block/merge.py > $(BLOCK)/merge.log 2>&1 || { cat $(BLOCK)/merge.log; exit 1; }
+
+# tub ties of the placed and the final block
+$(BLOCK)/tiecheck_%.txt: $(BLOCK)/%.odb block/tiecheck.tcl block/taps.tcl tech/template.tcl cells.tcl
+	tclsh block/tiecheck.tcl $< > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+
+$(BLOCK)/sta.txt: $(BLOCK)/routed.odb block/sta.tcl $(TT_LIB) $(SS_LIB)
+	TUB_STA_DB=$(BLOCK)/routed.odb TUB_STA_OUT=$(BLOCK) \
+		openroad -exit -no_init -no_splash -threads 1 -log $(BLOCK)/sta.log block/sta.tcl > /dev/null \
+		|| { tail -5 $(BLOCK)/sta.log; exit 1; }
+
+#------------------------------------------------------------------------
+# Characterisation
+#------------------------------------------------------------------------
 
 $(VERILOG): cells.tcl char/verilog.tcl char/libparse.tcl build/lib/tubsmith_tt_3p30V_25C.lib
 	tclsh char/verilog.tcl $@ build/lib/tubsmith_tt_3p30V_25C.lib
@@ -123,12 +165,18 @@ build/char/resistance/idsat.txt: build/char/resistance/resistance.txt
 signoff:
 	signoff run -j $(JOBS) signoff/tub-smith.toml
 
-# each stage's time and result go to build/ci/stages for .ci/run
+# Each stage's time and result go to build/ci/stages for .ci/run. The
+# drawn checks and the routed block are judged before any corner is
+# characterised, so a layout or routing fault stops the run early.
+DRAWN := drc,abutment,lvs,pex,lef,original,routed
+
 test:
 	@rm -f build/ci/unit-counts
 	@mkdir -p build/ci
 	TUB_COUNTS=build/ci/unit-counts bash .ci/timed unit tclsh tests/all.tcl
 	bash .ci/timed generator $(MAKE) views
+	bash .ci/timed block $(MAKE) block
+	bash .ci/timed drawn signoff run -j $(JOBS) --only $(DRAWN) --out build/signoff/drawn signoff/tub-smith.toml
 	bash .ci/timed characterisation $(MAKE) liberty
 	bash .ci/timed signoff signoff run -j $(JOBS) signoff/tub-smith.toml
 

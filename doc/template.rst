@@ -126,6 +126,19 @@ the warning and passed the OpenROAD read and signoff ``lef`` and ``lvs``. They w
 ``GatPoly`` is drawn poly, which Magic reads as poly, and ``OVERLAP`` marks a cell outline in LEF.
 Magic's ``lef read`` reports ``LOCKED`` as an unknown layer and skips the shape.
 
+In a block, ``block/flow.tcl`` wires VNB as a Metal3 stripe along every row, on the VNB track and at
+the pin height, so that the stripe covers the VNB pin of every ``TAPBB`` and ``ENDCAP`` exactly.
+Metal4 straps 0.5 um wide at a pitch of 30 um join the stripes to the block's VNB pin. VDD and VSS
+stay on the Metal1 rails with Metal4 straps 1.0 um wide at the same pitch, and VNB never touches a
+rail. The flow stops when a tie pin lies on no stripe, because the tub joins the ties as well and
+LVS would not find a tie that misses its stripe. The VNB pin keeps its height of 0.30 um, which
+leaves 0.17 um to a minimum-width wire on Metal3 tracks 2 and 4, under M3.b (0.21 um). The router
+keeps both tracks free beside every stripe. In the routed ``sensor_if`` block (26 rows, OpenROAD
+26Q2 and signoff 1.6c, run in a copy of the project) no Metal3 signal wire ran on tracks 2 to 4 of
+any row, detailed routing ended with no violation, and signoff ``routed`` found no DRC violation. A
+pin 0.22 um high would free tracks 2 and 4, and ``TAPBB`` and ``ENDCAP`` rebuilt at that height
+passed signoff ``drc``, ``abutment``, ``lvs`` and ``lef`` in a copy of the project.
+
 5. Values added or moved
 ========================
 
