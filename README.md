@@ -22,9 +22,10 @@ count to `signoff run -j`. Set it on the command line, for example `make test JO
 | `make` | `views` and `liberty` together |
 | `make views` | layout (`build/mag`, `build/gds`) and abstract (`build/abstract`) of every built cell, one Magic run per cell, and a read of the abstract in OpenROAD |
 | `make liberty` | extraction, Liberty at every corner (`build/lib`), Verilog (`build/verilog`) and the studies (`build/char`) |
+| `make block` | the routed test block in `build/block`: synthesis of `block/rtl`, an equivalence proof, placement with the library's own tub ties, routing, the merged GDS, the tie checks and the critical path at tt and ss |
 | `make unit` | the unit tests alone |
 | `make signoff` | `signoff run signoff/tub-smith.toml` on what is built |
-| `make test` | the unit tests, `views`, `liberty` and `signoff`, each timed; what CI runs |
+| `make test` | what CI runs, each stage timed: the unit tests, `views`, `block`, the drawn checks and `routed` with `signoff run --only`, then `liberty` and the whole `signoff` run |
 | `make update` | copies the rebuilt LEF, Liberty and Verilog over the committed `lef/`, `lib/` and `verilog/` files |
 | `make datasheet` | writes `doc/datasheet.rst` from the Liberty, the studies and the last sign-off report |
 | `make variant NAME=... CELL=... OPTIONS="..."` | one cell at other parameters, into `build/variant/NAME` |
@@ -60,9 +61,10 @@ the process specification and is marked so in its layout.
 
 ## Tools
 
-The project needs Magic 8.3, ngspice 45, KLayout, Netgen, tclsh with tcllib, GNU Make and the
-IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command, which judges
-the library: DRC and abutment in the kit's KLayout deck, LVS with Magic and Netgen, the LEF, the
+The project needs Magic 8.3, ngspice 45, KLayout, Netgen, OpenROAD, Yosys, tclsh with tcllib, GNU
+Make and the IHP SG13G2 kit under `$PDK_ROOT`. The block's timing reads the extraction rules of the
+flow platform in `$FLOW_HOME/platforms/ihp-sg13g2`. The project also needs `signoff`, the sign-off
+command, which judges the library: DRC and abutment in the kit's KLayout deck, LVS with Magic and Netgen, the LEF, the
 extracted netlists, logic in ngspice and the specification rows. Only a last line of
 `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`, which lists every open item with its reason.
@@ -77,6 +79,7 @@ extracted netlists, logic in ngspice and the specification rows. Only a last lin
 | `gen/cells/` | one recipe for each cell family |
 | `char/` | characterisation in ngspice: Liberty, Verilog, resistance study, linear model, fanout of four, datasheet |
 | `lib/` | Liberty at each corner, written by `char/liberty.tcl` |
+| `block/` | the routed test block: RTL, synthesis, equivalence proof, OpenROAD flow, tie placement and check, GDS merge, timing |
 | `bench/` | the project's own sign-off benches: noise margins, Monte Carlo, tub bounce, rails leakage |
 | `cdl/` | schematics written apart from the layout, the LVS reference |
 | `lef/` | committed abstracts, written by `gen/lef.tcl` |
