@@ -64,10 +64,10 @@ the process specification and is marked so in its layout.
 The project needs Magic 8.3, ngspice 45, KLayout, Netgen, OpenROAD, Yosys, tclsh with tcllib, GNU
 Make and the IHP SG13G2 kit under `$PDK_ROOT`. The block's timing reads the extraction rules of the
 flow platform in `$FLOW_HOME/platforms/ihp-sg13g2`. The project also needs `signoff`, the sign-off
-command, which judges the library: DRC and abutment in the kit's KLayout deck, LVS with Magic and Netgen, the LEF, the
-extracted netlists, logic in ngspice and the specification rows. Only a last line of
-`SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in
-`signoff/pending`, which lists every open item with its reason.
+command, which judges the library: DRC and abutment in the kit's KLayout deck, LVS with Magic and
+Netgen, the LEF, the extracted netlists, the routed block, logic in ngspice and the specification
+rows. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing
+item stands in `signoff/pending`, which lists every open item with its reason.
 
 ## Layout of the repository
 
