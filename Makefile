@@ -84,7 +84,7 @@ $(BLOCK)/equiv.txt: $(BLOCK)/synth.v $(BLOCK_RTL) verilog/tubsmith.v block/equiv
 	yosys -Q -q -l $(BLOCK)/equiv.log -c block/equiv.tcl -- $(BLOCK)/synth.v > $@.part
 	mv $@.part $@
 
-$(BLOCK)/placed.odb $(BLOCK)/routed.odb $(BLOCK)/routed.def &: $(BLOCK)/synth.v block/flow.tcl block/taps.tcl tech/template.tcl cells.tcl lef/tubsmith.lef lef/tubsmith_site.lef $(TT_LIB)
+$(BLOCK)/placed.odb $(BLOCK)/routed.odb $(BLOCK)/routed.def $(BLOCK)/flow_report.txt &: $(BLOCK)/synth.v block/flow.tcl block/taps.tcl tech/template.tcl cells.tcl lef/tubsmith.lef lef/tubsmith_site.lef $(TT_LIB)
 	TUB_BLOCK=$(BLOCK) openroad -exit -no_init -threads $(JOBS) block/flow.tcl > $(BLOCK)/flow.log 2>&1 \
 		|| { tail -5 $(BLOCK)/flow.log; exit 1; }
 
@@ -156,8 +156,11 @@ update: $(ABSTRACT) $(VERILOG) $(LIBERTY)
 unit:
 	tclsh tests/all.tcl
 
-# after signoff run, whose report the datasheet reads and names
-datasheet: $(LIBERTY) $(STUDIES) build/char/resistance/idsat.txt build/signoff/tub-smith/report.json
+# after signoff run, whose report the datasheet reads and names; the block's
+# picture is copied beside it as doc/block.png
+BLOCK_REPORTS := $(BLOCK)/flow_report.txt $(BLOCK)/tiecheck_routed.txt $(BLOCK)/sta.txt $(BLOCK)/routed.png
+
+datasheet: $(LIBERTY) $(STUDIES) build/char/resistance/idsat.txt build/signoff/tub-smith/report.json $(BLOCK_REPORTS)
 	tclsh char/datasheet.tcl doc/datasheet.rst
 
 build/char/resistance/idsat.txt: build/char/resistance/resistance.txt

@@ -292,6 +292,273 @@ proc datasheet::read_mag {path} {
 }
 
 #------------------------------------------------------------------------
+# Routed block
+#------------------------------------------------------------------------
+
+# A printed decimal. Tcl's own test also takes Inf, NaN and hexadecimal.
+proc datasheet::decimal {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
+# {key {number value}} of a file of key and value lines
+proc datasheet::read_pairs {path what} {
+    set found [dict create]
+    foreach entry [datasheet::lines [datasheet::read_text $path $what]] {
+        lassign $entry number line
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key value]} {
+            error "datasheet: $what $path line $number: '$line' is not a key and a value"
+        }
+        if {[dict exists $found $key]} {
+            error "datasheet: $what $path line $number: $key is given twice"
+        }
+        dict set found $key [list $number $value]
+    }
+    return $found
+}
+
+# one value as printed, checked by kind: integer, number, size or word
+proc datasheet::pair {pairs key kind path what} {
+    if {![dict exists $pairs $key]} {
+        error "datasheet: $what $path has no $key"
+    }
+    lassign [dict get $pairs $key] number value
+    switch -- $kind {
+        integer { set good [regexp {^[0-9]+$} $value]; set name "a count" }
+        number  { set good [expr {[datasheet::decimal $value] && $value >= 0}]; set name "a number of 0 or more" }
+        size    { set good [regexp {^[0-9]+(\.[0-9]+)? x [0-9]+(\.[0-9]+)?$} $value]; set name "a size W x H" }
+        word    { set good [regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value]; set name "a name" }
+    }
+    if {!$good} {
+        error "datasheet: $what $path line $number: $key '$value' is not $name"
+    }
+    return $value
+}
+
+proc datasheet::read_flow {path cells} {
+    set what "flow report"
+    set pairs [datasheet::read_pairs $path $what]
+    set found [dict create]
+    foreach {key kind} {
+        design          word
+        rows            integer
+        core_um         size
+        die_um          size
+        core_area_um2   number
+        logic_area_um2  number
+        utilisation     number
+        wire_length_um  number
+        vias            integer
+        instances       integer
+    } {
+        dict set found $key [datasheet::pair $pairs $key $kind $path $what]
+    }
+
+    # instances by cell, which must add up to the total
+    set instances [dict create]
+    set sum 0
+    foreach cell $cells {
+        set count [datasheet::pair $pairs instances_$cell integer $path $what]
+        dict set instances $cell $count
+        incr sum $count
+    }
+    if {$sum != [dict get $found instances]} {
+        error "datasheet: $what $path: the library's cells add up to $sum instances, not the [dict get $found instances] it gives"
+    }
+    dict set found by_cell $instances
+
+    # detailed-route iterations, from 0 and without a gap
+    set iterations [lsort -integer [lmap key [dict keys $pairs] {
+        expr {[regexp {^drt_violations_([0-9]+)$} $key -> at] ? $at : [continue]}
+    }]]
+    if {[llength $iterations] == 0} {
+        error "datasheet: $what $path has no drt_violations_0"
+    }
+    set violations {}
+    for {set at 0} {$at < [llength $iterations]} {incr at} {
+        lappend violations [datasheet::pair $pairs drt_violations_$at integer $path $what]
+    }
+    if {[lindex $violations end] != 0} {
+        error "datasheet: $what $path: detailed routing ended with [lindex $violations end] violations after iteration [expr {[llength $violations] - 1}]"
+    }
+    dict set found violations $violations
+
+    # wall time of each step, in file order; the table adds its own total
+    set times {}
+    dict for {key entry} $pairs {
+        if {[regexp {^time_(.+)_s$} $key -> step] && $step ne "total"} {
+            lappend times [string map {_ " "} $step] [datasheet::pair $pairs $key number $path $what]
+        }
+    }
+    if {[llength $times] == 0} {
+        error "datasheet: $what $path has no time_STEP_s"
+    }
+    dict set found times $times
+    return $found
+}
+
+# limits, rows, worst gap and worst reach of the tie check on the routed block
+proc datasheet::read_ties {path} {
+    set what "tie check report"
+    set lines [datasheet::lines [datasheet::read_text $path $what]]
+    if {[llength $lines] < 3} {
+        error "datasheet: $what $path is cut short"
+    }
+    lassign [lindex $lines end] number last
+    if {![regexp {^tiecheck: passed, ([0-9]+) rows$} $last -> passed]} {
+        error "datasheet: $what $path ends '$last', not 'tiecheck: passed'; a block that failed its tie check is not shown"
+    }
+
+    lassign [lindex $lines 0] number line
+    if {![regexp {^tiecheck: tie centres at most (\S+) um apart, every logic cell within (\S+) um of a tie centre$} \
+            $line -> gap_limit reach_limit]
+            || ![datasheet::decimal $gap_limit] || ![datasheet::decimal $reach_limit]} {
+        error "datasheet: $what $path line $number: '$line' does not give the limits"
+    }
+    set heads "row orient ties gap um logic reach um result farthest cell"
+    lassign [lindex $lines 1] number line
+    if {[regsub -all {\s+} $line " "] ne $heads} {
+        error "datasheet: $what $path line $number: header '$line' is not '$heads'"
+    }
+
+    set rows [dict create]
+    set worst [dict create]
+    foreach entry [lrange $lines 2 end-1] {
+        lassign $entry number line
+        if {[regexp {^worst gap\s+(\S+)\s+(\S+) um$} $line -> row value]} {
+            dict set worst gap [list $number $row $value ""]
+        } elseif {[regexp {^worst reach\s+(\S+)\s+(\S+) um \((\S+)\)$} $line -> row value cell]} {
+            dict set worst reach [list $number $row $value $cell]
+        } elseif {[regexp {^(\S+)\s+(\S+)\s+([0-9]+)\s+(\S+)\s+([0-9]+)\s+(\S+)\s+(\S+)(?:\s+(\S+))?$} \
+                $line -> row orient ties gap logic reach result cell]} {
+            foreach value [list $gap $reach] {
+                if {$value ne "-" && ![datasheet::decimal $value]} {
+                    error "datasheet: $what $path line $number: '$value' is no number"
+                }
+            }
+            if {$result ne "pass"} {
+                error "datasheet: $what $path line $number: row $row has the result '$result'"
+            }
+            if {[dict exists $rows $row]} {
+                error "datasheet: $what $path line $number: row $row is given twice"
+            }
+            dict set rows $row [dict create orient $orient ties $ties gap $gap logic $logic reach $reach cell $cell]
+        } else {
+            error "datasheet: $what $path line $number: '$line' cannot be read"
+        }
+    }
+    if {[dict size $rows] != $passed} {
+        error "datasheet: $what $path lists [dict size $rows] rows but passed $passed"
+    }
+
+    # each worst row as printed, held against its own row and its limit
+    set found [dict create gap_limit $gap_limit reach_limit $reach_limit rows $passed]
+    foreach {kind limit} [list gap $gap_limit reach $reach_limit] {
+        if {![dict exists $worst $kind]} {
+            error "datasheet: $what $path has no worst $kind line"
+        }
+        lassign [dict get $worst $kind] number row value cell
+        if {![datasheet::decimal $value]} {
+            error "datasheet: $what $path line $number: worst $kind '$value' is no number"
+        }
+        if {![dict exists $rows $row]} {
+            error "datasheet: $what $path line $number: worst $kind row $row is not in the table"
+        }
+        set listed [dict get $rows $row]
+        if {[dict get $listed $kind] ne $value || ($kind eq "reach" && [dict get $listed cell] ne $cell)} {
+            error "datasheet: $what $path line $number: worst $kind of $row is not the one its row gives"
+        }
+        dict for {other entry} $rows {
+            set listed_value [dict get $entry $kind]
+            if {$listed_value ne "-" && $listed_value > $value} {
+                error "datasheet: $what $path line $number: $other has a larger $kind ($listed_value um) than the worst, $row"
+            }
+        }
+        if {$value > $limit} {
+            error "datasheet: $what $path line $number: worst $kind $value um of $row is over the limit of $limit um"
+        }
+        dict set found $kind [dict create row $row value $value cell $cell \
+            orient [dict get $listed orient] ties [dict get $listed ties] logic [dict get $listed logic]]
+    }
+    return $found
+}
+
+# design, parasitics, constraint and the path of every corner
+proc datasheet::read_sta {path corners} {
+    set what "timing summary"
+    set lines [datasheet::lines [datasheet::read_text $path $what]]
+    lassign [lindex $lines 0] number line
+    if {![regexp {^Critical path of (\S+)$} $line -> design]} {
+        error "datasheet: $what $path does not begin 'Critical path of DESIGN'"
+    }
+    set keys [dict create]
+    set heads "corner arrival ns slack ns cells startpoint endpoint"
+    set paths [dict create]
+    set header 0
+    foreach entry [lrange $lines 1 end] {
+        lassign $entry number line
+        if {!$header} {
+            if {[regsub -all {\s+} $line " "] eq $heads} {
+                set header 1
+            } elseif {[regexp {^(\w+)\s+(\S.*)$} $line -> key value]} {
+                dict set keys $key $value
+            } else {
+                error "datasheet: $what $path line $number: '$line' cannot be read"
+            }
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S+)\s+(\S+)\s+([0-9]+)\s+(\S+)\s+(\S+)$} $line -> corner arrival slack cells start end]} {
+            error "datasheet: $what $path line $number: '$line' does not fill the columns '$heads'"
+        }
+        foreach value [list $arrival $slack] {
+            if {![datasheet::decimal $value]} {
+                error "datasheet: $what $path line $number: '$value' is no number"
+            }
+        }
+        if {$cells == 0} {
+            error "datasheet: $what $path line $number: the path at $corner passes no cell"
+        }
+        if {[dict exists $paths $corner]} {
+            error "datasheet: $what $path line $number: corner $corner is given twice"
+        }
+        dict set paths $corner [list $arrival $slack $cells $start $end]
+    }
+    set found [dict create design $design]
+    foreach key {parasitics constraint} {
+        if {![dict exists $keys $key]} {
+            error "datasheet: $what $path has no $key line"
+        }
+        dict set found $key [dict get $keys $key]
+    }
+    if {!$header} {
+        error "datasheet: $what $path has no header '$heads'"
+    }
+    foreach corner $corners {
+        if {![dict exists $paths $corner]} {
+            error "datasheet: $what $path has no path at $corner"
+        }
+    }
+    dict set found paths $paths
+    return $found
+}
+
+# {width height} of a PNG that ends with its IEND chunk
+proc datasheet::read_png {path} {
+    datasheet::require $path "block picture"
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    if {[string range $data 0 7] ne "\x89PNG\r\n\x1a\n" || [string range $data 12 15] ne "IHDR"
+            || [string range $data end-7 end-4] ne "IEND"} {
+        error "datasheet: block picture $path is not a whole PNG"
+    }
+    binary scan [string range $data 16 23] II width height
+    if {$width <= 0 || $height <= 0} {
+        error "datasheet: block picture $path has no pixels"
+    }
+    return [list $width $height]
+}
+
+#------------------------------------------------------------------------
 # Liberty
 #------------------------------------------------------------------------
 
@@ -532,6 +799,10 @@ proc datasheet::sources {root kit_lef} {
         tub_logs      build/signoff/tub-smith/spec/tub \
         lef           build/abstract/tubsmith.lef \
         mag           build/mag \
+        block_flow    build/block/flow_report.txt \
+        block_ties    build/block/tiecheck_routed.txt \
+        block_sta     build/block/sta.txt \
+        block_picture build/block/routed.png \
         kit_lef       $kit_lef]
 }
 
@@ -569,14 +840,18 @@ proc datasheet::make {sources {commit ""}} {
         error "datasheet: sign-off configuration $configuration has no corner $full_corner"
     }
     set wanted {
-        report     "sign-off report"
-        resistance "resistance file"
-        idsat      "saturation current file"
-        fo4        "fanout-of-four file"
-        values     "specification values"
-        lef        "LEF"
-        pending    "pending list"
-        kit_lef    "kit's LEF"
+        report        "sign-off report"
+        resistance    "resistance file"
+        idsat         "saturation current file"
+        fo4           "fanout-of-four file"
+        values        "specification values"
+        lef           "LEF"
+        pending       "pending list"
+        kit_lef       "kit's LEF"
+        block_flow    "flow report"
+        block_ties    "tie check report"
+        block_sta     "timing summary"
+        block_picture "block picture"
     }
     foreach {key what} $wanted {
         datasheet::require [file join $root [dict get $sources $key]] $what
@@ -616,6 +891,13 @@ proc datasheet::make {sources {commit ""}} {
             [file join $root [dict get $sources tub_logs] $corner command.log]]
     }
     set conditions [dict map {cell path} $mags {datasheet::read_mag $path}]
+    set flow [datasheet::read_flow [file join $root [dict get $sources block_flow]] $built]
+    set ties [datasheet::read_ties [file join $root [dict get $sources block_ties]]]
+    set sta [datasheet::read_sta [file join $root [dict get $sources block_sta]] [dict keys $corners]]
+    datasheet::read_png [file join $root [dict get $sources block_picture]]
+    if {[dict get $sta design] ne [dict get $flow design]} {
+        error "datasheet: the timing summary is of [dict get $sta design], but the flow report of [dict get $flow design]"
+    }
 
     # sections
     set parts {}
@@ -628,6 +910,7 @@ proc datasheet::make {sources {commit ""}} {
     lappend parts [datasheet::part_fo4 $fo4 [dict get $libraries $full_corner tree]]
     lappend parts [datasheet::part_margins $logic [dict keys $corners] $values $report]
     lappend parts [datasheet::part_tub [dict keys $corners] $values $tub_logs]
+    lappend parts [datasheet::part_block $flow $ties $sta [dict keys $corners]]
     lappend parts [datasheet::part_signoff $report $pending]
     lappend parts [datasheet::part_source $report $commit]
     return "[join $parts \n\n]\n"
@@ -1092,6 +1375,105 @@ proc datasheet::part_tub {corners values tub_logs} {
     return $text
 }
 
+proc datasheet::part_block {flow ties sta corners} {
+    set design [dict get $flow design]
+    set text [datasheet::heading "9. Routed block" =]
+    append text \n\n [datasheet::paragraph "The test block [datasheet::literal $design] is built by\
+        [datasheet::literal "make block"] in the same CI run as the sign-off run of section 10,\
+        and its netlist is synthesised by Yosys onto the logic cells. OpenROAD places and routes it\
+        on rows of the $template::site_name site. The figures are given as the flow, the tie check\
+        and the timing run printed them."]
+
+    # floorplan and routing
+    set rows [list \
+        [list rows [dict get $flow rows]] \
+        [list "core (um)" [dict get $flow core_um]] \
+        [list "die (um)" [dict get $flow die_um]] \
+        [list "core area (um2)" [dict get $flow core_area_um2]] \
+        [list "logic area (um2)" [dict get $flow logic_area_um2]] \
+        [list "logic utilisation" [dict get $flow utilisation]] \
+        [list "wire length (um)" [dict get $flow wire_length_um]] \
+        [list vias [dict get $flow vias]]]
+    append text \n\n [datasheet::paragraph "The floorplan and the routed wiring of the block are as\
+        follows. The logic utilisation is the area of the logic cells over the core area."]
+    append text \n\n [datasheet::table {quantity value} $rows {l r}]
+
+    set rows {}
+    dict for {cell count} [dict get $flow by_cell] {
+        lappend rows [list $cell $count]
+    }
+    lappend rows [list total [dict get $flow instances]]
+    append text \n\n [datasheet::paragraph "The block holds the instances below, counted by cell."]
+    append text \n\n [datasheet::table {cell instances} $rows {l r}]
+
+    set rows {}
+    set iteration 0
+    foreach count [dict get $flow violations] {
+        lappend rows [list $iteration $count]
+        incr iteration
+    }
+    append text \n\n [datasheet::paragraph "Detailed routing left the design-rule violations below\
+        after each iteration."]
+    append text \n\n [datasheet::table {iteration violations} $rows {l r}]
+
+    # Sum at the finest precision printed, so that the total reads like its parts.
+    set rows {}
+    set total 0.0
+    set digits 0
+    foreach {step seconds} [dict get $flow times] {
+        lappend rows [list $step $seconds]
+        set total [expr {$total + $seconds}]
+        if {[regexp {\.([0-9]+)$} $seconds -> fraction]} {
+            set digits [expr {max($digits, [string length $fraction])}]
+        }
+    }
+    lappend rows [list total [format %.${digits}f $total]]
+    append text \n\n [datasheet::paragraph "The wall time of each step of the flow is as follows."]
+    append text \n\n [datasheet::table {step "wall time (s)"} $rows {l r}]
+
+    # tie check
+    set rows {}
+    foreach {kind label limit} [list \
+            gap   "gap between ties"  [dict get $ties gap_limit] \
+            reach "cell to tie"       [dict get $ties reach_limit]] {
+        set worst [dict get $ties $kind]
+        set cell [dict get $worst cell]
+        lappend rows [list $label [dict get $worst row] [dict get $worst orient] [dict get $worst ties] \
+            [dict get $worst logic] [dict get $worst value] $limit [expr {$cell eq "" ? "" : [datasheet::literal $cell]}]]
+    }
+    append text \n\n [datasheet::paragraph "The tie check reads the routed database. In every row it\
+        measures the gap between neighbouring tie centres and the distance from each logic cell to\
+        the nearest tie centre. It passed on all [dict get $ties rows] rows. The row with the largest\
+        gap and the row with the farthest logic cell are given below against the limits that the\
+        check prints."]
+    append text \n\n [datasheet::table {figure row orient ties "logic cells" "value (um)" "limit (um)" "farthest cell"} \
+        $rows {l l l r r r r l}]
+
+    # critical path
+    set rows {}
+    foreach corner $corners {
+        lassign [dict get $sta paths $corner] arrival slack cells start end
+        lappend rows [list $corner $arrival $slack $cells [datasheet::literal $start] [datasheet::literal $end]]
+    }
+    append text \n\n [datasheet::paragraph "The critical path is found by OpenSTA in OpenROAD at each\
+        corner, with the parasitics of the routed block from\
+        [datasheet::escape [dict get $sta parasitics]]. The timing run states its constraint as\
+        follows: [datasheet::escape [string trimright [dict get $sta constraint] .]]. The arrival is that of\
+        the longest path from an input to an output."]
+    append text \n\n [datasheet::table {corner "arrival (ns)" "slack (ns)" cells startpoint endpoint} \
+        $rows {l r r r l l}]
+
+    # picture
+    append text \n\n [datasheet::paragraph "The routed block is shown below. The picture is written by\
+        [datasheet::literal block/merge.py] from the merged GDS."]
+    append text \n\n [join {
+        ".. image:: block.png"
+        "   :width: 600px"
+        "   :alt: routed test block"
+    } \n]
+    return $text
+}
+
 proc datasheet::part_signoff {report pending} {
     variable verdicts
     set name [dict get $report name]
@@ -1118,7 +1500,7 @@ proc datasheet::part_signoff {report pending} {
             [dict get $counts pass] [dict get $counts pending] [dict get $counts failed]]
     }
 
-    set text [datasheet::heading "9. Sign-off" =]
+    set text [datasheet::heading "10. Sign-off" =]
     set release [expr {[dict get $report release] in {true 1} ? "with" : "without"}]
     append text \n\n [datasheet::paragraph "The sign-off run of $name ended $verdict.\
         [dict get $verdicts $verdict] It was run $release the release bars, under which nothing\
@@ -1162,10 +1544,11 @@ proc datasheet::part_signoff {report pending} {
 proc datasheet::part_source {report commit} {
     lassign $commit short dirty
     set state [expr {$dirty ? "commit $short with uncommitted changes" : "commit $short"}]
-    set text [datasheet::heading "10. Source of the figures" =]
+    set text [datasheet::heading "11. Source of the figures" =]
     append text \n\n [datasheet::paragraph "This datasheet describes the tub-smith library at $state.\
-        Every figure in it comes from the sign-off run of section 9, made with signoff\
-        [dict get $report version], and from the characterisation of that commit."]
+        Every figure in it comes from the sign-off run of section 10, made with signoff\
+        [dict get $report version], and from the characterisation and the routed block of that\
+        commit."]
     return $text
 }
 
@@ -1185,8 +1568,15 @@ proc datasheet::main {arguments {base ""} {kit_lef ""}} {
     if {$kit_lef eq ""} {
         set kit_lef [datasheet::kit_lef]
     }
-    set text [datasheet::make [datasheet::sources $base $kit_lef]]
-    datasheet::write_text [lindex $arguments 0] $text
+    set sources [datasheet::sources $base $kit_lef]
+    set text [datasheet::make $sources]
+
+    # The picture goes beside the datasheet, where its image directive looks.
+    set out [lindex $arguments 0]
+    set picture [file join [file dirname $out] block.png]
+    file copy -force [file join $base [dict get $sources block_picture]] $picture.part
+    file rename -force $picture.part $picture
+    datasheet::write_text $out $text
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

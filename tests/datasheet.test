@@ -38,6 +38,13 @@ proc read_text {path} {
     return $text
 }
 
+proc read_binary {path} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    return $data
+}
+
 proc write_file {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -72,6 +79,10 @@ proc case_tree {{edit {}}} {
         values.csv      build/signoff/tub-smith/spec/values.csv
         tub_tt.txt      build/signoff/tub-smith/spec/tub/tt/command.log
         tub_ss.txt      build/signoff/tub-smith/spec/tub/ss/command.log
+        block_flow_report.txt  build/block/flow_report.txt
+        block_tiecheck.txt     build/block/tiecheck_routed.txt
+        block_sta.txt          build/block/sta.txt
+        block_routed.png       build/block/routed.png
     } {
         file mkdir [file dirname [file join $tree $target]]
         file copy [file join $cases $case] [file join $tree $target]
@@ -90,6 +101,14 @@ proc case_tree {{edit {}}} {
     }
     write_file $tree/build/signoff/tub-smith/report.json [string map $hashes [read_text $cases/good.json]]
     return $tree
+}
+
+# a case file with some text replaced, in its own scratch folder
+proc changed_case {case changes} {
+    global cases
+    set path [file join [scratch] $case]
+    write_file $path [string map $changes [read_text [file join $cases $case]]]
+    return $path
 }
 
 proc case_sources {tree} {
@@ -316,6 +335,141 @@ test datasheet-8.5 {bench figures are read from its log} -body {
 } -result {0.2335 0.3163}
 
 #------------------------------------------------------------------------
+# Routed block
+#------------------------------------------------------------------------
+
+set block_cells {INVX1 NAND2X1 AOI21X1 TAPBB FILL ENDCAP}
+
+test datasheet-10.1 {the flow report is read as printed, and keys it does not need are passed over} -body {
+    set flow [datasheet::read_flow $cases/block_flow_report.txt $block_cells]
+    list [dict get $flow design] [dict get $flow core_um] [dict get $flow utilisation] \
+        [dict get $flow by_cell] [dict get $flow violations] [dict get $flow times] \
+        [dict exists $flow vnb_stripes_metal3]
+} -result {vote {24.00 x 21.84} 0.302 {INVX1 3 NAND2X1 4 AOI21X1 1 TAPBB 4 FILL 94 ENDCAP 8} {3 0} {read 0.0 {floorplan and place} 0.4 {global route} 0.1 {detailed route} 1.25 fill 0.0} 0}
+
+test datasheet-10.2 {a flow report without a key the section needs fails naming the file and the key} -setup {
+    set path [changed_case block_flow_report.txt {wire_length_um vnb_stripes_metal4}]
+} -body {
+    list [failure {datasheet::read_flow $path $block_cells}] \
+        [failure {datasheet::read_flow $cases/block_flow_report.txt {INVX1 NAND2X1 AOI21X1 TAPBB FILL ENDCAP INVX2}}]
+} -cleanup {
+    file delete -force [file dirname $path]
+} -match glob -result {{datasheet: flow report */block_flow_report.txt has no wire_length_um} {datasheet: flow report */block_flow_report.txt has no instances_INVX2}}
+
+test datasheet-10.3 {a garbled number, count or size fails naming the line} -setup {
+    set number [changed_case block_flow_report.txt {524.16 524,16}]
+    set nan [changed_case block_flow_report.txt {"time_fill_s                0.0" "time_fill_s                NaN"}]
+    set count [changed_case block_flow_report.txt {"vias                       96" "vias                       96.5"}]
+    set size [changed_case block_flow_report.txt {"24.00 x 21.84" "24.00 by 21.84"}]
+} -body {
+    list [failure {datasheet::read_flow $number $block_cells}] [failure {datasheet::read_flow $count $block_cells}] \
+        [failure {datasheet::read_flow $size $block_cells}] [failure {datasheet::read_flow $nan $block_cells}]
+} -cleanup {
+    file delete -force [file dirname $number] [file dirname $count] [file dirname $size] [file dirname $nan]
+} -match glob -result {{datasheet: flow report */block_flow_report.txt line 8: core_area_um2 '524,16' is not a number of 0 or more} {datasheet: flow report */block_flow_report.txt line 22: vias '96.5' is not a count} {datasheet: flow report */block_flow_report.txt line 9: core_um '24.00 by 21.84' is not a size W x H} {datasheet: flow report */block_flow_report.txt line 29: time_fill_s 'NaN' is not a number of 0 or more}}
+
+test datasheet-10.4 {instances that do not add up to the total fail} -setup {
+    set path [changed_case block_flow_report.txt {"instances                  114" "instances                  115"}]
+} -body {
+    failure {datasheet::read_flow $path $block_cells}
+} -cleanup {
+    file delete -force [file dirname $path]
+} -match glob -result {datasheet: flow report */block_flow_report.txt: the library's cells add up to 114 instances, not the 115 it gives}
+
+test datasheet-10.5 {one violation left after the last iteration fails} -setup {
+    set path [changed_case block_flow_report.txt {"drt_violations_1           0" "drt_violations_1           1"}]
+} -body {
+    failure {datasheet::read_flow $path $block_cells}
+} -cleanup {
+    file delete -force [file dirname $path]
+} -match glob -result {datasheet: flow report */block_flow_report.txt: detailed routing ended with 1 violations after iteration 1}
+
+test datasheet-10.6 {a missing iteration, a key given twice or a key without a value fails} -setup {
+    set skipped [changed_case block_flow_report.txt {drt_violations_1 drt_violations_2}]
+    set twice [changed_case block_flow_report.txt {"vias " "wire_length_um "}]
+    set bare [changed_case block_flow_report.txt {"rows                       4" "rows"}]
+} -body {
+    list [failure {datasheet::read_flow $skipped $block_cells}] [failure {datasheet::read_flow $twice $block_cells}] \
+        [failure {datasheet::read_flow $bare $block_cells}]
+} -cleanup {
+    file delete -force [file dirname $skipped] [file dirname $twice] [file dirname $bare]
+} -match glob -result {{datasheet: flow report */block_flow_report.txt has no drt_violations_1} {datasheet: flow report */block_flow_report.txt line 22: wire_length_um is given twice} {datasheet: flow report */block_flow_report.txt line 11: 'rows' is not a key and a value}}
+
+test datasheet-10.7 {the tie check gives its limits and the worst rows as printed} -body {
+    set ties [datasheet::read_ties $cases/block_tiecheck.txt]
+    list [dict get $ties gap_limit] [dict get $ties reach_limit] [dict get $ties rows] \
+        [dict get $ties gap] [dict get $ties reach]
+} -result {12.000 6.000 4 {row ROW_2 value 11.500 cell {} orient R0 ties 3 logic 3} {row ROW_1 value 5.500 cell _6_ orient MX ties 3 logic 2}}
+
+test datasheet-10.8 {a tie check that did not end passed fails} -setup {
+    set failed [changed_case block_tiecheck.txt {"tiecheck: passed, 4 rows" "tiecheck: FAILED, 1 of 4 rows"}]
+    set cut [changed_case block_tiecheck.txt {"tiecheck: passed, 4 rows" ""}]
+} -body {
+    list [failure {datasheet::read_ties $failed}] [failure {datasheet::read_ties $cut}]
+} -cleanup {
+    file delete -force [file dirname $failed] [file dirname $cut]
+} -match glob -result {{datasheet: tie check report */block_tiecheck.txt ends 'tiecheck: FAILED, 1 of 4 rows', not 'tiecheck: passed'; *} {datasheet: tie check report */block_tiecheck.txt ends 'worst reach  ROW_1 5.500 um (_6_)', not 'tiecheck: passed'; *}}
+
+test datasheet-10.9 {a worst gap or reach just past its limit fails} -setup {
+    set gap [changed_case block_tiecheck.txt {"11.500      3" "12.001      3" "ROW_2 11.500 um" "ROW_2 12.001 um"}]
+    set reach [changed_case block_tiecheck.txt {5.500 6.001}]
+} -body {
+    list [failure {datasheet::read_ties $gap}] [failure {datasheet::read_ties $reach}]
+} -cleanup {
+    file delete -force [file dirname $gap] [file dirname $reach]
+} -match glob -result {{datasheet: tie check report */block_tiecheck.txt line 10: worst gap 12.001 um of ROW_2 is over the limit of 12.000 um} {datasheet: tie check report */block_tiecheck.txt line 11: worst reach 6.001 um of ROW_1 is over the limit of 6.000 um}}
+
+test datasheet-10.10 {a row worse than the printed worst fails, before it or after it} -setup {
+    set before [changed_case block_tiecheck.txt {"11.000      2     4.750" "11.750      2     4.750"}]
+    set after [changed_case block_tiecheck.txt {3.250 5.600}]
+} -body {
+    list [failure {datasheet::read_ties $before}] [failure {datasheet::read_ties $after}]
+} -cleanup {
+    file delete -force [file dirname $before] [file dirname $after]
+} -match glob -result {{datasheet: tie check report * line 10: ROW_3 has a larger gap (11.750 um) than the worst, ROW_2} {datasheet: tie check report * line 11: ROW_0 has a larger reach (5.600 um) than the worst, ROW_1}}
+
+test datasheet-10.11 {a garbled row, a missing row, a worst row not in the table or no worst reach fails} -setup {
+    set garbled [changed_case block_tiecheck.txt {"11.500      1" "11.5oo      1"}]
+    set missing [changed_case block_tiecheck.txt {"ROW_0            R0         3    11.500      1     3.250  pass           _8_" ""}]
+    set foreign [changed_case block_tiecheck.txt {"worst gap    ROW_2" "worst gap    ROW_9"}]
+    set no_reach [changed_case block_tiecheck.txt {"worst reach  ROW_1 5.500 um (_6_)" ""}]
+} -body {
+    list [failure {datasheet::read_ties $garbled}] [failure {datasheet::read_ties $missing}] \
+        [failure {datasheet::read_ties $foreign}] [failure {datasheet::read_ties $no_reach}]
+} -cleanup {
+    file delete -force [file dirname $garbled] [file dirname $missing] [file dirname $foreign] [file dirname $no_reach]
+} -match glob -result {{datasheet: tie check report * line 9: '11.5oo' is no number} {datasheet: tie check report * lists 3 rows but passed 4} {datasheet: tie check report * line 10: worst gap row ROW_9 is not in the table} {datasheet: tie check report */block_tiecheck.txt has no worst reach line}}
+
+test datasheet-10.12 {the timing summary gives the constraint and a path at every corner} -body {
+    set sta [datasheet::read_sta $cases/block_sta.txt {tt ss}]
+    list [dict get $sta design] [dict get $sta constraint] [dict get $sta paths]
+} -result {vote {virtual clock of 20.0 ns, input and output delays 0, inputs driven by INVX1, outputs loaded with INVX1/A} {tt {0.873 19.127 6 c parity} ss {1.342 18.658 6 c parity}}}
+
+test datasheet-10.13 {a summary without a corner, with a garbled arrival or without its constraint fails} -setup {
+    set corner [changed_case block_sta.txt {"ss             1.342" "ff             1.342"}]
+    set garbled [changed_case block_sta.txt {0.873 0,873}]
+    set constraint [changed_case block_sta.txt {"constraint   " "clock        "}]
+} -body {
+    list [failure {datasheet::read_sta $corner {tt ss}}] [failure {datasheet::read_sta $garbled {tt ss}}] \
+        [failure {datasheet::read_sta $constraint {tt ss}}]
+} -cleanup {
+    file delete -force [file dirname $corner] [file dirname $garbled] [file dirname $constraint]
+} -match glob -result {{datasheet: timing summary */block_sta.txt has no path at ss} {datasheet: timing summary */block_sta.txt line 10: '0,873' is no number} {datasheet: timing summary */block_sta.txt has no constraint line}}
+
+test datasheet-10.14 {a picture cut short, or no PNG at all, fails} -setup {
+    set folder [scratch]
+    set channel [open $folder/cut.png wb]
+    puts -nonewline $channel [string range [read_binary $cases/block_routed.png] 0 end-12]
+    close $channel
+    write_file $folder/text.png "routed block\n"
+} -body {
+    list [datasheet::read_png $cases/block_routed.png] [failure {datasheet::read_png $folder/cut.png}] \
+        [failure {datasheet::read_png $folder/text.png}] [failure {datasheet::read_png $folder/none.png}]
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {{4 3} {datasheet: block picture */cut.png is not a whole PNG} {datasheet: block picture */text.png is not a whole PNG} {datasheet: block picture */none.png is missing}}
+
+#------------------------------------------------------------------------
 # Table writer
 #------------------------------------------------------------------------
 
@@ -379,9 +533,9 @@ set flat [regsub -all {\s+} $text " "]
 
 test datasheet-7.1 {the datasheet begins with the design and ends naming the commit and the run} -body {
     list [lrange [split $text \n] 0 4] \
-        [string match "*10. Source of the figures ========================= This datasheet describes the tub-smith library at commit abc1234. Every figure in it comes from the sign-off run of section 9, made with signoff 1.6c, and from the characterisation of that commit. " $flat] \
+        [string match "*11. Source of the figures ========================= This datasheet describes the tub-smith library at commit abc1234. Every figure in it comes from the sign-off run of section 10, made with signoff 1.6c, and from the characterisation and the routed block of that commit. " $flat] \
         [regexp -all -inline -line {^\d+\. [^\n]+$} $text]
-} -result {{=========================== {tub-smith library datasheet} =========================== {} {1. Design}} 1 {{1. Design} {2. Cells} {3. Pin capacitance and leakage} {4. Timing} {5. Sizing study} {6. Fanout of four} {7. Noise margins and spread} {8. Tub and rails} {9. Sign-off} {10. Source of the figures}}}
+} -result {{=========================== {tub-smith library datasheet} =========================== {} {1. Design}} 1 {{1. Design} {2. Cells} {3. Pin capacitance and leakage} {4. Timing} {5. Sizing study} {6. Fanout of four} {7. Noise margins and spread} {8. Tub and rails} {9. Routed block} {10. Sign-off} {11. Source of the figures}}}
 
 test datasheet-7.2 {every table is whole and follows a sentence} -body {
     set problems {}
@@ -396,7 +550,7 @@ test datasheet-7.2 {every table is whole and follows a sentence} -body {
         }
     }
     list [llength [tables $text]] $problems
-} -result {32 {}}
+} -result {38 {}}
 
 test datasheet-7.3 {a cell drawn short is marked outside the 3.3 V condition} -body {
     list [regexp -line {^INVX1 .*\s+1\.50\s+8\.19\s+A Y VDD VNB VSS\s+outside the 3\.3 V condition of the process specification$} $text] \
@@ -470,6 +624,30 @@ test datasheet-7.10 {a Liberty file under another corner's name fails} -setup {
     file delete -force $changed
 } -match glob -result "datasheet: Liberty file */lib/ss.lib is for corner tt, but the sign-off configuration lists it under ss"
 
+
+test datasheet-7.12 {the routed block section gives its tables, the worst tie rows and the picture} -body {
+    list [string match "*9. Routed block =============== The test block ``vote`` is built by ``make block`` in the same CI run as the sign-off run of section 10,*" $flat] \
+        [regexp -line {^logic utilisation\s+0\.302$} $text] \
+        [regexp -line {^total\s+114$} $text] \
+        [regexp -line {^1\s+0$} $text] \
+        [regexp -line {^total\s+1\.75$} $text] \
+        [regexp -line {^gap between ties\s+ROW_2\s+R0\s+3\s+3\s+11\.500\s+12\.000$} $text] \
+        [regexp -line {^cell to tie\s+ROW_1\s+MX\s+3\s+2\s+5\.500\s+6\.000\s+``_6_``$} $text] \
+        [regexp -line {^ss\s+1\.342\s+18\.658\s+6\s+``c``\s+``parity``$} $text] \
+        [string match "*states its constraint as follows: virtual clock of 20.0 ns, input and output delays 0, inputs driven by INVX1, outputs loaded with INVX1/A.*" $flat] \
+        [regexp {written by ``block/merge\.py`` from the merged GDS\.\n\n\.\. image:: block\.png\n   :width: 600px\n} $text]
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test datasheet-7.13 {a timing summary of another design fails} -setup {
+    set changed [case_tree {
+        write_file $tree/build/block/sta.txt [string map {"path of vote" "path of sensor_if"} [read_text $tree/build/block/sta.txt]]
+    }]
+} -body {
+    failure {datasheet::make [case_sources $changed] {abc1234 0}}
+} -cleanup {
+    file delete -force $changed
+} -result {datasheet: the timing summary is of sensor_if, but the flow report of vote}
+
 file delete -force $tree
 
 #------------------------------------------------------------------------
@@ -497,7 +675,8 @@ test datasheet-9.1 {a missing input fails naming it and writes nothing} -body {
     foreach file {
         build/signoff/tub-smith/report.json build/char/fo4/fo4.txt build/char/resistance/resistance.txt
         build/char/resistance/idsat.txt build/mag/ENDCAP.mag lib/ss.lib build/abstract/tubsmith.lef
-        signoff/pending signoff/tub-smith.toml
+        signoff/pending signoff/tub-smith.toml build/block/flow_report.txt
+        build/block/tiecheck_routed.txt build/block/sta.txt build/block/routed.png
     } {
         lassign [run_without $file] message files kept
         lappend found [list [string match "datasheet: * [file join * $file] is missing" $message] $files $kept]
@@ -515,11 +694,12 @@ test datasheet-9.2 {a whole run writes the datasheet and leaves no part file} -s
 } -body {
     datasheet::main [list $out/datasheet.rst] $tree $cases/kit.lef
     set written [read_text $out/datasheet.rst]
-    list [glob -nocomplain -tails -directory $out *] [lindex [split $written \n] 1] \
-        [regexp "at commit [datasheet::git $tree rev-parse --short HEAD]\\. " $written]
+    list [lsort [glob -nocomplain -tails -directory $out *]] [lindex [split $written \n] 1] \
+        [regexp "at commit [datasheet::git $tree rev-parse --short HEAD]\\. " $written] \
+        [expr {[read_binary $out/block.png] eq [read_binary $cases/block_routed.png]}]
 } -cleanup {
     file delete -force $tree $out
-} -result {datasheet.rst {tub-smith library datasheet} 1}
+} -result {{block.png datasheet.rst} {tub-smith library datasheet} 1 1}
 
 test datasheet-9.3 {without PDK_ROOT the kit's LEF cannot be found} -setup {
     set saved [array get env PDK_ROOT]
