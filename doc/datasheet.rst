@@ -490,13 +490,105 @@ tt         0.0344       0.0346
 ss           7.05         47.3
 ======  =========  ===========
 
-9. Sign-off
-===========
+9. Routed block
+===============
+
+The test block ``sensor_if`` is built by ``make block`` in the same CI run as the sign-off run of
+section 10, and its netlist is synthesised by Yosys onto the logic cells. OpenROAD places and routes
+it on rows of the TubSite site. The figures are given as the flow, the tie check and the timing run
+printed them.
+
+The floorplan and the routed wiring of the block are as follows. The logic utilisation is the area
+of the logic cells over the core area.
+
+=================  ===============
+quantity           value
+=================  ===============
+rows                            26
+core (um)          144.50 x 141.96
+die (um)           154.50 x 152.88
+core area (um2)           20513.22
+logic area (um2)          15419.04
+logic utilisation            0.752
+wire length (um)             15064
+vias                          3905
+=================  ===============
+
+The block holds the instances below, counted by cell.
+
+=======  =========
+cell     instances
+=======  =========
+INVX1          232
+NAND2X1        374
+AOI21X1        122
+TAPBB          286
+FILL          1086
+ENDCAP          52
+total         2152
+=======  =========
+
+Detailed routing left the design-rule violations below after each iteration.
+
+=========  ==========
+iteration  violations
+=========  ==========
+0                  50
+1                   7
+2                   7
+3                   0
+=========  ==========
+
+The wall time of each step of the flow is as follows.
+
+===================  =============
+step                 wall time (s)
+===================  =============
+read                           0.0
+floorplan and place            4.1
+global route                   0.1
+detailed route                 9.6
+fill                           0.0
+total                         13.8
+===================  =============
+
+The tie check reads the routed database. In every row it measures the gap between neighbouring tie
+centres and the distance from each logic cell to the nearest tie centre. It passed on all 26 rows.
+The row with the largest gap and the row with the farthest logic cell are given below against the
+limits that the check prints.
+
+================  ======  ======  ====  ===========  ==========  ==========  =============
+figure            row     orient  ties  logic cells  value (um)  limit (um)  farthest cell
+================  ======  ======  ====  ===========  ==========  ==========  =============
+gap between ties  ROW_25  MX        13           30      12.000      12.000
+cell to tie       ROW_25  MX        13           30       6.000       6.000  ``_1169_``
+================  ======  ======  ====  ===========  ==========  ==========  =============
+
+The critical path is found by OpenSTA in OpenROAD at each corner, with the parasitics of the routed
+block from extract_parasitics with IHP_rcx_patterns.rules. The timing run states its constraint as
+follows: virtual clock of 20.0 ns, input and output delays 0, inputs driven by INVX1, outputs loaded
+with INVX1/A. The arrival is that of the longest path from an input to an output.
+
+======  ============  ==========  =====  ===================  ============
+corner  arrival (ns)  slack (ns)  cells  startpoint           endpoint
+======  ============  ==========  =====  ===================  ============
+tt            11.079       8.921     51  ``thermometer[22]``  ``check[2]``
+ss            17.120       2.880     52  ``thermometer[22]``  ``check[2]``
+======  ============  ==========  =====  ===================  ============
+
+The routed block is shown below. The picture is written by ``block/merge.py`` from the merged GDS.
+
+.. image:: block.png
+   :width: 600px
+   :alt: routed test block
+
+10. Sign-off
+============
 
 The sign-off run of tub-smith ended OPEN. The library is not signed off, but every item that failed
-stands in the pending list. It was run without the release bars, under which nothing may be open. 10
-of its 15 checks passed, namely drc, abutment, lvs, pex, lef, original, liberty, arcs, rebuilt and
-faults.
+stands in the pending list. It was run without the release bars, under which nothing may be open. 11
+of its 15 checks passed, namely drc, abutment, lvs, pex, lef, original, routed, liberty, arcs,
+rebuilt and faults.
 
 Each check of the run is given below with its items, those that passed, those open on the pending
 list and those that failed otherwise.
@@ -511,23 +603,22 @@ lvs       pass       12      12        0       0
 pex       pass        6       6        0       0
 lef       pass       18      18        0       0
 original  pass        3       3        0       0
-routed    open        1       0        1       0
+routed    pass        8       8        0       0
 logic     open       16      15        1       0
 liberty   pass       59      59        0       0
 arcs      pass       86      86        0       0
 spec      open       44      23       21       0
 rebuilt   pass        5       5        0       0
 goals     open        7       3        4       0
-faults    pass        3       3        0       0
+faults    pass        4       4        0       0
 ========  ======  =====  ======  =======  ======
 
-The pending list holds 33 open items. 11 of them are sign-off items of tub-smith, listed below with
+The pending list holds 34 open items. 10 of them are sign-off items of tub-smith, listed below with
 their reasons.
 
 ==================================  =================================================================================================================================================================
 key                                 reason
 ==================================  =================================================================================================================================================================
-``tub-smith:routed``                no block yet; the routed block is release 0.2
 ``tub-smith:logic:ENDCAP/*``        ENDCAP has no logic; its stand-in bench rails_ENDCAP misses ENDCAP_leakage (row tub-smith:spec:ENDCAP_leakage)
 ``tub-smith:spec:INVX2_*``          INVX2 is a release 0.2 cell, not built yet
 ``tub-smith:spec:INVX4_*``          INVX4 is a release 0.2 cell, not built yet
@@ -540,18 +631,22 @@ key                                 reason
 ``tub-smith:spec:ENDCAP_leakage``   47.3 pA at ss against 10 pA; the nBuLay edge to the substrate at the row end (6.54 um, outer side) carries most of it in the kit's ddnwpsub model; 0.035 pA at tt
 ==================================  =================================================================================================================================================================
 
-The other 22 rows are the project's own and cover later work. They are counted by group below.
+The other 24 rows are the project's own and cover later work. They are counted by group below.
 
 ===============  ====
 group            rows
 ===============  ====
-``release-0.2``    11
+``release-0.2``    10
 ``release-0.3``     8
+``review-r14``      1
+``review-r15``      1
+``review-r16``      1
 ``review-2``        3
 ===============  ====
 
-10. Source of the figures
+11. Source of the figures
 =========================
 
-This datasheet describes the tub-smith library at commit a89830b. Every figure in it comes from the
-sign-off run of section 9, made with signoff 1.6c, and from the characterisation of that commit.
+This datasheet describes the tub-smith library at commit 959bf1e. Every figure in it comes from the
+sign-off run of section 10, made with signoff 1.6c, and from the characterisation and the routed
+block of that commit.

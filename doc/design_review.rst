@@ -20,9 +20,11 @@ R2     high      A PMOS band ending above 4.88 um collides with the NWell    sig
 R3     high      With typical models only, all Monte Carlo samples are       row ``CELL_mismatch_acts`` passes (about 1 % at tt); the fault
                  equal and no fault is caught. The bench prints the          ``mc_typical_only`` fails it, caught in every sign-off run
                  relative current difference of two unit NMOS probes.
-R4     high      Row ends and OpenROAD's tap checkerboard leave the tub      ENDCAP carries a tub tie 1.24 um inside its wall (built);
-                 untied. ENDCAP ties the tub, and the block places its own   ``block/taps.tcl`` and signoff ``routed`` pending (release 0.2)
-                 taps at most 15 um apart in every row.
+R4     high      Row ends and OpenROAD's tap checkerboard leave the tub      ENDCAP carries a tub tie 1.24 um inside its wall;
+                 untied. ENDCAP ties the tub, and the block places its own   ``block/taps.tcl`` places the ties, and the tie check passes
+                 taps at most 15 um apart in every row.                      on the placed and the routed block in every CI run (worst gap
+                                                                             12.000 um, worst reach 6.000 um, 26 rows, clean-clone CI run at 959bf1e); unit
+                                                                             tests ``block_taps``; the fault ``tie_pitch_double`` is caught
 R5     high      ``dpwdnw`` subtracts a 1.05 um isolbox ring per side and    the ``tub`` and ``rails_*`` benches call it 2.1 um larger with
                  fails at the tub's size. Call it 2.1 um larger in w and l,  gmin 1e-15; unit tests of the ladder and junction sizes
                  with gmin 1e-15.
@@ -38,8 +40,9 @@ R9     medium    Magic extracts no tub or nBuLay junction, so a rails        row
                  judges nothing.                                             junction left out fails its unit test
 R10    medium    A datasheet made before sign-off would read an empty        ``make datasheet`` runs after ``signoff run``, in ``.ci/run``
                  report. The datasheet is made after ``signoff run``.        too; the datasheet names its commit and run
-R11    medium    Yosys maps only some cells, and ``routed`` fails for any    signoff ``routed``; pending (release 0.2)
-                 cell left out. The block instantiates every logic cell.
+R11    medium    Yosys maps only some cells, and ``routed`` fails for any    ``block/synth.tcl`` fails when a logic cell is missing from
+                 cell left out. The block instantiates every logic cell.     the netlist; signoff ``routed`` passes with every row cell as
+                                                                             drawn (clean-clone CI run at 959bf1e)
 R12    medium    Stage budgets summed to 65 min. Budgets now total 27 min    stage times printed by ``.ci/run`` on every run
                  on 8 cores and 59 min on 2.
 =====  ========  ==========================================================  ==============================================================
