@@ -23,8 +23,9 @@ R3     high      With typical models only, all Monte Carlo samples are       row
 R4     high      Row ends and OpenROAD's tap checkerboard leave the tub      ENDCAP carries a tub tie 1.24 um inside its wall;
                  untied. ENDCAP ties the tub, and the block places its own   ``block/taps.tcl`` places the ties, and the tie check passes
                  taps at most 15 um apart in every row.                      on the placed and the routed block in every CI run (worst gap
-                                                                             12.000 um, worst reach 6.000 um, 26 rows, clean-clone CI run at 959bf1e); unit
-                                                                             tests ``block_taps``; the fault ``tie_pitch_double`` is caught
+                                                                             12.000 um, worst reach 6.000 um over 26 rows in the
+                                                                             clean-clone CI run at 959bf1e); unit tests ``block_taps``; the
+                                                                             fault ``tie_pitch_double`` is caught
 R5     high      ``dpwdnw`` subtracts a 1.05 um isolbox ring per side and    the ``tub`` and ``rails_*`` benches call it 2.1 um larger with
                  fails at the tub's size. Call it 2.1 um larger in w and l,  gmin 1e-15; unit tests of the ladder and junction sizes
                  with gmin 1e-15.
