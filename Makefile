@@ -71,8 +71,8 @@ build/abstract/openroad.txt: $(ABSTRACT) gen/lefcheck.tcl
 # check holds equal to the rebuilt ones, so it need not wait for the corners.
 BLOCK     := build/block
 BLOCK_RTL := $(wildcard block/rtl/*.v)
-TT_LIB    := lib/tubsmith_tt_3p30V_25C.lib
-SS_LIB    := lib/tubsmith_ss_3p00V_125C.lib
+TT_LIB    := lib/tubsmith_tt_3p30V_25C_0p00VNB.lib
+SS_LIB    := lib/tubsmith_ss_3p00V_125C_0p00VNB.lib
 
 block: $(BLOCK)/equiv.txt $(BLOCK)/routed.gds $(BLOCK)/tiecheck_placed.txt $(BLOCK)/tiecheck_routed.txt $(BLOCK)/sta.txt
 
@@ -105,8 +105,8 @@ $(BLOCK)/sta.txt: $(BLOCK)/routed.odb block/sta.tcl $(TT_LIB) $(SS_LIB)
 # Characterisation
 #------------------------------------------------------------------------
 
-$(VERILOG): cells.tcl char/verilog.tcl char/libparse.tcl build/lib/tubsmith_tt_3p30V_25C.lib
-	tclsh char/verilog.tcl $@ build/lib/tubsmith_tt_3p30V_25C.lib
+$(VERILOG): cells.tcl char/verilog.tcl char/libparse.tcl build/lib/tubsmith_tt_3p30V_25C_0p00VNB.lib
+	tclsh char/verilog.tcl $@ build/lib/tubsmith_tt_3p30V_25C_0p00VNB.lib
 
 # netlists that the characterisation and the sign-off both simulate
 $(EXTRACTED) &: $(LOGIC:%=build/gds/%.gds) $(LOGIC:%=cdl/%.cdl) signoff/tub-smith.toml
@@ -114,13 +114,13 @@ $(EXTRACTED) &: $(LOGIC:%=build/gds/%.gds) $(LOGIC:%=cdl/%.cdl) signoff/tub-smit
 		|| { tail -5 build/log/extract.log; exit 1; }
 
 # one job per arc and corner, each in its own run folder under build/char
-build/char/jobs.mk: cells.tcl char/liberty.tcl char/corners.tcl signoff/tub-smith.limits.toml
+build/char/jobs.mk: cells.tcl char/liberty.tcl char/corners.tcl signoff/tub-smith.limits.toml signoff/tub-smith.toml
 	tclsh char/liberty.tcl makefile $@
 
 -include build/char/jobs.mk
 
-# device resistance study, linear model and the fanout-of-four comparison
-MODELS  := $(LIBERTY:build/lib/tubsmith_%.lib=build/char/model/%.txt)
+# device resistance study, linear model of each corner (rules in jobs.mk)
+# and the fanout-of-four comparison
 STUDIES := build/char/resistance/resistance.txt build/char/fo4/fo4.txt build/char/fo4/fo4check.txt $(MODELS)
 
 # pin capacitance of NAND2X1 A against INVX1 driving it
@@ -130,20 +130,16 @@ build/char/%/NAND2X1/static/pincap_A.txt: build/char/%/NAND2X1/static/result.txt
 	tclsh char/pincap.tcl check $* NAND2X1 A $< > $@.part || { cat $@.part; exit 1; }
 	mv $@.part $@
 
-build/char/resistance/resistance.txt: char/resistance.tcl char/corners.tcl tech/template.tcl signoff/tub-smith.limits.toml
+build/char/resistance/resistance.txt: char/resistance.tcl char/corners.tcl tech/template.tcl signoff/tub-smith.limits.toml signoff/tub-smith.toml
 	tclsh char/resistance.tcl build/char/resistance
 
-build/char/fo4/fo4.txt: char/fo4.tcl char/spice.tcl char/corners.tcl build/extracted/INVX1.spice signoff/tub-smith.limits.toml
+build/char/fo4/fo4.txt: char/fo4.tcl char/spice.tcl char/corners.tcl build/extracted/INVX1.spice signoff/tub-smith.limits.toml signoff/tub-smith.toml
 	tclsh char/fo4.tcl build/char/fo4
 
 # linear model at fanout of four against the settled chain
-build/char/fo4/fo4check.txt: build/lib/tubsmith_tt_3p30V_25C.lib build/char/fo4/fo4.txt char/model.tcl char/fo4.tcl char/libparse.tcl char/spice.tcl
+build/char/fo4/fo4check.txt: build/lib/tubsmith_tt_3p30V_25C_0p00VNB.lib build/char/fo4/fo4.txt char/model.tcl char/fo4.tcl char/libparse.tcl char/spice.tcl
 	tclsh char/model.tcl fo4check $< build/char/fo4/fo4.txt > $@.part || { cat $@.part; exit 1; }
 	mv $@.part $@
-
-build/char/model/%.txt: build/lib/tubsmith_%.lib build/char/resistance/resistance.txt char/model.tcl char/libparse.tcl char/fo4.tcl char/spice.tcl char/corners.tcl tech/template.tcl
-	@mkdir -p build/char/model
-	tclsh char/model.tcl $< build/char/resistance/resistance.txt $(firstword $(subst _, ,$*)) > $@.part && mv $@.part $@
 
 liberty: $(LIBERTY) $(VERILOG) $(STUDIES) $(PINCAP)
 

@@ -326,7 +326,7 @@ flow::timed read {
     read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
     read_lef $flow::root/lef/tubsmith_site.lef
     read_lef $flow::root/lef/tubsmith.lef
-    read_liberty $flow::root/lib/tubsmith_tt_3p30V_25C.lib
+    read_liberty $flow::root/lib/tubsmith_tt_3p30V_25C_0p00VNB.lib
     read_verilog $flow::out/synth.v
     link_design $flow::top
 }

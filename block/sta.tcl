@@ -18,8 +18,8 @@ namespace eval block_sta {
     variable out        [file join $root build block]
     variable parasitics extract
     variable liberty    [list \
-        tt [file join $root lib tubsmith_tt_3p30V_25C.lib] \
-        ss [file join $root lib tubsmith_ss_3p00V_125C.lib]]
+        tt [file join $root lib tubsmith_tt_3p30V_25C_0p00VNB.lib] \
+        ss [file join $root lib tubsmith_ss_3p00V_125C_0p00VNB.lib]]
 
     # The period sets only the slack column. The figure of interest is
     # the arrival of the longest input to output path.

@@ -14,7 +14,7 @@ namespace eval synth {
     variable top       sensor_if
     variable min_cells 400
     variable out       [file join $root build block]
-    variable liberty   [file join $root lib tubsmith_tt_3p30V_25C.lib]
+    variable liberty   [file join $root lib tubsmith_tt_3p30V_25C_0p00VNB.lib]
     variable check_only ""
 }
 

@@ -59,19 +59,43 @@ proc corners::tables {path} {
     return $found
 }
 
-# {name {process P vdd V temp T vnb B} ...} of the limits file's corners
-proc corners::read {path} {
-    set found [dict create]
-    foreach entry [corners::tables $path] {
-        if {![dict exists $entry name]} {
-            error "corners: a corner in $path has no name"
+# {name {process P vdd V temp T vnb B} ...} of the corners of one or more
+# files, in file order. A corner named in several files gathers its keys
+# from all of them, so the configuration can add Liberty files and corners
+# of its own to those of the limits file it includes.
+proc corners::read {args} {
+    set merged [dict create]
+    set sources [dict create]
+    foreach path $args {
+        foreach entry [corners::tables $path] {
+            if {![dict exists $entry name]} {
+                error "corners: a corner in $path has no name"
+            }
+            set name [dict get $entry name]
+            set current [expr {[dict exists $merged $name] ? [dict get $merged $name] : {}}]
+            dict for {key value} $entry {
+                if {[dict exists $current $key] && [dict get $current $key] ne $value} {
+                    error "corners: corner $name has $key '[dict get $current $key]' in [dict get $sources $name] and '$value' in $path"
+                }
+                dict set current $key $value
+            }
+            dict set merged $name $current
+            dict set sources $name $path
         }
-        dict set found [dict get $entry name] [corners::complete $entry $path]
     }
-    if {[dict size $found] == 0} {
-        error "corners: $path holds no corner"
+    if {[dict size $merged] == 0} {
+        error "corners: [join $args {, }] holds no corner"
+    }
+    set found [dict create]
+    dict for {name entry} $merged {
+        dict set found $name [corners::complete $entry [dict get $sources $name]]
     }
     return $found
+}
+
+# corners of the project: the limits file and the configuration over it
+proc corners::project {root} {
+    corners::read [file join $root signoff tub-smith.limits.toml] [file join $root signoff tub-smith.toml]
 }
 
 proc corners::complete {entry path} {

@@ -223,7 +223,7 @@ proc fo4::run {out} {
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
-    set corner [dict get [corners::read [file join $root signoff tub-smith.limits.toml]] tt]
+    set corner [dict get [corners::project $root] tt]
     set volts [dict get $corner vdd]
     set netlist [file join $root build extracted INVX1.spice]
     set kit_netlist [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]

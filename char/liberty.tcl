@@ -53,16 +53,16 @@ proc liberty::fail {message} {
 
 proc liberty::corner {name} {
     variable root
-    set found [corners::read [file join $root signoff tub-smith.limits.toml]]
+    set found [corners::project $root]
     if {![dict exists $found $name]} {
-        error "corner '$name' is not in the limits file; corners are [join [dict keys $found] {, }]"
+        error "corner '$name' is not in the sign-off configuration; corners are [join [dict keys $found] {, }]"
     }
     return [dict get $found $name]
 }
 
 proc liberty::corner_names {} {
     variable root
-    return [dict keys [corners::read [file join $root signoff tub-smith.limits.toml]]]
+    return [dict keys [corners::project $root]]
 }
 
 proc liberty::logic_cells {} {
@@ -99,11 +99,13 @@ proc liberty::folder {corner cell job} {
     return [file join $root build char $corner $cell $job]
 }
 
+# process, supply, temperature and tub bias, as in tubsmith_tt_3p30V_25C_m1p00VNB
 proc liberty::lib_name {corner} {
     set values [liberty::corner $corner]
     set volts [string map {. p} [format %.2f [dict get $values vdd]]]
     set temp [expr {int(round([dict get $values temp]))}]
-    return "tubsmith_${corner}_${volts}V_[string map {- m} $temp]C"
+    set bias [string map {. p - m} [format %.2f [expr {[dict get $values vnb] + 0.0}]]]
+    return "tubsmith_[dict get $values process]_${volts}V_[string map {- m} $temp]C_${bias}VNB"
 }
 
 #------------------------------------------------------------------------
@@ -740,7 +742,9 @@ proc liberty::write_library {corner path} {
 #------------------------------------------------------------------------
 
 proc liberty::makefile {path} {
-    set sources "cells.tcl signoff/tub-smith.limits.toml char/liberty.tcl char/logic.tcl char/corners.tcl char/spice.tcl"
+    set sources "cells.tcl signoff/tub-smith.limits.toml signoff/tub-smith.toml char/liberty.tcl char/logic.tcl char/corners.tcl char/spice.tcl"
+    set model_sources "build/char/resistance/resistance.txt char/model.tcl char/libparse.tcl char/fo4.tcl char/spice.tcl char/corners.tcl tech/template.tcl"
+    set models {}
     set lines [list "# jobs.mk  Characterisation jobs, one run folder each" \
         "# Written by char/liberty.tcl makefile; do not edit." ""]
     set libraries {}
@@ -758,8 +762,13 @@ proc liberty::makefile {path} {
         lappend libraries $library
         lappend lines "$library: [join $results] build/abstract/tubsmith.lef char/lefsize.tcl" \
             "\ttclsh char/liberty.tcl write $corner \$@" ""
+        set model "build/char/model/$corner.txt"
+        lappend models $model
+        lappend lines "$model: $library $model_sources" \
+            "\t@mkdir -p build/char/model" \
+            "\ttclsh char/model.tcl $library build/char/resistance/resistance.txt $corner > \$@.part && mv \$@.part \$@" ""
     }
-    lappend lines "LIBERTY := [join $libraries]" ""
+    lappend lines "LIBERTY := [join $libraries]" "MODELS := [join $models]" ""
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts $channel [join $lines \n]

@@ -18,8 +18,8 @@ source [file join $resistance::root char corners.tcl]
 source [file join $resistance::root char spice.tcl]
 
 namespace eval resistance {
-    # corners of the sign-off limits file
-    variable corners [lmap {name values} [corners::read [file join $root signoff tub-smith.limits.toml]] {
+    # corners of the sign-off configuration
+    variable corners [lmap {name values} [corners::project $root] {
         dict merge [dict create name $name] $values
     }]
 

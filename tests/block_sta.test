@@ -101,7 +101,7 @@ test block_sta-1.5 {placement parasitics on the placed block} -body {
 } -result {0 {tt ss} 1}
 
 test block_sta-1.6 {corners follow TUB_STA_LIBERTY} -body {
-    set liberty [list ss $root/lib/tubsmith_ss_3p00V_125C.lib]
+    set liberty [list ss $root/lib/tubsmith_ss_3p00V_125C_0p00VNB.lib]
     lassign [run_sta [list DB $scratch/placed.odb OUT $scratch/ss_only PARASITICS placement LIBERTY $liberty]] status
     list $status [dict keys [summary_rows $scratch/ss_only/sta.txt]] [file exists $scratch/ss_only/sta_tt.txt]
 } -result {0 ss 0}
@@ -127,7 +127,7 @@ test block_sta-2.3 {a garbled database fails} -body {
 } -result {1 0}
 
 test block_sta-2.4 {a missing Liberty fails} -body {
-    set liberty [list tt $root/lib/tubsmith_tt_3p30V_25C.lib ss $scratch/none.lib]
+    set liberty [list tt $root/lib/tubsmith_tt_3p30V_25C_0p00VNB.lib ss $scratch/none.lib]
     lassign [run_sta [list DB $scratch/routed.odb OUT $scratch/no_lib LIBERTY $liberty]] status output
     list $status [string match "sta: Liberty */none.lib of corner ss is missing" $output]
 } -result {1 1}

@@ -166,7 +166,7 @@ test block_synth-1.13 {a missing Liberty fails} -body {
 
 test block_synth-1.14 {a garbled Liberty fails} -body {
     chain_netlist $scratch/at.v {INVX1 398 NAND2X1 1 AOI21X1 1}
-    set text [read_text $root/lib/tubsmith_tt_3p30V_25C.lib]
+    set text [read_text $root/lib/tubsmith_tt_3p30V_25C_0p00VNB.lib]
     write_text $scratch/cut.lib [string range $text 0 [expr {[string first "  cell (NAND2X1)" $text] + 40}]]
     lassign [run_synth -check $scratch/at.v $scratch/cut.lib] status output
     list $status [regexp {result\s+pass} $output]
@@ -194,7 +194,7 @@ test block_synth-2.1 {sensor_if maps onto every logic cell} -body {
 } -result {0 {1 1 1} 1 1 0}
 
 test block_synth-2.2 {a Liberty without AOI21X1 fails and leaves no netlist} -body {
-    set text [read_text $root/lib/tubsmith_tt_3p30V_25C.lib]
+    set text [read_text $root/lib/tubsmith_tt_3p30V_25C_0p00VNB.lib]
     set start [string first "  cell (AOI21X1) \{" $text]
     set end   [string first "  cell (TAPBB) \{" $text]
     write_text $scratch/no_aoi.lib [string replace $text $start [expr {$end - 1}]]

@@ -78,6 +78,14 @@ test corners-1.6 {a missing file fails} -body {
     corners::read $cases/corners/absent.toml
 } -returnCodes error -match glob -result {corners: * is missing}
 
+test corners-1.7 {a configuration adds keys and corners to the file it includes} -body {
+    corners::read $cases/corners/good.toml $cases/corners/added.toml
+} -result {tt {process tt vdd 3.3 temp 25 vnb 0.0} rbb {process ss vdd 3.0 temp 125 vnb -1.0} tt_fbb {process tt vdd 3.3 temp 25 vnb 0.3}}
+
+test corners-1.8 {a corner given two values of one key fails} -body {
+    corners::read $cases/corners/good.toml $cases/corners/conflict.toml
+} -returnCodes error -match glob -result {corners: corner tt has vdd '3.3' in */good.toml and '3.6' in */conflict.toml}
+
 test corners-2.1 {a corner's Liberty file comes from its lib array} -body {
     corners::libraries [file join $root tests cases datasheet signoff.toml]
 } -result {tt lib/tt.lib ss lib/ss.lib}

@@ -157,8 +157,8 @@ test resistance-1.2 {each ngspice run keeps its own deck, log and kit spiceinit}
             lappend wrong "$folder/deck.sp"
         }
     }
-    list [llength $folders] $wrong
-} -result {9 {}}
+    list [expr {[llength $folders] - 4 * [llength $resistance::corners]}] $wrong
+} -result {1 {}}
 
 #------------------------------------------------------------------------
 # Methods against each other and a hand estimate
@@ -342,7 +342,7 @@ test resistance-5.5 {a missing kit stops the study with a message} -body {
     }
 } -result {1 0 1 0 {resistance: PDK_ROOT is not set; the IHP SG13G2 kit is needed}}
 
-test resistance-5.6 {the default corners are those of the locked limits} -body {
+test resistance-5.6 {the default corners are those of the configuration, over the locked limits} -body {
     global root
     set limits {}
     set inside 0
@@ -361,7 +361,7 @@ test resistance-5.6 {the default corners are those of the locked limits} -body {
     }
     if {$inside} { lappend limits $corner }
     set compared {}
-    foreach expected $limits actual $resistance::corners {
+    foreach expected $limits actual [lrange $resistance::corners 0 [llength $limits]-1] {
         set same 1
         foreach key {name process} {
             if {[dict get $expected $key] ne [dict get $actual $key]} { set same 0 }
@@ -371,8 +371,8 @@ test resistance-5.6 {the default corners are those of the locked limits} -body {
         }
         lappend compared [dict get $actual name] $same
     }
-    set compared
-} -result {tt 1 ss 1}
+    list $compared [lmap corner $resistance::corners {dict get $corner name}]
+} -result {{tt 1 ss 1} {tt ss tt_rbb tt_fbb ss_rbb ss_fbb ff_fbb ff_hot_fbb}}
 
 file delete -force $shared
 cleanupTests

@@ -1,6 +1,6 @@
-/* tubsmith_ss_3p00V_125C.lib  tub-smith cells at ss */
+/* tubsmith_ss_3p00V_125C_0p00VNB.lib  tub-smith cells at ss */
 /* Written by char/liberty.tcl from ngspice runs on the netlists of signoff extract; do not edit. */
-library (tubsmith_ss_3p00V_125C) {
+library (tubsmith_ss_3p00V_125C_0p00VNB) {
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";

@@ -1,6 +1,6 @@
-/* tubsmith_tt_3p30V_25C.lib  tub-smith cells at tt */
+/* tubsmith_tt_3p30V_25C_0p00VNB.lib  tub-smith cells at tt */
 /* Written by char/liberty.tcl from ngspice runs on the netlists of signoff extract; do not edit. */
-library (tubsmith_tt_3p30V_25C) {
+library (tubsmith_tt_3p30V_25C_0p00VNB) {
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
