@@ -119,9 +119,16 @@ build/char/jobs.mk: cells.tcl char/liberty.tcl char/corners.tcl signoff/tub-smit
 
 -include build/char/jobs.mk
 
+# VNB sweep of the logic cells against the Liberty of each bias point,
+# one job per condition, cell and input (rules in bias/jobs.mk)
+build/char/bias/jobs.mk: cells.tcl char/bias.tcl char/liberty.tcl char/corners.tcl signoff/tub-smith.limits.toml signoff/tub-smith.toml
+	tclsh char/bias.tcl makefile $@
+
+-include build/char/bias/jobs.mk
+
 # device resistance study, linear model of each corner (rules in jobs.mk)
 # and the fanout-of-four comparison
-STUDIES := build/char/resistance/resistance.txt build/char/fo4/fo4.txt build/char/fo4/fo4check.txt $(MODELS)
+STUDIES := build/char/resistance/resistance.txt build/char/fo4/fo4.txt build/char/fo4/fo4check.txt $(MODELS) $(BIAS)
 
 # pin capacitance of NAND2X1 A against INVX1 driving it
 PINCAP  := build/char/tt/NAND2X1/static/pincap_A.txt build/char/ss/NAND2X1/static/pincap_A.txt

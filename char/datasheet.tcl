@@ -15,6 +15,11 @@ namespace eval datasheet {
     # corner whose delay tables are printed whole; the others get an excerpt
     variable full_corner tt
 
+    # sections in order, numbered from 1
+    variable sections {
+        design cells corners pins timing bias sizing fo4 margins tub block signoff source
+    }
+
     # the kit's 1.2 V cells beside ours
     variable kit_cells {
         sg13g2_inv_1    INVX1
@@ -43,6 +48,7 @@ source [file join $datasheet::root char model.tcl]
 source [file join $datasheet::root char lefsize.tcl]
 source [file join $datasheet::root char corners.tcl]
 source [file join $datasheet::root char liberty.tcl]
+source [file join $datasheet::root char bias.tcl]
 
 #------------------------------------------------------------------------
 # Files
@@ -562,7 +568,7 @@ proc datasheet::read_png {path} {
 # Liberty
 #------------------------------------------------------------------------
 
-# {tree T voltage V temperature T} of one corner's Liberty
+# {tree T voltage V temperature T vnb B} of one corner's Liberty
 proc datasheet::read_liberty {path corner} {
     datasheet::require $path "Liberty file"
     set tree [libparse::read_file $path]
@@ -582,7 +588,39 @@ proc datasheet::read_liberty {path corner} {
         }
         dict set found $key $value
     }
+    set vnb ""
+    foreach entry [libparse::complex_all $tree voltage_map] {
+        if {[lindex $entry 0] eq "VNB"} {
+            set vnb [lindex $entry 1]
+        }
+    }
+    if {![string is double -strict $vnb]} {
+        error "datasheet: Liberty file $path has no voltage_map of VNB"
+    }
+    dict set found vnb $vnb
     return $found
+}
+
+# A Liberty file must be at the supply, temperature and bias of the
+# corner that the configuration files it under.
+proc datasheet::check_corner {library values corner path} {
+    foreach {key name unit} {voltage vdd V temperature temp C vnb vnb V} {
+        if {abs([dict get $library $key] - [dict get $values $name]) > 1e-6} {
+            error "datasheet: Liberty file $path is at $key [dict get $library $key] $unit, but corner $corner at [dict get $values $name] $unit"
+        }
+    }
+}
+
+# {corner {process vdd temp vnb}} of the configuration over the file it includes
+proc datasheet::corner_values {root configuration} {
+    set path [file join $root $configuration]
+    set files {}
+    if {[regexp -line {^\s*include\s*=\s*"([^"]+)"} [datasheet::read_text $path "sign-off configuration"] -> include]} {
+        datasheet::require [file join $root $include] "limits file"
+        lappend files [file join $root $include]
+    }
+    lappend files $path
+    return [corners::read {*}$files]
 }
 
 # size of one Liberty unit such as "1pW" or "1ns", in base units
@@ -657,6 +695,42 @@ proc datasheet::timing {tree cell_name output related} {
         }
     }
     error "datasheet: Liberty cell $cell_name has no arc from $related to $output"
+}
+
+#------------------------------------------------------------------------
+# Bias study
+#------------------------------------------------------------------------
+
+# Sweep, comparison and trims of the study. The sweep must hold every
+# logic cell at the supply and temperature of every corner, and the
+# comparison every corner.
+proc datasheet::read_bias {root sources logic libraries plots} {
+    set sweep [bias::read_sweep [file join $root [dict get $sources bias_sweep]]]
+    set compare [bias::read_compare [file join $root [dict get $sources bias_compare]]]
+    dict for {corner library} $libraries {
+        set condition [bias::condition_name [dict get $library values]]
+        if {![dict exists $sweep conditions $condition]} {
+            error "datasheet: the bias sweep has no condition $condition of corner $corner"
+        }
+        set found [lmap row $compare {
+            expr {[dict get $row corner] eq $corner ? [dict get $row cell] : [continue]}
+        }]
+        set missing [lmap cell $logic {expr {$cell in $found ? [continue] : $cell}}]
+        if {[llength $missing]} {
+            error "datasheet: the bias comparison has no point of [datasheet::list_words $missing] at $corner"
+        }
+    }
+    dict for {condition -} [dict get $sweep conditions] {
+        set found [bias::cells $sweep $condition]
+        set missing [lmap cell $logic {expr {$cell in $found ? [continue] : $cell}}]
+        if {[llength $missing]} {
+            error "datasheet: the bias sweep has no rows of [datasheet::list_words $missing] at $condition"
+        }
+    }
+    foreach path $plots {
+        bias::check_svg $path
+    }
+    return [dict create sweep $sweep compare $compare trims [bias::trims $sweep] plots $plots]
 }
 
 #------------------------------------------------------------------------
@@ -775,6 +849,15 @@ proc datasheet::figure {value} {
     return [format %.${digits}f $value]
 }
 
+# a signed figure with a fixed number of decimals, and no sign on zero
+proc datasheet::signed {value digits} {
+    set text [format %+.${digits}f $value]
+    if {[regexp {^[-+]0\.?0*$} $text]} {
+        return [string range $text 1 end]
+    }
+    return $text
+}
+
 proc datasheet::list_words {words} {
     if {[llength $words] < 2} {
         return [join $words]
@@ -803,6 +886,9 @@ proc datasheet::sources {root kit_lef} {
         block_ties    build/block/tiecheck_routed.txt \
         block_sta     build/block/sta.txt \
         block_picture build/block/routed.png \
+        bias_sweep    build/char/bias/sweep.txt \
+        bias_compare  build/char/bias/compare.txt \
+        bias_plots    build/char/bias/plots \
         kit_lef       $kit_lef]
 }
 
@@ -832,6 +918,9 @@ proc datasheet::make {sources {commit ""}} {
     foreach cell $built {
         dict set mags $cell [file join $root [dict get $sources mag] $cell.mag]
     }
+    set plots [lmap name [bias::plot_names $logic] {
+        file join $root [dict get $sources bias_plots] $name
+    }]
 
     # presence of every input
     datasheet::require [file join $root $configuration] "sign-off configuration"
@@ -839,6 +928,7 @@ proc datasheet::make {sources {commit ""}} {
     if {![dict exists $corners $full_corner]} {
         error "datasheet: sign-off configuration $configuration has no corner $full_corner"
     }
+    set corner_values [datasheet::corner_values $root $configuration]
     set wanted {
         report        "sign-off report"
         resistance    "resistance file"
@@ -852,6 +942,8 @@ proc datasheet::make {sources {commit ""}} {
         block_ties    "tie check report"
         block_sta     "timing summary"
         block_picture "block picture"
+        bias_sweep    "bias sweep"
+        bias_compare  "bias comparison"
     }
     foreach {key what} $wanted {
         datasheet::require [file join $root [dict get $sources $key]] $what
@@ -861,6 +953,9 @@ proc datasheet::make {sources {commit ""}} {
     }
     dict for {cell path} $mags {
         datasheet::require $path "Magic view"
+    }
+    foreach path $plots {
+        datasheet::require $path "bias plot"
     }
     if {$commit eq ""} {
         set commit [datasheet::commit $root]
@@ -876,7 +971,14 @@ proc datasheet::make {sources {commit ""}} {
     # readers
     set libraries [dict create]
     dict for {corner library} $corners {
-        dict set libraries $corner [datasheet::read_liberty [file join $root $library] $corner]
+        if {![dict exists $corner_values $corner]} {
+            error "datasheet: corner $corner of $configuration has no process, supply or temperature"
+        }
+        set found [datasheet::read_liberty [file join $root $library] $corner]
+        datasheet::check_corner $found [dict get $corner_values $corner] $corner $library
+        dict set found values [dict get $corner_values $corner]
+        dict set found file $library
+        dict set libraries $corner $found
     }
     set sizes [lefsize::read [file join $root $lef]]
     set kit_sizes [lefsize::read [file join $root [dict get $sources kit_lef]] "kit's LEF"]
@@ -893,32 +995,54 @@ proc datasheet::make {sources {commit ""}} {
     set conditions [dict map {cell path} $mags {datasheet::read_mag $path}]
     set flow [datasheet::read_flow [file join $root [dict get $sources block_flow]] $built]
     set ties [datasheet::read_ties [file join $root [dict get $sources block_ties]]]
-    set sta [datasheet::read_sta [file join $root [dict get $sources block_sta]] [dict keys $corners]]
+    set sta [datasheet::read_sta [file join $root [dict get $sources block_sta]] [list $full_corner]]
+    foreach corner [dict keys [dict get $sta paths]] {
+        if {![dict exists $corners $corner]} {
+            error "datasheet: the timing summary gives a path at $corner, which is no corner of $configuration"
+        }
+    }
     datasheet::read_png [file join $root [dict get $sources block_picture]]
     if {[dict get $sta design] ne [dict get $flow design]} {
         error "datasheet: the timing summary is of [dict get $sta design], but the flow report of [dict get $flow design]"
     }
+    set study [datasheet::read_bias $root $sources $logic $libraries $plots]
 
     # sections
     set parts {}
     lappend parts [datasheet::heading "tub-smith library datasheet" = 1]
     lappend parts [datasheet::part_design]
     lappend parts [datasheet::part_cells $built $sizes $kit_sizes $conditions $lef]
-    lappend parts [datasheet::part_pins $logic $corners $libraries]
+    lappend parts [datasheet::part_corners $libraries]
+    lappend parts [datasheet::part_pins $logic $libraries]
     lappend parts [datasheet::part_timing $logic $corners $libraries $resistances]
+    lappend parts [datasheet::part_bias $logic $study $commit]
     lappend parts [datasheet::part_sizing $corners $resistances $idsat]
     lappend parts [datasheet::part_fo4 $fo4 [dict get $libraries $full_corner tree]]
     lappend parts [datasheet::part_margins $logic [dict keys $corners] $values $report]
     lappend parts [datasheet::part_tub [dict keys $corners] $values $tub_logs]
-    lappend parts [datasheet::part_block $flow $ties $sta [dict keys $corners]]
+    lappend parts [datasheet::part_block $flow $ties $sta]
     lappend parts [datasheet::part_signoff $report $pending]
     lappend parts [datasheet::part_source $report $commit]
     return "[join $parts \n\n]\n"
 }
 
+# section number of a key of the sections list, and its heading
+proc datasheet::section_number {key} {
+    variable sections
+    set at [lsearch -exact $sections $key]
+    if {$at < 0} {
+        error "datasheet: no section '$key'"
+    }
+    return [expr {$at + 1}]
+}
+
+proc datasheet::section {key title} {
+    return [datasheet::heading "[datasheet::section_number $key]. $title" =]
+}
+
 proc datasheet::part_design {} {
     set ratio [expr {$template::pmos_width / $template::nmos_width}]
-    set text [datasheet::heading "1. Design" =]
+    set text [datasheet::section design "Design"]
     append text \n\n [datasheet::paragraph "tub-smith is a library of 3.3 V standard cells for IHP\
         SG13G2, built from the kit's thick-oxide devices $template::nmos_device and\
         $template::pmos_device. Every NMOS sits in an isolated p-tub, a PWell over nBuLay closed by\
@@ -964,7 +1088,7 @@ proc datasheet::part_cells {built sizes kit_sizes conditions lef} {
             [join [cells::field $cell ports]] $condition]
     }
 
-    set text [datasheet::heading "2. Cells" =]
+    set text [datasheet::section cells "Cells"]
     set coming [expr {$later == 0 ? "" : $later == 1 ? "One more cell of the cell list comes with a later release."
         : "$later more cells of the cell list come with later releases."}]
     append text \n\n [datasheet::paragraph "The cells built in this commit are listed below, with\
@@ -994,25 +1118,53 @@ proc datasheet::part_cells {built sizes kit_sizes conditions lef} {
 }
 
 proc datasheet::corner_title {corner library} {
-    return [format "%s (%.2f V, %g C)" $corner [dict get $library voltage] [dict get $library temperature]]
+    return [format "%s (%.2f V, %g C, VNB %s V)" $corner [dict get $library voltage] \
+        [dict get $library temperature] [datasheet::signed [dict get $library vnb] 1]]
 }
 
-proc datasheet::part_pins {logic corners libraries} {
+proc datasheet::part_corners {libraries} {
+    set rows {}
+    dict for {corner library} $libraries {
+        set values [dict get $library values]
+        lappend rows [list $corner [dict get $values process] [format %.2f [dict get $library voltage]] \
+            [format %g [dict get $library temperature]] [datasheet::signed [dict get $library vnb] 1] \
+            [datasheet::literal [file tail [dict get $library file]]]]
+    }
+    set text [datasheet::section corners "Corners"]
+    append text \n\n [datasheet::paragraph "The library is characterised and signed off at the corners\
+        below. Each corner has its own Liberty file, whose name gives the process, the supply, the\
+        temperature and the tub bias VNB. The corners at one supply and temperature differ in VNB\
+        alone. Section [datasheet::section_number bias] gives the delay and leakage between these\
+        bias points."]
+    append text \n\n [datasheet::table {corner process "VDD (V)" "temperature (C)" "VNB (V)" "Liberty file"} \
+        $rows {l l r r r l}]
+    return $text
+}
+
+proc datasheet::part_pins {logic libraries} {
+    set pins {}
+    foreach cell $logic {
+        foreach input [cells::inputs $cell] {
+            lappend pins $cell $input
+        }
+    }
     set capacitance_rows {}
     set leakage_rows {}
-    foreach cell $logic {
-        set entries [dict create]
-        set leakage [list $cell]
-        foreach corner [dict keys $corners] {
-            set tree [dict get $libraries $corner tree]
-            set farads [lindex [model::units $tree] 1]
-            set watts [datasheet::unit $tree leakage_power_unit W]
+    dict for {corner library} $libraries {
+        set tree [dict get $library tree]
+        set farads [lindex [model::units $tree] 1]
+        set watts [datasheet::unit $tree leakage_power_unit W]
+        set capacitance [list $corner]
+        foreach {cell input} $pins {
+            set pin [libparse::pin [libparse::cell $tree $cell] $input]
+            set value [datasheet::number [libparse::attribute $pin capacitance] "$cell pin $input capacitance at $corner"]
+            lappend capacitance [format %.2f [expr {$value * $farads / 1e-15}]]
+        }
+        lappend capacitance_rows $capacitance
+
+        set leakage [list $corner]
+        foreach cell $logic {
             set group [libparse::cell $tree $cell]
-            foreach input [cells::inputs $cell] {
-                set pin [libparse::pin $group $input]
-                set value [datasheet::number [libparse::attribute $pin capacitance] "$cell pin $input capacitance at $corner"]
-                dict lappend entries $input [format %.2f [expr {$value * $farads / 1e-15}]]
-            }
             set total [datasheet::number [libparse::attribute $group cell_leakage_power] "$cell cell_leakage_power at $corner"]
             set states [libparse::groups $group leakage_power]
             if {[llength $states] == 0} {
@@ -1024,36 +1176,31 @@ proc datasheet::part_pins {logic corners libraries} {
             lappend leakage [datasheet::figure [expr {$total * $watts / 1e-12}]] \
                 [datasheet::figure [expr {$highest * $watts / 1e-12}]]
         }
-        dict for {input values} $entries {
-            lappend capacitance_rows [list $cell $input {*}$values]
-        }
         lappend leakage_rows $leakage
     }
 
-    set corner_names [dict keys $corners]
-    set text [datasheet::heading "3. Pin capacitance and leakage" =]
-    append text \n\n [datasheet::paragraph "The input capacitance of each logic cell, from the\
-        Liberty files of the [datasheet::list_words $corner_names] corners, is as follows, in fF.\
-        It is the charge that the pin draws over an input edge in which the output switches, divided\
-        by the supply, at an input slew of [format %g [expr {$liberty::pin_slew * 1000}]] ps and an\
-        output load of [format %g [expr {$liberty::pin_load * 1000}]] fF, the fanout-of-four point of\
-        INVX1. Where several states of the other inputs let the output switch, the largest charge is\
-        taken. The figure is the mean of the rising and the falling edge."]
-    append text \n\n [datasheet::table [list cell pin {*}[lmap corner $corner_names {format "%s (fF)" $corner}]] $capacitance_rows \
-        [list l l {*}[lmap corner $corner_names {expr {"r"}}]]]
-    set heads {cell}
-    set aligns {l}
-    foreach corner $corner_names {
-        lappend heads "$corner cell" "$corner highest state"
-        lappend aligns r r
+    set text [datasheet::section pins "Pin capacitance and leakage"]
+    append text \n\n [datasheet::paragraph "The input capacitance of each logic cell at every corner is\
+        as follows, in fF. It is the charge that the pin draws over an input edge in which the output\
+        switches, divided by the supply, at an input slew of\
+        [format %g [expr {$liberty::pin_slew * 1000}]] ps and an output load of\
+        [format %g [expr {$liberty::pin_load * 1000}]] fF, the fanout-of-four point of INVX1. Where\
+        several states of the other inputs let the output switch, the largest charge is taken. The\
+        figure is the mean of the rising and the falling edge."]
+    set heads [list corner]
+    foreach {cell input} $pins {
+        lappend heads "$cell $input"
     }
-    append text \n\n [datasheet::paragraph "The leakage power of each logic cell is given below in\
-        pW, first the Liberty's cell leakage and then that of the input state that leaks most.\
-        [join [lmap corner $corner_names {
-            format "The %s corner is at %.2f V and %g C." $corner \
-                [dict get $libraries $corner voltage] [dict get $libraries $corner temperature]
-        }]]"]
-    append text \n\n [datasheet::table $heads $leakage_rows $aligns]
+    append text \n\n [datasheet::table $heads $capacitance_rows \
+        [list l {*}[lrepeat [expr {[llength $heads] - 1}] r]]]
+    set heads {corner}
+    foreach cell $logic {
+        lappend heads "$cell cell" "$cell highest"
+    }
+    append text \n\n [datasheet::paragraph "The leakage power of each logic cell is given below in pW,\
+        first the Liberty's cell leakage, which is the mean over the input states, and then that of the\
+        input state that leaks most."]
+    append text \n\n [datasheet::table $heads $leakage_rows [list l {*}[lrepeat [expr {[llength $heads] - 1}] r]]]
     return $text
 }
 
@@ -1089,12 +1236,15 @@ proc datasheet::part_timing {logic corners libraries resistances} {
         dict set models $corner [model::arcs [dict get $libraries $corner tree] $per_um]
     }
 
-    set text [datasheet::heading "4. Timing" =]
+    set section [datasheet::section_number timing]
+    set text [datasheet::section timing "Timing"]
     append text \n\n [datasheet::paragraph "Delays are the cell_rise and cell_fall tables of the\
         Liberty files, from [format %g $input_rise] % of the input to [format %g $output_rise] % of the output, in ps. The\
-        input slew is in ns and the load in fF. The tables are given whole at $full_corner. At\
-        [datasheet::list_words $others] they are cut to an excerpt of 3 x 3 entries, at the first,\
-        middle and last slew and load."]
+        input slew is in ns and the load in fF. The tables are given whole at $full_corner."]
+    if {[llength $others]} {
+        append text \n\n [datasheet::paragraph "The other corners share one excerpt table for each\
+            arc, at the middle slew of the table and at its first, middle and last load."]
+    }
     append text \n\n [datasheet::paragraph "Beside each arc stand, for comparison only, the linear\
         model t = p + k C_L and the RC prediction at no load and at the largest load. Neither is\
         used for timing."]
@@ -1107,14 +1257,15 @@ proc datasheet::part_timing {logic corners libraries resistances} {
         interpolated along slew to that slew, and p and k are then fitted by least squares over\
         every load of the table."]
     append text \n\n [datasheet::paragraph "The RC prediction takes the dc resistance per um of\
-        section 5 and the worst driving stack of the cell."]
+        section [datasheet::section_number sizing] and the worst driving stack of the cell."]
 
     set number 0
     foreach cell $logic {
         incr number
-        append text \n\n [datasheet::heading "4.$number $cell" -]
+        append text \n\n [datasheet::heading "$section.$number $cell" -]
         foreach arc [datasheet::arcs [dict get $libraries $full_corner tree] $cell] {
             lassign $arc output related
+            set excerpts [dict create]
             foreach corner [dict keys $corners] {
                 set library [dict get $libraries $corner]
                 set tree [dict get $library tree]
@@ -1125,15 +1276,20 @@ proc datasheet::part_timing {logic corners libraries resistances} {
                     lappend tables [datasheet::delay_table $timing $kind $seconds $farads \
                         "$cell $output from $related $kind at $corner"]
                 }
-                set whole [expr {$corner eq $full_corner}]
-                set title [datasheet::corner_title $corner $library]
-                if {$whole} {
-                    set sentence "The delay of $output after $related at $title is as follows, in ps."
+                if {$corner eq $full_corner} {
+                    set title [datasheet::corner_title $corner $library]
+                    append text \n\n [datasheet::paragraph "The delay of $output after $related at $title\
+                        is as follows, in ps."]
+                    append text \n\n [datasheet::delay_rows $tables 1]
                 } else {
-                    set sentence "An excerpt of the delay of $output after $related at $title follows, in ps."
+                    dict set excerpts $corner $tables
                 }
-                append text \n\n [datasheet::paragraph $sentence]
-                append text \n\n [datasheet::delay_rows $tables $whole]
+            }
+            if {[dict size $excerpts]} {
+                lassign [datasheet::excerpt_rows $excerpts] slew table
+                append text \n\n [datasheet::paragraph "An excerpt of the delay of $output after $related\
+                    at the other corners and an input slew of $slew ns follows, in ps."]
+                append text \n\n $table
             }
             append text \n\n [datasheet::paragraph "For comparison only, the linear model and the RC\
                 prediction of $output after $related are as follows."]
@@ -1163,6 +1319,30 @@ proc datasheet::delay_rows {tables whole} {
         }
     }
     return [datasheet::table $heads $rows [list l r {*}[lmap at $load_at {expr {"r"}}]]]
+}
+
+# {slew table} of rise and fall at several corners, at the middle slew
+# and the first, middle and last load. Every table must have the same
+# indices.
+proc datasheet::excerpt_rows {excerpts} {
+    set slews ""
+    set rows {}
+    dict for {corner tables} $excerpts {
+        foreach table $tables edge {rise fall} {
+            lassign $table table_slews table_loads values
+            if {$slews eq ""} {
+                lassign $table slews loads
+                set slew_at [expr {([llength $slews] - 1) / 2}]
+                set load_at [datasheet::picks [llength $loads] 0]
+            } elseif {$table_slews ne $slews || $table_loads ne $loads} {
+                error "datasheet: the $edge table at $corner has other indices than those of [lindex [dict keys $excerpts] 0]"
+            }
+            lappend rows [list $corner $edge {*}[lmap column $load_at {format %.1f [lindex $values $slew_at $column]}]]
+        }
+    }
+    set heads [list corner edge {*}[lmap at $load_at {format "%g fF" [lindex $loads $at]}]]
+    return [list [format %g [lindex $slews $slew_at]] \
+        [datasheet::table $heads $rows [list l l {*}[lmap at $load_at {expr {"r"}}]]]]
 }
 
 proc datasheet::picks {count whole} {
@@ -1202,6 +1382,272 @@ proc datasheet::model_rows {models cell output related} {
         $rows {l l r r r r r r r}]
 }
 
+proc datasheet::condition_label {entry} {
+    return "[dict get $entry process] [dict get $entry vdd] V [dict get $entry temp] C"
+}
+
+# "A to B", or "A" where both are printed alike
+proc datasheet::span {low high} {
+    if {$low eq $high} {
+        return $low
+    }
+    return "$low to $high"
+}
+
+# how many of a group do something, with the verb in agreement
+proc datasheet::share_words {count total verb} {
+    if {$count == $total && $total > 1} {
+        return "all $total ${verb}"
+    }
+    if {$count == 0} {
+        return "none ${verb}s"
+    }
+    if {$count == 1} {
+        return "one of the $total ${verb}s"
+    }
+    return "$count of the $total ${verb}"
+}
+
+proc datasheet::part_bias {logic study commit} {
+    set sweep [dict get $study sweep]
+    set compare [dict get $study compare]
+    set trims [dict get $study trims]
+    set conditions [dict get $sweep conditions]
+    set points [bias::points]
+    set low_point [lindex $points 0]
+    set high_point [lindex $points end]
+    set delay_pct [format %g [expr {100 * $bias::delay_limit}]]
+    set leakage_pct [format %g [expr {100 * $bias::leakage_limit}]]
+    lassign $commit short dirty
+    set made [expr {$dirty ? "commit $short with uncommitted changes" : "commit $short"}]
+
+    set text [datasheet::section bias "Body bias"]
+    append text \n\n [datasheet::paragraph "VNB biases the back gate of every NMOS and so trims the\
+        speed and the leakage of the cells. Its effect is measured by a sweep of VNB from\
+        $low_point V to +$high_point V in steps of 0.1 V on the extracted netlists of the logic cells,\
+        at the supply and temperature of each corner. The delay of every arc is taken at an input slew\
+        of [format %g [expr {1000 * [dict get $sweep slew_ns]}]] ps and a load of\
+        [format %g [dict get $sweep load_ff]] fF, the fanout-of-four point of INVX1, in the side\
+        state with the longest delay. The leakage of every input state is the power drawn from VDD\
+        and VNB at a gmin of 1e-15 S. Both are taken as in the Liberty files."]
+
+    # Liberty against the sweep
+    set order {}
+    foreach row $compare {
+        if {[dict get $row corner] ni $order} {
+            lappend order [dict get $row corner]
+        }
+    }
+    set rows {}
+    foreach corner $order {
+        set chosen [lmap row $compare {expr {[dict get $row corner] eq $corner ? $row : [continue]}}]
+        set row [list $corner [datasheet::signed [dict get [lindex $chosen 0] vnb] 1] [llength $chosen]]
+        foreach quantity {delay leakage} {
+            set worst [bias::worst [lmap entry $chosen {
+                expr {[dict get $entry quantity] eq $quantity ? $entry : [continue]}
+            }]]
+            if {$worst eq ""} {
+                error "datasheet: the bias comparison has no $quantity at $corner"
+            }
+            set name [dict get $worst name]
+            lappend row [datasheet::signed [expr {100 * [dict get $worst diff]}] 2] \
+                [expr {$quantity eq "delay" ? "[dict get $worst cell] $name" : "[dict get $worst cell] [datasheet::literal $name]"}]
+        }
+        lappend rows $row
+    }
+    append text \n\n [datasheet::paragraph "The Liberty file of each corner, read at the same slew and\
+        load by linear interpolation of its tables, is compared with the sweep at the corner's own\
+        VNB. The characterisation fails when a delay differs from the sweep by more than\
+        $delay_pct % or a leakage by more than $leakage_pct %. The largest difference of each kind at\
+        every corner is given below, in % of the sweep, with the arc or state where it occurs."]
+    append text \n\n [datasheet::table {corner "VNB (V)" points "delay (%)" "delay arc" "leakage (%)" "leakage state"} \
+        $rows {l r r r l r l}]
+
+    # delay
+    set heads {cell input "output edge"}
+    foreach condition [dict keys $conditions] {
+        lappend heads [datasheet::condition_label [dict get $conditions $condition]]
+    }
+    set by_name [dict create]
+    foreach entry $trims {
+        dict set by_name [list [dict get $entry quantity] [dict get $entry condition] [dict get $entry cell] \
+            [dict get $entry name]] $entry
+    }
+    set rows {}
+    foreach cell $logic {
+        foreach pin [cells::inputs $cell] {
+            foreach edge {rise fall} {
+                set row [list $cell $pin $edge]
+                foreach condition [dict keys $conditions] {
+                    set entry [dict get $by_name [list delay $condition $cell "$pin $edge"]]
+                    lappend row [datasheet::signed [expr {100 * [dict get $entry change]}] 1]
+                }
+                lappend rows $row
+            }
+        }
+    }
+    append text \n\n [datasheet::paragraph "The change in delay from VNB = $low_point V to +$high_point V is\
+        given below for every arc and output edge at each supply and temperature, in % of the delay at\
+        0 V."]
+    append text \n\n [datasheet::table $heads $rows [list l l l {*}[lrepeat [dict size $conditions] r]]]
+    set sentences {}
+    set sizes [dict create]
+    foreach edge {fall rise} {
+        set chosen [lmap entry $trims {
+            expr {[dict get $entry quantity] eq "delay" && [lindex [dict get $entry name] 1] eq $edge ? $entry : [continue]}
+        }]
+        set changes [lmap entry $chosen {expr {100 * [dict get $entry change]}}]
+        set moving [llength [lmap entry $chosen {expr {[dict get $entry moves] ? 1 : [continue]}}]]
+        dict set sizes $edge [lmap change $changes {expr {abs($change)}}]
+        dict set sizes ${edge}_all [expr {$moving == [llength $chosen]}]
+        lappend sentences "The delay of the [dict get {fall falling rise rising} $edge] outputs changes by\
+            [datasheet::span [datasheet::signed [tcl::mathfunc::min {*}$changes] 1] \
+                [datasheet::signed [tcl::mathfunc::max {*}$changes] 1]] %,\
+            and [datasheet::share_words $moving [llength $chosen] change] by more than the $delay_pct %\
+            to which the Liberty is held."
+    }
+    if {[dict get $sizes fall_all]
+            && [tcl::mathfunc::max {*}[dict get $sizes rise]] < [tcl::mathfunc::min {*}[dict get $sizes fall]]} {
+        lappend sentences "The bias thus trims the falling edges. The rising outputs are pulled up by the\
+            PMOS, whose body is tied to VDD, and move far less."
+    }
+    append text \n\n [datasheet::paragraph [join $sentences]]
+
+    # leakage of each state
+    set heads {cell state "off network"}
+    foreach condition [dict keys $conditions] {
+        lappend heads [datasheet::condition_label [dict get $conditions $condition]]
+    }
+    set rows {}
+    foreach cell $logic {
+        foreach state [bias::names $sweep leakage [lindex [dict keys $conditions] 0] $cell] {
+            set row [list $cell [datasheet::literal $state] [bias::off_network $cell $state]]
+            foreach condition [dict keys $conditions] {
+                lappend row [datasheet::figure [dict get [dict get $by_name [list leakage $condition $cell $state]] change]]
+            }
+            lappend rows $row
+        }
+    }
+    append text \n\n [datasheet::paragraph "The leakage of every input state at VNB = +$high_point V is\
+        given below at each supply and temperature as a ratio to that at $low_point V. The network that\
+        is off in the state, and so sets its leakage, stands beside it."]
+    append text \n\n [datasheet::table $heads $rows [list l l l {*}[lrepeat [dict size $conditions] r]]]
+
+    set nmos [lmap entry $trims {
+        expr {[dict get $entry quantity] eq "leakage" && [dict get $entry network] eq "NMOS" ? $entry : [continue]}
+    }]
+    set pmos [lmap entry $trims {
+        expr {[dict get $entry quantity] eq "leakage" && [dict get $entry network] eq "PMOS" ? $entry : [continue]}
+    }]
+    set sentences {}
+    if {[llength $nmos]} {
+        set ratios [lmap entry $nmos {dict get $entry change}]
+        set inside [lmap entry $nmos {
+            expr {[dict get $entry least_at] ne $low_point ? [dict get $entry least_at] : [continue]}
+        }]
+        lappend sentences "With the NMOS off, the leakage at +$high_point V is\
+            [datasheet::span [datasheet::figure [tcl::mathfunc::min {*}$ratios]] \
+                [datasheet::figure [tcl::mathfunc::max {*}$ratios]]] times that at $low_point V."
+        if {[llength $inside]} {
+            set inside [lsort -real $inside]
+            lappend sentences "The least leakage of [llength $inside] of these [llength $nmos] states lies\
+                inside the sweep, at VNB = [datasheet::span [datasheet::signed [lindex $inside 0] 1] \
+                [datasheet::signed [lindex $inside end] 1]] V, so reverse bias beyond that point raises\
+                the leakage again."
+        }
+    }
+    if {[llength $pmos]} {
+        # the power drawn from VDD alone, less that of the VNB source
+        set spread 0.0
+        set gains {}
+        foreach entry $pmos {
+            dict with entry {}
+            set base $zero
+            foreach point $points {
+                set supply [expr {[bias::value $sweep leakage $condition $cell $name $point]
+                    - $point * [bias::value $sweep current $condition $cell $name $point]}]
+                set spread [expr {max($spread, abs($supply - $base) / $base)}]
+            }
+            lappend gains [expr {$high / $zero}]
+        }
+        lappend sentences "With the PMOS off, the power drawn from VDD changes by at most\
+            [datasheet::figure [expr {100 * $spread}]] % over the whole sweep, as the PMOS sets it.\
+            Such a state gains only the power drawn from VNB itself, VNB times the current of the\
+            table below, which makes its leakage at +$high_point V\
+            [datasheet::span [datasheet::figure [tcl::mathfunc::min {*}$gains]] \
+                [datasheet::figure [tcl::mathfunc::max {*}$gains]]] times that at 0 V."
+    }
+    append text \n\n [datasheet::paragraph [join $sentences]]
+
+    # cell leakage and VNB current
+    set leakage_rows {}
+    set current_rows {}
+    dict for {condition entry} $conditions {
+        set label [datasheet::condition_label $entry]
+        foreach cell $logic {
+            set series [bias::mean_series $sweep leakage $condition $cell]
+            set least $low_point
+            dict for {point value} $series {
+                if {$value < [dict get $series $least]} {
+                    set least $point
+                }
+            }
+            lappend leakage_rows [list $label $cell \
+                {*}[lmap point [list $low_point 0.0 $high_point] {datasheet::figure [dict get $series $point]}] \
+                [datasheet::figure [dict get $series $least]] [datasheet::signed $least 1]]
+            set series [bias::mean_series $sweep current $condition $cell]
+            lappend current_rows [list $label $cell \
+                {*}[lmap point [list $low_point 0.0 $high_point] {format %.3g [dict get $series $point]}]]
+        }
+    }
+    append text \n\n [datasheet::paragraph "The leakage of each cell, the mean over its input states as\
+        in the Liberty's cell leakage, is given below in pW at both ends of the sweep and at 0 V,\
+        with the least value of the sweep and the VNB where it occurs."]
+    append text \n\n [datasheet::table [list condition cell "$low_point V (pW)" "0 V (pW)" "+$high_point V (pW)" \
+        "least (pW)" "at VNB (V)"] $leakage_rows {l l r r r r r}]
+    append text \n\n [datasheet::paragraph "The current that the VNB source delivers into each cell, the\
+        mean over its input states, is as follows in pA. A negative current flows from the cell into\
+        the source. The extracted netlists hold no junction between the tub and nBuLay, so this is\
+        the current of the NMOS junctions alone. The tub current of section\
+        [datasheet::section_number tub] includes the tub junction."]
+    append text \n\n [datasheet::table [list condition cell "$low_point V (pA)" "0 V (pA)" "+$high_point V (pA)"] \
+        $current_rows {l l r r r}]
+
+    # largest trims
+    set largest [bias::largest $trims]
+    set rows {}
+    dict for {condition entry} $conditions {
+        foreach cell $logic {
+            set delay [dict get $largest [list $condition $cell delay]]
+            set leakage [dict get $largest [list $condition $cell leakage]]
+            lappend rows [list [datasheet::condition_label $entry] $cell [dict get $delay name] \
+                [datasheet::signed [expr {100 * [dict get $delay change]}] 1] [datasheet::literal [dict get $leakage name]] \
+                [datasheet::figure [dict get $leakage change]]]
+        }
+    }
+    append text \n\n [datasheet::paragraph "The arc and the input state that the bias moves most in each\
+        cell are as follows, with the same measures as above."]
+    append text \n\n [datasheet::table {condition cell arc "delay change (%)" state "leakage ratio"} \
+        $rows {l l l r l r}]
+
+    # plots
+    append text \n\n [datasheet::paragraph "The delay and the leakage of each cell are plotted below\
+        against VNB, with one panel for each supply and temperature. Lines are the sweep and circles\
+        the Liberty at its own VNB."]
+    foreach path [dict get $study plots] {
+        set name [file tail $path]
+        regexp {^bias_(delay|leakage)_(.+)\.svg$} $name -> quantity cell
+        append text \n\n [join [list \
+            ".. figure:: $name" \
+            "   :width: 700px" \
+            "   :alt: $quantity of $cell versus VNB" \
+            "" \
+            "   [string totitle $quantity] of $cell versus VNB, drawn by char/bias.tcl from the sweep of\
+                $made."] \n]
+    }
+    return $text
+}
+
 proc datasheet::part_sizing {corners resistances idsat} {
     set rows {}
     foreach corner [dict keys $corners] {
@@ -1214,7 +1660,7 @@ proc datasheet::part_sizing {corners resistances idsat} {
     }
     set drawn [expr {$template::pmos_width / $template::nmos_width}]
 
-    set text [datasheet::heading "5. Sizing study" =]
+    set text [datasheet::section sizing "Sizing study"]
     append text \n\n [datasheet::paragraph "The effective resistance of the unit NMOS and PMOS,\
         [format %.2f $template::nmos_width] um by [format %.2f $template::nmos_length] um and\
         [format %.2f $template::pmos_width] um by [format %.2f $template::pmos_length] um, is\
@@ -1264,7 +1710,7 @@ proc datasheet::part_fo4 {fo4 tree} {
     set ratio [expr {[dict get $fo4 INVX1 mean] / [dict get $fo4 sg13g2_inv_1 mean]}]
     set compared [model::fo4_compare $tree $fo4]
 
-    set text [datasheet::heading "6. Fanout of four" =]
+    set text [datasheet::section fo4 "Fanout of four"]
     append text \n\n [datasheet::paragraph "The fanout-of-four delay of INVX1 at $full_corner is given\
         beside that of the kit's sg13g2_inv_1 at [format %.1f [dict get $fo4 sg13g2_inv_1 volts]] V,\
         both from one ngspice run. The kit's cell is simulated from its schematic netlist and INVX1\
@@ -1285,7 +1731,7 @@ proc datasheet::part_fo4 {fo4 tree} {
         [format %g [expr {100 * $fo4::slew_limit}]] % of the input slew. Slews are in ps."]
     append text \n\n [datasheet::table {cell edge "input slew (ps)" "output slew (ps)" "change (%)"} \
         $slews {l l r r r}]
-    append text \n\n [datasheet::paragraph "The linear model of section 4 gives p + 4 k C_in =\
+    append text \n\n [datasheet::paragraph "The linear model of section [datasheet::section_number timing] gives p + 4 k C_in =\
         [format %.1f [dict get $compared estimate]] ps for INVX1 at $full_corner, the mean of rise\
         and fall with C_in = [format %.2f [dict get $compared cin]] fF, which is\
         [format %.3f [dict get $compared ratio]] times the measured mean. The characterisation fails\
@@ -1295,41 +1741,47 @@ proc datasheet::part_fo4 {fo4 tree} {
 
 proc datasheet::part_margins {logic corners values report} {
     variable full_corner
-    set rows {}
-    foreach cell $logic {
-        set row [list $cell]
-        foreach kind {nml nmh} {
-            foreach corner $corners {
+    set margin_rows {}
+    foreach corner $corners {
+        set row [list $corner]
+        foreach cell $logic {
+            foreach kind {nml nmh} {
                 lappend row [format %.3f [datasheet::value $values ${cell}_$kind $corner]]
             }
         }
-        lappend row [format %.2f [expr {1e3 * [datasheet::value $values ${cell}_vm_sigma $full_corner]}]]
-        lappend row [format %.2f [expr {100 * [datasheet::value $values ${cell}_tpd_sigma $full_corner]}]]
-        lappend row [format %.2f [expr {100 * [datasheet::value $values ${cell}_mismatch_acts $full_corner]}]]
-        set figures [dict get $report figures]
+        lappend margin_rows $row
+    }
+    set margin_heads [list corner]
+    foreach cell $logic {
+        lappend margin_heads "$cell NML" "$cell NMH"
+    }
+
+    set spread_rows {}
+    set figures [dict get $report figures]
+    foreach cell $logic {
         if {![dict exists $figures ${cell}_vm_room]} {
             error "datasheet: the run computed no goal ${cell}_vm_room"
         }
-        lappend row [format %.3f [dict get $figures ${cell}_vm_room]]
-        lappend rows $row
+        lappend spread_rows [list $cell \
+            [format %.2f [expr {1e3 * [datasheet::value $values ${cell}_vm_sigma $full_corner]}]] \
+            [format %.2f [expr {100 * [datasheet::value $values ${cell}_tpd_sigma $full_corner]}]] \
+            [format %.2f [expr {100 * [datasheet::value $values ${cell}_mismatch_acts $full_corner]}]] \
+            [format %.3f [dict get $figures ${cell}_vm_room]]]
     }
-    set heads [list cell]
-    foreach kind {NML NMH} {
-        foreach corner $corners {
-            lappend heads "$kind $corner (V)"
-        }
-    }
-    lappend heads "sigma vm (mV)" "sigma/mean tpd (%)" "probe mismatch (%)" "vm room (V)"
 
-    set text [datasheet::heading "7. Noise margins and spread" =]
+    set text [datasheet::section margins "Noise margins and spread"]
     append text \n\n [datasheet::paragraph "The noise margins come from the DC transfer curve of every\
         input, with the other inputs at each of their non-controlling levels, taken at the unity-gain\
-        points. The worst input and state is given. The spread of the switching threshold of input A\
-        and of its delay into a fanout of four, driven by INVX1, comes from 100 mismatch samples at\
-        $full_corner with the kit's mismatch models. The probe mismatch is the mean relative\
-        current difference of two unit NMOS beside the cell, which shows that the samples carry\
-        mismatch. The vm room is the smaller noise margin less three sigma of the threshold."]
-    append text \n\n [datasheet::table $heads $rows [concat l [lrepeat [expr {[llength $heads] - 1}] r]]]
+        points. The worst input and state of each cell is given below at every corner, in V."]
+    append text \n\n [datasheet::table $margin_heads $margin_rows [concat l [lrepeat [expr {[llength $margin_heads] - 1}] r]]]
+    append text \n\n [datasheet::paragraph "The spread of the switching threshold of input A and of its\
+        delay into a fanout of four, driven by INVX1, comes from 100 mismatch samples at $full_corner\
+        with the kit's mismatch models. The probe mismatch is the mean relative current difference of\
+        two unit NMOS beside the cell, which shows that the samples carry mismatch. The vm room is\
+        the smallest noise margin of all corners less three sigma of the threshold. The figures are\
+        as follows."]
+    append text \n\n [datasheet::table {cell "sigma vm (mV)" "sigma/mean tpd (%)" "probe mismatch (%)" "vm room (V)"} \
+        $spread_rows {l r r r r}]
     return $text
 }
 
@@ -1358,7 +1810,7 @@ proc datasheet::part_tub {corners values tub_logs} {
             [format %.3g [datasheet::value $values ENDCAP_leakage $corner]]]
     }
 
-    set text [datasheet::heading "8. Tub and rails" =]
+    set text [datasheet::section tub "Tub and rails"]
     append text \n\n [datasheet::paragraph "The tub bounce is the peak excursion of the tub midway\
         between two ties [format %g $template::tie_pitch] um apart, when every cell of the\
         segment switches together, each driven by its own INVX1. One segment holds INVX1 and one\
@@ -1375,11 +1827,12 @@ proc datasheet::part_tub {corners values tub_logs} {
     return $text
 }
 
-proc datasheet::part_block {flow ties sta corners} {
+proc datasheet::part_block {flow ties sta} {
     set design [dict get $flow design]
-    set text [datasheet::heading "9. Routed block" =]
+    set text [datasheet::section block "Routed block"]
     append text \n\n [datasheet::paragraph "The test block [datasheet::literal $design] is built by\
-        [datasheet::literal "make block"] in the same CI run as the sign-off run of section 10,\
+        [datasheet::literal "make block"] in the same CI run as the sign-off run of section\
+        [datasheet::section_number signoff],\
         and its netlist is synthesised by Yosys onto the logic cells. OpenROAD places and routes it\
         on rows of the $template::site_name site. The figures are given as the flow, the tie check\
         and the timing run printed them."]
@@ -1451,12 +1904,12 @@ proc datasheet::part_block {flow ties sta corners} {
 
     # critical path
     set rows {}
-    foreach corner $corners {
-        lassign [dict get $sta paths $corner] arrival slack cells start end
+    dict for {corner path} [dict get $sta paths] {
+        lassign $path arrival slack cells start end
         lappend rows [list $corner $arrival $slack $cells [datasheet::literal $start] [datasheet::literal $end]]
     }
-    append text \n\n [datasheet::paragraph "The critical path is found by OpenSTA in OpenROAD at each\
-        corner, with the parasitics of the routed block from\
+    append text \n\n [datasheet::paragraph "The critical path is found by OpenSTA in OpenROAD at the\
+        [datasheet::list_words [dict keys [dict get $sta paths]]] corners, with the parasitics of the routed block from\
         [datasheet::escape [dict get $sta parasitics]]. The timing run states its constraint as\
         follows: [datasheet::escape [string trimright [dict get $sta constraint] .]]. The arrival is that of\
         the longest path from an input to an output."]
@@ -1500,7 +1953,7 @@ proc datasheet::part_signoff {report pending} {
             [dict get $counts pass] [dict get $counts pending] [dict get $counts failed]]
     }
 
-    set text [datasheet::heading "10. Sign-off" =]
+    set text [datasheet::section signoff "Sign-off"]
     set release [expr {[dict get $report release] in {true 1} ? "with" : "without"}]
     append text \n\n [datasheet::paragraph "The sign-off run of $name ended $verdict.\
         [dict get $verdicts $verdict] It was run $release the release bars, under which nothing\
@@ -1544,9 +1997,10 @@ proc datasheet::part_signoff {report pending} {
 proc datasheet::part_source {report commit} {
     lassign $commit short dirty
     set state [expr {$dirty ? "commit $short with uncommitted changes" : "commit $short"}]
-    set text [datasheet::heading "11. Source of the figures" =]
+    set text [datasheet::section source "Source of the figures"]
     append text \n\n [datasheet::paragraph "This datasheet describes the tub-smith library at $state.\
-        Every figure in it comes from the sign-off run of section 10, made with signoff\
+        Every figure in it comes from the sign-off run of section [datasheet::section_number signoff],\
+        made with signoff\
         [dict get $report version], and from the characterisation and the routed block of that\
         commit."]
     return $text
@@ -1571,11 +2025,19 @@ proc datasheet::main {arguments {base ""} {kit_lef ""}} {
     set sources [datasheet::sources $base $kit_lef]
     set text [datasheet::make $sources]
 
-    # The picture goes beside the datasheet, where its image directive looks.
+    # The pictures go beside the datasheet, where its image directives look.
     set out [lindex $arguments 0]
-    set picture [file join [file dirname $out] block.png]
-    file copy -force [file join $base [dict get $sources block_picture]] $picture.part
-    file rename -force $picture.part $picture
+    set pictures [list [file join $base [dict get $sources block_picture]] block.png]
+    foreach name [bias::plot_names [lmap cell [cells::names yes] {
+        expr {[cells::field $cell function] ne "" ? $cell : [continue]}
+    }]] {
+        lappend pictures [file join $base [dict get $sources bias_plots] $name] $name
+    }
+    foreach {source name} $pictures {
+        set picture [file join [file dirname $out] $name]
+        file copy -force $source $picture.part
+        file rename -force $picture.part $picture
+    }
     datasheet::write_text $out $text
 }
 

@@ -93,14 +93,130 @@ proc case_tree {{edit {}}} {
     }
     file copy $cases/outside.mag $tree/build/mag/INVX1.mag
 
-    apply [list tree $edit] $tree
+    # the bias of each Liberty, and the corners of the limits file
+    foreach corner {tt ss} {
+        write_file $tree/lib/$corner.lib [string map {"  operating_conditions" "  voltage_map (VNB, 0.0) ;\n  operating_conditions"} \
+            [read_text $tree/lib/$corner.lib]]
+    }
+    write_file $tree/signoff/limits.toml [join {
+        {[[corner]]} {name = "tt"} {process = "tt"} {vdd = 3.3} {temp = 25} {params = {vnb = 0.0}} ""
+        {[[corner]]} {name = "ss"} {process = "ss"} {vdd = 3.0} {temp = 125} {params = {vnb = 0.0}} ""
+    } \n]
 
+    apply [list tree $edit] $tree
+    bias_case $tree
+
+    # every Liberty of the configuration is an input of the run
     set hashes {}
     foreach {placeholder file} {1 lib/tt.lib 2 lib/ss.lib 3 build/abstract/tubsmith.lef} {
         lappend hashes [string repeat $placeholder 64] [sha2::sha256 -hex -filename $tree/$file]
     }
+    set more {}
+    foreach {corner file} [corners::libraries $tree/signoff/tub-smith.toml] {
+        if {$file ni {lib/tt.lib lib/ss.lib}} {
+            append more "\"$file\": \"[sha2::sha256 -hex -filename $tree/$file]\",\n    "
+        }
+    }
+    lappend hashes {"build/abstract/tubsmith.lef"} "$more\"build/abstract/tubsmith.lef\""
     write_file $tree/build/signoff/tub-smith/report.json [string map $hashes [read_text $cases/good.json]]
     return $tree
+}
+
+# A bias study that agrees with the corners of a case tree: delay
+# 200 - 20 VNB (fall) and 210 + 2 VNB (rise) ps, leakage 0.03 + 0.03
+# exp(12.3 VNB) pW with the NMOS off and 0.6 pW from VDD with the PMOS
+# off, VNB current VNB pA above 0 V and -0.001 pA below, the Liberty
+# equal to the sweep at every point, and a case picture for every plot.
+proc bias_case {tree} {
+    global root
+    set values [datasheet::corner_values $tree signoff/tub-smith.toml]
+    set conditions [bias::conditions $values]
+    set cells [liberty::logic_cells]
+    set lines [list "slew_ns    0.2" "load_ff    25"]
+    dict for {name entry} $conditions {
+        lappend lines "condition  $name [dict get $entry process] [dict get $entry vdd] [dict get $entry temp]"
+    }
+    dict for {name entry} $conditions {
+        foreach cell $cells {
+            set function [cells::field $cell function]
+            foreach pin [cells::inputs $cell] {
+                foreach edge {rise fall} {
+                    foreach point [bias::points] {
+                        lappend lines [bias::delay_line $name $cell $pin $edge $point \
+                            [expr {$edge eq "rise" ? 210 + 2 * $point : 200 - 20 * $point}] -]
+                    }
+                }
+            }
+            foreach levels [logic::states [cells::inputs $cell]] {
+                set state [bias::state_name $levels]
+                set off [bias::off_network $cell $state]
+                foreach point [bias::points] {
+                    set current [expr {$point > 0 ? $point : -0.001}]
+                    lappend lines [bias::state_line leakage $name $cell $state $point \
+                        [expr {$off eq "NMOS" ? 0.03 + 0.03 * exp(12.3 * $point) : 0.6 + $point * $current}]] \
+                        [bias::state_line current $name $cell $state $point $current]
+                }
+            }
+        }
+    }
+    write_file $tree/build/char/bias/sweep.txt "[join $lines \n]\n"
+
+    set sweep [bias::read_sweep $tree/build/char/bias/sweep.txt]
+    set rows {}
+    foreach {corner file} [corners::libraries $tree/signoff/tub-smith.toml] {
+        set condition [bias::condition_name [dict get $values $corner]]
+        set vnb [bias::point [dict get $values $corner vnb]]
+        foreach cell $cells {
+            foreach quantity {delay leakage} limit [list $bias::delay_limit $bias::leakage_limit] {
+                foreach name [bias::names $sweep $quantity $condition $cell] {
+                    set value [bias::value $sweep $quantity $condition $cell $name $vnb]
+                    lappend rows [bias::row $corner $condition $vnb $cell $quantity $name $value $value $limit]
+                }
+            }
+        }
+    }
+    write_file $tree/build/char/bias/compare.txt "[bias::report $rows]\n"
+    foreach name [bias::plot_names $cells] {
+        file mkdir $tree/build/char/bias/plots
+        file copy -force $root/tests/cases/bias/plot.svg $tree/build/char/bias/plots/$name
+    }
+}
+
+# More corners, each cloned from the Liberty, values, tub log and
+# resistance of a base corner at its own supply, temperature and bias.
+# entries: {name base process vdd temp vnb ...}
+proc add_corners {tree entries} {
+    foreach {name base process vdd temp vnb} $entries {
+        set text [read_text $tree/lib/$base.lib]
+        regsub {voltage : [0-9.]+ ;} $text "voltage : $vdd ;" text
+        regsub {temperature : -?[0-9.]+ ;} $text "temperature : $temp ;" text
+        write_file $tree/lib/$name.lib [string map [list "($base)" "($name)" ": $base ;" ": $name ;" \
+            "(VNB, 0.0)" "(VNB, $vnb)"] $text]
+
+        set channel [open $tree/signoff/tub-smith.toml a]
+        puts $channel [join [list "" {[[corner]]} "name = \"$name\"" "process = \"$process\"" "vdd = $vdd" \
+            "temp = $temp" "params = {vnb = $vnb}" "lib = \[\"lib/$name.lib\"\]"] \n]
+        close $channel
+
+        set lines [split [read_text $tree/build/signoff/tub-smith/spec/values.csv] \n]
+        foreach line $lines {
+            if {[regexp "^(\\w+),$base,(.*)\$" $line -> row rest]} {
+                lappend lines "$row,$name,$rest"
+            }
+        }
+        write_file $tree/build/signoff/tub-smith/spec/values.csv [join [lsearch -all -inline -not -exact $lines ""] \n]\n
+
+        file mkdir $tree/build/signoff/tub-smith/spec/tub/$name
+        file copy $tree/build/signoff/tub-smith/spec/tub/$base/command.log $tree/build/signoff/tub-smith/spec/tub/$name/
+
+        set lines [split [string trimright [read_text $tree/build/char/resistance/resistance.txt]] \n]
+        foreach line $lines {
+            if {[regexp "^$base\\s+(.*)\$" $line -> rest]} {
+                lappend lines [format "%-10s %s" $name $rest]
+            }
+        }
+        write_file $tree/build/char/resistance/resistance.txt [join $lines \n]\n
+    }
 }
 
 # a case file with some text replaced, in its own scratch folder
@@ -533,9 +649,9 @@ set flat [regsub -all {\s+} $text " "]
 
 test datasheet-7.1 {the datasheet begins with the design and ends naming the commit and the run} -body {
     list [lrange [split $text \n] 0 4] \
-        [string match "*11. Source of the figures ========================= This datasheet describes the tub-smith library at commit abc1234. Every figure in it comes from the sign-off run of section 10, made with signoff 1.6c, and from the characterisation and the routed block of that commit. " $flat] \
+        [string match "*13. Source of the figures ========================= This datasheet describes the tub-smith library at commit abc1234. Every figure in it comes from the sign-off run of section 12, made with signoff 1.6c, and from the characterisation and the routed block of that commit. " $flat] \
         [regexp -all -inline -line {^\d+\. [^\n]+$} $text]
-} -result {{=========================== {tub-smith library datasheet} =========================== {} {1. Design}} 1 {{1. Design} {2. Cells} {3. Pin capacitance and leakage} {4. Timing} {5. Sizing study} {6. Fanout of four} {7. Noise margins and spread} {8. Tub and rails} {9. Routed block} {10. Sign-off} {11. Source of the figures}}}
+} -result {{=========================== {tub-smith library datasheet} =========================== {} {1. Design}} 1 {{1. Design} {2. Cells} {3. Corners} {4. Pin capacitance and leakage} {5. Timing} {6. Body bias} {7. Sizing study} {8. Fanout of four} {9. Noise margins and spread} {10. Tub and rails} {11. Routed block} {12. Sign-off} {13. Source of the figures}}}
 
 test datasheet-7.2 {every table is whole and follows a sentence} -body {
     set problems {}
@@ -550,7 +666,7 @@ test datasheet-7.2 {every table is whole and follows a sentence} -body {
         }
     }
     list [llength [tables $text]] $problems
-} -result {38 {}}
+} -result {46 {}}
 
 test datasheet-7.3 {a cell drawn short is marked outside the 3.3 V condition} -body {
     list [regexp -line {^INVX1 .*\s+1\.50\s+8\.19\s+A Y VDD VNB VSS\s+outside the 3\.3 V condition of the process specification$} $text] \
@@ -558,12 +674,13 @@ test datasheet-7.3 {a cell drawn short is marked outside the 3.3 V condition} -b
         [regexp -line {^sg13g2_inv_1\s+1\.44\s+3\.78\s+5\.44\s+INVX1\s+8\.19\s+1\.50$} $text]
 } -result {1 1 1}
 
-test datasheet-7.4 {tt tables are whole, ss tables the first, middle and last entries} -body {
+test datasheet-7.4 {tt tables are whole, the other corners one excerpt at the middle slew and the first, middle and last load} -body {
     set heads [lsort -unique [lmap line [regexp -all -inline -line {^edge  slew \(ns\) .*$} $text] {
         regsub -all {\s+} $line " "
     }]]
-    list $heads [regexp {An excerpt of the delay of Y after A at ss \(3\.00 V, 125 C\) follows, in ps\.\n\n[^\n]+\n[^\n]+\n[^\n]+\nrise\s+0\.1\s+39\.0\s+69\.0\s+181\.5\nrise\s+0\.5\s+45\.0\s+75\.0\s+187\.5\nrise\s+2\s+67\.5\s+97\.5\s+210\.0\n} $text]
-} -result {{{edge slew (ns) 1 fF 5 fF 10 fF 20 fF} {edge slew (ns) 1 fF 5 fF 20 fF}} 1}
+    list $heads [regexp -all {An excerpt of the delay of Y after [ABC] at the other corners and an input slew of 0\.5 ns follows, in ps\.} $flat] \
+        [regexp {\ncorner\s+edge\s+1 fF\s+5 fF\s+20 fF\n=[ =]+\nss\s+rise\s+45\.0\s+75\.0\s+187\.5\nss\s+fall\s+48\.0\s+78\.0\s+190\.5\n=} $text]
+} -result {{{edge slew (ns) 1 fF 5 fF 10 fF 20 fF}} 6 1}
 
 # Every slew of the cases is 0.05 + 0.5 s + 10 C in ns and pF; INVX1 at
 # 4 x 2 fF settles at 0.26 ns, where its rise delay is 20 + 2.6 + 5 C ps.
@@ -626,7 +743,7 @@ test datasheet-7.10 {a Liberty file under another corner's name fails} -setup {
 
 
 test datasheet-7.12 {the routed block section gives its tables, the worst tie rows and the picture} -body {
-    list [string match "*9. Routed block =============== The test block ``vote`` is built by ``make block`` in the same CI run as the sign-off run of section 10,*" $flat] \
+    list [string match "*11. Routed block ================ The test block ``vote`` is built by ``make block`` in the same CI run as the sign-off run of section 12,*" $flat] \
         [regexp -line {^logic utilisation\s+0\.302$} $text] \
         [regexp -line {^total\s+114$} $text] \
         [regexp -line {^1\s+0$} $text] \
@@ -647,6 +764,110 @@ test datasheet-7.13 {a timing summary of another design fails} -setup {
 } -cleanup {
     file delete -force $changed
 } -result {datasheet: the timing summary is of sensor_if, but the flow report of vote}
+
+test datasheet-7.14 {the corners section gives each corner's conditions and Liberty file} -body {
+    list [regexp -line {^tt\s+tt\s+3\.30\s+25\s+0\.0\s+``tt\.lib``$} $text] \
+        [regexp -line {^ss\s+ss\s+3\.00\s+125\s+0\.0\s+``ss\.lib``$} $text] \
+        [string match "*The delay of Y after A at tt (3.30 V, 25 C, VNB 0.0 V) is as follows, in ps.*" $flat]
+} -result {1 1 1}
+
+# In the case study every fall moves -13.0 %, every rise +1.2 % and every
+# NMOS-off state by a factor of 41.0, while the PMOS-off states draw a
+# fixed 0.6 pW from VDD.
+test datasheet-7.15 {the body bias section gives the comparison, the trims and the plots with their run} -body {
+    list [regexp -line {^tt\s+0\.0\s+26\s+0\.00\s+INVX1 A rise\s+0\.00\s+INVX1 ``!A``$} $text] \
+        [regexp -line {^AOI21X1\s+C\s+fall\s+-13\.0\s+-13\.0$} $text] \
+        [string match "*The delay of the falling outputs changes by -13.0 %, and all 12 change by more than the 2 % to which the Liberty is held. The delay of the rising outputs changes by +1.2 %, and none changes by more than the 2 % to which the Liberty is held. The bias thus trims the falling edges.*" $flat] \
+        [regexp -line {^NAND2X1\s+``A&B``\s+PMOS\s+1\.15\s+1\.15$} $text] \
+        [string match "*With the NMOS off, the leakage at +0.3 V is 41.0 times that at -1.0 V. With the PMOS off, the power drawn from VDD changes by at most 0.000 % over the whole sweep,*" $flat] \
+        [regexp -line {^ss 3\.00 V 125 C\s+AOI21X1\s+A fall\s+-13\.0\s+``!A&!B&!C``\s+41\.0$} $text] \
+        [regexp -all {\.\. figure:: bias_(delay|leakage)_\w+\.svg\n   :width: 700px\n   :alt: [^\n]+\n\n   (Delay|Leakage) of \w+ versus VNB, drawn by char/bias\.tcl from the sweep of commit abc1234\.} $text]
+} -result {1 1 1 1 1 1 6}
+
+test datasheet-7.16 {eight corners give whole tables, one excerpt table an arc and a comparison row each} -setup {
+    set eight [case_tree {
+        add_corners $tree {
+            tt_rbb tt tt 3.3 25 -1.0  tt_fbb tt tt 3.3 25 0.3  ss_rbb ss ss 3.0 125 -1.0  ss_fbb ss ss 3.0 125 0.3
+            ff_fbb tt ff 3.6 -40 0.3  ff_hot_fbb ss ff 3.6 125 0.3
+        }
+    }]
+} -body {
+    set wide [datasheet::make [case_sources $eight] {abc1234 0}]
+    set problems {}
+    set sizes {}
+    foreach entry [tables $wide] {
+        lassign $entry before block
+        if {[table_problem $block] ne "" || ![regexp {[.:]$} [lindex $before end]]} {
+            lappend problems [lindex $block 1]
+        }
+        set head [regsub -all {\s+} [lindex $block 1] " "]
+        if {$head in {"corner process VDD (V) temperature (C) VNB (V) Liberty file" "corner edge 1 fF 5 fF 20 fF"}} {
+            dict set sizes $head [expr {[llength $block] - 4}]
+        }
+    }
+    list $problems [dict values $sizes] \
+        [regexp -line {^ff_hot_fbb\s+ff\s+3\.60\s+125\s+\+0\.3\s+``ff_hot_fbb\.lib``$} $wide] \
+        [regexp -all -line {^ff_fbb\s+\+0\.3\s+26\s} $wide] [regexp -all -line {^tt_rbb\s+-1\.0\s+26\s} $wide] \
+        [regexp -all -line {^ff 3\.60 V -40 C\s+INVX1\s} $wide]
+} -cleanup {
+    file delete -force $eight
+} -result {{} {8 14} 1 1 1 3}
+
+test datasheet-7.17 {a Liberty at another bias than its corner, or without VNB, fails} -setup {
+    set biased [case_tree {
+        write_file $tree/lib/ss.lib [string map {"(VNB, 0.0)" "(VNB, 0.3)"} [read_text $tree/lib/ss.lib]]
+    }]
+    set bare [case_tree {
+        write_file $tree/lib/ss.lib [string map {"voltage_map (VNB, 0.0) ;" ""} [read_text $tree/lib/ss.lib]]
+    }]
+} -body {
+    list [failure {datasheet::make [case_sources $biased] {abc1234 0}}] \
+        [failure {datasheet::make [case_sources $bare] {abc1234 0}}]
+} -cleanup {
+    file delete -force $biased $bare
+} -match glob -result {{datasheet: Liberty file lib/ss.lib is at vnb 0.3 V, but corner ss at 0.0 V} {datasheet: Liberty file */lib/ss.lib has no voltage_map of VNB}}
+
+test datasheet-7.18 {a bias study without a corner or a cell, failed, or with a picture cut short fails} -setup {
+    set trees {}
+    foreach edit {
+        {
+            set rows [lmap row [bias::read_compare $tree/build/char/bias/compare.txt] {
+                expr {[dict get $row corner] eq "ss" && [dict get $row cell] eq "AOI21X1" ? [continue] : $row}
+            }]
+            write_file $tree/build/char/bias/compare.txt [bias::report $rows]\n
+        }
+        {
+            write_file $tree/build/char/bias/sweep.txt [join [lsearch -all -inline -not -regexp \
+                [split [read_text $tree/build/char/bias/sweep.txt] \n] {ss_3p00V_125C}] \n]
+        }
+        {
+            write_file $tree/build/char/bias/compare.txt [regsub {bias: passed, (\d+) points at 2 corners} \
+                [read_text $tree/build/char/bias/compare.txt] {bias: FAILED, 1 of \1 points outside the limits}]
+        }
+        {
+            write_file $tree/build/char/bias/plots/bias_delay_INVX1.svg \
+                [string range [read_text $tree/build/char/bias/plots/bias_delay_INVX1.svg] 0 end-8]
+        }
+    } {
+        set changed [case_tree]
+        apply [list tree $edit] $changed
+        lappend trees $changed
+    }
+} -body {
+    lmap changed $trees {failure {datasheet::make [case_sources $changed] {abc1234 0}}}
+} -cleanup {
+    file delete -force {*}$trees
+} -match glob -result {{datasheet: the bias comparison has no point of AOI21X1 at ss} {datasheet: the bias sweep has no condition ss_3p00V_125C of corner ss} {bias: comparison */compare.txt ends 'bias: FAILED, 1 of * points outside the limits', not 'bias: passed'} {bias: plot */bias_delay_INVX1.svg is not a whole SVG}}
+
+test datasheet-7.19 {a timing summary at a corner the configuration lacks fails} -setup {
+    set changed [case_tree {
+        write_file $tree/build/block/sta.txt [string map {"ss             1.342" "ff             1.342"} [read_text $tree/build/block/sta.txt]]
+    }]
+} -body {
+    failure {datasheet::make [case_sources $changed] {abc1234 0}}
+} -cleanup {
+    file delete -force $changed
+} -result {datasheet: the timing summary gives a path at ff, which is no corner of signoff/tub-smith.toml}
 
 file delete -force $tree
 
@@ -677,6 +898,8 @@ test datasheet-9.1 {a missing input fails naming it and writes nothing} -body {
         build/char/resistance/idsat.txt build/mag/ENDCAP.mag lib/ss.lib build/abstract/tubsmith.lef
         signoff/pending signoff/tub-smith.toml build/block/flow_report.txt
         build/block/tiecheck_routed.txt build/block/sta.txt build/block/routed.png
+        build/char/bias/sweep.txt build/char/bias/compare.txt build/char/bias/plots/bias_leakage_AOI21X1.svg
+        signoff/limits.toml
     } {
         lassign [run_without $file] message files kept
         lappend found [list [string match "datasheet: * [file join * $file] is missing" $message] $files $kept]
@@ -696,10 +919,11 @@ test datasheet-9.2 {a whole run writes the datasheet and leaves no part file} -s
     set written [read_text $out/datasheet.rst]
     list [lsort [glob -nocomplain -tails -directory $out *]] [lindex [split $written \n] 1] \
         [regexp "at commit [datasheet::git $tree rev-parse --short HEAD]\\. " $written] \
-        [expr {[read_binary $out/block.png] eq [read_binary $cases/block_routed.png]}]
+        [expr {[read_binary $out/block.png] eq [read_binary $cases/block_routed.png]}] \
+        [expr {[read_binary $out/bias_delay_NAND2X1.svg] eq [read_binary $root/tests/cases/bias/plot.svg]}]
 } -cleanup {
     file delete -force $tree $out
-} -result {{block.png datasheet.rst} {tub-smith library datasheet} 1 1}
+} -result {{bias_delay_AOI21X1.svg bias_delay_INVX1.svg bias_delay_NAND2X1.svg bias_leakage_AOI21X1.svg bias_leakage_INVX1.svg bias_leakage_NAND2X1.svg block.png datasheet.rst} {tub-smith library datasheet} 1 1 1}
 
 test datasheet-9.3 {without PDK_ROOT the kit's LEF cannot be found} -setup {
     set saved [array get env PDK_ROOT]
