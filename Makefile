@@ -185,6 +185,7 @@ test:
 	bash .ci/timed drawn signoff run -j $(JOBS) --only $(DRAWN) --out build/signoff/drawn signoff/tub-smith.toml
 	bash .ci/timed characterisation $(MAKE) liberty
 	bash .ci/timed signoff signoff run -j $(JOBS) signoff/tub-smith.toml
+	bash .ci/timed skew signoff run -j $(JOBS) --only spec --out build/signoff/skew signoff/skew.toml
 
 clean:
 	rm -rf build

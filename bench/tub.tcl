@@ -285,6 +285,7 @@ proc tub::tran_deck {header netlist segments vdd vnb} {
     set lines [circuit "Tub bounce of [cell_names $segments] tap segments" \
         $header $netlist $segments $vdd $vnb $ramp]
     lappend lines ".control" "set num_threads=1" "tran 1p [format %g $stop] 0 2p"
+    set span "from=[format %g $start] to=[format %g $stop]"
     foreach segment $segments {
         set prefix [dict get $segment prefix]
         lappend lines "let ${prefix}_excursion = v([dict get $segment middle]) - v(${prefix}_vnb)"
@@ -297,6 +298,17 @@ proc tub::tran_deck {header netlist segments vdd vnb} {
                 lappend lines "meas tran ${prefix}_${name}_settled find ${prefix}_excursion at=[format %g $to]"
             }
         }
+
+        # source junctions and tie
+        foreach node [dict get $segment nodes] {
+            lappend lines \
+                "let ${node}_forward = v($node) - v(vss)" \
+                "meas tran ${node}_peak max ${node}_forward $span"
+        }
+        lappend lines \
+            "let ${prefix}_tie = -i(v${prefix}_vnb)" \
+            "meas tran ${prefix}_tie_high max ${prefix}_tie $span" \
+            "meas tran ${prefix}_tie_low min ${prefix}_tie $span"
     }
     lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
@@ -415,6 +427,21 @@ proc tub::bounce_figures {text segments} {
     return $figures
 }
 
+# Highest tub potential over the cells of each segment, against VSS, and
+# the tie current of larger magnitude, both over the two edges
+proc tub::peak_figures {text segments} {
+    set figures {}
+    foreach segment $segments {
+        set prefix [dict get $segment prefix]
+        set peaks [lmap node [dict get $segment nodes] {parse_value $text ${node}_peak}]
+        dict set figures ${prefix}_forward [tcl::mathfunc::max {*}$peaks]
+        dict set figures ${prefix}_tie [worst [list \
+            [parse_value $text ${prefix}_tie_high] \
+            [parse_value $text ${prefix}_tie_low]]]
+    }
+    return $figures
+}
+
 proc tub::current_figures {text segments} {
     variable biases
     variable states
@@ -436,8 +463,9 @@ proc tub::current_figures {text segments} {
     return $figures
 }
 
-# printed lines, bounce in V and currents in pA
-proc tub::report {bounces currents} {
+# printed lines: bounce and forward peak in V, tie peak in uA, tub
+# currents in pA
+proc tub::report {bounces currents peaks} {
     variable edges
     variable biases
     set lines {}
@@ -457,6 +485,16 @@ proc tub::report {bounces currents} {
             [format "tub_current_%s = %.4g" $bias [expr {[larger $inv $nand] * 1e12}]] \
             [format "tub_current_%s_inv = %.4g" $bias [expr {$inv * 1e12}]] \
             [format "tub_current_%s_nand = %.4g" $bias [expr {$nand * 1e12}]]
+    }
+
+    # peaks during the edges
+    foreach {name figure scale} {forward forward_peak 1.0 tie tie_current_peak 1e6} {
+        set inv  [dict get $peaks inv_$name]
+        set nand [dict get $peaks nand_$name]
+        lappend lines \
+            [format "%s = %.4g" $figure [expr {max($inv, $nand) * $scale}]] \
+            [format "%s_inv = %.4g" $figure [expr {$inv * $scale}]] \
+            [format "%s_nand = %.4g" $figure [expr {$nand * $scale}]]
     }
     return $lines
 }
@@ -535,9 +573,11 @@ proc tub::main {arguments} {
         check_junctions $deck $nodes
     }
 
-    set bounces  [bounce_figures [run [file join $out tran] $tran] $segments]
+    set text     [run [file join $out tran] $tran]
+    set bounces  [bounce_figures $text $segments]
+    set peaks    [peak_figures $text $segments]
     set currents [current_figures [run [file join $out dc] $dc] $segments]
-    foreach line [report $bounces $currents] {
+    foreach line [report $bounces $currents $peaks] {
         puts $line
     }
 }

@@ -243,27 +243,40 @@ proc vtc::worst {list} {
     return $chosen
 }
 
-# Lines of `name = number` for signoff. inputs and figures run in the
-# cell's input order, one entry each, for its worst side state. Values
-# go out as Tcl's shortest exact form of the double, with no rounding
-# or clipping.
-proc vtc::report {inputs figures} {
-    if {[llength $inputs] != [llength $figures] || [llength $inputs] == 0} {
-        error "[llength $inputs] inputs and [llength $figures] sets of figures"
+# Lines of `name = number` for signoff. inputs run in the cell's input
+# order, and curves holds one list per input, with the figures of each
+# of its side states. nml and nmh are each the lowest of any curve, so
+# that either row sees its own worst input. vm to vol and worst_input
+# belong to the curve of the smallest margin, and vm of each input to
+# its own. Values go out as Tcl's shortest exact form of the double,
+# with no rounding or clipping.
+proc vtc::report {inputs curves} {
+    if {[llength $inputs] != [llength $curves] || [llength $inputs] == 0} {
+        error "[llength $inputs] inputs and [llength $curves] sets of curves"
     }
-    set chosen [vtc::worst $figures]
-    set worst [lindex $figures $chosen]
+    set chosen [lmap list $curves {lindex $list [vtc::worst $list]}]
+    set index [vtc::worst $chosen]
+    set worst [lindex $chosen $index]
+
     set lines {}
-    foreach name {vm vil vih voh vol nml nmh} {
+    foreach name {vm vil vih voh vol} {
         lappend lines "$name = [expr {double([dict get $worst $name])}]"
     }
-    lappend lines "worst_input = $chosen"
-    foreach input $inputs entry $figures {
-        foreach name {nml nmh vm} {
-            lappend lines "${name}_$input = [expr {double([dict get $entry $name])}]"
+    foreach name {nml nmh} {
+        lappend lines "$name = [expr {double([vtc::lowest [concat {*}$curves] $name])}]"
+    }
+    lappend lines "worst_input = $index"
+    foreach input $inputs list $curves entry $chosen {
+        foreach name {nml nmh} {
+            lappend lines "${name}_$input = [expr {double([vtc::lowest $list $name])}]"
         }
+        lappend lines "vm_$input = [expr {double([dict get $entry vm])}]"
     }
     return $lines
+}
+
+proc vtc::lowest {list name} {
+    return [tcl::mathfunc::min {*}[lmap figures $list {dict get $figures $name}]]
 }
 
 #------------------------------------------------------------------------
@@ -458,11 +471,7 @@ proc vtc::run {cell} {
     puts $channel [join $table \n]
     close $channel
 
-    set chosen [lmap input $inputs {
-        set list $kept($input)
-        lindex $list [vtc::worst $list]
-    }]
-    return [vtc::report $inputs $chosen]
+    return [vtc::report $inputs [lmap input $inputs {set kept($input)}]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "vtc.tcl"} {

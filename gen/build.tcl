@@ -12,8 +12,9 @@ namespace eval build {
     variable made {}
 }
 
-# A failed build leaves neither views nor its scratch folder behind, nor
-# the empty folders that it made on the way there.
+# A failed build leaves neither views nor its scratch folder behind. A
+# variant also takes away the empty folders that it made on the way there.
+# Release builds run in parallel and share build/run, so they leave it.
 proc build::fail {message} {
     variable scratch
     variable made
@@ -21,7 +22,7 @@ proc build::fail {message} {
     if {$scratch ne ""} {
         cd /
         file delete -force $scratch
-        foreach folder [linsert $made 0 [file dirname $scratch]] {
+        foreach folder $made {
             catch {file delete $folder}
         }
     }
@@ -98,8 +99,10 @@ proc build::run {} {
     # draw in a scratch folder, then move every view into place together
     file delete -force $out/run/$cell
     set made {}
-    for {set folder $out/run} {![file exists $folder]} {set folder [file dirname $folder]} {
-        lappend made $folder
+    if {$variant ne ""} {
+        for {set folder $out/run} {![file exists $folder]} {set folder [file dirname $folder]} {
+            lappend made $folder
+        }
     }
     set scratch $out/run/$cell
     file mkdir $scratch
@@ -146,7 +149,9 @@ proc build::run {} {
     }
     cd $root
     file delete -force $scratch
-    catch {file delete $out/run}
+    if {$variant ne ""} {
+        catch {file delete $out/run}
+    }
     set scratch ""
     puts "build: $cell done, width $width um"
 }

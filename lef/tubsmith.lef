@@ -129,7 +129,7 @@ MACRO AOI21X1
   CLASS CORE ;
   FOREIGN AOI21X1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 6.500 BY 5.460 ;
+  SIZE 7.500 BY 5.460 ;
   SYMMETRY X Y ;
   SITE TubSite ;
   PIN A
@@ -138,7 +138,7 @@ MACRO AOI21X1
     ANTENNAGATEAREA 2.862000 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.670 1.860 3.870 2.070 ;
+        RECT 0.680 1.860 2.900 2.070 ;
     END
   END A
   PIN B
@@ -147,28 +147,30 @@ MACRO AOI21X1
     ANTENNAGATEAREA 2.862000 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.540 2.250 2.980 2.460 ;
+        RECT 1.660 2.250 3.880 2.460 ;
     END
   END B
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 2.376000 ;
+    ANTENNAGATEAREA 3.807000 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.590 2.250 5.030 2.460 ;
+        RECT 4.600 2.250 5.040 2.460 ;
     END
   END C
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.490400 ;
+    ANTENNADIFFAREA 2.502900 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.080 2.850 5.340 4.800 ;
-        RECT 0.180 2.640 5.340 2.850 ;
-        RECT 0.180 1.000 0.440 2.640 ;
-        RECT 4.100 1.000 4.360 2.640 ;
+        RECT 5.090 2.850 5.350 4.800 ;
+        RECT 7.050 2.850 7.310 4.800 ;
+        RECT 0.190 2.640 7.310 2.850 ;
+        RECT 0.190 1.000 0.450 2.640 ;
+        RECT 4.110 1.000 4.370 2.640 ;
+        RECT 6.070 1.000 6.330 2.640 ;
     END
   END Y
   PIN VDD
@@ -176,9 +178,9 @@ MACRO AOI21X1
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 5.240 6.500 5.680 ;
-        RECT 1.160 3.050 1.420 5.240 ;
-        RECT 3.120 3.050 3.380 5.240 ;
+        RECT 0.000 5.240 7.500 5.680 ;
+        RECT 1.170 3.050 1.430 5.240 ;
+        RECT 3.130 3.050 3.390 5.240 ;
     END
   END VDD
   PIN VNB
@@ -186,7 +188,7 @@ MACRO AOI21X1
     USE GROUND ;
     PORT
       LAYER LOCKED ;
-        RECT 0.000 0.310 6.500 2.360 ;
+        RECT 0.000 0.310 7.500 2.360 ;
     END
   END VNB
   PIN VSS
@@ -194,19 +196,19 @@ MACRO AOI21X1
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 2.140 0.220 2.400 1.670 ;
-        RECT 5.080 0.220 5.340 1.670 ;
-        RECT 0.000 -0.220 6.500 0.220 ;
+        RECT 2.150 0.220 2.410 1.670 ;
+        RECT 5.090 0.220 5.350 1.670 ;
+        RECT 0.000 -0.220 7.500 0.220 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0.180 3.050 0.440 4.800 ;
-        RECT 2.140 3.050 2.400 4.800 ;
-        RECT 4.100 3.050 4.360 4.800 ;
-        RECT 6.060 3.050 6.320 4.800 ;
+        RECT 0.190 3.050 0.450 4.800 ;
+        RECT 2.150 3.050 2.410 4.800 ;
+        RECT 4.110 3.050 4.370 4.800 ;
+        RECT 6.070 3.050 6.330 4.800 ;
       LAYER Metal2 ;
-        RECT 0.160 3.775 6.340 4.075 ;
+        RECT 0.170 3.775 6.350 4.075 ;
   END
 END AOI21X1
 

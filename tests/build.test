@@ -196,14 +196,14 @@ test build-4.3 {a variant name that is no name is refused} -setup $setup -body {
     failed_build $scratch INVX1 {pmos_l 0.60} ../INVX1
 } -cleanup $cleanup -result {1 {{variant: '../INVX1' is no name; allowed: a letter, then letters, digits and _}} {}}
 
-test build-4.4 {a recipe that fails leaves no run folder} -setup $setup -body {
+test build-4.4 {a recipe that fails leaves no scratch folder, only the shared run folder} -setup $setup -body {
     set recipe $scratch/gen/cells/inverter.tcl
     set channel [open $recipe a]
     puts $channel {proc recipe::inverter {cell options} { error "deliberate stop" }}
     close $channel
     lassign [run_build $scratch INVX1 {}] status out err
     list $status [build_messages $err] [folders_left $scratch]
-} -cleanup $cleanup -result {1 {{recipe inverter: deliberate stop}} {}}
+} -cleanup $cleanup -result {1 {{recipe inverter: deliberate stop}} run}
 
 test build-4.5 {a PDK_ROOT without the kit is named in the message} -setup $setup -body {
     lassign [run_build $scratch INVX1 {} {} [list PDK_ROOT=$scratch/nokit]] status out err

@@ -250,6 +250,12 @@ test tub-2.5 {every cell has its own drivers and four loads} -body {
          [lsearch -inline -regexp $lines {^xnand_cell2 }]
 } -result {6 12 {xnand_cell2      nand_a2 nand_b2 nand_y2 vdd nand_t2 vss NAND2X1}}
 
+test tub-2.6 {the transient deck takes the peak of every cell's tub piece and of the tie current} -body {
+    set segment [tub::segment nand NAND2X1 4.5 1.0 15.0]
+    set lines [split [tub::tran_deck header.spice cells.spice [list $segment] 3.3 0.3] \n]
+    list [lsearch -all -inline -regexp $lines {^(let|meas) .*(_forward|_peak|_tie)}]
+} -result {{{let nand_t1_forward = v(nand_t1) - v(vss)} {meas tran nand_t1_peak max nand_t1_forward from=1e-09 to=7e-09} {let nand_t2_forward = v(nand_t2) - v(vss)} {meas tran nand_t2_peak max nand_t2_forward from=1e-09 to=7e-09} {let nand_t3_forward = v(nand_t3) - v(vss)} {meas tran nand_t3_peak max nand_t3_forward from=1e-09 to=7e-09} {let nand_tie = -i(vnand_vnb)} {meas tran nand_tie_high max nand_tie from=1e-09 to=7e-09} {meas tran nand_tie_low min nand_tie from=1e-09 to=7e-09}}}
+
 #------------------------------------------------------------------------
 # ngspice output
 #------------------------------------------------------------------------
@@ -277,6 +283,13 @@ test tub-3.5 {an error line, or output with no analysis, voids the run} -body {
          [catch {tub::check_log [read_text $cases/garbled.txt]} third]
 } -result {1 {ngspice reported: Error: measure  inv_rise_high  : no interval} 1 {the ngspice output holds no analysis} 0}
 
+test tub-3.6 {a garbled tub peak, or a tie current cut off, fails} -body {
+    set segments [list [dict create prefix inv nodes {inv_t1 inv_t2 inv_t3}] \
+                       [dict create prefix nand nodes {nand_t1}]]
+    list [catch {tub::peak_figures [read_text $cases/peaks_garbled.txt] $segments} first] $first \
+         [catch {tub::peak_figures [read_text $cases/peaks_cut.txt] $segments} second] $second
+} -result {1 {inv_t2_peak reads '5.93#958e-02', not a number} 1 {no value of nand_tie_low in the ngspice output}}
+
 #------------------------------------------------------------------------
 # Figures
 #------------------------------------------------------------------------
@@ -297,19 +310,22 @@ test tub-4.3 {a tub just past 1 mV off VNB at rest fails} -body {
 test tub-4.4 {edges and segments are worst-cased apart, and a bounce past 0.3 V is printed as measured} -body {
     set bounces {inv_rise 0.2584 inv_fall 0.2102 nand_rise 0.3001 nand_fall 0.2749}
     set currents {inv_rbb -3e-13 nand_rbb -1e-13 inv_zero -2e-13 nand_zero 4e-13 inv_fbb 2e-13 nand_fbb -1e-13}
-    lrange [tub::report $bounces $currents] 0 4
+    set peaks {inv_forward 0.4 nand_forward 0.5 inv_tie 2e-5 nand_tie 3e-5}
+    lrange [tub::report $bounces $currents $peaks] 0 4
 } -result {{bounce_rise = 0.3001} {bounce_fall = 0.2749} {bounce_inv = 0.2584} {bounce_nand = 0.3001} {bounce = 0.3001}}
 
 test tub-4.5 {the fall edge and the INVX1 segment can be the worst too} -body {
     set bounces {inv_rise 0.12 inv_fall 0.29 nand_rise 0.2 nand_fall 0.1}
     set currents {inv_rbb -3e-13 nand_rbb -1e-13 inv_zero -2e-13 nand_zero 4e-13 inv_fbb 2e-13 nand_fbb -1e-13}
-    lrange [tub::report $bounces $currents] 0 4
+    set peaks {inv_forward 0.4 nand_forward 0.5 inv_tie 2e-5 nand_tie 3e-5}
+    lrange [tub::report $bounces $currents $peaks] 0 4
 } -result {{bounce_rise = 0.2} {bounce_fall = 0.29} {bounce_inv = 0.29} {bounce_nand = 0.2} {bounce = 0.29}}
 
 test tub-4.6 {tub currents print in pA, the larger segment with its sign} -body {
     set bounces {inv_rise 0.1 inv_fall 0.1 nand_rise 0.1 nand_fall 0.1}
     set currents {inv_rbb -3e-13 nand_rbb -1e-13 inv_zero -2e-13 nand_zero 4e-13 inv_fbb 2e-13 nand_fbb -1e-13}
-    lsearch -all -inline -regexp [tub::report $bounces $currents] {^tub_current_[a-z]+ }
+    set peaks {inv_forward 0.4 nand_forward 0.5 inv_tie 2e-5 nand_tie 3e-5}
+    lsearch -all -inline -regexp [tub::report $bounces $currents $peaks] {^tub_current_[a-z]+ }
 } -result {{tub_current_rbb = -0.3} {tub_current_zero = 0.4} {tub_current_fbb = 0.2}}
 
 test tub-4.7 {the current of each bias is the larger of both input states} -body {
@@ -332,6 +348,33 @@ test tub-4.8 {a tub node volts off VNB in the dc deck fails} -body {
     tub::current_figures $text [list [dict create prefix inv]]
 } -returnCodes error -result {the tub stands -5.08 V off VNB in the inv segment at zero with the inputs high; the operating point is false}
 
+test tub-4.9 {the forward peak is the highest tub piece, in either order} -body {
+    set segments [list [dict create prefix inv nodes {inv_t1 inv_t2}]]
+    lmap {first second} {0.52 0.51 0.51 0.52 -0.2 -0.3 -0.3 -0.2} {
+        set text "inv_t1_peak = $first\ninv_t2_peak = $second\ninv_tie_high = 1e-6\ninv_tie_low = -1e-6\n"
+        dict get [tub::peak_figures $text $segments] inv_forward
+    }
+} -result {0.52 0.52 -0.2 -0.2}
+
+test tub-4.10 {the tie peak is the current of larger magnitude, in either order} -body {
+    set segments [list [dict create prefix inv nodes {inv_t1}]]
+    lmap {high low} {2e-5 -3e-5 3e-5 -2e-5 -1e-6 -4e-6 4e-6 1e-6} {
+        set text "inv_t1_peak = 0.4\ninv_tie_high = $high\ninv_tie_low = $low\n"
+        dict get [tub::peak_figures $text $segments] inv_tie
+    }
+} -result {3e-5 3e-5 4e-6 4e-6}
+
+test tub-4.11 {peaks print in V and uA, the larger segment of each, in either order} -body {
+    set bounces {inv_rise 0.1 inv_fall 0.1 nand_rise 0.1 nand_fall 0.1}
+    set currents {inv_rbb -3e-13 nand_rbb -1e-13 inv_zero -2e-13 nand_zero 4e-13 inv_fbb 2e-13 nand_fbb -1e-13}
+    lmap peaks {
+        {inv_forward 0.5001 nand_forward 0.4999 inv_tie 1.2e-6 nand_tie 0.9e-6}
+        {inv_forward 0.4999 nand_forward 0.5001 inv_tie 0.9e-6 nand_tie 1.2e-6}
+    } {
+        lsearch -all -inline -regexp [tub::report $bounces $currents $peaks] {^(forward|tie_current)_peak}
+    }
+} -result {{{forward_peak = 0.5001} {forward_peak_inv = 0.5001} {forward_peak_nand = 0.4999} {tie_current_peak = 1.2} {tie_current_peak_inv = 1.2} {tie_current_peak_nand = 0.9}} {{forward_peak = 0.5001} {forward_peak_inv = 0.4999} {forward_peak_nand = 0.5001} {tie_current_peak = 1.2} {tie_current_peak_inv = 0.9} {tie_current_peak_nand = 1.2}}}
+
 #------------------------------------------------------------------------
 # Command
 #------------------------------------------------------------------------
@@ -346,8 +389,10 @@ test tub-5.1 {the bench runs one short segment of each cell in ngspice} -body {
          [expr {[dict get $found bounce] == max([dict get $found bounce_inv], [dict get $found bounce_nand])}] \
          [expr {[dict get $found bounce] == max([dict get $found bounce_rise], [dict get $found bounce_fall])}] \
          [expr {abs([dict get $found tub_current_zero]) > 0.001 && abs([dict get $found tub_current_zero]) < 100}] \
+         [expr {[dict get $found forward_peak] > 0.01 && [dict get $found forward_peak] <= [dict get $found bounce]}] \
+         [expr {[dict get $found tie_current_peak] > 1 && [dict get $found tie_current_peak] < 1000}] \
          [file exists $folder/run/tran/deck.sp] [file exists $folder/run/dc/deck.out]
-} -result {0 {} {bounce_rise bounce_fall bounce_inv bounce_nand bounce tub_current_rbb tub_current_rbb_inv tub_current_rbb_nand tub_current_zero tub_current_zero_inv tub_current_zero_nand tub_current_fbb tub_current_fbb_inv tub_current_fbb_nand} 1 1 1 1 1 1}
+} -result {0 {} {bounce_rise bounce_fall bounce_inv bounce_nand bounce tub_current_rbb tub_current_rbb_inv tub_current_rbb_nand tub_current_zero tub_current_zero_inv tub_current_zero_nand tub_current_fbb tub_current_fbb_inv tub_current_fbb_nand forward_peak forward_peak_inv forward_peak_nand tie_current_peak tie_current_peak_inv tie_current_peak_nand} 1 1 1 1 1 1 1 1}
 
 test tub-5.2 {garbled ngspice output fails the bench and prints no figure} -body {
     set folder $scratch/garbled
@@ -386,6 +431,15 @@ test tub-5.5 {a LEF without NAND2X1, or with a garbled SIZE, fails before ngspic
         lrange [run_tub [list -pitch 5.5 -lef $folder/$name.lef] $changes] 0 2
     }] [file exists $folder/run/tran]
 } -match glob -result {{1 {} {tub: LEF */lef/no_nand.lef has no MACRO NAND2X1}} {1 {} {tub: LEF */lef/garbled.lef line 16: cannot read 'SIZE -1.000 BY 5.460 ;'}} 0}
+
+test tub-5.6 {a garbled or missing peak in the ngspice output fails the bench and prints no figure} -body {
+    lmap name {peaks_garbled peaks_cut} {
+        set folder $scratch/$name
+        file mkdir $folder
+        set changes [dict merge [kit_folder $folder] [fake_ngspice $folder $cases/$name.txt]]
+        lrange [run_tub [list -pitch 5.5 -lef $cases/cells.lef] $changes] 0 2
+    }
+} -result {{1 {} {tub: inv_t2_peak reads '5.93#958e-02', not a number}} {1 {} {tub: no value of nand_tie_low in the ngspice output}}}
 
 file delete -force $scratch
 

@@ -202,14 +202,36 @@ test vtc-2.3 {equal margins go to the first input} -body {
 test vtc-2.4 {the report gives the worst input and its figures, A worse then B worse} -body {
     set a [figures_of 0.91 1.40 1.50]
     set b [figures_of 1.05 1.20 1.70]
-    set first  [printed [vtc::report {A B} [list $a $b]]]
-    set second [printed [vtc::report {A B} [list $b $a]]]
+    set first  [printed [vtc::report {A B} [list [list $a] [list $b]]]]
+    set second [printed [vtc::report {A B} [list [list $b] [list $a]]]]
     list [dict get $first worst_input] [dict get $first nml] [dict get $first vm] \
          [dict get $second worst_input] [dict get $second nml] [dict get $second vm]
 } -result {0 0.91 1.5 1 0.91 1.5}
 
 test vtc-2.5 {an empty list has no worst} -body {
     vtc::worst {}
+} -returnCodes error -result {no curve to choose from}
+
+test vtc-2.6 {nml and nmh each come from their own worst input, in either order} -body {
+    set low_nmh [figures_of 1.00 0.85 1.5]
+    set low_nml [figures_of 0.88 1.20 1.7]
+    lmap pair [list [list $low_nmh $low_nml] [list $low_nml $low_nmh]] {
+        set found [printed [vtc::report {A B} [lmap figures $pair {list $figures}]]]
+        lmap name {nml nmh vm worst_input} {dict get $found $name}
+    }
+} -result {{0.88 0.85 1.5 0} {0.88 0.85 1.5 1}}
+
+test vtc-2.7 {each input gives its lowest nml and nmh over its side states, in either order} -body {
+    set first  [figures_of 1.10 0.95 1.5]
+    set second [figures_of 0.97 1.30 1.7]
+    lmap states [list [list $first $second] [list $second $first]] {
+        set found [printed [vtc::report {C} [list $states]]]
+        lmap name {nml nmh nml_C nmh_C vm_C vm} {dict get $found $name}
+    }
+} -result {{0.97 0.95 0.97 0.95 1.5 1.5} {0.97 0.95 0.97 0.95 1.5 1.5}}
+
+test vtc-2.8 {an input without a curve fails the report} -body {
+    vtc::report {A B} [list [list [figures_of 1.0 1.0]] {}]
 } -returnCodes error -result {no curve to choose from}
 
 #------------------------------------------------------------------------
@@ -219,12 +241,15 @@ test vtc-2.5 {an empty list has no worst} -body {
 test vtc-3.1 {every figure is printed once, in order, equal to the computed one} -body {
     set a [vtc::figures {*}[sampled {expr {1.6 * (1 - tanh(7 * ($x - 1.6)))}}]]
     set b [vtc::figures {*}[sampled {expr {1.5 * (1 - tanh(6 * ($x - 1.5)))}}]]
-    set lines [vtc::report {A B} [list $a $b]]
+    set lines [vtc::report {A B} [list [list $a] [list $b]]]
     set found [printed $lines]
     set chosen [lindex [list $a $b] [dict get $found worst_input]]
     set wrong {}
-    foreach name {vm vil vih voh vol nml nmh} {
+    foreach name {vm vil vih voh vol} {
         if {[dict get $found $name] != [dict get $chosen $name]} { lappend wrong $name }
+    }
+    foreach name {nml nmh} {
+        if {[dict get $found $name] != min([dict get $a $name], [dict get $b $name])} { lappend wrong $name }
     }
     foreach input {A B} figures [list $a $b] {
         foreach name {nml nmh vm} {
@@ -237,14 +262,14 @@ test vtc-3.1 {every figure is printed once, in order, equal to the computed one}
 test vtc-3.2 {margins either side of 0.9 V are printed as they are} -body {
     set lines {}
     foreach nml {0.899 0.901 0.8999999} {
-        lappend lines [lsearch -inline [vtc::report A [list [figures_of $nml 1.2]]] "nml = *"]
+        lappend lines [lsearch -inline [vtc::report A [list [list [figures_of $nml 1.2]]]] "nml = *"]
     }
     set lines
 } -result {{nml = 0.899} {nml = 0.901} {nml = 0.8999999}}
 
 test vtc-3.3 {a negative margin of a low-gain curve is printed, not clipped} -body {
     set figures [vtc::figures {*}[sampled {expr {1.65 * (1 - tanh(0.7 * ($x - 0.6)))}}]]
-    set found [printed [vtc::report A [list $figures]]]
+    set found [printed [vtc::report A [list [list $figures]]]]
     list [expr {[dict get $figures nml] < -0.5}] [expr {[dict get $found nml] == [dict get $figures nml]}] \
          [expr {[dict get $found nml_A] < 0}]
 } -result {1 1 1}
