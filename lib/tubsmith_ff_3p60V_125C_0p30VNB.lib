@@ -412,8 +412,8 @@ library (tubsmith_ff_3p60V_125C_0p30VNB) {
     }
   }
   cell (AOI21X1) {
-    area : 35.49;
-    cell_leakage_power : 4208.55;
+    area : 40.95;
+    cell_leakage_power : 5832.42;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -429,42 +429,42 @@ library (tubsmith_ff_3p60V_125C_0p30VNB) {
     }
     leakage_power () {
       when : "!A & !B & !C";
-      value : 5514.06;
+      value : 8995.52;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 1515.23;
+      value : 2221.74;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 10549.3;
+      value : 13387.2;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 1521.28;
+      value : 2227.78;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 9262.17;
+      value : 13387.2;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 1521.27;
+      value : 2227.78;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 2720.38;
+      value : 2845.24;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & C";
-      value : 1064.68;
+      value : 1366.92;
       related_pg_pin : VDD;
     }
     pin (A) {
@@ -472,27 +472,27 @@ library (tubsmith_ff_3p60V_125C_0p30VNB) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0134132;
-      rise_capacitance : 0.013405;
-      fall_capacitance : 0.0134214;
+      capacitance : 0.0132695;
+      rise_capacitance : 0.0132627;
+      fall_capacitance : 0.0132763;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0128749;
-      rise_capacitance : 0.0128696;
-      fall_capacitance : 0.0128801;
+      capacitance : 0.0140586;
+      rise_capacitance : 0.0140517;
+      fall_capacitance : 0.0140655;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0102461;
-      rise_capacitance : 0.0102462;
-      fall_capacitance : 0.010246;
+      capacitance : 0.0166989;
+      rise_capacitance : 0.0166989;
+      fall_capacitance : 0.0166989;
     }
     pin (Y) {
       direction : output;
@@ -509,52 +509,52 @@ library (tubsmith_ff_3p60V_125C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.077611, 0.094906, 0.132311, 0.217114, 0.396196, 0.751305, 1.41582", \
-            "0.089876, 0.105611, 0.140289, 0.224741, 0.405392, 0.761544, 1.42662", \
-            "0.100096, 0.118782, 0.156933, 0.240713, 0.420542, 0.776853, 1.44225", \
-            "0.108391, 0.13232, 0.179362, 0.277104, 0.4592, 0.8109, 1.47346", \
-            "0.11535, 0.14662, 0.20789, 0.33203, 0.54687, 0.90656, 1.557", \
-            "0.10992, 0.15011, 0.22908, 0.38771, 0.6553, 1.07423, 1.74118", \
-            "0.07042, 0.1223, 0.22524, 0.43234, 0.77704, 1.30122, 2.08169" \
+            "0.094803, 0.108273, 0.137153, 0.206106, 0.355824, 0.653562, 1.21095", \
+            "0.105644, 0.118202, 0.146359, 0.215932, 0.366551, 0.664844, 1.22252", \
+            "0.122165, 0.136877, 0.167897, 0.237202, 0.387349, 0.685603, 1.24338", \
+            "0.142258, 0.160998, 0.199742, 0.283021, 0.43735, 0.73172, 1.28686", \
+            "0.17168, 0.19585, 0.24605, 0.35293, 0.54132, 0.85157, 1.39603", \
+            "0.20264, 0.23333, 0.29737, 0.4337, 0.6711, 1.0434, 1.62233", \
+            "0.23025, 0.26942, 0.35184, 0.52841, 0.83483, 1.30722, 2.0059" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.050685, 0.069197, 0.113007, 0.225738, 0.475715, 0.97513, 1.91151", \
-            "0.052336, 0.070072, 0.113233, 0.225762, 0.475714, 0.975174, 1.91156", \
-            "0.077925, 0.092804, 0.127157, 0.229647, 0.475698, 0.975196, 1.91157", \
-            "0.133264, 0.14787, 0.182095, 0.270826, 0.490672, 0.975327, 1.91164", \
-            "0.23933, 0.25796, 0.29885, 0.39247, 0.58939, 1.01875, 1.91558", \
-            "0.39452, 0.41982, 0.47474, 0.5939, 0.80889, 1.20266, 2.00569", \
-            "0.65814, 0.6923, 0.76728, 0.9295, 1.20661, 1.64093, 2.37936" \
+            "0.074418, 0.089877, 0.126334, 0.220362, 0.429012, 0.845784, 1.62702", \
+            "0.075348, 0.090462, 0.126561, 0.220408, 0.429035, 0.845761, 1.62703", \
+            "0.100032, 0.110892, 0.140085, 0.224896, 0.429036, 0.845785, 1.62701", \
+            "0.163154, 0.174105, 0.200539, 0.270285, 0.447991, 0.846584, 1.62703", \
+            "0.28523, 0.29867, 0.32896, 0.40204, 0.55981, 0.90239, 1.63528", \
+            "0.46596, 0.48467, 0.52579, 0.61868, 0.79259, 1.11173, 1.75085", \
+            "0.7727, 0.79906, 0.85693, 0.98554, 1.21218, 1.57203, 2.17454" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.102586, 0.117655, 0.151097, 0.232967, 0.409732, 0.759505, 1.41323", \
-            "0.110165, 0.125082, 0.158426, 0.240394, 0.417377, 0.767324, 1.42113", \
-            "0.140221, 0.155896, 0.187933, 0.267488, 0.442487, 0.791093, 1.44418", \
-            "0.185471, 0.205112, 0.246014, 0.335369, 0.50652, 0.8494, 1.49818", \
-            "0.25778, 0.2835, 0.3366, 0.45014, 0.65453, 0.9977, 1.6332", \
-            "0.35656, 0.38979, 0.45828, 0.60338, 0.85803, 1.26566, 1.90919", \
-            "0.51298, 0.55634, 0.64573, 0.83446, 1.16167, 1.6711, 2.43934" \
+            "0.137393, 0.151866, 0.184624, 0.266008, 0.442654, 0.79248, 1.44621", \
+            "0.14215, 0.156652, 0.189542, 0.271279, 0.448368, 0.798494, 1.45247", \
+            "0.16555, 0.179264, 0.210774, 0.290767, 0.46633, 0.815513, 1.46892", \
+            "0.207152, 0.224045, 0.260735, 0.345339, 0.51614, 0.85965, 1.50885", \
+            "0.27215, 0.29359, 0.33965, 0.44298, 0.63778, 0.97924, 1.61451", \
+            "0.3538, 0.3812, 0.43985, 0.56984, 0.80724, 1.19952, 1.84064", \
+            "0.46849, 0.50408, 0.58017, 0.74809, 1.05017, 1.53265, 2.27548" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.091249, 0.110387, 0.154567, 0.26727, 0.516775, 1.0152, 1.94919", \
-            "0.0903, 0.109989, 0.154502, 0.267239, 0.516753, 1.0152, 1.94926", \
-            "0.111394, 0.126721, 0.164546, 0.268981, 0.516729, 1.01521, 1.94921", \
-            "0.161017, 0.180137, 0.220119, 0.309592, 0.52942, 1.01515, 1.94924", \
-            "0.25463, 0.27969, 0.32903, 0.43266, 0.63253, 1.05873, 1.95055", \
-            "0.40118, 0.43598, 0.50273, 0.63341, 0.85818, 1.25456, 2.04818", \
-            "0.65674, 0.7068, 0.80188, 0.98258, 1.26817, 1.70836, 2.44893" \
+            "0.118325, 0.137634, 0.18211, 0.295146, 0.54486, 1.04334, 1.97738", \
+            "0.118223, 0.137585, 0.182101, 0.295128, 0.54484, 1.04331, 1.9775", \
+            "0.130402, 0.147536, 0.188102, 0.296085, 0.544865, 1.04327, 1.97746", \
+            "0.180244, 0.197684, 0.236171, 0.329197, 0.555747, 1.04334, 1.97731", \
+            "0.27759, 0.29877, 0.34325, 0.44344, 0.64733, 1.08377, 1.97994", \
+            "0.42971, 0.45796, 0.51586, 0.63766, 0.85906, 1.26326, 2.07217", \
+            "0.69238, 0.73221, 0.81269, 0.97688, 1.25203, 1.69019, 2.44409" \
           );
         }
       }
@@ -565,26 +565,26 @@ library (tubsmith_ff_3p60V_125C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.193898, 0.19932, 0.208295, 0.215456, 0.218179, 0.219335, 0.219848", \
-            "0.19556, 0.198464, 0.203553, 0.210419, 0.215558, 0.218308, 0.219631", \
-            "0.207616, 0.207404, 0.207957, 0.21061, 0.214432, 0.21742, 0.219197", \
-            "0.258125, 0.254345, 0.248157, 0.239935, 0.233176, 0.228827, 0.226068", \
-            "0.394153, 0.387016, 0.3732, 0.348502, 0.318318, 0.290313, 0.267926", \
-            "0.652555, 0.643247, 0.624185, 0.585329, 0.52673, 0.460036, 0.397042", \
-            "1.17549, 1.16431, 1.14075, 1.08981, 1.00273, 0.883715, 0.750851" \
+            "0.266773, 0.270006, 0.274011, 0.276637, 0.277968, 0.278603, 0.278894", \
+            "0.264527, 0.266178, 0.269021, 0.272822, 0.275781, 0.277454, 0.278281", \
+            "0.27213, 0.272, 0.272229, 0.273555, 0.275537, 0.277127, 0.278062", \
+            "0.321422, 0.318099, 0.312309, 0.303777, 0.295661, 0.289703, 0.285724", \
+            "0.463927, 0.457105, 0.443554, 0.418371, 0.386076, 0.355088, 0.330135", \
+            "0.739647, 0.73049, 0.71129, 0.671204, 0.609158, 0.53648, 0.467166", \
+            "1.30087, 1.28971, 1.26566, 1.21249, 1.1202, 0.991973, 0.845985" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "-0.00978704, -0.00913732, -0.00814008, -0.00701411, -0.00617046, -0.00561523, -0.00522984", \
-            "-0.0127315, -0.0123065, -0.0114812, -0.0101733, -0.00894245, -0.00809073, -0.00753191", \
-            "0.00151253, 0.00038851, -0.00142771, -0.00374883, -0.0055639, -0.00660329, -0.00713268", \
-            "0.0527825, 0.0494294, 0.0429907, 0.0319823, 0.0196607, 0.00955315, 0.00265239", \
-            "0.185278, 0.179626, 0.167901, 0.144399, 0.111236, 0.0770905, 0.0486875", \
-            "0.439512, 0.432036, 0.415962, 0.381058, 0.323929, 0.252813, 0.18228", \
-            "0.958637, 0.949469, 0.929361, 0.883731, 0.801911, 0.683636, 0.543446" \
+            "0.0103705, 0.0108641, 0.0116425, 0.0126301, 0.0134397, 0.0140024, 0.0144098", \
+            "0.00619052, 0.00672541, 0.00769851, 0.00922918, 0.0107251, 0.0118114, 0.0125262", \
+            "0.0170848, 0.0165745, 0.0156988, 0.0145166, 0.0136003, 0.0131279, 0.0129647", \
+            "0.067038, 0.0645491, 0.0596112, 0.0506863, 0.039947, 0.0305079, 0.023689", \
+            "0.205098, 0.200314, 0.190192, 0.169255, 0.138383, 0.104899, 0.0756559", \
+            "0.475596, 0.468956, 0.454445, 0.422191, 0.367869, 0.297802, 0.225426", \
+            "1.03206, 1.02369, 1.0051, 0.962083, 0.883396, 0.767089, 0.625244" \
           );
         }
       }
@@ -596,52 +596,52 @@ library (tubsmith_ff_3p60V_125C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.104416, 0.119328, 0.152051, 0.233266, 0.411316, 0.766, 1.43044", \
-            "0.112864, 0.127459, 0.160349, 0.242259, 0.420949, 0.776034, 1.4406", \
-            "0.128161, 0.144295, 0.178829, 0.259525, 0.437386, 0.792123, 1.45657", \
-            "0.151392, 0.170798, 0.211435, 0.301601, 0.47832, 0.82785, 1.48884", \
-            "0.19276, 0.21715, 0.26795, 0.37783, 0.57857, 0.92888, 1.57555", \
-            "0.24795, 0.27864, 0.3425, 0.47925, 0.72239, 1.11827, 1.76983", \
-            "0.32816, 0.36705, 0.44836, 0.62252, 0.92844, 1.41162, 2.15259" \
+            "0.095376, 0.109281, 0.139218, 0.208905, 0.358826, 0.65658, 1.21399", \
+            "0.107231, 0.119942, 0.148417, 0.218382, 0.369314, 0.667776, 1.22557", \
+            "0.123679, 0.138531, 0.169839, 0.239286, 0.389806, 0.688343, 1.24628", \
+            "0.143507, 0.162306, 0.201175, 0.284783, 0.43953, 0.73416, 1.2896", \
+            "0.17289, 0.19707, 0.24733, 0.35433, 0.543, 0.85376, 1.39844", \
+            "0.2038, 0.23451, 0.29858, 0.43498, 0.67251, 1.04509, 1.62453", \
+            "0.23138, 0.27056, 0.35301, 0.52962, 0.8361, 1.30864, 2.00758" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.078562, 0.097362, 0.141306, 0.254131, 0.504265, 1.00395, 1.94051", \
-            "0.079194, 0.097747, 0.141421, 0.254146, 0.504226, 1.00397, 1.94042", \
-            "0.100803, 0.115196, 0.152531, 0.257321, 0.504289, 1.00398, 1.94049", \
-            "0.160301, 0.174645, 0.208161, 0.295726, 0.518133, 1.00401, 1.94043", \
-            "0.28041, 0.29772, 0.33527, 0.42313, 0.61492, 1.04576, 1.94431", \
-            "0.46636, 0.4894, 0.53849, 0.64574, 0.8457, 1.22909, 2.0317", \
-            "0.79794, 0.82819, 0.89395, 1.03715, 1.28617, 1.68937, 2.40735" \
+            "0.074425, 0.089883, 0.126337, 0.220378, 0.429033, 0.845821, 1.62702", \
+            "0.075176, 0.090373, 0.12652, 0.220415, 0.429031, 0.845798, 1.62705", \
+            "0.100107, 0.110907, 0.140018, 0.224732, 0.429078, 0.845814, 1.62699", \
+            "0.163221, 0.174184, 0.200722, 0.270447, 0.448052, 0.846556, 1.62707", \
+            "0.28501, 0.29846, 0.3288, 0.40205, 0.56012, 0.90265, 1.63548", \
+            "0.46567, 0.48436, 0.52553, 0.61849, 0.79252, 1.11209, 1.75102", \
+            "0.77236, 0.79874, 0.85658, 0.98521, 1.2119, 1.57193, 2.17488" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.11401, 0.129073, 0.162491, 0.244297, 0.421004, 0.770741, 1.42443", \
-            "0.115988, 0.1311, 0.164757, 0.247098, 0.424336, 0.774414, 1.42829", \
-            "0.130701, 0.146212, 0.179522, 0.259572, 0.435258, 0.784373, 1.43774", \
-            "0.154056, 0.172231, 0.210809, 0.297832, 0.47058, 0.81383, 1.46297", \
-            "0.18596, 0.2089, 0.25716, 0.36281, 0.55812, 0.90147, 1.53617", \
-            "0.21601, 0.245, 0.30593, 0.43797, 0.6749, 1.06283, 1.704", \
-            "0.23961, 0.27671, 0.3548, 0.52362, 0.82267, 1.29694, 2.02592" \
+            "0.140523, 0.155061, 0.187925, 0.269441, 0.446195, 0.79607, 1.44986", \
+            "0.144751, 0.159337, 0.192382, 0.274357, 0.451671, 0.801954, 1.45601", \
+            "0.167939, 0.181529, 0.213164, 0.293395, 0.469272, 0.818693, 1.47227", \
+            "0.208921, 0.225861, 0.262703, 0.347668, 0.51871, 0.86254, 1.51202", \
+            "0.27363, 0.29508, 0.3412, 0.44468, 0.63985, 0.98176, 1.61733", \
+            "0.35512, 0.38253, 0.44123, 0.5713, 0.80887, 1.20151, 1.84313", \
+            "0.46972, 0.50529, 0.58142, 0.74941, 1.05159, 1.53424, 2.27742" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.091227, 0.110373, 0.154562, 0.26727, 0.516772, 1.01521, 1.94927", \
-            "0.090719, 0.110043, 0.154462, 0.267237, 0.516728, 1.01514, 1.94941", \
-            "0.111227, 0.126548, 0.164908, 0.270195, 0.516736, 1.01521, 1.9492", \
-            "0.166176, 0.182339, 0.218205, 0.308033, 0.53072, 1.01545, 1.94941", \
-            "0.27463, 0.29481, 0.33672, 0.43028, 0.62662, 1.05795, 1.95401", \
-            "0.44681, 0.47406, 0.5293, 0.64394, 0.85093, 1.24039, 2.04307", \
-            "0.75743, 0.79433, 0.87006, 1.02457, 1.28189, 1.69172, 2.41755" \
+            "0.118315, 0.137626, 0.1821, 0.295147, 0.544861, 1.04333, 1.97749", \
+            "0.118245, 0.1376, 0.182105, 0.295151, 0.544863, 1.04329, 1.9775", \
+            "0.130372, 0.147509, 0.188058, 0.29595, 0.544863, 1.0433, 1.97736", \
+            "0.180437, 0.197985, 0.236679, 0.329365, 0.555783, 1.04325, 1.97735", \
+            "0.27743, 0.29863, 0.34322, 0.44365, 0.64767, 1.08409, 1.9799", \
+            "0.42943, 0.45774, 0.51565, 0.63754, 0.85919, 1.26367, 2.07216", \
+            "0.69201, 0.73189, 0.8124, 0.97666, 1.25189, 1.69029, 2.44443" \
           );
         }
       }
@@ -652,26 +652,26 @@ library (tubsmith_ff_3p60V_125C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.251407, 0.25287, 0.254247, 0.255331, 0.25598, 0.256331, 0.256516", \
-            "0.247575, 0.24858, 0.250253, 0.25241, 0.254049, 0.254984, 0.255472", \
-            "0.255946, 0.255386, 0.254787, 0.25462, 0.254936, 0.255305, 0.255542", \
-            "0.308802, 0.304893, 0.298, 0.287538, 0.277171, 0.269269, 0.263997", \
-            "0.460453, 0.453051, 0.438205, 0.410206, 0.373701, 0.338736, 0.310717", \
-            "0.752461, 0.742741, 0.722255, 0.679096, 0.611328, 0.530905, 0.454738", \
-            "1.34632, 1.3346, 1.30924, 1.25279, 1.15395, 1.01489, 0.854847" \
+            "0.268044, 0.272003, 0.277793, 0.281662, 0.283311, 0.284077, 0.284425", \
+            "0.267355, 0.269312, 0.272702, 0.277237, 0.28074, 0.282715, 0.283704", \
+            "0.274803, 0.274802, 0.275341, 0.277247, 0.279915, 0.282006, 0.283269", \
+            "0.32416, 0.32089, 0.315226, 0.307018, 0.299446, 0.294092, 0.290571", \
+            "0.466711, 0.459911, 0.446403, 0.421367, 0.389385, 0.358894, 0.334406", \
+            "0.742435, 0.733292, 0.714121, 0.674093, 0.612216, 0.539818, 0.471004", \
+            "1.30366, 1.29251, 1.26847, 1.21533, 1.12312, 0.99507, 0.84932" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "-0.00838846, -0.0077254, -0.00677782, -0.00575574, -0.00502526, -0.0045364, -0.00418359", \
-            "-0.0137178, -0.0129797, -0.0116891, -0.00984993, -0.00828639, -0.00725331, -0.00660474", \
-            "-0.00144925, -0.00223647, -0.00342484, -0.0047867, -0.00573867, -0.00623458, -0.00644916", \
-            "0.054118, 0.0506816, 0.0441975, 0.0333714, 0.0213715, 0.0113606, 0.00433396", \
-            "0.203873, 0.197605, 0.184701, 0.159222, 0.1239, 0.087695, 0.0571568", \
-            "0.493255, 0.484828, 0.466744, 0.427722, 0.364686, 0.287175, 0.210346", \
-            "1.08486, 1.07448, 1.05173, 1.00015, 0.908207, 0.776787, 0.62241" \
+            "0.00965178, 0.0102464, 0.0111861, 0.0123751, 0.0133323, 0.0139763, 0.014424", \
+            "0.00463897, 0.00530562, 0.00651868, 0.00842558, 0.0102765, 0.0115907, 0.0124365", \
+            "0.0148844, 0.0144644, 0.013787, 0.0129831, 0.0125636, 0.0125261, 0.012641", \
+            "0.0645134, 0.0620741, 0.0572467, 0.0485823, 0.0382872, 0.0293724, 0.0229893", \
+            "0.202419, 0.197658, 0.187589, 0.166785, 0.136189, 0.10314, 0.0743901", \
+            "0.472852, 0.466226, 0.45174, 0.419558, 0.365379, 0.295592, 0.22364", \
+            "1.02929, 1.02092, 1.00234, 0.959363, 0.880752, 0.764592, 0.62301" \
           );
         }
       }
@@ -683,52 +683,52 @@ library (tubsmith_ff_3p60V_125C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.074789, 0.08924, 0.121834, 0.203235, 0.381458, 0.736267, 1.40075", \
-            "0.086495, 0.100644, 0.132948, 0.214233, 0.392538, 0.747454, 1.41193", \
-            "0.11204, 0.129598, 0.165631, 0.245113, 0.422003, 0.776023, 1.44009", \
-            "0.141119, 0.16451, 0.211974, 0.311354, 0.48998, 0.84023, 1.5016", \
-            "0.17275, 0.20489, 0.26989, 0.40394, 0.63258, 0.99371, 1.64659", \
-            "0.19308, 0.23579, 0.32224, 0.50001, 0.79917, 1.25288, 1.92913", \
-            "0.18702, 0.24382, 0.359, 0.59621, 0.99402, 1.58907, 2.44257" \
+            "0.067173, 0.079878, 0.108276, 0.177977, 0.328586, 0.626814, 1.18443", \
+            "0.078441, 0.090181, 0.117478, 0.18656, 0.337313, 0.635916, 1.19385", \
+            "0.103563, 0.118494, 0.149666, 0.217167, 0.364892, 0.661773, 1.2188", \
+            "0.142324, 0.161554, 0.200652, 0.283734, 0.43507, 0.72516, 1.2772", \
+            "0.20528, 0.23145, 0.28417, 0.39294, 0.58115, 0.88598, 1.42396", \
+            "0.29271, 0.32736, 0.39709, 0.53987, 0.7809, 1.1527, 1.72195", \
+            "0.43342, 0.47932, 0.57186, 0.76139, 1.07879, 1.55642, 2.2537" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.07815, 0.097108, 0.14122, 0.254128, 0.504266, 1.00397, 1.94044", \
-            "0.079312, 0.097087, 0.140975, 0.254124, 0.504268, 1.00397, 1.94037", \
-            "0.107841, 0.120908, 0.156188, 0.257416, 0.504251, 1.00396, 1.9405", \
-            "0.150372, 0.170677, 0.212912, 0.303532, 0.518902, 1.00398, 1.94052", \
-            "0.23937, 0.26651, 0.31941, 0.42825, 0.63017, 1.04967, 1.94086", \
-            "0.3745, 0.41237, 0.48489, 0.62563, 0.86135, 1.25852, 2.04106", \
-            "0.60159, 0.65572, 0.75891, 0.95542, 1.26433, 1.72674, 2.46627" \
+            "0.073594, 0.089381, 0.126194, 0.220354, 0.429029, 0.845775, 1.62703", \
+            "0.075911, 0.090209, 0.125644, 0.220339, 0.429031, 0.845842, 1.62701", \
+            "0.104928, 0.115562, 0.143727, 0.22605, 0.428977, 0.845762, 1.62697", \
+            "0.136642, 0.154178, 0.19141, 0.272659, 0.449241, 0.846042, 1.62703", \
+            "0.21271, 0.23541, 0.2807, 0.37554, 0.5565, 0.90314, 1.63307", \
+            "0.33025, 0.36113, 0.42191, 0.54284, 0.74824, 1.10023, 1.74937", \
+            "0.53095, 0.57374, 0.658, 0.82382, 1.09038, 1.49346, 2.14483" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.071133, 0.090524, 0.133073, 0.232994, 0.443623, 0.85953, 1.63721", \
-            "0.084602, 0.1025, 0.143474, 0.243118, 0.454789, 0.871644, 1.64989", \
-            "0.118025, 0.138126, 0.178103, 0.273971, 0.483733, 0.900083, 1.67836", \
-            "0.166416, 0.192041, 0.243636, 0.350746, 0.55484, 0.96622, 1.74123", \
-            "0.2437, 0.27754, 0.3456, 0.48538, 0.72663, 1.13086, 1.89437", \
-            "0.34959, 0.39377, 0.4841, 0.67183, 0.9779, 1.44898, 2.20123", \
-            "0.52808, 0.59851, 0.72981, 0.9804, 1.38234, 1.9786, 2.85687" \
+            "0.052415, 0.061768, 0.08273, 0.133435, 0.240206, 0.448908, 0.83812", \
+            "0.066845, 0.07524, 0.095031, 0.144846, 0.251808, 0.461052, 0.850714", \
+            "0.084351, 0.097562, 0.123955, 0.177048, 0.282083, 0.490427, 0.879663", \
+            "0.102794, 0.121019, 0.156738, 0.229652, 0.352493, 0.55786, 0.94401", \
+            "0.13366, 0.15922, 0.20893, 0.30747, 0.47001, 0.71665, 1.09846", \
+            "0.16875, 0.20314, 0.26991, 0.40162, 0.61644, 0.93507, 1.39591", \
+            "0.21255, 0.25866, 0.34834, 0.52522, 0.81253, 1.23407, 1.83014" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.07776, 0.099495, 0.150073, 0.279947, 0.568364, 1.14508, 2.22643", \
-            "0.078939, 0.099409, 0.150076, 0.279952, 0.568368, 1.14511, 2.22641", \
-            "0.105236, 0.120533, 0.161131, 0.280811, 0.568377, 1.14513, 2.22638", \
-            "0.160366, 0.178488, 0.218117, 0.31727, 0.575023, 1.14511, 2.22648", \
-            "0.25674, 0.28071, 0.33096, 0.4419, 0.66425, 1.17004, 2.22642", \
-            "0.3969, 0.43009, 0.40517, 0.56402, 0.82965, 1.29004, 2.28333", \
-            "0.44424, 0.50991, 0.62905, 0.84668, 1.18495, 1.70429, 2.56453" \
+            "0.037295, 0.048328, 0.073791, 0.138763, 0.283064, 0.571611, 1.11259", \
+            "0.041075, 0.050362, 0.073882, 0.13877, 0.283096, 0.571535, 1.11259", \
+            "0.067669, 0.077472, 0.097557, 0.149366, 0.283545, 0.571639, 1.11254", \
+            "0.09376, 0.10915, 0.138545, 0.208986, 0.320278, 0.578262, 1.11246", \
+            "0.16157, 0.18432, 0.22655, 0.30646, 0.43845, 0.66234, 1.13267", \
+            "0.26446, 0.29673, 0.35682, 0.4682, 0.64023, 0.89795, 1.31496", \
+            "0.44279, 0.48781, 0.57299, 0.73188, 0.97236, 1.30764, 1.78781" \
           );
         }
       }
@@ -739,26 +739,26 @@ library (tubsmith_ff_3p60V_125C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.181274, 0.182113, 0.183329, 0.184673, 0.185594, 0.186099, 0.186374", \
-            "0.18174, 0.182151, 0.182944, 0.184153, 0.185204, 0.185864, 0.18623", \
-            "0.193436, 0.192443, 0.190984, 0.189318, 0.18811, 0.187428, 0.187056", \
-            "0.230476, 0.227381, 0.221898, 0.213397, 0.204642, 0.197741, 0.193136", \
-            "0.325413, 0.319855, 0.308997, 0.289293, 0.264455, 0.240733, 0.221675", \
-            "0.508015, 0.500342, 0.484604, 0.452953, 0.406481, 0.354508, 0.306115", \
-            "0.881709, 0.871941, 0.851388, 0.807529, 0.735129, 0.64078, 0.539401" \
+            "0.21832, 0.22039, 0.223671, 0.227622, 0.230479, 0.232008, 0.232737", \
+            "0.220423, 0.221007, 0.222429, 0.225377, 0.228552, 0.230793, 0.232052", \
+            "0.245583, 0.243691, 0.240657, 0.236972, 0.234647, 0.233804, 0.233562", \
+            "0.313173, 0.308855, 0.300717, 0.286727, 0.270519, 0.256949, 0.247596", \
+            "0.47444, 0.467685, 0.454073, 0.427519, 0.389693, 0.348359, 0.311627", \
+            "0.776656, 0.767837, 0.74948, 0.711084, 0.649742, 0.571928, 0.489229", \
+            "1.38877, 1.3779, 1.35485, 1.30463, 1.21769, 1.09401, 0.943973" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "-0.0448559, -0.0412588, -0.0357772, -0.0299309, -0.0264999, -0.0249134, -0.0241879", \
-            "-0.0431281, -0.041417, -0.0378802, -0.0322549, -0.027364, -0.0244901, -0.0230075", \
-            "-0.0289766, -0.029628, -0.0300807, -0.0291334, -0.0265937, -0.0241478, -0.0225752", \
-            "0.0115951, 0.00866036, 0.00349713, -0.00409566, -0.0107534, -0.0148541, -0.017115", \
-            "0.110856, 0.105847, 0.096042, 0.077765, 0.0538785, 0.031141, 0.0133737", \
-            "0.297531, 0.290965, 0.300499, 0.272386, 0.228341, 0.173943, 0.107208", \
-            "0.724002, 0.715672, 0.698475, 0.661886, 0.599494, 0.511331, 0.405962" \
+            "-0.0625352, -0.0588185, -0.0523278, -0.0435925, -0.0372717, -0.0340769, -0.0325697", \
+            "-0.0569638, -0.0552639, -0.0516568, -0.0449358, -0.0378917, -0.0330863, -0.0304146", \
+            "-0.0341331, -0.0347612, -0.0354423, -0.0351182, -0.0329283, -0.0302908, -0.028405", \
+            "0.0409861, 0.0370619, 0.0295801, 0.0114945, 0.000682789, -0.00790768, -0.0139593", \
+            "0.222337, 0.216207, 0.203687, 0.178434, 0.140869, 0.0986664, 0.0602183", \
+            "0.55987, 0.55205, 0.535639, 0.500445, 0.441373, 0.362181, 0.274982", \
+            "1.24067, 1.23126, 1.21121, 1.16677, 1.08706, 0.967094, 0.812851" \
           );
         }
       }

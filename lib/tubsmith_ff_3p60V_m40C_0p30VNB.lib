@@ -412,8 +412,8 @@ library (tubsmith_ff_3p60V_m40C_0p30VNB) {
     }
   }
   cell (AOI21X1) {
-    area : 35.49;
-    cell_leakage_power : 3.92891;
+    area : 40.95;
+    cell_leakage_power : 5.81347;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -429,42 +429,42 @@ library (tubsmith_ff_3p60V_m40C_0p30VNB) {
     }
     leakage_power () {
       when : "!A & !B & !C";
-      value : 0.0960238;
+      value : 0.160066;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 7.43941;
+      value : 11.1541;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 0.204533;
+      value : 0.248765;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 7.44862;
+      value : 11.1632;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 0.164885;
+      value : 0.248759;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 7.44861;
+      value : 11.1632;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 1.19154;
+      value : 1.22656;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & C";
-      value : 7.43764;
+      value : 11.1431;
       related_pg_pin : VDD;
     }
     pin (A) {
@@ -472,27 +472,27 @@ library (tubsmith_ff_3p60V_m40C_0p30VNB) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0132524;
-      rise_capacitance : 0.0132406;
-      fall_capacitance : 0.0132643;
+      capacitance : 0.0131078;
+      rise_capacitance : 0.0131015;
+      fall_capacitance : 0.0131141;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0127139;
-      rise_capacitance : 0.0127124;
-      fall_capacitance : 0.0127153;
+      capacitance : 0.013897;
+      rise_capacitance : 0.0138903;
+      fall_capacitance : 0.0139037;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0101161;
-      rise_capacitance : 0.0101176;
-      fall_capacitance : 0.0101146;
+      capacitance : 0.016492;
+      rise_capacitance : 0.0164946;
+      fall_capacitance : 0.0164894;
     }
     pin (Y) {
       direction : output;
@@ -509,52 +509,52 @@ library (tubsmith_ff_3p60V_m40C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.058836, 0.070567, 0.096031, 0.156589, 0.285789, 0.540956, 1.01793", \
-            "0.067105, 0.078584, 0.103068, 0.163556, 0.29385, 0.550023, 1.0276", \
-            "0.079046, 0.093055, 0.121257, 0.183783, 0.311803, 0.567185, 1.04463", \
-            "0.099107, 0.117541, 0.153284, 0.226184, 0.360922, 0.61077, 1.08392", \
-            "0.13373, 0.1586, 0.2064, 0.30117, 0.46197, 0.72728, 1.18992", \
-            "0.17963, 0.21234, 0.27545, 0.39947, 0.60397, 0.91781, 1.40945", \
-            "0.24809, 0.2911, 0.37484, 0.53971, 0.8084, 1.2088, 1.79426" \
+            "0.070117, 0.079178, 0.099355, 0.149044, 0.256901, 0.470838, 0.87118", \
+            "0.079478, 0.088446, 0.108543, 0.158581, 0.267165, 0.481727, 0.882394", \
+            "0.096962, 0.108007, 0.131259, 0.183673, 0.290746, 0.504545, 0.904983", \
+            "0.127794, 0.141962, 0.171146, 0.23349, 0.349446, 0.55942, 0.95598", \
+            "0.18291, 0.20179, 0.24047, 0.32158, 0.46299, 0.69463, 1.08526", \
+            "0.26211, 0.28675, 0.33744, 0.44331, 0.62426, 0.90426, 1.33601", \
+            "0.39209, 0.42429, 0.49095, 0.63086, 0.86875, 1.22917, 1.75541" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.035136, 0.048383, 0.079598, 0.15972, 0.337504, 0.692655, 1.35838", \
-            "0.040271, 0.051727, 0.080468, 0.159799, 0.337442, 0.692538, 1.35851", \
-            "0.06245, 0.073108, 0.09894, 0.167947, 0.337986, 0.692557, 1.35853", \
-            "0.108843, 0.120124, 0.145486, 0.209809, 0.360308, 0.696721, 1.35849", \
-            "0.18821, 0.20364, 0.23703, 0.31035, 0.45417, 0.75161, 1.37312", \
-            "0.30452, 0.32515, 0.37011, 0.46698, 0.6353, 0.9241, 1.48126", \
-            "0.50318, 0.52951, 0.58955, 0.72161, 0.94585, 1.28498, 1.82723" \
+            "0.051681, 0.06271, 0.088681, 0.155547, 0.303929, 0.600355, 1.15598", \
+            "0.055096, 0.065009, 0.089399, 0.155618, 0.303942, 0.600329, 1.15599", \
+            "0.079597, 0.088217, 0.107942, 0.164769, 0.305071, 0.600373, 1.15599", \
+            "0.130917, 0.139443, 0.159243, 0.211089, 0.331895, 0.606697, 1.15597", \
+            "0.22158, 0.23325, 0.25889, 0.31748, 0.43537, 0.67437, 1.17869", \
+            "0.35423, 0.37039, 0.40572, 0.48385, 0.62348, 0.863, 1.31147", \
+            "0.57684, 0.59931, 0.64849, 0.75743, 0.94637, 1.23442, 1.68784" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.060696, 0.069951, 0.090335, 0.13989, 0.246372, 0.45664, 0.84931", \
-            "0.070703, 0.079335, 0.099196, 0.148379, 0.254686, 0.464891, 0.857554", \
-            "0.089667, 0.101068, 0.124713, 0.17581, 0.279854, 0.488379, 0.879963", \
-            "0.112486, 0.127191, 0.157459, 0.222321, 0.339868, 0.54487, 0.93208", \
-            "0.13992, 0.15954, 0.19973, 0.28461, 0.43406, 0.67534, 1.06129", \
-            "0.16482, 0.19038, 0.24268, 0.35253, 0.54293, 0.84112, 1.29578", \
-            "0.18416, 0.21756, 0.28612, 0.4299, 0.67718, 1.05778, 1.62028" \
+            "0.081317, 0.090201, 0.110181, 0.15948, 0.265949, 0.476278, 0.86904", \
+            "0.087342, 0.096071, 0.11588, 0.165074, 0.271562, 0.481968, 0.874794", \
+            "0.104652, 0.114517, 0.135838, 0.18508, 0.289638, 0.49857, 0.890433", \
+            "0.125543, 0.137777, 0.163978, 0.223029, 0.335975, 0.5412, 0.9287", \
+            "0.14704, 0.16309, 0.19732, 0.27296, 0.41134, 0.643, 1.02863", \
+            "0.15669, 0.17754, 0.22187, 0.31918, 0.49388, 0.77395, 1.21152", \
+            "0.13869, 0.16591, 0.22402, 0.35123, 0.5777, 0.93339, 1.46568" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.050565, 0.061726, 0.087418, 0.152752, 0.297445, 0.586491, 1.12828", \
-            "0.054204, 0.06412, 0.088113, 0.152713, 0.297499, 0.586504, 1.12809", \
-            "0.078585, 0.089413, 0.111766, 0.165197, 0.299157, 0.586463, 1.12807", \
-            "0.121123, 0.1346, 0.161348, 0.21957, 0.336771, 0.595984, 1.12826", \
-            "0.20146, 0.22081, 0.25748, 0.32945, 0.45742, 0.69052, 1.16416", \
-            "0.32572, 0.35363, 0.40597, 0.50424, 0.66051, 0.91147, 1.34736", \
-            "0.54384, 0.58478, 0.66116, 0.80271, 1.01732, 1.32265, 1.7892" \
+            "0.065879, 0.077109, 0.102953, 0.168489, 0.313297, 0.602334, 1.14415", \
+            "0.067268, 0.077999, 0.103022, 0.168512, 0.313365, 0.602336, 1.14409", \
+            "0.088662, 0.098783, 0.120256, 0.177541, 0.314669, 0.602352, 1.14418", \
+            "0.131861, 0.143248, 0.167558, 0.224462, 0.345853, 0.611131, 1.14409", \
+            "0.21417, 0.22951, 0.26097, 0.32767, 0.45364, 0.69288, 1.17725", \
+            "0.33958, 0.3612, 0.40478, 0.49339, 0.64333, 0.89226, 1.33848", \
+            "0.55502, 0.58642, 0.64918, 0.77466, 0.97671, 1.27518, 1.73911" \
           );
         }
       }
@@ -565,26 +565,26 @@ library (tubsmith_ff_3p60V_m40C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.192729, 0.196953, 0.203424, 0.210247, 0.214492, 0.216551, 0.217501", \
-            "0.191286, 0.192942, 0.196643, 0.2033, 0.209873, 0.214081, 0.216313", \
-            "0.215419, 0.213771, 0.211669, 0.210496, 0.211932, 0.214347, 0.216241", \
-            "0.294457, 0.289404, 0.280288, 0.265817, 0.250682, 0.239173, 0.231577", \
-            "0.487932, 0.480366, 0.465114, 0.435232, 0.393426, 0.349052, 0.310093", \
-            "0.846819, 0.837511, 0.818151, 0.77697, 0.709152, 0.622242, 0.530018", \
-            "1.56934, 1.5584, 1.53524, 1.4842, 1.39285, 1.25723, 1.08921" \
+            "0.262595, 0.264542, 0.267445, 0.270742, 0.272961, 0.274096, 0.274593", \
+            "0.257778, 0.25898, 0.261437, 0.265562, 0.269574, 0.27217, 0.273513", \
+            "0.278159, 0.276834, 0.274928, 0.273143, 0.272947, 0.273577, 0.274161", \
+            "0.358614, 0.354018, 0.345337, 0.330654, 0.314047, 0.300598, 0.291116", \
+            "0.562635, 0.555438, 0.540529, 0.510283, 0.465965, 0.417482, 0.37442", \
+            "0.944364, 0.935366, 0.916171, 0.874347, 0.803618, 0.709714, 0.608671", \
+            "1.71522, 1.70456, 1.68144, 1.62926, 1.53439, 1.39086, 1.20778" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "-0.0142032, -0.0135482, -0.0125474, -0.0113501, -0.0104503, -0.00990273, -0.00956224", \
-            "-0.0125895, -0.0126955, -0.0126923, -0.0123605, -0.0118486, -0.0114273, -0.0111118", \
-            "0.0142458, 0.0121133, 0.00839234, 0.00289137, -0.00227345, -0.00594262, -0.00824147", \
-            "0.0915203, 0.087023, 0.0781195, 0.0619193, 0.0420959, 0.0243269, 0.0111608", \
-            "0.279856, 0.273095, 0.25887, 0.229333, 0.184852, 0.135208, 0.0906391", \
-            "0.63444, 0.625909, 0.607446, 0.566577, 0.496775, 0.4039, 0.304633", \
-            "1.35329, 1.3431, 1.32072, 1.26941, 1.17504, 1.03226, 0.851861" \
+            "0.00484397, 0.00537004, 0.00623192, 0.00737515, 0.00830904, 0.00891554, 0.00931762", \
+            "0.00416609, 0.00436455, 0.00479666, 0.00563722, 0.00663278, 0.00742582, 0.00798378", \
+            "0.0278681, 0.0265285, 0.0240498, 0.0200964, 0.0160591, 0.012992, 0.011047", \
+            "0.105448, 0.101894, 0.0946892, 0.080968, 0.0630801, 0.0459827, 0.0326209", \
+            "0.302479, 0.296657, 0.284191, 0.257602, 0.216028, 0.167469, 0.121777", \
+            "0.678365, 0.670757, 0.654033, 0.616253, 0.550133, 0.45943, 0.358926", \
+            "1.44418, 1.4349, 1.41425, 1.36605, 1.27586, 1.1369, 0.956983" \
           );
         }
       }
@@ -596,52 +596,52 @@ library (tubsmith_ff_3p60V_m40C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.076114, 0.086512, 0.109943, 0.168389, 0.296276, 0.550854, 1.02754", \
-            "0.084565, 0.094874, 0.11828, 0.177037, 0.305452, 0.560409, 1.03729", \
-            "0.102484, 0.114179, 0.139444, 0.198503, 0.324905, 0.578711, 1.05507", \
-            "0.138721, 0.152997, 0.182748, 0.248283, 0.377474, 0.62455, 1.09585", \
-            "0.20716, 0.2259, 0.26447, 0.34644, 0.49367, 0.74903, 1.20636", \
-            "0.31162, 0.33593, 0.38592, 0.49108, 0.67397, 0.96561, 1.44051", \
-            "0.49402, 0.52566, 0.59097, 0.7283, 0.96431, 1.32876, 1.87626" \
+            "0.071265, 0.080509, 0.100961, 0.150939, 0.258944, 0.473015, 0.87346", \
+            "0.080495, 0.089527, 0.109792, 0.160125, 0.268962, 0.483727, 0.884584", \
+            "0.097783, 0.108887, 0.132314, 0.184961, 0.292254, 0.506389, 0.906953", \
+            "0.12854, 0.142732, 0.171963, 0.23445, 0.350782, 0.56094, 0.95771", \
+            "0.18362, 0.20251, 0.24122, 0.32239, 0.46393, 0.69589, 1.08687", \
+            "0.26279, 0.28745, 0.33815, 0.44407, 0.62508, 0.90523, 1.33725", \
+            "0.39274, 0.42495, 0.49163, 0.63157, 0.86949, 1.22999, 1.75638" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.055026, 0.068374, 0.09958, 0.17972, 0.357449, 0.712566, 1.37834", \
-            "0.057707, 0.070053, 0.100012, 0.179742, 0.35743, 0.712541, 1.37837", \
-            "0.078823, 0.089967, 0.115184, 0.186683, 0.357772, 0.712526, 1.37835", \
-            "0.126661, 0.137783, 0.162633, 0.226646, 0.378343, 0.716249, 1.37833", \
-            "0.2148, 0.22954, 0.26075, 0.32967, 0.47069, 0.76836, 1.39235", \
-            "0.34973, 0.36943, 0.41113, 0.50027, 0.6575, 0.93947, 1.49592", \
-            "0.58881, 0.61396, 0.66927, 0.78982, 0.99584, 1.3128, 1.84058" \
+            "0.051671, 0.062698, 0.088668, 0.155565, 0.303906, 0.600324, 1.15597", \
+            "0.054915, 0.064752, 0.089297, 0.155608, 0.303911, 0.600324, 1.15597", \
+            "0.079875, 0.088568, 0.108112, 0.164837, 0.304916, 0.60032, 1.15586", \
+            "0.130907, 0.13946, 0.1593, 0.21137, 0.332037, 0.606703, 1.15594", \
+            "0.22146, 0.23313, 0.25881, 0.31746, 0.43546, 0.67462, 1.17886", \
+            "0.35408, 0.37027, 0.40558, 0.48371, 0.62341, 0.86311, 1.31185", \
+            "0.57669, 0.5991, 0.64829, 0.75722, 0.94621, 1.23448, 1.68807" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.067189, 0.076475, 0.096901, 0.14647, 0.252956, 0.463207, 0.85588", \
-            "0.070745, 0.079621, 0.099681, 0.14919, 0.255772, 0.466125, 0.858864", \
-            "0.077952, 0.088527, 0.11098, 0.162008, 0.266772, 0.475677, 0.867493", \
-            "0.083597, 0.096779, 0.124329, 0.184444, 0.297267, 0.50352, 0.89103", \
-            "0.07699, 0.09418, 0.13, 0.20718, 0.34494, 0.57242, 0.95825", \
-            "0.04254, 0.06455, 0.11053, 0.2092, 0.38299, 0.6578, 1.08394", \
-            "-0.05424, -0.0259, 0.03355, 0.16119, 0.38495, 0.7332, 1.25119" \
+            "0.083135, 0.092062, 0.112116, 0.16152, 0.268064, 0.478444, 0.87122", \
+            "0.088844, 0.097628, 0.117525, 0.166867, 0.273518, 0.484034, 0.876884", \
+            "0.105862, 0.11579, 0.137228, 0.186628, 0.291368, 0.500476, 0.892393", \
+            "0.126483, 0.138729, 0.165009, 0.2242, 0.337466, 0.54289, 0.93056", \
+            "0.14786, 0.16393, 0.19818, 0.27389, 0.41239, 0.64436, 1.0303", \
+            "0.15745, 0.17828, 0.22265, 0.32, 0.49477, 0.77502, 1.21284", \
+            "0.13935, 0.16662, 0.22474, 0.35198, 0.57854, 0.93426, 1.46666" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.050537, 0.061705, 0.087389, 0.152787, 0.297478, 0.586518, 1.12791", \
-            "0.05394, 0.064131, 0.088501, 0.152716, 0.297494, 0.58652, 1.12801", \
-            "0.078284, 0.087447, 0.108466, 0.163609, 0.299815, 0.586485, 1.12821", \
-            "0.126548, 0.136945, 0.159074, 0.211544, 0.329973, 0.595498, 1.12828", \
-            "0.217194, 0.231786, 0.261216, 0.3227, 0.43898, 0.67164, 1.1577", \
-            "0.35872, 0.37961, 0.42122, 0.50416, 0.64217, 0.87275, 1.30714", \
-            "0.61057, 0.64052, 0.70022, 0.81846, 1.00627, 1.2814, 1.71163" \
+            "0.065886, 0.077112, 0.102945, 0.168479, 0.313267, 0.602338, 1.14412", \
+            "0.06718, 0.077875, 0.102847, 0.168504, 0.313289, 0.602331, 1.14401", \
+            "0.088867, 0.099042, 0.120361, 0.17763, 0.314644, 0.602361, 1.14401", \
+            "0.131771, 0.1432, 0.167598, 0.224691, 0.346042, 0.611257, 1.14403", \
+            "0.21396, 0.22933, 0.26081, 0.32758, 0.45379, 0.69326, 1.17744", \
+            "0.33933, 0.36098, 0.40454, 0.49319, 0.6432, 0.89232, 1.33906", \
+            "0.55479, 0.58611, 0.64893, 0.7744, 0.97651, 1.27515, 1.73922" \
           );
         }
       }
@@ -652,26 +652,26 @@ library (tubsmith_ff_3p60V_m40C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.245243, 0.246294, 0.24783, 0.249529, 0.250655, 0.251229, 0.251488", \
-            "0.241739, 0.242427, 0.243828, 0.246163, 0.24837, 0.249775, 0.250516", \
-            "0.26365, 0.261906, 0.25919, 0.255892, 0.253668, 0.252535, 0.251956", \
-            "0.349309, 0.344248, 0.334531, 0.317744, 0.298421, 0.282105, 0.270459", \
-            "0.564136, 0.556618, 0.540915, 0.508469, 0.459852, 0.406227, 0.358442", \
-            "0.965166, 0.955911, 0.936052, 0.892356, 0.81717, 0.715302, 0.605184", \
-            "1.77462, 1.76376, 1.74007, 1.68621, 1.58726, 1.43517, 1.23766" \
+            "0.265477, 0.267923, 0.271493, 0.275452, 0.278107, 0.279461, 0.280052", \
+            "0.260218, 0.261643, 0.264524, 0.26939, 0.274126, 0.277186, 0.278792", \
+            "0.280625, 0.279374, 0.277626, 0.276283, 0.27675, 0.278039, 0.27908", \
+            "0.361174, 0.356607, 0.347992, 0.333489, 0.317303, 0.304419, 0.295459", \
+            "0.565221, 0.558039, 0.543162, 0.512981, 0.468818, 0.420771, 0.378079", \
+            "0.946951, 0.937955, 0.918775, 0.876995, 0.806319, 0.712599, 0.611898", \
+            "1.7178, 1.70715, 1.68404, 1.63188, 1.53705, 1.39353, 1.21065" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "-0.0134062, -0.0126662, -0.0115659, -0.0103165, -0.00943809, -0.00891377, -0.00858372", \
-            "-0.0146338, -0.0143807, -0.0137807, -0.0126994, -0.0116046, -0.0108297, -0.0103346", \
-            "0.0119834, 0.0100932, 0.00684485, 0.00217016, -0.00220679, -0.00539558, -0.00742999", \
-            "0.0966492, 0.0918996, 0.0826387, 0.0661376, 0.0461328, 0.0280397, 0.0143101", \
-            "0.307263, 0.299793, 0.28416, 0.252111, 0.204675, 0.152148, 0.104502", \
-            "0.705106, 0.695591, 0.675005, 0.629659, 0.55315, 0.452762, 0.345925", \
-            "1.5121, 1.50073, 1.47571, 1.41832, 1.31329, 1.15615, 0.959947" \
+            "0.00389839, 0.00454083, 0.0056001, 0.00699698, 0.00813397, 0.00885178, 0.00931666", \
+            "0.00242333, 0.00273985, 0.00339449, 0.00462655, 0.00602277, 0.00710831, 0.00783461", \
+            "0.0256371, 0.0243665, 0.0220424, 0.0184152, 0.014842, 0.012242, 0.0106266", \
+            "0.102994, 0.0994747, 0.0923448, 0.0788135, 0.0612773, 0.0446639, 0.031771", \
+            "0.299926, 0.294118, 0.281688, 0.255188, 0.213806, 0.165596, 0.120314", \
+            "0.675771, 0.668171, 0.651464, 0.613731, 0.547712, 0.457193, 0.357027", \
+            "1.44156, 1.43229, 1.41165, 1.36347, 1.27334, 1.13446, 0.954735" \
           );
         }
       }
@@ -683,52 +683,52 @@ library (tubsmith_ff_3p60V_m40C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.055363, 0.065678, 0.089065, 0.147581, 0.275569, 0.530185, 1.00696", \
-            "0.069586, 0.079364, 0.10218, 0.160221, 0.288082, 0.542725, 1.0195", \
-            "0.095471, 0.108816, 0.136432, 0.19576, 0.321648, 0.574924, 1.05092", \
-            "0.132438, 0.150469, 0.186963, 0.263404, 0.398935, 0.64789, 1.12041", \
-            "0.1865, 0.21174, 0.26258, 0.36667, 0.54319, 0.82098, 1.28481", \
-            "0.2536, 0.28767, 0.35627, 0.49623, 0.72921, 1.08, 1.6016", \
-            "0.34837, 0.39427, 0.48701, 0.67634, 0.99013, 1.45392, 2.11425" \
+            "0.048792, 0.057726, 0.078013, 0.128347, 0.236942, 0.451462, 0.85212", \
+            "0.063442, 0.071826, 0.090662, 0.139511, 0.247544, 0.46213, 0.862984", \
+            "0.091048, 0.102188, 0.125382, 0.176586, 0.280822, 0.492664, 0.892003", \
+            "0.139118, 0.154, 0.183997, 0.246882, 0.362002, 0.56743, 0.96058", \
+            "0.22499, 0.24572, 0.28721, 0.37171, 0.51545, 0.74774, 1.13155", \
+            "0.35812, 0.38599, 0.44174, 0.55472, 0.74245, 1.02696, 1.46135", \
+            "0.59539, 0.63281, 0.70786, 0.86003, 1.11144, 1.48368, 2.01803" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.054619, 0.068144, 0.099519, 0.179705, 0.357445, 0.712545, 1.37834", \
-            "0.059067, 0.070918, 0.099986, 0.179691, 0.357403, 0.712548, 1.37837", \
-            "0.081101, 0.094829, 0.119994, 0.18814, 0.357334, 0.712596, 1.37838", \
-            "0.118042, 0.133552, 0.165283, 0.237132, 0.383196, 0.714479, 1.37835", \
-            "0.18751, 0.2093, 0.25147, 0.33613, 0.49222, 0.78191, 1.39036", \
-            "0.28901, 0.3199, 0.3789, 0.49255, 0.6777, 0.98339, 1.52447", \
-            "0.45553, 0.49984, 0.58444, 0.74528, 0.99579, 1.36028, 1.92961" \
+            "0.050945, 0.062268, 0.088536, 0.155565, 0.303938, 0.600291, 1.15596", \
+            "0.056647, 0.066178, 0.089871, 0.155461, 0.303925, 0.60032, 1.15598", \
+            "0.07407, 0.086649, 0.109812, 0.165987, 0.304785, 0.600318, 1.15597", \
+            "0.103475, 0.116554, 0.143822, 0.208065, 0.332722, 0.605728, 1.15598", \
+            "0.1619, 0.1797, 0.21492, 0.28716, 0.42349, 0.67357, 1.17698", \
+            "0.24872, 0.27338, 0.32162, 0.4168, 0.57488, 0.84075, 1.30783", \
+            "0.3941, 0.42831, 0.49583, 0.62794, 0.83848, 1.14987, 1.64316" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.048594, 0.061221, 0.08909, 0.154583, 0.293281, 0.567042, 1.07879", \
-            "0.061905, 0.073357, 0.099589, 0.164152, 0.303084, 0.577365, 1.08947", \
-            "0.083285, 0.098523, 0.129125, 0.193818, 0.330291, 0.603393, 1.11498", \
-            "0.110436, 0.130016, 0.169502, 0.251927, 0.396969, 0.66483, 1.17265", \
-            "0.14638, 0.1728, 0.22601, 0.33505, 0.52155, 0.81705, 1.31408", \
-            "0.18459, 0.22503, 0.30252, 0.45041, 0.68929, 1.05131, 1.59943", \
-            "0.25871, 0.31474, 0.41899, 0.61735, 0.93385, 1.39904, 2.07367" \
+            "0.036372, 0.042395, 0.056039, 0.089361, 0.15964, 0.297032, 0.553218", \
+            "0.046098, 0.053216, 0.067678, 0.099937, 0.16995, 0.307517, 0.563935", \
+            "0.052098, 0.062521, 0.083325, 0.125673, 0.198043, 0.334318, 0.589972", \
+            "0.055208, 0.069642, 0.09779, 0.154061, 0.248633, 0.39631, 0.64875", \
+            "0.05116, 0.07146, 0.11083, 0.18858, 0.31622, 0.50837, 0.792", \
+            "0.02704, 0.05437, 0.10734, 0.2116, 0.38109, 0.63144, 0.99028", \
+            "-0.0421, -0.00544, 0.06577, 0.20591, 0.43318, 0.76584, 1.23421" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.048222, 0.061966, 0.09393, 0.175889, 0.357776, 0.72144, 1.40342", \
-            "0.054284, 0.065429, 0.094635, 0.17586, 0.357785, 0.721471, 1.40343", \
-            "0.081987, 0.092886, 0.116794, 0.184573, 0.357807, 0.721511, 1.40343", \
-            "0.127798, 0.141368, 0.170505, 0.237438, 0.384628, 0.723379, 1.40339", \
-            "0.20738, 0.22641, 0.26552, 0.34809, 0.50215, 0.79362, 1.4156", \
-            "0.32118, 0.2584, 0.3269, 0.45129, 0.64892, 0.96908, 1.52535", \
-            "0.35712, 0.41143, 0.50838, 0.68276, 0.94685, 1.33122, 1.92893" \
+            "0.023022, 0.03, 0.046044, 0.087099, 0.178218, 0.360358, 0.701761", \
+            "0.032466, 0.037489, 0.050132, 0.087632, 0.178184, 0.360258, 0.701805", \
+            "0.053873, 0.061421, 0.076797, 0.11013, 0.186067, 0.360293, 0.701823", \
+            "0.076415, 0.088648, 0.111588, 0.156111, 0.234274, 0.388195, 0.704177", \
+            "0.13211, 0.1506, 0.18467, 0.24777, 0.34712, 0.50411, 0.77544", \
+            "0.21589, 0.24241, 0.29146, 0.38138, 0.51715, 0.7107, 1.00301", \
+            "0.35966, 0.39738, 0.46768, 0.59725, 0.7912, 1.0557, 1.4165" \
           );
         }
       }
@@ -739,26 +739,26 @@ library (tubsmith_ff_3p60V_m40C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.176793, 0.177691, 0.179153, 0.180959, 0.182283, 0.183007, 0.183305", \
-            "0.179868, 0.179864, 0.18013, 0.180972, 0.182012, 0.182766, 0.183161", \
-            "0.200704, 0.198935, 0.195995, 0.191922, 0.188513, 0.186372, 0.185141", \
-            "0.256233, 0.252431, 0.245301, 0.233084, 0.21878, 0.206319, 0.197453", \
-            "0.389544, 0.383656, 0.371755, 0.348629, 0.316286, 0.28124, 0.249976", \
-            "0.639891, 0.632249, 0.61627, 0.582737, 0.529498, 0.463339, 0.394226", \
-            "1.14755, 1.13812, 1.11809, 1.07429, 0.998343, 0.891201, 0.764014" \
+            "0.211413, 0.213155, 0.216426, 0.221209, 0.22526, 0.227662, 0.228868", \
+            "0.220158, 0.219751, 0.219645, 0.220849, 0.223572, 0.226186, 0.22786", \
+            "0.260146, 0.257508, 0.252698, 0.24512, 0.238116, 0.233923, 0.231892", \
+            "0.355141, 0.350399, 0.341132, 0.323922, 0.300705, 0.277652, 0.2599", \
+            "0.574259, 0.567401, 0.553337, 0.524914, 0.481567, 0.427947, 0.372868", \
+            "0.98015, 0.971489, 0.953295, 0.914385, 0.849653, 0.761906, 0.657699", \
+            "1.79855, 1.78805, 1.76568, 1.71639, 1.62885, 1.49906, 1.33151" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "-0.0443575, -0.0412934, -0.0362554, -0.0302581, -0.026338, -0.024405, -0.0234968", \
-            "-0.0393736, -0.0385284, -0.0363495, -0.0319997, -0.0275193, -0.0245516, -0.0229278", \
-            "-0.0169741, -0.018547, -0.0208269, -0.0228782, -0.0231344, -0.0223591, -0.0216359", \
-            "0.0408461, 0.0370817, 0.0300976, 0.018466, 0.00595229, -0.00376719, -0.0101927", \
-            "0.177239, 0.171545, 0.160102, 0.137695, 0.105843, 0.0720724, 0.0430072", \
-            "0.430684, 0.459075, 0.44385, 0.412061, 0.359884, 0.29092, 0.216009", \
-            "1.0144, 1.00549, 0.986979, 0.947023, 0.876876, 0.773106, 0.641294" \
+            "-0.0604908, -0.0574171, -0.0517603, -0.0435183, -0.0368882, -0.0332357, -0.0314344", \
+            "-0.0510356, -0.050149, -0.047994, -0.043248, -0.0373762, -0.0329017, -0.0302225", \
+            "-0.0159565, -0.0175552, -0.0201474, -0.023332, -0.0251306, -0.0255693, -0.0256526", \
+            "0.0941579, 0.0893488, 0.079845, 0.0621162, 0.0390798, 0.0145126, 0.00147796", \
+            "0.341413, 0.334574, 0.320387, 0.29078, 0.243961, 0.186833, 0.130001", \
+            "0.79784, 0.789404, 0.77154, 0.732548, 0.664667, 0.568263, 0.454508", \
+            "1.7159, 1.70592, 1.68455, 1.63672, 1.54909, 1.41234, 1.22696" \
           );
         }
       }

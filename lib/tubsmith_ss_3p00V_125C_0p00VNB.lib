@@ -412,8 +412,8 @@ library (tubsmith_ss_3p00V_125C_0p00VNB) {
     }
   }
   cell (AOI21X1) {
-    area : 35.49;
-    cell_leakage_power : 150.487;
+    area : 40.95;
+    cell_leakage_power : 203.009;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -429,42 +429,42 @@ library (tubsmith_ss_3p00V_125C_0p00VNB) {
     }
     leakage_power () {
       when : "!A & !B & !C";
-      value : 15.3925;
+      value : 24.6197;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 185.385;
+      value : 278.889;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 27.3525;
+      value : 35.4474;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 185.385;
+      value : 278.888;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 25.0882;
+      value : 35.4474;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 185.385;
+      value : 278.888;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 438.91;
+      value : 497.082;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & C";
-      value : 141.001;
+      value : 194.809;
       related_pg_pin : VDD;
     }
     pin (A) {
@@ -472,27 +472,27 @@ library (tubsmith_ss_3p00V_125C_0p00VNB) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0120678;
-      rise_capacitance : 0.0120556;
-      fall_capacitance : 0.0120799;
+      capacitance : 0.0119187;
+      rise_capacitance : 0.0119126;
+      fall_capacitance : 0.0119248;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0115183;
-      rise_capacitance : 0.0115184;
-      fall_capacitance : 0.0115183;
+      capacitance : 0.0127078;
+      rise_capacitance : 0.0127014;
+      fall_capacitance : 0.0127142;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.00921925;
-      rise_capacitance : 0.0092189;
-      fall_capacitance : 0.0092196;
+      capacitance : 0.015004;
+      rise_capacitance : 0.0150041;
+      fall_capacitance : 0.0150039;
     }
     pin (Y) {
       direction : output;
@@ -509,52 +509,52 @@ library (tubsmith_ss_3p00V_125C_0p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.124324, 0.151977, 0.208989, 0.345207, 0.64165, 1.2317, 2.33694", \
-            "0.134174, 0.160405, 0.217765, 0.356429, 0.654834, 1.24593, 2.35166", \
-            "0.149986, 0.178188, 0.235138, 0.374251, 0.674693, 1.26751, 2.37425", \
-            "0.163375, 0.196456, 0.263283, 0.411178, 0.70976, 1.30247, 2.40959", \
-            "0.17741, 0.22142, 0.3061, 0.47882, 0.79957, 1.38665, 2.48925", \
-            "0.1882, 0.2455, 0.35461, 0.56989, 0.93864, 1.56232, 2.65287", \
-            "0.17891, 0.25481, 0.39918, 0.6798, 1.14135, 1.85941, 3.01572" \
+            "0.147213, 0.167505, 0.212991, 0.326667, 0.576184, 1.07336, 2.00467", \
+            "0.157404, 0.17806, 0.224413, 0.339374, 0.589875, 1.08759, 2.01918", \
+            "0.179337, 0.200475, 0.247068, 0.362822, 0.614551, 1.11323, 2.0454", \
+            "0.204046, 0.230645, 0.286466, 0.410731, 0.66138, 1.15978, 2.09198", \
+            "0.23976, 0.27458, 0.34556, 0.49616, 0.77398, 1.26936, 2.19738", \
+            "0.28409, 0.32881, 0.4196, 0.60848, 0.93818, 1.48393, 2.40563", \
+            "0.3343, 0.39298, 0.51201, 0.75749, 1.17472, 1.82451, 2.84224" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.08041, 0.111348, 0.183727, 0.369106, 0.779902, 1.60082, 3.13983", \
-            "0.08105, 0.111684, 0.183814, 0.369088, 0.779907, 1.60085, 3.13983", \
-            "0.095912, 0.121946, 0.187626, 0.369238, 0.779919, 1.60085, 3.13983", \
-            "0.135768, 0.162113, 0.224919, 0.387049, 0.780943, 1.60087, 3.13985", \
-            "0.22712, 0.25306, 0.31309, 0.46952, 0.82705, 1.60889, 3.13975", \
-            "0.36333, 0.39595, 0.46702, 0.62987, 0.97671, 1.69371, 3.15832", \
-            "0.57678, 0.62114, 0.71629, 0.92108, 1.2938, 1.98916, 3.33231" \
+            "0.114982, 0.140754, 0.201075, 0.356034, 0.6996, 1.38599, 2.67261", \
+            "0.115327, 0.140945, 0.201137, 0.356053, 0.6996, 1.38599, 2.6726", \
+            "0.125819, 0.148577, 0.204208, 0.356251, 0.699643, 1.38603, 2.67261", \
+            "0.172857, 0.194139, 0.242556, 0.376104, 0.701886, 1.38605, 2.67259", \
+            "0.27339, 0.29407, 0.34279, 0.47017, 0.75834, 1.39868, 2.67257", \
+            "0.42754, 0.453, 0.50954, 0.64372, 0.92978, 1.50739, 2.70299", \
+            "0.67262, 0.70752, 0.78345, 0.95256, 1.2677, 1.8461, 2.9289" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.146188, 0.168789, 0.218769, 0.340964, 0.604745, 1.12656, 2.10161", \
-            "0.153816, 0.176676, 0.227152, 0.350035, 0.614346, 1.13647, 2.11167", \
-            "0.185015, 0.206971, 0.256749, 0.379319, 0.643693, 1.16592, 2.14125", \
-            "0.246914, 0.273847, 0.329594, 0.45138, 0.7128, 1.23305, 2.20701", \
-            "0.33976, 0.37472, 0.44691, 0.6021, 0.88012, 1.39247, 2.36036", \
-            "0.46363, 0.50855, 0.60087, 0.79709, 1.14536, 1.70269, 2.65617", \
-            "0.65301, 0.71182, 0.83242, 1.08638, 1.52873, 2.2266, 3.28168" \
+            "0.195977, 0.217627, 0.266545, 0.387993, 0.651572, 1.17341, 2.14849", \
+            "0.203342, 0.225244, 0.274623, 0.396753, 0.660924, 1.18312, 2.15839", \
+            "0.226963, 0.248711, 0.297969, 0.420225, 0.684833, 1.20746, 2.18303", \
+            "0.283733, 0.307398, 0.358775, 0.47884, 0.74104, 1.26208, 2.23673", \
+            "0.37286, 0.40229, 0.4656, 0.60879, 0.88117, 1.39455, 2.3631", \
+            "0.48916, 0.52631, 0.60557, 0.78158, 1.10777, 1.65759, 2.61172", \
+            "0.65673, 0.70507, 0.8078, 1.03329, 1.43982, 2.10028, 3.14266" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.122484, 0.149981, 0.213506, 0.375893, 0.736237, 1.45697, 2.80832", \
-            "0.122222, 0.149862, 0.213478, 0.375903, 0.736246, 1.45698, 2.80832", \
-            "0.127462, 0.152955, 0.213654, 0.375832, 0.736266, 1.4569, 2.80827", \
-            "0.172197, 0.19884, 0.250529, 0.39131, 0.736186, 1.45698, 2.80834", \
-            "0.25047, 0.28356, 0.35027, 0.49557, 0.79315, 1.46261, 2.80834", \
-            "0.37015, 0.41376, 0.49871, 0.6726, 0.99022, 1.58286, 2.82643", \
-            "0.56721, 0.62836, 0.74496, 0.97135, 1.35145, 1.97953, 3.08483" \
+            "0.158058, 0.185829, 0.24983, 0.412724, 0.773363, 1.49408, 2.84542", \
+            "0.158037, 0.18583, 0.249818, 0.412738, 0.773366, 1.4941, 2.84542", \
+            "0.159754, 0.186604, 0.249527, 0.412735, 0.773379, 1.4941, 2.8454", \
+            "0.197387, 0.220929, 0.275572, 0.42373, 0.773363, 1.49405, 2.84541", \
+            "0.27763, 0.30626, 0.36781, 0.51124, 0.82132, 1.50038, 2.84542", \
+            "0.40236, 0.43806, 0.51234, 0.67579, 0.99326, 1.60633, 2.86637", \
+            "0.60718, 0.65559, 0.75426, 0.95981, 1.32488, 1.9568, 3.09742" \
           );
         }
       }
@@ -565,26 +565,26 @@ library (tubsmith_ss_3p00V_125C_0p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.125144, 0.128454, 0.131702, 0.133791, 0.13479, 0.135215, 0.135407", \
-            "0.122219, 0.124586, 0.128061, 0.131721, 0.133974, 0.135068, 0.135584", \
-            "0.120817, 0.121941, 0.12428, 0.128169, 0.131724, 0.133898, 0.135041", \
-            "0.129129, 0.128659, 0.128375, 0.129192, 0.131274, 0.133298, 0.134648", \
-            "0.16236, 0.159781, 0.155455, 0.149412, 0.144234, 0.141053, 0.139265", \
-            "0.234434, 0.230127, 0.221898, 0.207309, 0.18963, 0.173606, 0.161261", \
-            "0.384225, 0.378567, 0.367161, 0.344274, 0.310061, 0.271316, 0.235118" \
+            "0.1686, 0.169422, 0.170367, 0.171221, 0.171727, 0.171982, 0.172115", \
+            "0.165109, 0.166186, 0.167802, 0.16963, 0.170878, 0.17155, 0.17189", \
+            "0.16245, 0.163214, 0.1647, 0.16707, 0.169242, 0.170629, 0.171389", \
+            "0.168762, 0.168459, 0.168194, 0.168478, 0.169499, 0.170577, 0.171319", \
+            "0.201196, 0.19901, 0.195117, 0.189167, 0.183384, 0.179225, 0.176566", \
+            "0.275641, 0.271714, 0.263939, 0.24951, 0.231057, 0.213647, 0.199892", \
+            "0.43285, 0.427556, 0.41653, 0.393656, 0.3583, 0.316868, 0.277686" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.000354812, 0.000709103, 0.0012144, 0.00177966, 0.00224049, 0.00259395, 0.0028826", \
-            "-0.00334626, -0.00280423, -0.00195253, -0.000879582, -7.19922e-06, 0.000571299, 0.000975555", \
-            "-0.00378329, -0.00357922, -0.00311808, -0.00225502, -0.00131249, -0.000570996, -6.33024e-05", \
-            "0.00634802, 0.00558057, 0.00430925, 0.00267929, 0.00146832, 0.000822475, 0.000553933", \
-            "0.0402737, 0.0381984, 0.034145, 0.0270288, 0.0188957, 0.0121944, 0.00755317", \
-            "0.11051, 0.107318, 0.10064, 0.0871615, 0.0681117, 0.0486176, 0.0325658", \
-            "0.257955, 0.253726, 0.244579, 0.224569, 0.191648, 0.150673, 0.110152" \
+            "0.0140673, 0.0143296, 0.0147263, 0.0152235, 0.0156606, 0.0160216, 0.0163256", \
+            "0.0107147, 0.011159, 0.0118918, 0.0128914, 0.0137634, 0.0143894, 0.0148319", \
+            "0.00909526, 0.00942791, 0.0100642, 0.0111421, 0.0123269, 0.0132645, 0.0139177", \
+            "0.0172139, 0.0168608, 0.0162352, 0.0153942, 0.0147928, 0.0145405, 0.0145191", \
+            "0.0500961, 0.0485607, 0.0454737, 0.0397658, 0.0327767, 0.0266183, 0.0221256", \
+            "0.122172, 0.119519, 0.113862, 0.102098, 0.0847318, 0.0660182, 0.0498225", \
+            "0.276348, 0.272643, 0.264511, 0.246336, 0.215611, 0.176013, 0.13525" \
           );
         }
       }
@@ -596,52 +596,52 @@ library (tubsmith_ss_3p00V_125C_0p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.159445, 0.183078, 0.236545, 0.370972, 0.666763, 1.25662, 2.3618", \
-            "0.169485, 0.193569, 0.247806, 0.383183, 0.679662, 1.26989, 2.37525", \
-            "0.189174, 0.213388, 0.267794, 0.403865, 0.701253, 1.29216, 2.39791", \
-            "0.212336, 0.24097, 0.30225, 0.44295, 0.73867, 1.32881, 2.4342", \
-            "0.25358, 0.28894, 0.36198, 0.52199, 0.83324, 1.416, 2.51591", \
-            "0.31366, 0.358, 0.44851, 0.64028, 0.98854, 1.59904, 2.68371", \
-            "0.39832, 0.45583, 0.57258, 0.81564, 1.23837, 1.92421, 3.06031" \
+            "0.150926, 0.171746, 0.217665, 0.331649, 0.581312, 1.07856, 2.00988", \
+            "0.160571, 0.181561, 0.22842, 0.343937, 0.59479, 1.09268, 2.02436", \
+            "0.182181, 0.203374, 0.25032, 0.366712, 0.619033, 1.11808, 2.05044", \
+            "0.206152, 0.232952, 0.289228, 0.414099, 0.66532, 1.16423, 2.09676", \
+            "0.24161, 0.2765, 0.34763, 0.49867, 0.77744, 1.27332, 2.20179", \
+            "0.28588, 0.33063, 0.42149, 0.61056, 0.94069, 1.48735, 2.40962", \
+            "0.33603, 0.39474, 0.5138, 0.75938, 1.17682, 1.82702, 2.84559" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.117757, 0.148798, 0.221087, 0.406407, 0.81724, 1.63822, 3.1773", \
-            "0.117986, 0.14891, 0.221128, 0.406405, 0.817232, 1.6382, 3.17729", \
-            "0.126547, 0.154965, 0.223076, 0.406496, 0.817251, 1.63823, 3.17728", \
-            "0.165339, 0.192694, 0.254426, 0.421691, 0.818004, 1.63827, 3.1773", \
-            "0.25514, 0.28186, 0.3428, 0.50016, 0.86094, 1.64556, 3.17723", \
-            "0.39755, 0.42992, 0.49918, 0.65957, 1.00613, 1.72677, 3.19491", \
-            "0.63153, 0.67476, 0.76527, 0.95997, 1.32272, 2.01534, 3.36314" \
+            "0.114908, 0.140696, 0.201072, 0.356065, 0.699639, 1.38601, 2.67255", \
+            "0.115205, 0.140879, 0.201123, 0.356057, 0.699637, 1.386, 2.67261", \
+            "0.12551, 0.148158, 0.203625, 0.356227, 0.69962, 1.38604, 2.67263", \
+            "0.173592, 0.195007, 0.243011, 0.376268, 0.701679, 1.386, 2.67261", \
+            "0.27345, 0.29419, 0.34308, 0.4709, 0.75878, 1.39877, 2.67249", \
+            "0.4273, 0.45278, 0.50939, 0.64381, 0.93045, 1.50802, 2.70316", \
+            "0.67225, 0.70718, 0.78312, 0.95235, 1.26772, 1.84681, 2.92949" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.161303, 0.183812, 0.233664, 0.355725, 0.619423, 1.14121, 2.11623", \
-            "0.167092, 0.189978, 0.240447, 0.363279, 0.627537, 1.14961, 2.12478", \
-            "0.185509, 0.207671, 0.257839, 0.380995, 0.645843, 1.16838, 2.1438", \
-            "0.22254, 0.248232, 0.302782, 0.42704, 0.68945, 1.21052, 2.18512", \
-            "0.28026, 0.31192, 0.37814, 0.5238, 0.80097, 1.31512, 2.28382", \
-            "0.35085, 0.39076, 0.47365, 0.65205, 0.9751, 1.52462, 2.48154", \
-            "0.44136, 0.49315, 0.60037, 0.82851, 1.22985, 1.87379, 2.90453" \
+            "0.201054, 0.222764, 0.27177, 0.39332, 0.65697, 1.17885, 2.15395", \
+            "0.207761, 0.229777, 0.279353, 0.401749, 0.666136, 1.18846, 2.16379", \
+            "0.230599, 0.252463, 0.30195, 0.424602, 0.689633, 1.21256, 2.18831", \
+            "0.286838, 0.310651, 0.362367, 0.48259, 0.74527, 1.26677, 2.24173", \
+            "0.37525, 0.40475, 0.46821, 0.61181, 0.88485, 1.39869, 2.36769", \
+            "0.49126, 0.52842, 0.60776, 0.78397, 1.11065, 1.66129, 2.61582", \
+            "0.6586, 0.70698, 0.80976, 1.03536, 1.44214, 2.10307, 3.14625" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.122454, 0.149967, 0.213508, 0.375889, 0.736256, 1.45695, 2.80832", \
-            "0.122202, 0.149838, 0.213478, 0.375902, 0.736269, 1.45692, 2.80829", \
-            "0.127487, 0.153466, 0.214594, 0.37581, 0.736274, 1.45697, 2.80823", \
-            "0.16841, 0.192402, 0.245879, 0.390761, 0.737609, 1.45698, 2.80819", \
-            "0.25372, 0.28063, 0.33847, 0.4767, 0.78558, 1.46638, 2.80833", \
-            "0.38506, 0.41956, 0.49001, 0.64314, 0.94862, 1.56303, 2.83245", \
-            "0.60342, 0.65148, 0.74719, 0.94167, 1.28294, 1.89128, 3.03751" \
+            "0.158062, 0.185834, 0.249831, 0.412734, 0.773373, 1.49408, 2.84541", \
+            "0.158047, 0.185828, 0.249827, 0.412726, 0.773343, 1.49404, 2.8454", \
+            "0.159511, 0.186295, 0.249493, 0.412732, 0.773349, 1.49404, 2.84539", \
+            "0.198102, 0.221218, 0.275725, 0.423799, 0.773351, 1.49411, 2.8454", \
+            "0.27767, 0.30639, 0.36814, 0.51191, 0.82157, 1.50051, 2.84543", \
+            "0.40211, 0.43786, 0.51222, 0.67594, 0.99398, 1.60671, 2.8665", \
+            "0.60682, 0.65525, 0.75396, 0.95963, 1.32498, 1.95749, 3.09788" \
           );
         }
       }
@@ -652,26 +652,26 @@ library (tubsmith_ss_3p00V_125C_0p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.156219, 0.156591, 0.157036, 0.157462, 0.157737, 0.157914, 0.158034", \
-            "0.153394, 0.154046, 0.154995, 0.156039, 0.156756, 0.157164, 0.157404", \
-            "0.15142, 0.151918, 0.152861, 0.154312, 0.155618, 0.156449, 0.156926", \
-            "0.158178, 0.157687, 0.15705, 0.156603, 0.156671, 0.156934, 0.157169", \
-            "0.192597, 0.190158, 0.185754, 0.178871, 0.171882, 0.16657, 0.163056", \
-            "0.270946, 0.26681, 0.258517, 0.242861, 0.222455, 0.203022, 0.187693", \
-            "0.435645, 0.430183, 0.418738, 0.394701, 0.356865, 0.311791, 0.269105" \
+            "0.171367, 0.172576, 0.173846, 0.174913, 0.175522, 0.175828, 0.175988", \
+            "0.167455, 0.168784, 0.170769, 0.173008, 0.174517, 0.175309, 0.175718", \
+            "0.164386, 0.165305, 0.167093, 0.169938, 0.172554, 0.17421, 0.175114", \
+            "0.17065, 0.170411, 0.170301, 0.170923, 0.1724, 0.173871, 0.174865", \
+            "0.203138, 0.200973, 0.197138, 0.191347, 0.185882, 0.182131, 0.179823", \
+            "0.277597, 0.273684, 0.26594, 0.251583, 0.233307, 0.216206, 0.202817", \
+            "0.434805, 0.429517, 0.418509, 0.395675, 0.360405, 0.319157, 0.28025" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.000761901, 0.00105725, 0.00146918, 0.00194482, 0.00234437, 0.00266935, 0.00294425", \
-            "-0.00316911, -0.00260693, -0.00174365, -0.000701861, 0.000108048, 0.000652046, 0.00103348", \
-            "-0.00521542, -0.00480468, -0.00402135, -0.00277477, -0.00155738, -0.00068105, -0.000102115", \
-            "0.00381366, 0.00326988, 0.00241944, 0.00143798, 0.000801465, 0.000499695, 0.000404092", \
-            "0.0396998, 0.0376039, 0.0336008, 0.026765, 0.0190719, 0.0126276, 0.00800139", \
-            "0.116869, 0.113407, 0.106241, 0.0920499, 0.0724357, 0.0525051, 0.0358516", \
-            "0.279923, 0.275245, 0.265178, 0.243369, 0.208057, 0.164758, 0.122059" \
+            "0.0138248, 0.01413, 0.014589, 0.0151602, 0.0156536, 0.0160368, 0.0163515", \
+            "0.00999458, 0.0105163, 0.0113882, 0.0125773, 0.0136061, 0.0143215, 0.0148112", \
+            "0.00779994, 0.00821879, 0.00901788, 0.0103805, 0.0118602, 0.0130151, 0.0137932", \
+            "0.0155705, 0.0152699, 0.014761, 0.0141682, 0.0139208, 0.0140028, 0.0142069", \
+            "0.0482757, 0.0467664, 0.0437369, 0.038175, 0.0314641, 0.0256687, 0.021508", \
+            "0.120277, 0.117638, 0.112012, 0.100322, 0.083119, 0.0646882, 0.0488474", \
+            "0.274415, 0.270717, 0.262601, 0.244466, 0.213822, 0.174389, 0.133897" \
           );
         }
       }
@@ -683,52 +683,52 @@ library (tubsmith_ss_3p00V_125C_0p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.112578, 0.136407, 0.19022, 0.325043, 0.621096, 1.2111, 2.31633", \
-            "0.123914, 0.147763, 0.201817, 0.337144, 0.633676, 1.22396, 2.32933", \
-            "0.1576, 0.181112, 0.234252, 0.369066, 0.665513, 1.2559, 2.36137", \
-            "0.201094, 0.234017, 0.301131, 0.44141, 0.73571, 1.32468, 2.42938", \
-            "0.25722, 0.30147, 0.39101, 0.57779, 0.89917, 1.48297, 2.58349", \
-            "0.3115, 0.37011, 0.48816, 0.73101, 1.14586, 1.78335, 2.8747", \
-            "0.35671, 0.43516, 0.59299, 0.91563, 1.45718, 2.28097, 3.47856" \
+            "0.102812, 0.123737, 0.170434, 0.285607, 0.53612, 1.03381, 1.9654", \
+            "0.111207, 0.131653, 0.178274, 0.294317, 0.546052, 1.0446, 1.97661", \
+            "0.142189, 0.164762, 0.208729, 0.322668, 0.573851, 1.07271, 2.00515", \
+            "0.186281, 0.213958, 0.271302, 0.394582, 0.64084, 1.13663, 2.0676", \
+            "0.25844, 0.29478, 0.36858, 0.52474, 0.80459, 1.29172, 2.21463", \
+            "0.35493, 0.40273, 0.49889, 0.69736, 1.04209, 1.5942, 2.5032", \
+            "0.50067, 0.56435, 0.69212, 0.95308, 1.39355, 2.07619, 3.11073" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.117113, 0.148409, 0.22097, 0.406401, 0.817214, 1.63826, 3.17724", \
-            "0.116469, 0.148058, 0.220861, 0.406384, 0.817239, 1.63825, 3.17722", \
-            "0.131051, 0.157773, 0.223608, 0.406254, 0.817256, 1.63826, 3.17721", \
-            "0.173991, 0.207331, 0.268753, 0.425437, 0.817015, 1.63821, 3.17733", \
-            "0.24898, 0.28738, 0.36568, 0.53777, 0.87488, 1.64094, 3.17733", \
-            "0.36922, 0.41918, 0.51603, 0.71502, 1.08156, 1.75701, 3.18622", \
-            "0.56633, 0.6359, 0.76778, 1.02303, 1.45352, 2.16842, 3.43178" \
+            "0.114022, 0.140155, 0.2009, 0.356058, 0.699645, 1.38601, 2.67261", \
+            "0.112939, 0.139541, 0.200669, 0.356035, 0.699613, 1.38604, 2.67246", \
+            "0.131009, 0.152488, 0.205986, 0.355532, 0.69966, 1.38604, 2.6726", \
+            "0.163262, 0.194001, 0.252407, 0.381133, 0.701116, 1.38604, 2.67255", \
+            "0.22361, 0.25615, 0.32427, 0.48011, 0.76925, 1.39708, 2.67249", \
+            "0.32597, 0.36717, 0.44901, 0.62131, 0.94956, 1.52763, 2.70027", \
+            "0.49533, 0.55153, 0.66086, 0.87796, 1.25102, 1.88877, 2.96976" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.094851, 0.122138, 0.181651, 0.325395, 0.633175, 1.23955, 2.37386", \
-            "0.107829, 0.134134, 0.193528, 0.339012, 0.648845, 1.25646, 2.39142", \
-            "0.145279, 0.171898, 0.228745, 0.373014, 0.683783, 1.29258, 2.42843", \
-            "0.199262, 0.236149, 0.307636, 0.45339, 0.76133, 1.36942, 2.50499", \
-            "0.28617, 0.33584, 0.43236, 0.62473, 0.94683, 1.54828, 2.67982", \
-            "0.41034, 0.47434, 0.59974, 0.8485, 1.26227, 1.89306, 3.01257", \
-            "0.60055, 0.69337, 0.86774, 1.19945, 1.73371, 2.53737, 3.70988" \
+            "0.0714, 0.085053, 0.115183, 0.187592, 0.341941, 0.646132, 1.21367", \
+            "0.086484, 0.099455, 0.129005, 0.201851, 0.357549, 0.662772, 1.2309", \
+            "0.116996, 0.133435, 0.16623, 0.237702, 0.393339, 0.699233, 1.26792", \
+            "0.148119, 0.172091, 0.21934, 0.313285, 0.47242, 0.77713, 1.3453", \
+            "0.19416, 0.22757, 0.29256, 0.42141, 0.63564, 0.95724, 1.52168", \
+            "0.25403, 0.29952, 0.38754, 0.56037, 0.84152, 1.25901, 1.85536", \
+            "0.33593, 0.398, 0.51787, 0.75218, 1.12965, 1.6815, 2.46308" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.104847, 0.135994, 0.208488, 0.394576, 0.80795, 1.63459, 3.18445", \
-            "0.104868, 0.135999, 0.208482, 0.394594, 0.807945, 1.63459, 3.18447", \
-            "0.120249, 0.145361, 0.210581, 0.39459, 0.807961, 1.63456, 3.18447", \
-            "0.175784, 0.200371, 0.252906, 0.408906, 0.807934, 1.6346, 3.18444", \
-            "0.26887, 0.30063, 0.36779, 0.51492, 0.85248, 1.63477, 3.18453", \
-            "0.40117, 0.44313, 0.52971, 0.71437, 1.04662, 1.72626, 3.18638", \
-            "0.60894, 0.50551, 0.65056, 0.91924, 1.35886, 2.04745, 3.38305" \
+            "0.052046, 0.068108, 0.104709, 0.197872, 0.404594, 0.818034, 1.59318", \
+            "0.052003, 0.068148, 0.104732, 0.197844, 0.404619, 0.818037, 1.59321", \
+            "0.074757, 0.086166, 0.114792, 0.199198, 0.404627, 0.818062, 1.59321", \
+            "0.117622, 0.134559, 0.168562, 0.2407, 0.416384, 0.817992, 1.59304", \
+            "0.16389, 0.19093, 0.24203, 0.3422, 0.52445, 0.86187, 1.59362", \
+            "0.25514, 0.29349, 0.3648, 0.49898, 0.71591, 1.05095, 1.68256", \
+            "0.4027, 0.45769, 0.55974, 0.74843, 1.03857, 1.46321, 2.09016" \
           );
         }
       }
@@ -739,26 +739,26 @@ library (tubsmith_ss_3p00V_125C_0p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.1142, 0.114699, 0.115361, 0.116022, 0.116455, 0.116709, 0.116868", \
-            "0.112961, 0.113493, 0.114321, 0.115319, 0.116064, 0.116502, 0.116757", \
-            "0.114016, 0.114141, 0.114483, 0.115148, 0.115853, 0.116351, 0.11666", \
-            "0.121798, 0.121054, 0.119931, 0.118647, 0.117788, 0.117352, 0.117176", \
-            "0.145594, 0.143585, 0.139999, 0.13439, 0.128588, 0.124132, 0.121152", \
-            "0.194582, 0.1913, 0.184957, 0.173598, 0.159434, 0.14612, 0.135747", \
-            "0.297742, 0.293152, 0.28385, 0.265453, 0.238865, 0.209383, 0.182269" \
+            "0.140142, 0.141454, 0.143314, 0.145235, 0.146458, 0.147091, 0.14741", \
+            "0.137437, 0.138461, 0.140302, 0.14291, 0.14506, 0.146326, 0.146996", \
+            "0.140906, 0.14086, 0.141109, 0.14223, 0.144009, 0.145521, 0.146485", \
+            "0.156742, 0.155443, 0.153273, 0.15037, 0.14831, 0.147537, 0.147436", \
+            "0.19887, 0.196186, 0.191117, 0.182312, 0.171794, 0.162817, 0.156591", \
+            "0.280982, 0.277, 0.26909, 0.253942, 0.23268, 0.209581, 0.189371", \
+            "0.450179, 0.444867, 0.433958, 0.411621, 0.376778, 0.333209, 0.287186" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "-0.0261166, -0.0236331, -0.0203916, -0.017538, -0.0161015, -0.0154811, -0.0152046", \
-            "-0.0277679, -0.0258835, -0.022684, -0.0186828, -0.0159215, -0.0145224, -0.0138513", \
-            "-0.0262644, -0.0255525, -0.023847, -0.0205693, -0.017171, -0.0149149, -0.0136795", \
-            "-0.017441, -0.0180076, -0.0186055, -0.0183905, -0.0168148, -0.0149882, -0.0136822", \
-            "0.00832774, 0.00648238, 0.0031836, -0.00185619, -0.00637685, -0.0089754, -0.0102378", \
-            "0.0596329, 0.0567558, 0.0511498, 0.0407723, 0.0273299, 0.0148408, 0.00548297", \
-            "0.165533, 0.176452, 0.168495, 0.152385, 0.127285, 0.0964514, 0.0581462" \
+            "-0.0360223, -0.0332585, -0.0289886, -0.0241864, -0.0213275, -0.0200373, -0.0194431", \
+            "-0.0366445, -0.0347235, -0.0311265, -0.02568, -0.0210787, -0.0184492, -0.0171244", \
+            "-0.0336329, -0.0328392, -0.0310032, -0.027172, -0.0224992, -0.0189212, -0.0167863", \
+            "-0.0200549, -0.0205503, -0.0211649, -0.0212069, -0.019745, -0.0176329, -0.0159502", \
+            "0.0285562, 0.0261581, 0.021538, 0.0133127, 0.00172715, -0.00342819, -0.00683035", \
+            "0.121785, 0.118305, 0.1112, 0.0969236, 0.075804, 0.052317, 0.0314952", \
+            "0.312399, 0.307929, 0.298566, 0.278561, 0.245165, 0.200663, 0.152011" \
           );
         }
       }

@@ -412,8 +412,8 @@ library (tubsmith_ss_3p00V_125C_0p30VNB) {
     }
   }
   cell (AOI21X1) {
-    area : 35.49;
-    cell_leakage_power : 554.975;
+    area : 40.95;
+    cell_leakage_power : 741.797;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -429,42 +429,42 @@ library (tubsmith_ss_3p00V_125C_0p30VNB) {
     }
     leakage_power () {
       when : "!A & !B & !C";
-      value : 514.938;
+      value : 834.324;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 325.992;
+      value : 448.282;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 1063.79;
+      value : 1307.31;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 353.471;
+      value : 475.759;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 912.063;
+      value : 1307.31;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 353.467;
+      value : 475.759;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 606.994;
+      value : 693.949;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & C";
-      value : 309.087;
+      value : 391.681;
       related_pg_pin : VDD;
     }
     pin (A) {
@@ -472,27 +472,27 @@ library (tubsmith_ss_3p00V_125C_0p30VNB) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0122061;
-      rise_capacitance : 0.0121939;
-      fall_capacitance : 0.0122182;
+      capacitance : 0.0120567;
+      rise_capacitance : 0.0120479;
+      fall_capacitance : 0.0120654;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0116562;
-      rise_capacitance : 0.0116509;
-      fall_capacitance : 0.0116616;
+      capacitance : 0.0128457;
+      rise_capacitance : 0.0128365;
+      fall_capacitance : 0.0128548;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0092882;
-      rise_capacitance : 0.00928807;
-      fall_capacitance : 0.00928834;
+      capacitance : 0.015142;
+      rise_capacitance : 0.0151419;
+      fall_capacitance : 0.015142;
     }
     pin (Y) {
       direction : output;
@@ -509,52 +509,52 @@ library (tubsmith_ss_3p00V_125C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.118203, 0.147001, 0.208353, 0.346201, 0.642865, 1.23303, 2.33828", \
-            "0.133611, 0.160153, 0.217886, 0.357023, 0.655828, 1.24715, 2.35297", \
-            "0.151592, 0.179335, 0.235877, 0.374839, 0.675493, 1.26857, 2.3755", \
-            "0.169298, 0.201992, 0.268006, 0.414192, 0.71194, 1.30424, 2.41119", \
-            "0.19388, 0.23722, 0.3209, 0.49179, 0.80857, 1.39299, 2.49384", \
-            "0.22424, 0.2805, 0.38798, 0.60086, 0.96596, 1.58173, 2.66692", \
-            "0.25357, 0.32795, 0.46986, 0.74681, 1.20394, 1.91537, 3.05666" \
+            "0.146231, 0.167894, 0.214226, 0.328106, 0.577676, 1.07487, 2.00621", \
+            "0.158317, 0.179006, 0.225444, 0.340574, 0.591228, 1.08903, 2.02068", \
+            "0.180953, 0.201885, 0.248305, 0.363975, 0.615797, 1.11459, 2.04685", \
+            "0.209884, 0.236069, 0.291021, 0.413841, 0.66382, 1.1618, 2.0938", \
+            "0.25654, 0.29069, 0.36046, 0.50871, 0.78256, 1.27545, 2.20184", \
+            "0.3212, 0.36496, 0.45399, 0.63977, 0.96458, 1.50215, 2.41857", \
+            "0.41176, 0.46906, 0.58563, 0.8268, 1.23785, 1.87852, 2.88054" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.081168, 0.111767, 0.183974, 0.369333, 0.780131, 1.60105, 3.14004", \
-            "0.081392, 0.111962, 0.184032, 0.369315, 0.780125, 1.60105, 3.14006", \
-            "0.095633, 0.121829, 0.187713, 0.369464, 0.780137, 1.60104, 3.13997", \
-            "0.137254, 0.163093, 0.224899, 0.386795, 0.781053, 1.60101, 3.14001", \
-            "0.23151, 0.25766, 0.31745, 0.47126, 0.82651, 1.60861, 3.14003", \
-            "0.37038, 0.40351, 0.47552, 0.63896, 0.98036, 1.69261, 3.15739", \
-            "0.59034, 0.63514, 0.73138, 0.93859, 1.31224, 1.99654, 3.3307" \
+            "0.116094, 0.141788, 0.202083, 0.357063, 0.700645, 1.387, 2.67364", \
+            "0.116354, 0.141967, 0.202147, 0.357052, 0.700619, 1.38701, 2.67349", \
+            "0.126397, 0.149275, 0.205046, 0.35724, 0.700627, 1.38706, 2.67365", \
+            "0.17412, 0.195061, 0.242851, 0.376463, 0.702735, 1.38702, 2.67365", \
+            "0.27798, 0.29849, 0.34648, 0.47147, 0.75791, 1.39897, 2.67367", \
+            "0.4357, 0.46133, 0.51808, 0.65144, 0.93225, 1.50597, 2.7023", \
+            "0.68848, 0.72362, 0.79992, 0.96967, 1.28335, 1.85096, 2.92548" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.138781, 0.160417, 0.208216, 0.324932, 0.576683, 1.07456, 2.0047", \
-            "0.145922, 0.167761, 0.215963, 0.333265, 0.585478, 1.08361, 2.01391", \
-            "0.176181, 0.196786, 0.244033, 0.360756, 0.61277, 1.11081, 2.04116", \
-            "0.230577, 0.256962, 0.311464, 0.42929, 0.67789, 1.17353, 2.10218", \
-            "0.30917, 0.3434, 0.41396, 0.56539, 0.83698, 1.32403, 2.24573", \
-            "0.40854, 0.45257, 0.54293, 0.73454, 1.0738, 1.61797, 2.52532", \
-            "0.55101, 0.6087, 0.72673, 0.97494, 1.40636, 2.08547, 3.11489" \
+            "0.186631, 0.207342, 0.254102, 0.370089, 0.621651, 1.11954, 2.04977", \
+            "0.193075, 0.214004, 0.261177, 0.377783, 0.629878, 1.1281, 2.0585", \
+            "0.21493, 0.235618, 0.282532, 0.399039, 0.651333, 1.14981, 2.08041", \
+            "0.265598, 0.288591, 0.338467, 0.45364, 0.70307, 1.19945, 2.12878", \
+            "0.34033, 0.36904, 0.43066, 0.56972, 0.83413, 1.32209, 2.24429", \
+            "0.43115, 0.46749, 0.54495, 0.71653, 1.03327, 1.56641, 2.47504", \
+            "0.54925, 0.59657, 0.69713, 0.91746, 1.31385, 1.95507, 2.96528" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.118076, 0.144327, 0.20501, 0.360216, 0.704768, 1.394, 2.68628", \
-            "0.117661, 0.144127, 0.204947, 0.360211, 0.704802, 1.39398, 2.68624", \
-            "0.125125, 0.148974, 0.206144, 0.360086, 0.704797, 1.39397, 2.68617", \
-            "0.171605, 0.19733, 0.247938, 0.379905, 0.705603, 1.39393, 2.68626", \
-            "0.2536, 0.28579, 0.35029, 0.49045, 0.77241, 1.40426, 2.6863", \
-            "0.37967, 0.42253, 0.50547, 0.67364, 0.97979, 1.54149, 2.71533", \
-            "0.58924, 0.64986, 0.7649, 0.98631, 1.35354, 1.95815, 3.00651" \
+            "0.152047, 0.178586, 0.239748, 0.395502, 0.74035, 1.42951, 2.72179", \
+            "0.152014, 0.178558, 0.239743, 0.395493, 0.740305, 1.42955, 2.7218", \
+            "0.154954, 0.180347, 0.239809, 0.39547, 0.740338, 1.42953, 2.72181", \
+            "0.19556, 0.219314, 0.270327, 0.409918, 0.741055, 1.42958, 2.72178", \
+            "0.27958, 0.30725, 0.36651, 0.50438, 0.79759, 1.44018, 2.72177", \
+            "0.41043, 0.44534, 0.51767, 0.67548, 0.98017, 1.56084, 2.75308", \
+            "0.62678, 0.67465, 0.77184, 0.97294, 1.32568, 1.93156, 3.01296" \
           );
         }
       }
@@ -565,26 +565,26 @@ library (tubsmith_ss_3p00V_125C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.122234, 0.126022, 0.131695, 0.134738, 0.135878, 0.136364, 0.136579", \
-            "0.122274, 0.124784, 0.128468, 0.132419, 0.134918, 0.136145, 0.136727", \
-            "0.121943, 0.122929, 0.125069, 0.128863, 0.132541, 0.134882, 0.136129", \
-            "0.13251, 0.131828, 0.131153, 0.131371, 0.13296, 0.134731, 0.135976", \
-            "0.171553, 0.168713, 0.163815, 0.156612, 0.149904, 0.145332, 0.142446", \
-            "0.253969, 0.24945, 0.2407, 0.224752, 0.204614, 0.185558, 0.17033", \
-            "0.42415, 0.418301, 0.40643, 0.382291, 0.345262, 0.301823, 0.259916" \
+            "0.167974, 0.169707, 0.171246, 0.172253, 0.172811, 0.173096, 0.173242", \
+            "0.165739, 0.166843, 0.168528, 0.170488, 0.171863, 0.172607, 0.172981", \
+            "0.163504, 0.164189, 0.165573, 0.167892, 0.170146, 0.171619, 0.172444", \
+            "0.172025, 0.171542, 0.170945, 0.170718, 0.171281, 0.172062, 0.17265", \
+            "0.210671, 0.208215, 0.203746, 0.196639, 0.189296, 0.183697, 0.179842", \
+            "0.296364, 0.292188, 0.283828, 0.267948, 0.246898, 0.226236, 0.209404", \
+            "0.47577, 0.470239, 0.458651, 0.434333, 0.395902, 0.349401, 0.303935" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "9.39079e-05, 0.000449044, 0.000951786, 0.00151365, 0.00197344, 0.00232877, 0.00261528", \
-            "-0.00340087, -0.0028982, -0.00209622, -0.00107278, -0.000240867, 0.00032205, 0.000715996", \
-            "-0.0029546, -0.00285642, -0.00257826, -0.00197788, -0.00126718, -0.000669268, -0.000242196", \
-            "0.00939287, 0.00843893, 0.00680846, 0.00455261, 0.00264103, 0.00143245, 0.000793229", \
-            "0.0486652, 0.0463239, 0.0417165, 0.0334735, 0.0237548, 0.0154615, 0.00955053", \
-            "0.128922, 0.125416, 0.118052, 0.103038, 0.0814016, 0.0587164, 0.0396099", \
-            "0.2966, 0.292015, 0.282084, 0.26024, 0.22385, 0.177669, 0.131038" \
+            "0.0145125, 0.0147734, 0.0151683, 0.0156628, 0.0160982, 0.0164554, 0.0167564", \
+            "0.0112594, 0.0116876, 0.0123969, 0.0133681, 0.0142189, 0.0148331, 0.0152702", \
+            "0.0104007, 0.010666, 0.0111746, 0.0120526, 0.0130439, 0.0138545, 0.0144339", \
+            "0.020813, 0.0203071, 0.019381, 0.0179942, 0.0167377, 0.0159258, 0.015512", \
+            "0.0594823, 0.0577042, 0.0541089, 0.047346, 0.0388158, 0.0310312, 0.0251804", \
+            "0.142453, 0.139511, 0.133213, 0.119986, 0.100092, 0.0781414, 0.0587047", \
+            "0.318669, 0.314635, 0.305766, 0.285835, 0.25173, 0.206937, 0.159862" \
           );
         }
       }
@@ -596,52 +596,52 @@ library (tubsmith_ss_3p00V_125C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.160918, 0.184849, 0.238426, 0.372879, 0.668685, 1.25855, 2.36373", \
-            "0.17114, 0.195197, 0.249447, 0.384899, 0.681445, 1.27173, 2.37709", \
-            "0.191387, 0.215423, 0.269642, 0.405589, 0.702973, 1.29395, 2.39972", \
-            "0.219403, 0.24756, 0.307865, 0.447, 0.74188, 1.33146, 2.43654", \
-            "0.27295, 0.30764, 0.37948, 0.53697, 0.84371, 1.42359, 2.52146", \
-            "0.35528, 0.39875, 0.48768, 0.67664, 1.01979, 1.621, 2.69957", \
-            "0.48407, 0.54031, 0.65486, 0.89419, 1.31153, 1.98789, 3.10607" \
+            "0.147425, 0.170324, 0.218545, 0.333033, 0.58278, 1.08008, 2.01142", \
+            "0.161081, 0.182257, 0.229312, 0.345046, 0.596092, 1.09411, 2.02585", \
+            "0.183681, 0.204672, 0.251422, 0.367735, 0.620185, 1.1194, 2.05184", \
+            "0.211946, 0.238307, 0.293693, 0.417097, 0.66765, 1.16618, 2.09853", \
+            "0.25837, 0.29257, 0.36249, 0.51114, 0.78591, 1.27932, 2.20617", \
+            "0.32295, 0.36675, 0.45585, 0.6418, 0.96702, 1.50548, 2.42245", \
+            "0.41344, 0.47077, 0.58738, 0.82865, 1.23989, 1.88096, 2.88379" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.11972, 0.150747, 0.22305, 0.408372, 0.81924, 1.64026, 3.17936", \
-            "0.11992, 0.150863, 0.223087, 0.408374, 0.819214, 1.64024, 3.17932", \
-            "0.12804, 0.156587, 0.224855, 0.408464, 0.819253, 1.64029, 3.17927", \
-            "0.168129, 0.195054, 0.255916, 0.423072, 0.81989, 1.64029, 3.17933", \
-            "0.26219, 0.28877, 0.34891, 0.5034, 0.86193, 1.64704, 3.17938", \
-            "0.41017, 0.44271, 0.51221, 0.67156, 1.01158, 1.72715, 3.19569", \
-            "0.65587, 0.69923, 0.79019, 0.98576, 1.34626, 2.02523, 3.36276" \
+            "0.116105, 0.141789, 0.202093, 0.357079, 0.700671, 1.38707, 2.67351", \
+            "0.116268, 0.141916, 0.202134, 0.357084, 0.700659, 1.38706, 2.67364", \
+            "0.126129, 0.148887, 0.20451, 0.357228, 0.700638, 1.38706, 2.67362", \
+            "0.174832, 0.195917, 0.243316, 0.37664, 0.702523, 1.38701, 2.67367", \
+            "0.27801, 0.2986, 0.34674, 0.4722, 0.75843, 1.39915, 2.67355", \
+            "0.43547, 0.46111, 0.51794, 0.65153, 0.93283, 1.5065, 2.70261", \
+            "0.68815, 0.72326, 0.79964, 0.96944, 1.2833, 1.85158, 2.92598" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.153717, 0.175272, 0.222951, 0.339544, 0.591223, 1.08905, 2.01919", \
-            "0.158275, 0.180169, 0.228426, 0.345735, 0.597934, 1.09604, 2.02633", \
-            "0.174899, 0.195893, 0.243486, 0.360823, 0.613378, 1.11178, 2.04226", \
-            "0.204727, 0.229676, 0.282505, 0.402403, 0.65187, 1.1483, 2.07757", \
-            "0.24749, 0.27839, 0.34293, 0.48432, 0.75172, 1.24173, 2.16406", \
-            "0.29092, 0.32997, 0.41101, 0.58514, 0.89902, 1.429, 2.3415", \
-            "0.32857, 0.37917, 0.48398, 0.70697, 1.09882, 1.72452, 2.7185" \
+            "0.191473, 0.21224, 0.259084, 0.375169, 0.626798, 1.12472, 2.05495", \
+            "0.197301, 0.218338, 0.265696, 0.382547, 0.634853, 1.13319, 2.06364", \
+            "0.218438, 0.239234, 0.286362, 0.40323, 0.655913, 1.15467, 2.08542", \
+            "0.268559, 0.291687, 0.341871, 0.45727, 0.70713, 1.20393, 2.13354", \
+            "0.34264, 0.37141, 0.43317, 0.5726, 0.83772, 1.32607, 2.2487", \
+            "0.43319, 0.46955, 0.54707, 0.71886, 1.03601, 1.56993, 2.47902", \
+            "0.55109, 0.59844, 0.69903, 0.91948, 1.31608, 1.95774, 2.9687" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.118028, 0.144285, 0.204979, 0.360205, 0.704781, 1.39399, 2.68628", \
-            "0.117656, 0.144086, 0.204943, 0.360221, 0.704776, 1.39399, 2.68624", \
-            "0.124963, 0.149314, 0.207156, 0.360077, 0.704771, 1.394, 2.68627", \
-            "0.169373, 0.192103, 0.243199, 0.378812, 0.707535, 1.394, 2.68617", \
-            "0.26014, 0.28603, 0.34128, 0.4725, 0.76338, 1.40763, 2.68623", \
-            "0.40035, 0.434, 0.50241, 0.64949, 0.93951, 1.5186, 2.7196", \
-            "0.63631, 0.68359, 0.77759, 0.96719, 1.29527, 1.87222, 2.95322" \
+            "0.152042, 0.178588, 0.239741, 0.395502, 0.740323, 1.42953, 2.72168", \
+            "0.152027, 0.178572, 0.239744, 0.395486, 0.740342, 1.42957, 2.72168", \
+            "0.154761, 0.180121, 0.23949, 0.395472, 0.740349, 1.42958, 2.72183", \
+            "0.196153, 0.219711, 0.27054, 0.410008, 0.74096, 1.42958, 2.72181", \
+            "0.27956, 0.30729, 0.36675, 0.50507, 0.79783, 1.44032, 2.72171", \
+            "0.41011, 0.4451, 0.5175, 0.67554, 0.98076, 1.56121, 2.75335", \
+            "0.62638, 0.67429, 0.77151, 0.97268, 1.32569, 1.93214, 3.01331" \
           );
         }
       }
@@ -652,26 +652,26 @@ library (tubsmith_ss_3p00V_125C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.157228, 0.157791, 0.15833, 0.158796, 0.159094, 0.159278, 0.159402", \
-            "0.154505, 0.155158, 0.15614, 0.157256, 0.158034, 0.158477, 0.15873", \
-            "0.152848, 0.153274, 0.154132, 0.155532, 0.156851, 0.157726, 0.158232", \
-            "0.161913, 0.161224, 0.160239, 0.159259, 0.158834, 0.158747, 0.158776", \
-            "0.202943, 0.200214, 0.195189, 0.187041, 0.178362, 0.171476, 0.166685", \
-            "0.2932, 0.288794, 0.279878, 0.262665, 0.239429, 0.216447, 0.197744", \
-            "0.481501, 0.475771, 0.463693, 0.438066, 0.396902, 0.346302, 0.296768" \
+            "0.169057, 0.171643, 0.174471, 0.175902, 0.176589, 0.176931, 0.177104", \
+            "0.167805, 0.169253, 0.171384, 0.17379, 0.175455, 0.176343, 0.176789", \
+            "0.165368, 0.166197, 0.167866, 0.170665, 0.173378, 0.175154, 0.176144", \
+            "0.173851, 0.173425, 0.172975, 0.173068, 0.17409, 0.175285, 0.176149", \
+            "0.212549, 0.210116, 0.205702, 0.198746, 0.191709, 0.186512, 0.183029", \
+            "0.298252, 0.294091, 0.285757, 0.269947, 0.249062, 0.2287, 0.21224", \
+            "0.47766, 0.472135, 0.46056, 0.436284, 0.397928, 0.351595, 0.306414" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.0013384, 0.00163379, 0.00204553, 0.0025201, 0.00291595, 0.00324069, 0.00351166", \
-            "-0.00254009, -0.00198906, -0.00114372, -0.000115257, 0.000683417, 0.00122613, 0.00160682", \
-            "-0.00375696, -0.00344191, -0.00281562, -0.00178927, -0.000752668, 1.73999e-05, 0.000537017", \
-            "0.00787976, 0.00711782, 0.00586169, 0.00421063, 0.00285372, 0.00197897, 0.00150667", \
-            "0.0501482, 0.0477257, 0.0430454, 0.0348794, 0.0253901, 0.017192, 0.0111713", \
-            "0.139043, 0.135207, 0.127223, 0.111205, 0.0885754, 0.0650234, 0.0449313", \
-            "0.325679, 0.320582, 0.309584, 0.2856, 0.246214, 0.196913, 0.147282" \
+            "0.014278, 0.0145813, 0.0150395, 0.0156094, 0.0160953, 0.0164802, 0.0167923", \
+            "0.0105614, 0.0110671, 0.0119081, 0.0130673, 0.014072, 0.0147761, 0.0152593", \
+            "0.00914865, 0.00949516, 0.0101635, 0.011315, 0.012596, 0.0136208, 0.014324", \
+            "0.0192252, 0.01877, 0.0179569, 0.0168098, 0.0158955, 0.0153999, 0.0152192", \
+            "0.0577213, 0.0559689, 0.0524299, 0.0458095, 0.0375487, 0.0301124, 0.0245848", \
+            "0.14062, 0.137691, 0.131422, 0.118268, 0.0985337, 0.0768569, 0.0577668", \
+            "0.316799, 0.312771, 0.303916, 0.284025, 0.250001, 0.205367, 0.158556" \
           );
         }
       }
@@ -683,52 +683,52 @@ library (tubsmith_ss_3p00V_125C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.114328, 0.138138, 0.191956, 0.326809, 0.622892, 1.21291, 2.31815", \
-            "0.125794, 0.149566, 0.203549, 0.338865, 0.635431, 1.22574, 2.33115", \
-            "0.160662, 0.183636, 0.236587, 0.371154, 0.667453, 1.25776, 2.36322", \
-            "0.208778, 0.240895, 0.306539, 0.44518, 0.73878, 1.32721, 2.43162", \
-            "0.27591, 0.31915, 0.40673, 0.58947, 0.90635, 1.48842, 2.58763", \
-            "0.35042, 0.40778, 0.52344, 0.76151, 1.16777, 1.79662, 2.88452", \
-            "0.43667, 0.51344, 0.66816, 0.98483, 1.51635, 2.32343, 3.5044" \
+            "0.103398, 0.124585, 0.171477, 0.286827, 0.537502, 1.03529, 1.96689", \
+            "0.11251, 0.132848, 0.179347, 0.295393, 0.547282, 1.04595, 1.9781", \
+            "0.14564, 0.167553, 0.211013, 0.32452, 0.575418, 1.0742, 2.00661", \
+            "0.195906, 0.222852, 0.278715, 0.399429, 0.64455, 1.13941, 2.06982", \
+            "0.28189, 0.31743, 0.38959, 0.54192, 0.81579, 1.29981, 2.2205", \
+            "0.40347, 0.4503, 0.54462, 0.73913, 1.07571, 1.61603, 2.51921", \
+            "0.59973, 0.66216, 0.78759, 1.04392, 1.47603, 2.14273, 3.15486" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.119111, 0.150384, 0.222933, 0.408365, 0.819237, 1.64022, 3.17932", \
-            "0.118511, 0.150062, 0.222841, 0.408361, 0.819247, 1.64024, 3.17934", \
-            "0.132048, 0.158968, 0.225189, 0.408226, 0.819244, 1.64023, 3.17933", \
-            "0.175901, 0.208625, 0.268775, 0.426269, 0.819018, 1.64026, 3.17928", \
-            "0.25315, 0.29087, 0.3675, 0.53607, 0.87422, 1.64258, 3.17927", \
-            "0.3766, 0.42592, 0.52155, 0.717, 1.07728, 1.75377, 3.18737", \
-            "0.57916, 0.64798, 0.77867, 1.03162, 1.45501, 2.15836, 3.42304" \
+            "0.115088, 0.141201, 0.201915, 0.357065, 0.700643, 1.38706, 2.67355", \
+            "0.113998, 0.140574, 0.201708, 0.357054, 0.700646, 1.38707, 2.67366", \
+            "0.130944, 0.152596, 0.206433, 0.356578, 0.700648, 1.38708, 2.67361", \
+            "0.165176, 0.195106, 0.251046, 0.380469, 0.701835, 1.38709, 2.67364", \
+            "0.22765, 0.25962, 0.32621, 0.47855, 0.76624, 1.39678, 2.67369", \
+            "0.33283, 0.37356, 0.45444, 0.62364, 0.94461, 1.52048, 2.69866", \
+            "0.5072, 0.56284, 0.67133, 0.88653, 1.25345, 1.87708, 2.95425" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.092226, 0.118502, 0.175918, 0.314431, 0.609972, 1.19336, 2.28498", \
-            "0.104857, 0.130129, 0.187317, 0.327314, 0.624706, 1.20924, 2.30144", \
-            "0.140232, 0.166744, 0.221157, 0.359724, 0.657683, 1.24312, 2.33607", \
-            "0.188934, 0.224923, 0.294934, 0.4367, 0.73145, 1.31568, 2.40792", \
-            "0.26506, 0.31293, 0.4066, 0.59432, 0.9089, 1.48581, 2.57323", \
-            "0.36585, 0.42779, 0.5496, 0.79257, 1.19812, 1.8155, 2.88978", \
-            "0.5128, 0.60477, 0.77562, 1.10089, 1.62439, 2.41144, 3.55784" \
+            "0.069123, 0.082193, 0.111104, 0.180777, 0.329351, 0.621947, 1.16808", \
+            "0.083689, 0.096093, 0.124395, 0.194333, 0.344064, 0.63758, 1.18423", \
+            "0.111017, 0.127212, 0.159513, 0.228491, 0.377915, 0.671853, 1.21891", \
+            "0.135113, 0.15867, 0.2052, 0.297931, 0.45305, 0.74547, 1.29172", \
+            "0.16766, 0.20044, 0.2643, 0.39098, 0.60096, 0.91649, 1.4585", \
+            "0.20286, 0.24744, 0.33386, 0.50373, 0.78027, 1.19109, 1.77686", \
+            "0.23626, 0.29697, 0.41448, 0.64457, 1.01578, 1.55862, 2.32753" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.10199, 0.131994, 0.201778, 0.380905, 0.778664, 1.574, 3.06534", \
-            "0.102004, 0.131993, 0.201786, 0.380906, 0.778631, 1.57405, 3.06531", \
-            "0.119315, 0.143012, 0.204932, 0.380904, 0.778672, 1.57399, 3.06534", \
-            "0.175995, 0.200008, 0.250981, 0.398674, 0.778666, 1.57406, 3.06534", \
-            "0.27114, 0.30217, 0.36774, 0.51231, 0.83198, 1.57572, 3.06534", \
-            "0.40706, 0.4484, 0.53342, 0.71385, 1.03954, 1.6834, 3.07158", \
-            "0.43343, 0.51352, 0.65718, 0.92208, 1.352, 2.02789, 3.2483" \
+            "0.050557, 0.065971, 0.101184, 0.190861, 0.389798, 0.787539, 1.5334", \
+            "0.050753, 0.066001, 0.101213, 0.190865, 0.389761, 0.787594, 1.53329", \
+            "0.074776, 0.08637, 0.113223, 0.193167, 0.389787, 0.787545, 1.53346", \
+            "0.118348, 0.135018, 0.168504, 0.239065, 0.405101, 0.787615, 1.53329", \
+            "0.16624, 0.19301, 0.24346, 0.34191, 0.52237, 0.84095, 1.53584", \
+            "0.26073, 0.29881, 0.36962, 0.50232, 0.71519, 1.0444, 1.64216", \
+            "0.41447, 0.46924, 0.57077, 0.75841, 1.04539, 1.46157, 2.07779" \
           );
         }
       }
@@ -739,26 +739,26 @@ library (tubsmith_ss_3p00V_125C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.114991, 0.115502, 0.116193, 0.116899, 0.117367, 0.117638, 0.117801", \
-            "0.113841, 0.114344, 0.115154, 0.11617, 0.11695, 0.117416, 0.117681", \
-            "0.11541, 0.115462, 0.115688, 0.116224, 0.116849, 0.117316, 0.117611", \
-            "0.124669, 0.123803, 0.122441, 0.120754, 0.119483, 0.11873, 0.118369", \
-            "0.152116, 0.149951, 0.14601, 0.139655, 0.132803, 0.127325, 0.123518", \
-            "0.207946, 0.204505, 0.197769, 0.185417, 0.169534, 0.154085, 0.141668", \
-            "0.324897, 0.32015, 0.310461, 0.291006, 0.262142, 0.229166, 0.197946" \
+            "0.140581, 0.142071, 0.144078, 0.146143, 0.14749, 0.148192, 0.148545", \
+            "0.138371, 0.139316, 0.141091, 0.143716, 0.145981, 0.147352, 0.148086", \
+            "0.142937, 0.142771, 0.142798, 0.143604, 0.145176, 0.146643, 0.147612", \
+            "0.161436, 0.159982, 0.157484, 0.15393, 0.15106, 0.149615, 0.149105", \
+            "0.209648, 0.2068, 0.201342, 0.191628, 0.179581, 0.168792, 0.16092", \
+            "0.302889, 0.298755, 0.290462, 0.274289, 0.250986, 0.22487, 0.201186", \
+            "0.494361, 0.488918, 0.477662, 0.454329, 0.417169, 0.369527, 0.31779" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "-0.02496, -0.0225504, -0.0193801, -0.016571, -0.0151484, -0.0145321, -0.0142563", \
-            "-0.026241, -0.024453, -0.021408, -0.0175752, -0.0149093, -0.0135473, -0.0128919", \
-            "-0.0239834, -0.0233855, -0.021898, -0.0189644, -0.0158695, -0.0137866, -0.0126415", \
-            "-0.0135889, -0.0143015, -0.0151914, -0.0155149, -0.0145842, -0.0132828, -0.0123063", \
-            "0.0158604, 0.013819, 0.0101205, 0.00426817, -0.00144141, -0.00528094, -0.00754164", \
-            "0.0740225, 0.0709171, 0.0648204, 0.0533651, 0.0381295, 0.0233785, 0.0117946", \
-            "0.210029, 0.205827, 0.197324, 0.179962, 0.152521, 0.118116, 0.0831419" \
+            "-0.0351653, -0.0325222, -0.0283916, -0.023711, -0.020899, -0.0196134, -0.0190344", \
+            "-0.0351952, -0.0333835, -0.0300035, -0.0248641, -0.0204843, -0.0179554, -0.0166728", \
+            "-0.0309633, -0.030301, -0.0287313, -0.0253969, -0.0212609, -0.0180612, -0.0161391", \
+            "-0.0148866, -0.0155509, -0.0165035, -0.0172312, -0.0167284, -0.0155394, -0.0145196", \
+            "0.0407028, 0.0380719, 0.0329529, 0.0236623, 0.0095123, 0.00247631, -0.00265469", \
+            "0.14645, 0.142709, 0.135032, 0.119433, 0.0959159, 0.0690345, 0.0443372", \
+            "0.362191, 0.357432, 0.347431, 0.325929, 0.289597, 0.240314, 0.18525" \
           );
         }
       }

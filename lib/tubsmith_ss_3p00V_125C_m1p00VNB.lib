@@ -412,8 +412,8 @@ library (tubsmith_ss_3p00V_125C_m1p00VNB) {
     }
   }
   cell (AOI21X1) {
-    area : 35.49;
-    cell_leakage_power : 142.703;
+    area : 40.95;
+    cell_leakage_power : 192.049;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -429,42 +429,42 @@ library (tubsmith_ss_3p00V_125C_m1p00VNB) {
     }
     leakage_power () {
       when : "!A & !B & !C";
-      value : 1.43627;
+      value : 2.14949;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 185.556;
+      value : 279.088;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 1.33306;
+      value : 2.34203;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 185.558;
+      value : 279.09;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 1.92441;
+      value : 2.34197;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 185.558;
+      value : 279.09;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 439.084;
+      value : 497.284;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & C";
-      value : 141.174;
+      value : 195.01;
       related_pg_pin : VDD;
     }
     pin (A) {
@@ -472,27 +472,27 @@ library (tubsmith_ss_3p00V_125C_m1p00VNB) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.011785;
-      rise_capacitance : 0.0117731;
-      fall_capacitance : 0.011797;
+      capacitance : 0.0116319;
+      rise_capacitance : 0.0116286;
+      fall_capacitance : 0.0116353;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0112281;
-      rise_capacitance : 0.0112337;
-      fall_capacitance : 0.0112225;
+      capacitance : 0.0124214;
+      rise_capacitance : 0.0124176;
+      fall_capacitance : 0.0124252;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.00907843;
-      rise_capacitance : 0.00907777;
-      fall_capacitance : 0.0090791;
+      capacitance : 0.0147206;
+      rise_capacitance : 0.0147203;
+      fall_capacitance : 0.0147209;
     }
     pin (Y) {
       direction : output;
@@ -509,52 +509,52 @@ library (tubsmith_ss_3p00V_125C_m1p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.125743, 0.152027, 0.207362, 0.342752, 0.63877, 1.22864, 2.33379", \
-            "0.134458, 0.160601, 0.217367, 0.35495, 0.652513, 1.24316, 2.34868", \
-            "0.148065, 0.177, 0.23448, 0.373458, 0.673103, 1.26521, 2.37151", \
-            "0.151371, 0.185743, 0.255167, 0.406393, 0.70624, 1.29934, 2.40647", \
-            "0.1386, 0.18487, 0.27319, 0.45288, 0.78327, 1.37561, 2.48124", \
-            "0.09756, 0.15856, 0.27374, 0.49852, 0.88225, 1.52574, 2.62752", \
-            "-0.01345, 0.06783, 0.22097, 0.51563, 0.99568, 1.74232, 2.93698" \
+            "0.144922, 0.165011, 0.210282, 0.323758, 0.573152, 1.07027, 2.00157", \
+            "0.15577, 0.176334, 0.222446, 0.336994, 0.587147, 1.08467, 2.01617", \
+            "0.177005, 0.19846, 0.245253, 0.360899, 0.612256, 1.11059, 2.04254", \
+            "0.192802, 0.22065, 0.278701, 0.405655, 0.65739, 1.15631, 2.08872", \
+            "0.20114, 0.23818, 0.31318, 0.47147, 0.75855, 1.25886, 2.18979", \
+            "0.19198, 0.24008, 0.33709, 0.53703, 0.88401, 1.44986, 2.38255", \
+            "0.13625, 0.19961, 0.32724, 0.5882, 1.02822, 1.71153, 2.76914" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.079744, 0.110814, 0.183233, 0.368596, 0.779414, 1.60031, 3.13926", \
-            "0.080435, 0.111142, 0.183295, 0.368604, 0.779416, 1.60031, 3.13922", \
-            "0.096114, 0.121739, 0.187214, 0.36872, 0.779418, 1.60035, 3.13929", \
-            "0.134241, 0.161592, 0.225824, 0.387671, 0.780651, 1.60031, 3.13926", \
-            "0.21838, 0.24468, 0.30694, 0.46982, 0.82998, 1.60928, 3.13935", \
-            "0.35008, 0.38159, 0.45133, 0.61679, 0.97757, 1.7003, 3.16016", \
-            "0.55142, 0.59456, 0.68749, 0.88918, 1.26772, 1.991, 3.34625" \
+            "0.11246, 0.138225, 0.198529, 0.353456, 0.697019, 1.38333, 2.66989", \
+            "0.112789, 0.138403, 0.198584, 0.353461, 0.697015, 1.38336, 2.66996", \
+            "0.123776, 0.14636, 0.201839, 0.353687, 0.697035, 1.38339, 2.66995", \
+            "0.170917, 0.192701, 0.242051, 0.374805, 0.699588, 1.38338, 2.66986", \
+            "0.26447, 0.28624, 0.33784, 0.47044, 0.76003, 1.39734, 2.66999", \
+            "0.41122, 0.43663, 0.49391, 0.63358, 0.93245, 1.51427, 2.70368", \
+            "0.63998, 0.67481, 0.75078, 0.92151, 1.24799, 1.85337, 2.94615" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.170359, 0.196211, 0.253563, 0.394277, 0.698732, 1.3016, 2.42842", \
-            "0.179076, 0.205331, 0.263407, 0.405088, 0.710271, 1.31353, 2.44057", \
-            "0.213019, 0.238904, 0.296774, 0.4388, 0.744703, 1.34855, 2.47594", \
-            "0.293038, 0.321776, 0.381186, 0.51987, 0.82386, 1.42676, 2.55364", \
-            "0.42481, 0.46217, 0.53966, 0.70666, 1.01229, 1.60894, 2.7316", \
-            "0.61463, 0.66247, 0.76124, 0.97256, 1.34929, 1.95862, 3.06918", \
-            "0.92969, 0.99228, 1.1211, 1.39381, 1.87167, 2.62896, 3.77523" \
+            "0.226588, 0.251409, 0.307618, 0.447523, 0.751751, 1.35462, 2.4815", \
+            "0.236126, 0.26128, 0.318083, 0.458854, 0.763824, 1.36713, 2.49424", \
+            "0.264422, 0.289585, 0.346577, 0.488015, 0.793983, 1.39813, 2.52577", \
+            "0.336229, 0.362034, 0.417707, 0.5572, 0.86185, 1.46552, 2.59305", \
+            "0.46475, 0.49662, 0.56545, 0.72198, 1.02583, 1.62377, 2.74732", \
+            "0.64975, 0.68959, 0.77493, 0.96577, 1.32311, 1.93111, 3.0429", \
+            "0.95034, 1.00203, 1.11211, 1.35462, 1.79514, 2.51946, 3.6664" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.137377, 0.169041, 0.241973, 0.428016, 0.840502, 1.66517, 3.21131", \
-            "0.13731, 0.168997, 0.241965, 0.428019, 0.8405, 1.66515, 3.21128", \
-            "0.138125, 0.168691, 0.241457, 0.428007, 0.840503, 1.66511, 3.21131", \
-            "0.177592, 0.203542, 0.264582, 0.433924, 0.84051, 1.66518, 3.21134", \
-            "0.2488, 0.28485, 0.35812, 0.51535, 0.8714, 1.66521, 3.21134", \
-            "0.35619, 0.40256, 0.49419, 0.68555, 1.03381, 1.73788, 3.21206", \
-            "0.52916, 0.59256, 0.71495, 0.95835, 1.37839, 2.0699, 3.37907" \
+            "0.178375, 0.210245, 0.283585, 0.470131, 0.882847, 1.70756, 3.25362", \
+            "0.178374, 0.210243, 0.283588, 0.470132, 0.88286, 1.70754, 3.25368", \
+            "0.177824, 0.209862, 0.283516, 0.470125, 0.882852, 1.70756, 3.2536", \
+            "0.204276, 0.231998, 0.297986, 0.473825, 0.88287, 1.70754, 3.25363", \
+            "0.27948, 0.31122, 0.3799, 0.53922, 0.9087, 1.70762, 3.2537", \
+            "0.39193, 0.4304, 0.51137, 0.69288, 1.04732, 1.77349, 3.25595", \
+            "0.57396, 0.62466, 0.72873, 0.9501, 1.35551, 2.06319, 3.40981" \
           );
         }
       }
@@ -565,26 +565,26 @@ library (tubsmith_ss_3p00V_125C_m1p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.124915, 0.127371, 0.12955, 0.131114, 0.131847, 0.132156, 0.132294", \
-            "0.121259, 0.123575, 0.126681, 0.129657, 0.131382, 0.132186, 0.132558", \
-            "0.118722, 0.120119, 0.122738, 0.126542, 0.129596, 0.131324, 0.132194", \
-            "0.122441, 0.122506, 0.12312, 0.125111, 0.127949, 0.130208, 0.131575", \
-            "0.143024, 0.141209, 0.138447, 0.135265, 0.133441, 0.133033, 0.133141", \
-            "0.192264, 0.188623, 0.181992, 0.171253, 0.159777, 0.150636, 0.144325", \
-            "0.297592, 0.292513, 0.282504, 0.263323, 0.237027, 0.210135, 0.187113" \
+            "0.166709, 0.167336, 0.16808, 0.168729, 0.169106, 0.169306, 0.169421", \
+            "0.163691, 0.164671, 0.166055, 0.167534, 0.16849, 0.168994, 0.169256", \
+            "0.160643, 0.161508, 0.163081, 0.165326, 0.167187, 0.168294, 0.168891", \
+            "0.162663, 0.162774, 0.163216, 0.164456, 0.166201, 0.167645, 0.168507", \
+            "0.18177, 0.180342, 0.177973, 0.174827, 0.172401, 0.171108, 0.170554", \
+            "0.231492, 0.228327, 0.222299, 0.211899, 0.199956, 0.189831, 0.182549", \
+            "0.340489, 0.335915, 0.32656, 0.307881, 0.281024, 0.25238, 0.227457" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.00131395, 0.00168595, 0.00219297, 0.00276194, 0.00322654, 0.00358545, 0.00387686", \
-            "-0.00276032, -0.00214806, -0.00119088, -5.22449e-06, 0.00092266, 0.00154044, 0.00196267", \
-            "-0.00501793, -0.0045857, -0.003732, -0.00232179, -0.000913708, 0.000114548, 0.00077824", \
-            "0.000461606, 0.000116079, -0.000360693, -0.000651167, -0.000393978, 0.000108372, 0.000585037", \
-            "0.0229724, 0.0215231, 0.0187661, 0.0141941, 0.00949219, 0.00611403, 0.00407036", \
-            "0.07159, 0.0691653, 0.0641496, 0.0543133, 0.0411247, 0.0285519, 0.0188954", \
-            "0.175196, 0.171849, 0.164647, 0.149132, 0.124485, 0.0953391, 0.0680737" \
+            "0.0131805, 0.0134464, 0.0138486, 0.0143537, 0.0148031, 0.0151718, 0.0154775", \
+            "0.00966518, 0.0101384, 0.0109154, 0.0119739, 0.0128831, 0.0135342, 0.0139895", \
+            "0.00661305, 0.00709024, 0.00797998, 0.00943811, 0.0109791, 0.012158, 0.0129421", \
+            "0.0101283, 0.0101005, 0.0101059, 0.0103711, 0.01108, 0.0119319, 0.0126527", \
+            "0.030857, 0.0298779, 0.0279473, 0.0245595, 0.0208229, 0.017991, 0.016233", \
+            "0.0795509, 0.0776018, 0.0734908, 0.0651673, 0.0534773, 0.0417199, 0.0322373", \
+            "0.186177, 0.18329, 0.176985, 0.163102, 0.140419, 0.112613, 0.0855325" \
           );
         }
       }
@@ -596,52 +596,52 @@ library (tubsmith_ss_3p00V_125C_m1p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.155738, 0.179388, 0.232864, 0.367304, 0.663132, 1.25303, 2.3582", \
-            "0.166402, 0.190506, 0.244678, 0.379892, 0.676242, 1.2664, 2.3717", \
-            "0.18549, 0.210034, 0.264716, 0.400853, 0.698083, 1.28883, 2.39445", \
-            "0.198689, 0.228706, 0.292467, 0.43617, 0.73333, 1.3243, 2.43012", \
-            "0.20951, 0.24724, 0.32454, 0.49291, 0.81434, 1.40284, 2.50644", \
-            "0.2117, 0.2594, 0.35602, 0.55882, 0.92563, 1.55814, 2.65542", \
-            "0.18192, 0.24411, 0.36926, 0.62713, 1.07204, 1.79377, 2.97342" \
+            "0.149234, 0.169559, 0.215094, 0.328801, 0.578312, 1.07549, 2.00682", \
+            "0.159311, 0.180185, 0.226726, 0.341729, 0.59215, 1.0898, 2.02137", \
+            "0.180198, 0.201686, 0.248834, 0.365074, 0.616928, 1.11554, 2.04764", \
+            "0.195126, 0.223203, 0.281753, 0.409335, 0.66159, 1.16097, 2.09364", \
+            "0.20311, 0.24023, 0.31544, 0.47425, 0.76228, 1.26306, 2.19438", \
+            "0.19391, 0.24205, 0.33914, 0.53929, 0.88679, 1.45356, 2.38675", \
+            "0.13813, 0.20152, 0.32919, 0.59026, 1.0305, 1.71432, 2.77276" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.112766, 0.143765, 0.215999, 0.401204, 0.811947, 1.63292, 3.17193", \
-            "0.112989, 0.143884, 0.216024, 0.401203, 0.811945, 1.63292, 3.17193", \
-            "0.122095, 0.150327, 0.218194, 0.401303, 0.81195, 1.63288, 3.17195", \
-            "0.159725, 0.187919, 0.251066, 0.417662, 0.812952, 1.63292, 3.1719", \
-            "0.24037, 0.26819, 0.33229, 0.49616, 0.85933, 1.64123, 3.17185", \
-            "0.37128, 0.40375, 0.47398, 0.6408, 1.00263, 1.7293, 3.19193", \
-            "0.58046, 0.62392, 0.71471, 0.91118, 1.28825, 2.01295, 3.37394" \
+            "0.112332, 0.138155, 0.198514, 0.353487, 0.697022, 1.38338, 2.66999", \
+            "0.112625, 0.138317, 0.198561, 0.353487, 0.69704, 1.38341, 2.66998", \
+            "0.123325, 0.145831, 0.201165, 0.353652, 0.697014, 1.38339, 2.66997", \
+            "0.171621, 0.193531, 0.242472, 0.374928, 0.699333, 1.38341, 2.66993", \
+            "0.26458, 0.28641, 0.33817, 0.4712, 0.76047, 1.39746, 2.67", \
+            "0.41095, 0.4364, 0.49378, 0.63371, 0.93305, 1.5149, 2.70385", \
+            "0.63961, 0.67439, 0.75041, 0.9213, 1.24803, 1.85394, 2.94652" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.185803, 0.211537, 0.268725, 0.409274, 0.713634, 1.31644, 2.44324", \
-            "0.19452, 0.220714, 0.278647, 0.420104, 0.725113, 1.32827, 2.45523", \
-            "0.217981, 0.244099, 0.302345, 0.444756, 0.750893, 1.35484, 2.48229", \
-            "0.273527, 0.301728, 0.362215, 0.50299, 0.80804, 1.41169, 2.53905", \
-            "0.37142, 0.40566, 0.47764, 0.63784, 0.94763, 1.54591, 2.66961", \
-            "0.5143, 0.55716, 0.64632, 0.83932, 1.19437, 1.80857, 2.92117", \
-            "0.74549, 0.80114, 0.91628, 1.16159, 1.59556, 2.30333, 3.45488" \
+            "0.232456, 0.257349, 0.313659, 0.453683, 0.757996, 1.36091, 2.4878", \
+            "0.241206, 0.266497, 0.323532, 0.46462, 0.769844, 1.37331, 2.50048", \
+            "0.26852, 0.293827, 0.351103, 0.49303, 0.799513, 1.40402, 2.53185", \
+            "0.339851, 0.365846, 0.421493, 0.56141, 0.86667, 1.47091, 2.59885", \
+            "0.46745, 0.49943, 0.56846, 0.72552, 1.0299, 1.62846, 2.75259", \
+            "0.65205, 0.69194, 0.77738, 0.96852, 1.32647, 1.93517, 3.04753", \
+            "0.95241, 1.00417, 1.11429, 1.35692, 1.79779, 2.52271, 3.67044" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.137365, 0.169032, 0.241968, 0.428015, 0.840493, 1.66517, 3.21132", \
-            "0.137303, 0.168993, 0.241954, 0.428002, 0.840496, 1.66517, 3.21132", \
-            "0.138751, 0.16944, 0.24152, 0.427998, 0.840477, 1.66517, 3.21133", \
-            "0.17088, 0.198424, 0.261572, 0.434959, 0.840486, 1.66519, 3.21128", \
-            "0.2443, 0.27475, 0.34095, 0.50031, 0.86904, 1.66658, 3.21135", \
-            "0.35743, 0.39486, 0.47233, 0.64549, 0.99812, 1.72923, 3.21713", \
-            "0.54065, 0.59118, 0.69283, 0.90376, 1.28881, 1.99188, 3.35409" \
+            "0.178373, 0.210248, 0.283587, 0.470113, 0.882853, 1.70751, 3.25366", \
+            "0.178375, 0.210243, 0.283588, 0.470127, 0.882852, 1.70755, 3.25367", \
+            "0.17773, 0.209905, 0.28353, 0.470139, 0.882853, 1.70755, 3.25368", \
+            "0.204479, 0.232153, 0.29806, 0.473734, 0.88286, 1.70755, 3.25367", \
+            "0.27975, 0.31159, 0.38048, 0.53964, 0.90891, 1.7076, 3.25367", \
+            "0.39183, 0.43038, 0.51146, 0.69328, 1.04791, 1.77374, 3.25604", \
+            "0.57377, 0.62445, 0.72859, 0.95006, 1.35594, 2.06384, 3.41026" \
           );
         }
       }
@@ -652,26 +652,26 @@ library (tubsmith_ss_3p00V_125C_m1p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.153173, 0.153477, 0.153828, 0.154159, 0.154388, 0.154546, 0.154655", \
-            "0.150733, 0.151323, 0.152136, 0.152973, 0.153536, 0.153862, 0.154061", \
-            "0.148432, 0.149023, 0.150029, 0.151436, 0.152567, 0.153254, 0.153651", \
-            "0.150792, 0.150731, 0.150834, 0.151386, 0.152258, 0.152997, 0.153473", \
-            "0.171029, 0.169409, 0.166666, 0.162829, 0.159467, 0.157257, 0.156001", \
-            "0.2233, 0.219971, 0.21354, 0.202199, 0.188853, 0.177325, 0.168913", \
-            "0.336885, 0.332238, 0.322647, 0.303174, 0.274439, 0.243225, 0.216034" \
+            "0.169951, 0.170757, 0.1717, 0.172511, 0.172966, 0.173205, 0.173329", \
+            "0.166344, 0.16756, 0.169271, 0.171074, 0.172231, 0.172831, 0.173138", \
+            "0.162817, 0.16386, 0.165739, 0.168437, 0.17067, 0.171986, 0.172686", \
+            "0.164734, 0.164919, 0.165545, 0.167141, 0.169326, 0.171118, 0.172175", \
+            "0.183879, 0.182478, 0.180181, 0.17722, 0.175134, 0.174236, 0.173974", \
+            "0.233626, 0.230475, 0.224482, 0.214175, 0.202436, 0.19262, 0.185672", \
+            "0.342621, 0.338056, 0.328719, 0.310091, 0.283331, 0.254895, 0.230255" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "-0.000357629, -5.8667e-05, 0.000357955, 0.000835082, 0.00123662, 0.00156478, 0.00184164", \
-            "-0.00433634, -0.00375269, -0.00286844, -0.00180517, -0.000992191, -0.000441359, -5.57392e-05", \
-            "-0.0078136, -0.00722787, -0.00615944, -0.00453373, -0.00300949, -0.00195593, -0.00128493", \
-            "-0.00391658, -0.00401632, -0.00405738, -0.00373788, -0.00299221, -0.00222102, -0.00162084", \
-            "0.0185479, 0.0172061, 0.014727, 0.0107634, 0.00677281, 0.0038462, 0.00198025", \
-            "0.0704983, 0.0679484, 0.0627529, 0.0528354, 0.039896, 0.0276294, 0.0179955", \
-            "0.182697, 0.179062, 0.171292, 0.154767, 0.129047, 0.0991861, 0.0713022" \
+            "0.0129051, 0.0132168, 0.0136817, 0.0142568, 0.0147505, 0.0151423, 0.0154617", \
+            "0.00889458, 0.00945211, 0.0103726, 0.0116256, 0.0126897, 0.0134318, 0.0139334", \
+            "0.00521851, 0.00578445, 0.00685186, 0.00861214, 0.0104713, 0.0118712, 0.0127822", \
+            "0.0083408, 0.00836915, 0.00850083, 0.00903711, 0.0101273, 0.0113343, 0.0123002", \
+            "0.0288776, 0.0279251, 0.0260565, 0.0228257, 0.0193897, 0.0169548, 0.0155601", \
+            "0.0774928, 0.0755584, 0.0714783, 0.0632343, 0.05172, 0.0402679, 0.0311689", \
+            "0.184078, 0.181198, 0.174909, 0.161069, 0.138473, 0.110843, 0.0840557" \
           );
         }
       }
@@ -683,52 +683,52 @@ library (tubsmith_ss_3p00V_125C_m1p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.109101, 0.132966, 0.186779, 0.321578, 0.617619, 1.20763, 2.31287", \
-            "0.120418, 0.144397, 0.19854, 0.333862, 0.630319, 1.22056, 2.3259", \
-            "0.151709, 0.176447, 0.229956, 0.365255, 0.661943, 1.2524, 2.35791", \
-            "0.184572, 0.219812, 0.290552, 0.43443, 0.73019, 1.32011, 2.42539", \
-            "0.21277, 0.26031, 0.35616, 0.55433, 0.88568, 1.4731, 2.5762", \
-            "0.21463, 0.27743, 0.40346, 0.66214, 1.10168, 1.75829, 2.85688", \
-            "0.15241, 0.23651, 0.40493, 0.74777, 1.32301, 2.19507, 3.42943" \
+            "0.101174, 0.121999, 0.168426, 0.28316, 0.533353, 1.03088, 1.96235", \
+            "0.109277, 0.129876, 0.176561, 0.292352, 0.543662, 1.0419, 1.97377", \
+            "0.135672, 0.159309, 0.20475, 0.319538, 0.571091, 1.06994, 2.00225", \
+            "0.164926, 0.194841, 0.256417, 0.385577, 0.63424, 1.13173, 2.06363", \
+            "0.20195, 0.24102, 0.32044, 0.48867, 0.78285, 1.2769, 2.20429", \
+            "0.23403, 0.28515, 0.38784, 0.60026, 0.97122, 1.55137, 2.47349", \
+            "0.24927, 0.31731, 0.45344, 0.731, 1.20129, 1.93556, 3.02348" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.112054, 0.143334, 0.215853, 0.401203, 0.811959, 1.63292, 3.17183", \
-            "0.111323, 0.142964, 0.215752, 0.401207, 0.811968, 1.63286, 3.17193", \
-            "0.12788, 0.154081, 0.219089, 0.401037, 0.811957, 1.63292, 3.17191", \
-            "0.169393, 0.204145, 0.268162, 0.422431, 0.811653, 1.63293, 3.17192", \
-            "0.23927, 0.28023, 0.36352, 0.54107, 0.87538, 1.63627, 3.17197", \
-            "0.3512, 0.40367, 0.50553, 0.71661, 1.09438, 1.76325, 3.18251", \
-            "0.53401, 0.60664, 0.74359, 1.00949, 1.46479, 2.20013, 3.45069" \
+            "0.111431, 0.137613, 0.198331, 0.35348, 0.697046, 1.38337, 2.66993", \
+            "0.11028, 0.13693, 0.198095, 0.353461, 0.697012, 1.38334, 2.66996", \
+            "0.130936, 0.151911, 0.204395, 0.352897, 0.697017, 1.3834, 2.66996", \
+            "0.160315, 0.192756, 0.256157, 0.382307, 0.699131, 1.38341, 2.66986", \
+            "0.21611, 0.25076, 0.32377, 0.48705, 0.7766, 1.39671, 2.66991", \
+            "0.3119, 0.35496, 0.44084, 0.62444, 0.96855, 1.54547, 2.70322", \
+            "0.46984, 0.52813, 0.64129, 0.86711, 1.26378, 1.93171, 3.01013" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.10375, 0.134685, 0.201708, 0.363058, 0.711532, 1.40015, 2.68527", \
-            "0.117463, 0.147369, 0.214563, 0.378425, 0.72956, 1.41972, 2.7056", \
-            "0.160082, 0.1883, 0.252957, 0.416172, 0.769253, 1.46136, 2.74854", \
-            "0.229094, 0.268548, 0.344569, 0.50499, 0.85614, 1.54876, 2.8367", \
-            "0.34514, 0.39971, 0.50403, 0.70934, 1.06208, 1.74965, 3.03548", \
-            "0.52096, 0.59354, 0.73161, 1.0008, 1.44289, 2.13314, 3.40939", \
-            "0.83631, 0.93672, 1.12249, 1.4757, 2.0464, 2.90277, 4.1856" \
+            "0.078786, 0.094563, 0.128964, 0.211049, 0.38558, 0.730091, 1.3734", \
+            "0.095183, 0.110108, 0.143992, 0.226992, 0.403426, 0.749314, 1.39336", \
+            "0.133649, 0.151056, 0.185042, 0.266881, 0.443927, 0.791143, 1.43621", \
+            "0.183763, 0.209086, 0.258619, 0.356736, 0.53276, 0.87963, 1.52501", \
+            "0.26635, 0.30179, 0.37056, 0.50668, 0.73274, 1.08259, 1.72542", \
+            "0.39204, 0.44041, 0.53369, 0.7163, 1.01322, 1.45205, 2.10142", \
+            "0.60299, 0.66924, 0.7967, 1.04477, 1.44326, 2.02597, 2.8482" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.113217, 0.148403, 0.230253, 0.44049, 0.907517, 1.8416, 3.59303", \
-            "0.113246, 0.148408, 0.230262, 0.440491, 0.907523, 1.84161, 3.59299", \
-            "0.1237, 0.153679, 0.230261, 0.440494, 0.907531, 1.84158, 3.59303", \
-            "0.175718, 0.20144, 0.2621, 0.446593, 0.90755, 1.84158, 3.59294", \
-            "0.26457, 0.29907, 0.37172, 0.53136, 0.93053, 1.8416, 3.593", \
-            "0.38878, 0.43369, 0.52662, 0.72568, 1.08708, 1.88934, 3.59301", \
-            "0.41051, 0.49399, 0.64467, 0.928, 1.39929, 2.19897, 3.70064" \
+            "0.056766, 0.075051, 0.116495, 0.221709, 0.455319, 0.922364, 1.79829", \
+            "0.056841, 0.075101, 0.116513, 0.221719, 0.455298, 0.922439, 1.79833", \
+            "0.0739, 0.08721, 0.121936, 0.221726, 0.45532, 0.9224, 1.79825", \
+            "0.117035, 0.134823, 0.170839, 0.25081, 0.459237, 0.92244, 1.79832", \
+            "0.16117, 0.1893, 0.24286, 0.34874, 0.54209, 0.94354, 1.79837", \
+            "0.2464, 0.28583, 0.35944, 0.49965, 0.73008, 1.09199, 1.85167", \
+            "0.38217, 0.43841, 0.54273, 0.73684, 1.04023, 1.49248, 2.16833" \
           );
         }
       }
@@ -739,26 +739,26 @@ library (tubsmith_ss_3p00V_125C_m1p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.112428, 0.112871, 0.113435, 0.11398, 0.114335, 0.114556, 0.114701", \
-            "0.111171, 0.11171, 0.112499, 0.113393, 0.114021, 0.114395, 0.114616", \
-            "0.111182, 0.111464, 0.112029, 0.112889, 0.113675, 0.114184, 0.114492", \
-            "0.115748, 0.115337, 0.11482, 0.114437, 0.114395, 0.114516, 0.114656", \
-            "0.13151, 0.129983, 0.127408, 0.123718, 0.120322, 0.118001, 0.116592", \
-            "0.165437, 0.162665, 0.157526, 0.148957, 0.139153, 0.130709, 0.124623", \
-            "0.238302, 0.234206, 0.226114, 0.21091, 0.190614, 0.169841, 0.152097" \
+            "0.138643, 0.139864, 0.141459, 0.143008, 0.143952, 0.144437, 0.144684", \
+            "0.135714, 0.136825, 0.138676, 0.141046, 0.142836, 0.143844, 0.14437", \
+            "0.136773, 0.137036, 0.137798, 0.139497, 0.141509, 0.142985, 0.14385", \
+            "0.146799, 0.145938, 0.144645, 0.143319, 0.14299, 0.143443, 0.14399", \
+            "0.175646, 0.173469, 0.169537, 0.163182, 0.156408, 0.151412, 0.148453", \
+            "0.233496, 0.229996, 0.223267, 0.211107, 0.195262, 0.179504, 0.166991", \
+            "0.354221, 0.349334, 0.339515, 0.320212, 0.292024, 0.25917, 0.226996" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "-0.0289092, -0.0262277, -0.0227858, -0.019822, -0.0183588, -0.0177297, -0.0174501", \
-            "-0.0313563, -0.0292305, -0.0256559, -0.0212653, -0.0182991, -0.0168212, -0.0161193", \
-            "-0.0315259, -0.0305373, -0.0283056, -0.0242293, -0.0201531, -0.0175188, -0.0161012", \
-            "-0.0260622, -0.0262781, -0.0261979, -0.0247547, -0.0217341, -0.0187805, -0.0167837", \
-            "-0.00826875, -0.00963671, -0.0119719, -0.0151178, -0.0169797, -0.0168786, -0.0160161", \
-            "0.0280726, 0.0257713, 0.0213886, 0.0136031, 0.00430584, -0.00316994, -0.00774943", \
-            "0.115642, 0.112342, 0.105789, 0.0928596, 0.0735025, 0.0427517, 0.0248074" \
+            "-0.0380191, -0.0348653, -0.0302077, -0.0250989, -0.0221437, -0.020827, -0.0202278", \
+            "-0.0398917, -0.0376806, -0.0335477, -0.0273495, -0.0222317, -0.019381, -0.017971", \
+            "-0.0395626, -0.0384565, -0.0359825, -0.0309727, -0.0250466, -0.0206272, -0.0180367", \
+            "-0.031253, -0.031366, -0.0312167, -0.0297024, -0.0260734, -0.0219304, -0.0188125", \
+            "0.00250931, 0.000688703, -0.00271941, -0.0084471, -0.0146587, -0.0157002, -0.0153723", \
+            "0.0685769, 0.0657553, 0.0600843, 0.0490529, 0.0335615, 0.0177189, 0.0038762", \
+            "0.204617, 0.200878, 0.193125, 0.17688, 0.150685, 0.117417, 0.0831762" \
           );
         }
       }

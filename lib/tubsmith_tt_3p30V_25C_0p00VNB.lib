@@ -412,8 +412,8 @@ library (tubsmith_tt_3p30V_25C_0p00VNB) {
     }
   }
   cell (AOI21X1) {
-    area : 35.49;
-    cell_leakage_power : 0.752223;
+    area : 40.95;
+    cell_leakage_power : 1.05027;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -429,42 +429,42 @@ library (tubsmith_tt_3p30V_25C_0p00VNB) {
     }
     leakage_power () {
       when : "!A & !B & !C";
-      value : 0.0971348;
+      value : 0.160546;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 1.18676;
+      value : 1.78097;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 0.177963;
+      value : 0.235198;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 1.1868;
+      value : 1.78102;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 0.165551;
+      value : 0.235218;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 1.1868;
+      value : 1.78103;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 1.04984;
+      value : 1.05913;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & C";
-      value : 0.966939;
+      value : 1.36903;
       related_pg_pin : VDD;
     }
     pin (A) {
@@ -472,27 +472,27 @@ library (tubsmith_tt_3p30V_25C_0p00VNB) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0125643;
-      rise_capacitance : 0.0125492;
-      fall_capacitance : 0.0125793;
+      capacitance : 0.0124174;
+      rise_capacitance : 0.0124091;
+      fall_capacitance : 0.0124257;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0120189;
-      rise_capacitance : 0.0120175;
-      fall_capacitance : 0.0120203;
+      capacitance : 0.0132067;
+      rise_capacitance : 0.0131978;
+      fall_capacitance : 0.0132157;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0096018;
-      rise_capacitance : 0.00960212;
-      fall_capacitance : 0.00960148;
+      capacitance : 0.0156334;
+      rise_capacitance : 0.0156336;
+      fall_capacitance : 0.0156331;
     }
     pin (Y) {
       direction : output;
@@ -509,52 +509,52 @@ library (tubsmith_tt_3p30V_25C_0p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.082963, 0.100464, 0.137368, 0.225109, 0.414329, 0.78981, 1.49257", \
-            "0.092089, 0.108587, 0.14512, 0.234294, 0.42525, 0.801824, 1.50516", \
-            "0.103923, 0.123085, 0.16323, 0.251975, 0.443117, 0.820643, 1.52473", \
-            "0.118511, 0.142767, 0.190167, 0.290842, 0.48413, 0.85898, 1.5618", \
-            "0.14147, 0.17392, 0.23608, 0.36021, 0.57873, 0.95955, 1.65398", \
-            "0.16787, 0.21054, 0.2919, 0.45114, 0.71676, 1.14164, 1.84724", \
-            "0.19271, 0.2492, 0.35745, 0.56825, 0.91141, 1.42978, 2.21881" \
+            "0.098243, 0.111363, 0.140643, 0.213286, 0.371938, 0.68754, 1.27848", \
+            "0.10824, 0.121431, 0.151135, 0.224737, 0.384332, 0.700523, 1.29177", \
+            "0.12636, 0.141747, 0.174369, 0.247961, 0.407784, 0.724523, 1.31621", \
+            "0.15128, 0.17044, 0.20997, 0.296474, 0.46013, 0.77464, 1.3651", \
+            "0.19464, 0.21978, 0.27112, 0.37898, 0.57172, 0.89908, 1.48207", \
+            "0.25352, 0.28624, 0.35282, 0.49097, 0.72848, 1.10729, 1.71718", \
+            "0.33725, 0.38023, 0.46805, 0.65, 0.95779, 1.42804, 2.13583" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.050965, 0.07057, 0.116511, 0.234373, 0.495546, 1.01747, 1.9958", \
-            "0.052695, 0.07142, 0.116725, 0.234381, 0.495566, 1.01743, 1.996", \
-            "0.073216, 0.089898, 0.127986, 0.237194, 0.495571, 1.01752, 1.996", \
-            "0.114861, 0.130783, 0.168966, 0.26842, 0.506605, 1.01753, 1.99602", \
-            "0.19902, 0.21796, 0.25972, 0.35864, 0.57856, 1.04819, 1.99765", \
-            "0.31636, 0.34179, 0.39656, 0.51592, 0.74051, 1.18052, 2.06044", \
-            "0.50654, 0.54122, 0.61621, 0.77599, 1.05075, 1.50309, 2.32862" \
+            "0.073694, 0.090004, 0.128283, 0.226701, 0.444915, 0.880862, 1.698", \
+            "0.07454, 0.090515, 0.128428, 0.226691, 0.444924, 0.880872, 1.698", \
+            "0.094363, 0.106875, 0.139214, 0.229903, 0.444912, 0.880873, 1.69795", \
+            "0.141836, 0.154665, 0.185625, 0.265047, 0.459011, 0.880944, 1.69779", \
+            "0.23611, 0.25069, 0.28364, 0.36472, 0.54388, 0.92233, 1.70238", \
+            "0.37052, 0.39025, 0.43338, 0.53079, 0.71877, 1.08008, 1.78765", \
+            "0.58882, 0.6165, 0.67643, 0.80809, 1.04067, 1.42479, 2.10633" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.090074, 0.104011, 0.134711, 0.209416, 0.370215, 0.687973, 1.28154", \
-            "0.099202, 0.113079, 0.143844, 0.218829, 0.379946, 0.697913, 1.29162", \
-            "0.1285, 0.14364, 0.174745, 0.248046, 0.40816, 0.725553, 1.31897", \
-            "0.168306, 0.187742, 0.227941, 0.314591, 0.47492, 0.78888, 1.37979", \
-            "0.22638, 0.25195, 0.30449, 0.41638, 0.61629, 0.94135, 1.52409", \
-            "0.29846, 0.33166, 0.39973, 0.54321, 0.79419, 1.19386, 1.80599", \
-            "0.40016, 0.44388, 0.53336, 0.72093, 1.04438, 1.54663, 2.30114" \
+            "0.121079, 0.134412, 0.164439, 0.238692, 0.399395, 0.717212, 1.31081", \
+            "0.127815, 0.141227, 0.171467, 0.246142, 0.407305, 0.725439, 1.31922", \
+            "0.151812, 0.165452, 0.194738, 0.268457, 0.428986, 0.746793, 1.34047", \
+            "0.18955, 0.20604, 0.241653, 0.322799, 0.48221, 0.79684, 1.38826", \
+            "0.24358, 0.26471, 0.30982, 0.41038, 0.59858, 0.92117, 1.50423", \
+            "0.30485, 0.33207, 0.38994, 0.5173, 0.74813, 1.12768, 1.7365", \
+            "0.37772, 0.41344, 0.48934, 0.65531, 0.95107, 1.42007, 2.13934" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.074785, 0.091563, 0.130277, 0.229034, 0.447892, 0.885359, 1.70532", \
-            "0.073989, 0.090787, 0.130131, 0.229015, 0.447888, 0.885303, 1.70538", \
-            "0.095323, 0.108196, 0.140756, 0.231394, 0.447878, 0.885355, 1.70553", \
-            "0.13421, 0.152476, 0.189875, 0.272144, 0.462495, 0.885392, 1.70531", \
-            "0.20943, 0.23357, 0.28066, 0.37895, 0.5642, 0.93398, 1.70806", \
-            "0.32309, 0.35662, 0.42048, 0.54486, 0.75878, 1.12604, 1.81497", \
-            "0.51429, 0.56282, 0.65411, 0.82613, 1.09765, 1.51769, 2.20567" \
+            "0.096962, 0.113876, 0.152844, 0.251899, 0.470894, 0.908455, 1.7285", \
+            "0.096741, 0.113763, 0.152834, 0.251903, 0.470947, 0.908432, 1.72855", \
+            "0.109043, 0.123895, 0.159228, 0.253361, 0.470952, 0.908327, 1.72845", \
+            "0.149892, 0.166102, 0.20153, 0.285493, 0.483017, 0.908466, 1.72838", \
+            "0.22756, 0.2474, 0.28898, 0.38233, 0.56978, 0.95146, 1.73254", \
+            "0.34502, 0.37156, 0.42566, 0.53928, 0.74631, 1.11931, 1.82798", \
+            "0.53983, 0.57738, 0.65324, 0.80676, 1.06332, 1.47402, 2.17168" \
           );
         }
       }
@@ -565,26 +565,26 @@ library (tubsmith_tt_3p30V_25C_0p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.156288, 0.160178, 0.164884, 0.168788, 0.170917, 0.171877, 0.172293", \
-            "0.152124, 0.154505, 0.158702, 0.164347, 0.16858, 0.170864, 0.171996", \
-            "0.15622, 0.156531, 0.157739, 0.161043, 0.165445, 0.168844, 0.170874", \
-            "0.18363, 0.18144, 0.178118, 0.174355, 0.172392, 0.172263, 0.172656", \
-            "0.265074, 0.260235, 0.251173, 0.235838, 0.218407, 0.20356, 0.192819", \
-            "0.42304, 0.416513, 0.403395, 0.377414, 0.340062, 0.299706, 0.263373", \
-            "0.743681, 0.735666, 0.719077, 0.683988, 0.625743, 0.549371, 0.467379" \
+            "0.211586, 0.212891, 0.214629, 0.21639, 0.217469, 0.217986, 0.218211", \
+            "0.206416, 0.207777, 0.210104, 0.213235, 0.215667, 0.217035, 0.217716", \
+            "0.207656, 0.207944, 0.208796, 0.210891, 0.213578, 0.215672, 0.216891", \
+            "0.233148, 0.231353, 0.228391, 0.224485, 0.22154, 0.220097, 0.219399", \
+            "0.316779, 0.312373, 0.303805, 0.288506, 0.270001, 0.253462, 0.241079", \
+            "0.482851, 0.476714, 0.464, 0.437965, 0.398937, 0.355298, 0.315526", \
+            "0.822128, 0.814499, 0.798244, 0.762879, 0.702699, 0.621256, 0.531971" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "-0.00618625, -0.00565575, -0.00488182, -0.00403357, -0.00341221, -0.00301073, -0.00271234", \
-            "-0.00953919, -0.00905906, -0.00819135, -0.00691958, -0.00579971, -0.00506855, -0.00459628", \
-            "-0.0028247, -0.00335334, -0.00409874, -0.00478295, -0.00504184, -0.0050227, -0.0049214", \
-            "0.0266392, 0.0245064, 0.0205546, 0.0142341, 0.00775292, 0.00285601, -0.000289663", \
-            "0.106154, 0.102271, 0.094351, 0.0790578, 0.0587904, 0.0392897, 0.0239193", \
-            "0.260916, 0.255635, 0.244367, 0.220376, 0.182727, 0.138639, 0.0974296", \
-            "0.578609, 0.572026, 0.557676, 0.525425, 0.468891, 0.390577, 0.302951" \
+            "0.00988893, 0.0102658, 0.010845, 0.0115689, 0.0121519, 0.0125685, 0.0128896", \
+            "0.00595042, 0.00644274, 0.00731701, 0.00864461, 0.00988892, 0.0107676, 0.0113549", \
+            "0.0102263, 0.0100968, 0.00994144, 0.00993895, 0.0102384, 0.0106558, 0.0110327", \
+            "0.0377027, 0.0362387, 0.0334109, 0.0285854, 0.0232262, 0.0188913, 0.0159684", \
+            "0.118561, 0.11539, 0.108787, 0.0955871, 0.0771797, 0.0584315, 0.0428757", \
+            "0.280341, 0.275753, 0.265809, 0.24413, 0.209006, 0.166183, 0.124377", \
+            "0.615626, 0.609719, 0.596657, 0.566784, 0.513328, 0.437367, 0.349574" \
           );
         }
       }
@@ -596,52 +596,52 @@ library (tubsmith_tt_3p30V_25C_0p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.106423, 0.121607, 0.155846, 0.241571, 0.429764, 0.80483, 1.50738", \
-            "0.11603, 0.131363, 0.166015, 0.252503, 0.441387, 0.816854, 1.51966", \
-            "0.132656, 0.149694, 0.186088, 0.272105, 0.461001, 0.836733, 1.53972", \
-            "0.159397, 0.179147, 0.220693, 0.315363, 0.50412, 0.87681, 1.57802", \
-            "0.21263, 0.23761, 0.28905, 0.39972, 0.6073, 0.98128, 1.67274", \
-            "0.29093, 0.32305, 0.38863, 0.52637, 0.76972, 1.17739, 1.87266", \
-            "0.41572, 0.45763, 0.54321, 0.7216, 1.0283, 1.51035, 2.27052" \
+            "0.100351, 0.113781, 0.143366, 0.216305, 0.375119, 0.69079, 1.28174", \
+            "0.109906, 0.123287, 0.153307, 0.227342, 0.387273, 0.703664, 1.29499", \
+            "0.127862, 0.14344, 0.176266, 0.2501, 0.410365, 0.727413, 1.31927", \
+            "0.152428, 0.171649, 0.211342, 0.298267, 0.46233, 0.77722, 1.36797", \
+            "0.19574, 0.22091, 0.2723, 0.3803, 0.57342, 0.9013, 1.48457", \
+            "0.25458, 0.28731, 0.35393, 0.49215, 0.7298, 1.10898, 1.71946", \
+            "0.33827, 0.38126, 0.46911, 0.6511, 0.95897, 1.42938, 2.1375" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.076832, 0.09653, 0.142452, 0.260246, 0.521444, 1.04333, 2.02174", \
-            "0.077377, 0.096846, 0.142536, 0.260264, 0.521447, 1.04341, 2.0218", \
-            "0.093865, 0.110198, 0.151146, 0.262334, 0.521458, 1.04337, 2.02187", \
-            "0.135165, 0.151698, 0.19057, 0.290289, 0.531412, 1.0434, 2.02178", \
-            "0.22193, 0.2407, 0.28151, 0.37979, 0.59915, 1.07245, 2.02316", \
-            "0.35033, 0.375, 0.42693, 0.54019, 0.76061, 1.19918, 2.08396", \
-            "0.56625, 0.59992, 0.67036, 0.81928, 1.07856, 1.52056, 2.34277" \
+            "0.073645, 0.08998, 0.128284, 0.226702, 0.444924, 0.880871, 1.698", \
+            "0.074383, 0.090413, 0.128406, 0.226713, 0.444905, 0.880833, 1.69798", \
+            "0.094593, 0.107007, 0.139263, 0.229719, 0.444946, 0.880854, 1.69798", \
+            "0.142059, 0.154948, 0.186049, 0.265377, 0.459135, 0.880963, 1.69799", \
+            "0.236, 0.25063, 0.28359, 0.36491, 0.54441, 0.92264, 1.70236", \
+            "0.37031, 0.39004, 0.43325, 0.53068, 0.71889, 1.0808, 1.78779", \
+            "0.58857, 0.61627, 0.67623, 0.80788, 1.04055, 1.42491, 2.10688" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.100173, 0.11406, 0.144681, 0.21929, 0.38002, 0.697737, 1.29132", \
-            "0.104367, 0.11837, 0.149323, 0.224501, 0.385726, 0.703745, 1.29749", \
-            "0.119626, 0.134399, 0.166168, 0.240298, 0.400978, 0.718743, 1.31235", \
-            "0.141094, 0.158798, 0.195993, 0.278812, 0.44062, 0.75525, 1.34669", \
-            "0.16714, 0.18986, 0.23712, 0.33917, 0.52562, 0.84953, 1.43274", \
-            "0.18585, 0.21498, 0.27548, 0.40466, 0.63313, 1.00342, 1.6096", \
-            "0.18521, 0.22313, 0.30192, 0.46948, 0.7616, 1.21857, 1.91445" \
+            "0.124007, 0.137393, 0.167507, 0.241868, 0.40265, 0.720499, 1.31416", \
+            "0.130268, 0.143756, 0.17414, 0.249026, 0.410381, 0.728633, 1.32253", \
+            "0.15401, 0.167733, 0.196976, 0.270927, 0.431736, 0.749793, 1.34363", \
+            "0.19113, 0.20769, 0.243437, 0.324912, 0.48462, 0.79953, 1.39117", \
+            "0.2449, 0.26603, 0.31121, 0.41191, 0.60048, 0.92353, 1.50685", \
+            "0.30601, 0.33325, 0.39117, 0.51859, 0.7496, 1.12951, 1.73886", \
+            "0.3788, 0.41453, 0.49046, 0.65647, 0.95233, 1.4215, 2.14112" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.074757, 0.091547, 0.130283, 0.229021, 0.447892, 0.885296, 1.70554", \
-            "0.074397, 0.091068, 0.130102, 0.22902, 0.447877, 0.885302, 1.70552", \
-            "0.092142, 0.106032, 0.13961, 0.232077, 0.447884, 0.885384, 1.70555", \
-            "0.134906, 0.149799, 0.182793, 0.265046, 0.461198, 0.886046, 1.70552", \
-            "0.21827, 0.237, 0.27566, 0.36211, 0.54325, 0.92565, 1.71139", \
-            "0.34477, 0.37057, 0.42221, 0.52822, 0.72011, 1.08063, 1.79352", \
-            "0.55992, 0.59706, 0.67059, 0.81613, 1.05458, 1.43568, 2.10985" \
+            "0.096962, 0.113893, 0.152858, 0.251888, 0.470897, 0.908354, 1.72842", \
+            "0.096777, 0.113793, 0.152844, 0.251904, 0.470943, 0.908454, 1.7286", \
+            "0.109126, 0.123954, 0.159261, 0.253293, 0.470928, 0.908458, 1.72849", \
+            "0.150026, 0.166276, 0.201877, 0.285742, 0.483114, 0.908476, 1.72842", \
+            "0.2274, 0.24728, 0.28892, 0.38247, 0.57025, 0.95168, 1.73251", \
+            "0.34475, 0.37131, 0.42546, 0.53915, 0.74647, 1.11982, 1.82819", \
+            "0.53951, 0.57709, 0.65295, 0.80654, 1.06317, 1.47409, 2.17221" \
           );
         }
       }
@@ -652,26 +652,26 @@ library (tubsmith_tt_3p30V_25C_0p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.19648, 0.19716, 0.198047, 0.198927, 0.199475, 0.199766, 0.19991", \
-            "0.192592, 0.193429, 0.194832, 0.196636, 0.198013, 0.198789, 0.199184", \
-            "0.194429, 0.194434, 0.194714, 0.195664, 0.197015, 0.198066, 0.198721", \
-            "0.221619, 0.219501, 0.215921, 0.210903, 0.206481, 0.203622, 0.201922", \
-            "0.310108, 0.30541, 0.296136, 0.279203, 0.258356, 0.239474, 0.225153", \
-            "0.48438, 0.478037, 0.464788, 0.437236, 0.394985, 0.347087, 0.303559", \
-            "0.839901, 0.83212, 0.815447, 0.778789, 0.715473, 0.628004, 0.530991" \
+            "0.214586, 0.216339, 0.218516, 0.220666, 0.221967, 0.222602, 0.222864", \
+            "0.208779, 0.210404, 0.213189, 0.216934, 0.219835, 0.221467, 0.22227", \
+            "0.209815, 0.210215, 0.21132, 0.21391, 0.217208, 0.219754, 0.221247", \
+            "0.235378, 0.233623, 0.230763, 0.227111, 0.224632, 0.223723, 0.223425", \
+            "0.319059, 0.314669, 0.306144, 0.290944, 0.272691, 0.256554, 0.24461", \
+            "0.485134, 0.479007, 0.466319, 0.440337, 0.401425, 0.358017, 0.318661", \
+            "0.824408, 0.816785, 0.800544, 0.765209, 0.705088, 0.623757, 0.534677" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "-0.00562463, -0.005153, -0.00449597, -0.00378069, -0.00326596, -0.00291491, -0.00264872", \
-            "-0.0104219, -0.00975538, -0.00863454, -0.00711172, -0.00586814, -0.00507689, -0.00457898", \
-            "-0.00567572, -0.00590705, -0.00613628, -0.00609142, -0.00575902, -0.0053921, -0.00509468", \
-            "0.0246801, 0.0226558, 0.0189906, 0.0132666, 0.0074195, 0.00287665, -0.000170154", \
-            "0.111904, 0.107738, 0.0993465, 0.0834913, 0.0628638, 0.0429705, 0.0269692", \
-            "0.28371, 0.277879, 0.265508, 0.23948, 0.199371, 0.15294, 0.10937", \
-            "0.637091, 0.629762, 0.613805, 0.578162, 0.516384, 0.432081, 0.338436" \
+            "0.00933644, 0.00979033, 0.0104957, 0.0113727, 0.0120669, 0.0125449, 0.0128935", \
+            "0.00472909, 0.00532738, 0.00640009, 0.00803129, 0.00954792, 0.0106037, 0.0112845", \
+            "0.00843652, 0.00838686, 0.00839989, 0.00872656, 0.0094301, 0.0101863, 0.0107854", \
+            "0.0356338, 0.0342107, 0.0314769, 0.0268785, 0.0218988, 0.017996, 0.0154346", \
+            "0.11636, 0.113209, 0.10665, 0.0935629, 0.0753934, 0.0570263, 0.0418814", \
+            "0.278086, 0.273509, 0.263588, 0.241965, 0.206964, 0.164384, 0.12296", \
+            "0.613343, 0.607442, 0.594393, 0.56455, 0.511157, 0.435318, 0.347756" \
           );
         }
       }
@@ -683,52 +683,52 @@ library (tubsmith_tt_3p30V_25C_0p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.075918, 0.091148, 0.125535, 0.2115, 0.399882, 0.77503, 1.47769", \
-            "0.08854, 0.103535, 0.13778, 0.22387, 0.412548, 0.787934, 1.49069", \
-            "0.117596, 0.135811, 0.172665, 0.257375, 0.445206, 0.820213, 1.52278", \
-            "0.15513, 0.178901, 0.227474, 0.330468, 0.51852, 0.89088, 1.59179", \
-            "0.20666, 0.2392, 0.30487, 0.44082, 0.67708, 1.05583, 1.75052", \
-            "0.26252, 0.30611, 0.39383, 0.57329, 0.8762, 1.34493, 2.0537", \
-            "0.3253, 0.38397, 0.50208, 0.74301, 1.14426, 1.74639, 2.62774" \
+            "0.067828, 0.0812, 0.111185, 0.184958, 0.344532, 0.660689, 1.2519", \
+            "0.07959, 0.092092, 0.121153, 0.194628, 0.354738, 0.671526, 1.26317", \
+            "0.107016, 0.122582, 0.155454, 0.226904, 0.384758, 0.700643, 1.29206", \
+            "0.15059, 0.170255, 0.210566, 0.297924, 0.45815, 0.76886, 1.35695", \
+            "0.22475, 0.25143, 0.30512, 0.41639, 0.61362, 0.93633, 1.51355", \
+            "0.33168, 0.36727, 0.43854, 0.58392, 0.83034, 1.22023, 1.82318", \
+            "0.5092, 0.55694, 0.65248, 0.84652, 1.16959, 1.65785, 2.38861" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.076369, 0.096257, 0.142362, 0.260255, 0.521444, 1.04339, 2.02189", \
-            "0.07726, 0.095972, 0.142171, 0.260245, 0.521451, 1.04341, 2.0218", \
-            "0.101881, 0.116552, 0.154568, 0.26213, 0.521428, 1.04341, 2.0218", \
-            "0.134939, 0.156858, 0.203207, 0.3009, 0.531467, 1.04343, 2.02188", \
-            "0.20601, 0.23375, 0.28857, 0.40589, 0.62506, 1.07667, 2.02173", \
-            "0.31228, 0.35036, 0.42332, 0.56691, 0.81993, 1.25203, 2.09576", \
-            "0.48495, 0.53927, 0.64191, 0.83755, 1.15124, 1.64736, 2.45338" \
+            "0.072927, 0.089552, 0.128144, 0.226688, 0.444932, 0.880825, 1.69793", \
+            "0.074988, 0.090047, 0.127704, 0.226661, 0.444924, 0.880832, 1.69798", \
+            "0.099908, 0.111897, 0.142835, 0.230815, 0.444903, 0.880874, 1.69785", \
+            "0.120861, 0.13987, 0.181439, 0.27012, 0.460466, 0.880837, 1.69792", \
+            "0.18001, 0.20309, 0.24962, 0.35163, 0.55032, 0.92576, 1.7001", \
+            "0.27004, 0.30111, 0.36177, 0.48395, 0.70317, 1.09068, 1.79432", \
+            "0.41824, 0.46147, 0.54521, 0.70878, 0.97633, 1.40556, 2.1257" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.064554, 0.082463, 0.121876, 0.216088, 0.414638, 0.80633, 1.53892", \
-            "0.078023, 0.094706, 0.133033, 0.227515, 0.427313, 0.819964, 1.5531", \
-            "0.107092, 0.127385, 0.167878, 0.259608, 0.4586, 0.851473, 1.58501", \
-            "0.146883, 0.173659, 0.226778, 0.334781, 0.53137, 0.9214, 1.65335", \
-            "0.20895, 0.2442, 0.3141, 0.45581, 0.69791, 1.08845, 1.81325", \
-            "0.2866, 0.33298, 0.42627, 0.61417, 0.92106, 1.39538, 2.12324", \
-            "0.41018, 0.48172, 0.61433, 0.86602, 1.26831, 1.86641, 2.74838" \
+            "0.048824, 0.057647, 0.077327, 0.124736, 0.22511, 0.421666, 0.78827", \
+            "0.062861, 0.071349, 0.090101, 0.137076, 0.237992, 0.43524, 0.802314", \
+            "0.079146, 0.092292, 0.118226, 0.170483, 0.270321, 0.467346, 0.834473", \
+            "0.09403, 0.112199, 0.147848, 0.220987, 0.342033, 0.53836, 0.90385", \
+            "0.11586, 0.14149, 0.19122, 0.28942, 0.4511, 0.69567, 1.06492", \
+            "0.13373, 0.16851, 0.23577, 0.36764, 0.58169, 0.89869, 1.35619", \
+            "0.14163, 0.18879, 0.27996, 0.45833, 0.74599, 1.166, 1.75888" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.067756, 0.087595, 0.133792, 0.252327, 0.515554, 1.04188, 2.02855", \
-            "0.069606, 0.087887, 0.133784, 0.252335, 0.515536, 1.04189, 2.02855", \
-            "0.095777, 0.109434, 0.145659, 0.253682, 0.515536, 1.04182, 2.02869", \
-            "0.143457, 0.161288, 0.200025, 0.291113, 0.523473, 1.0418, 2.02871", \
-            "0.22535, 0.24896, 0.29834, 0.40702, 0.61397, 1.0697, 2.02873", \
-            "0.34211, 0.37457, 0.36149, 0.51469, 0.77367, 1.23894, 2.09174", \
-            "0.36814, 0.43267, 0.5478, 0.75663, 1.08336, 1.59043, 2.38933" \
+            "0.033102, 0.04324, 0.066481, 0.125793, 0.257454, 0.520808, 1.01458", \
+            "0.037183, 0.04568, 0.066925, 0.125805, 0.257461, 0.520856, 1.01447", \
+            "0.06099, 0.070323, 0.090081, 0.136656, 0.258197, 0.52086, 1.01424", \
+            "0.08342, 0.098127, 0.137909, 0.192216, 0.294722, 0.528088, 1.01433", \
+            "0.13943, 0.16112, 0.20139, 0.27782, 0.40527, 0.61386, 1.04619", \
+            "0.2214, 0.25241, 0.30981, 0.41587, 0.58063, 0.83028, 1.21945", \
+            "0.35694, 0.40141, 0.48393, 0.6357, 0.86461, 1.18587, 1.65175" \
           );
         }
       }
@@ -739,26 +739,26 @@ library (tubsmith_tt_3p30V_25C_0p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.142302, 0.14305, 0.144113, 0.14526, 0.146025, 0.146435, 0.146615", \
-            "0.141518, 0.14202, 0.142936, 0.144269, 0.145391, 0.146072, 0.146417", \
-            "0.147662, 0.147165, 0.146552, 0.146145, 0.146199, 0.146418, 0.146582", \
-            "0.169134, 0.167212, 0.1639, 0.159014, 0.15442, 0.151201, 0.149254", \
-            "0.225326, 0.221672, 0.214693, 0.202454, 0.18758, 0.174045, 0.163773", \
-            "0.334384, 0.329191, 0.318703, 0.298199, 0.269258, 0.237882, 0.209739", \
-            "0.558534, 0.551791, 0.537763, 0.508411, 0.461521, 0.402769, 0.341306" \
+            "0.172075, 0.173807, 0.176561, 0.179865, 0.182222, 0.183481, 0.184056", \
+            "0.171555, 0.172216, 0.173785, 0.17675, 0.179902, 0.182085, 0.183297", \
+            "0.185447, 0.184425, 0.182855, 0.181372, 0.181333, 0.182247, 0.183165", \
+            "0.224628, 0.221925, 0.216957, 0.208701, 0.1997, 0.193047, 0.189171", \
+            "0.319352, 0.314878, 0.306064, 0.289461, 0.266582, 0.242463, 0.22217", \
+            "0.498106, 0.492058, 0.479677, 0.454571, 0.416148, 0.368844, 0.319948", \
+            "0.861429, 0.853773, 0.837762, 0.80368, 0.746795, 0.669362, 0.577907" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "-0.0354351, -0.0324109, -0.027985, -0.0235274, -0.0209943, -0.0198418, -0.0193151", \
-            "-0.0355753, -0.0339389, -0.0307116, -0.0258497, -0.0218269, -0.0195415, -0.0183816", \
-            "-0.0283202, -0.0284213, -0.0279938, -0.0259644, -0.0227675, -0.0201044, -0.0184632", \
-            "-0.00508408, -0.00688182, -0.00986806, -0.013664, -0.0159884, -0.0165753, -0.016502", \
-            "0.0537511, 0.0503613, 0.0438804, 0.0323442, 0.0184608, 0.00661541, -0.0017492", \
-            "0.16567, 0.161053, 0.167159, 0.147978, 0.119081, 0.0751552, 0.0478691", \
-            "0.425334, 0.419371, 0.407157, 0.381529, 0.338844, 0.280815, 0.215116" \
+            "-0.0485216, -0.0453245, -0.0398686, -0.032971, -0.028283, -0.0259724, -0.0248834", \
+            "-0.0467785, -0.0450849, -0.0416361, -0.0355344, -0.0294679, -0.0254995, -0.0233396", \
+            "-0.0352344, -0.0352196, -0.0347655, -0.0327362, -0.0289759, -0.025364, -0.0229241", \
+            "0.00718429, 0.00470223, -0.00407643, -0.00905861, -0.0133207, -0.0156515, -0.0168733", \
+            "0.114725, 0.110545, 0.102125, 0.0856637, 0.062564, 0.0386096, 0.0161376", \
+            "0.316465, 0.31099, 0.299584, 0.275529, 0.236483, 0.186889, 0.135653", \
+            "0.724479, 0.71778, 0.70359, 0.672484, 0.617727, 0.538009, 0.440461" \
           );
         }
       }

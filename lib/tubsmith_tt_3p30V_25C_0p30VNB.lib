@@ -412,8 +412,8 @@ library (tubsmith_tt_3p30V_25C_0p30VNB) {
     }
   }
   cell (AOI21X1) {
-    area : 35.49;
-    cell_leakage_power : 3.19129;
+    area : 40.95;
+    cell_leakage_power : 4.49052;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -429,42 +429,42 @@ library (tubsmith_tt_3p30V_25C_0p30VNB) {
     }
     leakage_power () {
       when : "!A & !B & !C";
-      value : 4.27062;
+      value : 6.98271;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 1.25148;
+      value : 1.85843;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 8.15855;
+      value : 10.3898;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 1.25242;
+      value : 1.85935;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 7.19689;
+      value : 10.3898;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 1.25241;
+      value : 1.85934;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 1.11538;
+      value : 1.13745;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & C";
-      value : 1.03256;
+      value : 1.44727;
       related_pg_pin : VDD;
     }
     pin (A) {
@@ -472,27 +472,27 @@ library (tubsmith_tt_3p30V_25C_0p30VNB) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0126733;
-      rise_capacitance : 0.0126582;
-      fall_capacitance : 0.0126883;
+      capacitance : 0.0125262;
+      rise_capacitance : 0.0125157;
+      fall_capacitance : 0.0125368;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0121281;
-      rise_capacitance : 0.0121224;
-      fall_capacitance : 0.0121339;
+      capacitance : 0.013315;
+      rise_capacitance : 0.0133045;
+      fall_capacitance : 0.0133254;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.00965597;
-      rise_capacitance : 0.0096563;
-      fall_capacitance : 0.00965564;
+      capacitance : 0.0157424;
+      rise_capacitance : 0.0157426;
+      fall_capacitance : 0.0157422;
     }
     pin (Y) {
       direction : output;
@@ -509,52 +509,52 @@ library (tubsmith_tt_3p30V_25C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.081907, 0.099988, 0.137465, 0.225528, 0.414923, 0.79046, 1.49329", \
-            "0.092264, 0.108675, 0.145155, 0.234458, 0.425635, 0.802374, 1.5058", \
-            "0.105816, 0.12475, 0.164411, 0.252714, 0.4437, 0.821243, 1.52539", \
-            "0.124264, 0.148306, 0.19533, 0.294874, 0.48672, 0.86084, 1.56323", \
-            "0.1561, 0.18816, 0.24972, 0.37295, 0.58929, 0.96671, 1.65912", \
-            "0.19813, 0.24026, 0.32076, 0.47876, 0.74276, 1.16354, 1.8625", \
-            "0.25447, 0.31011, 0.41702, 0.62582, 0.96665, 1.48222, 2.26399" \
+            "0.098636, 0.111839, 0.141207, 0.213935, 0.372643, 0.688284, 1.27924", \
+            "0.108663, 0.121831, 0.151538, 0.225206, 0.384897, 0.701187, 1.29246", \
+            "0.128109, 0.143269, 0.175522, 0.248843, 0.408526, 0.725253, 1.31693", \
+            "0.157096, 0.175992, 0.21501, 0.300294, 0.46265, 0.77648, 1.36644", \
+            "0.20964, 0.23441, 0.28504, 0.39162, 0.58179, 0.90561, 1.48685", \
+            "0.28479, 0.31699, 0.38266, 0.51919, 0.75421, 1.12821, 1.73111", \
+            "0.40131, 0.44353, 0.53001, 0.70961, 1.01412, 1.47988, 2.17907" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.051182, 0.070699, 0.116644, 0.234477, 0.49567, 1.01761, 1.9961", \
-            "0.052776, 0.071529, 0.11684, 0.234492, 0.495624, 1.01762, 1.99598", \
-            "0.073337, 0.089757, 0.12784, 0.237167, 0.495678, 1.01762, 1.99593", \
-            "0.116736, 0.132527, 0.170063, 0.26832, 0.506221, 1.01759, 1.99607", \
-            "0.20245, 0.22166, 0.26375, 0.36211, 0.57882, 1.04742, 1.9974", \
-            "0.32287, 0.34853, 0.40391, 0.52417, 0.74771, 1.18143, 2.05897", \
-            "0.51979, 0.55452, 0.62986, 0.79108, 1.06788, 1.51761, 2.3313" \
+            "0.074251, 0.090546, 0.128806, 0.227204, 0.445453, 0.881316, 1.69845", \
+            "0.075059, 0.091054, 0.128983, 0.22722, 0.44543, 0.881376, 1.69857", \
+            "0.094522, 0.107058, 0.139443, 0.230328, 0.445482, 0.881406, 1.69839", \
+            "0.143624, 0.156237, 0.186539, 0.265078, 0.459045, 0.881428, 1.69858", \
+            "0.23998, 0.25467, 0.28757, 0.36765, 0.5439, 0.92156, 1.70256", \
+            "0.37788, 0.39773, 0.44111, 0.53866, 0.72474, 1.08021, 1.78568", \
+            "0.6034, 0.63115, 0.69127, 0.82349, 1.05656, 1.43707, 2.10722" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.0866, 0.100089, 0.129787, 0.202007, 0.357379, 0.664339, 1.23774", \
-            "0.095328, 0.108703, 0.138391, 0.210797, 0.366409, 0.673552, 1.24702", \
-            "0.122364, 0.137264, 0.168145, 0.238605, 0.393013, 0.699393, 1.27246", \
-            "0.156879, 0.176011, 0.215535, 0.300635, 0.45668, 0.75932, 1.32961", \
-            "0.20403, 0.22926, 0.281, 0.39096, 0.58701, 0.90487, 1.4664", \
-            "0.25709, 0.2899, 0.35694, 0.49811, 0.7446, 1.13612, 1.73559", \
-            "0.32224, 0.36532, 0.45338, 0.63793, 0.95581, 1.44871, 2.18745" \
+            "0.116647, 0.129547, 0.158598, 0.230381, 0.385668, 0.692685, 1.26614", \
+            "0.122722, 0.135682, 0.164891, 0.23703, 0.392705, 0.700013, 1.27362", \
+            "0.144835, 0.158159, 0.186739, 0.257716, 0.412558, 0.719383, 1.29272", \
+            "0.177386, 0.193554, 0.22842, 0.307753, 0.4624, 0.76563, 1.33636", \
+            "0.22022, 0.24102, 0.28537, 0.38402, 0.56802, 0.88246, 1.44419", \
+            "0.26163, 0.28844, 0.34542, 0.47066, 0.69726, 1.06822, 1.66264", \
+            "0.29602, 0.33118, 0.40587, 0.5691, 0.85988, 1.32019, 2.02322" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.072772, 0.088993, 0.126442, 0.221967, 0.433714, 0.857016, 1.6505", \
-            "0.072288, 0.088169, 0.126229, 0.221963, 0.433677, 0.857003, 1.65058", \
-            "0.095194, 0.107877, 0.138735, 0.225328, 0.433686, 0.857002, 1.65059", \
-            "0.135308, 0.153074, 0.189469, 0.269528, 0.451378, 0.857008, 1.65033", \
-            "0.21384, 0.23761, 0.28374, 0.37929, 0.55965, 0.91317, 1.65552", \
-            "0.33324, 0.3666, 0.42972, 0.55178, 0.75934, 1.11618, 1.77553", \
-            "0.53599, 0.58443, 0.67529, 0.84555, 1.11179, 1.51877, 2.18589" \
+            "0.094232, 0.110604, 0.148297, 0.244124, 0.456007, 0.879307, 1.67282", \
+            "0.093929, 0.110426, 0.148259, 0.244124, 0.456046, 0.879308, 1.67288", \
+            "0.108184, 0.122284, 0.155996, 0.246278, 0.456004, 0.879237, 1.67276", \
+            "0.15038, 0.166112, 0.2004, 0.281585, 0.470589, 0.879664, 1.67274", \
+            "0.23129, 0.25075, 0.29138, 0.38194, 0.56369, 0.929, 1.67942", \
+            "0.35403, 0.38035, 0.43381, 0.54531, 0.74621, 1.10674, 1.78588", \
+            "0.5593, 0.59692, 0.67227, 0.82427, 1.07626, 1.47468, 2.1488" \
           );
         }
       }
@@ -565,26 +565,26 @@ library (tubsmith_tt_3p30V_25C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.155565, 0.160019, 0.165368, 0.169658, 0.171974, 0.173027, 0.173522", \
-            "0.152704, 0.154978, 0.159109, 0.164903, 0.16941, 0.171885, 0.173126", \
-            "0.158321, 0.158448, 0.159359, 0.162282, 0.166499, 0.169915, 0.172004", \
-            "0.189872, 0.187433, 0.1836, 0.178898, 0.175855, 0.174858, 0.174709", \
-            "0.280505, 0.275461, 0.265886, 0.249261, 0.229662, 0.212343, 0.199294", \
-            "0.454695, 0.448, 0.434462, 0.407308, 0.367315, 0.322838, 0.281762", \
-            "0.807692, 0.799525, 0.782559, 0.746417, 0.685646, 0.604198, 0.514643" \
+            "0.212136, 0.213578, 0.215447, 0.217323, 0.218493, 0.219075, 0.219332", \
+            "0.207022, 0.208358, 0.210692, 0.21393, 0.216523, 0.218016, 0.218738", \
+            "0.209579, 0.209727, 0.210354, 0.212157, 0.214685, 0.216745, 0.218012", \
+            "0.239444, 0.237404, 0.233942, 0.229137, 0.225098, 0.22274, 0.221443", \
+            "0.33308, 0.328437, 0.319309, 0.302646, 0.281856, 0.262672, 0.24781", \
+            "0.516848, 0.510498, 0.497274, 0.469911, 0.428048, 0.37993, 0.335028", \
+            "0.891469, 0.88363, 0.866873, 0.830202, 0.767125, 0.680197, 0.582526" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "-0.00643715, -0.00591615, -0.00516161, -0.00432764, -0.00371581, -0.0033165, -0.00302168", \
-            "-0.00930326, -0.00889693, -0.0081437, -0.00701336, -0.0059969, -0.00532258, -0.00487893", \
-            "-0.0010106, -0.00169038, -0.00271545, -0.00384723, -0.00457017, -0.00488176, -0.00498505", \
-            "0.0322078, 0.0298411, 0.0254101, 0.0181782, 0.0105393, 0.00457444, 0.000640766", \
-            "0.120418, 0.116232, 0.107662, 0.0909551, 0.0684398, 0.046362, 0.0286654", \
-            "0.291214, 0.28559, 0.273563, 0.247825, 0.206973, 0.158366, 0.112193", \
-            "0.641132, 0.634165, 0.618963, 0.584709, 0.524257, 0.439528, 0.343288" \
+            "0.0103119, 0.0106819, 0.0112584, 0.0119762, 0.0125584, 0.0129719, 0.0132891", \
+            "0.00671953, 0.00717028, 0.00797334, 0.00921061, 0.0103828, 0.0112139, 0.0117757", \
+            "0.0125531, 0.0123045, 0.0119325, 0.0115541, 0.0114352, 0.0115305, 0.0117008", \
+            "0.0440418, 0.0423708, 0.0391175, 0.0334614, 0.0269831, 0.0215726, 0.0177971", \
+            "0.134358, 0.130911, 0.123704, 0.109162, 0.0885654, 0.0671836, 0.0491508", \
+            "0.313632, 0.308724, 0.29807, 0.274723, 0.236478, 0.189116, 0.142162", \
+            "0.684133, 0.677872, 0.66401, 0.632219, 0.574952, 0.492641, 0.396085" \
           );
         }
       }
@@ -596,52 +596,52 @@ library (tubsmith_tt_3p30V_25C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.107241, 0.122428, 0.156682, 0.242437, 0.43066, 0.80573, 1.5083", \
-            "0.116769, 0.132075, 0.166719, 0.253241, 0.442184, 0.817694, 1.52052", \
-            "0.134852, 0.151645, 0.187606, 0.273343, 0.462058, 0.837693, 1.54064", \
-            "0.166294, 0.185775, 0.226751, 0.320012, 0.50735, 0.8792, 1.57977", \
-            "0.22972, 0.25437, 0.3052, 0.41466, 0.61925, 0.98948, 1.67858", \
-            "0.32598, 0.35765, 0.42247, 0.55889, 0.80003, 1.20205, 1.88979", \
-            "0.48687, 0.52811, 0.61256, 0.78904, 1.09316, 1.57126, 2.32133" \
+            "0.10048, 0.114092, 0.143872, 0.216918, 0.375804, 0.691518, 1.28248", \
+            "0.110289, 0.12363, 0.153639, 0.227752, 0.387812, 0.704294, 1.29566", \
+            "0.129563, 0.144912, 0.177354, 0.250929, 0.411044, 0.728103, 1.31999", \
+            "0.15823, 0.177192, 0.216355, 0.30204, 0.46481, 0.77904, 1.36934", \
+            "0.21073, 0.23552, 0.2862, 0.39292, 0.58344, 0.9078, 1.48931", \
+            "0.28582, 0.31805, 0.38375, 0.52034, 0.75552, 1.12985, 1.73331", \
+            "0.4023, 0.44454, 0.53104, 0.71068, 1.01528, 1.48117, 2.18069" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.077894, 0.09759, 0.143505, 0.261328, 0.522482, 1.04449, 2.02281", \
-            "0.078416, 0.097896, 0.143609, 0.261322, 0.522494, 1.04442, 2.02297", \
-            "0.094584, 0.110923, 0.151892, 0.263286, 0.522499, 1.04451, 2.02284", \
-            "0.13802, 0.154303, 0.192436, 0.291095, 0.532001, 1.04449, 2.02294", \
-            "0.22779, 0.24663, 0.28739, 0.3844, 0.6003, 1.07239, 2.02409", \
-            "0.36149, 0.38626, 0.43842, 0.55183, 0.76936, 1.20104, 2.08276", \
-            "0.58865, 0.62203, 0.69258, 0.84209, 1.10172, 1.53786, 2.34661" \
+            "0.074222, 0.090543, 0.128824, 0.227228, 0.445414, 0.881302, 1.69839", \
+            "0.074925, 0.090959, 0.128947, 0.227238, 0.445471, 0.88143, 1.69837", \
+            "0.094751, 0.107214, 0.139513, 0.230125, 0.445476, 0.88142, 1.69857", \
+            "0.143811, 0.156483, 0.186934, 0.265384, 0.459089, 0.881487, 1.69858", \
+            "0.23988, 0.25457, 0.28753, 0.36779, 0.54439, 0.92181, 1.70255", \
+            "0.37769, 0.39755, 0.44092, 0.53853, 0.72483, 1.08074, 1.78574", \
+            "0.60316, 0.6309, 0.69107, 0.82328, 1.05648, 1.4372, 2.10779" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.096483, 0.109937, 0.139573, 0.211712, 0.367026, 0.673959, 1.24734", \
-            "0.099908, 0.113415, 0.143313, 0.215949, 0.371706, 0.67891, 1.25243", \
-            "0.112861, 0.127286, 0.158183, 0.229899, 0.38487, 0.691633, 1.26493", \
-            "0.128941, 0.146333, 0.182778, 0.263663, 0.420693, 0.7239, 1.29465", \
-            "0.14303, 0.16537, 0.21188, 0.31216, 0.49452, 0.80939, 1.37144", \
-            "0.14039, 0.16905, 0.22855, 0.35571, 0.58035, 0.94256, 1.5317", \
-            "0.09828, 0.13545, 0.2128, 0.37759, 0.66505, 1.11421, 1.79517" \
+            "0.119474, 0.132428, 0.161561, 0.233448, 0.388814, 0.695869, 1.26935", \
+            "0.125104, 0.138135, 0.167477, 0.239816, 0.395677, 0.703102, 1.27677", \
+            "0.146951, 0.160395, 0.188929, 0.260117, 0.415226, 0.722263, 1.29572", \
+            "0.178916, 0.195141, 0.230137, 0.309782, 0.46474, 0.76827, 1.33921", \
+            "0.2215, 0.24231, 0.28673, 0.38553, 0.56985, 0.88477, 1.44677", \
+            "0.26277, 0.28959, 0.34662, 0.47195, 0.6987, 1.06998, 1.66496", \
+            "0.29707, 0.33226, 0.40698, 0.57026, 0.86112, 1.32158, 2.02494" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.072727, 0.088983, 0.126437, 0.22194, 0.433708, 0.857006, 1.65051", \
-            "0.072762, 0.088552, 0.126233, 0.221959, 0.43371, 0.857012, 1.65048", \
-            "0.092104, 0.105676, 0.137389, 0.225894, 0.433639, 0.857017, 1.65049", \
-            "0.137259, 0.151635, 0.183323, 0.262344, 0.449565, 0.858351, 1.65053", \
-            "0.22504, 0.24336, 0.28105, 0.36457, 0.53811, 0.90338, 1.65892", \
-            "0.35924, 0.38473, 0.4356, 0.53938, 0.72489, 1.0703, 1.75117", \
-            "0.59005, 0.62681, 0.69946, 0.8432, 1.07686, 1.44529, 2.09054" \
+            "0.094224, 0.110602, 0.148286, 0.244102, 0.456002, 0.87938, 1.67292", \
+            "0.093963, 0.110456, 0.148269, 0.244125, 0.456006, 0.879282, 1.67291", \
+            "0.108249, 0.122344, 0.15605, 0.246259, 0.456005, 0.879339, 1.67287", \
+            "0.150453, 0.166226, 0.20069, 0.281839, 0.470757, 0.879548, 1.67289", \
+            "0.23111, 0.25061, 0.29128, 0.38205, 0.56417, 0.92911, 1.67953", \
+            "0.35376, 0.38006, 0.43357, 0.54515, 0.74631, 1.10724, 1.78602", \
+            "0.55898, 0.59658, 0.67196, 0.82401, 1.07608, 1.47483, 2.14931" \
           );
         }
       }
@@ -652,26 +652,26 @@ library (tubsmith_tt_3p30V_25C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.197605, 0.198303, 0.199232, 0.200165, 0.20076, 0.201075, 0.20125", \
-            "0.193624, 0.194452, 0.195857, 0.197726, 0.199193, 0.200039, 0.200491", \
-            "0.196756, 0.196631, 0.196686, 0.197341, 0.198485, 0.199451, 0.200061", \
-            "0.228604, 0.226221, 0.222098, 0.216098, 0.210522, 0.206657, 0.204285", \
-            "0.327651, 0.322702, 0.312834, 0.294454, 0.271113, 0.249357, 0.232367", \
-            "0.520682, 0.5141, 0.500288, 0.471301, 0.426011, 0.373222, 0.324072", \
-            "0.913759, 0.905736, 0.888483, 0.850349, 0.783849, 0.69045, 0.584339" \
+            "0.214793, 0.216786, 0.21925, 0.221551, 0.222963, 0.223653, 0.22394", \
+            "0.209307, 0.21089, 0.213676, 0.217538, 0.220636, 0.222409, 0.22328", \
+            "0.211667, 0.211927, 0.212791, 0.215089, 0.21822, 0.220759, 0.222323", \
+            "0.241613, 0.239608, 0.236254, 0.231676, 0.228109, 0.226292, 0.225424", \
+            "0.335296, 0.330668, 0.32158, 0.30502, 0.284475, 0.265683, 0.251263", \
+            "0.519066, 0.512726, 0.499523, 0.472213, 0.430458, 0.382578, 0.338052", \
+            "0.893684, 0.885848, 0.869105, 0.83246, 0.769442, 0.682604, 0.585187" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "-0.00506623, -0.00459186, -0.00393554, -0.00321878, -0.00270363, -0.0023526, -0.00208983", \
-            "-0.00954339, -0.00892679, -0.00788023, -0.00643862, -0.00525356, -0.00449168, -0.00400579", \
-            "-0.00302677, -0.00341655, -0.00393208, -0.00433695, -0.00444441, -0.00439007, -0.00428985", \
-            "0.0318056, 0.0294945, 0.0252624, 0.0185059, 0.0113814, 0.0056922, 0.00180172", \
-            "0.129256, 0.12473, 0.115564, 0.098038, 0.0748322, 0.0520289, 0.0334295", \
-            "0.319779, 0.313544, 0.300279, 0.272191, 0.228352, 0.176768, 0.12762", \
-            "0.710738, 0.702967, 0.68602, 0.648022, 0.58164, 0.489905, 0.38648" \
+            "0.00978205, 0.0102299, 0.0109279, 0.0117977, 0.012488, 0.0129623, 0.0133075", \
+            "0.00552833, 0.00608073, 0.00708044, 0.00861459, 0.0100563, 0.0110637, 0.0117176", \
+            "0.010814, 0.0106446, 0.0104367, 0.0103741, 0.0106547, 0.0110809, 0.0114675", \
+            "0.0420287, 0.040401, 0.03724, 0.0318044, 0.0256957, 0.0206939, 0.0172792", \
+            "0.132217, 0.128789, 0.121626, 0.107194, 0.08683, 0.0658228, 0.0481691", \
+            "0.311437, 0.306541, 0.295909, 0.272618, 0.234494, 0.187368, 0.140777", \
+            "0.681914, 0.675657, 0.661808, 0.630046, 0.572838, 0.490649, 0.394314" \
           );
         }
       }
@@ -683,52 +683,52 @@ library (tubsmith_tt_3p30V_25C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.076721, 0.091934, 0.126322, 0.212314, 0.400738, 0.77591, 1.47857", \
-            "0.089566, 0.104502, 0.138672, 0.224718, 0.413389, 0.788784, 1.49156", \
-            "0.120208, 0.138066, 0.174308, 0.258778, 0.446372, 0.821253, 1.52375", \
-            "0.16178, 0.185125, 0.232811, 0.334125, 0.52108, 0.89281, 1.59329", \
-            "0.22211, 0.25416, 0.31887, 0.45275, 0.68508, 1.06109, 1.75436", \
-            "0.29413, 0.33707, 0.42359, 0.60072, 0.89931, 1.36037, 2.06389", \
-            "0.38953, 0.44732, 0.56381, 0.80173, 1.19807, 1.7919, 2.65878" \
+            "0.068281, 0.081616, 0.111612, 0.185462, 0.345154, 0.661367, 1.25263", \
+            "0.080465, 0.0929, 0.121845, 0.195222, 0.355335, 0.67215, 1.26385", \
+            "0.1103, 0.125525, 0.157771, 0.228538, 0.385993, 0.701633, 1.29294", \
+            "0.158974, 0.178299, 0.217845, 0.303404, 0.46182, 0.77156, 1.35888", \
+            "0.24413, 0.27043, 0.32337, 0.43293, 0.62619, 0.94463, 1.51975", \
+            "0.3711, 0.40621, 0.47657, 0.62014, 0.86298, 1.24504, 1.83991", \
+            "0.58895, 0.63601, 0.73037, 0.92215, 1.2414, 1.7227, 2.43886" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.077456, 0.09733, 0.143429, 0.261321, 0.522528, 1.04441, 2.02286", \
-            "0.078154, 0.096941, 0.143257, 0.261309, 0.522537, 1.04441, 2.02299", \
-            "0.101936, 0.116835, 0.155036, 0.263023, 0.522534, 1.04443, 2.02287", \
-            "0.13675, 0.158225, 0.203721, 0.300614, 0.532018, 1.04441, 2.02291", \
-            "0.20957, 0.23705, 0.29117, 0.40631, 0.62331, 1.07623, 2.02299", \
-            "0.3183, 0.35612, 0.42855, 0.57099, 0.81954, 1.24795, 2.09358", \
-            "0.49536, 0.54927, 0.65138, 0.84628, 1.15779, 1.6454, 2.44413" \
+            "0.073509, 0.090105, 0.128697, 0.227243, 0.445464, 0.881295, 1.69857", \
+            "0.075296, 0.09048, 0.12825, 0.227182, 0.445438, 0.88143, 1.69858", \
+            "0.099791, 0.111489, 0.142635, 0.230984, 0.44541, 0.881365, 1.69856", \
+            "0.122659, 0.14127, 0.181876, 0.268972, 0.459895, 0.881311, 1.69855", \
+            "0.18337, 0.20619, 0.25218, 0.35216, 0.5472, 0.92358, 1.7002", \
+            "0.27568, 0.3065, 0.36677, 0.48797, 0.70309, 1.08432, 1.78917", \
+            "0.428, 0.47095, 0.5542, 0.71721, 0.98308, 1.40441, 2.1127" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.063294, 0.080737, 0.119118, 0.210462, 0.403203, 0.78388, 1.49589", \
-            "0.076426, 0.09264, 0.129883, 0.221348, 0.41517, 0.796724, 1.50925", \
-            "0.103712, 0.123615, 0.16349, 0.252156, 0.44494, 0.826503, 1.53926", \
-            "0.13961, 0.165597, 0.217404, 0.323403, 0.51476, 0.89312, 1.60396", \
-            "0.19131, 0.22578, 0.29429, 0.43351, 0.67183, 1.05342, 1.75649", \
-            "0.25124, 0.29659, 0.39014, 0.57529, 0.87724, 1.34242, 2.05406", \
-            "0.34435, 0.41471, 0.54526, 0.79327, 1.18975, 1.77815, 2.64555" \
+            "0.047638, 0.056176, 0.075251, 0.121293, 0.21879, 0.40976, 0.766109", \
+            "0.060942, 0.06944, 0.087562, 0.133088, 0.230997, 0.422571, 0.779324", \
+            "0.074605, 0.087567, 0.113256, 0.165057, 0.261795, 0.45296, 0.809653", \
+            "0.08458, 0.102498, 0.137571, 0.20952, 0.329199, 0.5206, 0.87539", \
+            "0.09574, 0.121, 0.17004, 0.26697, 0.42657, 0.668, 1.0289", \
+            "0.09452, 0.12875, 0.19502, 0.32514, 0.53653, 0.84941, 1.30105", \
+            "0.06475, 0.11109, 0.2008, 0.37661, 0.66057, 1.07542, 1.66068" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.066494, 0.085794, 0.130698, 0.245929, 0.501737, 1.01317, 1.97212", \
-            "0.068728, 0.086349, 0.130699, 0.245928, 0.501727, 1.01322, 1.97209", \
-            "0.095799, 0.109245, 0.14402, 0.247939, 0.501744, 1.01324, 1.97221", \
-            "0.144324, 0.161832, 0.199746, 0.28828, 0.511716, 1.01324, 1.97214", \
-            "0.22823, 0.25152, 0.30006, 0.40643, 0.60835, 1.04666, 1.97227", \
-            "0.34807, 0.38024, 0.3647, 0.51606, 0.76992, 1.22679, 2.04686", \
-            "0.37664, 0.44084, 0.55545, 0.76292, 1.08554, 1.58248, 2.36323" \
+            "0.032402, 0.042253, 0.064818, 0.122522, 0.250429, 0.506369, 0.986096", \
+            "0.037134, 0.045162, 0.065595, 0.12252, 0.250446, 0.506409, 0.985931", \
+            "0.061228, 0.070438, 0.08992, 0.134987, 0.251833, 0.506452, 0.986092", \
+            "0.084346, 0.098902, 0.126726, 0.192018, 0.291726, 0.515995, 0.98624", \
+            "0.14203, 0.16357, 0.20365, 0.2793, 0.4045, 0.6082, 1.02439", \
+            "0.22685, 0.2578, 0.31502, 0.42055, 0.5836, 0.8287, 1.20868", \
+            "0.36793, 0.41242, 0.49472, 0.6462, 0.87407, 1.19179, 1.64878" \
           );
         }
       }
@@ -739,26 +739,26 @@ library (tubsmith_tt_3p30V_25C_0p30VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.143029, 0.143772, 0.144861, 0.146061, 0.146873, 0.14731, 0.14754", \
-            "0.142514, 0.142964, 0.143816, 0.145113, 0.146246, 0.14695, 0.147309", \
-            "0.149724, 0.149126, 0.148324, 0.147632, 0.14743, 0.147501, 0.147606", \
-            "0.17381, 0.171747, 0.168133, 0.16265, 0.157284, 0.15334, 0.150938", \
-            "0.236005, 0.232209, 0.224871, 0.211756, 0.195411, 0.180128, 0.168196", \
-            "0.356061, 0.350737, 0.339908, 0.318451, 0.287497, 0.253175, 0.221621", \
-            "0.602258, 0.595395, 0.581054, 0.550804, 0.501736, 0.438915, 0.371833" \
+            "0.172746, 0.174441, 0.17721, 0.180646, 0.183159, 0.184516, 0.185172", \
+            "0.172859, 0.173438, 0.174824, 0.177654, 0.180827, 0.183074, 0.184348", \
+            "0.188754, 0.187594, 0.185741, 0.183731, 0.183143, 0.183721, 0.184447", \
+            "0.232342, 0.229487, 0.224168, 0.215138, 0.204912, 0.19691, 0.192004", \
+            "0.33682, 0.332211, 0.323051, 0.305521, 0.280869, 0.254161, 0.230976", \
+            "0.5333, 0.527142, 0.514459, 0.488458, 0.447961, 0.397142, 0.34334", \
+            "0.932052, 0.924311, 0.908055, 0.873202, 0.814299, 0.732685, 0.634596" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "-0.0341485, -0.0312016, -0.0268981, -0.0225317, -0.0200367, -0.0188967, -0.0183738", \
-            "-0.0337346, -0.0322124, -0.029178, -0.0245696, -0.0207322, -0.0185321, -0.0174121", \
-            "-0.0253097, -0.0255412, -0.0253701, -0.0237936, -0.0210848, -0.0187562, -0.0173157", \
-            "0.00054561, -0.00142906, -0.00476941, -0.00926221, -0.0125266, -0.0140062, -0.0145956", \
-            "0.065359, 0.0617528, 0.0548059, 0.0422757, 0.0267966, 0.013053, 0.00292614", \
-            "0.188241, 0.183388, 0.189948, 0.169577, 0.138496, 0.0904258, 0.0596528", \
-            "0.472668, 0.466442, 0.453655, 0.426686, 0.381391, 0.319056, 0.247358" \
+            "-0.047455, -0.0443737, -0.0391153, -0.032436, -0.0278548, -0.0255828, -0.024508", \
+            "-0.0448387, -0.0432779, -0.0400897, -0.0343971, -0.0286999, -0.0249397, -0.0228812", \
+            "-0.0314324, -0.0315706, -0.0314153, -0.0299818, -0.0270013, -0.0240353, -0.0220193", \
+            "0.0157846, 0.0130867, 0.00806331, -0.00256735, -0.00812341, -0.0118988, -0.0143156", \
+            "0.134259, 0.12983, 0.120862, 0.10315, 0.0778627, 0.0509424, 0.0241572", \
+            "0.355982, 0.350231, 0.338215, 0.312726, 0.270902, 0.21695, 0.160166", \
+            "0.804036, 0.797034, 0.782176, 0.749475, 0.691542, 0.6063, 0.500518" \
           );
         }
       }

@@ -412,8 +412,8 @@ library (tubsmith_tt_3p30V_25C_m1p00VNB) {
     }
   }
   cell (AOI21X1) {
-    area : 35.49;
-    cell_leakage_power : 0.741241;
+    area : 40.95;
+    cell_leakage_power : 1.03702;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -429,42 +429,42 @@ library (tubsmith_tt_3p30V_25C_m1p00VNB) {
     }
     leakage_power () {
       when : "!A & !B & !C";
-      value : 0.101541;
+      value : 0.158012;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 1.18942;
+      value : 1.78422;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 0.108446;
+      value : 0.175316;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 1.18954;
+      value : 1.78431;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 0.129232;
+      value : 0.175266;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 1.1895;
+      value : 1.78433;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 1.05255;
+      value : 1.0624;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & C";
-      value : 0.969701;
+      value : 1.37229;
       related_pg_pin : VDD;
     }
     pin (A) {
@@ -472,27 +472,27 @@ library (tubsmith_tt_3p30V_25C_m1p00VNB) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0123214;
-      rise_capacitance : 0.0123065;
-      fall_capacitance : 0.0123362;
+      capacitance : 0.0121695;
+      rise_capacitance : 0.0121619;
+      fall_capacitance : 0.0121772;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.0117669;
-      rise_capacitance : 0.0117669;
-      fall_capacitance : 0.0117668;
+      capacitance : 0.0129591;
+      rise_capacitance : 0.0129506;
+      fall_capacitance : 0.0129676;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VNB;
-      capacitance : 0.00948088;
-      rise_capacitance : 0.00948042;
-      fall_capacitance : 0.00948133;
+      capacitance : 0.0153896;
+      rise_capacitance : 0.0153907;
+      fall_capacitance : 0.0153885;
     }
     pin (Y) {
       direction : output;
@@ -509,52 +509,52 @@ library (tubsmith_tt_3p30V_25C_m1p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.083561, 0.100674, 0.136827, 0.224033, 0.412885, 0.7882, 1.49089", \
-            "0.09208, 0.108688, 0.145191, 0.233904, 0.42428, 0.800444, 1.50361", \
-            "0.100113, 0.120041, 0.161204, 0.250766, 0.442041, 0.819353, 1.52325", \
-            "0.104639, 0.129625, 0.17846, 0.282633, 0.47903, 0.85536, 1.55906", \
-            "0.10343, 0.13729, 0.20173, 0.32956, 0.55591, 0.94491, 1.64366", \
-            "0.08727, 0.13193, 0.21647, 0.38075, 0.6535, 1.09352, 1.81512", \
-            "0.02651, 0.08594, 0.19903, 0.41744, 0.77034, 1.30161, 2.11846" \
+            "0.097267, 0.110303, 0.139438, 0.211911, 0.370406, 0.685952, 1.27688", \
+            "0.107551, 0.120772, 0.150405, 0.223767, 0.383075, 0.699093, 1.29026", \
+            "0.123131, 0.139002, 0.172342, 0.246433, 0.406392, 0.723063, 1.31468", \
+            "0.137635, 0.157639, 0.198878, 0.288776, 0.45528, 0.77112, 1.36235", \
+            "0.15605, 0.18255, 0.23637, 0.34885, 0.5501, 0.88572, 1.47271", \
+            "0.1707, 0.2052, 0.27504, 0.41915, 0.66598, 1.06143, 1.68822", \
+            "0.16525, 0.2108, 0.30334, 0.49367, 0.81363, 1.30123, 2.03976" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.050617, 0.070279, 0.116263, 0.234116, 0.495308, 1.01723, 1.99576", \
-            "0.052385, 0.071115, 0.116456, 0.234121, 0.49531, 1.01724, 1.9957", \
-            "0.073355, 0.090354, 0.128345, 0.237101, 0.495313, 1.01717, 1.99573", \
-            "0.111042, 0.127558, 0.167739, 0.269563, 0.5073, 1.01718, 1.99567", \
-            "0.19154, 0.20997, 0.2513, 0.35351, 0.58063, 1.05099, 1.99774", \
-            "0.30274, 0.32746, 0.38098, 0.49891, 0.73031, 1.18414, 2.06671", \
-            "0.47874, 0.51304, 0.5867, 0.74352, 1.01569, 1.48235, 2.33484" \
+            "0.072278, 0.08861, 0.126882, 0.225277, 0.443466, 0.879299, 1.69628", \
+            "0.073138, 0.089099, 0.127042, 0.225284, 0.443459, 0.879365, 1.69633", \
+            "0.093892, 0.106315, 0.13842, 0.228671, 0.443474, 0.879348, 1.69638", \
+            "0.138291, 0.151936, 0.184439, 0.265506, 0.458702, 0.879421, 1.69646", \
+            "0.2274, 0.24205, 0.27564, 0.36073, 0.54619, 0.92454, 1.70146", \
+            "0.35397, 0.37353, 0.41654, 0.51481, 0.71103, 1.08537, 1.79406", \
+            "0.55569, 0.58318, 0.64283, 0.77409, 1.00857, 1.40903, 2.11666" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.101111, 0.116523, 0.150533, 0.233477, 0.412281, 0.765877, 1.42656", \
-            "0.111292, 0.126758, 0.161017, 0.244491, 0.423818, 0.777744, 1.43857", \
-            "0.146177, 0.162145, 0.195009, 0.277397, 0.456223, 0.809993, 1.47081", \
-            "0.200781, 0.221201, 0.263554, 0.355067, 0.53116, 0.88231, 1.54139", \
-            "0.28895, 0.31568, 0.37085, 0.48904, 0.70118, 1.05315, 1.70542", \
-            "0.41322, 0.44794, 0.51924, 0.67025, 0.93598, 1.36124, 2.02102", \
-            "0.61536, 0.66107, 0.75493, 0.9523, 1.29369, 1.82634, 2.63061" \
+            "0.135108, 0.149862, 0.183133, 0.26558, 0.444272, 0.7979, 1.45861", \
+            "0.143584, 0.15848, 0.192086, 0.275128, 0.454443, 0.808494, 1.46945", \
+            "0.17213, 0.186408, 0.219356, 0.301864, 0.481029, 0.835193, 1.49629", \
+            "0.224676, 0.242229, 0.280175, 0.367183, 0.54354, 0.8954, 1.55503", \
+            "0.30966, 0.33192, 0.37956, 0.48646, 0.68842, 1.04024, 1.69316", \
+            "0.42578, 0.45433, 0.51519, 0.64943, 0.89454, 1.30228, 1.96288", \
+            "0.60484, 0.64237, 0.72217, 0.89688, 1.20895, 1.70691, 2.4799" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.081412, 0.100036, 0.142912, 0.252135, 0.494091, 0.977582, 1.88409", \
-            "0.080699, 0.099737, 0.142858, 0.252144, 0.494058, 0.97763, 1.88397", \
-            "0.09557, 0.111096, 0.148976, 0.252477, 0.494081, 0.977634, 1.88409", \
-            "0.133567, 0.153198, 0.193806, 0.283673, 0.501401, 0.97762, 1.88396", \
-            "0.20143, 0.22679, 0.27711, 0.38384, 0.58513, 1.00723, 1.88392", \
-            "0.30255, 0.33703, 0.40339, 0.5357, 0.76895, 1.16913, 1.95395", \
-            "0.46862, 0.51768, 0.61083, 0.78934, 1.0785, 1.5383, 2.28743" \
+            "0.105992, 0.124751, 0.167859, 0.277376, 0.519507, 1.00299, 1.9094", \
+            "0.105934, 0.124722, 0.167862, 0.277394, 0.519511, 1.00304, 1.90928", \
+            "0.113677, 0.130822, 0.171198, 0.277411, 0.519506, 1.00308, 1.90952", \
+            "0.151071, 0.16877, 0.2077, 0.301263, 0.52562, 1.00308, 1.90946", \
+            "0.22133, 0.24248, 0.28722, 0.38933, 0.59556, 1.02983, 1.90955", \
+            "0.327, 0.35448, 0.41102, 0.53194, 0.75847, 1.16886, 1.97456", \
+            "0.49883, 0.53703, 0.61459, 0.77359, 1.04565, 1.49586, 2.26437" \
           );
         }
       }
@@ -565,26 +565,26 @@ library (tubsmith_tt_3p30V_25C_m1p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.155723, 0.159146, 0.162957, 0.166204, 0.167907, 0.168656, 0.168983", \
-            "0.150808, 0.153338, 0.1575, 0.162602, 0.166133, 0.167961, 0.168849", \
-            "0.151685, 0.152426, 0.154321, 0.158326, 0.162864, 0.166045, 0.167826", \
-            "0.169482, 0.168004, 0.166064, 0.164615, 0.165094, 0.166694, 0.168057", \
-            "0.229026, 0.224838, 0.21735, 0.205689, 0.193859, 0.184956, 0.179277", \
-            "0.348774, 0.342756, 0.330902, 0.30844, 0.278605, 0.249008, 0.224189", \
-            "0.593436, 0.585856, 0.57038, 0.538397, 0.487618, 0.425557, 0.363448" \
+            "0.209826, 0.210975, 0.212479, 0.213926, 0.214787, 0.215176, 0.215306", \
+            "0.205058, 0.206419, 0.208612, 0.211352, 0.213358, 0.214436, 0.214939", \
+            "0.203759, 0.204344, 0.205662, 0.208226, 0.211062, 0.213047, 0.214148", \
+            "0.21928, 0.218155, 0.216488, 0.214755, 0.214202, 0.214559, 0.214907", \
+            "0.279123, 0.275461, 0.26859, 0.257112, 0.244496, 0.234251, 0.227313", \
+            "0.403585, 0.398101, 0.386918, 0.364837, 0.333827, 0.301848, 0.2746", \
+            "0.660037, 0.65304, 0.638287, 0.606777, 0.555067, 0.48907, 0.421645" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "-0.00517154, -0.00461078, -0.00379536, -0.00291447, -0.00228032, -0.00186236, -0.00156124", \
-            "-0.00957575, -0.00893217, -0.0078094, -0.00623078, -0.00488633, -0.00402745, -0.00348799", \
-            "-0.00645066, -0.00662641, -0.00671725, -0.00637056, -0.00559844, -0.00483391, -0.0042763", \
-            "0.0143866, 0.0128377, 0.0100473, 0.00586943, 0.00207205, -0.000418049, -0.00181813", \
-            "0.0736818, 0.0705667, 0.0642921, 0.0525073, 0.0376114, 0.0240772, 0.0140152", \
-            "0.190966, 0.186581, 0.177273, 0.157762, 0.128085, 0.0948338, 0.0650437", \
-            "0.433215, 0.427647, 0.415527, 0.388506, 0.342021, 0.279716, 0.212765" \
+            "0.00907506, 0.00946072, 0.0100509, 0.0107895, 0.0113826, 0.0118098, 0.0121395", \
+            "0.00446883, 0.00504055, 0.00605385, 0.00757329, 0.00896193, 0.00993374, 0.0105712", \
+            "0.00539086, 0.00551716, 0.00584325, 0.00665198, 0.00783356, 0.00894162, 0.0097566", \
+            "0.0238621, 0.0228878, 0.0210543, 0.0181127, 0.0152506, 0.0133135, 0.0122328", \
+            "0.0828522, 0.0803782, 0.0752906, 0.0653783, 0.0521489, 0.0394053, 0.029432", \
+            "0.203844, 0.200083, 0.191972, 0.174557, 0.147187, 0.115216, 0.0853312", \
+            "0.456833, 0.451864, 0.440903, 0.416039, 0.372363, 0.312263, 0.245554" \
           );
         }
       }
@@ -596,52 +596,52 @@ library (tubsmith_tt_3p30V_25C_m1p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.104749, 0.119935, 0.154133, 0.239797, 0.42795, 0.803, 1.50558", \
-            "0.11463, 0.130013, 0.164657, 0.251021, 0.439755, 0.815094, 1.51787", \
-            "0.128476, 0.146064, 0.183338, 0.269893, 0.459079, 0.834873, 1.53791", \
-            "0.143386, 0.164073, 0.207529, 0.305986, 0.4979, 0.87234, 1.57459", \
-            "0.16923, 0.19549, 0.24931, 0.36472, 0.58181, 0.96464, 1.66111", \
-            "0.19942, 0.23321, 0.30179, 0.44494, 0.6975, 1.12382, 1.83692", \
-            "0.22723, 0.27159, 0.36154, 0.54747, 0.86505, 1.36406, 2.15889" \
+            "0.099667, 0.112879, 0.142287, 0.214987, 0.37363, 0.689211, 1.28012", \
+            "0.1094, 0.122802, 0.152751, 0.2265, 0.386093, 0.702242, 1.29351", \
+            "0.124764, 0.140836, 0.174419, 0.248724, 0.40908, 0.726063, 1.31778", \
+            "0.138835, 0.158923, 0.200352, 0.29071, 0.45764, 0.77383, 1.36526", \
+            "0.1572, 0.18372, 0.2376, 0.35026, 0.55193, 0.88808, 1.47529", \
+            "0.17182, 0.20633, 0.27621, 0.4204, 0.6674, 1.06327, 1.6906", \
+            "0.16633, 0.21189, 0.30446, 0.49484, 0.81488, 1.30265, 2.04156" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.074005, 0.093686, 0.139604, 0.257323, 0.518471, 1.04038, 2.01872", \
-            "0.07457, 0.094025, 0.139691, 0.257323, 0.518476, 1.04036, 2.0188", \
-            "0.09191, 0.108197, 0.148859, 0.259639, 0.518489, 1.04041, 2.01881", \
-            "0.128836, 0.146231, 0.187057, 0.288978, 0.529423, 1.0404, 2.01875", \
-            "0.20844, 0.22733, 0.26897, 0.37196, 0.59882, 1.07263, 2.02064", \
-            "0.32488, 0.34952, 0.40141, 0.51598, 0.74674, 1.20082, 2.08778", \
-            "0.51584, 0.54979, 0.62031, 0.76873, 1.03067, 1.49417, 2.34709" \
+            "0.072208, 0.088565, 0.126854, 0.225284, 0.443488, 0.879324, 1.69633", \
+            "0.072945, 0.088994, 0.127, 0.225288, 0.443475, 0.879332, 1.69644", \
+            "0.094119, 0.106415, 0.138375, 0.228479, 0.443503, 0.879409, 1.6963", \
+            "0.138551, 0.152258, 0.184899, 0.26585, 0.458837, 0.879443, 1.69635", \
+            "0.22731, 0.24198, 0.27567, 0.36102, 0.54681, 0.92469, 1.70146", \
+            "0.35376, 0.37332, 0.41639, 0.51474, 0.71113, 1.08602, 1.79443", \
+            "0.55543, 0.58294, 0.64265, 0.77382, 1.00848, 1.4093, 2.11722" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.111528, 0.126864, 0.160753, 0.243554, 0.42227, 0.77582, 1.43647", \
-            "0.117886, 0.133439, 0.167801, 0.251339, 0.430673, 0.784594, 1.4454", \
-            "0.139266, 0.155276, 0.189405, 0.272306, 0.451632, 0.805703, 1.46668", \
-            "0.175646, 0.194453, 0.234165, 0.32355, 0.50192, 0.85383, 1.51344", \
-            "0.23455, 0.25849, 0.3083, 0.41638, 0.61694, 0.97154, 1.62473", \
-            "0.31157, 0.3423, 0.40597, 0.54201, 0.78374, 1.18209, 1.84476", \
-            "0.42412, 0.46435, 0.54771, 0.72444, 1.03223, 1.51571, 2.26402" \
+            "0.13836, 0.153171, 0.186546, 0.269117, 0.447901, 0.80158, 1.46232", \
+            "0.14628, 0.16127, 0.195042, 0.278336, 0.457867, 0.812044, 1.47307", \
+            "0.174366, 0.188695, 0.221791, 0.304568, 0.484073, 0.838503, 1.49977", \
+            "0.226429, 0.244052, 0.282149, 0.369568, 0.54615, 0.89835, 1.55825", \
+            "0.31108, 0.33334, 0.38107, 0.48817, 0.69056, 1.0428, 1.69602", \
+            "0.42702, 0.45561, 0.51649, 0.65084, 0.89617, 1.30435, 1.96541", \
+            "0.60598, 0.64354, 0.72335, 0.8981, 1.21031, 1.70851, 2.48191" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.081397, 0.100033, 0.142893, 0.252139, 0.494091, 0.977551, 1.88408", \
-            "0.080874, 0.099748, 0.142854, 0.252116, 0.494062, 0.977566, 1.88389", \
-            "0.093484, 0.109501, 0.148561, 0.253312, 0.49408, 0.977545, 1.88403", \
-            "0.131127, 0.147783, 0.184865, 0.277814, 0.501798, 0.977633, 1.88409", \
-            "0.20422, 0.2243, 0.26623, 0.3624, 0.56623, 1.00352, 1.8853", \
-            "0.31342, 0.34036, 0.39459, 0.50817, 0.72115, 1.12751, 1.94217", \
-            "0.49388, 0.53216, 0.60809, 0.75974, 1.01429, 1.43758, 2.19841" \
+            "0.105989, 0.124741, 0.167848, 0.277395, 0.519497, 1.00302, 1.90937", \
+            "0.105943, 0.124733, 0.167862, 0.277377, 0.51951, 1.00304, 1.90948", \
+            "0.113718, 0.130823, 0.171155, 0.27735, 0.519462, 1.00298, 1.90944", \
+            "0.151303, 0.169097, 0.208221, 0.301477, 0.525712, 1.00299, 1.90934", \
+            "0.22129, 0.24245, 0.28731, 0.38969, 0.59594, 1.02989, 1.90943", \
+            "0.32684, 0.35434, 0.41087, 0.532, 0.7587, 1.16932, 1.97474", \
+            "0.49858, 0.53679, 0.61438, 0.77339, 1.04561, 1.4961, 2.26516" \
           );
         }
       }
@@ -652,26 +652,26 @@ library (tubsmith_tt_3p30V_25C_m1p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.193514, 0.194112, 0.19488, 0.195599, 0.196042, 0.196268, 0.196379", \
-            "0.189944, 0.190767, 0.192078, 0.193653, 0.194792, 0.195417, 0.195716", \
-            "0.189326, 0.189614, 0.19035, 0.191818, 0.193428, 0.194542, 0.195187", \
-            "0.205903, 0.20452, 0.202355, 0.199694, 0.197837, 0.196982, 0.19654", \
-            "0.26932, 0.265395, 0.257906, 0.245067, 0.230621, 0.218518, 0.210068", \
-            "0.39955, 0.393937, 0.382365, 0.359057, 0.325394, 0.290137, 0.260093", \
-            "0.667069, 0.66004, 0.645105, 0.612815, 0.558718, 0.487824, 0.414594" \
+            "0.213273, 0.214706, 0.216557, 0.218338, 0.219374, 0.219852, 0.220031", \
+            "0.207708, 0.209338, 0.211983, 0.215288, 0.217691, 0.21897, 0.219565", \
+            "0.206117, 0.206824, 0.20841, 0.211512, 0.21491, 0.217305, 0.218609", \
+            "0.221682, 0.22061, 0.219054, 0.217618, 0.217535, 0.2184, 0.219104", \
+            "0.281583, 0.277944, 0.271121, 0.259778, 0.247413, 0.23756, 0.231048", \
+            "0.406049, 0.400578, 0.389419, 0.3674, 0.336536, 0.304814, 0.277907", \
+            "0.662498, 0.655507, 0.640768, 0.609291, 0.557657, 0.491799, 0.424588" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "-0.00668123, -0.00620532, -0.00555043, -0.00483293, -0.00431321, -0.00395854, -0.00368998", \
-            "-0.0120215, -0.0112689, -0.0100175, -0.00834618, -0.00701167, -0.00616897, -0.00564432", \
-            "-0.0109371, -0.0108338, -0.0104582, -0.00951058, -0.00829118, -0.00729152, -0.00661062", \
-            "0.00943907, 0.00808515, 0.00571473, 0.00228619, -0.000797733, -0.00288544, -0.00412917", \
-            "0.0729562, 0.0697029, 0.0632544, 0.0514541, 0.0368212, 0.0234542, 0.0132114", \
-            "0.201056, 0.196279, 0.186216, 0.165439, 0.134507, 0.100261, 0.0694145", \
-            "0.466531, 0.460377, 0.447035, 0.417533, 0.367513, 0.301578, 0.231234" \
+            "0.00848171, 0.00894801, 0.00966512, 0.0105598, 0.0112673, 0.0117516, 0.0121101", \
+            "0.00316328, 0.00384724, 0.00506891, 0.00689894, 0.008571, 0.00972133, 0.0104532", \
+            "0.00346804, 0.00367896, 0.00418375, 0.00534364, 0.00695442, 0.00841717, 0.00945721", \
+            "0.0216354, 0.0207042, 0.0189711, 0.0162706, 0.0138149, 0.012331, 0.0116124", \
+            "0.0804856, 0.0780328, 0.0729916, 0.0631966, 0.0502198, 0.0378771, 0.0283619", \
+            "0.20142, 0.197669, 0.189583, 0.172226, 0.144987, 0.113275, 0.0837726", \
+            "0.454378, 0.449413, 0.438468, 0.413634, 0.370024, 0.310055, 0.243589" \
           );
         }
       }
@@ -683,52 +683,52 @@ library (tubsmith_tt_3p30V_25C_m1p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.074283, 0.08954, 0.123915, 0.209815, 0.398146, 0.773287, 1.47589", \
-            "0.086489, 0.101621, 0.136001, 0.222173, 0.410835, 0.786174, 1.48894", \
-            "0.111882, 0.130989, 0.169312, 0.254605, 0.442902, 0.818183, 1.52091", \
-            "0.138825, 0.163987, 0.215291, 0.322656, 0.51334, 0.88703, 1.58887", \
-            "0.16661, 0.20081, 0.26971, 0.41262, 0.65965, 1.04491, 1.74281", \
-            "0.17871, 0.22444, 0.31622, 0.50369, 0.8213, 1.31113, 2.03238", \
-            "0.1525, 0.21411, 0.33774, 0.58903, 1.00724, 1.63793, 2.55937" \
+            "0.067104, 0.080497, 0.11039, 0.183917, 0.343224, 0.659207, 1.25032", \
+            "0.077932, 0.09059, 0.119902, 0.193535, 0.353571, 0.670163, 1.26168", \
+            "0.099522, 0.116127, 0.150562, 0.223649, 0.3824, 0.698743, 1.29033", \
+            "0.129648, 0.150476, 0.193318, 0.285827, 0.45057, 0.76351, 1.35313", \
+            "0.17442, 0.20242, 0.25875, 0.37612, 0.58539, 0.91869, 1.50089", \
+            "0.22762, 0.26487, 0.33936, 0.4913, 0.75062, 1.16425, 1.78739", \
+            "0.2967, 0.3467, 0.4465, 0.64869, 0.98571, 1.49921, 2.2748" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.07351, 0.093406, 0.139517, 0.257326, 0.518428, 1.04039, 2.01884", \
-            "0.074743, 0.093277, 0.1393, 0.257332, 0.518466, 1.0404, 2.01872", \
-            "0.100411, 0.115621, 0.153047, 0.259574, 0.518462, 1.04039, 2.01883", \
-            "0.130574, 0.153904, 0.202351, 0.301448, 0.529698, 1.04041, 2.01885", \
-            "0.19696, 0.22589, 0.28323, 0.40687, 0.63005, 1.0772, 2.01883", \
-            "0.29662, 0.33597, 0.41097, 0.55978, 0.82581, 1.26498, 2.10024", \
-            "0.45767, 0.51364, 0.61863, 0.81814, 1.14168, 1.66294, 2.48185" \
+            "0.071489, 0.088126, 0.126732, 0.225278, 0.44348, 0.879375, 1.69651", \
+            "0.074078, 0.088925, 0.126261, 0.225235, 0.443488, 0.879336, 1.69628", \
+            "0.098376, 0.113077, 0.143355, 0.230141, 0.443444, 0.879374, 1.69638", \
+            "0.117273, 0.137569, 0.181654, 0.27373, 0.461442, 0.879333, 1.6965", \
+            "0.17252, 0.19651, 0.24514, 0.35363, 0.56004, 0.93114, 1.69945", \
+            "0.25721, 0.28911, 0.35138, 0.4778, 0.71029, 1.11101, 1.8075", \
+            "0.3956, 0.43996, 0.52559, 0.69221, 0.96803, 1.42293, 2.16731" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.068578, 0.088125, 0.130986, 0.2338, 0.452329, 0.88192, 1.68508", \
-            "0.082918, 0.101193, 0.143067, 0.24658, 0.466794, 0.897604, 1.70144", \
-            "0.116876, 0.138503, 0.180713, 0.281926, 0.501947, 0.933583, 1.7382", \
-            "0.166303, 0.195442, 0.252218, 0.366435, 0.58242, 1.01211, 1.816", \
-            "0.25266, 0.29142, 0.36705, 0.51812, 0.77273, 1.19695, 1.99527", \
-            "0.37923, 0.42964, 0.52849, 0.72545, 1.04974, 1.54857, 2.33817", \
-            "0.59401, 0.66931, 0.80842, 1.07185, 1.49339, 2.12384, 3.05012" \
+            "0.052554, 0.062322, 0.084051, 0.136106, 0.246069, 0.461768, 0.8637", \
+            "0.068182, 0.077181, 0.097987, 0.149808, 0.260682, 0.477331, 0.879864", \
+            "0.091922, 0.105626, 0.132456, 0.186789, 0.296931, 0.513834, 0.916793", \
+            "0.120456, 0.139459, 0.177253, 0.253264, 0.378584, 0.59359, 0.99558", \
+            "0.1716, 0.19843, 0.25034, 0.35266, 0.52142, 0.77677, 1.17641", \
+            "0.24178, 0.2783, 0.34863, 0.48611, 0.70894, 1.03974, 1.51595", \
+            "0.35276, 0.40249, 0.49818, 0.68461, 0.98423, 1.42127, 2.03979" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.071093, 0.092814, 0.143367, 0.273133, 0.561339, 1.13757, 2.21821", \
-            "0.071969, 0.092788, 0.143351, 0.273132, 0.561329, 1.13765, 2.21819", \
-            "0.094767, 0.110243, 0.15157, 0.273165, 0.561338, 1.13765, 2.21818", \
-            "0.141075, 0.160217, 0.201618, 0.302336, 0.564359, 1.13766, 2.21807", \
-            "0.21804, 0.24309, 0.29575, 0.41176, 0.63774, 1.15178, 2.21823", \
-            "0.32736, 0.36116, 0.35703, 0.51718, 0.83599, 1.29071, 2.25202", \
-            "0.35083, 0.41654, 0.53383, 0.74827, 1.09041, 1.6293, 2.49654" \
+            "0.035163, 0.04632, 0.071759, 0.136695, 0.280836, 0.56913, 1.10945", \
+            "0.037746, 0.047597, 0.071723, 0.136658, 0.280787, 0.56916, 1.1095", \
+            "0.060528, 0.070484, 0.090449, 0.143716, 0.280831, 0.569054, 1.10976", \
+            "0.082168, 0.097401, 0.137446, 0.194489, 0.307647, 0.571539, 1.1097", \
+            "0.13462, 0.15675, 0.19801, 0.27749, 0.41194, 0.64713, 1.12616", \
+            "0.21052, 0.24202, 0.30021, 0.40857, 0.57983, 0.84391, 1.26701", \
+            "0.33423, 0.37932, 0.46265, 0.61616, 0.84978, 1.18436, 1.678" \
           );
         }
       }
@@ -739,26 +739,26 @@ library (tubsmith_tt_3p30V_25C_m1p00VNB) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "0.140578, 0.141282, 0.142245, 0.143233, 0.143874, 0.144208, 0.144382", \
-            "0.139283, 0.139873, 0.140881, 0.142221, 0.143268, 0.143877, 0.144183", \
-            "0.142927, 0.142705, 0.142576, 0.142819, 0.143382, 0.143863, 0.144149", \
-            "0.158195, 0.156699, 0.15425, 0.150935, 0.148198, 0.146491, 0.1456", \
-            "0.200127, 0.196935, 0.191052, 0.18133, 0.170312, 0.161018, 0.154442", \
-            "0.283156, 0.278381, 0.268947, 0.251334, 0.228058, 0.204366, 0.184403", \
-            "0.455235, 0.448859, 0.435781, 0.409172, 0.368798, 0.321383, 0.274489" \
+            "0.1706, 0.172309, 0.174879, 0.177776, 0.179727, 0.180732, 0.181153", \
+            "0.168686, 0.169593, 0.171458, 0.174583, 0.1776, 0.17948, 0.180491", \
+            "0.177814, 0.177155, 0.176358, 0.176187, 0.177344, 0.178872, 0.179995", \
+            "0.206584, 0.20435, 0.200399, 0.194272, 0.18842, 0.184813, 0.183063", \
+            "0.278352, 0.274306, 0.266563, 0.252684, 0.234676, 0.217125, 0.203621", \
+            "0.415517, 0.409808, 0.398346, 0.375966, 0.343582, 0.305873, 0.269321", \
+            "0.695845, 0.688439, 0.673144, 0.641371, 0.59059, 0.525206, 0.451809" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.03, 0.08, 0.2, 0.45, 1.0, 2.0, 4.0");
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
-            "-0.038558, -0.0353095, -0.0305999, -0.025927, -0.0233038, -0.0221277, -0.0215891", \
-            "-0.0400463, -0.0381051, -0.03439, -0.0288958, -0.0244472, -0.0219633, -0.0207164", \
-            "-0.0354989, -0.0352761, -0.0342109, -0.031083, -0.026739, -0.0232836, -0.0211976", \
-            "-0.0183525, -0.0197031, -0.0217964, -0.0238952, -0.0239754, -0.0224732, -0.020918", \
-            "0.0264585, 0.0236385, 0.0183582, 0.00932566, -0.000677461, -0.00805384, -0.0123715", \
-            "0.11257, 0.108584, 0.113888, 0.0978464, 0.063336, 0.0403329, 0.0212213", \
-            "0.313935, 0.308687, 0.298026, 0.275978, 0.240161, 0.19311, 0.142125" \
+            "-0.0509012, -0.0474077, -0.0414577, -0.0340266, -0.0290846, -0.0266921, -0.0255748", \
+            "-0.0512893, -0.0492921, -0.045148, -0.0380273, -0.031059, -0.0265944, -0.0242034", \
+            "-0.0440356, -0.0436654, -0.0424872, -0.0389831, -0.0333696, -0.0282142, -0.0247928", \
+            "-0.0125724, -0.0145002, -0.0209859, -0.0238968, -0.0250524, -0.0240287, -0.0224643", \
+            "0.0694153, 0.0658926, 0.0589004, 0.0456371, 0.0279152, 0.0071626, -0.0017776", \
+            "0.224404, 0.219662, 0.209864, 0.189556, 0.15761, 0.118735, 0.080609", \
+            "0.538684, 0.532792, 0.520383, 0.493479, 0.447022, 0.381421, 0.304123" \
           );
         }
       }

@@ -39,9 +39,9 @@ module AOI21X1 (A, B, C, Y, VDD, VNB, VSS);
     inout  VSS;
     assign Y = !(A & B | C);
     specify
-        (A => Y) = (0.190, 0.228);
-        (B => Y) = (0.221, 0.196);
-        (C => Y) = (0.227, 0.227);
+        (A => Y) = (0.210, 0.242);
+        (B => Y) = (0.211, 0.243);
+        (C => Y) = (0.211, 0.148);
     endspecify
 endmodule
 
