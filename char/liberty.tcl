@@ -31,6 +31,14 @@ namespace eval liberty {
     variable settle_fixed 2.0
     variable settle_per_pf 150.0
 
+    # settling of the supply and input charges, and how often an
+    # unsettled window is lengthened before the job fails
+    variable tail         0.01
+    variable lengthenings 4
+
+    # netlists of signoff extract
+    variable extracted [file join $root build extracted]
+
     # transient options as the sign-off re-simulation uses them
     variable options "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 }
@@ -113,8 +121,8 @@ proc liberty::lib_name {corner} {
 #------------------------------------------------------------------------
 
 proc liberty::netlist {cell} {
-    variable root
-    set path [file join $root build extracted $cell.spice]
+    variable extracted
+    set path [file join $extracted $cell.spice]
     if {![file readable $path]} {
         error "$path is missing; run signoff extract first"
     }
@@ -191,7 +199,7 @@ proc liberty::settle {load} {
 
 # Write the deck, run ngspice in the folder and return the log. Any error
 # line, a missing log or a non-zero exit fails the job.
-proc liberty::simulate {folder title lines} {
+proc liberty::simulate {folder title lines {name deck}} {
     global env
     file mkdir $folder
     set kit_init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
@@ -199,7 +207,7 @@ proc liberty::simulate {folder title lines} {
         error "$kit_init is missing"
     }
     file copy -force $kit_init [file join $folder .spiceinit]
-    set deck [file join $folder deck.sp]
+    set deck [file join $folder $name.sp]
     set channel [open $deck w]
     puts $channel "* $title"
     puts $channel [join $lines \n]
@@ -207,10 +215,10 @@ proc liberty::simulate {folder title lines} {
     close $channel
     set env(PDK) ihp-sg13g2
     set env(OMP_NUM_THREADS) 1
-    set log [file join $folder deck.log]
+    set log [file join $folder $name.log]
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b deck.sp > deck.log 2>@1}]
+    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1}]
     cd $here
     if {![file exists $log]} {
         error "ngspice left no log in $folder"
@@ -248,8 +256,236 @@ proc liberty::rows {text tag count} {
 }
 
 #------------------------------------------------------------------------
+# Windows
+#------------------------------------------------------------------------
+
+# Check point and stop of a trial window in s. Every pass doubles the
+# settling time after the ramp, so the check point of one pass is the
+# stop of the pass before.
+proc liberty::window {start duration settle pass} {
+    set extra [expr {$settle * 2 ** $pass}]
+    set end [expr {$start + $duration}]
+    return [list [format %.6g [expr {$end + $extra / 2.0}]] [format %.6g [expr {$end + $extra}]]]
+}
+
+# Charge through each source up to the stop and up to the check point,
+# its current at each, and its charge off the final current counted
+# without sign, echoed as "settle TRIAL CHECK STOP q i c k g ...".
+proc liberty::settle_lines {trial sources check stop} {
+    set late [expr {0.999 * $stop}]
+    set lines {}
+    set fields ""
+    foreach source $sources {
+        lappend lines \
+            "meas tran q$source integ i($source) from=0 to=$stop" \
+            "meas tran i$source find i($source) at=$late" \
+            "meas tran c$source integ i($source) from=0 to=$check" \
+            "meas tran k$source find i($source) at=$check" \
+            "let a$source = abs(i($source) - (\$&i$source))" \
+            "meas tran g$source integ a$source from=0 to=$stop"
+        append fields " \$&q$source \$&i$source \$&c$source \$&k$source \$&g$source"
+    }
+    lappend lines "echo settle $trial $check $stop$fields"
+    return $lines
+}
+
+# {source net moved gross} of each source of a settle row, in C: the
+# charge over the window less its final current over the window, the
+# change in that figure from the check point to the stop, and the charge
+# counted without sign
+proc liberty::tails {fields sources} {
+    set count [expr {3 + 5 * [llength $sources]}]
+    if {[llength $fields] != $count} {
+        error "settle row '$fields' has [llength $fields] fields, not $count"
+    }
+    set check [lindex $fields 1]
+    set stop [lindex $fields 2]
+    set found {}
+    set index 3
+    foreach source $sources {
+        lassign [lrange $fields $index [expr {$index + 4}]] charge current early early_current gross
+        incr index 5
+        set net [expr {$charge - $current * $stop}]
+        set moved [expr {$net - ($early - $early_current * $check)}]
+        lappend found [list $source $net $moved $gross]
+    }
+    return $found
+}
+
+# Sources of a settle row that had not settled. A source has settled when
+# its charge up to the stop less its current there over that time, and
+# the same figure taken at the check point, differ by at most `tail` (1 %)
+# of the charge it moves over the whole window counted without sign. The
+# net charge is not the scale because a VDD edge can net out to a few aC
+# at 125 C while the leakage of a stacked node still drifts by more than
+# 1 % of that.
+proc liberty::unsettled {fields sources} {
+    variable tail
+    set late {}
+    foreach entry [liberty::tails $fields $sources] {
+        lassign $entry source net moved gross
+        if {abs($moved) > $tail * $gross} {
+            lappend late [format "%s moved %.3g C after %.4g ns, of %.3g C in all" \
+                $source $moved [expr {[lindex $fields 1] * 1e9}] $gross]
+        }
+    }
+    return $late
+}
+
+# lines of `text` whose first word is one of `tags`, by their second word
+proc liberty::echoed {text tags} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(\S+)\s+(\S+)} $line -> tag index] && $tag in $tags} {
+            dict lappend found $index $line
+        }
+    }
+    return $found
+}
+
+# Run the trials of `plan` and return {text found}: the log of the first
+# pass and, for each trial number, the lines tagged `tags` that it echoed
+# in the pass where its sources settled. `make` is a command that gives
+# the deck lines of one trial dict at one pass, and the dict's sources
+# are those whose charge must settle. Each later pass repeats only the
+# unsettled trials, with a longer window, and `first` holds lines that the
+# first pass alone runs.
+proc liberty::run_trials {folder title head plan make tags {first {}}} {
+    variable lengthenings
+    file mkdir $folder
+    foreach old [glob -nocomplain -directory $folder deck_*.sp deck_*.log] {
+        file delete $old
+    }
+
+    set pending $plan
+    set found [dict create]
+    set opening ""
+    for {set pass 0} {$pass <= $lengthenings && [llength $pending]} {incr pass} {
+        set lines $head
+        foreach trial $pending {
+            lappend lines {*}[{*}$make $trial $pass]
+        }
+        if {$pass == 0} {
+            lappend lines {*}$first
+        }
+        lappend lines "quit" ".endc"
+        set name [expr {$pass ? "deck_$pass" : "deck"}]
+        set text [liberty::simulate $folder "$title, pass $pass" $lines $name]
+        if {$pass == 0} {
+            set opening $text
+        }
+
+        set log [file join $folder $name.log]
+        set rows [liberty::rows $text settle [expr {3 + 5 * [llength [dict get [lindex $pending 0] sources]]}]]
+        if {[llength $rows] != [llength $pending]} {
+            error "ngspice reported [llength $rows] of [llength $pending] settle rows; see $log"
+        }
+        set echoes [liberty::echoed $text $tags]
+        set next {}
+        set reasons {}
+        foreach row $rows trial $pending {
+            set number [dict get $trial number]
+            if {[lindex $row 0] != $number} {
+                error "settle row [lindex $row 0] came back in place of $number; see $log"
+            }
+            set late [liberty::unsettled $row [dict get $trial sources]]
+            if {[llength $late]} {
+                lappend next $trial
+                lappend reasons "trial $number: [join $late {, }]"
+            } else {
+                dict set found $number [expr {[dict exists $echoes $number] ? [dict get $echoes $number] : {}}]
+            }
+        }
+        set pending $next
+    }
+    if {[llength $pending]} {
+        error "[llength $pending] trials had not settled in [expr {$lengthenings + 1}] passes\
+            ([lindex $reasons 0]); see $log"
+    }
+    return [list $opening $found]
+}
+
+#------------------------------------------------------------------------
 # Arc job: delay, slew and energy over the grid, every side state
 #------------------------------------------------------------------------
+
+# one trial dict per side state, edge and grid point of `pin`, whose
+# `sources` must settle
+proc liberty::arc_plan {cell pin vdd slews loads sources} {
+    set inputs [cells::inputs $cell]
+    set function [cells::field $cell function]
+    set states [logic::side_states $function $inputs $pin]
+    if {![llength $states]} {
+        error "the output of $cell never follows $pin"
+    }
+
+    set plan {}
+    foreach entry $states {
+        lassign $entry levels sense
+        set holds {}
+        foreach {other level} $levels {
+            lappend holds $other [expr {$level * $vdd}]
+        }
+        foreach edge {rise fall} {
+            set output_edge [expr {($edge eq "rise") == ($sense eq "positive") ? "rise" : "fall"}]
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                for {set j 0} {$j < [llength $loads]} {incr j} {
+                    lappend plan [dict create number [llength $plan] \
+                        when [liberty::when_text $levels] holds $holds \
+                        node [liberty::node $pin] edge $edge output_edge $output_edge \
+                        from [expr {$edge eq "rise" ? 0 : $vdd}] to [expr {$edge eq "rise" ? $vdd : 0}] \
+                        i $i j $j start 0.2e-9 \
+                        duration [expr {[liberty::duration [lindex $slews $i]] * 1e-9}] \
+                        settle [expr {[liberty::settle [lindex $loads $j]] * 1e-9}] \
+                        load [expr {[lindex $loads $j] * 1e-12}] vdd $vdd sources $sources]
+                }
+            }
+        }
+    }
+    return $plan
+}
+
+# Deck lines of one arc trial at one pass. The time step stays that of
+# the first pass, so a longer window does not move the delays.
+proc liberty::arc_lines {out trial pass} {
+    foreach key {number holds node edge output_edge from to start duration settle load vdd sources} {
+        set $key [dict get $trial $key]
+    }
+    lassign [liberty::window $start $duration $settle $pass] check stop
+    set first_stop [lindex [liberty::window $start $duration $settle 0] 1]
+    set half [expr {$vdd / 2.0}]
+    set low [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    set in_sense [expr {$edge eq "rise" ? "rise=1" : "fall=1"}]
+    set out_sense [expr {$output_edge eq "rise" ? "rise=1" : "fall=1"}]
+
+    set lines {}
+    foreach {other volts} $holds {
+        lappend lines [liberty::hold $other $volts]
+    }
+    lappend lines \
+        "alter @v$node\[pwl\] = \[ [liberty::ramp $start $duration $from $to $stop] \]" \
+        "alter cload_$out = $load" \
+        [format "tran %.4g %.6g 0 %.4g" [expr {$first_stop / 2000.0}] $stop [expr {$first_stop / 1000.0}]] \
+        "meas tran tin when v($node)=$half $in_sense" \
+        "meas tran tout when v($out)=$half $out_sense" \
+        "meas tran tlow when v($out)=$low $out_sense" \
+        "meas tran thigh when v($out)=$high $out_sense"
+    lappend lines {*}[liberty::settle_lines $number $sources $check $stop] \
+        "echo trial $number \$&tin \$&tout \$&tlow \$&thigh \$&qvvdd \$&qvvnb \$&ivvdd \$&ivvnb $stop" \
+        "destroy all"
+    return $lines
+}
+
+# supply energy less the final standing current over the window, and
+# less the load's CV2 where the output rises
+proc liberty::energy {vdd vnb qvdd qvnb ivdd ivnb stop load output_edge} {
+    set energy [expr {-$vdd * ($qvdd - $ivdd * $stop) - $vnb * ($qvnb - $ivnb * $stop)}]
+    if {$output_edge eq "rise"} {
+        set energy [expr {$energy - $load * $vdd * $vdd}]
+    }
+    return $energy
+}
 
 proc liberty::run_arc {corner cell pin} {
     variable slews
@@ -258,91 +494,37 @@ proc liberty::run_arc {corner cell pin} {
     set values [liberty::corner $corner]
     set vdd [dict get $values vdd]
     set vnb [dict get $values vnb]
-    set inputs [cells::inputs $cell]
-    set function [cells::field $cell function]
-    set output [lindex [liberty::outputs $cell] 0]
-    set out [liberty::node $output]
-    set in [liberty::node $pin]
-    set states [logic::side_states $function $inputs $pin]
-    if {![llength $states]} {
-        error "the output of $cell never follows $pin"
-    }
+    set out [liberty::node [lindex [liberty::outputs $cell] 0]]
+    set plan [liberty::arc_plan $cell $pin $vdd $slews $loads {vvdd vvnb}]
 
-    set lines [liberty::circuit $cell $corner]
-    lappend lines ".option $options" ".control" "set num_threads=1"
-    set trial 0
-    set plan {}
-    foreach entry $states {
-        lassign $entry levels sense
-        foreach edge {rise fall} {
-            set from [expr {$edge eq "rise" ? 0 : $vdd}]
-            set to [expr {$edge eq "rise" ? $vdd : 0}]
-            set output_edge [expr {($edge eq "rise") == ($sense eq "positive") ? "rise" : "fall"}]
-            foreach {other level} $levels {
-                lappend lines [liberty::hold $other [expr {$level * $vdd}]]
-            }
-            for {set i 0} {$i < [llength $slews]} {incr i} {
-                for {set j 0} {$j < [llength $loads]} {incr j} {
-                    set slew [expr {[lindex $slews $i] * 1e-9}]
-                    set load [expr {[lindex $loads $j] * 1e-12}]
-                    set duration [expr {[liberty::duration [lindex $slews $i]] * 1e-9}]
-                    set start 0.2e-9
-                    set stop [expr {$start + $duration + [liberty::settle [lindex $loads $j]] * 1e-9}]
-                    set step [expr {$stop / 2000.0}]
-                    set half [expr {$vdd / 2.0}]
-                    set low [expr {0.2 * $vdd}]
-                    set high [expr {0.8 * $vdd}]
-                    set out_sense [expr {$output_edge eq "rise" ? "rise=1" : "fall=1"}]
-                    set in_sense [expr {$edge eq "rise" ? "rise=1" : "fall=1"}]
-                    lappend lines \
-                        "alter @v$in\[pwl\] = \[ [liberty::ramp $start $duration $from $to $stop] \]" \
-                        "alter cload_$out = $load" \
-                        [format "tran %.4g %.6g 0 %.4g" $step $stop [expr {$stop / 1000.0}]] \
-                        "meas tran tin when v($in)=$half $in_sense" \
-                        "meas tran tout when v($out)=$half $out_sense" \
-                        "meas tran tlow when v($out)=$low $out_sense" \
-                        "meas tran thigh when v($out)=$high $out_sense" \
-                        "meas tran qvdd integ i(vvdd) from=0 to=$stop" \
-                        "meas tran qvnb integ i(vvnb) from=0 to=$stop" \
-                        "meas tran ivdd find i(vvdd) at=[expr {0.999 * $stop}]" \
-                        "meas tran ivnb find i(vvnb) at=[expr {0.999 * $stop}]" \
-                        "echo trial $trial \$&tin \$&tout \$&tlow \$&thigh \$&qvdd \$&qvnb \$&ivdd \$&ivnb $stop" \
-                        "destroy all"
-                    lappend plan [list $trial [liberty::when_text $levels] $output_edge $i $j $load]
-                    incr trial
-                }
-            }
-        }
-    }
-    lappend lines "quit" ".endc"
-
+    set head [liberty::circuit $cell $corner]
+    lappend head ".option $options" ".control" "set num_threads=1"
     set folder [liberty::folder $corner $cell $pin]
-    set text [liberty::simulate $folder "$cell arc $pin at $corner" $lines]
+    set found [lindex [liberty::run_trials $folder "$cell arc $pin at $corner" $head $plan \
+        [list liberty::arc_lines $out] trial] 1]
+    set text [join [concat {*}[lmap trial $plan {dict get $found [dict get $trial number]}]] \n]
     set rows [liberty::rows $text trial 10]
-    if {[llength $rows] != $trial} {
-        error "ngspice reported [llength $rows] of $trial trials; see $folder/deck.log"
+    if {[llength $rows] != [llength $plan]} {
+        error "ngspice reported [llength $rows] of [llength $plan] trials; see $folder/deck.log"
     }
 
     # delay, slew and energy of each trial
     set measured {}
-    foreach row $rows entry $plan {
+    foreach row $rows trial $plan {
         lassign $row index tin tout tlow thigh qvdd qvnb ivdd ivnb stop
-        lassign $entry number when edge i j load
-        if {$index != $number} {
-            error "trial $index came back in place of $number; see $folder/deck.log"
+        if {$index != [dict get $trial number]} {
+            error "trial $index came back in place of [dict get $trial number]; see $folder/deck.log"
         }
         set delay [expr {$tout - $tin}]
         set slew [expr {abs($thigh - $tlow)}]
-        # supply energy less the final standing current over the window
-        set energy [expr {-$vdd * ($qvdd - $ivdd * $stop) - $vnb * ($qvnb - $ivnb * $stop)}]
-        if {$edge eq "rise"} {
-            set energy [expr {$energy - $load * $vdd * $vdd}]
-        }
-        lappend measured [list $when $edge $i $j $delay $slew $energy]
+        set energy [liberty::energy $vdd $vnb $qvdd $qvnb $ivdd $ivnb $stop \
+            [dict get $trial load] [dict get $trial output_edge]]
+        lappend measured [list [dict get $trial when] [dict get $trial output_edge] \
+            [dict get $trial i] [dict get $trial j] $delay $slew $energy]
     }
     set result [liberty::slowest $measured [llength $slews] [llength $loads]]
     dict set result pin $pin
-    dict set result sense [logic::sense $function $inputs $pin]
+    dict set result sense [logic::sense [cells::field $cell function] [cells::inputs $cell] $pin]
     liberty::save [file join $folder result.txt] $result
 }
 
@@ -452,6 +634,21 @@ proc liberty::charge_lines {trial source out stop} {
         "destroy all"]
 }
 
+# deck lines of one input edge at one pass, for the charge into its pin
+proc liberty::charge_trial {out trial pass} {
+    foreach key {number holds node from to start duration settle sources} {
+        set $key [dict get $trial $key]
+    }
+    lassign [liberty::window $start $duration $settle $pass] check stop
+    set lines {}
+    foreach {other volts} $holds {
+        lappend lines [liberty::hold $other $volts]
+    }
+    lappend lines "alter @v$node\[pwl\] = \[ [liberty::ramp $start $duration $from $to $stop] \]"
+    set charge [liberty::charge_lines $number v$node $out $stop]
+    return [concat $lines [linsert $charge end-1 {*}[liberty::settle_lines $number $sources $check $stop]]]
+}
+
 proc liberty::run_static {corner cell} {
     variable pin_load
     variable options
@@ -462,43 +659,48 @@ proc liberty::run_static {corner cell} {
     set function [cells::field $cell function]
     set out [liberty::node [lindex [liberty::outputs $cell] 0]]
 
-    set lines [liberty::circuit $cell $corner]
-    lappend lines ".option $options" ".control" "set num_threads=1"
-    lappend lines "alter cload_$out = [expr {$pin_load * 1e-12}]"
+    set head [liberty::circuit $cell $corner]
+    lappend head ".option $options" ".control" "set num_threads=1" \
+        "alter cload_$out = [expr {$pin_load * 1e-12}]"
 
     # charge into each input over the edges that switch the output
     lassign [liberty::pin_window] start duration stop
+    set trials {}
     set plan {}
     foreach entry [liberty::pin_edges $function $inputs] {
         lassign $entry pin levels edge level
         set node [liberty::node $pin]
-        set from [expr {$edge eq "rise" ? 0 : $vdd}]
-        set to [expr {$edge eq "rise" ? $vdd : 0}]
+        set holds {}
         foreach {other other_level} $levels {
-            lappend lines [liberty::hold $other [expr {$other_level * $vdd}]]
+            lappend holds $other [expr {$other_level * $vdd}]
         }
-        lappend lines "alter @v$node\[pwl\] = \[ [liberty::ramp $start $duration $from $to $stop] \]"
-        lappend lines {*}[liberty::charge_lines [llength $plan] v$node $out $stop]
-        lappend plan [list [llength $plan] $pin $edge [liberty::when_text $levels] $level]
+        set number [llength $plan]
+        lappend trials [dict create number $number holds $holds node $node \
+            from [expr {$edge eq "rise" ? 0 : $vdd}] to [expr {$edge eq "rise" ? $vdd : 0}] \
+            start $start duration $duration settle [expr {$stop - $start - $duration}] \
+            sources [list v$node]]
+        lappend plan [list $number $pin $edge [liberty::when_text $levels] $level]
     }
 
     # leakage at a low gmin, so that gmin does not swamp picoamperes
     set states [logic::states $inputs]
-    lappend lines "option gmin=1e-15"
+    set leakage [list "option gmin=1e-15"]
     set state 0
     foreach levels $states {
         foreach {pin level} $levels {
-            lappend lines [liberty::hold $pin [expr {$level * $vdd}]]
+            lappend leakage [liberty::hold $pin [expr {$level * $vdd}]]
         }
-        lappend lines "op" "let watts = -($vdd) * i(vvdd) - ($vnb) * i(vvnb)" \
+        lappend leakage "op" "let watts = -($vdd) * i(vvdd) - ($vnb) * i(vvnb)" \
             "echo leak $state \$&watts" "destroy all"
         incr state
     }
-    lappend lines "quit" ".endc"
 
     set folder [liberty::folder $corner $cell static]
-    set text [liberty::simulate $folder "$cell pins and leakage at $corner" $lines]
-    return [liberty::static_result $folder $text $plan $states $vdd $vnb]
+    lassign [liberty::run_trials $folder "$cell pins and leakage at $corner" $head $trials \
+        [list liberty::charge_trial $out] charge $leakage] first found
+    set charges [concat {*}[lmap trial $trials {dict get $found [dict get $trial number]}]]
+    set leaks [lsearch -all -inline -regexp [split $first \n] {^leak\s}]
+    return [liberty::static_result $folder [join [concat $charges $leaks] \n] $plan $states $vdd $vnb]
 }
 
 # {pin edge when farads} of every planned edge: the charge less the
@@ -578,6 +780,133 @@ proc liberty::static_result {folder text plan states vdd vnb} {
     }
     dict set result leakage,mean [format %.6g [expr {$total / [llength $states] * 1e12}]]
     liberty::save [file join $folder result.txt] $result
+}
+
+#------------------------------------------------------------------------
+# Window check
+#------------------------------------------------------------------------
+
+# {number edge output_edge load ...} trial dicts of every side state of
+# `pin` at one slew (ns) and load (pF), with the input among the sources;
+# a positive `long` (s) stretches each window to end there
+proc liberty::check_plan {cell pin vdd slew load long} {
+    set plan [liberty::arc_plan $cell $pin $vdd [list $slew] [list $load] \
+        [list vvdd vvnb v[liberty::node $pin]]]
+    if {$long > 0} {
+        set plan [lmap trial $plan {
+            set end [expr {[dict get $trial start] + [dict get $trial duration]}]
+            if {$long <= $end} {
+                error [format "a window ending at %.4g ns cuts the ramp, which ends at %.4g ns" \
+                    [expr {$long * 1e9}] [expr {$end * 1e9}]]
+            }
+            dict set trial settle [expr {$long - $end}]
+        }]
+    }
+    return $plan
+}
+
+# The log of a window run, read whole; a missing log or any error line
+# fails.
+proc liberty::window_log {path} {
+    if {![file isfile $path]} {
+        error "ngspice log $path is missing"
+    }
+    set text [spice::read_text $path]
+    if {[catch {spice::check_log $text 1} problem]} {
+        error "$problem; see $path"
+    }
+    return $text
+}
+
+# {number {energy charge}} of each trial of `plan` from the settle rows
+# in the logs of its passes, a later pass replacing an earlier one: the
+# energy as the arc job takes it, in J, and the net charge into the input,
+# in C
+proc liberty::window_figures {logs plan vdd vnb} {
+    set rows [dict create]
+    foreach log $logs {
+        foreach row [liberty::rows [liberty::window_log $log] settle 18] {
+            dict set rows [expr {int([lindex $row 0])}] $row
+        }
+    }
+    set found [dict create]
+    foreach trial $plan {
+        set number [dict get $trial number]
+        if {![dict exists $rows $number]} {
+            error "no settle row of trial $number in [join $logs {, }]"
+        }
+        set nets [lmap entry [liberty::tails [dict get $rows $number] [dict get $trial sources]] {
+            lindex $entry 1
+        }]
+        lassign $nets qvdd qvnb qin
+        set energy [liberty::energy $vdd $vnb $qvdd $qvnb 0 0 0 \
+            [dict get $trial load] [dict get $trial output_edge]]
+        dict set found $number [list $energy $qin]
+    }
+    if {[dict size $rows] != [dict size $found]} {
+        error "[join $logs {, }] hold settle rows of [dict size $rows] trials, not [dict size $found]"
+    }
+    return $found
+}
+
+# logs of a run folder in pass order
+proc liberty::pass_logs {folder} {
+    set logs [list [file join $folder deck.log]]
+    for {set pass 1} {[file exists [file join $folder deck_$pass.log]]} {incr pass} {
+        lappend logs [file join $folder deck_$pass.log]
+    }
+    return $logs
+}
+
+# Rows {number figure own long difference} of two runs' figures, the
+# difference taken over the long window's figure. A figure that differs
+# by more than `tolerance` fails.
+proc liberty::window_compare {own long tolerance} {
+    set rows {}
+    set beyond {}
+    dict for {number figures} $long {
+        if {![dict exists $own $number]} {
+            error "trial $number has no figures from its own window"
+        }
+        foreach name {energy charge} expected $figures measured [dict get $own $number] {
+            if {$expected == 0} {
+                error "the long window gives trial $number no $name"
+            }
+            set difference [expr {($measured - $expected) / abs($expected)}]
+            lappend rows [list $number $name $measured $expected $difference]
+            if {abs($difference) > $tolerance} {
+                lappend beyond [format "%s of trial %s by %.2f %%" $name $number [expr {$difference * 100}]]
+            }
+        }
+    }
+    if {[llength $beyond]} {
+        error "the own window differs from the long one beyond\
+            [format %g [expr {$tolerance * 100}]] %: [join $beyond {, }]"
+    }
+    return $rows
+}
+
+# Energy and input charge of `pin` at one grid point from the
+# characterisation's own window, lengthened as it needs, against a window
+# that ends at `long` s. Runs in `folder`; returns the compared rows.
+proc liberty::window_check {corner cell pin slew load long folder {tolerance 0.05}} {
+    variable options
+    set values [liberty::corner $corner]
+    set vdd [dict get $values vdd]
+    set vnb [dict get $values vnb]
+    set out [liberty::node [lindex [liberty::outputs $cell] 0]]
+    set head [liberty::circuit $cell $corner]
+    lappend head ".option $options" ".control" "set num_threads=1"
+
+    set figures {}
+    foreach run {own long} stop [list 0 $long] {
+        set plan [liberty::check_plan $cell $pin $vdd $slew $load $stop]
+        set run_folder [file join $folder $run]
+        liberty::run_trials $run_folder "$cell $pin in the $run window at $corner" \
+            $head $plan [list liberty::arc_lines $out] settle
+        lappend figures [liberty::window_figures [liberty::pass_logs $run_folder] $plan $vdd $vnb]
+    }
+    return [liberty::window_compare {*}$figures $tolerance]
 }
 
 #------------------------------------------------------------------------

@@ -259,6 +259,193 @@ test static-1.17 {edges that come back out of order fail} -body {
 } -returnCodes error -result {input edge 1 came back in place of 0; see deck.log}
 
 #------------------------------------------------------------------------
+# Windows and settling
+#------------------------------------------------------------------------
+
+set scratch [exec mktemp -d -t tub-smith-liberty.XXXXXX]
+
+test window-1.1 {each pass doubles the settling time, and checks at the stop before} -body {
+    list [liberty::window 0.2e-9 1e-9 2e-9 0] [liberty::window 0.2e-9 1e-9 2e-9 1]
+} -result {{2.2e-09 3.2e-09} {3.2e-09 5.2e-09}}
+
+# Settle rows of one source: trial, check point, stop, then the charge and
+# current at the stop, the charge and current at the check point and the
+# charge without sign. With no current, what moves is q minus c.
+test settle-1.1 {a charge moving just under 1 % after the check point has settled} -body {
+    liberty::unsettled {0 2.2e-9 3.2e-9 1e-14 0 9.901e-15 0 1e-14} vvdd
+} -result {}
+
+test settle-1.2 {a charge moving just over 1 % after the check point has not} -body {
+    liberty::unsettled {0 2.2e-9 3.2e-9 1e-14 0 9.899e-15 0 1e-14} vvdd
+} -result {{vvdd moved 1.01e-16 C after 2.2 ns, of 1e-14 C in all}}
+
+test settle-1.3 {a negative charge moving just over 1 % has not settled} -body {
+    liberty::unsettled {0 2.2e-9 3.2e-9 -1e-14 0 -9.899e-15 0 1e-14} va
+} -result {{va moved -1.01e-16 C after 2.2 ns, of 1e-14 C in all}}
+
+# 1 nA standing over 5 and 10 ns is 5 and 10 aC on top of 10 fC; a
+# current of 41 nA at the check point leaves 0.2 fC to come
+test settle-1.4 {a standing current is taken off, a falling one is not} -body {
+    list [liberty::unsettled {0 5e-9 1e-8 1.001e-14 1e-9 1.0005e-14 1e-9 1e-14} vvdd] \
+         [llength [liberty::unsettled {0 5e-9 1e-8 1.001e-14 1e-9 1.0005e-14 4.1e-8 1e-14} vvdd]]
+} -result {{} 1}
+
+test settle-1.5 {of two sources the unsettled one is named, in either order} -body {
+    set late {0 2.2e-9 3.2e-9 1e-14 0 9.8e-15 0 1e-14}
+    set still {1e-15 0 1e-15 0 1e-15}
+    list [liberty::unsettled [concat $late $still] {vvdd vvnb}] \
+         [liberty::unsettled [concat [lrange $late 0 2] $still [lrange $late 3 end]] {vvdd vvnb}]
+} -result {{{vvdd moved 2e-16 C after 2.2 ns, of 1e-14 C in all}} {{vvnb moved 2e-16 C after 2.2 ns, of 1e-14 C in all}}}
+
+test settle-1.6 {a settle row short of a field fails} -body {
+    liberty::unsettled {0 2.2e-9 3.2e-9 1e-14 0 9.9e-15 0} vvdd
+} -returnCodes error -result {settle row '0 2.2e-9 3.2e-9 1e-14 0 9.9e-15 0' has 7 fields, not 8}
+
+# ngspice stand-in that answers each deck name with its text in `answers`
+# and keeps the decks it was given
+proc stand_in {answers} {
+    rename liberty::simulate real_simulate
+    proc liberty::simulate {folder title lines {name deck}} [string map [list ANSWERS [list $answers]] {
+        lappend ::decks $name [lrange $lines 1 end-2]
+        if {![dict exists ANSWERS $name]} {
+            error "no answer for $name"
+        }
+        return [dict get ANSWERS $name]
+    }]
+    set ::decks {}
+}
+
+proc real_ngspice {} {
+    rename liberty::simulate {}
+    rename real_simulate liberty::simulate
+}
+
+proc trial_lines {trial pass} {
+    return [list "* trial [dict get $trial number] pass $pass"]
+}
+
+set two_trials [list [dict create number 0 sources vvdd] [dict create number 1 sources vvdd]]
+
+test trials-1.1 {only the unsettled trial runs again, in a longer window} -setup {
+    stand_in [dict create \
+        deck "settle 0 1e-9 2e-9 1e-14 0 9.8e-15 0 1e-14\nsettle 1 1e-9 2e-9 1e-14 0 1e-14 0 1e-14" \
+        deck_1 "settle 0 2e-9 4e-9 1e-14 0 1e-14 0 1e-14"]
+} -body {
+    lassign [liberty::run_trials $scratch/trials title {head} $two_trials trial_lines settle] first found
+    list $::decks [dict get $found 0] [dict get $found 1]
+} -cleanup {
+    real_ngspice
+} -result {{deck {{* trial 0 pass 0} {* trial 1 pass 0}} deck_1 {{* trial 0 pass 1}}} {{settle 0 2e-9 4e-9 1e-14 0 1e-14 0 1e-14}} {{settle 1 1e-9 2e-9 1e-14 0 1e-14 0 1e-14}}}
+
+test trials-1.2 {a trial that never settles fails the job} -setup {
+    stand_in [dict create \
+        deck "settle 0 1e-9 2e-9 1e-14 0 9.8e-15 0 1e-14" \
+        deck_1 "settle 0 2e-9 4e-9 1e-14 0 9.8e-15 0 1e-14"]
+    set liberty::lengthenings 1
+} -body {
+    liberty::run_trials $scratch/trials title {head} [lrange $two_trials 0 0] trial_lines settle
+} -cleanup {
+    set liberty::lengthenings 4
+    real_ngspice
+} -returnCodes error -match glob -result {1 trials had not settled in 2 passes (trial 0: vvdd moved 2e-16 C after 2 ns, of 1e-14 C in all); see */trials/deck_1.log}
+
+test trials-1.3 {a missing settle row fails} -setup {
+    stand_in [dict create deck "settle 0 1e-9 2e-9 1e-14 0 1e-14 0 1e-14"]
+} -body {
+    liberty::run_trials $scratch/trials title {head} $two_trials trial_lines settle
+} -cleanup {
+    real_ngspice
+} -returnCodes error -match glob -result {ngspice reported 1 of 2 settle rows; see */trials/deck.log}
+
+test trials-1.4 {settle rows out of order fail} -setup {
+    stand_in [dict create \
+        deck "settle 1 1e-9 2e-9 1e-14 0 1e-14 0 1e-14\nsettle 0 1e-9 2e-9 1e-14 0 1e-14 0 1e-14"]
+} -body {
+    liberty::run_trials $scratch/trials title {head} $two_trials trial_lines settle
+} -cleanup {
+    real_ngspice
+} -returnCodes error -match glob -result {settle row 1 came back in place of 0; see */trials/deck.log}
+
+#------------------------------------------------------------------------
+# Window check: INVX1 A at tt, 4 ns and 2 fF
+#------------------------------------------------------------------------
+
+set window_plan [liberty::check_plan INVX1 A 3.3 4.0 0.002 0]
+
+proc window_against {own long} {
+    global cases window_plan
+    liberty::window_compare \
+        [liberty::window_figures [list $cases/liberty/$own] $window_plan 3.3 0.0] \
+        [liberty::window_figures [list $cases/liberty/$long] $window_plan 3.3 0.0] 0.05
+}
+
+test check-1.1 {the own window of the logs agrees with the long one} -body {
+    set rows [window_against window_own.txt window_long.txt]
+    list [llength $rows] [lmap row $rows {expr {abs([lindex $row 4]) < 0.001}}]
+} -result {4 {1 1 1 1}}
+
+test check-1.2 {an energy 5.01 % above the long window's fails} -body {
+    window_against window_own.txt window_long_energy_high.txt
+} -returnCodes error -result {the own window differs from the long one beyond 5 %: energy of trial 0 by 5.01 %}
+
+test check-1.3 {an energy 5.01 % below the long window's fails} -body {
+    window_against window_own.txt window_long_energy_low.txt
+} -returnCodes error -result {the own window differs from the long one beyond 5 %: energy of trial 0 by -5.01 %}
+
+test check-1.4 {a pin charge 5.01 % above the long window's fails} -body {
+    window_against window_own.txt window_long_charge_high.txt
+} -returnCodes error -result {the own window differs from the long one beyond 5 %: charge of trial 1 by 5.01 %}
+
+test check-1.5 {a pin charge 5.01 % below the long window's fails} -body {
+    window_against window_own.txt window_long_charge_low.txt
+} -returnCodes error -result {the own window differs from the long one beyond 5 %: charge of trial 1 by -5.01 %}
+
+test check-1.6 {figures 4.99 % either way pass} -body {
+    lmap row [liberty::window_compare {0 {1.0499 -0.9501}} {0 {1.0 -1.0}} 0.05] {
+        format %.4f [lindex $row 4]
+    }
+} -result {0.0499 0.0499}
+
+test check-1.7 {a garbled number in a log fails} -body {
+    window_against window_own.txt window_garbled.txt
+} -returnCodes error -match glob -result {line 'settle 1 *' holds '2.04445E-l4', which is no number}
+
+test check-1.8 {a failed measure in a log fails} -body {
+    window_against window_failed.txt window_long.txt
+} -returnCodes error -match glob -result {ngspice reported: meas tran gva integ ava * failed!; see */window_failed.txt}
+
+test check-1.9 {a missing log fails} -body {
+    window_against window_own.txt window_absent.txt
+} -returnCodes error -match glob -result {ngspice log */window_absent.txt is missing}
+
+test check-1.10 {a run without one trial fails} -body {
+    liberty::window_figures [list $cases/liberty/window_pass1.txt] $window_plan 3.3 0.0
+} -returnCodes error -match glob -result {no settle row of trial 0 in */window_pass1.txt}
+
+test check-1.11 {a later pass replaces a trial's figures from an earlier one} -body {
+    set first [liberty::window_figures [list $cases/liberty/window_pass0.txt] $window_plan 3.3 0.0]
+    set both [liberty::window_figures [list $cases/liberty/window_pass0.txt $cases/liberty/window_pass1.txt] \
+        $window_plan 3.3 0.0]
+    list [expr {[dict get $both 0] eq [dict get $first 0]}] \
+         [lmap value [dict get $first 1] {format %.6g $value}] [lmap value [dict get $both 1] {format %.6g $value}]
+} -result {1 {4.13672e-13 2.04335e-14} {4.1379e-13 2.04495e-14}}
+
+test check-1.12 {a long window that ends inside the ramp fails} -body {
+    liberty::check_plan INVX1 A 3.3 4.0 0.002 5e-9
+} -returnCodes error -result {a window ending at 5 ns cuts the ramp, which ends at 6.867 ns}
+
+test check-2.1 {ngspice: energy and pin charge in the own window lie within 5 % of a 40 ns one} -setup {
+    set liberty::extracted $cases/liberty/window_netlists
+} -body {
+    set rows [liberty::window_check tt INVX1 A 4.0 0.002 40e-9 $scratch/check]
+    list [llength $rows] [lmap row $rows {expr {abs([lindex $row 4]) <= 0.05}}]
+} -cleanup {
+    set liberty::extracted [file join $root build extracted]
+} -result {4 {1 1 1 1}}
+
+file delete -force $scratch
+
+#------------------------------------------------------------------------
 # Cell area
 #------------------------------------------------------------------------
 
