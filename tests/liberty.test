@@ -434,8 +434,17 @@ test check-1.12 {a long window that ends inside the ramp fails} -body {
     liberty::check_plan INVX1 A 3.3 4.0 0.002 5e-9
 } -returnCodes error -result {a window ending at 5 ns cuts the ramp, which ends at 6.867 ns}
 
+# The schematic stands in for the extracted netlist, which the unit stage
+# runs without; its devices become subcircuit calls of the kit's models.
 test check-2.1 {ngspice: energy and pin charge in the own window lie within 5 % of a 40 ns one} -setup {
-    set liberty::extracted $cases/liberty/window_netlists
+    file mkdir $scratch/netlists
+    set channel [open [file join $root cdl INVX1.cdl]]
+    set schematic [read $channel]
+    close $channel
+    set channel [open $scratch/netlists/INVX1.spice w]
+    puts $channel [regsub -all -line {^M} $schematic XM]
+    close $channel
+    set liberty::extracted $scratch/netlists
 } -body {
     set rows [liberty::window_check tt INVX1 A 4.0 0.002 40e-9 $scratch/check]
     list [llength $rows] [lmap row $rows {expr {abs([lindex $row 4]) <= 0.05}}]
