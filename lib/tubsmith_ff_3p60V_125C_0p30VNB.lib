@@ -579,7 +579,7 @@ library (tubsmith_ff_3p60V_125C_0p30VNB) {
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0103705, 0.0108641, 0.0116425, 0.0126301, 0.0134397, 0.0140024, 0.0144098", \
-            "0.00619052, 0.00672541, 0.00769851, 0.00922918, 0.0107251, 0.0118114, 0.0125262", \
+            "0.00619052, 0.00672541, 0.00769851, 0.00922917, 0.0107251, 0.0118114, 0.0125262", \
             "0.0170848, 0.0165745, 0.0156988, 0.0145166, 0.0136003, 0.0131279, 0.0129647", \
             "0.067038, 0.0645491, 0.0596112, 0.0506863, 0.039947, 0.0305079, 0.023689", \
             "0.205098, 0.200314, 0.190192, 0.169255, 0.138383, 0.104899, 0.0756559", \

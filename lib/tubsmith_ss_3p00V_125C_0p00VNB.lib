@@ -392,7 +392,7 @@ library (tubsmith_ss_3p00V_125C_0p00VNB) {
             "0.132682, 0.131163, 0.128679, 0.125354, 0.122554, 0.120666, 0.119548", \
             "0.174245, 0.171199, 0.165409, 0.155536, 0.1444, 0.135114, 0.128432", \
             "0.255909, 0.251579, 0.242799, 0.225657, 0.201981, 0.177975, 0.158093", \
-            "0.424255, 0.418715, 0.407065, 0.382465, 0.343144, 0.294787, 0.247226" \
+            "0.424511, 0.418715, 0.407065, 0.382465, 0.343144, 0.294787, 0.247226" \
           );
         }
         fall_power (energy_7x7) {
@@ -580,8 +580,8 @@ library (tubsmith_ss_3p00V_125C_0p00VNB) {
           values ( \
             "0.0140673, 0.0143296, 0.0147263, 0.0152235, 0.0156606, 0.0160216, 0.0163256", \
             "0.0107147, 0.011159, 0.0118918, 0.0128914, 0.0137634, 0.0143894, 0.0148319", \
-            "0.00909526, 0.00942791, 0.0100642, 0.0111421, 0.0123269, 0.0132645, 0.0139177", \
-            "0.0172139, 0.0168608, 0.0162352, 0.0153942, 0.0147928, 0.0145405, 0.0145191", \
+            "0.00960444, 0.00988834, 0.0100642, 0.0111421, 0.0123269, 0.0132645, 0.0139177", \
+            "0.0177163, 0.0173186, 0.0162352, 0.0153942, 0.0147928, 0.0145405, 0.0145191", \
             "0.0500961, 0.0485607, 0.0454737, 0.0397658, 0.0327767, 0.0266183, 0.0221256", \
             "0.122172, 0.119519, 0.113862, 0.102098, 0.0847318, 0.0660182, 0.0498225", \
             "0.276348, 0.272643, 0.264511, 0.246336, 0.215611, 0.176013, 0.13525" \
@@ -667,8 +667,8 @@ library (tubsmith_ss_3p00V_125C_0p00VNB) {
           values ( \
             "0.0138248, 0.01413, 0.014589, 0.0151602, 0.0156536, 0.0160368, 0.0163515", \
             "0.00999458, 0.0105163, 0.0113882, 0.0125773, 0.0136061, 0.0143215, 0.0148112", \
-            "0.00779994, 0.00821879, 0.00901788, 0.0103805, 0.0118602, 0.0130151, 0.0137932", \
-            "0.0155705, 0.0152699, 0.014761, 0.0141682, 0.0139208, 0.0140028, 0.0142069", \
+            "0.00831063, 0.00821879, 0.00901788, 0.0103805, 0.0118602, 0.0130151, 0.0137932", \
+            "0.0160739, 0.0157285, 0.014761, 0.0141682, 0.0139208, 0.0140028, 0.0142069", \
             "0.0482757, 0.0467664, 0.0437369, 0.038175, 0.0314641, 0.0256687, 0.021508", \
             "0.120277, 0.117638, 0.112012, 0.100322, 0.083119, 0.0646882, 0.0488474", \
             "0.274415, 0.270717, 0.262601, 0.244466, 0.213822, 0.174389, 0.133897" \

@@ -392,7 +392,7 @@ library (tubsmith_ss_3p00V_125C_0p30VNB) {
             "0.137958, 0.136243, 0.133361, 0.129312, 0.125699, 0.12315, 0.121599", \
             "0.186015, 0.182736, 0.176425, 0.16538, 0.152447, 0.141279, 0.132965", \
             "0.279689, 0.275106, 0.265746, 0.247201, 0.220877, 0.193275, 0.169717", \
-            "0.472199, 0.466388, 0.454118, 0.427977, 0.385481, 0.331831, 0.277384" \
+            "0.472453, 0.466388, 0.454118, 0.427977, 0.385481, 0.331831, 0.277384" \
           );
         }
         fall_power (energy_7x7) {
@@ -580,8 +580,8 @@ library (tubsmith_ss_3p00V_125C_0p30VNB) {
           values ( \
             "0.0145125, 0.0147734, 0.0151683, 0.0156628, 0.0160982, 0.0164554, 0.0167564", \
             "0.0112594, 0.0116876, 0.0123969, 0.0133681, 0.0142189, 0.0148331, 0.0152702", \
-            "0.0104007, 0.010666, 0.0111746, 0.0120526, 0.0130439, 0.0138545, 0.0144339", \
-            "0.020813, 0.0203071, 0.019381, 0.0179942, 0.0167377, 0.0159258, 0.015512", \
+            "0.0109071, 0.0111244, 0.0111746, 0.0120526, 0.0130439, 0.0138545, 0.0144339", \
+            "0.0213109, 0.0207614, 0.019381, 0.0179942, 0.0167377, 0.0159258, 0.015512", \
             "0.0594823, 0.0577042, 0.0541089, 0.047346, 0.0388158, 0.0310312, 0.0251804", \
             "0.142453, 0.139511, 0.133213, 0.119986, 0.100092, 0.0781414, 0.0587047", \
             "0.318669, 0.314635, 0.305766, 0.285835, 0.25173, 0.206937, 0.159862" \
@@ -667,8 +667,8 @@ library (tubsmith_ss_3p00V_125C_0p30VNB) {
           values ( \
             "0.014278, 0.0145813, 0.0150395, 0.0156094, 0.0160953, 0.0164802, 0.0167923", \
             "0.0105614, 0.0110671, 0.0119081, 0.0130673, 0.014072, 0.0147761, 0.0152593", \
-            "0.00914865, 0.00949516, 0.0101635, 0.011315, 0.012596, 0.0136208, 0.014324", \
-            "0.0192252, 0.01877, 0.0179569, 0.0168098, 0.0158955, 0.0153999, 0.0152192", \
+            "0.00965649, 0.00995462, 0.0101635, 0.011315, 0.012596, 0.0136208, 0.014324", \
+            "0.0197239, 0.019225, 0.0179569, 0.0168098, 0.0158955, 0.0153999, 0.0152192", \
             "0.0577213, 0.0559689, 0.0524299, 0.0458095, 0.0375487, 0.0301124, 0.0245848", \
             "0.14062, 0.137691, 0.131422, 0.118268, 0.0985337, 0.0768569, 0.0577668", \
             "0.316799, 0.312771, 0.303916, 0.284025, 0.250001, 0.205367, 0.158556" \

@@ -392,7 +392,7 @@ library (tubsmith_ss_3p00V_125C_m1p00VNB) {
             "0.121268, 0.120291, 0.118833, 0.117172, 0.116022, 0.115365, 0.114996", \
             "0.148824, 0.146453, 0.142126, 0.135304, 0.128351, 0.123062, 0.11949", \
             "0.204585, 0.200999, 0.193889, 0.18064, 0.163772, 0.148106, 0.136025", \
-            "0.320808, 0.31607, 0.306244, 0.286059, 0.255417, 0.220585, 0.188965" \
+            "0.321089, 0.316324, 0.306244, 0.286059, 0.255417, 0.220585, 0.188965" \
           );
         }
         fall_power (energy_7x7) {
@@ -580,8 +580,8 @@ library (tubsmith_ss_3p00V_125C_m1p00VNB) {
           values ( \
             "0.0131805, 0.0134464, 0.0138486, 0.0143537, 0.0148031, 0.0151718, 0.0154775", \
             "0.00966518, 0.0101384, 0.0109154, 0.0119739, 0.0128831, 0.0135342, 0.0139895", \
-            "0.00661305, 0.00709024, 0.00797998, 0.00943811, 0.0109791, 0.012158, 0.0129421", \
-            "0.0101283, 0.0101005, 0.0101059, 0.0103711, 0.01108, 0.0119319, 0.0126527", \
+            "0.00713117, 0.00709024, 0.00797998, 0.00943811, 0.0109791, 0.012158, 0.0129421", \
+            "0.0106452, 0.0105691, 0.0101059, 0.0103711, 0.01108, 0.0119319, 0.0126527", \
             "0.030857, 0.0298779, 0.0279473, 0.0245595, 0.0208229, 0.017991, 0.016233", \
             "0.0795509, 0.0776018, 0.0734908, 0.0651673, 0.0534773, 0.0417199, 0.0322373", \
             "0.186177, 0.18329, 0.176985, 0.163102, 0.140419, 0.112613, 0.0855325" \
@@ -667,8 +667,8 @@ library (tubsmith_ss_3p00V_125C_m1p00VNB) {
           values ( \
             "0.0129051, 0.0132168, 0.0136817, 0.0142568, 0.0147505, 0.0151423, 0.0154617", \
             "0.00889458, 0.00945211, 0.0103726, 0.0116256, 0.0126897, 0.0134318, 0.0139334", \
-            "0.00521851, 0.00578445, 0.00685186, 0.00861214, 0.0104713, 0.0118712, 0.0127822", \
-            "0.0083408, 0.00836915, 0.00850083, 0.00903711, 0.0101273, 0.0113343, 0.0123002", \
+            "0.00573836, 0.00578445, 0.00685187, 0.00861214, 0.0104713, 0.0118712, 0.0127822", \
+            "0.00885904, 0.00883881, 0.00850083, 0.00903711, 0.0101273, 0.0113343, 0.0123002", \
             "0.0288776, 0.0279251, 0.0260565, 0.0228257, 0.0193897, 0.0169548, 0.0155601", \
             "0.0774928, 0.0755584, 0.0714783, 0.0632343, 0.05172, 0.0402679, 0.0311689", \
             "0.184078, 0.181198, 0.174909, 0.161069, 0.138473, 0.110843, 0.0840557" \

@@ -667,7 +667,7 @@ library (tubsmith_tt_3p30V_25C_0p00VNB) {
           values ( \
             "0.00933644, 0.00979033, 0.0104957, 0.0113727, 0.0120669, 0.0125449, 0.0128935", \
             "0.00472909, 0.00532738, 0.00640009, 0.00803129, 0.00954792, 0.0106037, 0.0112845", \
-            "0.00843652, 0.00838686, 0.00839989, 0.00872656, 0.0094301, 0.0101863, 0.0107854", \
+            "0.00843652, 0.00838686, 0.00839988, 0.00872655, 0.0094301, 0.0101863, 0.0107854", \
             "0.0356338, 0.0342107, 0.0314769, 0.0268785, 0.0218988, 0.017996, 0.0154346", \
             "0.11636, 0.113209, 0.10665, 0.0935629, 0.0753934, 0.0570263, 0.0418814", \
             "0.278086, 0.273509, 0.263588, 0.241965, 0.206964, 0.164384, 0.12296", \

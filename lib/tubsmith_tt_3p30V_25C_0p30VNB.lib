@@ -666,7 +666,7 @@ library (tubsmith_tt_3p30V_25C_0p30VNB) {
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.00978205, 0.0102299, 0.0109279, 0.0117977, 0.012488, 0.0129623, 0.0133075", \
-            "0.00552833, 0.00608073, 0.00708044, 0.00861459, 0.0100563, 0.0110637, 0.0117176", \
+            "0.00552833, 0.00608072, 0.00708044, 0.00861459, 0.0100563, 0.0110637, 0.0117176", \
             "0.010814, 0.0106446, 0.0104367, 0.0103741, 0.0106547, 0.0110809, 0.0114675", \
             "0.0420287, 0.040401, 0.03724, 0.0318044, 0.0256957, 0.0206939, 0.0172792", \
             "0.132217, 0.128789, 0.121626, 0.107194, 0.08683, 0.0658228, 0.0481691", \

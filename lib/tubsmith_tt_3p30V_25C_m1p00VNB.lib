@@ -666,7 +666,7 @@ library (tubsmith_tt_3p30V_25C_m1p00VNB) {
           index_2 ("0.002, 0.005, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.00848171, 0.00894801, 0.00966512, 0.0105598, 0.0112673, 0.0117516, 0.0121101", \
-            "0.00316328, 0.00384724, 0.00506891, 0.00689894, 0.008571, 0.00972133, 0.0104532", \
+            "0.00316328, 0.00384723, 0.00506891, 0.00689894, 0.008571, 0.00972133, 0.0104532", \
             "0.00346804, 0.00367896, 0.00418375, 0.00534364, 0.00695442, 0.00841717, 0.00945721", \
             "0.0216354, 0.0207042, 0.0189711, 0.0162706, 0.0138149, 0.012331, 0.0116124", \
             "0.0804856, 0.0780328, 0.0729916, 0.0631966, 0.0502198, 0.0378771, 0.0283619", \
