@@ -1819,6 +1819,11 @@ proc datasheet::part_tub {corners values tub_logs} {
         with VNB at -1.0, 0 and +0.3 V. Bounce is in V, current in pA."]
     append text \n\n [datasheet::table {corner "INVX1 (V)" "NAND2X1 (V)" "worst (V)" \
         "VNB -1.0 (pA)" "VNB 0 (pA)" "VNB +0.3 (pA)"} $rows {l r r r r r r}]
+    append text \n\n [datasheet::paragraph "Forward bias conducts. At 125 C a VNB of +0.3 V is about\
+        9 kT/q across every NMOS source junction, and the tub bounce adds to it during an edge. The\
+        parasitic NPN formed by an NMOS source, the tub and the nBuLay at VDD is modelled by no\
+        model of the kit, so no figure of this datasheet contains the current it would carry. A design\
+        that forward-biases the tub at 125 C must allow for that current, which is not given here."]
     append text \n\n [datasheet::paragraph "The leakage of FILL and ENDCAP is the largest current of\
         the VDD, VSS and VNB sources through the modelled tub and nBuLay junctions alone, with the\
         nBuLay edge counted where it ends in a row. Magic extracts no well junction, so only these\
