@@ -89,6 +89,17 @@ At 12 um the worst segment reaches 0.234 V at tt and 0.193 V at ss, in the sign-
 library datasheet names (section 8, Tub and rails). At 12 um a segment holds two NAND2X1 only, so a pitch that fits a third
 must be tried again when INVX4 is built.
 
+At the forward-biased corners at 125 C the tub bench also reports the peak tub potential on the
+NMOS source junctions (VNB plus bounce) and the peak current in the ties of one segment. At 12 um
+the tub reaches 0.570 V at ff_hot_fbb against the 0.5 V row, and 0.498 V at ss_fbb. In bench runs
+the pitch had to fall to 7 um before ff_hot_fbb passed (0.485 V), which is narrower than AOI21X1
+(7.50 um) and than the widest inverter the generator accepts (10.50 um), so such a pitch would
+leave those cells no place between two ties. The pitch therefore stays at 12 um, and the miss is
+listed. A forward bias of +0.2 V passed in the same runs (0.461 V at ff_hot_fbb), but the bias
+points are the client's and are not moved to pass a row. The peak tie current, 72 to 103 uA
+against 1 uA, is the charge that the switching edge couples into the tub, and it did not fall
+under 1 uA at any pitch from 7 to 12 um or bias from +0.2 to +0.3 V.
+
 ``ENDCAP`` is 2.00 um wide. Its outer 0.62 um is an NWell wall over nBuLay that closes the ring.
 Its tub tie starts 1.24 um from the outer edge (nmosi.b), and its NWell tie 0.62 um from it (NW.e1).
 It is placed mirrored at the right end of a row. ``TAPBB`` is 1.00 um wide.
