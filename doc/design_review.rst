@@ -34,8 +34,9 @@ R6     medium    AOI21X1 with single-finger series NMOS misses NMH 0.9 V.    NAN
                                                                              fell to 0.81 V); all noise-margin rows pass at tt and ss
 R7     medium    Tub bounce exceeds 0.3 V at a 28 um tie pitch. The pitch    row ``TAPBB_tub_bounce``: 0.312 V at 15 um, so the pitch is
                  starts at 15 um and the bench sets the final one.           12 um, where it passes at 0.234 V (tt)
-R8     medium    Without ``bias = {VNB = "vnb"}`` signoff holds VNB at 0 V   the key is in ``signoff/tub-smith.toml``; ``arcs`` at the bias
-                 in its re-simulation. The key is set from the start.        corners pending (release 0.2)
+R8     medium    Without ``bias = {VNB = "vnb"}`` signoff holds VNB at 0 V   the key is in ``signoff/tub-smith.toml``; ``arcs`` passes 348
+                 in its re-simulation. The key is set from the start.        items at all eight corners, and the fault ``vnb_held_at_zero``
+                                                                             is caught by ``arcs`` at ss_rbb (clean-clone CI run at c94be8c)
 R9     medium    Magic extracts no tub or nBuLay junction, so a rails        rows ``FILL_leakage`` (7.05 pA at ss, passes) and
                  bench without the kit's ``dpwdnw`` and ``ddnwpsub``         ``ENDCAP_leakage`` (47.3 pA at ss, pending); a deck with a
                  judges nothing.                                             junction left out fails its unit test
@@ -81,7 +82,9 @@ written, and each stands in ``signoff/pending`` until the part it concerns is bu
    they give the highest leakage, the shortest delays and the largest shift of the switching
    threshold. The rule for the characterisation and bench issues: ff, sf and fs corners in the
    project's own configuration, ff Liberty at the three bias points with a hot leakage point, and
-   the noise-margin benches at sf and fs. Not built yet.
+   the noise-margin benches at sf and fs. Built: Liberty at ff_fbb and ff_hot_fbb beside the six
+   bias points of tt and ss, and the noise-margin benches of the three logic cells at sf and fs in
+   ``signoff/skew.toml``, whose spec rows CI runs after the sign-off run.
 
 3. Findings of the release 0.1 review
 =====================================
@@ -147,24 +150,26 @@ by hand and are marked so. A row whose cover is a later issue stands in ``signof
 =====  ========  ==========================================================  ==============================================================
 id     severity  finding and fix                                             covered by
 =====  ========  ==========================================================  ==============================================================
-R13    high      Twelve Liberty corners and 36 arc sweeps of 49 points would  wall and CPU time of every stage, printed by ``.ci/run`` on
-                 take about 121 CPU minutes, over an hour of CI on 2 cores.  every run; the bias corners and a measured 2-core run come
-                 Liberty is made at 8 corners, sf and fs get benches only,   with the bias-corner issue (pending row
-                 and the INVX1 multiplier variants are dropped because       ``release-0.2:corners:bias``)
+R13    high      Twelve Liberty corners and 36 arc sweeps of 49 points would  wall and CPU time of every stage, printed by ``.ci/run``; at
+                 take about 121 CPU minutes, over an hour of CI on 2 cores.  c94be8c on 8 cores the eight corners took 164 s wall and 1208 s
+                 Liberty is made at 8 corners, sf and fs get benches only,   CPU to characterise, and the whole sign-off run 194 s and 778 s;
+                 and the INVX1 multiplier variants are dropped because       the 2-core run is given in the closing note of the bias issue
                  INVX2 and INVX4 draw the same devices.
-R14    high      Noise-margin rows bind at every corner, and reverse bias    the bias-corner issue; pending rows ``release-0.2:corners:bias``
-                 raises the NMOS threshold. AOI21X1 NMH, 0.901 V at ss,      and ``review-r14:bias-margins``
-                 was estimated at about 0.80 V at ss_rbb. Stacks are sized
-                 for the worst bias corner, and the margin benches run at
-                 every bias corner before its Liberty lands.
-R15    high      Forward bias of +0.3 V is about 9 kT/q at 125 C, and the    the bias-corner issue; pending row ``review-r15:fbb-tub-rows``
-                 tub bounce adds to it. The tub bench reports VNB plus
-                 bounce and the peak tub current of a segment at the fbb
-                 corners, with rows of the project's own.
-R16    medium    A transient stopped at the output's crossing loses short-   the bias-corner issue; pending row ``review-r16:char-window``
-                 circuit energy and input charge. Every transient covers
-                 the ramp and the settling of every supply current within
-                 1 %, and one point is compared with a long fixed window.
+R14    high      Noise-margin rows bind at every corner, and reverse bias    AOI21X1 missed at ss_rbb (NMH 0.865 V) and at the fbb corners
+                 raises the NMOS threshold. AOI21X1 NMH, 0.901 V at ss,      (NML 0.846 V at ff_fbb) and was resized to 7.50 um; every
+                 was estimated at about 0.80 V at ss_rbb. Stacks are sized   noise-margin row passes at all eight corners, the closest
+                 for the worst bias corner, and the margin benches run at    AOI21X1 NMH 0.906 V at ss_rbb (clean-clone CI run at c94be8c);
+                 every bias corner before its Liberty lands.                 sf and fs in ``signoff/skew.toml``
+R15    high      Forward bias of +0.3 V is about 9 kT/q at 125 C, and the    rows ``TAPBB_forward_peak`` (0.570 V at ff_hot_fbb) and
+                 tub bounce adds to it. The tub bench reports VNB plus       ``TAPBB_tie_current_peak`` (103.1 uA) at ss_fbb and ff_hot_fbb
+                 bounce and the peak tub current of a segment at the fbb     both miss and stand in ``signoff/pending`` (clean-clone CI run
+                 corners, with rows of the project's own.                    at c94be8c); the datasheet states that no kit model holds the
+                                                                             parasitic NPN
+R16    medium    A transient stopped at the output's crossing loses short-   every arc and pin job checks that each supply current has
+                 circuit energy and input charge. Every transient covers     settled within 1 % and lengthens its window until it has; unit
+                 the ramp and the settling of every supply current within    test ``check-2.1`` compares INVX1 at 4 ns and 2 fF with a 40 ns
+                 1 %, and one point is compared with a long fixed window.    window within 5 %; the pin-capacitance check and the bias sweep
+                                                                             still run fixed windows (pending row ``review-r16:char-window``)
 R17    medium    CI never built the block, and the central cells were not    ``make test`` builds the block, and ``.ci/run`` runs the drawn
                  judged first. The block is built in ``make test``, and the  checks and ``routed`` with ``signoff run --only`` before any
                  drawn checks and ``routed`` run before the corners are      corner is characterised; a failure there ends CI
