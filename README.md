@@ -77,13 +77,13 @@ item stands in `signoff/pending`, which lists every open item with its reason.
 | `cells.tcl` | the cell list: function, ports, drive, recipe, release |
 | `gen/` | the generator: devices, row, routing, batch entry, LEF writer |
 | `gen/cells/` | one recipe for each cell family |
-| `char/` | characterisation in ngspice: Liberty, Verilog, resistance study, linear model, fanout of four, datasheet |
+| `char/` | characterisation in ngspice: Liberty at eight corners, Verilog, resistance study, linear model, fanout of four, pin-capacitance check, VNB sweep, datasheet |
 | `lib/` | Liberty at each corner, written by `char/liberty.tcl` |
 | `block/` | the routed test block: RTL, synthesis, equivalence proof, OpenROAD flow, tie placement and check, GDS merge, timing |
 | `bench/` | the project's own sign-off benches: noise margins, Monte Carlo, tub bounce, rails leakage |
 | `cdl/` | schematics written apart from the layout, the LVS reference |
 | `lef/` | committed abstracts, written by `gen/lef.tcl` |
 | `verilog/` | behavioural models, written by `char/verilog.tcl` from `cells.tcl` |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `signoff/` | sign-off configuration with the bias and fast corners, locked limits, the sf and fs configuration `skew.toml` and the pending list |
 | `tests/` | tcltest unit tests, their cases and the planted faults |
-| `doc/` | template, design review table, datasheet |
+| `doc/` | template, design review table, datasheet with its block picture and bias plots |
