@@ -154,7 +154,7 @@ R13    high      Twelve Liberty corners and 36 arc sweeps of 49 points would  wa
                  take about 121 CPU minutes, over an hour of CI on 2 cores.  c94be8c on 8 cores the eight corners took 164 s wall and 1208 s
                  Liberty is made at 8 corners, sf and fs get benches only,   CPU to characterise, and the whole sign-off run 194 s and 778 s;
                  and the INVX1 multiplier variants are dropped because       the clean-clone CI run at 45e6f0c on 2 cores (taskset) took
-                 INVX2 and INVX4 draw the same devices.                      998 s wall and 1858 s CPU in all
+                 INVX2 and INVX4 draw the same devices.                      998 s wall and 1860 s CPU in all
 R14    high      Noise-margin rows bind at every corner, and reverse bias    AOI21X1 missed at ss_rbb (NMH 0.865 V) and at the fbb corners
                  raises the NMOS threshold. AOI21X1 NMH, 0.901 V at ss,      (NML 0.846 V at ff_fbb) and was resized to 7.50 um; every
                  was estimated at about 0.80 V at ss_rbb. Stacks are sized   noise-margin row passes at all eight corners, the closest
