@@ -55,7 +55,7 @@ variant:
 		$(MAGIC) gen/build.tcl < /dev/null > build/log/variant_$(NAME).log 2>&1 \
 		|| { tail -5 build/log/variant_$(NAME).log; exit 1; }
 
-$(ABSTRACT) &: $(GDS) gen/lef.tcl
+$(ABSTRACT) &: $(GDS) gen/lef.tcl char/lefsize.tcl
 	tclsh gen/lef.tcl build/lef build/abstract $(CELLS)
 
 # the abstracts as OpenROAD reads them, beside the kit's technology LEF

@@ -7,6 +7,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/tech/template.tcl
 source $root/cells.tcl
+source $root/char/lefsize.tcl
 
 proc fail {message} {
     puts stderr "lef: $message"
@@ -76,10 +77,11 @@ proc drop_poly {text} {
 # of a cell without a tie is given on LOCKED, a masterslice layer that no
 # router uses and the kit's stream map does not name. Magic's lef read
 # reports LOCKED as unknown and skips the shape.
-proc tub_pin {cell head} {
-    if {![regexp {^\s*SIZE (\S+) BY \S+ ;$} [lsearch -inline -regexp $head {^\s*SIZE }] -> width]} {
-        fail "$cell has no SIZE in its abstract"
+proc tub_pin {cell text} {
+    if {[catch {lefsize::of [lefsize::parse $text "abstract of $cell"] $cell "abstract of $cell"} size]} {
+        fail $size
     }
+    set width [dict get $size width]
     set rect [format "RECT %.3f %.3f %.3f %.3f ;" 0 $template::tub_bottom $width $template::tub_top]
     return [join [list "  PIN VNB" "    DIRECTION INOUT ;" "    USE GROUND ;" "    PORT" \
         "      LAYER LOCKED ;" "        $rect" "    END" "  END VNB"] \n]
@@ -95,13 +97,14 @@ set out [list "# tubsmith.lef  Cells of the tub-smith library" \
     "# Written by gen/lef.tcl from Magic's lef write; do not edit." \
     "VERSION 5.7 ;" "BUSBITCHARS \"\[\]\" ;" "DIVIDERCHAR \"/\" ;" ""]
 foreach cell $cells {
-    lassign [split_macro $cell [read_text $from/$cell.lef]] head pins tail
+    set text [read_text $from/$cell.lef]
+    lassign [split_macro $cell $text] head pins tail
     lappend out "MACRO $cell" {*}$head
     foreach port [cells::field $cell ports] {
         if {[dict exists $pins $port]} {
             lappend out [drop_poly [dict get $pins $port]]
         } elseif {$port eq "VNB"} {
-            lappend out [tub_pin $cell $head]
+            lappend out [tub_pin $cell $text]
         } else {
             fail "$cell has no pin $port in its abstract"
         }

@@ -140,7 +140,7 @@ test lef-1.6 {no cells given fails with the usage} -body {
 
 test lef-1.7 {a cell without SIZE gets no tub pin and fails} -body {
     lrange [run_lef $cases/no_size INVX1] 0 2
-} -result {1 {lef: INVX1 has no SIZE in its abstract} 0}
+} -result {1 {lef: abstract of INVX1: MACRO INVX1 has no SIZE} 0}
 
 #------------------------------------------------------------------------
 # Good abstracts
