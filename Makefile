@@ -59,7 +59,7 @@ $(ABSTRACT) &: $(GDS) gen/lef.tcl char/lefsize.tcl
 	tclsh gen/lef.tcl build/lef build/abstract $(CELLS)
 
 # the abstracts as OpenROAD reads them, beside the kit's technology LEF
-build/abstract/openroad.txt: $(ABSTRACT) gen/lefcheck.tcl
+build/abstract/openroad.txt: $(ABSTRACT) gen/lefcheck.tcl char/lefsize.tcl
 	tclsh gen/lefcheck.tcl $(TECH_LEF) build/abstract/tubsmith_site.lef build/abstract/tubsmith.lef > $@.part
 	mv $@.part $@
 

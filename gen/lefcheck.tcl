@@ -4,6 +4,8 @@
 
 # Run as: tclsh gen/lefcheck.tcl TECH_LEF SITE_LEF CELL_LEF
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] char lefsize.tcl]
+
 namespace eval lefcheck {
     variable listing {
 foreach lib [[ord::get_db] getLibs] {
@@ -18,13 +20,6 @@ puts "lefcheck: read"
 proc lefcheck::fail {message} {
     puts stderr "lefcheck: $message"
     exit 1
-}
-
-proc lefcheck::macros {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return [lsort [regexp -all -inline -line {^MACRO\s+\S+} $text]]
 }
 
 # Lines of an OpenROAD log that void the read. OpenROAD reports a LEF
@@ -60,6 +55,7 @@ proc lefcheck::run {tech site cells} {
             error "$path is missing"
         }
     }
+    set expected [dict keys [lefsize::read $cells]]
     set folder [exec mktemp -d -t tub-smith-lefcheck.XXXXXX]
     try {
         set script [file join $folder read.tcl]
@@ -81,12 +77,8 @@ proc lefcheck::run {tech site cells} {
     if {$status || ![regexp -line {^lefcheck: read$} $text]} {
         error "OpenROAD did not finish reading: [string trim $text]"
     }
-    set expected [lmap line [lefcheck::macros $cells] {lindex $line 1}]
     set read [lefcheck::masters $text]
     set names [lsort [dict keys $read]]
-    if {[llength $expected] == 0} {
-        error "$cells holds no MACRO"
-    }
     foreach name $expected {
         if {$name ni $names} {
             error "OpenROAD holds no master $name of $cells"
