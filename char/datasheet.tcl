@@ -48,6 +48,7 @@ source [file join $datasheet::root char model.tcl]
 source [file join $datasheet::root char lefsize.tcl]
 source [file join $datasheet::root char corners.tcl]
 source [file join $datasheet::root char liberty.tcl]
+source [file join $datasheet::root char spice.tcl]
 source [file join $datasheet::root char bias.tcl]
 
 #------------------------------------------------------------------------
@@ -302,9 +303,7 @@ proc datasheet::read_mag {path} {
 #------------------------------------------------------------------------
 
 # A printed decimal. Tcl's own test also takes Inf, NaN and hexadecimal.
-proc datasheet::decimal {value} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-}
+interp alias {} datasheet::decimal {} spice::is_number
 
 # {key {number value}} of a file of key and value lines
 proc datasheet::read_pairs {path what} {
