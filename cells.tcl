@@ -11,8 +11,8 @@ set ::cell_list {
     TAPBB   ""             {VDD VNB VSS}           1  tap       0.1  yes
     FILL    ""             {VDD VNB VSS}           1  fill      0.1  yes
     ENDCAP  ""             {VDD VNB VSS}           1  endcap    0.1  yes
-    INVX2   "!A"           {A Y VDD VNB VSS}       2  inverter  0.2  no
-    INVX4   "!A"           {A Y VDD VNB VSS}       4  inverter  0.2  no
+    INVX2   "!A"           {A Y VDD VNB VSS}       2  inverter  0.2  yes
+    INVX4   "!A"           {A Y VDD VNB VSS}       4  inverter  0.2  yes
     BUFX2   "A"            {A Y VDD VNB VSS}       2  buffer    0.2  no
     NOR2X1  "!(A | B)"     {A B Y VDD VNB VSS}     1  nor       0.2  no
     TIEHI   "1"            {Y VDD VNB VSS}         1  tie       0.2  no

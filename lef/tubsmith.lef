@@ -323,4 +323,120 @@ MACRO ENDCAP
   END VSS
 END ENDCAP
 
+MACRO INVX2
+  CLASS CORE ;
+  FOREIGN INVX2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.500 BY 5.460 ;
+  SYMMETRY X Y ;
+  SITE TubSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.862000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.630 1.900 0.890 2.820 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 1.215000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.120 0.950 1.380 4.850 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.240 2.500 5.680 ;
+        RECT 0.140 3.000 0.400 5.240 ;
+        RECT 2.100 3.000 2.360 5.240 ;
+    END
+  END VDD
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER LOCKED ;
+        RECT 0.000 0.310 2.500 2.360 ;
+    END
+  END VNB
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.140 0.220 0.400 1.720 ;
+        RECT 2.100 0.220 2.360 1.720 ;
+        RECT 0.000 -0.220 2.500 0.220 ;
+    END
+  END VSS
+END INVX2
+
+MACRO INVX4
+  CLASS CORE ;
+  FOREIGN INVX4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 4.500 BY 5.460 ;
+  SYMMETRY X Y ;
+  SITE TubSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.724000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.650 1.900 0.910 2.820 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 2.430000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.140 2.800 1.400 4.850 ;
+        RECT 3.100 2.800 3.360 4.850 ;
+        RECT 1.140 2.560 3.360 2.800 ;
+        RECT 1.140 0.950 1.400 2.560 ;
+        RECT 3.100 0.950 3.360 2.560 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.240 4.500 5.680 ;
+        RECT 0.160 3.000 0.420 5.240 ;
+        RECT 2.120 3.000 2.380 5.240 ;
+        RECT 4.080 3.000 4.340 5.240 ;
+    END
+  END VDD
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER LOCKED ;
+        RECT 0.000 0.310 4.500 2.360 ;
+    END
+  END VNB
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.160 0.220 0.420 1.720 ;
+        RECT 2.120 0.220 2.380 1.720 ;
+        RECT 4.080 0.220 4.340 1.720 ;
+        RECT 0.000 -0.220 4.500 0.220 ;
+    END
+  END VSS
+END INVX4
+
 END LIBRARY
