@@ -55,12 +55,108 @@ proc cells::field {name key} {
     error "cell: unknown cell '$name'; cells are [join [cells::names] {, }]"
 }
 
-proc cells::inputs {name} {
+#------------------------------------------------------------------------
+# Port roles
+#------------------------------------------------------------------------
+
+# Every port name of the cell list has one role. A supply is tied in the
+# benches to the node of its own name, held at the corner's setting in
+# level, and is declared with the LEF use and Liberty pg_type given here.
+# port  role    level  LEF     Liberty
+set ::port_roles {
+    A     input   ""     SIGNAL  ""
+    B     input   ""     SIGNAL  ""
+    C     input   ""     SIGNAL  ""
+    D     input   ""     SIGNAL  ""
+    S     input   ""     SIGNAL  ""
+    CLK   input   ""     SIGNAL  ""
+    Y     output  ""     SIGNAL  ""
+    Q     output  ""     SIGNAL  ""
+    VDD   power   vdd    POWER   primary_power
+    VDDL  power   vddl   POWER   primary_power
+    VSS   ground  0      GROUND  primary_ground
+    VNB   tub     vnb    GROUND  pwell
+}
+
+proc cells::port {port key} {
+    set keys {role level lef liberty}
+    set at [lsearch -exact $keys $key]
+    if {$at < 0} {
+        error "cells: unknown port field '$key'; fields are [join $keys {, }]"
+    }
+    foreach {name role level lef liberty} $::port_roles {
+        if {$name eq $port} {
+            return [lindex [list $role $level $lef $liberty] $at]
+        }
+    }
+    error "cells: port '$port' has no role in the port table"
+}
+
+proc cells::role {port} {
+    return [cells::port $port role]
+}
+
+proc cells::is_supply {port} {
+    return [expr {[cells::role $port] in {power ground tub}}]
+}
+
+# ports of a cell with one of the given roles, in port order
+proc cells::ports_as {name roles} {
     set found {}
     foreach port [cells::field $name ports] {
-        if {$port ni {Y Q VDD VDDL VNB VSS}} {
+        if {[cells::role $port] in $roles} {
             lappend found $port
         }
+    }
+    return $found
+}
+
+proc cells::inputs {name} {
+    return [cells::ports_as $name input]
+}
+
+proc cells::outputs {name} {
+    return [cells::ports_as $name output]
+}
+
+proc cells::supplies {name} {
+    return [cells::ports_as $name {power ground tub}]
+}
+
+# node that the benches tie a supply port to
+proc cells::node {port} {
+    if {![cells::is_supply $port]} {
+        error "cells: port '$port' has the role [cells::role $port], not a supply"
+    }
+    return [string tolower $port]
+}
+
+# {port node ...} of a cell's supplies
+proc cells::supply_nodes {name} {
+    set found {}
+    foreach port [cells::supplies $name] {
+        lappend found $port [cells::node $port]
+    }
+    return $found
+}
+
+# supply voltage of a port, from {vdd 3.3 vnb 0.3 ...}
+proc cells::level {port settings} {
+    set level [cells::port $port level]
+    if {[string is double -strict $level]} {
+        return $level
+    }
+    if {![dict exists $settings $level]} {
+        error "cells: no setting '$level' for supply $port; given: [join [dict keys $settings] {, }]"
+    }
+    return [dict get $settings $level]
+}
+
+# {node volts ...} of a cell's supplies, from {vdd 3.3 vnb 0.3 ...}
+proc cells::supply_levels {name settings} {
+    set found {}
+    foreach port [cells::supplies $name] {
+        lappend found [cells::node $port] [cells::level $port $settings]
     }
     return $found
 }

@@ -136,17 +136,18 @@ proc mc::columns {rows} {
     return $lines
 }
 
-# instance row of a cell: A on input, Y on output, the other inputs at
-# their side levels
+# instance row of a cell: A on input, the output on output, the other
+# inputs at their side levels and the supplies on their own nodes
 proc mc::instance {name cell input output levels} {
     set nodes [lmap port [cells::field $cell ports] {
-        switch -- $port {
-            A       { set input }
-            Y       { set output }
-            VDD     { string cat vdd }
-            VNB     { string cat vnb }
-            VSS     { expr 0 }
-            default { expr {[dict get $levels $port] ? "vdd" : 0} }
+        if {$port eq "A"} {
+            set input
+        } elseif {[cells::is_supply $port]} {
+            cells::node $port
+        } elseif {[cells::role $port] eq "output"} {
+            set output
+        } else {
+            expr {[dict get $levels $port] ? "vdd" : "vss"}
         }
     }]
     return [list $name [join $nodes] $cell]
@@ -177,17 +178,18 @@ proc mc::deck {cell vdd vnb header netlist sample} {
     set ramp [format "pwl(0 0 %g 0 %g %g %g %g %g 0)" $rise_at [expr {$rise_at + $edge}] $vdd \
         $fall_at $vdd [expr {$fall_at + $edge}]]
 
-    set rows [list \
-        [list "* supplies"] \
-        [list vdd "vdd 0" $vdd] \
-        [list vnb "vnb 0" $vnb] \
+    set rows [list [list "* supplies"]]
+    foreach {node volts} [cells::supply_levels $cell [list vdd $vdd vnb $vnb]] {
+        lappend rows [list v$node "$node 0" $volts]
+    }
+    lappend rows \
         [list "* transfer curve of A"] \
         [list vsweep "dc_a 0" 0] \
         [instance xdc $cell dc_a dc_y $levels] \
         [list "* A driven by INVX1, Y loaded by $fanout A pins"] \
         [list vramp "ramp 0" $ramp] \
         [instance xdrive INVX1 ramp tr_a {}] \
-        [instance xdut $cell tr_a tr_y $levels]]
+        [instance xdut $cell tr_a tr_y $levels]
     for {set load 0} {$load < $fanout} {incr load} {
         lappend rows [instance xload$load $cell tr_y load$load $levels]
     }

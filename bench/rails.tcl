@@ -82,7 +82,7 @@ proc rails::deck {cell header netlist vdd vnb {omit {}} {context row}} {
         [tub::element vvss {vss 0} "dc 0"] \
         [tub::element vvnb {vnb 0} "dc $vnb"] \
         "" \
-        [tub::element xcell [tub::pins $cell {VDD vdd VNB vnb VSS vss}] $cell] \
+        [tub::element xcell [tub::pins $cell [cells::supply_nodes $cell]] $cell] \
         ""]
     dict for {name piece} $pieces {
         dict with piece {}

@@ -116,6 +116,15 @@ proc tub::pins {cell nodes} {
     return $found
 }
 
+# supply nodes of a cell, its tub on the node given
+proc tub::supplies {cell tub} {
+    set map {}
+    foreach {port node} [cells::supply_nodes $cell] {
+        lappend map $port [expr {[cells::role $port] eq "tub" ? $tub : $node}]
+    }
+    return $map
+}
+
 proc tub::element {name nodes value} {
     return [format "%-16s %-28s %s" $name [join $nodes] $value]
 }
@@ -141,7 +150,7 @@ proc tub::segment {prefix cell width tap pitch {omit {}}} {
     foreach end [list 0 $last] {
         set node ${prefix}_t$end
         lappend lines \
-            [element x${prefix}_tap$end [pins TAPBB [list VDD vdd VNB $node VSS vss]] TAPBB] \
+            [element x${prefix}_tap$end [pins TAPBB [supplies TAPBB $node]] TAPBB] \
             [element r${prefix}_tie$end [list $node ${prefix}_vnb] [format %g $tie_resistance]]
     }
 
@@ -157,17 +166,20 @@ proc tub::segment {prefix cell width tap pitch {omit {}}} {
     for {set index 1} {$index <= $count} {incr index} {
         set node ${prefix}_t$index
         lappend nodes $node
-        set map [list Y ${prefix}_y$index VDD vdd VNB $node VSS vss]
+        set map [supplies $cell $node]
+        foreach output [cells::outputs $cell] {
+            dict set map $output ${prefix}_y$index
+        }
         foreach input [cells::inputs $cell] {
             set net ${prefix}_[string tolower $input]$index
             dict set map $input $net
             lappend lines [element x${prefix}_drive${index}[string tolower $input] \
-                [pins INVX1 [list A ramp Y $net VDD vdd VNB vnb VSS vss]] INVX1]
+                [pins INVX1 [dict merge [supplies INVX1 vnb] [list A ramp Y $net]]] INVX1]
         }
         lappend lines [element x${prefix}_cell$index [pins $cell $map] $cell]
         for {set load 1} {$load <= $fanout} {incr load} {
             lappend lines [element x${prefix}_load${index}_$load \
-                [pins INVX1 [list A ${prefix}_y$index Y ${prefix}_z${index}_$load VDD vdd VNB vnb VSS vss]] INVX1]
+                [pins INVX1 [dict merge [supplies INVX1 vnb] [list A ${prefix}_y$index Y ${prefix}_z${index}_$load]]] INVX1]
         }
         if {$index ni $omit} {
             lappend lines [element x${prefix}_junction$index [list $node vdd] \

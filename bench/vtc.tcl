@@ -326,26 +326,30 @@ proc vtc::deck {cell ports header netlist vdd vnb curves} {
     set nodes {}
     foreach port $ports {
         set upper [string toupper $port]
-        if {$upper in $inputs} {
+        if {$upper ni [cells::field $cell ports]} {
+            error "$cell has a port $port that the bench cannot drive"
+        } elseif {$upper in $inputs} {
             lappend nodes in_[string tolower $port]
+        } elseif {[cells::is_supply $upper]} {
+            lappend nodes [cells::node $upper]
         } else {
-            switch -- $upper {
-                Y       { lappend nodes out }
-                VDD     { lappend nodes vdd }
-                VNB     { lappend nodes vnb }
-                VSS     { lappend nodes 0 }
-                default { error "$cell has a port $port that the bench cannot drive" }
-            }
+            lappend nodes out
         }
     }
-    foreach needed [concat $inputs Y] {
+    set outputs [cells::outputs $cell]
+    if {[llength $outputs] != 1} {
+        error "$cell has [llength $outputs] outputs; the bench sweeps a cell with one"
+    }
+    foreach needed [concat $inputs $outputs] {
         if {$needed ni [lmap port $ports {string toupper $port}]} {
             error "the .subckt $cell has no port $needed"
         }
     }
 
-    set lines [list "* vtc $cell" ".include \"$header\"" ".include \"$netlist\"" \
-        "vsupply vdd 0 $vdd" "vtub vnb 0 $vnb"]
+    set lines [list "* vtc $cell" ".include \"$header\"" ".include \"$netlist\""]
+    foreach {node volts} [cells::supply_levels $cell [list vdd $vdd vnb $vnb]] {
+        lappend lines "v$node $node 0 $volts"
+    }
     foreach input $inputs {
         lappend lines "vin_[string tolower $input] in_[string tolower $input] 0 0"
     }

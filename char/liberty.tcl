@@ -81,11 +81,12 @@ proc liberty::logic_cells {} {
 }
 
 proc liberty::outputs {cell} {
-    set inputs [cells::inputs $cell]
-    return [lmap port [cells::field $cell ports] {
-        if {$port in $inputs || $port in {VDD VDDL VNB VSS}} continue
-        set port
-    }]
+    return [cells::outputs $cell]
+}
+
+# the corner's settings that the supplies' levels name
+proc liberty::settings {values} {
+    return [list vdd [dict get $values vdd] vnb [dict get $values vnb]]
 }
 
 # one job per input pin, holding its arcs and energy, and one for the pins
@@ -157,8 +158,10 @@ proc liberty::circuit {cell corner} {
     set values [liberty::corner $corner]
     set vdd [dict get $values vdd]
     set lines [list [liberty::models [dict get $values process]] ".include $path" \
-        ".temp [dict get $values temp]" \
-        "vvdd vdd 0 $vdd" "vvss vss 0 0" "vvnb vnb 0 [dict get $values vnb]"]
+        ".temp [dict get $values temp]"]
+    foreach {node volts} [cells::supply_levels $cell [liberty::settings $values]] {
+        lappend lines "v$node $node 0 $volts"
+    }
     foreach pin [cells::inputs $cell] {
         lappend lines "v[liberty::node $pin] [liberty::node $pin] 0 pwl(0 0 1 0)"
     }
@@ -690,7 +693,7 @@ proc liberty::run_static {corner cell} {
         foreach {pin level} $levels {
             lappend leakage [liberty::hold $pin [expr {$level * $vdd}]]
         }
-        lappend leakage "op" "let watts = -($vdd) * i(vvdd) - ($vnb) * i(vvnb)" \
+        lappend leakage "op" "let watts = [liberty::watts $cell $values]" \
             "echo leak $state \$&watts" "destroy all"
         incr state
     }
@@ -701,6 +704,15 @@ proc liberty::run_static {corner cell} {
     set charges [concat {*}[lmap trial $trials {dict get $found [dict get $trial number]}]]
     set leaks [lsearch -all -inline -regexp [split $first \n] {^leak\s}]
     return [liberty::static_result $folder [join [concat $charges $leaks] \n] $plan $states $vdd $vnb]
+}
+
+# power drawn from every supply at an operating point
+proc liberty::watts {cell values} {
+    set terms {}
+    foreach {node volts} [cells::supply_levels $cell [liberty::settings $values]] {
+        lappend terms "-($volts) * i(v$node)"
+    }
+    return [join $terms " "]
 }
 
 # {pin edge when farads} of every planned edge: the charge less the
@@ -941,34 +953,70 @@ proc liberty::table {indent name template table} {
     return [join $lines \n]
 }
 
-proc liberty::pg_pins {} {
-    return [join [list \
-        "    pg_pin (VDD) \{" "      voltage_name : VDD;" "      pg_type : primary_power;" "    \}" \
-        "    pg_pin (VSS) \{" "      voltage_name : VSS;" "      pg_type : primary_ground;" "    \}" \
-        "    pg_pin (VNB) \{" "      voltage_name : VNB;" "      pg_type : pwell;" \
-        "      physical_connection : device_layer;" "    \}"] \n]
+proc liberty::pg_pins {cell} {
+    set lines {}
+    foreach port [cells::supplies $cell] {
+        lappend lines "    pg_pin ($port) \{" "      voltage_name : $port;" \
+            "      pg_type : [cells::port $port liberty];"
+        if {[cells::role $port] eq "tub"} {
+            lappend lines "      physical_connection : device_layer;"
+        }
+        lappend lines "    \}"
+    }
+    return [join $lines \n]
+}
+
+# the first supply of each role, as a signal pin's related pins
+proc liberty::related {cell indent} {
+    set lines {}
+    foreach role {power ground tub} key {related_power_pin related_ground_pin related_bias_pin} {
+        set ports [cells::ports_as $cell $role]
+        if {[llength $ports] == 0} {
+            error "$cell has no $role port"
+        }
+        lappend lines "$indent$key : [lindex $ports 0];"
+    }
+    return $lines
+}
+
+proc liberty::power_pin {cell} {
+    return [lindex [cells::ports_as $cell power] 0]
+}
+
+# every supply of the library's cells once, in cell-list order
+proc liberty::voltage_maps {values} {
+    set seen {}
+    set lines {}
+    foreach cell [cells::names yes] {
+        foreach port [cells::supplies $cell] {
+            if {$port ni $seen} {
+                lappend seen $port
+                lappend lines "  voltage_map ($port, [cells::level $port [liberty::settings $values]]);"
+            }
+        }
+    }
+    return $lines
 }
 
 proc liberty::cell_text {corner cell} {
     set lines [list "  cell ($cell) \{" "    area : [liberty::area $cell];"]
     set function [cells::field $cell function]
     if {$function eq ""} {
-        lappend lines "    dont_touch : true;" "    dont_use : true;" [liberty::pg_pins] "  \}"
+        lappend lines "    dont_touch : true;" "    dont_use : true;" [liberty::pg_pins $cell] "  \}"
         return [join $lines \n]
     }
 
     set static [liberty::load_result [file join [liberty::folder $corner $cell static] result.txt]]
-    lappend lines "    cell_leakage_power : [dict get $static leakage,mean];" [liberty::pg_pins]
+    lappend lines "    cell_leakage_power : [dict get $static leakage,mean];" [liberty::pg_pins $cell]
     dict for {key value} $static {
         if {[regexp {^leakage,(.*)$} $key -> when] && $when ni {mean 1}} {
             lappend lines "    leakage_power () \{" "      when : \"$when\";" "      value : $value;" \
-                "      related_pg_pin : VDD;" "    \}"
+                "      related_pg_pin : [liberty::power_pin $cell];" "    \}"
         }
     }
     foreach pin [cells::inputs $cell] {
         lappend lines "    pin ($pin) \{" "      direction : input;" \
-            "      related_power_pin : VDD;" "      related_ground_pin : VSS;" \
-            "      related_bias_pin : VNB;" \
+            {*}[liberty::related $cell "      "] \
             "      capacitance : [dict get $static capacitance,$pin,mean];" \
             "      rise_capacitance : [dict get $static capacitance,$pin,rise];" \
             "      fall_capacitance : [dict get $static capacitance,$pin,fall];" "    \}"
@@ -977,8 +1025,7 @@ proc liberty::cell_text {corner cell} {
     foreach output [liberty::outputs $cell] {
         lappend lines "    pin ($output) \{" "      direction : output;" \
             "      function : \"$function\";" \
-            "      related_power_pin : VDD;" "      related_ground_pin : VSS;" \
-            "      related_bias_pin : VNB;" \
+            {*}[liberty::related $cell "      "] \
             "      max_capacitance : [lindex $loads end];"
         foreach pin [cells::inputs $cell] {
             set arc [liberty::load_result [file join [liberty::folder $corner $cell $pin] result.txt]]
@@ -989,7 +1036,7 @@ proc liberty::cell_text {corner cell} {
             }
             lappend lines "      \}"
             lappend lines "      internal_power () \{" "        related_pin : \"$pin\";" \
-                "        related_pg_pin : VDD;"
+                "        related_pg_pin : [liberty::power_pin $cell];"
             foreach name {rise_power fall_power} {
                 lappend lines [liberty::table 8 $name energy_7x7 [dict get $arc $name]]
             }
@@ -1032,9 +1079,7 @@ proc liberty::write_library {corner path} {
         "  slew_derate_from_library : 1;" \
         "  default_max_capacitance : [lindex $loads end];" \
         "  default_max_transition : [lindex $slews end];" \
-        "  voltage_map (VDD, $vdd);" \
-        "  voltage_map (VSS, 0);" \
-        "  voltage_map (VNB, [dict get $values vnb]);" \
+        {*}[liberty::voltage_maps $values] \
         "  operating_conditions ($corner) \{" \
         "    process : 1;" \
         "    voltage : $vdd;" \

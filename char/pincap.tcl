@@ -72,9 +72,11 @@ proc pincap::deck {corner cell pin plan} {
     foreach name [lsort -unique [list $cell $driver]] {
         lappend lines ".include [lindex [liberty::netlist $name] 0]"
     }
-    lappend lines ".temp [dict get $values temp]" \
-        "vvdd vdd 0 $vdd" "vvss vss 0 0" "vvnb vnb 0 [dict get $values vnb]" \
-        "vdrive drive 0 pwl(0 0 1 0)" \
+    lappend lines ".temp [dict get $values temp]"
+    foreach {node volts} [cells::supply_levels $cell [liberty::settings $values]] {
+        lappend lines "v$node $node 0 $volts"
+    }
+    lappend lines "vdrive drive 0 pwl(0 0 1 0)" \
         [pincap::instance xdrive $driver [list $driver_in drive $driver_out driven]] \
         "vsense driven [liberty::node $pin] 0"
     foreach other [cells::inputs $cell] {

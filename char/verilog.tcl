@@ -94,20 +94,15 @@ proc verilog::module {cell {tree ""}} {
     set inputs [cells::inputs $cell]
     set lines [list "module $cell ([join $ports {, }]);"]
     foreach port $ports {
-        if {$port in {VDD VDDL VNB VSS}} {
-            set direction inout
-        } elseif {$port in $inputs} {
-            set direction input
-        } else {
-            set direction output
+        switch -- [cells::role $port] {
+            input   { set direction input }
+            output  { set direction output }
+            default { set direction inout }
         }
         lappend lines [format "    %-6s %s;" $direction $port]
     }
     if {$function ne ""} {
-        set outputs [lsearch -all -inline -not -regexp $ports {^(VDD|VDDL|VNB|VSS)$}]
-        foreach input $inputs {
-            set outputs [lsearch -all -inline -not -exact $outputs $input]
-        }
+        set outputs [cells::outputs $cell]
         if {[llength $outputs] != 1} {
             error "$cell: a function needs exactly one output, found [llength $outputs]"
         }

@@ -77,14 +77,14 @@ proc drop_poly {text} {
 # of a cell without a tie is given on LOCKED, a masterslice layer that no
 # router uses and the kit's stream map does not name. Magic's lef read
 # reports LOCKED as unknown and skips the shape.
-proc tub_pin {cell text} {
+proc tub_pin {cell port text} {
     if {[catch {lefsize::of [lefsize::parse $text "abstract of $cell"] $cell "abstract of $cell"} size]} {
         fail $size
     }
     set width [dict get $size width]
     set rect [format "RECT %.3f %.3f %.3f %.3f ;" 0 $template::tub_bottom $width $template::tub_top]
-    return [join [list "  PIN VNB" "    DIRECTION INOUT ;" "    USE GROUND ;" "    PORT" \
-        "      LAYER LOCKED ;" "        $rect" "    END" "  END VNB"] \n]
+    return [join [list "  PIN $port" "    DIRECTION INOUT ;" "    USE [cells::port $port lef] ;" "    PORT" \
+        "      LAYER LOCKED ;" "        $rect" "    END" "  END $port"] \n]
 }
 
 if {[llength $argv] < 3} {
@@ -103,8 +103,8 @@ foreach cell $cells {
     foreach port [cells::field $cell ports] {
         if {[dict exists $pins $port]} {
             lappend out [drop_poly [dict get $pins $port]]
-        } elseif {$port eq "VNB"} {
-            lappend out [tub_pin $cell $text]
+        } elseif {[cells::role $port] eq "tub"} {
+            lappend out [tub_pin $cell $port $text]
         } else {
             fail "$cell has no pin $port in its abstract"
         }

@@ -120,12 +120,11 @@ proc route::label_pins {ports} {
             error "pin: '$name' is not a port of this cell; ports are $ports"
         }
         port make $index
-        switch -- $name {
-            VDD     { port use power;  port class inout }
-            VSS     { port use ground; port class inout }
-            VNB     { port use ground; port class inout }
-            Y - Q   { port use signal; port class output }
-            default { port use signal; port class input }
+        port use [string tolower [cells::port $name lef]]
+        switch -- [cells::role $name] {
+            input   { port class input }
+            output  { port class output }
+            default { port class inout }
         }
     }
 }

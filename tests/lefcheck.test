@@ -7,6 +7,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/gen/lefcheck.tcl
+source $root/cells.tcl
 
 #------------------------------------------------------------------------
 # Helpers
@@ -65,8 +66,15 @@ set cleanup {file delete -force $folder}
 #------------------------------------------------------------------------
 
 test lefcheck-1.1 {OpenROAD reads the committed LEF with every macro and its class} -body {
-    lefcheck::run [tech_lef] $root/lef/tubsmith_site.lef $root/lef/tubsmith.lef
-} -result {INVX1 CORE NAND2X1 CORE AOI21X1 CORE TAPBB CORE_WELLTAP FILL CORE_SPACER ENDCAP ENDCAP_PRE}
+    set classes {tap CORE_WELLTAP fill CORE_SPACER endcap ENDCAP_PRE}
+    set expected {}
+    foreach cell [cells::names yes] {
+        set recipe [cells::field $cell recipe]
+        lappend expected $cell [expr {[dict exists $classes $recipe] ? [dict get $classes $recipe] : "CORE"}]
+    }
+    set found [lefcheck::run [tech_lef] $root/lef/tubsmith_site.lef $root/lef/tubsmith.lef]
+    list [expr {$found eq $expected}] [lsort -unique [dict values $found]]
+} -result {1 {CORE CORE_SPACER CORE_WELLTAP ENDCAP_PRE}}
 
 #------------------------------------------------------------------------
 # Faulty inputs

@@ -114,11 +114,12 @@ test mc-2.13 {the sample number} -body {
 
 test mc-3.1 {AOI21X1: B high and C low, four A pins on Y} -body {
     set deck [mc::deck AOI21X1 3.3 0 header.spice cells.spice 3]
-    list [regexp -line {^xdut +tr_a vdd 0 tr_y vdd vnb 0 +AOI21X1$} $deck] \
-        [llength [regexp -all -line -inline {^xload\d +tr_y vdd 0 load\d vdd vnb 0 +AOI21X1$} $deck]] \
-        [regexp -line {^xdc +dc_a vdd 0 dc_y vdd vnb 0 +AOI21X1$} $deck] \
-        [regexp -line {^xdrive +ramp tr_a vdd vnb 0 +INVX1$} $deck]
-} -result {1 4 1 1}
+    list [regexp -line {^xdut +tr_a vdd vss tr_y vdd vnb vss +AOI21X1$} $deck] \
+        [llength [regexp -all -line -inline {^xload\d +tr_y vdd vss load\d vdd vnb vss +AOI21X1$} $deck]] \
+        [regexp -line {^xdc +dc_a vdd vss dc_y vdd vnb vss +AOI21X1$} $deck] \
+        [regexp -line {^xdrive +ramp tr_a vdd vnb vss +INVX1$} $deck] \
+        [lmap line [regexp -all -line -inline {^vv(?:dd|nb|ss) .*$} $deck] {regsub -all {\s+} $line " "}]
+} -result {1 4 1 1 {{vvdd vdd 0 3.3} {vvnb vnb 0 0} {vvss vss 0 0}}}
 
 test mc-3.2 {the output rises on the falling edge of A} -body {
     set deck [mc::deck NAND2X1 3.3 0 header.spice cells.spice 3]
@@ -127,10 +128,10 @@ test mc-3.2 {the output rises on the falling edge of A} -body {
 
 test mc-3.3 {the probes are unit NMOS of the row template, body on VNB} -body {
     set deck [mc::deck INVX1 3.3 0 header.spice cells.spice 3]
-    regexp -all -line -inline {^xprobe_\w+ .*$} $deck
+    lmap line [regexp -all -line -inline {^xprobe_\w+ .*$} $deck] {regsub -all {\s+} $line " "}
 } -result [list \
-    "xprobe_one  drain_one vdd 0 vnb   $template::nmos_device w=${template::nmos_width}u l=${template::nmos_length}u ng=1" \
-    "xprobe_two  drain_two vdd 0 vnb   $template::nmos_device w=${template::nmos_width}u l=${template::nmos_length}u ng=1"]
+    "xprobe_one drain_one vdd 0 vnb $template::nmos_device w=${template::nmos_width}u l=${template::nmos_length}u ng=1" \
+    "xprobe_two drain_two vdd 0 vnb $template::nmos_device w=${template::nmos_width}u l=${template::nmos_length}u ng=1"]
 
 test mc-3.4 {a cell without input A fails} -body {
     mc::deck TIEHI 3.3 0 header.spice cells.spice 3

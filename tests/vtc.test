@@ -350,8 +350,8 @@ test vtc-5.1 {each input is swept in every state where the output follows it} -b
 test vtc-5.2 {the deck sets the side levels before each sweep and leaves the output unloaded} -body {
     set deck [vtc::deck NAND2X1 {A B Y VDD VNB VSS} /h.spice /c.spice 3.0 -0.5 [vtc::curves NAND2X1]]
     set lines [split [string trim $deck] \n]
-    list [lrange $lines 3 7] [lrange $lines 11 end]
-} -result {{{vsupply vdd 0 3.0} {vtub vnb 0 -0.5} {vin_a in_a 0 0} {vin_b in_b 0 0} {xdut in_a in_b out vdd vnb 0 NAND2X1}} {{alter vin_b dc = 3.0} {dc vin_a 0 3.0 0.001} {wrdata vtc_A_1.txt v(out)} {alter vin_a dc = 3.0} {dc vin_b 0 3.0 0.001} {wrdata vtc_B_1.txt v(out)} quit .endc .end}}
+    list [lrange $lines 3 8] [lrange $lines 12 end]
+} -result {{{vvdd vdd 0 3.0} {vvnb vnb 0 -0.5} {vvss vss 0 0} {vin_a in_a 0 0} {vin_b in_b 0 0} {xdut in_a in_b out vdd vnb vss NAND2X1}} {{alter vin_b dc = 3.0} {dc vin_a 0 3.0 0.001} {wrdata vtc_A_1.txt v(out)} {alter vin_a dc = 3.0} {dc vin_b 0 3.0 0.001} {wrdata vtc_B_1.txt v(out)} quit .endc .end}}
 
 test vtc-5.3 {ports are taken in the netlist's order} -body {
     set path [exec mktemp -t tub-smith-vtc-net.XXXXXX]
@@ -360,11 +360,11 @@ test vtc-5.3 {ports are taken in the netlist's order} -body {
         puts $channel ".subckt INVX1 VSS Y\n+ A VDD VNB\n.ends"
         close $channel
         set ports [vtc::subckt_ports $path INVX1]
-        list $ports [lindex [split [vtc::deck INVX1 $ports /h /c 3.3 0 [vtc::curves INVX1]] \n] 6]
+        list $ports [lindex [split [vtc::deck INVX1 $ports /h /c 3.3 0 [vtc::curves INVX1]] \n] 7]
     } finally {
         file delete $path
     }
-} -result {{VSS Y A VDD VNB} {xdut 0 out in_a vdd vnb INVX1}}
+} -result {{VSS Y A VDD VNB} {xdut vss out in_a vdd vnb INVX1}}
 
 test vtc-5.4 {a port the bench cannot drive, or a missing cell, fails} -body {
     list [catch {vtc::deck INVX1 {A Y VDD VNB VSS VDDL} /h /c 3.3 0 {}} odd] $odd \
