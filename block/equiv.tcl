@@ -71,6 +71,8 @@ yosys design -stash gate
 # Gold side
 #------------------------------------------------------------------------
 
+# the RTL instances library cells too
+yosys read_verilog $equiv::models
 yosys read_verilog {*}$equiv::sources
 if {[catch {yosys hierarchy -check -top $equiv::top} problem]} {
     equiv::fail "RTL does not elaborate with top $equiv::top"

@@ -36,6 +36,16 @@ proc synth::logic_cells {} {
     return $found
 }
 
+# the first built cell of a function, with its input and output
+proc synth::cell_of {function} {
+    foreach name [cells::names yes] {
+        if {[cells::field $name function] eq $function} {
+            return [list $name {*}[cells::inputs $name] {*}[cells::outputs $name]]
+        }
+    }
+    fail "the library has no cell of function '$function'"
+}
+
 proc synth::read_text {path} {
     set channel [open $path]
     set text [read $channel]
@@ -95,8 +105,7 @@ proc synth::check {netlist liberty} {
         lappend problems "$total logic cells, fewer than $min_cells"
     }
 
-    # Neither tie cells nor buffers exist yet, so a constant or an assign
-    # could not be built by the placer and fails here.
+    # A constant or an assign left over could not be built by the placer.
     set text [read_text $netlist]
     set constants [regexp -all -- {\d*'[sS]?[bBoOdDhH]} $text]
     if {$constants > 0} {
@@ -200,14 +209,16 @@ file mkdir $synth::out
 set netlist [file join $synth::out synth.v]
 file delete $netlist
 
+# the RTL instances library cells, which stay black boxes here
+yosys read_liberty -lib $synth::liberty
 yosys read_verilog {*}$sources
 yosys hierarchy -check -top $synth::top
 yosys synth -flatten -top $synth::top
+yosys abc -liberty $synth::liberty
 
-# ABC's &nf mapper crashes on a library without a buffer, so the classic
-# map is used until a buffer cell is built.
-yosys abc -liberty $synth::liberty -script "+strash;map"
-
+# constants on tie cells, port-to-port wires on buffers
+yosys hilomap -hicell {*}[synth::cell_of 1] -locell {*}[synth::cell_of 0]
+yosys insbuf -buf {*}[synth::cell_of A]
 yosys opt_clean -purge
 yosys write_verilog -noattr -noexpr -nohex -nodec $netlist.part
 

@@ -11,8 +11,10 @@ module window (
     output wire       above
 );
 
-    assign below     = level < low_threshold;
-    assign above     = level > high_threshold;
-    assign in_window = ~below & ~above;
+    assign below = level < low_threshold;
+    assign above = level > high_threshold;
+
+    // inside the window, as the library's own NOR2
+    NOR2X1 inside (.A(below), .B(above), .Y(in_window));
 
 endmodule
