@@ -609,7 +609,7 @@ proc liberty::pin_edges {function inputs} {
             }
         }
     }
-    if {![llength $found]} {
+    if {[llength $inputs] && ![llength $found]} {
         error "no input edge switches the output of '$function'"
     }
     return $found

@@ -193,6 +193,19 @@ test static-1.4 {NAND2 pins are measured only with the other input high} -body {
     liberty::pin_edges "!(A & B)" {A B}
 } -result {{A {B 1} rise 0} {A {B 1} fall 1} {B {A 1} rise 0} {B {A 1} fall 1}}
 
+test static-1.4a {a tie cell has no pin edge, a cell whose inputs never switch it fails} -body {
+    list [liberty::pin_edges 1 {}] [catch {liberty::pin_edges "A | !A" {A}} problem] $problem
+} -result {{} 1 {no input edge switches the output of 'A | !A'}}
+
+test static-1.4b {a tie cell has one leakage state, with no condition} -body {
+    set folder [makeDirectory static]
+    liberty::static_result $folder "leak 0 2e-12\n" {} [logic::states {}] 3.3 0
+    set result [liberty::load_result [file join $folder result.txt]]
+    list [dict get $result leakage,mean] [lsort [dict keys $result]]
+} -cleanup {
+    removeDirectory static
+} -result {2 {leakage,1 leakage,mean}}
+
 test static-1.5 {AOI21 C is measured in its three switching side states only} -body {
     lmap entry [liberty::pin_edges "!(A & B | C)" {A B C}] {
         if {[lindex $entry 0] ne "C"} continue

@@ -74,7 +74,7 @@ item stands in `signoff/pending`, which lists every open item with its reason.
 | path | holds |
 |------|-------|
 | `tech/template.tcl` | every number of the row template |
-| `cells.tcl` | the cell list: function, ports, drive, recipe, release |
+| `cells.tcl` | the cell list (function, ports, drive, recipe, release) and the role of every port, which every stage reads |
 | `gen/` | the generator: devices, row, routing, batch entry, LEF writer |
 | `gen/cells/` | one recipe for each cell family |
 | `char/` | characterisation in ngspice: Liberty at eight corners, Verilog, resistance study, linear model, fanout of four, pin-capacitance check, VNB sweep, datasheet |
