@@ -140,7 +140,7 @@ build/char/%/NAND2X1/static/pincap_A.txt: build/char/%/NAND2X1/static/result.txt
 build/char/resistance/resistance.txt: char/resistance.tcl char/corners.tcl tech/template.tcl signoff/tub-smith.limits.toml signoff/tub-smith.toml
 	tclsh char/resistance.tcl build/char/resistance
 
-build/char/fo4/fo4.txt: char/fo4.tcl char/spice.tcl char/corners.tcl build/extracted/INVX1.spice signoff/tub-smith.limits.toml signoff/tub-smith.toml
+build/char/fo4/fo4.txt: char/fo4.tcl char/spice.tcl char/corners.tcl cells.tcl $(EXTRACTED) signoff/tub-smith.limits.toml signoff/tub-smith.toml
 	tclsh char/fo4.tcl build/char/fo4
 
 # linear model at fanout of four against the settled chain

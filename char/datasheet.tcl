@@ -25,6 +25,12 @@ namespace eval datasheet {
         sg13g2_inv_1    INVX1
         sg13g2_nand2_1  NAND2X1
         sg13g2_a21oi_1  AOI21X1
+        sg13g2_inv_2    INVX2
+        sg13g2_inv_4    INVX4
+        sg13g2_buf_2    BUFX2
+        sg13g2_nor2_1   NOR2X1
+        sg13g2_tiehi    TIEHI
+        sg13g2_tielo    TIELO
     }
 
     # what a cell without a function is, by recipe
@@ -983,7 +989,7 @@ proc datasheet::make {sources {commit ""}} {
     set kit_sizes [lefsize::read [file join $root [dict get $sources kit_lef]] "kit's LEF"]
     set resistances [model::read_resistance [file join $root [dict get $sources resistance]]]
     set idsat [datasheet::read_idsat [file join $root [dict get $sources idsat]]]
-    set fo4 [fo4::read [file join $root [dict get $sources fo4]]]
+    set fo4 [fo4::read [file join $root [dict get $sources fo4]] [datasheet::fo4_wanted $sizes]]
     set pending [datasheet::read_pending [file join $root [dict get $sources pending]]]
     set values [datasheet::read_values [file join $root [dict get $sources values]]]
     set tub_logs [dict create]
@@ -1010,7 +1016,7 @@ proc datasheet::make {sources {commit ""}} {
     set parts {}
     lappend parts [datasheet::heading "tub-smith library datasheet" = 1]
     lappend parts [datasheet::part_design]
-    lappend parts [datasheet::part_cells $built $sizes $kit_sizes $conditions $lef]
+    lappend parts [datasheet::part_cells $built $sizes $kit_sizes $conditions $lef $fo4]
     lappend parts [datasheet::part_corners $libraries]
     lappend parts [datasheet::part_pins $logic $libraries]
     lappend parts [datasheet::part_timing $logic $corners $libraries $resistances]
@@ -1056,13 +1062,11 @@ proc datasheet::part_design {} {
     return $text
 }
 
-proc datasheet::part_cells {built sizes kit_sizes conditions lef} {
+proc datasheet::part_cells {built sizes kit_sizes conditions lef fo4} {
     variable recipes
-    variable kit_cells
     set later [llength [cells::names no]]
 
     set rows {}
-    set areas [dict create]
     foreach cell $built {
         set size [lefsize::of $sizes $cell $lef]
         set width [dict get $size width]
@@ -1071,7 +1075,6 @@ proc datasheet::part_cells {built sizes kit_sizes conditions lef} {
             error "datasheet: $lef gives $cell a height of $height um, not the row's $template::row_height um"
         }
         set area [expr {$width * $height}]
-        dict set areas $cell $area
         set function [cells::field $cell function]
         if {$function ne ""} {
             set function [datasheet::literal $function]
@@ -1096,24 +1099,86 @@ proc datasheet::part_cells {built sizes kit_sizes conditions lef} {
     append text \n\n [datasheet::table \
         {cell function "width (um)" "area (um2)" pins "3.3 V condition"} $rows {l l r r l l}]
 
-    set rows {}
+    append text \n\n [datasheet::paragraph "Each cell is compared below with the kit's own 1.2 V\
+        cell of the same function. Areas come from the SIZE lines of the two LEF files. For the\
+        inverters and the buffer, the fanout-of-four delays are the means of rise and fall at\
+        $datasheet::full_corner from the ngspice run of section [datasheet::section_number fo4].\
+        Ratios are ours over the kit's. The kit's rows are lower and its thin-oxide devices shorter,\
+        so the 3.3 V cells take more area and time."]
+    append text \n\n [datasheet::table \
+        {cell "kit cell" "area (um2)" "kit area (um2)" "area ratio" "FO4 (ps)" "kit FO4 (ps)" "FO4 ratio"} \
+        [datasheet::kit_rows [datasheet::kit_pairs] $sizes $kit_sizes $fo4] {l l r r r r r r}]
+    return $text
+}
+
+# {kit cell ...} of the cells on the cell list
+proc datasheet::kit_pairs {} {
+    variable kit_cells
+    set listed [cells::names]
+    set found {}
     foreach {kit cell} $kit_cells {
+        if {$cell in $listed} {
+            lappend found $kit $cell
+        }
+    }
+    return $found
+}
+
+# Rows of the comparison with the kit. A cell missing from our LEF is not
+# built yet. Fanouts of four are given where the kit's cell forms a chain
+# in the fanout-of-four run.
+proc datasheet::kit_rows {pairs sizes kit_sizes fo4} {
+    set rows {}
+    foreach {kit cell} $pairs {
         set size [lefsize::of $kit_sizes $kit "the kit's LEF"]
         set kit_area [expr {[dict get $size width] * [dict get $size height]}]
-        if {![dict exists $areas $cell]} {
-            error "datasheet: $cell, the counterpart of $kit, is not built"
+        set built [dict exists $sizes $cell]
+        if {$built} {
+            set size [dict get $sizes $cell]
+            set area [expr {[dict get $size width] * [dict get $size height]}]
+            set row [list $cell $kit [format %.2f $area] [format %.2f $kit_area] \
+                [format %.2f [expr {$area / $kit_area}]]]
+        } else {
+            set row [list $cell $kit "not built yet" [format %.2f $kit_area] -]
         }
-        set area [dict get $areas $cell]
-        lappend rows [list $kit [format %.2f [dict get $size width]] [format %.2f [dict get $size height]] \
-            [format %.2f $kit_area] $cell [format %.2f $area] [format %.2f [expr {$area / $kit_area}]]]
+
+        if {![fo4::is_kit $kit]} {
+            lappend row - - -
+        } else {
+            set kit_mean [datasheet::fo4_mean $fo4 $kit]
+            if {$built} {
+                set mean [datasheet::fo4_mean $fo4 $cell]
+                lappend row [format %.1f $mean] [format %.1f $kit_mean] [format %.2f [expr {$mean / $kit_mean}]]
+            } else {
+                lappend row "not built yet" [format %.1f $kit_mean] -
+            }
+        }
+        lappend rows $row
     }
-    append text \n\n [datasheet::paragraph "For comparison, the kit's own 1.2 V cells of the same\
-        functions have the sizes below, from the SIZE lines of the kit's LEF. Their rows are lower\
-        and their thin-oxide devices shorter, so the 3.3 V cells take more area."]
-    append text \n\n [datasheet::table \
-        {"kit cell" "width (um)" "height (um)" "area (um2)" "tub-smith cell" "area (um2)" "area ratio"} \
-        $rows {l r r r l r r}]
-    return $text
+    return $rows
+}
+
+proc datasheet::fo4_mean {fo4 cell} {
+    if {![dict exists $fo4 $cell]} {
+        error "datasheet: the fanout-of-four file has no row for $cell"
+    }
+    return [dict get $fo4 $cell mean]
+}
+
+# cells whose fanout-of-four rows the datasheet needs: INVX1 and its kit
+# inverter, every kit cell of a chain, and ours when built
+proc datasheet::fo4_wanted {sizes} {
+    set wanted {INVX1 sg13g2_inv_1}
+    foreach {kit cell} [datasheet::kit_pairs] {
+        if {![fo4::is_kit $kit]} {
+            continue
+        }
+        lappend wanted $kit
+        if {[dict exists $sizes $cell]} {
+            lappend wanted $cell
+        }
+    }
+    return [lsort -unique $wanted]
 }
 
 proc datasheet::corner_title {corner library} {
@@ -1687,15 +1752,20 @@ proc datasheet::part_sizing {corners resistances idsat} {
 
 proc datasheet::part_fo4 {fo4 tree} {
     variable full_corner
-    set rows {}
-    set slews {}
     foreach cell {INVX1 sg13g2_inv_1} {
         if {![dict exists $fo4 $cell]} {
             error "datasheet: the fanout-of-four file has no row for $cell"
         }
-        set row [dict get $fo4 $cell]
+    }
+    set rows {}
+    set slews {}
+    set kit_volts {}
+    dict for {cell row} $fo4 {
         if {[dict get $row corner] ne $full_corner} {
             error "datasheet: the fanout-of-four row of $cell is at [dict get $row corner], not $full_corner"
+        }
+        if {[fo4::is_kit $cell]} {
+            lappend kit_volts [format %.1f [dict get $row volts]]
         }
         lappend rows [list $cell [format %.2f [dict get $row volts]] [dict get $row corner] \
             [format %.1f [dict get $row fall]] [format %.1f [dict get $row rise]] [format %.1f [dict get $row mean]]]
@@ -1706,24 +1776,27 @@ proc datasheet::part_fo4 {fo4 tree} {
                 [format %+.1f [expr {100.0 * ($output - $input) / $input}]]]
         }
     }
-    set ratio [expr {[dict get $fo4 INVX1 mean] / [dict get $fo4 sg13g2_inv_1 mean]}]
     set compared [model::fo4_compare $tree $fo4]
 
     set text [datasheet::section fo4 "Fanout of four"]
-    append text \n\n [datasheet::paragraph "The fanout-of-four delay of INVX1 at $full_corner is given\
-        beside that of the kit's sg13g2_inv_1 at [format %.1f [dict get $fo4 sg13g2_inv_1 volts]] V,\
-        both from one ngspice run. The kit's cell is simulated from its schematic netlist and INVX1\
-        from its extracted one, so only INVX1 carries its wiring capacitance."]
-    append text \n\n [datasheet::paragraph "Each inverter is measured in a chain of $fo4::stages\
+    append text \n\n [datasheet::paragraph "The fanout-of-four delays of our cells at\
+        $full_corner are given beside those of the kit's cells at [datasheet::list_words [lsort -unique $kit_volts]] V,\
+        all from one ngspice run. The kit's cells are simulated from their schematic netlist and ours\
+        from their extracted ones, so only our cells carry their wiring capacitance. Section\
+        [datasheet::section_number cells] gives the ratio of each cell to the kit's cell of the same\
+        function."]
+    append text \n\n [datasheet::paragraph "Each cell is measured in a chain of $fo4::stages\
         stages of its own cell, driven by an ideal ramp of [format %g [expr {$fo4::edge / 1e-12}]] ps. Every\
-        inverter of the chain drives four copies of the cell, the next stage and three side loads,\
+        cell of the chain drives four copies of the cell, the next stage and three side loads,\
         and every side load in turn drives four copies, so that each load is itself loaded as in\
         the chain. The delay is taken at stage $fo4::measured, from 50 % of its input to 50 % of its\
-        output, and is named by the output edge. Delays are in ps."]
+        output, and is named by the output edge. A buffer chain switches every stage the same way,\
+        so its delays pair like edges. Just before the ramp falls again, the input and output of the\
+        measured stage must lie within [format %g [expr {100 * $fo4::level_limit}]] % of the supply\
+        of the levels that the function of the cell gives, or the run fails, so every delay pairs\
+        the edges it is named by. Delays are in ps."]
     append text \n\n [datasheet::table {cell "supply (V)" corner "fall (ps)" "rise (ps)" "mean (ps)"} \
         $rows {l r l r r r}]
-    append text \n\n [datasheet::paragraph "INVX1 is [format %.1f $ratio] times slower than the kit's\
-        inverter, which is the price of its thick oxide and longer gates."]
     append text \n\n [datasheet::paragraph "The 20 % to 80 % slews at the input and the output of\
         the measured stage show that the chain has settled. Each edge is compared with the same\
         edge, and the run fails when the output slew differs from the input slew by more than\
