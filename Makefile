@@ -140,8 +140,15 @@ build/char/%/NAND2X1/static/pincap_A.txt: build/char/%/NAND2X1/static/result.txt
 build/char/resistance/resistance.txt: char/resistance.tcl char/corners.tcl tech/template.tcl signoff/tub-smith.limits.toml signoff/tub-smith.toml
 	tclsh char/resistance.tcl build/char/resistance
 
-build/char/fo4/fo4.txt: char/fo4.tcl char/spice.tcl char/corners.tcl cells.tcl $(EXTRACTED) signoff/tub-smith.limits.toml signoff/tub-smith.toml
-	tclsh char/fo4.tcl build/char/fo4
+# one ngspice run for each of our cells beside the kit's
+FO4_CELLS := $(shell tclsh char/fo4.tcl pairs | cut -d' ' -f1)
+FO4_PARTS := $(FO4_CELLS:%=build/char/fo4/%/fo4.txt)
+
+build/char/fo4/%/fo4.txt: build/extracted/%.spice char/fo4.tcl char/spice.tcl char/corners.tcl cells.tcl signoff/tub-smith.limits.toml signoff/tub-smith.toml
+	tclsh char/fo4.tcl build/char/fo4/$* $*
+
+build/char/fo4/fo4.txt: $(FO4_PARTS) char/fo4.tcl
+	tclsh char/fo4.tcl merge $@ $(FO4_PARTS)
 
 # linear model at fanout of four against the settled chain
 build/char/fo4/fo4check.txt: build/lib/tubsmith_tt_3p30V_25C_0p00VNB.lib build/char/fo4/fo4.txt char/model.tcl char/fo4.tcl char/libparse.tcl char/spice.tcl

@@ -1780,9 +1780,9 @@ proc datasheet::part_fo4 {fo4 tree} {
 
     set text [datasheet::section fo4 "Fanout of four"]
     append text \n\n [datasheet::paragraph "The fanout-of-four delays of our cells at\
-        $full_corner are given beside those of the kit's cells at [datasheet::list_words [lsort -unique $kit_volts]] V,\
-        all from one ngspice run. The kit's cells are simulated from their schematic netlist and ours\
-        from their extracted ones, so only our cells carry their wiring capacitance. Section\
+        $full_corner are given beside those of the kit's cells at [datasheet::list_words [lsort -unique $kit_volts]] V.\
+        Each of our cells runs in one ngspice run with the kit's cell of its function. The kit's\
+        cells are simulated from their schematic netlist and ours from their extracted ones, so only our cells carry their wiring capacitance. Section\
         [datasheet::section_number cells] gives the ratio of each cell to the kit's cell of the same\
         function."]
     append text \n\n [datasheet::paragraph "Each cell is measured in a chain of $fo4::stages\

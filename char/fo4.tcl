@@ -12,10 +12,12 @@ namespace eval fo4 {
     variable measured    4
     variable slew_limit  0.10
 
-    # chains of the run, ours and the kit's
-    variable cells {
-        INVX1         INVX2         INVX4
-        sg13g2_inv_1  sg13g2_inv_2  sg13g2_inv_4  sg13g2_buf_2
+    # Each of our cells runs beside the kit's cell of its function, one
+    # ngspice run per pair, so that the pairs share the cores.
+    variable pairs {
+        INVX1  sg13g2_inv_1
+        INVX2  sg13g2_inv_2
+        INVX4  sg13g2_inv_4
     }
 
     # kit cells that form a chain
@@ -425,12 +427,50 @@ proc fo4::read {path {wanted {}}} {
 # Run
 #------------------------------------------------------------------------
 
+# every chain of the pairs, ours first
+proc fo4::cells {} {
+    variable pairs
+    return [concat [dict keys $pairs] [dict values $pairs]]
+}
+
+# "OURS KIT" lines for the Makefile
+proc fo4::pairs_text {} {
+    variable pairs
+    return [join [lmap {ours kit} $pairs {list $ours $kit}] \n]
+}
+
+# One file of the pairs' runs, whose rows are read back whole
+proc fo4::merge {out parts} {
+    set header ""
+    set rows {}
+    foreach path $parts {
+        fo4::read $path
+        foreach line [split [spice::read_text $path] \n] {
+            if {[string index $line 0] eq "#"} {
+                set header $line
+            } elseif {[string trim $line] ne ""} {
+                lappend rows $line
+            }
+        }
+    }
+    set text "[join [concat [list $header] $rows] \n]\n"
+    spice::write_text $out.part $text
+    if {[catch {fo4::read $out.part [fo4::cells]} problem]} {
+        file delete $out.part
+        error $problem
+    }
+    file rename -force $out.part $out
+}
+
 proc fo4::run {out {cells ""}} {
     global env
     variable root
     variable measured
+    variable pairs
     if {$cells eq ""} {
-        set cells $fo4::cells
+        set cells [fo4::cells]
+    } elseif {[llength $cells] == 1 && [dict exists $pairs $cells]} {
+        lappend cells [dict get $pairs $cells]
     }
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
@@ -497,11 +537,29 @@ proc fo4::run {out {cells ""}} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "fo4: usage: tclsh char/fo4.tcl OUT_FOLDER"
-        exit 1
+    set usage "usage: tclsh char/fo4.tcl OUT_FOLDER \[CELL ...\] | merge OUT_FILE PART ... | pairs"
+    # one cell of a pair runs beside its kit cell
+    switch -- [lindex $argv 0] {
+        "" {
+            set problem $usage
+            set status 1
+        }
+        pairs {
+            set status [catch {puts [fo4::pairs_text]} problem]
+        }
+        merge {
+            if {[llength $argv] < 3} {
+                set status 1
+                set problem $usage
+            } else {
+                set status [catch {fo4::merge [lindex $argv 1] [lrange $argv 2 end]} problem]
+            }
+        }
+        default {
+            set status [catch {fo4::run [lindex $argv 0] [lrange $argv 1 end]} problem]
+        }
     }
-    if {[catch {fo4::run [lindex $argv 0]} problem]} {
+    if {$status} {
         puts stderr "fo4: $problem"
         exit 1
     }

@@ -36,8 +36,8 @@ proc levels {input output} {
     return [dict create level_in $input level_out $output]
 }
 
-# the seven chains of the run
-set run_cells $fo4::cells
+# the seven chains of the ngspice run that the log cases come from
+set run_cells {INVX1 INVX2 INVX4 sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_buf_2}
 set senses    [dict create]
 set supplies  [dict create]
 foreach cell $run_cells {
@@ -270,5 +270,50 @@ test fo4-6.5 {a wanted cell without its row fails} -body {
         [failure {fo4::read $cases/result.txt [concat BUFX2 $run_cells NOR2X1]}] \
         [dict size [fo4::read $cases/result_short.txt {INVX1 sg13g2_inv_1}]]
 } -match glob -result {{fo4: fanout-of-four file */result_short.txt has no row for INVX4} {fo4: fanout-of-four file */result.txt has no row for BUFX2, NOR2X1} 6}
+
+#------------------------------------------------------------------------
+# Pairs and merge
+#------------------------------------------------------------------------
+
+test fo4-9.1 {every pair is one of our cells beside a kit cell of its function} -body {
+    lmap {ours kit} $fo4::pairs {
+        list [fo4::is_kit $ours] [fo4::is_kit $kit] [expr {[fo4::sense $ours] eq [fo4::sense $kit]}]
+    }
+} -match glob -result {{0 1 1} {0 1 1} {0 1 1}*}
+
+test fo4-9.2 {the pairs' files merge into one that holds every chain} -setup {
+    set folder [makeDirectory merge]
+} -body {
+    set text [spice::read_text $cases/result.txt]
+    set header [lindex [split $text \n] 0]
+    set parts {}
+    foreach {ours kit} $fo4::pairs {
+        set lines [list $header]
+        foreach line [split $text \n] {
+            if {[lindex $line 0] in [list $ours $kit]} {
+                lappend lines $line
+            }
+        }
+        set path [file join $folder $ours.txt]
+        spice::write_text $path "[join $lines \n]\n"
+        lappend parts $path
+    }
+    fo4::merge [file join $folder fo4.txt] $parts
+    lsort [dict keys [fo4::read [file join $folder fo4.txt]]]
+} -cleanup {
+    removeDirectory merge
+} -result [lsort [fo4::cells]]
+
+test fo4-9.3 {a merge that lacks a pair's file, or whose part is garbled, fails and leaves no file} -setup {
+    set folder [makeDirectory merge]
+} -body {
+    spice::write_text [file join $folder bad.txt] "# cell volts\nINVX1 3.3 tt x\n"
+    list [catch {fo4::merge [file join $folder fo4.txt] [list $cases/result_short.txt]} short] \
+        [catch {fo4::merge [file join $folder fo4.txt] [list [file join $folder bad.txt]]} bad] \
+        [file exists [file join $folder fo4.txt]] [string match "*has no row for*" $short] \
+        [string match "*is not 'cell*" $bad]
+} -cleanup {
+    removeDirectory merge
+} -result {1 1 0 1 1}
 
 cleanupTests
