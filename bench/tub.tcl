@@ -26,6 +26,14 @@ namespace eval tub {
     variable edges   {rise fall}
     variable lef     [file join $root build abstract tubsmith.lef]
 
+    # segment cells and the inverter that drives and loads each
+    # prefix  cell     driver
+    variable segment_cells {
+        inv     INVX1    INVX1
+        inv4    INVX4    INVX4
+        nand    NAND2X1  INVX1
+    }
+
     # tub offset allowed before the first edge, V
     variable rest_limit 1e-3
 }
@@ -125,6 +133,31 @@ proc tub::supplies {cell tub} {
     return $map
 }
 
+# inverter that drives a segment cell and loads its output
+proc tub::driver {cell} {
+    variable segment_cells
+    foreach {prefix name driver} $segment_cells {
+        if {$name eq $cell} {
+            return $driver
+        }
+    }
+    set known [lmap {prefix name driver} $segment_cells {set name}]
+    error "no driver is given for $cell; segment cells are [join $known {, }]"
+}
+
+# pins of a driver or load between two nodes, on the ideal VNB
+proc tub::inverter_pins {cell input output} {
+    set inputs  [cells::inputs $cell]
+    set outputs [cells::outputs $cell]
+    if {[llength $inputs] != 1 || [llength $outputs] != 1} {
+        error "a driver needs one input and one output; $cell has inputs {$inputs} and outputs {$outputs}"
+    }
+    set map [supplies $cell vnb]
+    dict set map [lindex $inputs 0] $input
+    dict set map [lindex $outputs 0] $output
+    return [pins $cell $map]
+}
+
 proc tub::element {name nodes value} {
     return [format "%-16s %-28s %s" $name [join $nodes] $value]
 }
@@ -133,12 +166,15 @@ proc tub::micro {value} {
     return [format %.4gu $value]
 }
 
-# Each output drives four INVX1 inputs as its fanout of four, rather
-# than a capacitor; drivers and loads sit on the ideal VNB. omit leaves
-# cells without a junction, for the tests of the deck check.
+# The inverter that drives a cell is also its fanout of four, so INVX4
+# sees four INVX4 inputs and the edge and the load scale with the cell.
+# Drivers and loads sit on the ideal VNB. omit leaves cells without a
+# junction, for the tests of the deck check.
 proc tub::segment {prefix cell width tap pitch {omit {}}} {
     variable tie_resistance
     variable fanout
+
+    set driver [driver $cell]
 
     set count [cell_count $pitch $tap $width]
     set resistors [lmap length [ladder_lengths $pitch $width $count] {strip_resistance $length}]
@@ -174,12 +210,12 @@ proc tub::segment {prefix cell width tap pitch {omit {}}} {
             set net ${prefix}_[string tolower $input]$index
             dict set map $input $net
             lappend lines [element x${prefix}_drive${index}[string tolower $input] \
-                [pins INVX1 [dict merge [supplies INVX1 vnb] [list A ramp Y $net]]] INVX1]
+                [inverter_pins $driver ramp $net] $driver]
         }
         lappend lines [element x${prefix}_cell$index [pins $cell $map] $cell]
         for {set load 1} {$load <= $fanout} {incr load} {
             lappend lines [element x${prefix}_load${index}_$load \
-                [pins INVX1 [dict merge [supplies INVX1 vnb] [list A ${prefix}_y$index Y ${prefix}_z${index}_$load]]] INVX1]
+                [inverter_pins $driver ${prefix}_y$index ${prefix}_z${index}_$load] $driver]
         }
         if {$index ni $omit} {
             lappend lines [element x${prefix}_junction$index [list $node vdd] \
@@ -189,6 +225,17 @@ proc tub::segment {prefix cell width tap pitch {omit {}}} {
 
     return [dict create prefix $prefix cell $cell count $count lines $lines nodes $nodes \
         middle ${prefix}_t[middle $count] resistors $resistors]
+}
+
+# one segment of every cell in the table
+proc tub::build_segments {sizes where pitch} {
+    variable segment_cells
+    set tap [macro_width $sizes TAPBB $where]
+    set segments {}
+    foreach {prefix cell driver} $segment_cells {
+        lappend segments [segment $prefix $cell [macro_width $sizes $cell $where] $tap $pitch]
+    }
+    return $segments
 }
 
 # series resistance from the first tie to a ladder node
@@ -281,7 +328,11 @@ proc tub::circuit {title header netlist segments vdd vnb ramp {options {}}} {
 }
 
 proc tub::cell_names {segments} {
-    return [join [lmap segment $segments {dict get $segment cell}] " and "]
+    set names [lmap segment $segments {dict get $segment cell}]
+    if {[llength $names] < 3} {
+        return [join $names " and "]
+    }
+    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
 }
 
 # The ramp feeds the drivers, so the cells' inputs rise at the ramp's
@@ -475,38 +526,77 @@ proc tub::current_figures {text segments} {
     return $figures
 }
 
+# a figure that must be there
+proc tub::figure {figures key} {
+    if {![dict exists $figures $key]} {
+        error "no figure $key"
+    }
+    return [dict get $figures $key]
+}
+
+# segment prefixes, in the order of the bounce figures
+proc tub::prefixes {bounces} {
+    variable edges
+    set pattern "^(.+)_([join $edges |])\$"
+    set found {}
+    foreach key [dict keys $bounces] {
+        if {![regexp $pattern $key -> prefix]} {
+            error "bounce figure $key names no edge"
+        }
+        if {$prefix ni $found} {
+            lappend found $prefix
+        }
+    }
+    if {[llength $found] == 0} {
+        error "no bounce figure"
+    }
+    return $found
+}
+
+# the current of largest magnitude in a list, sign kept
+proc tub::largest {values} {
+    set found [lindex $values 0]
+    foreach value [lrange $values 1 end] {
+        set found [larger $found $value]
+    }
+    return $found
+}
+
 # printed lines: bounce and forward peak in V, tie peak in uA, tub
 # currents in pA
 proc tub::report {bounces currents peaks} {
     variable edges
     variable biases
+    set prefixes [prefixes $bounces]
     set lines {}
+
+    # bounce over segments, then over edges
     foreach name $edges {
         lappend lines [format "bounce_%s = %.4g" $name \
-            [worst [list [dict get $bounces inv_$name] [dict get $bounces nand_$name]]]]
+            [worst [lmap prefix $prefixes {figure $bounces ${prefix}_$name}]]]
     }
-    foreach prefix {inv nand} {
+    foreach prefix $prefixes {
         lappend lines [format "bounce_%s = %.4g" $prefix \
-            [worst [lmap name $edges {dict get $bounces ${prefix}_$name}]]]
+            [worst [lmap name $edges {figure $bounces ${prefix}_$name}]]]
     }
     lappend lines [format "bounce = %.4g" [worst [dict values $bounces]]]
+
+    # tub currents at rest
     foreach {bias volts} $biases {
-        set inv  [dict get $currents inv_$bias]
-        set nand [dict get $currents nand_$bias]
-        lappend lines \
-            [format "tub_current_%s = %.4g" $bias [expr {[larger $inv $nand] * 1e12}]] \
-            [format "tub_current_%s_inv = %.4g" $bias [expr {$inv * 1e12}]] \
-            [format "tub_current_%s_nand = %.4g" $bias [expr {$nand * 1e12}]]
+        set values [lmap prefix $prefixes {figure $currents ${prefix}_$bias}]
+        lappend lines [format "tub_current_%s = %.4g" $bias [expr {[largest $values] * 1e12}]]
+        foreach prefix $prefixes value $values {
+            lappend lines [format "tub_current_%s_%s = %.4g" $bias $prefix [expr {$value * 1e12}]]
+        }
     }
 
     # peaks during the edges
     foreach {name figure scale} {forward forward_peak 1.0 tie tie_current_peak 1e6} {
-        set inv  [dict get $peaks inv_$name]
-        set nand [dict get $peaks nand_$name]
-        lappend lines \
-            [format "%s = %.4g" $figure [expr {max($inv, $nand) * $scale}]] \
-            [format "%s_inv = %.4g" $figure [expr {$inv * $scale}]] \
-            [format "%s_nand = %.4g" $figure [expr {$nand * $scale}]]
+        set values [lmap prefix $prefixes {figure $peaks ${prefix}_$name}]
+        lappend lines [format "%s = %.4g" $figure [expr {[tcl::mathfunc::max {*}$values] * $scale}]]
+        foreach prefix $prefixes value $values {
+            lappend lines [format "%s_%s = %.4g" $figure $prefix [expr {$value * $scale}]]
+        }
     }
     return $lines
 }
@@ -571,12 +661,7 @@ proc tub::main {arguments} {
     set pitch   [dict get $options pitch]
     set lef     [dict get $options lef]
 
-    set sizes [lefsize::read $lef]
-    set where "LEF $lef"
-    set tap [macro_width $sizes TAPBB $where]
-    set segments [list \
-        [segment inv  INVX1   [macro_width $sizes INVX1   $where] $tap $pitch] \
-        [segment nand NAND2X1 [macro_width $sizes NAND2X1 $where] $tap $pitch]]
+    set segments [build_segments [lefsize::read $lef] "LEF $lef" $pitch]
 
     set tran [tran_deck $header $netlist $segments $vdd $vnb]
     set dc   [dc_deck   $header $netlist $segments $vdd $vnb]

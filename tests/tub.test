@@ -256,6 +256,43 @@ test tub-2.6 {the transient deck takes the peak of every cell's tub piece and of
     list [lsearch -all -inline -regexp $lines {^(let|meas) .*(_forward|_peak|_tie)}]
 } -result {{{let nand_t1_forward = v(nand_t1) - v(vss)} {meas tran nand_t1_peak max nand_t1_forward from=1e-09 to=7e-09} {let nand_t2_forward = v(nand_t2) - v(vss)} {meas tran nand_t2_peak max nand_t2_forward from=1e-09 to=7e-09} {let nand_t3_forward = v(nand_t3) - v(vss)} {meas tran nand_t3_peak max nand_t3_forward from=1e-09 to=7e-09} {let nand_tie = -i(vnand_vnb)} {meas tran nand_tie_high max nand_tie from=1e-09 to=7e-09} {meas tran nand_tie_low min nand_tie from=1e-09 to=7e-09}}}
 
+test tub-2.7 {every INVX4 is driven by an INVX4 and loaded by four INVX4} -body {
+    set segment [tub::segment inv4 INVX4 4.5 1.0 12.0]
+    set lines [dict get $segment lines]
+    list [dict get $segment count] \
+         [llength [lsearch -all -regexp $lines {^xinv4_drive\d+a +ramp inv4_a\d+ vdd vnb vss +INVX4$}]] \
+         [llength [lsearch -all -regexp $lines {^xinv4_load1_\d+ +inv4_y1 inv4_z1_\d+ vdd vnb vss +INVX4$}]] \
+         [llength [lsearch -all -regexp $lines {^xinv4_load\d+_\d+ +inv4_y\d+ inv4_z\d+_\d+ vdd vnb vss +INVX4$}]] \
+         [llength [lsearch -all -regexp $lines {INVX1$}]] \
+         [lsearch -inline -regexp $lines {^xinv4_cell2 }]
+} -result {2 2 4 8 0 {xinv4_cell2      inv4_a2 inv4_y2 vdd inv4_t2 vss INVX4}}
+
+test tub-2.8 {the bench fills one segment of each cell, each with its own driver} -body {
+    set segments [tub::build_segments [lefsize::read $cases/cells.lef] "LEF cells.lef" 12.0]
+    lmap segment $segments {
+        set drive [lsearch -inline -regexp [dict get $segment lines] {_drive1a }]
+        list [dict get $segment prefix] [dict get $segment cell] [dict get $segment count] [lindex $drive end]
+    }
+} -result {{inv INVX1 7 INVX1} {inv4 INVX4 2 INVX4} {nand NAND2X1 2 INVX1}}
+
+test tub-2.9 {a cell with no driver, or a driver of two inputs, fails} -body {
+    list [catch {tub::segment aoi AOI21X1 7.5 1.0 12.0} first] $first \
+         [catch {tub::inverter_pins NAND2X1 ramp net} second] $second
+} -result {1 {no driver is given for AOI21X1; segment cells are INVX1, INVX4, NAND2X1} 1 {a driver needs one input and one output; NAND2X1 has inputs {A B} and outputs {Y}}}
+
+test tub-2.10 {the transient deck measures both edges of every segment, the peaks across both} -body {
+    set segments [tub::build_segments [lefsize::read $cases/cells.lef] "LEF cells.lef" 12.0]
+    set lines [split [tub::tran_deck header.spice cells.spice $segments 3.3 0] \n]
+    list [lindex $lines 0] \
+         [lmap prefix {inv inv4 nand} {
+             llength [lsearch -all -regexp $lines "^meas tran ${prefix}_(rise|fall)_(high|low|settled) "]
+         }] \
+         [lsearch -inline -regexp $lines {^meas tran inv4_rise_high }] \
+         [lsearch -inline -regexp $lines {^meas tran inv4_fall_low }] \
+         [lsearch -inline -regexp $lines {^meas tran inv4_t2_peak }] \
+         [lsearch -inline -regexp $lines {^meas tran inv4_tie_low }]
+} -result {{* Tub bounce of INVX1, INVX4 and NAND2X1 tap segments} {6 6 6} {meas tran inv4_rise_high max inv4_excursion from=1e-09 to=4e-09} {meas tran inv4_fall_low min inv4_excursion from=4e-09 to=7e-09} {meas tran inv4_t2_peak max inv4_t2_forward from=1e-09 to=7e-09} {meas tran inv4_tie_low min inv4_tie from=1e-09 to=7e-09}}
+
 #------------------------------------------------------------------------
 # ngspice output
 #------------------------------------------------------------------------
@@ -289,6 +326,16 @@ test tub-3.6 {a garbled tub peak, or a tie current cut off, fails} -body {
     list [catch {tub::peak_figures [read_text $cases/peaks_garbled.txt] $segments} first] $first \
          [catch {tub::peak_figures [read_text $cases/peaks_cut.txt] $segments} second] $second
 } -result {1 {inv_t2_peak reads '5.93#958e-02', not a number} 1 {no value of nand_tie_low in the ngspice output}}
+
+test tub-3.7 {the INVX4 segment reads both edges; a garbled or missing value of it fails} -body {
+    set text [read_text $cases/peaks_cut.txt]
+    set segment [dict create prefix inv4 nodes {inv4_t1}]
+    set garbled [regsub -line {^(inv4_fall_low += +)\S+} $text {\1-6.3#42e-02}]
+    set cut     [regsub -line {^inv4_tie_low .*\n} $text {}]
+    list [tub::bounce_figures $text [list $segment]] \
+         [catch {tub::bounce_figures $garbled [list $segment]} first] $first \
+         [catch {tub::peak_figures $cut [list $segment]} second] $second
+} -result {{inv4_rise 0.105074 inv4_fall 0.06342004} 1 {inv4_fall_low reads '-6.3#42e-02', not a number} 1 {no value of inv4_tie_low in the ngspice output}}
 
 #------------------------------------------------------------------------
 # Figures
@@ -375,6 +422,42 @@ test tub-4.11 {peaks print in V and uA, the larger segment of each, in either or
     }
 } -result {{{forward_peak = 0.5001} {forward_peak_inv = 0.5001} {forward_peak_nand = 0.4999} {tie_current_peak = 1.2} {tie_current_peak_inv = 1.2} {tie_current_peak_nand = 0.9}} {{forward_peak = 0.5001} {forward_peak_inv = 0.4999} {forward_peak_nand = 0.5001} {tie_current_peak = 1.2} {tie_current_peak_inv = 0.9} {tie_current_peak_nand = 1.2}}}
 
+test tub-4.12 {the worst bounce is found in any segment and either edge, in either order} -body {
+    set currents {inv_rbb -1e-13 inv4_rbb -1e-13 nand_rbb -1e-13 inv_zero 1e-13 inv4_zero 1e-13 nand_zero 1e-13 inv_fbb 1e-13 inv4_fbb 1e-13 nand_fbb 1e-13}
+    set peaks {inv_forward 0.4 inv4_forward 0.4 nand_forward 0.4 inv_tie 1e-5 inv4_tie 1e-5 nand_tie 1e-5}
+    lmap bounces {
+        {inv_rise 0.2 inv_fall 0.1 inv4_rise 0.1 inv4_fall -0.301 nand_rise 0.25 nand_fall 0.1}
+        {nand_fall 0.1 nand_rise 0.25 inv4_fall -0.301 inv4_rise 0.1 inv_fall 0.1 inv_rise 0.2}
+        {inv_rise 0.1 inv_fall 0.2 inv4_rise 0.301 inv4_fall 0.1 nand_rise 0.1 nand_fall -0.25}
+        {inv_rise 0.1 inv_fall 0.2 inv4_rise 0.1 inv4_fall 0.1 nand_rise 0.1 nand_fall 0.301}
+    } {
+        set found [figures [join [tub::report $bounces $currents $peaks] \n]]
+        lmap name {bounce_rise bounce_fall bounce_inv bounce_inv4 bounce_nand bounce} {dict get $found $name}
+    }
+} -result {{0.25 0.301 0.2 0.301 0.25 0.301} {0.25 0.301 0.2 0.301 0.25 0.301} {0.301 0.25 0.2 0.301 0.25 0.301} {0.1 0.301 0.2 0.1 0.301 0.301}}
+
+test tub-4.13 {currents and peaks take the largest of the three segments, in either order} -body {
+    set bounces {inv_rise 0.1 inv_fall 0.1 inv4_rise 0.1 inv4_fall 0.1 nand_rise 0.1 nand_fall 0.1}
+    lmap {currents peaks} {
+        {inv_rbb -1e-13 inv4_rbb -5e-13 nand_rbb 2e-13 inv_zero 1e-13 inv4_zero 1e-13 nand_zero 1e-13 inv_fbb 1e-13 inv4_fbb 6e-13 nand_fbb -2e-13}
+        {inv_forward 0.4 inv4_forward 0.52 nand_forward 0.5 inv_tie 1e-5 inv4_tie 3e-5 nand_tie 2e-5}
+        {nand_fbb -6e-13 inv4_fbb 1e-13 inv_fbb 2e-13 nand_zero 1e-13 inv4_zero 1e-13 inv_zero 1e-13 nand_rbb -5e-13 inv4_rbb 2e-13 inv_rbb -1e-13}
+        {nand_tie 3e-5 inv4_tie 2e-5 inv_tie 1e-5 nand_forward 0.52 inv4_forward 0.5 inv_forward 0.4}
+    } {
+        set found [figures [join [tub::report $bounces $currents $peaks] \n]]
+        lmap name {tub_current_rbb tub_current_fbb forward_peak tie_current_peak} {dict get $found $name}
+    }
+} -result {{-0.5 0.6 0.52 30} {-0.5 -0.6 0.52 30}}
+
+test tub-4.14 {a figure missing for one segment, or a bounce with no edge, fails} -body {
+    set currents {inv_rbb -1e-13 inv4_rbb -1e-13 inv_zero 1e-13 inv4_zero 1e-13 inv_fbb 1e-13}
+    set peaks {inv_forward 0.4 inv4_forward 0.4 inv_tie 1e-5 inv4_tie 1e-5}
+    list [catch {tub::report {inv_rise 0.1 inv_fall 0.1 inv4_rise 0.2} $currents $peaks} first] $first \
+         [catch {tub::report {inv_rise 0.1 inv_fall 0.1 inv4_rise 0.2 inv4_fall 0.1} $currents $peaks} second] $second \
+         [catch {tub::report {inv_rise 0.1 inv_peak 0.1} $currents $peaks} third] $third \
+         [catch {tub::report {} $currents $peaks} fourth] $fourth
+} -result {1 {no figure inv4_fall} 1 {no figure inv4_fbb} 1 {bounce figure inv_peak names no edge} 1 {no bounce figure}}
+
 #------------------------------------------------------------------------
 # Command
 #------------------------------------------------------------------------
@@ -386,13 +469,13 @@ test tub-5.1 {the bench runs one short segment of each cell in ngspice} -body {
     set found [figures $output]
     list $status $errors [dict keys $found] \
          [expr {[dict get $found bounce] > 0.01 && [dict get $found bounce] < 1.0}] \
-         [expr {[dict get $found bounce] == max([dict get $found bounce_inv], [dict get $found bounce_nand])}] \
+         [expr {[dict get $found bounce] == max([dict get $found bounce_inv], [dict get $found bounce_inv4], [dict get $found bounce_nand])}] \
          [expr {[dict get $found bounce] == max([dict get $found bounce_rise], [dict get $found bounce_fall])}] \
          [expr {abs([dict get $found tub_current_zero]) > 0.001 && abs([dict get $found tub_current_zero]) < 100}] \
          [expr {[dict get $found forward_peak] > 0.01 && [dict get $found forward_peak] <= [dict get $found bounce]}] \
          [expr {[dict get $found tie_current_peak] > 1 && [dict get $found tie_current_peak] < 1000}] \
          [file exists $folder/run/tran/deck.sp] [file exists $folder/run/dc/deck.out]
-} -result {0 {} {bounce_rise bounce_fall bounce_inv bounce_nand bounce tub_current_rbb tub_current_rbb_inv tub_current_rbb_nand tub_current_zero tub_current_zero_inv tub_current_zero_nand tub_current_fbb tub_current_fbb_inv tub_current_fbb_nand forward_peak forward_peak_inv forward_peak_nand tie_current_peak tie_current_peak_inv tie_current_peak_nand} 1 1 1 1 1 1 1 1}
+} -result {0 {} {bounce_rise bounce_fall bounce_inv bounce_inv4 bounce_nand bounce tub_current_rbb tub_current_rbb_inv tub_current_rbb_inv4 tub_current_rbb_nand tub_current_zero tub_current_zero_inv tub_current_zero_inv4 tub_current_zero_nand tub_current_fbb tub_current_fbb_inv tub_current_fbb_inv4 tub_current_fbb_nand forward_peak forward_peak_inv forward_peak_inv4 forward_peak_nand tie_current_peak tie_current_peak_inv tie_current_peak_inv4 tie_current_peak_nand} 1 1 1 1 1 1 1 1}
 
 test tub-5.2 {garbled ngspice output fails the bench and prints no figure} -body {
     set folder $scratch/garbled
@@ -440,6 +523,20 @@ test tub-5.6 {a garbled or missing peak in the ngspice output fails the bench an
         lrange [run_tub [list -pitch 5.5 -lef $cases/cells.lef] $changes] 0 2
     }
 } -result {{1 {} {tub: inv_t2_peak reads '5.93#958e-02', not a number}} {1 {} {tub: no value of nand_tie_low in the ngspice output}}}
+
+test tub-5.7 {a LEF or a netlist without INVX4 fails the bench and prints no figure} -body {
+    set folder $scratch/invx4
+    file mkdir $folder
+    set changes [kit_folder $folder]
+    write_text $folder/no_invx4.lef [string map {"MACRO INVX4" "MACRO INVX8" "END INVX4" "END INVX8"} \
+        [read_text $cases/cells.lef]]
+    write_text $folder/no_invx4.txt [regsub {\.subckt INVX4 .*?\.ends INVX4\n} [read_text $cases/cells.txt] {}]
+    set lef [lrange [run_tub [list -pitch 5.5 -lef $folder/no_invx4.lef] $changes] 0 2]
+    set made [file exists $folder/run/tran]
+    set netlist [lrange [run_tub [list -pitch 5.5 -lef $cases/cells.lef] \
+        [dict replace $changes SIGNOFF_NETLIST $folder/no_invx4.txt]] 0 2]
+    list $lef $made $netlist
+} -match glob -result {{1 {} {tub: LEF */invx4/no_invx4.lef has no MACRO INVX4}} 0 {1 {} {tub: ngspice failed in */invx4/run/tran: *}}}
 
 file delete -force $scratch
 

@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------
-# cells.lef  Tub bench case of three macro sizes
+# cells.lef  Tub bench case of four macro sizes
 #------------------------------------------------------------------------
 
 VERSION 5.8 ;
@@ -15,4 +15,8 @@ MACRO TAPBB
   CLASS CORE WELLTAP ;
   SIZE 1.000 BY 5.460 ;
 END TAPBB
+MACRO INVX4
+  CLASS CORE ;
+  SIZE 4.500 BY 5.460 ;
+END INVX4
 END LIBRARY
