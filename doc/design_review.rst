@@ -75,9 +75,13 @@ written, and each stands in ``signoff/pending`` until the part it concerns is bu
    deck in which only the PMOS lack mismatch (about 4.9 mV for INVX1), so that weaker case stays
    open.
 2. The tub bounce is judged on INVX1 segments, yet an INVX4 segment puts about a third more gate
-   width per micron of row on the same tub. The tub bench now also fills a segment with NAND2X1
-   switching both inputs, and that segment was the worst (0.312 V at 15 um, 0.234 V at 12 um), so
-   the pitch was set from it. The INVX4 segment waits for INVX4.
+   width per micron of row on the same tub. The tub bench first added a segment of NAND2X1
+   switching both inputs, which was the worst (0.312 V at 15 um, 0.234 V at 12 um), so the pitch
+   was set to 12 um from it. The bench now also fills a segment with INVX4, each driven by an
+   INVX4 and loaded by four INVX4 inputs. That segment, at the rising input edge, is the worst at
+   every corner. It reached 0.321 V at ff_fbb at 12 um, so the pitch was lowered to 10.5 um, the
+   largest whole number of sites at which every corner passes (0.291 V at ff_fbb). Section 4 of
+   the tub-smith row template gives the figures.
 3. The corners are tt and ss only, so a fast die and the skewed dies are never simulated, though
    they give the highest leakage, the shortest delays and the largest shift of the switching
    threshold. The rule for the characterisation and bench issues: ff, sf and fs corners in the

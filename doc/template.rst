@@ -77,28 +77,49 @@ lanes are taken; its LEF carries that bar as an obstruction.
 The tub is tied only in ``TAPBB`` and in the inner side of ``ENDCAP``, each with a P+ tie in the
 NMOS band and VNB on a Metal3 pin on horizontal track 3 (y = 1.47), drawn edge to edge so that the
 pins of abutted taps merge. Every row carries its own ties, because neighbouring rows never share a
-tub. Ties stand no more than 12 um apart along a row, so that every NMOS active is within 6 um of a
-tie and LU.b (20 um) is never approached. The PMOS NWell is tied to VDD in every cell by an N+ strip
-under the VDD rail that runs edge to edge.
+tub. Ties stand no more than 10.5 um apart along a row, so that every NMOS active is within 5.25 um
+of a tie and LU.b (20 um) is never approached. The PMOS NWell is tied to VDD in every cell by an N+
+strip under the VDD rail that runs edge to edge.
 
-The pitch comes from the tub bench, which switches a whole tap segment at once, each cell driven by
-its own INVX1, and reads the tub midway between two ties. The segment is filled once with INVX1 and
-once with NAND2X1 switching both inputs, the densest gate load of the built cells. At the first pitch
-tried, 15 um, the NAND2X1 segment reached 0.312 V at tt against the 0.3 V limit of the specification.
-At 12 um the worst segment reaches 0.234 V at tt and 0.193 V at ss, in the sign-off run that the
-library datasheet names (section 8, Tub and rails). At 12 um a segment holds two NAND2X1 only, so a pitch that fits a third
-must be tried again when INVX4 is built.
+The pitch comes from the tub bench, which switches a whole tap segment at once and reads the tub
+midway between two ties. One segment is filled with INVX1, one with NAND2X1 switching both inputs
+and one with INVX4, the densest cell. Each cell is driven by an inverter, and its output is loaded
+by four inputs of that same inverter, so that the edge and the load scale with the cell. INVX1 and
+NAND2X1 are driven by INVX1, and INVX4 by INVX4. The bench prints the worst excursion over every
+segment and both input edges. At the first pitch tried, 15 um, the NAND2X1 segment reached 0.312 V
+at tt against the 0.3 V limit of the specification, so the pitch was set to 12 um. With the INVX4
+segment added, 12 um gave 0.321 V at ff_fbb and 0.307 V at ff_hot_fbb in a spec-only sign-off run.
+The pitch was then lowered in whole sites. In bench runs on the netlists of that sign-off run,
+ff_fbb gave 0.311 V at 11.5 um, 0.301 V at 11.0 um and 0.291 V at 10.5 um.
+
+The bounce at 10.5 um is given below, from a second spec-only sign-off run (signoff 1.6c). The
+INVX4 segment at the rising input edge is the worst at every corner.
+
+==========  =========  ===========  =========  =========
+corner      INVX1 (V)  NAND2X1 (V)  INVX4 (V)  worst (V)
+==========  =========  ===========  =========  =========
+tt              0.183        0.214      0.236      0.236
+ss              0.146        0.173      0.189      0.189
+tt_rbb          0.183        0.212      0.236      0.236
+tt_fbb          0.187        0.217      0.239      0.239
+ss_rbb          0.144        0.169      0.188      0.188
+ss_fbb          0.151        0.180      0.193      0.193
+ff_fbb          0.228        0.242      0.291      0.291
+ff_hot_fbb      0.215        0.246      0.278      0.278
+==========  =========  ===========  =========  =========
 
 At the forward-biased corners at 125 C the tub bench also reports the peak tub potential on the
-NMOS source junctions (VNB plus bounce) and the peak current in the ties of one segment. At 12 um
-the tub reaches 0.570 V at ff_hot_fbb against the 0.5 V row, and 0.498 V at ss_fbb. In bench runs
-the pitch had to fall to 7 um before ff_hot_fbb passed (0.485 V), which is narrower than AOI21X1
-(7.50 um) and than the widest inverter the generator accepts (10.50 um), so such a pitch would
-leave those cells no place between two ties. The pitch therefore stays at 12 um, and the miss is
-listed. A forward bias of +0.2 V passed in the same runs (0.461 V at ff_hot_fbb), but the bias
-points are the client's and are not moved to pass a row. The peak tie current, 72 to 103 uA
-against 1 uA, is the charge that the switching edge couples into the tub, and it did not fall
-under 1 uA at any pitch from 7 to 12 um or bias from +0.2 to +0.3 V.
+NMOS source junctions (VNB plus bounce) and the peak current in the ties of one segment. At 10.5 um
+the INVX4 segment reaches 0.578 V at ff_hot_fbb against the 0.5 V row, and 0.493 V at ss_fbb, in
+the same run. In earlier bench runs with the INVX1 and NAND2X1 segments only, the pitch had to fall
+to 7 um before ff_hot_fbb passed (0.485 V), which is narrower than AOI21X1 (7.50 um), so such a
+pitch would leave that cell no place between two ties. The pitch is therefore not lowered for this
+row, and the miss is listed. A forward bias of +0.2 V passed in the same runs (0.461 V at
+ff_hot_fbb), but the bias points are the client's and are not moved to pass a row. The peak tie
+current is the charge that the switching edge couples into the tub. It did not fall under 1 uA at
+any pitch from 7 to 12 um or bias from +0.2 to +0.3 V in those runs. At 10.5 um it is 87.5 uA at
+ss_fbb and 125.9 uA at ff_hot_fbb, both in the INVX4 segment, against 1 uA. It grows as the pitch
+shrinks, from 77.8 and 111.3 uA at 12 um in the first run.
 
 ``ENDCAP`` is 2.00 um wide. Its outer 0.62 um is an NWell wall over nBuLay that closes the ring.
 Its tub tie starts 1.24 um from the outer edge (nmosi.b), and its NWell tie 0.62 um from it (NW.e1).
@@ -191,8 +212,8 @@ two Metal1 columns and must keep M1.b (0.18 um) from each. The shorter device ta
 pitch in its contact gaps. The gates are joined across the gap at the shorter of the two lengths.
 A bridge wider than a gate would stand beside that gate's diffusion and fail Gat.d. The cell is
 the diffusion of all fingers plus 0.11 um on each side, rounded up to whole sites. Four fingers at
-2.00 um give the widest cell, 10.50 um, which still fits the 11.00 um between two ``TAPBB`` at the
-12 um tie pitch.
+2.00 um give the widest cell, 10.50 um, which is wider than the 9.50 um between two ``TAPBB`` at the
+10.5 um tie pitch. Such a variant can be drawn but cannot be placed in a tied row.
 
 Before any view is written, the build checks that diffusion, poly and their contacts lie inside the
 cell outline, and that ties, metal and vias stay between its left and right sides. A cell that

@@ -68,8 +68,8 @@ namespace eval template {
 
     # Longest gates and most fingers (drive times multiplier) that a
     # variant may ask for. Four fingers at 2.00 um make an inverter 10.50 um
-    # wide, which still fits between two TAPBB at the tie pitch. A fifth
-    # finger does not.
+    # wide, more than the 9.50 um between two TAPBB at the tie pitch, so
+    # that variant can be drawn but not placed in a tied row.
     variable nmos_lmax          2.00
     variable pmos_lmax          2.00
     variable length_step        0.01
@@ -111,7 +111,10 @@ namespace eval template {
     # Ties and end caps
     #--------------------------------------------------------------------
 
-    variable tie_pitch          12.0
+    # Distance between tie centres along a row, um. The INVX4 segment of
+    # the tub bench sets it: at ff_fbb one site more, 11.0 um, bounced
+    # 0.301 V against the 0.3 V row.
+    variable tie_pitch          10.5
 
     # endcap: NWell wall and the tub tie behind it, um
     variable wall_width         0.62
