@@ -211,9 +211,10 @@ Both devices of an inverter stand on one finger pitch, the longer gate plus the 
 two Metal1 columns and must keep M1.b (0.18 um) from each. The shorter device takes the spare
 pitch in its contact gaps. The gates are joined across the gap at the shorter of the two lengths.
 A bridge wider than a gate would stand beside that gate's diffusion and fail Gat.d. The cell is
-the diffusion of all fingers plus 0.11 um on each side, rounded up to whole sites. Four fingers at
-2.00 um give the widest cell, 10.50 um, which is wider than the 9.50 um between two ``TAPBB`` at the
-10.5 um tie pitch. Such a variant can be drawn but cannot be placed in a tied row.
+the diffusion of all fingers plus 0.11 um on each side, rounded up to whole sites. A logic cell
+must fit the 9.50 um between two ``TAPBB`` at the 10.5 um tie pitch, and the build refuses a wider
+one with a message, so four fingers are drawn up to 1.86 um (9.50 um wide) and refused from
+1.87 um (10.00 um).
 
 Before any view is written, the build checks that diffusion, poly and their contacts lie inside the
 cell outline, and that ties, metal and vias stay between its left and right sides. A cell that
@@ -240,6 +241,9 @@ options                                width um  NMOS L um  PMOS L um  DRC   LVS
 ``drive 4 nmos_l 0.45 pmos_l 0.40``    4.50      0.45       0.40       pass  pass
 ``drive 4 nmos_l 2.0 pmos_l 2.0``      10.50     2.00       2.00       pass  pass
 =====================================  ========  =========  =========  ====  ====
+
+The last row is now refused by the width rule above, as are the builds of the sweep below that
+come out wider than 9.50 um.
 
 A wider sweep of 271 inverter builds passed both checks in the same way. It took 1 to 4 fingers
 with every pair of NMOS lengths 0.45, 0.50, 0.55, 0.60, 0.87, 1.23 and 2.00 um and PMOS lengths

@@ -117,6 +117,14 @@ proc build::run {} {
     load $cell
     cellname delete $draft
     set width [route::um $width]
+
+    # a logic cell must fit between two tub ties of a row
+    set room [expr {$template::tie_pitch - $template::tap_sites * $template::site_width}]
+    if {$recipe ni {tap endcap fill} && $width > $room + 1e-9} {
+        build::fail [format "width: %s at %s is %.2f um wide, more than the %.2f um between two tub ties at the %.1f um tie pitch; allowed: fewer fingers or shorter gates" \
+            $cell [join [lmap key {drive multiplier nmos_l pmos_l} {string cat $key " " [dict get $options $key]}] ", "] \
+            $width $room $template::tie_pitch]
+    }
     property FIXED_BBOX "0 0 $width [route::um $template::row_height]"
     row::thick_oxide $width
     row::apply_hints

@@ -67,9 +67,9 @@ namespace eval template {
     variable column_max         2.71
 
     # Longest gates and most fingers (drive times multiplier) that a
-    # variant may ask for. Four fingers at 2.00 um make an inverter 10.50 um
-    # wide, more than the 9.50 um between two TAPBB at the tie pitch, so
-    # that variant can be drawn but not placed in a tied row.
+    # variant may ask for. The build also refuses a cell wider than the
+    # room between two TAPBB at the tie pitch, 9.50 um, which four fingers
+    # reach above 1.86 um.
     variable nmos_lmax          2.00
     variable pmos_lmax          2.00
     variable length_step        0.01

@@ -203,9 +203,14 @@ test gatelength-2.6 {PMOS at the 2.00 um upper end widens the cell} -body {
     drawn $scratch P200 {pmos_l 2.0}
 } -result {0 {{INVX1 done, width 3.000 um}} {nmos 0.600 pmos 2.000} 2}
 
-test gatelength-2.7 {four fingers at 2.00 um, the widest inverter} -body {
-    drawn $scratch D4L200 {drive 4 nmos_l 2.0 pmos_l 2.0}
-} -result {0 {{INVX1 done, width 10.500 um}} {nmos 2.000 pmos 2.000} 8}
+test gatelength-2.7 {four fingers at 1.86 um, the widest inverter between two tub ties} -body {
+    drawn $scratch D4L186 {drive 4 nmos_l 1.86 pmos_l 1.86}
+} -result {0 {{INVX1 done, width 9.500 um}} {nmos 1.860 pmos 1.860} 8}
+
+test gatelength-2.7a {four fingers at 1.87 um are wider than the room between ties and leave no view} -body {
+    set result [drawn $scratch D4L187 {drive 4 nmos_l 1.87 pmos_l 1.87}]
+    list {*}$result [file exists $scratch/build/variant/D4L187]
+} -result {1 {{width: INVX1 at drive 4, multiplier 1, nmos_l 1.87, pmos_l 1.87 is 10.00 um wide, more than the 9.50 um between two tub ties at the 10.5 um tie pitch; allowed: fewer fingers or shorter gates}} 0}
 
 test gatelength-2.8 {two fingers by multiplier at both minimum lengths} -body {
     drawn $scratch M2MIN {multiplier 2 nmos_l 0.45 pmos_l 0.40}
