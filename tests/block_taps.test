@@ -8,6 +8,7 @@ namespace import ::tcltest::*
 set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases block_taps]
 source $root/block/taps.tcl
+source $cases/geometry.tcl
 
 #------------------------------------------------------------------------
 # Helpers
@@ -102,6 +103,46 @@ proc inserted {} {
     return [list $rows $insts $count $again]
 }
 
+# figures in database units at 1000 per um, printed as the check does
+proc dbu {um} {
+    return [expr {int(round($um * 1000))}]
+}
+
+proc um {value} {
+    return [format %.3f [expr {$value / 1000.0}]]
+}
+
+set pitch [dbu $geometry::pitch]
+set grid  [dbu $geometry::grid]
+
+proc widest {centres} {
+    set widest 0
+    foreach a [lrange $centres 0 end-1] b [lrange $centres 1 end] {
+        set widest [expr {max($widest, $b - $a)}]
+    }
+    return $widest
+}
+
+# Tie centres that taps::insert should give a row of this many sites
+# starting at 0: the fewest gaps within the pitch, each TAPBB on the site
+# nearest its even share of the span between the end cap ties.
+proc planned {sites} {
+    global pitch
+    set site  [dbu $geometry::site]
+    set half  [dbu $geometry::half]
+    set first [dbu $geometry::cap]
+    set last  [expr {$sites * $site - $first}]
+    set span  [expr {$last - $first}]
+    set gaps  [expr {max(1, ($span + $pitch - 1) / $pitch)}]
+    set centres [list $first]
+    for {set k 1} {$k < $gaps} {incr k} {
+        set ideal [expr {$first + double($k) * $span / $gaps}]
+        lappend centres [expr {$half + $site * int(round(($ideal - $half) / $site))}]
+    }
+    lappend centres $last
+    return $centres
+}
+
 # tie centres in database units, taken from the template alone
 proc centre {master orient left right} {
     if {$master eq "TAPBB"} {
@@ -154,7 +195,7 @@ proc spread_rows {} {
     set rows {}
     for {set sites 8} {$sites <= 400} {incr sites} {
         set right [expr {$sites * 500}]
-        set edges [taps::spread 0 $right 500 12000 2000 1525 1000]
+        set edges [taps::spread 0 $right 500 $::pitch 2000 1525 1000]
         set centres [list 1525]
         foreach edge $edges {
             lappend centres [expr {$edge + 500}]
@@ -168,7 +209,7 @@ proc spread_rows {} {
 test taps-2.1 {every gap is within the pitch, and every TAPBB on a site between the end caps} -body {
     set problems {}
     foreach {right edges centres} [spread_rows] {
-        if {[taps::largest_gap $centres] > 12000} {
+        if {[taps::largest_gap $centres] > $pitch} {
             lappend problems "$right: gap [taps::largest_gap $centres]"
         }
         set previous 1000
@@ -186,7 +227,7 @@ test taps-2.2 {the fewest TAPBB, each gap within one site of the mean} -body {
     set problems {}
     foreach {right edges centres} [spread_rows] {
         set span [expr {$right - 3050}]
-        set gaps [expr {max(1, int(ceil($span / 12000.0)))}]
+        set gaps [expr {max(1, int(ceil($span / double($pitch))))}]
         if {[llength $edges] != $gaps - 1} {
             lappend problems "$right: [llength $edges] TAPBB"
         }
@@ -201,17 +242,25 @@ test taps-2.2 {the fewest TAPBB, each gap within one site of the mean} -body {
 } -result {}
 
 test taps-2.3 {a row too short for two end caps is refused} -body {
-    taps::spread 0 3500 500 12000 2000 1525 1000
+    taps::spread 0 3500 500 $pitch 2000 1525 1000
 } -returnCodes error -result {taps: a row of 3500 units has no room for two end caps of 2000}
 
 #------------------------------------------------------------------------
 # taps::insert in OpenROAD
 #------------------------------------------------------------------------
 
+set expected_rows {}
+set total 0
+foreach name {ROW_0 ROW_1 ROW_2 ROW_3 ROW_4} orient {R0 MX R0 MX R0} sites $geometry::inserted {
+    set centres [planned $sites]
+    lappend expected_rows $name $orient [llength $centres] [widest $centres] 1
+    incr total [llength $centres]
+}
+
 test taps-3.1 {insert returns its count, and a second insert is refused} -body {
     lassign [inserted] rows insts count again
     list $count [llength $insts] $again
-} -result {20 20 {taps: instance ENDCAP_LEFT_0 exists already}}
+} -result [list $total $total {taps: instance ENDCAP_LEFT_0 exists already}]
 
 test taps-3.2 {end caps stand at both row ends, the right one mirrored} -body {
     lassign [inserted] rows insts
@@ -243,10 +292,10 @@ test taps-3.3 {tie gaps stay within the pitch in R0 and MX rows} -body {
             }
         }
         set gap [taps::largest_gap [lsort -integer $centres]]
-        lappend found $name $orient [llength $centres] $gap [expr {$gap <= 12000}]
+        lappend found $name $orient [llength $centres] $gap [expr {$gap <= $pitch}]
     }
     set found
-} -result {ROW_0 R0 6 11500 1 ROW_1 MX 6 11500 1 ROW_2 R0 4 8500 1 ROW_3 MX 2 950 1 ROW_4 R0 2 1450 1}
+} -result $expected_rows
 
 test taps-3.4 {every tie is FIXED, in its row orientation, and TAPBB on a site} -body {
     lassign [inserted] rows insts
@@ -271,52 +320,88 @@ test taps-3.4 {every tie is FIXED, in its row orientation, and TAPBB on a site} 
 # Tie check on placed rows
 #------------------------------------------------------------------------
 
+# INV_n_MIDDLE spans the midpoint of the first gap of its row, so the
+# check gives half that gap as its reach.
+set worst_gap {}
+set worst_reach {}
+foreach index {0 1 2 3 4} sites $geometry::inserted {
+    set centres [planned $sites]
+    if {$worst_gap eq "" || [widest $centres] > [lindex $worst_gap 1]} {
+        set worst_gap [list ROW_$index [widest $centres]]
+    }
+    set first [expr {[lindex $centres 1] - [lindex $centres 0]}]
+    if {$index <= 2 && ($worst_reach eq "" || $first > [lindex $worst_reach 1])} {
+        set worst_reach [list ROW_$index $first INV_${index}_MIDDLE]
+    }
+}
+lassign $worst_gap gap_row gap_value
+lassign $worst_reach reach_row reach_value reach_cell
+
 test tiecheck-1.1 {the inserted rows with INVX1 pass} -body {
     lassign [check_case inserted] status output
     list $status [dict keys [row_lines $output]] [worst_lines $output] [last_line $output]
-} -result {0 {ROW_0 ROW_1 ROW_2 ROW_3 ROW_4} {{worst gap    ROW_0 11.500 um} {worst reach  ROW_0 5.737 um (INV_0_MIDDLE)}} {tiecheck: passed, 5 rows}}
+} -result [list 0 {ROW_0 ROW_1 ROW_2 ROW_3 ROW_4} [list \
+    "worst gap    $gap_row [um $gap_value] um" \
+    "worst reach  $reach_row [um [expr {$reach_value / 2.0}]] um ($reach_cell)"] \
+    {tiecheck: passed, 5 rows}]
+
+# INV_0 and INV_1 reach from their right edge back to the left end cap tie
+set inner_reach [um [expr {[dbu $geometry::inner] + [dbu $geometry::inverter] - [dbu $geometry::cap]}]]
 
 test tiecheck-1.2 {gaps of exactly the pitch pass in R0 and MX rows} -body {
     lassign [check_case at_pitch] status output
     set rows [row_lines $output]
     list $status [lrange [dict get $rows ROW_0] 0 2] [lrange [dict get $rows ROW_1] 0 2] [last_line $output]
-} -result {0 {R0 3 12.000} {MX 2 12.000} {tiecheck: passed, 2 rows}}
+} -result [list 0 [list R0 3 [um $pitch]] [list MX 2 [um $pitch]] {tiecheck: passed, 2 rows}]
 
 test tiecheck-1.3 {a TAPBB one grid step past the pitch fails its R0 row} -body {
     lassign [check_case past_tap] status output
     set rows [row_lines $output]
     list $status [lrange [dict get $rows ROW_0] 2 5] [lindex [dict get $rows ROW_1] 5] [last_line $output]
-} -result {1 {12.005 1 4.975 FAIL:gap} pass {tiecheck: FAILED, 1 of 2 rows}}
+} -result [list 1 [list [um [expr {$pitch + $grid}]] 1 $inner_reach FAIL:gap] pass {tiecheck: FAILED, 1 of 2 rows}]
 
 test tiecheck-1.4 {a right end cap one grid step past the pitch fails its MX row} -body {
     lassign [check_case past_endcap] status output
     set rows [row_lines $output]
     list $status [lindex [dict get $rows ROW_0] 5] [lrange [dict get $rows ROW_1] 2 5] [worst_lines $output]
-} -result {1 pass {12.005 1 4.975 FAIL:gap} {{worst gap    ROW_1 12.005 um} {worst reach  ROW_0 4.975 um (INV_0)}}}
+} -result [list 1 pass [list [um [expr {$pitch + $grid}]] 1 $inner_reach FAIL:gap] [list \
+    "worst gap    ROW_1 [um [expr {$pitch + $grid}]] um" \
+    "worst reach  ROW_0 $inner_reach um (INV_0)"]]
+
+set wide   [dbu $geometry::wide_gap]
+set narrow [dbu $geometry::narrow_gap]
+set wide_row   [list 3 [um $wide] 2 [um [expr {$wide / 2.0}]] pass FAR_WIDE]
+set narrow_row [list 3 [um $narrow] 1 [um [expr {$narrow / 2.0}]] pass FAR_NARROW]
+set wide_worst [list \
+    "worst gap    wide [um $wide] um" \
+    "worst reach  wide [um [expr {$wide / 2.0}]] um (FAR_WIDE)"]
 
 test tiecheck-2.1 {the worst row and cell are found with the wider row first} -body {
     lassign [check_case order_a] status output
     set rows [row_lines $output]
     list $status [dict get $rows wide] [dict get $rows narrow] [worst_lines $output]
-} -result {0 {R0 3 11.500 2 5.750 pass FAR_WIDE} {MX 3 10.500 1 5.250 pass FAR_NARROW} {{worst gap    wide 11.500 um} {worst reach  wide 5.750 um (FAR_WIDE)}}}
+} -result [list 0 [list R0 {*}$wide_row] [list MX {*}$narrow_row] $wide_worst]
 
 test tiecheck-2.2 {the worst row and cell are found with the wider row last} -body {
     lassign [check_case order_b] status output
     set rows [row_lines $output]
     list $status [dict get $rows wide] [dict get $rows narrow] [worst_lines $output]
-} -result {0 {MX 3 11.500 2 5.750 pass FAR_WIDE} {R0 3 10.500 1 5.250 pass FAR_NARROW} {{worst gap    wide 11.500 um} {worst reach  wide 5.750 um (FAR_WIDE)}}}
+} -result [list 0 [list MX {*}$wide_row] [list R0 {*}$narrow_row] $wide_worst]
+
+set half_pitch [um [expr {$pitch / 2.0}]]
+set half_past  [um [expr {$pitch / 2.0 + $grid}]]
 
 test tiecheck-3.1 {a cell edge exactly half the pitch from a tie passes} -body {
     lassign [check_case far_at] status output
     set rows [row_lines $output]
     list $status [lrange [dict get $rows ROW_0] 4 5] [lrange [dict get $rows ROW_1] 4 5]
-} -result {0 {6.000 pass} {6.000 pass}}
+} -result [list 0 [list $half_pitch pass] [list $half_pitch pass]]
 
 test tiecheck-3.2 {a cell edge one grid step farther fails, right and left of the ties} -body {
     lassign [check_case far_past] status output
     set rows [row_lines $output]
     list $status [lrange [dict get $rows ROW_0] 4 6] [lrange [dict get $rows ROW_1] 4 6] [last_line $output]
-} -result {1 {6.005 FAIL:reach INV_0} {6.005 FAIL:reach INV_1} {tiecheck: FAILED, 2 of 2 rows}}
+} -result [list 1 [list $half_past FAIL:reach INV_0] [list $half_past FAIL:reach INV_1] {tiecheck: FAILED, 2 of 2 rows}]
 
 test tiecheck-3.3 {rows without a tie fail, with or without logic} -body {
     lassign [check_case no_tie] status output

@@ -6,6 +6,7 @@
 
 set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
 source $root/block/taps.tcl
+source $root/tests/cases/block_taps/geometry.tcl
 
 namespace eval floorplan {
     variable out  $::env(TUB_CASES_OUT)
@@ -103,7 +104,7 @@ write_db [file join $floorplan::out no_block.odb]
 #------------------------------------------------------------------------
 
 floorplan::start inserted
-foreach index {0 1 2 3 4} sites {121 120 55 8 9} {
+foreach index {0 1 2 3 4} sites $geometry::inserted {
     floorplan::row ROW_$index $index $sites
 }
 set count [taps::insert]
@@ -112,11 +113,17 @@ catch {taps::insert} again
 set channel [open [file join $floorplan::out inserted.txt] a]
 puts $channel [list again $again]
 close $channel
-foreach index {0 1 2} sites {121 120 55} {
-    set right [expr {$sites * $template::site_width}]
-    floorplan::put INV_${index}_LEFT INVX1 $index 2.0
-    floorplan::put INV_${index}_MIDDLE INVX1 $index 6.0
-    floorplan::put INV_${index}_RIGHT INVX1 $index [expr {$right - 3.5}]
+
+# INV_n_MIDDLE spans the midpoint of the first gap of its row.
+set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
+foreach index {0 1 2} sites [lrange $geometry::inserted 0 2] {
+    set right  [expr {$sites * $geometry::site}]
+    set tap    [[ord::get_db_block] findInst TAPBB_${index}_1]
+    set second [expr {[[$tap getBBox] xMin] / double($dbu) + $geometry::half}]
+    floorplan::put INV_${index}_LEFT INVX1 $index $geometry::endcap
+    floorplan::put INV_${index}_MIDDLE INVX1 $index [geometry::across $geometry::cap $second]
+    floorplan::put INV_${index}_RIGHT INVX1 $index \
+        [expr {$right - $geometry::endcap - $geometry::inverter}]
 }
 floorplan::finish
 
@@ -124,19 +131,16 @@ floorplan::finish
 # Exactly at the pitch, and one grid step past it
 #------------------------------------------------------------------------
 
-# Tie centres: ENDCAP 1.525 from its outer edge, TAPBB in its middle.
-# ROW_0 (R0) has a TAPBB 12.000 from the left end cap, ROW_1 (MX) a
-# right end cap 12.000 from the left one.
-foreach {name tap right} {at_pitch 13.025 13.050  past_tap 13.030 13.050  past_endcap 13.025 13.055} {
+foreach {name tap right} $geometry::pitch_cases {
     floorplan::start $name
-    floorplan::row ROW_0 0 60
-    floorplan::row ROW_1 1 60
+    floorplan::row ROW_0 0 $geometry::row_sites
+    floorplan::row ROW_1 1 $geometry::row_sites
     floorplan::put ENDCAP_LEFT_0 ENDCAP 0 0 R0 FIRM
     floorplan::put TAPBB_0_1 TAPBB 0 $tap R0 FIRM
-    floorplan::put ENDCAP_RIGHT_0 ENDCAP 0 23.55 MY FIRM
+    floorplan::put ENDCAP_RIGHT_0 ENDCAP 0 $geometry::end_at MY FIRM
     floorplan::ends 1 $right
-    floorplan::put INV_0 INVX1 0 5.0
-    floorplan::put INV_1 INVX1 1 5.0
+    floorplan::put INV_0 INVX1 0 $geometry::inner
+    floorplan::put INV_1 INVX1 1 $geometry::inner
     floorplan::finish
 }
 
@@ -144,40 +148,41 @@ foreach {name tap right} {at_pitch 13.025 13.050  past_tap 13.030 13.050  past_e
 # Unequal rows in both orders
 #------------------------------------------------------------------------
 
-# wide: gaps 11.0 and 11.5, FAR_WIDE 5.75 from a tie
-# narrow: gaps 10.5 and 10.0, FAR_NARROW 5.25 from a tie
 floorplan::start order_a
-floorplan::row wide 0 60
-floorplan::row narrow 1 60
-floorplan::ties 0 {0.5 11.5 23.0}
-floorplan::put NEAR_WIDE INVX1 0 1.0
-floorplan::put FAR_WIDE INVX1 0 16.5
-floorplan::ties 1 {0.5 11.0 21.0}
-floorplan::put FAR_NARROW INVX1 1 5.0
+floorplan::row wide 0 $geometry::row_sites
+floorplan::row narrow 1 $geometry::row_sites
+set ties [geometry::chain $geometry::half $geometry::wide_next $geometry::wide_gap]
+floorplan::ties 0 $ties
+floorplan::put NEAR_WIDE INVX1 0 $geometry::near
+floorplan::put FAR_WIDE INVX1 0 [geometry::across {*}[lrange $ties 1 2]]
+set ties [geometry::chain $geometry::half $geometry::narrow_gap $geometry::narrow_next]
+floorplan::ties 1 $ties
+floorplan::put FAR_NARROW INVX1 1 [geometry::across {*}[lrange $ties 0 1]]
 floorplan::finish
 
 floorplan::start order_b
-floorplan::row narrow 0 60
-floorplan::row wide 1 60
-floorplan::ties 0 {0.5 10.5 21.0}
-floorplan::put FAR_NARROW INVX1 0 15.0
-floorplan::ties 1 {0.5 12.0 23.0}
-floorplan::put FAR_WIDE INVX1 1 5.5
-floorplan::put NEAR_WIDE INVX1 1 1.0
+floorplan::row narrow 0 $geometry::row_sites
+floorplan::row wide 1 $geometry::row_sites
+set ties [geometry::chain $geometry::half $geometry::narrow_next $geometry::narrow_gap]
+floorplan::ties 0 $ties
+floorplan::put FAR_NARROW INVX1 0 [geometry::across {*}[lrange $ties 1 2]]
+set ties [geometry::chain $geometry::half $geometry::wide_gap $geometry::wide_next]
+floorplan::ties 1 $ties
+floorplan::put FAR_WIDE INVX1 1 [geometry::across {*}[lrange $ties 0 1]]
+floorplan::put NEAR_WIDE INVX1 1 $geometry::near
 floorplan::finish
 
 #------------------------------------------------------------------------
 # Logic cells beyond the last tie
 #------------------------------------------------------------------------
 
-# ROW_0 has an INVX1 right of its last tie, ROW_1 one left of its first.
-foreach {name right left} {far_at 17.0 1.0  far_past 17.005 0.995} {
+foreach {name right left} $geometry::reach_cases {
     floorplan::start $name
-    floorplan::row ROW_0 0 60
-    floorplan::row ROW_1 1 60
-    floorplan::ties 0 {0.5 12.5}
+    floorplan::row ROW_0 0 $geometry::row_sites
+    floorplan::row ROW_1 1 $geometry::row_sites
+    floorplan::ties 0 [geometry::chain $geometry::half $geometry::pitch]
     floorplan::put INV_0 INVX1 0 $right
-    floorplan::ties 1 {7.0 19.0}
+    floorplan::ties 1 [geometry::chain $geometry::first_tie $geometry::pitch]
     floorplan::put INV_1 INVX1 1 $left
     floorplan::finish
 }
@@ -186,25 +191,27 @@ foreach {name right left} {far_at 17.0 1.0  far_past 17.005 0.995} {
 # Rows without ties, cells off the rows
 #------------------------------------------------------------------------
 
+set ties [geometry::chain $geometry::half $geometry::pitch]
+
 floorplan::start no_tie
-floorplan::row ROW_0 0 60
-floorplan::row ROW_1 1 60
-floorplan::row ROW_2 2 60
-floorplan::ties 0 {0.5 12.5}
-floorplan::put INV_1 INVX1 1 5.0
+floorplan::row ROW_0 0 $geometry::row_sites
+floorplan::row ROW_1 1 $geometry::row_sites
+floorplan::row ROW_2 2 $geometry::row_sites
+floorplan::ties 0 $ties
+floorplan::put INV_1 INVX1 1 $geometry::inner
 floorplan::finish
 
 floorplan::start off_row
-floorplan::row ROW_0 0 60
-floorplan::ties 0 {0.5 12.5}
-set inst [floorplan::put INV_0 INVX1 0 5.0]
-$inst setLocation [floorplan::um 5.0] [floorplan::um 0.005]
+floorplan::row ROW_0 0 $geometry::row_sites
+floorplan::ties 0 $ties
+set inst [floorplan::put INV_0 INVX1 0 $geometry::inner]
+$inst setLocation [floorplan::um $geometry::inner] [floorplan::um $geometry::grid]
 floorplan::finish
 
 floorplan::start unplaced
-floorplan::row ROW_0 0 60
-floorplan::ties 0 {0.5 12.5}
-floorplan::put INV_0 INVX1 0 5.0 R0 NONE
+floorplan::row ROW_0 0 $geometry::row_sites
+floorplan::ties 0 $ties
+floorplan::put INV_0 INVX1 0 $geometry::inner R0 NONE
 floorplan::finish
 
 floorplan::start no_rows
