@@ -439,4 +439,112 @@ MACRO INVX4
   END VSS
 END INVX4
 
+MACRO TIEHI
+  CLASS CORE ;
+  FOREIGN TIEHI ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.500 BY 5.460 ;
+  SYMMETRY X Y ;
+  SITE TubSite ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.737100 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.110 2.250 1.370 4.800 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.240 1.500 5.680 ;
+        RECT 0.130 3.050 0.390 5.240 ;
+    END
+  END VDD
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER LOCKED ;
+        RECT 0.000 0.310 1.500 2.360 ;
+    END
+  END VNB
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.130 0.220 0.390 1.670 ;
+        RECT 0.000 -0.220 1.500 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER GatPoly ;
+        RECT 0.500 4.870 1.000 5.050 ;
+        RECT 0.500 1.920 1.000 2.980 ;
+        RECT 0.450 1.740 1.050 1.920 ;
+        RECT 0.450 0.750 1.050 0.930 ;
+      LAYER Metal1 ;
+        RECT 0.620 1.860 1.370 2.070 ;
+        RECT 1.110 1.000 1.370 1.860 ;
+  END
+END TIEHI
+
+MACRO TIELO
+  CLASS CORE ;
+  FOREIGN TIELO ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.500 BY 5.460 ;
+  SYMMETRY X Y ;
+  SITE TubSite ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.275400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.110 1.000 1.370 2.460 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.240 1.500 5.680 ;
+        RECT 0.130 3.050 0.390 5.240 ;
+    END
+  END VDD
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER LOCKED ;
+        RECT 0.000 0.310 1.500 2.360 ;
+    END
+  END VNB
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.130 0.220 0.390 1.670 ;
+        RECT 0.000 -0.220 1.500 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER GatPoly ;
+        RECT 0.500 4.870 1.000 5.050 ;
+        RECT 0.500 1.920 1.000 2.980 ;
+        RECT 0.450 1.740 1.050 1.920 ;
+        RECT 0.450 0.750 1.050 0.930 ;
+      LAYER Metal1 ;
+        RECT 1.110 2.850 1.370 4.800 ;
+        RECT 0.620 2.640 1.370 2.850 ;
+  END
+END TIELO
+
 END LIBRARY

@@ -13,6 +13,8 @@ source $root/gen/route.tcl
 source $root/gen/device.tcl
 source $root/gen/stack.tcl
 source $root/gen/check.tcl
+source $root/cells.tcl
+source $root/gen/cells/tie.tcl
 
 set release {kit ihp-sg13g2 drive 1 nmos_l 0.60 pmos_l 0.50 multiplier 1}
 
@@ -111,6 +113,14 @@ test recipes-4.5 {pmos_l 0.45 fails and names the release length} -body {
 test recipes-4.6 {the release length written 0.6 passes} -body {
     recipe::single nand [options nmos_l 0.6]
 } -result {}
+
+test recipes-4.7 {the tie recipe refuses drive 2 before drawing} -body {
+    recipe::tie TIEHI [options drive 2]
+} -returnCodes error -result {drive: the tie recipe draws drive 1 only; allowed: 1}
+
+test recipes-4.8 {the tie recipe refuses a cell whose function is no constant} -body {
+    recipe::tie INVX1 $release
+} -returnCodes error -result {function: the tie recipe draws a constant; '!A' is none, allowed: 1, 0}
 
 #------------------------------------------------------------------------
 # Cell bounds
