@@ -40,8 +40,9 @@ proc tie::output {cell} {
 }
 
 # Net that holds the gate of the output device, read from the cell's
-# .subckt in a netlist. Exactly one device may touch the output, and its
-# gate must be an inner net, not a port.
+# .subckt in a netlist. Exactly one device may have the output on its
+# drain or source, and its gate must be an inner net, not a port. A
+# keeper with only its gate on the output is not counted.
 proc tie::held_gate {text cell output} {
     set text [regsub -all {\n\+} $text " "]
     set inside 0
@@ -77,7 +78,7 @@ proc tie::held_gate {text cell output} {
         error "the .subckt $cell has no .ends"
     }
     if {[llength $gates] != 1} {
-        error "$cell has [llength $gates] devices on $output, not 1"
+        error "$cell has [llength $gates] devices with a drain or source on $output, not 1"
     }
     set gate [lindex $gates 0]
     if {[lsearch -exact -nocase $ports $gate] >= 0} {

@@ -443,16 +443,18 @@ MACRO TIEHI
   CLASS CORE ;
   FOREIGN TIEHI ;
   ORIGIN 0.000 0.000 ;
-  SIZE 1.500 BY 5.460 ;
+  SIZE 2.500 BY 5.460 ;
   SYMMETRY X Y ;
   SITE TubSite ;
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.486000 ;
     ANTENNADIFFAREA 0.737100 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.110 2.250 1.370 4.800 ;
+        RECT 1.120 2.460 1.380 4.800 ;
+        RECT 1.120 2.250 1.870 2.460 ;
     END
   END Y
   PIN VDD
@@ -460,8 +462,8 @@ MACRO TIEHI
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 5.240 1.500 5.680 ;
-        RECT 0.130 3.050 0.390 5.240 ;
+        RECT 0.000 5.240 2.500 5.680 ;
+        RECT 0.140 3.050 0.400 5.240 ;
     END
   END VDD
   PIN VNB
@@ -469,7 +471,7 @@ MACRO TIEHI
     USE GROUND ;
     PORT
       LAYER LOCKED ;
-        RECT 0.000 0.310 1.500 2.360 ;
+        RECT 0.000 0.310 2.500 2.360 ;
     END
   END VNB
   PIN VSS
@@ -477,19 +479,20 @@ MACRO TIEHI
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.130 0.220 0.390 1.670 ;
-        RECT 0.000 -0.220 1.500 0.220 ;
+        RECT 0.140 0.220 0.400 1.670 ;
+        RECT 2.100 0.220 2.360 1.670 ;
+        RECT 0.000 -0.220 2.500 0.220 ;
     END
   END VSS
   OBS
       LAYER GatPoly ;
-        RECT 0.500 4.870 1.000 5.050 ;
-        RECT 0.500 1.920 1.000 2.980 ;
-        RECT 0.450 1.740 1.050 1.920 ;
-        RECT 0.450 0.750 1.050 0.930 ;
+        RECT 0.510 4.870 1.010 5.050 ;
+        RECT 0.510 1.920 1.010 2.980 ;
+        RECT 0.460 1.740 1.060 1.920 ;
+        RECT 0.460 0.750 1.060 0.930 ;
       LAYER Metal1 ;
-        RECT 0.620 1.860 1.370 2.070 ;
-        RECT 1.110 1.000 1.370 1.860 ;
+        RECT 0.630 1.860 1.380 2.070 ;
+        RECT 1.120 1.000 1.380 1.860 ;
   END
 END TIEHI
 

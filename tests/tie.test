@@ -144,13 +144,19 @@ test tie-1.7 {two devices or none on the output fail} -body {
     set none ".subckt TIELO Y VDD VNB VSS\nX0 high high VDD VDD sg13_hv_pmos w=1.89u l=0.5u\n.ends TIELO\n"
     list [catch {tie::held_gate $two TIELO Y} first] $first \
          [catch {tie::held_gate $none TIELO Y} second] $second
-} -result {1 {TIELO has 2 devices on Y, not 1} 1 {TIELO has 0 devices on Y, not 1}}
+} -result {1 {TIELO has 2 devices with a drain or source on Y, not 1} 1 {TIELO has 0 devices with a drain or source on Y, not 1}}
 
 test tie-1.8 {a missing .subckt or .ends fails} -body {
     set open ".subckt TIEHI Y VDD VNB VSS\nX0 Y low VDD VDD sg13_hv_pmos w=1.89u l=0.5u\n"
     list [catch {tie::held_gate [read_text $cases/cells.txt] TIEXX Y} first] $first \
          [catch {tie::held_gate $open TIEHI Y} second] $second
 } -result {1 {the netlist holds no .subckt TIEXX} 1 {the .subckt TIEHI has no .ends}}
+
+test tie-1.9 {a keeper gated by the output is not counted, one whose drain is on it is} -body {
+    set keeper ".subckt TIEHI Y VDD VNB VSS\nX0 Y low VDD VDD sg13_hv_pmos w=1.89u l=0.5u\nX1 low low VSS VNB sg13_hv_nmos w=0.81u l=0.6u\nX2 VSS Y low VNB sg13_hv_nmos w=0.81u l=0.6u\n.ends TIEHI\n"
+    set turned [string map {"X2 VSS Y low" "X2 Y low VSS"} $keeper]
+    list [tie::held_gate $keeper TIEHI Y] [catch {tie::held_gate $turned TIEHI Y} message] $message
+} -result {low 1 {TIEHI has 2 devices with a drain or source on Y, not 1}}
 
 #------------------------------------------------------------------------
 # Deck
