@@ -208,9 +208,9 @@ proc bias::run_static {condition cell} {
     set inputs [cells::inputs $cell]
     set states [logic::states $inputs]
 
-    # the low gmin of the Liberty's own leakage runs
+    # the options of the Liberty's own leakage runs
     set lines [liberty::circuit $cell [lindex [dict get $entry corners] 0]]
-    lappend lines ".option $liberty::options" ".control" "set num_threads=1" "option gmin=1e-15"
+    lappend lines ".option $liberty::options" ".control" "set num_threads=1" "option $liberty::leakage_options"
     set plan {}
     foreach vnb [bias::points] {
         lappend lines "alter vvnb = $vnb"

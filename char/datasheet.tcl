@@ -1493,7 +1493,8 @@ proc datasheet::part_bias {logic study commit} {
         of [format %g [expr {1000 * [dict get $sweep slew_ns]}]] ps and a load of\
         [format %g [dict get $sweep load_ff]] fF, the fanout-of-four point of INVX1, in the side\
         state with the longest delay. The leakage of every input state is the power drawn from VDD\
-        and VNB at a gmin of 1e-15 S. Both are taken as in the Liberty files."]
+        and VNB at a gmin of 1e-15 S and a current tolerance of 1e-18 A. Both are taken as in the\
+        Liberty files."]
 
     # Liberty against the sweep
     set order {}

@@ -41,6 +41,10 @@ namespace eval liberty {
 
     # transient options as the sign-off re-simulation uses them
     variable options "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+
+    # Leakage runs at a low gmin, so that gmin does not swamp picoamperes,
+    # and solve currents to 1e-18 A, since a tie cell leaks femtoamperes.
+    variable leakage_options "gmin=1e-15 abstol=1e-18"
 }
 
 source [file join $liberty::root tech template.tcl]
@@ -363,6 +367,13 @@ proc liberty::run_trials {folder title head plan make tags {first {}}} {
     set pending $plan
     set found [dict create]
     set opening ""
+
+    # a cell without inputs has no trial, only the lines of the first pass
+    if {![llength $plan]} {
+        set lines [concat $head $first [list "quit" ".endc"]]
+        return [list [liberty::simulate $folder "$title, pass 0" $lines deck] $found]
+    }
+
     for {set pass 0} {$pass <= $lengthenings && [llength $pending]} {incr pass} {
         set lines $head
         foreach trial $pending {
@@ -685,9 +696,10 @@ proc liberty::run_static {corner cell} {
         lappend plan [list $number $pin $edge [liberty::when_text $levels] $level]
     }
 
-    # leakage at a low gmin, so that gmin does not swamp picoamperes
+    # leakage of every input state
+    variable leakage_options
     set states [logic::states $inputs]
-    set leakage [list "option gmin=1e-15"]
+    set leakage [list "option $leakage_options"]
     set state 0
     foreach levels $states {
         foreach {pin level} $levels {
