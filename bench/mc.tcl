@@ -207,6 +207,11 @@ proc mc::deck {cell vdd vnb header netlist sample} {
     } else {
         set causes {rise rise fall fall}
     }
+    # An inverting cell switches where its output meets its input. A
+    # buffer's output meets its input near both rails as well, so its
+    # threshold is taken where the output crosses half the supply.
+    set crossing [expr {$sense eq "negative" ? "v(dc_a)" : $half}]
+
     set measures {}
     foreach {output input} $causes {
         lappend measures "meas tran delay_$output trig v(tr_a) val=$half $input=1 targ v(tr_y) val=$half $output=1"
@@ -225,11 +230,11 @@ proc mc::deck {cell vdd vnb header netlist sample} {
         "let probe_two = -i(vprobe_two)" \
         "print probe_one probe_two" \
         "dc vsweep 0 $vdd $coarse_step" \
-        "meas dc vm_coarse when v(dc_y)=v(dc_a)" \
+        "meas dc vm_coarse when v(dc_y)=$crossing" \
         "let window_low = vm_coarse - $window" \
         "let window_high = vm_coarse + $window" \
         "dc vsweep \$&window_low \$&window_high $fine_step" \
-        "meas dc vm when v(dc_y)=v(dc_a)" \
+        "meas dc vm when v(dc_y)=$crossing" \
         "tran $step $stop 0 $step" \
         {*}$measures \
         "quit" \

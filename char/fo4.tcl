@@ -18,6 +18,7 @@ namespace eval fo4 {
         INVX1  sg13g2_inv_1
         INVX2  sg13g2_inv_2
         INVX4  sg13g2_inv_4
+        BUFX2  sg13g2_buf_2
     }
 
     # kit cells that form a chain

@@ -69,7 +69,8 @@ Contacted columns end flush with their contacts (1.67 and 3.05 um), so that the 
 of Metal1 space. A lane contact keeps at least 0.14 um from both bands (Cnt.e). An input pad is
 0.44 um long, for the Metal1 area rule and for a Via1 with its end cap. In AOI21X1 the node between
 the parallel and the series PMOS joins on a Metal2 bar across the PMOS band, because all three
-lanes are taken; its LEF carries that bar as an obstruction.
+lanes are taken; its LEF carries that bar as an obstruction. NOR2X1 joins the output columns of
+its PMOS band on such a bar, so that the middle column stays out of the two input lanes.
 
 4. Tap policy
 =============
@@ -196,15 +197,15 @@ values within the ranges of its recipe, which are given in the table below. Any 
 the build with a message that names the parameter and its allowed range, and no view is written.
 Gate lengths go in steps of 0.01 um, so that both gate edges stay on the 5 nm grid.
 
-===================  ====================  ==============  ================================================
-parameter            inverter              nand, aoi21     reason
-===================  ====================  ==============  ================================================
-``nmos_l``           0.45 to 2.00 um       0.60 um         minimum of Gat.a3 (SG13G2 Layout Rules, GatPoly)
-``pmos_l``           0.40 to 2.00 um       0.50 um         minimum of Gat.a4 (SG13G2 Layout Rules, GatPoly)
-``drive``            1 to 4                1               one finger per drive step
-``multiplier``       1 to 4 over drive     1               drive times multiplier at most 4 fingers
-``kit``              ihp-sg13g2            ihp-sg13g2      the only kit of the template
-===================  ====================  ==============  ================================================
+===================  ====================  ================  ==============  ================================================
+parameter            inverter              nand, nor, aoi21  buffer          reason
+===================  ====================  ================  ==============  ================================================
+``nmos_l``           0.45 to 2.00 um       0.60 um           0.60 um         minimum of Gat.a3 (SG13G2 Layout Rules, GatPoly)
+``pmos_l``           0.40 to 2.00 um       0.50 um           0.50 um         minimum of Gat.a4 (SG13G2 Layout Rules, GatPoly)
+``drive``            1 to 4                1                 2               one finger per drive step
+``multiplier``       1 to 4 over drive     1                 1               drive times multiplier at most 4 fingers
+``kit``              ihp-sg13g2            ihp-sg13g2        ihp-sg13g2      the only kit of the template
+===================  ====================  ================  ==============  ================================================
 
 Both devices of an inverter stand on one finger pitch, the longer gate plus the contacted gap of
 0.38 um. The pitch is never less than 0.88 um, because the input pin stands on the gate between

@@ -126,6 +126,11 @@ test mc-3.2 {the output rises on the falling edge of A} -body {
     regexp -all -line -inline {^meas tran .*$} $deck
 } -result {{meas tran delay_rise trig v(tr_a) val=1.65 fall=1 targ v(tr_y) val=1.65 rise=1} {meas tran delay_fall trig v(tr_a) val=1.65 rise=1 targ v(tr_y) val=1.65 fall=1}}
 
+test mc-3.2a {an inverting cell switches where output meets input, a buffer at half the supply} -body {
+    list [regexp -all -line -inline {^meas dc vm.*$} [mc::deck NAND2X1 3.3 0 header.spice cells.spice 3]] \
+        [regexp -all -line -inline {^meas dc vm.*$} [mc::deck BUFX2 3.3 0 header.spice cells.spice 3]]
+} -result {{{meas dc vm_coarse when v(dc_y)=v(dc_a)} {meas dc vm when v(dc_y)=v(dc_a)}} {{meas dc vm_coarse when v(dc_y)=1.65} {meas dc vm when v(dc_y)=1.65}}}
+
 test mc-3.3 {the probes are unit NMOS of the row template, body on VNB} -body {
     set deck [mc::deck INVX1 3.3 0 header.spice cells.spice 3]
     lmap line [regexp -all -line -inline {^xprobe_\w+ .*$} $deck] {regsub -all {\s+} $line " "}

@@ -123,6 +123,48 @@ test recipes-4.8 {the tie recipe refuses a cell whose function is no constant} -
 } -returnCodes error -result {function: the tie recipe draws a constant; '!A' is none, allowed: 1, 0}
 
 #------------------------------------------------------------------------
+# Buffer drawn at the cell list's drive only
+#------------------------------------------------------------------------
+
+source $root/cells.tcl
+source $root/gen/cells/buffer.tcl
+
+set buffer [options drive 2]
+
+test recipes-6.1 {BUFX2 at its release parameters passes} -body {
+    recipe::buffer_options BUFX2 $buffer
+} -result {}
+
+test recipes-6.2 {drive 1, under the cell list's 2, fails} -body {
+    recipe::buffer_options BUFX2 [dict replace $buffer drive 1]
+} -returnCodes error -result {drive: the buffer recipe draws the drive of the cell list only; allowed: 2}
+
+test recipes-6.3 {drive 3, over the cell list's 2, fails} -body {
+    recipe::buffer_options BUFX2 [dict replace $buffer drive 3]
+} -returnCodes error -result {drive: the buffer recipe draws the drive of the cell list only; allowed: 2}
+
+test recipes-6.4 {multiplier 2 fails} -body {
+    recipe::buffer_options BUFX2 [dict replace $buffer multiplier 2]
+} -returnCodes error -result {multiplier: the buffer recipe draws multiplier 1 only; allowed: 1}
+
+test recipes-6.5 {nmos_l 0.01 um either side of the release length fails} -body {
+    list [catch {recipe::buffer_options BUFX2 [dict replace $buffer nmos_l 0.61]} one] $one \
+         [catch {recipe::buffer_options BUFX2 [dict replace $buffer nmos_l 0.59]} two] $two
+} -result {1 {nmos_l: the buffer recipe draws the release length only; allowed: 0.60 um} 1 {nmos_l: the buffer recipe draws the release length only; allowed: 0.60 um}}
+
+test recipes-6.6 {pmos_l 0.51 fails and names the release length} -body {
+    recipe::buffer_options BUFX2 [dict replace $buffer pmos_l 0.51]
+} -returnCodes error -result {pmos_l: the buffer recipe draws the release length only; allowed: 0.50 um}
+
+test recipes-6.7 {a drive that is no number fails} -body {
+    recipe::buffer_options BUFX2 [dict replace $buffer drive two]
+} -returnCodes error -result {drive: the buffer recipe draws the drive of the cell list only; allowed: 2}
+
+test recipes-6.8 {a cell missing from the cell list fails} -body {
+    recipe::buffer_options BUFX8 $buffer
+} -returnCodes error -match glob -result {cell: unknown cell 'BUFX8'*}
+
+#------------------------------------------------------------------------
 # Cell bounds
 #------------------------------------------------------------------------
 
