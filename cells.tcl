@@ -14,7 +14,7 @@ set ::cell_list {
     INVX2   "!A"           {A Y VDD VNB VSS}       2  inverter  0.2  yes
     INVX4   "!A"           {A Y VDD VNB VSS}       4  inverter  0.2  yes
     BUFX2   "A"            {A Y VDD VNB VSS}       2  buffer    0.2  yes
-    NOR2X1  "!(A | B)"     {A B Y VDD VNB VSS}     1  nor       0.2  no
+    NOR2X1  "!(A | B)"     {A B Y VDD VNB VSS}     1  nor       0.2  yes
     TIEHI   "1"            {Y VDD VNB VSS}         1  tie       0.2  yes
     TIELO   "0"            {Y VDD VNB VSS}         1  tie       0.2  yes
     NAND3X1 "!(A & B & C)" {A B C Y VDD VNB VSS}   1  nand      0.3  no

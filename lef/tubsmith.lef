@@ -439,6 +439,153 @@ MACRO INVX4
   END VSS
 END INVX4
 
+MACRO BUFX2
+  CLASS CORE ;
+  FOREIGN BUFX2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.500 BY 5.460 ;
+  SYMMETRY X Y ;
+  SITE TubSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.431000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.590 1.860 1.030 2.070 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 1.215000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.110 1.000 2.370 4.800 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.240 3.500 5.680 ;
+        RECT 1.130 3.050 1.390 5.240 ;
+        RECT 3.090 3.050 3.350 5.240 ;
+    END
+  END VDD
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER LOCKED ;
+        RECT 0.000 0.310 3.500 2.360 ;
+    END
+  END VNB
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.130 0.220 1.390 1.670 ;
+        RECT 3.090 0.220 3.350 1.670 ;
+        RECT 0.000 -0.220 3.500 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER GatPoly ;
+        RECT 1.500 4.870 2.000 5.050 ;
+        RECT 2.480 4.870 2.980 5.050 ;
+        RECT 1.500 2.910 2.000 2.980 ;
+        RECT 2.480 2.910 2.980 2.980 ;
+        RECT 1.500 2.780 2.980 2.910 ;
+        RECT 1.500 1.920 2.000 2.780 ;
+        RECT 2.480 1.920 2.980 2.780 ;
+        RECT 1.450 1.740 2.050 1.920 ;
+        RECT 2.430 1.740 3.030 1.920 ;
+        RECT 1.450 0.750 2.050 0.930 ;
+        RECT 2.430 0.750 3.030 0.930 ;
+      LAYER Metal1 ;
+        RECT 0.150 2.460 0.410 4.800 ;
+        RECT 0.150 2.250 1.880 2.460 ;
+        RECT 0.150 1.000 0.410 2.250 ;
+  END
+END BUFX2
+
+MACRO NOR2X1
+  CLASS CORE ;
+  FOREIGN NOR2X1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 8.500 BY 5.460 ;
+  SYMMETRY X Y ;
+  SITE TubSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.238000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.690 2.250 7.810 2.460 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.238000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.670 2.640 6.830 2.850 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 3.304800 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.200 2.070 0.460 4.800 ;
+        RECT 4.120 3.050 4.380 4.800 ;
+        RECT 8.040 2.070 8.300 4.800 ;
+        RECT 0.200 1.860 8.300 2.070 ;
+        RECT 1.180 1.000 1.440 1.860 ;
+        RECT 3.140 1.000 3.400 1.860 ;
+        RECT 5.100 1.000 5.360 1.860 ;
+      LAYER Metal2 ;
+        RECT 0.180 3.775 8.320 4.075 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.240 8.500 5.680 ;
+        RECT 2.160 3.050 2.420 5.240 ;
+        RECT 6.080 3.050 6.340 5.240 ;
+    END
+  END VDD
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER LOCKED ;
+        RECT 0.000 0.310 8.500 2.360 ;
+    END
+  END VNB
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.200 0.220 0.460 1.670 ;
+        RECT 2.160 0.220 2.420 1.670 ;
+        RECT 4.120 0.220 4.380 1.670 ;
+        RECT 6.080 0.220 6.340 1.670 ;
+        RECT 0.000 -0.220 8.500 0.220 ;
+    END
+  END VSS
+END NOR2X1
+
 MACRO TIEHI
   CLASS CORE ;
   FOREIGN TIEHI ;

@@ -128,8 +128,8 @@ test command-1.1 {a missing result exits non-zero before any run} -body {
 } -match glob -result {1 {pincap: *pincap_absent.txt is missing*}}
 
 test command-1.2 {a cell that is not built exits non-zero} -body {
-    command check tt NOR2X1 A $cases/pincap_result.txt
-} -match glob -result {1 {pincap: cell 'NOR2X1' is no built logic cell*}}
+    command check tt NAND3X1 A $cases/pincap_result.txt
+} -match glob -result {1 {pincap: cell 'NAND3X1' is no built logic cell*}}
 
 test command-1.3 {a missing argument exits non-zero} -body {
     command check tt NAND2X1 A
