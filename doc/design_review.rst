@@ -69,7 +69,15 @@ written, and each stands in ``signoff/pending`` until the part it concerns is bu
    INVX1     6.4 mV              3.0 mV      0.64 %                 0.30 %
    NAND2X1   5.1 mV              2.5 mV      0.51 %                 0.25 %
    AOI21X1   4.5 mV              2.0 mV      0.38 %                 0.15 %
+   INVX2     4.5 mV              2.1 mV      0.45 %                 0.21 %
+   INVX4     3.2 mV              1.5 mV      0.32 %                 0.15 %
+   BUFX2     6.0 mV              3.0 mV      0.27 %                 0.13 %
+   NOR2X1    3.4 mV              1.6 mV      0.20 %                 0.10 %
    ========  ==================  ==========  =====================  ==========
+
+   INVX2 and INVX4 take the INVX1 estimate over the square root of their finger count. BUFX2 and
+   NOR2X1 were estimated by moving each device of the cell, its INVX1 driver and its four loads by
+   one sigma, one at a time, on the extracted netlists at tt, and each floor is half the estimate.
 
    The rows run once the Monte Carlo benches exist. A floor at half the estimate still passes a
    deck in which only the PMOS lack mismatch (about 4.9 mV for INVX1), so that weaker case stays

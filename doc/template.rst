@@ -254,3 +254,43 @@ steps of 0.05 um, single builds at NMOS and PMOS lengths of 0.46 and 0.41, 0.49 
 Eight variants also passed ``--only abutment`` beside ``TAPBB`` and ``ENDCAP``: each length alone at
 its minimum and at 2.00 um, both lengths at their minimum, ``drive 2``, and ``drive 4`` with both
 lengths at their minimum and at 2.00 um.
+
+7. Cells of release 0.2
+=======================
+
+Every stage reads the role of each port (signal input, signal output, supply, ground or tub bias)
+from one table in ``cells.tcl``, beside the cell list. The table gives the node that the benches tie
+a supply to, its level at a corner, its LEF use and its Liberty ``pg_type``. A new logic cell is
+therefore an entry in the cell list, a recipe, a CDL and its rows in the sign-off configuration.
+
+The release 0.2 cells are drawn as follows.
+
+=========  ==========  =========  ===============================================================
+cell       width (um)  area um2   drawing
+=========  ==========  =========  ===============================================================
+INVX2      2.50        13.65      inverter recipe at 2 fingers
+INVX4      4.50        24.57      inverter recipe at 4 fingers
+BUFX2      3.50        19.11      a 1-finger stage into a 2-finger stage on one diffusion
+NOR2X1     8.50        46.41      3 NMOS fingers per input, 4 fingers on each series PMOS
+TIEHI      2.50        13.65      diode-connected NMOS holds the output PMOS gate, with a keeper
+TIELO      1.50        8.19       diode-connected PMOS holds the output NMOS gate
+=========  ==========  =========  ===============================================================
+
+The first stage of BUFX2 has one finger. Loaded by four BUFX2 inputs, a first stage of s fingers
+into the 2-finger output stage gives stage efforts of 2/s and 2s, whose sum is least at s = 1. In
+one ngspice run of fanout-of-four chains at tt, the 1-finger first stage gave 217.3 ps against
+240.5 ps for a 2-finger one.
+
+NOR2X1 needs more width than the two PMOS fingers per series device of the plan. In noise-margin
+runs on the schematic at all eight corners, 1 NMOS and 2 PMOS fingers gave NMH 0.840 V at ss_rbb,
+2 and 2 gave NML 0.874 V at ff_fbb, and 2 and 3 gave NMH 0.8997 V at ss_rbb. Three NMOS fingers per
+input and four on each series PMOS give 0.954 V at the worst corner. Half of the PMOS stacks put A
+next to the output and half put B there, so both inputs switch at the same threshold.
+
+Neither tie cell has a gate on a rail. In TIEHI a diode-connected NMOS holds the gate of the output
+PMOS. Its drain lies in the tub, so under reverse tub bias its junction leakage pulled that gate
+to -260 mV at tt_rbb and -517 mV at ss_rbb, which puts 3.56 V across the PMOS gate oxide at tt_rbb.
+A keeper NMOS, gated by the output, holds the node at VSS. TIELO needs no keeper, because its held
+node sits in the NWell at VDD. The tie bench loads each output with ten INVX4 inputs and 1 uA, and
+the rows ``TIEHI_level`` and ``TIELO_level`` (at most 100 mV off the rail) and ``TIEHI_hold`` and
+``TIELO_hold`` (held gate at most 50 mV beyond its rail) judge it at every corner.
