@@ -20,10 +20,18 @@ namespace eval model {
     #   AOI21X1  recipe aoi21     the A-B stack of nand, C alone (one
     #                             finger) being no worse; A or B, then C,
     #                             two fingers each
+    #   INVX2, INVX4  recipe inverter  2 and 4 fingers each way
+    #   BUFX2    recipe buffer    the 2-finger output stage
+    #   NOR2X1   recipe nor       one input's three NMOS fingers; A over
+    #                             B, four fingers each
     #   cell     fall   rise
     variable stacks {
         INVX1    {1}    {1}
+        INVX2    {2}    {2}
+        INVX4    {4}    {4}
+        BUFX2    {2}    {2}
         NAND2X1  {2 2}  {1}
+        NOR2X1   {3}    {4 4}
         AOI21X1  {2 2}  {2 2}
     }
 
