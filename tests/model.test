@@ -214,9 +214,9 @@ test model-2.3 {RC prediction of an arc at no load and the largest load} -body {
 } -result 1
 
 test model-2.4 {a cell outside the stack table and an unknown edge fail} -body {
-    list [failure {model::drive_resistance BUFX2 rise {nmos 8100 pmos 18900}}] \
+    list [failure {model::drive_resistance NAND3X1 rise {nmos 8100 pmos 18900}}] \
         [failure {model::drive_resistance INVX1 up {nmos 8100 pmos 18900}}]
-} -result {{model: cell BUFX2 has no driving stack in the model's table} {model: edge 'up'; edges are rise and fall}}
+} -result {{model: cell NAND3X1 has no driving stack in the model's table} {model: edge 'up'; edges are rise and fall}}
 
 #------------------------------------------------------------------------
 # Resistance file
