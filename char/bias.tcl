@@ -96,10 +96,17 @@ proc bias::folder {condition cell job} {
     return [file join $root build char bias $condition $cell $job]
 }
 
+# logic cells with inputs, whose arcs the sweep times; a tie cell has none
+proc bias::swept_cells {} {
+    return [lmap cell [liberty::logic_cells] {
+        expr {[llength [cells::inputs $cell]] ? $cell : [continue]}
+    }]
+}
+
 proc bias::jobs {conditions} {
     set found {}
     foreach condition [dict keys $conditions] {
-        foreach cell [liberty::logic_cells] {
+        foreach cell [bias::swept_cells] {
             foreach pin [cells::inputs $cell] {
                 lappend found [list $condition $cell $pin]
             }
@@ -953,7 +960,7 @@ proc bias::makefile {path} {
             "\ttclsh char/bias.tcl run $condition $cell $name" ""
     }
     set libraries [lmap {corner library} [corners::libraries [file join $root signoff tub-smith.toml]] {set library}]
-    set plots [lmap name [bias::plot_names [liberty::logic_cells]] {file join build/char/bias/plots $name}]
+    set plots [lmap name [bias::plot_names [bias::swept_cells]] {file join build/char/bias/plots $name}]
     lappend lines \
         "build/char/bias/sweep.txt: [join $results] char/bias.tcl" \
         "\ttclsh char/bias.tcl sweep \$@" "" \
@@ -997,8 +1004,8 @@ proc bias::main {arguments} {
         makefile { bias::makefile {*}$rest }
         run {
             lassign $rest condition cell job
-            if {$cell ni [liberty::logic_cells]} {
-                error "cell '$cell' is no built logic cell"
+            if {$cell ni [bias::swept_cells]} {
+                error "cell '$cell' is no built logic cell with inputs"
             }
             if {$job eq "static"} {
                 bias::run_static $condition $cell

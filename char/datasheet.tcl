@@ -923,7 +923,7 @@ proc datasheet::make {sources {commit ""}} {
     foreach cell $built {
         dict set mags $cell [file join $root [dict get $sources mag] $cell.mag]
     }
-    set plots [lmap name [bias::plot_names $logic] {
+    set plots [lmap name [bias::plot_names [bias::swept_cells]] {
         file join $root [dict get $sources bias_plots] $name
     }]
 
@@ -1010,7 +1010,7 @@ proc datasheet::make {sources {commit ""}} {
     if {[dict get $sta design] ne [dict get $flow design]} {
         error "datasheet: the timing summary is of [dict get $sta design], but the flow report of [dict get $flow design]"
     }
-    set study [datasheet::read_bias $root $sources $logic $libraries $plots]
+    set study [datasheet::read_bias $root $sources [bias::swept_cells] $libraries $plots]
 
     # sections
     set parts {}
@@ -1020,7 +1020,7 @@ proc datasheet::make {sources {commit ""}} {
     lappend parts [datasheet::part_corners $libraries]
     lappend parts [datasheet::part_pins $logic $libraries]
     lappend parts [datasheet::part_timing $logic $corners $libraries $resistances]
-    lappend parts [datasheet::part_bias $logic $study $commit]
+    lappend parts [datasheet::part_bias [bias::swept_cells] $study $commit]
     lappend parts [datasheet::part_sizing $corners $resistances $idsat]
     lappend parts [datasheet::part_fo4 $fo4 [dict get $libraries $full_corner tree]]
     lappend parts [datasheet::part_margins $logic [dict keys $corners] $values $report]
@@ -2106,9 +2106,7 @@ proc datasheet::main {arguments {base ""} {kit_lef ""}} {
     # The pictures go beside the datasheet, where its image directives look.
     set out [lindex $arguments 0]
     set pictures [list [file join $base [dict get $sources block_picture]] block.png]
-    foreach name [bias::plot_names [lmap cell [cells::names yes] {
-        expr {[cells::field $cell function] ne "" ? $cell : [continue]}
-    }]] {
+    foreach name [bias::plot_names [bias::swept_cells]] {
         lappend pictures [file join $base [dict get $sources bias_plots] $name] $name
     }
     foreach {source name} $pictures {

@@ -431,6 +431,11 @@ test bias-7.3 {a picture cut short or of another kind is no SVG} -setup {
 # Make fragment
 #------------------------------------------------------------------------
 
+test bias-8.0 {the sweep takes the logic cells with inputs and leaves the tie cells out} -body {
+    list [expr {"INVX1" in [bias::swept_cells]}] [expr {"TIEHI" in [bias::swept_cells]}] \
+        [expr {"TIEHI" in [liberty::logic_cells]}]
+} -result {1 0 1}
+
 test bias-8.1 {one job a condition, cell and input or static, and the study after them} -setup {
     set folder [scratch]
 } -body {
@@ -439,7 +444,9 @@ test bias-8.1 {one job a condition, cell and input or static, and the study afte
     set conditions [dict size [bias::project_conditions]]
     set jobs 0
     foreach cell [liberty::logic_cells] {
-        incr jobs [expr {[llength [cells::inputs $cell]] + 1}]
+        if {[llength [cells::inputs $cell]]} {
+            incr jobs [expr {[llength [cells::inputs $cell]] + 1}]
+        }
     }
     list [expr {[regexp -all -line {^\ttclsh char/bias.tcl run } $text] == $conditions * $jobs}] \
         [regexp -line {^build/char/bias/compare.txt: build/char/bias/sweep.txt lib/\S+\.lib } $text] \

@@ -62,3 +62,69 @@ module ENDCAP (VDD, VNB, VSS);
     inout  VNB;
     inout  VSS;
 endmodule
+
+module INVX2 (A, Y, VDD, VNB, VSS);
+    input  A;
+    output Y;
+    inout  VDD;
+    inout  VNB;
+    inout  VSS;
+    assign Y = !A;
+    specify
+        (A => Y) = (0.146, 0.120);
+    endspecify
+endmodule
+
+module INVX4 (A, Y, VDD, VNB, VSS);
+    input  A;
+    output Y;
+    inout  VDD;
+    inout  VNB;
+    inout  VSS;
+    assign Y = !A;
+    specify
+        (A => Y) = (0.112, 0.086);
+    endspecify
+endmodule
+
+module BUFX2 (A, Y, VDD, VNB, VSS);
+    input  A;
+    output Y;
+    inout  VDD;
+    inout  VNB;
+    inout  VSS;
+    assign Y = A;
+    specify
+        (A => Y) = (0.258, 0.284);
+    endspecify
+endmodule
+
+module NOR2X1 (A, B, Y, VDD, VNB, VSS);
+    input  A;
+    input  B;
+    output Y;
+    inout  VDD;
+    inout  VNB;
+    inout  VSS;
+    assign Y = !(A | B);
+    specify
+        (A => Y) = (0.156, 0.150);
+        (B => Y) = (0.153, 0.147);
+    endspecify
+endmodule
+
+module TIEHI (Y, VDD, VNB, VSS);
+    output Y;
+    inout  VDD;
+    inout  VNB;
+    inout  VSS;
+    assign Y = 1'b1;
+endmodule
+
+module TIELO (Y, VDD, VNB, VSS);
+    output Y;
+    inout  VDD;
+    inout  VNB;
+    inout  VSS;
+    assign Y = 1'b0;
+endmodule
