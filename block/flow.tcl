@@ -10,6 +10,7 @@ namespace eval flow {
 }
 
 source $flow::root/tech/template.tcl
+source $flow::root/cells.tcl
 
 #------------------------------------------------------------------------
 # Settings
@@ -17,13 +18,16 @@ source $flow::root/tech/template.tcl
 
 namespace eval flow {
     variable top        sensor_if
-    variable logic      {INVX1 NAND2X1 AOI21X1}
+    variable logic      [lmap cell [cells::names yes] {
+        expr {[cells::field $cell function] ne "" ? $cell : [continue]}
+    }]
     variable ties       {TAPBB ENDCAP}
 
     # Logic utilisation is tried from the start down to the floor until
-    # detailed placement succeeds. With a tie every 12 um it legalised at
-    # 0.75 to 0.77 and failed at every step above. The step reached can
-    # move by one between runs that differ only in their paths, because
+    # detailed placement succeeds. With the three cells of release 0.1 and
+    # a tie every 12 um it legalised at 0.75 to 0.77; with the twelve cells
+    # and a tie every 10.5 um it legalised at the start. The step reached
+    # can move by one between runs that differ only in their paths, because
     # OpenROAD's detailed placement follows the memory layout.
     variable util_start 0.80
     variable util_floor 0.70
