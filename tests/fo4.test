@@ -267,9 +267,9 @@ test fo4-6.4 {a row cut short, a wrong mean and a missing file fail} -body {
 
 test fo4-6.5 {a wanted cell without its row fails} -body {
     list [failure {fo4::read $cases/result_short.txt $run_cells}] \
-        [failure {fo4::read $cases/result.txt [concat BUFX2 $run_cells NOR2X1]}] \
+        [failure {fo4::read $cases/result.txt [concat NAND2X1 $run_cells NOR2X1]}] \
         [dict size [fo4::read $cases/result_short.txt {INVX1 sg13g2_inv_1}]]
-} -match glob -result {{fo4: fanout-of-four file */result_short.txt has no row for INVX4} {fo4: fanout-of-four file */result.txt has no row for BUFX2, NOR2X1} 6}
+} -match glob -result {{fo4: fanout-of-four file */result_short.txt has no row for INVX4} {fo4: fanout-of-four file */result.txt has no row for NAND2X1, NOR2X1} 6}
 
 #------------------------------------------------------------------------
 # Pairs and merge
