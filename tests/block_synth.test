@@ -6,6 +6,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root  [file dirname [file dirname [file normalize [info script]]]]
+source $root/cells.tcl
 set cases [file join $root tests cases block]
 
 #------------------------------------------------------------------------
@@ -42,8 +43,24 @@ proc run_synth {args} {
 
 # A chain of cells from input in to output out, each cell with all its
 # inputs on the previous net. Extras go in before endmodule.
+# {CELL count ...} of every logic cell of the library, the first of them
+# taking what the others leave of total; leave drops one cell
+proc every_cell {total {leave ""}} {
+    set logic [lmap cell [cells::names yes] {
+        expr {[cells::field $cell function] ne "" && $cell ne $leave ? $cell : [continue]}
+    }]
+    set counts [list [lindex $logic 0] [expr {$total - [llength $logic] + 1}]]
+    foreach cell [lrange $logic 1 end] {
+        lappend counts $cell 1
+    }
+    return $counts
+}
+
 proc chain_netlist {path counts {extra_ports {}} {extra ""}} {
-    set pins {INVX1 {A} NAND2X1 {A B} AOI21X1 {A B C}}
+    set pins [dict create]
+    foreach cell [cells::names yes] {
+        dict set pins $cell [cells::inputs $cell]
+    }
     set lines {}
     set previous in
     set index 0
@@ -77,67 +94,63 @@ set scratch [exec mktemp -d -t tub-smith-synth.XXXXXX]
 #------------------------------------------------------------------------
 
 test block_synth-1.1 {400 logic cells with every logic cell pass} -body {
-    chain_netlist $scratch/at.v {INVX1 398 NAND2X1 1 AOI21X1 1}
+    chain_netlist $scratch/at.v [every_cell 400]
     lassign [run_synth -check $scratch/at.v] status output
     list $status [regexp {\nlogic\s+400\s} $output] [regexp {result\s+pass} $output]
 } -result {0 1 1}
 
 test block_synth-1.2 {399 logic cells fail} -body {
-    chain_netlist $scratch/under.v {INVX1 397 NAND2X1 1 AOI21X1 1}
+    chain_netlist $scratch/under.v [every_cell 399]
     lassign [run_synth -check $scratch/under.v] status output
     list $status [regexp {problem\s+399 logic cells, fewer than 400} $output]
 } -result {1 1}
 
 test block_synth-1.3 {each missing logic cell fails on its own} -body {
     set found {}
-    foreach {name counts} {
-        INVX1   {NAND2X1 399 AOI21X1 1}
-        NAND2X1 {INVX1 399 AOI21X1 1}
-        AOI21X1 {INVX1 399 NAND2X1 1}
-    } {
-        chain_netlist $scratch/no_$name.v $counts
+    foreach name {INVX1 NAND2X1 AOI21X1 BUFX2 TIELO} {
+        chain_netlist $scratch/no_$name.v [every_cell 400 $name]
         lassign [run_synth -check $scratch/no_$name.v] status output
         lappend found $status [regexp "problem\\s+$name does not appear" $output]
     }
     set found
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1}
 
 test block_synth-1.4 {a library cell that is no logic cell fails} -body {
-    chain_netlist $scratch/tap.v {INVX1 400 NAND2X1 1 AOI21X1 1} {} "  TAPBB tap ();"
+    chain_netlist $scratch/tap.v [every_cell 402] {} "  TAPBB tap ();"
     lassign [run_synth -check $scratch/tap.v] status output
     list $status [regexp {1 instance\(s\) of TAPBB, which is no logic cell} $output]
 } -result {1 1}
 
 test block_synth-1.5 {an unmapped internal gate fails} -body {
-    chain_netlist $scratch/internal.v {INVX1 400 NAND2X1 1 AOI21X1 1} {spare} \
+    chain_netlist $scratch/internal.v [every_cell 402] {spare} \
         "  \\\$_AND_ spare_gate (.A(n1), .B(n2), .Y(spare));"
     lassign [run_synth -check $scratch/internal.v] status output
     list $status [regexp {\$_AND_} $output]
 } -result {1 1}
 
 test block_synth-1.6 {a cell that the Liberty lacks fails} -body {
-    chain_netlist $scratch/foreign.v {INVX1 400 NAND2X1 1 AOI21X1 1} {spare} \
+    chain_netlist $scratch/foreign.v [every_cell 402] {spare} \
         "  XOR2X1 spare_gate (.A(n1), .B(n2), .Y(spare));"
     lassign [run_synth -check $scratch/foreign.v] status output
     list $status [regexp {XOR2X1} $output]
 } -result {1 1}
 
 test block_synth-1.7 {a constant on a pin fails} -body {
-    chain_netlist $scratch/constant.v {INVX1 400 NAND2X1 1 AOI21X1 1} {spare} \
+    chain_netlist $scratch/constant.v [every_cell 402] {spare} \
         "  NAND2X1 spare_gate (.A(n1), .B(1'b1), .Y(spare));"
     lassign [run_synth -check $scratch/constant.v] status output
     list $status [regexp {problem\s+1 constant\(s\) in the netlist} $output]
 } -result {1 1}
 
 test block_synth-1.8 {an assign statement fails} -body {
-    chain_netlist $scratch/assign.v {INVX1 400 NAND2X1 1 AOI21X1 1} {spare} \
+    chain_netlist $scratch/assign.v [every_cell 402] {spare} \
         "  assign spare = n7;"
     lassign [run_synth -check $scratch/assign.v] status output
     list $status [regexp {problem\s+1 assign statement\(s\) in the netlist} $output]
 } -result {1 1}
 
 test block_synth-1.9 {an undriven net fails} -body {
-    chain_netlist $scratch/undriven.v {INVX1 400 NAND2X1 1 AOI21X1 1} {spare} \
+    chain_netlist $scratch/undriven.v [every_cell 402] {spare} \
         "  wire floating;\n  INVX1 spare_gate (.A(floating), .Y(spare));"
     lassign [run_synth -check $scratch/undriven.v] status output
     list $status [regexp {floating} $output]
@@ -159,13 +172,13 @@ test block_synth-1.12 {a netlist with another top fails} -body {
 } -result {1 1}
 
 test block_synth-1.13 {a missing Liberty fails} -body {
-    chain_netlist $scratch/at.v {INVX1 398 NAND2X1 1 AOI21X1 1}
+    chain_netlist $scratch/at.v [every_cell 400]
     lassign [run_synth -check $scratch/at.v $scratch/none.lib] status output
     list $status [string match "synth: Liberty */none.lib is missing" $output]
 } -result {1 1}
 
 test block_synth-1.14 {a garbled Liberty fails} -body {
-    chain_netlist $scratch/at.v {INVX1 398 NAND2X1 1 AOI21X1 1}
+    chain_netlist $scratch/at.v [every_cell 400]
     set text [read_text $root/lib/tubsmith_tt_3p30V_25C_0p00VNB.lib]
     write_text $scratch/cut.lib [string range $text 0 [expr {[string first "  cell (NAND2X1)" $text] + 40}]]
     lassign [run_synth -check $scratch/at.v $scratch/cut.lib] status output
