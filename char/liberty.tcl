@@ -36,6 +36,12 @@ namespace eval liberty {
     variable tail         0.01
     variable lengthenings 4
 
+    # Largest time step of an arc trial, as a share of its first window.
+    # Against 1/1000, 1/500 cut the NAND2X1 A job at tt from 22.7 to 9.1 s
+    # of CPU and moved no delay by more than 0.16 %, no slew by more than
+    # 0.44 % and no supply charge by more than 0.42 %.
+    variable arc_steps 500
+
     # netlists of signoff extract
     variable extracted [file join $root build extracted]
 
@@ -462,6 +468,7 @@ proc liberty::arc_plan {cell pin vdd slews loads sources} {
 # Deck lines of one arc trial at one pass. The time step stays that of
 # the first pass, so a longer window does not move the delays.
 proc liberty::arc_lines {out trial pass} {
+    variable arc_steps
     foreach key {number holds node edge output_edge from to start duration settle load vdd sources} {
         set $key [dict get $trial $key]
     }
@@ -480,7 +487,7 @@ proc liberty::arc_lines {out trial pass} {
     lappend lines \
         "alter @v$node\[pwl\] = \[ [liberty::ramp $start $duration $from $to $stop] \]" \
         "alter cload_$out = $load" \
-        [format "tran %.4g %.6g 0 %.4g" [expr {$first_stop / 2000.0}] $stop [expr {$first_stop / 1000.0}]] \
+        [format "tran %.4g %.6g 0 %.4g" [expr {$first_stop / (2.0 * $arc_steps)}] $stop [expr {$first_stop / double($arc_steps)}]] \
         "meas tran tin when v($node)=$half $in_sense" \
         "meas tran tout when v($out)=$half $out_sense" \
         "meas tran tlow when v($out)=$low $out_sense" \
