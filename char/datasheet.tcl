@@ -686,7 +686,7 @@ proc datasheet::arcs {tree cell_name} {
             }
         }
     }
-    if {[llength $found] == 0} {
+    if {[llength $found] == 0 && [llength [cells::inputs $cell_name]] > 0} {
         error "datasheet: Liberty cell $cell_name has no timing arc"
     }
     return $found
@@ -1212,36 +1212,41 @@ proc datasheet::part_pins {logic libraries} {
             lappend pins $cell $input
         }
     }
-    set capacitance_rows {}
-    set leakage_rows {}
+
+    # one row per pin and per cell, one column per corner
+    set capacitance [dict create]
+    set mean [dict create]
+    set highest [dict create]
     dict for {corner library} $libraries {
         set tree [dict get $library tree]
         set farads [lindex [model::units $tree] 1]
         set watts [datasheet::unit $tree leakage_power_unit W]
-        set capacitance [list $corner]
         foreach {cell input} $pins {
             set pin [libparse::pin [libparse::cell $tree $cell] $input]
             set value [datasheet::number [libparse::attribute $pin capacitance] "$cell pin $input capacitance at $corner"]
-            lappend capacitance [format %.2f [expr {$value * $farads / 1e-15}]]
+            dict lappend capacitance "$cell $input" [format %.2f [expr {$value * $farads / 1e-15}]]
         }
-        lappend capacitance_rows $capacitance
-
-        set leakage [list $corner]
         foreach cell $logic {
             set group [libparse::cell $tree $cell]
             set total [datasheet::number [libparse::attribute $group cell_leakage_power] "$cell cell_leakage_power at $corner"]
             set states [libparse::groups $group leakage_power]
-            if {[llength $states] == 0} {
+
+            # a cell without inputs has one state, the cell leakage itself
+            if {[llength $states] == 0 && [llength [cells::inputs $cell]] > 0} {
                 error "datasheet: Liberty cell $cell at $corner has no leakage_power group"
             }
-            set highest [tcl::mathfunc::max {*}[lmap state $states {
-                datasheet::number [libparse::attribute $state value] "$cell leakage_power value at $corner"
-            }]]
-            lappend leakage [datasheet::figure [expr {$total * $watts / 1e-12}]] \
-                [datasheet::figure [expr {$highest * $watts / 1e-12}]]
+            set most $total
+            if {[llength $states]} {
+                set most [tcl::mathfunc::max {*}[lmap state $states {
+                    datasheet::number [libparse::attribute $state value] "$cell leakage_power value at $corner"
+                }]]
+            }
+            dict lappend mean $cell [datasheet::figure [expr {$total * $watts / 1e-12}]]
+            dict lappend highest $cell [datasheet::figure [expr {$most * $watts / 1e-12}]]
         }
-        lappend leakage_rows $leakage
     }
+    set corners [dict keys $libraries]
+    set align [list l {*}[lrepeat [llength $corners] r]]
 
     set text [datasheet::section pins "Pin capacitance and leakage"]
     append text \n\n [datasheet::paragraph "The input capacitance of each logic cell at every corner is\
@@ -1251,20 +1256,15 @@ proc datasheet::part_pins {logic libraries} {
         [format %g [expr {$liberty::pin_load * 1000}]] fF, the fanout-of-four point of INVX1. Where\
         several states of the other inputs let the output switch, the largest charge is taken. The\
         figure is the mean of the rising and the falling edge."]
-    set heads [list corner]
-    foreach {cell input} $pins {
-        lappend heads "$cell $input"
-    }
-    append text \n\n [datasheet::table $heads $capacitance_rows \
-        [list l {*}[lrepeat [expr {[llength $heads] - 1}] r]]]
-    set heads {corner}
-    foreach cell $logic {
-        lappend heads "$cell cell" "$cell highest"
-    }
+    append text \n\n [datasheet::table [list pin {*}$corners] \
+        [lmap {name values} $capacitance {list $name {*}$values}] $align]
     append text \n\n [datasheet::paragraph "The leakage power of each logic cell is given below in pW,\
         first the Liberty's cell leakage, which is the mean over the input states, and then that of the\
-        input state that leaks most."]
-    append text \n\n [datasheet::table $heads $leakage_rows [list l {*}[lrepeat [expr {[llength $heads] - 1}] r]]]
+        input state that leaks most. A tie cell has a single state."]
+    append text \n\n [datasheet::table [list "cell leakage" {*}$corners] \
+        [lmap {name values} $mean {list $name {*}$values}] $align]
+    append text \n\n [datasheet::table [list "highest state" {*}$corners] \
+        [lmap {name values} $highest {list $name {*}$values}] $align]
     return $text
 }
 
@@ -1814,20 +1814,31 @@ proc datasheet::part_fo4 {fo4 tree} {
 
 proc datasheet::part_margins {logic corners values report} {
     variable full_corner
+    set gates [lmap cell $logic {expr {[llength [cells::inputs $cell]] ? $cell : [continue]}}]
+    set ties [lmap cell $logic {expr {[llength [cells::inputs $cell]] ? [continue] : $cell}}]
     set margin_rows {}
-    foreach corner $corners {
-        set row [list $corner]
-        foreach cell $logic {
-            foreach kind {nml nmh} {
+    foreach cell $gates {
+        foreach kind {nml nmh} {
+            set row [list "$cell [string toupper $kind]"]
+            foreach corner $corners {
                 lappend row [format %.3f [datasheet::value $values ${cell}_$kind $corner]]
             }
+            lappend margin_rows $row
         }
-        lappend margin_rows $row
     }
-    set margin_heads [list corner]
-    foreach cell $logic {
-        lappend margin_heads "$cell NML" "$cell NMH"
+    set margin_heads [list margin {*}$corners]
+    set tie_rows {}
+    foreach cell $ties {
+        foreach kind {level hold} {
+            set row [list "$cell $kind"]
+            foreach corner $corners {
+                lappend row [format [expr {$kind eq "hold" ? "%.3g" : "%.3f"}] \
+                    [datasheet::value $values ${cell}_$kind $corner]]
+            }
+            lappend tie_rows $row
+        }
     }
+    set logic $gates
 
     set spread_rows {}
     set figures [dict get $report figures]
@@ -1845,8 +1856,15 @@ proc datasheet::part_margins {logic corners values report} {
     set text [datasheet::section margins "Noise margins and spread"]
     append text \n\n [datasheet::paragraph "The noise margins come from the DC transfer curve of every\
         input, with the other inputs at each of their non-controlling levels, taken at the unity-gain\
-        points. The worst input and state of each cell is given below at every corner, in V."]
+        points. The worst input and state of each gate is given below at every corner, in V."]
     append text \n\n [datasheet::table $margin_heads $margin_rows [concat l [lrepeat [expr {[llength $margin_heads] - 1}] r]]]
+    if {[llength $tie_rows]} {
+        append text \n\n [datasheet::paragraph "A tie cell is judged by its output level while it\
+            holds ten INVX4 inputs and 1 uA of leakage, as the distance of its output from the rail\
+            in mV, and by how far the gate of its output device lies beyond its own rail (hold, in mV,\
+            negative beyond the rail). The figures are as follows."]
+        append text \n\n [datasheet::table $margin_heads $tie_rows [concat l [lrepeat [expr {[llength $margin_heads] - 1}] r]]]
+    }
     append text \n\n [datasheet::paragraph "The spread of the switching threshold of input A and of its\
         delay into a fanout of four, driven by INVX1, comes from 100 mismatch samples at $full_corner\
         with the kit's mismatch models. The probe mismatch is the mean relative current difference of\
@@ -1863,7 +1881,7 @@ proc datasheet::part_tub {corners values tub_logs} {
     foreach corner $corners {
         set log [dict get $tub_logs $corner]
         set row [list $corner]
-        foreach name {bounce_inv bounce_nand bounce} {
+        foreach name {bounce_inv bounce_inv4 bounce_nand bounce} {
             if {![dict exists $log $name]} {
                 error "datasheet: the tub bench printed no $name at $corner"
             }
@@ -1886,12 +1904,13 @@ proc datasheet::part_tub {corners values tub_logs} {
     set text [datasheet::section tub "Tub and rails"]
     append text \n\n [datasheet::paragraph "The tub bounce is the peak excursion of the tub midway\
         between two ties [format %g $template::tie_pitch] um apart, when every cell of the\
-        segment switches together, each driven by its own INVX1. One segment holds INVX1 and one\
-        holds NAND2X1 with both inputs switching. The tub is a resistor ladder of 3 kOhm/sq with\
+        segment switches together. One segment holds INVX1 and one NAND2X1 with both inputs\
+        switching, each driven by an INVX1, and one holds INVX4, each driven by an INVX4. The worst\
+        is taken over both input edges. The tub is a resistor ladder of 3 kOhm/sq with\
         the kit's tub junction at every cell. The tub current is the current out of the VNB source\
         with VNB at -1.0, 0 and +0.3 V. Bounce is in V, current in pA."]
-    append text \n\n [datasheet::table {corner "INVX1 (V)" "NAND2X1 (V)" "worst (V)" \
-        "VNB -1.0 (pA)" "VNB 0 (pA)" "VNB +0.3 (pA)"} $rows {l r r r r r r}]
+    append text \n\n [datasheet::table {corner "INVX1 (V)" "INVX4 (V)" "NAND2X1 (V)" "worst (V)" \
+        "VNB -1.0 (pA)" "VNB 0 (pA)" "VNB +0.3 (pA)"} $rows {l r r r r r r r}]
     append text \n\n [datasheet::paragraph "Forward bias conducts. At 125 C a VNB of +0.3 V is about\
         9 kT/q across every NMOS source junction, and the tub bounce adds to it during an edge. The\
         parasitic NPN formed by an NMOS source, the tub and the nBuLay at VDD is modelled by no\
