@@ -1259,10 +1259,11 @@ proc datasheet::part_pins {logic libraries} {
     append text \n\n [datasheet::table [list pin {*}$corners] \
         [lmap {name values} $capacitance {list $name {*}$values}] $align]
     append text \n\n [datasheet::paragraph "The leakage power of each logic cell is given below in pW,\
-        first the Liberty's cell leakage, which is the mean over the input states, and then that of the\
-        input state that leaks most. A tie cell has a single state."]
+        as the Liberty's cell leakage, which is the mean over the input states. A tie cell has a single\
+        state."]
     append text \n\n [datasheet::table [list "cell leakage" {*}$corners] \
         [lmap {name values} $mean {list $name {*}$values}] $align]
+    append text \n\n [datasheet::paragraph "The leakage of the input state that leaks most is as follows."]
     append text \n\n [datasheet::table [list "highest state" {*}$corners] \
         [lmap {name values} $highest {list $name {*}$values}] $align]
     return $text
