@@ -39,7 +39,8 @@ namespace eval liberty {
     # Largest time step of an arc trial, as a share of its first window.
     # Against 1/1000, 1/500 cut the NAND2X1 A job at tt from 22.7 to 9.1 s
     # of CPU and moved no delay by more than 0.16 %, no slew by more than
-    # 0.44 % and no supply charge by more than 0.42 %.
+    # 0.44 % and no supply charge by more than 0.42 %. Rise energies, the
+    # charge less the load's CV2, moved by about 1 % in the Liberty.
     variable arc_steps 500
 
     # netlists of signoff extract
