@@ -17,7 +17,7 @@ um, which meet the 3.3 V condition of the process specification.
 2. Cells
 ========
 
-The cells built in this commit are listed below, with their widths from the library's LEF. 14 more
+The cells built in this commit are listed below, with their widths from the library's LEF. 8 more
 cells of the cell list come with later releases. A cell drawn at the release gate lengths is inside
 the 3.3 V condition of the process specification.
 
@@ -30,19 +30,32 @@ AOI21X1  ``!(A & B | C)``              7.50       40.95  A B C Y VDD VNB VSS  in
 TAPBB    none, tub and well tie        1.00        5.46  VDD VNB VSS          inside
 FILL     none, filler                  0.50        2.73  VDD VNB VSS          inside
 ENDCAP   none, row end                 2.00       10.92  VDD VNB VSS          inside
+INVX2    ``!A``                        2.50       13.65  A Y VDD VNB VSS      inside
+INVX4    ``!A``                        4.50       24.57  A Y VDD VNB VSS      inside
+BUFX2    ``A``                         3.50       19.11  A Y VDD VNB VSS      inside
+NOR2X1   ``!(A | B)``                  8.50       46.41  A B Y VDD VNB VSS    inside
+TIEHI    ``1``                         2.50       13.65  Y VDD VNB VSS        inside
+TIELO    ``0``                         1.50        8.19  Y VDD VNB VSS        inside
 =======  ======================  ==========  ==========  ===================  ===============
 
-For comparison, the kit's own 1.2 V cells of the same functions have the sizes below, from the SIZE
-lines of the kit's LEF. Their rows are lower and their thin-oxide devices shorter, so the 3.3 V
-cells take more area.
+Each cell is compared below with the kit's own 1.2 V cell of the same function. Areas come from the
+SIZE lines of the two LEF files. For the inverters and the buffer, the fanout-of-four delays are the
+means of rise and fall at tt from the ngspice run of section 8. Ratios are ours over the kit's. The
+kit's rows are lower and its thin-oxide devices shorter, so the 3.3 V cells take more area and time.
 
-==============  ==========  ===========  ==========  ==============  ==========  ==========
-kit cell        width (um)  height (um)  area (um2)  tub-smith cell  area (um2)  area ratio
-==============  ==========  ===========  ==========  ==============  ==========  ==========
-sg13g2_inv_1          1.44         3.78        5.44  INVX1                 8.19        1.50
-sg13g2_nand2_1        1.92         3.78        7.26  NAND2X1              24.57        3.39
-sg13g2_a21oi_1        2.40         3.78        9.07  AOI21X1              40.95        4.51
-==============  ==========  ===========  ==========  ==============  ==========  ==========
+=======  ==============  ==========  ==============  ==========  ========  ============  =========
+cell     kit cell        area (um2)  kit area (um2)  area ratio  FO4 (ps)  kit FO4 (ps)  FO4 ratio
+=======  ==============  ==========  ==============  ==========  ========  ============  =========
+INVX1    sg13g2_inv_1          8.19            5.44        1.50     197.9          70.2       2.82
+NAND2X1  sg13g2_nand2_1       24.57            7.26        3.39         -             -          -
+AOI21X1  sg13g2_a21oi_1       40.95            9.07        4.51         -             -          -
+INVX2    sg13g2_inv_2         13.65            7.26        1.88     189.4          61.9       3.06
+INVX4    sg13g2_inv_4         24.57           10.89        2.26     188.8          58.5       3.23
+BUFX2    sg13g2_buf_2         19.11            9.07        2.11     217.4          77.3       2.81
+NOR2X1   sg13g2_nor2_1        46.41            7.26        6.39         -             -          -
+TIEHI    sg13g2_tiehi         13.65            7.26        1.88         -             -          -
+TIELO    sg13g2_tielo          8.19            7.26        1.13         -             -          -
+=======  ==============  ==========  ==============  ==========  ========  ============  =========
 
 3. Corners
 ==========
@@ -74,34 +87,54 @@ slew of 200 ps and an output load of 25 fF, the fanout-of-four point of INVX1. W
 of the other inputs let the output switch, the largest charge is taken. The figure is the mean of
 the rising and the falling edge.
 
-==========  =======  =========  =========  =========  =========  =========
-corner      INVX1 A  NAND2X1 A  NAND2X1 B  AOI21X1 A  AOI21X1 B  AOI21X1 C
-==========  =======  =========  =========  =========  =========  =========
-tt             6.20      12.67      12.08      12.42      13.21      15.63
-ss             5.95      12.18      11.59      11.92      12.71      15.00
-tt_rbb         6.08      12.43      11.83      12.17      12.96      15.39
-tt_fbb         6.25      12.78      12.19      12.53      13.31      15.74
-ss_rbb         5.81      11.89      11.30      11.63      12.42      14.72
-ss_fbb         6.02      12.31      11.72      12.06      12.85      15.14
-ff_fbb         6.54      13.36      12.78      13.11      13.90      16.49
-ff_hot_fbb     6.62      13.51      12.93      13.27      14.06      16.70
-==========  =======  =========  =========  =========  =========  =========
+=========  =====  =====  ======  ======  ======  ======  ======  ==========
+pin        tt     ss     tt_rbb  tt_fbb  ss_rbb  ss_fbb  ff_fbb  ff_hot_fbb
+=========  =====  =====  ======  ======  ======  ======  ======  ==========
+INVX1 A     6.20   5.95    6.08    6.25    5.81    6.02    6.54        6.62
+NAND2X1 A  12.67  12.18   12.43   12.78   11.89   12.31   13.36       13.51
+NAND2X1 B  12.08  11.59   11.83   12.19   11.30   11.72   12.78       12.93
+AOI21X1 A  12.42  11.92   12.17   12.53   11.63   12.06   13.11       13.27
+AOI21X1 B  13.21  12.71   12.96   13.31   12.42   12.85   13.90       14.06
+AOI21X1 C  15.63  15.00   15.39   15.74   14.72   15.14   16.49       16.70
+INVX2 A    12.07  11.58   11.83   12.18   11.30   11.72   12.76       12.91
+INVX4 A    24.05  23.06   23.57   24.27   22.49   23.33   25.42       25.73
+BUFX2 A     6.29   6.04    6.17    6.34    5.90    6.11    6.63        6.71
+NOR2X1 A   25.80  24.93   25.44   25.97   24.50   25.14   27.01       27.29
+NOR2X1 B   22.59  21.72   22.23   22.76   21.29   21.93   23.80       24.08
+=========  =====  =====  ======  ======  ======  ======  ======  ==========
 
-The leakage power of each logic cell is given below in pW, first the Liberty's cell leakage, which
-is the mean over the input states, and then that of the input state that leaks most.
+The leakage power of each logic cell is given below in pW, as the Liberty's cell leakage, which is
+the mean over the input states. A tie cell has a single state.
 
-==========  ==========  =============  ============  ===============  ============  ===============
-corner      INVX1 cell  INVX1 highest  NAND2X1 cell  NAND2X1 highest  AOI21X1 cell  AOI21X1 highest
-==========  ==========  =============  ============  ===============  ============  ===============
-tt               0.329          0.594         0.665             2.37          1.05             1.78
-ss                51.4           93.5           103              371           203              497
-tt_rbb           0.326          0.595         0.683             2.38          1.04             1.78
-tt_fbb            1.66           2.71          3.48             5.45          4.49             10.4
-ss_rbb            47.2           93.6          94.0              371           192              497
-ss_fbb             245            344           493              720           742             1307
-ff_fbb            1.89           3.71          3.78             14.9          5.81             11.2
-ff_hot_fbb        2118           3506          4414             7044          5832            13387
-==========  ==========  =============  ============  ===============  ============  ===============
+============  =====  =====  ======  ======  ======  ======  ======  ==========
+cell leakage  tt     ss     tt_rbb  tt_fbb  ss_rbb  ss_fbb  ff_fbb  ff_hot_fbb
+============  =====  =====  ======  ======  ======  ======  ======  ==========
+INVX1         0.329   51.4   0.326    1.66    47.2     245    1.89        2118
+NAND2X1       0.665    103   0.683    3.48    94.0     493    3.78        4414
+AOI21X1        1.05    203    1.04    4.49     192     742    5.81        5832
+INVX2         0.651    102   0.619    3.32    93.0     477    3.78        4223
+INVX4          1.30    204    1.24    6.63     186     930    7.56        8422
+BUFX2         0.979    153   0.945    4.98     140     698    5.67        6317
+NOR2X1         1.38    306    1.34    5.42     293     943    7.84        7105
+TIEHI         0.076  0.063   0.001   0.028   0.160    81.7   0.013        81.8
+TIELO         0.000  0.000   0.001   0.015   0.059    52.9   0.007        53.0
+============  =====  =====  ======  ======  ======  ======  ======  ==========
+
+The leakage of the input state that leaks most is as follows.
+
+=============  =====  =====  ======  ======  ======  ======  ======  ==========
+highest state  tt     ss     tt_rbb  tt_fbb  ss_rbb  ss_fbb  ff_fbb  ff_hot_fbb
+=============  =====  =====  ======  ======  ======  ======  ======  ==========
+INVX1          0.594   93.5   0.595    2.71    93.6     344    3.71        3506
+NAND2X1         2.37    371    2.38    5.45     371     720    14.9        7044
+AOI21X1         1.78    497    1.78    10.4     497    1307    11.2       13387
+INVX2           1.19    185    1.19    5.42     185     687    7.43        7011
+INVX4           2.37    371    2.38    10.8     371    1350    14.9       13998
+BUFX2           1.25    195    1.24    6.03     186     809    7.49        7718
+NOR2X1          1.75    464    1.75    16.3     464    2012    14.8       20984
+TIEHI          0.076  0.063   0.001   0.028   0.160    81.7   0.013        81.8
+TIELO          0.000  0.000   0.001   0.015   0.059    52.9   0.007        53.0
+=============  =====  =====  ======  ======  ======  ======  ======  ==========
 
 5. Timing
 =========
@@ -133,20 +166,20 @@ The delay of Y after A at tt (3.30 V, 25 C, VNB 0.0 V) is as follows, in ps.
 ====  =========  =====  =====  =====  =====  ======  ======  ======
 edge  slew (ns)  2 fF   5 fF   12 fF  30 fF  70 fF   150 fF  300 fF
 ====  =========  =====  =====  =====  =====  ======  ======  ======
-rise       0.03   39.0   55.0   90.3  178.1   371.0   755.9  1477.1
-rise       0.08   53.7   71.2  105.8  193.7   386.9   772.0  1493.4
-rise        0.2   75.1  100.4  145.6  234.2   426.7   811.5  1532.7
-rise       0.45  106.4  141.3  202.9  318.6   513.5   896.2  1616.2
-rise          1  155.5  204.8  290.5  448.1   701.2  1089.7  1804.9
-rise          2  222.7  289.4  405.4  616.1   946.9  1435.9  2158.9
-rise          4  329.6  419.6  576.6  861.7  1303.3  1942.2  2851.4
-fall       0.03   40.0   56.2   92.2  181.4   377.3   768.0  1500.2
-fall       0.08   51.6   69.4  104.7  194.0   390.2   781.1  1513.4
-fall        0.2   65.5   91.2  137.1  227.7   422.9   813.4  1545.5
-fall       0.45   80.6  115.8  178.4  296.7   495.9   883.9  1614.2
-fall          1   94.5  143.7  230.1  390.6   649.9  1047.5  1772.0
-fall          2   98.3  164.4  280.2  493.0   830.6  1332.5  2072.2
-fall          4   79.0  167.6  323.3  608.7  1055.9  1708.4  2642.0
+rise       0.03   39.0   55.0   90.3  178.2   371.1   756.1  1477.6
+rise       0.08   53.7   71.2  105.8  193.8   387.0   772.3  1493.8
+rise        0.2   75.1  100.4  145.6  234.2   426.8   811.7  1533.2
+rise       0.45  106.3  141.3  202.8  318.5   513.5   896.4  1616.5
+rise          1  155.4  204.7  290.4  448.0   701.1  1089.6  1805.3
+rise          2  222.6  289.3  405.2  616.0   946.8  1435.7  2158.8
+rise          4  329.4  419.5  576.5  861.6  1303.2  1942.1  2851.0
+fall       0.03   40.0   56.2   92.2  181.4   377.4   768.2  1500.4
+fall       0.08   51.6   69.4  104.7  194.0   390.3   781.3  1513.7
+fall        0.2   65.5   91.2  137.1  227.6   422.9   813.5  1545.8
+fall       0.45   80.5  115.7  178.3  296.6   495.8   883.9  1614.4
+fall          1   94.4  143.6  230.0  390.5   649.8  1047.3  1772.0
+fall          2   98.2  164.3  280.0  492.9   830.5  1332.3  2071.9
+fall          4   78.8  167.5  323.1  608.5  1055.6  1708.2  2641.4
 ====  =========  =====  =====  =====  =====  ======  ======  ======
 
 An excerpt of the delay of Y after A at the other corners and an input slew of 0.45 ns follows, in
@@ -155,20 +188,20 @@ ps.
 ==========  ====  =====  =====  ======
 corner      edge  2 fF   30 fF  300 fF
 ==========  ====  =====  =====  ======
-ss          rise  128.6  411.0  2433.2
-ss          fall  128.8  409.5  2447.9
-tt_rbb      rise   89.0  312.2  1614.5
-tt_rbb      fall  107.3  332.8  1775.9
-tt_fbb      rise  113.1  321.6  1616.9
-tt_fbb      fall   71.1  284.2  1565.3
-ss_rbb      rise  110.8  406.7  2431.6
-ss_rbb      fall  164.5  462.6  2776.0
-ss_fbb      rise  136.2  413.4  2434.0
-ss_fbb      fall  115.9  392.3  2352.3
-ff_fbb      rise   99.0  261.5  1155.4
-ff_fbb      fall   43.0  213.1  1142.0
-ff_hot_fbb  rise   97.0  305.3  1542.7
-ff_hot_fbb  fall   86.7  305.0  1695.2
+ss          rise  128.6  411.0  2433.5
+ss          fall  128.7  409.5  2448.1
+tt_rbb      rise   88.9  312.2  1615.1
+tt_rbb      fall  107.3  332.8  1776.1
+tt_fbb      rise  113.0  321.5  1617.3
+tt_fbb      fall   71.0  284.2  1565.5
+ss_rbb      rise  110.7  406.7  2431.8
+ss_rbb      fall  164.4  462.6  2776.0
+ss_fbb      rise  136.1  413.3  2434.3
+ss_fbb      fall  115.9  392.3  2352.5
+ff_fbb      rise   98.9  261.5  1155.9
+ff_fbb      fall   42.9  213.0  1142.2
+ff_hot_fbb  rise   96.9  305.3  1543.2
+ff_hot_fbb  fall   86.7  304.9  1695.4
 ==========  ====  =====  =====  ======
 
 For comparison only, the linear model and the RC prediction of Y after A are as follows.
@@ -176,22 +209,22 @@ For comparison only, the linear model and the RC prediction of Y after A are as 
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
 corner      edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
-tt          rise      0.184    76.2       4.85          30.7           300              1518.7                 1527.4
-tt          fall      0.191    69.4       4.92          31.3           300              1545.9                 1543.0
-ss          rise      0.282   113.9       7.57          46.0           300              2364.7                 2377.9
-ss          fall      0.292   116.2       7.63          46.5           300              2390.2                 2399.1
-tt_rbb      rise      0.194    75.5       4.86          30.1           300              1518.0                 1529.9
-tt_rbb      fall      0.189    79.4       5.39          33.6           300              1694.1                 1693.8
-tt_fbb      rise      0.182    77.0       4.84          31.0           300              1518.9                 1527.0
-tt_fbb      fall      0.192    65.8       4.79          30.7           300              1502.8                 1498.3
-ss_rbb      rise      0.304   113.2       7.60          44.9           300              2363.6                 2383.8
-ss_rbb      fall      0.291   135.5       8.63          51.4           300              2706.4                 2719.2
-ss_fbb      rise      0.276   115.3       7.56          46.5           300              2365.3                 2376.8
-ss_fbb      fall      0.294   109.3       7.35          45.3           300              2300.8                 2307.0
-ff_fbb      rise      0.136    55.9       3.33          22.3           300              1043.7                 1051.3
-ff_fbb      fall      0.139    42.8       3.44          23.1           300              1081.3                 1072.0
-ff_hot_fbb  rise      0.212    80.2       4.64          31.4           300              1453.3                 1468.2
-ff_hot_fbb  fall      0.198    72.1       5.21          35.4           300              1640.3                 1632.1
+tt          rise      0.184    76.3       4.85          30.7           300              1518.7                 1528.0
+tt          fall      0.191    69.4       4.93          31.3           300              1545.9                 1543.4
+ss          rise      0.282   114.0       7.57          46.0           300              2364.7                 2378.2
+ss          fall      0.292   116.2       7.63          46.5           300              2390.2                 2399.3
+tt_rbb      rise      0.194    75.6       4.87          30.1           300              1518.0                 1530.5
+tt_rbb      fall      0.189    79.4       5.39          33.6           300              1694.1                 1694.2
+tt_fbb      rise      0.182    77.1       4.84          31.0           300              1518.9                 1527.5
+tt_fbb      fall      0.192    65.8       4.79          30.7           300              1502.8                 1498.7
+ss_rbb      rise      0.304   113.2       7.60          44.9           300              2363.6                 2384.1
+ss_rbb      fall      0.291   135.6       8.63          51.4           300              2706.4                 2719.4
+ss_fbb      rise      0.277   115.3       7.56          46.5           300              2365.3                 2377.1
+ss_fbb      fall      0.294   109.2       7.35          45.3           300              2300.8                 2307.3
+ff_fbb      rise      0.137    55.9       3.33          22.3           300              1043.7                 1052.0
+ff_fbb      fall      0.139    42.9       3.44          23.1           300              1081.3                 1072.4
+ff_hot_fbb  rise      0.212    80.2       4.64          31.4           300              1453.3                 1468.8
+ff_hot_fbb  fall      0.199    72.1       5.21          35.4           300              1640.3                 1632.4
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
 
 5.2 NAND2X1
@@ -202,20 +235,20 @@ The delay of Y after A at tt (3.30 V, 25 C, VNB 0.0 V) is as follows, in ps.
 ====  =========  =====  =====  =====  =====  ======  ======  ======
 edge  slew (ns)  2 fF   5 fF   12 fF  30 fF  70 fF   150 fF  300 fF
 ====  =========  =====  =====  =====  =====  ======  ======  ======
-rise       0.03   38.0   46.4   64.9  110.0   207.1   399.9   760.8
-rise       0.08   51.6   62.0   80.5  125.4   223.0   416.1   777.1
-rise        0.2   67.8   82.8  111.2  165.5   262.6   455.5   816.4
-rise       0.45   86.8  108.1  148.1  224.5   346.9   540.3   900.2
-rise          1  108.7  139.0  195.8  303.9   475.3   724.6  1089.3
-rise          2  126.3  167.6  244.9  392.0   624.1   957.8  1423.1
-rise          4  133.8  189.8  294.9  495.2   811.3  1263.7  1886.3
-fall       0.03   53.0   66.7   97.0  171.2   331.1   648.2  1241.3
-fall       0.08   64.7   77.5  106.6  180.3   340.9   658.6  1252.1
-fall        0.2   83.7  101.6  136.9  210.9   369.3   686.2  1279.5
-fall       0.45  111.8  135.4  181.2  274.5   438.7   750.9  1341.0
-fall          1  155.5  188.0  249.8  371.8   579.4   909.1  1489.4
-fall          2  213.1  256.5  338.8  498.6   761.4  1167.4  1781.9
-fall          4  300.1  358.4  468.6  681.6  1026.1  1539.7  2297.1
+rise       0.03   38.0   46.4   65.0  110.0   207.3   400.4   761.7
+rise       0.08   51.6   62.0   80.5  125.5   223.1   416.5   777.7
+rise        0.2   67.7   82.8  111.1  165.5   262.7   455.8   817.1
+rise       0.45   86.7  108.0  148.0  224.5   346.9   540.6   900.7
+rise          1  108.6  138.9  195.7  303.7   475.1   724.5  1089.8
+rise          2  126.2  167.5  244.8  391.8   623.8   957.5  1422.6
+rise          4  133.5  189.6  294.7  495.0   811.0  1263.3  1885.7
+fall       0.03   53.1   66.7   97.1  171.2   331.3   648.4  1241.7
+fall       0.08   64.7   77.5  106.7  180.4   341.1   658.8  1252.6
+fall        0.2   83.6  101.6  136.9  210.9   369.4   686.5  1280.0
+fall       0.45  111.7  135.4  181.1  274.4   438.6   750.9  1341.5
+fall          1  155.5  187.9  249.7  371.7   579.2   908.9  1489.4
+fall          2  213.0  256.4  338.6  498.5   761.2  1167.0  1781.6
+fall          4  300.0  358.2  468.4  681.4  1025.9  1539.4  2296.6
 ====  =========  =====  =====  =====  =====  ======  ======  ======
 
 An excerpt of the delay of Y after A at the other corners and an input slew of 0.45 ns follows, in
@@ -224,20 +257,20 @@ ps.
 ==========  ====  =====  =====  ======
 corner      edge  2 fF   30 fF  300 fF
 ==========  ====  =====  =====  ======
-ss          rise  111.9  292.6  1316.3
-ss          fall  165.9  391.7  2142.0
-tt_rbb      rise   71.9  216.0   898.1
-tt_rbb      fall  137.1  310.5  1497.0
-tt_fbb      rise   92.5  228.2   901.2
-tt_fbb      fall  102.9  262.2  1292.5
-ss_rbb      rise   96.5  286.6  1314.2
-ss_rbb      fall  201.2  446.8  2477.3
-ss_fbb      rise  118.4  295.8  1317.4
-ss_fbb      fall  153.4  373.7  2040.6
-ff_fbb      rise   75.1  183.1   664.7
-ff_fbb      fall   73.7  196.1   908.4
-ff_hot_fbb  rise   72.0  210.7   859.0
-ff_hot_fbb  fall  127.6  294.2  1455.8
+ss          rise  111.9  292.5  1316.7
+ss          fall  165.8  391.7  2142.3
+tt_rbb      rise   71.8  216.0   898.6
+tt_rbb      fall  137.1  310.5  1497.5
+tt_fbb      rise   92.4  228.2   901.6
+tt_fbb      fall  102.8  262.1  1293.0
+ss_rbb      rise   96.4  286.5  1314.6
+ss_rbb      fall  201.2  446.8  2477.5
+ss_fbb      rise  118.4  295.7  1318.0
+ss_fbb      fall  153.3  373.7  2040.9
+ff_fbb      rise   75.0  183.0   665.5
+ff_fbb      fall   73.6  196.0   909.0
+ff_hot_fbb  rise   71.9  210.6   859.8
+ff_hot_fbb  fall  127.6  294.2  1456.3
 ==========  ====  =====  =====  ======
 
 For comparison only, the linear model and the RC prediction of Y after A are as follows.
@@ -245,22 +278,22 @@ For comparison only, the linear model and the RC prediction of Y after A are as 
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
 corner      edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
-tt          rise      0.312    96.8       2.57          62.8           300              1550.7                  854.0
-tt          fall      0.219    88.9       4.00          64.0           300              1578.6                 1284.2
-ss          rise      0.496   148.3       4.01          94.1           300              2412.8                 1331.8
-ss          fall      0.335   149.2       6.56          95.1           300              2438.9                 2111.7
-tt_rbb      rise      0.336    92.6       2.61          61.6           300              1549.5                  860.4
-tt_rbb      fall      0.222   101.9       4.45          68.8           300              1729.2                 1432.8
-tt_fbb      rise      0.305    98.6       2.55          63.4           300              1551.3                  852.5
-tt_fbb      fall      0.219    84.4       3.86          62.7           300              1534.8                 1238.9
-ss_rbb      rise      0.550   139.6       4.12          91.9           300              2410.7                 1347.1
-ss_rbb      fall      0.344   175.6       7.58         105.3           300              2760.3                 2444.6
-ss_fbb      rise      0.482   152.0       3.98          95.2           300              2413.9                 1328.1
-ss_fbb      fall      0.333   140.3       6.26          92.6           300              2348.1                 2012.0
-ff_fbb      rise      0.218    70.2       1.75          45.5           300              1066.9                  586.7
-ff_fbb      fall      0.154    55.7       2.64          47.1           300              1105.3                  845.7
-ff_hot_fbb  rise      0.378    97.4       2.52          64.0           300              1486.0                  836.3
-ff_hot_fbb  fall      0.240    99.2       4.37          72.3           300              1677.1                 1409.1
+tt          rise      0.313    96.8       2.57          62.8           300              1550.7                  854.7
+tt          fall      0.219    88.9       4.00          64.0           300              1578.6                 1284.8
+ss          rise      0.497   148.2       4.02          94.1           300              2412.8                 1332.3
+ss          fall      0.335   149.2       6.56          95.1           300              2438.9                 2112.1
+tt_rbb      rise      0.336    92.6       2.62          61.6           300              1549.5                  861.1
+tt_rbb      fall      0.223   102.0       4.45          68.8           300              1729.2                 1433.4
+tt_fbb      rise      0.306    98.6       2.55          63.4           300              1551.3                  853.1
+tt_fbb      fall      0.219    84.5       3.86          62.7           300              1534.8                 1239.5
+ss_rbb      rise      0.550   139.6       4.12          91.9           300              2410.7                 1347.6
+ss_rbb      fall      0.344   175.7       7.58         105.3           300              2760.3                 2444.9
+ss_fbb      rise      0.482   152.0       3.99          95.2           300              2413.9                 1328.9
+ss_fbb      fall      0.334   140.3       6.26          92.6           300              2348.1                 2012.4
+ff_fbb      rise      0.218    70.3       1.75          45.5           300              1066.9                  587.5
+ff_fbb      fall      0.155    55.7       2.64          47.1           300              1105.3                  846.3
+ff_hot_fbb  rise      0.378    97.3       2.53          64.0           300              1486.0                  837.2
+ff_hot_fbb  fall      0.241    99.2       4.38          72.3           300              1677.1                 1409.9
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
 
 The delay of Y after B at tt (3.30 V, 25 C, VNB 0.0 V) is as follows, in ps.
@@ -268,20 +301,20 @@ The delay of Y after B at tt (3.30 V, 25 C, VNB 0.0 V) is as follows, in ps.
 ====  =========  =====  =====  =====  =====  =====  ======  ======
 edge  slew (ns)  2 fF   5 fF   12 fF  30 fF  70 fF  150 fF  300 fF
 ====  =========  =====  =====  =====  =====  =====  ======  ======
-rise       0.03   47.9   55.9   73.8  118.2  215.0   407.7   768.5
-rise       0.08   64.1   72.0   89.7  134.1  231.0   423.8   784.6
-rise        0.2   89.3  101.4  125.7  175.1  271.3   463.6   824.2
-rise       0.45  123.7  140.2  173.5  242.0  358.0   549.3   908.4
-rise          1  175.5  198.5  244.4  338.5  497.1   737.7  1099.1
-rise          2  244.0  274.5  335.8  461.1  670.5   985.5  1439.0
-rise          4  348.8  389.5  471.4  638.7  917.9  1334.0  1927.0
-fall       0.03   62.9   76.7  107.1  181.2  341.0   658.0  1251.0
-fall       0.08   68.2   81.6  111.3  185.6  346.5   664.4  1257.9
-fall        0.2   78.0   94.4  127.6  202.5  361.8   679.2  1272.9
-fall       0.45   93.3  113.8  154.6  240.6  404.1   717.1  1307.8
-fall          1  111.7  139.4  193.4  302.1  492.0   817.4  1398.4
-fall          2  124.4  160.9  232.1  373.2  609.0   981.1  1586.8
-fall          4  121.9  170.4  265.0  452.3  759.6  1222.1  1916.2
+rise       0.03   47.9   55.9   73.9  118.2  215.2   408.1   769.1
+rise       0.08   64.1   72.0   89.7  134.1  231.2   424.1   785.4
+rise        0.2   89.2  101.3  125.6  175.1  271.4   463.9   825.0
+rise       0.45  123.6  140.1  173.4  241.9  357.9   549.4   909.0
+rise          1  175.4  198.4  244.3  338.4  497.0   737.5  1099.4
+rise          2  243.8  274.3  335.8  460.9  670.3   985.3  1438.4
+rise          4  348.5  389.3  471.2  638.5  917.5  1333.5  1926.6
+fall       0.03   62.9   76.7  107.2  181.3  341.2   658.3  1251.4
+fall       0.08   68.2   81.5  111.3  185.7  346.7   664.6  1258.5
+fall        0.2   78.0   94.4  127.6  202.5  361.8   679.5  1273.3
+fall       0.45   93.2  113.8  154.6  240.5  404.1   717.2  1308.4
+fall          1  111.7  139.4  193.3  302.0  492.0   817.3  1398.5
+fall          2  124.3  160.9  232.0  373.1  608.9   981.0  1586.4
+fall          4  121.8  170.2  264.8  452.1  759.4  1222.0  1916.2
 ====  =========  =====  =====  =====  =====  =====  ======  ======
 
 An excerpt of the delay of Y after B at the other corners and an input slew of 0.45 ns follows, in
@@ -290,20 +323,20 @@ ps.
 ==========  ====  =====  =====  ======
 corner      edge  2 fF   30 fF  300 fF
 ==========  ====  =====  =====  ======
-ss          rise  152.6  311.8  1328.8
-ss          fall  149.4  365.6  2119.9
-tt_rbb      rise  107.5  232.7   906.1
-tt_rbb      fall  120.3  279.4  1469.1
-tt_fbb      rise  130.0  246.2   909.7
-tt_fbb      fall   83.8  227.5  1257.6
-ss_rbb      rise  136.1  304.6  1326.2
-ss_rbb      fall  188.0  428.6  2462.6
-ss_fbb      rise  159.8  315.5  1330.2
-ss_fbb      fall  135.9  344.4  2015.8
-ff_fbb      rise  111.2  201.2   670.9
-ff_fbb      fall   53.2  161.8   867.6
-ff_hot_fbb  rise  110.3  229.0   866.9
-ff_hot_fbb  fall  105.7  258.3  1420.7
+ss          rise  152.5  311.7  1329.2
+ss          fall  149.4  365.6  2120.2
+tt_rbb      rise  107.4  232.6   906.5
+tt_rbb      fall  120.3  279.3  1469.4
+tt_fbb      rise  129.9  246.1   910.2
+tt_fbb      fall   83.7  227.4  1258.1
+ss_rbb      rise  136.1  304.6  1326.5
+ss_rbb      fall  188.0  428.6  2462.9
+ss_fbb      rise  159.7  315.5  1330.8
+ss_fbb      fall  135.9  344.3  2016.2
+ff_fbb      rise  111.1  201.0   671.6
+ff_fbb      fall   53.1  161.7   868.2
+ff_hot_fbb  rise  110.3  229.0   867.7
+ff_hot_fbb  fall  105.6  258.3  1421.2
 ==========  ====  =====  =====  ======
 
 For comparison only, the linear model and the RC prediction of Y after B are as follows.
@@ -311,22 +344,22 @@ For comparison only, the linear model and the RC prediction of Y after B are as 
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
 corner      edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
-tt          rise      0.299   114.6       2.50          59.9           300              1547.8                  857.6
-tt          fall      0.222    80.1       4.00          61.0           300              1575.6                 1275.9
-ss          rise      0.475   176.2       3.92          89.5           300              2408.3                 1337.3
-ss          fall      0.336   137.3       6.56          90.5           300              2434.3                 2101.1
-tt_rbb      rise      0.322   110.8       2.55          58.7           300              1546.6                  863.5
-tt_rbb      fall      0.223    94.7       4.45          65.5           300              1725.9                 1426.7
-tt_fbb      rise      0.293   116.4       2.49          60.5           300              1548.4                  856.4
-tt_fbb      fall      0.222    75.1       3.86          59.8           300              1531.9                 1229.6
-ss_rbb      rise      0.525   168.7       4.01          87.3           300              2406.0                 1351.1
-ss_rbb      fall      0.342   167.1       7.59         100.0           300              2755.0                 2438.4
-ss_fbb      rise      0.462   179.9       3.89          90.6           300              2409.3                 1334.3
-ss_fbb      fall      0.336   127.1       6.26          88.1           300              2343.7                 1999.6
-ff_fbb      rise      0.209    83.7       1.70          43.5           300              1064.9                  589.3
-ff_fbb      fall      0.157    49.1       2.64          45.1           300              1103.3                  838.6
-ff_hot_fbb  rise      0.365   119.2       2.44          61.3           300              1483.2                  839.9
-ff_hot_fbb  fall      0.245    88.2       4.38          69.2           300              1674.0                 1398.5
+tt          rise      0.300   114.6       2.51          59.9           300              1547.8                  858.6
+tt          fall      0.222    80.1       4.00          61.0           300              1575.6                 1276.4
+ss          rise      0.476   176.2       3.92          89.5           300              2408.3                 1337.8
+ss          fall      0.337   137.4       6.56          90.5           300              2434.3                 2101.5
+tt_rbb      rise      0.322   110.9       2.55          58.7           300              1546.6                  864.0
+tt_rbb      fall      0.223    94.8       4.45          65.5           300              1725.9                 1427.0
+tt_fbb      rise      0.294   116.4       2.49          60.5           300              1548.4                  857.1
+tt_fbb      fall      0.222    75.1       3.86          59.8           300              1531.9                 1230.1
+ss_rbb      rise      0.526   168.7       4.01          87.3           300              2406.0                 1351.5
+ss_rbb      fall      0.342   167.2       7.59         100.0           300              2755.0                 2438.7
+ss_fbb      rise      0.462   179.9       3.89          90.6           300              2409.3                 1335.0
+ss_fbb      fall      0.336   127.1       6.26          88.1           300              2343.7                 1999.9
+ff_fbb      rise      0.210    83.7       1.70          43.5           300              1064.9                  590.0
+ff_fbb      fall      0.158    49.1       2.64          45.1           300              1103.3                  839.1
+ff_hot_fbb  rise      0.365   119.1       2.45          61.3           300              1483.2                  840.8
+ff_hot_fbb  fall      0.246    88.3       4.38          69.2           300              1674.0                 1399.0
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
 
 5.3 AOI21X1
@@ -337,20 +370,20 @@ The delay of Y after A at tt (3.30 V, 25 C, VNB 0.0 V) is as follows, in ps.
 ====  =========  =====  =====  =====  =====  =====  ======  ======
 edge  slew (ns)  2 fF   5 fF   12 fF  30 fF  70 fF  150 fF  300 fF
 ====  =========  =====  =====  =====  =====  =====  ======  ======
-rise       0.03   98.2  111.4  140.6  213.3  371.9   687.5  1278.5
-rise       0.08  108.2  121.4  151.1  224.7  384.3   700.5  1291.8
-rise        0.2  126.4  141.7  174.4  248.0  407.8   724.5  1316.2
-rise       0.45  151.3  170.4  210.0  296.5  460.1   774.6  1365.1
-rise          1  194.6  219.8  271.1  379.0  571.7   899.1  1482.1
-rise          2  253.5  286.2  352.8  491.0  728.5  1107.3  1717.2
-rise          4  337.2  380.2  468.1  650.0  957.8  1428.0  2135.8
-fall       0.03  121.1  134.4  164.4  238.7  399.4   717.2  1310.8
-fall       0.08  127.8  141.2  171.5  246.1  407.3   725.4  1319.2
-fall        0.2  151.8  165.5  194.7  268.5  429.0   746.8  1340.5
-fall       0.45  189.6  206.0  241.7  322.8  482.2   796.8  1388.3
-fall          1  243.6  264.7  309.8  410.4  598.6   921.2  1504.2
-fall          2  304.9  332.1  389.9  517.3  748.1  1127.7  1736.5
-fall          4  377.7  413.4  489.3  655.3  951.1  1420.1  2139.3
+rise       0.03   98.3  111.4  140.7  213.3  372.0   687.8  1278.8
+rise       0.08  108.3  121.4  151.2  224.8  384.5   700.8  1292.2
+rise        0.2  126.4  141.8  174.4  248.0  407.9   724.7  1316.7
+rise       0.45  151.3  170.4  209.9  296.4  460.2   774.8  1365.5
+rise          1  194.6  219.8  271.1  378.9  571.6   899.1  1482.4
+rise          2  253.5  286.2  352.8  490.9  728.3  1107.1  1717.0
+rise          4  337.2  380.1  467.9  649.8  957.5  1427.8  2135.4
+fall       0.03  121.1  134.4  164.5  238.7  399.5   717.4  1311.1
+fall       0.08  127.8  141.2  171.5  246.2  407.4   725.6  1319.5
+fall        0.2  151.8  165.4  194.7  268.5  429.0   747.0  1340.8
+fall       0.45  189.5  206.0  241.6  322.7  482.2   796.9  1388.5
+fall          1  243.5  264.7  309.8  410.3  598.5   921.1  1504.4
+fall          2  304.8  332.0  389.9  517.2  748.0  1127.5  1736.3
+fall          4  377.6  413.4  489.3  655.2  950.9  1419.8  2139.0
 ====  =========  =====  =====  =====  =====  =====  ======  ======
 
 An excerpt of the delay of Y after A at the other corners and an input slew of 0.45 ns follows, in
@@ -359,20 +392,20 @@ ps.
 ==========  ====  =====  =====  ======
 corner      edge  2 fF   30 fF  300 fF
 ==========  ====  =====  =====  ======
-ss          rise  204.0  410.7  2092.0
-ss          fall  283.7  478.8  2236.7
-tt_rbb      rise  137.6  288.8  1362.3
-tt_rbb      fall  224.7  367.2  1555.0
-tt_fbb      rise  157.1  300.3  1366.4
-tt_fbb      fall  177.4  307.8  1336.4
-ss_rbb      rise  192.8  405.7  2088.7
-ss_rbb      fall  336.2  557.2  2593.0
-ss_fbb      rise  209.9  413.8  2093.8
-ss_fbb      fall  265.6  453.6  2128.8
-ff_fbb      rise  127.8  233.5   956.0
-ff_fbb      fall  125.5  223.0   928.7
-ff_hot_fbb  rise  142.3  283.0  1286.9
-ff_hot_fbb  fall  207.2  345.3  1508.9
+ss          rise  204.1  410.7  2092.2
+ss          fall  283.7  478.8  2236.9
+tt_rbb      rise  137.6  288.8  1362.7
+tt_rbb      fall  224.7  367.1  1555.3
+tt_fbb      rise  157.1  300.2  1366.9
+tt_fbb      fall  177.4  307.7  1336.7
+ss_rbb      rise  192.9  405.7  2089.0
+ss_rbb      fall  336.2  557.2  2593.2
+ss_fbb      rise  209.9  413.8  2094.1
+ss_fbb      fall  265.6  453.6  2129.0
+ff_fbb      rise  127.8  233.5   956.2
+ff_fbb      fall  125.5  223.0   928.9
+ff_hot_fbb  rise  142.3  283.0  1287.5
+ff_hot_fbb  fall  207.1  345.3  1509.3
 ==========  ====  =====  =====  ======
 
 For comparison only, the linear model and the RC prediction of Y after A are as follows.
@@ -380,22 +413,22 @@ For comparison only, the linear model and the RC prediction of Y after A are as 
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
 corner      edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
-tt          rise      0.374   150.2       4.02          61.6           300              1549.5                 1350.2
-tt          fall      0.353   175.2       3.99          62.7           300              1577.3                 1369.7
-ss          rise      0.590   224.3       6.35          92.1           300              2410.9                 2118.7
-ss          fall      0.540   296.2       6.55          93.1           300              2436.9                 2257.3
-tt_rbb      rise      0.400   144.9       4.06          60.4           300              1548.3                 1352.8
-tt_rbb      fall      0.350   202.1       4.44          67.4           300              1727.8                 1531.6
-tt_fbb      rise      0.367   152.9       4.01          62.1           300              1550.0                 1350.0
-tt_fbb      fall      0.355   165.9       3.86          61.5           300              1533.6                 1319.7
-ss_rbb      rise      0.651   214.5       6.43          89.9           300              2408.6                 2125.6
-ss_rbb      fall      0.539   350.6       7.57         102.9           300              2758.0                 2617.9
-ss_fbb      rise      0.574   229.4       6.33          93.2           300              2411.9                 2118.1
-ss_fbb      fall      0.542   277.5       6.25          90.6           300              2346.2                 2148.2
-ff_fbb      rise      0.262   108.1       2.71          44.6           300              1066.0                  917.7
-ff_fbb      fall      0.252   109.6       2.64          46.2           300              1104.5                  898.4
-ff_hot_fbb  rise      0.454   154.1       3.81          62.9           300              1484.8                 1287.6
-ff_hot_fbb  fall      0.374   192.1       4.35          71.0           300              1675.9                 1496.7
+tt          rise      0.374   150.2       4.02          61.6           300              1549.5                 1350.7
+tt          fall      0.353   175.2       3.99          62.7           300              1577.3                 1370.0
+ss          rise      0.590   224.4       6.35          92.1           300              2410.9                 2119.0
+ss          fall      0.540   296.2       6.55          93.1           300              2436.9                 2257.6
+tt_rbb      rise      0.400   144.9       4.06          60.4           300              1548.3                 1353.2
+tt_rbb      fall      0.351   202.1       4.44          67.4           300              1727.8                 1531.9
+tt_fbb      rise      0.367   152.9       4.01          62.1           300              1550.0                 1350.4
+tt_fbb      fall      0.355   165.9       3.86          61.5           300              1533.6                 1320.0
+ss_rbb      rise      0.651   214.6       6.43          89.9           300              2408.6                 2125.9
+ss_rbb      fall      0.539   350.6       7.57         102.9           300              2758.0                 2618.1
+ss_fbb      rise      0.574   229.4       6.33          93.2           300              2411.9                 2118.5
+ss_fbb      fall      0.543   277.6       6.25          90.6           300              2346.2                 2148.4
+ff_fbb      rise      0.262   108.1       2.71          44.6           300              1066.0                  918.2
+ff_fbb      fall      0.252   109.6       2.64          46.2           300              1104.5                  898.7
+ff_hot_fbb  rise      0.454   154.1       3.81          62.9           300              1484.8                 1288.3
+ff_hot_fbb  fall      0.374   192.1       4.36          71.0           300              1675.9                 1497.1
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
 
 The delay of Y after B at tt (3.30 V, 25 C, VNB 0.0 V) is as follows, in ps.
@@ -403,20 +436,20 @@ The delay of Y after B at tt (3.30 V, 25 C, VNB 0.0 V) is as follows, in ps.
 ====  =========  =====  =====  =====  =====  =====  ======  ======
 edge  slew (ns)  2 fF   5 fF   12 fF  30 fF  70 fF  150 fF  300 fF
 ====  =========  =====  =====  =====  =====  =====  ======  ======
-rise       0.03  100.4  113.8  143.4  216.3  375.1   690.8  1281.7
-rise       0.08  109.9  123.3  153.3  227.3  387.3   703.7  1295.0
-rise        0.2  127.9  143.4  176.3  250.1  410.4   727.4  1319.3
-rise       0.45  152.4  171.6  211.3  298.3  462.3   777.2  1368.0
-rise          1  195.7  220.9  272.3  380.3  573.4   901.3  1484.6
-rise          2  254.6  287.3  353.9  492.2  729.8  1109.0  1719.5
-rise          4  338.3  381.3  469.1  651.1  959.0  1429.4  2137.5
-fall       0.03  124.0  137.4  167.5  241.9  402.7   720.5  1314.2
-fall       0.08  130.3  143.8  174.1  249.0  410.4   728.6  1322.5
-fall        0.2  154.0  167.7  197.0  270.9  431.7   749.8  1343.6
-fall       0.45  191.1  207.7  243.4  324.9  484.6   799.5  1391.2
-fall          1  244.9  266.0  311.2  411.9  600.5   923.5  1506.9
-fall          2  306.0  333.2  391.2  518.6  749.6  1129.5  1738.9
-fall          4  378.8  414.5  490.5  656.5  952.3  1421.5  2141.1
+rise       0.03  100.4  113.8  143.4  216.3  375.2   691.0  1282.2
+rise       0.08  109.9  123.3  153.4  227.4  387.3   703.9  1295.5
+rise        0.2  127.9  143.5  176.2  250.2  410.5   727.6  1319.8
+rise       0.45  152.4  171.6  211.3  298.2  462.4   777.5  1368.4
+rise          1  195.7  220.9  272.2  380.2  573.3   901.3  1485.0
+rise          2  254.6  287.2  353.9  492.0  729.6  1108.7  1719.3
+rise          4  338.2  381.2  469.0  650.9  958.8  1429.0  2137.0
+fall       0.03  124.0  137.4  167.5  241.9  402.7   720.6  1314.5
+fall       0.08  130.3  143.8  174.1  249.1  410.4   728.8  1322.8
+fall        0.2  154.0  167.7  197.0  270.9  431.8   749.9  1343.9
+fall       0.45  191.1  207.7  243.4  324.9  484.6   799.7  1391.5
+fall          1  244.9  266.0  311.2  411.9  600.4   923.5  1507.0
+fall          2  305.9  333.2  391.1  518.5  749.5  1129.3  1738.7
+fall          4  378.7  414.5  490.4  656.4  952.1  1421.3  2140.8
 ====  =========  =====  =====  =====  =====  =====  ======  ======
 
 An excerpt of the delay of Y after B at the other corners and an input slew of 0.45 ns follows, in
@@ -425,20 +458,20 @@ ps.
 ==========  ====  =====  =====  ======
 corner      edge  2 fF   30 fF  300 fF
 ==========  ====  =====  =====  ======
-ss          rise  206.2  414.1  2096.8
-ss          fall  286.8  482.6  2241.7
-tt_rbb      rise  138.8  290.7  1365.3
-tt_rbb      fall  226.4  369.6  1558.2
-tt_fbb      rise  158.2  302.0  1369.3
-tt_fbb      fall  178.9  309.8  1339.2
-ss_rbb      rise  195.1  409.3  2093.6
-ss_rbb      fall  339.9  561.4  2598.9
-ss_fbb      rise  211.9  417.1  2098.5
-ss_fbb      fall  268.6  457.3  2133.5
-ff_fbb      rise  128.5  234.5   957.7
-ff_fbb      fall  126.5  224.2   930.6
-ff_hot_fbb  rise  143.5  284.8  1289.6
-ff_hot_fbb  fall  208.9  347.7  1512.0
+ss          rise  206.2  414.1  2097.1
+ss          fall  286.8  482.6  2241.9
+tt_rbb      rise  138.8  290.7  1365.6
+tt_rbb      fall  226.4  369.5  1558.5
+tt_fbb      rise  158.2  302.0  1369.8
+tt_fbb      fall  178.9  309.7  1339.5
+ss_rbb      rise  195.2  409.4  2094.0
+ss_rbb      fall  339.8  561.4  2599.0
+ss_fbb      rise  212.0  417.1  2098.8
+ss_fbb      fall  268.5  457.2  2133.8
+ff_fbb      rise  128.5  234.4   958.3
+ff_fbb      fall  126.4  224.1   930.8
+ff_hot_fbb  rise  143.5  284.8  1290.2
+ff_hot_fbb  fall  208.9  347.6  1512.5
 ==========  ====  =====  =====  ======
 
 For comparison only, the linear model and the RC prediction of Y after B are as follows.
@@ -446,22 +479,22 @@ For comparison only, the linear model and the RC prediction of Y after B are as 
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
 corner      edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
-tt          rise      0.392   154.3       4.03          65.5           300              1553.4                 1356.6
-tt          fall      0.370   180.4       4.00          66.7           300              1581.3                 1376.1
-ss          rise      0.620   230.4       6.37          98.2           300              2417.0                 2129.3
-ss          fall      0.569   305.3       6.56          99.3           300              2443.0                 2269.0
-tt_rbb      rise      0.419   148.6       4.07          64.3           300              1552.2                 1359.4
-tt_rbb      fall      0.368   208.4       4.45          71.7           300              1732.2                 1539.1
-tt_fbb      rise      0.384   157.1       4.02          66.0           300              1554.0                 1356.4
-tt_fbb      fall      0.372   170.7       3.86          65.3           300              1537.5                 1325.7
-ss_rbb      rise      0.685   219.7       6.45          96.0           300              2414.7                 2136.7
-ss_rbb      fall      0.568   362.2       7.58         109.9           300              2764.9                 2631.9
-ss_fbb      rise      0.603   235.8       6.35          99.3           300              2418.0                 2128.6
-ss_fbb      fall      0.572   285.8       6.26          96.6           300              2352.1                 2159.0
-ff_fbb      rise      0.275   111.1       2.72          47.3           300              1068.7                  922.2
-ff_fbb      fall      0.265   112.4       2.64          49.0           300              1107.3                  902.3
-ff_hot_fbb  rise      0.474   157.4       3.82          66.6           300              1488.6                 1294.3
-ff_hot_fbb  fall      0.392   197.8       4.36          75.2           300              1680.1                 1502.8
+tt          rise      0.392   154.3       4.03          65.5           300              1553.4                 1357.1
+tt          fall      0.371   180.4       4.00          66.7           300              1581.3                 1376.3
+ss          rise      0.621   230.4       6.37          98.2           300              2417.0                 2129.7
+ss          fall      0.569   305.3       6.57          99.3           300              2443.0                 2269.2
+tt_rbb      rise      0.419   148.6       4.07          64.3           300              1552.2                 1359.8
+tt_rbb      fall      0.368   208.4       4.45          71.7           300              1732.2                 1539.4
+tt_fbb      rise      0.385   157.1       4.02          66.0           300              1554.0                 1356.8
+tt_fbb      fall      0.372   170.7       3.87          65.3           300              1537.5                 1326.0
+ss_rbb      rise      0.685   219.7       6.45          96.0           300              2414.7                 2137.1
+ss_rbb      fall      0.569   362.3       7.58         109.9           300              2764.9                 2632.1
+ss_fbb      rise      0.604   235.8       6.35          99.3           300              2418.0                 2128.9
+ss_fbb      fall      0.572   285.8       6.27          96.6           300              2352.1                 2159.2
+ff_fbb      rise      0.275   111.1       2.72          47.3           300              1068.7                  922.7
+ff_fbb      fall      0.265   112.4       2.64          49.0           300              1107.3                  902.6
+ff_hot_fbb  rise      0.474   157.4       3.82          66.6           300              1488.6                 1294.9
+ff_hot_fbb  fall      0.392   197.8       4.36          75.2           300              1680.1                 1503.3
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
 
 The delay of Y after C at tt (3.30 V, 25 C, VNB 0.0 V) is as follows, in ps.
@@ -469,20 +502,20 @@ The delay of Y after C at tt (3.30 V, 25 C, VNB 0.0 V) is as follows, in ps.
 ====  =========  =====  =====  =====  =====  ======  ======  ======
 edge  slew (ns)  2 fF   5 fF   12 fF  30 fF  70 fF   150 fF  300 fF
 ====  =========  =====  =====  =====  =====  ======  ======  ======
-rise       0.03   67.8   81.2  111.2  185.0   344.5   660.7  1251.9
-rise       0.08   79.6   92.1  121.2  194.6   354.7   671.5  1263.2
-rise        0.2  107.0  122.6  155.5  226.9   384.8   700.6  1292.1
-rise       0.45  150.6  170.3  210.6  297.9   458.2   768.9  1357.0
-rise          1  224.8  251.4  305.1  416.4   613.6   936.3  1513.5
-rise          2  331.7  367.3  438.5  583.9   830.3  1220.2  1823.2
-rise          4  509.2  556.9  652.5  846.5  1169.6  1657.9  2388.6
+rise       0.03   67.9   81.3  111.2  185.0   344.6   660.9  1252.4
+rise       0.08   79.6   92.1  121.2  194.7   354.9   671.7  1263.6
+rise        0.2  107.0  122.5  155.4  227.0   384.9   700.9  1292.5
+rise       0.45  150.6  170.2  210.5  297.8   458.1   769.1  1357.4
+rise          1  224.7  251.4  305.1  416.3   613.5   936.1  1513.9
+rise          2  331.6  367.2  438.4  583.8   830.2  1219.9  1822.5
+rise          4  509.0  556.8  652.3  846.3  1169.3  1657.6  2388.1
 fall       0.03   48.8   57.6   77.3  124.7   225.1   421.7   788.3
-fall       0.08   62.9   71.3   90.1  137.1   238.0   435.2   802.3
+fall       0.08   62.9   71.4   90.1  137.1   238.0   435.2   802.3
 fall        0.2   79.1   92.3  118.2  170.5   270.3   467.3   834.5
-fall       0.45   94.0  112.2  147.8  221.0   342.0   538.4   903.9
-fall          1  115.9  141.5  191.2  289.4   451.1   695.7  1064.9
-fall          2  133.7  168.5  235.8  367.6   581.7   898.7  1356.2
-fall          4  141.6  188.8  280.0  458.3   746.0  1166.0  1758.9
+fall       0.45   94.0  112.1  147.8  220.9   342.0   538.4   903.8
+fall          1  115.8  141.4  191.1  289.3   450.9   695.5  1064.9
+fall          2  133.6  168.4  235.6  367.4   581.4   898.3  1356.0
+fall          4  141.4  188.7  279.8  458.2   745.7  1165.5  1758.1
 ====  =========  =====  =====  =====  =====  ======  ======  ======
 
 An excerpt of the delay of Y after C at the other corners and an input slew of 0.45 ns follows, in
@@ -491,20 +524,20 @@ ps.
 ==========  ====  =====  =====  ======
 corner      edge  2 fF   30 fF  300 fF
 ==========  ====  =====  =====  ======
-ss          rise  186.3  394.6  2067.6
-ss          fall  148.1  313.3  1345.3
-tt_rbb      rise  129.6  285.8  1353.1
-tt_rbb      fall  120.5  253.3   995.6
-tt_fbb      rise  159.0  303.4  1358.9
-tt_fbb      fall   84.6  209.5   875.4
-ss_rbb      rise  164.9  385.6  2063.6
-ss_rbb      fall  183.8  356.7  1525.0
-ss_fbb      rise  195.9  399.4  2069.8
+ss          rise  186.2  394.5  2067.9
+ss          fall  148.1  313.2  1345.4
+tt_rbb      rise  129.6  285.7  1353.6
+tt_rbb      fall  120.4  253.2   995.6
+tt_fbb      rise  158.9  303.3  1359.3
+tt_fbb      fall   84.5  209.5   875.4
+ss_rbb      rise  164.9  385.6  2063.9
+ss_rbb      fall  183.7  356.7  1525.1
+ss_fbb      rise  195.9  399.4  2070.2
 ss_fbb      fall  135.1  297.9  1291.7
-ff_fbb      rise  139.1  246.9   960.6
-ff_fbb      fall   55.2  154.1   648.8
-ff_hot_fbb  rise  142.3  283.7  1277.2
-ff_hot_fbb  fall  102.8  229.7   944.0
+ff_fbb      rise  139.1  246.8   960.9
+ff_fbb      fall   55.2  153.9   648.8
+ff_hot_fbb  rise  142.3  283.6  1277.8
+ff_hot_fbb  fall  102.7  229.6   944.1
 ==========  ====  =====  =====  ======
 
 For comparison only, the linear model and the RC prediction of Y after C are as follows.
@@ -512,23 +545,371 @@ For comparison only, the linear model and the RC prediction of Y after C are as 
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
 corner      edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
-tt          rise      0.269   120.7       3.98          77.5           300              1565.4                 1310.0
-tt          fall      0.410   114.3       2.65          78.9           300              1593.5                  892.9
-ss          rise      0.405   181.5       6.27         116.0           300              2434.7                 2056.5
-ss          fall      0.620   195.2       4.09         117.2           300              2461.0                 1399.8
-tt_rbb      rise      0.278   113.8       4.00          76.3           300              1564.2                 1310.0
-tt_rbb      fall      0.406   136.3       2.87          85.2           300              1745.6                  981.6
-tt_fbb      rise      0.268   124.0       3.96          78.1           300              1566.0                 1310.8
-tt_fbb      fall      0.413   106.2       2.59          77.2           300              1549.4                  865.6
-ss_rbb      rise      0.427   172.0       6.31         113.8           300              2432.5                 2057.9
+tt          rise      0.270   120.7       3.98          77.5           300              1565.4                 1310.6
+tt          fall      0.411   114.3       2.65          78.9           300              1593.5                  892.9
+ss          rise      0.406   181.5       6.27         116.0           300              2434.7                 2056.9
+ss          fall      0.620   195.2       4.09         117.2           300              2461.0                 1399.9
+tt_rbb      rise      0.279   113.9       4.01          76.3           300              1564.2                 1310.5
+tt_rbb      fall      0.406   136.3       2.87          85.2           300              1745.6                  981.7
+tt_fbb      rise      0.268   124.0       3.97          78.1           300              1566.0                 1311.3
+tt_fbb      fall      0.413   106.1       2.59          77.2           300              1549.4                  865.6
+ss_rbb      rise      0.427   172.1       6.32         113.8           300              2432.5                 2058.2
 ss_rbb      fall      0.610   236.7       4.55         130.3           300              2785.3                 1583.4
-ss_fbb      rise      0.402   187.2       6.25         117.0           300              2435.8                 2057.7
+ss_fbb      rise      0.403   187.2       6.25         117.0           300              2435.8                 2058.2
 ss_fbb      fall      0.625   179.5       3.97         113.8           300              2369.4                 1344.7
-ff_fbb      rise      0.196    90.3       2.67          56.2           300              1077.6                  891.0
-ff_fbb      fall      0.291    68.0       1.85          58.2           300              1116.4                  611.3
-ff_hot_fbb  rise      0.307   124.4       3.74          79.1           300              1501.1                 1243.8
-ff_hot_fbb  fall      0.422   122.1       2.77          89.3           300              1694.2                  936.9
+ff_fbb      rise      0.196    90.3       2.67          56.2           300              1077.6                  891.5
+ff_fbb      fall      0.291    67.9       1.85          58.2           300              1116.4                  611.4
+ff_hot_fbb  rise      0.307   124.4       3.75          79.1           300              1501.1                 1244.5
+ff_hot_fbb  fall      0.423   122.0       2.77          89.3           300              1694.2                  937.0
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+
+5.4 INVX2
+---------
+
+The delay of Y after A at tt (3.30 V, 25 C, VNB 0.0 V) is as follows, in ps.
+
+====  =========  =====  =====  =====  =====  =====  ======  ======
+edge  slew (ns)  2 fF   5 fF   12 fF  30 fF  70 fF  150 fF  300 fF
+====  =========  =====  =====  =====  =====  =====  ======  ======
+rise       0.03   30.4   38.6   57.0  102.1  199.4   392.2   753.8
+rise       0.08   41.7   53.1   73.1  117.6  215.1   408.4   769.9
+rise        0.2   58.2   74.3  103.5  158.7  255.3   448.1   809.4
+rise       0.45   82.7  105.3  145.5  220.8  342.1   534.6   893.9
+rise          1  122.1  154.1  210.8  315.2  480.3   724.5  1086.9
+rise          2  177.7  220.8  297.6  438.6  658.5   977.8  1432.0
+rise          4  269.1  327.1  430.8  621.9  918.9  1343.9  1937.4
+fall       0.03   30.8   39.2   58.1  103.9  202.8   398.6   765.1
+fall       0.08   39.5   50.8   71.2  116.4  215.4   411.7   778.3
+fall        0.2   48.2   64.4   94.0  150.2  248.8   444.2   810.7
+fall       0.45   56.6   79.2  119.7  196.3  320.6   516.8   880.9
+fall          1   61.1   92.7  149.3  254.8  423.1   673.7  1043.7
+fall          2   53.4   96.0  172.0  313.2  535.9   861.9  1328.1
+fall          4   19.1   76.0  178.1  367.9  666.0  1096.9  1702.9
+====  =========  =====  =====  =====  =====  =====  ======  ======
+
+An excerpt of the delay of Y after A at the other corners and an input slew of 0.45 ns follows, in
+ps.
+
+==========  ====  =====  =====  ======
+corner      edge  2 fF   30 fF  300 fF
+==========  ====  =====  =====  ======
+ss          rise   96.5  281.5  1304.8
+ss          fall   96.4  280.0  1309.4
+tt_rbb      rise   64.3  209.9   891.7
+tt_rbb      fall   82.3  228.6   971.0
+tt_fbb      rise   89.7  225.5   895.2
+tt_fbb      fall   47.5  185.1   853.1
+ss_rbb      rise   76.6  273.8  1302.9
+ss_rbb      fall  130.1  323.8  1485.2
+ss_fbb      rise  104.7  285.5  1305.8
+ss_fbb      fall   84.2  264.6  1257.0
+ff_fbb      rise   80.7  187.5   662.4
+ff_fbb      fall   24.5  134.1   633.1
+ff_hot_fbb  rise   73.8  210.3   853.7
+ff_hot_fbb  fall   63.1  203.5   918.4
+==========  ====  =====  =====  ======
+
+For comparison only, the linear model and the RC prediction of Y after A are as follows.
+
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+corner      edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+tt          rise      0.177    65.3       2.47          29.9           300               773.9                  801.9
+tt          fall      0.184    58.0       2.51          30.5           300               787.8                  806.3
+ss          rise      0.269    95.8       3.86          44.8           300              1204.1                 1244.8
+ss          fall      0.279    97.5       3.89          45.2           300              1217.1                 1256.1
+tt_rbb      rise      0.186    63.1       2.49          29.3           300               773.3                  804.0
+tt_rbb      fall      0.182    67.8       2.74          32.7           300               863.0                  885.7
+tt_fbb      rise      0.175    66.4       2.47          30.2           300               774.2                  801.4
+tt_fbb      fall      0.185    54.5       2.45          29.9           300               765.9                  782.4
+ss_rbb      rise      0.289    92.3       3.90          43.7           300              1203.0                 1250.4
+ss_rbb      fall      0.278   116.5       4.38          50.0           300              1377.5                 1423.7
+ss_fbb      rise      0.265    98.0       3.85          45.3           300              1204.7                 1244.2
+ss_fbb      fall      0.281    90.7       3.75          44.1           300              1171.8                 1207.3
+ff_fbb      rise      0.132    48.5       1.70          21.7           300               532.4                  553.9
+ff_fbb      fall      0.134    35.2       1.76          22.5           300               551.6                  558.4
+ff_hot_fbb  rise      0.205    68.7       2.38          30.6           300               741.6                  775.1
+ff_hot_fbb  fall      0.192    61.2       2.65          34.5           300               837.0                  851.1
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+
+5.5 INVX4
+---------
+
+The delay of Y after A at tt (3.30 V, 25 C, VNB 0.0 V) is as follows, in ps.
+
+====  =========  =====  =====  =====  =====  =====  ======  ======
+edge  slew (ns)  2 fF   5 fF   12 fF  30 fF  70 fF  150 fF  300 fF
+====  =========  =====  =====  =====  =====  =====  ======  ======
+rise       0.03   27.7   31.8   41.4   64.8  114.5   212.0   393.4
+rise       0.08   37.3   43.9   56.6   80.6  130.0   227.4   409.4
+rise        0.2   52.0   61.4   79.2  114.2  171.3   267.5   449.1
+rise       0.45   74.0   87.2  112.1  160.2  238.4   355.1   534.7
+rise          1  109.8  128.4  163.6  231.2  339.2   498.0   724.6
+rise          2  161.1  186.2  233.8  325.4  470.9   681.4   977.9
+rise          4  247.1  280.6  344.5  468.3  665.8   950.0  1343.3
+fall       0.03   28.1   32.3   42.1   66.0  116.5   215.3   399.4
+fall       0.08   35.2   41.7   54.2   78.8  129.0   228.1   412.2
+fall        0.2   42.1   51.4   69.3  104.9  163.5   261.2   445.1
+fall       0.45   48.0   61.1   85.9  134.5  214.4   334.1   517.2
+fall          1   48.9   67.2  102.1  169.7  279.3   441.3   673.8
+fall          2   37.2   61.8  108.7  199.6  345.7   559.1   861.9
+fall          4   -2.5   30.3   93.0  215.3  411.8   697.0  1095.8
+====  =========  =====  =====  =====  =====  =====  ======  ======
+
+An excerpt of the delay of Y after A at the other corners and an input slew of 0.45 ns follows, in
+ps.
+
+==========  ====  =====  =====  ======
+corner      edge  2 fF   30 fF  300 fF
+==========  ====  =====  =====  ======
+ss          rise   85.0  200.0   743.4
+ss          fall   85.1  199.1   743.4
+tt_rbb      rise   55.1  145.8   531.7
+tt_rbb      fall   73.2  163.9   571.2
+tt_fbb      rise   81.2  165.9   536.4
+tt_fbb      fall   39.0  124.2   499.9
+ss_rbb      rise   64.2  187.6   741.2
+ss_rbb      fall  118.0  239.0   843.1
+ss_fbb      rise   93.4  205.8   744.6
+ss_fbb      fall   73.1  184.8   712.6
+ff_fbb      rise   73.8  141.2   418.4
+ff_fbb      fall   17.8   85.7   381.9
+ff_hot_fbb  rise   65.3  150.6   512.0
+ff_hot_fbb  fall   54.5  141.2   534.6
+==========  ====  =====  =====  ======
+
+For comparison only, the linear model and the RC prediction of Y after A are as follows.
+
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+corner      edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+tt          rise      0.176    59.5       1.29          29.8           300               401.8                  441.3
+tt          fall      0.183    52.1       1.32          30.4           300               409.0                  440.4
+ss          rise      0.268    86.9       2.02          44.6           300               624.2                  682.6
+ss          fall      0.278    88.7       2.04          45.0           300               631.0                  688.8
+tt_rbb      rise      0.186    56.3       1.32          29.2           300               401.2                  442.8
+tt_rbb      fall      0.181    62.2       1.43          32.6           300               447.7                  484.0
+tt_fbb      rise      0.174    61.2       1.28          30.1           300               402.1                  440.4
+tt_fbb      fall      0.184    48.4       1.29          29.8           300               397.8                  426.8
+ss_rbb      rise      0.288    80.8       2.07          43.5           300               623.1                  688.2
+ss_rbb      fall      0.277   108.4       2.27          49.8           300               713.5                  780.5
+ss_fbb      rise      0.263    89.8       2.01          45.1           300               624.8                  681.9
+ss_fbb      fall      0.279    81.5       1.97          43.9           300               607.7                  661.8
+ff_fbb      rise      0.131    44.8       0.89          21.6           300               277.0                  305.8
+ff_fbb      fall      0.133    30.9       0.92          22.4           300               287.0                  302.9
+ff_hot_fbb  rise      0.204    62.1       1.26          30.5           300               386.0                  430.2
+ff_hot_fbb  fall      0.191    55.7       1.38          34.4           300               435.6                  462.7
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+
+5.6 BUFX2
+---------
+
+The delay of Y after A at tt (3.30 V, 25 C, VNB 0.0 V) is as follows, in ps.
+
+====  =========  =====  =====  =====  =====  =====  ======  ======
+edge  slew (ns)  2 fF   5 fF   12 fF  30 fF  70 fF  150 fF  300 fF
+====  =========  =====  =====  =====  =====  =====  ======  ======
+rise       0.03  126.4  138.6  161.5  210.2  308.9   502.4   864.1
+rise       0.08  139.1  151.3  174.1  222.7  321.4   515.1   876.6
+rise        0.2  173.2  185.3  207.9  256.1  354.5   548.1   909.9
+rise       0.45  219.5  233.0  257.6  307.3  406.1   599.5   961.1
+rise          1  279.9  295.3  323.0  376.6  476.6   669.7  1031.0
+rise          2  341.9  359.7  391.3  451.3  556.5   752.4  1114.5
+rise          4  402.6  423.5  460.5  529.6  644.9   848.4  1221.5
+fall       0.03  127.2  139.9  163.8  214.1  314.6   511.0   877.7
+fall       0.08  142.9  155.5  179.3  229.4  330.0   526.4   893.1
+fall        0.2  183.6  196.1  219.5  269.2  369.5   565.9   932.9
+fall       0.45  244.9  258.6  284.0  335.2  435.9   631.9   998.8
+fall          1  339.2  354.7  382.7  437.5  539.2   735.1  1101.5
+fall          2  462.8  480.6  512.4  573.6  680.3   877.8  1244.0
+fall          4  646.6  667.3  704.2  774.2  891.3  1096.3  1471.9
+====  =========  =====  =====  =====  =====  =====  ======  ======
+
+An excerpt of the delay of Y after A at the other corners and an input slew of 0.45 ns follows, in
+ps.
+
+==========  ====  =====  =====  ======
+corner      edge  2 fF   30 fF  300 fF
+==========  ====  =====  =====  ======
+ss          rise  308.4  441.9  1459.5
+ss          fall  319.8  456.1  1483.9
+tt_rbb      rise  245.1  336.1   990.3
+tt_rbb      fall  238.5  335.7  1063.9
+tt_fbb      rise  210.8  297.6   950.7
+tt_fbb      fall  248.4  336.6   981.1
+ss_rbb      rise  343.4  481.0  1499.7
+ss_rbb      fall  320.7  471.3  1636.2
+ss_fbb      rise  296.6  428.5  1446.0
+ss_fbb      fall  321.6  453.7  1442.5
+ff_fbb      rise  158.3  219.4   666.9
+ff_fbb      fall  205.7  269.7   731.4
+ff_hot_fbb  rise  232.7  321.2   946.6
+ff_hot_fbb  fall  244.7  337.6  1038.6
+==========  ====  =====  =====  ======
+
+For comparison only, the linear model and the RC prediction of Y after A are as follows.
+
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+corner      edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+tt          rise      0.105   150.3       2.46          15.6           300               759.6                  883.6
+tt          fall      0.101   155.1       2.50          15.9           300               773.2                  900.2
+ss          rise      0.160   232.6       3.83          23.4           300              1182.7                 1374.8
+ss          fall      0.155   240.9       3.87          23.6           300              1195.5                 1395.6
+tt_rbb      rise      0.105   160.2       2.46          15.3           300               759.3                  895.0
+tt_rbb      fall      0.107   160.0       2.73          17.1           300               847.3                  976.2
+tt_fbb      rise      0.106   147.2       2.45          15.7           300               759.7                  880.2
+tt_fbb      fall      0.100   153.9       2.43          15.6           300               751.6                  878.2
+ss_rbb      rise      0.159   252.7       3.84          22.8           300              1182.2                 1397.4
+ss_rbb      fall      0.168   251.7       4.38          26.1           300              1353.6                 1557.9
+ss_fbb      rise      0.160   226.7       3.82          23.6           300              1183.0                 1367.9
+ss_fbb      fall      0.152   238.4       3.73          23.0           300              1150.7                 1350.1
+ff_fbb      rise      0.075   105.3       1.68          11.3           300               522.0                  608.5
+ff_fbb      fall      0.073   108.3       1.74          11.7           300               540.8                  628.2
+ff_hot_fbb  rise      0.112   163.1       2.36          15.9           300               726.9                  867.1
+ff_hot_fbb  fall      0.116   161.7       2.64          17.9           300               820.4                  950.8
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+
+5.7 NOR2X1
+----------
+
+The delay of Y after A at tt (3.30 V, 25 C, VNB 0.0 V) is as follows, in ps.
+
+====  =========  =====  =====  =====  =====  =====  ======  ======
+edge  slew (ns)  2 fF   5 fF   12 fF  30 fF  70 fF  150 fF  300 fF
+====  =========  =====  =====  =====  =====  =====  ======  ======
+rise       0.03   63.8   72.3   91.2  136.6  232.8   421.7   773.7
+rise       0.08   74.4   82.4  100.3  145.2  242.1   431.8   784.9
+rise        0.2   89.2   99.9  122.3  172.2  267.1   456.1   809.2
+rise       0.45  114.3  127.9  156.0  216.0  326.5   514.8   864.5
+rise          1  156.8  175.3  212.9  291.1  426.8   647.8  1002.1
+rise          2  213.6  238.2  288.1  391.0  565.1   833.3  1245.0
+rise          4  299.9  332.5  399.0  536.2  766.7  1112.8  1616.2
+fall       0.03   58.2   64.3   77.6  109.6  177.0   308.6   553.5
+fall       0.08   70.9   76.4   89.3  121.1  188.9   321.1   566.3
+fall        0.2   92.2  100.4  117.6  154.4  221.6   353.2   598.3
+fall       0.45  115.6  126.7  150.0  200.2  288.4   426.2   669.0
+fall          1  143.1  158.3  190.4  258.9  378.4   563.6   834.7
+fall          2  166.7  186.9  229.6  320.6  478.3   719.8  1071.2
+fall          4  180.8  207.9  264.7  386.2  596.4   915.9  1374.7
+====  =========  =====  =====  =====  =====  =====  ======  ======
+
+An excerpt of the delay of Y after A at the other corners and an input slew of 0.45 ns follows, in
+ps.
+
+==========  ====  =====  =====  ======
+corner      edge  2 fF   30 fF  300 fF
+==========  ====  =====  =====  ======
+ss          rise  146.0  290.2  1296.6
+ss          fall  175.4  286.0   980.7
+tt_rbb      rise   96.4  202.9   861.0
+tt_rbb      fall  145.0  232.8   738.1
+tt_fbb      rise  121.4  221.7   866.4
+tt_fbb      fall  105.0  188.7   647.2
+ss_rbb      rise  129.2  281.2  1294.2
+ss_rbb      fall  214.8  330.2  1112.5
+ss_fbb      rise  153.7  295.2  1298.3
+ss_fbb      fall  161.3  270.5   940.9
+ff_fbb      rise  103.9  180.4   624.2
+ff_fbb      fall   69.9  136.6   486.4
+ff_hot_fbb  rise  106.0  205.3   816.1
+ff_hot_fbb  fall  123.5  208.5   695.2
+==========  ====  =====  =====  ======
+
+For comparison only, the linear model and the RC prediction of Y after A are as follows.
+
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+corner      edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+tt          rise      0.289   105.8       2.43          64.0           300               807.9                  829.0
+tt          fall      0.389   124.1       1.80          43.4           300               548.3                  651.8
+ss          rise      0.437   157.5       3.82          96.3           300              1255.7                 1294.0
+ss          fall      0.590   211.0       2.78          64.9           300               846.2                 1026.4
+tt_rbb      rise      0.302    98.9       2.47          63.1           300               807.0                  829.7
+tt_rbb      fall      0.387   148.3       1.94          46.9           300               600.4                  718.0
+tt_fbb      rise      0.287   108.9       2.42          64.4           300               808.3                  829.4
+tt_fbb      fall      0.391   115.4       1.76          42.5           300               533.2                  631.3
+ss_rbb      rise      0.468   147.1       3.88          94.7           300              1254.1                 1297.9
+ss_rbb      fall      0.586   256.6       3.07          72.3           300               957.3                 1162.5
+ss_fbb      rise      0.431   162.6       3.80          97.1           300              1256.5                 1294.4
+ss_fbb      fall      0.594   194.4       2.70          63.0           300               814.8                  985.3
+ff_fbb      rise      0.211    79.2       1.64          46.0           300               556.7                  565.9
+ff_fbb      fall      0.275    74.2       1.26          31.8           300               384.5                  443.3
+ff_hot_fbb  rise      0.330   106.3       2.31          64.7           300               775.6                  791.9
+ff_hot_fbb  fall      0.400   131.7       1.87          48.7           300               583.6                  681.8
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+
+The delay of Y after B at tt (3.30 V, 25 C, VNB 0.0 V) is as follows, in ps.
+
+====  =========  =====  =====  =====  =====  =====  ======  ======
+edge  slew (ns)  2 fF   5 fF   12 fF  30 fF  70 fF  150 fF  300 fF
+====  =========  =====  =====  =====  =====  =====  ======  ======
+rise       0.03   60.1   68.2   86.3  130.7  226.2   414.5   766.6
+rise       0.08   70.9   78.7   96.4  140.4  236.4   425.5   778.1
+rise        0.2   86.3   96.8  118.8  168.0  262.3   450.5   802.8
+rise       0.45  111.7  125.3  153.1  212.7  322.3   509.9   859.0
+rise          1  154.3  172.8  210.4  288.4  423.5   643.8   997.3
+rise          2  211.2  235.8  285.6  388.4  562.3   829.9  1241.0
+rise          4  297.6  330.1  396.6  533.8  764.1  1109.9  1612.7
+fall       0.03   54.7   60.6   73.7  105.3  172.3   303.7   548.6
+fall       0.08   67.8   73.2   85.9  117.3  184.6   316.4   561.5
+fall        0.2   89.1   97.3  114.4  150.9  217.9   349.0   593.8
+fall       0.45  112.8  123.9  147.2  197.2  285.0   422.4   664.8
+fall          1  140.5  155.8  187.8  256.2  375.5   560.3   831.0
+fall          2  164.2  184.5  227.1  318.1  475.6   716.9  1067.9
+fall          4  178.3  205.5  262.3  383.8  593.9   913.1  1371.7
+====  =========  =====  =====  =====  =====  =====  ======  ======
+
+An excerpt of the delay of Y after B at the other corners and an input slew of 0.45 ns follows, in
+ps.
+
+==========  ====  =====  =====  ======
+corner      edge  2 fF   30 fF  300 fF
+==========  ====  =====  =====  ======
+ss          rise  141.6  283.9  1287.2
+ss          fall  170.9  280.9   974.0
+tt_rbb      rise   93.7  199.4   855.1
+tt_rbb      fall  142.1  229.6   733.6
+tt_fbb      rise  118.8  218.5   861.0
+tt_fbb      fall  102.3  185.8   643.2
+ss_rbb      rise  124.4  274.3  1284.3
+ss_rbb      fall  209.9  324.6  1104.9
+ss_fbb      rise  149.3  289.1  1288.9
+ss_fbb      fall  156.8  265.5   934.4
+ff_fbb      rise  102.3  178.5   620.7
+ff_fbb      fall   68.0  134.7   483.6
+ff_hot_fbb  rise  103.3  202.1   811.1
+ff_hot_fbb  fall  120.5  205.3   690.9
+==========  ====  =====  =====  ======
+
+For comparison only, the linear model and the RC prediction of Y after B are as follows.
+
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+corner      edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+tt          rise      0.258    97.9       2.41          56.0           300               800.0                  815.8
+tt          fall      0.345   114.8       1.77          38.0           300               542.9                  635.1
+ss          rise      0.385   144.8       3.79          83.9           300              1243.3                 1273.7
+ss          fall      0.523   196.6       2.72          56.6           300               837.8                  998.0
+tt_rbb      rise      0.269    92.1       2.44          55.1           300               799.1                  816.4
+tt_rbb      fall      0.343   136.2       1.91          41.0           300               594.5                  699.2
+tt_fbb      rise      0.256   100.7       2.40          56.4           300               800.4                  816.4
+tt_fbb      fall      0.347   107.2       1.73          37.2           300               527.9                  615.4
+ss_rbb      rise      0.411   136.6       3.84          82.3           300              1241.7                 1276.3
+ss_rbb      fall      0.517   236.4       3.02          62.8           300               947.8                 1129.9
+ss_fbb      rise      0.380   149.2       3.77          84.7           300              1244.1                 1274.1
+ss_fbb      fall      0.527   181.9       2.64          55.0           300               806.8                  958.3
+ff_fbb      rise      0.188    73.1       1.62          40.5           300               551.2                  556.9
+ff_fbb      fall      0.245    70.2       1.23          28.0           300               380.7                  433.1
+ff_hot_fbb  rise      0.297    98.9       2.29          57.1           300               768.0                  779.4
+ff_hot_fbb  fall      0.358   122.1       1.85          42.9           300               577.9                  666.1
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+
+5.8 TIEHI
+---------
+
+5.9 TIELO
+---------
 
 6. Body bias
 ============
@@ -538,25 +919,25 @@ effect is measured by a sweep of VNB from -1.0 V to +0.3 V in steps of 0.1 V on 
 netlists of the logic cells, at the supply and temperature of each corner. The delay of every arc is
 taken at an input slew of 200 ps and a load of 25 fF, the fanout-of-four point of INVX1, in the side
 state with the longest delay. The leakage of every input state is the power drawn from VDD and VNB
-at a gmin of 1e-15 S. Both are taken as in the Liberty files.
+at a gmin of 1e-15 S and a current tolerance of 1e-18 A. Both are taken as in the Liberty files.
 
 The Liberty file of each corner, read at the same slew and load by linear interpolation of its
 tables, is compared with the sweep at the corner's own VNB. The characterisation fails when a delay
 differs from the sweep by more than 2 % or a leakage by more than 5 %. The largest difference of
 each kind at every corner is given below, in % of the sweep, with the arc or state where it occurs.
 
-==========  =======  ======  =========  ==============  ===========  ====================
-corner      VNB (V)  points  delay (%)  delay arc       leakage (%)  leakage state
-==========  =======  ======  =========  ==============  ===========  ====================
-tt              0.0      26      -1.10  NAND2X1 A rise         0.00  INVX1 ``!A``
-ss              0.0      26      -0.40  NAND2X1 A rise         0.00  AOI21X1 ``A&B&C``
-tt_rbb         -1.0      26      -1.24  NAND2X1 A rise         0.00  AOI21X1 ``!A&!B&!C``
-tt_fbb         +0.3      26      -1.04  NAND2X1 A rise         0.00  NAND2X1 ``!A&!B``
-ss_rbb         -1.0      26      -0.49  NAND2X1 A rise         0.00  AOI21X1 ``A&B&C``
-ss_fbb         +0.3      26      -0.34  NAND2X1 A rise         0.00  INVX1 ``!A``
-ff_fbb         +0.3      26      -1.27  INVX1 A fall           0.00  INVX1 ``!A``
-ff_hot_fbb     +0.3      26      -1.16  NAND2X1 A rise         0.00  INVX1 ``!A``
-==========  =======  ======  =========  ==============  ===========  ====================
+==========  =======  ======  =========  ============  ===========  ====================
+corner      VNB (V)  points  delay (%)  delay arc     leakage (%)  leakage state
+==========  =======  ======  =========  ============  ===========  ====================
+tt              0.0      46      -1.22  INVX2 A fall         0.00  INVX1 ``!A``
+ss              0.0      46      -0.95  INVX4 A rise         0.00  AOI21X1 ``A&B&C``
+tt_rbb         -1.0      46      -1.31  INVX2 A rise         0.00  AOI21X1 ``!A&!B&!C``
+tt_fbb         +0.3      46      -1.24  INVX2 A fall         0.00  NAND2X1 ``!A&!B``
+ss_rbb         -1.0      46      -1.12  INVX4 A rise         0.00  AOI21X1 ``A&B&C``
+ss_fbb         +0.3      46      -0.97  INVX4 A fall         0.00  INVX1 ``!A``
+ff_fbb         +0.3      46      -1.29  INVX1 A fall         0.00  INVX1 ``!A``
+ff_hot_fbb     +0.3      46      -1.22  INVX2 A rise         0.00  INVX1 ``!A``
+==========  =======  ======  =========  ============  ===========  ====================
 
 The change in delay from VNB = -1.0 V to +0.3 V is given below for every arc and output edge at each
 supply and temperature, in % of the delay at 0 V.
@@ -576,12 +957,21 @@ AOI21X1  B      rise                   +1.0             +0.8             +2.1   
 AOI21X1  B      fall                  -16.5            -21.2            -13.1            -14.3
 AOI21X1  C      rise                   +2.5             +1.8             +4.0             +2.9
 AOI21X1  C      fall                  -13.3            -16.0            -13.3            -10.7
+INVX2    A      rise                   +2.7             +1.4             +4.9             +3.3
+INVX2    A      fall                  -15.9            -16.7            -15.8            -12.9
+INVX4    A      rise                   +6.2             +3.4             +8.6             +6.5
+INVX4    A      fall                  -20.5            -19.4            -21.0            -16.4
+BUFX2    A      rise                   -8.1             -8.9             -7.7             -6.5
+BUFX2    A      fall                   -3.5             -6.5             -0.9             -2.8
+NOR2X1   A      rise                   +2.6             +0.9             +5.5             +3.3
+NOR2X1   A      fall                  -15.2            -16.8            -15.2            -12.2
+NOR2X1   B      rise                   +3.0             +1.3             +5.8             +3.7
+NOR2X1   B      fall                  -15.4            -16.9            -15.4            -12.4
 =======  =====  ===========  ==============  ===============  ===============  ===============
 
-The delay of the falling outputs changes by -21.5 to -10.7 %, and all 24 change by more than the 2 %
-to which the Liberty is held. The delay of the rising outputs changes by +0.7 to +4.0 %, and 11 of
-the 24 change by more than the 2 % to which the Liberty is held. The bias thus trims the falling
-edges. The rising outputs are pulled up by the PMOS, whose body is tied to VDD, and move far less.
+The delay of the falling outputs changes by -21.5 to -0.9 %, and 43 of the 44 change by more than
+the 2 % to which the Liberty is held. The delay of the rising outputs changes by -8.9 to +8.6 %, and
+28 of the 44 change by more than the 2 % to which the Liberty is held.
 
 The leakage of every input state at VNB = +0.3 V is given below at each supply and temperature as a
 ratio to that at -1.0 V. The network that is off in the state, and so sets its leakage, stands
@@ -604,14 +994,24 @@ AOI21X1  ``A&!B&!C``   NMOS                   59.3              558             
 AOI21X1  ``A&!B&C``    PMOS                   1.04             1.70             1.00             1.10
 AOI21X1  ``A&B&!C``    PMOS                   1.07             1.40             1.03             1.07
 AOI21X1  ``A&B&C``     PMOS                   1.05             2.01             1.00             1.17
+INVX2    ``!A``        NMOS                    106             1221             4.27             8335
+INVX2    ``A``         PMOS                   1.02             1.44             1.00             1.06
+INVX4    ``!A``        NMOS                    107             1233             4.27             8465
+INVX4    ``A``         PMOS                   1.02             1.38             1.00             1.05
+BUFX2    ``!A``        PMOS                   3.16             3.15             1.01             3.63
+BUFX2    ``A``         NMOS                   9.33             8.60             1.03             11.4
+NOR2X1   ``!A&!B``     NMOS                    107             1237             4.27             8510
+NOR2X1   ``!A&B``      PMOS                   1.04             1.42             1.00             1.07
+NOR2X1   ``A&!B``      PMOS                   1.04             1.42             1.00             1.07
+NOR2X1   ``A&B``       PMOS                   1.04             1.81             1.00             1.14
 =======  ============  ===========  ==============  ===============  ===============  ===============
 
-With the NMOS off, the leakage at +0.3 V is 1.25 to 4544 times that at -1.0 V. The least leakage of
-23 of these 28 states lies inside the sweep, at VNB = -0.9 to 0.0 V, so reverse bias beyond that
-point raises the leakage again. With the PMOS off, the power drawn from VDD changes by at most 0.007
-% over the whole sweep, as the PMOS sets it. Such a state gains only the power drawn from VNB
-itself, VNB times the current of the table below, which makes its leakage at +0.3 V 1.00 to 2.01
-times that at 0 V.
+With the NMOS off, the leakage at +0.3 V is 1.03 to 8510 times that at -1.0 V. The least leakage of
+35 of these 44 states lies inside the sweep, at VNB = -0.9 to 0.0 V, so reverse bias beyond that
+point raises the leakage again. With the PMOS off, the power drawn from VDD changes by at most 230 %
+over the whole sweep, as the PMOS sets it. Such a state gains only the power drawn from VNB itself,
+VNB times the current of the table below, which makes its leakage at +0.3 V 1.00 to 3.34 times that
+at 0 V.
 
 The leakage of each cell, the mean over its input states as in the Liberty's cell leakage, is given
 below in pW at both ends of the sweep and at 0 V, with the least value of the sweep and the VNB
@@ -623,15 +1023,31 @@ condition        cell     -1.0 V (pW)  0 V (pW)  +0.3 V (pW)  least (pW)  at VNB
 tt 3.30 V 25 C   INVX1          0.326     0.329         1.66       0.311        -0.3
 tt 3.30 V 25 C   NAND2X1        0.683     0.665         3.48       0.635        -0.2
 tt 3.30 V 25 C   AOI21X1         1.04      1.05         4.49        1.01        -0.3
+tt 3.30 V 25 C   INVX2          0.619     0.651         3.32       0.612        -0.4
+tt 3.30 V 25 C   INVX4           1.24      1.30         6.63        1.22        -0.4
+tt 3.30 V 25 C   BUFX2          0.945     0.979         4.98       0.923        -0.3
+tt 3.30 V 25 C   NOR2X1          1.34      1.38         5.42        1.33        -0.4
 ss 3.00 V 125 C  INVX1           47.2      51.4          245        47.0        -0.6
 ss 3.00 V 125 C  NAND2X1         94.0       103          493        93.7        -0.5
 ss 3.00 V 125 C  AOI21X1          192       203          742         192        -0.6
+ss 3.00 V 125 C  INVX2           93.0       102          477        93.0        -0.7
+ss 3.00 V 125 C  INVX4            186       204          930         186        -0.7
+ss 3.00 V 125 C  BUFX2            140       153          698         140        -0.6
+ss 3.00 V 125 C  NOR2X1           293       306          943         293        -0.7
 ff 3.60 V -40 C  INVX1           1.86      1.86         1.89        1.86        -0.1
 ff 3.60 V -40 C  NAND2X1         3.73      3.73         3.78        3.73        -0.1
 ff 3.60 V -40 C  AOI21X1         5.73      5.73         5.81        5.73        -0.1
+ff 3.60 V -40 C  INVX2           3.72      3.72         3.78        3.72        -0.2
+ff 3.60 V -40 C  INVX4           7.45      7.44         7.56        7.44        -0.2
+ff 3.60 V -40 C  BUFX2           5.59      5.58         5.67        5.58        -0.2
+ff 3.60 V -40 C  NOR2X1          7.73      7.73         7.84        7.73        -0.2
 ff 3.60 V 125 C  INVX1            339       397         2118         339        -1.0
 ff 3.60 V 125 C  NAND2X1          678       801         4414         678        -0.9
 ff 3.60 V 125 C  AOI21X1         1240      1389         5832        1240        -1.0
+ff 3.60 V 125 C  INVX2            677       794         4223         677        -1.0
+ff 3.60 V 125 C  INVX4           1354      1587         8422        1354        -1.0
+ff 3.60 V 125 C  BUFX2           1016      1191         6317        1016        -1.0
+ff 3.60 V 125 C  NOR2X1          1712      1886         7105        1712        -1.0
 ===============  =======  ===========  ========  ===========  ==========  ==========
 
 The current that the VNB source delivers into each cell, the mean over its input states, is as
@@ -645,15 +1061,31 @@ condition        cell     -1.0 V (pA)  0 V (pA)   +0.3 V (pA)
 tt 3.30 V 25 C   INVX1       -0.00577   -0.00164       0.0258
 tt 3.30 V 25 C   NAND2X1       -0.019   -0.00537       0.0889
 tt 3.30 V 25 C   AOI21X1      -0.0139   -0.00375        0.185
+tt 3.30 V 25 C   INVX2       -0.00424   -0.00142       0.0492
+tt 3.30 V 25 C   INVX4       -0.00833   -0.00283       0.0912
+tt 3.30 V 25 C   BUFX2       -0.00986   -0.00305       0.0678
+tt 3.30 V 25 C   NOR2X1      -0.00784   -0.00212        0.197
 ss 3.00 V 125 C  INVX1         -0.132    -0.0591          132
 ss 3.00 V 125 C  NAND2X1       -0.389     -0.184          245
 ss 3.00 V 125 C  AOI21X1       -0.358     -0.139          498
+ss 3.00 V 125 C  INVX2         -0.133    -0.0633          223
+ss 3.00 V 125 C  INVX4         -0.235     -0.127          366
+ss 3.00 V 125 C  BUFX2         -0.234     -0.122          274
+ss 3.00 V 125 C  NOR2X1         -0.27     -0.095          582
 ff 3.60 V -40 C  INVX1      -0.000717   -0.00013       0.0158
 ff 3.60 V -40 C  NAND2X1     -0.00235  -0.000486       0.0479
 ff 3.60 V -40 C  AOI21X1     -0.00171   -0.00033       0.0975
+ff 3.60 V -40 C  INVX2      -0.000514  -0.000115       0.0316
+ff 3.60 V -40 C  INVX4       -0.00103  -0.000231       0.0631
+ff 3.60 V -40 C  BUFX2       -0.00123  -0.000246       0.0473
+ff 3.60 V -40 C  NOR2X1     -0.000951  -0.000173        0.112
 ff 3.60 V 125 C  INVX1         -0.122     -0.692          110
 ff 3.60 V 125 C  NAND2X1       -0.365       -1.1          218
 ff 3.60 V 125 C  AOI21X1       -0.343      -1.55          461
+ff 3.60 V 125 C  INVX2         -0.128      -1.33          180
+ff 3.60 V 125 C  INVX4         -0.228      -2.66          279
+ff 3.60 V 125 C  BUFX2         -0.222      -2.02          209
+ff 3.60 V 125 C  NOR2X1        -0.265      -1.99          517
 ===============  =======  ===========  =========  ===========
 
 The arc and the input state that the bias moves most in each cell are as follows, with the same
@@ -665,15 +1097,31 @@ condition        cell     arc     delay change (%)  state        leakage ratio
 tt 3.30 V 25 C   INVX1    A fall             -13.5  ``!A``                48.0
 tt 3.30 V 25 C   NAND2X1  B fall             -17.2  ``!A&B``              47.8
 tt 3.30 V 25 C   AOI21X1  A fall             -16.5  ``A&!B&!C``           59.3
+tt 3.30 V 25 C   INVX2    A fall             -15.9  ``!A``                 106
+tt 3.30 V 25 C   INVX4    A fall             -20.5  ``!A``                 107
+tt 3.30 V 25 C   BUFX2    A rise              -8.1  ``A``                 9.33
+tt 3.30 V 25 C   NOR2X1   B fall             -15.4  ``!A&!B``              107
 ss 3.00 V 125 C  INVX1    A fall             -17.2  ``!A``                 462
 ss 3.00 V 125 C  NAND2X1  B fall             -21.5  ``!A&B``               476
 ss 3.00 V 125 C  AOI21X1  A fall             -21.2  ``A&!B&!C``            558
+ss 3.00 V 125 C  INVX2    A fall             -16.7  ``!A``                1221
+ss 3.00 V 125 C  INVX4    A fall             -19.4  ``!A``                1233
+ss 3.00 V 125 C  BUFX2    A rise              -8.9  ``A``                 8.60
+ss 3.00 V 125 C  NOR2X1   B fall             -16.9  ``!A&!B``             1237
 ff 3.60 V -40 C  INVX1    A fall             -11.7  ``!A``                3.34
 ff 3.60 V -40 C  NAND2X1  B fall             -15.4  ``!A&B``              3.67
 ff 3.60 V -40 C  AOI21X1  C fall             -13.3  ``A&!B&!C``           3.72
+ff 3.60 V -40 C  INVX2    A fall             -15.8  ``!A``                4.27
+ff 3.60 V -40 C  INVX4    A fall             -21.0  ``!A``                4.27
+ff 3.60 V -40 C  BUFX2    A rise              -7.7  ``A``                 1.03
+ff 3.60 V -40 C  NOR2X1   B fall             -15.4  ``!A&!B``             4.27
 ff 3.60 V 125 C  INVX1    A fall             -11.5  ``!A``                3948
 ff 3.60 V 125 C  NAND2X1  B fall             -14.6  ``!A&B``              3903
 ff 3.60 V 125 C  AOI21X1  A fall             -14.3  ``!A&B&!C``           4544
+ff 3.60 V 125 C  INVX2    A fall             -12.9  ``!A``                8335
+ff 3.60 V 125 C  INVX4    A fall             -16.4  ``!A``                8465
+ff 3.60 V 125 C  BUFX2    A rise              -6.5  ``A``                 11.4
+ff 3.60 V 125 C  NOR2X1   B fall             -12.4  ``!A&!B``             8510
 ===============  =======  ======  ================  ===========  =============
 
 The delay and the leakage of each cell are plotted below against VNB, with one panel for each supply
@@ -683,37 +1131,85 @@ and temperature. Lines are the sweep and circles the Liberty at its own VNB.
    :width: 700px
    :alt: delay of INVX1 versus VNB
 
-   Delay of INVX1 versus VNB, drawn by char/bias.tcl from the sweep of commit ab1d0a8.
+   Delay of INVX1 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
 
 .. figure:: bias_leakage_INVX1.svg
    :width: 700px
    :alt: leakage of INVX1 versus VNB
 
-   Leakage of INVX1 versus VNB, drawn by char/bias.tcl from the sweep of commit ab1d0a8.
+   Leakage of INVX1 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
 
 .. figure:: bias_delay_NAND2X1.svg
    :width: 700px
    :alt: delay of NAND2X1 versus VNB
 
-   Delay of NAND2X1 versus VNB, drawn by char/bias.tcl from the sweep of commit ab1d0a8.
+   Delay of NAND2X1 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
 
 .. figure:: bias_leakage_NAND2X1.svg
    :width: 700px
    :alt: leakage of NAND2X1 versus VNB
 
-   Leakage of NAND2X1 versus VNB, drawn by char/bias.tcl from the sweep of commit ab1d0a8.
+   Leakage of NAND2X1 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
 
 .. figure:: bias_delay_AOI21X1.svg
    :width: 700px
    :alt: delay of AOI21X1 versus VNB
 
-   Delay of AOI21X1 versus VNB, drawn by char/bias.tcl from the sweep of commit ab1d0a8.
+   Delay of AOI21X1 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
 
 .. figure:: bias_leakage_AOI21X1.svg
    :width: 700px
    :alt: leakage of AOI21X1 versus VNB
 
-   Leakage of AOI21X1 versus VNB, drawn by char/bias.tcl from the sweep of commit ab1d0a8.
+   Leakage of AOI21X1 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
+
+.. figure:: bias_delay_INVX2.svg
+   :width: 700px
+   :alt: delay of INVX2 versus VNB
+
+   Delay of INVX2 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
+
+.. figure:: bias_leakage_INVX2.svg
+   :width: 700px
+   :alt: leakage of INVX2 versus VNB
+
+   Leakage of INVX2 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
+
+.. figure:: bias_delay_INVX4.svg
+   :width: 700px
+   :alt: delay of INVX4 versus VNB
+
+   Delay of INVX4 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
+
+.. figure:: bias_leakage_INVX4.svg
+   :width: 700px
+   :alt: leakage of INVX4 versus VNB
+
+   Leakage of INVX4 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
+
+.. figure:: bias_delay_BUFX2.svg
+   :width: 700px
+   :alt: delay of BUFX2 versus VNB
+
+   Delay of BUFX2 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
+
+.. figure:: bias_leakage_BUFX2.svg
+   :width: 700px
+   :alt: leakage of BUFX2 versus VNB
+
+   Leakage of BUFX2 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
+
+.. figure:: bias_delay_NOR2X1.svg
+   :width: 700px
+   :alt: delay of NOR2X1 versus VNB
+
+   Delay of NOR2X1 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
+
+.. figure:: bias_leakage_NOR2X1.svg
+   :width: 700px
+   :alt: leakage of NOR2X1 versus VNB
+
+   Leakage of NOR2X1 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
 
 7. Sizing study
 ===============
@@ -760,25 +1256,33 @@ IDSPHV04   pmos     10.00    0.40      -233.9  -240  -290  -190  inside
 8. Fanout of four
 =================
 
-The fanout-of-four delay of INVX1 at tt is given beside that of the kit's sg13g2_inv_1 at 1.2 V,
-both from one ngspice run. The kit's cell is simulated from its schematic netlist and INVX1 from its
-extracted one, so only INVX1 carries its wiring capacitance.
+The fanout-of-four delays of our cells at tt are given beside those of the kit's cells at 1.2 V.
+Each of our cells runs in one ngspice run with the kit's cell of its function. The kit's cells are
+simulated from their schematic netlist and ours from their extracted ones, so only our cells carry
+their wiring capacitance. Section 2 gives the ratio of each cell to the kit's cell of the same
+function.
 
-Each inverter is measured in a chain of 6 stages of its own cell, driven by an ideal ramp of 100 ps.
-Every inverter of the chain drives four copies of the cell, the next stage and three side loads, and
+Each cell is measured in a chain of 6 stages of its own cell, driven by an ideal ramp of 100 ps.
+Every cell of the chain drives four copies of the cell, the next stage and three side loads, and
 every side load in turn drives four copies, so that each load is itself loaded as in the chain. The
 delay is taken at stage 4, from 50 % of its input to 50 % of its output, and is named by the output
-edge. Delays are in ps.
+edge. A buffer chain switches every stage the same way, so its delays pair like edges. Just before
+the ramp falls again, the input and output of the measured stage must lie within 10 % of the supply
+of the levels that the function of the cell gives, or the run fails, so every delay pairs the edges
+it is named by. Delays are in ps.
 
 ============  ==========  ======  =========  =========  =========
 cell          supply (V)  corner  fall (ps)  rise (ps)  mean (ps)
 ============  ==========  ======  =========  =========  =========
 INVX1               3.30  tt          192.9      202.9      197.9
 sg13g2_inv_1        1.20  tt           70.2       70.1       70.2
+INVX2               3.30  tt          184.5      194.4      189.4
+sg13g2_inv_2        1.20  tt           62.0       61.9       61.9
+INVX4               3.30  tt          183.9      193.7      188.8
+sg13g2_inv_4        1.20  tt           58.5       58.4       58.5
+BUFX2               3.30  tt          217.2      217.6      217.4
+sg13g2_buf_2        1.20  tt           77.0       77.5       77.3
 ============  ==========  ======  =========  =========  =========
-
-INVX1 is 2.8 times slower than the kit's inverter, which is the price of its thick oxide and longer
-gates.
 
 The 20 % to 80 % slews at the input and the output of the measured stage show that the chain has
 settled. Each edge is compared with the same edge, and the run fails when the output slew differs
@@ -789,8 +1293,20 @@ cell          edge  input slew (ps)  output slew (ps)  change (%)
 ============  ====  ===============  ================  ==========
 INVX1         fall            191.4             191.5        +0.1
 INVX1         rise            203.9             204.0        +0.0
-sg13g2_inv_1  fall             56.7              56.8        +0.2
+sg13g2_inv_1  fall             56.7              56.9        +0.4
 sg13g2_inv_1  rise             66.4              66.5        +0.2
+INVX2         fall            182.9             183.0        +0.1
+INVX2         rise            195.1             195.2        +0.1
+sg13g2_inv_2  fall             49.8              49.9        +0.2
+sg13g2_inv_2  rise             58.5              58.6        +0.2
+INVX4         fall            182.3             182.4        +0.1
+INVX4         rise            194.4             194.6        +0.1
+sg13g2_inv_4  fall             46.9              47.0        +0.2
+sg13g2_inv_4  rise             55.1              55.2        +0.2
+BUFX2         fall             98.3              98.3        +0.0
+BUFX2         rise            106.3             106.3        +0.0
+sg13g2_buf_2  fall             27.8              27.8        +0.0
+sg13g2_buf_2  rise             31.9              31.9        +0.0
 ============  ====  ===============  ================  ==========
 
 The linear model of section 5 gives p + 4 k C_in = 194.0 ps for INVX1 at tt, the mean of rise and
@@ -801,21 +1317,40 @@ the two differ by more than 10 %.
 ===========================
 
 The noise margins come from the DC transfer curve of every input, with the other inputs at each of
-their non-controlling levels, taken at the unity-gain points. The worst input and state of each cell
+their non-controlling levels, taken at the unity-gain points. The worst input and state of each gate
 is given below at every corner, in V.
 
-==========  =========  =========  ===========  ===========  ===========  ===========
-corner      INVX1 NML  INVX1 NMH  NAND2X1 NML  NAND2X1 NMH  AOI21X1 NML  AOI21X1 NMH
-==========  =========  =========  ===========  ===========  ===========  ===========
-tt              1.097      1.226        1.068        1.088        1.021        1.095
-ss              1.070      1.070        1.055        0.955        1.004        0.948
-tt_rbb          1.232      1.172        1.213        1.047        1.173        1.055
-tt_fbb          1.048      1.245        1.016        1.103        0.966        1.108
-ss_rbb          1.219      1.009        1.213        0.908        1.173        0.906
-ss_fbb          1.015      1.092        0.996        0.971        0.941        0.962
-ff_fbb          1.075      1.364        1.021        1.196        0.974        1.208
-ff_hot_fbb      1.141      1.185        1.117        0.989        1.048        0.976
-==========  =========  =========  ===========  ===========  ===========  ===========
+===========  =====  =====  ======  ======  ======  ======  ======  ==========
+margin       tt     ss     tt_rbb  tt_fbb  ss_rbb  ss_fbb  ff_fbb  ff_hot_fbb
+===========  =====  =====  ======  ======  ======  ======  ======  ==========
+INVX1 NML    1.097  1.070   1.232   1.048   1.219   1.015   1.075       1.141
+INVX1 NMH    1.226  1.070   1.172   1.245   1.009   1.092   1.364       1.185
+NAND2X1 NML  1.068  1.055   1.213   1.016   1.213   0.996   1.021       1.117
+NAND2X1 NMH  1.088  0.955   1.047   1.103   0.908   0.971   1.196       0.989
+AOI21X1 NML  1.021  1.004   1.173   0.966   1.173   0.941   0.974       1.048
+AOI21X1 NMH  1.095  0.948   1.055   1.108   0.906   0.962   1.208       0.976
+INVX2 NML    1.097  1.070   1.232   1.048   1.219   1.015   1.075       1.141
+INVX2 NMH    1.226  1.070   1.172   1.245   1.009   1.092   1.364       1.185
+INVX4 NML    1.097  1.070   1.232   1.048   1.219   1.015   1.075       1.141
+INVX4 NMH    1.226  1.070   1.172   1.245   1.009   1.092   1.364       1.185
+BUFX2 NML    1.540  1.451   1.641   1.503   1.563   1.408   1.598       1.665
+BUFX2 NMH    1.660  1.463   1.585   1.683   1.377   1.491   1.853       1.714
+NOR2X1 NML   1.074  1.055   1.219   1.021   1.215   0.995   1.038       1.119
+NOR2X1 NMH   1.164  1.011   1.112   1.181   0.954   1.030   1.291       1.094
+===========  =====  =====  ======  ======  ======  ======  ======  ==========
+
+A tie cell is judged by its output level while it holds ten INVX4 inputs and 1 uA of leakage, as the
+distance of its output from the rail in mV, and by how far the gate of its output device lies beyond
+its own rail (hold, in mV, negative beyond the rail). The figures are as follows.
+
+===========  ======  ========  ========  ========  =========  ========  ========  ==========
+margin       tt      ss        tt_rbb    tt_fbb    ss_rbb     ss_fbb    ff_fbb    ff_hot_fbb
+===========  ======  ========  ========  ========  =========  ========  ========  ==========
+TIEHI level   2.929     4.752     2.929     2.929      4.752     4.752     1.979       2.813
+TIEHI hold        0         0  -1.4e-09  1.02e-07  -1.28e-07  0.000368  3.57e-08    0.000285
+TIELO level   2.478     4.004     2.698     2.399      4.470     3.836     1.662       2.972
+TIELO hold   0.0114  2.92e-05  -0.00124  0.000421   2.92e-05  2.01e-05     0.691     3.4e-06
+===========  ======  ========  ========  ========  =========  ========  ========  ==========
 
 The spread of the switching threshold of input A and of its delay into a fanout of four, driven by
 INVX1, comes from 100 mismatch samples at tt with the kit's mismatch models. The probe mismatch is
@@ -829,29 +1364,34 @@ cell     sigma vm (mV)  sigma/mean tpd (%)  probe mismatch (%)  vm room (V)
 INVX1             6.56                0.67                0.99        0.989
 NAND2X1           4.27                0.38                1.01        0.896
 AOI21X1           4.81                0.37                1.04        0.892
+INVX2             4.85                0.41                1.19        0.994
+INVX4             3.27                0.31                1.01        0.999
+BUFX2             7.44                0.48                0.99        1.354
+NOR2X1            3.69                0.28                1.11        0.943
 =======  =============  ==================  ==================  ===========
 
 10. Tub and rails
 =================
 
-The tub bounce is the peak excursion of the tub midway between two ties 12 um apart, when every cell
-of the segment switches together, each driven by its own INVX1. One segment holds INVX1 and one
-holds NAND2X1 with both inputs switching. The tub is a resistor ladder of 3 kOhm/sq with the kit's
-tub junction at every cell. The tub current is the current out of the VNB source with VNB at -1.0, 0
-and +0.3 V. Bounce is in V, current in pA.
+The tub bounce is the peak excursion of the tub midway between two ties 10.5 um apart, when every
+cell of the segment switches together. One segment holds INVX1 and one NAND2X1 with both inputs
+switching, each driven by an INVX1, and one holds INVX4, each driven by an INVX4. The worst is taken
+over both input edges. The tub is a resistor ladder of 3 kOhm/sq with the kit's tub junction at
+every cell. The tub current is the current out of the VNB source with VNB at -1.0, 0 and +0.3 V.
+Bounce is in V, current in pA.
 
-==========  =========  ===========  =========  =============  ==========  =============
-corner      INVX1 (V)  NAND2X1 (V)  worst (V)  VNB -1.0 (pA)  VNB 0 (pA)  VNB +0.3 (pA)
-==========  =========  ===========  =========  =============  ==========  =============
-tt              0.214        0.234      0.234         -0.259      -0.163          0.316
-ss              0.171        0.193      0.193          -3.43       -2.55       1.23e+03
-tt_rbb          0.215        0.233      0.233         -0.259      -0.163          0.316
-tt_fbb          0.218        0.237      0.237         -0.259      -0.163          0.316
-ss_rbb          0.170        0.191      0.191          -3.43       -2.55       1.23e+03
-ss_fbb          0.176        0.198      0.198          -3.43       -2.55       1.23e+03
-ff_fbb          0.264        0.264      0.264         -0.203      -0.153          0.133
-ff_hot_fbb      0.251        0.270      0.270          -3.52       -11.6       1.23e+03
-==========  =========  ===========  =========  =============  ==========  =============
+==========  =========  =========  ===========  =========  =============  ==========  =============
+corner      INVX1 (V)  INVX4 (V)  NAND2X1 (V)  worst (V)  VNB -1.0 (pA)  VNB 0 (pA)  VNB +0.3 (pA)
+==========  =========  =========  ===========  =========  =============  ==========  =============
+tt              0.183      0.236        0.213      0.236         -0.222      -0.139          0.316
+ss              0.146      0.189        0.173      0.189          -2.94       -2.18       1.06e+03
+tt_rbb          0.183      0.236        0.212      0.236         -0.222      -0.139          0.316
+tt_fbb          0.187      0.239        0.217      0.239         -0.222      -0.139          0.316
+ss_rbb          0.144      0.188        0.169      0.188          -2.94       -2.18       1.06e+03
+ss_fbb          0.151      0.193        0.180      0.193          -2.94       -2.18       1.06e+03
+ff_fbb          0.228      0.290        0.242      0.290         -0.174      -0.131          0.133
+ff_hot_fbb      0.215      0.278        0.246      0.278          -3.01       -11.7       1.06e+03
+==========  =========  =========  ===========  =========  =============  ==========  =============
 
 Forward bias conducts. At 125 C a VNB of +0.3 V is about 9 kT/q across every NMOS source junction,
 and the tub bounce adds to it during an edge. The parasitic NPN formed by an NMOS source, the tub
@@ -890,14 +1430,14 @@ of the logic cells over the core area.
 =================  ===============
 quantity           value
 =================  ===============
-rows                            27
-core (um)          145.00 x 147.42
-die (um)           155.00 x 158.34
-core area (um2)           21375.90
-logic area (um2)          16044.21
-logic utilisation            0.751
-wire length (um)             15931
-vias                          3793
+rows                            28
+core (um)          155.00 x 152.88
+die (um)           165.00 x 163.80
+core area (um2)           23696.40
+logic area (um2)          18995.34
+logic utilisation            0.802
+wire length (um)             17617
+vias                          4186
 =================  ===============
 
 The block holds the instances below, counted by cell.
@@ -905,13 +1445,19 @@ The block holds the instances below, counted by cell.
 =======  =========
 cell     instances
 =======  =========
-INVX1          234
-NAND2X1        375
+INVX1          125
+NAND2X1        335
 AOI21X1        120
-TAPBB          297
-FILL          1143
-ENDCAP          54
-total         2223
+TAPBB          392
+FILL           714
+ENDCAP          56
+INVX2            1
+INVX4            1
+BUFX2           88
+NOR2X1          66
+TIEHI            2
+TIELO            2
+total         1902
 =======  =========
 
 Detailed routing left the design-rule violations below after each iteration.
@@ -919,9 +1465,9 @@ Detailed routing left the design-rule violations below after each iteration.
 =========  ==========
 iteration  violations
 =========  ==========
-0                  97
-1                   6
-2                   2
+0                 133
+1                  53
+2                  46
 3                   0
 =========  ==========
 
@@ -931,24 +1477,24 @@ The wall time of each step of the flow is as follows.
 step                 wall time (s)
 ===================  =============
 read                           0.0
-floorplan and place            3.7
+floorplan and place            2.6
 global route                   0.1
-detailed route                 9.9
+detailed route                25.6
 fill                           0.0
-total                         13.7
+total                         28.3
 ===================  =============
 
 The tie check reads the routed database. In every row it measures the gap between neighbouring tie
-centres and the distance from each logic cell to the nearest tie centre. It passed on all 27 rows.
+centres and the distance from each logic cell to the nearest tie centre. It passed on all 28 rows.
 The row with the largest gap and the row with the farthest logic cell are given below against the
 limits that the check prints.
 
-================  ======  ======  ====  ===========  ==========  ==========  =============
-figure            row     orient  ties  logic cells  value (um)  limit (um)  farthest cell
-================  ======  ======  ====  ===========  ==========  ==========  =============
-gap between ties  ROW_26  R0        13           30      12.000      12.000
-cell to tie       ROW_26  R0        13           30       6.000       6.000  ``_1171_``
-================  ======  ======  ====  ===========  ==========  ==========  =============
+================  =====  ======  ====  ===========  ==========  ==========  =============
+figure            row    orient  ties  logic cells  value (um)  limit (um)  farthest cell
+================  =====  ======  ====  ===========  ==========  ==========  =============
+gap between ties  ROW_0  R0        16           30      10.500      10.500
+cell to tie       ROW_0  R0        16           30       5.250       5.250  ``_0937_``
+================  =====  ======  ====  ===========  ==========  ==========  =============
 
 The critical path is found by OpenSTA in OpenROAD at the tt and ss corners, with the parasitics of
 the routed block from extract_parasitics with IHP_rcx_patterns.rules. The timing run states its
@@ -958,8 +1504,8 @@ outputs loaded with INVX1/A. The arrival is that of the longest path from an inp
 ======  ============  ==========  =====  ===================  ============
 corner  arrival (ns)  slack (ns)  cells  startpoint           endpoint
 ======  ============  ==========  =====  ===================  ============
-tt            11.395       8.605     53  ``thermometer[14]``  ``check[2]``
-ss            17.749       2.251     53  ``thermometer[14]``  ``check[2]``
+tt            13.506       6.494     55  ``thermometer[15]``  ``check[2]``
+ss            21.062      -1.062     55  ``thermometer[15]``  ``check[2]``
 ======  ============  ==========  =====  ===================  ============
 
 The routed block is shown below. The picture is written by ``block/merge.py`` from the merged GDS.
@@ -972,9 +1518,9 @@ The routed block is shown below. The picture is written by ``block/merge.py`` fr
 ============
 
 The sign-off run of tub-smith ended OPEN. The library is not signed off, but every item that failed
-stands in the pending list. It was run without the release bars, under which nothing may be open. 11
+stands in the pending list. It was run without the release bars, under which nothing may be open. 12
 of its 15 checks passed, namely drc, abutment, lvs, pex, lef, original, routed, liberty, arcs,
-rebuilt and faults.
+rebuilt, goals and faults.
 
 Each check of the run is given below with its items, those that passed, those open on the pending
 list and those that failed otherwise.
@@ -983,57 +1529,49 @@ list and those that failed otherwise.
 check     result  items  passed  pending  failed
 ========  ======  =====  ======  =======  ======
 lock      n/a         0       0        0       0
-drc       pass        6       6        0       0
+drc       pass       12      12        0       0
 abutment  pass        1       1        0       0
-lvs       pass       12      12        0       0
-pex       pass        6       6        0       0
-lef       pass       18      18        0       0
-original  pass        3       3        0       0
-routed    pass        8       8        0       0
-logic     open       52      50        2       0
-liberty   pass      227     227        0       0
-arcs      pass      348     348        0       0
-spec      open       46      23       23       0
+lvs       pass       24      24        0       0
+pex       pass       12      12        0       0
+lef       pass       36      36        0       0
+original  pass        9       9        0       0
+routed    pass       14      14        0       0
+logic     open      148     146        2       0
+liberty   pass      471     471        0       0
+arcs      pass      689     689        0       0
+spec      open       58      55        3       0
 rebuilt   pass       11      11        0       0
-goals     open        7       3        4       0
+goals     pass        7       7        0       0
 faults    pass        5       5        0       0
 ========  ======  =====  ======  =======  ======
 
-The pending list holds 32 open items. 13 of them are sign-off items of tub-smith, listed below with
+The pending list holds 18 open items. 5 of them are sign-off items of tub-smith, listed below with
 their reasons.
 
-=========================================  ====================================================================================================================================================================================================================================
+=========================================  =============================================================================================================================================================================================================================================================================================
 key                                        reason
-=========================================  ====================================================================================================================================================================================================================================
+=========================================  =============================================================================================================================================================================================================================================================================================
 ``tub-smith:logic:ENDCAP/*``               ENDCAP has no logic; its stand-in bench rails_ENDCAP misses ENDCAP_leakage (row tub-smith:spec:ENDCAP_leakage)
 ``tub-smith:logic:TAPBB/*``                TAPBB has no logic; its stand-in bench tub misses TAPBB_forward_peak and TAPBB_tie_current_peak (rows below)
-``tub-smith:spec:TAPBB_forward_peak``      0.570 V at ff_hot_fbb against 0.5 V (0.498 V at ss_fbb); a pitch short enough (7 um in one bench run) is narrower than AOI21X1 (7.50 um), and a lower forward bias (+0.2 V gave 0.461 V) waits for the client at the next review
-``tub-smith:spec:TAPBB_tie_current_peak``  71.9 uA at ss_fbb and 103.1 uA at ff_hot_fbb against 1 uA; the peak is the charge that the switching edge couples into the tub, and no pitch from 7 to 12 um nor bias from +0.2 to +0.3 V brought it under 1 uA in bench runs
-``tub-smith:spec:INVX2_*``                 INVX2 is a release 0.2 cell, not built yet
-``tub-smith:spec:INVX4_*``                 INVX4 is a release 0.2 cell, not built yet
-``tub-smith:spec:BUFX2_*``                 BUFX2 is a release 0.2 cell, not built yet
-``tub-smith:spec:NOR2X1_*``                NOR2X1 is a release 0.2 cell, not built yet
-``tub-smith:goals:INVX2_vm_room``          INVX2 is a release 0.2 cell; the rows that the goal reads are not measured yet
-``tub-smith:goals:INVX4_vm_room``          INVX4 is a release 0.2 cell; the rows that the goal reads are not measured yet
-``tub-smith:goals:BUFX2_vm_room``          BUFX2 is a release 0.2 cell; the rows that the goal reads are not measured yet
-``tub-smith:goals:NOR2X1_vm_room``         NOR2X1 is a release 0.2 cell; the rows that the goal reads are not measured yet
+``tub-smith:spec:TAPBB_forward_peak``      0.578 V at ff_hot_fbb against 0.5 V, INVX4 segment at the 10.5 um pitch (0.493 V at ss_fbb); a pitch short enough (7 um in one bench run before the INVX4 segment) is narrower than AOI21X1 (7.50 um), and a lower forward bias (+0.2 V gave 0.461 V) waits for the client at the next review
+``tub-smith:spec:TAPBB_tie_current_peak``  87.5 uA at ss_fbb and 125.9 uA at ff_hot_fbb against 1 uA, INVX4 segment at the 10.5 um pitch; the peak is the charge that the switching edge couples into the tub, and no pitch from 7 to 12 um nor bias from +0.2 to +0.3 V brought it under 1 uA in bench runs
 ``tub-smith:spec:ENDCAP_leakage``          47.45 pA at ff_hot_fbb against 10 pA, and over 10 pA at four of the eight corners; the nBuLay edge to the substrate at the row end (6.54 um, outer side) carries most of it in the kit's ddnwpsub model; 0.033 pA at the best corner
-=========================================  ====================================================================================================================================================================================================================================
+=========================================  =============================================================================================================================================================================================================================================================================================
 
-The other 19 rows are the project's own and cover later work. They are counted by group below.
+The other 13 rows are the project's own and cover later work. They are counted by group below.
 
 ===============  ====
 group            rows
 ===============  ====
-``release-0.2``     8
+``release-0.2``     3
 ``release-0.3``     8
 ``review-r16``      1
-``review-2``        2
+``review-2``        1
 ===============  ====
 
 13. Source of the figures
 =========================
 
-This datasheet describes the tub-smith library at commit ab1d0a8. Every figure in it comes from the
+This datasheet describes the tub-smith library at commit a338209. Every figure in it comes from the
 sign-off run of section 12, made with signoff 1.6c, and from the characterisation and the routed
 block of that commit.

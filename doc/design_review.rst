@@ -89,7 +89,9 @@ written, and each stands in ``signoff/pending`` until the part it concerns is bu
    INVX4 and loaded by four INVX4 inputs. That segment, at the rising input edge, is the worst at
    every corner. It reached 0.321 V at ff_fbb at 12 um, so the pitch was lowered to 10.5 um, the
    largest whole number of sites at which every corner passes (0.291 V at ff_fbb). Section 4 of
-   the tub-smith row template gives the figures.
+   the tub-smith row template gives the figures. The tub bench of every sign-off run covers the
+   case. In the clean-clone CI run at commit a338209 the INVX4 segment was again the worst at
+   every corner, with 0.290 V at ff_fbb, and ``TAPBB_tub_bounce`` passed at all eight corners.
 3. The corners are tt and ss only, so a fast die and the skewed dies are never simulated, though
    they give the highest leakage, the shortest delays and the largest shift of the switching
    threshold. The rule for the characterisation and bench issues: ff, sf and fs corners in the
