@@ -197,15 +197,15 @@ values within the ranges of its recipe, which are given in the table below. Any 
 the build with a message that names the parameter and its allowed range, and no view is written.
 Gate lengths go in steps of 0.01 um, so that both gate edges stay on the 5 nm grid.
 
-===================  ====================  ================  ==============  ================================================
-parameter            inverter              nand, nor, aoi21  buffer          reason
-===================  ====================  ================  ==============  ================================================
-``nmos_l``           0.45 to 2.00 um       0.60 um           0.60 um         minimum of Gat.a3 (SG13G2 Layout Rules, GatPoly)
-``pmos_l``           0.40 to 2.00 um       0.50 um           0.50 um         minimum of Gat.a4 (SG13G2 Layout Rules, GatPoly)
-``drive``            1 to 4                1                 2               one finger per drive step
-``multiplier``       1 to 4 over drive     1                 1               drive times multiplier at most 4 fingers
-``kit``              ihp-sg13g2            ihp-sg13g2        ihp-sg13g2      the only kit of the template
-===================  ====================  ================  ==============  ================================================
+===================  ============================  ==============  ===================================================
+parameter            inverter, nand, nor, aoi21    buffer          reason
+===================  ============================  ==============  ===================================================
+``nmos_l``           0.45 to 2.00 um               0.60 um         minimum of Gat.a3 (SG13G2 Layout Rules, GatPoly)
+``pmos_l``           0.40 to 2.00 um               0.50 um         minimum of Gat.a4 (SG13G2 Layout Rules, GatPoly)
+``drive``            1 to 4                        2               one finger, or one copy of a stack, per drive step
+``multiplier``       1 to 4 over drive             1               drive times multiplier at most 4
+``kit``              ihp-sg13g2                    ihp-sg13g2      the only kit of the template
+===================  ============================  ==============  ===================================================
 
 Both devices of an inverter stand on one finger pitch, the longer gate plus the contacted gap of
 0.38 um. The pitch is never less than 0.88 um, because the input pin stands on the gate between
@@ -216,6 +216,48 @@ the diffusion of all fingers plus 0.11 um on each side, rounded up to whole site
 must fit the 9.50 um between two ``TAPBB`` at the 10.5 um tie pitch, and the build refuses a wider
 one with a message, so four fingers are drawn up to 1.86 um (9.50 um wide) and refused from
 1.87 um (10.00 um).
+
+The nand, nor and aoi21 recipes stand on the same pitch and join their gates at the shorter length
+in the same way. Their finger factor f, drive times multiplier, draws the pattern of the release
+cell f times side by side, so that every device has f times its fingers. NAND2X1 at f = 2 is the
+planned NAND2X2, with four fingers on each series NMOS and on each PMOS. Neighbouring copies share
+their end column. In AOI21X1 every other copy is mirrored, because its PMOS pattern starts and ends
+on different nets, and the C fingers of two neighbouring copies then share one poly bar.
+
+With one copy, every output column reaches its output lane through a gap in the input lanes. With
+more copies the input lanes run on past those gaps, so only the outermost output columns reach
+the lane, and the others stop at their contacts and join them on a Metal2 bar. In AOI21X1 the C
+pads divide input B on lane 2 into pieces, which join through a Via1 on each piece and a bar of
+their own. From f = 3 on, the C pads join in the same way. The bars are placed as follows.
+
+===========  ========  ============================================================
+bar          y, um     use
+===========  ========  ============================================================
+output bar   1.25      NMOS output columns of NAND2 and AOI21, from f = 2
+lower bar    1.80      pieces of input B of AOI21, from f = 2
+upper bar    3.15      input C pads of AOI21, from f = 3
+band centre  3.925     PMOS output columns of NOR2 and node p of AOI21, at every f
+===========  ========  ============================================================
+
+The lower bar stands 0.25 um from the output bar and from a Via1 pad on lane 2, over Mn.b
+(0.21 um).
+
+The width rule of the build sets how far each recipe reaches between two ties. The longer gate
+sets the pitch, so the limit applies to the longer of ``nmos_l`` and ``pmos_l``, whatever the
+shorter one is. The reach is given in the table below, and one step of 0.01 um past each longest
+gate gives a cell 10.00 um wide.
+
+======  ===  ==================  =============
+recipe  f    longer gate, um     width, um
+======  ===  ==================  =============
+nand    1    0.45 to 1.86        4.50 to 9.50
+nand    2    0.45 to 0.74        8.00 to 9.50
+nor     1    0.45 to 0.74        8.00 to 9.50
+aoi21   1    0.45 to 0.90        7.00 to 9.50
+======  ===  ==================  =============
+
+Every other factor is refused at any length. At the shortest gates NAND2 at f = 3 is 11.50 um wide,
+NOR2 at f = 2 is 15.00 um and AOI21 at f = 2 is 13.00 um.
 
 Before any view is written, the build checks that diffusion, poly and their contacts lie inside the
 cell outline, and that ties, metal and vias stay between its left and right sides. A cell that
@@ -254,6 +296,52 @@ steps of 0.05 um, single builds at NMOS and PMOS lengths of 0.46 and 0.41, 0.49 
 Eight variants also passed ``--only abutment`` beside ``TAPBB`` and ``ENDCAP``: each length alone at
 its minimum and at 2.00 um, both lengths at their minimum, ``drive 2``, and ``drive 4`` with both
 lengths at their minimum and at 2.00 um.
+
+The stacked variants below were built with the recipes described above and run through
+``signoff run --only drc,lvs`` (signoff 1.6c) in a copy of the project. Each run had a
+configuration that names the variant GDS beside the release ``TAPBB`` and ``ENDCAP``, a LEF of the
+three written by ``gen/lef.tcl``, and a CDL made from the cell's own CDL with every device repeated
+f times at the requested lengths. Series nodes were renamed in each copy, and node p of AOI21 is
+shared by all copies, as in the layout. Options not given take the release values.
+
+========  =============================================  ========  ====  ====
+cell      options                                        width um  DRC   LVS
+========  =============================================  ========  ====  ====
+NAND2X1   ``nmos_l 0.45 pmos_l 0.40``                    4.50      pass  pass
+NAND2X1   ``nmos_l 1.86``                                9.50      pass  pass
+NAND2X1   ``nmos_l 1.86 pmos_l 0.40``                    9.50      pass  pass
+NAND2X1   ``pmos_l 1.86``                                9.50      pass  pass
+NAND2X1   ``nmos_l 0.45 pmos_l 1.86``                    9.50      pass  pass
+NAND2X1   ``nmos_l 1.86 pmos_l 1.86``                    9.50      pass  pass
+NAND2X1   ``multiplier 2``                               8.50      pass  pass
+NAND2X1   ``drive 2``                                    8.50      pass  pass
+NAND2X1   ``multiplier 2 nmos_l 0.45 pmos_l 0.40``       8.00      pass  pass
+NAND2X1   ``multiplier 2 nmos_l 0.74 pmos_l 0.40``       9.50      pass  pass
+NAND2X1   ``multiplier 2 nmos_l 0.45 pmos_l 0.74``       9.50      pass  pass
+NAND2X1   ``multiplier 2 nmos_l 0.74 pmos_l 0.74``       9.50      pass  pass
+NOR2X1    ``nmos_l 0.45 pmos_l 0.40``                    8.00      pass  pass
+NOR2X1    ``nmos_l 0.74``                                9.50      pass  pass
+NOR2X1    ``nmos_l 0.74 pmos_l 0.40``                    9.50      pass  pass
+NOR2X1    ``pmos_l 0.74``                                9.50      pass  pass
+NOR2X1    ``nmos_l 0.45 pmos_l 0.74``                    9.50      pass  pass
+NOR2X1    ``nmos_l 0.74 pmos_l 0.74``                    9.50      pass  pass
+AOI21X1   ``nmos_l 0.45 pmos_l 0.40``                    7.00      pass  pass
+AOI21X1   ``nmos_l 0.90``                                9.50      pass  pass
+AOI21X1   ``nmos_l 0.90 pmos_l 0.40``                    9.50      pass  pass
+AOI21X1   ``pmos_l 0.90``                                9.50      pass  pass
+AOI21X1   ``nmos_l 0.45 pmos_l 0.90``                    9.50      pass  pass
+AOI21X1   ``nmos_l 0.90 pmos_l 0.90``                    9.50      pass  pass
+========  =============================================  ========  ====  ====
+
+Four of them also passed ``--only abutment`` beside ``TAPBB`` and ``ENDCAP``: NAND2X1 at
+``multiplier 2`` with both lengths at their minimum and with both at 0.74 um, NOR2X1 with both
+lengths at 0.74 um, and AOI21X1 with both at 0.90 um.
+
+The factors that the width rule refuses were also drawn in a second copy of the project whose tie
+pitch was raised to 40 um, so that the build let them through. NAND2X1 at f = 3 and 4, NOR2X1 at
+f = 2 and 4 and AOI21X1 at f = 2, 3 and 4, all at both minimum lengths, and AOI21X1 at f = 2 with
+both lengths at 2.00 um passed ``signoff run --only drc,lvs`` in the same way. These cells are not
+part of the library, and the run checks only that the drawing of a repeated pattern stays sound.
 
 7. Cells of release 0.2
 =======================

@@ -6,6 +6,30 @@ proc recipe::pitch {options} {
     return [template::finger_pitch [dict get $options nmos_l] [dict get $options pmos_l]]
 }
 
+# finger factor: how many times a stacked recipe repeats its pattern
+proc recipe::copies {options} {
+    return [expr {[dict get $options drive] * [dict get $options multiplier]}]
+}
+
+# Gates are joined across the gap at the shorter length. A bridge wider
+# than either gate would stand beside its diffusion under Gat.d.
+proc recipe::bridge {options} {
+    return [expr {min([dict get $options nmos_l], [dict get $options pmos_l])}]
+}
+
+# {first last} of each run of neighbouring indices in a sorted list
+proc recipe::runs {indices} {
+    set found {}
+    foreach index $indices {
+        if {[llength $found] && $index == [lindex $found end end] + 1} {
+            lset found end end $index
+        } else {
+            lappend found [list $index $index]
+        }
+    }
+    return $found
+}
+
 # Gate and column positions for a cell whose widest band has `gates`
 # fingers. Returns {width columns gates}.
 proc recipe::grid {gates options} {
@@ -74,6 +98,36 @@ proc recipe::nmos_up {x lane net} {
 proc recipe::pmos_down {x lane net} {
     set bottom [expr {[route::lane_y $lane] - $template::lane_height / 2.0}]
     route::column $x $bottom [lindex [recipe::pmos_contacts] 1] $net
+}
+
+# column over the contacts of an NMOS band, for a Via1 to land on
+proc recipe::nmos_column {x} {
+    route::column $x {*}[recipe::nmos_contacts]
+}
+
+# Via1 on each listed column and a Metal2 bar through them at height y
+proc recipe::metal2_bar {xs y} {
+    set via $template::via_size
+    foreach x $xs {
+        route::centred via1 $x $y $via $via
+    }
+    set half [expr {[lindex $template::via_metal2 1] / 2.0}]
+    route::rect metal2 [expr {[lindex $xs 0] - $half}] [expr {$y - $half}] \
+        [expr {[lindex $xs end] + $half}] [expr {$y + $half}]
+}
+
+# Pieces of one net on a lane, cut apart by other nets, joined through a
+# Via1 on each piece and a Metal2 bar at height y
+proc recipe::lane_join {lane xs y} {
+    set half [expr {[lindex $template::via_metal2 1] / 2.0}]
+    set lane_y [route::lane_y $lane]
+    foreach x $xs {
+        route::via_stack $x $lane_y metal2
+        route::rect metal2 [expr {$x - $half}] [expr {min($y, $lane_y) - $half}] \
+            [expr {$x + $half}] [expr {max($y, $lane_y) + $half}]
+    }
+    route::rect metal2 [expr {[lindex $xs 0] - $half}] [expr {$y - $half}] \
+        [expr {[lindex $xs end] + $half}] [expr {$y + $half}]
 }
 
 # recipes drawn at one drive, one width and the release lengths only

@@ -107,6 +107,15 @@ namespace eval template {
     variable via_metal1         {0.30 0.20}
     variable via_metal2         {0.50 0.30}
 
+    # Metal2 bars of a stacked recipe drawn more than once, centre heights
+    # in um. Outputs join in the NMOS band, and an input whose lane is cut
+    # joins on the lower bar (over lane 1) or the upper one (foot of the
+    # PMOS band). The lower bar stands 0.25 um from the output bar and
+    # from a Via1 pad on lane 2, clear of Mn.b.
+    variable output_bar         1.25
+    variable lower_bar          1.80
+    variable upper_bar          3.15
+
     #--------------------------------------------------------------------
     # Ties and end caps
     #--------------------------------------------------------------------

@@ -139,6 +139,15 @@ proc lengths {found} {
     return $result
 }
 
+# gates of each kind
+proc fingers {found} {
+    set result {}
+    foreach kind {nmos pmos} {
+        lappend result $kind [llength [lsearch -all -index 0 -exact $found $kind]]
+    }
+    return $result
+}
+
 # {status messages lengths gates} of a variant built and read back
 proc drawn {scratch variant options} {
     lassign [build $scratch INVX1 $variant $options] status messages
@@ -147,6 +156,16 @@ proc drawn {scratch variant options} {
     }
     lassign [gates $scratch/build/variant/$variant/gds/INVX1.gds] read found problem
     return [list $status $messages [lengths $found] [llength $found]]
+}
+
+# {status messages lengths fingers} of a variant of any cell
+proc drawn_cell {scratch cell variant options} {
+    lassign [build $scratch $cell $variant $options] status messages
+    if {$status != 0} {
+        return [list $status $messages]
+    }
+    lassign [gates $scratch/build/variant/$variant/gds/$cell.gds] read found problem
+    return [list $status $messages [lengths $found] [fingers $found]]
 }
 
 set scratch [scratch_copy]
@@ -245,18 +264,26 @@ set refused {
         {width: unknown parameter; allowed: kit, drive, nmos_l, pmos_l, multiplier}
     3.12 INVX1   wrong_kit    {kit nokit}
         {kit: 'nokit' is not supported; allowed: ihp-sg13g2}
-    3.13 NAND2X1 nand_l       {nmos_l 0.45}
-        {recipe nand: nmos_l: the nand recipe draws the release length only; allowed: 0.60 um}
-    3.14 NAND2X1 nand_drive   {drive 2}
-        {recipe nand: drive: the nand recipe draws drive 1 only; allowed: 1}
-    3.15 NAND2X1 nand_mult    {multiplier 2}
-        {recipe nand: multiplier: the nand recipe draws multiplier 1 only; allowed: 1}
-    3.16 AOI21X1 aoi21_l      {pmos_l 0.60}
-        {recipe aoi21: pmos_l: the aoi21 recipe draws the release length only; allowed: 0.50 um}
-    3.17 AOI21X1 aoi21_drive  {drive 2}
-        {recipe aoi21: drive: the aoi21 recipe draws drive 1 only; allowed: 1}
-    3.18 AOI21X1 aoi21_mult   {multiplier 2}
-        {recipe aoi21: multiplier: the aoi21 recipe draws multiplier 1 only; allowed: 1}
+    3.13 NAND2X1 nand_n_short {nmos_l 0.44}
+        {nmos_l: '0.44' is under the layout-rule minimum; allowed: 0.45 to 2.00 um in steps of 0.01 um}
+    3.14 NAND2X1 nand_p_long  {pmos_l 2.01}
+        {pmos_l: '2.01' is over the longest gate drawn; allowed: 0.40 to 2.00 um in steps of 0.01 um}
+    3.15 NAND2X1 nand_mult    {multiplier 5}
+        {multiplier: '5' at drive 1 makes 5 fingers, over 4; allowed: 1 to 4 at drive 1}
+    3.16 NOR2X1  nor_p_short  {pmos_l 0.39}
+        {pmos_l: '0.39' is under the layout-rule minimum; allowed: 0.40 to 2.00 um in steps of 0.01 um}
+    3.17 NOR2X1  nor_n_long   {nmos_l 2.01}
+        {nmos_l: '2.01' is over the longest gate drawn; allowed: 0.45 to 2.00 um in steps of 0.01 um}
+    3.18 NOR2X1  nor_drive    {drive 5}
+        {drive: '5' makes more than 4 fingers; allowed: 1 to 4}
+    3.19 AOI21X1 aoi21_n_short {nmos_l 0.44}
+        {nmos_l: '0.44' is under the layout-rule minimum; allowed: 0.45 to 2.00 um in steps of 0.01 um}
+    3.20 AOI21X1 aoi21_p_long {pmos_l 2.01}
+        {pmos_l: '2.01' is over the longest gate drawn; allowed: 0.40 to 2.00 um in steps of 0.01 um}
+    3.21 AOI21X1 aoi21_mult   {drive 2 multiplier 3}
+        {multiplier: '3' at drive 2 makes 6 fingers, over 4; allowed: 1 to 2 at drive 2}
+    3.22 AOI21X1 aoi21_step   {nmos_l 0.455}
+        {nmos_l: '0.455' is off the 0.01 um step; allowed: 0.45 to 2.00 um in steps of 0.01 um}
 }
 
 foreach {number cell variant options message} $refused {
@@ -286,6 +313,83 @@ test gatelength-4.1 {poly off the cell's side fails the build} -setup $setup -bo
     lassign [build $patched INVX1 OUT {nmos_l 0.45}] status messages
     list $status $messages [left $patched OUT] [file exists $patched/build/variant/OUT]
 } -cleanup $cleanup -match glob -result {1 {{bounds: devices reaches -0.2 *, outside the cell 0 0 1.500 5.460}} {} 0}
+
+#------------------------------------------------------------------------
+# Stacked recipes drawn as asked
+#------------------------------------------------------------------------
+
+# Each longest gate is the last that keeps the cell within the 9.50 um
+# between two tub ties, drawn beside the other gate at its minimum.
+set stacked {
+    5.1  NAND2X1 NF1MIN  {nmos_l 0.45 pmos_l 0.40}
+        4.500 {nmos 0.450 pmos 0.400} {nmos 4 pmos 4}
+    5.2  NAND2X1 NF1N186 {nmos_l 1.86 pmos_l 0.40}
+        9.500 {nmos 1.860 pmos 0.400} {nmos 4 pmos 4}
+    5.3  NAND2X1 NF1P186 {nmos_l 0.45 pmos_l 1.86}
+        9.500 {nmos 0.450 pmos 1.860} {nmos 4 pmos 4}
+    5.4  NAND2X1 NF2     {multiplier 2}
+        8.500 {nmos 0.600 pmos 0.500} {nmos 8 pmos 8}
+    5.5  NAND2X1 NF2DRV  {drive 2}
+        8.500 {nmos 0.600 pmos 0.500} {nmos 8 pmos 8}
+    5.6  NAND2X1 NF2MIN  {multiplier 2 nmos_l 0.45 pmos_l 0.40}
+        8.000 {nmos 0.450 pmos 0.400} {nmos 8 pmos 8}
+    5.7  NAND2X1 NF2L074 {multiplier 2 nmos_l 0.74 pmos_l 0.74}
+        9.500 {nmos 0.740 pmos 0.740} {nmos 8 pmos 8}
+    5.8  NOR2X1  RF1MIN  {nmos_l 0.45 pmos_l 0.40}
+        8.000 {nmos 0.450 pmos 0.400} {nmos 6 pmos 8}
+    5.9  NOR2X1  RF1N074 {nmos_l 0.74 pmos_l 0.40}
+        9.500 {nmos 0.740 pmos 0.400} {nmos 6 pmos 8}
+    5.10 NOR2X1  RF1P074 {nmos_l 0.45 pmos_l 0.74}
+        9.500 {nmos 0.450 pmos 0.740} {nmos 6 pmos 8}
+    5.11 AOI21X1 AF1MIN  {nmos_l 0.45 pmos_l 0.40}
+        7.000 {nmos 0.450 pmos 0.400} {nmos 6 pmos 7}
+    5.12 AOI21X1 AF1N090 {nmos_l 0.90 pmos_l 0.40}
+        9.500 {nmos 0.900 pmos 0.400} {nmos 6 pmos 7}
+    5.13 AOI21X1 AF1P090 {nmos_l 0.45 pmos_l 0.90}
+        9.500 {nmos 0.450 pmos 0.900} {nmos 6 pmos 7}
+}
+
+foreach {number cell variant options width lengths counts} $stacked {
+    test gatelength-$number "$cell $options is drawn at its lengths and fingers" -body {
+        drawn_cell $scratch $cell $variant $options
+    } -result [list 0 [list "$cell done, width $width um"] $lengths $counts]
+}
+
+#------------------------------------------------------------------------
+# Stacked recipes wider than the room between ties
+#------------------------------------------------------------------------
+
+set wide {
+    6.1  NAND2X1 NF1N187 {nmos_l 1.87 pmos_l 0.40}
+        {width: NAND2X1 at drive 1, multiplier 1, nmos_l 1.87, pmos_l 0.40 is 10.00 um wide, more than the 9.50 um between two tub ties at the 10.5 um tie pitch; allowed: fewer fingers or shorter gates}
+    6.2  NAND2X1 NF1P187 {nmos_l 0.45 pmos_l 1.87}
+        {width: NAND2X1 at drive 1, multiplier 1, nmos_l 0.45, pmos_l 1.87 is 10.00 um wide, more than the 9.50 um between two tub ties at the 10.5 um tie pitch; allowed: fewer fingers or shorter gates}
+    6.3  NAND2X1 NF2N075 {multiplier 2 nmos_l 0.75 pmos_l 0.40}
+        {width: NAND2X1 at drive 1, multiplier 2, nmos_l 0.75, pmos_l 0.40 is 10.00 um wide, more than the 9.50 um between two tub ties at the 10.5 um tie pitch; allowed: fewer fingers or shorter gates}
+    6.4  NAND2X1 NF2P075 {drive 2 nmos_l 0.45 pmos_l 0.75}
+        {width: NAND2X1 at drive 2, multiplier 1, nmos_l 0.45, pmos_l 0.75 is 10.00 um wide, more than the 9.50 um between two tub ties at the 10.5 um tie pitch; allowed: fewer fingers or shorter gates}
+    6.5  NAND2X1 NF3MIN  {multiplier 3 nmos_l 0.45 pmos_l 0.40}
+        {width: NAND2X1 at drive 1, multiplier 3, nmos_l 0.45, pmos_l 0.40 is 11.50 um wide, more than the 9.50 um between two tub ties at the 10.5 um tie pitch; allowed: fewer fingers or shorter gates}
+    6.6  NOR2X1  RF1N075 {nmos_l 0.75 pmos_l 0.40}
+        {width: NOR2X1 at drive 1, multiplier 1, nmos_l 0.75, pmos_l 0.40 is 10.00 um wide, more than the 9.50 um between two tub ties at the 10.5 um tie pitch; allowed: fewer fingers or shorter gates}
+    6.7  NOR2X1  RF1P075 {nmos_l 0.45 pmos_l 0.75}
+        {width: NOR2X1 at drive 1, multiplier 1, nmos_l 0.45, pmos_l 0.75 is 10.00 um wide, more than the 9.50 um between two tub ties at the 10.5 um tie pitch; allowed: fewer fingers or shorter gates}
+    6.8  NOR2X1  RF2MIN  {multiplier 2 nmos_l 0.45 pmos_l 0.40}
+        {width: NOR2X1 at drive 1, multiplier 2, nmos_l 0.45, pmos_l 0.40 is 15.00 um wide, more than the 9.50 um between two tub ties at the 10.5 um tie pitch; allowed: fewer fingers or shorter gates}
+    6.9  AOI21X1 AF1N091 {nmos_l 0.91 pmos_l 0.40}
+        {width: AOI21X1 at drive 1, multiplier 1, nmos_l 0.91, pmos_l 0.40 is 10.00 um wide, more than the 9.50 um between two tub ties at the 10.5 um tie pitch; allowed: fewer fingers or shorter gates}
+    6.10 AOI21X1 AF1P091 {nmos_l 0.45 pmos_l 0.91}
+        {width: AOI21X1 at drive 1, multiplier 1, nmos_l 0.45, pmos_l 0.91 is 10.00 um wide, more than the 9.50 um between two tub ties at the 10.5 um tie pitch; allowed: fewer fingers or shorter gates}
+    6.11 AOI21X1 AF2MIN  {multiplier 2 nmos_l 0.45 pmos_l 0.40}
+        {width: AOI21X1 at drive 1, multiplier 2, nmos_l 0.45, pmos_l 0.40 is 13.00 um wide, more than the 9.50 um between two tub ties at the 10.5 um tie pitch; allowed: fewer fingers or shorter gates}
+}
+
+foreach {number cell variant options message} $wide {
+    test gatelength-$number "$cell $options is wider than the room and leaves no view" -body {
+        lassign [build $scratch $cell $variant $options] status messages
+        list $status $messages [left $scratch $variant] [file exists $scratch/build/variant/$variant]
+    } -result [list 1 [list $message] {} 0]
+}
 
 file delete -force $scratch
 cleanupTests

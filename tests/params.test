@@ -215,6 +215,42 @@ test params-5.3 {pmos_l 0.45 is outside the condition} -body {
 } -result 1
 
 #------------------------------------------------------------------------
+# Stacked cells take the inverter's limits
+#------------------------------------------------------------------------
+
+test params-6.1 {NAND2X1 takes multiplier 2 at both minimum lengths} -body {
+    params::check NAND2X1 {multiplier 2 nmos_l 0.45 pmos_l 0.40}
+} -result {kit ihp-sg13g2 drive 1 nmos_l 0.45 pmos_l 0.40 multiplier 2}
+
+test params-6.2 {NOR2X1 takes both lengths at 2.00 um} -body {
+    params::check NOR2X1 {nmos_l 2.00 pmos_l 2.00}
+} -result {kit ihp-sg13g2 drive 1 nmos_l 2.00 pmos_l 2.00 multiplier 1}
+
+test params-6.3 {AOI21X1 takes drive 2 and multiplier 2} -body {
+    params::check AOI21X1 {drive 2 multiplier 2}
+} -result {kit ihp-sg13g2 drive 2 nmos_l 0.60 pmos_l 0.50 multiplier 2}
+
+test params-6.4 {NAND2X1 nmos_l 0.44 fails} -body {
+    params::check NAND2X1 {nmos_l 0.44}
+} -returnCodes error -result {nmos_l: '0.44' is under the layout-rule minimum; allowed: 0.45 to 2.00 um in steps of 0.01 um}
+
+test params-6.5 {NOR2X1 pmos_l 0.39 fails} -body {
+    params::check NOR2X1 {pmos_l 0.39}
+} -returnCodes error -result {pmos_l: '0.39' is under the layout-rule minimum; allowed: 0.40 to 2.00 um in steps of 0.01 um}
+
+test params-6.6 {AOI21X1 nmos_l 2.01 fails} -body {
+    params::check AOI21X1 {nmos_l 2.01}
+} -returnCodes error -result {nmos_l: '2.01' is over the longest gate drawn; allowed: 0.45 to 2.00 um in steps of 0.01 um}
+
+test params-6.7 {NAND2X1 multiplier 5 fails} -body {
+    params::check NAND2X1 {multiplier 5}
+} -returnCodes error -result {multiplier: '5' at drive 1 makes 5 fingers, over 4; allowed: 1 to 4 at drive 1}
+
+test params-6.8 {NOR2X1 multiplier 3 at drive 2 fails} -body {
+    params::check NOR2X1 {drive 2 multiplier 3}
+} -returnCodes error -result {multiplier: '3' at drive 2 makes 6 fingers, over 4; allowed: 1 to 2 at drive 2}
+
+#------------------------------------------------------------------------
 # Cell list fields
 #------------------------------------------------------------------------
 

@@ -73,10 +73,8 @@ test recipes-2.5 {diffusion of four fingers at the floor} -body {
 } -result 3.820
 
 #------------------------------------------------------------------------
-# Inverter gate bridge
+# Gate bridge
 #------------------------------------------------------------------------
-
-source $root/gen/cells/inverter.tcl
 
 test recipes-3.1 {the bridge takes the shorter gate, NMOS shorter} -body {
     recipe::bridge [options nmos_l 0.45 pmos_l 0.50]
@@ -91,27 +89,27 @@ test recipes-3.2 {the bridge takes the shorter gate, PMOS shorter} -body {
 #------------------------------------------------------------------------
 
 test recipes-4.1 {release parameters pass} -body {
-    recipe::single nand $release
+    recipe::single tie $release
 } -result {}
 
 test recipes-4.2 {multiplier 2 fails and names its value} -body {
-    recipe::single nand [options multiplier 2]
-} -returnCodes error -result {multiplier: the nand recipe draws multiplier 1 only; allowed: 1}
+    recipe::single tie [options multiplier 2]
+} -returnCodes error -result {multiplier: the tie recipe draws multiplier 1 only; allowed: 1}
 
 test recipes-4.3 {drive 2 fails and names its value} -body {
-    recipe::single aoi21 [options drive 2]
-} -returnCodes error -result {drive: the aoi21 recipe draws drive 1 only; allowed: 1}
+    recipe::single tie [options drive 2]
+} -returnCodes error -result {drive: the tie recipe draws drive 1 only; allowed: 1}
 
 test recipes-4.4 {nmos_l 0.61 fails and names the release length} -body {
-    recipe::single nand [options nmos_l 0.61]
-} -returnCodes error -result {nmos_l: the nand recipe draws the release length only; allowed: 0.60 um}
+    recipe::single tie [options nmos_l 0.61]
+} -returnCodes error -result {nmos_l: the tie recipe draws the release length only; allowed: 0.60 um}
 
 test recipes-4.5 {pmos_l 0.45 fails and names the release length} -body {
-    recipe::single aoi21 [options pmos_l 0.45]
-} -returnCodes error -result {pmos_l: the aoi21 recipe draws the release length only; allowed: 0.50 um}
+    recipe::single tie [options pmos_l 0.45]
+} -returnCodes error -result {pmos_l: the tie recipe draws the release length only; allowed: 0.50 um}
 
 test recipes-4.6 {the release length written 0.6 passes} -body {
-    recipe::single nand [options nmos_l 0.6]
+    recipe::single tie [options nmos_l 0.6]
 } -result {}
 
 test recipes-4.7 {the tie recipe refuses drive 2 before drawing} -body {
@@ -121,6 +119,51 @@ test recipes-4.7 {the tie recipe refuses drive 2 before drawing} -body {
 test recipes-4.8 {the tie recipe refuses a cell whose function is no constant} -body {
     recipe::tie INVX1 $release
 } -returnCodes error -result {function: the tie recipe draws a constant; '!A' is none, allowed: 1, 0}
+
+#------------------------------------------------------------------------
+# Stacked recipes: finger factor, runs and reach
+#------------------------------------------------------------------------
+
+source $root/gen/cells/aoi21.tcl
+
+test recipes-7.1 {the finger factor is drive times multiplier} -body {
+    list [recipe::copies $release] [recipe::copies [options multiplier 2]] \
+         [recipe::copies [options drive 2]] [recipe::copies [options drive 2 multiplier 2]]
+} -result {1 2 2 4}
+
+test recipes-7.2 {runs of neighbouring indices} -body {
+    list [recipe::runs {}] [recipe::runs {4 5 6}] [recipe::runs {0 2 3 7}]
+} -result {{} {{4 6}} {{0 0} {2 3} {7 7}}}
+
+test recipes-7.3 {one AOI21 copy is the release pattern} -body {
+    recipe::aoi21_pattern 1
+} -result {{A B A B C C C} {Y n VSS n Y VSS Y {}} {p VDD p VDD p Y p Y}}
+
+# The second copy is mirrored and shares column 7, a PMOS output without
+# NMOS; the third shares column 14, an NMOS output over node p.
+test recipes-7.4 {AOI21 copies alternate and share their end columns} -body {
+    lassign [recipe::aoi21_pattern 3] inputs nmos pmos
+    list [lrange $inputs 4 9] [lrange $inputs 10 17] [lindex $nmos 7] [lindex $pmos 7] \
+         [lindex $nmos 14] [lindex $pmos 14] [llength $nmos] [llength $pmos]
+} -result {{C C C C C C} {B A B A A B A B} {} Y Y p 22 22}
+
+# Cell widths at the longest gates that fit 9.50 um, and 0.01 um past them
+proc grid_width {gates nmos_l pmos_l} {
+    lindex [recipe::grid $gates [options nmos_l $nmos_l pmos_l $pmos_l]] 0
+}
+
+test recipes-7.5 {NAND2 reaches 1.86 um at f 1 and 0.74 um at f 2} -body {
+    list [grid_width 4 1.86 0.40] [grid_width 4 0.45 1.87] \
+         [grid_width 8 0.74 0.40] [grid_width 8 0.45 0.75] [grid_width 12 0.45 0.40]
+} -result {9.5 10.0 9.5 10.0 11.5}
+
+test recipes-7.6 {NOR2 reaches 0.74 um at f 1 and no length at f 2} -body {
+    list [grid_width 8 0.45 0.74] [grid_width 8 0.75 0.40] [grid_width 16 0.45 0.40]
+} -result {9.5 10.0 15.0}
+
+test recipes-7.7 {AOI21 reaches 0.90 um at f 1 and no length at f 2} -body {
+    list [grid_width 7 0.90 0.40] [grid_width 7 0.45 0.91] [grid_width 14 0.45 0.40]
+} -result {9.5 10.0 13.0}
 
 #------------------------------------------------------------------------
 # Buffer drawn at the cell list's drive only

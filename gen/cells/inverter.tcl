@@ -2,12 +2,6 @@
 # inverter.tcl  Inverter family, one finger per drive step
 #------------------------------------------------------------------------
 
-# Gates are joined across the gap at the shorter length. A bridge wider
-# than either gate would stand beside its diffusion under Gat.d.
-proc recipe::bridge {options} {
-    return [expr {min([dict get $options nmos_l], [dict get $options pmos_l])}]
-}
-
 proc recipe::inverter {cell options} {
     set fingers [expr {[dict get $options drive] * [dict get $options multiplier]}]
     set nmos_length [dict get $options nmos_l]

@@ -8,41 +8,75 @@
 # fingers each as well: with one, the series NMOS pulled input B's
 # switching threshold down to 1.40 V and its low noise margin under 0.9 V.
 
+# The finger factor f (drive times multiplier) draws the pattern f times,
+# each copy sharing its end column with the next. An NMOS output column
+# inside the cell would cut lanes 1 and 2, so it stops at its contacts and
+# joins the two outer ones on a Metal2 bar, and B runs along lane 2.
+# Between two tub ties this reaches f 1 up to a longer gate of 1.86 um and
+# f 2 (NAND2X2) up to 0.74 um. Three copies are 11.50 um wide at the
+# shortest gates, so the build refuses f 3 and 4.
+
 proc recipe::nand {cell options} {
-    recipe::single nand $options
-    lassign [recipe::grid 4 $options] width columns gates
-    lassign $columns c0 c1 c2 c3 c4
-    lassign $gates g0 g1 g2 g3
+    set copies [recipe::copies $options]
+    set count [expr {4 * $copies}]
+    lassign [recipe::grid $count $options] width columns gates
+    set series {}
+    for {set copy 0} {$copy < $copies} {incr copy} {
+        lappend series [expr {4 * $copy + 1}] [expr {4 * $copy + 3}]
+    }
 
     row::frame $width
     row::pmos_implant $width
-    recipe::band nmos $columns 0 4 $options {1 3}
-    recipe::band pmos $columns 0 4 $options
+    recipe::band nmos $columns 0 $count $options $series
+    recipe::band pmos $columns 0 $count $options
 
     # gates
-    set gap_bottom $template::nmos_top
-    set gap_top $template::pmos_bottom
-    set length [dict get $options pmos_l]
+    set bridge [recipe::bridge $options]
     foreach gate $gates {
-        route::gate_poly $gate $gap_bottom $gap_top $length
+        route::gate_poly $gate $template::nmos_top $template::pmos_bottom $bridge
     }
-    route::gate_bar bottom $g1 $g2 $length
-    route::gate_contact $g0 1
-    route::gate_contact $g3 1
-    route::gate_contact $g1 2
-    route::lane 1 $g0 $g3 A
-    route::pad 2 $g1 B
+    set pads {}
+    for {set copy 0} {$copy < $copies} {incr copy} {
+        lassign [lrange $gates [expr {4 * $copy}] end] g0 g1 g2 g3
+        route::gate_bar bottom $g1 $g2 $bridge
+        route::gate_contact $g0 1
+        route::gate_contact $g3 1
+        route::gate_contact $g1 2
+        lappend pads $g1
+    }
+    route::lane 1 [lindex $gates 0] [lindex $gates end] A
+    if {$copies == 1} {
+        route::pad 2 [lindex $pads 0] B
+    } else {
+        route::lane 2 [lindex $pads 0] [lindex $pads end] B
+    }
 
     # rails and output
-    recipe::to_vss $c2
-    recipe::to_vdd $c0
-    recipe::to_vdd $c2
-    recipe::to_vdd $c4
-    recipe::nmos_up $c0 3 Y
-    recipe::nmos_up $c4 3 Y
-    recipe::pmos_down $c1 3 Y
-    recipe::pmos_down $c3 3 Y
-    route::lane 3 $c0 $c4 Y
+    for {set column 2} {$column < $count} {incr column 4} {
+        recipe::to_vss [lindex $columns $column]
+    }
+    for {set column 0} {$column <= $count} {incr column 2} {
+        recipe::to_vdd [lindex $columns $column]
+    }
+    recipe::nmos_up [lindex $columns 0] 3 Y
+    recipe::nmos_up [lindex $columns end] 3 Y
+    for {set column 1} {$column < $count} {incr column 2} {
+        recipe::pmos_down [lindex $columns $column] 3 Y
+    }
+    route::lane 3 [lindex $columns 0] [lindex $columns end] Y
+
+    # inner NMOS outputs on Metal2
+    if {$copies > 1} {
+        set outputs {}
+        for {set column 0} {$column <= $count} {incr column 4} {
+            set x [lindex $columns $column]
+            if {$column > 0 && $column < $count} {
+                recipe::nmos_column $x
+            }
+            lappend outputs $x
+        }
+        recipe::metal2_bar $outputs $template::output_bar
+    }
 
     route::pin VNB pwell 0 $template::tub_bottom $width $template::tub_top
     return $width

@@ -50,7 +50,7 @@ written. Ranges that a recipe narrows are given in `doc/template.rst`.
 
 | option | meaning | release value |
 |--------|---------|---------------|
-| `drive` | fingers of each device of an inverter | from `cells.tcl` |
+| `drive` | fingers of each device of an inverter, or copies of the pattern of a nand, nor or aoi21 cell | from `cells.tcl` |
 | `nmos_l` | NMOS gate length, um | 0.60 |
 | `pmos_l` | PMOS gate length, um | 0.50 |
 | `multiplier` | width multiplier, as extra fingers | 1 |
