@@ -82,8 +82,9 @@ proc mc::parse_tpd {text} {
     return [expr {$total / 2 * 1e9}]
 }
 
-proc mc::parse_currents {text} {
-    return [list [value $text probe_one] [value $text probe_two]]
+# currents of one probe pair, prefix probe (NMOS) or pprobe (PMOS)
+proc mc::parse_currents {text {prefix probe}} {
+    return [list [value $text ${prefix}_one] [value $text ${prefix}_two]]
 }
 
 # relative difference of the two probe currents
@@ -199,6 +200,12 @@ proc mc::deck {cell vdd vnb header netlist sample} {
         lappend rows [list xprobe_$probe "drain_$probe vdd 0 vnb" \
             "$template::nmos_device w=${template::nmos_width}u l=${template::nmos_length}u ng=1"]
     }
+    lappend rows [list "* unit PMOS probes at VGS = -VDD, VDS = -VDD/2"]
+    foreach probe {one two} {
+        lappend rows [list vpprobe_$probe "pdrain_$probe 0" $half]
+        lappend rows [list xpprobe_$probe "pdrain_$probe 0 vdd vdd" \
+            "$template::pmos_device w=${template::pmos_width}u l=${template::pmos_length}u ng=1"]
+    }
     set lines [columns $rows]
 
     # output edges and the input edges that cause them
@@ -228,7 +235,9 @@ proc mc::deck {cell vdd vnb header netlist sample} {
         "op" \
         "let probe_one = -i(vprobe_one)" \
         "let probe_two = -i(vprobe_two)" \
-        "print probe_one probe_two" \
+        "let pprobe_one = i(vpprobe_one)" \
+        "let pprobe_two = i(vpprobe_two)" \
+        "print probe_one probe_two pprobe_one pprobe_two" \
         "dc vsweep 0 $vdd $coarse_step" \
         "meas dc vm_coarse when v(dc_y)=$crossing" \
         "let window_low = vm_coarse - $window" \
@@ -297,12 +306,14 @@ proc mc::run {cell} {
         set vm       [parse_vm $text]
         set tpd      [parse_tpd $text]
         set mismatch [mismatch {*}[parse_currents $text]]
+        set pmos [mismatch {*}[parse_currents $text pprobe]]
     } problem]} {
         error "$problem; see $log"
     }
     puts [format "vm = %.6f" $vm]
     puts [format "tpd = %.6f" $tpd]
     puts [format "mismatch = %.6g" $mismatch]
+    puts [format "pmos_mismatch = %.6g" $pmos]
     puts "sample = $sample"
 }
 

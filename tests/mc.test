@@ -108,6 +108,19 @@ test mc-2.13 {the sample number} -body {
     list [mc::sample ""] [mc::sample 7] [catch {mc::sample -1}] [catch {mc::sample 1.5}]
 } -result {0 7 1 1}
 
+test mc-1.8 {the PMOS probe currents are read from the log, and differ from the NMOS ones} -body {
+    set text [read_case good_pmos]
+    list [mc::parse_currents $text pprobe] [mc::parse_currents $text]
+} -result {{0.0003161423 0.0003110803} {0.0003226034 0.0003133885}}
+
+test mc-1.9 {a log without the second PMOS probe fails} -body {
+    mc::parse_currents [regsub -line {^pprobe_two = .*$} [read_case good_pmos] {}] pprobe
+} -returnCodes error -result {no value of pprobe_two in the ngspice output}
+
+test mc-1.10 {PMOS mismatch against a hand figure} -body {
+    format %.6f [mc::mismatch {*}[mc::parse_currents [read_case good_pmos] pprobe]]
+} -result [format %.6f [expr {(3.161423e-4 - 3.110803e-4) / ((3.161423e-4 + 3.110803e-4) / 2)}]]
+
 #------------------------------------------------------------------------
 # Deck
 #------------------------------------------------------------------------
@@ -137,6 +150,16 @@ test mc-3.3 {the probes are unit NMOS of the row template, body on VNB} -body {
 } -result [list \
     "xprobe_one drain_one vdd 0 vnb $template::nmos_device w=${template::nmos_width}u l=${template::nmos_length}u ng=1" \
     "xprobe_two drain_two vdd 0 vnb $template::nmos_device w=${template::nmos_width}u l=${template::nmos_length}u ng=1"]
+
+test mc-3.3a {the PMOS probes are unit PMOS of the row template, body on VDD, drain at half the supply} -body {
+    set deck [mc::deck INVX1 3.3 0 header.spice cells.spice 3]
+    list {*}[lmap line [regexp -all -line -inline {^x?v?pprobe_\w+ .*$} $deck] {regsub -all {\s+} $line " "}] \
+        [regexp -line {^let pprobe_one = i\(vpprobe_one\)$} $deck]
+} -result [list \
+    "vpprobe_one pdrain_one 0 1.65" \
+    "xpprobe_one pdrain_one 0 vdd vdd $template::pmos_device w=${template::pmos_width}u l=${template::pmos_length}u ng=1" \
+    "vpprobe_two pdrain_two 0 1.65" \
+    "xpprobe_two pdrain_two 0 vdd vdd $template::pmos_device w=${template::pmos_width}u l=${template::pmos_length}u ng=1" 1]
 
 test mc-3.4 {a cell without input A fails} -body {
     mc::deck TIEHI 3.3 0 header.spice cells.spice 3
@@ -213,8 +236,8 @@ proc run_bench {cell section seed {netlist ""} {bench ""}} {
         }
         dict set figures $name $value
     }
-    if {[lsort [dict keys $figures]] ne {mismatch sample tpd vm}} {
-        error "the bench printed [dict keys $figures], not vm, tpd, mismatch and sample"
+    if {[lsort [dict keys $figures]] ne {mismatch pmos_mismatch sample tpd vm}} {
+        error "the bench printed [dict keys $figures], not vm, tpd, mismatch, pmos_mismatch and sample"
     }
     return $figures
 }
@@ -292,5 +315,17 @@ test mc-4.5 {the planted fault reads the typical section: mismatch is 0} -setup 
     set sound  [run_bench INVX1 mos_tt_mismatch 2]
     list [dict get $faulty mismatch] [expr {[dict get $sound mismatch] > 0}]
 } -cleanup bench_cleanup -result {0 1}
+
+test mc-4.6 {the planted PMOS fault leaves the PMOS probes equal while the NMOS still vary} -setup bench_setup -body {
+    foreach path {bench/mc.tcl cells.tcl char/logic.tcl char/spice.tcl tech/template.tcl} {
+        file mkdir [file dirname $scratch/copy/$path]
+        file copy [file join $root $path] $scratch/copy/$path
+    }
+    exec patch -p1 -d $scratch/copy -i [file join $root tests faults mc_pmos_typical.patch]
+    set faulty [run_bench INVX1 mos_tt_mismatch 1 "" $scratch/copy/bench/mc.tcl]
+    set sound  [run_bench INVX1 mos_tt_mismatch 2]
+    list [dict get $faulty pmos_mismatch] [expr {[dict get $faulty mismatch] > 0}] \
+        [expr {[dict get $sound pmos_mismatch] > 0}]
+} -cleanup bench_cleanup -result {0 1 1}
 
 cleanupTests
