@@ -157,6 +157,11 @@ build/char/fo4/fo4check.txt: build/lib/tubsmith_tt_3p30V_25C_0p00VNB.lib build/c
 
 liberty: $(LIBERTY) $(VERILOG) $(STUDIES) $(PINCAP)
 
+# Monte Carlo sigma against size, from the samples of the last signoff run;
+# a miss is written in the table and does not stop make
+build/char/sigma/sigma.txt build/char/sigma/sigma.svg &: build/signoff/tub-smith/report.json char/sigma.tcl char/spice.tcl tech/template.tcl
+	tclsh char/sigma.tcl build/signoff/tub-smith build/char/sigma
+
 # copy the rebuilt views over the committed ones
 update: $(ABSTRACT) $(VERILOG) $(LIBERTY)
 	cp $(ABSTRACT) lef/
@@ -167,10 +172,10 @@ unit:
 	tclsh tests/all.tcl
 
 # after signoff run, whose report the datasheet reads and names; the block's
-# picture is copied beside it as doc/block.png
+# picture and the plots are copied beside it into doc/
 BLOCK_REPORTS := $(BLOCK)/flow_report.txt $(BLOCK)/tiecheck_routed.txt $(BLOCK)/sta.txt $(BLOCK)/routed.png
 
-datasheet: $(LIBERTY) $(STUDIES) build/char/resistance/idsat.txt build/signoff/tub-smith/report.json $(BLOCK_REPORTS)
+datasheet: $(LIBERTY) $(STUDIES) build/char/resistance/idsat.txt build/signoff/tub-smith/report.json build/char/sigma/sigma.txt $(BLOCK_REPORTS)
 	tclsh char/datasheet.tcl doc/datasheet.rst
 
 build/char/resistance/idsat.txt: build/char/resistance/resistance.txt

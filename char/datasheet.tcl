@@ -17,7 +17,7 @@ namespace eval datasheet {
 
     # sections in order, numbered from 1
     variable sections {
-        design cells corners pins timing bias sizing fo4 margins tub block signoff source
+        design cells corners pins timing bias sizing fo4 margins sigma tub block signoff source
     }
 
     # the kit's 1.2 V cells beside ours
@@ -56,6 +56,7 @@ source [file join $datasheet::root char corners.tcl]
 source [file join $datasheet::root char liberty.tcl]
 source [file join $datasheet::root char spice.tcl]
 source [file join $datasheet::root char bias.tcl]
+source [file join $datasheet::root char sigma.tcl]
 
 #------------------------------------------------------------------------
 # Files
@@ -739,6 +740,50 @@ proc datasheet::read_bias {root sources logic libraries plots} {
 }
 
 #------------------------------------------------------------------------
+# Sigma study
+#------------------------------------------------------------------------
+
+# The table must come from the run of this datasheet, at its corner and
+# sample count, and hold every series of the study as listed.
+proc datasheet::read_sigma {root sources report} {
+    variable full_corner
+    set path [file join $root [dict get $sources sigma_table]]
+    set table [sigma::read_table $path]
+    set relative [dict get $sources sigma_table]
+    set hash [sha2::sha256 -hex -filename [file join $root [dict get $sources report]]]
+    if {[dict get $table report] ne $hash || [dict get $table run] ne [dict get $report name]
+            || [dict get $table signoff] ne [dict get $report version]} {
+        error "datasheet: $relative is not from the sign-off run of [dict get $sources report]; make it again"
+    }
+    foreach {key wanted} [list corner $full_corner samples $sigma::samples] {
+        if {[dict get $table $key] ne $wanted} {
+            error "datasheet: $relative is at $key [dict get $table $key], not $wanted"
+        }
+    }
+
+    set listed [dict create]
+    foreach row [dict get $table rows] {
+        dict set listed [dict get $row cell] [list [dict get $row reference] [dict get $row m] [dict get $row L_um]]
+    }
+    set cells [sigma::check_series $sigma::series]
+    dict for {cell entry} $cells {
+        if {![dict exists $listed $cell]} {
+            error "datasheet: $relative has no row of $cell"
+        }
+        if {[dict get $listed $cell] ne $entry} {
+            error "datasheet: $relative gives $cell as [join [dict get $listed $cell]], not [join $entry]"
+        }
+    }
+    dict for {cell -} $listed {
+        if {![dict exists $cells $cell]} {
+            error "datasheet: $relative has a row of $cell, which is no series of the study"
+        }
+    }
+    sigma::check_svg [file join $root [dict get $sources sigma_plot]]
+    return $table
+}
+
+#------------------------------------------------------------------------
 # Commit
 #------------------------------------------------------------------------
 
@@ -894,6 +939,8 @@ proc datasheet::sources {root kit_lef} {
         bias_sweep    build/char/bias/sweep.txt \
         bias_compare  build/char/bias/compare.txt \
         bias_plots    build/char/bias/plots \
+        sigma_table   build/char/sigma/sigma.txt \
+        sigma_plot    build/char/sigma/sigma.svg \
         kit_lef       $kit_lef]
 }
 
@@ -949,6 +996,8 @@ proc datasheet::make {sources {commit ""}} {
         block_picture "block picture"
         bias_sweep    "bias sweep"
         bias_compare  "bias comparison"
+        sigma_table   "sigma table"
+        sigma_plot    "sigma plot"
     }
     foreach {key what} $wanted {
         datasheet::require [file join $root [dict get $sources $key]] $what
@@ -1011,6 +1060,7 @@ proc datasheet::make {sources {commit ""}} {
         error "datasheet: the timing summary is of [dict get $sta design], but the flow report of [dict get $flow design]"
     }
     set study [datasheet::read_bias $root $sources [bias::swept_cells] $libraries $plots]
+    set spread [datasheet::read_sigma $root $sources $report]
 
     # sections
     set parts {}
@@ -1024,6 +1074,7 @@ proc datasheet::make {sources {commit ""}} {
     lappend parts [datasheet::part_sizing $corners $resistances $idsat]
     lappend parts [datasheet::part_fo4 $fo4 [dict get $libraries $full_corner tree]]
     lappend parts [datasheet::part_margins $logic [dict keys $corners] $values $report]
+    lappend parts [datasheet::part_sigma $spread $report]
     lappend parts [datasheet::part_tub [dict keys $corners] $values $tub_logs]
     lappend parts [datasheet::part_block $flow $ties $sta]
     lappend parts [datasheet::part_signoff $report $pending]
@@ -1877,6 +1928,111 @@ proc datasheet::part_margins {logic corners values report} {
     return $text
 }
 
+# gate lengths of a series row as NMOS/PMOS, in um
+proc datasheet::sigma_lengths {length} {
+    return [join [lmap value [sigma::lengths $length] {format %.2f $value}] /]
+}
+
+proc datasheet::part_sigma {table report} {
+    set rows [dict get $table rows]
+    set count [dict get $table samples]
+    lassign [dict get $table chi2] lower upper
+    set dof [expr {$count - 1}]
+    set confidence [format %g [expr {100 * $sigma::confidence}]]
+
+    set text [datasheet::section sigma "Mismatch versus size"]
+    append text \n\n [datasheet::paragraph "By Pelgrom's law the sigma of the mismatch of a device is\
+        inversely proportional to the square root of its gate area. The spread of the switching threshold vm and of the delay tpd of\
+        section [datasheet::section_number margins] is therefore compared between cells of one function\
+        and different sizes. A cell of multiplier m repeats every device of its X1 cell m times, so its\
+        sigma is predicted as that of the X1 cell divided by sqrt(m). The samples are the $count mismatch\
+        samples at [dict get $table corner] of each Monte Carlo bench in the sign-off run of section\
+        [datasheet::section_number signoff] ([dict get $report name], signoff [dict get $report version]),\
+        read by [datasheet::literal char/sigma.tcl]. Every cell is driven by INVX1 and loads four copies\
+        of itself, so the input edge of a larger cell is slower and its delay is not that of the X1 cell\
+        scaled alone."]
+    append text \n\n [datasheet::paragraph "Every measured sigma s carries the $confidence % confidence\
+        interval of a sigma of $count samples, from s sqrt($dof / [format %.2f $upper]) to\
+        s sqrt($dof / [format %.2f $lower]), with the chi-square quantiles of $dof degrees of freedom. A\
+        point misses when its prediction lies outside this interval. The interval of sigma/mean takes\
+        the mean as exact. The sigma of the reference cell is taken as exact as well, so a point misses\
+        more often than the confidence level alone would suggest."]
+
+    # cells of another gate length
+    set sentences {}
+    foreach {cell reference multiplier length} $sigma::series {
+        if {$length eq "-"} {
+            continue
+        }
+        lassign [sigma::area_ratios $sigma::series $cell] nmos pmos
+        lappend sentences "$cell is $reference drawn at a gate length of [format %.2f $length] um on both\
+            devices with the widths of $reference. Its gate area is [format %.2f [expr {1.0 / $nmos}]] times\
+            that of $reference for the NMOS and [format %.2f [expr {1.0 / $pmos}]] times for the PMOS, so\
+            its prediction is the band between the sigma of $reference times sqrt([format %.2f $nmos]) and\
+            times sqrt([format %.2f $pmos]). It misses when its interval does not overlap the band."
+    }
+    if {[llength $sentences]} {
+        append text \n\n [datasheet::paragraph [join $sentences]]
+    }
+
+    foreach quantity {vm tpd} intro {
+        "The sigma of vm is given below in mV for every cell, with its interval and the prediction from its reference."
+        "The sigma/mean of tpd is given below in % in the same way."
+    } {
+        set unit [dict get $sigma::units $quantity]
+        set digits [expr {$quantity eq "vm" ? 2 : 3}]
+        set table_rows {}
+        foreach row $rows {
+            if {[dict get $row quantity] ne $quantity} {
+                continue
+            }
+            dict with row {
+                set values [lmap value [list $sigma $low $high] {format %.${digits}f $value}]
+                if {$verdict eq "reference"} {
+                    set prediction -
+                } else {
+                    set prediction [datasheet::span [format %.${digits}f $predict_low] [format %.${digits}f $predict_high]]
+                }
+                lappend table_rows [list $cell $reference $m [datasheet::sigma_lengths $L_um] {*}$values $prediction $verdict]
+            }
+        }
+        append text \n\n [datasheet::paragraph $intro]
+        append text \n\n [datasheet::table [list cell reference m "L NMOS/PMOS (um)" "sigma ($unit)" "low ($unit)" \
+            "high ($unit)" "prediction ($unit)" result] $table_rows {l l r r r r r r l}]
+    }
+
+    # misses and the furthest points
+    set misses [lmap row $rows {expr {[dict get $row verdict] eq "miss" ? "[dict get $row cell] [dict get $row quantity]" : [continue]}}]
+    set sentences {}
+    if {[llength $misses] == 1} {
+        lappend sentences "One of the [dict get $table compared] compared points misses its prediction,\
+            [lindex $misses 0]."
+    } elseif {[llength $misses]} {
+        lappend sentences "[llength $misses] of the [dict get $table compared] compared points miss their\
+            predictions: [datasheet::list_words $misses]."
+    } else {
+        lappend sentences "None of the [dict get $table compared] compared points misses its prediction."
+    }
+    dict for {quantity entry} [dict get $table worst] {
+        lassign $entry cell deviation
+        lappend sentences "The $quantity point furthest from its prediction is that of $cell, at\
+            [datasheet::signed $deviation 1] % of the nearest predicted value."
+    }
+    append text \n\n [datasheet::paragraph [join $sentences]]
+
+    append text \n\n [datasheet::paragraph "Both quantities are plotted below against the multiplier, with\
+        the interval of every point and the curve sigma / sqrt(m) of each reference. A cell of another\
+        gate length stands at the multiplier of equal gate area, with a bar across its two devices."]
+    append text \n\n [join [list \
+        ".. figure:: sigma.svg" \
+        "   :width: 900px" \
+        "   :alt: sigma of vm and tpd against the width multiplier" \
+        "" \
+        "   Sigma of vm and sigma/mean of tpd against the width multiplier, drawn by char/sigma.tcl\
+            from the samples of the sign-off run of section [datasheet::section_number signoff]."] \n]
+    return $text
+}
+
 proc datasheet::part_tub {corners values tub_logs} {
     set rows {}
     foreach corner $corners {
@@ -2129,6 +2285,7 @@ proc datasheet::main {arguments {base ""} {kit_lef ""}} {
     foreach name [bias::plot_names [bias::swept_cells]] {
         lappend pictures [file join $base [dict get $sources bias_plots] $name] $name
     }
+    lappend pictures [file join $base [dict get $sources sigma_plot]] sigma.svg
     foreach {source name} $pictures {
         set picture [file join [file dirname $out] $name]
         file copy -force $source $picture.part

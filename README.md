@@ -27,7 +27,7 @@ count to `signoff run -j`. Set it on the command line, for example `make test JO
 | `make signoff` | `signoff run signoff/tub-smith.toml` on what is built |
 | `make test` | what CI runs, each stage timed: the unit tests, `views`, `block`, the drawn checks and `routed` with `signoff run --only`, then `liberty` and the whole `signoff` run |
 | `make update` | copies the rebuilt LEF, Liberty and Verilog over the committed `lef/`, `lib/` and `verilog/` files |
-| `make datasheet` | writes `doc/datasheet.rst` from the Liberty, the studies and the last sign-off report |
+| `make datasheet` | writes `doc/datasheet.rst` from the Liberty, the studies and the last sign-off report, after the sigma study of that report's Monte Carlo samples (`build/char/sigma`) |
 | `make variant NAME=... CELL=... OPTIONS="..."` | one cell at other parameters, into `build/variant/NAME` |
 | `make clean` | removes `build` |
 
@@ -77,7 +77,7 @@ item stands in `signoff/pending`, which lists every open item with its reason.
 | `cells.tcl` | the cell list (function, ports, drive, recipe, release) and the role of every port, which every stage reads |
 | `gen/` | the generator: devices, row, routing, batch entry, LEF writer |
 | `gen/cells/` | one recipe for each cell family |
-| `char/` | characterisation in ngspice: Liberty at eight corners, Verilog, resistance study, linear model, fanout of four, pin-capacitance check, VNB sweep, datasheet |
+| `char/` | characterisation in ngspice: Liberty at eight corners, Verilog, resistance study, linear model, fanout of four, pin-capacitance check, VNB sweep, Monte Carlo sigma against size, datasheet |
 | `lib/` | Liberty at each corner, written by `char/liberty.tcl` |
 | `block/` | the routed test block: RTL, synthesis, equivalence proof, OpenROAD flow, tie placement and check, GDS merge, timing |
 | `bench/` | the project's own sign-off benches: noise margins, Monte Carlo, tub bounce, rails leakage |
@@ -86,4 +86,4 @@ item stands in `signoff/pending`, which lists every open item with its reason.
 | `verilog/` | behavioural models, written by `char/verilog.tcl` from `cells.tcl` |
 | `signoff/` | sign-off configuration with the bias and fast corners, locked limits, the sf and fs configuration `skew.toml` and the pending list |
 | `tests/` | tcltest unit tests, their cases and the planted faults |
-| `doc/` | template, design review table, datasheet with its block picture and bias plots |
+| `doc/` | template, design review table, datasheet with its block picture, bias plots and sigma plot |
