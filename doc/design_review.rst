@@ -79,9 +79,12 @@ written, and each stands in ``signoff/pending`` until the part it concerns is bu
    NOR2X1 were estimated by moving each device of the cell, its INVX1 driver and its four loads by
    one sigma, one at a time, on the extracted netlists at tt, and each floor is half the estimate.
 
-   The rows run once the Monte Carlo benches exist. A floor at half the estimate still passes a
-   deck in which only the PMOS lack mismatch (about 4.9 mV for INVX1), so that weaker case stays
-   open.
+   A floor at half the estimate still passes a deck in which only the PMOS lack mismatch: one run
+   with the PMOS on typical models gave 6.26 mV for INVX1. The Monte Carlo bench therefore places a
+   second probe pair of unit PMOS beside each cell, and the rows ``CELL_pmos_mismatch_acts`` require
+   a mean relative difference of at least 0.1 % for every logic cell. The planted fault
+   ``mc_pmos_typical.patch`` turns the mismatch of every PMOS off (``mm_ok=0``) and must fail
+   ``INVX1_pmos_mismatch_acts``.
 2. The tub bounce is judged on INVX1 segments, yet an INVX4 segment puts about a third more gate
    width per micron of row on the same tub. The tub bench first added a segment of NAND2X1
    switching both inputs, which was the worst (0.312 V at 15 um, 0.234 V at 12 um), so the pitch
