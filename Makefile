@@ -49,7 +49,7 @@ build/gds/%.gds: $(SOURCES)
 # a variant of one cell, by name, into build/variant/NAME
 variant:
 	@test -n "$(NAME)" -a -n "$(CELL)" \
-		|| { echo 'usage: make variant NAME=INVX1L10 CELL=INVX1 OPTIONS="nmos_l 1.0 pmos_l 1.0"'; exit 1; }
+		|| { echo 'usage: make variant NAME=INVX1L20 CELL=INVX1 OPTIONS="nmos_l 2.00 pmos_l 2.00"'; exit 1; }
 	@mkdir -p build/log
 	TUB_CELL=$(CELL) TUB_VARIANT=$(NAME) TUB_OPTIONS="$(OPTIONS)" TUB_OUT=$(CURDIR)/build \
 		$(MAGIC) gen/build.tcl < /dev/null > build/log/variant_$(NAME).log 2>&1 \

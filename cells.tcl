@@ -5,26 +5,36 @@
 # name  function  ports  drive  recipe  release  built
 # Functions use Liberty syntax. Supplies come last in every port list.
 set ::cell_list {
-    INVX1   "!A"           {A Y VDD VNB VSS}       1  inverter  0.1  yes
-    NAND2X1 "!(A & B)"     {A B Y VDD VNB VSS}     1  nand      0.1  yes
-    AOI21X1 "!(A & B | C)" {A B C Y VDD VNB VSS}   1  aoi21     0.1  yes
-    TAPBB   ""             {VDD VNB VSS}           1  tap       0.1  yes
-    FILL    ""             {VDD VNB VSS}           1  fill      0.1  yes
-    ENDCAP  ""             {VDD VNB VSS}           1  endcap    0.1  yes
-    INVX2   "!A"           {A Y VDD VNB VSS}       2  inverter  0.2  yes
-    INVX4   "!A"           {A Y VDD VNB VSS}       4  inverter  0.2  yes
-    BUFX2   "A"            {A Y VDD VNB VSS}       2  buffer    0.2  yes
-    NOR2X1  "!(A | B)"     {A B Y VDD VNB VSS}     1  nor       0.2  yes
-    TIEHI   "1"            {Y VDD VNB VSS}         1  tie       0.2  yes
-    TIELO   "0"            {Y VDD VNB VSS}         1  tie       0.2  yes
-    NAND3X1 "!(A & B & C)" {A B C Y VDD VNB VSS}   1  nand      0.3  no
-    NOR3X1  "!(A | B | C)" {A B C Y VDD VNB VSS}   1  nor       0.3  no
-    OAI21X1 "!((A | B) & C)" {A B C Y VDD VNB VSS} 1  oai21     0.3  no
-    AOI22X1 "!(A & B | C & D)" {A B C D Y VDD VNB VSS} 1 aoi22  0.3  no
-    XOR2X1  "A ^ B"        {A B Y VDD VNB VSS}     1  xor       0.3  no
-    MUX2X1  "(A & !S) | (B & S)" {A B S Y VDD VNB VSS} 1 mux2   0.3  no
-    LSUPX1  "A"            {A Y VDD VDDL VNB VSS}  1  shifter   0.3  no
-    DFFX1   "IQ"           {CLK D Q VDD VNB VSS}   1  dff       0.3  no
+    INVX1     "!A"                  {A Y VDD VNB VSS}        1  inverter  0.1  yes
+    NAND2X1   "!(A & B)"            {A B Y VDD VNB VSS}      1  nand      0.1  yes
+    AOI21X1   "!(A & B | C)"        {A B C Y VDD VNB VSS}    1  aoi21     0.1  yes
+    TAPBB     ""                    {VDD VNB VSS}            1  tap       0.1  yes
+    FILL      ""                    {VDD VNB VSS}            1  fill      0.1  yes
+    ENDCAP    ""                    {VDD VNB VSS}            1  endcap    0.1  yes
+    INVX2     "!A"                  {A Y VDD VNB VSS}        2  inverter  0.2  yes
+    INVX4     "!A"                  {A Y VDD VNB VSS}        4  inverter  0.2  yes
+    BUFX2     "A"                   {A Y VDD VNB VSS}        2  buffer    0.2  yes
+    NOR2X1    "!(A | B)"            {A B Y VDD VNB VSS}      1  nor       0.2  yes
+    TIEHI     "1"                   {Y VDD VNB VSS}          1  tie       0.2  yes
+    TIELO     "0"                   {Y VDD VNB VSS}          1  tie       0.2  yes
+    NAND2X2   "!(A & B)"            {A B Y VDD VNB VSS}      1  nand      0.2  yes
+    INVX1L10  "!A"                  {A Y VDD VNB VSS}        1  inverter  0.2  yes
+    NAND3X1   "!(A & B & C)"        {A B C Y VDD VNB VSS}    1  nand      0.3  no
+    NOR3X1    "!(A | B | C)"        {A B C Y VDD VNB VSS}    1  nor       0.3  no
+    OAI21X1   "!((A | B) & C)"      {A B C Y VDD VNB VSS}    1  oai21     0.3  no
+    AOI22X1   "!(A & B | C & D)"    {A B C D Y VDD VNB VSS}  1  aoi22     0.3  no
+    XOR2X1    "A ^ B"               {A B Y VDD VNB VSS}      1  xor       0.3  no
+    MUX2X1    "(A & !S) | (B & S)"  {A B S Y VDD VNB VSS}    1  mux2      0.3  no
+    LSUPX1    "A"                   {A Y VDD VDDL VNB VSS}   1  shifter   0.3  no
+    DFFX1     "IQ"                  {CLK D Q VDD VNB VSS}    1  dff       0.3  no
+}
+
+# A cell's own generator options, which its release build takes over the
+# template's values. Cells not named here are drawn at those values.
+# name      options
+set ::cell_options {
+    NAND2X2   {multiplier 2}
+    INVX1L10  {nmos_l 1.00 pmos_l 1.00}
 }
 
 namespace eval cells {}
@@ -53,6 +63,35 @@ proc cells::field {name key} {
         return [lindex $values $at]
     }
     error "cell: unknown cell '$name'; cells are [join [cells::names] {, }]"
+}
+
+# generator options of a listed cell, empty when it has none
+proc cells::options {name} {
+    set known [cells::names]
+    if {$name ni $known} {
+        error "cell: unknown cell '$name'; cells are [join $known {, }]"
+    }
+    if {[catch {dict size $::cell_options}]} {
+        error "cells: the option table is not a list of cell and options pairs"
+    }
+    set found {}
+    set seen {}
+    foreach {cell options} $::cell_options {
+        if {$cell ni $known} {
+            error "cells: the option table names '$cell', which is not in the cell list"
+        }
+        if {$cell in $seen} {
+            error "cells: the option table names $cell twice"
+        }
+        lappend seen $cell
+        if {[catch {llength $options} count] || $count % 2} {
+            error "cells: options '$options' of $cell are not parameter and value pairs"
+        }
+        if {$cell eq $name} {
+            set found $options
+        }
+    }
+    return $found
 }
 
 #------------------------------------------------------------------------

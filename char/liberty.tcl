@@ -60,6 +60,7 @@ source [file join $liberty::root char logic.tcl]
 source [file join $liberty::root char corners.tcl]
 source [file join $liberty::root char spice.tcl]
 source [file join $liberty::root char lefsize.tcl]
+source [file join $liberty::root gen params.tcl]
 
 proc liberty::fail {message} {
     puts stderr "liberty: $message"
@@ -1018,8 +1019,24 @@ proc liberty::voltage_maps {values} {
     return $lines
 }
 
+# A cell drawn outside the 3.3 V condition carries its note as a cell
+# attribute, which the library defines once.
+proc liberty::condition_lines {cell} {
+    set note [params::cell_note $cell]
+    return [expr {$note eq "" ? {} : [list "    outside_condition : \"$note\";"]}]
+}
+
+proc liberty::defines {} {
+    foreach cell [cells::names yes] {
+        if {[params::cell_note $cell] ne ""} {
+            return [list "  define (outside_condition, cell, string);"]
+        }
+    }
+    return {}
+}
+
 proc liberty::cell_text {corner cell} {
-    set lines [list "  cell ($cell) \{" "    area : [liberty::area $cell];"]
+    set lines [list "  cell ($cell) \{" "    area : [liberty::area $cell];" {*}[liberty::condition_lines $cell]]
     set function [cells::field $cell function]
     if {$function eq ""} {
         lappend lines "    dont_touch : true;" "    dont_use : true;" [liberty::pg_pins $cell] "  \}"
@@ -1099,6 +1116,7 @@ proc liberty::write_library {corner path} {
         "  slew_derate_from_library : 1;" \
         "  default_max_capacitance : [lindex $loads end];" \
         "  default_max_transition : [lindex $slews end];" \
+        {*}[liberty::defines] \
         {*}[liberty::voltage_maps $values] \
         "  operating_conditions ($corner) \{" \
         "    process : 1;" \
@@ -1154,7 +1172,7 @@ proc liberty::makefile {path} {
         }
         set library "build/lib/[liberty::lib_name $corner].lib"
         lappend libraries $library
-        lappend lines "$library: [join $results] build/abstract/tubsmith.lef char/lefsize.tcl" \
+        lappend lines "$library: [join $results] build/abstract/tubsmith.lef char/lefsize.tcl gen/params.tcl" \
             "\ttclsh char/liberty.tcl write $corner \$@" ""
         set model "build/char/model/$corner.txt"
         lappend models $model

@@ -15,24 +15,32 @@ namespace eval model {
     # per series device giving its parallel fingers. A finger is the
     # template's nmos_width (0.81 um) or pmos_width (1.89 um).
     #   INVX1    recipe inverter  one finger each way
-    #   NAND2X1  recipe nand      A over B, two fingers each; one PMOS of
-    #                             the parallel pair on
-    #   AOI21X1  recipe aoi21     the A-B stack of nand, C alone (one
-    #                             finger) being no worse; A or B, then C,
-    #                             two fingers each
+    #   NAND2X1  recipe nand      A over B, two fingers each; the two
+    #                             fingers of one input's PMOS on
+    #   AOI21X1  recipe aoi21     the A-B stack of nand, C alone (two
+    #                             fingers) being no worse; C with three
+    #                             fingers, then A or B with two
     #   INVX2, INVX4  recipe inverter  2 and 4 fingers each way
     #   BUFX2    recipe buffer    the 2-finger output stage
     #   NOR2X1   recipe nor       one input's three NMOS fingers; A over
     #                             B, four fingers each
+    #   NAND2X2  recipe nand      NAND2X1 drawn twice, so four fingers
+    #                             on each device of either stack
+    #   INVX1L10 recipe inverter  one finger each way, at L 1.00 um
+    # The resistance per um comes from devices at the release lengths,
+    # so the prediction for INVX1L10 is low by the ratio of its longer
+    # gates' resistance.
     #   cell     fall   rise
     variable stacks {
         INVX1    {1}    {1}
         INVX2    {2}    {2}
         INVX4    {4}    {4}
         BUFX2    {2}    {2}
-        NAND2X1  {2 2}  {1}
+        NAND2X1  {2 2}  {2}
         NOR2X1   {3}    {4 4}
-        AOI21X1  {2 2}  {2 2}
+        AOI21X1  {2 2}  {3 2}
+        NAND2X2  {4 4}  {4}
+        INVX1L10 {1}    {1}
     }
 
     # timing types whose groups carry delay tables, and the tables they need

@@ -192,10 +192,12 @@ No value of the plan's template moved. These were added, each for the reason giv
 6. Generator parameters
 =======================
 
-A release cell is drawn at the values of the cell list alone. A named variant can ask for other
-values within the ranges of its recipe, which are given in the table below. Any other value stops
-the build with a message that names the parameter and its allowed range, and no view is written.
-Gate lengths go in steps of 0.01 um, so that both gate edges stay on the 5 nm grid.
+A release cell is drawn at the values of the cell list alone. A cell can carry generator options of
+its own in the table ``::cell_options`` beside the cell list, and its release build takes them in
+place of the template's values. A named variant can ask for other values within the ranges of its
+recipe, which are given in the table below. Any other value stops the build with a message that
+names the parameter and its allowed range, and no view is written. Gate lengths go in steps of
+0.01 um, so that both gate edges stay on the 5 nm grid.
 
 ===================  ============================  ==============  ===================================================
 parameter            inverter, nand, nor, aoi21    buffer          reason
@@ -219,8 +221,8 @@ one with a message, so four fingers are drawn up to 1.86 um (9.50 um wide) and r
 
 The nand, nor and aoi21 recipes stand on the same pitch and join their gates at the shorter length
 in the same way. Their finger factor f, drive times multiplier, draws the pattern of the release
-cell f times side by side, so that every device has f times its fingers. NAND2X1 at f = 2 is the
-planned NAND2X2, with four fingers on each series NMOS and on each PMOS. Neighbouring copies share
+cell f times side by side, so that every device has f times its fingers. NAND2X2 is NAND2X1 at
+f = 2, with four fingers on each series NMOS and on each PMOS. Neighbouring copies share
 their end column. In AOI21X1 every other copy is mirrored, because its PMOS pattern starts and ends
 on different nets, and the C fingers of two neighbouring copies then share one poly bar.
 
@@ -343,6 +345,14 @@ f = 2 and 4 and AOI21X1 at f = 2, 3 and 4, all at both minimum lengths, and AOI2
 both lengths at 2.00 um passed ``signoff run --only drc,lvs`` in the same way. These cells are not
 part of the library, and the run checks only that the drawing of a repeated pattern stays sound.
 
+A cell drawn below 0.60 um (NMOS) or 0.50 um (PMOS) lies outside the 3.3 V operating condition of
+the SG13G2 Process Specification (2.4 HV-NMOS and 2.5 HV-PMOS). Its layout carries the property
+``outside_condition``, its LEF macro a property of the same name, declared under
+``PROPERTYDEFINITIONS``, and its Liberty cell an attribute of the same name, declared by a
+``define`` statement of the library. Such a cell can be listed and built, but it is not a release
+cell. ``params::release_cells`` leaves it out, and the sign-off configuration must not list it. No
+cell of the library is drawn below these lengths.
+
 7. Cells of release 0.2
 =======================
 
@@ -362,7 +372,17 @@ BUFX2      3.50        19.11      a 1-finger stage into a 2-finger stage on one 
 NOR2X1     8.50        46.41      3 NMOS fingers per input, 4 fingers on each series PMOS
 TIEHI      2.50        13.65      diode-connected NMOS holds the output PMOS gate, with a keeper
 TIELO      1.50        8.19       diode-connected PMOS holds the output NMOS gate
+NAND2X2    8.50        46.41      nand recipe at multiplier 2
+INVX1L10   2.00        10.92      inverter recipe at L 1.00 um on both devices
 =========  ==========  =========  ===============================================================
+
+A variant cell is named after its base cell. The number after X is the finger factor, drive times
+multiplier, which is the finger count of each device of an inverter and the number of copies of
+the pattern of a nand, nor or aoi21 cell. A suffix L followed by ten times the gate length in um
+gives a gate length other than the release one, drawn on both devices. NAND2X2 is therefore NAND2X1 at
+multiplier 2, and INVX1L10 is INVX1 at L 1.00 um, which trades drive for a smaller spread through
+its larger gate area. On an inverter the multiplier and the drive draw the same devices, so INVX2
+and INVX4 serve as INVX1 at multiplier 2 and 4, and no other multiplier variant of INVX1 is drawn.
 
 The first stage of BUFX2 has one finger. Loaded by four BUFX2 inputs, a first stage of s fingers
 into the 2-finger output stage gives stage efforts of 2/s and 2s, whose sum is least at s = 1. In

@@ -134,9 +134,9 @@ proc build::run {} {
     if {[catch {route::label_pins [cells::field $cell ports]} problem]} {
         build::fail $problem
     }
-    if {[params::outside_condition $options]} {
-        property outside_condition [format "drawn below L %.2f/%.2f um" \
-            $template::nmos_length $template::pmos_length]
+    set note [params::condition_note $options]
+    if {$note ne ""} {
+        property outside_condition $note
     }
     set problems [check::inside [build::boxes] $width $template::row_height]
     if {$problems ne ""} {

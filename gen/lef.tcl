@@ -7,6 +7,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/tech/template.tcl
 source $root/cells.tcl
+source $root/gen/params.tcl
 source $root/char/lefsize.tcl
 
 proc fail {message} {
@@ -93,13 +94,30 @@ if {[llength $argv] < 3} {
 set cells [lassign $argv from to]
 file mkdir $to
 
+# cells drawn outside the 3.3 V condition carry its note as a property
+set notes [dict create]
+foreach cell $cells {
+    if {[catch {params::cell_note $cell} note]} {
+        fail $note
+    }
+    if {$note ne ""} {
+        dict set notes $cell $note
+    }
+}
+
 set out [list "# tubsmith.lef  Cells of the tub-smith library" \
     "# Written by gen/lef.tcl from Magic's lef write; do not edit." \
     "VERSION 5.7 ;" "BUSBITCHARS \"\[\]\" ;" "DIVIDERCHAR \"/\" ;" ""]
+if {[dict size $notes] > 0} {
+    lappend out "PROPERTYDEFINITIONS" "  MACRO outside_condition STRING ;" "END PROPERTYDEFINITIONS" ""
+}
 foreach cell $cells {
     set text [read_text $from/$cell.lef]
     lassign [split_macro $cell $text] head pins tail
     lappend out "MACRO $cell" {*}$head
+    if {[dict exists $notes $cell]} {
+        lappend out "  PROPERTY outside_condition \"[dict get $notes $cell]\" ;"
+    }
     foreach port [cells::field $cell ports] {
         if {[dict exists $pins $port]} {
             lappend out [drop_poly [dict get $pins $port]]

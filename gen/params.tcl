@@ -34,7 +34,7 @@ proc params::check {cell options} {
         nmos_l     $template::nmos_length \
         pmos_l     $template::pmos_length \
         multiplier 1]
-    foreach {key value} $options {
+    foreach {key value} [concat [cells::options $cell] $options] {
         if {![dict exists $result $key]} {
             error "$key: unknown parameter; allowed: [join [dict keys $result] {, }]"
         }
@@ -90,8 +90,33 @@ proc params::check {cell options} {
     return $result
 }
 
+#------------------------------------------------------------------------
+# 3.3 V condition
+#------------------------------------------------------------------------
+
 # Cells drawn shorter than the 3.3 V condition of the process specification.
 proc params::outside_condition {options} {
     return [expr {[dict get $options nmos_l] < $template::nmos_length - 1e-9
                   || [dict get $options pmos_l] < $template::pmos_length - 1e-9}]
+}
+
+# note that the layout, LEF and Liberty of such a cell carry, else empty
+proc params::condition_note {options} {
+    if {![params::outside_condition $options]} {
+        return ""
+    }
+    return [format "drawn below L %.2f/%.2f um" $template::nmos_length $template::pmos_length]
+}
+
+# condition note of a listed cell at its release parameters
+proc params::cell_note {cell} {
+    return [params::condition_note [params::check $cell {}]]
+}
+
+# A built cell outside the condition is drawn and characterised, but it
+# is no release cell, so the sign-off configuration leaves it out.
+proc params::release_cells {} {
+    return [lmap cell [cells::names yes] {
+        expr {[params::cell_note $cell] eq "" ? $cell : [continue]}
+    }]
 }

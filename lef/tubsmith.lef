@@ -697,4 +697,133 @@ MACRO TIELO
   END
 END TIELO
 
+MACRO NAND2X2
+  CLASS CORE ;
+  FOREIGN NAND2X2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 8.500 BY 5.460 ;
+  SYMMETRY X Y ;
+  SITE TubSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.724000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.690 1.860 7.810 2.070 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.724000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.670 2.250 5.850 2.460 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 4.487400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.180 2.850 1.440 4.800 ;
+        RECT 3.140 2.850 3.400 4.800 ;
+        RECT 5.100 2.850 5.360 4.800 ;
+        RECT 7.060 2.850 7.320 4.800 ;
+        RECT 0.200 2.640 8.300 2.850 ;
+        RECT 0.200 1.000 0.460 2.640 ;
+        RECT 4.120 1.000 4.380 1.670 ;
+        RECT 8.040 1.000 8.300 2.640 ;
+      LAYER Metal2 ;
+        RECT 0.180 1.100 8.320 1.400 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.240 8.500 5.680 ;
+        RECT 0.200 3.050 0.460 5.240 ;
+        RECT 2.160 3.050 2.420 5.240 ;
+        RECT 4.120 3.050 4.380 5.240 ;
+        RECT 6.080 3.050 6.340 5.240 ;
+        RECT 8.040 3.050 8.300 5.240 ;
+    END
+  END VDD
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER LOCKED ;
+        RECT 0.000 0.310 8.500 2.360 ;
+    END
+  END VNB
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.160 0.220 2.420 1.670 ;
+        RECT 6.080 0.220 6.340 1.670 ;
+        RECT 0.000 -0.220 8.500 0.220 ;
+    END
+  END VSS
+END NAND2X2
+
+MACRO INVX1L10
+  CLASS CORE ;
+  FOREIGN INVX1L10 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.000 BY 5.460 ;
+  SYMMETRY X Y ;
+  SITE TubSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.700000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.870 1.900 1.130 2.820 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.918000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.560 0.950 1.820 4.850 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.240 2.000 5.680 ;
+        RECT 0.180 3.000 0.440 5.240 ;
+    END
+  END VDD
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER LOCKED ;
+        RECT 0.000 0.310 2.000 2.360 ;
+    END
+  END VNB
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.180 0.220 0.440 1.720 ;
+        RECT 0.000 -0.220 2.000 0.220 ;
+    END
+  END VSS
+END INVX1L10
+
 END LIBRARY

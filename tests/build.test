@@ -172,6 +172,28 @@ test build-3.1 {INVX1 with defaults writes all three views} -setup $setup -body 
     list $status [build_messages $out] [build_messages $err] $sizes $macro
 } -cleanup $cleanup -match glob -result {0 {{INVX1 done, width * um}} {} {gds/INVX1.gds 1 lef/INVX1.lef 1 mag/INVX1.mag 1} 1}
 
+test build-3.2 {the variants take their options from the cell list} -setup $setup -body {
+    set found {}
+    foreach cell {NAND2X2 INVX1L10} {
+        lassign [run_build $scratch $cell {}] status out err
+        lappend found $status [build_messages $out]
+    }
+    set found
+} -cleanup $cleanup -result {0 {{NAND2X2 done, width 8.500 um}} 0 {{INVX1L10 done, width 2.000 um}}}
+
+test build-3.3 {a case cell below the 3.3 V condition is marked in its layout, a release cell is not} -setup $setup -body {
+    set channel [open $scratch/cells.tcl a]
+    puts $channel [read_text $root/tests/cases/cells/outside.tcl]
+    close $channel
+    set found {}
+    foreach cell {INVX1L05 INVX1L10} {
+        lassign [run_build $scratch $cell {}] status
+        lappend found $status [regexp -all -inline -line {^string outside_condition .*$} \
+            [read_text $scratch/build/mag/$cell.mag]]
+    }
+    set found
+} -cleanup $cleanup -result {0 {{string outside_condition drawn below L 0.60/0.50 um}} 0 {}}
+
 #------------------------------------------------------------------------
 # Release build and variants
 #------------------------------------------------------------------------
@@ -209,5 +231,10 @@ test build-4.5 {a PDK_ROOT without the kit is named in the message} -setup $setu
     lassign [run_build $scratch INVX1 {} {} [list PDK_ROOT=$scratch/nokit]] status out err
     list $status [build_messages $err] [views_left $scratch INVX1]
 } -cleanup $cleanup -result {1 {{kit: PDK_ROOT must name the folder that holds ihp-sg13g2}} {}}
+
+test build-4.6 {a cell with options of its own still refuses options without a variant name} -setup $setup -body {
+    lassign [run_build $scratch NAND2X2 {multiplier 1} {} {TUB_VARIANT=}] status out err
+    list $status [build_messages $err] [views_left $scratch NAND2X2]
+} -cleanup $cleanup -result {1 {{options: TUB_OPTIONS is given without TUB_VARIANT; a release cell is built from cells.tcl alone}} {}}
 
 cleanupTests

@@ -7,6 +7,23 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/cells.tcl
+set cases [file join $root tests cases cells]
+
+# result or error message of a script run with a case's cell list, which
+# is put back afterwards
+proc with_case {name script} {
+    global cases
+    set list $::cell_list
+    set options $::cell_options
+    try {
+        source [file join $cases $name.tcl]
+        catch {uplevel 1 $script} result
+        return $result
+    } finally {
+        set ::cell_list $list
+        set ::cell_options $options
+    }
+}
 
 #------------------------------------------------------------------------
 # Roles
@@ -71,5 +88,37 @@ test cells-2.5 {a cell whose port has no role fails in every role query} -body {
         set ::cell_list $saved
     }
 } -result {1 {cells: port 'VPB' has no role in the port table}}
+
+#------------------------------------------------------------------------
+# Options of a cell
+#------------------------------------------------------------------------
+
+test cells-3.1 {the variants take their own options, other cells none} -body {
+    list [cells::options NAND2X2] [cells::options INVX1L10] [cells::options NAND2X1]
+} -result {{multiplier 2} {nmos_l 1.00 pmos_l 1.00} {}}
+
+test cells-3.2 {options of an unknown cell fail} -body {
+    cells::options NOPE
+} -returnCodes error -match glob -result {cell: unknown cell 'NOPE'; cells are INVX1, NAND2X1, *}
+
+test cells-3.3 {options without a value fail} -body {
+    with_case odd_options {cells::options NAND2X2}
+} -result {cells: options 'nmos_l 1.00 pmos_l' of INVX1L10 are not parameter and value pairs}
+
+test cells-3.4 {options of a cell that is not listed fail for every cell} -body {
+    with_case stray_options {cells::options NAND2X1}
+} -result {cells: the option table names 'INVX1L20', which is not in the cell list}
+
+test cells-3.5 {a cell named twice in the option table fails} -body {
+    with_case twice_options {cells::options NAND2X2}
+} -result {cells: the option table names NAND2X2 twice}
+
+test cells-3.6 {an option table that is no list of pairs fails} -body {
+    with_case garbled_options {cells::options INVX1}
+} -result {cells: the option table is not a list of cell and options pairs}
+
+test cells-3.7 {a case cell takes its options, and the case is undone} -body {
+    list [with_case outside {cells::options INVX1L05}] [lsearch -exact [cells::names] INVX1L05]
+} -result {{nmos_l 0.50} -1}
 
 cleanupTests

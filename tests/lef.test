@@ -209,6 +209,72 @@ test lef-2.8 {the tub port spans the cell's SIZE} -body {
 } -result {{RECT 0.000 0.310 3.000 2.360 ;}}
 
 #------------------------------------------------------------------------
+# Cells outside the 3.3 V condition
+#------------------------------------------------------------------------
+
+# {status stderr written text} of gen/lef.tcl in a copy of the project
+# whose cell list takes the case of tests/cases/cells
+proc run_lef_case {case from cells} {
+    global root
+    set tree [exec mktemp -d -t tub-smith-lef-case.XXXXXX]
+    try {
+        file mkdir $tree/char
+        foreach part {tech gen cells.tcl char/lefsize.tcl} {
+            file copy $root/$part $tree/$part
+        }
+        set channel [open $tree/cells.tcl a]
+        puts $channel [read_text $root/tests/cases/cells/$case.tcl]
+        close $channel
+        set out $tree/out
+        file mkdir $out
+        set status 0
+        if {[catch {exec [info nameofexecutable] $tree/gen/lef.tcl $from $out {*}$cells \
+                2> $out/lef.err} problem options]} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] ne "CHILDSTATUS"} {
+                error "gen/lef.tcl did not run: $problem"
+            }
+            set status [lindex $code 2]
+        }
+        set written [file exists $out/tubsmith.lef]
+        set text    [expr {$written ? [read_text $out/tubsmith.lef] : ""}]
+        return [list $status [string trim [read_text $out/lef.err]] $written $text]
+    } finally {
+        file delete -force $tree
+    }
+}
+
+test lef-4.1 {a cell below the condition carries it as a macro property} -body {
+    lassign [run_lef_case outside $cases/outside {INVX1 INVX1L05}] status problem written text
+    list $status $problem \
+        [regexp -all -inline -line {^\s*MACRO outside_condition STRING ;$} $text] \
+        [regexp -all -inline -line {^\s*PROPERTY .*$} $text] \
+        [regexp {\nMACRO INVX1L05\n(?:  [^\n]*\n)*?  PROPERTY outside_condition} $text]
+} -result {0 {} {{  MACRO outside_condition STRING ;}} {{  PROPERTY outside_condition "drawn below L 0.60/0.50 um" ;}} 1}
+
+test lef-4.2 {cells inside the condition get no property and no definition} -body {
+    lassign [run_lef_case outside $cases/outside INVX1] status problem written text
+    list $status [regexp {PROPERTY} $text] [expr {$text eq [lindex [run_lef $cases/outside INVX1] 3]}]
+} -result {0 0 1}
+
+test lef-4.3 {a garbled option table stops the writer} -body {
+    lrange [run_lef_case odd_options $cases/outside INVX1] 0 2
+} -result {1 {lef: cells: options 'nmos_l 1.00 pmos_l' of INVX1L10 are not parameter and value pairs} 0}
+
+test lef-4.4 {OpenROAD reads the property of a cell below the condition} -body {
+    source $root/gen/lefcheck.tcl
+    set folder [exec mktemp -d -t tub-smith-lef-read.XXXXXX]
+    try {
+        set channel [open $folder/tubsmith.lef w]
+        puts -nonewline $channel [lindex [run_lef_case outside $cases/outside {INVX1 INVX1L05}] 3]
+        close $channel
+        lefcheck::run [tech_lef] $root/lef/tubsmith_site.lef $folder/tubsmith.lef
+    } finally {
+        file delete -force $folder
+    }
+} -result {INVX1 CORE INVX1L05 CORE}
+
+#------------------------------------------------------------------------
 # OpenROAD read
 #------------------------------------------------------------------------
 

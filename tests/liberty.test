@@ -483,4 +483,70 @@ test area-1.3 {a missing LEF fails} -body {
     liberty::area INVX1 $cases/lef/good/absent.lef
 } -returnCodes error -match glob -result {LEF * is missing}
 
+#------------------------------------------------------------------------
+# Cells outside the 3.3 V condition
+#------------------------------------------------------------------------
+
+source $root/char/libparse.tcl
+
+# result of a script run with a case's cell list, which is put back
+# afterwards
+proc with_case {name script} {
+    global cases
+    set list $::cell_list
+    set options $::cell_options
+    try {
+        source [file join $cases cells $name.tcl]
+        return [uplevel 1 $script]
+    } finally {
+        set ::cell_list $list
+        set ::cell_options $options
+    }
+}
+
+# the two-cell reader case with the definition after the library's first
+# line and INVX1 renamed INVX1L05, its note after the area
+proc outside_library {} {
+    global cases
+    set text [read_text $cases/liberty/two_cells.lib]
+    with_case outside {
+        set defines [join [liberty::defines] \n]
+        set note [join [liberty::condition_lines INVX1L05] \n]
+    }
+    regsub {library \(case_two_cells\) \{\n} $text "&$defines\n" text
+    regsub {cell \(INVX1\) \{\n    area : 1.365 ;\n} $text "cell (INVX1L05) \{\n    area : 1.365 ;\n$note\n" text
+    return $text
+}
+
+test outside-1.1 {only a case cell below the condition carries the note and its definition} -body {
+    list [liberty::defines] [liberty::condition_lines INVX1L10] \
+        [with_case outside {liberty::defines}] \
+        [with_case outside {liberty::condition_lines INVX1L05}] \
+        [with_case outside {liberty::condition_lines INVX1}]
+} -result {{} {} {{  define (outside_condition, cell, string);}} {{    outside_condition : "drawn below L 0.60/0.50 um";}} {}}
+
+test outside-1.2 {the project's reader gives the note of the case cell alone} -body {
+    set tree [libparse::parse [outside_library] outside]
+    list [libparse::complex $tree define] \
+        [libparse::attribute [libparse::cell $tree INVX1L05] outside_condition ""] \
+        [libparse::attribute [libparse::cell $tree NAND2X1] outside_condition ""]
+} -result {{outside_condition cell string} {drawn below L 0.60/0.50 um} {}}
+
+test outside-1.3 {Yosys reads the library with the note} -body {
+    set path [file join [exec mktemp -d -t tub-smith-outside.XXXXXX] outside.lib]
+    try {
+        set channel [open $path w]
+        puts -nonewline $channel [outside_library]
+        close $channel
+        set status [catch {exec yosys -Q -p "read_liberty -lib $path; select -list =*" 2>@1} output]
+        list $status [regexp -line {^INVX1L05$} $output] [regexp {Imported 2 cell types} $output]
+    } finally {
+        file delete -force [file dirname $path]
+    }
+} -result {0 1 1}
+
+test outside-1.4 {a garbled option table stops the note} -body {
+    with_case odd_options {liberty::condition_lines INVX1}
+} -returnCodes error -result {cells: options 'nmos_l 1.00 pmos_l' of INVX1L10 are not parameter and value pairs}
+
 cleanupTests

@@ -192,8 +192,10 @@ test model-2.1 {RC delay at one point} -body {
 } -result 1
 
 # 8100 ohm um over one 0.81 um NMOS, or over two series pairs of 1.62 um,
-# is 10 kohm; 18900 ohm um over 1.89 um PMOS, or two series 3.78 um, too.
-test model-2.2 {driving stacks of the X1 cells come to one X1 device} -body {
+# is 10 kohm; 18900 ohm um over 1.89 um PMOS is 10 kohm too. The PMOS
+# pair of NAND2X1 gives 5 kohm, and the C fingers of AOI21X1 over an A
+# pair 3.333 + 5 kohm.
+test model-2.2 {driving stacks of the X1 cells from their drawn fingers} -body {
     set per_um {nmos 8100 pmos 18900}
     set found {}
     foreach cell {INVX1 NAND2X1 AOI21X1} {
@@ -201,7 +203,7 @@ test model-2.2 {driving stacks of the X1 cells come to one X1 device} -body {
             lappend found [model::drive_resistance $cell $edge $per_um]
         }
     }
-    near $found {10000 10000 10000 10000 10000 10000}
+    near $found {10000 10000 10000 5000 10000 8333.333333333334}
 } -result 1
 
 # INVX1 fall in fit.lib: R = 10 kohm, C_in = 2 fF, largest C_L = 20 fF:
@@ -217,6 +219,18 @@ test model-2.4 {a cell outside the stack table and an unknown edge fail} -body {
     list [failure {model::drive_resistance NAND3X1 rise {nmos 8100 pmos 18900}}] \
         [failure {model::drive_resistance INVX1 up {nmos 8100 pmos 18900}}]
 } -result {{model: cell NAND3X1 has no driving stack in the model's table} {model: edge 'up'; edges are rise and fall}}
+
+# NAND2X2 at twice the fingers of NAND2X1, INVX1L10 at those of INVX1
+test model-2.5 {the variant cells halve or keep the stacks of their base cells} -body {
+    set per_um {nmos 8100 pmos 18900}
+    set found {}
+    foreach cell {NAND2X2 INVX1L10} {
+        foreach edge {fall rise} {
+            lappend found [model::drive_resistance $cell $edge $per_um]
+        }
+    }
+    near $found {5000 2500 10000 10000}
+} -result 1
 
 #------------------------------------------------------------------------
 # Resistance file

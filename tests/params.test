@@ -9,6 +9,22 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/tech/template.tcl
 source $root/cells.tcl
 source $root/gen/params.tcl
+set cases [file join $root tests cases cells]
+
+# result of a script run with a case's cell list, which is put back
+# afterwards
+proc with_case {name script} {
+    global cases
+    set list $::cell_list
+    set options $::cell_options
+    try {
+        source [file join $cases $name.tcl]
+        return [uplevel 1 $script]
+    } finally {
+        set ::cell_list $list
+        set ::cell_options $options
+    }
+}
 
 #------------------------------------------------------------------------
 # Release parameters
@@ -249,6 +265,77 @@ test params-6.7 {NAND2X1 multiplier 5 fails} -body {
 test params-6.8 {NOR2X1 multiplier 3 at drive 2 fails} -body {
     params::check NOR2X1 {drive 2 multiplier 3}
 } -returnCodes error -result {multiplier: '3' at drive 2 makes 6 fingers, over 4; allowed: 1 to 2 at drive 2}
+
+#------------------------------------------------------------------------
+# Options of the cell list
+#------------------------------------------------------------------------
+
+test params-7.1 {NAND2X2 takes multiplier 2 from the cell list} -body {
+    params::check NAND2X2 {}
+} -result {kit ihp-sg13g2 drive 1 nmos_l 0.60 pmos_l 0.50 multiplier 2}
+
+test params-7.2 {INVX1L10 takes 1.00 um on both devices from the cell list} -body {
+    params::check INVX1L10 {}
+} -result {kit ihp-sg13g2 drive 1 nmos_l 1.00 pmos_l 1.00 multiplier 1}
+
+test params-7.3 {an option given for a variant overrides the cell's own} -body {
+    list [params::check INVX1L10 {nmos_l 0.45}] [params::check NAND2X2 {multiplier 1}]
+} -result {{kit ihp-sg13g2 drive 1 nmos_l 0.45 pmos_l 1.00 multiplier 1} {kit ihp-sg13g2 drive 1 nmos_l 0.60 pmos_l 0.50 multiplier 1}}
+
+test params-7.4 {NAND2X2 at multiplier 2 takes no more than drive 2} -body {
+    list [dict get [params::check NAND2X2 {drive 2}] multiplier] \
+        [catch {params::check NAND2X2 {drive 3}} problem] $problem
+} -result {2 1 {multiplier: '2' at drive 3 makes 6 fingers, over 4; allowed: 1 at drive 3}}
+
+test params-7.5 {a cell's own option out of range fails like a given one} -body {
+    set saved $::cell_options
+    try {
+        set ::cell_options {INVX1L10 {nmos_l 0.44 pmos_l 1.00}}
+        params::check INVX1L10 {}
+    } finally {
+        set ::cell_options $saved
+    }
+} -returnCodes error -result {nmos_l: '0.44' is under the layout-rule minimum; allowed: 0.45 to 2.00 um in steps of 0.01 um}
+
+test params-7.6 {a garbled option table fails the check} -body {
+    with_case odd_options {params::check INVX1 {}}
+} -returnCodes error -result {cells: options 'nmos_l 1.00 pmos_l' of INVX1L10 are not parameter and value pairs}
+
+#------------------------------------------------------------------------
+# Release cells
+#------------------------------------------------------------------------
+
+test params-8.1 {no listed cell is drawn outside the condition} -body {
+    lmap cell [cells::names] {expr {[params::cell_note $cell] eq "" ? [continue] : $cell}}
+} -result {}
+
+test params-8.2 {a case cell at nmos_l 0.50 carries the note} -body {
+    with_case outside {list [params::cell_note INVX1L05] [params::cell_note INVX1L10]}
+} -result {{drawn below L 0.60/0.50 um} {}}
+
+test params-8.3 {the release cells are the built ones, without a case cell outside} -body {
+    list [expr {[params::release_cells] eq [cells::names yes]}] \
+        [with_case outside {expr {[params::release_cells] eq [cells::names yes]}}] \
+        [with_case outside {lsearch -exact [params::release_cells] INVX1L05}] \
+        [with_case outside {expr {"INVX1L05" in [cells::names yes]}}]
+} -result {1 0 -1 1}
+
+test params-8.4 {the condition note holds at the release lengths and 0.01 um under} -body {
+    list [params::condition_note [params::check INVX1 {}]] \
+        [params::condition_note [params::check INVX1 {nmos_l 0.59}]] \
+        [params::condition_note [params::check INVX1 {pmos_l 0.49}]]
+} -result {{} {drawn below L 0.60/0.50 um} {drawn below L 0.60/0.50 um}}
+
+test params-8.5 {the sign-off configuration lists the release cells} -body {
+    set channel [open $root/signoff/tub-smith.toml]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^cells\s*=\s*\[(.*)\]\s*$} $text -> body]} {
+        error "signoff/tub-smith.toml has no cells line"
+    }
+    set listed [regexp -all -inline {[A-Za-z0-9_]+} $body]
+    list [lsort $listed] [llength $listed]
+} -result [list [lsort [params::release_cells]] [llength [params::release_cells]]]
 
 #------------------------------------------------------------------------
 # Cell list fields

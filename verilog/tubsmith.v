@@ -128,3 +128,29 @@ module TIELO (Y, VDD, VNB, VSS);
     inout  VSS;
     assign Y = 1'b0;
 endmodule
+
+module NAND2X2 (A, B, Y, VDD, VNB, VSS);
+    input  A;
+    input  B;
+    output Y;
+    inout  VDD;
+    inout  VNB;
+    inout  VSS;
+    assign Y = !(A & B);
+    specify
+        (A => Y) = (0.117, 0.145);
+        (B => Y) = (0.148, 0.124);
+    endspecify
+endmodule
+
+module INVX1L10 (A, Y, VDD, VNB, VSS);
+    input  A;
+    output Y;
+    inout  VDD;
+    inout  VNB;
+    inout  VSS;
+    assign Y = !A;
+    specify
+        (A => Y) = (0.338, 0.254);
+    endspecify
+endmodule

@@ -24,11 +24,13 @@ module sensor_if (
     wire [7:0] level_core;
     wire       clipped_core;
     wire       clipped_n;
+    wire       bubble_core;
+    wire       bubble_n;
 
     flash_decode decode (
         .thermometer (thermometer),
         .code        (code),
-        .bubble      (bubble)
+        .bubble      (bubble_core)
     );
 
     trim gain_offset (
@@ -49,7 +51,7 @@ module sensor_if (
     );
 
     crc4 result_check (
-        .data  ({level_core, below, in_window, above, clipped_core, bubble}),
+        .data  ({level_core, below, in_window, above, clipped_core, bubble_core}),
         .check (check)
     );
 
@@ -63,6 +65,11 @@ module sensor_if (
 
     INVX2 clipped_invert (.A(clipped_core), .Y(clipped_n));
     INVX4 clipped_drive  (.A(clipped_n),    .Y(clipped));
+
+    // bubble flag through the variant cells
+    // NAND2X2 takes the flag on both inputs, so it inverts it back.
+    INVX1L10 bubble_invert (.A(bubble_core), .Y(bubble_n));
+    NAND2X2  bubble_drive  (.A(bubble_n), .B(bubble_n), .Y(bubble));
 
     // tied off by the library's tie cells
     assign revision = REVISION;

@@ -38,26 +38,29 @@ stages. Only a sign-off verdict of `SIGNOFF PASS` means the library is signed of
 
 ## Generator parameters
 
-A release cell is drawn from its entry in `cells.tcl` alone. Options in the environment never
-change it: `make` stops when `TUB_OPTIONS` or `TUB_VARIANT` is set. A variant of a cell is built
-only by name, into its own folder, and never over the release views:
+A release cell is drawn from its entry in `cells.tcl` alone, with the options that the table
+`::cell_options` there gives for it (NAND2X2 takes `multiplier 2`, INVX1L10 `nmos_l 1.00 pmos_l
+1.00`). Options in the environment never change it: `make` stops when `TUB_OPTIONS` or
+`TUB_VARIANT` is set. A trial variant of a cell is built only by name, into its own folder, and
+never over the release views:
 
-    make variant NAME=INVX1L10 CELL=INVX1 OPTIONS="nmos_l 1.0 pmos_l 1.0"
+    make variant NAME=INVX1L20 CELL=INVX1 OPTIONS="nmos_l 2.00 pmos_l 2.00"
 
-writes `build/variant/INVX1L10/{mag,gds,lef}/INVX1.*`. The options are given below. A value outside
+writes `build/variant/INVX1L20/{mag,gds,lef}/INVX1.*`. The options are given below. A value outside
 its range stops the build with a message that names the option and the range, and no view is
 written. Ranges that a recipe narrows are given in `doc/template.rst`.
 
 | option | meaning | release value |
 |--------|---------|---------------|
 | `drive` | fingers of each device of an inverter, or copies of the pattern of a nand, nor or aoi21 cell | from `cells.tcl` |
-| `nmos_l` | NMOS gate length, um | 0.60 |
-| `pmos_l` | PMOS gate length, um | 0.50 |
-| `multiplier` | width multiplier, as extra fingers | 1 |
+| `nmos_l` | NMOS gate length, um | 0.60, or the cell's own option |
+| `pmos_l` | PMOS gate length, um | 0.50, or the cell's own option |
+| `multiplier` | width multiplier, as extra fingers | 1, or the cell's own option |
 | `kit` | process kit | `ihp-sg13g2` |
 
 A cell drawn below 0.60 um (NMOS) or 0.50 um (PMOS) lies outside the 3.3 V operating condition of
-the process specification and is marked so in its layout.
+the process specification. It is marked so in its layout, LEF and Liberty, and it is no release
+cell, so the sign-off configuration does not list it. Variant names are given in `doc/template.rst`.
 
 ## Tools
 
@@ -74,7 +77,7 @@ item stands in `signoff/pending`, which lists every open item with its reason.
 | path | holds |
 |------|-------|
 | `tech/template.tcl` | every number of the row template |
-| `cells.tcl` | the cell list (function, ports, drive, recipe, release) and the role of every port, which every stage reads |
+| `cells.tcl` | the cell list (function, ports, drive, recipe, release), the generator options of the variant cells and the role of every port, which every stage reads |
 | `gen/` | the generator: devices, row, routing, batch entry, LEF writer |
 | `gen/cells/` | one recipe for each cell family |
 | `char/` | characterisation in ngspice: Liberty at eight corners, Verilog, resistance study, linear model, fanout of four, pin-capacitance check, VNB sweep, Monte Carlo sigma against size, datasheet |
