@@ -21,22 +21,24 @@ The cells built in this commit are listed below, with their widths from the libr
 cells of the cell list come with later releases. A cell drawn at the release gate lengths is inside
 the 3.3 V condition of the process specification.
 
-=======  ======================  ==========  ==========  ===================  ===============
-cell     function                width (um)  area (um2)  pins                 3.3 V condition
-=======  ======================  ==========  ==========  ===================  ===============
-INVX1    ``!A``                        1.50        8.19  A Y VDD VNB VSS      inside
-NAND2X1  ``!(A & B)``                  4.50       24.57  A B Y VDD VNB VSS    inside
-AOI21X1  ``!(A & B | C)``              7.50       40.95  A B C Y VDD VNB VSS  inside
-TAPBB    none, tub and well tie        1.00        5.46  VDD VNB VSS          inside
-FILL     none, filler                  0.50        2.73  VDD VNB VSS          inside
-ENDCAP   none, row end                 2.00       10.92  VDD VNB VSS          inside
-INVX2    ``!A``                        2.50       13.65  A Y VDD VNB VSS      inside
-INVX4    ``!A``                        4.50       24.57  A Y VDD VNB VSS      inside
-BUFX2    ``A``                         3.50       19.11  A Y VDD VNB VSS      inside
-NOR2X1   ``!(A | B)``                  8.50       46.41  A B Y VDD VNB VSS    inside
-TIEHI    ``1``                         2.50       13.65  Y VDD VNB VSS        inside
-TIELO    ``0``                         1.50        8.19  Y VDD VNB VSS        inside
-=======  ======================  ==========  ==========  ===================  ===============
+========  ======================  ==========  ==========  ===================  ===============
+cell      function                width (um)  area (um2)  pins                 3.3 V condition
+========  ======================  ==========  ==========  ===================  ===============
+INVX1     ``!A``                        1.50        8.19  A Y VDD VNB VSS      inside
+NAND2X1   ``!(A & B)``                  4.50       24.57  A B Y VDD VNB VSS    inside
+AOI21X1   ``!(A & B | C)``              7.50       40.95  A B C Y VDD VNB VSS  inside
+TAPBB     none, tub and well tie        1.00        5.46  VDD VNB VSS          inside
+FILL      none, filler                  0.50        2.73  VDD VNB VSS          inside
+ENDCAP    none, row end                 2.00       10.92  VDD VNB VSS          inside
+INVX2     ``!A``                        2.50       13.65  A Y VDD VNB VSS      inside
+INVX4     ``!A``                        4.50       24.57  A Y VDD VNB VSS      inside
+BUFX2     ``A``                         3.50       19.11  A Y VDD VNB VSS      inside
+NOR2X1    ``!(A | B)``                  8.50       46.41  A B Y VDD VNB VSS    inside
+TIEHI     ``1``                         2.50       13.65  Y VDD VNB VSS        inside
+TIELO     ``0``                         1.50        8.19  Y VDD VNB VSS        inside
+NAND2X2   ``!(A & B)``                  8.50       46.41  A B Y VDD VNB VSS    inside
+INVX1L10  ``!A``                        2.00       10.92  A Y VDD VNB VSS      inside
+========  ======================  ==========  ==========  ===================  ===============
 
 Each cell is compared below with the kit's own 1.2 V cell of the same function. Areas come from the
 SIZE lines of the two LEF files. For the inverters and the buffer, the fanout-of-four delays are the
@@ -87,21 +89,24 @@ slew of 200 ps and an output load of 25 fF, the fanout-of-four point of INVX1. W
 of the other inputs let the output switch, the largest charge is taken. The figure is the mean of
 the rising and the falling edge.
 
-=========  =====  =====  ======  ======  ======  ======  ======  ==========
-pin        tt     ss     tt_rbb  tt_fbb  ss_rbb  ss_fbb  ff_fbb  ff_hot_fbb
-=========  =====  =====  ======  ======  ======  ======  ======  ==========
-INVX1 A     6.20   5.95    6.08    6.25    5.81    6.02    6.54        6.62
-NAND2X1 A  12.67  12.18   12.43   12.78   11.89   12.31   13.36       13.51
-NAND2X1 B  12.08  11.59   11.83   12.19   11.30   11.72   12.78       12.93
-AOI21X1 A  12.42  11.92   12.17   12.53   11.63   12.06   13.11       13.27
-AOI21X1 B  13.21  12.71   12.96   13.31   12.42   12.85   13.90       14.06
-AOI21X1 C  15.63  15.00   15.39   15.74   14.72   15.14   16.49       16.70
-INVX2 A    12.07  11.58   11.83   12.18   11.30   11.72   12.76       12.91
-INVX4 A    24.05  23.06   23.57   24.27   22.49   23.33   25.42       25.73
-BUFX2 A     6.29   6.04    6.17    6.34    5.90    6.11    6.63        6.71
-NOR2X1 A   25.80  24.93   25.44   25.97   24.50   25.14   27.01       27.29
-NOR2X1 B   22.59  21.72   22.23   22.76   21.29   21.93   23.80       24.08
-=========  =====  =====  ======  ======  ======  ======  ======  ==========
+==========  =====  =====  ======  ======  ======  ======  ======  ==========
+pin         tt     ss     tt_rbb  tt_fbb  ss_rbb  ss_fbb  ff_fbb  ff_hot_fbb
+==========  =====  =====  ======  ======  ======  ======  ======  ==========
+INVX1 A      6.20   5.95    6.08    6.25    5.81    6.02    6.54        6.62
+NAND2X1 A   12.67  12.18   12.43   12.78   11.89   12.31   13.36       13.51
+NAND2X1 B   12.08  11.59   11.83   12.19   11.30   11.72   12.78       12.93
+AOI21X1 A   12.42  11.92   12.17   12.53   11.63   12.06   13.11       13.27
+AOI21X1 B   13.21  12.71   12.96   13.31   12.42   12.85   13.90       14.06
+AOI21X1 C   15.63  15.00   15.39   15.74   14.72   15.14   16.49       16.70
+INVX2 A     12.07  11.58   11.83   12.18   11.30   11.72   12.76       12.91
+INVX4 A     24.05  23.06   23.57   24.27   22.49   23.33   25.42       25.73
+BUFX2 A      6.29   6.04    6.17    6.34    5.90    6.11    6.63        6.71
+NOR2X1 A    25.80  24.93   25.44   25.97   24.50   25.14   27.01       27.29
+NOR2X1 B    22.59  21.72   22.23   22.76   21.29   21.93   23.80       24.08
+NAND2X2 A   25.89  24.90   25.40   26.11   24.33   25.18   27.26       27.57
+NAND2X2 B   26.54  25.54   26.04   26.76   24.96   25.82   27.93       28.24
+INVX1L10 A  11.30  10.87   11.07   11.39   10.61   10.98   11.93       12.13
+==========  =====  =====  ======  ======  ======  ======  ======  ==========
 
 The leakage power of each logic cell is given below in pW, as the Liberty's cell leakage, which is
 the mean over the input states. A tie cell has a single state.
@@ -118,6 +123,8 @@ BUFX2         0.979    153   0.945    4.98     140     698    5.67        6317
 NOR2X1         1.38    306    1.34    5.42     293     943    7.84        7105
 TIEHI         0.076  0.063   0.001   0.028   0.160    81.7   0.013        81.8
 TIELO         0.000  0.000   0.001   0.015   0.059    52.9   0.007        53.0
+NAND2X2        1.32    206    1.32    6.96     187     979    7.57        8821
+INVX1L10      0.224   33.6   0.229    1.01    29.8     215    1.87        1080
 ============  =====  =====  ======  ======  ======  ======  ======  ==========
 
 The leakage of the input state that leaks most is as follows.
@@ -134,6 +141,8 @@ BUFX2           1.25    195    1.24    6.03     186     809    7.49        7718
 NOR2X1          1.75    464    1.75    16.3     464    2012    14.8       20984
 TIEHI          0.076  0.063   0.001   0.028   0.160    81.7   0.013        81.8
 TIELO          0.000  0.000   0.001   0.015   0.059    52.9   0.007        53.0
+NAND2X2         4.75    742    4.75    10.9     742    1441    29.7       14088
+INVX1L10       0.402   58.9   0.402    1.60    58.9     319    3.71        1861
 =============  =====  =====  ======  ======  ======  ======  ======  ==========
 
 5. Timing
@@ -278,21 +287,21 @@ For comparison only, the linear model and the RC prediction of Y after A are as 
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
 corner      edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
-tt          rise      0.313    96.8       2.57          62.8           300              1550.7                  854.7
+tt          rise      0.313    96.8       2.57          31.4           300               775.4                  854.7
 tt          fall      0.219    88.9       4.00          64.0           300              1578.6                 1284.8
-ss          rise      0.497   148.2       4.02          94.1           300              2412.8                 1332.3
+ss          rise      0.497   148.2       4.02          47.1           300              1206.4                 1332.3
 ss          fall      0.335   149.2       6.56          95.1           300              2438.9                 2112.1
-tt_rbb      rise      0.336    92.6       2.62          61.6           300              1549.5                  861.1
+tt_rbb      rise      0.336    92.6       2.62          30.8           300               774.8                  861.1
 tt_rbb      fall      0.223   102.0       4.45          68.8           300              1729.2                 1433.4
-tt_fbb      rise      0.306    98.6       2.55          63.4           300              1551.3                  853.1
+tt_fbb      rise      0.306    98.6       2.55          31.7           300               775.6                  853.1
 tt_fbb      fall      0.219    84.5       3.86          62.7           300              1534.8                 1239.5
-ss_rbb      rise      0.550   139.6       4.12          91.9           300              2410.7                 1347.6
+ss_rbb      rise      0.550   139.6       4.12          46.0           300              1205.3                 1347.6
 ss_rbb      fall      0.344   175.7       7.58         105.3           300              2760.3                 2444.9
-ss_fbb      rise      0.482   152.0       3.99          95.2           300              2413.9                 1328.9
+ss_fbb      rise      0.482   152.0       3.99          47.6           300              1207.0                 1328.9
 ss_fbb      fall      0.334   140.3       6.26          92.6           300              2348.1                 2012.4
-ff_fbb      rise      0.218    70.3       1.75          45.5           300              1066.9                  587.5
+ff_fbb      rise      0.218    70.3       1.75          22.7           300               533.4                  587.5
 ff_fbb      fall      0.155    55.7       2.64          47.1           300              1105.3                  846.3
-ff_hot_fbb  rise      0.378    97.3       2.53          64.0           300              1486.0                  837.2
+ff_hot_fbb  rise      0.378    97.3       2.53          32.0           300               743.0                  837.2
 ff_hot_fbb  fall      0.241    99.2       4.38          72.3           300              1677.1                 1409.9
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
 
@@ -344,21 +353,21 @@ For comparison only, the linear model and the RC prediction of Y after B are as 
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
 corner      edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
-tt          rise      0.300   114.6       2.51          59.9           300              1547.8                  858.6
+tt          rise      0.300   114.6       2.51          30.0           300               773.9                  858.6
 tt          fall      0.222    80.1       4.00          61.0           300              1575.6                 1276.4
-ss          rise      0.476   176.2       3.92          89.5           300              2408.3                 1337.8
+ss          rise      0.476   176.2       3.92          44.8           300              1204.1                 1337.8
 ss          fall      0.337   137.4       6.56          90.5           300              2434.3                 2101.5
-tt_rbb      rise      0.322   110.9       2.55          58.7           300              1546.6                  864.0
+tt_rbb      rise      0.322   110.9       2.55          29.3           300               773.3                  864.0
 tt_rbb      fall      0.223    94.8       4.45          65.5           300              1725.9                 1427.0
-tt_fbb      rise      0.294   116.4       2.49          60.5           300              1548.4                  857.1
+tt_fbb      rise      0.294   116.4       2.49          30.2           300               774.2                  857.1
 tt_fbb      fall      0.222    75.1       3.86          59.8           300              1531.9                 1230.1
-ss_rbb      rise      0.526   168.7       4.01          87.3           300              2406.0                 1351.5
+ss_rbb      rise      0.526   168.7       4.01          43.7           300              1203.0                 1351.5
 ss_rbb      fall      0.342   167.2       7.59         100.0           300              2755.0                 2438.7
-ss_fbb      rise      0.462   179.9       3.89          90.6           300              2409.3                 1335.0
+ss_fbb      rise      0.462   179.9       3.89          45.3           300              1204.7                 1335.0
 ss_fbb      fall      0.336   127.1       6.26          88.1           300              2343.7                 1999.9
-ff_fbb      rise      0.210    83.7       1.70          43.5           300              1064.9                  590.0
+ff_fbb      rise      0.210    83.7       1.70          21.8           300               532.5                  590.0
 ff_fbb      fall      0.158    49.1       2.64          45.1           300              1103.3                  839.1
-ff_hot_fbb  rise      0.365   119.1       2.45          61.3           300              1483.2                  840.8
+ff_hot_fbb  rise      0.365   119.1       2.45          30.6           300               741.6                  840.8
 ff_hot_fbb  fall      0.246    88.3       4.38          69.2           300              1674.0                 1399.0
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
 
@@ -413,21 +422,21 @@ For comparison only, the linear model and the RC prediction of Y after A are as 
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
 corner      edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
-tt          rise      0.374   150.2       4.02          61.6           300              1549.5                 1350.7
+tt          rise      0.374   150.2       4.02          51.3           300              1291.2                 1350.7
 tt          fall      0.353   175.2       3.99          62.7           300              1577.3                 1370.0
-ss          rise      0.590   224.4       6.35          92.1           300              2410.9                 2119.0
+ss          rise      0.590   224.4       6.35          76.8           300              2009.0                 2119.0
 ss          fall      0.540   296.2       6.55          93.1           300              2436.9                 2257.6
-tt_rbb      rise      0.400   144.9       4.06          60.4           300              1548.3                 1353.2
+tt_rbb      rise      0.400   144.9       4.06          50.3           300              1290.2                 1353.2
 tt_rbb      fall      0.351   202.1       4.44          67.4           300              1727.8                 1531.9
-tt_fbb      rise      0.367   152.9       4.01          62.1           300              1550.0                 1350.4
+tt_fbb      rise      0.367   152.9       4.01          51.8           300              1291.7                 1350.4
 tt_fbb      fall      0.355   165.9       3.86          61.5           300              1533.6                 1320.0
-ss_rbb      rise      0.651   214.6       6.43          89.9           300              2408.6                 2125.9
+ss_rbb      rise      0.651   214.6       6.43          74.9           300              2007.2                 2125.9
 ss_rbb      fall      0.539   350.6       7.57         102.9           300              2758.0                 2618.1
-ss_fbb      rise      0.574   229.4       6.33          93.2           300              2411.9                 2118.5
+ss_fbb      rise      0.574   229.4       6.33          77.7           300              2009.9                 2118.5
 ss_fbb      fall      0.543   277.6       6.25          90.6           300              2346.2                 2148.4
-ff_fbb      rise      0.262   108.1       2.71          44.6           300              1066.0                  918.2
+ff_fbb      rise      0.262   108.1       2.71          37.2           300               888.4                  918.2
 ff_fbb      fall      0.252   109.6       2.64          46.2           300              1104.5                  898.7
-ff_hot_fbb  rise      0.454   154.1       3.81          62.9           300              1484.8                 1288.3
+ff_hot_fbb  rise      0.454   154.1       3.81          52.4           300              1237.4                 1288.3
 ff_hot_fbb  fall      0.374   192.1       4.36          71.0           300              1675.9                 1497.1
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
 
@@ -479,21 +488,21 @@ For comparison only, the linear model and the RC prediction of Y after B are as 
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
 corner      edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
-tt          rise      0.392   154.3       4.03          65.5           300              1553.4                 1357.1
+tt          rise      0.392   154.3       4.03          54.6           300              1294.5                 1357.1
 tt          fall      0.371   180.4       4.00          66.7           300              1581.3                 1376.3
-ss          rise      0.621   230.4       6.37          98.2           300              2417.0                 2129.7
+ss          rise      0.621   230.4       6.37          81.8           300              2014.1                 2129.7
 ss          fall      0.569   305.3       6.57          99.3           300              2443.0                 2269.2
-tt_rbb      rise      0.419   148.6       4.07          64.3           300              1552.2                 1359.8
+tt_rbb      rise      0.419   148.6       4.07          53.6           300              1293.5                 1359.8
 tt_rbb      fall      0.368   208.4       4.45          71.7           300              1732.2                 1539.4
-tt_fbb      rise      0.385   157.1       4.02          66.0           300              1554.0                 1356.8
+tt_fbb      rise      0.385   157.1       4.02          55.0           300              1295.0                 1356.8
 tt_fbb      fall      0.372   170.7       3.87          65.3           300              1537.5                 1326.0
-ss_rbb      rise      0.685   219.7       6.45          96.0           300              2414.7                 2137.1
+ss_rbb      rise      0.685   219.7       6.45          80.0           300              2012.3                 2137.1
 ss_rbb      fall      0.569   362.3       7.58         109.9           300              2764.9                 2632.1
-ss_fbb      rise      0.604   235.8       6.35          99.3           300              2418.0                 2128.9
+ss_fbb      rise      0.604   235.8       6.35          82.7           300              2015.0                 2128.9
 ss_fbb      fall      0.572   285.8       6.27          96.6           300              2352.1                 2159.2
-ff_fbb      rise      0.275   111.1       2.72          47.3           300              1068.7                  922.7
+ff_fbb      rise      0.275   111.1       2.72          39.4           300               890.6                  922.7
 ff_fbb      fall      0.265   112.4       2.64          49.0           300              1107.3                  902.6
-ff_hot_fbb  rise      0.474   157.4       3.82          66.6           300              1488.6                 1294.9
+ff_hot_fbb  rise      0.474   157.4       3.82          55.5           300              1240.5                 1294.9
 ff_hot_fbb  fall      0.392   197.8       4.36          75.2           300              1680.1                 1503.3
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
 
@@ -545,21 +554,21 @@ For comparison only, the linear model and the RC prediction of Y after C are as 
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
 corner      edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
-tt          rise      0.270   120.7       3.98          77.5           300              1565.4                 1310.6
+tt          rise      0.270   120.7       3.98          64.6           300              1304.5                 1310.6
 tt          fall      0.411   114.3       2.65          78.9           300              1593.5                  892.9
-ss          rise      0.406   181.5       6.27         116.0           300              2434.7                 2056.9
+ss          rise      0.406   181.5       6.27          96.6           300              2028.9                 2056.9
 ss          fall      0.620   195.2       4.09         117.2           300              2461.0                 1399.9
-tt_rbb      rise      0.279   113.9       4.01          76.3           300              1564.2                 1310.5
+tt_rbb      rise      0.279   113.9       4.01          63.6           300              1303.5                 1310.5
 tt_rbb      fall      0.406   136.3       2.87          85.2           300              1745.6                  981.7
-tt_fbb      rise      0.268   124.0       3.97          78.1           300              1566.0                 1311.3
+tt_fbb      rise      0.268   124.0       3.97          65.1           300              1305.0                 1311.3
 tt_fbb      fall      0.413   106.1       2.59          77.2           300              1549.4                  865.6
-ss_rbb      rise      0.427   172.1       6.32         113.8           300              2432.5                 2058.2
+ss_rbb      rise      0.427   172.1       6.32          94.8           300              2027.1                 2058.2
 ss_rbb      fall      0.610   236.7       4.55         130.3           300              2785.3                 1583.4
-ss_fbb      rise      0.403   187.2       6.25         117.0           300              2435.8                 2058.2
+ss_fbb      rise      0.403   187.2       6.25          97.5           300              2029.8                 2058.2
 ss_fbb      fall      0.625   179.5       3.97         113.8           300              2369.4                 1344.7
-ff_fbb      rise      0.196    90.3       2.67          56.2           300              1077.6                  891.5
+ff_fbb      rise      0.196    90.3       2.67          46.8           300               898.0                  891.5
 ff_fbb      fall      0.291    67.9       1.85          58.2           300              1116.4                  611.4
-ff_hot_fbb  rise      0.307   124.4       3.75          79.1           300              1501.1                 1244.5
+ff_hot_fbb  rise      0.307   124.4       3.75          66.0           300              1250.9                 1244.5
 ff_hot_fbb  fall      0.423   122.0       2.77          89.3           300              1694.2                  937.0
 ==========  ====  =========  ======  =========  ============  ============  ==================  =====================
 
@@ -911,6 +920,210 @@ ff_hot_fbb  fall      0.358   122.1       1.85          42.9           300      
 5.9 TIELO
 ---------
 
+5.10 NAND2X2
+------------
+
+The delay of Y after A at tt (3.30 V, 25 C, VNB 0.0 V) is as follows, in ps.
+
+====  =========  =====  =====  =====  =====  =====  ======  ======
+edge  slew (ns)  2 fF   5 fF   12 fF  30 fF  70 fF  150 fF  300 fF
+====  =========  =====  =====  =====  =====  =====  ======  ======
+rise       0.03   36.2   40.5   50.1   73.6  123.4   220.7   401.7
+rise       0.08   49.2   54.8   66.1   89.0  138.7   236.6   418.2
+rise        0.2   64.2   72.4   88.9  122.7  178.6   275.6   457.7
+rise       0.45   81.8   93.3  116.7  164.3  243.5   360.8   541.2
+rise          1  101.6  118.0  151.3  218.8  330.4   494.6   725.3
+rise          2  116.6  139.1  184.4  276.4  428.1   649.6   958.7
+rise          4  120.6  151.1  212.5  337.9  544.5   846.3  1264.2
+fall       0.03   50.2   57.1   72.8  111.3  193.0   352.8   650.3
+fall       0.08   61.6   68.6   83.2  120.6  202.3   362.6   660.6
+fall        0.2   79.6   89.2  109.1  152.1  232.2   390.8   688.6
+fall       0.45  106.4  119.1  145.2  200.5  298.9   459.5   753.0
+fall          1  148.1  165.6  201.4  275.5  402.9   603.7   910.2
+fall          2  203.2  226.7  274.4  372.8  538.6   791.6  1168.2
+fall          4  286.8  318.3  382.4  514.1  734.8  1065.2  1540.9
+====  =========  =====  =====  =====  =====  =====  ======  ======
+
+An excerpt of the delay of Y after A at the other corners and an input slew of 0.45 ns follows, in
+ps.
+
+==========  ====  =====  =====  ======
+corner      edge  2 fF   30 fF  300 fF
+==========  ====  =====  =====  ======
+ss          rise  105.2  213.6   756.4
+ss          fall  158.4  288.5  1171.1
+tt_rbb      rise   66.7  153.2   539.1
+tt_rbb      fall  131.5  231.7   840.6
+tt_fbb      rise   87.5  168.8   543.0
+tt_fbb      fall   97.5  189.8   725.4
+ss_rbb      rise   89.5  204.2   753.9
+ss_rbb      fall  193.3  334.4  1353.0
+ss_fbb      rise  111.7  218.0   757.7
+ss_fbb      fall  146.1  272.6  1115.1
+ff_fbb      rise   71.1  136.0   420.0
+ff_fbb      fall   69.6  141.1   523.8
+ff_hot_fbb  rise   66.9  150.2   517.5
+ff_hot_fbb  fall  122.2  218.3   810.8
+==========  ====  =====  =====  ======
+
+For comparison only, the linear model and the RC prediction of Y after A are as follows.
+
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+corner      edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+tt          rise      0.321    89.0       1.41          32.1           300               404.1                  498.2
+tt          fall      0.226    88.1       2.04          65.4           300               822.7                  695.3
+ss          rise      0.510   134.6       2.22          48.1           300               627.8                  776.6
+ss          fall      0.345   148.7       3.34          97.3           300              1269.1                 1142.8
+tt_rbb      rise      0.346    82.5       1.46          31.5           300               403.5                  504.6
+tt_rbb      fall      0.230   102.0       2.26          70.3           300               900.5                  776.4
+tt_fbb      rise      0.315    91.6       1.39          32.4           300               404.3                  496.6
+tt_fbb      fall      0.226    83.4       1.97          64.1           300               800.1                  670.2
+ss_rbb      rise      0.566   121.0       2.33          47.0           300               626.7                  791.8
+ss_rbb      fall      0.355   176.9       3.84         107.7           300              1435.2                 1323.6
+ss_fbb      rise      0.495   139.8       2.18          48.7           300               628.3                  773.1
+ss_fbb      fall      0.343   139.4       3.19          94.6           300              1222.4                 1088.1
+ff_fbb      rise      0.224    65.4       0.95          23.2           300               278.6                  342.3
+ff_fbb      fall      0.159    54.9       1.35          48.1           300               577.2                  456.2
+ff_hot_fbb  rise      0.389    85.9       1.44          32.7           300               388.2                  497.7
+ff_hot_fbb  fall      0.247    99.5       2.22          73.7           300               876.2                  761.5
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+
+The delay of Y after B at tt (3.30 V, 25 C, VNB 0.0 V) is as follows, in ps.
+
+====  =========  =====  =====  =====  =====  =====  ======  ======
+edge  slew (ns)  2 fF   5 fF   12 fF  30 fF  70 fF  150 fF  300 fF
+====  =========  =====  =====  =====  =====  =====  ======  ======
+rise       0.03   47.5   51.7   61.0   83.9  133.0   230.0   410.8
+rise       0.08   63.5   67.8   76.8   99.5  148.7   245.8   426.8
+rise        0.2   87.7   94.1  107.7  137.4  189.4   285.8   466.5
+rise       0.45  120.9  129.6  148.2  188.8  260.9   372.7   551.8
+rise          1  171.3  183.4  209.1  264.9  363.5   516.5   739.8
+rise          2  238.1  254.1  288.3  362.9  493.8   695.3   987.4
+rise          4  340.5  361.9  407.5  507.2  682.2   950.5  1335.8
+fall       0.03   61.6   68.8   84.9  123.9  205.8   365.8   663.1
+fall       0.08   67.0   73.9   89.2  127.5  210.1   371.1   669.6
+fall        0.2   75.6   84.4  102.8  144.3  226.0   385.9   684.2
+fall       0.45   89.7  100.7  123.6  173.4  265.4   427.1   721.7
+fall          1  106.5  121.3  152.0  217.2  331.4   516.6   820.9
+fall          2  117.1  136.6  177.2  262.9  410.1   637.6   983.8
+fall          4  112.0  137.8  191.6  305.6  500.5   795.6  1224.4
+====  =========  =====  =====  =====  =====  =====  ======  ======
+
+An excerpt of the delay of Y after B at the other corners and an input slew of 0.45 ns follows, in
+ps.
+
+==========  ====  =====  =====  ======
+corner      edge  2 fF   30 fF  300 fF
+==========  ====  =====  =====  ======
+ss          rise  149.1  241.1   771.4
+ss          fall  144.7  265.1  1152.6
+tt_rbb      rise  104.6  176.6   548.6
+tt_rbb      fall  116.5  206.7   814.6
+tt_fbb      rise  127.3  193.9   553.5
+tt_fbb      fall   80.3  162.0   692.1
+ss_rbb      rise  132.6  230.9   768.1
+ss_rbb      fall  182.9  316.7  1342.7
+ss_fbb      rise  156.4  246.2   773.2
+ss_fbb      fall  131.3  247.7  1093.5
+ff_fbb      rise  109.0  160.6   428.3
+ff_fbb      fall   50.4  112.9   484.0
+ff_hot_fbb  rise  107.6  176.0   527.3
+ff_hot_fbb  fall  102.2  188.2   777.8
+==========  ====  =====  =====  ======
+
+For comparison only, the linear model and the RC prediction of Y after B are as follows.
+
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+corner      edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+tt          rise      0.330   115.5       1.35          32.9           300               404.9                  510.7
+tt          fall      0.242    82.0       2.04          67.0           300               824.3                  690.6
+ss          rise      0.522   174.3       2.13          49.4           300               629.0                  796.0
+ss          fall      0.369   142.2       3.34          99.8           300              1271.6                 1139.0
+tt_rbb      rise      0.354   109.2       1.40          32.3           300               404.3                  516.7
+tt_rbb      fall      0.244    98.2       2.27          72.1           300               902.3                  774.9
+tt_fbb      rise      0.322   118.1       1.34          33.2           300               405.2                  509.4
+tt_fbb      fall      0.242    76.5       1.97          65.6           300               801.7                  664.3
+ss_rbb      rise      0.579   161.3       2.24          48.2           300               627.9                  810.9
+ss_rbb      fall      0.376   175.0       3.86         110.5           300              1438.0                 1326.3
+ss_fbb      rise      0.507   179.7       2.10          49.9           300               629.6                  792.9
+ss_fbb      fall      0.368   131.1       3.19          97.1           300              1224.8                 1081.6
+ff_fbb      rise      0.228    84.6       0.91          23.8           300               279.1                  351.0
+ff_fbb      fall      0.171    50.1       1.35          49.3           300               578.4                  450.9
+ff_hot_fbb  rise      0.398   116.9       1.36          33.5           300               388.9                  510.5
+ff_hot_fbb  fall      0.266    91.4       2.22          75.5           300               878.0                  754.2
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+
+5.11 INVX1L10
+-------------
+
+The delay of Y after A at tt (3.30 V, 25 C, VNB 0.0 V) is as follows, in ps.
+
+====  =========  =====  =====  ======  ======  ======  ======  ======
+edge  slew (ns)  2 fF   5 fF   12 fF   30 fF   70 fF   150 fF  300 fF
+====  =========  =====  =====  ======  ======  ======  ======  ======
+rise       0.03   85.6  123.0   198.5   379.6   775.1  1563.2  3040.1
+rise       0.08   99.6  134.3   210.2   393.7   790.9  1580.0  3057.2
+rise        0.2  137.5  175.9   248.5   431.5   830.1  1620.4  3098.3
+rise       0.45  188.2  242.3   337.7   520.5   916.9  1706.9  3185.1
+rise          1  277.2  350.7   480.0   721.1  1120.7  1904.9  3380.3
+rise          2  411.1  509.4   680.0   994.8  1498.2  2281.7  3746.1
+rise          4  640.7  773.5  1002.6  1419.5  2078.5  3048.0  4505.9
+fall       0.03   73.3   99.8   153.8   284.1   568.4  1134.9  2196.3
+fall       0.08   84.9  109.9   164.4   296.5   582.0  1149.1  2210.8
+fall        0.2  108.2  140.1   196.8   329.0   615.6  1183.5  2245.7
+fall       0.45  123.7  171.4   254.0   403.2   689.1  1256.8  2319.0
+fall          1  129.2  196.7   314.3   528.5   858.7  1423.9  2483.9
+fall          2  109.3  201.2   360.3   649.4  1097.9  1737.4  2792.4
+fall          4   30.9  156.4   372.9   764.3  1369.2  2233.6  3423.9
+====  =========  =====  =====  ======  ======  ======  ======  ======
+
+An excerpt of the delay of Y after A at the other corners and an input slew of 0.45 ns follows, in
+ps.
+
+==========  ====  =====  =====  ======
+corner      edge  2 fF   30 fF  300 fF
+==========  ====  =====  =====  ======
+ss          rise  243.0  717.9  4856.2
+ss          fall  204.0  594.9  3825.6
+tt_rbb      rise  171.7  517.0  3182.8
+tt_rbb      fall  160.5  453.7  2613.3
+tt_fbb      rise  195.1  522.3  3186.2
+tt_fbb      fall  110.9  387.3  2234.5
+ss_rbb      rise  229.7  715.5  4852.4
+ss_rbb      fall  251.4  689.9  4470.4
+ss_fbb      rise  249.6  719.5  4857.9
+ss_fbb      fall  187.0  566.3  3646.3
+ff_fbb      rise  166.9  415.4  2269.6
+ff_fbb      fall   59.6  277.9  1495.3
+ff_hot_fbb  rise  193.2  530.0  3279.0
+ff_hot_fbb  fall  134.4  434.6  2622.9
+==========  ====  =====  =====  ======
+
+For comparison only, the linear model and the RC prediction of Y after A are as follows.
+
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+corner      edge  slew (ns)  p (ps)  k (ps/fF)  RC at 0 (ps)  C_L max (fF)  RC at C_L max (ps)  table at C_L max (ps)
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+tt          rise      0.511   219.3      10.00          56.0           300              1544.0                 3206.9
+tt          fall      0.660   180.0       7.44          57.0           300              1571.6                 2382.0
+ss          rise      0.803   339.1      15.54          84.0           300              2402.7                 4981.3
+ss          fall      0.989   321.8      12.38          84.9           300              2428.6                 3999.3
+tt_rbb      rise      0.542   214.1      10.06          54.9           300              1542.8                 3215.1
+tt_rbb      fall      0.654   224.0       8.28          61.3           300              1721.7                 2683.3
+tt_fbb      rise      0.504   222.6       9.98          56.5           300              1544.4                 3205.6
+tt_fbb      fall      0.664   164.2       7.20          55.9           300              1528.0                 2295.1
+ss_rbb      rise      0.877   336.6      15.65          82.0           300              2400.7                 5002.8
+ss_rbb      fall      0.975   398.5      14.33          93.9           300              2748.9                 4667.5
+ss_fbb      rise      0.788   344.2      15.51          84.9           300              2403.6                 4978.0
+ss_fbb      fall      0.996   293.0      11.86          82.5           300              2338.1                 3811.0
+ff_fbb      rise      0.351   155.0       6.96          40.6           300              1062.0                 2236.3
+ff_fbb      fall      0.490   100.2       4.76          42.1           300              1100.3                 1505.6
+ff_hot_fbb  rise      0.637   253.2      10.34          57.5           300              1479.4                 3340.9
+ff_hot_fbb  fall      0.753   195.9       8.47          64.9           300              1669.7                 2704.3
+==========  ====  =========  ======  =========  ============  ============  ==================  =====================
+
 6. Body bias
 ============
 
@@ -929,85 +1142,97 @@ each kind at every corner is given below, in % of the sweep, with the arc or sta
 ==========  =======  ======  =========  ============  ===========  ====================
 corner      VNB (V)  points  delay (%)  delay arc     leakage (%)  leakage state
 ==========  =======  ======  =========  ============  ===========  ====================
-tt              0.0      46      -1.22  INVX2 A fall         0.00  INVX1 ``!A``
-ss              0.0      46      -0.95  INVX4 A rise         0.00  AOI21X1 ``A&B&C``
-tt_rbb         -1.0      46      -1.31  INVX2 A rise         0.00  AOI21X1 ``!A&!B&!C``
-tt_fbb         +0.3      46      -1.24  INVX2 A fall         0.00  NAND2X1 ``!A&!B``
-ss_rbb         -1.0      46      -1.12  INVX4 A rise         0.00  AOI21X1 ``A&B&C``
-ss_fbb         +0.3      46      -0.97  INVX4 A fall         0.00  INVX1 ``!A``
-ff_fbb         +0.3      46      -1.29  INVX1 A fall         0.00  INVX1 ``!A``
-ff_hot_fbb     +0.3      46      -1.22  INVX2 A rise         0.00  INVX1 ``!A``
+tt              0.0      58      -1.22  INVX2 A fall         0.00  INVX1 ``!A``
+ss              0.0      58      -0.95  INVX4 A rise         0.00  AOI21X1 ``A&B&C``
+tt_rbb         -1.0      58      -1.31  INVX2 A rise         0.00  AOI21X1 ``!A&!B&!C``
+tt_fbb         +0.3      58      -1.24  INVX2 A fall         0.00  NAND2X1 ``!A&!B``
+ss_rbb         -1.0      58      -1.12  INVX4 A rise         0.00  AOI21X1 ``A&B&C``
+ss_fbb         +0.3      58      -0.97  INVX4 A fall         0.00  INVX1 ``!A``
+ff_fbb         +0.3      58      -1.29  INVX1 A fall         0.00  INVX1 ``!A``
+ff_hot_fbb     +0.3      58      -1.22  INVX2 A rise         0.00  INVX1L10 ``!A``
 ==========  =======  ======  =========  ============  ===========  ====================
 
 The change in delay from VNB = -1.0 V to +0.3 V is given below for every arc and output edge at each
 supply and temperature, in % of the delay at 0 V.
 
-=======  =====  ===========  ==============  ===============  ===============  ===============
-cell     input  output edge  tt 3.30 V 25 C  ss 3.00 V 125 C  ff 3.60 V -40 C  ff 3.60 V 125 C
-=======  =====  ===========  ==============  ===============  ===============  ===============
-INVX1    A      rise                   +1.2             +0.7             +2.0             +1.4
-INVX1    A      fall                  -13.5            -17.2            -11.7            -11.5
-NAND2X1  A      rise                   +2.0             +1.3             +3.7             +2.4
-NAND2X1  A      fall                  -14.6            -19.3            -12.8            -12.5
-NAND2X1  B      rise                   +2.3             +1.9             +3.8             +2.7
-NAND2X1  B      fall                  -17.2            -21.5            -15.4            -14.6
-AOI21X1  A      rise                   +1.1             +0.9             +2.2             +1.5
-AOI21X1  A      fall                  -16.5            -21.2            -13.2            -14.3
-AOI21X1  B      rise                   +1.0             +0.8             +2.1             +1.4
-AOI21X1  B      fall                  -16.5            -21.2            -13.1            -14.3
-AOI21X1  C      rise                   +2.5             +1.8             +4.0             +2.9
-AOI21X1  C      fall                  -13.3            -16.0            -13.3            -10.7
-INVX2    A      rise                   +2.7             +1.4             +4.9             +3.3
-INVX2    A      fall                  -15.9            -16.7            -15.8            -12.9
-INVX4    A      rise                   +6.2             +3.4             +8.6             +6.5
-INVX4    A      fall                  -20.5            -19.4            -21.0            -16.4
-BUFX2    A      rise                   -8.1             -8.9             -7.7             -6.5
-BUFX2    A      fall                   -3.5             -6.5             -0.9             -2.8
-NOR2X1   A      rise                   +2.6             +0.9             +5.5             +3.3
-NOR2X1   A      fall                  -15.2            -16.8            -15.2            -12.2
-NOR2X1   B      rise                   +3.0             +1.3             +5.8             +3.7
-NOR2X1   B      fall                  -15.4            -16.9            -15.4            -12.4
-=======  =====  ===========  ==============  ===============  ===============  ===============
+========  =====  ===========  ==============  ===============  ===============  ===============
+cell      input  output edge  tt 3.30 V 25 C  ss 3.00 V 125 C  ff 3.60 V -40 C  ff 3.60 V 125 C
+========  =====  ===========  ==============  ===============  ===============  ===============
+INVX1     A      rise                   +1.2             +0.7             +2.0             +1.4
+INVX1     A      fall                  -13.5            -17.2            -11.7            -11.5
+NAND2X1   A      rise                   +2.0             +1.3             +3.7             +2.4
+NAND2X1   A      fall                  -14.6            -19.3            -12.8            -12.5
+NAND2X1   B      rise                   +2.3             +1.9             +3.8             +2.7
+NAND2X1   B      fall                  -17.2            -21.5            -15.4            -14.6
+AOI21X1   A      rise                   +1.1             +0.9             +2.2             +1.5
+AOI21X1   A      fall                  -16.5            -21.2            -13.2            -14.3
+AOI21X1   B      rise                   +1.0             +0.8             +2.1             +1.4
+AOI21X1   B      fall                  -16.5            -21.2            -13.1            -14.3
+AOI21X1   C      rise                   +2.5             +1.8             +4.0             +2.9
+AOI21X1   C      fall                  -13.3            -16.0            -13.3            -10.7
+INVX2     A      rise                   +2.7             +1.4             +4.9             +3.3
+INVX2     A      fall                  -15.9            -16.7            -15.8            -12.9
+INVX4     A      rise                   +6.2             +3.4             +8.6             +6.5
+INVX4     A      fall                  -20.5            -19.4            -21.0            -16.4
+BUFX2     A      rise                   -8.1             -8.9             -7.7             -6.5
+BUFX2     A      fall                   -3.5             -6.5             -0.9             -2.8
+NOR2X1    A      rise                   +2.6             +0.9             +5.5             +3.3
+NOR2X1    A      fall                  -15.2            -16.8            -15.2            -12.2
+NOR2X1    B      rise                   +3.0             +1.3             +5.8             +3.7
+NOR2X1    B      fall                  -15.4            -16.9            -15.4            -12.4
+NAND2X2   A      rise                   +4.2             +2.3             +6.4             +4.5
+NAND2X2   A      fall                  -16.3            -18.3            -15.1            -12.9
+NAND2X2   B      rise                   +4.1             +2.5             +6.1             +4.5
+NAND2X2   B      fall                  -19.5            -21.3            -18.0            -15.8
+INVX1L10  A      rise                   +0.3             +0.3             +0.7             +0.4
+INVX1L10  A      fall                  -16.2            -20.9            -13.0            -13.7
+========  =====  ===========  ==============  ===============  ===============  ===============
 
-The delay of the falling outputs changes by -21.5 to -0.9 %, and 43 of the 44 change by more than
+The delay of the falling outputs changes by -21.5 to -0.9 %, and 55 of the 56 change by more than
 the 2 % to which the Liberty is held. The delay of the rising outputs changes by -8.9 to +8.6 %, and
-28 of the 44 change by more than the 2 % to which the Liberty is held.
+36 of the 56 change by more than the 2 % to which the Liberty is held.
 
 The leakage of every input state at VNB = +0.3 V is given below at each supply and temperature as a
 ratio to that at -1.0 V. The network that is off in the state, and so sets its leakage, stands
 beside it.
 
-=======  ============  ===========  ==============  ===============  ===============  ===============
-cell     state         off network  tt 3.30 V 25 C  ss 3.00 V 125 C  ff 3.60 V -40 C  ff 3.60 V 125 C
-=======  ============  ===========  ==============  ===============  ===============  ===============
-INVX1    ``!A``        NMOS                   48.0              462             3.34             3948
-INVX1    ``A``         PMOS                   1.02             1.57             1.00             1.08
-NAND2X1  ``!A&!B``     NMOS                   14.6              106             1.25             1142
-NAND2X1  ``!A&B``      NMOS                   47.8              476             3.67             3903
-NAND2X1  ``A&!B``      NMOS                   33.3              270             2.86             2338
-NAND2X1  ``A&B``       PMOS                   1.02             1.38             1.00             1.05
-AOI21X1  ``!A&!B&!C``  NMOS                   44.2              388             2.86             3499
-AOI21X1  ``!A&!B&C``   PMOS                   1.04             1.61             1.00             1.09
-AOI21X1  ``!A&B&!C``   NMOS                   59.3              558             3.72             4544
-AOI21X1  ``!A&B&C``    PMOS                   1.04             1.70             1.00             1.10
-AOI21X1  ``A&!B&!C``   NMOS                   59.3              558             3.72             4544
-AOI21X1  ``A&!B&C``    PMOS                   1.04             1.70             1.00             1.10
-AOI21X1  ``A&B&!C``    PMOS                   1.07             1.40             1.03             1.07
-AOI21X1  ``A&B&C``     PMOS                   1.05             2.01             1.00             1.17
-INVX2    ``!A``        NMOS                    106             1221             4.27             8335
-INVX2    ``A``         PMOS                   1.02             1.44             1.00             1.06
-INVX4    ``!A``        NMOS                    107             1233             4.27             8465
-INVX4    ``A``         PMOS                   1.02             1.38             1.00             1.05
-BUFX2    ``!A``        PMOS                   3.16             3.15             1.01             3.63
-BUFX2    ``A``         NMOS                   9.33             8.60             1.03             11.4
-NOR2X1   ``!A&!B``     NMOS                    107             1237             4.27             8510
-NOR2X1   ``!A&B``      PMOS                   1.04             1.42             1.00             1.07
-NOR2X1   ``A&!B``      PMOS                   1.04             1.42             1.00             1.07
-NOR2X1   ``A&B``       PMOS                   1.04             1.81             1.00             1.14
-=======  ============  ===========  ==============  ===============  ===============  ===============
+========  ============  ===========  ==============  ===============  ===============  ===============
+cell      state         off network  tt 3.30 V 25 C  ss 3.00 V 125 C  ff 3.60 V -40 C  ff 3.60 V 125 C
+========  ============  ===========  ==============  ===============  ===============  ===============
+INVX1     ``!A``        NMOS                   48.0              462             3.34             3948
+INVX1     ``A``         PMOS                   1.02             1.57             1.00             1.08
+NAND2X1   ``!A&!B``     NMOS                   14.6              106             1.25             1142
+NAND2X1   ``!A&B``      NMOS                   47.8              476             3.67             3903
+NAND2X1   ``A&!B``      NMOS                   33.3              270             2.86             2338
+NAND2X1   ``A&B``       PMOS                   1.02             1.38             1.00             1.05
+AOI21X1   ``!A&!B&!C``  NMOS                   44.2              388             2.86             3499
+AOI21X1   ``!A&!B&C``   PMOS                   1.04             1.61             1.00             1.09
+AOI21X1   ``!A&B&!C``   NMOS                   59.3              558             3.72             4544
+AOI21X1   ``!A&B&C``    PMOS                   1.04             1.70             1.00             1.10
+AOI21X1   ``A&!B&!C``   NMOS                   59.3              558             3.72             4544
+AOI21X1   ``A&!B&C``    PMOS                   1.04             1.70             1.00             1.10
+AOI21X1   ``A&B&!C``    PMOS                   1.07             1.40             1.03             1.07
+AOI21X1   ``A&B&C``     PMOS                   1.05             2.01             1.00             1.17
+INVX2     ``!A``        NMOS                    106             1221             4.27             8335
+INVX2     ``A``         PMOS                   1.02             1.44             1.00             1.06
+INVX4     ``!A``        NMOS                    107             1233             4.27             8465
+INVX4     ``A``         PMOS                   1.02             1.38             1.00             1.05
+BUFX2     ``!A``        PMOS                   3.16             3.15             1.01             3.63
+BUFX2     ``A``         NMOS                   9.33             8.60             1.03             11.4
+NOR2X1    ``!A&!B``     NMOS                    107             1237             4.27             8510
+NOR2X1    ``!A&B``      PMOS                   1.04             1.42             1.00             1.07
+NOR2X1    ``A&!B``      PMOS                   1.04             1.42             1.00             1.07
+NOR2X1    ``A&B``       PMOS                   1.04             1.81             1.00             1.14
+NAND2X2   ``!A&!B``     NMOS                   20.5              149             1.48             1556
+NAND2X2   ``!A&B``      NMOS                   65.7              685             4.11             5267
+NAND2X2   ``A&!B``      NMOS                   43.2              346             3.23             2885
+NAND2X2   ``A&B``       PMOS                   1.02             1.34             1.00             1.05
+INVX1L10  ``!A``        NMOS                   28.2              430             1.77             2307
+INVX1L10  ``A``         PMOS                   1.04             1.90             1.00             1.21
+========  ============  ===========  ==============  ===============  ===============  ===============
 
 With the NMOS off, the leakage at +0.3 V is 1.03 to 8510 times that at -1.0 V. The least leakage of
-35 of these 44 states lies inside the sweep, at VNB = -0.9 to 0.0 V, so reverse bias beyond that
+49 of these 60 states lies inside the sweep, at VNB = -0.9 to 0.0 V, so reverse bias beyond that
 point raises the leakage again. With the PMOS off, the power drawn from VDD changes by at most 230 %
 over the whole sweep, as the PMOS sets it. Such a state gains only the power drawn from VNB itself,
 VNB times the current of the table below, which makes its leakage at +0.3 V 1.00 to 3.34 times that
@@ -1017,112 +1242,136 @@ The leakage of each cell, the mean over its input states as in the Liberty's cel
 below in pW at both ends of the sweep and at 0 V, with the least value of the sweep and the VNB
 where it occurs.
 
-===============  =======  ===========  ========  ===========  ==========  ==========
-condition        cell     -1.0 V (pW)  0 V (pW)  +0.3 V (pW)  least (pW)  at VNB (V)
-===============  =======  ===========  ========  ===========  ==========  ==========
-tt 3.30 V 25 C   INVX1          0.326     0.329         1.66       0.311        -0.3
-tt 3.30 V 25 C   NAND2X1        0.683     0.665         3.48       0.635        -0.2
-tt 3.30 V 25 C   AOI21X1         1.04      1.05         4.49        1.01        -0.3
-tt 3.30 V 25 C   INVX2          0.619     0.651         3.32       0.612        -0.4
-tt 3.30 V 25 C   INVX4           1.24      1.30         6.63        1.22        -0.4
-tt 3.30 V 25 C   BUFX2          0.945     0.979         4.98       0.923        -0.3
-tt 3.30 V 25 C   NOR2X1          1.34      1.38         5.42        1.33        -0.4
-ss 3.00 V 125 C  INVX1           47.2      51.4          245        47.0        -0.6
-ss 3.00 V 125 C  NAND2X1         94.0       103          493        93.7        -0.5
-ss 3.00 V 125 C  AOI21X1          192       203          742         192        -0.6
-ss 3.00 V 125 C  INVX2           93.0       102          477        93.0        -0.7
-ss 3.00 V 125 C  INVX4            186       204          930         186        -0.7
-ss 3.00 V 125 C  BUFX2            140       153          698         140        -0.6
-ss 3.00 V 125 C  NOR2X1           293       306          943         293        -0.7
-ff 3.60 V -40 C  INVX1           1.86      1.86         1.89        1.86        -0.1
-ff 3.60 V -40 C  NAND2X1         3.73      3.73         3.78        3.73        -0.1
-ff 3.60 V -40 C  AOI21X1         5.73      5.73         5.81        5.73        -0.1
-ff 3.60 V -40 C  INVX2           3.72      3.72         3.78        3.72        -0.2
-ff 3.60 V -40 C  INVX4           7.45      7.44         7.56        7.44        -0.2
-ff 3.60 V -40 C  BUFX2           5.59      5.58         5.67        5.58        -0.2
-ff 3.60 V -40 C  NOR2X1          7.73      7.73         7.84        7.73        -0.2
-ff 3.60 V 125 C  INVX1            339       397         2118         339        -1.0
-ff 3.60 V 125 C  NAND2X1          678       801         4414         678        -0.9
-ff 3.60 V 125 C  AOI21X1         1240      1389         5832        1240        -1.0
-ff 3.60 V 125 C  INVX2            677       794         4223         677        -1.0
-ff 3.60 V 125 C  INVX4           1354      1587         8422        1354        -1.0
-ff 3.60 V 125 C  BUFX2           1016      1191         6317        1016        -1.0
-ff 3.60 V 125 C  NOR2X1          1712      1886         7105        1712        -1.0
-===============  =======  ===========  ========  ===========  ==========  ==========
+===============  ========  ===========  ========  ===========  ==========  ==========
+condition        cell      -1.0 V (pW)  0 V (pW)  +0.3 V (pW)  least (pW)  at VNB (V)
+===============  ========  ===========  ========  ===========  ==========  ==========
+tt 3.30 V 25 C   INVX1           0.326     0.329         1.66       0.311        -0.3
+tt 3.30 V 25 C   NAND2X1         0.683     0.665         3.48       0.635        -0.2
+tt 3.30 V 25 C   AOI21X1          1.04      1.05         4.49        1.01        -0.3
+tt 3.30 V 25 C   INVX2           0.619     0.651         3.32       0.612        -0.4
+tt 3.30 V 25 C   INVX4            1.24      1.30         6.63        1.22        -0.4
+tt 3.30 V 25 C   BUFX2           0.945     0.979         4.98       0.923        -0.3
+tt 3.30 V 25 C   NOR2X1           1.34      1.38         5.42        1.33        -0.4
+tt 3.30 V 25 C   NAND2X2          1.32      1.32         6.96        1.26        -0.3
+tt 3.30 V 25 C   INVX1L10        0.229     0.224         1.01       0.214        -0.2
+ss 3.00 V 125 C  INVX1            47.2      51.4          245        47.0        -0.6
+ss 3.00 V 125 C  NAND2X1          94.0       103          493        93.7        -0.5
+ss 3.00 V 125 C  AOI21X1           192       203          742         192        -0.6
+ss 3.00 V 125 C  INVX2            93.0       102          477        93.0        -0.7
+ss 3.00 V 125 C  INVX4             186       204          930         186        -0.7
+ss 3.00 V 125 C  BUFX2             140       153          698         140        -0.6
+ss 3.00 V 125 C  NOR2X1            293       306          943         293        -0.7
+ss 3.00 V 125 C  NAND2X2           187       206          979         187        -0.6
+ss 3.00 V 125 C  INVX1L10         29.8      33.6          215        29.7        -0.6
+ff 3.60 V -40 C  INVX1            1.86      1.86         1.89        1.86        -0.1
+ff 3.60 V -40 C  NAND2X1          3.73      3.73         3.78        3.73        -0.1
+ff 3.60 V -40 C  AOI21X1          5.73      5.73         5.81        5.73        -0.1
+ff 3.60 V -40 C  INVX2            3.72      3.72         3.78        3.72        -0.2
+ff 3.60 V -40 C  INVX4            7.45      7.44         7.56        7.44        -0.2
+ff 3.60 V -40 C  BUFX2            5.59      5.58         5.67        5.58        -0.2
+ff 3.60 V -40 C  NOR2X1           7.73      7.73         7.84        7.73        -0.2
+ff 3.60 V -40 C  NAND2X2          7.46      7.45         7.57        7.45        -0.1
+ff 3.60 V -40 C  INVX1L10         1.86      1.86         1.87        1.86         0.0
+ff 3.60 V 125 C  INVX1             339       397         2118         339        -1.0
+ff 3.60 V 125 C  NAND2X1           678       801         4414         678        -0.9
+ff 3.60 V 125 C  AOI21X1          1240      1389         5832        1240        -1.0
+ff 3.60 V 125 C  INVX2             677       794         4223         677        -1.0
+ff 3.60 V 125 C  INVX4            1354      1587         8422        1354        -1.0
+ff 3.60 V 125 C  BUFX2            1016      1191         6317        1016        -1.0
+ff 3.60 V 125 C  NOR2X1           1712      1886         7105        1712        -1.0
+ff 3.60 V 125 C  NAND2X2          1356      1602         8821        1356        -1.0
+ff 3.60 V 125 C  INVX1L10          124       155         1080         124        -0.9
+===============  ========  ===========  ========  ===========  ==========  ==========
 
 The current that the VNB source delivers into each cell, the mean over its input states, is as
 follows in pA. A negative current flows from the cell into the source. The extracted netlists hold
 no junction between the tub and nBuLay, so this is the current of the NMOS junctions alone. The tub
-current of section 10 includes the tub junction.
+current of section 11 includes the tub junction.
 
-===============  =======  ===========  =========  ===========
-condition        cell     -1.0 V (pA)  0 V (pA)   +0.3 V (pA)
-===============  =======  ===========  =========  ===========
-tt 3.30 V 25 C   INVX1       -0.00577   -0.00164       0.0258
-tt 3.30 V 25 C   NAND2X1       -0.019   -0.00537       0.0889
-tt 3.30 V 25 C   AOI21X1      -0.0139   -0.00375        0.185
-tt 3.30 V 25 C   INVX2       -0.00424   -0.00142       0.0492
-tt 3.30 V 25 C   INVX4       -0.00833   -0.00283       0.0912
-tt 3.30 V 25 C   BUFX2       -0.00986   -0.00305       0.0678
-tt 3.30 V 25 C   NOR2X1      -0.00784   -0.00212        0.197
-ss 3.00 V 125 C  INVX1         -0.132    -0.0591          132
-ss 3.00 V 125 C  NAND2X1       -0.389     -0.184          245
-ss 3.00 V 125 C  AOI21X1       -0.358     -0.139          498
-ss 3.00 V 125 C  INVX2         -0.133    -0.0633          223
-ss 3.00 V 125 C  INVX4         -0.235     -0.127          366
-ss 3.00 V 125 C  BUFX2         -0.234     -0.122          274
-ss 3.00 V 125 C  NOR2X1         -0.27     -0.095          582
-ff 3.60 V -40 C  INVX1      -0.000717   -0.00013       0.0158
-ff 3.60 V -40 C  NAND2X1     -0.00235  -0.000486       0.0479
-ff 3.60 V -40 C  AOI21X1     -0.00171   -0.00033       0.0975
-ff 3.60 V -40 C  INVX2      -0.000514  -0.000115       0.0316
-ff 3.60 V -40 C  INVX4       -0.00103  -0.000231       0.0631
-ff 3.60 V -40 C  BUFX2       -0.00123  -0.000246       0.0473
-ff 3.60 V -40 C  NOR2X1     -0.000951  -0.000173        0.112
-ff 3.60 V 125 C  INVX1         -0.122     -0.692          110
-ff 3.60 V 125 C  NAND2X1       -0.365       -1.1          218
-ff 3.60 V 125 C  AOI21X1       -0.343      -1.55          461
-ff 3.60 V 125 C  INVX2         -0.128      -1.33          180
-ff 3.60 V 125 C  INVX4         -0.228      -2.66          279
-ff 3.60 V 125 C  BUFX2         -0.222      -2.02          209
-ff 3.60 V 125 C  NOR2X1        -0.265      -1.99          517
-===============  =======  ===========  =========  ===========
+===============  ========  ===========  =========  ===========
+condition        cell      -1.0 V (pA)  0 V (pA)   +0.3 V (pA)
+===============  ========  ===========  =========  ===========
+tt 3.30 V 25 C   INVX1        -0.00577   -0.00164       0.0258
+tt 3.30 V 25 C   NAND2X1        -0.019   -0.00537       0.0889
+tt 3.30 V 25 C   AOI21X1       -0.0139   -0.00375        0.185
+tt 3.30 V 25 C   INVX2        -0.00424   -0.00142       0.0492
+tt 3.30 V 25 C   INVX4        -0.00833   -0.00283       0.0912
+tt 3.30 V 25 C   BUFX2        -0.00986   -0.00305       0.0678
+tt 3.30 V 25 C   NOR2X1       -0.00784   -0.00212        0.197
+tt 3.30 V 25 C   NAND2X2       -0.0272   -0.00795        0.178
+tt 3.30 V 25 C   INVX1L10     -0.00577   -0.00158       0.0303
+ss 3.00 V 125 C  INVX1          -0.132    -0.0591          132
+ss 3.00 V 125 C  NAND2X1        -0.389     -0.184          245
+ss 3.00 V 125 C  AOI21X1        -0.358     -0.139          498
+ss 3.00 V 125 C  INVX2          -0.133    -0.0633          223
+ss 3.00 V 125 C  INVX4          -0.235     -0.127          366
+ss 3.00 V 125 C  BUFX2          -0.234     -0.122          274
+ss 3.00 V 125 C  NOR2X1          -0.27     -0.095          582
+ss 3.00 V 125 C  NAND2X2        -0.597     -0.285          470
+ss 3.00 V 125 C  INVX1L10       -0.132    -0.0571          132
+ff 3.60 V -40 C  INVX1       -0.000717   -0.00013       0.0158
+ff 3.60 V -40 C  NAND2X1      -0.00235  -0.000486       0.0479
+ff 3.60 V -40 C  AOI21X1      -0.00171   -0.00033       0.0975
+ff 3.60 V -40 C  INVX2       -0.000514  -0.000115       0.0316
+ff 3.60 V -40 C  INVX4        -0.00103  -0.000231       0.0631
+ff 3.60 V -40 C  BUFX2        -0.00123  -0.000246       0.0473
+ff 3.60 V -40 C  NOR2X1      -0.000951  -0.000173        0.112
+ff 3.60 V -40 C  NAND2X2      -0.00332  -0.000756       0.0959
+ff 3.60 V -40 C  INVX1L10    -0.000717  -0.000128        0.016
+ff 3.60 V 125 C  INVX1          -0.122     -0.692          110
+ff 3.60 V 125 C  NAND2X1        -0.365       -1.1          218
+ff 3.60 V 125 C  AOI21X1        -0.343      -1.55          461
+ff 3.60 V 125 C  INVX2          -0.128      -1.33          180
+ff 3.60 V 125 C  INVX4          -0.228      -2.66          279
+ff 3.60 V 125 C  BUFX2          -0.222      -2.02          209
+ff 3.60 V 125 C  NOR2X1         -0.265      -1.99          517
+ff 3.60 V 125 C  NAND2X2        -0.571      -2.12          416
+ff 3.60 V 125 C  INVX1L10       -0.122     -0.377          121
+===============  ========  ===========  =========  ===========
 
 The arc and the input state that the bias moves most in each cell are as follows, with the same
 measures as above.
 
-===============  =======  ======  ================  ===========  =============
-condition        cell     arc     delay change (%)  state        leakage ratio
-===============  =======  ======  ================  ===========  =============
-tt 3.30 V 25 C   INVX1    A fall             -13.5  ``!A``                48.0
-tt 3.30 V 25 C   NAND2X1  B fall             -17.2  ``!A&B``              47.8
-tt 3.30 V 25 C   AOI21X1  A fall             -16.5  ``A&!B&!C``           59.3
-tt 3.30 V 25 C   INVX2    A fall             -15.9  ``!A``                 106
-tt 3.30 V 25 C   INVX4    A fall             -20.5  ``!A``                 107
-tt 3.30 V 25 C   BUFX2    A rise              -8.1  ``A``                 9.33
-tt 3.30 V 25 C   NOR2X1   B fall             -15.4  ``!A&!B``              107
-ss 3.00 V 125 C  INVX1    A fall             -17.2  ``!A``                 462
-ss 3.00 V 125 C  NAND2X1  B fall             -21.5  ``!A&B``               476
-ss 3.00 V 125 C  AOI21X1  A fall             -21.2  ``A&!B&!C``            558
-ss 3.00 V 125 C  INVX2    A fall             -16.7  ``!A``                1221
-ss 3.00 V 125 C  INVX4    A fall             -19.4  ``!A``                1233
-ss 3.00 V 125 C  BUFX2    A rise              -8.9  ``A``                 8.60
-ss 3.00 V 125 C  NOR2X1   B fall             -16.9  ``!A&!B``             1237
-ff 3.60 V -40 C  INVX1    A fall             -11.7  ``!A``                3.34
-ff 3.60 V -40 C  NAND2X1  B fall             -15.4  ``!A&B``              3.67
-ff 3.60 V -40 C  AOI21X1  C fall             -13.3  ``A&!B&!C``           3.72
-ff 3.60 V -40 C  INVX2    A fall             -15.8  ``!A``                4.27
-ff 3.60 V -40 C  INVX4    A fall             -21.0  ``!A``                4.27
-ff 3.60 V -40 C  BUFX2    A rise              -7.7  ``A``                 1.03
-ff 3.60 V -40 C  NOR2X1   B fall             -15.4  ``!A&!B``             4.27
-ff 3.60 V 125 C  INVX1    A fall             -11.5  ``!A``                3948
-ff 3.60 V 125 C  NAND2X1  B fall             -14.6  ``!A&B``              3903
-ff 3.60 V 125 C  AOI21X1  A fall             -14.3  ``!A&B&!C``           4544
-ff 3.60 V 125 C  INVX2    A fall             -12.9  ``!A``                8335
-ff 3.60 V 125 C  INVX4    A fall             -16.4  ``!A``                8465
-ff 3.60 V 125 C  BUFX2    A rise              -6.5  ``A``                 11.4
-ff 3.60 V 125 C  NOR2X1   B fall             -12.4  ``!A&!B``             8510
-===============  =======  ======  ================  ===========  =============
+===============  ========  ======  ================  ===========  =============
+condition        cell      arc     delay change (%)  state        leakage ratio
+===============  ========  ======  ================  ===========  =============
+tt 3.30 V 25 C   INVX1     A fall             -13.5  ``!A``                48.0
+tt 3.30 V 25 C   NAND2X1   B fall             -17.2  ``!A&B``              47.8
+tt 3.30 V 25 C   AOI21X1   A fall             -16.5  ``A&!B&!C``           59.3
+tt 3.30 V 25 C   INVX2     A fall             -15.9  ``!A``                 106
+tt 3.30 V 25 C   INVX4     A fall             -20.5  ``!A``                 107
+tt 3.30 V 25 C   BUFX2     A rise              -8.1  ``A``                 9.33
+tt 3.30 V 25 C   NOR2X1    B fall             -15.4  ``!A&!B``              107
+tt 3.30 V 25 C   NAND2X2   B fall             -19.5  ``!A&B``              65.7
+tt 3.30 V 25 C   INVX1L10  A fall             -16.2  ``!A``                28.2
+ss 3.00 V 125 C  INVX1     A fall             -17.2  ``!A``                 462
+ss 3.00 V 125 C  NAND2X1   B fall             -21.5  ``!A&B``               476
+ss 3.00 V 125 C  AOI21X1   A fall             -21.2  ``A&!B&!C``            558
+ss 3.00 V 125 C  INVX2     A fall             -16.7  ``!A``                1221
+ss 3.00 V 125 C  INVX4     A fall             -19.4  ``!A``                1233
+ss 3.00 V 125 C  BUFX2     A rise              -8.9  ``A``                 8.60
+ss 3.00 V 125 C  NOR2X1    B fall             -16.9  ``!A&!B``             1237
+ss 3.00 V 125 C  NAND2X2   B fall             -21.3  ``!A&B``               685
+ss 3.00 V 125 C  INVX1L10  A fall             -20.9  ``!A``                 430
+ff 3.60 V -40 C  INVX1     A fall             -11.7  ``!A``                3.34
+ff 3.60 V -40 C  NAND2X1   B fall             -15.4  ``!A&B``              3.67
+ff 3.60 V -40 C  AOI21X1   C fall             -13.3  ``A&!B&!C``           3.72
+ff 3.60 V -40 C  INVX2     A fall             -15.8  ``!A``                4.27
+ff 3.60 V -40 C  INVX4     A fall             -21.0  ``!A``                4.27
+ff 3.60 V -40 C  BUFX2     A rise              -7.7  ``A``                 1.03
+ff 3.60 V -40 C  NOR2X1    B fall             -15.4  ``!A&!B``             4.27
+ff 3.60 V -40 C  NAND2X2   B fall             -18.0  ``!A&B``              4.11
+ff 3.60 V -40 C  INVX1L10  A fall             -13.0  ``!A``                1.77
+ff 3.60 V 125 C  INVX1     A fall             -11.5  ``!A``                3948
+ff 3.60 V 125 C  NAND2X1   B fall             -14.6  ``!A&B``              3903
+ff 3.60 V 125 C  AOI21X1   A fall             -14.3  ``!A&B&!C``           4544
+ff 3.60 V 125 C  INVX2     A fall             -12.9  ``!A``                8335
+ff 3.60 V 125 C  INVX4     A fall             -16.4  ``!A``                8465
+ff 3.60 V 125 C  BUFX2     A rise              -6.5  ``A``                 11.4
+ff 3.60 V 125 C  NOR2X1    B fall             -12.4  ``!A&!B``             8510
+ff 3.60 V 125 C  NAND2X2   B fall             -15.8  ``!A&B``              5267
+ff 3.60 V 125 C  INVX1L10  A fall             -13.7  ``!A``                2307
+===============  ========  ======  ================  ===========  =============
 
 The delay and the leakage of each cell are plotted below against VNB, with one panel for each supply
 and temperature. Lines are the sweep and circles the Liberty at its own VNB.
@@ -1131,85 +1380,109 @@ and temperature. Lines are the sweep and circles the Liberty at its own VNB.
    :width: 700px
    :alt: delay of INVX1 versus VNB
 
-   Delay of INVX1 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
+   Delay of INVX1 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
 
 .. figure:: bias_leakage_INVX1.svg
    :width: 700px
    :alt: leakage of INVX1 versus VNB
 
-   Leakage of INVX1 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
+   Leakage of INVX1 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
 
 .. figure:: bias_delay_NAND2X1.svg
    :width: 700px
    :alt: delay of NAND2X1 versus VNB
 
-   Delay of NAND2X1 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
+   Delay of NAND2X1 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
 
 .. figure:: bias_leakage_NAND2X1.svg
    :width: 700px
    :alt: leakage of NAND2X1 versus VNB
 
-   Leakage of NAND2X1 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
+   Leakage of NAND2X1 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
 
 .. figure:: bias_delay_AOI21X1.svg
    :width: 700px
    :alt: delay of AOI21X1 versus VNB
 
-   Delay of AOI21X1 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
+   Delay of AOI21X1 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
 
 .. figure:: bias_leakage_AOI21X1.svg
    :width: 700px
    :alt: leakage of AOI21X1 versus VNB
 
-   Leakage of AOI21X1 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
+   Leakage of AOI21X1 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
 
 .. figure:: bias_delay_INVX2.svg
    :width: 700px
    :alt: delay of INVX2 versus VNB
 
-   Delay of INVX2 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
+   Delay of INVX2 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
 
 .. figure:: bias_leakage_INVX2.svg
    :width: 700px
    :alt: leakage of INVX2 versus VNB
 
-   Leakage of INVX2 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
+   Leakage of INVX2 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
 
 .. figure:: bias_delay_INVX4.svg
    :width: 700px
    :alt: delay of INVX4 versus VNB
 
-   Delay of INVX4 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
+   Delay of INVX4 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
 
 .. figure:: bias_leakage_INVX4.svg
    :width: 700px
    :alt: leakage of INVX4 versus VNB
 
-   Leakage of INVX4 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
+   Leakage of INVX4 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
 
 .. figure:: bias_delay_BUFX2.svg
    :width: 700px
    :alt: delay of BUFX2 versus VNB
 
-   Delay of BUFX2 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
+   Delay of BUFX2 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
 
 .. figure:: bias_leakage_BUFX2.svg
    :width: 700px
    :alt: leakage of BUFX2 versus VNB
 
-   Leakage of BUFX2 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
+   Leakage of BUFX2 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
 
 .. figure:: bias_delay_NOR2X1.svg
    :width: 700px
    :alt: delay of NOR2X1 versus VNB
 
-   Delay of NOR2X1 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
+   Delay of NOR2X1 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
 
 .. figure:: bias_leakage_NOR2X1.svg
    :width: 700px
    :alt: leakage of NOR2X1 versus VNB
 
-   Leakage of NOR2X1 versus VNB, drawn by char/bias.tcl from the sweep of commit a338209.
+   Leakage of NOR2X1 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
+
+.. figure:: bias_delay_NAND2X2.svg
+   :width: 700px
+   :alt: delay of NAND2X2 versus VNB
+
+   Delay of NAND2X2 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
+
+.. figure:: bias_leakage_NAND2X2.svg
+   :width: 700px
+   :alt: leakage of NAND2X2 versus VNB
+
+   Leakage of NAND2X2 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
+
+.. figure:: bias_delay_INVX1L10.svg
+   :width: 700px
+   :alt: delay of INVX1L10 versus VNB
+
+   Delay of INVX1L10 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
+
+.. figure:: bias_leakage_INVX1L10.svg
+   :width: 700px
+   :alt: leakage of INVX1L10 versus VNB
+
+   Leakage of INVX1L10 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
 
 7. Sizing study
 ===============
@@ -1320,24 +1593,28 @@ The noise margins come from the DC transfer curve of every input, with the other
 their non-controlling levels, taken at the unity-gain points. The worst input and state of each gate
 is given below at every corner, in V.
 
-===========  =====  =====  ======  ======  ======  ======  ======  ==========
-margin       tt     ss     tt_rbb  tt_fbb  ss_rbb  ss_fbb  ff_fbb  ff_hot_fbb
-===========  =====  =====  ======  ======  ======  ======  ======  ==========
-INVX1 NML    1.097  1.070   1.232   1.048   1.219   1.015   1.075       1.141
-INVX1 NMH    1.226  1.070   1.172   1.245   1.009   1.092   1.364       1.185
-NAND2X1 NML  1.068  1.055   1.213   1.016   1.213   0.996   1.021       1.117
-NAND2X1 NMH  1.088  0.955   1.047   1.103   0.908   0.971   1.196       0.989
-AOI21X1 NML  1.021  1.004   1.173   0.966   1.173   0.941   0.974       1.048
-AOI21X1 NMH  1.095  0.948   1.055   1.108   0.906   0.962   1.208       0.976
-INVX2 NML    1.097  1.070   1.232   1.048   1.219   1.015   1.075       1.141
-INVX2 NMH    1.226  1.070   1.172   1.245   1.009   1.092   1.364       1.185
-INVX4 NML    1.097  1.070   1.232   1.048   1.219   1.015   1.075       1.141
-INVX4 NMH    1.226  1.070   1.172   1.245   1.009   1.092   1.364       1.185
-BUFX2 NML    1.540  1.451   1.641   1.503   1.563   1.408   1.598       1.665
-BUFX2 NMH    1.660  1.463   1.585   1.683   1.377   1.491   1.853       1.714
-NOR2X1 NML   1.074  1.055   1.219   1.021   1.215   0.995   1.038       1.119
-NOR2X1 NMH   1.164  1.011   1.112   1.181   0.954   1.030   1.291       1.094
-===========  =====  =====  ======  ======  ======  ======  ======  ==========
+============  =====  =====  ======  ======  ======  ======  ======  ==========
+margin        tt     ss     tt_rbb  tt_fbb  ss_rbb  ss_fbb  ff_fbb  ff_hot_fbb
+============  =====  =====  ======  ======  ======  ======  ======  ==========
+INVX1 NML     1.097  1.070   1.232   1.048   1.219   1.015   1.075       1.141
+INVX1 NMH     1.226  1.070   1.172   1.245   1.009   1.092   1.364       1.185
+NAND2X1 NML   1.068  1.055   1.213   1.016   1.213   0.996   1.021       1.117
+NAND2X1 NMH   1.088  0.955   1.047   1.103   0.908   0.971   1.196       0.989
+AOI21X1 NML   1.021  1.004   1.173   0.966   1.173   0.941   0.974       1.048
+AOI21X1 NMH   1.095  0.948   1.055   1.108   0.906   0.962   1.208       0.976
+INVX2 NML     1.097  1.070   1.232   1.048   1.219   1.015   1.075       1.141
+INVX2 NMH     1.226  1.070   1.172   1.245   1.009   1.092   1.364       1.185
+INVX4 NML     1.097  1.070   1.232   1.048   1.219   1.015   1.075       1.141
+INVX4 NMH     1.226  1.070   1.172   1.245   1.009   1.092   1.364       1.185
+BUFX2 NML     1.540  1.451   1.641   1.503   1.563   1.408   1.598       1.665
+BUFX2 NMH     1.660  1.463   1.585   1.683   1.377   1.491   1.853       1.714
+NOR2X1 NML    1.074  1.055   1.219   1.021   1.215   0.995   1.038       1.119
+NOR2X1 NMH    1.164  1.011   1.112   1.181   0.954   1.030   1.291       1.094
+NAND2X2 NML   1.068  1.055   1.213   1.016   1.213   0.996   1.021       1.117
+NAND2X2 NMH   1.088  0.955   1.047   1.103   0.908   0.971   1.196       0.989
+INVX1L10 NML  1.018  0.996   1.185   0.958   1.176   0.929   0.943       1.018
+INVX1L10 NMH  1.363  1.182   1.285   1.389   1.099   1.212   1.562       1.370
+============  =====  =====  ======  ======  ======  ======  ======  ==========
 
 A tie cell is judged by its output level while it holds ten INVX4 inputs and 1 uA of leakage, as the
 distance of its output from the rail in mV, and by how far the gate of its output device lies beyond
@@ -1358,19 +1635,85 @@ the mean relative current difference of two unit NMOS beside the cell, which sho
 carry mismatch. The vm room is the smallest noise margin of all corners less three sigma of the
 threshold. The figures are as follows.
 
-=======  =============  ==================  ==================  ===========
-cell     sigma vm (mV)  sigma/mean tpd (%)  probe mismatch (%)  vm room (V)
-=======  =============  ==================  ==================  ===========
-INVX1             6.56                0.67                0.99        0.989
-NAND2X1           4.27                0.38                1.01        0.896
-AOI21X1           4.81                0.37                1.04        0.892
-INVX2             4.85                0.41                1.19        0.994
-INVX4             3.27                0.31                1.01        0.999
-BUFX2             7.44                0.48                0.99        1.354
-NOR2X1            3.69                0.28                1.11        0.943
-=======  =============  ==================  ==================  ===========
+========  =============  ==================  ==================  ===========
+cell      sigma vm (mV)  sigma/mean tpd (%)  probe mismatch (%)  vm room (V)
+========  =============  ==================  ==================  ===========
+INVX1              6.56                0.67                0.99        0.989
+NAND2X1            4.27                0.38                1.01        0.896
+AOI21X1            4.81                0.37                1.04        0.892
+INVX2              4.85                0.41                1.19        0.994
+INVX4              3.27                0.31                1.01        0.999
+BUFX2              7.44                0.48                0.99        1.354
+NOR2X1             3.69                0.28                1.11        0.943
+NAND2X2            3.12                0.28                1.08        0.899
+INVX1L10           5.25                0.45                0.99        0.914
+========  =============  ==================  ==================  ===========
 
-10. Tub and rails
+10. Mismatch versus size
+========================
+
+By Pelgrom's law the sigma of the mismatch of a device is inversely proportional to the square root
+of its gate area. The spread of the switching threshold vm and of the delay tpd of section 9 is
+therefore compared between cells of one function and different sizes. A cell of multiplier m repeats
+every device of its X1 cell m times, so its sigma is predicted as that of the X1 cell divided by
+sqrt(m). The samples are the 100 mismatch samples at tt of each Monte Carlo bench in the sign-off
+run of section 13 (tub-smith, signoff 1.6c), read by ``char/sigma.tcl``. Every cell is driven by
+INVX1 and loads four copies of itself, so the input edge of a larger cell is slower and its delay is
+not that of the X1 cell scaled alone.
+
+Every measured sigma s carries the 95 % confidence interval of a sigma of 100 samples, from s
+sqrt(99 / 128.42) to s sqrt(99 / 73.36), with the chi-square quantiles of 99 degrees of freedom. A
+point misses when its prediction lies outside this interval. The interval of sigma/mean takes the
+mean as exact. The sigma of the reference cell is taken as exact as well, so a point misses more
+often than the confidence level alone would suggest.
+
+INVX1L10 is INVX1 drawn at a gate length of 1.00 um on both devices with the widths of INVX1. Its
+gate area is 1.67 times that of INVX1 for the NMOS and 2.00 times for the PMOS, so its prediction is
+the band between the sigma of INVX1 times sqrt(0.60) and times sqrt(0.50). It misses when its
+interval does not overlap the band.
+
+The sigma of vm is given below in mV for every cell, with its interval and the prediction from its
+reference.
+
+========  =========  =  ================  ==========  ========  =========  ===============  =========
+cell      reference  m  L NMOS/PMOS (um)  sigma (mV)  low (mV)  high (mV)  prediction (mV)  result
+========  =========  =  ================  ==========  ========  =========  ===============  =========
+INVX1     INVX1      1         0.60/0.50        6.56      5.76       7.62                -  reference
+INVX2     INVX1      2         0.60/0.50        4.85      4.26       5.63             4.64  pass
+INVX4     INVX1      4         0.60/0.50        3.27      2.87       3.80             3.28  pass
+NAND2X1   NAND2X1    1         0.60/0.50        4.27      3.75       4.96                -  reference
+NAND2X2   NAND2X1    2         0.60/0.50        3.12      2.74       3.62             3.02  pass
+INVX1L10  INVX1      1         1.00/1.00        5.25      4.61       6.09     4.64 to 5.08  pass
+========  =========  =  ================  ==========  ========  =========  ===============  =========
+
+The sigma/mean of tpd is given below in % in the same way.
+
+========  =========  =  ================  =========  =======  ========  ==============  =========
+cell      reference  m  L NMOS/PMOS (um)  sigma (%)  low (%)  high (%)  prediction (%)  result
+========  =========  =  ================  =========  =======  ========  ==============  =========
+INVX1     INVX1      1         0.60/0.50      0.670    0.588     0.778               -  reference
+INVX2     INVX1      2         0.60/0.50      0.414    0.364     0.481           0.473  pass
+INVX4     INVX1      4         0.60/0.50      0.306    0.269     0.356           0.335  pass
+NAND2X1   NAND2X1    1         0.60/0.50      0.381    0.334     0.442               -  reference
+NAND2X2   NAND2X1    2         0.60/0.50      0.276    0.242     0.321           0.269  pass
+INVX1L10  INVX1      1         1.00/1.00      0.450    0.395     0.523  0.473 to 0.519  pass
+========  =========  =  ================  =========  =======  ========  ==============  =========
+
+None of the 8 compared points misses its prediction. The vm point furthest from its prediction is
+that of INVX2, at +4.5 % of the nearest predicted value. The tpd point furthest from its prediction
+is that of INVX2, at -12.5 % of the nearest predicted value.
+
+Both quantities are plotted below against the multiplier, with the interval of every point and the
+curve sigma / sqrt(m) of each reference. A cell of another gate length stands at the multiplier of
+equal gate area, with a bar across its two devices.
+
+.. figure:: sigma.svg
+   :width: 900px
+   :alt: sigma of vm and tpd against the width multiplier
+
+   Sigma of vm and sigma/mean of tpd against the width multiplier, drawn by char/sigma.tcl from the samples of the sign-off run of section 13.
+
+11. Tub and rails
 =================
 
 The tub bounce is the peak excursion of the tub midway between two ties 10.5 um apart, when every
@@ -1416,11 +1759,11 @@ ff_fbb         0.0342       0.0342
 ff_hot_fbb       7.18         47.5
 ==========  =========  ===========
 
-11. Routed block
+12. Routed block
 ================
 
 The test block ``sensor_if`` is built by ``make block`` in the same CI run as the sign-off run of
-section 12, and its netlist is synthesised by Yosys onto the logic cells. OpenROAD places and routes
+section 13, and its netlist is synthesised by Yosys onto the logic cells. OpenROAD places and routes
 it on rows of the TubSite site. The figures are given as the flow, the tie check and the timing run
 printed them.
 
@@ -1431,43 +1774,45 @@ of the logic cells over the core area.
 quantity           value
 =================  ===============
 rows                            28
-core (um)          155.00 x 152.88
-die (um)           165.00 x 163.80
-core area (um2)           23696.40
-logic area (um2)          18995.34
-logic utilisation            0.802
-wire length (um)             17617
-vias                          4186
+core (um)          155.50 x 152.88
+die (um)           165.50 x 163.80
+core area (um2)           23772.84
+logic area (um2)          19052.67
+logic utilisation            0.801
+wire length (um)             17582
+vias                          4098
 =================  ===============
 
 The block holds the instances below, counted by cell.
 
-=======  =========
-cell     instances
-=======  =========
-INVX1          125
-NAND2X1        335
-AOI21X1        120
-TAPBB          392
-FILL           714
-ENDCAP          56
-INVX2            1
-INVX4            1
-BUFX2           88
-NOR2X1          66
-TIEHI            2
-TIELO            2
-total         1902
-=======  =========
+========  =========
+cell      instances
+========  =========
+INVX1           125
+NAND2X1         335
+AOI21X1         120
+TAPBB           392
+FILL            721
+ENDCAP           56
+INVX2             1
+INVX4             1
+BUFX2            88
+NOR2X1           66
+TIEHI             2
+TIELO             2
+NAND2X2           1
+INVX1L10          1
+total          1911
+========  =========
 
 Detailed routing left the design-rule violations below after each iteration.
 
 =========  ==========
 iteration  violations
 =========  ==========
-0                 133
-1                  53
-2                  46
+0                 135
+1                  56
+2                  45
 3                   0
 =========  ==========
 
@@ -1477,11 +1822,11 @@ The wall time of each step of the flow is as follows.
 step                 wall time (s)
 ===================  =============
 read                           0.0
-floorplan and place            2.6
-global route                   0.1
-detailed route                25.6
+floorplan and place            2.7
+global route                   0.2
+detailed route                28.4
 fill                           0.0
-total                         28.3
+total                         31.3
 ===================  =============
 
 The tie check reads the routed database. In every row it measures the gap between neighbouring tie
@@ -1493,7 +1838,7 @@ limits that the check prints.
 figure            row    orient  ties  logic cells  value (um)  limit (um)  farthest cell
 ================  =====  ======  ====  ===========  ==========  ==========  =============
 gap between ties  ROW_0  R0        16           30      10.500      10.500
-cell to tie       ROW_0  R0        16           30       5.250       5.250  ``_0937_``
+cell to tie       ROW_0  R0        16           30       5.250       5.250  ``_0779_``
 ================  =====  ======  ====  ===========  ==========  ==========  =============
 
 The critical path is found by OpenSTA in OpenROAD at the tt and ss corners, with the parasitics of
@@ -1504,8 +1849,8 @@ outputs loaded with INVX1/A. The arrival is that of the longest path from an inp
 ======  ============  ==========  =====  ===================  ============
 corner  arrival (ns)  slack (ns)  cells  startpoint           endpoint
 ======  ============  ==========  =====  ===================  ============
-tt            13.506       6.494     55  ``thermometer[15]``  ``check[2]``
-ss            21.062      -1.062     55  ``thermometer[15]``  ``check[2]``
+tt            13.606       6.394     55  ``thermometer[13]``  ``check[2]``
+ss            21.240      -1.240     54  ``thermometer[16]``  ``check[2]``
 ======  ============  ==========  =====  ===================  ============
 
 The routed block is shown below. The picture is written by ``block/merge.py`` from the merged GDS.
@@ -1514,7 +1859,7 @@ The routed block is shown below. The picture is written by ``block/merge.py`` fr
    :width: 600px
    :alt: routed test block
 
-12. Sign-off
+13. Sign-off
 ============
 
 The sign-off run of tub-smith ended OPEN. The library is not signed off, but every item that failed
@@ -1529,23 +1874,23 @@ list and those that failed otherwise.
 check     result  items  passed  pending  failed
 ========  ======  =====  ======  =======  ======
 lock      n/a         0       0        0       0
-drc       pass       12      12        0       0
+drc       pass       14      14        0       0
 abutment  pass        1       1        0       0
-lvs       pass       24      24        0       0
-pex       pass       12      12        0       0
-lef       pass       36      36        0       0
-original  pass        9       9        0       0
-routed    pass       14      14        0       0
-logic     open      148     146        2       0
-liberty   pass      471     471        0       0
-arcs      pass      689     689        0       0
-spec      open       58      55        3       0
+lvs       pass       28      28        0       0
+pex       pass       14      14        0       0
+lef       pass       42      42        0       0
+original  pass       11      11        0       0
+routed    pass       16      16        0       0
+logic     open      180     178        2       0
+liberty   pass      553     553        0       0
+arcs      pass      896     896        0       0
+spec      open       81      78        3       0
 rebuilt   pass       11      11        0       0
-goals     pass        7       7        0       0
-faults    pass        5       5        0       0
+goals     pass        9       9        0       0
+faults    pass        6       6        0       0
 ========  ======  =====  ======  =======  ======
 
-The pending list holds 18 open items. 5 of them are sign-off items of tub-smith, listed below with
+The pending list holds 17 open items. 5 of them are sign-off items of tub-smith, listed below with
 their reasons.
 
 =========================================  =============================================================================================================================================================================================================================================================================================
@@ -1558,20 +1903,20 @@ key                                        reason
 ``tub-smith:spec:ENDCAP_leakage``          47.45 pA at ff_hot_fbb against 10 pA, and over 10 pA at four of the eight corners; the nBuLay edge to the substrate at the row end (6.54 um, outer side) carries most of it in the kit's ddnwpsub model; 0.033 pA at the best corner
 =========================================  =============================================================================================================================================================================================================================================================================================
 
-The other 13 rows are the project's own and cover later work. They are counted by group below.
+The other 12 rows are the project's own and cover later work. They are counted by group below.
 
 ===============  ====
 group            rows
 ===============  ====
-``release-0.2``     3
 ``release-0.3``     8
+``release-0.2``     2
+``ci``              1
 ``review-r16``      1
-``review-2``        1
 ===============  ====
 
-13. Source of the figures
+14. Source of the figures
 =========================
 
-This datasheet describes the tub-smith library at commit a338209. Every figure in it comes from the
-sign-off run of section 12, made with signoff 1.6c, and from the characterisation and the routed
+This datasheet describes the tub-smith library at commit cf02e25. Every figure in it comes from the
+sign-off run of section 13, made with signoff 1.6c, and from the characterisation and the routed
 block of that commit.

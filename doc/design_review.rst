@@ -84,7 +84,8 @@ written, and each stands in ``signoff/pending`` until the part it concerns is bu
    second probe pair of unit PMOS beside each cell, and the rows ``CELL_pmos_mismatch_acts`` require
    a mean relative difference of at least 0.1 % for every logic cell. The planted fault
    ``mc_pmos_typical.patch`` turns the mismatch of every PMOS off (``mm_ok=0``) and must fail
-   ``INVX1_pmos_mismatch_acts``.
+   ``INVX1_pmos_mismatch_acts``. In the clean-clone CI run at commit cf02e25 every PMOS row passed
+   (0.66 % to 0.86 %) and the fault was caught, with ``INVX1_pmos_mismatch_acts`` at 0.
 2. The tub bounce is judged on INVX1 segments, yet an INVX4 segment puts about a third more gate
    width per micron of row on the same tub. The tub bench first added a segment of NAND2X1
    switching both inputs, which was the worst (0.312 V at 15 um, 0.234 V at 12 um), so the pitch
