@@ -907,13 +907,7 @@ proc bias::plot_script {sweep compare cell quantity out} {
 }
 
 proc bias::check_svg {path} {
-    if {![file readable $path]} {
-        error "bias: plot $path is missing"
-    }
-    set text [string trim [spice::read_text $path]]
-    if {![regexp {^<\?xml[^>]*\?>\s*(<!DOCTYPE[^>]*>\s*)?<svg\M} $text] || ![string match "*</svg>" $text]} {
-        error "bias: plot $path is not a whole SVG"
-    }
+    spice::check_svg $path bias
 }
 
 # scripts and SVGs into folder, which fail without gnuplot or with a bad picture

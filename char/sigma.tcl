@@ -679,13 +679,7 @@ proc sigma::plot_script {rows series out} {
 }
 
 proc sigma::check_svg {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "sigma: plot $path is missing"
-    }
-    set text [string trim [spice::read_text $path]]
-    if {![regexp {^<\?xml[^>]*\?>\s*(<!DOCTYPE[^>]*>\s*)?<svg\M} $text] || ![string match "*</svg>" $text]} {
-        error "sigma: plot $path is not a whole SVG"
-    }
+    spice::check_svg $path sigma
 }
 
 # script and SVG into folder; no gnuplot or a bad picture fails

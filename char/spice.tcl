@@ -68,3 +68,14 @@ proc spice::write_text {path text} {
     close $channel
     file rename -force $path.part $path
 }
+
+# a whole SVG picture, as gnuplot writes it; owner names the caller
+proc spice::check_svg {path owner} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$owner: plot $path is missing"
+    }
+    set text [string trim [spice::read_text $path]]
+    if {![regexp {^<\?xml[^>]*\?>\s*(<!DOCTYPE[^>]*>\s*)?<svg\M} $text] || ![string match "*</svg>" $text]} {
+        error "$owner: plot $path is not a whole SVG"
+    }
+}
