@@ -26,7 +26,9 @@ set ::cell_list {
     XOR2X1    "A ^ B"               {A B Y VDD VNB VSS}      1  xor       0.3  no
     MUX2X1    "(A & !S) | (B & S)"  {A B S Y VDD VNB VSS}    1  mux2      0.3  no
     LSUPX1    "A"                   {A Y VDD VDDL VNB VSS}   1  shifter   0.3  no
+    LSDNX1    "A"                   {A Y VDD VDDL VNB VSS}   1  shifter   0.3  no
     DFFX1     "IQ"                  {CLK D Q VDD VNB VSS}    1  dff       0.3  no
+    DFFRX1    "IQ"                  {CLK D RN Q VDD VNB VSS} 1  dff       0.3  no
 }
 
 # A cell's own generator options, which its release build takes over the
@@ -109,6 +111,7 @@ set ::port_roles {
     D     input   ""     SIGNAL  ""
     S     input   ""     SIGNAL  ""
     CLK   input   ""     SIGNAL  ""
+    RN    input   ""     SIGNAL  ""
     Y     output  ""     SIGNAL  ""
     Q     output  ""     SIGNAL  ""
     VDD   power   vdd    POWER   primary_power

@@ -47,6 +47,12 @@ test cells-1.2 {ports by role keep the port order} -body {
         [cells::supplies LSUPX1] [cells::inputs DFFX1] [cells::outputs DFFX1]
 } -result {{A B C} Y {VDD VNB VSS} {} Y {} {VDD VDDL VNB VSS} {CLK D} Q}
 
+test cells-1.2a {the cells of release 0.3 not built yet carry the plan's ports} -body {
+    lmap cell {LSUPX1 LSDNX1 DFFX1 DFFRX1} {
+        list $cell [cells::field $cell ports] [cells::field $cell built] [cells::inputs $cell]
+    }
+} -result {{LSUPX1 {A Y VDD VDDL VNB VSS} no A} {LSDNX1 {A Y VDD VDDL VNB VSS} no A} {DFFX1 {CLK D Q VDD VNB VSS} no {CLK D}} {DFFRX1 {CLK D RN Q VDD VNB VSS} no {CLK D RN}}}
+
 test cells-1.3 {supplies are tied to nodes of their own name} -body {
     list [cells::supply_nodes INVX1] [cells::supply_nodes LSUPX1]
 } -result {{VDD vdd VNB vnb VSS vss} {VDD vdd VDDL vddl VNB vnb VSS vss}}

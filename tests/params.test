@@ -204,7 +204,7 @@ test params-3.8 {lengths in exponent or signed form fail} -body {
 
 test params-4.1 {an unknown cell fails and lists the cells} -body {
     params::check NOPE {}
-} -returnCodes error -match glob -result {cell: 'NOPE' is not in the cell list; allowed: INVX1, NAND2X1, *, DFFX1}
+} -returnCodes error -match glob -result {cell: 'NOPE' is not in the cell list; allowed: INVX1, NAND2X1, *, DFFRX1}
 
 test params-4.2 {an unknown parameter fails and lists the parameters} -body {
     params::check INVX1 {width 2}
@@ -351,6 +351,6 @@ test cells-1.2 {an unknown field fails and lists the fields} -body {
 
 test cells-1.3 {an unknown cell fails and lists the cells} -body {
     cells::field NOPE drive
-} -returnCodes error -match glob -result {cell: unknown cell 'NOPE'; cells are INVX1, NAND2X1, *, DFFX1}
+} -returnCodes error -match glob -result {cell: unknown cell 'NOPE'; cells are INVX1, NAND2X1, *, DFFRX1}
 
 cleanupTests

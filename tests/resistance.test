@@ -372,7 +372,7 @@ test resistance-5.6 {the default corners are those of the configuration, over th
         lappend compared [dict get $actual name] $same
     }
     list $compared [lmap corner $resistance::corners {dict get $corner name}]
-} -result {{tt 1 ss 1} {tt ss tt_rbb tt_fbb ss_rbb ss_fbb ff_fbb ff_hot_fbb}}
+} -result {{tt 1 ss 1 tt_rbb 1 tt_fbb 1 ss_rbb 1 ss_fbb 1 ff_fbb 1 ff_hot_fbb 1} {tt ss tt_rbb tt_fbb ss_rbb ss_fbb ff_fbb ff_hot_fbb}}
 
 file delete -force $shared
 cleanupTests
