@@ -8,6 +8,26 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] b
 
 namespace eval rails {
     variable supplies {vdd vss vnb}
+
+    # ngspice puts gmin across every diode element of the kit's junction
+    # models. At 1e-15 that conductance carried more current than the
+    # junctions themselves at 25 C and below, so the bench runs far lower
+    # and checks what gmin still carries.
+    variable gmin   1e-24
+    variable abstol 1e-25
+
+    # largest share of a figure that the gmin current may reach
+    variable gmin_share 1e-3
+
+    # diode elements of each junction model of the kit, all of them
+    # across the junction's two nodes
+    variable diode_elements {dpwdnw 6 ddnwpsub 4}
+
+    # Two lengths of a row piece, um. Their difference gives the current
+    # per um of row without the piece's ends, and without the current
+    # that the capacitance elements of the kit's ddnwpsub carry whatever
+    # its size (default ibv with nbv of 200, about 1.3 pA at 125 C).
+    variable row_lengths {10.0 20.0}
 }
 
 proc rails::fail {message} {
@@ -19,8 +39,8 @@ proc rails::fail {message} {
 # Junctions from the template
 #------------------------------------------------------------------------
 
-# cell width, left edge of its tub, and the sides where its nBuLay ends
-# in a row, um
+# cell width, left edge of its tub, and the sides where its tub and
+# nBuLay end in a row, um
 proc rails::extent {cell} {
     switch -- $cell {
         FILL {
@@ -40,60 +60,80 @@ proc rails::extent {cell} {
     return [list $width $tub_left $outer_sides]
 }
 
-# Every junction the template calls for: the tub piece to the nBuLay
-# (dpwdnw, isolbox margin added) and the nBuLay rectangle to the
-# substrate (ddnwpsub, drawn size). Sizes are in um.
+# The tub piece to the nBuLay (dpwdnw, isolbox margin added) and the
+# nBuLay rectangle to the substrate (ddnwpsub, drawn size), in um, with
+# their nodes named after suffix.
 #
-# In a row the nBuLay runs on through the neighbouring cells, so its
-# edge to the substrate is only the top and bottom of the cell, and the
-# outer side of an end cap. The kit's ddnwpsub takes the whole rectangle
-# as its edge unless pb is given, which is the cell standing alone.
-proc rails::pieces {cell {context row}} {
-    lassign [extent $cell] width tub_left outer_sides
-    lassign [tub::junction_size [expr {$width - $tub_left}]] tub_w tub_l
-    set nbl_l [expr {$template::nbl_top - $template::nbl_bottom}]
-    set nbl [dict create model ddnwpsub nodes {nbl_well vss} probe {vdd nbl_well} w $width l $nbl_l]
-    if {$context eq "row"} {
-        dict set nbl pb [expr {2 * $width + $outer_sides * $nbl_l}]
-    } elseif {$context ne "lone"} {
+# In a row the tub and the nBuLay run on through the neighbouring cells,
+# so the edge of each is only the top and bottom of the piece, and the
+# outer side of an end cap. Unless pw and pb are given, the kit's dpwdnw
+# and ddnwpsub take the whole rectangle as their edge, which is the piece
+# standing alone.
+proc rails::junctions {width tub_left outer_sides context {suffix ""}} {
+    if {$context ni {row lone}} {
         error "context '$context' is neither row nor lone"
     }
-    return [list \
-        tub [dict create model dpwdnw nodes {vnb tub_well} probe {vdd tub_well} w $tub_w l $tub_l] \
-        nbl $nbl]
+    set tub_width [expr {$width - $tub_left}]
+    set tub_height [tub::tub_height]
+    lassign [tub::junction_size $tub_width] tub_w tub_l
+    set nbl_l [expr {$template::nbl_top - $template::nbl_bottom}]
+    set tub [dict create model dpwdnw nodes [list vnb tub_well$suffix] \
+        probe [list vdd tub_well$suffix] w $tub_w l $tub_l]
+    set nbl [dict create model ddnwpsub nodes [list nbl_well$suffix vss] \
+        probe [list vdd nbl_well$suffix] w $width l $nbl_l]
+    if {$context eq "row"} {
+        dict set tub pw [expr {2 * $tub_width + $outer_sides * $tub_height}]
+        dict set nbl pb [expr {2 * $width + $outer_sides * $nbl_l}]
+    }
+    return [list tub$suffix $tub nbl$suffix $nbl]
+}
+
+proc rails::pieces {cell {context row}} {
+    return [junctions {*}[extent $cell] $context]
+}
+
+# two lone pieces of row without tie or wall, short and long
+proc rails::row_pieces {} {
+    variable row_lengths
+    set pieces {}
+    foreach length $row_lengths suffix {_short _long} {
+        lappend pieces {*}[junctions $length 0.0 0 lone $suffix]
+    }
+    return $pieces
 }
 
 #------------------------------------------------------------------------
-# Deck
+# Decks
 #------------------------------------------------------------------------
 
 # Each junction reaches VDD through its own 0 V probe, so that its
 # current can be read apart. omit lists junctions left out, for the
 # tests of the deck check.
-proc rails::deck {cell header netlist vdd vnb {omit {}} {context row}} {
-    set pieces [pieces $cell $context]
-    set lines [list \
-        "* Rails leakage of $cell through its modelled junctions" \
-        ".include $header" \
-        ".include $netlist" \
-        ".option gmin=1e-15 abstol=1e-16" \
-        "" \
+proc rails::junction_deck {title header netlist cell pieces vdd vnb omit} {
+    variable gmin
+    variable abstol
+    set lines [list "* $title" ".include $header"]
+    if {$cell ne ""} {
+        lappend lines ".include $netlist"
+    }
+    lappend lines ".option gmin=$gmin abstol=$abstol" "" \
         [tub::element vdd  {vdd 0} "dc $vdd"] \
         [tub::element vvss {vss 0} "dc 0"] \
         [tub::element vvnb {vnb 0} "dc $vnb"] \
-        "" \
-        [tub::element xcell [tub::pins $cell [cells::supply_nodes $cell]] $cell] \
-        ""]
+        ""
+    if {$cell ne ""} {
+        lappend lines [tub::element xcell [tub::pins $cell [cells::supply_nodes $cell]] $cell] ""
+    }
     dict for {name piece} $pieces {
-        dict with piece {}
-        lappend lines [tub::element vprobe_$name $probe "dc 0"]
+        lappend lines [tub::element vprobe_$name [dict get $piece probe] "dc 0"]
         if {$name ni $omit} {
-            set sizes "w=[tub::micro $w] l=[tub::micro $l]"
-            if {[info exists pb]} {
-                append sizes " pb=[tub::micro $pb]"
-                unset pb
+            set sizes {}
+            foreach key {w l pw pb} {
+                if {[dict exists $piece $key]} {
+                    lappend sizes "$key=[tub::micro [dict get $piece $key]]"
+                }
             }
-            lappend lines [tub::element x$name $nodes "$model $sizes"]
+            lappend lines [tub::element x$name [dict get $piece nodes] "[dict get $piece model] [join $sizes]"]
         }
     }
     lappend lines "" ".control" "set num_threads=1" "op"
@@ -107,38 +147,49 @@ proc rails::deck {cell header netlist vdd vnb {omit {}} {context row}} {
     return "[join $lines \n]\n"
 }
 
-# each junction of the template once, at its size, and no other
-proc rails::check_deck {text cell {context row}} {
-    set expected [pieces $cell $context]
+proc rails::deck {cell header netlist vdd vnb {omit {}} {context row}} {
+    return [junction_deck "Rails leakage of $cell through its modelled junctions" \
+        $header $netlist $cell [pieces $cell $context] $vdd $vnb $omit]
+}
+
+proc rails::row_deck {header vdd vnb {omit {}}} {
+    return [junction_deck "Junction leakage of two lone row pieces" \
+        $header "" "" [row_pieces] $vdd $vnb $omit]
+}
+
+# each junction expected once, at its size, and no other
+proc rails::check_junctions {text expected where} {
+    variable diode_elements
+    set models [join [dict keys $diode_elements] |]
     set found {}
     foreach line [split $text \n] {
-        if {![regexp -nocase {^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(dpwdnw|ddnwpsub)\s+(.*)$} $line \
+        if {![regexp -nocase "^\\s*(x\\S+)\\s+(\\S+)\\s+(\\S+)\\s+($models)\\s+(.*)\$" $line \
                 -> instance first second model parameters]} {
             continue
         }
         set name [string range $instance 1 end]
         if {![dict exists $expected $name]} {
-            error "$cell: junction $instance is not one the template calls for"
+            error "$where: junction $instance is not one the template calls for"
         }
         if {[dict exists $found $name]} {
-            error "$cell: junction $instance is in the deck twice"
+            error "$where: junction $instance is in the deck twice"
         }
         set piece [dict get $expected $name]
         if {$model ne [dict get $piece model] || [list $first $second] ne [dict get $piece nodes]} {
-            error "$cell: junction $instance is '$model $first $second', not\
+            error "$where: junction $instance is '$model $first $second', not\
                 '[dict get $piece model] [dict get $piece nodes]'"
         }
-        foreach key {w l pb} {
+        foreach key {w l pw pb} {
             if {![dict exists $piece $key]} {
                 if {[regexp "(^|\\s)$key=" $parameters]} {
-                    error "$cell: junction $instance has a $key that the template does not call for"
+                    error "$where: junction $instance has a $key that the template does not call for"
                 }
                 continue
             }
             if {![regexp "(^|\\s)$key=(\\S+)u(\\s|$)" $parameters -> - value]
                     || ![tub::is_number $value]
                     || abs($value - [dict get $piece $key]) > 1e-6} {
-                error "$cell: junction $instance has no $key of [tub::micro [dict get $piece $key]]"
+                error "$where: junction $instance has no $key of [tub::micro [dict get $piece $key]]"
             }
         }
         dict set found $name 1
@@ -150,9 +201,100 @@ proc rails::check_deck {text cell {context row}} {
         }
     }
     if {[llength $missing] > 0} {
-        error "$cell: the deck lacks the junction(s) [join $missing {, }] of the template"
+        error "$where: the deck lacks the junction(s) [join $missing {, }] of the template"
     }
     return [dict size $found]
+}
+
+proc rails::check_deck {text cell {context row}} {
+    return [check_junctions $text [pieces $cell $context] $cell]
+}
+
+proc rails::check_row_deck {text} {
+    return [check_junctions $text [row_pieces] "row pieces"]
+}
+
+#------------------------------------------------------------------------
+# Gmin
+#------------------------------------------------------------------------
+
+# Current that gmin alone carries through the deck's junctions, in A:
+# every diode element of a junction holds gmin across the junction's
+# two nodes, whose voltages follow from the deck's dc sources.
+proc rails::gmin_current {text} {
+    variable diode_elements
+
+    # ngspice's own gmin unless the deck sets one
+    set gmin 1e-12
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.options?\s} $line]
+                && [regexp -nocase {\sgmin\s*=\s*(\S+)} $line -> value]} {
+            if {![tub::is_number $value]} {
+                error "the deck's gmin '$value' is not a number"
+            }
+            set gmin $value
+        }
+    }
+
+    # node voltages
+    set sources {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(v\S*)\s+(\S+)\s+(\S+)\s+dc\s+(\S+)\s*$} $line -> name first second value]} {
+            if {![tub::is_number $value]} {
+                error "source $name of the deck is 'dc $value', not a number"
+            }
+            lappend sources [string tolower $first] [string tolower $second] $value
+        }
+    }
+    set volts [dict create 0 0.0]
+    set changed 1
+    while {$changed} {
+        set changed 0
+        foreach {first second value} $sources {
+            if {[dict exists $volts $first] && ![dict exists $volts $second]} {
+                dict set volts $second [expr {[dict get $volts $first] - $value}]
+                set changed 1
+            } elseif {[dict exists $volts $second] && ![dict exists $volts $first]} {
+                dict set volts $first [expr {[dict get $volts $second] + $value}]
+                set changed 1
+            }
+        }
+    }
+
+    # elements across each junction
+    set models [join [dict keys $diode_elements] |]
+    set total 0.0
+    set count 0
+    foreach line [split $text \n] {
+        if {![regexp -nocase "^\\s*(x\\S+)\\s+(\\S+)\\s+(\\S+)\\s+($models)(\\s|\$)" $line \
+                -> instance first second model]} {
+            continue
+        }
+        foreach node [list $first $second] {
+            if {![dict exists $volts [string tolower $node]]} {
+                error "junction $instance sits on $node, whose voltage no source of the deck sets"
+            }
+        }
+        set across [expr {abs([dict get $volts [string tolower $first]] - [dict get $volts [string tolower $second]])}]
+        set total [expr {$total + [dict get $diode_elements [string tolower $model]] * $gmin * $across}]
+        incr count
+    }
+    if {$count == 0} {
+        error "the deck holds no junction"
+    }
+    return $total
+}
+
+# A figure within reach of the gmin current is gmin, not junction leakage.
+proc rails::check_gmin {text figure where} {
+    variable gmin_share
+    set current [gmin_current $text]
+    if {$current > $gmin_share * abs($figure)} {
+        error [format "%s: gmin carries %.4g pA through the junctions' diode elements, over %g of the\
+            figure of %.4g pA, so the figure is not the junction current" \
+            $where [expr {$current * 1e12}] $gmin_share [expr {$figure * 1e12}]]
+    }
+    return $current
 }
 
 #------------------------------------------------------------------------
@@ -178,6 +320,36 @@ proc rails::figures {text cell} {
     return $figures
 }
 
+# Current per um of row, in A/um: what the long piece carries beyond the
+# short one, over the length between them. Each piece's current is the
+# sum of its tub and nBuLay junctions, both fed from VDD.
+proc rails::row_figure {text} {
+    variable row_lengths
+    lassign $row_lengths short long
+    if {!($long > $short)} {
+        error "row piece lengths '$row_lengths' do not grow"
+    }
+    set currents {}
+    foreach suffix {_short _long} {
+        set sum 0.0
+        foreach name [list tub$suffix nbl$suffix] {
+            set current [tub::parse_value $text junction_$name]
+            if {$current == 0} {
+                error "row piece: junction $name carries no current"
+            }
+            set sum [expr {$sum + $current}]
+        }
+        lappend currents $sum
+    }
+    lassign $currents short_current long_current
+    set per_um [expr {($long_current - $short_current) / ($long - $short)}]
+    if {$per_um <= 0} {
+        error [format "row piece: the %g um piece carries %.4g pA, no more than the %g um piece (%.4g pA)" \
+            $long [expr {$long_current * 1e12}] $short [expr {$short_current * 1e12}]]
+    }
+    return $per_um
+}
+
 # printed lines, all in pA
 proc rails::report {figures} {
     set lines [list [format "leakage = %.4g" [expr {[dict get $figures leakage] * 1e12}]]]
@@ -194,6 +366,7 @@ proc rails::report {figures} {
 #------------------------------------------------------------------------
 
 proc rails::main {arguments} {
+    variable row_lengths
     if {[llength $arguments] != 1} {
         error "usage: tclsh bench/rails.tcl CELL"
     }
@@ -202,19 +375,31 @@ proc rails::main {arguments} {
     set header  [file normalize [dict get $setting SIGNOFF_HEADER]]
     set netlist [file normalize [dict get $setting SIGNOFF_NETLIST]]
     set out     [file normalize [dict get $setting SIGNOFF_DIR]]
-
     set vdd [dict get $setting SIGNOFF_VDD]
     set vnb [dict get $setting SIGNOFF_VNB]
+
+    # decks
     set text [deck $cell $header $netlist $vdd $vnb]
     check_deck $text $cell
     set lone [deck $cell $header $netlist $vdd $vnb {} lone]
     check_deck $lone $cell lone
+    set row [row_deck $header $vdd $vnb]
+    check_row_deck $row
+
+    # runs
     set figures [figures [tub::run [file join $out op] $text] $cell]
+    check_gmin $text [dict get $figures leakage] "$cell in a row"
     set alone [figures [tub::run [file join $out lone] $lone] $cell]
+    check_gmin $lone [dict get $alone leakage] "$cell alone"
+    set per_um [row_figure [tub::run [file join $out row] $row]]
+    lassign $row_lengths short long
+    check_gmin $row [expr {$per_um * ($long - $short)}] "row pieces"
+
     foreach line [report $figures] {
         puts $line
     }
     puts [format "leakage_lone = %.4g" [expr {[dict get $alone leakage] * 1e12}]]
+    puts [format "row_leakage_per_um = %.4g" [expr {$per_um * 1e12}]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "rails.tcl"} {
