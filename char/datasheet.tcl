@@ -57,6 +57,7 @@ source [file join $datasheet::root char liberty.tcl]
 source [file join $datasheet::root char spice.tcl]
 source [file join $datasheet::root char bias.tcl]
 source [file join $datasheet::root char sigma.tcl]
+source [file join $datasheet::root bench rails.tcl]
 
 #------------------------------------------------------------------------
 # Files
@@ -930,6 +931,7 @@ proc datasheet::sources {root kit_lef} {
         fo4           build/char/fo4/fo4.txt \
         values        build/signoff/tub-smith/spec/values.csv \
         tub_logs      build/signoff/tub-smith/spec/tub \
+        rails_logs    build/signoff/tub-smith/spec/rails_FILL \
         lef           build/abstract/tubsmith.lef \
         mag           build/mag \
         block_flow    build/block/flow_report.txt \
@@ -1046,6 +1048,11 @@ proc datasheet::make {sources {commit ""}} {
         dict set tub_logs $corner [datasheet::read_bench_log \
             [file join $root [dict get $sources tub_logs] $corner command.log]]
     }
+    set rails_logs [dict create]
+    foreach corner [dict keys $corners] {
+        dict set rails_logs $corner [datasheet::read_bench_log \
+            [file join $root [dict get $sources rails_logs] $corner command.log]]
+    }
     set conditions [dict map {cell path} $mags {datasheet::read_mag $path}]
     set flow [datasheet::read_flow [file join $root [dict get $sources block_flow]] $built]
     set ties [datasheet::read_ties [file join $root [dict get $sources block_ties]]]
@@ -1068,7 +1075,7 @@ proc datasheet::make {sources {commit ""}} {
     lappend parts [datasheet::part_design]
     lappend parts [datasheet::part_cells $built $sizes $kit_sizes $conditions $lef $fo4]
     lappend parts [datasheet::part_corners $libraries]
-    lappend parts [datasheet::part_pins $logic $libraries]
+    lappend parts [datasheet::part_pins $logic $libraries $rails_logs $values]
     lappend parts [datasheet::part_timing $logic $corners $libraries $resistances]
     lappend parts [datasheet::part_bias [bias::swept_cells] $study $commit]
     lappend parts [datasheet::part_sizing $corners $resistances $idsat]
@@ -1256,7 +1263,7 @@ proc datasheet::part_corners {libraries} {
     return $text
 }
 
-proc datasheet::part_pins {logic libraries} {
+proc datasheet::part_pins {logic libraries rails_logs values} {
     set pins {}
     foreach cell $logic {
         foreach input [cells::inputs $cell] {
@@ -1299,6 +1306,19 @@ proc datasheet::part_pins {logic libraries} {
     set corners [dict keys $libraries]
     set align [list l {*}[lrepeat [llength $corners] r]]
 
+    # junctions of the row, per um
+    set row [datasheet::row_leakage $libraries $rails_logs]
+    set currents [list "current (pA/um)"]
+    set powers [list "power (pW/um)"]
+    dict for {corner figures} $row {
+        lappend currents [format %.3g [dict get $figures current]]
+        lappend powers [format %.3g [dict get $figures power]]
+    }
+    set most [datasheet::leakiest $row]
+    set per_um [dict get $row $most current]
+    set fill [datasheet::value $values FILL_leakage $most]
+    set share [expr {$template::site_width * $per_um}]
+
     set text [datasheet::section pins "Pin capacitance and leakage"]
     append text \n\n [datasheet::paragraph "The input capacitance of each logic cell at every corner is\
         as follows, in fF. It is the charge that the pin draws over an input edge in which the output\
@@ -1317,7 +1337,56 @@ proc datasheet::part_pins {logic libraries} {
     append text \n\n [datasheet::paragraph "The leakage of the input state that leaks most is as follows."]
     append text \n\n [datasheet::table [list "highest state" {*}$corners] \
         [lmap {name values} $highest {list $name {*}$values}] $align]
+    append text \n\n [datasheet::paragraph "The cell leakage above leaves out the tub and nBuLay\
+        junctions under the cells. Magic extracts no well junction, so the extracted netlists hold\
+        none, and the Liberty is kept equal to what sign-off re-simulates from those netlists. The\
+        rails bench models both junctions with the kit's dpwdnw and ddnwpsub. Their leakage per um of\
+        row is given below at every corner, as the current from VDD and as that current times VDD.\
+        It is the difference between lone row pieces of\
+        [datasheet::list_words [lmap length $rails::row_lengths {format %g $length}]] um, over the\
+        difference of their lengths, so that the ends of a piece cancel. To the leakage of a cell in\
+        a row, its width times this figure must be added."]
+    append text \n\n [datasheet::table [list "row junctions" {*}$corners] [list $currents $powers] $align]
+    append text \n\n [datasheet::paragraph [format "The row leaks most at %s, where %g um of row carries\
+        %.3g pA by this figure. FILL, which is %g um wide, reads %.3g pA at %s in the same sign-off run\
+        (section %d). The difference of %.3g pA is carried by the capacitance elements of the kit's\
+        ddnwpsub, which conduct the same current whatever the size of the junction, so it stands once\
+        for each separate nBuLay and not per um." \
+        $most $template::site_width $share $template::site_width $fill $most \
+        [datasheet::section_number tub] [expr {$fill - $share}]]]
     return $text
+}
+
+# {corner {current power}} of the row junctions, in pA/um and pW/um
+proc datasheet::row_leakage {libraries rails_logs} {
+    set found [dict create]
+    dict for {corner library} $libraries {
+        if {![dict exists $rails_logs $corner]} {
+            error "datasheet: no rails bench log at $corner"
+        }
+        set log [dict get $rails_logs $corner]
+        if {![dict exists $log row_leakage_per_um]} {
+            error "datasheet: the rails bench printed no row_leakage_per_um at $corner"
+        }
+        set current [dict get $log row_leakage_per_um]
+        if {$current <= 0} {
+            error "datasheet: the rails bench printed a row leakage of $current pA/um at $corner"
+        }
+        dict set found $corner [dict create current $current \
+            power [expr {$current * [dict get $library voltage]}]]
+    }
+    return $found
+}
+
+# corner of the largest row current, the first of equal ones
+proc datasheet::leakiest {row} {
+    set most ""
+    dict for {corner figures} $row {
+        if {$most eq "" || [dict get $figures current] > [dict get $row $most current]} {
+            set most $corner
+        }
+    }
+    return $most
 }
 
 # input and output thresholds in percent, one set for every corner
@@ -2074,9 +2143,13 @@ proc datasheet::part_tub {corners values tub_logs} {
         model of the kit, so no figure of this datasheet contains the current it would carry. A design\
         that forward-biases the tub at 125 C must allow for that current, which is not given here."]
     append text \n\n [datasheet::paragraph "The leakage of FILL and ENDCAP is the largest current of\
-        the VDD, VSS and VNB sources through the modelled tub and nBuLay junctions alone, with the\
-        nBuLay edge counted where it ends in a row. Magic extracts no well junction, so only these\
-        modelled junctions are judged. Currents are in pA."]
+        the VDD, VSS and VNB sources through the modelled tub and nBuLay junctions alone. In a row the\
+        tub and the nBuLay run on through the neighbouring cells, so the edge of each junction is\
+        counted at the top and bottom of the cell and at the outer side of ENDCAP. Magic extracts no\
+        well junction, so only these modelled junctions are judged. Because ngspice puts its gmin\
+        across every diode element of the kit's models, the bench runs at a gmin of\
+        [format %g $rails::gmin] S and fails when the current that gmin carries reaches\
+        [format %g [expr {$rails::gmin_share * 100}]] % of a figure. Currents are in pA."]
     append text \n\n [datasheet::table {corner "FILL (pA)" "ENDCAP (pA)"} $leak {l r r}]
     return $text
 }
