@@ -437,6 +437,24 @@ test rails-4.6 {row current per um by two methods} -body {
     list [format %.3g [expr {$lone * 1e12}]] [expr {abs($inrow / $lone - 1) < 0.005}]
 } -result {11.3 1}
 
+# FILL at ss carries its 0.50 um share of the row current plus what the
+# two capacitance elements of its ddnwpsub conduct at any size, read
+# here from the elements themselves; the datasheet states this.
+test rails-4.7 {FILL is its share of the row plus the size-free elements} -body {
+    set folder $scratch/share
+    file mkdir $folder
+    kit_header $folder/ss.spice ss 125
+    set deck [rails::deck FILL $folder/ss.spice $cases/cells.txt 3.0 0]
+    set prints [join [list "let cap_corner = @d.xnbl.doutcapcorner\[id\]" "print cap_corner" \
+        "let cap_area = @d.xnbl.doutcaparea\[id\]" "print cap_area" .endc] \n]
+    set text [run_deck $folder/fill [string map [list .endc $prints] $deck]]
+    set fill [dict get [rails::figures $text FILL] leakage]
+    set fixed [expr {-[tub::parse_value $text cap_corner] - [tub::parse_value $text cap_area]}]
+    set per_um [rails::row_figure [run_deck $folder/row [rails::row_deck $folder/ss.spice 3.0 0]]]
+    set share [expr {$template::site_width * $per_um}]
+    list [format %.3g [expr {$fixed * 1e12}]] [expr {abs(($share + $fixed) / $fill - 1) < 0.005}]
+} -result {1.29 1}
+
 test rails-4.2 {garbled ngspice output fails the bench and prints no figure} -body {
     set folder $scratch/garbled
     file mkdir $folder
