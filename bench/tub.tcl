@@ -36,6 +36,16 @@ namespace eval tub {
 
     # tub offset allowed before the first edge, V
     variable rest_limit 1e-3
+
+    # The conduction sums probe the PSP instance inside the kit's NMOS
+    # and the diodes of the kit's tub junction, read from diodes.lib.
+    variable nmos_model     sg13_hv_nmos
+    variable nmos_device    nsg13_hv_nmos
+    variable junction_model dpwdnw
+    variable gmin           1e-15
+
+    # quasi-static check of the conduction sum, relative
+    variable static_tolerance 0.05
 }
 
 source [file join $tub::root tech template.tcl]
@@ -278,12 +288,340 @@ proc tub::check_junctions {text nodes} {
     return [llength $nodes]
 }
 
+#------------------------------------------------------------------------
+# Conduction probes
+#------------------------------------------------------------------------
+
+# words of a netlist line without its key=value parameters
+proc tub::plain_words {line} {
+    set words {}
+    foreach word [regexp -all -inline {\S+} $line] {
+        if {[string first = $word] < 0} {
+            lappend words $word
+        }
+    }
+    return $words
+}
+
+# Subcircuits of a SPICE text as {name {ports {..} elements {{name
+# nodes model} ..}}}, in lower case, with their X and D elements
+proc tub::read_subckts {text where} {
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\s*\+(.*)$} $line -> rest]} {
+            if {[llength $lines] > 0} {
+                lset lines end 1 "[lindex $lines end 1] $rest"
+            }
+            continue
+        }
+        lappend lines [list $number $line]
+    }
+
+    set found {}
+    set current ""
+    foreach entry $lines {
+        lassign $entry number line
+        set words [plain_words [string tolower $line]]
+        set first [lindex $words 0]
+        if {$first eq "" || [string index $first 0] eq "*"} {
+            continue
+        }
+        switch -glob -- $first {
+            .subckt {
+                set name [lindex $words 1]
+                if {$current ne ""} {
+                    error "$where line $number: .subckt $name inside .subckt $current"
+                }
+                if {$name eq ""} {
+                    error "$where line $number: a .subckt without a name"
+                }
+                if {[dict exists $found $name]} {
+                    error "$where line $number: .subckt $name is given twice"
+                }
+                dict set found $name [dict create ports [lrange $words 2 end] elements {}]
+                set current $name
+            }
+            .ends {
+                if {$current eq ""} {
+                    error "$where line $number: .ends outside a .subckt"
+                }
+                set current ""
+            }
+            x* - d* {
+                if {$current eq ""} {
+                    continue
+                }
+                if {[llength $words] < 4} {
+                    error "$where line $number: cannot read '[string trim $line]'"
+                }
+                if {[string index $first 0] eq "x"} {
+                    set element [list $first [lrange $words 1 end-1] [lindex $words end]]
+                } else {
+                    set element [list $first [lrange $words 1 2] [lindex $words 3]]
+                }
+                dict update found $current cell {
+                    dict lappend cell elements $element
+                }
+            }
+        }
+    }
+    if {$current ne ""} {
+        error "$where: .subckt $current has no .ends"
+    }
+    return $found
+}
+
+# diodes of the kit's tub junction, each signed +1 where its anode is
+# the tub and -1 where it is the well
+proc tub::junction_diodes {subckts where} {
+    variable junction_model
+    if {![dict exists $subckts $junction_model]} {
+        error "$where has no .subckt $junction_model"
+    }
+    lassign [dict get $subckts $junction_model ports] tub well
+    set found {}
+    foreach element [dict get $subckts $junction_model elements] {
+        lassign $element name nodes
+        lassign $nodes anode cathode
+        if {[string index $name 0] ne "d"} {
+            error "$where: $junction_model holds $name, which is no diode"
+        } elseif {$anode eq $tub && $cathode eq $well} {
+            lappend found $name 1
+        } elseif {$anode eq $well && $cathode eq $tub} {
+            lappend found $name -1
+        } else {
+            error "$where: diode $name of $junction_model lies between $anode and $cathode, not across its ports"
+        }
+    }
+    if {[llength $found] == 0} {
+        error "$where: $junction_model holds no diode"
+    }
+    return $found
+}
+
+proc tub::kit_diodes {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set, so the kit's tub junction cannot be read"
+    }
+    set path [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models diodes.lib]
+    if {![file readable $path]} {
+        error "the kit's diode models $path cannot be read"
+    }
+    return [junction_diodes [read_subckts [read_text $path] $path] $path]
+}
+
+# every node of a segment's ladder, ties included
+proc tub::ladder {segment} {
+    set prefix [dict get $segment prefix]
+    set nodes {}
+    for {set index 0} {$index <= [dict get $segment count] + 1} {incr index} {
+        lappend nodes ${prefix}_t$index
+    }
+    return $nodes
+}
+
+# NMOS with their bulk and tub junctions with their tub side on the
+# ladder, found from a deck's instance lines through the cell netlists.
+# Each is {kind device node sign}, the device as ngspice names it.
+proc tub::probes {lines subckts diodes ladder} {
+    set found {}
+    foreach line $lines {
+        set words [plain_words [string tolower $line]]
+        if {[string index [lindex $words 0] 0] ne "x"} {
+            continue
+        }
+        lappend found {*}[instance_probes [lindex $words 0] [lrange $words 1 end-1] \
+            [lindex $words end] $subckts $diodes $ladder]
+    }
+    return $found
+}
+
+proc tub::instance_probes {path nodes model subckts diodes ladder} {
+    variable nmos_model
+    variable nmos_device
+    variable junction_model
+    set found {}
+    if {$model eq $nmos_model} {
+        if {[llength $nodes] != 4} {
+            error "$path has [llength $nodes] nodes, but $nmos_model has 4"
+        }
+        set bulk [lindex $nodes 3]
+        if {$bulk in $ladder} {
+            lappend found [list nmos n.$path.$nmos_device $bulk 1]
+        }
+    } elseif {$model eq $junction_model} {
+        set tub [lindex $nodes 0]
+        if {$tub in $ladder} {
+            foreach {diode sign} $diodes {
+                lappend found [list diode d.$path.$diode $tub $sign]
+            }
+        }
+    } elseif {[dict exists $subckts $model]} {
+        set ports [dict get $subckts $model ports]
+        if {[llength $ports] != [llength $nodes]} {
+            error "$path has [llength $nodes] nodes, but $model has [llength $ports] ports"
+        }
+        set map {0 0}
+        foreach port $ports node $nodes {
+            dict set map $port $node
+        }
+        foreach element [dict get $subckts $model elements] {
+            lassign $element name inner child
+            set mapped [lmap node $inner {
+                expr {[dict exists $map $node] ? [dict get $map $node] : "$path.$node"}
+            }]
+            if {[string index $name 0] eq "d"} {
+                foreach node $mapped {
+                    if {$node in $ladder} {
+                        error "diode $path.$name of $model sits on $node, and the conduction sum cannot probe it"
+                    }
+                }
+                continue
+            }
+            lappend found {*}[instance_probes $path.$name $mapped $child $subckts $diodes $ladder]
+        }
+    } elseif {[string match *nmos* $model]} {
+        error "$path is an NMOS of model $model; the conduction sum probes $nmos_model only"
+    }
+    return $found
+}
+
+proc tub::vector {device quantity} {
+    return "@$device\[$quantity\]"
+}
+
+# The diode current less its charging current and its gmin conductance,
+# both of which ngspice adds to id in a transient.
+proc tub::diode_current {device} {
+    variable gmin
+    return "([vector $device id] - [vector $device capcur] - $gmin * [vector $device vd])"
+}
+
+# sums of one segment, as current out of VNB into the tub: the net
+# conduction, its junction part and its impact ionisation part
+proc tub::sum_terms {probe} {
+    lassign $probe kind device node sign
+    set operator [expr {$sign > 0 ? "+" : "-"}]
+    if {$kind eq "nmos"} {
+        return [list \
+            net      "+ [vector $device ibe]" \
+            junction "+ [vector $device ijs] + [vector $device ijd]" \
+            impact   "- [vector $device iavl]"]
+    }
+    set current [diode_current $device]
+    return [list net "$operator $current" junction "$operator $current"]
+}
+
+proc tub::probe_vectors {probe} {
+    lassign $probe kind device
+    set quantities [expr {$kind eq "nmos" ? {ibe ijs ijd iavl} : {id capcur vd}}]
+    return [lmap quantity $quantities {vector $device $quantity}]
+}
+
+proc tub::save_lines {segments} {
+    set lines [list "save all"]
+    foreach segment $segments {
+        foreach probe [dict get $segment probes] {
+            lappend lines "save [join [probe_vectors $probe]]"
+        }
+    }
+    return $lines
+}
+
+# Impact ionisation drives current out of the tub while a forward
+# junction draws it in, so the net sum can cancel. The conduction is the
+# sum of the magnitudes of the junction part, the impact ionisation part
+# and the rest (GIDL and gate current).
+proc tub::sum_lines {segment} {
+    set prefix [dict get $segment prefix]
+    set lines {}
+    foreach sum {net junction impact} {
+        lappend lines "let ${prefix}_$sum = 0 * time"
+    }
+    foreach probe [dict get $segment probes] {
+        foreach {sum term} [sum_terms $probe] {
+            lappend lines "let ${prefix}_$sum = ${prefix}_$sum $term"
+        }
+    }
+    lappend lines "let ${prefix}_conduction = abs(${prefix}_junction) + abs(${prefix}_impact)\
+        + abs(${prefix}_net - ${prefix}_junction - ${prefix}_impact)"
+    return $lines
+}
+
+# probes of every segment, from its own lines
+proc tub::with_probes {segments subckts diodes} {
+    return [lmap segment $segments {
+        dict set segment probes [probes [dict get $segment lines] $subckts $diodes [ladder $segment]]
+    }]
+}
+
+# Every NMOS on a segment's ladder once in each of its three sums, and
+# every diode of its tub junctions once in the net and junction sums,
+# each with its own vectors and sign
+proc tub::check_conduction {text segments subckts diodes} {
+    set lines [split $text \n]
+    set problems {}
+    set count 0
+    foreach segment $segments {
+        set prefix [dict get $segment prefix]
+        set expected {}
+        foreach probe [probes $lines $subckts $diodes [ladder $segment]] {
+            foreach {sum term} [sum_terms $probe] {
+                dict set expected $sum [lindex $probe 1] $term
+            }
+        }
+        if {[dict size $expected] == 0} {
+            lappend problems "the $prefix segment has no NMOS and no junction on its ladder"
+            continue
+        }
+        incr count [dict size [dict get $expected net]]
+        foreach sum {net junction impact} {
+            set found {}
+            foreach line $lines {
+                if {![regexp "^let ${prefix}_$sum = ${prefix}_$sum (\[-+\] .*)\$" $line -> term]} {
+                    continue
+                }
+                set devices [lsort -unique [lmap {whole device} \
+                    [regexp -all -inline {@([nd]\.[^\[\s]+)\[} $term] {set device}]]
+                if {[llength $devices] != 1} {
+                    lappend problems "the $sum sum of $prefix has a term of [llength $devices] devices: $term"
+                    continue
+                }
+                set device [lindex $devices 0]
+                if {![dict exists $expected $sum $device]} {
+                    lappend problems "the $sum sum of $prefix holds $device, which is not on its ladder"
+                } elseif {[dict exists $found $device]} {
+                    lappend problems "the $sum sum of $prefix holds $device twice"
+                } elseif {$term ne [dict get $expected $sum $device]} {
+                    lappend problems "the $sum sum of $prefix takes $device as '$term'"
+                }
+                dict set found $device 1
+            }
+            if {[dict exists $expected $sum]} {
+                foreach device [dict keys [dict get $expected $sum]] {
+                    if {![dict exists $found $device]} {
+                        lappend problems "the $sum sum of $prefix leaves out $device"
+                    }
+                }
+            }
+        }
+    }
+    if {[llength $problems] > 0} {
+        error "the deck does not sum the tub conduction: [join $problems {; }]"
+    }
+    return $count
+}
+
 proc tub::deck_head {title header netlist {options {}}} {
+    variable gmin
     return [list \
         "* $title" \
         ".include $header" \
         ".include $netlist" \
-        [string trim ".option gmin=1e-15 $options"] \
+        [string trim ".option gmin=$gmin $options"] \
         ""]
 }
 
@@ -337,17 +675,26 @@ proc tub::cell_names {segments} {
 
 # The ramp feeds the drivers, so the cells' inputs rise at the ramp's
 # falling edge and fall at its rising edge.
-proc tub::tran_deck {header netlist segments vdd vnb} {
+# Each segment needs its conduction probes (with_probes). record names
+# a segment whose sum and forced nodes go to record.txt for the
+# quasi-static check.
+proc tub::tran_deck {header netlist segments vdd vnb {record ""}} {
     variable edge
     set start 1e-9
     set turn  4e-9
     set stop  7e-9
     set ramp [format "pwl(0 %s %g %s %g 0 %g 0 %g %s)" $vdd $start $vdd \
         [expr {$start + $edge}] $turn [expr {$turn + $edge}] $vdd]
+    foreach segment $segments {
+        if {![dict exists $segment probes]} {
+            error "the [dict get $segment prefix] segment has no conduction probes"
+        }
+    }
 
     set lines [circuit "Tub bounce of [cell_names $segments] tap segments" \
         $header $netlist $segments $vdd $vnb $ramp]
-    lappend lines ".control" "set num_threads=1" "tran 1p [format %g $stop] 0 2p"
+    lappend lines ".control" "set num_threads=1" {*}[save_lines $segments] \
+        "tran 1p [format %g $stop] 0 2p"
     set span "from=[format %g $start] to=[format %g $stop]"
     foreach segment $segments {
         set prefix [dict get $segment prefix]
@@ -372,6 +719,21 @@ proc tub::tran_deck {header netlist segments vdd vnb} {
             "let ${prefix}_tie = -i(v${prefix}_vnb)" \
             "meas tran ${prefix}_tie_high max ${prefix}_tie $span" \
             "meas tran ${prefix}_tie_low min ${prefix}_tie $span"
+
+        # conduction sums
+        lappend lines {*}[sum_lines $segment]
+        foreach sum {conduction net junction impact} {
+            lappend lines \
+                "meas tran ${prefix}_${sum}_high max ${prefix}_$sum $span" \
+                "meas tran ${prefix}_${sum}_low min ${prefix}_$sum $span"
+        }
+        if {$prefix eq $record} {
+            lappend lines "set wr_singlescale" "set wr_vecnames" \
+                "wrdata record.txt ${prefix}_net [join [lmap node [forced_nodes $segment] {format v(%s) $node}]]"
+        }
+    }
+    if {$record ne "" && $record ni [lmap segment $segments {dict get $segment prefix}]} {
+        error "no segment $record to record"
     }
     lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
@@ -491,16 +853,19 @@ proc tub::bounce_figures {text segments} {
 }
 
 # Highest tub potential over the cells of each segment, against VSS, and
-# the tie current of larger magnitude, both over the two edges
+# the tie current and conduction sums of larger magnitude, all over the
+# two edges
 proc tub::peak_figures {text segments} {
     set figures {}
     foreach segment $segments {
         set prefix [dict get $segment prefix]
         set peaks [lmap node [dict get $segment nodes] {parse_value $text ${node}_peak}]
         dict set figures ${prefix}_forward [tcl::mathfunc::max {*}$peaks]
-        dict set figures ${prefix}_tie [worst [list \
-            [parse_value $text ${prefix}_tie_high] \
-            [parse_value $text ${prefix}_tie_low]]]
+        foreach name {tie conduction net junction impact} {
+            dict set figures ${prefix}_$name [worst [list \
+                [parse_value $text ${prefix}_${name}_high] \
+                [parse_value $text ${prefix}_${name}_low]]]
+        }
     }
     return $figures
 }
@@ -562,8 +927,8 @@ proc tub::largest {values} {
     return $found
 }
 
-# printed lines: bounce and forward peak in V, tie peak in uA, tub
-# currents in pA
+# printed lines: bounce and forward peak in V, tie and conduction peaks
+# in uA, tub currents in pA
 proc tub::report {bounces currents peaks} {
     variable edges
     variable biases
@@ -590,8 +955,21 @@ proc tub::report {bounces currents peaks} {
         }
     }
 
-    # peaks during the edges
-    foreach {name figure scale} {forward forward_peak 1.0 tie tie_current_peak 1e6} {
+    lappend lines {*}[peak_lines $peaks $prefixes]
+    return $lines
+}
+
+# peaks during the edges, the largest segment first
+proc tub::peak_lines {peaks prefixes} {
+    set lines {}
+    foreach {name figure scale} {
+        forward     forward_peak         1.0
+        tie         tie_current_peak     1e6
+        conduction  conduction_peak      1e6
+        net         conduction_net_peak  1e6
+        junction    junction_peak        1e6
+        impact      impact_peak          1e6
+    } {
         set values [lmap prefix $prefixes {figure $peaks ${prefix}_$name}]
         lappend lines [format "%s = %.4g" $figure [expr {[tcl::mathfunc::max {*}$values] * $scale}]]
         foreach prefix $prefixes value $values {
@@ -599,6 +977,138 @@ proc tub::report {bounces currents peaks} {
         }
     }
     return $lines
+}
+
+#------------------------------------------------------------------------
+# Quasi-static check
+#------------------------------------------------------------------------
+
+# cell instances and tub junctions of a segment, without the ladder,
+# the ties, the drivers and the loads
+proc tub::segment_cells {segment} {
+    set prefix [dict get $segment prefix]
+    return [lsearch -all -inline -regexp [dict get $segment lines] "^x${prefix}_(cell|junction)\\d+ "]
+}
+
+# nodes of the segment's cells but the supplies: tub pieces, inputs
+# and outputs
+proc tub::forced_nodes {segment} {
+    set prefix [dict get $segment prefix]
+    set nodes {}
+    foreach line [lsearch -all -inline -regexp [dict get $segment lines] "^x${prefix}_cell\\d+ "] {
+        foreach node [lrange [plain_words $line] 1 end-1] {
+            if {$node ni {vdd vss} && $node ni $nodes} {
+                lappend nodes $node
+            }
+        }
+    }
+    return $nodes
+}
+
+# The segment's cells and junctions alone, each of their nodes held at
+# its level; the tub sources then carry the DC conduction current.
+proc tub::static_deck {header netlist segment vdd levels} {
+    set prefix [dict get $segment prefix]
+    set lines [deck_head "Quasi-static tub conduction of the [dict get $segment cell] segment" \
+        $header $netlist abstol=1e-16]
+    lappend lines [element vdd {vdd 0} "dc $vdd"] [element vvss {vss 0} "dc 0"]
+    foreach node [forced_nodes $segment] {
+        if {![dict exists $levels $node]} {
+            error "no level is given for node $node"
+        }
+        lappend lines [element vf_$node [list $node 0] "dc [format %.10g [dict get $levels $node]]"]
+    }
+    lappend lines "" {*}[segment_cells $segment] ""
+    set currents [lmap node [dict get $segment nodes] {format i(vf_%s) $node}]
+    lappend lines ".control" "set num_threads=1" "op" \
+        "let ${prefix}_static = -([join $currents { + }])" \
+        "print ${prefix}_static" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# wrdata table with one time column under a line of vector names
+proc tub::read_record {path} {
+    if {![file readable $path]} {
+        error "the record $path is missing"
+    }
+    set lines [split [string trim [read_text $path]] \n]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] < 2 || [lindex $names 0] ne "time"} {
+        error "$path does not begin with a line of vector names"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            error "$path line $number holds [llength $values] values, not [llength $names]"
+        }
+        foreach value $values {
+            if {![is_number $value]} {
+                error "$path line $number: '$value' is not a number"
+            }
+        }
+        lappend rows $values
+    }
+    if {[llength $rows] == 0} {
+        error "$path holds no time point"
+    }
+    return [dict create names $names rows $rows]
+}
+
+# time, sum and node levels where a recorded net conduction sum is
+# largest in magnitude
+proc tub::peak_point {record prefix} {
+    set names [dict get $record names]
+    set column [lsearch -exact $names ${prefix}_net]
+    if {$column < 0} {
+        error "the record holds no ${prefix}_net"
+    }
+    set best {}
+    foreach row [dict get $record rows] {
+        if {$best eq "" || abs([lindex $row $column]) > abs([lindex $best $column])} {
+            set best $row
+        }
+    }
+    set levels {}
+    foreach name $names value $best {
+        if {[regexp {^v\((.+)\)$} $name -> node]} {
+            dict set levels $node $value
+        }
+    }
+    return [dict create time [lindex $best 0] net [lindex $best $column] levels $levels]
+}
+
+# The net conduction of one segment at its peak, once as the
+# transient's sum and once from a DC run with the segment's nodes held
+# at the levels of that instant
+proc tub::static_check {folder header netlist segment vdd vnb subckts diodes} {
+    set prefix [dict get $segment prefix]
+    set tran [tran_deck $header $netlist [list $segment] $vdd $vnb $prefix]
+    check_conduction $tran [list $segment] $subckts $diodes
+    run [file join $folder tran] $tran
+    set peak [peak_point [read_record [file join $folder tran record.txt]] $prefix]
+    set text [run [file join $folder static] \
+        [static_deck $header $netlist $segment $vdd [dict get $peak levels]]]
+    return [dict create time [dict get $peak time] transient [dict get $peak net] \
+        static [parse_value $text ${prefix}_static]]
+}
+
+# the relative difference of the two, which must be within the tolerance
+proc tub::static_difference {check} {
+    variable static_tolerance
+    set transient [dict get $check transient]
+    set static [dict get $check static]
+    if {$transient == 0.0} {
+        error "the transient conduction sum is zero at its peak"
+    }
+    set difference [expr {abs($static - $transient) / abs($transient)}]
+    if {$difference > $static_tolerance} {
+        error [format "the DC run gives %.4g A where the transient's sum gives %.4g A, %.1f %% apart" \
+            $static $transient [expr {$difference * 100}]]
+    }
+    return $difference
 }
 
 #------------------------------------------------------------------------
@@ -661,7 +1171,9 @@ proc tub::main {arguments} {
     set pitch   [dict get $options pitch]
     set lef     [dict get $options lef]
 
-    set segments [build_segments [lefsize::read $lef] "LEF $lef" $pitch]
+    set subckts  [read_subckts [read_text $netlist] $netlist]
+    set diodes   [kit_diodes]
+    set segments [with_probes [build_segments [lefsize::read $lef] "LEF $lef" $pitch] $subckts $diodes]
 
     set tran [tran_deck $header $netlist $segments $vdd $vnb]
     set dc   [dc_deck   $header $netlist $segments $vdd $vnb]
@@ -669,6 +1181,7 @@ proc tub::main {arguments} {
     foreach deck [list $tran $dc] {
         check_junctions $deck $nodes
     }
+    check_conduction $tran $segments $subckts $diodes
 
     set text     [run [file join $out tran] $tran]
     set bounces  [bounce_figures $text $segments]

@@ -129,6 +129,37 @@ proc figures {output} {
     return $found
 }
 
+# the case cells, and a stand-in for the kit's tub junction: one diode
+# with its anode on the tub and one with its anode on the well
+set subckts [tub::read_subckts [read_text $cases/cells.txt] cells.txt]
+set diodes  {dinner 1 dinrevl -1}
+
+proc probed {segments} {
+    global subckts diodes
+    return [tub::with_probes $segments $subckts $diodes]
+}
+
+# peaks of one segment, currents in A
+proc peak_set {prefix forward tie conduction {net ""} {junction ""} {impact ""}} {
+    foreach name {net junction impact} {
+        if {[set $name] eq ""} {
+            set $name [expr {$conduction / 2}]
+        }
+    }
+    return [list ${prefix}_forward $forward ${prefix}_tie $tie ${prefix}_conduction $conduction \
+        ${prefix}_net $net ${prefix}_junction $junction ${prefix}_impact $impact]
+}
+
+# measure lines of every peak of one segment, each high the value and
+# each low its negative
+proc peak_text {prefix values} {
+    set text ""
+    foreach {name value} $values {
+        append text "${prefix}_${name}_high = $value\n${prefix}_${name}_low = [expr {-$value}]\n"
+    }
+    return $text
+}
+
 set scratch [exec mktemp -d -t tub-smith-tub.XXXXXX]
 
 #------------------------------------------------------------------------
@@ -214,7 +245,7 @@ test tub-1.12 {a missing macro, a garbled SIZE or a macro without SIZE fails} -b
 #------------------------------------------------------------------------
 
 test tub-2.1 {a complete deck holds one junction on every ladder node} -body {
-    set segments [list [tub::segment inv INVX1 1.5 1.0 15.0] [tub::segment nand NAND2X1 4.5 1.0 15.0]]
+    set segments [probed [list [tub::segment inv INVX1 1.5 1.0 15.0] [tub::segment nand NAND2X1 4.5 1.0 15.0]]]
     set deck [tub::tran_deck header.spice cells.spice $segments 3.3 0]
     tub::check_junctions $deck [concat {*}[lmap segment $segments {dict get $segment nodes}]]
 } -result 12
@@ -226,7 +257,7 @@ test tub-2.2 {a deck written with a junction left out fails before it runs} -bod
 } -returnCodes error -result {the deck does not model every tub piece once: inv_t5 has 0 dpwdnw junctions}
 
 test tub-2.3 {a junction given twice, or on a node off the ladder, fails} -body {
-    set segment [tub::segment inv INVX1 1.5 1.0 15.0]
+    set segment [lindex [probed [list [tub::segment inv INVX1 1.5 1.0 15.0]]] 0]
     set deck [tub::tran_deck header.spice cells.spice [list $segment] 3.3 0]
     set twice [string map {"xinv_junction3 " "xinv_junction3b inv_t3 vdd dpwdnw w=3.6u l=4.15u\nxinv_junction3 "} $deck]
     set moved [string map {"xinv_junction3   inv_t3 " "xinv_junction3   inv_t0 "} $deck]
@@ -235,7 +266,7 @@ test tub-2.3 {a junction given twice, or on a node off the ladder, fails} -body 
 } -result {1 {the deck does not model every tub piece once: inv_t3 has 2 dpwdnw junctions} 1 {junction xinv_junction3 sits on inv_t0, which is no ladder node}}
 
 test tub-2.4 {decks carry the low gmin, the header, the netlist and the tub nodeset} -body {
-    set segment [tub::segment inv INVX1 1.5 1.0 15.0]
+    set segment [lindex [probed [list [tub::segment inv INVX1 1.5 1.0 15.0]]] 0]
     set tran [split [tub::tran_deck /h/header.spice /n/cells.spice [list $segment] 3.3 0] \n]
     set dc   [split [tub::dc_deck   /h/header.spice /n/cells.spice [list $segment] 3.3 0] \n]
     list [lrange $tran 0 3] [lindex $dc 3] \
@@ -251,7 +282,7 @@ test tub-2.5 {every cell has its own drivers and four loads} -body {
 } -result {6 12 {xnand_cell2      nand_a2 nand_b2 nand_y2 vdd nand_t2 vss NAND2X1}}
 
 test tub-2.6 {the transient deck takes the peak of every cell's tub piece and of the tie current} -body {
-    set segment [tub::segment nand NAND2X1 4.5 1.0 15.0]
+    set segment [lindex [probed [list [tub::segment nand NAND2X1 4.5 1.0 15.0]]] 0]
     set lines [split [tub::tran_deck header.spice cells.spice [list $segment] 3.3 0.3] \n]
     list [lsearch -all -inline -regexp $lines {^(let|meas) .*(_forward|_peak|_tie)}]
 } -result {{{let nand_t1_forward = v(nand_t1) - v(vss)} {meas tran nand_t1_peak max nand_t1_forward from=1e-09 to=7e-09} {let nand_t2_forward = v(nand_t2) - v(vss)} {meas tran nand_t2_peak max nand_t2_forward from=1e-09 to=7e-09} {let nand_t3_forward = v(nand_t3) - v(vss)} {meas tran nand_t3_peak max nand_t3_forward from=1e-09 to=7e-09} {let nand_tie = -i(vnand_vnb)} {meas tran nand_tie_high max nand_tie from=1e-09 to=7e-09} {meas tran nand_tie_low min nand_tie from=1e-09 to=7e-09}}}
@@ -281,7 +312,7 @@ test tub-2.9 {a cell with no driver, or a driver of two inputs, fails} -body {
 } -result {1 {no driver is given for AOI21X1; segment cells are INVX1, INVX4, NAND2X1} 1 {a driver needs one input and one output; NAND2X1 has inputs {A B} and outputs {Y}}}
 
 test tub-2.10 {the transient deck measures both edges of every segment, the peaks across both} -body {
-    set segments [tub::build_segments [lefsize::read $cases/cells.lef] "LEF cells.lef" 12.0]
+    set segments [probed [tub::build_segments [lefsize::read $cases/cells.lef] "LEF cells.lef" 12.0]]
     set lines [split [tub::tran_deck header.spice cells.spice $segments 3.3 0] \n]
     list [lindex $lines 0] \
          [lmap prefix {inv inv4 nand} {
@@ -357,21 +388,21 @@ test tub-4.3 {a tub just past 1 mV off VNB at rest fails} -body {
 test tub-4.4 {edges and segments are worst-cased apart, and a bounce past 0.3 V is printed as measured} -body {
     set bounces {inv_rise 0.2584 inv_fall 0.2102 nand_rise 0.3001 nand_fall 0.2749}
     set currents {inv_rbb -3e-13 nand_rbb -1e-13 inv_zero -2e-13 nand_zero 4e-13 inv_fbb 2e-13 nand_fbb -1e-13}
-    set peaks {inv_forward 0.4 nand_forward 0.5 inv_tie 2e-5 nand_tie 3e-5}
+    set peaks [concat [peak_set inv 0.4 2e-5 1e-6] [peak_set nand 0.5 3e-5 2e-6]]
     lrange [tub::report $bounces $currents $peaks] 0 4
 } -result {{bounce_rise = 0.3001} {bounce_fall = 0.2749} {bounce_inv = 0.2584} {bounce_nand = 0.3001} {bounce = 0.3001}}
 
 test tub-4.5 {the fall edge and the INVX1 segment can be the worst too} -body {
     set bounces {inv_rise 0.12 inv_fall 0.29 nand_rise 0.2 nand_fall 0.1}
     set currents {inv_rbb -3e-13 nand_rbb -1e-13 inv_zero -2e-13 nand_zero 4e-13 inv_fbb 2e-13 nand_fbb -1e-13}
-    set peaks {inv_forward 0.4 nand_forward 0.5 inv_tie 2e-5 nand_tie 3e-5}
+    set peaks [concat [peak_set inv 0.4 2e-5 1e-6] [peak_set nand 0.5 3e-5 2e-6]]
     lrange [tub::report $bounces $currents $peaks] 0 4
 } -result {{bounce_rise = 0.2} {bounce_fall = 0.29} {bounce_inv = 0.29} {bounce_nand = 0.2} {bounce = 0.29}}
 
 test tub-4.6 {tub currents print in pA, the larger segment with its sign} -body {
     set bounces {inv_rise 0.1 inv_fall 0.1 nand_rise 0.1 nand_fall 0.1}
     set currents {inv_rbb -3e-13 nand_rbb -1e-13 inv_zero -2e-13 nand_zero 4e-13 inv_fbb 2e-13 nand_fbb -1e-13}
-    set peaks {inv_forward 0.4 nand_forward 0.5 inv_tie 2e-5 nand_tie 3e-5}
+    set peaks [concat [peak_set inv 0.4 2e-5 1e-6] [peak_set nand 0.5 3e-5 2e-6]]
     lsearch -all -inline -regexp [tub::report $bounces $currents $peaks] {^tub_current_[a-z]+ }
 } -result {{tub_current_rbb = -0.3} {tub_current_zero = 0.4} {tub_current_fbb = 0.2}}
 
@@ -397,34 +428,49 @@ test tub-4.8 {a tub node volts off VNB in the dc deck fails} -body {
 
 test tub-4.9 {the forward peak is the highest tub piece, in either order} -body {
     set segments [list [dict create prefix inv nodes {inv_t1 inv_t2}]]
+    set rest [peak_text inv {tie 1e-6 conduction 1e-6 net 1e-6 junction 1e-7 impact 1e-6}]
     lmap {first second} {0.52 0.51 0.51 0.52 -0.2 -0.3 -0.3 -0.2} {
-        set text "inv_t1_peak = $first\ninv_t2_peak = $second\ninv_tie_high = 1e-6\ninv_tie_low = -1e-6\n"
+        set text "inv_t1_peak = $first\ninv_t2_peak = $second\n$rest"
         dict get [tub::peak_figures $text $segments] inv_forward
     }
 } -result {0.52 0.52 -0.2 -0.2}
 
-test tub-4.10 {the tie peak is the current of larger magnitude, in either order} -body {
+test tub-4.10 {the tie and conduction peaks are the currents of larger magnitude, in either order} -body {
     set segments [list [dict create prefix inv nodes {inv_t1}]]
     lmap {high low} {2e-5 -3e-5 3e-5 -2e-5 -1e-6 -4e-6 4e-6 1e-6} {
-        set text "inv_t1_peak = 0.4\ninv_tie_high = $high\ninv_tie_low = $low\n"
-        dict get [tub::peak_figures $text $segments] inv_tie
+        set text "inv_t1_peak = 0.4\n"
+        foreach name {tie conduction net junction impact} {
+            append text "inv_${name}_high = $high\ninv_${name}_low = $low\n"
+        }
+        set figures [tub::peak_figures $text $segments]
+        lsort -unique [lmap name {tie conduction net junction impact} {dict get $figures inv_$name}]
     }
 } -result {3e-5 3e-5 4e-6 4e-6}
+
+test tub-4.15 {a conduction sum missing, garbled or failed in the output fails} -body {
+    set segments [list [dict create prefix inv nodes {inv_t1}]]
+    set text "inv_t1_peak = 0.4\n[peak_text inv {tie 1e-5 conduction 1e-6 net 1e-6 junction 1e-7 impact 1e-6}]"
+    set cut     [regsub -line {^inv_impact_low .*\n} $text {}]
+    set garbled [regsub -line {^(inv_net_high = )\S+} $text {\11.0#e-6}]
+    set failed  [regsub -line {^inv_junction_high .*$} $text {Error: measure  inv_junction_high  : no interval}]
+    lmap case [list $cut $garbled $failed] {
+        list [catch {tub::peak_figures $case $segments} problem] $problem
+    }
+} -result {{1 {no value of inv_impact_low in the ngspice output}} {1 {inv_net_high reads '1.0#e-6', not a number}} {1 {measure inv_junction_high failed: Error: measure  inv_junction_high  : no interval}}}
 
 test tub-4.11 {peaks print in V and uA, the larger segment of each, in either order} -body {
     set bounces {inv_rise 0.1 inv_fall 0.1 nand_rise 0.1 nand_fall 0.1}
     set currents {inv_rbb -3e-13 nand_rbb -1e-13 inv_zero -2e-13 nand_zero 4e-13 inv_fbb 2e-13 nand_fbb -1e-13}
-    lmap peaks {
-        {inv_forward 0.5001 nand_forward 0.4999 inv_tie 1.2e-6 nand_tie 0.9e-6}
-        {inv_forward 0.4999 nand_forward 0.5001 inv_tie 0.9e-6 nand_tie 1.2e-6}
-    } {
-        lsearch -all -inline -regexp [tub::report $bounces $currents $peaks] {^(forward|tie_current)_peak}
+    lmap peaks [list \
+        [concat [peak_set inv 0.5001 1.2e-6 1.001e-6] [peak_set nand 0.4999 0.9e-6 0.999e-6]] \
+        [concat [peak_set inv 0.4999 0.9e-6 0.999e-6] [peak_set nand 0.5001 1.2e-6 1.001e-6]]] {
+        lsearch -all -inline -regexp [tub::report $bounces $currents $peaks] {^(forward|tie_current|conduction)_peak}
     }
-} -result {{{forward_peak = 0.5001} {forward_peak_inv = 0.5001} {forward_peak_nand = 0.4999} {tie_current_peak = 1.2} {tie_current_peak_inv = 1.2} {tie_current_peak_nand = 0.9}} {{forward_peak = 0.5001} {forward_peak_inv = 0.4999} {forward_peak_nand = 0.5001} {tie_current_peak = 1.2} {tie_current_peak_inv = 0.9} {tie_current_peak_nand = 1.2}}}
+} -result {{{forward_peak = 0.5001} {forward_peak_inv = 0.5001} {forward_peak_nand = 0.4999} {tie_current_peak = 1.2} {tie_current_peak_inv = 1.2} {tie_current_peak_nand = 0.9} {conduction_peak = 1.001} {conduction_peak_inv = 1.001} {conduction_peak_nand = 0.999}} {{forward_peak = 0.5001} {forward_peak_inv = 0.4999} {forward_peak_nand = 0.5001} {tie_current_peak = 1.2} {tie_current_peak_inv = 0.9} {tie_current_peak_nand = 1.2} {conduction_peak = 1.001} {conduction_peak_inv = 0.999} {conduction_peak_nand = 1.001}}}
 
 test tub-4.12 {the worst bounce is found in any segment and either edge, in either order} -body {
     set currents {inv_rbb -1e-13 inv4_rbb -1e-13 nand_rbb -1e-13 inv_zero 1e-13 inv4_zero 1e-13 nand_zero 1e-13 inv_fbb 1e-13 inv4_fbb 1e-13 nand_fbb 1e-13}
-    set peaks {inv_forward 0.4 inv4_forward 0.4 nand_forward 0.4 inv_tie 1e-5 inv4_tie 1e-5 nand_tie 1e-5}
+    set peaks [concat [peak_set inv 0.4 1e-5 1e-6] [peak_set inv4 0.4 1e-5 1e-6] [peak_set nand 0.4 1e-5 1e-6]]
     lmap bounces {
         {inv_rise 0.2 inv_fall 0.1 inv4_rise 0.1 inv4_fall -0.301 nand_rise 0.25 nand_fall 0.1}
         {nand_fall 0.1 nand_rise 0.25 inv4_fall -0.301 inv4_rise 0.1 inv_fall 0.1 inv_rise 0.2}
@@ -438,25 +484,198 @@ test tub-4.12 {the worst bounce is found in any segment and either edge, in eith
 
 test tub-4.13 {currents and peaks take the largest of the three segments, in either order} -body {
     set bounces {inv_rise 0.1 inv_fall 0.1 inv4_rise 0.1 inv4_fall 0.1 nand_rise 0.1 nand_fall 0.1}
-    lmap {currents peaks} {
-        {inv_rbb -1e-13 inv4_rbb -5e-13 nand_rbb 2e-13 inv_zero 1e-13 inv4_zero 1e-13 nand_zero 1e-13 inv_fbb 1e-13 inv4_fbb 6e-13 nand_fbb -2e-13}
-        {inv_forward 0.4 inv4_forward 0.52 nand_forward 0.5 inv_tie 1e-5 inv4_tie 3e-5 nand_tie 2e-5}
-        {nand_fbb -6e-13 inv4_fbb 1e-13 inv_fbb 2e-13 nand_zero 1e-13 inv4_zero 1e-13 inv_zero 1e-13 nand_rbb -5e-13 inv4_rbb 2e-13 inv_rbb -1e-13}
-        {nand_tie 3e-5 inv4_tie 2e-5 inv_tie 1e-5 nand_forward 0.52 inv4_forward 0.5 inv_forward 0.4}
-    } {
+    lmap {currents peaks} [list \
+        {inv_rbb -1e-13 inv4_rbb -5e-13 nand_rbb 2e-13 inv_zero 1e-13 inv4_zero 1e-13 nand_zero 1e-13 inv_fbb 1e-13 inv4_fbb 6e-13 nand_fbb -2e-13} \
+        [concat [peak_set inv 0.4 1e-5 1e-6 1e-6 4e-7 1e-6] [peak_set inv4 0.52 3e-5 3e-6 2e-6 9e-7 3e-6] \
+            [peak_set nand 0.5 2e-5 2e-6 3e-6 8e-7 2e-6]] \
+        {nand_fbb -6e-13 inv4_fbb 1e-13 inv_fbb 2e-13 nand_zero 1e-13 inv4_zero 1e-13 inv_zero 1e-13 nand_rbb -5e-13 inv4_rbb 2e-13 inv_rbb -1e-13} \
+        [concat [peak_set nand 0.52 3e-5 3e-6 2e-6 8e-7 3e-6] [peak_set inv4 0.5 2e-5 2e-6 3e-6 9e-7 2e-6] \
+            [peak_set inv 0.4 1e-5 1e-6 1e-6 4e-7 1e-6]]] {
         set found [figures [join [tub::report $bounces $currents $peaks] \n]]
-        lmap name {tub_current_rbb tub_current_fbb forward_peak tie_current_peak} {dict get $found $name}
+        lmap name {tub_current_rbb tub_current_fbb forward_peak tie_current_peak conduction_peak
+            conduction_net_peak junction_peak impact_peak} {dict get $found $name}
     }
-} -result {{-0.5 0.6 0.52 30} {-0.5 -0.6 0.52 30}}
+} -result {{-0.5 0.6 0.52 30 3 3 0.9 3} {-0.5 -0.6 0.52 30 3 3 0.9 3}}
 
 test tub-4.14 {a figure missing for one segment, or a bounce with no edge, fails} -body {
     set currents {inv_rbb -1e-13 inv4_rbb -1e-13 inv_zero 1e-13 inv4_zero 1e-13 inv_fbb 1e-13}
-    set peaks {inv_forward 0.4 inv4_forward 0.4 inv_tie 1e-5 inv4_tie 1e-5}
+    set peaks [concat [peak_set inv 0.4 1e-5 1e-6] [peak_set inv4 0.4 1e-5 1e-6]]
     list [catch {tub::report {inv_rise 0.1 inv_fall 0.1 inv4_rise 0.2} $currents $peaks} first] $first \
          [catch {tub::report {inv_rise 0.1 inv_fall 0.1 inv4_rise 0.2 inv4_fall 0.1} $currents $peaks} second] $second \
          [catch {tub::report {inv_rise 0.1 inv_peak 0.1} $currents $peaks} third] $third \
          [catch {tub::report {} $currents $peaks} fourth] $fourth
 } -result {1 {no figure inv4_fall} 1 {no figure inv4_fbb} 1 {bounce figure inv_peak names no edge} 1 {no bounce figure}}
+
+#------------------------------------------------------------------------
+# Conduction probes
+#------------------------------------------------------------------------
+
+test tub-6.1 {subcircuits are read with their ports, X and D elements, continuations joined} -body {
+    set text ".subckt Cell A VNB\n+ VSS\n* note\nX1 A B VSS VNB sg13_hv_nmos w=1u\n+ l=0.6u\nD1 VNB A dmod area=1\nC1 A B 1f\n.ends Cell\n"
+    tub::read_subckts $text case
+} -result {cell {ports {a vnb vss} elements {{x1 {a b vss vnb} sg13_hv_nmos} {d1 {vnb a} dmod}}}}
+
+test tub-6.2 {a subcircuit without .ends, nested, given twice or with a cut element fails} -body {
+    lmap text {
+        ".subckt a x\nX1 x y m\n"
+        ".subckt a x\n.subckt b y\n.ends b\n.ends a\n"
+        ".subckt a x\n.ends a\n.subckt a y\n.ends a\n"
+        ".subckt a x\nX1 x m\n.ends a\n"
+        "X1 x y m\n.ends a\n"
+    } {
+        list [catch {tub::read_subckts $text case} problem] $problem
+    }
+} -result {{1 {case: .subckt a has no .ends}} {1 {case line 2: .subckt b inside .subckt a}} {1 {case line 3: .subckt a is given twice}} {1 {case line 2: cannot read 'X1 x m'}} {1 {case line 2: .ends outside a .subckt}}}
+
+test tub-6.3 {the kit's tub junction has six diodes, three with their anode on the tub} -body {
+    tub::kit_diodes
+} -result {dinner 1 dinneredge 1 dinrevl -1 dinrevlside -1 dinrevh -1 dincaparea 1}
+
+test tub-6.4 {a junction model with a diode off its ports, another element, no diode or no model fails} -body {
+    lmap text {
+        ".subckt dpwdnw isosub nwell\nd1 isosub x dm\n.ends\n"
+        ".subckt dpwdnw isosub nwell\nx1 isosub nwell m\n.ends\n"
+        ".subckt dpwdnw isosub nwell\n.ends\n"
+        ".subckt other a b\n.ends\n"
+    } {
+        list [catch {tub::junction_diodes [tub::read_subckts $text case] case} problem] $problem
+    }
+} -result {{1 {case: diode d1 of dpwdnw lies between isosub and x, not across its ports}} {1 {case: dpwdnw holds x1, which is no diode}} {1 {case: dpwdnw holds no diode}} {1 {case has no .subckt dpwdnw}}}
+
+test tub-6.5 {an INVX4 segment probes the four NMOS of each cell and each junction's diodes, not the drivers or loads} -body {
+    set segment [lindex [probed [list [tub::segment inv4 INVX4 4.5 1.0 12.0]]] 0]
+    set probes [dict get $segment probes]
+    list [llength $probes] [lindex $probes 0] [lindex $probes 4] [lindex $probes 5] [lindex $probes 6] \
+        [llength [lsearch -all -regexp $probes {drive|load|tap}]]
+} -result {12 {nmos n.xinv4_cell1.xn0.nsg13_hv_nmos inv4_t1 1} {diode d.xinv4_junction1.dinner inv4_t1 1} {diode d.xinv4_junction1.dinrevl inv4_t1 -1} {nmos n.xinv4_cell2.xn0.nsg13_hv_nmos inv4_t2 1} 0}
+
+test tub-6.6 {an NMOS inside a nested cell is found by its whole path; one on an inner net is not} -body {
+    set text [join {
+        ".subckt half a y vnb vss"
+        "xn y a vss vnb sg13_hv_nmos w=1u l=0.6u"
+        "xm y a vss inner sg13_hv_nmos w=1u l=0.6u"
+        ".ends half"
+        ".subckt two a y vdd vnb vss"
+        "xh1 a y vnb vss half"
+        "xh2 a y vnb vss half"
+        ".ends two"
+    } \n]
+    tub::probes {{xcell a y vdd t1 vss two} {xdrive a y vdd vnb vss two}} [tub::read_subckts $text case] {} {t0 t1 t2}
+} -result {{nmos n.xcell.xh1.xn.nsg13_hv_nmos t1 1} {nmos n.xcell.xh2.xn.nsg13_hv_nmos t1 1}}
+
+test tub-6.7 {an unprobed NMOS model, a diode of a cell on the ladder or a short instance fails} -body {
+    set text ".subckt lv a vnb vss\nxn a a vss vnb sg13_lv_nmos\n.ends\n.subckt dio a vnb\nd1 vnb a dm\n.ends\n"
+    set merged [dict merge [tub::read_subckts $text case] $subckts]
+    lmap line {{xa a t1 vss lv} {xb a t1 dio} {xc a y vdd t1 INVX1}} {
+        list [catch {tub::probes [list $line] $merged {} {t0 t1 t2}} problem] $problem
+    }
+} -result {{1 {xa.xn is an NMOS of model sg13_lv_nmos; the conduction sum probes sg13_hv_nmos only}} {1 {diode xb.d1 of dio sits on t1, and the conduction sum cannot probe it}} {1 {xc has 4 nodes, but invx1 has 5 ports}}}
+
+test tub-6.8 {each sum takes the NMOS bulk current, its junctions or its impact ionisation, and the diodes less charging and gmin} -body {
+    list [tub::sum_terms {nmos n.x.xn.nsg13_hv_nmos t1 1}] [tub::sum_terms {diode d.xj.dinrevl t1 -1}]
+} -result {{net {+ @n.x.xn.nsg13_hv_nmos[ibe]} junction {+ @n.x.xn.nsg13_hv_nmos[ijs] + @n.x.xn.nsg13_hv_nmos[ijd]} impact {- @n.x.xn.nsg13_hv_nmos[iavl]}} {net {- (@d.xj.dinrevl[id] - @d.xj.dinrevl[capcur] - 1e-15 * @d.xj.dinrevl[vd])} junction {- (@d.xj.dinrevl[id] - @d.xj.dinrevl[capcur] - 1e-15 * @d.xj.dinrevl[vd])}}}
+
+test tub-6.9 {the transient deck saves every probed vector before the run, sums it and takes the conduction of the parts} -body {
+    set segment [lindex [probed [list [tub::segment nand NAND2X1 4.5 1.0 12.0]]] 0]
+    set lines [split [tub::tran_deck header.spice cells.spice [list $segment] 3.3 0.3] \n]
+    set tran [lsearch -exact $lines "tran 1p 7e-09 0 2p"]
+    set saves [lsearch -all -regexp $lines {^save @}]
+    list [llength $saves] [expr {[lindex $saves end] < $tran}] \
+        [lsearch -inline -regexp $lines {^save @n\.xnand_cell2\.xnb\.}] \
+        [lsearch -inline -regexp $lines {^let nand_conduction }] \
+        [llength [lsearch -all -regexp $lines {^meas tran nand_(conduction|net|junction|impact)_(high|low) }]] \
+        [catch {tub::tran_deck h n [list [tub::segment nand NAND2X1 4.5 1.0 12.0]] 3.3 0} problem] $problem
+} -result {8 1 {save @n.xnand_cell2.xnb.nsg13_hv_nmos[ibe] @n.xnand_cell2.xnb.nsg13_hv_nmos[ijs] @n.xnand_cell2.xnb.nsg13_hv_nmos[ijd] @n.xnand_cell2.xnb.nsg13_hv_nmos[iavl]} {let nand_conduction = abs(nand_junction) + abs(nand_impact) + abs(nand_net - nand_junction - nand_impact)} 8 1 {the nand segment has no conduction probes}}
+
+test tub-6.10 {a whole deck sums every ladder NMOS and tub diode once} -body {
+    set segments [probed [tub::build_segments [lefsize::read $cases/cells.lef] "LEF cells.lef" 12.0]]
+    tub::check_conduction [tub::tran_deck h n $segments 3.3 0.3] $segments $subckts $diodes
+} -result 41
+
+test tub-6.11 {a deck that leaves out, repeats, turns round or adds a term fails} -body {
+    set segments [probed [list [tub::segment inv4 INVX4 4.5 1.0 12.0]]]
+    set deck [tub::tran_deck h n $segments 3.3 0.3]
+    set nmos {let inv4_net = inv4_net + @n.xinv4_cell2.xn1.nsg13_hv_nmos[ibe]}
+    set diode {let inv4_junction = inv4_junction - (@d.xinv4_junction1.dinrevl[id] - @d.xinv4_junction1.dinrevl[capcur] - 1e-15 * @d.xinv4_junction1.dinrevl[vd])}
+    set driver {let inv4_impact = inv4_impact - @n.xinv4_drive1a.xn0.nsg13_hv_nmos[iavl]}
+    set variants [list \
+        [string map [list "$nmos\n" ""] $deck] \
+        [string map [list "$diode\n" ""] $deck] \
+        [string map [list "$nmos\n" "$nmos\n$nmos\n"] $deck] \
+        [string map [list $diode [string map {"junction - (" "junction + ("} $diode]] $deck] \
+        [string map [list "$nmos\n" "$nmos\n$driver\n"] $deck]]
+    lmap variant $variants {
+        list [catch {tub::check_conduction $variant $segments $subckts $diodes} problem] $problem
+    }
+} -result {{1 {the deck does not sum the tub conduction: the net sum of inv4 leaves out n.xinv4_cell2.xn1.nsg13_hv_nmos}} {1 {the deck does not sum the tub conduction: the junction sum of inv4 leaves out d.xinv4_junction1.dinrevl}} {1 {the deck does not sum the tub conduction: the net sum of inv4 holds n.xinv4_cell2.xn1.nsg13_hv_nmos twice}} {1 {the deck does not sum the tub conduction: the junction sum of inv4 takes d.xinv4_junction1.dinrevl as '+ (@d.xinv4_junction1.dinrevl[id] - @d.xinv4_junction1.dinrevl[capcur] - 1e-15 * @d.xinv4_junction1.dinrevl[vd])'}} {1 {the deck does not sum the tub conduction: the impact sum of inv4 holds n.xinv4_drive1a.xn0.nsg13_hv_nmos, which is not on its ladder}}}
+
+test tub-6.12 {a deck whose junction left a ladder node fails the conduction check too} -body {
+    set segments [probed [list [tub::segment inv4 INVX4 4.5 1.0 12.0]]]
+    set deck [tub::tran_deck h n $segments 3.3 0.3]
+    set moved [regsub -line {^(xinv4_junction2\s+)inv4_t2 } $deck {\1vnb }]
+    list [catch {tub::check_conduction $moved $segments $subckts $diodes} problem] \
+        [string match "*the net sum of inv4 holds d.xinv4_junction2.dinner, which is not on its ladder*" $problem]
+} -result {1 1}
+
+#------------------------------------------------------------------------
+# Quasi-static check
+#------------------------------------------------------------------------
+
+test tub-7.1 {the quasi-static deck holds every node of the segment's cells and sums the tub sources} -body {
+    set segment [lindex [probed [list [tub::segment nand NAND2X1 4.5 1.0 12.0]]] 0]
+    set nodes [tub::forced_nodes $segment]
+    set levels {}
+    foreach node $nodes {
+        dict set levels $node 0.5
+    }
+    set lines [split [tub::static_deck h.spice n.spice $segment 3.3 $levels] \n]
+    list $nodes [llength [lsearch -all -regexp $lines {^vf_}]] \
+        [llength [lsearch -all -regexp $lines {^x}]] [llength [lsearch -all -regexp $lines {^r|drive|load|tap}]] \
+        [lsearch -inline -regexp $lines {^let }] [lindex $lines 3] \
+        [catch {tub::static_deck h n $segment 3.3 [dict remove $levels nand_b2]} problem] $problem
+} -result {{nand_a1 nand_b1 nand_y1 nand_t1 nand_a2 nand_b2 nand_y2 nand_t2} 8 4 0 {let nand_static = -(i(vf_nand_t1) + i(vf_nand_t2))} {.option gmin=1e-15 abstol=1e-16} 1 {no level is given for node nand_b2}}
+
+test tub-7.2 {the record is read whole; a cut row, a garbled number, no names or no row fails} -body {
+    set record [tub::read_record $cases/record.txt]
+    set text [read_text $cases/record.txt]
+    set lines [split [string trim $text] \n]
+    write_text $scratch/cut.txt [join [lreplace $lines 2 2 [lrange [lindex $lines 2] 0 end-1]] \n]
+    write_text $scratch/garbled.txt [string map {3.55446106e-01 3.55#46106e-01} $text]
+    write_text $scratch/names.txt [join [lrange $lines 1 end] \n]
+    write_text $scratch/empty.txt [lindex $lines 0]
+    list [lrange [dict get $record names] 0 2] [llength [dict get $record rows]] \
+        {*}[lmap name {cut garbled names empty none} {
+            catch {tub::read_record $scratch/$name.txt} problem
+            string map [list $scratch/ ""] $problem
+        }]
+} -result {{time inv4_net v(inv4_a1)} 7 {cut.txt line 3 holds 7 values, not 8} {garbled.txt line 4: '3.55#46106e-01' is not a number} {names.txt does not begin with a line of vector names} {empty.txt holds no time point} {the record none.txt is missing}}
+
+test tub-7.3 {the peak is the net sum of largest magnitude, in either order} -body {
+    set names {time inv4_net v(inv4_t1)}
+    lmap rows {
+        {{1e-9 2e-6 0.3} {2e-9 -3e-6 0.4} {3e-9 1e-6 0.5}}
+        {{1e-9 -2e-6 0.3} {2e-9 3e-6 0.4} {3e-9 -1e-6 0.5}}
+        {{1e-9 1e-6 0.3} {2e-9 -2e-6 0.4} {3e-9 2.5e-6 0.5}}
+    } {
+        tub::peak_point [dict create names $names rows $rows] inv4
+    }
+} -result {{time 2e-9 net -3e-6 levels {inv4_t1 0.4}} {time 2e-9 net 3e-6 levels {inv4_t1 0.4}} {time 3e-9 net 2.5e-6 levels {inv4_t1 0.5}}}
+
+test tub-7.4 {the two methods agree within 5 %, just past fails, and a zero sum fails} -body {
+    lmap static {-1.049e-5 -0.951e-5 -1.051e-5 -0.949e-5 1.0e-5} {
+        list [catch {tub::static_difference [dict create transient -1.0e-5 static $static]} result] \
+            [expr {[string is double $result] ? [format %.3f $result] : $result}]
+    }
+} -result {{0 0.049} {0 0.049} {1 {the DC run gives -1.051e-05 A where the transient's sum gives -1e-05 A, 5.1 % apart}} {1 {the DC run gives -9.49e-06 A where the transient's sum gives -1e-05 A, 5.1 % apart}} {1 {the DC run gives 1e-05 A where the transient's sum gives -1e-05 A, 200.0 % apart}}}
+
+test tub-7.5 {a record of no segment of the deck, or a missing record column, fails} -body {
+    set segment [lindex [probed [list [tub::segment inv4 INVX4 4.5 1.0 12.0]]] 0]
+    set deck [tub::tran_deck h n [list $segment] 3.6 0.3 inv4]
+    list [lsearch -inline -regexp [split $deck \n] {^wrdata }] \
+        [catch {tub::tran_deck h n [list $segment] 3.6 0.3 nand} first] $first \
+        [catch {tub::peak_point [dict create names {time v(x)} rows {{0 1}}] inv4} second] $second \
+        [catch {tub::static_difference {transient 0.0 static 1e-6}} third] $third
+} -result {{wrdata record.txt inv4_net v(inv4_a1) v(inv4_y1) v(inv4_t1) v(inv4_a2) v(inv4_y2) v(inv4_t2)} 1 {no segment nand to record} 1 {the record holds no inv4_net} 1 {the transient conduction sum is zero at its peak}}
 
 #------------------------------------------------------------------------
 # Command
@@ -474,8 +693,11 @@ test tub-5.1 {the bench runs one short segment of each cell in ngspice} -body {
          [expr {abs([dict get $found tub_current_zero]) > 0.001 && abs([dict get $found tub_current_zero]) < 100}] \
          [expr {[dict get $found forward_peak] > 0.01 && [dict get $found forward_peak] <= [dict get $found bounce]}] \
          [expr {[dict get $found tie_current_peak] > 1 && [dict get $found tie_current_peak] < 1000}] \
+         [expr {[dict get $found conduction_peak] > 0.01 && [dict get $found conduction_peak] < [dict get $found tie_current_peak]}] \
+         [expr {[dict get $found conduction_peak] >= [dict get $found conduction_net_peak]
+             && [dict get $found conduction_peak] >= [dict get $found impact_peak]}] \
          [file exists $folder/run/tran/deck.sp] [file exists $folder/run/dc/deck.out]
-} -result {0 {} {bounce_rise bounce_fall bounce_inv bounce_inv4 bounce_nand bounce tub_current_rbb tub_current_rbb_inv tub_current_rbb_inv4 tub_current_rbb_nand tub_current_zero tub_current_zero_inv tub_current_zero_inv4 tub_current_zero_nand tub_current_fbb tub_current_fbb_inv tub_current_fbb_inv4 tub_current_fbb_nand forward_peak forward_peak_inv forward_peak_inv4 forward_peak_nand tie_current_peak tie_current_peak_inv tie_current_peak_inv4 tie_current_peak_nand} 1 1 1 1 1 1 1 1}
+} -result {0 {} {bounce_rise bounce_fall bounce_inv bounce_inv4 bounce_nand bounce tub_current_rbb tub_current_rbb_inv tub_current_rbb_inv4 tub_current_rbb_nand tub_current_zero tub_current_zero_inv tub_current_zero_inv4 tub_current_zero_nand tub_current_fbb tub_current_fbb_inv tub_current_fbb_inv4 tub_current_fbb_nand forward_peak forward_peak_inv forward_peak_inv4 forward_peak_nand tie_current_peak tie_current_peak_inv tie_current_peak_inv4 tie_current_peak_nand conduction_peak conduction_peak_inv conduction_peak_inv4 conduction_peak_nand conduction_net_peak conduction_net_peak_inv conduction_net_peak_inv4 conduction_net_peak_nand junction_peak junction_peak_inv junction_peak_inv4 junction_peak_nand impact_peak impact_peak_inv impact_peak_inv4 impact_peak_nand} 1 1 1 1 1 1 1 1 1 1}
 
 test tub-5.2 {garbled ngspice output fails the bench and prints no figure} -body {
     set folder $scratch/garbled
@@ -489,10 +711,10 @@ test tub-5.3 {a missing netlist, LEF or supply fails} -body {
     set folder $scratch/missing
     file mkdir $folder
     set changes [kit_folder $folder]
-    lmap {key value} [list SIGNOFF_NETLIST $folder/none.spice SIGNOFF_VDD "" SIGNOFF_VNB low] {
+    lmap {key value} [list SIGNOFF_NETLIST $folder/none.spice SIGNOFF_VDD "" SIGNOFF_VNB low PDK_ROOT ""] {
         lrange [run_tub [list -lef $cases/cells.lef] [dict replace $changes $key $value]] 0 2
     }
-} -result {{1 {} {tub: SIGNOFF_NETLIST names */missing/none.spice, which cannot be read}} {1 {} {tub: SIGNOFF_VDD is not set}} {1 {} {tub: SIGNOFF_VNB is 'low', not a number}}} -match glob
+} -result {{1 {} {tub: SIGNOFF_NETLIST names */missing/none.spice, which cannot be read}} {1 {} {tub: SIGNOFF_VDD is not set}} {1 {} {tub: SIGNOFF_VNB is 'low', not a number}} {1 {} {tub: PDK_ROOT is not set, so the kit's tub junction cannot be read}}} -match glob
 
 test tub-5.4 {a bad option, pitch or LEF path fails} -body {
     set folder $scratch/options
@@ -523,6 +745,19 @@ test tub-5.6 {a garbled or missing peak in the ngspice output fails the bench an
         lrange [run_tub [list -pitch 5.5 -lef $cases/cells.lef] $changes] 0 2
     }
 } -result {{1 {} {tub: inv_t2_peak reads '5.93#958e-02', not a number}} {1 {} {tub: no value of nand_tie_low in the ngspice output}}}
+
+test tub-5.8 {a conduction vector that ngspice lacks fails the bench and prints no figure} -body {
+    set folder $scratch/vector
+    file mkdir $folder
+    set lines [split [read_text $cases/peaks_garbled.txt] \n]
+    set at [lsearch -regexp $lines {^inv_conduction_high}]
+    write_text $folder/novector.txt [join [linsert [string map {5.93#958e-02 5.938958e-02} $lines] $at \
+        {Error: no such device or model name n.xinv_cell2.xn.nsg13_hv_nmos} \
+        {Warning from checkvalid: vector @n.xinv_cell2.xn.nsg13_hv_nmos[ibe] is not available or has zero length.} \
+        {Error: RHS "inv_net + @n.xinv_cell2.xn.nsg13_hv_nmos[ibe]" invalid}] \n]
+    set changes [dict merge [kit_folder $folder] [fake_ngspice $folder $folder/novector.txt]]
+    lrange [run_tub [list -pitch 5.5 -lef $cases/cells.lef] $changes] 0 2
+} -match glob -result {1 {} {tub: */run/tran: ngspice reported: Error: no such device or model name n.xinv_cell2.xn.nsg13_hv_nmos}}
 
 test tub-5.7 {a LEF or a netlist without INVX4 fails the bench and prints no figure} -body {
     set folder $scratch/invx4
