@@ -171,11 +171,29 @@ update: $(ABSTRACT) $(VERILOG) $(LIBERTY)
 unit:
 	tclsh tests/all.tcl
 
+# Largest forward bias that the tub rows allow, one search per forward-biased
+# corner on the tub bench's runs of the last signoff run, and the
+# quasi-static check of the conduction sum
+FBB_CORNERS := $(shell tclsh char/fbb.tcl corners)
+FBB_PARTS   := $(FBB_CORNERS:%=build/char/fbb/search/%.txt)
+FBB_SOURCES := build/signoff/tub-smith/report.json char/fbb.tcl bench/tub.tcl char/corners.tcl signoff/tub-smith.toml
+
+build/char/fbb/search/%.txt: $(FBB_SOURCES)
+	tclsh char/fbb.tcl search $* $@.part
+	mv $@.part $@
+
+build/char/fbb/static.txt: $(FBB_SOURCES)
+	tclsh char/fbb.tcl static $@.part
+	mv $@.part $@
+
+build/char/fbb/fbb.txt: $(FBB_PARTS) char/fbb.tcl
+	tclsh char/fbb.tcl merge $@ $(FBB_PARTS)
+
 # after signoff run, whose report the datasheet reads and names; the block's
 # picture and the plots are copied beside it into doc/
 BLOCK_REPORTS := $(BLOCK)/flow_report.txt $(BLOCK)/tiecheck_routed.txt $(BLOCK)/sta.txt $(BLOCK)/routed.png
 
-datasheet: $(LIBERTY) $(STUDIES) build/char/resistance/idsat.txt build/signoff/tub-smith/report.json build/char/sigma/sigma.txt $(BLOCK_REPORTS)
+datasheet: $(LIBERTY) $(STUDIES) build/char/resistance/idsat.txt build/signoff/tub-smith/report.json build/char/sigma/sigma.txt build/char/fbb/fbb.txt build/char/fbb/static.txt $(BLOCK_REPORTS)
 	tclsh char/datasheet.tcl doc/datasheet.rst
 
 build/char/resistance/idsat.txt: build/char/resistance/resistance.txt

@@ -57,6 +57,7 @@ source [file join $datasheet::root char liberty.tcl]
 source [file join $datasheet::root char spice.tcl]
 source [file join $datasheet::root char bias.tcl]
 source [file join $datasheet::root char sigma.tcl]
+source [file join $datasheet::root char fbb.tcl]
 
 #------------------------------------------------------------------------
 # Files
@@ -783,6 +784,20 @@ proc datasheet::read_sigma {root sources report} {
     return $table
 }
 
+# a file of the forward-bias study, which must name the sign-off run
+proc datasheet::read_fbb {root sources report key reader} {
+    set relative [dict get $sources $key]
+    if {[catch {{*}$reader [file join $root $relative]} found]} {
+        error "datasheet: $found"
+    }
+    set hash [sha2::sha256 -hex -filename [file join $root [dict get $sources report]]]
+    if {[dict get $found report] ne $hash || [dict get $found run] ne [dict get $report name]
+            || [dict get $found signoff] ne [dict get $report version]} {
+        error "datasheet: $relative is not from the sign-off run of [dict get $sources report]; make it again"
+    }
+    return $found
+}
+
 #------------------------------------------------------------------------
 # Commit
 #------------------------------------------------------------------------
@@ -908,6 +923,15 @@ proc datasheet::signed {value digits} {
     return $text
 }
 
+# a bias in mV as volts, signed where it is not zero
+proc datasheet::millivolts {value} {
+    set text [format %g [expr {$value / 1000.0}]]
+    if {$value > 0} {
+        return "+$text"
+    }
+    return $text
+}
+
 proc datasheet::list_words {words} {
     if {[llength $words] < 2} {
         return [join $words]
@@ -941,6 +965,8 @@ proc datasheet::sources {root kit_lef} {
         bias_plots    build/char/bias/plots \
         sigma_table   build/char/sigma/sigma.txt \
         sigma_plot    build/char/sigma/sigma.svg \
+        fbb_table     build/char/fbb/fbb.txt \
+        fbb_static    build/char/fbb/static.txt \
         kit_lef       $kit_lef]
 }
 
@@ -998,6 +1024,8 @@ proc datasheet::make {sources {commit ""}} {
         bias_compare  "bias comparison"
         sigma_table   "sigma table"
         sigma_plot    "sigma plot"
+        fbb_table     "forward-bias study"
+        fbb_static    "quasi-static check"
     }
     foreach {key what} $wanted {
         datasheet::require [file join $root [dict get $sources $key]] $what
@@ -1061,13 +1089,15 @@ proc datasheet::make {sources {commit ""}} {
     }
     set study [datasheet::read_bias $root $sources [bias::swept_cells] $libraries $plots]
     set spread [datasheet::read_sigma $root $sources $report]
+    set fbb [datasheet::read_fbb $root $sources $report fbb_table fbb::read_table]
+    set static [datasheet::read_fbb $root $sources $report fbb_static fbb::read_static]
 
     # sections
     set parts {}
     lappend parts [datasheet::heading "tub-smith library datasheet" = 1]
     lappend parts [datasheet::part_design]
     lappend parts [datasheet::part_cells $built $sizes $kit_sizes $conditions $lef $fo4]
-    lappend parts [datasheet::part_corners $libraries]
+    lappend parts [datasheet::part_corners $libraries $fbb]
     lappend parts [datasheet::part_pins $logic $libraries]
     lappend parts [datasheet::part_timing $logic $corners $libraries $resistances]
     lappend parts [datasheet::part_bias [bias::swept_cells] $study $commit]
@@ -1075,7 +1105,7 @@ proc datasheet::make {sources {commit ""}} {
     lappend parts [datasheet::part_fo4 $fo4 [dict get $libraries $full_corner tree]]
     lappend parts [datasheet::part_margins $logic [dict keys $corners] $values $report]
     lappend parts [datasheet::part_sigma $spread $report]
-    lappend parts [datasheet::part_tub [dict keys $corners] $values $tub_logs]
+    lappend parts [datasheet::part_tub [dict keys $corners] $values $tub_logs $static]
     lappend parts [datasheet::part_block $flow $ties $sta]
     lappend parts [datasheet::part_signoff $report $pending]
     lappend parts [datasheet::part_source $report $commit]
@@ -1237,7 +1267,7 @@ proc datasheet::corner_title {corner library} {
         [dict get $library temperature] [datasheet::signed [dict get $library vnb] 1]]
 }
 
-proc datasheet::part_corners {libraries} {
+proc datasheet::part_corners {libraries fbb} {
     set rows {}
     dict for {corner library} $libraries {
         set values [dict get $library values]
@@ -1253,6 +1283,96 @@ proc datasheet::part_corners {libraries} {
         bias points."]
     append text \n\n [datasheet::table {corner process "VDD (V)" "temperature (C)" "VNB (V)" "Liberty file"} \
         $rows {l l r r r l}]
+    append text \n\n [datasheet::part_forward_limit $libraries $fbb]
+    return $text
+}
+
+# forward-bias limit beside the corners, from the study of fbb.txt
+proc datasheet::part_forward_limit {libraries fbb} {
+    set forward [dict filter $libraries script {corner library} {
+        expr {[dict get $library values vnb] > 0}
+    }]
+    set studied [dict get $fbb corners]
+    dict for {corner library} $forward {
+        if {![dict exists $studied $corner]} {
+            error "datasheet: the forward-bias study gives no limit at $corner"
+        }
+        foreach key {process vdd temp vnb} {
+            set study [dict get $studied $corner $key]
+            set wanted [dict get $library values $key]
+            if {$key eq "process" ? $study ne $wanted : abs($study - $wanted) > 1e-6} {
+                error "datasheet: the forward-bias study has $corner at $key $study, but the configuration at $wanted"
+            }
+        }
+    }
+    dict for {corner entry} $studied {
+        if {![dict exists $forward $corner]} {
+            error "datasheet: the forward-bias study gives a limit at $corner, which is no forward-biased corner"
+        }
+    }
+    if {[dict size $forward] == 0} {
+        return [datasheet::paragraph "No corner forward-biases the tub, so no forward-bias limit is given."]
+    }
+
+    set maxima [dict get $fbb max]
+    foreach name {forward_peak conduction_peak} {
+        if {![dict exists $maxima $name]} {
+            error "datasheet: the forward-bias study gives no limit of $name"
+        }
+    }
+    set searches {}
+    set rows {}
+    dict for {corner entry} $studied {
+        set row [list $corner [dict get $entry process] [format %.2f [dict get $entry vdd]] \
+            [format %g [dict get $entry temp]] [datasheet::signed [dict get $entry vnb] 2]]
+        foreach {names limit} [dict get $entry limits] {
+            set key [join $names " and "]
+            if {$key ni $searches} {
+                lappend searches $key
+            }
+            if {$limit eq "none"} {
+                lappend row none
+            } else {
+                lappend row [datasheet::signed $limit 2]
+            }
+        }
+        lappend rows $row
+    }
+    if {$searches ne {{forward_peak and conduction_peak} forward_peak}} {
+        error "datasheet: the forward-bias study searched [join $searches {, }], not both rows and the forward peak alone"
+    }
+
+    # conduction at zero bias where no VNB meets both rows
+    set zero {}
+    dict for {corner entry} $studied {
+        foreach point [dict get $entry points] {
+            lassign $point vnb figures
+            if {abs($vnb) < 1e-6 && [lindex [dict get $entry limits] 1] eq "none"} {
+                lappend zero [dict get $figures conduction_peak]
+            }
+        }
+    }
+
+    set text [datasheet::paragraph "The forward bias that the tub rows of section\
+        [datasheet::section_number tub] allow is given below for the process, supply and temperature\
+        of each forward-biased corner. The forward peak must stay within\
+        [format %g [dict get $maxima forward_peak]] V and the tub conduction within\
+        [format %g [dict get $maxima conduction_peak]] uA. The limit is the largest\
+        VNB at which they hold, searched from [datasheet::millivolts $fbb::lowest] to\
+        [datasheet::millivolts $fbb::highest] V in steps of [format %g [expr {$fbb::coarse / 1000.0}]] V\
+        and then [format %g [expr {$fbb::fine / 1000.0}]] V by the transient of the tub bench alone ([datasheet::literal char/fbb.tcl], run by\
+        [datasheet::literal "make datasheet"] into [datasheet::literal build/char/fbb/fbb.txt] on the\
+        headers and netlists of the sign-off run of section [datasheet::section_number signoff]).\
+        Points at the bias of a sign-off corner are taken from that run. The search takes both rows\
+        to fail at every VNB above one at which they fail, and stops once it has bracketed the limit.\
+        The limit of the forward peak alone is given beside it. The corners keep their own bias."]
+    if {[llength $zero] > 0 && [llength $zero] == [dict size $studied]} {
+        append text \n\n [datasheet::paragraph [format "At none of these corners do both rows hold at\
+            any VNB from 0 V up, as the tub conduction already exceeds its limit at 0 V (%s to %s uA)." \
+            [format %.3g [tcl::mathfunc::min {*}$zero]] [format %.3g [tcl::mathfunc::max {*}$zero]]]]
+    }
+    append text \n\n [datasheet::table {corner process "VDD (V)" "temperature (C)" "VNB (V)" \
+        "limit (V)" "forward peak alone (V)"} $rows {l l r r r r r}]
     return $text
 }
 
@@ -2033,24 +2153,32 @@ proc datasheet::part_sigma {table report} {
     return $text
 }
 
-proc datasheet::part_tub {corners values tub_logs} {
+# one figure that the tub bench printed at a corner
+proc datasheet::tub_figure {tub_logs corner name} {
+    set log [dict get $tub_logs $corner]
+    if {![dict exists $log $name]} {
+        error "datasheet: the tub bench printed no $name at $corner"
+    }
+    return [dict get $log $name]
+}
+
+proc datasheet::part_tub {corners values tub_logs static} {
     set rows {}
+    set peaks {}
     foreach corner $corners {
-        set log [dict get $tub_logs $corner]
         set row [list $corner]
         foreach name {bounce_inv bounce_inv4 bounce_nand bounce} {
-            if {![dict exists $log $name]} {
-                error "datasheet: the tub bench printed no $name at $corner"
-            }
-            lappend row [format %.3f [dict get $log $name]]
+            lappend row [format %.3f [datasheet::tub_figure $tub_logs $corner $name]]
         }
         foreach name {tub_current_rbb tub_current_zero tub_current_fbb} {
-            if {![dict exists $log $name]} {
-                error "datasheet: the tub bench printed no $name at $corner"
-            }
-            lappend row [format %.3g [dict get $log $name]]
+            lappend row [format %.3g [datasheet::tub_figure $tub_logs $corner $name]]
         }
         lappend rows $row
+        set row [list $corner [format %.3f [datasheet::tub_figure $tub_logs $corner forward_peak]]]
+        foreach name {tie_current_peak conduction_peak conduction_net_peak junction_peak impact_peak} {
+            lappend row [format %.3g [datasheet::tub_figure $tub_logs $corner $name]]
+        }
+        lappend peaks $row
     }
     set leak {}
     foreach corner $corners {
@@ -2068,6 +2196,35 @@ proc datasheet::part_tub {corners values tub_logs} {
         with VNB at -1.0, 0 and +0.3 V. Bounce is in V, current in pA."]
     append text \n\n [datasheet::table {corner "INVX1 (V)" "INVX4 (V)" "NAND2X1 (V)" "worst (V)" \
         "VNB -1.0 (pA)" "VNB 0 (pA)" "VNB +0.3 (pA)"} $rows {l r r r r r r r}]
+    append text \n\n [datasheet::paragraph "During the same edges the bench also records the peaks\
+        below, each the largest of the three segments at the corner's own VNB. The forward peak is\
+        the highest tub potential of any cell against VSS. The tie current is the largest current in\
+        the VNB ties of a segment, most of it the displacement current that charges the tub\
+        through the NMOS gate, junction and wiring capacitance. The tub conduction leaves that out.\
+        At every time point ngspice sums, over every NMOS on the segment's tub, the model's DC bulk\
+        current (source and drain junctions, impact ionisation, GIDL and gate current, no charge\
+        term), and over every tub junction the diode current less its charging current and its gmin\
+        conductance. Current out of VNB into the tub counts positive. The junction part and the\
+        impact ionisation part are summed apart. Impact ionisation drives current out of the tub\
+        while a forward junction draws it in, so the net sum can cancel. The conduction is therefore\
+        the sum of the magnitudes of the junction part, the impact ionisation part and the rest, and\
+        its peak is taken over both edges. The net current is given beside it. The peaks of the parts\
+        fall at different instants, so they need not add up to the peak of the whole. Currents are\
+        in uA."]
+    append text \n\n [datasheet::table {corner "forward peak (V)" "tie current (uA)" "conduction (uA)" \
+        "net (uA)" "junction (uA)" "impact ionisation (uA)"} $peaks {l r r r r r r}]
+    append text \n\n [datasheet::paragraph [format "The sum was checked at the peak of the net current\
+        of the %s segment at %s (%s V VNB, %.3f ns), where it gave %.4g uA. A DC run with every tub\
+        piece, input and output of that segment's cells held at the level of that instant gave %.4g\
+        uA from the sources on the tub pieces, %.1f %% apart. The kit's NMOS model puts its\
+        junctions and channel bulk behind a bulk resistance network, whose inner nodes lag the tub\
+        terminal during an edge and which the DC run holds at the terminal, so the two are held to\
+        agree within %g %% (%s, from the sign-off run of section %d)." \
+        [dict get $static cell] [dict get $static corner] \
+        [datasheet::signed [dict get $static vnb_V] 2] [dict get $static time_ns] \
+        [dict get $static transient_uA] [dict get $static static_uA] [dict get $static difference_pct] \
+        [dict get $static tolerance_pct] [datasheet::literal build/char/fbb/static.txt] \
+        [datasheet::section_number signoff]]]
     append text \n\n [datasheet::paragraph "Forward bias conducts. At 125 C a VNB of +0.3 V is about\
         9 kT/q across every NMOS source junction, and the tub bounce adds to it during an edge. The\
         parasitic NPN formed by an NMOS source, the tub and the nBuLay at VDD is modelled by no\
