@@ -173,13 +173,15 @@ unit:
 
 # Largest forward bias that the tub rows allow, one search per forward-biased
 # corner on the tub bench's runs of the last signoff run, and the
-# quasi-static check of the conduction sum
+# quasi-static check of the conduction sum. FBB_ROWS="forward_peak,conduction_peak
+# forward_peak" adds the limit of the forward peak alone, at about 150 s of CPU.
+FBB_ROWS    ?= forward_peak,conduction_peak
 FBB_CORNERS := $(shell tclsh char/fbb.tcl corners)
 FBB_PARTS   := $(FBB_CORNERS:%=build/char/fbb/search/%.txt)
 FBB_SOURCES := build/signoff/tub-smith/report.json char/fbb.tcl bench/tub.tcl char/corners.tcl signoff/tub-smith.toml
 
 build/char/fbb/search/%.txt: $(FBB_SOURCES)
-	tclsh char/fbb.tcl search $* $@.part
+	tclsh char/fbb.tcl search $* $@.part $(FBB_ROWS)
 	mv $@.part $@
 
 build/char/fbb/static.txt: $(FBB_SOURCES)

@@ -1320,16 +1320,21 @@ proc datasheet::part_forward_limit {libraries fbb} {
             error "datasheet: the forward-bias study gives no limit of $name"
         }
     }
-    set searches {}
+    # both rows first, then the forward peak alone where it was searched
     set rows {}
+    set alone 1
     dict for {corner entry} $studied {
         set row [list $corner [dict get $entry process] [format %.2f [dict get $entry vdd]] \
             [format %g [dict get $entry temp]] [datasheet::signed [dict get $entry vnb] 2]]
-        foreach {names limit} [dict get $entry limits] {
-            set key [join $names " and "]
-            if {$key ni $searches} {
-                lappend searches $key
-            }
+        set limits [dict get $entry limits]
+        if {[lindex $limits 0] ne {forward_peak conduction_peak}} {
+            error "datasheet: the forward-bias study at $corner first searched [join [lindex $limits 0] ,],\
+                not forward_peak,conduction_peak"
+        }
+        if {[llength $limits] != 4 || [lindex $limits 2] ne "forward_peak"} {
+            set alone 0
+        }
+        foreach {names limit} [lrange $limits 0 3] {
             if {$limit eq "none"} {
                 lappend row none
             } else {
@@ -1338,8 +1343,11 @@ proc datasheet::part_forward_limit {libraries fbb} {
         }
         lappend rows $row
     }
-    if {$searches ne {{forward_peak and conduction_peak} forward_peak}} {
-        error "datasheet: the forward-bias study searched [join $searches {, }], not both rows and the forward peak alone"
+    set heads {corner process "VDD (V)" "temperature (C)" "VNB (V)" "limit (V)"}
+    if {$alone} {
+        lappend heads "forward peak alone (V)"
+    } else {
+        set rows [lmap row $rows {lrange $row 0 5}]
     }
 
     # conduction at zero bias where no VNB meets both rows
@@ -1365,14 +1373,14 @@ proc datasheet::part_forward_limit {libraries fbb} {
         headers and netlists of the sign-off run of section [datasheet::section_number signoff]).\
         Points at the bias of a sign-off corner are taken from that run. The search takes both rows\
         to fail at every VNB above one at which they fail, and stops once it has bracketed the limit.\
-        The limit of the forward peak alone is given beside it. The corners keep their own bias."]
+        [expr {$alone ? "The limit of the forward peak alone, searched in the same way, is given beside it." : ""}]\
+        The corners keep their own bias."]
     if {[llength $zero] > 0 && [llength $zero] == [dict size $studied]} {
         append text \n\n [datasheet::paragraph [format "At none of these corners do both rows hold at\
             any VNB from 0 V up, as the tub conduction already exceeds its limit at 0 V (%s to %s uA)." \
             [format %.3g [tcl::mathfunc::min {*}$zero]] [format %.3g [tcl::mathfunc::max {*}$zero]]]]
     }
-    append text \n\n [datasheet::table {corner process "VDD (V)" "temperature (C)" "VNB (V)" \
-        "limit (V)" "forward peak alone (V)"} $rows {l l r r r r r}]
+    append text \n\n [datasheet::table $heads $rows [lrange {l l r r r r r} 0 [llength $heads]-1]]
     return $text
 }
 

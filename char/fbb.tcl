@@ -2,8 +2,9 @@
 # fbb.tcl  Largest forward bias that the tub rows allow
 #------------------------------------------------------------------------
 
-# Run as: tclsh char/fbb.tcl corners | search CORNER OUT | static OUT |
-# merge OUT PART..., after signoff run
+# Run as: tclsh char/fbb.tcl corners | search CORNER OUT [ROWS...] |
+# static OUT | merge OUT PART..., after signoff run. Each ROWS is a comma
+# list of tub figures, forward_peak,conduction_peak when none is given.
 
 package require json
 package require sha256
@@ -18,7 +19,6 @@ namespace eval fbb {
     # figures holds; the rows come from the sign-off configuration.
     variable searches {
         {forward_peak conduction_peak}
-        {forward_peak}
     }
 
     # search range and steps, mV
@@ -316,11 +316,13 @@ proc fbb::point_line {corner millivolts figures source names} {
 
 # search of one corner, its sign-off runs at the same process, supply
 # and temperature taken as points
-proc fbb::search_corner {corner out} {
+proc fbb::search_corner {corner out {searches ""}} {
     variable root
     variable run
-    variable searches
     variable points
+    if {$searches eq ""} {
+        set searches $fbb::searches
+    }
 
     set corners [corners::project $root]
     if {![dict exists [forward_corners $corners] $corner]} {
@@ -579,17 +581,18 @@ proc fbb::read_static {path} {
 
 proc fbb::main {arguments} {
     variable root
-    set usage "usage: tclsh char/fbb.tcl corners | search CORNER OUT | static OUT | merge OUT PART..."
+    set usage "usage: tclsh char/fbb.tcl corners | search CORNER OUT \[ROWS...\] | static OUT | merge OUT PART..."
     set arguments [lassign $arguments command]
     switch -- $command {
         corners {
             puts [dict keys [forward_corners [corners::project $root]]]
         }
         search {
-            if {[llength $arguments] != 2} {
+            if {[llength $arguments] < 2} {
                 error $usage
             }
-            search_corner {*}$arguments
+            lassign $arguments corner out
+            search_corner $corner $out [lmap rows [lrange $arguments 2 end] {split $rows ,}]
         }
         static {
             if {[llength $arguments] != 1} {

@@ -209,9 +209,9 @@ test fbb-3.5 {a report missing, not JSON or without a name fails} -body {
 } -result {{sign-off report none/report.json is missing} {sign-off report broken/report.json is not one JSON object} {sign-off report nameless/report.json gives no name}}
 
 test fbb-3.6 {the command names its usage, and a corner that does not forward-bias fails} -body {
-    list [catch {fbb::main {search tt_fbb}} first] $first \
+    list [catch {fbb::main {search}} first] $first \
         [catch {fbb::search_corner tt $scratch/tt.txt} second] $second
-} -result {1 {usage: tclsh char/fbb.tcl corners | search CORNER OUT | static OUT | merge OUT PART...} 1 {tt is no corner of the configuration that forward-biases the tub}}
+} -result {1 {usage: tclsh char/fbb.tcl corners | search CORNER OUT [ROWS...] | static OUT | merge OUT PART...} 1 {tt is no corner of the configuration that forward-biases the tub}}
 
 file delete -force $scratch
 
