@@ -173,9 +173,9 @@ unit:
 
 # Largest forward bias that the tub rows allow, one search per forward-biased
 # corner on the tub bench's runs of the last signoff run, and the
-# quasi-static check of the conduction sum. FBB_ROWS="forward_peak,conduction_peak
-# forward_peak" adds the limit of the forward peak alone, at about 150 s of CPU.
-FBB_ROWS    ?= forward_peak,conduction_peak
+# quasi-static check of the conduction sum. The second search takes the
+# forward peak alone, because the conduction row holds at no forward bias.
+FBB_ROWS    ?= forward_peak,conduction_peak forward_peak
 FBB_CORNERS := $(shell tclsh char/fbb.tcl corners)
 FBB_PARTS   := $(FBB_CORNERS:%=build/char/fbb/search/%.txt)
 FBB_SOURCES := build/signoff/tub-smith/report.json char/fbb.tcl bench/tub.tcl char/corners.tcl signoff/tub-smith.toml
