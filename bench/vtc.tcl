@@ -365,9 +365,10 @@ proc vtc::deck {cell ports header netlist vdd vnb curves} {
     return [join $lines \n]\n
 }
 
-# Lines of an ngspice log that void its results
+# Lines of an ngspice log that void its results. The first point of a DC
+# sweep that only the transient fallback solved is no DC point either.
 proc vtc::log_errors {text} {
-    set pattern {^\s*(Error|ERROR|Fatal|FATAL)\y|error:|simulation\(s\) aborted|Timestep too small|iteration limit|no such command|Unable to open|Undefined parameter|is not a valid|Too (few|many) parameters|could not find|nknown subckt}
+    set pattern {^\s*(Error|ERROR|Fatal|FATAL)\y|error:|simulation\(s\) aborted|Timestep too small|iteration limit|no such command|Unable to open|Undefined parameter|is not a valid|Too (few|many) parameters|could not find|nknown subckt|source stepping failed|Transient op\y}
     return [lsearch -all -inline -regexp [split $text \n] $pattern]
 }
 

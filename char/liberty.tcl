@@ -49,9 +49,15 @@ namespace eval liberty {
     # transient options as the sign-off re-simulation uses them
     variable options "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
-    # Leakage runs at a low gmin, so that gmin does not swamp picoamperes,
-    # and solve currents to 1e-18 A, since a tie cell leaks femtoamperes.
-    variable leakage_options "gmin=1e-15 abstol=1e-18"
+    # Leakage runs at a low gmin, so that gmin does not swamp picoamperes.
+    # The supply currents of an operating point carry a rounding residue of
+    # up to about 3e-17 A, so an abstol of 1e-18 could not be met on TIEHI
+    # at VNB 0, where every true current is smaller, and ngspice fell back
+    # to a transient. A state whose power, of either sign, is within
+    # leakage_floor times the sum of the supply voltages lies below that
+    # resolution and is written as 0 W.
+    variable leakage_options "gmin=1e-15 abstol=1e-17"
+    variable leakage_floor   1e-16
 }
 
 source [file join $liberty::root tech template.tcl]
@@ -798,14 +804,18 @@ proc liberty::static_result {folder text plan states vdd vnb} {
     set log [file join $folder deck.log]
     set result [liberty::pin_capacitance [liberty::edge_charges $text $plan $vdd $log]]
 
+    variable leakage_floor
     set leaks [liberty::rows $text leak 2]
     if {[llength $leaks] != [llength $states]} {
         error "ngspice reported [llength $leaks] of [llength $states] leakage states; see $log"
     }
+    set floor [expr {$leakage_floor * ($vdd + abs($vnb))}]
     set total 0.0
     foreach row $leaks levels $states {
         lassign $row index watts
-        if {$watts < 0} {
+        if {abs($watts) <= $floor} {
+            set watts 0.0
+        } elseif {$watts < 0} {
             error "leakage state $index draws [format %.3g $watts] W, which is negative; see $log"
         }
         dict set result leakage,[liberty::when_text $levels] [format %.6g [expr {$watts * 1e12}]]

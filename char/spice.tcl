@@ -43,10 +43,18 @@ proc spice::parse_value {text name} {
 
 # Lines that void a run, whatever it printed after them. With analysis
 # set, a log that ran no analysis at all fails too.
+#
+# Once gmin and source stepping have both failed, ngspice takes the end
+# of a short transient as the operating point and still prints its
+# values, so the last step of that ladder fails the run. A failed gmin
+# step that source stepping recovers is a true DC solution and passes.
 proc spice::check_log {text {analysis 0}} {
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)\M|error:|failed!|timestep too small|aborted|singular matrix|no such command|unable to open} $line]} {
             error "ngspice reported: [string trim $line]"
+        }
+        if {[regexp -nocase {source stepping failed|transient op\M} $line]} {
+            error "ngspice found no DC operating point: [string trim $line]"
         }
     }
     if {$analysis && ![regexp -line {^No\. of Data Rows : [1-9][0-9]*\s*$} $text]} {

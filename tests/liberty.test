@@ -157,6 +157,21 @@ test rows-1.6 {a good log passes the check} -body {
     spice::check_log [read_text $cases/ngspice/good.txt] 1
 } -result {}
 
+# TIEHI's leakage run at tt with abstol 1e-18, which printed 0.076 pW
+test rows-1.7 {an operating point taken from the transient fallback fails} -body {
+    spice::check_log [read_text $cases/ngspice/fallback.txt] 1
+} -returnCodes error -result {ngspice found no DC operating point: Warning: source stepping failed}
+
+test rows-1.8 {the fallback fails on its own note too} -body {
+    spice::check_log "Note: Transient op started\nNo. of Data Rows : 1\n" 1
+} -returnCodes error -result {ngspice found no DC operating point: Note: Transient op started}
+
+# TIEHI at tt_fbb, where source stepping found the point after gmin
+# stepping had failed
+test rows-1.9 {a point that source stepping recovers passes} -body {
+    spice::check_log [read_text $cases/ngspice/recovered.txt] 1
+} -result {}
+
 #------------------------------------------------------------------------
 # Pin capacitance and leakage
 #------------------------------------------------------------------------
@@ -181,6 +196,24 @@ test static-1.2 {negative leakage fails} -body {
 } -cleanup {
     removeDirectory static
 } -returnCodes error -match glob -result {leakage state 0 draws -1e-12 W, which is negative*}
+
+# The floor at 3.3 V and VNB -1.0 V is 4.3e-16 W.
+test static-1.2a {a state within the floor, either sign, draws 0 W; one past it keeps its figure} -body {
+    set folder [makeDirectory static]
+    set text "leak 0 -4.29e-16\nleak 1 4.29e-16\nleak 2 4.31e-16\nleak 3 1e-12\n"
+    liberty::static_result $folder $text {} {{A 0 B 0} {A 0 B 1} {A 1 B 0} {A 1 B 1}} 3.3 -1.0
+    set result [liberty::load_result $folder/result.txt]
+    lmap state {{!A & !B} {!A & B} {A & !B} {A & B}} {dict get $result leakage,$state}
+} -cleanup {
+    removeDirectory static
+} -result {0 0 0.000431 1}
+
+test static-1.2b {a negative state just past the floor fails} -body {
+    set folder [makeDirectory static]
+    liberty::static_result $folder "leak 0 -4.31e-16\n" {} {{A 0}} 3.3 -1.0
+} -cleanup {
+    removeDirectory static
+} -returnCodes error -match glob -result {leakage state 0 draws -4.31e-16 W, which is negative*}
 
 test static-1.3 {a missing leakage state fails} -body {
     set folder [makeDirectory static]

@@ -400,6 +400,11 @@ test vtc-5.6 {the log check finds ngspice errors} -body {
     llength [vtc::log_errors "Circuit: x\nError: unknown subckt: xdut in_a out INVX1\nngspice-45 done\nError on line 3 :\n doAnalyses: iteration limit reached"]
 } -result 3
 
+test vtc-5.7 {a sweep whose first point took the transient fallback fails, a recovered gmin step passes} -body {
+    list [vtc::log_errors "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed"] \
+        [vtc::log_errors "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully"]
+} -result {{} {{Warning: source stepping failed} {Note: Transient op started} {Note: Transient op finished successfully}}}
+
 #------------------------------------------------------------------------
 # Bench runs
 #------------------------------------------------------------------------
