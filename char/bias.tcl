@@ -120,66 +120,85 @@ proc bias::jobs {conditions} {
 # Arc job: delay at every point, slowest side state
 #------------------------------------------------------------------------
 
-proc bias::run_arc {condition cell pin} {
-    set entry [bias::condition $condition]
-    set vdd [dict get $entry vdd]
+# One trial dict per VNB point, side state and edge of `pin`, at the pin
+# capacitance point of char/liberty.tcl, whose supplies must settle
+proc bias::arc_plan {cell pin vdd} {
     set inputs [cells::inputs $cell]
-    set function [cells::field $cell function]
-    set out [liberty::node [lindex [liberty::outputs $cell] 0]]
-    set in [liberty::node $pin]
-    set states [logic::side_states $function $inputs $pin]
+    set states [logic::side_states [cells::field $cell function] $inputs $pin]
     if {![llength $states]} {
         error "the output of $cell never follows $pin"
     }
-
-    # one edge at the pin capacitance point of char/liberty.tcl
     lassign [liberty::pin_window] start duration stop
-    set half [expr {$vdd / 2.0}]
-    set tran [format "tran %.4g %.6g 0 %.4g" [expr {$stop / 2000.0}] $stop [expr {$stop / 1000.0}]]
-
-    set lines [liberty::circuit $cell [lindex [dict get $entry corners] 0]]
-    lappend lines ".option $liberty::options" ".control" "set num_threads=1" \
-        "alter cload_$out = [expr {$liberty::pin_load * 1e-12}]"
     set plan {}
     foreach vnb [bias::points] {
-        lappend lines "alter vvnb = $vnb"
         foreach state $states {
             lassign $state levels sense
+            set holds {}
+            foreach {other level} $levels {
+                lappend holds $other [expr {$level * $vdd}]
+            }
             foreach edge {rise fall} {
-                set from [expr {$edge eq "rise" ? 0 : $vdd}]
-                set to [expr {$edge eq "rise" ? $vdd : 0}]
-                set output_edge [expr {($edge eq "rise") == ($sense eq "positive") ? "rise" : "fall"}]
-                foreach {other level} $levels {
-                    lappend lines [liberty::hold $other [expr {$level * $vdd}]]
-                }
-                lappend lines \
-                    "alter @v$in\[pwl\] = \[ [liberty::ramp $start $duration $from $to $stop] \]" \
-                    $tran \
-                    "meas tran tin when v($in)=$half $edge=1" \
-                    "meas tran tout when v($out)=$half $output_edge=1" \
-                    "echo trial [llength $plan] \$&tin \$&tout" \
-                    "destroy all"
-                lappend plan [list $vnb $output_edge [bias::state_name $levels]]
+                lappend plan [dict create number [llength $plan] vnb $vnb holds $holds \
+                    state [bias::state_name $levels] node [liberty::node $pin] edge $edge \
+                    output_edge [expr {($edge eq "rise") == ($sense eq "positive") ? "rise" : "fall"}] \
+                    from [expr {$edge eq "rise" ? 0 : $vdd}] to [expr {$edge eq "rise" ? $vdd : 0}] \
+                    start $start duration $duration settle [expr {$stop - $start - $duration}] \
+                    vdd $vdd sources {vvdd vvnb}]
             }
         }
     }
-    lappend lines "quit" ".endc"
+    return $plan
+}
 
+# Deck lines of one arc trial at one pass. The time step stays that of
+# the pin capacitance window, so a longer window does not move the delay.
+proc bias::arc_lines {out trial pass} {
+    foreach key {number vnb holds node edge output_edge from to start duration settle vdd sources} {
+        set $key [dict get $trial $key]
+    }
+    lassign [liberty::window $start $duration $settle $pass] check stop
+    set first_stop [lindex [liberty::pin_window] 2]
+    set half [expr {$vdd / 2.0}]
+    set lines [list "alter vvnb = $vnb"]
+    foreach {other volts} $holds {
+        lappend lines [liberty::hold $other $volts]
+    }
+    lappend lines \
+        "alter @v$node\[pwl\] = \[ [liberty::ramp $start $duration $from $to $stop] \]" \
+        [format "tran %.4g %.6g 0 %.4g" [expr {$first_stop / 2000.0}] $stop [expr {$first_stop / 1000.0}]] \
+        "meas tran tin when v($node)=$half $edge=1" \
+        "meas tran tout when v($out)=$half $output_edge=1" \
+        {*}[liberty::settle_lines $number $sources $check $stop] \
+        "echo trial $number \$&tin \$&tout" \
+        "destroy all"
+    return $lines
+}
+
+proc bias::run_arc {condition cell pin} {
+    set entry [bias::condition $condition]
+    set vdd [dict get $entry vdd]
+    set out [liberty::node [lindex [liberty::outputs $cell] 0]]
+    set plan [bias::arc_plan $cell $pin $vdd]
+
+    set head [liberty::circuit $cell [lindex [dict get $entry corners] 0]]
+    lappend head ".option $liberty::options" ".control" "set num_threads=1" \
+        "alter cload_$out = [expr {$liberty::pin_load * 1e-12}]"
     set folder [bias::folder $condition $cell $pin]
-    set text [liberty::simulate $folder "$cell arc $pin over VNB at $condition" $lines]
+    set found [lindex [liberty::run_trials $folder "$cell arc $pin over VNB at $condition" $head $plan \
+        [list bias::arc_lines $out] trial] 1]
+    set text [join [concat {*}[lmap trial $plan {dict get $found [dict get $trial number]}]] \n]
     set rows [liberty::rows $text trial 3]
     if {[llength $rows] != [llength $plan]} {
         error "ngspice reported [llength $rows] of [llength $plan] trials; see $folder/deck.log"
     }
     set measured {}
-    set number 0
-    foreach row $rows entry $plan {
+    foreach row $rows trial $plan {
         lassign $row index tin tout
-        if {$index != $number} {
-            error "trial $index came back in place of $number; see $folder/deck.log"
+        if {$index != [dict get $trial number]} {
+            error "trial $index came back in place of [dict get $trial number]; see $folder/deck.log"
         }
-        lappend measured [list {*}$entry [expr {($tout - $tin) * 1e12}]]
-        incr number
+        lappend measured [list [dict get $trial vnb] [dict get $trial output_edge] [dict get $trial state] \
+            [expr {($tout - $tin) * 1e12}]]
     }
 
     set lines {}
@@ -189,6 +208,46 @@ proc bias::run_arc {condition cell pin} {
         lappend lines [bias::delay_line $condition $cell $pin $edge $vnb $delay $state]
     }
     spice::write_text [file join $folder result.txt] "[join $lines \n]\n"
+}
+
+# Delays of every trial at one VNB point, in ps, from its own window
+# lengthened as it needs and from a window that ends at `long` s; runs in
+# `folder` and returns {own long} as {number delay ...} each
+proc bias::window_delays {condition cell pin vnb long folder} {
+    set entry [bias::condition $condition]
+    set vdd [dict get $entry vdd]
+    set out [liberty::node [lindex [liberty::outputs $cell] 0]]
+    set point [bias::point $vnb]
+    set plan [lmap trial [bias::arc_plan $cell $pin $vdd] {
+        expr {[dict get $trial vnb] eq $point ? $trial : [continue]}
+    }]
+    set head [liberty::circuit $cell [lindex [dict get $entry corners] 0]]
+    lappend head ".option $liberty::options" ".control" "set num_threads=1" \
+        "alter cload_$out = [expr {$liberty::pin_load * 1e-12}]"
+
+    set figures {}
+    foreach run {own long} {
+        set trials $plan
+        if {$run eq "long"} {
+            set trials [lmap trial $plan {
+                set end [expr {[dict get $trial start] + [dict get $trial duration]}]
+                if {$long <= $end} {
+                    error [format "a window ending at %.4g ns cuts the ramp, which ends at %.4g ns" \
+                        [expr {$long * 1e9}] [expr {$end * 1e9}]]
+                }
+                dict set trial settle [expr {$long - $end}]
+            }]
+        }
+        set found [lindex [liberty::run_trials [file join $folder $run] "$cell $pin at VNB $point, $run window" \
+            $head $trials [list bias::arc_lines $out] trial] 1]
+        set delays [dict create]
+        foreach row [liberty::rows [join [concat {*}[dict values $found]] \n] trial 3] {
+            lassign $row number tin tout
+            dict set delays [expr {int($number)}] [expr {($tout - $tin) * 1e12}]
+        }
+        lappend figures $delays
+    }
+    return $figures
 }
 
 # {vnb edge} -> {delay state} of the side state with the longest delay,

@@ -663,9 +663,10 @@ proc liberty::charge_lines {trial source out stop} {
         "destroy all"]
 }
 
-# deck lines of one input edge at one pass, for the charge into its pin
+# Deck lines of one input edge at one pass, for the charge into its pin:
+# `drive` is the source that ramps, `meter` the one whose charge is taken.
 proc liberty::charge_trial {out trial pass} {
-    foreach key {number holds node from to start duration settle sources} {
+    foreach key {number holds drive meter from to start duration settle sources} {
         set $key [dict get $trial $key]
     }
     lassign [liberty::window $start $duration $settle $pass] check stop
@@ -673,8 +674,8 @@ proc liberty::charge_trial {out trial pass} {
     foreach {other volts} $holds {
         lappend lines [liberty::hold $other $volts]
     }
-    lappend lines "alter @v$node\[pwl\] = \[ [liberty::ramp $start $duration $from $to $stop] \]"
-    set charge [liberty::charge_lines $number v$node $out $stop]
+    lappend lines "alter @$drive\[pwl\] = \[ [liberty::ramp $start $duration $from $to $stop] \]"
+    set charge [liberty::charge_lines $number $meter $out $stop]
     return [concat $lines [linsert $charge end-1 {*}[liberty::settle_lines $number $sources $check $stop]]]
 }
 
@@ -704,7 +705,7 @@ proc liberty::run_static {corner cell} {
             lappend holds $other [expr {$other_level * $vdd}]
         }
         set number [llength $plan]
-        lappend trials [dict create number $number holds $holds node $node \
+        lappend trials [dict create number $number holds $holds drive v$node meter v$node \
             from [expr {$edge eq "rise" ? 0 : $vdd}] to [expr {$edge eq "rise" ? $vdd : 0}] \
             start $start duration $duration settle [expr {$stop - $start - $duration}] \
             sources [list v$node]]

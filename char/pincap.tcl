@@ -8,6 +8,7 @@ namespace eval pincap {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable driver    INVX1
     variable tolerance 0.03
+    variable sources   {vsense vvdd vvnb}
 }
 
 source [file join $pincap::root char liberty.tcl]
@@ -60,10 +61,9 @@ proc pincap::instance {name cell map} {
 # The driver's output reaches the pin through vsense, a 0 V source, and
 # the cell's output carries the pin capacitance load. The driver's own
 # input ramps at the pin slew; the edge it hands on is its own.
-proc pincap::deck {corner cell pin plan} {
+proc pincap::head {corner cell pin} {
     variable driver
     set values [liberty::corner $corner]
-    set vdd [dict get $values vdd]
     set out [liberty::node [lindex [liberty::outputs $cell] 0]]
     set driver_in [lindex [cells::inputs $driver] 0]
     set driver_out [lindex [liberty::outputs $driver] 0]
@@ -87,21 +87,36 @@ proc pincap::deck {corner cell pin plan} {
     lappend lines "cload_$out $out 0 [expr {$liberty::pin_load * 1e-12}]" \
         [pincap::instance xdut $cell {}] \
         ".option $liberty::options" ".control" "set num_threads=1"
-
-    # the driver inverts, so its input falls for a rising pin
-    lassign [liberty::pin_window] start duration stop
-    foreach entry $plan {
-        lassign $entry trial name edge when level levels
-        foreach {other other_level} $levels {
-            lappend lines [liberty::hold $other [expr {$other_level * $vdd}]]
-        }
-        set from [expr {$edge eq "rise" ? $vdd : 0}]
-        set to [expr {$edge eq "rise" ? 0 : $vdd}]
-        lappend lines "alter @vdrive\[pwl\] = \[ [liberty::ramp $start $duration $from $to $stop] \]"
-        lappend lines {*}[liberty::charge_lines $trial vsense $out $stop]
-    }
-    lappend lines "quit" ".endc"
     return $lines
+}
+
+# Trial dicts of the Liberty's static job for each planned edge, with the
+# driver's input ramped and the charge taken through vsense. The driver
+# inverts, so its input falls for a rising pin. The pin charge and both
+# supplies must settle. A positive `long` (s) ends each window there.
+proc pincap::trials {plan vdd {long 0}} {
+    variable sources
+    lassign [liberty::pin_window] start duration stop
+    if {$long > 0} {
+        if {$long <= $start + $duration} {
+            error [format "a window ending at %.4g ns cuts the ramp, which ends at %.4g ns" \
+                [expr {$long * 1e9}] [expr {($start + $duration) * 1e9}]]
+        }
+        set stop $long
+    }
+    set found {}
+    foreach entry $plan {
+        lassign $entry number name edge when level levels
+        set holds {}
+        foreach {other other_level} $levels {
+            lappend holds $other [expr {$other_level * $vdd}]
+        }
+        lappend found [dict create number $number holds $holds drive vdrive meter vsense \
+            from [expr {$edge eq "rise" ? $vdd : 0}] to [expr {$edge eq "rise" ? 0 : $vdd}] \
+            start $start duration $duration settle [expr {$stop - $start - $duration}] \
+            sources $sources]
+    }
+    return $found
 }
 
 # {trial pin edge when level levels} of each edge of `pin` that switches
@@ -120,21 +135,49 @@ proc pincap::plan {cell pin} {
     return $plan
 }
 
-# {rise C fall C mean C} of the driven pin in pF, from the ngspice log
-proc pincap::driven_figures {log plan vdd pin} {
-    if {![file isfile $log]} {
-        error "ngspice log $log is missing"
+# {rise C fall C mean C} of the driven pin in pF from the logs of its
+# passes, a later pass replacing an edge's charge from an earlier one
+proc pincap::driven_figures {logs plan vdd pin} {
+    set rows [dict create]
+    foreach log $logs {
+        if {![file isfile $log]} {
+            error "ngspice log $log is missing"
+        }
+        set text [spice::read_text $log]
+        if {[catch {spice::check_log $text 1} problem]} {
+            error "$problem; see $log"
+        }
+        foreach row [liberty::rows $text charge 5] {
+            dict set rows [lindex $row 0] $row
+        }
     }
-    set text [spice::read_text $log]
-    if {[catch {spice::check_log $text 1} problem]} {
-        error "$problem; see $log"
+    set lines {}
+    foreach entry $plan {
+        set number [lindex $entry 0]
+        if {[dict exists $rows $number]} {
+            lappend lines "charge [dict get $rows $number]"
+        }
     }
-    set result [liberty::pin_capacitance [liberty::edge_charges $text $plan $vdd $log]]
+    set edges [liberty::edge_charges [join $lines \n] $plan $vdd [join $logs {, }]]
+    set result [liberty::pin_capacitance $edges]
     set found [dict create]
     foreach edge {rise fall mean} {
         dict set found $edge [dict get $result capacitance,$pin,$edge]
     }
     return $found
+}
+
+# Driven pin figures, each edge's window lengthened until its pin charge
+# and supply currents have settled; a positive `long` (s) starts every
+# window at that length
+proc pincap::measure {corner cell pin plan folder {long 0}} {
+    variable driver
+    set vdd [dict get [liberty::corner $corner] vdd]
+    set out [liberty::node [lindex [liberty::outputs $cell] 0]]
+    liberty::run_trials $folder "$cell $pin driven by $driver at $corner" \
+        [pincap::head $corner $cell $pin] [pincap::trials $plan $vdd $long] \
+        [list liberty::charge_trial $out] charge
+    return [pincap::driven_figures [liberty::pass_logs $folder] $plan $vdd $pin]
 }
 
 #------------------------------------------------------------------------
@@ -182,10 +225,7 @@ proc pincap::check {corner cell pin result_path} {
 
     set plan [pincap::plan $cell $pin]
     set folder [file join [file dirname [file normalize $result_path]] pincap_$pin]
-    set vdd [dict get [liberty::corner $corner] vdd]
-    liberty::simulate $folder "$cell $pin driven by $pincap::driver at $corner" \
-        [pincap::deck $corner $cell $pin $plan]
-    set driven [pincap::driven_figures [file join $folder deck.log] $plan $vdd $pin]
+    set driven [pincap::measure $corner $cell $pin $plan $folder]
 
     lassign [pincap::compare $liberty $driven $tolerance] rows beyond
     puts [pincap::report $cell $pin $corner $rows]

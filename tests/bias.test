@@ -428,6 +428,122 @@ test bias-7.3 {a picture cut short or of another kind is no SVG} -setup {
 } -match glob -result {{} {bias: plot */cut.svg is not a whole SVG} {bias: plot */text.svg is not a whole SVG} {bias: plot */none.svg is missing}}
 
 #------------------------------------------------------------------------
+# Settling of the arc windows
+#------------------------------------------------------------------------
+
+set window_scratch [scratch]
+
+# The schematic stands in for the extracted netlist, which the unit stage
+# runs without; its devices become subcircuit calls.
+file mkdir $window_scratch/netlists
+write_file $window_scratch/netlists/INVX1.spice \
+    [regsub -all -line {^M} [read_text [file join $root cdl INVX1.cdl]] XM]
+
+# ngspice stand-in that answers each deck name with its text in `answers`
+# and keeps the decks; run folders go to the scratch folder
+proc stand_in {answers} {
+    rename liberty::simulate real_simulate
+    proc liberty::simulate {folder title lines {name deck}} [string map [list ANSWERS [list $answers]] {
+        lappend ::decks $name [lrange $lines 1 end-2]
+        if {![dict exists ANSWERS $name]} {
+            error "no answer for $name"
+        }
+        return [dict get ANSWERS $name]
+    }]
+    rename bias::folder real_folder
+    proc bias::folder {condition cell job} "return [list $::window_scratch]/\$condition/\$cell/\$job"
+    set ::decks {}
+}
+
+proc real_ngspice {} {
+    rename liberty::simulate {}
+    rename real_simulate liberty::simulate
+    rename bias::folder {}
+    rename real_folder bias::folder
+}
+
+# Trial and settle rows of INVX1 A, 28 trials: a delay of 50 ps, and
+# 60 ps where `slow` holds the trial. The trials in `late` have a supply
+# charge that moves 2 % after the check point.
+proc arc_answer {trials late slow} {
+    set lines {}
+    foreach trial $trials {
+        set tout [expr {$trial in $slow ? 1.6e-10 : 1.5e-10}]
+        set early [expr {$trial in $late ? 9.8e-15 : 1e-14}]
+        lappend lines "trial $trial 1e-10 $tout" \
+            "settle $trial 3.40833e-09 6.28333e-09 1e-14 0 $early 0 1e-14 1e-16 0 1e-16 0 1e-16"
+    }
+    return [join $lines \n]
+}
+
+proc numbers {from to} {
+    set found {}
+    for {set number $from} {$number <= $to} {incr number} {
+        lappend found $number
+    }
+    return $found
+}
+
+test bias-9.1 {a trial a VNB point, side state and edge, in the pin capacitance window, with both supplies to settle} -body {
+    set plan [bias::arc_plan NAND2X1 A 3.3]
+    set first [lindex $plan 0]
+    list [llength $plan] [dict get $first vnb] [dict get [lindex $plan end] vnb] \
+        [dict get $first sources] [format %.6g [dict get $first settle]] [dict get [lindex $plan 1] edge]
+} -result {28 -1.0 0.3 {vvdd vvnb} 5.75e-09 fall}
+
+test bias-9.2 {a lengthened pass doubles the settling and keeps the time step} -body {
+    set trial [lindex [bias::arc_plan INVX1 A 3.3] 0]
+    lmap pass {0 1} {
+        set lines [bias::arc_lines y $trial $pass]
+        list [lindex $lines 0] [lsearch -inline -glob $lines tran*]
+    }
+} -result {{{alter vvnb = -1.0} {tran 3.142e-12 6.28333e-09 0 6.283e-12}} {{alter vvnb = -1.0} {tran 3.142e-12 1.20333e-08 0 6.283e-12}}}
+
+test bias-9.3 {an unsettled trial runs again alone and its later delay is taken} -setup {
+    set liberty::extracted $window_scratch/netlists
+    stand_in [dict create deck [arc_answer [numbers 0 27] 5 {}] deck_1 [arc_answer 5 {} 5]]
+} -body {
+    bias::run_arc tt_3p30V_25C INVX1 A
+    set result [read_text $window_scratch/tt_3p30V_25C/INVX1/A/result.txt]
+    list [lmap {name lines} $::decks {set name}] [lsearch -all -inline -glob [lindex $::decks 3] "alter vvnb*"] \
+        [lsearch -all -inline -regexp [split $result \n] {\s-0\.8\s}]
+} -cleanup {
+    real_ngspice
+    set liberty::extracted [file join $root build extracted]
+} -result {{deck deck_1} {{alter vvnb = -0.8}} {{delay     tt_3p30V_25C     INVX1     A    fall   -0.8           50  -} {delay     tt_3p30V_25C     INVX1     A    rise   -0.8           60  -}}}
+
+test bias-9.4 {a trial that never settles fails the job} -setup {
+    set liberty::extracted $window_scratch/netlists
+    stand_in [dict create deck [arc_answer [numbers 0 27] 5 {}] deck_1 [arc_answer 5 5 {}]]
+    set liberty::lengthenings 1
+} -body {
+    bias::run_arc tt_3p30V_25C INVX1 A
+} -cleanup {
+    set liberty::lengthenings 4
+    real_ngspice
+    set liberty::extracted [file join $root build extracted]
+} -returnCodes error -match glob -result {1 trials had not settled in 2 passes (trial 5: vvdd moved 2e-16 C after 3.408 ns, of 1e-14 C in all); see */INVX1/A/deck_1.log}
+
+test bias-9.5 {a long window must end after the ramp} -setup {
+    set liberty::extracted $window_scratch/netlists
+} -body {
+    bias::window_delays tt_3p30V_25C INVX1 A 0.0 0.5e-9 $window_scratch/short
+} -cleanup {
+    set liberty::extracted [file join $root build extracted]
+} -returnCodes error -result {a window ending at 0.5 ns cuts the ramp, which ends at 0.5333 ns}
+
+test bias-9.6 {ngspice: delays of the settled window lie within 5 % of a 40 ns one} -setup {
+    set liberty::extracted $window_scratch/netlists
+} -body {
+    lassign [bias::window_delays tt_3p30V_25C INVX1 A 0.0 40e-9 $window_scratch/window] own long
+    list [dict keys $long] [lmap {number delay} $long {expr {abs([dict get $own $number] / $delay - 1.0) <= 0.05}}]
+} -cleanup {
+    set liberty::extracted [file join $root build extracted]
+} -result {{20 21} {1 1}}
+
+file delete -force $window_scratch
+
+#------------------------------------------------------------------------
 # Make fragment
 #------------------------------------------------------------------------
 

@@ -114,6 +114,121 @@ test driven-1.8 {an output that did not switch fails} -body {
 } -returnCodes error -match glob -result {the rise of A when B left the output at 3.3 V*}
 
 #------------------------------------------------------------------------
+# Settling of the driven pin
+#------------------------------------------------------------------------
+
+set scratch [exec mktemp -d -t tub-smith-pincap.XXXXXX]
+
+# The schematics stand in for the extracted netlists, which the unit
+# stage runs without; their devices become subcircuit calls.
+file mkdir $scratch/netlists
+foreach cell {INVX1 NAND2X1} {
+    set channel [open [file join $root cdl $cell.cdl]]
+    set schematic [read $channel]
+    close $channel
+    set channel [open $scratch/netlists/$cell.spice w]
+    puts $channel [regsub -all -line {^M} $schematic XM]
+    close $channel
+}
+
+# ngspice stand-in that answers each deck name with its text in
+# `answers`, writes it as the deck's log and keeps the decks
+proc stand_in {answers} {
+    rename liberty::simulate real_simulate
+    proc liberty::simulate {folder title lines {name deck}} [string map [list ANSWERS [list $answers]] {
+        lappend ::decks $name [lrange $lines 1 end-2]
+        if {![dict exists ANSWERS $name]} {
+            error "no answer for $name"
+        }
+        file mkdir $folder
+        set channel [open [file join $folder $name.log] w]
+        puts -nonewline $channel [dict get ANSWERS $name]
+        close $channel
+        return [dict get ANSWERS $name]
+    }]
+    set ::decks {}
+}
+
+proc real_ngspice {} {
+    rename liberty::simulate {}
+    rename real_simulate liberty::simulate
+}
+
+# Settle row of vsense, vvdd and vvnb: the pin charge moves 2 % after the
+# check point when `moved` is set, the supplies are still.
+proc settle_row {trial check stop charge moved} {
+    set early [expr {$moved ? 0.98 * $charge : $charge}]
+    set gross [expr {abs($charge)}]
+    return "settle $trial $check $stop $charge 0 $early 0 $gross 1e-14 0 1e-14 0 1e-14 1e-16 0 1e-16 0 1e-16"
+}
+
+# 33 fC over 3.3 V is 10 fF; the lengthened rise moves 33.066 fC
+set pass_0 [join [list "No. of Data Rows : 2011" \
+    "charge 0 3.3e-14 0 6.28333e-09 0.01" [settle_row 0 3.40833e-09 6.28333e-09 3.3e-14 1] \
+    "charge 1 -3.3e-14 0 6.28333e-09 3.3" [settle_row 1 3.40833e-09 6.28333e-09 -3.3e-14 0]] \n]
+set pass_1 [join [list "No. of Data Rows : 4011" \
+    "charge 0 3.3066e-14 0 1.20333e-08 0.01" [settle_row 0 6.28333e-09 1.20333e-08 3.3066e-14 0]] \n]
+
+test settle-1.1 {an edge whose pin charge moves after the check point runs again, in a window twice as long} -setup {
+    set liberty::extracted $scratch/netlists
+    stand_in [dict create deck $pass_0 deck_1 $pass_1]
+} -body {
+    set figures [pincap::measure tt NAND2X1 A $nand_a $scratch/settle]
+    set tran [lsearch -inline -glob [lindex $::decks 3] tran*]
+    list [lmap {name lines} $::decks {set name}] [llength [lsearch -all -glob [lindex $::decks 3] "echo charge *"]] \
+        $tran $figures
+} -cleanup {
+    real_ngspice
+    set liberty::extracted [file join $root build extracted]
+} -result {{deck deck_1} 1 {tran 6.017e-12 1.20333e-08 0 1.203e-11} {rise 0.01002 fall 0.01 mean 0.01001}}
+
+test settle-1.2 {the supplies settle too, and a supply that never does fails the check} -setup {
+    set liberty::extracted $scratch/netlists
+    set late "settle 0 3.40833e-09 6.28333e-09 3.3e-14 0 3.3e-14 0 3.3e-14 1e-14 0 9.8e-15 0 1e-14 1e-16 0 1e-16 0 1e-16"
+    stand_in [dict create deck "No. of Data Rows : 1\ncharge 0 3.3e-14 0 6.28333e-09 0.01\n$late\ncharge 1 -3.3e-14 0 6.28333e-09 3.3\n[settle_row 1 3.40833e-09 6.28333e-09 -3.3e-14 0]" \
+        deck_1 "No. of Data Rows : 1\ncharge 0 3.3e-14 0 1.20333e-08 0.01\n$late"]
+    set liberty::lengthenings 1
+} -body {
+    pincap::measure tt NAND2X1 A $nand_a $scratch/settle
+} -cleanup {
+    set liberty::lengthenings 4
+    real_ngspice
+    set liberty::extracted [file join $root build extracted]
+} -returnCodes error -match glob -result {1 trials had not settled in 2 passes (trial 0: vvdd moved 2e-16 C after 3.408 ns, of 1e-14 C in all); see */settle/deck_1.log}
+
+test settle-1.3 {a log of a later pass without the edge leaves the earlier charge} -body {
+    set folder $scratch/logs
+    file mkdir $folder
+    set channel [open $folder/deck_1.log w]
+    puts $channel "No. of Data Rows : 1\ncharge 1 -3.2e-14 0 1.20333e-08 3.3"
+    close $channel
+    pincap::driven_figures [list $cases/pincap_good.txt $folder/deck_1.log] $nand_a 3.3 A
+} -result {rise 0.0126636 fall 0.00969697 mean 0.0111803}
+
+test settle-1.4 {a fallback operating point in a later pass fails} -body {
+    pincap::driven_figures [list $cases/pincap_good.txt [file join $root tests cases ngspice fallback.txt]] \
+        $nand_a 3.3 A
+} -returnCodes error -match glob -result {ngspice found no DC operating point: *; see */fallback.txt}
+
+test settle-1.5 {a long window must end after the ramp} -body {
+    pincap::trials $nand_a 3.3 0.5e-9
+} -returnCodes error -result {a window ending at 0.5 ns cuts the ramp, which ends at 0.5333 ns}
+
+test settle-2.1 {ngspice: the settled window gives the driven pin within 5 % of a 40 ns one} -setup {
+    set liberty::extracted $scratch/netlists
+} -body {
+    set own [pincap::measure tt NAND2X1 A $nand_a $scratch/own]
+    set long [pincap::measure tt NAND2X1 A $nand_a $scratch/long 40e-9]
+    lmap edge {rise fall mean} {
+        expr {abs([dict get $own $edge] / [dict get $long $edge] - 1.0) <= 0.05}
+    }
+} -cleanup {
+    set liberty::extracted [file join $root build extracted]
+} -result {1 1 1}
+
+file delete -force $scratch
+
+#------------------------------------------------------------------------
 # Command
 #------------------------------------------------------------------------
 
