@@ -1459,7 +1459,8 @@ proc datasheet::part_pins {logic libraries rails_logs values} {
         [lmap {name values} $capacitance {list $name {*}$values}] $align]
     append text \n\n [datasheet::paragraph "The leakage power of each logic cell is given below in pW,\
         as the Liberty's cell leakage, which is the mean over the input states. A tie cell has a single\
-        state."]
+        state. A state whose power lies within [format %g $liberty::leakage_floor] A times the sum of\
+        the supply voltages, the resolution of the operating point, is written as 0 in the Liberty."]
     append text \n\n [datasheet::table [list "cell leakage" {*}$corners] \
         [lmap {name values} $mean {list $name {*}$values}] $align]
     append text \n\n [datasheet::paragraph "The leakage of the input state that leaks most is as follows."]
@@ -1721,6 +1722,14 @@ proc datasheet::share_words {count total verb} {
     return "$count of the $total ${verb}"
 }
 
+# one value of an ngspice option line such as "gmin=1e-15 abstol=1e-17"
+proc datasheet::option_value {options name} {
+    if {![regexp "(^|\\s)$name=(\\S+)" $options -> - value]} {
+        error "datasheet: the option line '$options' sets no $name"
+    }
+    return $value
+}
+
 proc datasheet::part_bias {logic study commit} {
     set sweep [dict get $study sweep]
     set compare [dict get $study compare]
@@ -1742,8 +1751,9 @@ proc datasheet::part_bias {logic study commit} {
         of [format %g [expr {1000 * [dict get $sweep slew_ns]}]] ps and a load of\
         [format %g [dict get $sweep load_ff]] fF, the fanout-of-four point of INVX1, in the side\
         state with the longest delay. The leakage of every input state is the power drawn from VDD\
-        and VNB at a gmin of 1e-15 S and a current tolerance of 1e-18 A. Both are taken as in the\
-        Liberty files."]
+        and VNB at a gmin of [datasheet::option_value $liberty::leakage_options gmin] S and a current\
+        tolerance of [datasheet::option_value $liberty::leakage_options abstol] A. Both are taken as in\
+        the Liberty files."]
 
     # Liberty against the sweep
     set order {}
