@@ -16,13 +16,6 @@ namespace eval rails {
     variable gmin   1e-24
     variable abstol 1e-25
 
-    # largest share of a figure that the gmin current may reach
-    variable gmin_share 1e-3
-
-    # diode elements of each junction model of the kit, all of them
-    # across the junction's two nodes
-    variable diode_elements {dpwdnw 6 ddnwpsub 4}
-
     # Two lengths of a row piece, um. Their difference gives the current
     # per um of row without the piece's ends, and without the current
     # that the capacitance elements of the kit's ddnwpsub carry whatever
@@ -159,8 +152,7 @@ proc rails::row_deck {header vdd vnb {omit {}}} {
 
 # each junction expected once, at its size, and no other
 proc rails::check_junctions {text expected where} {
-    variable diode_elements
-    set models [join [dict keys $diode_elements] |]
+    set models [join [dict keys $tub::diode_elements] |]
     set found {}
     foreach line [split $text \n] {
         if {![regexp -nocase "^\\s*(x\\S+)\\s+(\\S+)\\s+(\\S+)\\s+($models)\\s+(.*)\$" $line \
@@ -218,25 +210,9 @@ proc rails::check_row_deck {text} {
 # Gmin
 #------------------------------------------------------------------------
 
-# Current that gmin alone carries through the deck's junctions, in A:
-# every diode element of a junction holds gmin across the junction's
-# two nodes, whose voltages follow from the deck's dc sources.
+# Current that gmin alone carries through the deck's junctions, in A,
+# with the voltages of their nodes from the deck's dc sources
 proc rails::gmin_current {text} {
-    variable diode_elements
-
-    # ngspice's own gmin unless the deck sets one
-    set gmin 1e-12
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.options?\s} $line]
-                && [regexp -nocase {\sgmin\s*=\s*(\S+)} $line -> value]} {
-            if {![tub::is_number $value]} {
-                error "the deck's gmin '$value' is not a number"
-            }
-            set gmin $value
-        }
-    }
-
-    # node voltages
     set sources {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(v\S*)\s+(\S+)\s+(\S+)\s+dc\s+(\S+)\s*$} $line -> name first second value]} {
@@ -260,41 +236,12 @@ proc rails::gmin_current {text} {
             }
         }
     }
-
-    # elements across each junction
-    set models [join [dict keys $diode_elements] |]
-    set total 0.0
-    set count 0
-    foreach line [split $text \n] {
-        if {![regexp -nocase "^\\s*(x\\S+)\\s+(\\S+)\\s+(\\S+)\\s+($models)(\\s|\$)" $line \
-                -> instance first second model]} {
-            continue
-        }
-        foreach node [list $first $second] {
-            if {![dict exists $volts [string tolower $node]]} {
-                error "junction $instance sits on $node, whose voltage no source of the deck sets"
-            }
-        }
-        set across [expr {abs([dict get $volts [string tolower $first]] - [dict get $volts [string tolower $second]])}]
-        set total [expr {$total + [dict get $diode_elements [string tolower $model]] * $gmin * $across}]
-        incr count
-    }
-    if {$count == 0} {
-        error "the deck holds no junction"
-    }
-    return $total
+    return [tub::gmin_current [tub::deck_gmin $text] [tub::deck_junctions $text] $volts \
+        "no source of the deck sets"]
 }
 
-# A figure within reach of the gmin current is gmin, not junction leakage.
 proc rails::check_gmin {text figure where} {
-    variable gmin_share
-    set current [gmin_current $text]
-    if {$current > $gmin_share * abs($figure)} {
-        error [format "%s: gmin carries %.4g pA through the junctions' diode elements, over %g of the\
-            figure of %.4g pA, so the figure is not the junction current" \
-            $where [expr {$current * 1e12}] $gmin_share [expr {$figure * 1e12}]]
-    }
-    return $current
+    return [tub::check_gmin_share [gmin_current $text] $figure $where]
 }
 
 #------------------------------------------------------------------------

@@ -44,6 +44,22 @@ namespace eval tub {
     variable junction_model dpwdnw
     variable gmin           1e-15
 
+    # ngspice puts gmin across every diode element of the kit's junction
+    # models. At 1e-15 that conductance carried more current than the
+    # tub itself in the DC runs at 25 C and below, so they run far lower
+    # and check what gmin still carries. An abstol of 1e-17 leaves the
+    # points at ff_fbb to the transient fallback; from 2e-17 to 1e-15
+    # the currents there agree to ten digits.
+    variable dc_gmin    1e-24
+    variable dc_abstol  1e-16
+
+    # largest share of a figure that the gmin current may reach
+    variable gmin_share 1e-3
+
+    # diode elements of each junction model of the kit, all of them
+    # across the junction's two nodes
+    variable diode_elements {dpwdnw 6 ddnwpsub 4}
+
     # quasi-static check of the conduction sum, relative
     variable static_tolerance 0.05
 }
@@ -615,8 +631,10 @@ proc tub::check_conduction {text segments subckts diodes} {
     return $count
 }
 
-proc tub::deck_head {title header netlist {options {}}} {
-    variable gmin
+proc tub::deck_head {title header netlist {options {}} {gmin ""}} {
+    if {$gmin eq ""} {
+        set gmin $tub::gmin
+    }
     return [list \
         "* $title" \
         ".include $header" \
@@ -655,8 +673,8 @@ proc tub::nodeset_lines {segments vnb} {
     return $lines
 }
 
-proc tub::circuit {title header netlist segments vdd vnb ramp {options {}}} {
-    set lines [deck_head $title $header $netlist $options]
+proc tub::circuit {title header netlist segments vdd vnb ramp {options {}} {gmin ""}} {
+    set lines [deck_head $title $header $netlist $options $gmin]
     lappend lines {*}[supply_lines $segments $vdd $vnb $ramp] {*}[nodeset_lines $segments $vnb] ""
     foreach segment $segments {
         lappend lines "* [dict get $segment cell] segment, [dict get $segment count] cells" \
@@ -740,14 +758,17 @@ proc tub::tran_deck {header netlist segments vdd vnb {record ""}} {
 }
 
 # Currents are taken positive out of each segment's VNB source. The
-# cells' inputs are low while the drivers' ramp is high. At the default
-# abstol of 1 pA the forward-bias currents of a few hundred femtoamperes
-# came out with the wrong sign, so this deck sets it far lower.
+# cells' inputs are low while the drivers' ramp is high. Each point also
+# prints the voltage of every node that a junction sits on, for the
+# gmin check.
 proc tub::dc_deck {header netlist segments vdd vnb} {
     variable biases
     variable states
+    variable dc_gmin
+    variable dc_abstol
+    set nodes [junction_nodes [join [concat {*}[lmap segment $segments {dict get $segment lines}]] \n]]
     set lines [circuit "Tub current of [cell_names $segments] tap segments" \
-        $header $netlist $segments $vdd $vnb "dc $vdd" abstol=1e-16]
+        $header $netlist $segments $vdd $vnb "dc $vdd" abstol=$dc_abstol $dc_gmin]
     lappend lines ".control" "set num_threads=1"
     foreach state $states {
         set level [expr {$state eq "low" ? $vdd : 0}]
@@ -765,10 +786,19 @@ proc tub::dc_deck {header netlist segments vdd vnb} {
                     "print ${prefix}_${bias}_$state" \
                     "print ${prefix}_offset_${bias}_$state"
             }
+            foreach node $nodes {
+                set name [node_level $node $bias $state]
+                lappend lines "let $name = v($node)" "print $name"
+            }
         }
     }
     lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
+}
+
+# printed voltage of a node at one DC point
+proc tub::node_level {node bias state} {
+    return v_${node}_${bias}_$state
 }
 
 #------------------------------------------------------------------------
@@ -809,6 +839,154 @@ proc tub::run {folder deck} {
         error "$folder: $problem"
     }
     return $text
+}
+
+#------------------------------------------------------------------------
+# Gmin
+#------------------------------------------------------------------------
+
+# gmin that a deck sets, or ngspice's own
+proc tub::deck_gmin {text} {
+    set gmin 1e-12
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.options?\s} $line]
+                && [regexp -nocase {\sgmin\s*=\s*(\S+)} $line -> value]} {
+            if {![is_number $value]} {
+                error "the deck's gmin '$value' is not a number"
+            }
+            set gmin $value
+        }
+    }
+    return $gmin
+}
+
+# junctions of the kit's diode models in a deck, each {instance model
+# first second}, in lower case
+proc tub::deck_junctions {text} {
+    variable diode_elements
+    set models [join [dict keys $diode_elements] |]
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\s*(x\\S+)\\s+(\\S+)\\s+(\\S+)\\s+($models)(\\s|\$)" $line \
+                -> instance first second model]} {
+            lappend found [string tolower [list $instance $model $first $second]]
+        }
+    }
+    return $found
+}
+
+proc tub::junction_nodes {text} {
+    set nodes {}
+    foreach junction [deck_junctions $text] {
+        foreach node [lrange $junction 2 3] {
+            if {$node ni $nodes} {
+                lappend nodes $node
+            }
+        }
+    }
+    return $nodes
+}
+
+# Current in A that gmin alone carries through junctions as
+# deck_junctions lists them. Every diode element holds gmin across its
+# junction's two nodes, at the voltages that levels gives; unset ends
+# the message for a node that levels lacks.
+proc tub::gmin_current {gmin junctions levels unset} {
+    variable diode_elements
+    if {[llength $junctions] == 0} {
+        error "the deck holds no junction"
+    }
+    set total 0.0
+    foreach junction $junctions {
+        lassign $junction instance model first second
+        foreach node [list $first $second] {
+            if {![dict exists $levels $node]} {
+                error "junction $instance sits on $node, whose voltage $unset"
+            }
+        }
+        set across [expr {abs([dict get $levels $first] - [dict get $levels $second])}]
+        set total [expr {$total + [dict get $diode_elements $model] * $gmin * $across}]
+    }
+    return $total
+}
+
+# A figure within reach of the gmin current is gmin, not junction current.
+proc tub::check_gmin_share {current figure where} {
+    variable gmin_share
+    if {![is_number $figure]} {
+        error "$where: the figure '$figure' is not a number"
+    }
+    if {$current >= $gmin_share * abs($figure)} {
+        error [format "%s: gmin carries %.4g pA through the junctions' diode elements, over %g of the\
+            figure of %.4g pA, so the figure is not the junction current" \
+            $where [expr {$current * 1e12}] $gmin_share [expr {$figure * 1e12}]]
+    }
+    return $current
+}
+
+# Gmin current of each segment's junctions at every DC point, keyed as
+# the currents, from the node voltages that the run printed
+proc tub::dc_gmin {deck text segments} {
+    variable biases
+    variable states
+    set gmin [deck_gmin $deck]
+    set junctions [deck_junctions $deck]
+    set found {}
+    foreach segment $segments {
+        set prefix [dict get $segment prefix]
+        set ladder [ladder $segment]
+        set own [lmap junction $junctions {
+            expr {[lindex $junction 2] in $ladder ? $junction : [continue]}
+        }]
+        if {[llength $own] == 0} {
+            error "the $prefix segment has no junction in the deck"
+        }
+        foreach {bias volts} $biases {
+            foreach state $states {
+                set levels {}
+                foreach junction $own {
+                    foreach node [lrange $junction 2 3] {
+                        dict set levels $node [parse_value $text [node_level $node $bias $state]]
+                    }
+                }
+                dict set found ${prefix}_${bias}_$state \
+                    [gmin_current $gmin $own $levels "the run did not print"]
+            }
+        }
+    }
+    return $found
+}
+
+# The larger gmin current of the two input states must stay under the
+# share of the figure of its segment and bias. Returns that current and
+# its share of each figure.
+proc tub::check_dc_gmin {deck text segments currents} {
+    variable biases
+    variable states
+    set carried [dc_gmin $deck $text $segments]
+    set found {}
+    foreach segment $segments {
+        set prefix [dict get $segment prefix]
+        foreach {bias volts} $biases {
+            set current [tcl::mathfunc::max {*}[lmap state $states {
+                dict get $carried ${prefix}_${bias}_$state
+            }]]
+            set figure [figure $currents ${prefix}_$bias]
+            check_gmin_share $current $figure "the $prefix segment at $bias"
+            dict set found ${prefix}_$bias [list $current [expr {$current / abs($figure)}]]
+        }
+    }
+    return $found
+}
+
+# A point that ngspice found only by its transient fallback, once every
+# stepping method had failed, is no operating point of the deck.
+proc tub::check_converged {text} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {transient op} $line]} {
+            error "a DC point did not converge: [string trim $line]"
+        }
+    }
 }
 
 #------------------------------------------------------------------------
@@ -1186,7 +1364,10 @@ proc tub::main {arguments} {
     set text     [run [file join $out tran] $tran]
     set bounces  [bounce_figures $text $segments]
     set peaks    [peak_figures $text $segments]
-    set currents [current_figures [run [file join $out dc] $dc] $segments]
+    set dc_text  [run [file join $out dc] $dc]
+    check_converged $dc_text
+    set currents [current_figures $dc_text $segments]
+    check_dc_gmin $dc $dc_text $segments $currents
     foreach line [report $bounces $currents $peaks] {
         puts $line
     }

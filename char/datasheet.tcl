@@ -2270,7 +2270,10 @@ proc datasheet::part_tub {corners values tub_logs static} {
         switching, each driven by an INVX1, and one holds INVX4, each driven by an INVX4. The worst\
         is taken over both input edges. The tub is a resistor ladder of 3 kOhm/sq with\
         the kit's tub junction at every cell. The tub current is the current out of the VNB source\
-        with VNB at -1.0, 0 and +0.3 V. Bounce is in V, current in pA."]
+        with VNB at -1.0, 0 and +0.3 V. Because ngspice puts its gmin across every diode element of\
+        the kit's tub junction, these DC runs take a gmin of [format %g $tub::dc_gmin] S and fail\
+        when the current that gmin carries reaches [format %g [expr {$tub::gmin_share * 100}]] % of\
+        a tub current. Bounce is in V, current in pA."]
     append text \n\n [datasheet::table {corner "INVX1 (V)" "INVX4 (V)" "NAND2X1 (V)" "worst (V)" \
         "VNB -1.0 (pA)" "VNB 0 (pA)" "VNB +0.3 (pA)"} $rows {l r r r r r r r}]
     append text \n\n [datasheet::paragraph "During the same edges the bench also records the peaks\
@@ -2314,7 +2317,7 @@ proc datasheet::part_tub {corners values tub_logs static} {
         well junction, so only these modelled junctions are judged. Because ngspice puts its gmin\
         across every diode element of the kit's models, the bench runs at a gmin of\
         [format %g $rails::gmin] S and fails when the current that gmin carries reaches\
-        [format %g [expr {$rails::gmin_share * 100}]] % of a figure. Currents are in pA."]
+        [format %g [expr {$tub::gmin_share * 100}]] % of a figure. Currents are in pA."]
     append text \n\n [datasheet::table {corner "FILL (pA)" "ENDCAP (pA)"} $leak {l r r}]
     return $text
 }

@@ -381,12 +381,12 @@ proc kit_elements {path} {
 test rails-5.6 {the element counts are the kit's} -body {
     global env
     set kit [kit_elements $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/diodes.lib]
-    dict for {model count} $rails::diode_elements {
+    dict for {model count} $tub::diode_elements {
         if {[dict get $kit $model] != $count} {
             error "$model: the bench counts $count elements, the kit holds [dict get $kit $model]"
         }
     }
-    set rails::diode_elements
+    set tub::diode_elements
 } -result {dpwdnw 6 ddnwpsub 4}
 
 #------------------------------------------------------------------------
