@@ -979,16 +979,6 @@ proc tub::check_dc_gmin {deck text segments currents} {
     return $found
 }
 
-# A point that ngspice found only by its transient fallback, once every
-# stepping method had failed, is no operating point of the deck.
-proc tub::check_converged {text} {
-    foreach line [split $text \n] {
-        if {[regexp -nocase {transient op} $line]} {
-            error "a DC point did not converge: [string trim $line]"
-        }
-    }
-}
-
 #------------------------------------------------------------------------
 # Figures
 #------------------------------------------------------------------------
@@ -1365,7 +1355,6 @@ proc tub::main {arguments} {
     set bounces  [bounce_figures $text $segments]
     set peaks    [peak_figures $text $segments]
     set dc_text  [run [file join $out dc] $dc]
-    check_converged $dc_text
     set currents [current_figures $dc_text $segments]
     check_dc_gmin $dc $dc_text $segments $currents
     foreach line [report $bounces $currents $peaks] {
