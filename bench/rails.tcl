@@ -309,6 +309,57 @@ proc rails::report {figures} {
 }
 
 #------------------------------------------------------------------------
+# Attempt records
+#------------------------------------------------------------------------
+
+# signoff's out_of_reach cannot be given to a row of the locked file, so
+# the records of a row out of reach are held to its terms here: three
+# different files, each with the attempt's figure at every corner in the
+# first column of its table and a miss of the limit at one corner at least.
+proc rails::attempt_figures {path corners} {
+    if {![file readable $path]} {
+        error "attempt record $path cannot be read"
+    }
+    set figures {}
+    foreach line [split [tub::read_text $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ni $corners} {
+            continue
+        }
+        set value [lindex $words 1]
+        if {![tub::is_number $value]} {
+            error "attempt record $path gives '$value' at [lindex $words 0], not a number"
+        }
+        if {[dict exists $figures [lindex $words 0]]} {
+            error "attempt record $path gives [lindex $words 0] twice"
+        }
+        dict set figures [lindex $words 0] $value
+    }
+    foreach corner $corners {
+        if {![dict exists $figures $corner]} {
+            error "attempt record $path gives no figure at $corner"
+        }
+    }
+    return $figures
+}
+
+proc rails::check_attempts {paths corners limit} {
+    set texts {}
+    foreach path $paths {
+        set figures [attempt_figures $path $corners]
+        lappend texts [tub::read_text $path]
+        if {[tcl::mathfunc::max {*}[dict values $figures]] <= $limit} {
+            error "attempt record $path meets $limit at every corner, so the row is not out of reach"
+        }
+    }
+    set count [llength [lsort -unique $texts]]
+    if {$count < 3} {
+        error "an unmet row needs the records of three different attempts; given $count"
+    }
+    return $count
+}
+
+#------------------------------------------------------------------------
 # Entry
 #------------------------------------------------------------------------
 

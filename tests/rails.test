@@ -479,4 +479,41 @@ test rails-4.4 {no cell, an unknown cell or a missing header fails} -body {
 
 file delete -force $scratch
 
+
+#------------------------------------------------------------------------
+# Records of the ENDCAP attempts
+#------------------------------------------------------------------------
+
+source $root/char/corners.tcl
+
+test rails-6.1 {the three ENDCAP attempts are different records, each missing the 10 pA row} -body {
+    rails::check_attempts [lsort [glob $root/doc/endcap_attempts/attempt*.rst]] \
+        [dict keys [corners::project $root]] 10
+} -result 3
+
+test rails-6.2 {two copies of one record, a missing corner, a garbled figure or a met row fail} -setup {
+    set folder [file join [tcltest::temporaryDirectory] attempts]
+    file delete -force $folder
+    file mkdir $folder
+    set corners {tt ss}
+    write_text $folder/a.txt "tt 0.001 0.002\nss 41.6 47.2\n"
+    write_text $folder/b.txt "tt 0.002 0.002\nss 44.2 47.2\n"
+    write_text $folder/c.txt "tt 0.003 0.002\nss 45.7 47.2\n"
+    write_text $folder/met.txt "tt 0.003 0.002\nss 9.99 47.2\n"
+    write_text $folder/short.txt "tt 0.003 0.002\n"
+    write_text $folder/garbled.txt "tt 0.003 0.002\nss 4#5.7 47.2\n"
+} -body {
+    list \
+        [rails::check_attempts [list $folder/a.txt $folder/b.txt $folder/c.txt] $corners 10] \
+        [catch {rails::check_attempts [list $folder/a.txt $folder/b.txt $folder/b.txt] $corners 10} first] $first \
+        [catch {rails::check_attempts [list $folder/a.txt $folder/b.txt] $corners 10} second] $second \
+        [catch {rails::check_attempts [list $folder/a.txt $folder/b.txt $folder/met.txt] $corners 10} third] $third \
+        [catch {rails::check_attempts [list $folder/a.txt $folder/b.txt $folder/short.txt] $corners 10} fourth] $fourth \
+        [catch {rails::check_attempts [list $folder/a.txt $folder/b.txt $folder/garbled.txt] $corners 10} fifth] $fifth \
+        [catch {rails::check_attempts [list $folder/a.txt $folder/b.txt $folder/none.txt] $corners 10} sixth] [string match "*none.txt cannot be read" $sixth] \
+        [rails::check_attempts [list $folder/a.txt $folder/b.txt $folder/met.txt] $corners 9.98]
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {3 1 {an unmet row needs the records of three different attempts; given 2} 1 {an unmet row needs the records of three different attempts; given 2} 1 {attempt record */met.txt meets 10 at every corner, so the row is not out of reach} 1 {attempt record */short.txt gives no figure at ss} 1 {attempt record */garbled.txt gives '4#5.7' at ss, not a number} 1 1 3}
+
 cleanupTests
