@@ -27,7 +27,7 @@ count to `signoff run -j`. Set it on the command line, for example `make test JO
 | `make signoff` | `signoff run signoff/tub-smith.toml` on what is built |
 | `make test` | what CI runs, each stage timed: the unit tests, `views`, `block`, the drawn checks and `routed` with `signoff run --only`, then `liberty` and the whole `signoff` run |
 | `make update` | copies the rebuilt LEF, Liberty and Verilog over the committed `lef/`, `lib/` and `verilog/` files |
-| `make datasheet` | writes `doc/datasheet.rst` from the Liberty, the studies and the last sign-off report, after the sigma study of that report's Monte Carlo samples (`build/char/sigma`) |
+| `make datasheet` | writes `doc/datasheet.rst` from the Liberty, the studies and the last sign-off report, after two studies of that report's runs: the sigma study of its Monte Carlo samples (`build/char/sigma`) and the forward-bias study of its tub benches with the quasi-static check of the tub conduction (`build/char/fbb`) |
 | `make variant NAME=... CELL=... OPTIONS="..."` | one cell at other parameters, into `build/variant/NAME` |
 | `make clean` | removes `build` |
 
@@ -80,13 +80,13 @@ item stands in `signoff/pending`, which lists every open item with its reason.
 | `cells.tcl` | the cell list (function, ports, drive, recipe, release), the generator options of the variant cells and the role of every port, which every stage reads |
 | `gen/` | the generator: devices, row, routing, batch entry, LEF writer |
 | `gen/cells/` | one recipe for each cell family |
-| `char/` | characterisation in ngspice: Liberty at eight corners, Verilog, resistance study, linear model, fanout of four, pin-capacitance check, VNB sweep, Monte Carlo sigma against size, datasheet |
+| `char/` | characterisation in ngspice: Liberty at eight corners, Verilog, resistance study, linear model, fanout of four, pin-capacitance check, VNB sweep, Monte Carlo sigma against size, forward-bias limit of the tub rows, datasheet |
 | `lib/` | Liberty at each corner, written by `char/liberty.tcl` |
 | `block/` | the routed test block: RTL, synthesis, equivalence proof, OpenROAD flow, tie placement and check, GDS merge, timing |
-| `bench/` | the project's own sign-off benches: noise margins, Monte Carlo, tub bounce, rails leakage |
+| `bench/` | the project's own sign-off benches: noise margins, Monte Carlo, tub bounce and conduction, rails leakage, tie cells |
 | `cdl/` | schematics written apart from the layout, the LVS reference |
 | `lef/` | committed abstracts, written by `gen/lef.tcl` |
 | `verilog/` | behavioural models, written by `char/verilog.tcl` from `cells.tcl` |
 | `signoff/` | sign-off configuration with the bias and fast corners, locked limits, the sf and fs configuration `skew.toml` and the pending list |
 | `tests/` | tcltest unit tests, their cases and the planted faults |
-| `doc/` | template, design review table, datasheet with its block picture, bias plots and sigma plot |
+| `doc/` | template, design review table, datasheet with its block picture, bias plots and sigma plot, and the records of the ENDCAP attempts (`doc/endcap_attempts`) |
