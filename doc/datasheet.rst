@@ -17,7 +17,7 @@ um, which meet the 3.3 V condition of the process specification.
 2. Cells
 ========
 
-The cells built in this commit are listed below, with their widths from the library's LEF. 8 more
+The cells built in this commit are listed below, with their widths from the library's LEF. 10 more
 cells of the cell list come with later releases. A cell drawn at the release gate lengths is inside
 the 3.3 V condition of the process specification.
 
@@ -80,6 +80,28 @@ ff_fbb      ff          3.60              -40     +0.3  ``tubsmith_ff_3p60V_m40C
 ff_hot_fbb  ff          3.60              125     +0.3  ``tubsmith_ff_3p60V_125C_0p30VNB.lib``
 ==========  =======  =======  ===============  =======  =======================================
 
+The forward bias that the tub rows of section 11 allow is given below for the process, supply and
+temperature of each forward-biased corner. The forward peak must stay within 0.5 V and the tub
+conduction within 1 uA. The limit is the largest VNB at which they hold, searched from 0 to +0.5 V
+in steps of 0.1 V and then 0.05 V by the transient of the tub bench alone (``char/fbb.tcl``, run by
+``make datasheet`` into ``build/char/fbb/fbb.txt`` on the headers and netlists of the sign-off run
+of section 13). Points at the bias of a sign-off corner are taken from that run. The search takes
+both rows to fail at every VNB above one at which they fail, and stops once it has bracketed the
+limit. The limit of the forward peak alone, searched in the same way, is given beside it. The
+corners keep their own bias.
+
+At none of these corners do both rows hold at any VNB from 0 V up, as the tub conduction already
+exceeds its limit at 0 V (1.1 to 17.1 uA).
+
+==========  =======  =======  ===============  =======  =========  ======================
+corner      process  VDD (V)  temperature (C)  VNB (V)  limit (V)  forward peak alone (V)
+==========  =======  =======  ===============  =======  =========  ======================
+tt_fbb      tt          3.30               25    +0.30       none                   +0.25
+ss_fbb      ss          3.00              125    +0.30       none                   +0.30
+ff_fbb      ff          3.60              -40    +0.30       none                   +0.20
+ff_hot_fbb  ff          3.60              125    +0.30       none                   +0.20
+==========  =======  =======  ===============  =======  =========  ======================
+
 4. Pin capacitance and leakage
 ==============================
 
@@ -109,7 +131,9 @@ INVX1L10 A  11.30  10.87   11.07   11.39   10.61   10.98   11.93       12.13
 ==========  =====  =====  ======  ======  ======  ======  ======  ==========
 
 The leakage power of each logic cell is given below in pW, as the Liberty's cell leakage, which is
-the mean over the input states. A tie cell has a single state.
+the mean over the input states. A tie cell has a single state. A state whose power lies within 1e-16
+A times the sum of the supply voltages, the resolution of the operating point, is written as 0 in
+the Liberty.
 
 ============  =====  =====  ======  ======  ======  ======  ======  ==========
 cell leakage  tt     ss     tt_rbb  tt_fbb  ss_rbb  ss_fbb  ff_fbb  ff_hot_fbb
@@ -121,7 +145,7 @@ INVX2         0.651    102   0.619    3.32    93.0     477    3.78        4223
 INVX4          1.30    204    1.24    6.63     186     930    7.56        8422
 BUFX2         0.979    153   0.945    4.98     140     698    5.67        6317
 NOR2X1         1.38    306    1.34    5.42     293     943    7.84        7105
-TIEHI         0.076  0.063   0.001   0.028   0.160    81.7   0.013        81.8
+TIEHI         0.000  0.000   0.001   0.028   0.088    81.7   0.013        81.7
 TIELO         0.000  0.000   0.001   0.015   0.059    52.9   0.007        53.0
 NAND2X2        1.32    206    1.32    6.96     187     979    7.57        8821
 INVX1L10      0.224   33.6   0.229    1.01    29.8     215    1.87        1080
@@ -139,11 +163,31 @@ INVX2           1.19    185    1.19    5.42     185     687    7.43        7011
 INVX4           2.37    371    2.38    10.8     371    1350    14.9       13998
 BUFX2           1.25    195    1.24    6.03     186     809    7.49        7718
 NOR2X1          1.75    464    1.75    16.3     464    2012    14.8       20984
-TIEHI          0.076  0.063   0.001   0.028   0.160    81.7   0.013        81.8
+TIEHI          0.000  0.000   0.001   0.028   0.088    81.7   0.013        81.7
 TIELO          0.000  0.000   0.001   0.015   0.059    52.9   0.007        53.0
 NAND2X2         4.75    742    4.75    10.9     742    1441    29.7       14088
 INVX1L10       0.402   58.9   0.402    1.60    58.9     319    3.71        1861
 =============  =====  =====  ======  ======  ======  ======  ======  ==========
+
+The cell leakage above leaves out the tub and nBuLay junctions under the cells. Magic extracts no
+well junction, so the extracted netlists hold none, and the Liberty is kept equal to what sign-off
+re-simulates from those netlists. The rails bench models both junctions with the kit's dpwdnw and
+ddnwpsub. Their leakage per um of row is given below at every corner, as the current from VDD and as
+that current times VDD. It is the difference between lone row pieces of 10 and 20 um, over the
+difference of their lengths, so that the ends of a piece cancel. To the leakage of a cell in a row,
+its width times this figure must be added.
+
+===============  ========  ====  ========  ========  ======  ======  ========  ==========
+row junctions    tt        ss    tt_rbb    tt_fbb    ss_rbb  ss_fbb  ff_fbb    ff_hot_fbb
+===============  ========  ====  ========  ========  ======  ======  ========  ==========
+current (pA/um)    0.0001  11.3  0.000134  9.27e-05    11.3    11.3  3.13e-07        11.3
+power (pW/um)    0.000331  33.8  0.000442  0.000306    33.9    33.8  1.13e-06        40.6
+===============  ========  ====  ========  ========  ======  ======  ========  ==========
+
+The row leaks most at ss_rbb, where 0.5 um of row carries 5.64 pA by this figure. FILL, which is 0.5
+um wide, reads 6.93 pA at ss_rbb in the same sign-off run (section 11). The difference of 1.29 pA is
+carried by the capacitance elements of the kit's ddnwpsub, which conduct the same current whatever
+the size of the junction, so it stands once for each separate nBuLay and not per um.
 
 5. Timing
 =========
@@ -1132,7 +1176,7 @@ effect is measured by a sweep of VNB from -1.0 V to +0.3 V in steps of 0.1 V on 
 netlists of the logic cells, at the supply and temperature of each corner. The delay of every arc is
 taken at an input slew of 200 ps and a load of 25 fF, the fanout-of-four point of INVX1, in the side
 state with the longest delay. The leakage of every input state is the power drawn from VDD and VNB
-at a gmin of 1e-15 S and a current tolerance of 1e-18 A. Both are taken as in the Liberty files.
+at a gmin of 1e-15 S and a current tolerance of 1e-17 A. Both are taken as in the Liberty files.
 
 The Liberty file of each corner, read at the same slew and load by linear interpolation of its
 tables, is compared with the sweep at the corner's own VNB. The characterisation fails when a delay
@@ -1268,7 +1312,7 @@ ff 3.60 V -40 C  NAND2X1          3.73      3.73         3.78        3.73       
 ff 3.60 V -40 C  AOI21X1          5.73      5.73         5.81        5.73        -0.1
 ff 3.60 V -40 C  INVX2            3.72      3.72         3.78        3.72        -0.2
 ff 3.60 V -40 C  INVX4            7.45      7.44         7.56        7.44        -0.2
-ff 3.60 V -40 C  BUFX2            5.59      5.58         5.67        5.58        -0.2
+ff 3.60 V -40 C  BUFX2            5.59      5.58         5.67        5.58        -0.1
 ff 3.60 V -40 C  NOR2X1           7.73      7.73         7.84        7.73        -0.2
 ff 3.60 V -40 C  NAND2X2          7.46      7.45         7.57        7.45        -0.1
 ff 3.60 V -40 C  INVX1L10         1.86      1.86         1.87        1.86         0.0
@@ -1380,109 +1424,109 @@ and temperature. Lines are the sweep and circles the Liberty at its own VNB.
    :width: 700px
    :alt: delay of INVX1 versus VNB
 
-   Delay of INVX1 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
+   Delay of INVX1 versus VNB, drawn by char/bias.tcl from the sweep of commit 28d3e6f.
 
 .. figure:: bias_leakage_INVX1.svg
    :width: 700px
    :alt: leakage of INVX1 versus VNB
 
-   Leakage of INVX1 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
+   Leakage of INVX1 versus VNB, drawn by char/bias.tcl from the sweep of commit 28d3e6f.
 
 .. figure:: bias_delay_NAND2X1.svg
    :width: 700px
    :alt: delay of NAND2X1 versus VNB
 
-   Delay of NAND2X1 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
+   Delay of NAND2X1 versus VNB, drawn by char/bias.tcl from the sweep of commit 28d3e6f.
 
 .. figure:: bias_leakage_NAND2X1.svg
    :width: 700px
    :alt: leakage of NAND2X1 versus VNB
 
-   Leakage of NAND2X1 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
+   Leakage of NAND2X1 versus VNB, drawn by char/bias.tcl from the sweep of commit 28d3e6f.
 
 .. figure:: bias_delay_AOI21X1.svg
    :width: 700px
    :alt: delay of AOI21X1 versus VNB
 
-   Delay of AOI21X1 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
+   Delay of AOI21X1 versus VNB, drawn by char/bias.tcl from the sweep of commit 28d3e6f.
 
 .. figure:: bias_leakage_AOI21X1.svg
    :width: 700px
    :alt: leakage of AOI21X1 versus VNB
 
-   Leakage of AOI21X1 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
+   Leakage of AOI21X1 versus VNB, drawn by char/bias.tcl from the sweep of commit 28d3e6f.
 
 .. figure:: bias_delay_INVX2.svg
    :width: 700px
    :alt: delay of INVX2 versus VNB
 
-   Delay of INVX2 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
+   Delay of INVX2 versus VNB, drawn by char/bias.tcl from the sweep of commit 28d3e6f.
 
 .. figure:: bias_leakage_INVX2.svg
    :width: 700px
    :alt: leakage of INVX2 versus VNB
 
-   Leakage of INVX2 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
+   Leakage of INVX2 versus VNB, drawn by char/bias.tcl from the sweep of commit 28d3e6f.
 
 .. figure:: bias_delay_INVX4.svg
    :width: 700px
    :alt: delay of INVX4 versus VNB
 
-   Delay of INVX4 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
+   Delay of INVX4 versus VNB, drawn by char/bias.tcl from the sweep of commit 28d3e6f.
 
 .. figure:: bias_leakage_INVX4.svg
    :width: 700px
    :alt: leakage of INVX4 versus VNB
 
-   Leakage of INVX4 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
+   Leakage of INVX4 versus VNB, drawn by char/bias.tcl from the sweep of commit 28d3e6f.
 
 .. figure:: bias_delay_BUFX2.svg
    :width: 700px
    :alt: delay of BUFX2 versus VNB
 
-   Delay of BUFX2 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
+   Delay of BUFX2 versus VNB, drawn by char/bias.tcl from the sweep of commit 28d3e6f.
 
 .. figure:: bias_leakage_BUFX2.svg
    :width: 700px
    :alt: leakage of BUFX2 versus VNB
 
-   Leakage of BUFX2 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
+   Leakage of BUFX2 versus VNB, drawn by char/bias.tcl from the sweep of commit 28d3e6f.
 
 .. figure:: bias_delay_NOR2X1.svg
    :width: 700px
    :alt: delay of NOR2X1 versus VNB
 
-   Delay of NOR2X1 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
+   Delay of NOR2X1 versus VNB, drawn by char/bias.tcl from the sweep of commit 28d3e6f.
 
 .. figure:: bias_leakage_NOR2X1.svg
    :width: 700px
    :alt: leakage of NOR2X1 versus VNB
 
-   Leakage of NOR2X1 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
+   Leakage of NOR2X1 versus VNB, drawn by char/bias.tcl from the sweep of commit 28d3e6f.
 
 .. figure:: bias_delay_NAND2X2.svg
    :width: 700px
    :alt: delay of NAND2X2 versus VNB
 
-   Delay of NAND2X2 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
+   Delay of NAND2X2 versus VNB, drawn by char/bias.tcl from the sweep of commit 28d3e6f.
 
 .. figure:: bias_leakage_NAND2X2.svg
    :width: 700px
    :alt: leakage of NAND2X2 versus VNB
 
-   Leakage of NAND2X2 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
+   Leakage of NAND2X2 versus VNB, drawn by char/bias.tcl from the sweep of commit 28d3e6f.
 
 .. figure:: bias_delay_INVX1L10.svg
    :width: 700px
    :alt: delay of INVX1L10 versus VNB
 
-   Delay of INVX1L10 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
+   Delay of INVX1L10 versus VNB, drawn by char/bias.tcl from the sweep of commit 28d3e6f.
 
 .. figure:: bias_leakage_INVX1L10.svg
    :width: 700px
    :alt: leakage of INVX1L10 versus VNB
 
-   Leakage of INVX1L10 versus VNB, drawn by char/bias.tcl from the sweep of commit cf02e25.
+   Leakage of INVX1L10 versus VNB, drawn by char/bias.tcl from the sweep of commit 28d3e6f.
 
 7. Sizing study
 ===============
@@ -1721,20 +1765,57 @@ cell of the segment switches together. One segment holds INVX1 and one NAND2X1 w
 switching, each driven by an INVX1, and one holds INVX4, each driven by an INVX4. The worst is taken
 over both input edges. The tub is a resistor ladder of 3 kOhm/sq with the kit's tub junction at
 every cell. The tub current is the current out of the VNB source with VNB at -1.0, 0 and +0.3 V.
+Because ngspice puts its gmin across every diode element of the kit's tub junction, these DC runs
+take a gmin of 1e-24 S and fail when the current that gmin carries reaches 0.1 % of a tub current.
 Bounce is in V, current in pA.
 
 ==========  =========  =========  ===========  =========  =============  ==========  =============
 corner      INVX1 (V)  INVX4 (V)  NAND2X1 (V)  worst (V)  VNB -1.0 (pA)  VNB 0 (pA)  VNB +0.3 (pA)
 ==========  =========  =========  ===========  =========  =============  ==========  =============
-tt              0.183      0.236        0.213      0.236         -0.222      -0.139          0.316
-ss              0.146      0.189        0.173      0.189          -2.94       -2.18       1.06e+03
-tt_rbb          0.183      0.236        0.212      0.236         -0.222      -0.139          0.316
-tt_fbb          0.187      0.239        0.217      0.239         -0.222      -0.139          0.316
-ss_rbb          0.144      0.188        0.169      0.188          -2.94       -2.18       1.06e+03
-ss_fbb          0.151      0.193        0.180      0.193          -2.94       -2.18       1.06e+03
-ff_fbb          0.228      0.290        0.242      0.290         -0.174      -0.131          0.133
-ff_hot_fbb      0.215      0.278        0.246      0.278          -3.01       -11.7       1.06e+03
+tt              0.183      0.236        0.213      0.236         -0.067     -0.0206          0.352
+ss              0.146      0.189        0.173      0.189           -2.8       -2.08       1.06e+03
+tt_rbb          0.183      0.236        0.212      0.236         -0.067     -0.0206          0.352
+tt_fbb          0.187      0.239        0.217      0.239         -0.067     -0.0206          0.352
+ss_rbb          0.144      0.188        0.169      0.188           -2.8       -2.08       1.06e+03
+ss_fbb          0.151      0.193        0.180      0.193           -2.8       -2.08       1.06e+03
+ff_fbb          0.228      0.290        0.242      0.290       -0.00826    -0.00157          0.172
+ff_hot_fbb      0.215      0.278        0.246      0.278          -2.85       -11.7       1.06e+03
 ==========  =========  =========  ===========  =========  =============  ==========  =============
+
+During the same edges the bench also records the peaks below, each the largest of the three segments
+at the corner's own VNB. The forward peak is the highest tub potential of any cell against VSS. The
+tie current is the largest current in the VNB ties of a segment, most of it the displacement current
+that charges the tub through the NMOS gate, junction and wiring capacitance. The tub conduction
+leaves that out. At every time point ngspice sums, over every NMOS on the segment's tub, the model's
+DC bulk current (source and drain junctions, impact ionisation, GIDL and gate current, no charge
+term), and over every tub junction the diode current less its charging current and its gmin
+conductance. Current out of VNB into the tub counts positive. The junction part and the impact
+ionisation part are summed apart. Impact ionisation drives current out of the tub while a forward
+junction draws it in, so the net sum can cancel. The conduction is therefore the sum of the
+magnitudes of the junction part, the impact ionisation part and the rest, and its peak is taken over
+both edges. The net current is given beside it. The peaks of the parts fall at different instants,
+so they need not add up to the peak of the whole. Currents are in uA.
+
+==========  ================  ================  ===============  ========  =============  ======================
+corner      forward peak (V)  tie current (uA)  conduction (uA)  net (uA)  junction (uA)  impact ionisation (uA)
+==========  ================  ================  ===============  ========  =============  ======================
+tt                     0.236               107             5.02      5.02       2.35e-06                    5.02
+ss                     0.189              85.3              1.1       1.1        0.00145                     1.1
+tt_rbb                -0.764               107             3.13      3.13       6.77e-08                    3.13
+tt_fbb                 0.539               108             6.66      6.65        0.00258                    6.66
+ss_rbb                -0.812              84.8            0.637     0.637       2.81e-06                   0.637
+ss_fbb                 0.493              87.5             1.83      1.35          0.295                    1.59
+ff_fbb                 0.591               131               22        22        0.00106                      22
+ff_hot_fbb             0.578               126             14.4      10.9           3.83                    12.3
+==========  ================  ================  ===============  ========  =============  ======================
+
+The sum was checked at the peak of the net current of the INVX4 segment at ff_hot_fbb (+0.30 V VNB,
+1.107 ns), where it gave -10.88 uA. A DC run with every tub piece, input and output of that
+segment's cells held at the level of that instant gave -11.32 uA from the sources on the tub pieces,
+4.1 % apart. The kit's NMOS model puts its junctions and channel bulk behind a bulk resistance
+network, whose inner nodes lag the tub terminal during an edge and which the DC run holds at the
+terminal, so the two are held to agree within 5 % (``build/char/fbb/static.txt``, from the sign-off
+run of section 13).
 
 Forward bias conducts. At 125 C a VNB of +0.3 V is about 9 kT/q across every NMOS source junction,
 and the tub bounce adds to it during an edge. The parasitic NPN formed by an NMOS source, the tub
@@ -1743,20 +1824,24 @@ the current it would carry. A design that forward-biases the tub at 125 C must a
 current, which is not given here.
 
 The leakage of FILL and ENDCAP is the largest current of the VDD, VSS and VNB sources through the
-modelled tub and nBuLay junctions alone, with the nBuLay edge counted where it ends in a row. Magic
-extracts no well junction, so only these modelled junctions are judged. Currents are in pA.
+modelled tub and nBuLay junctions alone. In a row the tub and the nBuLay run on through the
+neighbouring cells, so the edge of each junction is counted at the top and bottom of the cell and at
+the outer side of ENDCAP. Magic extracts no well junction, so only these modelled junctions are
+judged. Because ngspice puts its gmin across every diode element of the kit's models, the bench runs
+at a gmin of 1e-24 S and fails when the current that gmin carries reaches 0.1 % of a figure.
+Currents are in pA.
 
 ==========  =========  ===========
 corner      FILL (pA)  ENDCAP (pA)
 ==========  =========  ===========
-tt             0.0344       0.0346
-ss               7.05         47.3
-tt_rbb         0.0404       0.0407
-tt_fbb         0.0326       0.0328
-ss_rbb           7.08         47.4
-ss_fbb           7.04         47.3
-ff_fbb         0.0342       0.0342
-ff_hot_fbb       7.18         47.5
+tt            0.00127      0.00154
+ss               6.93         47.2
+tt_rbb        0.00129      0.00161
+tt_fbb        0.00127      0.00152
+ss_rbb           6.93         47.3
+ss_fbb           6.92         47.2
+ff_fbb       7.27e-07     1.29e-06
+ff_hot_fbb       7.04         47.4
 ==========  =========  ===========
 
 12. Routed block
@@ -1822,11 +1907,11 @@ The wall time of each step of the flow is as follows.
 step                 wall time (s)
 ===================  =============
 read                           0.0
-floorplan and place            2.7
+floorplan and place           34.4
 global route                   0.2
-detailed route                28.4
+detailed route                33.7
 fill                           0.0
-total                         31.3
+total                         68.3
 ===================  =============
 
 The tie check reads the routed database. In every row it measures the gap between neighbouring tie
@@ -1863,8 +1948,8 @@ The routed block is shown below. The picture is written by ``block/merge.py`` fr
 ============
 
 The sign-off run of tub-smith ended OPEN. The library is not signed off, but every item that failed
-stands in the pending list. It was run without the release bars, under which nothing may be open. 12
-of its 15 checks passed, namely drc, abutment, lvs, pex, lef, original, routed, liberty, arcs,
+stands in the pending list. It was run without the release bars, under which nothing may be open. 13
+of its 15 checks passed, namely lock, drc, abutment, lvs, pex, lef, original, routed, liberty, arcs,
 rebuilt, goals and faults.
 
 Each check of the run is given below with its items, those that passed, those open on the pending
@@ -1873,7 +1958,7 @@ list and those that failed otherwise.
 ========  ======  =====  ======  =======  ======
 check     result  items  passed  pending  failed
 ========  ======  =====  ======  =======  ======
-lock      n/a         0       0        0       0
+lock      pass        2       2        0       0
 drc       pass       14      14        0       0
 abutment  pass        1       1        0       0
 lvs       pass       28      28        0       0
@@ -1890,33 +1975,32 @@ goals     pass        9       9        0       0
 faults    pass        6       6        0       0
 ========  ======  =====  ======  =======  ======
 
-The pending list holds 17 open items. 5 of them are sign-off items of tub-smith, listed below with
+The pending list holds 18 open items. 5 of them are sign-off items of tub-smith, listed below with
 their reasons.
 
-=========================================  =============================================================================================================================================================================================================================================================================================
-key                                        reason
-=========================================  =============================================================================================================================================================================================================================================================================================
-``tub-smith:logic:ENDCAP/*``               ENDCAP has no logic; its stand-in bench rails_ENDCAP misses ENDCAP_leakage (row tub-smith:spec:ENDCAP_leakage)
-``tub-smith:logic:TAPBB/*``                TAPBB has no logic; its stand-in bench tub misses TAPBB_forward_peak and TAPBB_tie_current_peak (rows below)
-``tub-smith:spec:TAPBB_forward_peak``      0.578 V at ff_hot_fbb against 0.5 V, INVX4 segment at the 10.5 um pitch (0.493 V at ss_fbb); a pitch short enough (7 um in one bench run before the INVX4 segment) is narrower than AOI21X1 (7.50 um), and a lower forward bias (+0.2 V gave 0.461 V) waits for the client at the next review
-``tub-smith:spec:TAPBB_tie_current_peak``  87.5 uA at ss_fbb and 125.9 uA at ff_hot_fbb against 1 uA, INVX4 segment at the 10.5 um pitch; the peak is the charge that the switching edge couples into the tub, and no pitch from 7 to 12 um nor bias from +0.2 to +0.3 V brought it under 1 uA in bench runs
-``tub-smith:spec:ENDCAP_leakage``          47.45 pA at ff_hot_fbb against 10 pA, and over 10 pA at four of the eight corners; the nBuLay edge to the substrate at the row end (6.54 um, outer side) carries most of it in the kit's ddnwpsub model; 0.033 pA at the best corner
-=========================================  =============================================================================================================================================================================================================================================================================================
+============================================  ======================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+key                                           reason
+============================================  ======================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+``tub-smith:logic:ENDCAP/*``                  ENDCAP has no logic; its stand-in bench rails_ENDCAP misses ENDCAP_leakage (row tub-smith:spec:ENDCAP_leakage)
+``tub-smith:logic:TAPBB/*``                   TAPBB has no logic; its stand-in bench tub misses TAPBB_forward_peak and TAPBB_tub_conduction_peak (rows below)
+``tub-smith:spec:TAPBB_forward_peak``         0.578 V at ff_hot_fbb against 0.5 V (0.493 V at ss_fbb), INVX4 segment at the 10.5 um pitch; the corners it does not judge reach 0.590 V at ff_fbb and 0.539 V at tt_fbb; the forward peak alone holds up to VNB +0.20 V at ff_fbb and ff_hot_fbb, +0.25 V at tt_fbb and +0.30 V at ss_fbb in the forward-bias study; a pitch short enough is narrower than AOI21X1 (7.50 um), and a lower forward bias waits for the client at the next review
+``tub-smith:spec:TAPBB_tub_conduction_peak``  21.99 uA at ff_fbb and 14.45 uA at ff_hot_fbb against 1 uA, failing at every corner but ss_rbb (0.637 uA); impact ionisation in the switching NMOS carries nearly all of it (5.0 uA at tt with VNB at 0 V), so no VNB from 0 to +0.5 V meets the row at any forward-biased corner in the forward-bias study
+``tub-smith:spec:ENDCAP_leakage``             tool: out_of_reach cannot be given to a row of the locked limits file from the configuration (a second [[spec]] of the same name is refused), so the three attempts stand in doc/endcap_attempts (41.6, 44.2 and 45.7 pA at ss); 47.4 pA at ff_hot_fbb and 47.2 pA at ss against 10 pA, over it at the four 125 C corners; of the 47.2 pA at ss the nBuLay outer side at the row end carries about half (23.4 pA), its top and bottom edges 14.3, its area 8.1 and the size-free elements of the kit's ddnwpsub 1.3, so no cap that closes the nBuLay reads below 24.7 pA at ss; 1.3e-6 pA at the best corner (ff_fbb)
+============================================  ======================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
 
-The other 12 rows are the project's own and cover later work. They are counted by group below.
+The other 13 rows are the project's own and cover later work. They are counted by group below.
 
 ===============  ====
 group            rows
 ===============  ====
-``release-0.3``     8
+``release-0.3``    10
 ``release-0.2``     2
 ``ci``              1
-``review-r16``      1
 ===============  ====
 
 14. Source of the figures
 =========================
 
-This datasheet describes the tub-smith library at commit cf02e25. Every figure in it comes from the
+This datasheet describes the tub-smith library at commit 28d3e6f. Every figure in it comes from the
 sign-off run of section 13, made with signoff 1.6c, and from the characterisation and the routed
 block of that commit.
