@@ -26,9 +26,9 @@ R4     high      Row ends and OpenROAD's tap checkerboard leave the tub      END
                                                                              12.000 um, worst reach 6.000 um over 26 rows in the
                                                                              clean-clone CI run at 959bf1e); unit tests ``block_taps``; the
                                                                              fault ``tie_pitch_double`` is caught
-R5     high      ``dpwdnw`` subtracts a 1.05 um isolbox ring per side and    the ``tub`` and ``rails_*`` benches call it 2.1 um larger with
-                 fails at the tub's size. Call it 2.1 um larger in w and l,  gmin 1e-15; unit tests of the ladder and junction sizes
-                 with gmin 1e-15.
+R5     high      ``dpwdnw`` subtracts a 1.05 um isolbox ring per side and    the ``tub`` and ``rails_*`` benches call it 2.1 um larger;
+                 fails at the tub's size. Call it 2.1 um larger in w and l,  unit tests of the ladder and junction sizes; the DC runs now
+                 with gmin 1e-15.                                            take a gmin of 1e-24 with a check of its share (G5)
 R6     medium    AOI21X1 with single-finger series NMOS misses NMH 0.9 V.    NAND2X1 and AOI21X1 carry two fingers on each series device;
                  Series stacks get k times the X1 width as fingers.          NAND2X1 also needed two PMOS fingers per input for NML (input B
                                                                              fell to 0.81 V); all noise-margin rows pass at tt and ss
@@ -168,11 +168,11 @@ by hand and are marked so. A row whose cover is a later issue stands in ``signof
 =====  ========  ==========================================================  ==============================================================
 id     severity  finding and fix                                             covered by
 =====  ========  ==========================================================  ==============================================================
-R13    high      Twelve Liberty corners and 36 arc sweeps of 49 points would  wall and CPU time of every stage, printed by ``.ci/run``; at
-                 take about 121 CPU minutes, over an hour of CI on 2 cores.  c94be8c on 8 cores the eight corners took 164 s wall and 1208 s
-                 Liberty is made at 8 corners, sf and fs get benches only,   CPU to characterise, and the whole sign-off run 194 s and 778 s;
-                 and the INVX1 multiplier variants are dropped because       the clean-clone CI run at 45e6f0c on 2 cores (taskset) took
-                 INVX2 and INVX4 draw the same devices.                      998 s wall and 1860 s CPU in all
+R13    high      Twelve Liberty corners and 36 arc sweeps of 49 points       wall and CPU time of every stage, printed by ``.ci/run``; at
+                 would take about 121 CPU minutes, over an hour of CI on 2   c94be8c on 8 cores the eight corners took 164 s wall and 1208 s
+                 cores. Liberty is made at 8 corners, sf and fs get benches  CPU to characterise, and the whole sign-off run 194 s and 778 s;
+                 only, and the INVX1 multiplier variants are dropped         the clean-clone CI run at 45e6f0c on 2 cores (taskset) took
+                 because INVX2 and INVX4 draw the same devices.              998 s wall and 1860 s CPU in all
 R14    high      Noise-margin rows bind at every corner, and reverse bias    AOI21X1 missed at ss_rbb (NMH 0.865 V) and at the fbb corners
                  raises the NMOS threshold. AOI21X1 NMH, 0.901 V at ss,      (NML 0.846 V at ff_fbb) and was resized to 7.50 um; every
                  was estimated at about 0.80 V at ss_rbb. Stacks are sized   noise-margin row passes at all eight corners, the closest
@@ -182,14 +182,98 @@ R15    high      Forward bias of +0.3 V is about 9 kT/q at 125 C, and the    row
                  tub bounce adds to it. The tub bench reports VNB plus       ``TAPBB_tie_current_peak`` (103.1 uA) at ss_fbb and ff_hot_fbb
                  bounce and the peak tub current of a segment at the fbb     both miss and stand in ``signoff/pending`` (clean-clone CI run
                  corners, with rows of the project's own.                    at c94be8c); the datasheet states that no kit model holds the
-                                                                             parasitic NPN
+                                                                             parasitic NPN; the tie-current row became
+                                                                             ``TAPBB_tub_conduction_peak`` with finding G1
 R16    medium    A transient stopped at the output's crossing loses short-   every arc and pin job checks that each supply current has
                  circuit energy and input charge. Every transient covers     settled within 1 % and lengthens its window until it has; unit
                  the ramp and the settling of every supply current within    test ``check-2.1`` compares INVX1 at 4 ns and 2 fF with a 40 ns
                  1 %, and one point is compared with a long fixed window.    window within 5 %; the pin-capacitance check and the bias sweep
-                                                                             still run fixed windows (pending row ``review-r16:char-window``)
+                                                                             run the same check since finding G8
 R17    medium    CI never built the block, and the central cells were not    ``make test`` builds the block, and ``.ci/run`` runs the drawn
                  judged first. The block is built in ``make test``, and the  checks and ``routed`` with ``signoff run --only`` before any
                  drawn checks and ``routed`` run before the corners are      corner is characterised; a failure there ends CI
                  characterised.
+=====  ========  ==========================================================  ==============================================================
+
+5. Findings of the release 0.2 review
+=====================================
+
+Release 0.2 was read again after it landed, with a second simulation of every kind of figure that
+signoff does not re-simulate. The figures were reproduced, but some did not measure what their rows
+said. Each finding below gives its fix and the test or run that covers it. Figures come from the
+clean-clone CI run at commit 28d3e6f, which the datasheet names, unless the row names another run.
+
+=====  ========  ==========================================================  ==============================================================
+id     severity  finding and fix                                             covered by
+=====  ========  ==========================================================  ==============================================================
+G1     high      TAPBB_tie_current_peak took the largest tie current of a    unit tests tub-6.3 to tub-6.12 and tub-7.1 to tub-7.4: a sum
+                 segment, which is displacement current that nets to zero    that leaves out, repeats or reverses a device, or holds a
+                 over a cycle (87.0 of 87.5 uA at ss_fbb). The tub bench     driver, fails; the quasi-static check
+                 now sums the conduction of the tub from the models' DC      build/char/fbb/static.txt in every CI run holds every tub
+                 terms: the bulk current of every NMOS on the ladder (PSP    piece, input and output of the INVX4 segment at ff_hot_fbb at
+                 ibe, split into ijs + ijd and iavl) and the diode currents  the transient's values at the net peak and must agree within 5
+                 of every tub junction less their charging and gmin          % (4.06 %, -10.88 against -11.32 uA); the row misses at every
+                 currents. Row TAPBB_tub_conduction_peak judges the sum of   corner but ss_rbb (0.637 uA), with 21.99 uA at ff_fbb and
+                 the magnitudes of the junction, impact ionisation and       14.45 uA at ff_hot_fbb, nearly all impact ionisation, and
+                 remaining parts at every corner against 1 uA, because the   stands in signoff/pending
+                 net sum cancels and does not grow steadily with VNB (1.35,
+                 0.94 and 3.45 uA at +0.30, +0.35 and +0.40 V at ss_fbb in
+                 a study run before the change).
+G2     medium    TAPBB_forward_peak is judged at ss_fbb and ff_hot_fbb       datasheet section 11: 0.591 V at ff_fbb and 0.539 V at tt_fbb,
+                 only, which a reader could take as the worst. The row       beside 0.578 V at ff_hot_fbb; unit test datasheet-7.23
+                 keeps its corners and reason, and the datasheet gives the
+                 forward peak at every corner.
+G3     medium    The library gave no forward bias that its tub rows allow.   datasheet section 3: both rows hold at no VNB from 0 V up at
+                 char/fbb.tcl searches, at the process, supply and           any of the four corners, as the conduction is 1.1 to 17.1 uA
+                 temperature of each forward-biased corner, the largest VNB  at 0 V; the forward peak alone holds up to +0.25 V (tt_fbb),
+                 at which the forward-peak and conduction rows hold, in      +0.30 V (ss_fbb) and +0.20 V (ff_fbb, ff_hot_fbb); unit tests
+                 steps of 0.1 V and then 0.05 V, and that of the forward     fbb-1.1 to fbb-3.6 and datasheet-7.25 to datasheet-7.27
+                 peak alone. The corners keep their bias points.
+G4     medium    ENDCAP leakage cannot reach 10 pA as drawn. Of 47.2 pA at   records in doc/endcap_attempts, held by unit test rails-6.1 to
+                 ss the nBuLay outer side carries 23.4 pA (about half), its  three different records that each miss the row; signoff's
+                 top and bottom edges 14.3, its area 8.1, the size-free      out_of_reach cannot be given to a locked row from the
+                 elements of the kit's ddnwpsub 1.3 and the tub 0.17. Three  configuration, so the row stands in signoff/pending with a
+                 attempts were drawn by the generator, passed signoff drc,   reason that starts with 'tool:'
+                 abutment, lvs and lef, and were measured at every corner:
+                 a three-site cap without tie (41.6 pA at ss), the least
+                 nBuLay the rules allow (44.2 pA) and a wall past the
+                 nBuLay end (45.7 pA).
+G5     medium    FILL and ENDCAP read 0.033 to 0.041 pA at the cool          unit tests rails-5.1 to rails-5.6 and tub-8.1 to tub-8.8: a
+                 corners, which was the gmin current of the diode elements   figure equal to the gmin current fails, and a deck at gmin
+                 of the kit's junction models, and the tub bench's DC        1e-15 reads more by the counted gmin current within 1 %; FILL
+                 currents carried the same error (0.14 of -0.22 pA at tt,    0.00127 pA and ENDCAP 0.00154 pA at tt, tub current at tt and
+                 VNB -1.0 V). Both now run at a gmin of 1e-24 S and fail     VNB 0 V -0.0206 pA
+                 when the gmin current of the deck's diode elements reaches
+                 0.1 % of a figure.
+G6     high      spice::check_log passed a run in which every DC stepping    unit tests rows-1.7 to rows-1.9 with copies of the TIEHI logs,
+                 method failed and ngspice took a transient operating        static-1.2a and static-1.2b; TIEHI now reads 0 at tt and ss
+                 point. TIEHI's leakage at tt and ss (0.076 and 0.063 pW)    and 0.0876 pW at ss_rbb (was 0.160), which a 99 us transient
+                 came from such runs. The check now fails on a failed        from zero reproduced (8.7587e-14 A from VNB in both); no other
+                 source stepping or a transient operating point, and the     Liberty figure moved by more than 1 % but TIELO at tt and ss,
+                 leakage runs take an abstol of 1e-17 A, which the rounding  which fell from residue to 0
+                 residue of the supply currents lets ngspice meet. A state
+                 within 1e-16 A times the sum of the supplies is written as
+                 0 W.
+G7     medium    Magic extracts no tub or nBuLay junction, so the cell       datasheet section 4: 11.3 pA/um at the 125 C corners, 1e-4
+                 leakage of the Liberty leaves them out, though a piece of   pA/um at tt; FILL at ss, 6.93 pA, is 0.5 um times 11.28 pA/um
+                 row as wide as INVX1 carries about as much at ss as the     plus the 1.29 pA of the size-free elements within 0.5 % (unit
+                 cell. The Liberty stays equal to what signoff re-           test rails-4.7)
+                 simulates, and the datasheet gives the junction leakage
+                 per um of row at every corner beside the cell leakage,
+                 from the difference of lone row pieces of 10 and 20 um in
+                 the rails bench.
+G8     medium    The pin-capacitance check and the bias sweep ran fixed      unit tests settle-1.1 to settle-1.5 and bias-9.1 to bias-9.5;
+                 windows without the settle check of the Liberty jobs        settle-2.1 and bias-9.6 compare a settled window with a 40 ns
+                 (finding R16). Both now run their trials through the        one within 5 %; no figure of either moved
+                 Liberty jobs' settle rows, doubling the window up to four
+                 times before the job fails.
+G9     low       LSDNX1 and DFFRX1 of release 0.3 were in neither the cell   both are in cells.tcl with the plan's ports (RN has the role
+                 list nor the pending list, so the printed list did not      of an input) and in signoff/pending; unit test cells-1.2a
+                 hold every cell not built yet.
+G10    medium    Found while comparing G7 with the rails bench: the tub      unit test rails-2.5 fails a wrong, missing or extra edge
+                 piece of FILL and ENDCAP was given no edge length, so the   length; FILL at ss fell from 7.02 to 6.93 pA and ENDCAP from
+                 kit's dpwdnw counted its left and right sides as tub edge,  47.29 to 47.24 pA
+                 although the tub runs on through the neighbouring cells. A
+                 piece in a row now takes its top and bottom as edge, and
+                 the outer side of ENDCAP.
 =====  ========  ==========================================================  ==============================================================
