@@ -229,14 +229,7 @@ proc bias::window_delays {condition cell pin vnb long folder} {
     foreach run {own long} {
         set trials $plan
         if {$run eq "long"} {
-            set trials [lmap trial $plan {
-                set end [expr {[dict get $trial start] + [dict get $trial duration]}]
-                if {$long <= $end} {
-                    error [format "a window ending at %.4g ns cuts the ramp, which ends at %.4g ns" \
-                        [expr {$long * 1e9}] [expr {$end * 1e9}]]
-                }
-                dict set trial settle [expr {$long - $end}]
-            }]
+            set trials [liberty::stretch $plan $long]
         }
         set found [lindex [liberty::run_trials [file join $folder $run] "$cell $pin at VNB $point, $run window" \
             $head $trials [list bias::arc_lines $out] trial] 1]

@@ -50,24 +50,8 @@ proc fbb::millivolts {volts} {
 # Inputs
 #------------------------------------------------------------------------
 
-# name, signoff version and SHA-256 of the run's report
 proc fbb::read_report {folder} {
-    set path [file join $folder report.json]
-    if {![file isfile $path] || ![file readable $path]} {
-        error "sign-off report $path is missing"
-    }
-    set text [string trim [tub::read_text $path]]
-    if {[string index $text 0] ne "\{" || [string index $text end] ne "\}"
-            || [catch {json::json2dict $text} report] || [catch {dict size $report}]} {
-        error "sign-off report $path is not one JSON object"
-    }
-    foreach key {name version} {
-        if {![dict exists $report $key] || ![regexp {^[A-Za-z0-9_.+-]+$} [dict get $report $key]]} {
-            error "sign-off report $path gives no $key"
-        }
-    }
-    return [dict create run [dict get $report name] signoff [dict get $report version] \
-        report [sha2::sha256 -hex -filename $path]]
+    return [spice::read_report $folder]
 }
 
 # {figure max} of the rows on the tub bench's figures that a search holds

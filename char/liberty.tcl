@@ -830,6 +830,18 @@ proc liberty::static_result {folder text plan states vdd vnb} {
 # Window check
 #------------------------------------------------------------------------
 
+# trials whose windows end at `long` (s), which must lie past every ramp
+proc liberty::stretch {plan long} {
+    return [lmap trial $plan {
+        set end [expr {[dict get $trial start] + [dict get $trial duration]}]
+        if {$long <= $end} {
+            error [format "a window ending at %.4g ns cuts the ramp, which ends at %.4g ns" \
+                [expr {$long * 1e9}] [expr {$end * 1e9}]]
+        }
+        dict set trial settle [expr {$long - $end}]
+    }]
+}
+
 # {number edge output_edge load ...} trial dicts of every side state of
 # `pin` at one slew (ns) and load (pF), with the input among the sources;
 # a positive `long` (s) stretches each window to end there
@@ -837,14 +849,7 @@ proc liberty::check_plan {cell pin vdd slew load long} {
     set plan [liberty::arc_plan $cell $pin $vdd [list $slew] [list $load] \
         [list vvdd vvnb v[liberty::node $pin]]]
     if {$long > 0} {
-        set plan [lmap trial $plan {
-            set end [expr {[dict get $trial start] + [dict get $trial duration]}]
-            if {$long <= $end} {
-                error [format "a window ending at %.4g ns cuts the ramp, which ends at %.4g ns" \
-                    [expr {$long * 1e9}] [expr {$end * 1e9}]]
-            }
-            dict set trial settle [expr {$long - $end}]
-        }]
+        set plan [liberty::stretch $plan $long]
     }
     return $plan
 }

@@ -255,24 +255,8 @@ proc sigma::read_run {run series count} {
     return $found
 }
 
-# name, signoff version and SHA-256 of the run's report
 proc sigma::read_report {run} {
-    set path [file join $run report.json]
-    if {![file isfile $path] || ![file readable $path]} {
-        error "sigma: sign-off report $path is missing"
-    }
-    set text [string trim [spice::read_text $path]]
-    if {[string index $text 0] ne "\{" || [string index $text end] ne "\}"
-            || [catch {json::json2dict $text} report] || [catch {dict size $report}]} {
-        error "sigma: sign-off report $path is not one JSON object"
-    }
-    foreach key {name version} {
-        if {![dict exists $report $key] || ![regexp {^[A-Za-z0-9_.+-]+$} [dict get $report $key]]} {
-            error "sigma: sign-off report $path gives no $key"
-        }
-    }
-    return [dict create run [dict get $report name] signoff [dict get $report version] \
-        report [sha2::sha256 -hex -filename $path]]
+    return [spice::read_report $run sigma]
 }
 
 #------------------------------------------------------------------------

@@ -87,3 +87,27 @@ proc spice::check_svg {path owner} {
         error "$owner: plot $path is not a whole SVG"
     }
 }
+
+# name, signoff version and SHA-256 of a sign-off run's report; owner,
+# when given, opens every message
+proc spice::read_report {folder {owner ""}} {
+    package require json
+    package require sha256
+    set lead [expr {$owner eq "" ? "" : "$owner: "}]
+    set path [file join $folder report.json]
+    if {![file isfile $path] || ![file readable $path]} {
+        error "${lead}sign-off report $path is missing"
+    }
+    set text [string trim [spice::read_text $path]]
+    if {[string index $text 0] ne "\{" || [string index $text end] ne "\}"
+            || [catch {json::json2dict $text} report] || [catch {dict size $report}]} {
+        error "${lead}sign-off report $path is not one JSON object"
+    }
+    foreach key {name version} {
+        if {![dict exists $report $key] || ![regexp {^[A-Za-z0-9_.+-]+$} [dict get $report $key]]} {
+            error "${lead}sign-off report $path gives no $key"
+        }
+    }
+    return [dict create run [dict get $report name] signoff [dict get $report version] \
+        report [sha2::sha256 -hex -filename $path]]
+}
