@@ -567,6 +567,15 @@ proc tub::sum_lines {segment} {
     return $lines
 }
 
+# segments of a LEF at a pitch, with their conduction probes, and the
+# cell netlist and tub diodes that the probes were found from
+proc tub::probed_segments {netlist lef pitch} {
+    set subckts [read_subckts [read_text $netlist] $netlist]
+    set diodes  [kit_diodes]
+    set segments [with_probes [build_segments [lefsize::read $lef] "LEF $lef" $pitch] $subckts $diodes]
+    return [dict create subckts $subckts diodes $diodes segments $segments]
+}
+
 # probes of every segment, from its own lines
 proc tub::with_probes {segments subckts diodes} {
     return [lmap segment $segments {
@@ -1339,9 +1348,8 @@ proc tub::main {arguments} {
     set pitch   [dict get $options pitch]
     set lef     [dict get $options lef]
 
-    set subckts  [read_subckts [read_text $netlist] $netlist]
-    set diodes   [kit_diodes]
-    set segments [with_probes [build_segments [lefsize::read $lef] "LEF $lef" $pitch] $subckts $diodes]
+    set probed [probed_segments $netlist $lef $pitch]
+    dict with probed {}
 
     set tran [tran_deck $header $netlist $segments $vdd $vnb]
     set dc   [dc_deck   $header $netlist $segments $vdd $vnb]

@@ -232,11 +232,8 @@ proc fbb::point {setting millivolts} {
 proc fbb::measure {folder setting vnb} {
     set header  [dict get $setting header]
     set netlist [dict get $setting netlist]
-    set lef     [dict get $setting lef]
-    set subckts [tub::read_subckts [tub::read_text $netlist] $netlist]
-    set diodes  [tub::kit_diodes]
-    set segments [tub::with_probes [tub::build_segments [lefsize::read $lef] "LEF $lef" \
-        $template::tie_pitch] $subckts $diodes]
+    set probed [tub::probed_segments $netlist [dict get $setting lef] $template::tie_pitch]
+    dict with probed {}
 
     set deck [tub::tran_deck $header $netlist $segments [dict get $setting vdd] $vnb]
     tub::check_junctions $deck [concat {*}[lmap segment $segments {dict get $segment nodes}]]
@@ -374,11 +371,8 @@ proc fbb::static {out} {
     set setting [setting $static_corner $values $folder]
 
     set netlist [dict get $setting netlist]
-    set subckts [tub::read_subckts [tub::read_text $netlist] $netlist]
-    set diodes [tub::kit_diodes]
-    set lef [dict get $setting lef]
-    set segments [tub::with_probes [tub::build_segments [lefsize::read $lef] "LEF $lef" \
-        $template::tie_pitch] $subckts $diodes]
+    set probed [tub::probed_segments $netlist [dict get $setting lef] $template::tie_pitch]
+    dict with probed {}
     set at [lsearch -exact [lmap segment $segments {dict get $segment prefix}] $static_segment]
     if {$at < 0} {
         error "the tub bench has no segment $static_segment"
